@@ -1,0 +1,201 @@
+"""Turn a CellDef into a gdstk cell: frame, devices, router result, pins."""
+import math
+
+import gdstk
+
+from . import template as T
+from .layers import ld
+from .router import LEVEL_N, LEVEL_P, level_y, route, sd_contacted
+from .rules import r
+
+GRID = r("grid")
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 4)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), **ld(layer)))
+
+
+def column_x(cols):
+    """x of every column (gate, source/drain, break), before centring."""
+    xs, x = [], T.EDGE_MARGIN + T.ACT_END
+    prev = None
+    for c in cols:
+        if prev is not None:
+            if c["kind"] == "brk":
+                x += T.ACT_END + r("Act.b") / 2
+            elif prev["kind"] == "brk":
+                x += T.ACT_END + r("Act.b") / 2
+            else:
+                x += T.SD_TO_GATE
+        xs.append(x)
+        prev = c
+    width = math.ceil((xs[-1] + T.ACT_END + T.EDGE_MARGIN) / T.SITE_W - 1e-6) * T.SITE_W
+    shift = snap((width - (xs[-1] + T.ACT_END + T.EDGE_MARGIN)) / 2)
+    return [snap(x + shift) for x in xs], round(width, 3)
+
+
+def frame(cell, width):
+    """Rails, ties, wells, implants and boundary shared by every cell."""
+    H = T.CELL_H
+    rect(cell, "prBoundary", 0, 0, width, H)
+    for y in (0, H):
+        rect(cell, "Metal1", 0, y - T.RAIL_HW, width, y + T.RAIL_HW)
+        rect(cell, "Metal1.pin", 0, y - T.RAIL_HW, width, y + T.RAIL_HW)
+        rect(cell, "Activ", 0, y - T.TIE_HW, width, y + T.TIE_HW)
+        x = T.TIE_CONT_X0
+        while x + T.CNT <= width - r("Cnt.c") + 1e-9:
+            rect(cell, "Cont", x, y - T.CNT / 2, x + T.CNT, y + T.CNT / 2)
+            x += T.TIE_CONT_PITCH
+    cell.add(gdstk.Label("VSS", (snap(width / 2), 0), **_txt()))
+    cell.add(gdstk.Label("VDD", (snap(width / 2), H), **_txt()))
+    rect(cell, "pSD", -T.PSD_X_OUT, -T.PSD_TIE_HW, width + T.PSD_X_OUT, T.PSD_TIE_HW)
+    rect(cell, "pSD", -T.PSD_X_OUT, T.PSD_Y0, width + T.PSD_X_OUT, T.PSD_Y1)
+    rect(cell, "NWell", -T.NWELL_X_OUT, T.NWELL_Y0, width + T.NWELL_X_OUT, T.NWELL_TOP)
+
+
+def _txt():
+    return {"layer": 8, "texttype": 25}
+
+
+def build(cdef):
+    """Build the layout of one cell; returns (gdstk.Cell, info dict)."""
+    cols = cdef.columns()
+    xs, width = column_x(cols)
+    pins = list(cdef.pins)
+    rt = route(cols, xs, pins)
+    cell = gdstk.Cell(cdef.name)
+    frame(cell, width)
+    H = T.CELL_H
+
+    # Activ islands (split at breaks)
+    start = 0
+    for i, c in enumerate(cols + [{"kind": "brk"}]):
+        if c["kind"] == "brk":
+            x0, x1 = xs[start] - T.ACT_END, xs[i - 1] + T.ACT_END
+            rect(cell, "Activ", x0, T.N_ACT_BOT, x1, T.N_ACT_TOP)
+            rect(cell, "Activ", x0, T.P_ACT_BOT, x1, T.P_ACT_TOP)
+            start = i + 1
+
+    # Diffusion contacts, supply straps and pads
+    hw = T.CNT / 2
+    for (i, side) in sd_contacted(cols, pins):
+        x, net = xs[i], cols[i][side]
+        if side == "n":
+            cy0 = T.N_CONT_Y0
+            rect(cell, "Cont", x - hw, cy0, x + hw, cy0 + T.CNT)
+            if net == "VSS":
+                rect(cell, "Metal1", x - hw, 0, x + hw, cy0 + T.CNT + r("M1.c1"))
+
+        else:
+            cy1 = T.P_CONT_Y1
+            rect(cell, "Cont", x - hw, cy1 - T.CNT, x + hw, cy1)
+            if net == "VDD":
+                rect(cell, "Metal1", x - hw, cy1 - T.CNT - r("M1.c1"), x + hw, H)
+
+
+    # Gates: poly lines, split where the P and N gate nets differ
+    gl = T.GATE_L / 2
+    po = rt.nodes("po")
+    y_bot, y_top = T.N_ACT_BOT - r("Gat.c"), T.P_ACT_TOP + r("Gat.c")
+    for i, c in enumerate(cols):
+        if c["kind"] != "g":
+            continue
+        x = xs[i]
+        mine = {}
+        for (_, t, j), net in po.items():
+            if j == i:
+                mine.setdefault(net, []).append(t)
+        if c["p"] == c["n"]:
+            rect(cell, "GatPoly", x - gl, y_bot, x + gl, y_top)
+            mine.pop(c["p"], None)
+        else:
+            tp = min(mine.pop(c["p"]))
+            tn = max(mine.pop(c["n"]))
+            rect(cell, "GatPoly", x - gl, T.TRACKS[tp], x + gl, y_top)
+            rect(cell, "GatPoly", x - gl, y_bot, x + gl, T.TRACKS[tn])
+        for net, ts in mine.items():          # poly jumpers of other nets
+            rect(cell, "GatPoly", x - gl, T.TRACKS[min(ts)], x + gl, T.TRACKS[max(ts)])
+    pp = T.POLY_PAD / 2
+    for (_, t, i) in rt.pconts:
+        x, y = xs[i], T.TRACKS[t]
+        rect(cell, "GatPoly", x - pp, y - pp, x + pp, y + pp)
+        rect(cell, "Cont", x - hw, y - hw, x + hw, y + hw)
+
+    # Metal1 along the tracks
+    m1 = rt.nodes("m1")
+    ends = {}
+    for (_, t, i) in rt.vias:
+        ends[(t, i)] = r("V1.a") / 2 + r("V1.c1")
+    for (_, t, i) in rt.pconts:
+        ends.setdefault((t, i), T.CNT / 2 + r("M1.c1"))
+    shapes = {}
+    for t in range(LEVEL_N, LEVEL_P + 1):
+        run = []
+        for i in range(len(cols) + 1):
+            net = m1.get(("m1", t, i)) if i < len(cols) else None
+            if cols[i]["kind"] == "brk" if i < len(cols) else False:
+                continue
+            if net in ("VDD", "VSS"):
+                net = None                    # supply straps are drawn with the devices
+            if run and (net != run[0][1]):
+                _m1run(cell, xs, t, run, ends, shapes)
+                run = []
+            if net is not None:
+                run.append((i, net))
+    # Metal2 and Via1 in source/drain columns
+    m2 = rt.nodes("m2")
+    for i in range(len(cols)):
+        lvls = sorted((lv, net) for (_, lv, j), net in m2.items() if j == i)
+        k = 0
+        while k < len(lvls):
+            k2 = k
+            while k2 + 1 < len(lvls) and lvls[k2 + 1][1] == lvls[k][1] and lvls[k2 + 1][0] == lvls[k2][0] + 1:
+                k2 += 1
+            e = r("V1.a") / 2 + r("Vn.c1")
+            rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
+                 xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e)
+            k = k2 + 1
+    v = r("V1.a") / 2
+    for (_, t, i) in rt.vias:
+        _via(cell, xs[i], level_y(t))
+
+    # Pins: the Metal1 of each signal net in the channel
+    for p in pins:
+        rs = shapes.get(p)
+        if not rs:
+            raise RuntimeError(f"{cdef.name}: pin {p} has no Metal1 in the channel")
+        for (x0, y0, x1, y1) in rs:
+            rect(cell, "Metal1.pin", x0, y0, x1, y1)
+        x0, y0, x1, y1 = max(rs, key=lambda b: b[2] - b[0])
+        cell.add(gdstk.Label(p, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), **_txt()))
+    info = {"width": width, "sites": round(width / T.SITE_W), "area": round(width * H, 4),
+            "pin_shapes": shapes, "route": rt, "xs": xs, "cols": cols}
+    return cell, info
+
+
+def _pad(cell, x, y):
+    rect(cell, "Metal1", x - T.PAD_W / 2, y - T.PAD_H / 2, x + T.PAD_W / 2, y + T.PAD_H / 2)
+
+
+def _via(cell, x, y):
+    v = r("V1.a") / 2
+    rect(cell, "Via1", x - v, y - v, x + v, y + v)
+
+
+def _m1run(cell, xs, t, run, ends, shapes):
+    i0, net = run[0]
+    i1 = run[-1][0]
+    if t in (LEVEL_N, LEVEL_P):                  # diffusion pad level
+        dflt, h = T.PAD_W / 2, T.PAD_H
+    else:
+        dflt, h = T.CNT / 2 + r("M1.c1"), T.TRACK_W
+    x0 = xs[i0] - max(ends.get((t, i0), 0), dflt)
+    x1 = xs[i1] + max(ends.get((t, i1), 0), dflt)
+    y = level_y(t)
+    b = (snap(x0), snap(y - h / 2), snap(x1), snap(y + h / 2))
+    rect(cell, "Metal1", *b)
+    shapes.setdefault(net, []).append(b)

@@ -1,0 +1,56 @@
+"""Design-rule table used by the generator.
+
+Every value is transcribed from the kit's rule values
+($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json);
+the key is the kit rule name with '.' (the JSON uses '_').  tests/test_01_rules.py
+compares this table with the kit file and fails on any disagreement.
+"""
+
+RULES = {
+    "grid":   (0.005, "manufacturing grid"),
+    "Act.a":  (0.15,  "Activ min width"),
+    "Act.b":  (0.21,  "Activ min space"),
+    "Act.c":  (0.23,  "Activ extension past gate (S/D)"),
+    "Gat.a":  (0.13,  "GatPoly min width (= L of 1.2 V FET)"),
+    "Gat.b":  (0.18,  "GatPoly min space"),
+    "Gat.c":  (0.18,  "GatPoly endcap past Activ"),
+    "Gat.d":  (0.07,  "GatPoly (field) space to Activ"),
+    "Gat.e":  (0.09,  "GatPoly min area (um2)"),
+    "Cnt.a":  (0.16,  "Cont width (exact)"),
+    "Cnt.b":  (0.18,  "Cont space"),
+    "Cnt.c":  (0.07,  "Activ enclosure of Cont"),
+    "Cnt.d":  (0.07,  "GatPoly enclosure of Cont"),
+    "Cnt.e":  (0.14,  "Cont on GatPoly space to Activ"),
+    "Cnt.f":  (0.11,  "Cont on Activ space to GatPoly"),
+    "Cnt.g1": (0.09,  "pSD space to Cont on nSD-Activ"),
+    "Cnt.g2": (0.09,  "pSD overlap of Cont on pSD-Activ"),
+    "M1.a":   (0.16,  "Metal1 min width"),
+    "M1.b":   (0.18,  "Metal1 min space"),
+    "M1.c":   (0.0,   "Metal1 enclosure of Cont"),
+    "M1.c1":  (0.05,  "Metal1 endcap enclosure of Cont"),
+    "M1.d":   (0.09,  "Metal1 min area (um2)"),
+    "M1.e_w": (0.3,   "Metal1 width above which M1.e spacing applies"),
+    "V1.a":   (0.19,  "Via1 width (exact)"),
+    "V1.b":   (0.22,  "Via1 space"),
+    "V1.c":   (0.01,  "Metal1 enclosure of Via1"),
+    "V1.c1":  (0.05,  "Metal1 endcap enclosure of Via1"),
+    "Mn.a":   (0.2,   "Metal2 min width"),
+    "Mn.b":   (0.21,  "Metal2 min space"),
+    "Mn.c":   (0.005, "Metal2 enclosure of Via1"),
+    "Vn.c1":  (0.05,  "Metal2 endcap enclosure of Via1"),
+    "Mn.d":   (0.144, "Metal2 min area (um2)"),
+    "NW.c":   (0.31,  "NWell enclosure of P+Activ"),
+    "NW.d":   (0.31,  "NWell space to N+Activ"),
+    "NW.e":   (0.24,  "NWell enclosure of n+ NWell tie"),
+    "pSD.c":  (0.18,  "pSD enclosure of P+Activ in NWell"),
+    "pSD.d":  (0.18,  "pSD space to N+Activ in PWell"),
+    "pSD.d1": (0.03,  "pSD space to N+Activ in NWell"),
+    "pSD.i":  (0.3,   "pSD enclosure of PFET gate"),
+    "pSD.j":  (0.3,   "pSD space to NFET gate"),
+    "pSD.k":  (0.25,  "pSD min area (um2)"),
+}
+
+
+def r(name: str) -> float:
+    """Value of a kit rule, by its kit name (e.g. r('M1.b'))."""
+    return RULES[name][0]
