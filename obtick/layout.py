@@ -15,8 +15,11 @@ def snap(v):
     return round(round(v / GRID) * GRID, 4)
 
 
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), **ld(layer)))
+def rect(cell, layer, x0, y0, x1, y1, net=None, log=None):
+    b = (snap(x0), snap(y0), snap(x1), snap(y1))
+    cell.add(gdstk.rectangle(b[:2], b[2:], **ld(layer)))
+    if log is not None:
+        log.append((layer, b, net))
 
 
 def column_x(cols):
@@ -38,12 +41,12 @@ def column_x(cols):
     return [snap(x + shift) for x in xs], round(width, 3)
 
 
-def frame(cell, width):
+def frame(cell, width, log=None):
     """Rails, ties, wells, implants and boundary shared by every cell."""
     H = T.CELL_H
     rect(cell, "prBoundary", 0, 0, width, H)
     for y in (0, H):
-        rect(cell, "Metal1", 0, y - T.RAIL_HW, width, y + T.RAIL_HW)
+        rect(cell, "Metal1", 0, y - T.RAIL_HW, width, y + T.RAIL_HW, "VSS" if y == 0 else "VDD", log)
         rect(cell, "Metal1.pin", 0, y - T.RAIL_HW, width, y + T.RAIL_HW)
         rect(cell, "Activ", 0, y - T.TIE_HW, width, y + T.TIE_HW)
         x = T.TIE_CONT_X0
@@ -68,7 +71,8 @@ def build(cdef):
     pins = list(cdef.pins)
     rt = route(cols, xs, pins)
     cell = gdstk.Cell(cdef.name)
-    frame(cell, width)
+    log = []
+    frame(cell, width, log)
     H = T.CELL_H
 
     # Activ islands (split at breaks)
@@ -88,13 +92,13 @@ def build(cdef):
             cy0 = T.N_CONT_Y0
             rect(cell, "Cont", x - hw, cy0, x + hw, cy0 + T.CNT)
             if net == "VSS":
-                rect(cell, "Metal1", x - hw, 0, x + hw, cy0 + T.CNT + r("M1.c1"))
+                rect(cell, "Metal1", x - hw, 0, x + hw, cy0 + T.CNT + r("M1.c1"), "VSS", log)
 
         else:
             cy1 = T.P_CONT_Y1
             rect(cell, "Cont", x - hw, cy1 - T.CNT, x + hw, cy1)
             if net == "VDD":
-                rect(cell, "Metal1", x - hw, cy1 - T.CNT - r("M1.c1"), x + hw, H)
+                rect(cell, "Metal1", x - hw, cy1 - T.CNT - r("M1.c1"), x + hw, H, "VDD", log)
 
 
     # Gates: poly lines, split where the P and N gate nets differ
@@ -142,7 +146,7 @@ def build(cdef):
             if net in ("VDD", "VSS"):
                 net = None                    # supply straps are drawn with the devices
             if run and (net != run[0][1]):
-                _m1run(cell, xs, t, run, ends, shapes)
+                _m1run(cell, xs, t, run, ends, shapes, log)
                 run = []
             if net is not None:
                 run.append((i, net))
@@ -157,7 +161,7 @@ def build(cdef):
                 k2 += 1
             e = r("V1.a") / 2 + r("Vn.c1")
             rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
-                 xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e)
+                 xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
     v = r("V1.a") / 2
     for (_, t, i) in rt.vias:
@@ -173,7 +177,8 @@ def build(cdef):
         x0, y0, x1, y1 = max(rs, key=lambda b: b[2] - b[0])
         cell.add(gdstk.Label(p, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), **_txt()))
     info = {"width": width, "sites": round(width / T.SITE_W), "area": round(width * H, 4),
-            "pin_shapes": shapes, "route": rt, "xs": xs, "cols": cols}
+            "pin_shapes": shapes, "route": rt, "xs": xs, "cols": cols, "metal": log,
+            "antenna": antenna(cols, xs, pins, cdef.pins)}
     return cell, info
 
 
@@ -186,7 +191,7 @@ def _via(cell, x, y):
     rect(cell, "Via1", x - v, y - v, x + v, y + v)
 
 
-def _m1run(cell, xs, t, run, ends, shapes):
+def _m1run(cell, xs, t, run, ends, shapes, log):
     i0, net = run[0]
     i1 = run[-1][0]
     if t in (LEVEL_N, LEVEL_P):                  # diffusion pad level
@@ -197,5 +202,23 @@ def _m1run(cell, xs, t, run, ends, shapes):
     x1 = xs[i1] + max(ends.get((t, i1), 0), dflt)
     y = level_y(t)
     b = (snap(x0), snap(y - h / 2), snap(x1), snap(y + h / 2))
-    rect(cell, "Metal1", *b)
+    rect(cell, "Metal1", *b, net, log)
     shapes.setdefault(net, []).append(b)
+
+
+def antenna(cols, xs, pins, dirs):
+    """ANTENNAGATEAREA of inputs (W*L of gates on the pin) and ANTENNADIFFAREA of outputs
+    (Activ area of the source/drain regions on the pin), in um2."""
+    out = {}
+    for p in pins:
+        area = 0.0
+        for i, c in enumerate(cols):
+            if c["kind"] == "g":
+                area += (T.P_W if c["p"] == p else 0) * T.GATE_L + (T.N_W if c["n"] == p else 0) * T.GATE_L
+            elif c["kind"] == "sd":
+                left = xs[i - 1] + T.GATE_L / 2 if i > 0 and cols[i - 1]["kind"] == "g" else xs[i] - T.ACT_END
+                right = xs[i + 1] - T.GATE_L / 2 if i + 1 < len(cols) and cols[i + 1]["kind"] == "g" else xs[i] + T.ACT_END
+                if dirs[p] == "output":
+                    area += (right - left) * ((T.P_W if c["p"] == p else 0) + (T.N_W if c["n"] == p else 0))
+        out[p] = round(area, 4)
+    return out

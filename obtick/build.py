@@ -1,0 +1,60 @@
+"""`obtick build`: GDS, CDL, LEF and Verilog of each cell under build/, merged views."""
+import os
+import shutil
+from pathlib import Path
+
+import gdstk
+
+from . import cells, layout
+from .views import lef, verilog
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+LEF_OUT = ROOT / "lef" / "obtick.lef"
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def write_gds(path: Path, gcells):
+    """Write atomically: a failed write never destroys what was built before."""
+    path = Path(path)
+    tmp = path.with_name(path.name + ".tmp")
+    lib = gdstk.Library("obtick", unit=1e-6, precision=1e-9)
+    for c in gcells:
+        lib.add(c)
+    try:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        lib.write_gds(str(tmp))
+        os.replace(tmp, path)
+    except OSError as e:
+        tmp.unlink(missing_ok=True)
+        raise BuildError(f"cannot write {path}: {e.strerror or e}") from None
+
+
+def build_cell(cdef, out=BUILD):
+    out = Path(out)
+    gcell, info = layout.build(cdef)
+    write_gds(out / f"{cdef.name}.gds", [gcell])
+    shutil.copyfile(cdef.cdl_path(), out / f"{cdef.name}.cdl")
+    lef.write(out / f"{cdef.name}.lef", [lef.macro(cdef, info)])
+    (out / f"{cdef.name}.v").write_text(verilog.render(cdef))
+    return gcell, info
+
+
+def build(name="all", out=BUILD, progress=print):
+    sel = cells.select(name)
+    out = Path(out)
+    built = {}
+    for k, cdef in enumerate(sel, 1):
+        gcell, info = build_cell(cdef, out)
+        built[cdef.name] = (cdef, gcell, info)
+        progress(f"[{k}/{len(sel)}] {cdef.name}: {info['sites']} sites, {info['area']} um2")
+    if name == "all":
+        write_gds(out / "obtick.gds", [b[1] for b in built.values()])
+        (out / "obtick.cdl").write_text("".join(b[0].cdl_path().read_text() + "\n" for b in built.values()))
+        (out / "obtick.v").write_text("".join(verilog.render(b[0]) for b in built.values()))
+        LEF_OUT.parent.mkdir(exist_ok=True)
+        lef.write(LEF_OUT, [lef.macro(b[0], b[2]) for b in built.values()])
+    return built

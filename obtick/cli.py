@@ -1,0 +1,56 @@
+"""obtick command line."""
+import argparse
+import sys
+
+from . import kit
+from .cells import UnknownCell
+
+CORNERS = ("typ", "slow", "fast")
+
+
+def _build(a):
+    from . import build
+    build.build(a.cell)
+    return 0
+
+
+def _check(a):
+    from . import check
+    res = check.check(a.cell, jobs=a.jobs)
+    print(check.report(res))
+    return 0 if res["ok"] else 1
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="obtick", description="clock-divider standard cells for IHP SG13G2")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("build", help="write GDS, CDL, LEF, Verilog under build/")
+    p.add_argument("cell", help="cell name or 'all'")
+    p.set_defaults(func=_build)
+    p = sub.add_parser("check", help="kit DRC (batched + abutment array) and kit LVS")
+    p.add_argument("cell", help="cell name or 'all'")
+    p.add_argument("--jobs", type=int, default=4)
+    p.set_defaults(func=_check)
+    for extra in _EXTRA:
+        extra(sub)
+    a = ap.parse_args(argv)
+    try:
+        return a.func(a)
+    except (UnknownCell, kit.KitError) as e:
+        print(f"obtick: error: {e.args[0] if e.args else e}", file=sys.stderr)
+        return 2
+    except RuntimeError as e:
+        print(f"obtick: error: {e}", file=sys.stderr)
+        return 2
+
+
+_EXTRA = []          # other modules register their sub-commands here
+
+
+def register(fn):
+    _EXTRA.append(fn)
+    return fn
+
+
+if __name__ == "__main__":
+    sys.exit(main())
