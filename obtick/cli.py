@@ -31,6 +31,7 @@ def main(argv=None):
     p.add_argument("cell", help="cell name or 'all'")
     p.add_argument("--jobs", type=int, default=4)
     p.set_defaults(func=_check)
+    _load_commands()
     for extra in _EXTRA:
         extra(sub)
     a = ap.parse_args(argv)
@@ -45,6 +46,16 @@ def main(argv=None):
 
 
 _EXTRA = []          # other modules register their sub-commands here
+# Modules that add sub-commands (each calls cli.register); a module not written yet is skipped.
+COMMAND_MODULES = ["measure", "liberty", "synth", "flow"]
+
+
+def _load_commands():
+    import importlib
+    import importlib.util
+    for m in COMMAND_MODULES:
+        if importlib.util.find_spec(f"obtick.{m}") is not None:
+            importlib.import_module(f"obtick.{m}")
 
 
 def register(fn):

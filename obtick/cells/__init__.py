@@ -1,18 +1,40 @@
-"""The obtick cell list: one entry per cell, built from its definition."""
-from .div2 import div2
+"""The obtick cell list.
 
-CELLS = {c.name: c for c in (div2(1), div2(2), div2(4))}
+Each module in this package defines one cell family and a module-level list
+``CELLS`` of CellDef objects (one per drive strength / variant).  Modules are
+listed in FAMILIES so that the library order is stable.
+"""
+import importlib
+
+FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "divbuf"]
 
 
 class UnknownCell(KeyError):
     pass
 
 
+def _load():
+    out = {}
+    for fam in FAMILIES:
+        try:
+            mod = importlib.import_module(f"{__name__}.{fam}")
+        except ModuleNotFoundError as e:
+            if e.name == f"{__name__}.{fam}":
+                continue          # family not written yet
+            raise
+        for c in mod.CELLS:
+            out[c.name] = c
+    return out
+
+
+CELLS = _load()
+
+
 def get(name):
     try:
         return CELLS[name]
     except KeyError:
-        raise UnknownCell(f"unknown cell '{name}' (known: {', '.join(sorted(CELLS))})") from None
+        raise UnknownCell(f"unknown cell '{name}' (known: {', '.join(CELLS)})") from None
 
 
 def select(name):

@@ -32,3 +32,6 @@ def div2(drive: int) -> CellDef:
         doc="static master-slave divide-by-2, Q toggles on rising CLK",
         params={"drive": drive},
     )
+
+
+CELLS = [div2(1), div2(2), div2(4)]

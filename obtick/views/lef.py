@@ -15,8 +15,9 @@ def macro(cdef, info):
     pins = []
     for name, d in cdef.pins.items():
         rects = [b for (l, b, n) in metal if l == "Metal1" and n == name]
+        m2 = [b for (l, b, n) in metal if l == "Metal2" and n == name]
         pins.append({"name": name, "direction": d.upper(), "use": "CLOCK" if name == "CLK" else "SIGNAL",
-                     "supply": False, "antenna": info["antenna"][name], "rects": rects})
+                     "supply": False, "antenna": info["antenna"][name], "rects": rects, "m2": m2})
     for name, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         rects = [b for (l, b, n) in metal if l == "Metal1" and n == name]
         pins.append({"name": name, "direction": "INOUT", "use": use, "supply": True, "rects": rects})
