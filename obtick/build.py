@@ -55,6 +55,8 @@ def build(name="all", out=BUILD, progress=print):
         write_gds(out / "obtick.gds", [b[1] for b in built.values()])
         (out / "obtick.cdl").write_text("".join(b[0].cdl_path().read_text() + "\n" for b in built.values()))
         (out / "obtick.v").write_text("".join(verilog.render(b[0]) for b in built.values()))
-        LEF_OUT.parent.mkdir(exist_ok=True)
-        lef.write(LEF_OUT, [lef.macro(b[0], b[2]) for b in built.values()])
+        text = lef.write(out / "obtick.lef", [lef.macro(b[0], b[2]) for b in built.values()])
+        if out.resolve() == BUILD.resolve():          # the committed view follows the default build
+            LEF_OUT.parent.mkdir(exist_ok=True)
+            LEF_OUT.write_text(text)
     return built

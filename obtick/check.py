@@ -95,6 +95,13 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4):
                      and all(v["match"] for v in results["lvs"].values()))
     results["seconds"] = round(time.time() - t0, 1)
     results["cells"] = {n: b[2] for n, b in built.items()}
+    import json
+    (chk / "results.json").write_text(json.dumps({
+        "ok": results["ok"], "seconds": results["seconds"],
+        "drc_batch": results["drc_batch"]["errors"], "drc_abut": results["drc_abut"]["errors"],
+        "lvs": {n: v["match"] for n, v in results["lvs"].items()},
+        "cells": {n: {"sites": i["sites"], "area": i["area"], "width": i["width"]}
+                  for n, i in results["cells"].items()}}, indent=1))
     return results
 
 

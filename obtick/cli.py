@@ -10,7 +10,7 @@ CORNERS = ("typ", "slow", "fast")
 
 def _build(a):
     from . import build
-    build.build(a.cell)
+    build.build(a.cell, out=a.out) if a.out else build.build(a.cell)
     return 0
 
 
@@ -26,6 +26,7 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("build", help="write GDS, CDL, LEF, Verilog under build/")
     p.add_argument("cell", help="cell name or 'all'")
+    p.add_argument("--out", help="output folder (default build/)")
     p.set_defaults(func=_build)
     p = sub.add_parser("check", help="kit DRC (batched + abutment array) and kit LVS")
     p.add_argument("cell", help="cell name or 'all'")

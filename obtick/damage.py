@@ -66,3 +66,23 @@ def swap_labels(cell, info, a, b):
         raise ValueError(f"pins {a}/{b} do not have exactly one label each")
     la[0].text, lb[0].text = b, a
     return f"swapped pin labels {a} and {b}"
+
+
+def cut_via(cell, info, net):
+    """Delete every Via1 of an inner net on the channel tracks, cutting the node in two."""
+    xs = info["xs"]
+    vias = [(t, i) for (_, t, i), n in info["route"].vias.items() if n == net]
+    if not vias:
+        raise ValueError(f"net {net} has no Via1 to cut")
+    from .router import level_y
+    layer, dt = LAYERS["Via1"]
+    pts = {(round(xs[i], 3), round(level_y(t), 3)) for t, i in vias}
+    victims = []
+    for p in cell.polygons:
+        if (p.layer, p.datatype) != (layer, dt):
+            continue
+        (x0, y0), (x1, y1) = p.bounding_box()
+        if (round((x0 + x1) / 2, 3), round((y0 + y1) / 2, 3)) in pts:
+            victims.append(p)
+    cell.remove(*victims)
+    return f"cut inner net {net}: removed {len(victims)} Via1"

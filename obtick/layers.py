@@ -19,3 +19,20 @@ def ld(name: str) -> dict:
     """gdstk keyword arguments for a layer name."""
     layer, dt = LAYERS[name]
     return {"layer": layer, "datatype": dt}
+
+
+def compare_with_kit(layers=None):
+    """Disagreements between LAYERS and the kit's sg13g2.lyp ('<name>.drawing' or '<name>')."""
+    import re
+    from .kit import pdk_root
+    layers = LAYERS if layers is None else layers
+    text = (pdk_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp").read_text()
+    kit = dict(re.findall(r"<name>([^<]+)</name>\s*<source>(\d+/\d+)", text))
+    bad = []
+    for name, (l, d) in layers.items():
+        key = name if "." in name else f"{name}.drawing"
+        if name == "prBoundary":
+            key = "prBoundary.boundary"
+        if kit.get(key) != f"{l}/{d}":
+            bad.append(f"{name}: obtick {l}/{d} != kit {key} {kit.get(key)}")
+    return bad

@@ -86,7 +86,7 @@ def build(cdef):
 
     # Diffusion contacts, supply straps and pads
     hw = T.CNT / 2
-    for (i, side) in sd_contacted(cols, pins):
+    for (i, side) in sorted(sd_contacted(cols, pins)):
         x, net = xs[i], cols[i][side]
         if side == "n":
             cy0 = T.N_CONT_Y0

@@ -54,3 +54,24 @@ RULES = {
 def r(name: str) -> float:
     """Value of a kit rule, by its kit name (e.g. r('M1.b'))."""
     return RULES[name][0]
+
+
+def kit_rule_file():
+    from .kit import pdk_root
+    return pdk_root() / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+
+
+def compare_with_kit(rules=None, kit_values=None):
+    """List of disagreements between this table and the kit's rule values file."""
+    import json
+    rules = RULES if rules is None else rules
+    if kit_values is None:
+        kit_values = json.loads(kit_rule_file().read_text())["drc_rules"]
+    bad = []
+    for name, (value, _) in rules.items():
+        key = name.replace(".", "_")
+        if key not in kit_values:
+            bad.append(f"{name}: not in the kit rule file")
+        elif abs(float(kit_values[key]) - value) > 1e-9:
+            bad.append(f"{name}: obtick {value} != kit {kit_values[key]}")
+    return bad

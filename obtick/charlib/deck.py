@@ -1,0 +1,79 @@
+"""Batched testbenches: many independent DUT instances in one ngspice deck.
+
+Each instance has its own supply source (so its energy and leakage are measured alone), its own
+input sources (PWL ramps or static levels) and its own loads.  VSS is the global ground.
+"""
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Instance:
+    cell: str
+    drive: dict                      # pin -> list of (t_ns, level 0/1) ramp corners, or 0/1 for a static pin
+    loads: dict                      # output pin -> load in pF
+    tag: object = None               # what the caller needs to read the result back
+    k: int = 0                       # index in the deck (set by Deck.add)
+
+    def node(self, pin):
+        return f"n{self.k}_{pin.lower()}"
+
+    def supply(self):
+        return f"v{self.k}_vdd"
+
+    def source(self, pin):
+        return f"v{self.k}_{pin.lower()}"
+
+
+@dataclass
+class Deck:
+    corner: object                   # corners.Corner
+    netlists: dict                   # cell -> (path of the extracted subckt, [port names in order])
+    tstop: float                     # ns
+    tstep: float = 0.01              # ns, also the largest time step
+    insts: list = field(default_factory=list)
+
+    def add(self, inst: Instance) -> Instance:
+        inst.k = len(self.insts)
+        self.insts.append(inst)
+        return inst
+
+    def text(self) -> str:
+        c = self.corner
+        used = sorted({i.cell for i in self.insts})
+        out = [f"* obtick characterization deck: corner {c.describe()}, {len(self.insts)} instances",
+               f".lib cornerMOSlv.lib {c.lib}", f".temp {c.temp:g}", ".option klu"]
+        out += [f".include {self.netlists[n][0]}" for n in used]
+        save = []
+        for i in self.insts:
+            vdd = f"n{i.k}_vdd"
+            out.append(f"{i.supply()} {vdd} 0 {c.vdd:g}")
+            save.append(f"i({i.supply()})")
+            ports = []
+            for p in self.netlists[i.cell][1]:
+                ports.append("0" if p == "VSS" else vdd if p == "VDD" else i.node(p))
+            out.append(f"x{i.k} {' '.join(ports)} {i.cell}")
+            for pin, d in i.drive.items():
+                if isinstance(d, (int, float)):
+                    out.append(f"{i.source(pin)} {i.node(pin)} 0 {c.vdd * d:g}")
+                else:
+                    pts = " ".join(f"{t:.6g}n {c.vdd * v:g}" for t, v in d)
+                    out.append(f"{i.source(pin)} {i.node(pin)} 0 PWL({pts})")
+                    save += [f"v({i.node(pin)})", f"i({i.source(pin)})"]
+            for pin, cl in i.loads.items():
+                out.append(f"c{i.k}_{pin.lower()} {i.node(pin)} 0 {cl:g}p")
+                save.append(f"v({i.node(pin)})")
+        out.append(".save " + " ".join(save))
+        out.append(f".tran {self.tstep:g}n {self.tstop:g}n")
+        out.append(".end")
+        return "\n".join(out) + "\n"
+
+
+def ramp_train(t0, half, ramp, n_edges, start=0):
+    """Ramp corners of a square wave: starts at `start`, first edge begins at t0, edges every `half` ns."""
+    pts = [(0.0, start)]
+    level = start
+    for e in range(n_edges):
+        t = t0 + e * half
+        pts += [(t, level), (t + ramp, 1 - level)]
+        level = 1 - level
+    return pts

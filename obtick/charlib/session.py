@@ -1,0 +1,72 @@
+"""One ngspice process per corner, fed decks through its pipe (`ngspice -p`).
+
+The kit's .spiceinit is copied beside the decks (ngspice reads it from its working directory), so the
+models and OSDI files are loaded once; each `run()` sources a new circuit, runs it, writes the saved
+vectors to a binary raw file and drops the circuit.
+"""
+import shutil
+import subprocess
+from pathlib import Path
+
+from .. import kit
+from . import raw
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Session:
+    def __init__(self, workdir: Path):
+        self.dir = Path(workdir)
+        self.dir.mkdir(parents=True, exist_ok=True)
+        init = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+        if not init.exists():
+            raise kit.KitError(f"kit .spiceinit missing: {init}")
+        shutil.copyfile(init, self.dir / ".spiceinit")
+        self.log = open(self.dir / "ngspice.log", "w")
+        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=kit.spice_env(),
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.n = 0
+
+    def _cmd(self, lines, marker):
+        self.proc.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+        self.proc.stdin.flush()
+        out = []
+        for line in self.proc.stdout:
+            self.log.write(line)
+            if line.strip().endswith(marker) and "echo" not in line:
+                return out
+            out.append(line)
+        raise SpiceError(f"ngspice ended early (see {self.dir / 'ngspice.log'})")
+
+    def run(self, name: str, deck: str) -> dict:
+        """Simulate one deck (text with a .tran line and .save lines); return its vectors."""
+        self.n += 1
+        cir = self.dir / f"{name}.cir"
+        rawf = self.dir / f"{name}.raw"
+        cir.write_text(deck)
+        rawf.unlink(missing_ok=True)
+        out = self._cmd([f"source {cir.name}", "run", f"write {rawf.name}", "remcirc"], f"@@obtick_done_{self.n}")
+        bad = [l.strip() for l in out if l.lstrip().lower().startswith(("error", "fatal"))
+               or "timestep too small" in l.lower()]
+        if bad or not rawf.exists():
+            raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
+        return raw.read(rawf)
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.flush()
+                self.proc.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.proc.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -1,0 +1,101 @@
+"""Magic parasitic extraction of one cell from a GDS into a SPICE netlist.
+
+mode "cc": device + coupling/ground capacitance; mode "rc": also wire resistance
+(``extract do resistance`` + ``extresist``).  Magic's port order differs from the
+CDL, so benches must map pins by name with :func:`ports`.
+"""
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+
+from . import kit
+
+MODES = ("rc", "cc")
+
+_TCL = jinja2.Template("""\
+gds read {{ gds }}
+load {{ cell }}
+select top cell
+{% if mode == "rc" %}extract do resistance
+{% endif %}extract all
+{% if mode == "rc" %}ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+{% endif %}ext2spice lvs
+ext2spice cthresh 0
+{% if mode == "rc" %}ext2spice extresist on
+{% endif %}ext2spice -o {{ out }}
+quit -noprompt
+""")
+
+
+class ExtractError(RuntimeError):
+    pass
+
+
+def magicrc() -> Path:
+    p = kit.pdk_root() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not p.exists():
+        raise kit.KitError(f"kit magicrc missing: {p}")
+    return p
+
+
+def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
+    """Extract `cell` from `gds_path`; return out_dir/<cell>_<mode>.spice (one .subckt <cell>)."""
+    if mode not in MODES:
+        raise ExtractError(f"unknown extraction mode '{mode}' (known: {', '.join(MODES)})")
+    gds = Path(gds_path).resolve()
+    if not gds.is_file():
+        raise ExtractError(f"GDS not found: {gds} (run 'obtick build {cell}' first)")
+    magic = kit.tool("magic")
+    rc = magicrc()
+    work = Path(out_dir).resolve() / f"{cell}_{mode}.magic"     # .ext/.sim/.nodes land here
+    work.mkdir(parents=True, exist_ok=True)
+    out = work.parent / f"{cell}_{mode}.spice"
+    out.unlink(missing_ok=True)
+    (work / "extract.tcl").write_text(_TCL.render(gds=gds, cell=cell, mode=mode, out=out))
+    p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"],
+                       cwd=work, capture_output=True, text=True, timeout=600)
+    (work / "magic.log").write_text(p.stdout + p.stderr)
+    if not out.exists():
+        raise ExtractError(f"magic wrote no netlist for {cell} from {gds.name} (rc={p.returncode}); "
+                           f"see {work / 'magic.log'}")
+    names = subckt_names(out)
+    if names != [cell]:
+        raise ExtractError(f"{out.name}: expected one .subckt {cell}, found {names or 'none'} "
+                           f"(is {cell} in {gds.name}?)")
+    if not any(l[:1] in "Xx" for l in out.read_text().splitlines()):
+        raise ExtractError(f"{out.name}: no devices extracted for {cell}")
+    return out
+
+
+def subckt_names(netlist) -> list:
+    return [m.group(1) for m in re.finditer(r"^\.subckt\s+(\S+)", Path(netlist).read_text(),
+                                            re.M | re.I)]
+
+
+def ports(netlist_path, cell: str) -> list:
+    """Port names of .subckt `cell` in the order Magic wrote them."""
+    path = Path(netlist_path)
+    if not path.is_file():
+        raise ExtractError(f"netlist not found: {path}")
+    lines = _joined(path.read_text())
+    for line in lines:
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
+            return [t for t in tok[2:] if "=" not in t]
+    raise ExtractError(f"{path.name}: no .subckt {cell}")
+
+
+def _joined(text: str) -> list:
+    """Netlist lines with '+' continuations joined."""
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out

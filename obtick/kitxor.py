@@ -1,0 +1,56 @@
+"""Proof that no obtick cell is a kit cell: KLayout XOR of Activ, GatPoly and Metal1
+between every obtick cell (in each of its four orientations, aligned at the origin)
+and every sg13g2_stdcell cell.  A pair is 'equal' when all three XORs are empty."""
+import json
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
+
+SCRIPT = r"""
+import json, sys
+import klayout.db as db
+ours_path, kit_path, layers = sys.argv[1], sys.argv[2], json.loads(sys.argv[3])
+ours, kl = db.Layout(), db.Layout()
+ours.read(ours_path); kl.read(kit_path)
+
+def regions(ly, cell, trans):
+    out = {}
+    for name, (l, d) in layers.items():
+        li = ly.find_layer(l, d)
+        reg = db.Region(cell.begin_shapes_rec(li)) if li is not None else db.Region()
+        out[name] = reg.merged().transformed(trans)
+    return out
+
+kit_regs = {c.name: regions(kl, c, db.ICplxTrans()) for c in kl.each_cell() if c.name.startswith("sg13g2_")}
+res = {}
+for c in ours.each_cell():
+    if c.name.startswith("obtick_") or not c.is_top():
+        continue
+    bb = c.dbbox()
+    w, h = bb.right, 3.78
+    trs = {"R0": db.DCplxTrans(), "MY": db.DCplxTrans(1, 180, True, w, 0),
+           "MX": db.DCplxTrans(1, 0, True, 0, h), "R180": db.DCplxTrans(1, 180, False, w, h)}
+    best = None
+    for tn, t in trs.items():
+        mine = regions(ours, c, db.ICplxTrans(t, ours.dbu))
+        for kn, kr in kit_regs.items():
+            area = sum((mine[L] ^ kr[L]).area() for L in layers) * ours.dbu ** 2
+            if best is None or area < best[0]:
+                best = (area, kn, tn)
+    res[c.name] = {"min_xor_um2": round(best[0], 4), "kit_cell": best[1], "orientation": best[2],
+                   "equal": best[0] == 0}
+print(json.dumps(res))
+"""
+
+
+def compare(gds: Path) -> dict:
+    """{obtick cell: {min_xor_um2, kit_cell, orientation, equal}} for every top cell in gds."""
+    kit_gds = kit.stdcell() / "gds" / "sg13g2_stdcell.gds"
+    p = subprocess.run([kit.eda_python(), "-c", SCRIPT, str(gds), str(kit_gds), json.dumps(LAYERS)],
+                       capture_output=True, text=True)
+    if p.returncode:
+        raise kit.KitError(f"KLayout XOR failed: {p.stderr.strip().splitlines()[-1] if p.stderr else p.returncode}")
+    return json.loads(p.stdout.strip().splitlines()[-1])

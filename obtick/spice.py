@@ -1,0 +1,100 @@
+"""Run ngspice decks with the kit's .spiceinit beside them; parse wrdata output.
+
+Each deck runs in its own work directory (under build/) holding a copy of the kit
+.spiceinit, with PDK=ihp-sg13g2 and PDK_ROOT in the environment (kit.spice_env()).
+"""
+import concurrent.futures as cf
+import os
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+DATA = "out.dat"          # the name every deck template writes with wrdata
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def spiceinit() -> Path:
+    p = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    if not p.exists():
+        raise kit.KitError(f"kit .spiceinit missing: {p}")
+    return p
+
+
+def default_jobs() -> int:
+    """Parallel ngspice runs (each uses about two threads); OBTICK_JOBS overrides."""
+    try:
+        return max(1, int(os.environ.get("OBTICK_JOBS", "2")))
+    except ValueError:
+        raise SpiceError("OBTICK_JOBS must be an integer") from None
+
+
+@dataclass
+class Result:
+    work: Path
+    data: dict            # vector name (lower case) -> numpy array; 'time' or the sweep vector
+    seconds: float
+
+
+def run(deck: str, work_dir, timeout: float = 1800) -> Result:
+    """Write `deck` to work_dir/deck.cir, run ngspice -b, parse work_dir/out.dat."""
+    exe = kit.tool("ngspice")
+    work = Path(work_dir)
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(spiceinit(), work / ".spiceinit")
+    (work / DATA).unlink(missing_ok=True)
+    (work / "deck.cir").write_text(deck)
+    t0 = time.time()
+    try:
+        p = subprocess.run([exe, "-b", "deck.cir"], cwd=work, env=kit.spice_env(),
+                           capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice timed out after {timeout:.0f} s in {work}") from None
+    log = p.stdout + p.stderr
+    (work / "ngspice.log").write_text(log)
+    if p.returncode != 0 or not (work / DATA).exists():
+        first = next((l.strip() for l in log.splitlines() if "error" in l.lower()), f"rc={p.returncode}")
+        raise SpiceError(f"ngspice failed in {work}: {first}")
+    return Result(work, read_wrdata(work / DATA), time.time() - t0)
+
+
+def run_many(jobs_list, jobs=None, progress=None):
+    """Run [(deck, work_dir), ...] in parallel; results in the input order.
+
+    progress(done, total, work_dir) is called as runs finish.
+    """
+    jobs = jobs or default_jobs()
+    out = [None] * len(jobs_list)
+    with cf.ThreadPoolExecutor(jobs) as ex:
+        futs = {ex.submit(run, d, w): i for i, (d, w) in enumerate(jobs_list)}
+        for n, f in enumerate(cf.as_completed(futs), 1):
+            i = futs[f]
+            out[i] = f.result()
+            if progress:
+                progress(n, len(jobs_list), jobs_list[i][1])
+    return out
+
+
+def read_wrdata(path) -> dict:
+    """Parse wrdata written with `set wr_singlescale` and `set wr_vecnames`."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"{path}: empty wrdata file")
+    names = [n.lower() for n in lines[0].split()]
+    try:
+        arr = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as e:
+        raise SpiceError(f"{path}: malformed wrdata ({e})") from None
+    if arr.shape[1] != len(names):
+        raise SpiceError(f"{path}: {len(names)} names but {arr.shape[1]} columns "
+                         "(deck must set wr_singlescale and wr_vecnames)")
+    return {n: arr[:, i] for i, n in enumerate(names)}
