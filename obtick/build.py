@@ -26,10 +26,13 @@ def write_gds(path: Path, gcells):
         lib.add(c)
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
+        with open(tmp, "wb"):            # fail here, cleanly, before gdstk prints its own error
+            pass
         lib.write_gds(str(tmp))
         os.replace(tmp, path)
     except OSError as e:
-        tmp.unlink(missing_ok=True)
+        if tmp.is_file():
+            tmp.unlink()
         raise BuildError(f"cannot write {path}: {e.strerror or e}") from None
 
 

@@ -1,0 +1,61 @@
+"""Per-cell bench data: pin wiring in the benches and the fclk,max bisection bracket.
+
+Pin roles: 'clk' (clock input), 'out' (measured output, loaded by the kit sg13g2_inv_4
+input), 'vdd' / 'vss' (tied), 'rst_b' (low for the first ns, then high), 'rst' (its
+complement), '=PIN' (wired to the cell's own PIN), 'node' (a net left to the cell).
+Defaults: an input named CLK is 'clk', the first output is 'out', other outputs are
+'node'; any other input must be listed in PIN_ROLES (no silent guess).
+"""
+from .. import cells
+
+PIN_ROLES = {
+    # family prefix or cell name -> roles of the inputs other than CLK
+    "obt_div2r": {"RESET_B": "rst_b"},
+    "obt_div2en": {"EN": "vdd"},
+}
+
+# fclk,max bisection bracket per cell, Hz (lo must divide, hi must fail, at that corner);
+# re-checked at every run, and widened by factors of 1.5 if the check fails.
+FMAX_BRACKET = {
+    "obt_div2_1": {"typ": (2.5e9, 5.5e9), "slow": (1.3e9, 3.2e9), "fast": (3.0e9, 8.0e9)},
+    "sg13g2_dfrbp_1": {"typ": (1.5e9, 4.5e9), "slow": (0.8e9, 2.8e9), "fast": (2.0e9, 6.0e9)},
+}
+DEFAULT_BRACKET = (0.5e9, 10e9)
+
+
+def bracket(cell: str, corner: str):
+    return FMAX_BRACKET.get(cell, {}).get(corner, DEFAULT_BRACKET)
+
+
+def _override(name: str) -> dict:
+    best = {}
+    for key in sorted(PIN_ROLES, key=len):
+        if name == key or name.startswith(key + "_"):
+            best = PIN_ROLES[key]
+    return best
+
+
+class BenchDataError(RuntimeError):
+    pass
+
+
+def roles(name: str) -> dict:
+    """Bench roles of every signal pin of an obtick cell."""
+    cdef = cells.get(name)
+    over = _override(name)
+    out, seen_out = {}, False
+    for pin, d in cdef.pins.items():
+        if pin in over:
+            out[pin] = over[pin]
+        elif d == "input" and pin == "CLK":
+            out[pin] = "clk"
+        elif d == "output" and not seen_out:
+            out[pin], seen_out = "out", True
+        elif d == "output":
+            out[pin] = "node"
+        else:
+            raise BenchDataError(f"{name}: no bench role for input {pin}; add it to "
+                                 "obtick/benches/celldata.py PIN_ROLES")
+    if sorted(out.values()).count("clk") != 1 or list(out.values()).count("out") != 1:
+        raise BenchDataError(f"{name}: needs exactly one 'clk' and one 'out' pin, got {out}")
+    return out

@@ -1,0 +1,99 @@
+"""Devices under test: an obtick cell or the kit reference, extracted and wired by pin name.
+
+A chain "A+B" feeds the output of A into the clock pin of B; the last output is loaded.
+"""
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import build, cells, extract, kitref
+from . import celldata
+
+MEASURE = build.BUILD / "measure"
+
+
+@dataclass
+class Stage:
+    cell: str
+    netlist: Path          # Magic-extracted SPICE (one .subckt cell)
+    ports: list            # Magic port order
+    roles: dict            # signal pin -> role (celldata)
+    verilog: list          # Verilog files holding module `cell`
+    info: dict             # build info (sites, area) or {} for the kit cell
+
+    def transistors(self) -> int:
+        return sum(1 for l in self.netlist.read_text().splitlines() if l[:1] in "Xx")
+
+
+_cache = {}
+
+
+def stage(name: str, mode: str = "rc") -> Stage:
+    """Build (obtick cell) or copy (kit reference) the GDS under build/, then extract it."""
+    key = (name, mode)
+    if key in _cache:
+        return _cache[key]
+    out = MEASURE / "extract"
+    if name == kitref.REF_CELL:
+        net = kitref.ref_netlist(out, mode)
+        st = Stage(name, net, extract.ports(net, name), dict(kitref.REF_ROLES),
+                   kitref.kit_verilog(), {})
+    else:
+        cdef = cells.get(name)
+        _, info = build.build_cell(cdef)
+        net = extract.extract(name, build.BUILD / f"{name}.gds", out, mode)
+        st = Stage(name, net, extract.ports(net, name), celldata.roles(name),
+                   [build.BUILD / f"{name}.v"], info)
+    missing = set(st.roles) - set(st.ports)
+    if missing:
+        raise extract.ExtractError(f"{st.netlist.name}: pins {sorted(missing)} of {name} not among "
+                                   f"the extracted ports {st.ports}")
+    _cache[key] = st
+    return st
+
+
+def chain(spec: str, mode: str = "rc") -> list:
+    """'obt_ckrx_1+obt_div2_1' -> [Stage, Stage]."""
+    names = [n.strip() for n in spec.split("+")]
+    if not all(names):
+        raise cells.UnknownCell(f"malformed chain '{spec}' (use A+B)")
+    return [stage(n, mode) for n in names]
+
+
+def with_netlist(st: Stage, netlist: Path) -> Stage:
+    """The same stage simulated from another (e.g. damaged) netlist."""
+    return Stage(st.cell, Path(netlist), extract.ports(netlist, st.cell), st.roles, st.verilog, st.info)
+
+
+def wire(stages) -> list:
+    """Per stage: signal pin -> bench node ('clk', 'n1'.., 'qout', 'vdd', 'vss', 'rst_b', 'rst',
+    or a private node 's<k>_<PIN>')."""
+    out = []
+    for k, st in enumerate(stages):
+        cin = "clk" if k == 0 else f"n{k}"
+        cout = "qout" if k == len(stages) - 1 else f"n{k + 1}"
+        m = {}
+        for pin, role in st.roles.items():
+            if role == "clk":
+                m[pin] = cin
+            elif role == "out":
+                m[pin] = cout
+            elif role in ("vdd", "vss", "rst_b", "rst"):
+                m[pin] = role
+            elif role == "node":
+                m[pin] = f"s{k}_{pin}".lower()
+            elif role.startswith("="):
+                other = role[1:]
+                if other not in st.roles:
+                    raise celldata.BenchDataError(f"{st.cell}: role {role} names no pin")
+                m[pin] = None          # resolved below
+            else:
+                raise celldata.BenchDataError(f"{st.cell}: unknown bench role '{role}' for {pin}")
+        for pin, role in st.roles.items():
+            if m[pin] is None:
+                m[pin] = m[role[1:]] or f"s{k}_{role[1:]}".lower()
+        out.append(m)
+    return out
+
+
+def uses(wiring, node: str) -> bool:
+    return any(node in m.values() for m in wiring)

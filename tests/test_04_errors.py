@@ -1,0 +1,59 @@
+"""Level 4: clear one-line errors on bad input, and nothing already built is lost."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run(args, env=None, **kw):
+    e = dict(os.environ)
+    e.update(env or {})
+    for k, v in list(e.items()):
+        if v is None:
+            del e[k]
+    return subprocess.run([sys.executable, "-m", "obtick.cli", *args], cwd=ROOT, env=e,
+                          capture_output=True, text=True, **kw)
+
+
+def one_line_error(p, *words):
+    assert p.returncode != 0
+    lines = [l for l in p.stderr.splitlines() if l.strip()]
+    assert len(lines) == 1, p.stderr
+    assert lines[0].startswith("obtick: error:")
+    for w in words:
+        assert w in lines[0], (w, lines[0])
+
+
+def test_unknown_cell(tmp_path):
+    one_line_error(run(["build", "obt_nosuch_1", "--out", str(tmp_path)]), "obt_nosuch_1", "unknown cell")
+
+
+def test_missing_pdk_root():
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    p = subprocess.run([sys.executable, "-m", "obtick.cli", "check", "obt_div2_1"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    one_line_error(p, "PDK_ROOT")
+
+
+def test_missing_kit_python(tmp_path):
+    p = run(["check", "obt_div2_1"], env={"PYTHON_EXE": str(tmp_path / "no_python")})
+    one_line_error(p, "PYTHON_EXE")
+
+
+def test_gds_write_failure_keeps_what_was_built(tmp_path):
+    assert run(["build", "obt_div2_1", "--out", str(tmp_path)]).returncode == 0
+    gds = tmp_path / "obt_div2_1.gds"
+    before = gds.read_bytes()
+    (tmp_path / "obt_div2_1.gds.tmp").mkdir()          # the next write cannot create its file
+    p = run(["build", "obt_div2_1", "--out", str(tmp_path)])
+    one_line_error(p, "cannot write", "obt_div2_1.gds")
+    assert gds.read_bytes() == before
+
+
+def test_malformed_row_is_named():
+    from obtick.celldef import CellDef
+    import pytest
+    with pytest.raises(ValueError, match="malformed row"):
+        CellDef("x", "VDD [A] [B] Y", "VSS [A] [B] Y", {}, "", "").columns()
