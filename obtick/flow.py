@@ -1,0 +1,661 @@
+"""`obtick flow`: a clock-generation block with every obtick cell, placed and routed by
+OpenROAD-flow-scripts beside the shipped sg13g2 cells, then signed off with the kit's own
+DRC and LVS decks and OpenSTA at the typ and slow corners.
+
+The block (tests/cases/obtick_block.v) and its constraints (flow/constraint.sdc) are generated
+from the cell list by `obtick flow gen`; both are committed and a test checks they are current.
+
+Pin roles (generic over the cell list, see ``roles``):
+  * a cell with a ``CLK`` pin is a clocked divider: CLK is fed by a clock, every other input is
+    a control pin fed by a kit register of the config shift register, every output is a divided
+    clock (a generated clock in the SDC) except the modulus outputs in DATA_OUTPUTS;
+  * a cell of a RECEIVER_FAMILIES family takes the block's clock port on its first input and
+    gives the block's internal clock ck0;
+  * any other cell without CLK is a clock buffer on a divided clock; its first input is the
+    clock, its output leaves the block on a ckout port.
+Cells with MODIN/MODOUT/FOUT are chained as a programmable divider (stage i+1 is clocked by
+stage i's FOUT, and gives stage i its MODIN).  Every clock output also clocks a kit monitor
+flop, so every divided clock reaches a timed endpoint.
+"""
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cells, kit
+
+ROOT = Path(__file__).resolve().parent.parent
+FLOW_DIR = ROOT / "flow"
+BLOCK_V = ROOT / "tests" / "cases" / "obtick_block.v"
+SDC = FLOW_DIR / "constraint.sdc"
+CONFIG = FLOW_DIR / "config.mk"
+BUILD = ROOT / "build"
+LEF = ROOT / "lef" / "obtick.lef"
+LIB_DIR = ROOT / "lib"
+TOP = "obtick_block"
+PLATFORM = "ihp-sg13g2"
+
+CLK_PERIOD = 2.5          # ns, the block's input clock (400 MHz)
+IO_PCT = 0.2              # input/output delays, fraction of the period
+CHAIN_STAGES = 3          # at least this many stages in the MODIN/MODOUT chain
+
+# Generated-clock ratio of a clocked family's clock outputs.  A dual-modulus cell is given its
+# smallest ratio (2 for a 2/3 cell, 4 for a 4/5 cell): the shortest period is the worst case.
+DIVIDE_BY = {"obt_div2": 2, "obt_div2r": 2, "obt_div2en": 2, "obt_tspc2": 2, "obt_tspc2r": 2,
+             "obt_dm23": 2, "obt_dm45": 4}
+RECEIVER_FAMILIES = ("obt_ckrx",)
+DATA_OUTPUTS = ("MODOUT",)
+CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
+STA_CORNERS = ("typ", "slow")
+ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def family(name):
+    return re.sub(r"_\d+$", "", name)
+
+
+# ---------------------------------------------------------------------------------------------
+# The block plan, generated from the cell list
+# ---------------------------------------------------------------------------------------------
+
+@dataclass
+class Inst:
+    name: str
+    cell: str
+    conns: dict = field(default_factory=dict)    # pin -> net, in the cell's pin order
+    clock_in: str = ""                           # the pin that takes the clock
+    ck_clock: str = ""                           # name of the SDC clock at that pin
+
+
+@dataclass
+class Plan:
+    insts: list = field(default_factory=list)
+    cfg: list = field(default_factory=list)       # (net, "inst/pin") control bits
+    gen_clocks: list = field(default_factory=list)   # (name, inst, src pin, out pin, ratio)
+    monitors: list = field(default_factory=list)  # (clock net, clock name)
+    ckout: list = field(default_factory=list)     # (net, clock name)
+    dout: list = field(default_factory=list)      # (net, clock name)
+
+
+def roles(cdef):
+    """'divider' | 'receiver' | 'buffer', the clock input pin, control inputs, outputs."""
+    ins = [p for p, d in cdef.pins.items() if d == "input"]
+    outs = [p for p, d in cdef.pins.items() if d == "output"]
+    if not ins or not outs:
+        raise FlowError(f"{cdef.name}: needs at least one input and one output pin")
+    if "CLK" in cdef.pins:
+        fam = family(cdef.name)
+        if fam not in DIVIDE_BY:
+            raise FlowError(f"{cdef.name}: clocked family {fam} has no generated-clock ratio; "
+                            f"add it to obtick.flow.DIVIDE_BY")
+        return "divider", "CLK", [p for p in ins if p != "CLK"], outs
+    kind = "receiver" if family(cdef.name) in RECEIVER_FAMILIES else "buffer"
+    return kind, ins[0], ins[1:], outs
+
+
+def plan(cell_list=None):
+    cl = list(cell_list if cell_list is not None else cells.CELLS.values())
+    if not cl:
+        raise FlowError("the cell list is empty")
+    p = Plan()
+    byrole = {"receiver": [], "divider": [], "buffer": []}
+    for c in cl:
+        byrole[roles(c)[0]].append(c)
+
+    def inst(cdef, name, clock_net, clock_name):
+        kind, ckpin, ctrl, outs = roles(cdef)
+        i = Inst(name=name, cell=cdef.name, clock_in=ckpin, ck_clock=clock_name)
+        for pin in cdef.pins:
+            if pin == ckpin:
+                i.conns[pin] = clock_net
+            elif pin in outs:
+                i.conns[pin] = f"{name}_{pin.lower()}"
+        for pin in ctrl:
+            if pin not in i.conns:
+                net = f"cfg[{len(p.cfg)}]"
+                p.cfg.append((net, f"{name}/{pin}"))
+                i.conns[pin] = net
+        p.insts.append(i)
+        return i
+
+    bycell = {c.name: c for c in cl}
+
+    def clock_outputs(i, kind):
+        """Register the clock outputs of i; returns {pin: (net, clock name)}."""
+        cdef = bycell[i.cell]
+        res = {}
+        for pin in roles(cdef)[3]:
+            net = i.conns[pin]
+            if kind == "divider" and pin in DATA_OUTPUTS:
+                continue
+            if kind == "divider":
+                name = net
+                p.gen_clocks.append((name, i.name, i.clock_in, pin, DIVIDE_BY[family(i.cell)]))
+            else:
+                name = i.ck_clock          # a buffer/receiver passes its clock through
+            p.monitors.append((net, name))
+            res[pin] = (net, name)
+        return res
+
+    # 1. clock receivers: the first one gives ck0
+    ck0, ck0_name = "clk", "clk"
+    for k, c in enumerate(byrole["receiver"]):
+        i = inst(c, f"u_{c.name}", "clk", "clk")
+        outs = clock_outputs(i, "receiver")
+        if k == 0:
+            ck0, ck0_name = next(iter(outs.values()))
+    # 2. the programmable divider chain (cells with MODIN, MODOUT and FOUT)
+    chain_cells = [c for c in byrole["divider"] if {"MODIN", "MODOUT", "FOUT"} <= set(c.pins)]
+    stages = list(chain_cells)
+    while chain_cells and len(stages) < CHAIN_STAGES:
+        stages.append(chain_cells[0])
+    chain = []
+    ck, ckname = ck0, ck0_name
+    for s, c in enumerate(stages):
+        i = Inst(name=f"u_chain{s}_{c.name}", cell=c.name, clock_in="CLK", ck_clock=ckname)
+        for pin in c.pins:
+            i.conns[pin] = {"CLK": ck}.get(pin, f"{i.name}_{pin.lower()}")
+        chain.append(i)
+        ck = i.conns["FOUT"]
+        ckname = ck
+    for s, i in enumerate(chain):       # MODIN from the next stage; the last stage's from a register
+        if s + 1 < len(chain):
+            i.conns["MODIN"] = chain[s + 1].conns["MODOUT"]
+    for s, i in enumerate(chain):
+        c = next(x for x in chain_cells if x.name == i.cell)
+        for pin in roles(c)[2]:
+            if pin == "MODIN" and s + 1 < len(chain):
+                continue
+            net = f"cfg[{len(p.cfg)}]"
+            p.cfg.append((net, f"{i.name}/{pin}"))
+            i.conns[pin] = net
+        p.insts.append(i)
+        clock_outputs(i, "divider")
+    if chain:
+        p.dout.append((chain[0].conns["MODOUT"], chain[0].ck_clock))
+    # 3. the bank of dividers, all clocked by ck0
+    for c in byrole["divider"]:
+        if c in chain_cells:
+            continue
+        i = inst(c, f"u_{c.name}", ck0, ck0_name)
+        clock_outputs(i, "divider")
+        for pin in roles(c)[3]:
+            if pin in DATA_OUTPUTS:
+                p.dout.append((i.conns[pin], ck0_name))
+    # 4. clock buffers on the chain output (or the first divided clock) drive the ckout ports
+    if chain:
+        src, srcname = chain[-1].conns["FOUT"], chain[-1].conns["FOUT"]
+    elif p.gen_clocks:
+        src = srcname = p.gen_clocks[0][0]
+    else:
+        src, srcname = ck0, ck0_name
+    for c in byrole["buffer"]:
+        i = inst(c, f"u_{c.name}", src, srcname)
+        for pin, (net, name) in clock_outputs(i, "buffer").items():
+            p.ckout.append((net, name))
+    missing = {c.name for c in cl} - {i.cell for i in p.insts}
+    if missing:
+        raise FlowError(f"the block plan lost cells: {sorted(missing)}")
+    return p
+
+
+def render_verilog(p):
+    n_cfg, n_mon = len(p.cfg), len(p.monitors)
+    L = [f"// {TOP}: clock-generation block with every obtick cell, for the ORFS flow (flow/).",
+         "// GENERATED by `obtick flow gen` from the obtick cell list: do not edit by hand.",
+         "// clk -> clock receiver -> ck0 -> programmable divider chain and a bank of dividers;",
+         "// control pins come from a config shift register (kit flops); every divided clock",
+         "// clocks a kit monitor flop (mon[]); the clock buffers drive ckout[].",
+         f"module {TOP} (clk, rst_n, cfg_en, cfg_si, mon"
+         + (", ckout" if p.ckout else "") + (", dout" if p.dout else "") + ");",
+         "  input clk, rst_n, cfg_en, cfg_si;",
+         f"  output [{n_mon - 1}:0] mon;"]
+    if p.ckout:
+        L.append(f"  output [{len(p.ckout) - 1}:0] ckout;")
+    if p.dout:
+        L.append(f"  output [{len(p.dout) - 1}:0] dout;")
+    if n_cfg:
+        L += [f"  reg [{n_cfg - 1}:0] cfg;",
+              "  // config shift register (kit flops), one bit per control pin:"]
+        L += [f"  //   cfg[{k}] -> {target}" for k, (_, target) in enumerate(p.cfg)]
+        sh = f"{{cfg[{n_cfg - 2}:0], cfg_si}}" if n_cfg > 1 else "cfg_si"
+        L += ["  always @(posedge clk or negedge rst_n)",
+              f"    if (!rst_n) cfg <= {n_cfg}'b0;",
+              f"    else if (cfg_en) cfg <= {sh};"]
+    nets = sorted({n for i in p.insts for n in i.conns.values()
+                   if n not in ("clk",) and not n.startswith("cfg[")})
+    if nets:
+        L.append("  wire " + ", ".join(nets) + ";")
+    L.append(f"  reg [{n_mon - 1}:0] mon_q;")
+    L.append("  assign mon = mon_q;")
+    for i in p.insts:
+        conns = ", ".join(f".{pin}({net})" for pin, net in i.conns.items())
+        L.append(f"  {i.cell} {i.name} ({conns});")
+    for k, (net, _) in enumerate(p.monitors):
+        L += [f"  always @(posedge {net} or negedge rst_n)",
+              f"    if (!rst_n) mon_q[{k}] <= 1'b0; else mon_q[{k}] <= ~mon_q[{k}];"]
+    for k, (net, _) in enumerate(p.ckout):
+        L.append(f"  assign ckout[{k}] = {net};")
+    for k, (net, _) in enumerate(p.dout):
+        L.append(f"  assign dout[{k}] = {net};")
+    L.append("endmodule")
+    return "\n".join(L) + "\n"
+
+
+def render_sdc(p):
+    L = [f"# Constraints of {TOP} (tests/cases/obtick_block.v).",
+         "# GENERATED by `obtick flow gen` from the obtick cell list: do not edit by hand.",
+         f"current_design {TOP}",
+         f"set clk_period {CLK_PERIOD}",
+         f"set io_delay [expr $clk_period * {IO_PCT}]",
+         "create_clock -name clk -period $clk_period [get_ports clk]",
+         "# divided clocks: one generated clock per divider clock output"]
+    for name, inst, src, out, ratio in p.gen_clocks:
+        L.append(f"create_generated_clock -name {name} -source [get_pins {inst}/{src}] "
+                 f"-divide_by {ratio} [get_pins {inst}/{out}]")
+    L.append("set_input_delay $io_delay -clock clk [get_ports {rst_n cfg_en cfg_si}]")
+    for k, (_, clock) in enumerate(p.monitors):
+        L.append(f"set_output_delay $io_delay -clock {clock} [get_ports {{mon[{k}]}}]")
+    for k, (_, clock) in enumerate(p.ckout):
+        L.append(f"set_output_delay $io_delay -clock {clock} [get_ports {{ckout[{k}]}}]")
+    for k, (_, clock) in enumerate(p.dout):
+        L.append(f"set_output_delay $io_delay -clock {clock} [get_ports {{dout[{k}]}}]")
+    L.append("set_load 0.01 [all_outputs]")
+    return "\n".join(L) + "\n"
+
+
+def gen(check=False):
+    """Write (or with check=True, compare) the block Verilog and SDC.  Returns stale paths."""
+    p = plan()
+    stale = []
+    for path, text in ((BLOCK_V, render_verilog(p)), (SDC, render_sdc(p))):
+        if not path.exists() or path.read_text() != text:
+            stale.append(path)
+            if not check:
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(text)
+    return stale
+
+
+# ---------------------------------------------------------------------------------------------
+# Running the flow
+# ---------------------------------------------------------------------------------------------
+
+def default_cores():
+    n = os.cpu_count() or 1
+    if os.environ.get("NUM_CORES"):
+        return int(os.environ["NUM_CORES"])
+    return n if os.environ.get("CI") else min(3, n)
+
+
+def flow_home():
+    fh = os.environ.get("FLOW_HOME")
+    if not fh or not (Path(fh) / "Makefile").exists():
+        raise kit.KitError("FLOW_HOME is not set or has no Makefile (OpenROAD-flow-scripts/flow)")
+    return Path(fh)
+
+
+def lib_files(lib_dir):
+    files = {c: Path(lib_dir) / f"obtick_{v}.lib" for c, v in CORNERS.items()}
+    missing = [str(f) for f in files.values() if not f.exists()]
+    if missing:
+        raise FlowError(f"obtick Liberty missing: {missing}")
+    return files
+
+
+class Run:
+    """Paths of one flow run under WORK_HOME."""
+
+    def __init__(self, work):
+        self.work = Path(work).resolve()
+        base = (PLATFORM, TOP, "base")
+        self.results = self.work.joinpath("results", *base)
+        self.reports = self.work.joinpath("reports", *base)
+        self.logs = self.work.joinpath("logs", *base)
+        self.signoff = self.work / "signoff"
+
+    @property
+    def final(self):
+        return {k: self.results / f"6_final.{k}" for k in ("gds", "odb", "v", "sdc", "spef", "def")}
+
+
+def _make(run, cores, lib_dir, masters_cdl, target, log):
+    env = dict(os.environ)
+    env["TMPDIR"] = "/tmp"                 # yosys-abc hangs with a long TMPDIR and no TERM
+    env.setdefault("TERM", "xterm")
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+           f"WORK_HOME={run.work}", f"NUM_CORES={cores}", f"OBTICK_ROOT={ROOT}",
+           f"OBTICK_LIB_DIR={Path(lib_dir).resolve()}", f"OBTICK_CDL={masters_cdl}",
+           f"FLOW_HOME={flow_home()}", target]
+    with open(log, "w") as f:
+        f.write(" ".join(cmd) + "\n")
+        f.flush()
+        r = subprocess.run(cmd, cwd=run.work, env=env, stdout=f, stderr=subprocess.STDOUT)
+    if r.returncode:
+        tail = "".join(Path(log).read_text().splitlines(True)[-25:])
+        raise FlowError(f"ORFS `make {target}` failed (rc={r.returncode}); log {log}:\n{tail}")
+
+
+def route_violations(rpt):
+    """Number of violations in a TritonRoute DRC report (empty file: 0)."""
+    text = Path(rpt).read_text() if Path(rpt).exists() else None
+    if text is None:
+        raise FlowError(f"no routing DRC report {rpt}")
+    return len(re.findall(r"^\s*violation type", text, re.M))
+
+
+def parse_odb_report(path):
+    """Lines from flow/post.tcl: INST name master status / PIN inst pin net terms wired."""
+    insts, pins = {}, []
+    for line in Path(path).read_text().splitlines():
+        f = line.split()
+        if f and f[0] == "INST":
+            insts[f[1]] = {"master": f[2], "status": f[3]}
+        elif f and f[0] == "PIN":
+            pins.append({"inst": f[1], "pin": f[2], "net": f[3], "terms": int(f[4]), "wired": f[5] == "1"})
+    return insts, pins
+
+
+def check_instances(p, insts, pins, cell_names=None):
+    """Problems (list of str): a planned obtick instance missing or of another master, a cell of
+    the library never placed, a signal pin unconnected or not routed."""
+    problems = []
+    cell_names = set(cell_names if cell_names is not None else cells.CELLS)
+    for i in p.insts:
+        got = insts.get(i.name)
+        if got is None:
+            problems.append(f"instance {i.name} ({i.cell}) missing from the routed block")
+        elif got["master"] != i.cell:
+            problems.append(f"instance {i.name} is {got['master']}, expected {i.cell}")
+        elif got["status"] not in ("PLACED", "FIRM", "LOCKED", "FIXED"):
+            problems.append(f"instance {i.name} is {got['status']}")
+    placed = {v["master"] for v in insts.values()}
+    for c in sorted(cell_names - placed):
+        problems.append(f"cell {c} has no instance in the routed block")
+    seen = {(q["inst"], q["pin"]) for q in pins}
+    for i in p.insts:
+        if i.name not in insts:
+            continue
+        for pin in i.conns:
+            if (i.name, pin) not in seen:
+                problems.append(f"pin {i.name}/{pin} has no net")
+    for q in pins:
+        if q["net"] == "-" or q["terms"] < 2:
+            problems.append(f"pin {q['inst']}/{q['pin']} is not connected (net {q['net']}, {q['terms']} terms)")
+        elif not q["wired"]:
+            problems.append(f"pin {q['inst']}/{q['pin']} net {q['net']} has no routed wire")
+    return problems
+
+
+def _metrics(run):
+    """Cell count, area, utilisation from the ORFS final report metrics."""
+    js = run.logs / "6_report.json"
+    m = json.loads(js.read_text()) if js.exists() else {}
+    out = {}
+    for key, name in (("finish__design__instance__count", "instances"),
+                      ("finish__design__instance__count__stdcell", "stdcells"),
+                      ("finish__design__instance__area", "cell_area_um2"),
+                      ("finish__design__instance__area__stdcell", "stdcell_area_um2"),
+                      ("finish__design__instance__utilization", "utilisation"),
+                      ("finish__design__die__area", "die_area_um2"),
+                      ("finish__design__core__area", "core_area_um2")):
+        if key in m:
+            out[name] = m[key]
+    return out
+
+
+def _netlist_counts(vfile):
+    """Instances by master in the routed Verilog (fillers excluded, they are not in the .v)."""
+    counts = {}
+    for m in re.finditer(r"^\s*(sg13g2_\w+|obt_\w+)\s+\S+\s*\(", Path(vfile).read_text(), re.M):
+        counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return counts
+
+
+def write_masters_cdl(out):
+    kit_cdl = kit.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
+    ob = BUILD / "obtick.cdl"
+    Path(out).write_text(kit_cdl.read_text() + "\n" + ob.read_text() + "\n")
+    return Path(out)
+
+
+def sta_corner(run, corner, lib_dir, out_dir):
+    """OpenSTA on the routed netlist with SPEF; returns the parsed result dict."""
+    p = plan()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    kit_lib = kit.stdcell() / "lib" / f"sg13g2_stdcell_{CORNERS[corner]}.lib"
+    env = dict(os.environ)
+    env.update({
+        "OBT_LIBS": f"{kit_lib} {lib_files(lib_dir)[corner]}",
+        "OBT_NETLIST": str(run.final["v"]), "OBT_TOP": TOP,
+        "OBT_SDC": str(SDC), "OBT_SPEF": str(run.final["spef"]),
+        "OBT_INSTS": " ".join(i.name for i in p.insts),
+        "OBT_CTRL_PINS": " ".join(t for _, t in p.cfg),
+        "OBT_DATA_OUT": " ".join(f"{i.name}/{pin}" for i in p.insts for pin in i.conns
+                                 if pin in DATA_OUTPUTS),
+        "OBT_CLOCK_PINS": " ".join(f"{i.name}/{i.clock_in}" for i in p.insts),
+        "OBT_GEN_CLOCKS": " ".join(g[0] for g in p.gen_clocks),
+        "OBT_OUT": str(out_dir / "result.txt"),
+    })
+    log = out_dir / "sta.log"
+    with open(log, "w") as f:
+        r = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "sta.tcl")],
+                           env=env, stdout=f, stderr=subprocess.STDOUT)
+    res_file = out_dir / "result.txt"
+    if r.returncode or not res_file.exists():
+        raise FlowError(f"OpenSTA ({corner}) failed rc={r.returncode}; see {log}")
+    return parse_sta(res_file.read_text())
+
+
+def parse_sta(text):
+    res = {"problems": [], "unconstrained": []}
+    for line in text.splitlines():
+        f = line.split(None, 1)
+        if not f:
+            continue
+        if f[0] in ("wns_setup", "wns_hold", "tns_setup", "tns_hold"):
+            res[f[0]] = float(f[1])
+        elif f[0] == "PROBLEM":
+            res["problems"].append(f[1])
+        elif f[0] == "UNCONSTRAINED":
+            res["unconstrained"].append(f[1])
+        elif f[0] == "CLOCKS":
+            res["clocks"] = int(f[1])
+    return res
+
+
+def lvs_damage(cdl_in, cdl_out, inst):
+    """Negative control: in the routed CDL, swap the first two nets of instance `inst`."""
+    lines = Path(cdl_in).read_text().splitlines()
+    for k, line in enumerate(lines):
+        f = line.split()
+        if f and f[0].lstrip("X").lower() in (inst.lower(), inst.lower().replace("/", "_")) \
+                and f[0].upper().startswith("X"):
+            # continuation lines ('+') are not used by write_cdl for short instance lines
+            f[1], f[2] = f[2], f[1]
+            lines[k] = " ".join(f)
+            Path(cdl_out).write_text("\n".join(lines) + "\n")
+            return f"swapped the first two nets of {inst} in the routed CDL"
+    raise FlowError(f"instance {inst} not found in {cdl_in}")
+
+
+def input_hash(lib_dir):
+    """Hash of everything the flow reads from the repo (to reuse a run in the tests)."""
+    h = hashlib.sha256()
+    for f in sorted([BLOCK_V, SDC, CONFIG, LEF, BUILD / "obtick.gds", BUILD / "obtick.cdl",
+                     FLOW_DIR / "post.tcl", FLOW_DIR / "sta.tcl", Path(__file__)]
+                    + sorted(Path(lib_dir).glob("obtick_*.lib"))):
+        h.update(str(f.name).encode())
+        h.update(f.read_bytes() if f.exists() else b"<missing>")
+    return h.hexdigest()
+
+
+def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, progress=print):
+    """The whole flow; returns the result dict (also in WORK/result.json)."""
+    t_all, t_wall = time.monotonic(), time.time()
+    cores = cores or default_cores()
+    lib_dir = Path(lib_dir or LIB_DIR).resolve()
+    work = Path(work or os.environ.get("OBTICK_FLOW_WORK") or BUILD / "flow")
+    res = {"cores": cores, "lib_dir": str(lib_dir), "steps": {}, "problems": [],
+           "provisional_lib": lib_dir != LIB_DIR.resolve()}
+    lib_files(lib_dir)
+    stale = gen(check=True)
+    if stale:
+        raise FlowError(f"stale generated files {[str(s.relative_to(ROOT)) for s in stale]}: "
+                        f"run `obtick flow gen`")
+    if not all((BUILD / f).exists() for f in ("obtick.gds", "obtick.cdl")) or not LEF.exists():
+        from . import build
+        build.build("all", progress=lambda s: None)
+    if work.exists():
+        shutil.rmtree(work)
+    run = Run(work)
+    run.work.mkdir(parents=True)
+    run.signoff.mkdir()
+    res["input_hash"] = input_hash(lib_dir)
+    masters = write_masters_cdl(run.signoff / "masters.cdl")
+
+    def step(name, fn):
+        t = time.monotonic()
+        progress(f"[flow] {name} ...")
+        out = fn()
+        dt = round(time.monotonic() - t, 1)
+        res["steps"][name] = dt
+        progress(f"[flow] {name}: {dt} s")
+        return out
+
+    for s in ORFS_STEPS:
+        step(f"orfs_{s}", lambda s=s: _make(run, cores, lib_dir, masters, s, run.signoff / f"make_{s}.log"))
+        if stop_after == s:
+            return res
+    fh = flow_home()
+    res["flow_home_untouched"] = not any(
+        p.stat().st_mtime > t_wall for p in _walk_files(fh))
+
+    res["route_violations"] = route_violations(run.reports / "5_route_drc.rpt")
+    if res["route_violations"]:
+        res["problems"].append(f"routing ends with {res['route_violations']} DRC violations")
+
+    cdl = run.signoff / f"{TOP}.cdl"
+    odb_rpt = run.signoff / "obtick_insts.txt"
+
+    def post():
+        env = dict(os.environ, OBT_ODB=str(run.final["odb"]), OBT_MASTERS=str(masters),
+                   OBT_CDL=str(cdl), OBT_REPORT=str(odb_rpt))
+        with open(run.signoff / "post.log", "w") as f:
+            r = subprocess.run([kit.tool("openroad"), "-no_init", "-no_splash", "-exit",
+                                str(FLOW_DIR / "post.tcl")], env=env, stdout=f, stderr=subprocess.STDOUT)
+        if r.returncode or not cdl.exists() or not odb_rpt.exists():
+            raise FlowError(f"openroad post.tcl failed rc={r.returncode}; see {run.signoff / 'post.log'}")
+    step("cdl_and_pins", post)
+    p = plan()
+    insts, pins = parse_odb_report(odb_rpt)
+    res["obtick_instances"] = {k: v["master"] for k, v in insts.items()}
+    probs = check_instances(p, insts, pins)
+    res["instance_problems"] = probs
+    res["problems"] += probs
+
+    from . import drc, lvs
+    d = step("kit_drc", lambda: drc.run(run.final["gds"], TOP, run.signoff / "drc"))
+    res["drc"] = {"errors": d["errors"], "rc": d["rc"]}
+    if d["errors"] or d["rc"]:
+        res["problems"].append(f"kit DRC: {d['errors']} (rc={d['rc']})")
+    full_cdl = run.signoff / f"{TOP}_lvs.cdl"
+    full_cdl.write_text(masters.read_text() + "\n" + cdl.read_text())
+    lv = step("kit_lvs", lambda: lvs.run(run.final["gds"], full_cdl, TOP, run.signoff / "lvs", deep=True))
+    res["lvs_match"] = lv["match"]
+    if not lv["match"]:
+        res["problems"].append(f"kit LVS: netlists don't match ({lv['log']})")
+    res["sta"] = {}
+    for corner in STA_CORNERS:
+        s = step(f"sta_{corner}", lambda c=corner: sta_corner(run, c, lib_dir, run.signoff / f"sta_{c}"))
+        res["sta"][corner] = s
+        res["problems"] += [f"STA {corner}: {x}" for x in s["problems"]]
+        res["problems"] += [f"STA {corner}: unconstrained obtick endpoint {x}" for x in s["unconstrained"]]
+    res["metrics"] = _metrics(run)
+    res["netlist_counts"] = _netlist_counts(run.final["v"])
+    res["total_s"] = round(time.monotonic() - t_all, 1)
+    res["ok"] = not res["problems"]
+    (run.work / "result.json").write_text(json.dumps(res, indent=1))
+    return res
+
+
+def _walk_files(root):
+    for dirpath, dirs, files in os.walk(root):
+        for f in files:
+            p = Path(dirpath) / f
+            if not p.is_symlink():
+                yield p
+
+
+def summary(res):
+    L = [f"obtick flow ({TOP}, NUM_CORES={res['cores']}, lib {res['lib_dir']}"
+         + (", PROVISIONAL Liberty" if res.get("provisional_lib") else "") + ")"]
+    for k, v in res["steps"].items():
+        L.append(f"  {k:<16} {v:8.1f} s")
+    if "total_s" in res:
+        L.append(f"  {'total':<16} {res['total_s']:8.1f} s")
+    m = res.get("metrics", {})
+    if m:
+        L.append("  " + ", ".join(f"{k} {v}" for k, v in m.items()))
+    if "route_violations" in res:
+        L.append(f"  routing DRC violations: {res['route_violations']}")
+    if "drc" in res:
+        L.append(f"  kit DRC (--no_density): {sum(res['drc']['errors'].values())} items {res['drc']['errors']}")
+    if "lvs_match" in res:
+        L.append(f"  kit LVS (deep): {'match' if res['lvs_match'] else 'MISMATCH'}")
+    for c, s in res.get("sta", {}).items():
+        L.append(f"  STA {c}: WNS setup {s.get('wns_setup')} ns, hold {s.get('wns_hold')} ns, "
+                 f"{s.get('clocks')} clocks, unconstrained obtick endpoints {len(s['unconstrained'])}")
+    if "obtick_instances" in res:
+        L.append(f"  obtick instances: {len(res['obtick_instances'])} "
+                 f"({len(set(res['obtick_instances'].values()))} cells of {len(cells.CELLS)})")
+    for pr in res.get("problems", []):
+        L.append(f"  PROBLEM: {pr}")
+    L.append("  RESULT: " + ("PASS" if res.get("ok") else "FAIL"))
+    return "\n".join(L)
+
+
+# ---------------------------------------------------------------------------------------------
+# command line
+# ---------------------------------------------------------------------------------------------
+
+def _cmd(a):
+    if a.action == "gen":
+        stale = gen(check=a.check)
+        for s in stale:
+            print(("stale: " if a.check else "wrote: ") + str(s.relative_to(ROOT)))
+        return 1 if (a.check and stale) else 0
+    if a.action == "plan":
+        p = plan()
+        for i in p.insts:
+            print(f"{i.name:<28} {i.cell:<14} " + " ".join(f"{k}={v}" for k, v in i.conns.items()))
+        return 0
+    res = run_flow(work=a.work, cores=a.cores, lib_dir=a.lib_dir, stop_after=a.stop_after)
+    print(summary(res))
+    return 0 if res.get("ok") else 1
+
+
+from . import cli  # noqa: E402
+
+
+@cli.register
+def add(sub):
+    p = sub.add_parser("flow", help="ORFS block with every cell, kit DRC/LVS, OpenSTA (see flow/)")
+    p.add_argument("action", choices=["run", "gen", "plan"], nargs="?", default="run")
+    p.add_argument("--check", action="store_true", help="gen: fail if the generated files are stale")
+    p.add_argument("--cores", type=int, default=None, help="NUM_CORES (default: $NUM_CORES, nproc in CI, else <=3)")
+    p.add_argument("--work", default=None, help="WORK_HOME (default build/flow)")
+    p.add_argument("--lib-dir", default=None, help="folder of obtick_<corner>.lib (default lib/)")
+    p.add_argument("--stop-after", choices=ORFS_STEPS, default=None)
+    p.set_defaults(func=_cmd)
