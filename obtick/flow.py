@@ -429,7 +429,7 @@ def write_masters_cdl(out):
     return Path(out)
 
 
-def sta_corner(run, corner, lib_dir, out_dir):
+def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
     """OpenSTA on the routed netlist with SPEF; returns the parsed result dict."""
     p = plan()
     out_dir = Path(out_dir)
@@ -439,11 +439,8 @@ def sta_corner(run, corner, lib_dir, out_dir):
     env.update({
         "OBT_LIBS": f"{kit_lib} {lib_files(lib_dir)[corner]}",
         "OBT_NETLIST": str(run.final["v"]), "OBT_TOP": TOP,
-        "OBT_SDC": str(SDC), "OBT_SPEF": str(run.final["spef"]),
+        "OBT_SDC": str(sdc), "OBT_SPEF": str(run.final["spef"]),
         "OBT_INSTS": " ".join(i.name for i in p.insts),
-        "OBT_CTRL_PINS": " ".join(t for _, t in p.cfg),
-        "OBT_DATA_OUT": " ".join(f"{i.name}/{pin}" for i in p.insts for pin in i.conns
-                                 if pin in DATA_OUTPUTS),
         "OBT_CLOCK_PINS": " ".join(f"{i.name}/{i.clock_in}" for i in p.insts),
         "OBT_GEN_CLOCKS": " ".join(g[0] for g in p.gen_clocks),
         "OBT_OUT": str(out_dir / "result.txt"),
@@ -501,8 +498,9 @@ def input_hash(lib_dir):
     return h.hexdigest()
 
 
-def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, progress=print):
-    """The whole flow; returns the result dict (also in WORK/result.json)."""
+def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=False, progress=print):
+    """The whole flow; returns the result dict (also in WORK/result.json).
+    signoff_only: keep the ORFS results already in WORK and redo only the sign-off steps."""
     t_all, t_wall = time.monotonic(), time.time()
     cores = cores or default_cores()
     lib_dir = Path(lib_dir or LIB_DIR).resolve()
@@ -517,10 +515,15 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, progress=prin
     if not all((BUILD / f).exists() for f in ("obtick.gds", "obtick.cdl")) or not LEF.exists():
         from . import build
         build.build("all", progress=lambda s: None)
-    if work.exists():
-        shutil.rmtree(work)
     run = Run(work)
-    run.work.mkdir(parents=True)
+    if signoff_only:
+        if not run.final["odb"].exists():
+            raise FlowError(f"signoff_only: no ORFS results in {run.work}")
+        shutil.rmtree(run.signoff, ignore_errors=True)
+        res["signoff_only"] = True
+    elif run.work.exists():
+        shutil.rmtree(run.work)
+    run.work.mkdir(parents=True, exist_ok=True)
     run.signoff.mkdir()
     res["input_hash"] = input_hash(lib_dir)
     masters = write_masters_cdl(run.signoff / "masters.cdl")
@@ -534,13 +537,14 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, progress=prin
         progress(f"[flow] {name}: {dt} s")
         return out
 
-    for s in ORFS_STEPS:
+    for s in ORFS_STEPS if not signoff_only else ():
         step(f"orfs_{s}", lambda s=s: _make(run, cores, lib_dir, masters, s, run.signoff / f"make_{s}.log"))
         if stop_after == s:
             return res
-    fh = flow_home()
-    res["flow_home_untouched"] = not any(
-        p.stat().st_mtime > t_wall for p in _walk_files(fh))
+    touched = [str(p) for p in _walk_files(flow_home()) if p.stat().st_mtime > t_wall]
+    res["flow_home_touched"] = touched[:20]
+    if touched:
+        res["problems"].append(f"files under $FLOW_HOME changed during the run: {touched[:5]}")
 
     res["route_violations"] = route_violations(run.reports / "5_route_drc.rpt")
     if res["route_violations"]:
@@ -581,12 +585,18 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, progress=prin
         s = step(f"sta_{corner}", lambda c=corner: sta_corner(run, c, lib_dir, run.signoff / f"sta_{c}"))
         res["sta"][corner] = s
         res["problems"] += [f"STA {corner}: {x}" for x in s["problems"]]
+        for k in ("wns_setup", "wns_hold"):
+            if k not in s or abs(s[k]) > 1e6:
+                res["problems"].append(f"STA {corner}: no constrained path ({k} {s.get(k)})")
+            elif s[k] < 0:
+                res["problems"].append(f"STA {corner}: negative slack ({k} {s[k]} ns)")
         res["problems"] += [f"STA {corner}: unconstrained obtick endpoint {x}" for x in s["unconstrained"]]
     res["metrics"] = _metrics(run)
     res["netlist_counts"] = _netlist_counts(run.final["v"])
     res["total_s"] = round(time.monotonic() - t_all, 1)
     res["ok"] = not res["problems"]
     (run.work / "result.json").write_text(json.dumps(res, indent=1))
+    (run.work / "block.md").write_text(report_md(res))
     return res
 
 
@@ -626,6 +636,32 @@ def summary(res):
     return "\n".join(L)
 
 
+def report_md(res):
+    """Markdown tables of a run (the numbers for reports/block.md)."""
+    m, sta = res.get("metrics", {}), res.get("sta", {})
+    counts = res.get("netlist_counts", {})
+    ob = sum(v for k, v in counts.items() if k.startswith("obt_"))
+    L = ["| item | value |", "|---|---|",
+         f"| NUM_CORES | {res['cores']} |",
+         f"| Liberty | {'PROVISIONAL ' if res.get('provisional_lib') else ''}{Path(res['lib_dir']).name}/ |",
+         f"| instances (no fillers) | {m.get('instances')} ({ob} obtick, {sum(counts.values()) - ob} kit) |",
+         f"| cell area | {m.get('cell_area_um2')} um2 |",
+         f"| core / die area | {m.get('core_area_um2')} / {m.get('die_area_um2')} um2 |",
+         f"| utilisation | {m.get('utilisation', 0) * 100:.1f} % |"]
+    for c, s in sta.items():
+        L.append(f"| worst slack {c} setup / hold | {s.get('wns_setup')} / {s.get('wns_hold')} ns |")
+    L += [f"| routing DRC violations | {res.get('route_violations')} |",
+          f"| kit DRC --no_density | {sum(res['drc']['errors'].values()) if 'drc' in res else '-'} items |",
+          f"| kit LVS --run_mode=deep | {'match' if res.get('lvs_match') else 'MISMATCH'} |",
+          f"| problems | {len(res.get('problems', []))} |", "",
+          "| step | seconds |", "|---|---|"]
+    L += [f"| {k} | {v} |" for k, v in res["steps"].items()]
+    L.append(f"| total | {res.get('total_s')} |")
+    L += ["", "| cell | instances |", "|---|---|"]
+    L += [f"| {k} | {v} |" for k, v in sorted(counts.items())]
+    return "\n".join(L) + "\n"
+
+
 # ---------------------------------------------------------------------------------------------
 # command line
 # ---------------------------------------------------------------------------------------------
@@ -641,7 +677,8 @@ def _cmd(a):
         for i in p.insts:
             print(f"{i.name:<28} {i.cell:<14} " + " ".join(f"{k}={v}" for k, v in i.conns.items()))
         return 0
-    res = run_flow(work=a.work, cores=a.cores, lib_dir=a.lib_dir, stop_after=a.stop_after)
+    res = run_flow(work=a.work, cores=a.cores, lib_dir=a.lib_dir, stop_after=a.stop_after,
+                   signoff_only=a.signoff_only)
     print(summary(res))
     return 0 if res.get("ok") else 1
 
@@ -658,4 +695,6 @@ def add(sub):
     p.add_argument("--work", default=None, help="WORK_HOME (default build/flow)")
     p.add_argument("--lib-dir", default=None, help="folder of obtick_<corner>.lib (default lib/)")
     p.add_argument("--stop-after", choices=ORFS_STEPS, default=None)
+    p.add_argument("--signoff-only", action="store_true",
+                   help="reuse the ORFS results in --work, redo CDL/DRC/LVS/STA")
     p.set_defaults(func=_cmd)

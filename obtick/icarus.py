@@ -48,6 +48,7 @@ def compile_tb(stages, work) -> Path:
 def run(exe, work, clock_edges, samples, reset=None) -> list:
     """clock_edges [(t s, 0|1)], samples [t s], reset release time or None -> ['0'|'1'|'x', ...]."""
     work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
     ev = [(round(t * 1e12), 0, v) for t, v in clock_edges]
     ev += [(0, 1, 0), (round(reset * 1e12), 1, 1)] if reset is not None else [(0, 1, 1)]
     ev += [(round(t * 1e12), 2, 0) for t in samples]

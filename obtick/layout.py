@@ -143,7 +143,7 @@ def build(cdef):
             net = m1.get(("m1", t, i)) if i < len(cols) else None
             if cols[i]["kind"] == "brk" if i < len(cols) else False:
                 continue
-            if net in ("VDD", "VSS"):
+            if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
                 net = None                    # supply straps are drawn with the devices
             if run and (net != run[0][1]):
                 _m1run(cell, xs, t, run, ends, shapes, log)
@@ -163,9 +163,10 @@ def build(cdef):
             rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
                  xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
-    v = r("V1.a") / 2
-    for (_, t, i) in rt.vias:
+    for (_, t, i), net in rt.vias.items():
         _via(cell, xs[i], level_y(t))
+        if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
+            _pad(cell, xs[i], level_y(t), net, log)     # Via1 landing on a supply strap
 
     # Pins: the Metal1 of each signal net in the channel
     for p in pins:
@@ -182,8 +183,8 @@ def build(cdef):
     return cell, info
 
 
-def _pad(cell, x, y):
-    rect(cell, "Metal1", x - T.PAD_W / 2, y - T.PAD_H / 2, x + T.PAD_W / 2, y + T.PAD_H / 2)
+def _pad(cell, x, y, net=None, log=None):
+    rect(cell, "Metal1", x - T.PAD_W / 2, y - T.PAD_H / 2, x + T.PAD_W / 2, y + T.PAD_H / 2, net, log)
 
 
 def _via(cell, x, y):

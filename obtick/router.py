@@ -20,6 +20,7 @@ M1_HALO = 2 * (r("V1.a") / 2 + r("V1.c1")) + r("M1.b")       # 0.47 along a trac
 M2_HALO = 2 * (r("V1.a") / 2 + r("Vn.c1")) + r("Mn.b")       # 0.50 along a column
 PO_HALO = T.POLY_PAD + r("Gat.b")                             # 0.48 along a gate column
 LEVEL_N, LEVEL_P = -1, T.N_TRACKS                            # Metal2 levels of the row pads
+SUPPLIES = ("VDD", "VSS")
 
 
 def level_y(lv):
@@ -80,6 +81,14 @@ def terminals(cols, pins):
                 reserve[("po", 0, i)] = c["n"]
                 terms.setdefault(c["p"], []).append({("po", T.N_TRACKS - 1, i)})
                 terms.setdefault(c["n"], []).append({("po", 0, i)})
+    # A gate tied to a supply (e.g. an always-on transmission gate) is routed to the
+    # supply's diffusion straps: reaching any one strap of that supply is enough.
+    for s in SUPPLIES:
+        if s in terms:
+            straps = {nd for nd, net in reserve.items() if net == s and nd[0] == "m1"}
+            if not straps:
+                raise RoutingError(f"gate tied to {s} but the cell has no {s} diffusion strap")
+            terms[s] = [straps] + terms[s]
     return terms, reserve
 
 
@@ -182,6 +191,8 @@ class _Router:
                 for nb, cost in self.neighbours(nd):
                     if not self.free(nb, net):
                         continue
+                    if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
+                        continue      # supplies leave their straps only through Metal2
                     if {nd[0], nb[0]} == {"m1", "m2"} and not self.via_ok(nd[1], nd[2]):
                         continue
                     nd2 = d + cost
@@ -206,21 +217,71 @@ class _Router:
             g = groups.pop(targets[hit])
             tree |= g
 
+    def pin_stub(self, net):
+        """A pin net that is a single gate: poly contact plus two Metal1 nodes on a track
+        (0.515 x 0.21 um, above M1.d), so that the pin has Metal1 in the channel."""
+        group = self.terms[net][0]
+        if any(nd[0] == "m1" for nd in group):
+            return                    # a diffusion pad already carries the pin
+        dist = {nd: 0.0 for nd in group}
+        prev, heap = {}, [(0.0, n) for n in group]
+        heapq.heapify(heap)
+        while heap:
+            d, nd = heapq.heappop(heap)
+            if d > dist.get(nd, 1e18):
+                continue
+            if nd[0] == "m1" and 0 <= nd[1] < T.N_TRACKS:
+                mate = next((nb for nb, _ in self.neighbours(nd)
+                             if nb[0] == "m1" and self.free(nb, net)), None)
+                if mate is not None:
+                    path = [nd]
+                    while path[-1] in prev:
+                        path.append(prev[path[-1]])
+                    for a, b in zip(path, path[1:]):
+                        if {a[0], b[0]} == {"m1", "po"}:
+                            self.pconts[("c", a[1], a[2])] = net
+                    for n2 in path + [mate]:
+                        self.occ[n2] = net
+                    return
+            for nb, cost in self.neighbours(nd):
+                if nb[0] == "m2" or not self.free(nb, net):
+                    continue
+                if d + cost < dist.get(nb, 1e18) - 1e-12:
+                    dist[nb] = d + cost
+                    prev[nb] = nd
+                    heapq.heappush(heap, (d + cost, nb))
+        raise RoutingError(f"no room for a Metal1 stub on pin {net}")
 
-def route(cols, xs, pins, seed=1, tries=400):
-    """Route all nets of a cell; returns a Route or raises RoutingError."""
+
+def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15):
+    """Route all nets of a cell; returns a Route or raises RoutingError.
+
+    First up to `greedy_tries` net orders of the plain sequential router (each net takes
+    what is free); if none completes, up to `tries` rip-up-and-reroute rounds (_Negotiator)."""
     terms, reserve = terminals(cols, pins)
     nets = [n for n in terms if len(terms[n]) > 1 or n in pins]
     # pin nets that are a single gate still need Metal1: they get one contact + stub later
     order = sorted(nets, key=lambda n: -_span(cols, terms[n]))
     rng = random.Random(seed)
     last = None
-    for k in range(tries):
+    for k in range(min(tries, greedy_tries)):
         rt = _Router(cols, xs, terms, reserve)
         try:
             for n in order:
                 if len(terms[n]) > 1:
                     rt.route_net(n)
+                else:
+                    rt.pin_stub(n)
+            _check_vias(rt)
+            return Route(cols, rt.occ, rt.vias, rt.pconts)
+        except RoutingError as e:
+            last = e
+            rng.shuffle(order)
+    for k in range(max(0, tries - greedy_tries) and max(1, tries // 50)):
+        rt = _Negotiator(cols, xs, terms, reserve)
+        try:
+            rt.run(order, rng)
+            rt.verify()
             _check_vias(rt)
             return Route(cols, rt.occ, rt.vias, rt.pconts)
         except RoutingError as e:
@@ -239,3 +300,182 @@ def _check_vias(rt):
 def _span(cols, groups):
     xs = [nd[2] for g in groups for nd in g]
     return max(xs) - min(xs)
+
+
+class _Negotiator(_Router):
+    """Rip-up and reroute: a net may take nodes that conflict with nets routed before it (at a
+    cost that grows each time the node is fought over); the nets it displaces are removed and
+    queued again.  Terminal reservations (diffusion pads, gate contacts) are never taken.
+    Spacing is still by construction: a committed net never conflicts with another."""
+
+    PENALTY = 25.0
+
+    def __init__(self, cols, xs, terms, reserve):
+        super().__init__(cols, xs, terms, reserve)
+        self.reserve = dict(reserve)
+        self.hist = {}
+
+    def blockers(self, node, net):
+        """(hard, soft): hard if a reservation of another net is in the way, soft = routed nets."""
+        soft = set()
+        own = self.occ.get(node)
+        if own is not None and own != net:
+            if node in self.reserve:
+                return True, soft
+            soft.add(own)
+        layer, lv, i = node
+        near = []
+        if layer == "m1":
+            near = [(("m1", lv, j), abs(self.xs[i] - self.xs[j]) < M1_HALO - 1e-9)
+                    for j in (i - 2, i - 1, i + 1, i + 2) if 0 <= j < len(self.xs)]
+        elif layer == "m2":
+            near = [(("m2", l2, i), abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9)
+                    for l2 in range(LEVEL_N, LEVEL_P + 1) if l2 != lv]
+        elif layer == "po":
+            near = [(("po", l2, i), abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9)
+                    for l2 in range(T.N_TRACKS) if l2 != lv]
+        for nd, close in near:
+            o = self.occ.get(nd)
+            if close and o is not None and o != net:
+                if nd in self.reserve:
+                    return True, soft
+                soft.add(o)
+        return False, soft
+
+    def via_blockers(self, lv, i, net):
+        soft = set()
+        for (_, t2, j), o in self.vias.items():
+            if j == i and (t2 == lv or abs(level_y(lv) - level_y(t2)) < r("V1.a") + r("V1.b") - 1e-9):
+                if o == net and t2 == lv:
+                    continue
+                if o == net:
+                    return True, soft
+                soft.add(o)
+        return False, soft
+
+    def verify(self):
+        """Independent of how the routes were found: no node or via conflicts with another net."""
+        for nd, net in self.occ.items():
+            hard, soft = self.blockers(nd, net)
+            if hard or soft:
+                raise RoutingError(f"internal: {net} at {nd} conflicts with {soft or 'a reservation'}")
+        for (_, t, i), net in self.vias.items():
+            hard, soft = self.via_blockers(t, i, net)
+            if hard or soft:
+                raise RoutingError(f"internal: Via1 of {net} at level {t} column {i} too close to another")
+
+    def ripup(self, net):
+        for nd in [nd for nd, o in self.occ.items() if o == net and nd not in self.reserve]:
+            del self.occ[nd]
+        for d in (self.vias, self.pconts):
+            for k in [k for k, o in d.items() if o == net]:
+                del d[k]
+
+    def _search(self, net, sources, done):
+        """Dijkstra from `sources`; done(node) says whether a node ends the search.
+        Returns (path from the hit back to a source, nets in conflict)."""
+        dist = {nd: 0.0 for nd in sources}
+        prev, heap = {}, [(0.0, n) for n in sources]
+        heapq.heapify(heap)
+        while heap:
+            d, nd = heapq.heappop(heap)
+            if d > dist.get(nd, 1e18):
+                continue
+            if done(nd):
+                path = [nd]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path
+            for nb, cost in self.neighbours(nd):
+                if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
+                    continue
+                hard, soft = self.blockers(nb, net)
+                if hard:
+                    continue
+                if {nd[0], nb[0]} == {"m1", "m2"} and self.vias.get(("v", nd[1], nd[2])) != net:
+                    vh, vs = self.via_blockers(nd[1], nd[2], net)
+                    if vh:
+                        continue
+                    soft |= vs
+                    if nd[0] == "m2":           # a Metal2 segment of one step: vias too close
+                        p1 = prev.get(nd)
+                        if p1 and p1[0] == "m2" and prev.get(p1, ("",))[0] == "m1" and \
+                                abs(level_y(p1[1]) - level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
+                            continue
+                if soft:
+                    cost += self.PENALTY * len(soft) * (1 + self.hist.get(nb, 0))
+                nd2 = d + cost
+                if nd2 < dist.get(nb, 1e18) - 1e-12:
+                    dist[nb] = nd2
+                    prev[nb] = nd
+                    heapq.heappush(heap, (nd2, nb))
+        return None
+
+    def _commit(self, net, path, extra=()):
+        """Take the path's nodes (ripping up the nets in the way); returns the ripped nets."""
+        ripped = set()
+        nodes = list(path) + list(extra)
+        for nd in nodes:
+            ripped |= self.blockers(nd, net)[1]
+        for a, b in zip(path, path[1:]):
+            if {a[0], b[0]} == {"m1", "m2"} and self.vias.get(("v", a[1], a[2])) != net:
+                ripped |= self.via_blockers(a[1], a[2], net)[1]
+        for o in ripped:
+            self.ripup(o)
+        for nd in nodes:
+            if ripped:
+                self.hist[nd] = self.hist.get(nd, 0) + 1
+            self.occ[nd] = net
+        for a, b in zip(path, path[1:]):
+            ls = {a[0], b[0]}
+            if ls == {"m1", "m2"}:
+                self.vias[("v", a[1], a[2])] = net
+            elif ls == {"m1", "po"}:
+                self.pconts[("c", a[1], a[2])] = net
+        return ripped
+
+    def route_one(self, net):
+        groups = [set(g) for g in self.terms[net]]
+        ripped = set()
+        if len(groups) == 1:
+            if any(nd[0] == "m1" for nd in groups[0]):
+                return ripped
+            def done(nd):
+                return nd[0] == "m1" and 0 <= nd[1] < T.N_TRACKS and self._mate(nd, net) is not None
+            path = self._search(net, groups[0], done)
+            if path is None:
+                raise RoutingError(f"no room for a Metal1 stub on pin {net}")
+            return self._commit(net, path, [self._mate(path[0], net)])
+        tree = set(groups.pop(0))
+        while groups:
+            targets = {nd: gi for gi, g in enumerate(groups) for nd in g}
+            path = self._search(net, tree, lambda nd: nd in targets and nd not in tree)
+            if path is None:
+                raise RoutingError(f"no path for net {net}")
+            ripped |= self._commit(net, path)
+            tree |= set(path) | groups.pop(targets[path[0]])
+        return ripped
+
+    def _mate(self, nd, net):
+        best = None
+        for nb, _ in self.neighbours(nd):
+            if nb[0] != "m1":
+                continue
+            hard, soft = self.blockers(nb, net)
+            if not hard and (best is None or len(soft) < best[0]):
+                best = (len(soft), nb)
+        return best and best[1]
+
+    def run(self, order, rng, max_rounds=None):
+        queue = list(order)
+        limit = max_rounds or 40 * len(order)
+        rounds = 0
+        while queue:
+            rounds += 1
+            if rounds > limit:
+                raise RoutingError(f"rip-up did not converge in {limit} rounds (left: {', '.join(queue)})")
+            net = queue.pop(0)
+            ripped = self.route_one(net)
+            for o in sorted(ripped):
+                if o not in queue:
+                    queue.insert(rng.randrange(len(queue) + 1), o)

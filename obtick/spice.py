@@ -15,7 +15,18 @@ import numpy as np
 
 from . import kit
 
-DATA = "out.dat"          # the name every deck template writes with wrdata
+DATA = "out.dat"
+# Simulator options, first entry used by every bench deck (its ".options" line): Gear
+# integration (trapezoidal rings in the supply current during long stalls) with
+# reltol 1e-4.  When a run stops with "timestep too small" (seen with sine clocks
+# near the threshold, where the cell is close to self-oscillation) it is rerun with
+# the next entry; the entry that ran is recorded in Result.options.
+OPTION_LADDER = ("method=gear reltol=1e-4",
+                 "method=gear reltol=1e-4 abstol=1e-14",
+                 "method=trap reltol=1e-4",
+                 "method=gear reltol=1e-5")
+# log lines that make a run invalid even when ngspice exits 0 and wrote data
+FATAL = ("error", "aborted", "timestep too small", "non-increasing pwl")          # the name every deck template writes with wrdata
 
 
 class SpiceError(RuntimeError):
@@ -42,10 +53,28 @@ class Result:
     work: Path
     data: dict            # vector name (lower case) -> numpy array; 'time' or the sweep vector
     seconds: float
+    options: str = ""     # the OPTION_LADDER entry the run used
 
 
 def run(deck: str, work_dir, timeout: float = 1800) -> Result:
-    """Write `deck` to work_dir/deck.cir, run ngspice -b, parse work_dir/out.dat."""
+    """Write `deck` to work_dir/deck.cir, run ngspice -b, parse work_dir/out.dat.
+
+    A deck whose ".options" line is OPTION_LADDER[0] is retried down the ladder when
+    ngspice stops with "timestep too small"."""
+    first = f".options {OPTION_LADDER[0]}\n"
+    ladder = OPTION_LADDER if first in deck else (None,)
+    for k, opt in enumerate(ladder):
+        text = deck if opt is None else deck.replace(first, f".options {opt}\n")
+        try:
+            res = _run(text, work_dir, timeout)
+            res.options = opt or ""
+            return res
+        except SpiceError as e:
+            if "timestep too small" not in str(e).lower() or k == len(ladder) - 1:
+                raise
+
+
+def _run(deck: str, work_dir, timeout: float) -> Result:
     exe = kit.tool("ngspice")
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
@@ -60,9 +89,10 @@ def run(deck: str, work_dir, timeout: float = 1800) -> Result:
         raise SpiceError(f"ngspice timed out after {timeout:.0f} s in {work}") from None
     log = p.stdout + p.stderr
     (work / "ngspice.log").write_text(log)
-    if p.returncode != 0 or not (work / DATA).exists():
-        first = next((l.strip() for l in log.splitlines() if "error" in l.lower()), f"rc={p.returncode}")
-        raise SpiceError(f"ngspice failed in {work}: {first}")
+    bad = [l.strip() for l in log.splitlines()
+           if any(k in l.lower() for k in FATAL)]
+    if p.returncode != 0 or bad or not (work / DATA).exists():
+        raise SpiceError(f"ngspice failed in {work}: {bad[0] if bad else 'rc=%d' % p.returncode}")
     return Result(work, read_wrdata(work / DATA), time.time() - t0)
 
 

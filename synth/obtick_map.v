@@ -64,3 +64,9 @@ module obtx_div2en_n_qn (input C, input E, output Q, output QN);
   obt_div2en_1 _TECHMAP_REPLACE_ (.CLK(C), .EN(en), .Q(Q));
   \$_NOT_ qn (.A(Q), .Y(QN));
 endmodule
+
+module obtx_div2en_et (input C, input E, input T, output Q);
+  wire en;
+  \$_AND_ eand (.A(E), .B(T), .Y(en));
+  obt_div2en_1 _TECHMAP_REPLACE_ (.CLK(C), .EN(en), .Q(Q));
+endmodule

@@ -43,7 +43,7 @@ if {$mode eq "obtick"} {
     foreach fam $::env(OBT_FAMILIES) {
         design -push
         read_verilog $here/patterns/$fam.v
-        proc; opt_clean; techmap; opt -fast
+        yosys proc; opt_clean; techmap; opt -fast
         design -stash obt_$fam
         design -pop
         lappend maps -map %obt_$fam

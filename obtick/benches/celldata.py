@@ -17,8 +17,8 @@ PIN_ROLES = {
 # fclk,max bisection bracket per cell, Hz (lo must divide, hi must fail, at that corner);
 # re-checked at every run, and widened by factors of 1.5 if the check fails.
 FMAX_BRACKET = {
-    "obt_div2_1": {"typ": (2.5e9, 5.5e9), "slow": (1.3e9, 3.2e9), "fast": (3.0e9, 8.0e9)},
-    "sg13g2_dfrbp_1": {"typ": (1.5e9, 4.5e9), "slow": (0.8e9, 2.8e9), "fast": (2.0e9, 6.0e9)},
+    "obt_div2_1": {"typ": (2.0e9, 2.4e9), "slow": (1.2e9, 1.5e9)},
+    "sg13g2_dfrbp_1": {"typ": (2.4e9, 2.9e9), "slow": (1.45e9, 1.8e9)},
 }
 DEFAULT_BRACKET = (0.5e9, 10e9)
 

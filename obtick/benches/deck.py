@@ -9,6 +9,7 @@ from . import dut, stimulus
 _env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
                           undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
 SUPPLY = {"VDD": "vdd", "VSS": "vss"}
+OPTIONS = spice.OPTION_LADDER[0]       # see spice.py
 
 
 def _stages(stages):
@@ -39,7 +40,7 @@ def _common(stages, corner, work, title):
     reset = stimulus.RESET_RELEASE if (dut.uses(wiring, "rst_b") or dut.uses(wiring, "rst")) else None
     return dict(title=title, corner=corner, includes=inc, stages=_stages(stages), reset=reset,
                 buffer=kitref.CLOCK_BUFFER, load=kitref.LOAD, edge=stimulus.SOURCE_EDGE,
-                data=spice.DATA)
+                data=spice.DATA, options=OPTIONS)
 
 
 def vectors(stages):
@@ -60,7 +61,7 @@ def tran(stages, corner, clock, work, title, tstep, tmax) -> str:
         **_common(stages, corner, work, title))
 
 
-def dc(stages, corner, work, title, lo, hi, step) -> str:
+def dc(stages, corner, work, title, lo, hi, step, extra=()) -> str:
     return _env.get_template("dc.cir.j2").render(
-        lo=lo, hi=hi, step=step, vectors=["v(clk)", "v(qout)", "i(vddd)"],
+        lo=lo, hi=hi, step=step, vectors=["v(clk)", "v(qout)", "i(vddd)", *extra],
         **_common(stages, corner, work, title))

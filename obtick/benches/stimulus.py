@@ -45,7 +45,7 @@ def pulses(freq: float, n: int, t0: float = FIRST_EDGE) -> Digital:
 # both levels with the clock held high and held low.
 STATIC_PERIOD = 1e-6           # s (1 MHz)
 STATIC_STALL = 100e-6          # s
-STATIC_PLAN = (3, "high", 2, "low", 3, "high", 2, "low", 3)
+STATIC_PLAN = (4, "high", 3, "low", 4, "high", 3, "low", 4)
 
 
 def static(period: float = STATIC_PERIOD, stall: float = STATIC_STALL, plan=STATIC_PLAN) -> Digital:

@@ -5,6 +5,10 @@ input sources (PWL ramps or static levels) and its own loads.  VSS is the global
 """
 from dataclasses import dataclass, field
 
+# Accuracy: measured against tstep=2 ps at (0.0186 ns, 1 fF) .. (2.5074 ns, 0.3 pF) on obt_div2_1 (typ):
+# delays within 1 ps and 20-80 % transitions within 3 % at a quarter of the run time of a 10 ps cap.
+OPTIONS = "trtol=1 reltol=1e-4"
+
 
 @dataclass
 class Instance:
@@ -29,8 +33,11 @@ class Deck:
     corner: object                   # corners.Corner
     netlists: dict                   # cell -> (path of the extracted subckt, [port names in order])
     tstop: float                     # ns
-    tstep: float = 0.01              # ns, also the largest time step
+    tstep: float = 0.2               # ns, also the largest time step (ngspice caps the step at it)
     insts: list = field(default_factory=list)
+    analysis: str = "tran"           # "tran", or "op" (static inputs: their first level)
+    nodeset: dict = field(default_factory=dict)   # node -> volts, a starting point for "op"
+    save_all: bool = False
 
     def add(self, inst: Instance) -> Instance:
         inst.k = len(self.insts)
@@ -41,7 +48,7 @@ class Deck:
         c = self.corner
         used = sorted({i.cell for i in self.insts})
         out = [f"* obtick characterization deck: corner {c.describe()}, {len(self.insts)} instances",
-               f".lib cornerMOSlv.lib {c.lib}", f".temp {c.temp:g}", ".option klu"]
+               f".lib cornerMOSlv.lib {c.lib}", f".temp {c.temp:g}", f".option klu {OPTIONS}"]
         out += [f".include {self.netlists[n][0]}" for n in used]
         save = []
         for i in self.insts:
@@ -53,6 +60,8 @@ class Deck:
                 ports.append("0" if p == "VSS" else vdd if p == "VDD" else i.node(p))
             out.append(f"x{i.k} {' '.join(ports)} {i.cell}")
             for pin, d in i.drive.items():
+                if self.analysis == "op" and not isinstance(d, (int, float)):
+                    d = d[-1][1]                 # op: the pin's final level
                 if isinstance(d, (int, float)):
                     out.append(f"{i.source(pin)} {i.node(pin)} 0 {c.vdd * d:g}")
                 else:
@@ -62,18 +71,10 @@ class Deck:
             for pin, cl in i.loads.items():
                 out.append(f"c{i.k}_{pin.lower()} {i.node(pin)} 0 {cl:g}p")
                 save.append(f"v({i.node(pin)})")
-        out.append(".save " + " ".join(save))
-        out.append(f".tran {self.tstep:g}n {self.tstop:g}n")
+        out += [f".nodeset v({n})={v:.6g}" for n, v in self.nodeset.items()]
+        if not self.save_all:
+            out.append(".save " + " ".join(save))
+        out.append(f".tran {self.tstep:g}n {self.tstop:g}n" if self.analysis == "tran" else ".op")
         out.append(".end")
         return "\n".join(out) + "\n"
 
-
-def ramp_train(t0, half, ramp, n_edges, start=0):
-    """Ramp corners of a square wave: starts at `start`, first edge begins at t0, edges every `half` ns."""
-    pts = [(0.0, start)]
-    level = start
-    for e in range(n_edges):
-        t = t0 + e * half
-        pts += [(t, level), (t + ramp, 1 - level)]
-        level = 1 - level
-    return pts

@@ -32,4 +32,4 @@ def integral(t, y, t0, t1):
     m = (t > t0) & (t < t1)
     tt = np.concatenate(([t0], t[m], [t1]))
     yy = np.interp(tt, t, y)
-    return float(np.trapz(yy, tt)) if hasattr(np, "trapz") else float(np.trapezoid(yy, tt))
+    return float(np.trapezoid(yy, tt))

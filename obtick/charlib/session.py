@@ -8,22 +8,16 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from .. import kit
+from .. import kit, spice
+from ..spice import SpiceError
 from . import raw
-
-
-class SpiceError(RuntimeError):
-    pass
 
 
 class Session:
     def __init__(self, workdir: Path):
         self.dir = Path(workdir)
         self.dir.mkdir(parents=True, exist_ok=True)
-        init = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
-        if not init.exists():
-            raise kit.KitError(f"kit .spiceinit missing: {init}")
-        shutil.copyfile(init, self.dir / ".spiceinit")
+        shutil.copyfile(spice.spiceinit(), self.dir / ".spiceinit")
         self.log = open(self.dir / "ngspice.log", "w")
         self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=kit.spice_env(),
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -49,8 +43,7 @@ class Session:
         cir.write_text(deck)
         rawf.unlink(missing_ok=True)
         out = self._cmd([f"source {cir.name}", "run", f"write {rawf.name}", "remcirc"], f"@@obtick_done_{self.n}")
-        bad = [l.strip() for l in out if l.lstrip().lower().startswith(("error", "fatal"))
-               or "timestep too small" in l.lower()]
+        bad = [l.strip() for l in out if any(k in l.lower() for k in spice.FATAL)]
         if bad or not rawf.exists():
             raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
         return raw.read(rawf)

@@ -3,7 +3,8 @@
 // Rule: posedge clock, no reset, no init value, and either
 //   an enable flop (D == ~Q, EN of either polarity; active-low gets an
 //   inverter), or a plain flop whose D == Q ^ T (EN = T) or D == ~(Q ^ T)
-//   (EN = ~T): the T flip-flop form that `cnt <= cnt + 1` lowers to.
+//   (EN = ~T): the T flip-flop form that `cnt <= cnt + 1` lowers to, or an
+//   enable flop whose D == Q ^ T (EN = E & T, an AND gate is added).
 
 (* extract_order = 0 *)
 module obtx_div2en_p (input C, input E, output Q);
@@ -49,4 +50,14 @@ module obtx_div2en_n_qn (input C, input E, output Q, output QN);
   always @(posedge C) if (!E) q <= qn;
   assign Q = q;
   assign QN = qn;
+endmodule
+
+// Enable flop whose D is Q ^ T: toggles when E and T are both high
+// (mapped with EN = E & T).  This is what `if (en) cnt <= cnt + 1` gives
+// for every bit above bit 0.
+(* extract_order = 0 *)
+module obtx_div2en_et (input C, input E, input T, output Q);
+  reg q;
+  always @(posedge C) if (E) q <= q ^ T;
+  assign Q = q;
 endmodule

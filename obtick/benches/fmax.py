@@ -1,0 +1,104 @@
+"""fclk,max: the highest clock frequency at which the divider criterion holds.
+
+The clock is a PWL with 20 ps source ramps driving the cell's CLK through the kit
+sg13g2_buf_2 (stimulus.py).  The search starts from the cell's bracket (celldata.py),
+re-checks it (lo must pass, hi must fail; widened by 1.5x per side otherwise), then
+narrows it with `jobs` parallel points per round until (hi - lo) / lo <= TOL.
+fclk,max is the last passing frequency; it is then confirmed together with the
+points CONFIRM x fclk,max below it, all of which must pass.  Tgate = 1 / (2 fclk,max).
+"""
+from dataclasses import dataclass, field
+
+from .. import spice
+from . import celldata, run, stimulus
+
+TOL = 0.005
+PERIODS = 24               # simulated clock periods per point
+SETTLE = 6                 # periods not evaluated
+CONFIRM = (1.0, 0.97, 0.9, 0.75, 0.5)
+WIDEN = 1.5
+MAX_WIDEN = 4
+
+
+class FmaxError(RuntimeError):
+    pass
+
+
+@dataclass
+class Fmax:
+    fmax: float
+    tgate: float
+    bracket: tuple                      # as given
+    points: list = field(default_factory=list)     # [(f, ok)] in run order
+    confirm: list = field(default_factory=list)    # [(f, ok)]
+    clk_rise: float = 0.0               # 10-90 % rise time at the cell's CLK pin at fclk,max, s
+    ok: bool = True
+
+
+def _deck(stages, corner, f, work):
+    clock = stimulus.pulses(f, PERIODS)
+    T = 1 / f
+    return run.deck_for(stages, corner, clock, work, f"fmax point {f / 1e9:.4f} GHz", T / 200, T / 50), clock
+
+
+def _points(stages, corner, freqs, work, tb, jobs, progress, label):
+    jl, clocks = [], []
+    for f in freqs:
+        d, c = _deck(stages, corner, f, work / f"f{f / 1e6:.3f}M")
+        jl.append((d, work / f"f{f / 1e6:.3f}M"))
+        clocks.append(c)
+    res = spice.run_many(jl, jobs)
+    out = []
+    for f, r, c in zip(freqs, res, clocks):
+        rr = run.finish(r, stages, corner, c, stimulus.FIRST_EDGE + (SETTLE - 0.25) / f, tb)
+        out.append((f, rr.verdict.ok, rr))
+        progress(f"  {label}: {f / 1e9:.4f} GHz {'divides' if rr.verdict.ok else 'fails'}")
+    return out
+
+
+def rise_time(r, vdd):
+    from .criterion import crossings
+    a = crossings(r.t, r.clk, 0.1 * vdd, +1)
+    b = crossings(r.t, r.clk, 0.9 * vdd, +1)
+    pairs = [(x, next((y for y in b if y > x), None)) for x in a[-5:]]
+    d = [y - x for x, y in pairs if y is not None]
+    return sum(d) / len(d) if d else float("nan")
+
+
+def fmax(stages, corner, work, tb, jobs=None, progress=print) -> Fmax:
+    jobs = jobs or spice.default_jobs()
+    lo, hi = br = celldata.bracket(stages[-1].cell if len(stages) == 1 else stages[0].cell, corner.name)
+    pts = []
+    for w in range(MAX_WIDEN + 1):
+        progress(f"{corner.name}: re-checking bracket {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz")
+        (fl, okl, _), (fh, okh, _) = _points(stages, corner, [lo, hi], work, tb, jobs, progress, "bracket")
+        pts += [(fl, okl), (fh, okh)]
+        if okl and not okh:
+            break
+        lo, hi = (lo if okl else lo / WIDEN), (hi if not okh else hi * WIDEN)
+    else:
+        raise FmaxError(f"no bracket found for {stages[-1].cell} at {corner.name} "
+                        f"(last {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz)")
+    best = None
+    while (hi - lo) / lo > TOL:
+        n = jobs
+        freqs = [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
+        left = max(0, int(__import__("math").ceil(__import__("math").log((hi - lo) / lo / TOL, n + 1))) - 1)
+        progress(f"{corner.name}: bracket {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz, "
+                 f"~{left * n} simulations left after these {n}")
+        res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect")
+        pts += [(f, ok) for f, ok, _ in res]
+        passing = [f for f, ok, _ in res if ok]
+        failing = [f for f, ok, _ in res if not ok]
+        # the bracket keeps the highest passing point below the lowest failing one
+        first_fail = min(failing) if failing else hi
+        below = [f for f in passing if f < first_fail]
+        lo = max(below) if below else lo
+        hi = first_fail
+    f0 = lo
+    progress(f"{corner.name}: confirming {f0 / 1e9:.4f} GHz and points below")
+    conf = _points(stages, corner, [f0 * c for c in CONFIRM], work, tb, jobs, progress, "confirm")
+    rt = rise_time(conf[0][2], corner.vdd)
+    result = Fmax(f0, 1 / (2 * f0), br, pts, [(f, ok) for f, ok, _ in conf], rt)
+    result.ok = all(ok for _, ok, _ in conf)
+    return result

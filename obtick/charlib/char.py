@@ -1,0 +1,411 @@
+"""Characterize cells at one corner in ONE ngspice session.
+
+Phases (each a few batched decks, many DUT instances per deck):
+  1. arcs:   every (slew, load) table point of every arc of every cell -> delay, transition, energy;
+             the same runs give input capacitance, passive input energy and leakage per state.
+  2. pulses: min_pulse_width, searched for all cells and slews at once (K widths per deck, ITERS decks).
+  3. checks: setup/hold/recovery/removal, searched the same way.
+`points` limits phase 1 to some (slew index, load index) pairs (CI re-simulation of a sample).
+"""
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import build as B
+from .. import extract as X
+from . import bench, families
+from .deck import Deck
+from .families import H_SHORT, PUSHOUT
+from .session import Session
+
+K = 1             # test values per search deck (bisection: fewest simulations for a given resolution)
+ITERS = 9         # search decks after the first: the interval shrinks (K+1)^ITERS = 512 times
+PW_RANGE = (0.0, 4.0)        # ns, min_pulse_width search interval
+CHECK_RANGE = (-3.0, 3.0)    # ns, setup/hold search interval
+GROUP = 24        # at most this many instances per deck in phase 1
+
+
+class CharError(RuntimeError):
+    pass
+
+
+def netlists(cells, work, gds_dir=B.BUILD):
+    """Extract every cell (Magic, R+C) from build/<cell>.gds: {cell: (spice path, ports)}."""
+    out = {}
+    for c in cells:
+        p = X.extract(c, Path(gds_dir) / f"{c}.gds", Path(work) / "extract", mode="rc")
+        out[c] = (str(p.resolve()), X.ports(p, c))
+    return out
+
+
+class Run:
+    """Shared state of one corner's characterization."""
+
+    def __init__(self, corner, axes, cells, work, progress=print, points=None, nets=None):
+        self.c, self.axes, self.cells = corner, axes, list(cells)
+        self.work = Path(work)
+        self.progress = progress
+        self.points = points
+        self.nets = nets or netlists(self.cells, self.work)
+        self.fam = {c: families.of(c)[1] for c in self.cells}
+        self.pins = {}
+        from .. import cells as C
+        for c in self.cells:
+            self.pins[c] = C.get(c).pins
+        self.decks_run = 0
+        self.t0 = time.time()
+
+    # -- running -----------------------------------------------------------------------------
+    def simulate(self, session, insts, label):
+        dk = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts))
+        for i in insts:
+            dk.add(i)
+        self.decks_run += 1
+        t = time.time()
+        res = session.run(f"{label}", dk.text())
+        self.progress(f"  {self.c.name}: {label}: {len(insts)} instances, {time.time() - t:.1f} s")
+        return res
+
+    def vdd(self):
+        return self.c.vdd
+
+    # -- phase 1 -------------------------------------------------------------------------------
+    def arc_instances(self):
+        slews, loads = self.axes["slew"], self.axes["load"]
+        pts = self.points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+        groups = {}
+        for c in self.cells:
+            outs = [p for p, d in self.pins[c].items() if d == "output"]
+            for a_i, arc in enumerate(self.fam[c].arcs):
+                for (i, j) in pts:
+                    ld = {o: loads[0] for o in outs}
+                    ld[arc.out] = loads[j]
+                    inst = bench.instance(c, arc.seq, {arc.related: slews[i]}, ld,
+                                          {"cell": c, "arc": a_i, "i": i, "j": j})
+                    groups.setdefault((a_i, i), []).append(inst)
+        out = []
+        for key in sorted(groups):
+            g = groups[key]
+            for k in range(0, len(g), GROUP):
+                out.append(g[k:k + GROUP])
+        return out
+
+    def run_arcs(self, session):
+        results = []          # (inst, measured dict)
+        batches = self.arc_instances()
+        for n, insts in enumerate(batches, 1):
+            res = self.simulate(session, insts, f"arcs_{n:03d}_of_{len(batches):03d}")
+            for inst in insts:
+                results.append((inst, self.measure_arc(res, inst)))
+        return results
+
+    def measure_arc(self, res, inst):
+        c = inst.tag["cell"]
+        arc = self.fam[c].arcs[inst.tag["arc"]]
+        vdd = self.vdd()
+        times, edges = inst.tag["times"], inst.tag["edges"]
+        rel = edges[arc.related]
+        r_rel = inst.tag["slews"][arc.related] * bench.FULL
+        outs = {o: bench.out_edges(res, inst, o, vdd) for o, d in self.pins[c].items() if d == "output"}
+        meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []}}
+        # every step window: [start of its first ramp, start of the next step's first ramp)
+        starts = []
+        for k in range(1, len(times)):
+            rs = [cc - inst.tag["slews"][p] * bench.FULL / 2
+                  for p, es in edges.items() for (cc, _, _, st) in es if st == k]
+            starts.append(min(rs) if rs else times[k] - 0.5)
+        starts.append(inst.tag["tstop"])
+        for k in range(1, len(times)):
+            w0, w1 = starts[k - 1] - 0.05, starts[k] - 0.05
+            e_rel = [e for e in rel if e[3] == k]
+            if not e_rel:
+                continue
+            cen, old, new, _ = e_rel[0]
+            d = "rise" if new > old else "fall"
+            # input charge of the related pin over its ramp
+            qin = bench.pin_charge(res, inst, arc.related, cen - r_rel / 2 - 0.02, cen + r_rel / 2 + 0.05)
+            meas["cap"][d].append(abs(qin) / vdd)
+            if k <= arc.warm:
+                continue
+            energy = bench.supply_energy(res, inst, vdd, w0, w1)
+            oe = [e for e in outs[arc.out] if w0 <= e[0] < w1]
+            if not any(w0 <= e[0] < w1 for es in outs.values() for e in es):
+                meas["passive"][d].append(energy)
+                continue
+            if not self._edge_kind(arc.type, d) or not oe:
+                continue
+            if len(oe) > 1:
+                raise CharError(f"{c}: {len(oe)} edges of {arc.out} after one {arc.related} {d} "
+                                f"(step {k}, slew {inst.tag['slews'][arc.related]} ns)")
+            tm, od, tr = oe[0]
+            od = "rise" if od > 0 else "fall"
+            cl = inst.loads[arc.out]
+            e_int = energy - (cl * vdd * vdd if od == "rise" else 0.0)   # pF*V^2 = pJ
+            meas[od].append({"delay": tm - cen, "tran": tr, "energy": e_int, "in": d})
+        return meas
+
+    @staticmethod
+    def _edge_kind(kind, d):
+        return {"rising_edge": d == "rise", "falling_edge": d == "fall", "clear": d == "fall",
+                "preset": d == "fall", "combinational": True}.get(kind, False)
+
+    @staticmethod
+    def _levels(inst, k):
+        lv = {}
+        for p, d in inst.drive.items():
+            if isinstance(d, (int, float)):
+                lv[p] = int(d)
+            else:
+                es = [e for e in inst.tag["edges"][p] if e[3] <= k]
+                lv[p] = es[-1][2] if es else int(d[0][1])
+        return lv
+
+    # -- leakage ---------------------------------------------------------------------------------
+    def run_leak(self, session):
+        """Static power in every state the arc sequences pass through: a transient brings each instance
+        into its state, then an operating point started from that transient's final node voltages gives
+        the settled supply current (a transient's own current is not accurate to pA)."""
+        insts = []
+        for c in self.cells:
+            loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
+            for a_i, arc in enumerate(self.fam[c].arcs):
+                for k in range(arc.warm + 1, len(arc.seq)):
+                    insts.append(bench.instance(c, arc.seq[:k + 1], {}, loads, {"cell": c, "step": k}))
+        tran = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts), save_all=True)
+        for i in insts:
+            tran.add(i)
+        self.decks_run += 1
+        res = session.run("leak_tran", tran.text())
+        op = Deck(self.c, self.nets, tstop=0, analysis="op")
+        for i in insts:
+            op.add(i)
+            pre = (f"v(x{i.k}.", f"v(n{i.k}_")
+            op.nodeset.update({k[2:-1]: float(v[-1]) for k, v in res.items() if k.startswith(pre)})
+        self.decks_run += 1
+        dc = session.run("leak_op", op.text())
+        vdd = self.vdd()
+        out = []
+        for i in insts:
+            state = self._levels(i, len(i.tag["times"]) - 1)
+            for o in i.loads:
+                before = res[f"v({i.node(o)})"][-1] > vdd / 2
+                after = dc[f"v({i.node(o)})"][-1] > vdd / 2
+                if before != after:
+                    raise CharError(f"{i.cell}: the operating point lost the state of {o} "
+                                    f"(step {i.tag['step']})")
+                state[o] = int(after)
+            out.append((i.cell, state, -float(dc[f"i({i.supply()})"][-1]) * vdd * 1e12))    # pW
+        self.progress(f"  {self.c.name}: leakage: {len(insts)} states")
+        return out
+
+    # -- searches (phases 2 and 3) --------------------------------------------------------------
+    def search(self, session, items, rng, label):
+        """Smallest passing value in rng for every item, all items batched in each deck.
+
+        item: {"key", "ref": () -> Instance, "make": value -> Instance, "judge": (res, inst, ref_obs) -> bool,
+               "observe": (res, inst) -> obs}.  Each deck tests K values inside every item's interval
+        (the first deck also its ends and the reference); the interval shrinks to the gap between the
+        last failing and the first passing value.  When even the low end passes, the interval moves
+        down (at most 3 times) instead of reporting a clamped value."""
+        st = {it["key"]: {"lo": rng[0], "hi": rng[1], "left": ITERS, "known": {}, "moved": 0} for it in items}
+        refs = {}
+        todo, n = list(items), 0
+        while todo:
+            n += 1
+            plan = []
+            for it in todo:
+                s = st[it["key"]]
+                if it["key"] not in refs:
+                    plan.append((it, None, it["ref"]()))
+                for v in np.linspace(s["lo"], s["hi"], K + 2):
+                    v = round(float(v), 6)
+                    if v not in s["known"]:
+                        plan.append((it, v, it["make"](v)))
+            res = self.simulate(session, [p[2] for p in plan], f"{label}_{n}")
+            for it, v, inst in plan:
+                if v is None:
+                    refs[it["key"]] = it["observe"](res, inst)
+            for it, v, inst in plan:
+                if v is not None:
+                    st[it["key"]]["known"][v] = it["judge"](it["observe"](res, inst), refs[it["key"]])
+            nxt = []
+            for it in todo:
+                k, s = it["key"], st[it["key"]]
+                kv = sorted(s["known"].items())
+                passing = [v for v, ok in kv if ok]
+                if not passing:
+                    raise CharError(f"{label} {k}: nothing passes up to {s['hi']} ns")
+                first = passing[0]
+                fails = [v for v, ok in kv if not ok and v < first]
+                if not fails:
+                    s["moved"] += 1
+                    if s["moved"] > 3:
+                        raise CharError(f"{label} {k}: still passes at {first} ns")
+                    span = rng[1] - rng[0]
+                    s["lo"], s["hi"] = first - span, first
+                    nxt.append(it)
+                    continue
+                s["lo"], s["hi"] = fails[-1], first
+                s["left"] -= 1
+                if s["left"] > 0:
+                    nxt.append(it)
+            todo = nxt
+        return {k: s["hi"] for k, s in st.items()}
+
+    def observer(self, cell, pin, active):
+        """observe(res, inst): output edges and the times of `pin`'s active ('rise'/'fall') edges."""
+        vdd, pins = self.vdd(), self.pins[cell]
+
+        def observe(res, inst):
+            out = {o: [(tm, dd) for tm, dd, _ in bench.out_edges(res, inst, o, vdd)]
+                   for o, d in pins.items() if d == "output"}
+            act = [c for c, old, new, _ in inst.tag["edges"][pin] if (new > old) == (active == "rise")]
+            return {"out": out, "act": act, "times": inst.tag["times"]}
+        return observe
+
+    def run_pulses(self, session):
+        idx = self.axes["constraint"]
+        items = []
+        for c in self.cells:
+            for p_i, pu in enumerate(self.fam[c].pulses):
+                loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
+                for pol in ("high", "low"):
+                    seq = getattr(pu, pol)
+                    for i, s in enumerate(idx):
+                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=(c, p_i, pol, i), loads=loads):
+                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag}, dt=v, h=H_SHORT)
+                        items.append({"key": (c, p_i, pol, i), "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
+                                      "observe": self.observer(c, pu.pin, pu.active),
+                                      "judge": _judge_from(pu.after)})
+        if not items:
+            return {}
+        return self.search(session, items, PW_RANGE, "pulses")
+
+    def run_checks(self, session):
+        idx = self.axes["constraint"]
+        items = []
+        for c in self.cells:
+            loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
+            for k_i, ch in enumerate(self.fam[c].checks):
+                ref_seq = _moved(ch.seq, ch.pin, ch.at, -1 if ch.kind in ("setup", "recovery") else +1)
+                for i, sc in enumerate(idx):           # constrained pin slew
+                    for j, sr in enumerate(idx):       # related pin slew
+                        sl = {ch.pin: sc, ch.related: sr}
+                        tag = (c, k_i, i, j)
+
+                        def mk(v, c=c, ch=ch, sl=sl, tag=tag, loads=loads):
+                            return bench.instance(c, ch.seq, sl, loads, {"key": tag}, x=v, h=H_SHORT)
+
+                        def ref(c=c, rs=ref_seq, sl=sl, tag=tag, loads=loads):
+                            return bench.instance(c, rs, sl, loads, {"key": tag}, h=H_SHORT)
+                        items.append({"key": tag, "make": mk, "ref": ref,
+                                      "observe": self.observer(c, ch.related, "rise"),
+                                      "judge": _judge_from(ch.at - 1)})
+        if not items:
+            return {}
+        return self.search(session, items, CHECK_RANGE, "checks")
+
+
+def _judge_from(step):
+    def judge(obs, ref):
+        t_from = obs["times"][step] - H_SHORT / 2
+        return same_behaviour(obs["out"], ref["out"], t_from, obs["act"], ref["act"])
+    return judge
+
+
+def _moved(seq, pin, at, by):
+    """The sequence with `pin`'s change taken out of step `at` and put into step `at + by` (no offset)."""
+    steps = list(seq)
+    toks = steps[at].split()
+    mine = [t for t in toks if t.split("=")[0] == pin]
+    steps[at] = " ".join(t for t in toks if t.split("=")[0] != pin)
+    steps[at + by] = (steps[at + by] + " " + mine[0].split("@")[0]).strip()
+    return tuple(steps)
+
+
+def same_behaviour(test, ref, t_from, act_test, act_ref):
+    """True when every output has the same edges after t_from as in ref, each no later than its
+    reference delay (from the latest active edge before it) times 1 + PUSHOUT."""
+    for o in ref:
+        a = [e for e in test[o] if e[0] >= t_from]
+        b = [e for e in ref[o] if e[0] >= t_from]
+        if [d for _, d in a] != [d for _, d in b]:
+            return False
+        for (ta, _), (tb, _) in zip(a, b):
+            ca = max([x for x in act_test if x <= ta], default=None)
+            cb = max([x for x in act_ref if x <= tb], default=None)
+            if ca is None or cb is None:
+                return False
+            if ta - ca > (tb - cb) * (1 + PUSHOUT):
+                return False
+    return True
+
+
+def characterize(corner, axes, cells, work, progress=print, points=None, phases=("arcs", "leak", "pulses", "checks")):
+    """All measurements of `cells` at `corner` in one ngspice session: {cell: data for the Liberty}."""
+    run = Run(corner, axes, cells, work, progress, points)
+    t0 = time.time()
+    with Session(Path(work) / corner.name) as ss:
+        arcs = run.run_arcs(ss) if "arcs" in phases else []
+        leak = run.run_leak(ss) if "leak" in phases else []
+        pulses = run.run_pulses(ss) if "pulses" in phases else {}
+        checks = run.run_checks(ss) if "checks" in phases else {}
+    progress(f"  {corner.name}: {run.decks_run} decks in one ngspice session, {time.time() - t0:.0f} s")
+    return assemble(run, arcs, leak, pulses, checks), time.time() - t0
+
+
+def _mean(xs, what):
+    if not xs:
+        raise CharError(f"no measurement of {what}")
+    return float(np.mean(xs))
+
+
+def assemble(run, arcs, leak, pulses, checks):
+    ns, nl = len(run.axes["slew"]), len(run.axes["load"])
+    nc = len(run.axes["constraint"])
+    out = {}
+    for c in run.cells:
+        fam = run.fam[c]
+        mine = [(i, m) for i, m in arcs if i.tag["cell"] == c]
+        cell = {"arcs": [], "power": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}, "checks": []}
+        for a_i, arc in enumerate(fam.arcs):
+            am = [(i, m) for i, m in mine if i.tag["arc"] == a_i]
+            if not am:
+                continue
+            tab = {k: [[None] * nl for _ in range(ns)] for k in
+                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+            for inst, m in am:
+                i, j = inst.tag["i"], inst.tag["j"]
+                where = f"{c} {arc.related}->{arc.out} at ({run.axes['slew'][i]} ns, {run.axes['load'][j]} pF)"
+                for od in ("rise", "fall"):
+                    if arc.type in ("clear",) and od == "rise" or arc.type == "preset" and od == "fall":
+                        continue
+                    ev = m[od]
+                    if arc.sense == "positive_unate":
+                        ev = [e for e in ev if e["in"] == od]
+                    elif arc.sense == "negative_unate" and arc.type == "combinational":
+                        ev = [e for e in ev if e["in"] != od]
+                    tab[f"cell_{od}"][i][j] = _mean([e["delay"] for e in ev], f"{od} delay of {where}")
+                    tab[f"{od}_transition"][i][j] = _mean([e["tran"] for e in ev], f"{od} transition of {where}")
+                    tab[f"{od}_power"][i][j] = _mean([e["energy"] for e in ev], f"{od} energy of {where}")
+                if j == 0:
+                    for d in ("rise", "fall"):
+                        cell["caps"].setdefault(arc.related, {"rise": {}, "fall": {}})[d][i] = \
+                            _mean(m["cap"][d], f"{d} input charge of {c}.{arc.related}")
+                        if m["passive"][d]:
+                            cell["passive"].setdefault((arc.related, d), {})[i] = float(np.mean(m["passive"][d]))
+            cell["arcs"].append({"arc": arc, "tables": tab})
+        for cc, state, p in leak:
+            if cc == c:
+                cell["leak"].setdefault(tuple(sorted(state.items())), []).append(p)
+        for key, v in pulses.items():
+            if key[0] == c:
+                _, p_i, pol, i = key
+                cell["mpw"].setdefault((fam.pulses[p_i].pin, pol), [None] * nc)[i] = v
+        for key, v in checks.items():
+            if key[0] == c:
+                _, k_i, i, j = key
+                cell.setdefault("check_tab", {}).setdefault(k_i, [[None] * nc for _ in range(nc)])[i][j] = v
+        out[c] = cell
+    return out

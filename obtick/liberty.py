@@ -1,0 +1,215 @@
+"""`obtick lib --corner typ|slow|fast|all`: characterize every cell and write lib/obtick_<corner>.lib."""
+import json
+import math
+import time
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import cli, corners, kit, libkit
+from . import cells as C
+from . import template as T
+from .charlib import bench, char, families
+
+ROOT = Path(__file__).resolve().parent.parent
+LIB_DIR = ROOT / "lib"
+WORK = ROOT / "build" / "lib"
+
+
+def _num(v):
+    if v is None or (isinstance(v, float) and math.isnan(v)):
+        return "nan"
+    return f"{float(v):.6g}"
+
+
+_env = jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "views" / "templates"),
+                          keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+_env.filters["num"] = _num
+_env.filters["nums"] = lambda xs, sep=", ": sep.join(_num(x) for x in xs)
+
+
+def lib_name(corner):
+    return f"obtick_{corner.stem}"
+
+
+def lib_path(corner, out=LIB_DIR):
+    return Path(out) / f"{lib_name(corner)}.lib"
+
+
+def area(cdef):
+    """Cell area = LEF SIZE (width from the layout builder x row height)."""
+    from . import layout
+    _, info = layout.build(cdef)
+    return round(info["width"] * T.CELL_H, 4)
+
+
+def check_kit(corner, head):
+    """The corner table and the bench thresholds must be the kit's, or the libraries do not match."""
+    nom = head["nom"]
+    if abs(nom["voltage"] - corner.vdd) > 1e-9 or abs(nom["temperature"] - corner.temp) > 1e-9:
+        raise kit.KitError(f"kit Liberty {libkit.path(corner).name} is at {nom['voltage']} V {nom['temperature']} C, "
+                           f"corner {corner.name} at {corner.vdd} V {corner.temp} C")
+    a = {k: v for k, v, _ in head["attrs"]}
+    for d in ("rise", "fall"):
+        if (float(a[f"slew_lower_threshold_pct_{d}"]) / 100, float(a[f"slew_upper_threshold_pct_{d}"]) / 100) \
+                != (bench.LO, bench.HI) or float(a[f"input_threshold_pct_{d}"]) != 50 \
+                or float(a[f"output_threshold_pct_{d}"]) != 50:
+            raise kit.KitError("kit Liberty thresholds differ from the benches' (20/50/80 %)")
+
+
+# ------------------------------------------------------------------------------------------------
+def _t2(rows, ax1, ax2):
+    return {"index_1": ax1, "index_2": ax2, "rows": rows}
+
+
+def _t1(vals, ax1):
+    return {"index_1": ax1, "index_2": None, "rows": [vals]}
+
+
+def _nan(v):
+    return float("nan") if v is None else v
+
+
+def _grid(rows):
+    return [[_nan(v) for v in r] for r in rows]
+
+
+def cell_model(cdef, data, axes, cell_area):
+    fam_name, fam = families.of(cdef.name)
+    sl, ld, cs = axes["slew"], axes["load"], axes["constraint"]
+    outs = [p for p, d in cdef.pins.items() if d == "output"]
+    ins = [p for p, d in cdef.pins.items() if d == "input"]
+    pins = []
+    for o in outs:
+        timing, power = [], []
+        for a in data["arcs"]:
+            arc, tab = a["arc"], a["tables"]
+            if arc.out != o:
+                continue
+            which = ["fall"] if arc.type == "clear" else ["rise"] if arc.type == "preset" else ["rise", "fall"]
+            tables = []
+            for d in which:
+                tables.append((f"cell_{d}", libkit.DELAY, _t2(_grid(tab[f"cell_{d}"]), sl, ld)))
+                tables.append((f"{d}_transition", libkit.DELAY, _t2(_grid(tab[f"{d}_transition"]), sl, ld)))
+            timing.append({"related_pin": arc.related, "timing_sense": arc.sense, "timing_type": arc.type,
+                           "tables": tables})
+            if arc.power:
+                power.append({"related_pin": arc.related, "tables": [
+                    (f"{d}_power", libkit.POWER, _t2(_grid(tab[f"{d}_power"]), sl, ld)) for d in which]})
+        pins.append({"name": o, "direction": "output", "clock": False, "function": fam.functions.get(o),
+                     "min_capacitance": ld[0], "max_capacitance": ld[-1], "timing": timing, "power": power})
+    for p in ins:
+        caps = data["caps"].get(p)
+        if caps is None:
+            raise char.CharError(f"{cdef.name}: no bench measures the capacitance of input {p}")
+        rise = [caps["rise"].get(i) for i in range(len(sl))]
+        fall = [caps["fall"].get(i) for i in range(len(sl))]
+        rv, fv = [v for v in rise if v is not None], [v for v in fall if v is not None]
+        pin = {"name": p, "direction": "input", "clock": p == fam.clock, "function": None,
+               "max_transition": sl[-1],
+               "rise_capacitance": float(np.mean(rv)) if rv else None,
+               "fall_capacitance": float(np.mean(fv)) if fv else None,
+               "rise_range": (min(rv), max(rv)) if rv else (None, None),
+               "fall_range": (min(fv), max(fv)) if fv else (None, None), "timing": [], "power": []}
+        pin["capacitance"] = (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2 if rv and fv else None
+        hi, lo = data["mpw"].get((p, "high")), data["mpw"].get((p, "low"))
+        if hi or lo:
+            tables = []
+            if hi:
+                tables.append(("rise_constraint", libkit.MPW, _t1([_nan(v) for v in hi], cs)))
+            if lo:
+                tables.append(("fall_constraint", libkit.MPW, _t1([_nan(v) for v in lo], cs)))
+            pin["timing"].append({"related_pin": p, "timing_sense": None, "timing_type": "min_pulse_width",
+                                  "tables": tables})
+        groups = {}
+        for k_i, ch in enumerate(fam.checks):
+            if ch.pin != p:
+                continue
+            tab = data.get("check_tab", {}).get(k_i)
+            g = groups.setdefault((ch.related, ch.kind), [])
+            g.append((f"{ch.edge}_constraint", libkit.CONSTRAINT,
+                      _t2(_grid(tab) if tab else [[float("nan")] * len(cs) for _ in cs], cs, cs)))
+        for (rel, kind), tables in groups.items():
+            pin["timing"].append({"related_pin": rel, "timing_sense": None, "timing_type": f"{kind}_rising",
+                                  "tables": sorted(tables)})
+        pas = {d: data["passive"].get((p, d)) for d in ("rise", "fall")}
+        if any(pas.values()):
+            pin["power"].append({"related_pin": None, "tables": [
+                (f"{d}_power", libkit.PASSIVE, _t1([_nan(pas[d].get(i)) for i in range(len(sl))], sl))
+                for d in ("rise", "fall") if pas[d]]})
+        pins.append(pin)
+    states = []
+    order = ins + outs
+    for key, vals in sorted(data["leak"].items(), key=lambda kv: [dict(kv[0])[p] for p in order]):
+        st = dict(key)
+        states.append(("&".join(p if st[p] else f"!{p}" for p in order), float(np.mean(vals))))
+    ff = None
+    if fam.ff:
+        ff = dict(fam.ff)
+    return {"name": cdef.name, "area": cell_area, "footprint": fam.footprint,
+            "leakage": float(np.mean([v for _, v in states])) if states else float("nan"),
+            "leakage_states": states, "ff": ff, "pins": pins,
+            "comments": [fam.comment] if fam.comment else []}
+
+
+def render(corner, models, head):
+    lib = {"name": lib_name(corner), "corner": corner.describe(), "corner_name": corner.name,
+           "models": f"cornerMOSlv.lib {corner.lib}", "kit": libkit.path(corner).name,
+           "attrs": head["attrs"], "opcond": head["opcond"], "templates": head["templates"], "cells": models}
+    return _env.get_template("liberty.lib.j2").render(lib=lib)
+
+
+def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, points=None,
+             phases=("arcs", "leak", "pulses", "checks"), axes=None):
+    """Characterize and render one corner; returns (text, seconds).  Writes the file unless out is None."""
+    head = libkit.header(corner)
+    check_kit(corner, head)
+    axes = axes or libkit.axes(corner)
+    sel = [C.get(n) for n in cell_names] if cell_names else list(C.CELLS.values())
+    progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
+    data, secs = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, points, phases)
+    models = [cell_model(c, data[c.name], axes, area(c)) for c in sel]
+    text = render(corner, models, head)
+    if out is not None:
+        p = lib_path(corner, out)
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+        progress(f"{corner.name}: wrote {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p} in {secs:.0f} s")
+    Path(work).mkdir(parents=True, exist_ok=True)
+    (Path(work) / f"{corner.name}_time.json").write_text(json.dumps({"corner": corner.name, "seconds": secs,
+                                                                     "cells": len(sel)}))
+    return text, secs
+
+
+def _cmd(a):
+    names = list(corners.CORNERS) if a.corner == "all" else [a.corner]
+    try:
+        sel = [corners.get(n) for n in names]
+    except corners.UnknownCorner as e:
+        raise RuntimeError(e.args[0]) from None
+    cells = a.cells.split(",") if a.cells else None
+    if cells:
+        for n in cells:
+            C.get(n)
+    t0 = time.time()
+    if a.jobs > 1 and len(sel) > 1:
+        import concurrent.futures as cf
+        with cf.ThreadPoolExecutor(min(a.jobs, len(sel))) as ex:
+            for f in [ex.submit(generate, c, cells, a.out) for c in sel]:
+                f.result()
+    else:
+        for c in sel:
+            generate(c, cells, a.out)
+    print(f"obtick lib: {', '.join(names)} in {time.time() - t0:.0f} s")
+    return 0
+
+
+@cli.register
+def add(sub):
+    p = sub.add_parser("lib", help="characterize every cell with ngspice and write lib/obtick_<corner>.lib")
+    p.add_argument("--corner", required=True, help="typ, slow, fast or all")
+    p.add_argument("--cells", help="comma-separated cell names (default: every cell)")
+    p.add_argument("--out", type=Path, default=LIB_DIR, help="folder for the .lib files (default lib/)")
+    p.add_argument("--jobs", type=int, default=1, help="corners characterized at once (one ngspice session each)")
+    p.set_defaults(func=_cmd)

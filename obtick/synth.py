@@ -1,0 +1,549 @@
+"""`obtick synth`: synthesize a design with and without the obtick pass and compare.
+
+Python is only the driver here.  The work is done by
+  synth/synth.tcl      Yosys flow (kit-only or with the obtick pass),
+  synth/patterns/*.v   the recognition patterns (Yosys `extract` needles),
+  synth/obtick_map.v   techmap from recognised patterns to obtick cells,
+  synth/simmodel.tcl   Yosys: flatten a netlist with cell models for simulation,
+  synth/equiv.tcl      Yosys: miter of two simulation models -> AIGER,
+  synth/sta.tcl        OpenSTA worst slack,
+and Icarus Verilog for the cycle-by-cycle comparison.
+
+Everything is written under build/synth/<top>/.
+"""
+import json
+import os
+import random
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import cli, corners, kit
+from .cells import CELLS
+
+ROOT = Path(__file__).resolve().parent.parent
+SYNTH = ROOT / "synth"
+OUT = ROOT / "build" / "synth"
+LIB_DIR = ROOT / "lib"
+
+# Pattern family -> the obtick cell it maps to.  A family is used only when its
+# cell is in the obtick library (Liberty for the corner) and its pattern file exists.
+FAMILIES = {"div2": "obt_div2_1", "div2r": "obt_div2r_1", "div2en": "obt_div2en_1", "dm23": "obt_dm23_1"}
+CLOCK_RE = re.compile(r"^(clk|clock|ck)(_?in|_i)?$", re.I)
+RESET_RE = re.compile(r"^(rst|reset|res)(_?n|_?b|_ni)?$", re.I)
+DEFAULT_PERIOD = 1.0          # ns
+
+
+class SynthError(RuntimeError):
+    pass
+
+
+def _env():
+    e = dict(os.environ)
+    e["TMPDIR"] = "/tmp"      # yosys-abc hangs with a long TMPDIR and TERM unset/dumb
+    if e.get("TERM", "dumb") == "dumb":
+        e["TERM"] = "xterm"
+    return e
+
+
+def _run(cmd, log: Path, env=None, timeout=1200):
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env or _env(), timeout=timeout,
+                           cwd=log.parent)
+    text = log.read_text(errors="replace")
+    if p.returncode != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SynthError(f"{Path(cmd[0]).name} failed (see {log}):\n{tail}")
+    return text
+
+
+# --------------------------------------------------------------------------- libraries
+
+def kit_liberty(corner: str) -> Path:
+    p = kit.stdcell() / "lib" / f"sg13g2_stdcell_{corners.get(corner).stem}.lib"
+    if not p.exists():
+        raise kit.KitError(f"kit Liberty missing: {p}")
+    return p
+
+
+def obtick_liberty(corner: str):
+    p = LIB_DIR / f"obtick_{corners.get(corner).stem}.lib"
+    return p if p.exists() else None
+
+
+def liberty_cells(path: Path):
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+
+
+def cell_models(out: Path) -> Path:
+    """Behavioural Verilog of every registered obtick cell (the project's simulation models)."""
+    from .views import verilog
+    out.mkdir(parents=True, exist_ok=True)
+    p = out / "obtick_cells.v"
+    text = "".join(verilog.render(c) for c in CELLS.values())
+    if not p.exists() or p.read_text() != text:
+        p.write_text(text)
+    return p
+
+
+def available_cells(corner: str):
+    """obtick cells usable at this corner: in the registry and, when the obtick
+    Liberty exists, in it.  Without the Liberty the pass still maps (Verilog
+    views as black boxes) but area and timing cannot be reported."""
+    lib = obtick_liberty(corner)
+    cells = set(CELLS)
+    if lib is not None:
+        cells &= liberty_cells(lib)
+    return cells
+
+
+def families(cells):
+    return [f for f, c in FAMILIES.items() if c in cells and (SYNTH / "patterns" / f"{f}.v").exists()]
+
+
+# --------------------------------------------------------------------------- yosys
+
+@dataclass
+class Netlist:
+    mode: str
+    path: Path
+    json: Path
+    cells: int = 0
+    area: float = None
+    by_type: dict = field(default_factory=dict)
+    mapped: list = field(default_factory=list)      # (register net, obtick cell type, instance)
+    sta: dict = field(default_factory=dict)
+
+
+def _ports(jpath: Path, top: str):
+    mod = json.loads(Path(jpath).read_text())["modules"][top]
+    return {n: (p["direction"], len(p["bits"])) for n, p in mod["ports"].items()}
+
+
+def _mapped(jpath: Path, top: str):
+    mod = json.loads(Path(jpath).read_text())["modules"][top]
+    names = {}
+    for n, w in mod["netnames"].items():
+        for k, b in enumerate(w["bits"]):
+            if isinstance(b, int):
+                nm = n if len(w["bits"]) == 1 else f"{n}[{k + w.get('offset', 0)}]"
+                hidden = w.get("hide_name", 0)
+                if b not in names or (names[b][1] and not hidden):
+                    names[b] = (nm, hidden)
+    out = []
+    for inst, c in mod["cells"].items():
+        if c["type"].startswith("obt_"):
+            pin = "Q" if "Q" in c["connections"] else ("FOUT" if "FOUT" in c["connections"] else None)
+            bits = c["connections"].get(pin, [])
+            net = names.get(bits[0], ("?", 1))[0] if bits else "?"
+            out.append((net, c["type"], inst))
+    return sorted(out)
+
+
+def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, mapfile=None) -> Netlist:
+    kitlib = kit_liberty(corner)
+    obtlib = obtick_liberty(corner)
+    cells = available_cells(corner)
+    views = [str(obtlib)] if obtlib else [str(cell_models(out))]
+    stem = out / f"{top}_{mode}"
+    env = _env()
+    env.update({
+        "OBT_MODE": mode, "OBT_TOP": top, "OBT_KIT_LIB": str(kitlib), "OBT_OUT": str(stem),
+        "OBT_DESIGN": " ".join(str(Path(d).resolve()) for d in design),
+        "OBT_CELL_LIBS": " ".join(views),
+        "OBT_FAMILIES": " ".join(families(cells)) if mode == "obtick" else "",
+        "OBT_MAP": str(Path(mapfile).resolve()) if mapfile else "",
+        "OBT_ABC_D": str(int(round(period * 1000))),
+    })
+    _run([kit.tool("yosys"), "-q", "-l", f"{stem}.yosys.log", "-c", str(SYNTH / "synth.tcl")],
+         out / f"{top}_{mode}.yosys.out", env=env)
+    n = Netlist(mode, Path(f"{stem}.v"), Path(f"{stem}.json"))
+    stat = Path(f"{stem}.stat.txt").read_text()
+    m = re.search(r"^\s*(\d+)\s+cells\s*$", stat, re.M)
+    n.cells = int(m.group(1)) if m else 0
+    m = re.search(r"Chip area for (?:top )?module '\\?\S+':\s*([\d.]+)", stat)
+    if obtlib is not None and m:
+        n.area = float(m.group(1))
+    mod = json.loads(n.json.read_text())["modules"][top]
+    for c in mod["cells"].values():
+        n.by_type[c["type"]] = n.by_type.get(c["type"], 0) + 1
+    if obtlib is None:
+        # kit cells only have area here; report None rather than a partial sum
+        n.area = None if any(t.startswith("obt_") for t in n.by_type) else (float(m.group(1)) if m else None)
+    n.cells = sum(n.by_type.values())
+    n.mapped = _mapped(n.json, top)
+    return n
+
+
+# --------------------------------------------------------------------------- STA
+
+def sta(net: Netlist, top, clock, period, corner):
+    libs = [str(kit_liberty(corner))]
+    obtlib = obtick_liberty(corner)
+    if any(t.startswith("obt_") for t in net.by_type):
+        if obtlib is None:
+            return {"slack": None, "hold": None, "note": "no obtick Liberty"}
+        libs.append(str(obtlib))
+    env = _env()
+    env.update({"OBT_LIBS": " ".join(libs), "OBT_NETLIST": str(net.path), "OBT_TOP": top,
+                "OBT_CLOCK": clock, "OBT_PERIOD": f"{period:g}"})
+    log = net.path.with_suffix(f".sta_{corner}.log")
+    text = _run([kit.tool("sta"), "-no_splash", "-exit", str(SYNTH / "sta.tcl")], log, env=env)
+    res = {"log": log}
+    for key, pat in (("slack", r"obtick: worst slack max (\S+)"), ("hold", r"obtick: worst slack min (\S+)"),
+                     ("generated", r"obtick: generated clocks (\d+)")):
+        m = re.search(pat, text)
+        res[key] = float(m.group(1)) if m and m.group(1) not in ("INF", "-INF") else None
+    # pulse-width / period checks (report_check_types): the worst of them too
+    pw = [float(x) for x in re.findall(r"^\S+\s+[\d.]+\s+[\d.]+\s+(-?[\d.]+)\s+\((?:MET|VIOLATED)\)", text, re.M)]
+    res["pulse"] = min(pw) if pw else None
+    if re.search(r"^(Error|\[ERROR)", text, re.M) or "unknown" in text.lower() and "link" in text.lower():
+        raise SynthError(f"OpenSTA reported an error (see {log})")
+    return res
+
+
+# --------------------------------------------------------------------------- equivalence
+
+def sim_model(net: Netlist, top, corner, name: str, tag: str) -> Path:
+    """Flat simulation model: kit cells from the kit Liberty functions, obtick
+    cells from their Verilog models, every flop starting at 0."""
+    out = net.path.parent / f"{top}_{tag}.sim.v"
+    env = _env()
+    env.update({"OBT_KIT_LIB": str(kit_liberty(corner)), "OBT_MODELS": str(cell_models(net.path.parent)),
+                "OBT_NETLIST": str(net.path), "OBT_TOP": top, "OBT_NAME": name, "OBT_OUT": str(out)})
+    _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "simmodel.tcl")], out.with_suffix(".log"), env=env)
+    return out
+
+
+def detect_ports(ports, clock=None, reset=None):
+    ins = [n for n, (d, w) in ports.items() if d == "input"]
+    if clock is None:
+        cands = [n for n in ins if CLOCK_RE.match(n) and ports[n][1] == 1]
+        if len(cands) != 1:
+            raise SynthError(f"cannot tell the clock port among {ins}: give --clock")
+        clock = cands[0]
+    if clock not in ins:
+        raise SynthError(f"clock port '{clock}' is not an input of the design")
+    if reset is None:
+        cands = [n for n in ins if RESET_RE.match(n) and ports[n][1] == 1]
+        reset = cands[0] if len(cands) == 1 else None
+    active_low = bool(reset and re.search(r"(n|b|ni)$", reset, re.I))
+    data = [n for n in ins if n not in (clock, reset)]
+    outs = [n for n, (d, w) in ports.items() if d == "output"]
+    return clock, reset, active_low, data, outs
+
+
+def testbench(top, ports, gold, gate, clock, reset, active_low, data, outs, cycles, seed, hold):
+    """Cycle-by-cycle comparison of two models of `top` (module names gold/gate).
+
+    Stimulus, in order: reset (if any) for 4 cycles; every value of the data
+    inputs held `hold` cycles (when they are 12 bits or fewer, else random
+    values); random data every cycle; random data held 1..40 cycles; async
+    reset pulses at random points inside a cycle.  Outputs are compared at the
+    falling edge and just before the rising edge of every cycle; any X or Z
+    in either model after the first reset (from cycle 0 without reset) fails.
+    """
+    rnd = random.Random(seed)
+    w = {n: ports[n][1] for n in ports}
+    dw = sum(w[n] for n in data)
+    steps = []          # (cycles, data value or None, reset asserted)
+    if reset:
+        steps.append((4, 0, True))
+    if dw and dw <= 12:
+        for v in range(1 << dw):
+            steps.append((hold, v, False))
+    n = sum(s[0] for s in steps)
+    rest = max(cycles - n, 0)
+    a, b = rest // 3, rest // 3
+    for _ in range(a):
+        steps.append((1, rnd.getrandbits(dw) if dw else 0, False))
+    left = b
+    while left > 0:
+        k = min(left, rnd.randint(1, 40))
+        steps.append((k, rnd.getrandbits(dw) if dw else 0, False))
+        left -= k
+    left = rest - a - b
+    while left > 0:
+        k = min(left, rnd.randint(50, 3000))
+        steps.append((k, rnd.getrandbits(dw) if dw else 0, False))
+        left -= k
+        if reset and left > 0:
+            steps.append((2, rnd.getrandbits(dw) if dw else 0, True))
+            left -= 2
+    rl = "1'b0" if active_low else "1'b1"
+    rh = "1'b1" if active_low else "1'b0"
+    decl = [f"  reg {clock} = 1'b0;"]
+    if reset:
+        decl.append(f"  reg {reset} = {rl};")
+    for n_ in data:
+        decl.append(f"  reg [{w[n_] - 1}:0] {n_} = 0;")
+    for n_ in outs:
+        decl.append(f"  wire [{w[n_] - 1}:0] {n_}_g, {n_}_m;")
+    conn_g = ", ".join([f".{p}({p})" for p in [clock] + ([reset] if reset else []) + data] +
+                       [f".{p}({p}_g)" for p in outs])
+    conn_m = conn_g.replace("_g)", "_m)")
+    og = "{" + ", ".join(f"{p}_g" for p in outs) + "}"
+    om = "{" + ", ".join(f"{p}_m" for p in outs) + "}"
+    # data vector (MSB first in the order of `data`)
+    dvec = "{" + ", ".join(data) + "}" if data else None
+    body = []
+    for k, v, r in steps:
+        body.append(f"    step({k}, {dw if dw else 1}'d{v}, {1 if r else 0});")
+    checked = "1'b1" if not reset else "armed"
+    return f"""`timescale 1ns/1ps
+module tb;
+{chr(10).join(decl)}
+  reg armed = {"1'b0" if reset else "1'b1"};
+  integer cyc = 0, errors = 0, xs = 0, compared = 0;
+  {gold} g ({conn_g});
+  {gate} m ({conn_m});
+  task check;
+    begin
+      if ({checked}) begin
+        compared = compared + 1;
+        if ((^{og} === 1'bx) || (^{om} === 1'bx)) begin
+          xs = xs + 1;
+          if (xs <= 5) $display("X at cycle %0d: gold %b mapped %b", cyc, {og}, {om});
+        end else if ({og} !== {om}) begin
+          errors = errors + 1;
+          if (errors <= 5) $display("MISMATCH at cycle %0d: gold %b mapped %b", cyc, {og}, {om});
+        end
+      end
+    end
+  endtask
+  task step(input integer n, input [{max(dw, 1) - 1}:0] v, input r);
+    integer i;
+    begin
+      for (i = 0; i < n; i = i + 1) begin
+        #2;
+        {f"{dvec} = v;" if dvec else ""}
+        {f"if (r) {reset} = {rl};" if reset else ""}
+        #3 {clock} = 1'b1;
+        #2;
+        {f"if (!r && {reset} === {rl}) begin {reset} = {rh}; armed = 1'b1; end" if reset else ""}
+        #1 check;
+        #2 {clock} = 1'b0;
+        #4 check;
+        #1 ;
+        cyc = cyc + 1;
+      end
+    end
+  endtask
+  initial begin
+{chr(10).join(body)}
+    $display("RESULT cycles=%0d compared=%0d mismatches=%0d x=%0d", cyc, compared, errors, xs);
+    $finish;
+  end
+endmodule
+"""
+
+
+@dataclass
+class Check:
+    name: str
+    ok: bool
+    detail: str
+
+
+def icarus_check(top, ports, gold_model, gate_model, gold, gate, out: Path, clock, reset, active_low,
+                 data, outs, cycles, seed=1, hold=80, extra=()):
+    tb = out / f"{top}_tb_{gold}_{gate}.v"
+    tb.write_text(testbench(top, ports, gold, gate, clock, reset, active_low, data, outs, cycles, seed, hold))
+    exe = tb.with_suffix(".vvp")
+    _run([kit.tool("iverilog"), "-g2012", "-o", str(exe), str(tb), str(gold_model), str(gate_model), *extra],
+         tb.with_suffix(".iverilog.log"))
+    text = _run([kit.tool("vvp"), "-n", str(exe)], tb.with_suffix(".vvp.log"))
+    m = re.search(r"RESULT cycles=(\d+) compared=(\d+) mismatches=(\d+) x=(\d+)", text)
+    if not m:
+        return Check("icarus", False, "no result line")
+    cyc, comp, mis, xs = map(int, m.groups())
+    lines = [l for l in text.splitlines() if l.startswith(("MISMATCH", "X at"))][:3]
+    ok = mis == 0 and xs == 0 and comp > 0
+    det = f"{cyc} cycles, {comp} compares, {mis} mismatches, {xs} X"
+    return Check("icarus", ok, det + ("; " + "; ".join(lines) if lines else ""))
+
+
+def formal_check(top, gold_model, gate_model, out: Path, timeout=600):
+    """Sequential equivalence from the all-zero state, every input sequence
+    (clock and reset are free inputs, clk2fflogic): miter -> AIGER -> yosys-abc pdr."""
+    aig = out / f"{top}_miter.aig"
+    env = _env()
+    env.update({"OBT_GOLD": str(gold_model), "OBT_GATE": str(gate_model), "OBT_TOP": top, "OBT_OUT": str(aig)})
+    _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "equiv.tcl")], out / f"{top}_miter.log", env=env)
+    log = out / f"{top}_pdr.log"
+    text = _run([kit.tool("yosys-abc"), "-c", f"read_aiger {aig}; strash; pdr -T {timeout}"], log,
+                timeout=timeout + 60)
+    if re.search(r"Property proved", text):
+        return Check("formal", True, "pdr: property proved (miter outputs never differ)")
+    if re.search(r"Output \d+ of miter .* was asserted|asserted in frame|Counter-example", text, re.I):
+        return Check("formal", False, "pdr: counter-example found")
+    return Check("formal", False, "pdr: undecided (" + text.strip().splitlines()[-1] + ")")
+
+
+# --------------------------------------------------------------------------- driver
+
+@dataclass
+class Result:
+    top: str
+    corner: str
+    period: float
+    clock: str
+    kit: Netlist
+    obt: Netlist
+    checks: list
+
+
+def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clock=None, reset=None,
+        mapfile=None, check=True, formal=True, cycles=None, seed=1, hold=80, out=None):
+    design = [Path(d) for d in (design if isinstance(design, (list, tuple)) else [design])]
+    for d in design:
+        if not d.exists():
+            raise SynthError(f"design file not found: {d}")
+    top = top or design[0].stem
+    corners.get(corner)
+    outdir = Path(out) if out else OUT / top
+    outdir.mkdir(parents=True, exist_ok=True)
+    modes = ["kit", "obtick"] if compare else ["obtick"]
+    with ThreadPoolExecutor(2) as ex:
+        futs = {m: ex.submit(yosys_synth, design, top, m, corner, outdir, period, mapfile) for m in modes}
+        nets = {m: f.result() for m, f in futs.items()}
+    ports = _ports(nets["obtick"].json, top)
+    clock, reset, active_low, data, outs = detect_ports(ports, clock, reset)
+    with ThreadPoolExecutor(2) as ex:
+        futs = {m: ex.submit(sta, n, top, clock, period, corner) for m, n in nets.items()}
+        for m, f in futs.items():
+            nets[m].sta = f.result()
+    checks = []
+    if compare and check:
+        gold = sim_model(nets["kit"], top, corner, f"{top}_kit", "kit")
+        gate = sim_model(nets["obtick"], top, corner, f"{top}_obtick", "obtick")
+        if cycles is None:
+            cycles = default_cycles(ports, outs)
+        checks.append(icarus_check(top, ports, gold, gate, f"{top}_kit", f"{top}_obtick", outdir, clock, reset,
+                                   active_low, data, outs, cycles, seed, hold))
+        if reset:
+            checks.append(kit_model_check(nets, top, ports, outdir, clock, reset, active_low, data, outs,
+                                          cycles, seed, hold))
+        if formal:
+            checks.append(formal_check(top, gold, gate, outdir))
+    return Result(top, corner, period, clock, nets.get("kit"), nets["obtick"], checks)
+
+
+def default_cycles(ports, outs):
+    """Long enough for the slowest output of a ripple chain to toggle twice
+    (2 * 2^n cycles for n output bits, n <= 16), at least 20000."""
+    nout = sum(ports[o][1] for o in outs)
+    return max(20000, 2 * (1 << min(nout, 16)) + 2000)
+
+
+def kit_model_check(nets, top, ports, outdir, clock, reset, active_low, data, outs, cycles, seed, hold):
+    """The same comparison on the netlists themselves, with the kit's own
+    Verilog (UDP) models and the obtick models: starts in X, compared from the
+    first reset on."""
+    sc = kit.stdcell() / "verilog"
+    models = [sc / "sg13g2_stdcell.v", sc / "sg13g2_udp.v", cell_models(outdir)]
+    renamed = []
+    for m, n in nets.items():
+        p = outdir / f"{top}_{m}.net_renamed.v"
+        txt = n.path.read_text()
+        txt = re.sub(rf"^module\s+{re.escape(top)}\b", f"module {top}_{m}_net", txt, flags=re.M)
+        p.write_text(txt)
+        renamed.append(p)
+    c = icarus_check(top, ports, renamed[0], renamed[1], f"{top}_kit_net", f"{top}_obtick_net", outdir, clock,
+                     reset, active_low, data, outs, cycles, seed, hold, extra=[str(x) for x in models])
+    c.name = "icarus-kit-models"
+    return c
+
+
+def _f(x, nd=3):
+    return "n/a" if x is None else f"{x:.{nd}f}"
+
+
+def table(res: Result) -> str:
+    k, o = res.kit, res.obt
+    rows = [("", "shipped cells only", "with obtick pass")]
+    rows.append(("cells", str(k.cells) if k else "-", str(o.cells)))
+    rows.append(("area (um^2)", _f(k.area if k else None, 2), _f(o.area, 2)))
+    rows.append((f"worst setup slack (ns) @ {res.period:g} ns", _f(k.sta.get("slack") if k else None),
+                 _f(o.sta.get("slack"))))
+    rows.append(("worst hold slack (ns)", _f(k.sta.get("hold") if k else None), _f(o.sta.get("hold"))))
+    rows.append(("worst pulse-width/period slack (ns)", _f(k.sta.get("pulse") if k else None),
+                 _f(o.sta.get("pulse"))))
+    rows.append(("netlist", str(_rel(k.path)) if k else "-", str(_rel(o.path))))
+    w0 = max(len(r[0]) for r in rows)
+    w1 = max(len(r[1]) for r in rows)
+    lines = [f"obtick synth {res.top}: corner {corners.get(res.corner).describe()}, clock {res.clock} "
+             f"period {res.period:g} ns"]
+    for r in rows:
+        lines.append(f"  {r[0]:<{w0}}  {r[1]:<{w1}}  {r[2]}")
+    if o.mapped:
+        lines.append(f"  mapped registers ({len(o.mapped)}):")
+        by = {}
+        for net, typ, inst in o.mapped:
+            by.setdefault(typ, []).append(net)
+        for typ, nets in sorted(by.items()):
+            lines.append(f"    {typ}: {', '.join(nets)}")
+    else:
+        lines.append("  mapped registers: none")
+    for c in res.checks:
+        lines.append(f"  equivalence {c.name}: {'PASS' if c.ok else 'FAIL'} ({c.detail})")
+    verdict = verdicts(res)
+    if verdict:
+        lines.append("  " + "; ".join(f"{k_}: {'yes' if v else 'NO'}" for k_, v in verdict.items()))
+    return "\n".join(lines)
+
+
+def verdicts(res: Result):
+    k, o = res.kit, res.obt
+    if k is None:
+        return {}
+    v = {}
+    if k.area is not None and o.area is not None:
+        v["area no larger"] = o.area <= k.area + 1e-9
+    ks, os_ = k.sta.get("slack"), o.sta.get("slack")
+    if ks is not None and os_ is not None:
+        v["setup slack no worse"] = os_ >= ks - 1e-9
+    if res.checks:
+        v["equivalent"] = all(c.ok for c in res.checks)
+    return v
+
+
+def _rel(p: Path):
+    try:
+        return Path(p).resolve().relative_to(ROOT)
+    except ValueError:
+        return p
+
+
+@cli.register
+def add(sub):
+    p = sub.add_parser("synth", help="synthesize a design with Yosys, with and without obtick cells")
+    p.add_argument("design", nargs="+", help="Verilog file(s)")
+    p.add_argument("--top", help="top module (default: first file's name)")
+    p.add_argument("--corner", choices=["typ", "slow"], default="typ")
+    p.add_argument("--period", type=float, default=DEFAULT_PERIOD, help="clock period in ns (default 1.0)")
+    p.add_argument("--clock", help="clock port (default: the input named clk/clock)")
+    p.add_argument("--reset", help="reset port (default: the input named rst_n/reset/...)")
+    p.add_argument("--compare", action="store_true", help="also synthesize with shipped cells only, compare, "
+                   "and check equivalence")
+    p.add_argument("--no-formal", action="store_true", help="skip the formal equivalence check")
+    p.add_argument("--cycles", type=int, help="simulation cycles of the Icarus comparison")
+    p.add_argument("--map", help=argparse_suppress(), default=None)
+    p.set_defaults(func=_main)
+
+
+def argparse_suppress():
+    import argparse
+    return argparse.SUPPRESS
+
+
+def _main(a):
+    res = run(a.design, top=a.top, corner=a.corner, period=a.period, compare=a.compare, clock=a.clock,
+              reset=a.reset, mapfile=a.map, formal=not a.no_formal, cycles=a.cycles)
+    print(table(res))
+    v = verdicts(res)
+    return 0 if all(v.values()) else 1

@@ -1,0 +1,199 @@
+"""Level 8: the obtick block through OpenROAD-flow-scripts, kit DRC, kit LVS (deep) and OpenSTA.
+
+The flow runs once per session (module fixture) into build/flow; a result from an earlier run
+there is reused only when every input (block, SDC, config, LEF, GDS, CDL, Liberty, scripts)
+hashes the same and it was a full run with the real Liberty (lib/).
+Negative controls show that the instance check, the LVS check, the routing-DRC count and the
+STA check can fail.
+"""
+import json
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from obtick import cells, flow, lvs
+
+WORK = Path(os.environ.get("OBTICK_FLOW_WORK") or flow.BUILD / "flow")
+
+
+# --------------------------------------------------------------------------- generation (fast)
+
+def test_generated_block_and_sdc_are_current():
+    assert flow.gen(check=True) == [], "run `obtick flow gen` (or `make -C flow gen`) and commit"
+
+
+def test_plan_instantiates_every_cell_with_every_pin():
+    p = flow.plan()
+    assert {i.cell for i in p.insts} == set(cells.CELLS)
+    for i in p.insts:
+        assert list(i.conns) == list(cells.get(i.cell).pins), i.name
+    text = flow.BLOCK_V.read_text()
+    for c in cells.CELLS:
+        assert f"  {c} u_" in text, c
+
+
+@dataclass
+class FakeCell:
+    name: str
+    pins: dict
+
+
+FAKE = [FakeCell("obt_ckrx_1", {"Y": "output", "A": "input"}),
+        FakeCell("obt_div2_1", {"Q": "output", "CLK": "input"}),
+        FakeCell("obt_div2r_1", {"Q": "output", "CLK": "input", "RESET_B": "input"}),
+        FakeCell("obt_div2en_1", {"Q": "output", "CLK": "input", "EN": "input"}),
+        FakeCell("obt_dm23_1", {"MODOUT": "output", "FOUT": "output", "CLK": "input",
+                                "P": "input", "MODIN": "input"}),
+        FakeCell("obt_dm45_1", {"Q": "output", "CLK": "input", "MODE": "input"}),
+        FakeCell("obt_divbuf_4", {"X": "output", "A": "input"})]
+
+
+def test_plan_is_generic_over_the_families():
+    """The families being added (receiver, chain, control pins, buffers) get the intended roles."""
+    p = flow.plan(FAKE)
+    by = {i.name: i for i in p.insts}
+    assert {i.cell for i in p.insts} == {c.name for c in FAKE}
+    rx = by["u_obt_ckrx_1"]
+    assert rx.conns["A"] == "clk"
+    ck0 = rx.conns["Y"]
+    chain = [by[f"u_chain{s}_obt_dm23_1"] for s in range(flow.CHAIN_STAGES)]
+    assert chain[0].conns["CLK"] == ck0
+    for a, b in zip(chain, chain[1:]):
+        assert b.conns["CLK"] == a.conns["FOUT"] and a.conns["MODIN"] == b.conns["MODOUT"]
+    assert chain[-1].conns["MODIN"].startswith("cfg[")
+    assert by["u_obt_div2r_1"].conns["RESET_B"].startswith("cfg[")
+    assert by["u_obt_div2en_1"].conns["EN"].startswith("cfg[")
+    assert by["u_obt_dm45_1"].conns["MODE"].startswith("cfg[")
+    assert by["u_obt_divbuf_4"].conns["A"] == chain[-1].conns["FOUT"]
+    gen = {g[0]: g for g in p.gen_clocks}
+    assert gen[by["u_obt_dm45_1"].conns["Q"]][4] == 4
+    assert gen[chain[1].conns["FOUT"]][4] == 2
+    assert all(i.conns["MODOUT"] not in gen for i in chain)
+    # every clock output is monitored; the data output of stage 0 leaves on dout
+    assert len(p.monitors) == len(p.gen_clocks) + 2        # + receiver and buffer outputs
+    assert p.dout == [(chain[0].conns["MODOUT"], chain[0].ck_clock)]
+    # the Verilog is accepted by Yosys with the cells as black boxes
+    stubs = "".join(f"(* blackbox *) module {c.name}(" + ", ".join(c.pins) + ");"
+                    + "".join(f" {d} {n};" for n, d in c.pins.items()) + " endmodule\n" for c in FAKE)
+    v = WORK.parent / "flow_test_plan" / "fake_block.v"
+    v.parent.mkdir(parents=True, exist_ok=True)
+    v.write_text(stubs + flow.render_verilog(p))
+    r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; hierarchy -check -top obtick_block; "
+                        "proc; check -assert"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    sdc = flow.render_sdc(p)
+    assert sdc.count("create_generated_clock") == len(p.gen_clocks)
+
+
+def test_plan_refuses_a_clocked_family_without_ratio():
+    with pytest.raises(flow.FlowError, match="DIVIDE_BY"):
+        flow.plan([FakeCell("obt_div7_1", {"Q": "output", "CLK": "input"})])
+
+
+def test_route_violation_count():
+    tmp = WORK.parent / "flow_test_rpt"
+    tmp.mkdir(parents=True, exist_ok=True)
+    (tmp / "empty.rpt").write_text("")
+    (tmp / "bad.rpt").write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2\n"
+                                 "violation type: Metal2.b\n\tsrcs: net3\n")
+    assert flow.route_violations(tmp / "empty.rpt") == 0
+    assert flow.route_violations(tmp / "bad.rpt") == 2
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(tmp / "missing.rpt")
+
+
+# --------------------------------------------------------------------------- the real flow
+
+@pytest.fixture(scope="module")
+def result():
+    flow.lib_files(flow.LIB_DIR)            # the real Liberty is required (no provisional one)
+    prev = WORK / "result.json"
+    if prev.exists():
+        old = json.loads(prev.read_text())
+        if (old.get("input_hash") == flow.input_hash(flow.LIB_DIR) and not old.get("signoff_only")
+                and not old.get("provisional_lib") and "total_s" in old):
+            return old
+    res = flow.run_flow(work=WORK)
+    print(flow.summary(res))
+    return res
+
+
+def test_flow_uses_real_liberty(result):
+    assert not result["provisional_lib"]
+    assert Path(result["lib_dir"]) == flow.LIB_DIR.resolve()
+
+
+def test_routing_has_no_violations(result):
+    assert result["route_violations"] == 0
+
+
+def test_every_obtick_cell_is_placed_and_routed(result):
+    assert result["instance_problems"] == []
+    assert set(result["obtick_instances"].values()) == set(cells.CELLS)
+    assert set(result["obtick_instances"]) == {i.name for i in flow.plan().insts}
+
+
+def test_kit_drc_clean(result):
+    assert result["drc"]["errors"] == {} and result["drc"]["rc"] == 0
+
+
+def test_kit_lvs_matches(result):
+    assert result["lvs_match"] is True
+
+
+def test_sta_typ_and_slow(result):
+    for corner in flow.STA_CORNERS:
+        s = result["sta"][corner]
+        assert s["problems"] == [] and s["unconstrained"] == [], corner
+        assert s["clocks"] == 1 + len(flow.plan().gen_clocks), corner
+        assert s["wns_setup"] >= 0 and s["wns_hold"] >= 0, (corner, s)
+
+
+def test_flow_home_untouched(result):
+    assert result["flow_home_touched"] == []
+
+
+def test_no_problem_at_all(result):
+    assert result["problems"] == [] and result["ok"]
+
+
+# --------------------------------------------------------------------------- negative controls
+
+def test_instance_check_catches_a_missing_instance_and_an_unrouted_pin(result):
+    insts, pins = flow.parse_odb_report(WORK / "signoff" / "obtick_insts.txt")
+    p = flow.plan()
+    assert flow.check_instances(p, insts, pins) == []
+    victim = p.insts[-1].name
+    insts2 = {k: v for k, v in insts.items() if k != victim}
+    pins2 = [dict(q, wired=False) if q is pins[0] else q for q in pins if q["inst"] != victim]
+    probs = flow.check_instances(p, insts2, pins2)
+    assert any(victim in x and "missing" in x for x in probs), probs
+    assert any("no routed wire" in x for x in probs), probs
+
+
+def test_lvs_check_catches_a_swapped_connection(result):
+    sign = WORK / "signoff"
+    neg = WORK.parent / "flow_test_lvs"
+    shutil.rmtree(neg, ignore_errors=True)
+    neg.mkdir(parents=True)
+    victim = flow.plan().insts[0].name
+    what = flow.lvs_damage(sign / f"{flow.TOP}.cdl", neg / "damaged.cdl", victim)
+    full = neg / "full.cdl"
+    full.write_text((sign / "masters.cdl").read_text() + "\n" + (neg / "damaged.cdl").read_text())
+    gds = flow.Run(WORK).final["gds"]
+    r = lvs.run(gds, full, flow.TOP, neg / "lvs", deep=True)
+    assert r["match"] is False, what
+
+
+def test_sta_check_catches_missing_generated_clocks(result):
+    neg = WORK.parent / "flow_test_sta"
+    neg.mkdir(parents=True, exist_ok=True)
+    sdc = neg / "no_generated.sdc"
+    sdc.write_text("".join(l for l in flow.SDC.read_text().splitlines(True)
+                           if not l.startswith("create_generated_clock") and "-clock u_" not in l))
+    s = flow.sta_corner(flow.Run(WORK), "typ", flow.LIB_DIR, neg / "sta", sdc=sdc)
+    assert s["unconstrained"], s          # the divided-clock outputs are no longer timed

@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Random search for a routable column order of a cell (used to find the rows stored in obtick/cells/*.py).
+
+A cell is given as blocks; each block is a list of variants, a variant is a (P row, N row) stick pair
+with the same column structure.  A candidate picks an order of the blocks, a variant and a flip
+(left-right mirror) for each, and joins neighbours by sharing the diffusion when both rows end and
+start on the same nets, else with a diffusion break.  Candidates are sorted by width and the
+channel router is tried on the narrowest ones first.  Usage: imported by the per-cell scripts in
+tools/ (e.g. `python3 tools/place_dm23.py`); prints the rows it found.
+"""
+import random
+
+from obtick import layout, router
+from obtick.celldef import CellDef
+
+
+def _flip(row):
+    return " ".join(reversed(row.split()))
+
+
+def join(parts):
+    p, n = parts[0]
+    for q, m in parts[1:]:
+        pt, nt, qt, mt = p.split(), n.split(), q.split(), m.split()
+        if pt[-1] == qt[0] and nt[-1] == mt[0]:
+            p, n = " ".join(pt + qt[1:]), " ".join(nt + mt[1:])
+        else:
+            p, n = p + " | " + q, n + " | " + m
+    return p, n
+
+
+def candidates(blocks, rng, fixed_first=None):
+    order = list(range(len(blocks)))
+    rng.shuffle(order)
+    parts = []
+    for k in order:
+        p, n = rng.choice(blocks[k])
+        if rng.random() < 0.5:
+            p, n = _flip(p), _flip(n)
+        parts.append((p, n))
+    return join(parts)
+
+
+def width(p, n, pins):
+    cols = CellDef("x", p, n, pins, "", "").columns()
+    return layout.column_x(cols)[1], cols
+
+
+def search(blocks, pins, n=20000, seed=1, tries=100, max_routes=400):
+    rng = random.Random(seed)
+    seen, cands = set(), []
+    for _ in range(n):
+        p, q = candidates(blocks, rng)
+        if (p, q) in seen:
+            continue
+        seen.add((p, q))
+        w, cols = width(p, q, pins)
+        cands.append((w, p.count("|"), p, q, cols))
+    cands.sort(key=lambda c: (c[0], c[1]))
+    best = None
+    for k, (w, nb, p, q, cols) in enumerate(cands[:max_routes]):
+        if best and w > best[0]:
+            break
+        xs, _ = layout.column_x(cols)
+        try:
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0)
+        except router.RoutingError:
+            continue
+        best = (w, p, q)
+        print(f"routed: width {w} ({round(w / 0.48)} sites) after {k + 1} router runs")
+        print("  P:", p)
+        print("  N:", q)
+        return best
+    print(f"nothing routed among the {min(len(cands), max_routes)} narrowest of {len(cands)} candidates"
+          f" (narrowest {cands[0][0] if cands else None})")
+    return None
+
+
+# --- block helpers -----------------------------------------------------------------------------
+def _stacks(sup, outer_inner_pairs, out, tag):
+    """Variants of two 2-high stacks from `sup` to `out` sharing `out` in the middle."""
+    (a1, b1), (a2, b2) = outer_inner_pairs
+    res = []
+    for s1 in ((a1, b1), (b1, a1)):
+        for s2 in ((a2, b2), (b2, a2)):
+            for first, second in ((s1, s2), (s2, s1)):
+                res.append(f"{sup} [{first[0]}] {tag}1 [{first[1]}] {out} [{second[1]}] {tag}2 [{second[0]}] {sup}")
+    return res
+
+
+def latch(out, d, k, ck_p, ck_n, kp_p, kp_n, foot_p="VDD", foot_n="VSS", tag="x"):
+    """Clocked-inverter latch core: driver (input d) and keeper (input k) stacks on node out.
+    ck_p/ck_n: clock gates of the driver's PMOS/NMOS, kp_p/kp_n: of the keeper's."""
+    ps = _stacks(foot_p, ((ck_p, d), (kp_p, k)), out, tag + "p")
+    ns = _stacks(foot_n, ((ck_n, d), (kp_n, k)), out, tag + "n")
+    return [(p, n) for p in ps for n in ns]
+
+
+def inv(a, y, n=1, sup=("VDD", "VSS")):
+    """n fingers of an inverter a -> y (alternating supply / output diffusions)."""
+    p, q = sup[0], sup[1]
+    for k in range(n):
+        o = y if k % 2 == 0 else None
+        p += f" [{a}] " + (y if k % 2 == 0 else sup[0])
+        q += f" [{a}] " + (y if k % 2 == 0 else sup[1])
+    return [(p, q)]
