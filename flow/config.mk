@@ -26,6 +26,12 @@ export CDL_FILE             = $(OBTICK_CDL)
 # Hand-instantiated obtick cells only: never picked by abc, dfflibmap or the resizer.
 export DONT_USE_CELLS += obt_*
 
+# The clock buffers/receiver (buffer functions) were deleted by remove_buffers in timing-driven
+# global placement: they are dont_touch except during CTS (see flow/dont_touch.tcl).
+export POST_PDN_TCL      = $(OBTICK_ROOT)/flow/dont_touch.tcl
+export PRE_CTS_TCL       = $(OBTICK_ROOT)/flow/dont_touch_release.tcl
+export POST_CTS_TCL      = $(OBTICK_ROOT)/flow/dont_touch.tcl
+
 # Fill cells only: the decaps break Metal1 spacing (M1.b) in the kit DRC.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 

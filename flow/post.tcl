@@ -1,4 +1,5 @@
-# obtick flow, after ORFS: list the obtick instances and their pins (connected, routed) and
+# obtick flow, after ORFS: list the obtick instances, their signal pins (connected, routed) and
+# supply pins (global net), and
 # write the CDL of the routed block WITH fill cells (kit LVS needs them).
 # Environment: OBT_ODB, OBT_MASTERS (kit + obtick CDL), OBT_CDL (out), OBT_REPORT (out).
 read_db $::env(OBT_ODB)
@@ -10,8 +11,11 @@ foreach inst [$block getInsts] {
   puts $f "INST [$inst getName] [$master getName] [$inst getPlacementStatus]"
   foreach it [$inst getITerms] {
     set sig [[$it getMTerm] getSigType]
-    if {$sig eq "POWER" || $sig eq "GROUND"} { continue }
     set net [$it getNet]
+    if {$sig eq "POWER" || $sig eq "GROUND"} {
+      puts $f "PWR [$inst getName] [[$it getMTerm] getName] [expr {$net eq "NULL" ? "-" : [$net getName]}]"
+      continue
+    }
     if {$net eq "NULL"} {
       puts $f "PIN [$inst getName] [[$it getMTerm] getName] - 0 0"
       continue

@@ -8,6 +8,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import gdstk
 import jinja2
 
 from . import kit
@@ -50,6 +51,12 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     gds = Path(gds_path).resolve()
     if not gds.is_file():
         raise ExtractError(f"GDS not found: {gds} (run 'obtick build {cell}' first)")
+    try:
+        names = set(gdstk.read_rawcells(str(gds)))
+    except (RuntimeError, OSError) as e:
+        raise ExtractError(f"cannot read GDS {gds}: {e}") from None
+    if cell not in names:
+        raise ExtractError(f"cell '{cell}' is not in {gds.name}")
     magic = kit.tool("magic")
     rc = magicrc()
     work = Path(out_dir).resolve() / f"{cell}_{mode}.magic"     # .ext/.sim/.nodes land here
@@ -67,7 +74,7 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     if names != [cell]:
         raise ExtractError(f"{out.name}: expected one .subckt {cell}, found {names or 'none'} "
                            f"(is {cell} in {gds.name}?)")
-    if not any(l[:1] in "Xx" for l in out.read_text().splitlines()):
+    if not any(l.startswith(("X", "x")) for l in out.read_text().splitlines()):
         raise ExtractError(f"{out.name}: no devices extracted for {cell}")
     return out
 

@@ -51,6 +51,8 @@ DIVIDE_BY = {"obt_div2": 2, "obt_div2r": 2, "obt_div2en": 2, "obt_tspc2": 2, "ob
              "obt_dm23": 2, "obt_dm45": 4}
 RECEIVER_FAMILIES = ("obt_ckrx",)
 DATA_OUTPUTS = ("MODOUT",)
+# control pins whose config bit resets to 1 (divider running, chain end MODIN high); others reset to 0
+RESET_HIGH = ("RESET_B", "EN", "MODIN")
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 STA_CORNERS = ("typ", "slow")
 ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
@@ -229,8 +231,9 @@ def render_verilog(p):
               "  // config shift register (kit flops), one bit per control pin:"]
         L += [f"  //   cfg[{k}] -> {target}" for k, (_, target) in enumerate(p.cfg)]
         sh = f"{{cfg[{n_cfg - 2}:0], cfg_si}}" if n_cfg > 1 else "cfg_si"
+        init = "".join("1" if t.split("/")[1] in RESET_HIGH else "0" for _, t in reversed(p.cfg))
         L += ["  always @(posedge clk or negedge rst_n)",
-              f"    if (!rst_n) cfg <= {n_cfg}'b0;",
+              f"    if (!rst_n) cfg <= {n_cfg}'b{init};",
               f"    else if (cfg_en) cfg <= {sh};"]
     nets = sorted({n for i in p.insts for n in i.conns.values()
                    if n not in ("clk",) and not n.startswith("cfg[")})
@@ -355,7 +358,8 @@ def route_violations(rpt):
 
 
 def parse_odb_report(path):
-    """Lines from flow/post.tcl: INST name master status / PIN inst pin net terms wired."""
+    """Lines from flow/post.tcl: INST name master status / PIN inst pin net terms wired /
+    PWR inst pin net (supply pins come back as pins with terms -1)."""
     insts, pins = {}, []
     for line in Path(path).read_text().splitlines():
         f = line.split()
@@ -363,6 +367,8 @@ def parse_odb_report(path):
             insts[f[1]] = {"master": f[2], "status": f[3]}
         elif f and f[0] == "PIN":
             pins.append({"inst": f[1], "pin": f[2], "net": f[3], "terms": int(f[4]), "wired": f[5] == "1"})
+        elif f and f[0] == "PWR":
+            pins.append({"inst": f[1], "pin": f[2], "net": f[3], "terms": -1, "wired": True})
     return insts, pins
 
 
@@ -389,8 +395,16 @@ def check_instances(p, insts, pins, cell_names=None):
         for pin in i.conns:
             if (i.name, pin) not in seen:
                 problems.append(f"pin {i.name}/{pin} has no net")
+    for i in p.insts:
+        if i.name in insts:
+            for sup in ("VDD", "VSS"):
+                if (i.name, sup) not in seen:
+                    problems.append(f"supply pin {i.name}/{sup} missing from the odb report")
     for q in pins:
-        if q["net"] == "-" or q["terms"] < 2:
+        if q["terms"] == -1:
+            if q["net"] != q["pin"]:
+                problems.append(f"supply pin {q['inst']}/{q['pin']} is on net {q['net']}, not {q['pin']}")
+        elif q["net"] == "-" or q["terms"] < 2:
             problems.append(f"pin {q['inst']}/{q['pin']} is not connected (net {q['net']}, {q['terms']} terms)")
         elif not q["wired"]:
             problems.append(f"pin {q['inst']}/{q['pin']} net {q['net']} has no routed wire")
@@ -487,11 +501,32 @@ def lvs_damage(cdl_in, cdl_out, inst):
     raise FlowError(f"instance {inst} not found in {cdl_in}")
 
 
+def views_current(lib_dir):
+    """Every cell of the registry is in the LEF, the merged GDS and CDL and every Liberty corner."""
+    names = set(cells.CELLS)
+    lef = set(re.findall(r"^MACRO (\S+)", LEF.read_text(), re.M))
+    cdl = set(re.findall(r"^\.SUBCKT (\S+)", (BUILD / "obtick.cdl").read_text(), re.M | re.I))
+    gds = set(re.findall(rb"obt_\w+", (BUILD / "obtick.gds").read_bytes()))
+    gds = {g.decode() for g in gds}
+    bad = []
+    for what, have in (("lef/obtick.lef", lef), ("build/obtick.cdl", cdl), ("build/obtick.gds", gds)):
+        if names - have:
+            bad.append(f"{what} lacks {sorted(names - have)}")
+    for corner, f in lib_files(lib_dir).items():
+        have = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)", f.read_text(), re.M))
+        if names - have:
+            bad.append(f"{f.name} lacks {sorted(names - have)}")
+    if bad:
+        raise FlowError("views out of date with the cell list (run `obtick build all` and the "
+                        "Liberty generation): " + "; ".join(bad))
+
+
 def input_hash(lib_dir):
     """Hash of everything the flow reads from the repo (to reuse a run in the tests)."""
     h = hashlib.sha256()
     for f in sorted([BLOCK_V, SDC, CONFIG, LEF, BUILD / "obtick.gds", BUILD / "obtick.cdl",
-                     FLOW_DIR / "post.tcl", FLOW_DIR / "sta.tcl", Path(__file__)]
+                     FLOW_DIR / "post.tcl", FLOW_DIR / "sta.tcl", FLOW_DIR / "dont_touch.tcl",
+                     FLOW_DIR / "dont_touch_release.tcl", Path(__file__)]
                     + sorted(Path(lib_dir).glob("obtick_*.lib"))):
         h.update(str(f.name).encode())
         h.update(f.read_bytes() if f.exists() else b"<missing>")
@@ -515,6 +550,7 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     if not all((BUILD / f).exists() for f in ("obtick.gds", "obtick.cdl")) or not LEF.exists():
         from . import build
         build.build("all", progress=lambda s: None)
+    views_current(lib_dir)
     run = Run(work)
     if signoff_only:
         if not run.final["odb"].exists():

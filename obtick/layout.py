@@ -124,10 +124,12 @@ def build(cdef):
         for net, ts in mine.items():          # poly jumpers of other nets
             rect(cell, "GatPoly", x - gl, T.TRACKS[min(ts)], x + gl, T.TRACKS[max(ts)])
     pp = T.POLY_PAD / 2
-    for (_, t, i) in rt.pconts:
+    for (_, t, i), net in rt.pconts.items():
         x, y = xs[i], T.TRACKS[t]
         rect(cell, "GatPoly", x - pp, y - pp, x + pp, y + pp)
         rect(cell, "Cont", x - hw, y - hw, x + hw, y + hw)
+        if rt.pconts.get(("c", t + 1, i)) == net:      # two pads of one net on neighbouring
+            rect(cell, "GatPoly", x - pp, y, x + pp, T.TRACKS[t + 1])   # tracks: fill the notch
 
     # Metal1 along the tracks
     m1 = rt.nodes("m1")

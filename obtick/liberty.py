@@ -113,13 +113,14 @@ def cell_model(cdef, data, axes, cell_area):
                "rise_range": (min(rv), max(rv)) if rv else (None, None),
                "fall_range": (min(fv), max(fv)) if fv else (None, None), "timing": [], "power": []}
         pin["capacitance"] = (pin["rise_capacitance"] + pin["fall_capacitance"]) / 2 if rv and fv else None
-        hi, lo = data["mpw"].get((p, "high")), data["mpw"].get((p, "low"))
-        if hi or lo:
+        for pu in fam.pulses:                       # tables of nan when this run did not search them
+            if pu.pin != p:
+                continue
             tables = []
-            if hi:
-                tables.append(("rise_constraint", libkit.MPW, _t1([_nan(v) for v in hi], cs)))
-            if lo:
-                tables.append(("fall_constraint", libkit.MPW, _t1([_nan(v) for v in lo], cs)))
+            for pol, d in (("high", "rise"), ("low", "fall")):
+                if getattr(pu, pol) is not None:
+                    vals = data["mpw"].get((p, pol)) or [None] * len(cs)
+                    tables.append((f"{d}_constraint", libkit.MPW, _t1([_nan(v) for v in vals], cs)))
             pin["timing"].append({"related_pin": p, "timing_sense": None, "timing_type": "min_pulse_width",
                                   "tables": tables})
         groups = {}
@@ -144,9 +145,7 @@ def cell_model(cdef, data, axes, cell_area):
     for key, vals in sorted(data["leak"].items(), key=lambda kv: [dict(kv[0])[p] for p in order]):
         st = dict(key)
         states.append(("&".join(p if st[p] else f"!{p}" for p in order), float(np.mean(vals))))
-    ff = None
-    if fam.ff:
-        ff = dict(fam.ff)
+    ff = [{"names": ",".join(names), "attrs": dict(attrs)} for names, attrs in fam.ff]
     return {"name": cdef.name, "area": cell_area, "footprint": fam.footprint,
             "leakage": float(np.mean([v for _, v in states])) if states else float("nan"),
             "leakage_states": states, "ff": ff, "pins": pins,
@@ -160,15 +159,17 @@ def render(corner, models, head):
     return _env.get_template("liberty.lib.j2").render(lib=lib)
 
 
-def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, points=None,
-             phases=("arcs", "leak", "pulses", "checks"), axes=None):
-    """Characterize and render one corner; returns (text, seconds).  Writes the file unless out is None."""
+def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, columns=None,
+             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None):
+    """Characterize and render one corner; returns (text, seconds, verified constraints).
+    Writes the file unless out is None."""
     head = libkit.header(corner)
     check_kit(corner, head)
     axes = axes or libkit.axes(corner)
     sel = [C.get(n) for n in cell_names] if cell_names else list(C.CELLS.values())
     progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
-    data, secs = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, points, phases)
+    data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
+                                            phases, verify)
     models = [cell_model(c, data[c.name], axes, area(c)) for c in sel]
     text = render(corner, models, head)
     if out is not None:
@@ -179,7 +180,53 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, po
     Path(work).mkdir(parents=True, exist_ok=True)
     (Path(work) / f"{corner.name}_time.json").write_text(json.dumps({"corner": corner.name, "seconds": secs,
                                                                      "cells": len(sel)}))
-    return text, secs
+    return text, secs, checked
+
+
+# ------------------------------------------------------------------------------------------------
+# What CI re-simulates (the rest is covered by the structure compare and the smoothness check of
+# every table entry, see libcompare): every arc at these load indices and all 7 slews (the same
+# decks as a full run, so the numbers repeat exactly; load 0 also gives input capacitance and passive
+# power), every
+# leakage state, and min_pulse_width / setup / hold / recovery / removal at SAMPLE_CONSTRAINT (each
+# committed value must pass just above and fail TOL below).
+SAMPLE_COLUMNS = (0, 3)
+SAMPLE_CONSTRAINT = 1
+
+
+def constraint_keys(cell_names, flat, ci=SAMPLE_CONSTRAINT):
+    """Committed min_pulse_width and constraint values at constraint index ci, keyed as the benches key them."""
+    pulses, checks = {}, {}
+    for c in cell_names:
+        fam = families.of(c)[1]
+        for p_i, pu in enumerate(fam.pulses):
+            for pol, d in (("high", "rise"), ("low", "fall")):
+                if getattr(pu, pol) is not None:
+                    pulses[(c, p_i, pol, ci)] = flat[f"{c}/{pu.pin}/timing({pu.pin},min_pulse_width)/{d}_constraint[0][{ci}]"]
+        for k_i, ch in enumerate(fam.checks):
+            checks[(c, k_i, ci, ci)] = flat[f"{c}/{ch.pin}/timing({ch.related},{ch.kind}_rising)/{ch.edge}_constraint[{ci}][{ci}]"]
+    return pulses, checks
+
+
+def ci_compare(corner, committed, work=WORK, progress=print, cell_names=None):
+    """Re-simulate the CI sample at one corner and compare it with the committed text.
+    Returns (list of one-line failures, seconds)."""
+    from . import libcompare as LC
+    names = cell_names or list(C.CELLS)
+    flat = LC.flatten(committed)
+    pulses, checks = constraint_keys(names, flat)
+    verify = {"tol": LC.TOL["constraint"][1], "pulses": pulses, "checks": checks}
+    text, secs, checked = generate(corner, names, out=None, work=work, progress=progress, columns=SAMPLE_COLUMNS,
+                                   phases=("arcs", "leak"), verify=verify)
+    fails = LC.compare(committed, text)
+    fails += LC.rough_entries(committed, libkit.axes(corner))
+    for key, v, above, below in checked:
+        if not above:
+            fails.append(f"{key}: committed {v:.4g} ns does not pass when re-simulated")
+        if not below:
+            fails.append(f"{key}: {v - verify['tol']:.4g} ns ({verify['tol']} below the committed {v:.4g}) "
+                         "still passes")
+    return fails, secs
 
 
 def _cmd(a):
@@ -193,6 +240,18 @@ def _cmd(a):
         for n in cells:
             C.get(n)
     t0 = time.time()
+    if a.check:
+        bad = 0
+        for c in sel:
+            p = lib_path(c, a.out)
+            if not p.exists():
+                raise RuntimeError(f"{p} does not exist (run 'obtick lib --corner {c.name}')")
+            fails, secs = ci_compare(c, p.read_text(), cell_names=cells)
+            for f in fails:
+                print(f"{c.name}: {f}")
+            print(f"{c.name}: {'PASS' if not fails else 'FAIL'} ({secs:.0f} s)")
+            bad += len(fails)
+        return 1 if bad else 0
     if a.jobs > 1 and len(sel) > 1:
         import concurrent.futures as cf
         with cf.ThreadPoolExecutor(min(a.jobs, len(sel))) as ex:
@@ -212,4 +271,6 @@ def add(sub):
     p.add_argument("--cells", help="comma-separated cell names (default: every cell)")
     p.add_argument("--out", type=Path, default=LIB_DIR, help="folder for the .lib files (default lib/)")
     p.add_argument("--jobs", type=int, default=1, help="corners characterized at once (one ngspice session each)")
+    p.add_argument("--check", action="store_true",
+                   help="do not write: re-simulate the CI sample and compare it with the committed file")
     p.set_defaults(func=_cmd)

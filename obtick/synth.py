@@ -199,7 +199,7 @@ def sta(net: Netlist, top, clock, period, corner):
         m = re.search(pat, text)
         res[key] = float(m.group(1)) if m and m.group(1) not in ("INF", "-INF") else None
     # pulse-width / period checks (report_check_types): the worst of them too
-    pw = [float(x) for x in re.findall(r"^\S+\s+[\d.]+\s+[\d.]+\s+(-?[\d.]+)\s+\((?:MET|VIOLATED)\)", text, re.M)]
+    pw = [float(x) for x in re.findall(r"^(?!.*slack).*\s(-?\d+\.\d+)\s+\((?:MET|VIOLATED)\)\s*$", text, re.M)]
     res["pulse"] = min(pw) if pw else None
     if re.search(r"^(Error|\[ERROR)", text, re.M) or "unknown" in text.lower() and "link" in text.lower():
         raise SynthError(f"OpenSTA reported an error (see {log})")

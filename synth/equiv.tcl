@@ -17,4 +17,5 @@ setundef -init -zero
 techmap
 opt -fast
 dffunmap
+aigmap
 write_aiger -zinit $::env(OBT_OUT)

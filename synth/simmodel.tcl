@@ -13,5 +13,6 @@ yosys proc
 flatten
 opt_clean -purge
 setundef -init -zero
+opt_clean -purge
 yosys rename $::env(OBT_TOP) $::env(OBT_NAME)
 write_verilog -noattr $::env(OBT_OUT)

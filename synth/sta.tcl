@@ -17,25 +17,53 @@ link_design $env(OBT_TOP)
 set clkport [get_ports $env(OBT_CLOCK)]
 create_clock -name clk -period $env(OBT_PERIOD) $clkport
 
+# Register clock pins, and register output pins by instance.
 set clkpins {}
-foreach p [all_registers -clock_pins] { dict set clkpins [get_full_name $p] 1 }
-# Register instance -> its clock pin.
-set regclk {}
-foreach p [all_registers -clock_pins] {
-    dict set regclk [get_full_name [get_cells -of_objects $p]] $p
-}
-set ngen 0
-foreach q [all_registers -output_pins] {
-    set inst [get_full_name [get_cells -of_objects $q]]
-    if {![dict exists $regclk $inst]} { continue }
-    set hit 0
-    foreach f [get_fanout -from $q -flat -pin_levels 6 -trace_arcs timing] {
-        if {[dict exists $clkpins [get_full_name $f]]} { set hit 1; break }
+foreach p [all_registers -clock_pins] { dict set clkpins [get_full_name $p] $p }
+set regouts {}
+foreach p [all_registers -output_pins] { dict lappend regouts [get_full_name [get_cells -of_objects $p]] $p }
+
+# Register clock pins reached from a net through combinational cells.
+proc clock_loads {net depth} {
+    global clkpins regouts
+    set found {}
+    foreach l [get_pins -of_objects $net] {
+        if {[get_property $l direction] ne "input"} { continue }
+        set name [get_full_name $l]
+        if {[dict exists $clkpins $name]} {
+            lappend found $l
+        } elseif {$depth > 0} {
+            set inst [get_cells -of_objects $l]
+            if {[dict exists $regouts [get_full_name $inst]]} { continue }
+            foreach o [get_pins -of_objects $inst] {
+                if {[get_property $o direction] eq "output"} {
+                    lappend found {*}[clock_loads [get_nets -of_objects $o] [expr {$depth - 1}]]
+                }
+            }
+        }
     }
-    if {$hit} {
-        incr ngen
-        create_generated_clock -name gclk$ngen -divide_by 2 \
-            -source [dict get $regclk $inst] $q
+    return $found
+}
+
+# Breadth first from the clock port: each register output that clocks another
+# register becomes a generated clock of the clock at its own clock pin.
+set ngen 0
+set done {}
+set queue [list [list [get_nets $env(OBT_CLOCK)] clk]]
+while {[llength $queue]} {
+    lassign [lindex $queue 0] src master
+    set queue [lrange $queue 1 end]
+    foreach cp [clock_loads $src 4] {
+        set inst [get_full_name [get_cells -of_objects $cp]]
+        if {![dict exists $regouts $inst]} { continue }
+        foreach q [dict get $regouts $inst] {
+            set qn [get_full_name $q]
+            if {[dict exists $done $qn] || ![llength [clock_loads [get_nets -of_objects $q] 4]]} { continue }
+            dict set done $qn 1
+            incr ngen
+            create_generated_clock -name gclk$ngen -divide_by 2 -source $cp -master_clock $master $q
+            lappend queue [list [get_nets -of_objects $q] gclk$ngen]
+        }
     }
 }
 puts "obtick: generated clocks $ngen"

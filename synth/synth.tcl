@@ -65,7 +65,7 @@ abc -D $::env(OBT_ABC_D) -liberty $kit {*}$dont_use
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 setundef -zero
-splitnets -ports
+splitnets
 opt_clean -purge
 set libs [list -liberty $kit]
 foreach f $::env(OBT_CELL_LIBS) { if {[string match *.lib $f]} { lappend libs -liberty $f } }

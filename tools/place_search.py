@@ -104,3 +104,112 @@ def inv(a, y, n=1, sup=("VDD", "VSS")):
         p += f" [{a}] " + (y if k % 2 == 0 else sup[0])
         q += f" [{a}] " + (y if k % 2 == 0 else sup[1])
     return [(p, q)]
+
+
+# --- device-level search: any pairing of PMOS and NMOS into columns ------------------------------
+def _chain(devs, rng):
+    """Random greedy diffusion chain: list of (left, gate, right) or None for a break."""
+    left = list(range(len(devs)))
+    rng.shuffle(left)
+    out, cur = [], None
+    while left:
+        cands = []
+        if cur is not None:
+            for k in left:
+                g, a, b = devs[k]
+                if a == cur:
+                    cands.append((k, (a, g, b)))
+                if b == cur and a != b:
+                    cands.append((k, (b, g, a)))
+        if cands:
+            k, d = rng.choice(cands)
+        else:
+            if out:
+                out.append(None)
+            k = left[0]
+            g, a, b = devs[k]
+            d = (a, g, b) if rng.random() < 0.5 else (b, g, a)
+        left.remove(k)
+        out.append(d)
+        cur = d[2]
+    return out
+
+
+def _positions(chain):
+    """Break positions as device indices (a break before device i)."""
+    pos, i = set(), 0
+    for d in chain:
+        if d is None:
+            pos.add(i)
+        else:
+            i += 1
+    return pos
+
+
+def _row(chain, breaks):
+    devs = [d for d in chain if d is not None]
+    toks = [devs[0][0]]
+    for i, (a, g, b) in enumerate(devs):
+        if i in breaks:
+            toks += ["|", a]
+        elif i > 0 and toks[-1] != a:
+            raise AssertionError
+        toks += [f"[{g}]", b]
+    return " ".join(toks)
+
+
+def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=100, max_routes=300, fixed=None):
+    """pdevs/ndevs: lists of (gate, source, drain).  Same number of each."""
+    assert len(pdevs) == len(ndevs)
+    rng = random.Random(seed)
+    seen, cands = set(), []
+    for _ in range(n):
+        pc, nc = _chain(pdevs, rng), _chain(ndevs, rng)
+        br = _positions(pc) | _positions(nc)
+        p, q = _row(pc, br), _row(nc, br)
+        if (p, q) in seen:
+            continue
+        seen.add((p, q))
+        cands.append((len(br), p, q))
+    cands.sort(key=lambda c: c[0])
+    for k, (nb, p, q) in enumerate(cands[:max_routes]):
+        w, cols = width(p, q, pins)
+        xs, _ = layout.column_x(cols)
+        try:
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0)
+        except router.RoutingError:
+            continue
+        print(f"routed: width {w} ({round(w / 0.48)} sites, {nb} breaks) after {k + 1} router runs")
+        print("  P:", p)
+        print("  N:", q)
+        return w, p, q
+    print(f"nothing routed among {min(len(cands), max_routes)} of {len(cands)} (fewest breaks {cands[0][0]})")
+
+
+def cdl_devices(path):
+    """(PMOS, NMOS) lists of (gate, source, drain) from a hand-written CDL subcircuit."""
+    p, n = [], []
+    for line in open(path).read().splitlines():
+        t = line.split()
+        if t and t[0][:1] in "Mm":
+            d, g, s = t[1], t[2], t[3]
+            (p if "pmos" in line else n).append((g, s, d))
+    return p, n
+
+
+def search_cdl(path, pins, **kw):
+    p, n = cdl_devices(path)
+    return search_devices(p, n, pins, **kw)
+
+
+if __name__ == "__main__":
+    import argparse
+    import json
+    ap = argparse.ArgumentParser()
+    ap.add_argument("cdl")
+    ap.add_argument("pins", help='JSON, e.g. {"Q": "output", "CLK": "input"}')
+    ap.add_argument("-n", type=int, default=5000)
+    ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--max-routes", type=int, default=300)
+    a = ap.parse_args()
+    search_cdl(a.cdl, json.loads(a.pins), n=a.n, seed=a.seed, max_routes=a.max_routes)

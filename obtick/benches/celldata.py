@@ -9,9 +9,13 @@ Defaults: an input named CLK is 'clk', the first output is 'out', other outputs 
 from .. import cells
 
 PIN_ROLES = {
-    # family prefix or cell name -> roles of the inputs other than CLK
+    # family prefix or cell name -> roles of pins the defaults do not cover
     "obt_div2r": {"RESET_B": "rst_b"},
-    "obt_div2en": {"EN": "vdd"},
+    "obt_tspc2r": {"RESET_B": "rst_b"},
+    "obt_div2en": {"EN": "vdd"},                       # enabled: divides by 2
+    "obt_dm23": {"MODIN": "vdd", "P": "vdd"},          # last cell of a chain, P=1: divides by 3
+    "obt_dm45": {"MODE": "vdd"},                       # divides by 5
+    "obt_ckrx": {"A": "clk"},                          # clock receiver: X follows A
 }
 
 # fclk,max bisection bracket per cell, Hz (lo must divide, hi must fail, at that corner);

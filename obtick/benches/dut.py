@@ -21,7 +21,7 @@ class Stage:
     info: dict             # build info (sites, area) or {} for the kit cell
 
     def transistors(self) -> int:
-        return sum(1 for l in self.netlist.read_text().splitlines() if l[:1] in "Xx")
+        return sum(1 for l in self.netlist.read_text().splitlines() if l.startswith(("X", "x")))
 
 
 _cache = {}

@@ -7,10 +7,12 @@ narrows it with `jobs` parallel points per round until (hi - lo) / lo <= TOL.
 fclk,max is the last passing frequency; it is then confirmed together with the
 points CONFIRM x fclk,max below it, all of which must pass.  Tgate = 1 / (2 fclk,max).
 """
+import math
 from dataclasses import dataclass, field
 
 from .. import spice
 from . import celldata, run, stimulus
+from .criterion import crossings
 
 TOL = 0.005
 PERIODS = 24               # simulated clock periods per point
@@ -57,7 +59,7 @@ def _points(stages, corner, freqs, work, tb, jobs, progress, label):
 
 
 def rise_time(r, vdd):
-    from .criterion import crossings
+    """Mean 10-90 % rise time of the last 5 clock edges at the cell's CLK pin."""
     a = crossings(r.t, r.clk, 0.1 * vdd, +1)
     b = crossings(r.t, r.clk, 0.9 * vdd, +1)
     pairs = [(x, next((y for y in b if y > x), None)) for x in a[-5:]]
@@ -67,7 +69,7 @@ def rise_time(r, vdd):
 
 def fmax(stages, corner, work, tb, jobs=None, progress=print) -> Fmax:
     jobs = jobs or spice.default_jobs()
-    lo, hi = br = celldata.bracket(stages[-1].cell if len(stages) == 1 else stages[0].cell, corner.name)
+    lo, hi = br = celldata.bracket(stages[0].cell, corner.name)      # the first cell sees the clock
     pts = []
     for w in range(MAX_WIDEN + 1):
         progress(f"{corner.name}: re-checking bracket {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz")
@@ -83,7 +85,7 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print) -> Fmax:
     while (hi - lo) / lo > TOL:
         n = jobs
         freqs = [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
-        left = max(0, int(__import__("math").ceil(__import__("math").log((hi - lo) / lo / TOL, n + 1))) - 1)
+        left = max(0, math.ceil(math.log((hi - lo) / lo / TOL, n + 1)) - 1)
         progress(f"{corner.name}: bracket {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz, "
                  f"~{left * n} simulations left after these {n}")
         res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect")

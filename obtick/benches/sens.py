@@ -2,7 +2,7 @@
 
 The sine (bias = V_M of the first cell's clock input, threshold.py; -90 deg phase so it
 starts at its minimum) drives the clock pin directly, with no buffer.  Per frequency the
-amplitude is bisected between 0 and VDD/2 to AMP_TOL (absolute); the result is re-checked
+amplitude is bisected between 0 and VDD/2 to max(AMP_ABS, AMP_REL x amplitude); the result is re-checked
 at CHECK x the minimum (capped at VDD/2), which must all pass.  Frequencies run in
 parallel (one bisection each).
 """
@@ -17,7 +17,8 @@ from . import run, stimulus, threshold
 
 PERIODS = 24
 SETTLE = 6
-AMP_TOL = 2e-3           # V
+AMP_ABS = 0.2e-3         # V, bisection stops when hi - lo <= max(AMP_ABS, AMP_REL * hi)
+AMP_REL = 0.02
 CHECK = (1.25, 2.0)
 PTS_PER_PERIOD = 200
 
@@ -62,7 +63,7 @@ def _one(stages, corner, f, vm, work, tb):
     if not _passes(stages, corner, f, vm, hi, work, tb):
         return Row(f, float("nan"), [(hi, False)], n)
     lo = 0.0
-    while hi - lo > AMP_TOL:
+    while hi - lo > max(AMP_ABS, AMP_REL * hi):
         mid = (lo + hi) / 2
         n += 1
         if _passes(stages, corner, f, vm, mid, work, tb):

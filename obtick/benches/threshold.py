@@ -40,7 +40,7 @@ def input_stage(st: dut.Stage, out: Path) -> dut.Stage:
     pat = re.compile(rf"(?<=\s){re.escape(node)}(?=\s|$)")
     lines = []
     for i, l in enumerate(g.lines):
-        if g.start < i < g.end and l[:1] in "Xx" and i not in keep:
+        if g.start < i < g.end and l.startswith(("X", "x")) and i not in keep:
             l = "* not in the input stage: " + l
         l = pat.sub(PROBE, l)
         if i == g.start:

@@ -5,7 +5,8 @@ Phases (each a few batched decks, many DUT instances per deck):
              the same runs give input capacitance, passive input energy and leakage per state.
   2. pulses: min_pulse_width, searched for all cells and slews at once (K widths per deck, ITERS decks).
   3. checks: setup/hold/recovery/removal, searched the same way.
-`points` limits phase 1 to some (slew index, load index) pairs (CI re-simulation of a sample).
+`columns` limits phase 1 to some load indices (CI re-simulation of a sample).  Every deck of phase 1 holds
+one (cell, arc, load) column of 7 slews, so a sample re-runs exactly the decks of a full run.
 """
 import time
 from pathlib import Path
@@ -23,7 +24,6 @@ K = 1             # test values per search deck (bisection: fewest simulations f
 ITERS = 9         # search decks after the first: the interval shrinks (K+1)^ITERS = 512 times
 PW_RANGE = (0.0, 4.0)        # ns, min_pulse_width search interval
 CHECK_RANGE = (-3.0, 3.0)    # ns, setup/hold search interval
-GROUP = 24        # at most this many instances per deck in phase 1
 
 
 class CharError(RuntimeError):
@@ -42,11 +42,11 @@ def netlists(cells, work, gds_dir=B.BUILD):
 class Run:
     """Shared state of one corner's characterization."""
 
-    def __init__(self, corner, axes, cells, work, progress=print, points=None, nets=None):
+    def __init__(self, corner, axes, cells, work, progress=print, columns=None, nets=None):
         self.c, self.axes, self.cells = corner, axes, list(cells)
         self.work = Path(work)
         self.progress = progress
-        self.points = points
+        self.columns = columns
         self.nets = nets or netlists(self.cells, self.work)
         self.fam = {c: families.of(c)[1] for c in self.cells}
         self.pins = {}
@@ -73,7 +73,8 @@ class Run:
     # -- phase 1 -------------------------------------------------------------------------------
     def arc_instances(self):
         slews, loads = self.axes["slew"], self.axes["load"]
-        pts = self.points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+        cols = self.columns if self.columns is not None else range(len(loads))
+        pts = [(i, j) for j in cols for i in range(len(slews))]
         groups = {}
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
@@ -83,13 +84,20 @@ class Run:
                     ld[arc.out] = loads[j]
                     inst = bench.instance(c, arc.seq, {arc.related: slews[i]}, ld,
                                           {"cell": c, "arc": a_i, "i": i, "j": j})
-                    groups.setdefault((a_i, i), []).append(inst)
+                    groups.setdefault((c, a_i, j), []).append(inst)
+        for c in self.cells:                 # inputs no arc starts from: toggled with the clock held low
+            fam = self.fam[c]
+            rel = {a.related for a in fam.arcs}
+            outs = [p for p, d in self.pins[c].items() if d == "output"]
+            for pin in [p for p, d in self.pins[c].items() if d == "input" and p not in rel]:
+                s0 = " ".join(t for t in fam.arcs[0].seq[0].split() if not t.startswith(pin + "=")) + f" {pin}=0"
+                seq = (s0, f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0")
+                for i in range(len(slews)):
+                    inst = bench.instance(c, seq, {pin: slews[i]}, {o: loads[0] for o in outs},
+                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0})
+                    groups.setdefault((c, "cap", pin), []).append(inst)
         out = []
-        for key in sorted(groups):
-            g = groups[key]
-            for k in range(0, len(g), GROUP):
-                out.append(g[k:k + GROUP])
-        return out
+        return [groups[k] for k in groups]
 
     def run_arcs(self, session):
         results = []          # (inst, measured dict)
@@ -97,7 +105,8 @@ class Run:
         for n, insts in enumerate(batches, 1):
             res = self.simulate(session, insts, f"arcs_{n:03d}_of_{len(batches):03d}")
             for inst in insts:
-                results.append((inst, self.measure_arc(res, inst)))
+                m = self.measure_cap(res, inst) if "cap_pin" in inst.tag else self.measure_arc(res, inst)
+                results.append((inst, m))
         return results
 
     def measure_arc(self, res, inst):
@@ -123,11 +132,11 @@ class Run:
                 continue
             cen, old, new, _ = e_rel[0]
             d = "rise" if new > old else "fall"
+            if k <= arc.warm:
+                continue
             # input charge of the related pin over its ramp
             qin = bench.pin_charge(res, inst, arc.related, cen - r_rel / 2 - 0.02, cen + r_rel / 2 + 0.05)
             meas["cap"][d].append(abs(qin) / vdd)
-            if k <= arc.warm:
-                continue
             energy = bench.supply_energy(res, inst, vdd, w0, w1)
             oe = [e for e in outs[arc.out] if w0 <= e[0] < w1]
             if not any(w0 <= e[0] < w1 for es in outs.values() for e in es):
@@ -143,6 +152,23 @@ class Run:
             cl = inst.loads[arc.out]
             e_int = energy - (cl * vdd * vdd if od == "rise" else 0.0)   # pF*V^2 = pJ
             meas[od].append({"delay": tm - cen, "tran": tr, "energy": e_int, "in": d})
+        return meas
+
+    def measure_cap(self, res, inst):
+        """Input charge and supply energy of every edge of a pin that changes no output (warm: step 1)."""
+        c, pin, vdd = inst.tag["cell"], inst.tag["cap_pin"], self.vdd()
+        r = inst.tag["slews"][pin] * bench.FULL
+        meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []}}
+        outs = [e for o, d in self.pins[c].items() if d == "output" for e in bench.out_edges(res, inst, o, vdd)]
+        for cen, old, new, k in inst.tag["edges"][pin]:
+            d = "rise" if new > old else "fall"
+            w0 = cen - r / 2 - 0.05
+            w1 = w0 + inst.tag["h"]
+            if any(w0 <= e[0] < w1 for e in outs):
+                raise CharError(f"{c}: toggling {pin} with the clock low changed an output")
+            meas["cap"][d].append(abs(bench.pin_charge(res, inst, pin, w0 + 0.03, cen + r / 2 + 0.05)) / vdd)
+            if k > 1:
+                meas["passive"][d].append(bench.supply_energy(res, inst, vdd, w0, w1))
         return meas
 
     @staticmethod
@@ -170,8 +196,9 @@ class Run:
         for c in self.cells:
             loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
             for a_i, arc in enumerate(self.fam[c].arcs):
-                for k in range(arc.warm + 1, len(arc.seq)):
-                    insts.append(bench.instance(c, arc.seq[:k + 1], {}, loads, {"cell": c, "step": k}))
+                seq = arc.seq + arc.seq[arc.warm + 1:]       # twice round, so every state is visited
+                for k in range(arc.warm + 1, len(seq)):
+                    insts.append(bench.instance(c, seq[:k + 1], {}, loads, {"cell": c, "step": k}))
         tran = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts), save_all=True)
         for i in insts:
             tran.add(i)
@@ -189,6 +216,8 @@ class Run:
         for i in insts:
             state = self._levels(i, len(i.tag["times"]) - 1)
             for o in i.loads:
+                if self.fam[i.cell].dynamic:      # a stopped clock lets dynamic nodes drift: inputs only
+                    continue
                 before = res[f"v({i.node(o)})"][-1] > vdd / 2
                 after = dc[f"v({i.node(o)})"][-1] > vdd / 2
                 if before != after:
@@ -253,58 +282,142 @@ class Run:
             todo = nxt
         return {k: s["hi"] for k, s in st.items()}
 
-    def observer(self, cell, pin, active):
-        """observe(res, inst): output edges and the times of `pin`'s active ('rise'/'fall') edges."""
+    def observer(self, cell, causes):
+        """observe(res, inst): output edges, and the times of the input edges that may cause them
+        (causes: [(pin, 'rise'|'fall')])."""
         vdd, pins = self.vdd(), self.pins[cell]
 
         def observe(res, inst):
             out = {o: [(tm, dd) for tm, dd, _ in bench.out_edges(res, inst, o, vdd)]
                    for o, d in pins.items() if d == "output"}
-            act = [c for c, old, new, _ in inst.tag["edges"][pin] if (new > old) == (active == "rise")]
+            act = sorted(c for pin, edge in causes for c, old, new, _ in inst.tag["edges"].get(pin, [])
+                         if (new > old) == (edge == "rise"))
             return {"out": out, "act": act, "times": inst.tag["times"]}
         return observe
 
-    def run_pulses(self, session):
-        idx = self.axes["constraint"]
-        items = []
-        for c in self.cells:
-            for p_i, pu in enumerate(self.fam[c].pulses):
-                loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
-                for pol in ("high", "low"):
-                    seq = getattr(pu, pol)
-                    for i, s in enumerate(idx):
-                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=(c, p_i, pol, i), loads=loads):
-                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag}, dt=v, h=H_SHORT)
-                        items.append({"key": (c, p_i, pol, i), "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
-                                      "observe": self.observer(c, pu.pin, pu.active),
-                                      "judge": _judge_from(pu.after)})
-        if not items:
-            return {}
-        return self.search(session, items, PW_RANGE, "pulses")
+    def _causes(self, c, pin, edge):
+        clk = self.fam[c].clock
+        return [(pin, edge)] + ([(clk, "rise")] if clk and clk != pin else [])
 
-    def run_checks(self, session):
+    def run_pulses(self, session):
+        items = self.pulse_items()
+        return self.search(session, items, PW_RANGE, "pulses") if items else {}
+
+    def pulse_items(self, only=None):
+        """Search items for every min_pulse_width entry (only: constraint-axis indices to include)."""
         idx = self.axes["constraint"]
         items = []
         for c in self.cells:
             loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
+            for p_i, pu in enumerate(self.fam[c].pulses):
+                for pol in ("high", "low"):
+                    seq = getattr(pu, pol)
+                    if seq is None:
+                        continue
+                    for i, s in enumerate(idx):
+                        if only is not None and i not in only:
+                            continue
+                        tag = (c, p_i, pol, i)
+
+                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=tag, loads=loads):
+                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag}, dt=v, h=H_SHORT)
+                        items.append({"key": tag, "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
+                                      "observe": self.observer(c, self._causes(c, pu.pin, pu.active)),
+                                      "judge": _judge_from(pu.after[pol])})
+        return items
+
+    def check_variants(self, session):
+        """Per (cell, check): the sequence (with 0.. extra clock cycles) whose edge under test matters."""
+        sl0 = self.axes["constraint"][0]
+        insts, plan = [], []
+        for c in self.cells:
+            loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
             for k_i, ch in enumerate(self.fam[c].checks):
-                ref_seq = _moved(ch.seq, ch.pin, ch.at, -1 if ch.kind in ("setup", "recovery") else +1)
+                for v in range(ch.variants):
+                    seq, at = _with_cycles(ch.seq, v), ch.at + 2 * v
+                    pair = []
+                    for by in (-1, +1):
+                        inst = bench.instance(c, _moved(seq, ch.pin, at, by), {}, loads, {}, h=H_SHORT)
+                        insts.append(inst)
+                        pair.append(inst)
+                    plan.append((c, k_i, v, seq, at, pair))
+        if not insts:
+            return {}
+        res = self.simulate(session, insts, "checks_variants")
+        chosen = {}
+        for c, k_i, v, seq, at, (early, late) in plan:
+            if (c, k_i) in chosen:
+                continue
+            ch = self.fam[c].checks[k_i]
+            ob = self.observer(c, self._causes(c, ch.related, "rise"))
+            a, b = ob(res, early), ob(res, late)
+            t_from = a["times"][at - 1] - H_SHORT / 2
+            if not same_behaviour(a["out"], b["out"], t_from, a["act"], b["act"]):
+                chosen[(c, k_i)] = (seq, at)
+        for c in self.cells:
+            for k_i, ch in enumerate(self.fam[c].checks):
+                if (c, k_i) not in chosen:
+                    raise CharError(f"{c}: {ch.kind} of {ch.pin} {ch.edge}: moving the edge changes nothing "
+                                    f"in {ch.variants} sequence variant(s)")
+        return chosen
+
+    def run_checks(self, session):
+        items = self.check_items(session)
+        return self.search(session, items, CHECK_RANGE, "checks") if items else {}
+
+    def check_items(self, session, only=None):
+        """Search items for every setup/hold/recovery/removal entry (only: (i, j) pairs to include)."""
+        idx = self.axes["constraint"]
+        if not any(self.fam[c].checks for c in self.cells):
+            return []
+        chosen = self.check_variants(session)
+        items = []
+        for c in self.cells:
+            loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
+            for k_i, ch in enumerate(self.fam[c].checks):
+                seq, at = chosen[(c, k_i)]
+                ref_seq = _moved(seq, ch.pin, at, -1 if ch.kind in ("setup", "recovery") else +1)
                 for i, sc in enumerate(idx):           # constrained pin slew
                     for j, sr in enumerate(idx):       # related pin slew
+                        if only is not None and (i, j) not in only:
+                            continue
                         sl = {ch.pin: sc, ch.related: sr}
                         tag = (c, k_i, i, j)
 
-                        def mk(v, c=c, ch=ch, sl=sl, tag=tag, loads=loads):
-                            return bench.instance(c, ch.seq, sl, loads, {"key": tag}, x=v, h=H_SHORT)
+                        def mk(v, c=c, seq=seq, sl=sl, tag=tag, loads=loads):
+                            return bench.instance(c, seq, sl, loads, {"key": tag}, x=v, h=H_SHORT)
 
                         def ref(c=c, rs=ref_seq, sl=sl, tag=tag, loads=loads):
                             return bench.instance(c, rs, sl, loads, {"key": tag}, h=H_SHORT)
                         items.append({"key": tag, "make": mk, "ref": ref,
-                                      "observe": self.observer(c, ch.related, "rise"),
-                                      "judge": _judge_from(ch.at - 1)})
-        if not items:
-            return {}
-        return self.search(session, items, CHECK_RANGE, "checks")
+                                      "observe": self.observer(c, self._causes(c, ch.related, "rise")),
+                                      "judge": _judge_from(at - 1)})
+        return items
+
+    def verify(self, session, items, values, margin, tol, label):
+        """For each item with a committed value v: v + margin must pass and v - tol must fail.
+        Returns [(key, v, passes at v + margin, fails at v - tol)]."""
+        plan = []
+        for it in items:
+            if it["key"] not in values:
+                continue
+            v = values[it["key"]]
+            plan += [(it, "ref", it["ref"]()), (it, "hi", it["make"](v + margin)), (it, "lo", it["make"](v - tol))]
+        if not plan:
+            return []
+        res = self.simulate(session, [p[2] for p in plan], label)
+        refs = {it["key"]: it["observe"](res, inst) for it, w, inst in plan if w == "ref"}
+        got = {}
+        for it, w, inst in plan:
+            if w != "ref":
+                got[(it["key"], w)] = it["judge"](it["observe"](res, inst), refs[it["key"]])
+        return [(it["key"], values[it["key"]], got[(it["key"], "hi")], not got[(it["key"], "lo")])
+                for it, w, _ in plan if w == "ref"]
+
+
+def _with_cycles(seq, n):
+    """The sequence with n extra clock cycles (CLK=1, CLK=0) after step 0."""
+    return (seq[0],) + ("CLK=1", "CLK=0") * n + tuple(seq[1:])
 
 
 def _judge_from(step):
@@ -342,17 +455,36 @@ def same_behaviour(test, ref, t_from, act_test, act_ref):
     return True
 
 
-def characterize(corner, axes, cells, work, progress=print, points=None, phases=("arcs", "leak", "pulses", "checks")):
-    """All measurements of `cells` at `corner` in one ngspice session: {cell: data for the Liberty}."""
-    run = Run(corner, axes, cells, work, progress, points)
+def step(rng):
+    """Resolution of a search over rng: the first deck halves it, each of the other ITERS-1 halves it again."""
+    return (rng[1] - rng[0]) / 2 ** ITERS
+
+
+def characterize(corner, axes, cells, work, progress=print, columns=None,
+                 phases=("arcs", "leak", "pulses", "checks"), verify=None):
+    """All measurements of `cells` at `corner` in one ngspice session: ({cell: data}, seconds, checked).
+
+    verify: {"tol": ns, "pulses": {key: value}, "checks": {key: value}} -- committed min_pulse_width
+    and constraint values to confirm (each must pass 1.5 search steps above and fail `tol` below);
+    `checked` lists (key, value, passes above, fails below)."""
+    run = Run(corner, axes, cells, work, progress, columns)
     t0 = time.time()
+    checked = []
     with Session(Path(work) / corner.name) as ss:
         arcs = run.run_arcs(ss) if "arcs" in phases else []
         leak = run.run_leak(ss) if "leak" in phases else []
         pulses = run.run_pulses(ss) if "pulses" in phases else {}
         checks = run.run_checks(ss) if "checks" in phases else {}
+        if verify:
+            only_i = {k[3] for k in verify["pulses"]}
+            checked += run.verify(ss, run.pulse_items(only_i), verify["pulses"], 1.5 * step(PW_RANGE),
+                                  verify["tol"], "verify_pulses")
+            only_ij = {k[2:] for k in verify["checks"]}
+            if only_ij:
+                checked += run.verify(ss, run.check_items(ss, only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
+                                      verify["tol"], "verify_checks")
     progress(f"  {corner.name}: {run.decks_run} decks in one ngspice session, {time.time() - t0:.0f} s")
-    return assemble(run, arcs, leak, pulses, checks), time.time() - t0
+    return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 
 
 def _mean(xs, what):
@@ -367,8 +499,15 @@ def assemble(run, arcs, leak, pulses, checks):
     out = {}
     for c in run.cells:
         fam = run.fam[c]
-        mine = [(i, m) for i, m in arcs if i.tag["cell"] == c]
-        cell = {"arcs": [], "power": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}, "checks": []}
+        cell = {"arcs": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}}
+        mine = [(i, m) for i, m in arcs if i.tag["cell"] == c and "arc" in i.tag]
+        for inst, m in arcs:
+            if inst.tag["cell"] == c and "cap_pin" in inst.tag:
+                p, i = inst.tag["cap_pin"], inst.tag["i"]
+                for d in ("rise", "fall"):
+                    cell["caps"].setdefault(p, {"rise": {}, "fall": {}})[d][i] = _mean(m["cap"][d], f"{c}.{p} charge")
+                    if m["passive"][d]:
+                        cell["passive"].setdefault((p, d), {})[i] = float(np.mean(m["passive"][d]))
         for a_i, arc in enumerate(fam.arcs):
             am = [(i, m) for i, m in mine if i.tag["arc"] == a_i]
             if not am:

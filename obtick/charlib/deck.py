@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 # Accuracy: measured against tstep=2 ps at (0.0186 ns, 1 fF) .. (2.5074 ns, 0.3 pF) on obt_div2_1 (typ):
 # delays within 1 ps and 20-80 % transitions within 3 % at a quarter of the run time of a 10 ps cap.
-OPTIONS = "trtol=1 reltol=1e-4"
+OPTIONS = "trtol=1 reltol=1e-4 noinit"
 
 
 @dataclass

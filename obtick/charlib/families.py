@@ -39,9 +39,9 @@ class Arc:
 @dataclass(frozen=True)
 class Pulse:
     pin: str
-    high: tuple               # sequence with a high pulse of width pw
-    low: tuple                # sequence with a low pulse of width pw
-    after: int = 2            # behaviour compared from this step on
+    high: tuple = None        # sequence with a high pulse of width pw (rise_constraint), or None
+    low: tuple = None         # sequence with a low pulse of width pw (fall_constraint), or None
+    after: dict = None        # {"high": step, "low": step}: behaviour compared from this step on
     active: str = "rise"      # the edge of `pin` that output delays are counted from
 
 
@@ -53,35 +53,126 @@ class Check:
     edge: str                 # rise | fall: the edge of `pin` being constrained
     seq: tuple                # `pin` changes in step `at` as ``PIN=v@-x`` (setup) or ``PIN=v@+x`` (hold)
     at: int
+    variants: int = 1         # also try the sequence with 1..variants-1 extra clock cycles after step 0,
+    #                           and use the first in which the edge under test changes what the outputs do
+    #                           (a cell without reset starts in an unknown state)
 
 
 @dataclass(frozen=True)
 class Family:
     footprint: str
     functions: dict                      # output pin -> Liberty function
-    ff: dict = None                      # {"clocked_on":, "next_state":, "clear":...} on (IQ, IQN)
+    ff: tuple = ()                       # ((state, state_n), {"clocked_on":, "next_state":, "clear":}) ...
     arcs: tuple = ()
     pulses: tuple = ()
     checks: tuple = ()
     comment: str = ""
     clock: str = None                    # the pin with `clock : true`
+    dynamic: bool = False                # dynamic nodes: leakage is given per input state only
 
 
-_DIV2_TRAIN = ("CLK=0", "CLK=1", "CLK=0", "CLK=1", "CLK=0", "CLK=1", "CLK=0")
+def _train(n, **static):
+    """Step 0 with CLK low and the static pins, then n clock edges (rise first)."""
+    s0 = " ".join(["CLK=0"] + [f"{k}={v}" for k, v in static.items()])
+    return (s0,) + tuple("CLK=1" if k % 2 == 0 else "CLK=0" for k in range(n))
+
+
+def _pulses(prefix=(), start=0):
+    """CLK high and low pulse sequences: two settling clock periods, the pulse, one more edge."""
+    p0 = prefix or ("CLK=0",)
+    high = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0 dt=pw", "CLK=1")
+    low = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0", "CLK=1 dt=pw", "CLK=0", "CLK=1")
+    n = len(p0)
+    return Pulse("CLK", high=high, low=low, after={"high": n + 2, "low": n + 3})
+
+
+def _toggle_checks(pin, base, kinds=("setup", "hold"), variants=1):
+    """setup/hold of `pin` (both edges) against the 3rd rising CLK edge, static pins in `base`."""
+    out = []
+    for kind in kinds:
+        for edge in ("rise", "fall"):
+            old, new = (0, 1) if edge == "rise" else (1, 0)
+            sh = "-x" if kind in ("setup", "recovery") else "+x"
+            s0 = " ".join(["CLK=0", f"{pin}={old}"] + [f"{k}={v}" for k, v in base.items()])
+            seq = (s0, "CLK=1", "CLK=0", "CLK=1", "CLK=0", f"CLK=1 {pin}={new}@{sh}", "CLK=0", "CLK=1", "CLK=0")
+            out.append(Check(pin, "CLK", kind, edge, seq, at=5, variants=variants))
+    return out
+
+
+_RST = "CLK=0 RESET_B=0"
 
 FAMILIES = {
     "div2": Family(
-        footprint="obt_div2",
-        clock="CLK",
-        ff={"clocked_on": "CLK", "next_state": "IQN"},
+        footprint="obt_div2", clock="CLK",
+        ff=((("IQ", "IQN"), {"clocked_on": "CLK", "next_state": "IQN"}),),
         functions={"Q": "IQ"},
-        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _DIV2_TRAIN, warm=2),),
-        pulses=(Pulse("CLK",
-                      high=("CLK=0", "CLK=1", "CLK=0", "CLK=1", "CLK=0 dt=pw", "CLK=1", "CLK=0"),
-                      low=("CLK=0", "CLK=1", "CLK=0", "CLK=1", "CLK=0", "CLK=1 dt=pw", "CLK=0", "CLK=1"),
-                      after=3),),
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(5), warm=2),),
+        pulses=(_pulses(),),
+    ),
+    "div2r": Family(
+        footprint="obt_div2r", clock="CLK",
+        ff=((("IQ", "IQN"), {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "IQN"}),),
+        functions={"Q": "IQ"},
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", (_RST, "RESET_B=1", "CLK=1", "CLK=0", "CLK=1"), warm=1),
+              Arc("RESET_B", "Q", "clear", "positive_unate",
+                  (_RST, "RESET_B=1", "CLK=1", "CLK=0", "RESET_B=0", "RESET_B=1"), warm=3)),
+        pulses=(_pulses((_RST, "RESET_B=1")),
+                Pulse("RESET_B", low=(_RST, "RESET_B=1", "CLK=1", "CLK=0", "RESET_B=0", "RESET_B=1 dt=pw", "CLK=1"),
+                      after={"low": 4}, active="fall")),
+        checks=(Check("RESET_B", "CLK", "recovery", "rise",
+                      (_RST, "CLK=1", "CLK=0", "CLK=1 RESET_B=1@-x", "CLK=0", "CLK=1", "CLK=0"), at=3),
+                Check("RESET_B", "CLK", "removal", "rise",
+                      (_RST, "CLK=1", "CLK=0", "CLK=1 RESET_B=1@+x", "CLK=0", "CLK=1", "CLK=0"), at=3)),
+    ),
+    "div2en": Family(
+        footprint="obt_div2en", clock="CLK",
+        ff=((("IQ", "IQN"), {"clocked_on": "CLK", "next_state": "(EN&IQN)|(!EN&IQ)"}),),
+        functions={"Q": "IQ"},
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(5, EN=1), warm=2),),
+        pulses=(_pulses(("CLK=0 EN=1",)),),
+        checks=tuple(_toggle_checks("EN", {})),
     ),
 }
+FAMILIES["tspc2"] = Family(
+    footprint="obt_tspc2", clock="CLK", dynamic=True,
+    ff=FAMILIES["div2"].ff, functions={"Q": "IQ"},
+    arcs=FAMILIES["div2"].arcs, pulses=FAMILIES["div2"].pulses,
+    comment="dynamic (TSPC): needs a running clock, see the minimum clock frequency in the obtick README")
+FAMILIES["tspc2r"] = Family(
+    footprint="obt_tspc2r", clock="CLK", dynamic=True,
+    ff=FAMILIES["div2r"].ff, functions={"Q": "IQ"},
+    arcs=FAMILIES["div2r"].arcs, pulses=FAMILIES["div2r"].pulses, checks=FAMILIES["div2r"].checks,
+    comment=FAMILIES["tspc2"].comment)
+FAMILIES["dm23"] = Family(
+    footprint="obt_dm23", clock="CLK",
+    ff=((("T", "TN"), {"clocked_on": "CLK", "next_state": "!T&!(M&P)"}),
+        (("M", "MN"), {"clocked_on": "CLK", "next_state": "T&MODIN"})),
+    functions={"FOUT": "T", "MODOUT": "M"},
+    arcs=(Arc("CLK", "FOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2),
+          Arc("CLK", "MODOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2)),
+    pulses=(_pulses(("CLK=0 MODIN=1 P=0",)),),
+    checks=tuple(_toggle_checks("MODIN", {"P": 1}, variants=2) + _toggle_checks("P", {"MODIN": 1}, variants=3)),
+)
+FAMILIES["dm45"] = Family(
+    footprint="obt_dm45", clock="CLK",
+    ff=((("Q1", "Q1N"), {"clocked_on": "CLK", "next_state": "!(Q2|(Q3&MODE))"}),
+        (("Q2", "Q2N"), {"clocked_on": "CLK", "next_state": "Q1"}),
+        (("Q3", "Q3N"), {"clocked_on": "CLK", "next_state": "Q2"})),
+    functions={"Q": "Q2"},
+    arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(11, MODE=0), warm=4),),
+    pulses=(_pulses(("CLK=0 MODE=1",)),),
+    checks=tuple(_toggle_checks("MODE", {}, variants=5)),
+)
+FAMILIES["ckrx"] = Family(
+    footprint="obt_ckrx", functions={"X": "A"},
+    arcs=(Arc("A", "X", "combinational", "positive_unate", ("A=0", "A=1", "A=0", "A=1", "A=0"), warm=0),),
+    comment="intended input: an AC-coupled sine on A (the cell biases A at its own threshold); the arcs below "
+            "are for a full-swing square input",
+)
+FAMILIES["divbuf"] = Family(
+    footprint="obt_divbuf", functions={"X": "A"},
+    arcs=(Arc("A", "X", "combinational", "positive_unate", ("A=0", "A=1", "A=0", "A=1", "A=0"), warm=0),),
+)
 
 
 def of(cell_name: str) -> tuple:

@@ -3,19 +3,28 @@
 // clk -> clock receiver -> ck0 -> programmable divider chain and a bank of dividers;
 // control pins come from a config shift register (kit flops); every divided clock
 // clocks a kit monitor flop (mon[]); the clock buffers drive ckout[].
-module obtick_block (clk, rst_n, cfg_en, cfg_si, mon);
+module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout);
   input clk, rst_n, cfg_en, cfg_si;
-  output [2:0] mon;
-  wire u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q;
-  reg [2:0] mon_q;
+  output [4:0] mon;
+  output [1:0] ckout;
+  wire u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q, u_obt_divbuf_4_x, u_obt_divbuf_8_x;
+  reg [4:0] mon_q;
   assign mon = mon_q;
   obt_div2_1 u_obt_div2_1 (.Q(u_obt_div2_1_q), .CLK(clk));
   obt_div2_2 u_obt_div2_2 (.Q(u_obt_div2_2_q), .CLK(clk));
   obt_div2_4 u_obt_div2_4 (.Q(u_obt_div2_4_q), .CLK(clk));
+  obt_divbuf_4 u_obt_divbuf_4 (.X(u_obt_divbuf_4_x), .A(u_obt_div2_1_q));
+  obt_divbuf_8 u_obt_divbuf_8 (.X(u_obt_divbuf_8_x), .A(u_obt_div2_1_q));
   always @(posedge u_obt_div2_1_q or negedge rst_n)
     if (!rst_n) mon_q[0] <= 1'b0; else mon_q[0] <= ~mon_q[0];
   always @(posedge u_obt_div2_2_q or negedge rst_n)
     if (!rst_n) mon_q[1] <= 1'b0; else mon_q[1] <= ~mon_q[1];
   always @(posedge u_obt_div2_4_q or negedge rst_n)
     if (!rst_n) mon_q[2] <= 1'b0; else mon_q[2] <= ~mon_q[2];
+  always @(posedge u_obt_divbuf_4_x or negedge rst_n)
+    if (!rst_n) mon_q[3] <= 1'b0; else mon_q[3] <= ~mon_q[3];
+  always @(posedge u_obt_divbuf_8_x or negedge rst_n)
+    if (!rst_n) mon_q[4] <= 1'b0; else mon_q[4] <= ~mon_q[4];
+  assign ckout[0] = u_obt_divbuf_4_x;
+  assign ckout[1] = u_obt_divbuf_8_x;
 endmodule

@@ -1,0 +1,153 @@
+"""`obtick static|fmax|selfosc|sens|energy|report`: divider measurements on the extracted
+netlists, each beside the kit sg13g2_dfrbp_1 toggle flop measured by the same bench.
+
+Each command prints a table and writes a short Markdown report (default under reports/);
+`obtick report CELL` runs them all at typ and slow and writes reports/<cell>.md.
+Set OBTICK_JOBS (default 2) for the number of parallel ngspice runs.
+"""
+import os
+import time
+from pathlib import Path
+
+from . import cli, corners, kitref
+from .benches import report as R
+from .benches import sens as sens_mod
+from .benches import suite
+
+REF = kitref.REF_CELL
+DEFAULT_FREQS = "0.1e9:8e9"
+DEFAULT_POINTS = 8
+
+
+def _specs(a):
+    return [a.cell] + ([] if a.no_ref or a.cell == REF else [REF])
+
+
+def _emit(a, title, what, header, rows, notes=()):
+    lines = [f"# {title}", "", *notes, "", "| " + " | ".join(header) + " |",
+             "|---" * len(header) + "|", *("| " + " | ".join(map(str, r)) + " |" for r in rows), ""]
+    text = "\n".join(lines)
+    print(text)
+    out = Path(a.out) / f"measure_{what}_{a.cell.replace('+', '__')}_{a.corner}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+
+
+def _cond(c):
+    return R.conditions_text() + f"  This run: {corners.get(c).describe()}."
+
+
+def _static(a):
+    res = [suite.static(s, a.corner) for s in _specs(a)]
+    _emit(a, f"Static test, {a.cell}", "static", ["cell", "result", "leakage (mean)", "leakage range", "detail"],
+          [(r["spec"], "pass" if r["ok"] else "FAIL", R.si(r["leakage"], "W"),
+            f"{R.si(r['leakage_min'], 'W', 2)} - {R.si(r['leakage_max'], 'W', 2)}", r["summary"]) for r in res],
+          [_cond(a.corner), "", R.CRITERION])
+    return 0 if res[0]["ok"] else 1
+
+
+def _fmax(a):
+    res = [suite.fmax(s, a.corner) for s in _specs(a)]
+    _emit(a, f"fclk,max, {a.cell}", "fmax", ["cell", "fclk,max", "Tgate", "CLK rise 10-90 %", "confirmed", "sims"],
+          [(r["spec"], R.si(r["fmax"], "Hz", 4), R.si(r["tgate"], "s", 4), R.si(r["clk_rise"], "s"),
+            "yes" if r["ok"] else "NO", r["sims"]) for r in res], [_cond(a.corner), "", R.CRITERION])
+    return 0 if res[0]["ok"] else 1
+
+
+def _energy(a):
+    res = [suite.energy(s, a.corner) for s in _specs(a)]
+    _emit(a, f"Energy per cycle at 1 GHz, {a.cell}", "energy", ["cell", "energy/cycle", "divides"],
+          [(r["spec"], R.si(r["energy"], "J"), r["summary"]) for r in res], [_cond(a.corner)])
+    return 0 if res[0]["ok"] else 1
+
+
+def _selfosc(a):
+    res = [suite.selfosc(s, a.corner) for s in _specs(a)]
+    _emit(a, f"Self-oscillation, {a.cell}", "selfosc", ["cell", "V_M", "result", "scan"],
+          [(r["spec"], f"{r['vm'] * 1e3:.2f} mV",
+            (f"{R.si(r['freq_min'], 'Hz')} - {R.si(r['freq_max'], 'Hz')} for bias "
+             f"{r['window'][0] * 1e3:.2f}-{r['window'][1] * 1e3:.2f} mV, output {r['swing'][0]:.3f}-"
+             f"{r['swing'][1]:.3f} V") if r["found"] else "none found", r["scan"]) for r in res],
+          [_cond(a.corner)])
+    return 0
+
+
+def _sens(a):
+    freqs = sens_mod.parse_freqs(a.freqs, a.points)
+    res = [suite.sens(s, a.corner, freqs) for s in _specs(a)]
+    rows = []
+    for k, f in enumerate(freqs):
+        rows.append([R.si(f, "Hz")] + [("-" if r["rows"][k]["amp"] is None else
+                                         f"{r['rows'][k]['amp'] * 1e3:.1f} mV"
+                                         + ("" if r["rows"][k]["ok"] else " (re-check FAILED)")) for r in res])
+    _emit(a, f"Input sensitivity, {a.cell}", "sens", ["f"] + [r["spec"] for r in res], rows,
+          [_cond(a.corner), "", "Minimum sine amplitude (peak) around V_M "
+           + ", ".join(f"{r['spec']} {r['vm'] * 1e3:.1f} mV" for r in res) + "; '-' = no division up to VDD/2.",
+           "", R.CRITERION])
+    return 0
+
+
+def _report(a):
+    cs = [c.strip() for c in a.corners.split(",")]
+    for c in cs:
+        corners.get(c)
+    freqs = sens_mod.parse_freqs(a.freqs, a.points)
+    t0 = time.time()
+    data = {}
+    for c in cs:
+        data[c] = {}
+        for s in (a.cell, REF):
+            print(f"== {c}: {s}")
+            d = data[c][s] = {}
+            d["static"] = suite.static(s, c)
+            d["energy"] = suite.energy(s, c)
+            d["fmax"] = suite.fmax(s, c)
+            d["selfosc"] = suite.selfosc(s, c)
+            d["sens"] = suite.sens(s, c, freqs)
+    R.save_json(data, suite.dut.MEASURE / a.cell / "results.json")
+    text = R.cell_report(a.cell, data, time.time() - t0)
+    out = Path(a.out) / f"{a.cell}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text)
+    print(f"wrote {out}")
+    ok = all(data[c][a.cell][k]["ok"] for c in cs for k in ("static", "energy", "fmax"))
+    return 0 if ok else 1
+
+
+def _jobs(fn):
+    def wrapped(a):
+        if a.jobs:
+            os.environ["OBTICK_JOBS"] = str(a.jobs)
+        return fn(a)
+    return wrapped
+
+
+@cli.register
+def add(sub):
+    ch = list(corners.CORNERS)
+    specs = [("static", _static, "static test: 1 MHz clock with 100 us stalls high and low"),
+             ("fmax", _fmax, "fclk,max by bisection on the extracted netlist, and Tgate"),
+             ("energy", _energy, "energy per clock cycle at 1 GHz"),
+             ("selfosc", _selfosc, "self-oscillation with the clock held at its threshold"),
+             ("sens", _sens, "input sensitivity: minimum sine amplitude vs frequency (CELL or A+B)")]
+    for name, fn, hlp in specs:
+        p = sub.add_parser(name, help=hlp)
+        p.add_argument("cell", help="cell name, a chain A+B (sens), or " + REF)
+        p.add_argument("--corner", choices=ch, default="typ")
+        p.add_argument("--no-ref", action="store_true", help=f"skip the {REF} reference")
+        p.add_argument("--out", default=str(R.ROOT / "reports"), help="folder of the Markdown report")
+        p.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default OBTICK_JOBS or 2)")
+        if name == "sens":
+            p.add_argument("--freqs", default=DEFAULT_FREQS, help="FMIN:FMAX (log-spaced) or F1,F2,...")
+            p.add_argument("--points", type=int, default=DEFAULT_POINTS)
+        p.set_defaults(func=_jobs(fn))
+    p = sub.add_parser("report", help="all measurements of a cell beside the kit flop -> reports/<cell>.md")
+    p.add_argument("cell")
+    p.add_argument("--corners", default="typ,slow")
+    p.add_argument("--freqs", default=DEFAULT_FREQS)
+    p.add_argument("--points", type=int, default=DEFAULT_POINTS)
+    p.add_argument("--out", default=str(R.ROOT / "reports"))
+    p.add_argument("--jobs", type=int, default=0)
+    p.set_defaults(func=_jobs(_report))

@@ -1,0 +1,178 @@
+"""Issue 3: extraction and the divider measurements (lean CI part, a few minutes on 2 cores).
+
+Runs on obt_div2_1 built and extracted fresh into build/ (nothing cached between runs):
+the static test and the Verilog-model comparison at typ and slow, the keeper-removal
+damage caught by the static test, fclk,max at typ and slow from the cell's bracket,
+energy at 1 GHz, and negative controls proving each check can fail.
+"""
+import dataclasses
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from obtick import corners, extract, spice
+from obtick.benches import criterion, dut, fmax, keeper, run, static, stimulus
+
+CELL = "obt_div2_1"
+
+
+@pytest.fixture(scope="module")
+def st():
+    return dut.stage(CELL)
+
+
+def work(name):
+    return dut.MEASURE / "pytest" / name
+
+
+# ---- tables and error messages (fast) -------------------------------------------------
+
+def test_corner_table():
+    assert {k: (c.lib, c.temp, c.vdd, c.stem) for k, c in corners.CORNERS.items()} == {
+        "typ": ("mos_tt", 25.0, 1.20, "typ_1p20V_25C"),
+        "slow": ("mos_ss", 125.0, 1.08, "slow_1p08V_125C"),
+        "fast": ("mos_ff", -40.0, 1.32, "fast_1p32V_m40C")}
+    with pytest.raises(corners.UnknownCorner, match="unknown corner 'hot'"):
+        corners.get("hot")
+
+
+def test_extract_errors(tmp_path, st):
+    with pytest.raises(extract.ExtractError, match="GDS not found"):
+        extract.extract(CELL, tmp_path / "none.gds", tmp_path)
+    with pytest.raises(extract.ExtractError, match="cell .nocell. is not in"):
+        extract.extract("nocell", dut.build.BUILD / f"{CELL}.gds", tmp_path)
+    with pytest.raises(extract.ExtractError, match="unknown extraction mode"):
+        extract.extract(CELL, dut.build.BUILD / f"{CELL}.gds", tmp_path, mode="xyz")
+    # Magic's port order is its own; every CDL pin is there by name
+    assert sorted(st.ports) == ["CLK", "Q", "VDD", "VSS"]
+    cdl = [l for l in (dut.build.BUILD / f"{CELL}.cdl").read_text().splitlines() if l.startswith("M")]
+    assert st.transistors() == len(cdl) > 0
+    assert any(l.startswith("R") for l in st.netlist.read_text().splitlines())      # rc mode
+
+
+def test_spice_error_is_one_line(tmp_path):
+    with pytest.raises(spice.SpiceError) as e:
+        spice.run("* broken\nX1 a b nosuchsubckt\n.tran 1p 1n\n.end\n", tmp_path)
+    assert "\n" not in str(e.value)
+
+
+def test_cli_unknown_cell():
+    p = subprocess.run([sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())",
+                        "static", "obt_nosuch_1"], capture_output=True, text=True)
+    assert p.returncode == 2 and "unknown cell 'obt_nosuch_1'" in p.stderr
+
+
+# ---- the criterion can fail (synthetic waveforms) -------------------------------------
+
+def _div2_wave(vdd=1.2, n=30, T=1e-9, drop=None, half_swing=False):
+    """Ideal clock edges and a divide-by-2 output toggling 100 ps after each rising edge."""
+    t = np.linspace(0, n * T, n * 400 + 1)
+    q = np.zeros_like(t)
+    lvl, k = 0, 0
+    for i in range(n):
+        if i != drop:
+            lvl ^= 1
+        q[t >= i * T + 0.1e-9] = lvl * vdd
+    if half_swing:
+        q = np.where(q > 0, 0.8 * vdd, 0.0)
+    win = np.arange(n) * T + 0.0
+    return t, q, win
+
+
+def _model(win, start="1"):
+    m, v = [], start
+    for _ in range(len(win) - 1):
+        m.append(v)
+        v = "0" if v == "1" else "1"
+    return m
+
+
+def test_criterion_passes_and_fails():
+    t, q, win = _div2_wave()
+    assert criterion.evaluate(t, q, 1.2, win, _model(win)).ok
+    assert criterion.evaluate(t, q, 1.2, win, _model(win, "0")).ok          # other power-up state
+    t, q, win = _div2_wave(drop=17)                                          # one missing toggle
+    v = criterion.evaluate(t, q, 1.2, win, _model(win))
+    assert not v.ok and "matches no shift" in v.reasons[0]
+    t, q, win = _div2_wave(half_swing=True)
+    v = criterion.evaluate(t, q, 1.2, win, _model(win))
+    assert not v.ok and "not full swing" in " ".join(v.reasons)
+    t, q, win = _div2_wave()
+    assert not criterion.evaluate(t, q, 1.2, win, ["0"] * (len(win) - 1)).ok   # model never toggles
+    # extra glitch: two crossings inside one period
+    q2 = q.copy()
+    sel = (t > 10.5e-9) & (t < 10.6e-9)
+    q2[sel] = 1.2 - q2[sel]
+    v = criterion.evaluate(t, q2, 1.2, win, _model(win))
+    assert not v.ok and "wrong output crossings" in " ".join(v.reasons)
+
+
+# ---- ngspice on the extracted netlist ---------------------------------------------------
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_static_and_model_match(st, corner):
+    s = static.static([st], corners.get(corner), work(f"static_{corner}"))
+    assert s.ok, s.summary()
+    assert s.verdict.periods >= 16 and s.verdict.shift >= 0
+    assert len(s.leakage) == 4 and all(0 < w < 1e-6 for _, w in s.leakage)
+
+
+def test_wrong_verilog_model_is_caught(st, tmp_path):
+    """The extracted-netlist run must disagree with a divide-by-4 model of the same name."""
+    v = tmp_path / "wrong.v"
+    v.write_text(f"`timescale 1ns/1ps\nmodule {CELL} (Q, CLK); output Q; input CLK;\n"
+                 "reg [1:0] c = 0; always @(posedge CLK) c <= c + 1; assign Q = c[1];\nendmodule\n")
+    wrong = dataclasses.replace(st, verilog=[v])
+    c = corners.get("typ")
+    r = run.tran([wrong], c, stimulus.pulses(1e9, 24), work("wrong_model"), "wrong model",
+                 stimulus.FIRST_EDGE + 5.75e-9, 5e-12, 20e-12)
+    assert not r.verdict.ok and "matches no shift" in r.verdict.reasons[0]
+    r = run.tran([st], c, stimulus.pulses(1e9, 24), work("right_model"), "right model",
+                 stimulus.FIRST_EDGE + 5.75e-9, 5e-12, 20e-12)
+    assert r.verdict.ok, r.verdict.summary()
+    e = run.energy_per_cycle(r, c.vdd, 16)
+    assert 1e-15 < e < 1e-12
+
+
+def test_keepers_found_structurally(st):
+    ks = keeper.find_keepers(st.netlist, CELL)
+    assert len(ks) == 2                       # master and slave latch
+    assert all(len(idx) == 4 for _, _, idx in ks)
+    latch = {x for x, _, _ in ks}
+    # the slave latch node drives the output inverter; its keeper's input is the node's inverse
+    g = keeper.parse(st.netlist, CELL)
+    inv = keeper.inverters(g.devs)
+    assert any("Q" in inv.get(x, set()) for x in latch)
+    assert all(d in inv[x] for x, d, _ in ks)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_keeper_removed_fails_static(st, which):
+    """Removing either keeper makes the static test fail at slow (125 C, where leakage
+    discharges the dynamic node within the 100 us stall; at typ it holds that long)."""
+    out = work(f"nokeeper{which}") / f"{CELL}_nokeeper.spice"
+    removed = keeper.remove_keepers(st.netlist, CELL, out, which)
+    assert len(removed) == 1
+    text = out.read_text()
+    assert text.count("* keeper removed: X") == 4
+    s = static.static([dut.with_netlist(st, out)], corners.get("slow"), out.parent / "slow")
+    assert not s.ok
+    assert s.hold_failures, s.summary()
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_fmax(st, corner):
+    c = corners.get(corner)
+    w = work(f"fmax_{corner}")
+    from obtick import icarus
+    r = fmax.fmax([st], c, w, icarus.compile_tb([st], w / "icarus"), progress=lambda m: None)
+    assert r.ok, r.confirm
+    assert all(ok for _, ok in r.confirm) and len(r.confirm) == len(fmax.CONFIRM)
+    passing = [f for f, ok in r.points if ok]
+    failing = [f for f, ok in r.points if not ok]
+    assert max(passing) == r.fmax
+    assert min(f for f in failing if f > r.fmax) <= r.fmax * (1 + fmax.TOL) + 1
+    assert r.tgate == pytest.approx(1 / (2 * r.fmax))
+    assert 0 < r.clk_rise < 0.5 / r.fmax

@@ -1,0 +1,183 @@
+"""Level 9: `obtick synth` -- recognition of toggle flops and 2/3 cells, and the three
+benchmarks: equivalent (Icarus, kit models, formal), no larger, no slower, at typ and slow."""
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from obtick import synth as S
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# benchmark -> (family needed, obtick cell, registers expected on it)
+BENCH = {
+    "ripple_16": ("div2r", "obt_div2r_1", 16),
+    "divn_16_31": ("dm23", "obt_dm23_1", 4),
+    "en_counter": ("div2en", "obt_div2en_1", 8),
+}
+
+
+def have(family, corner="typ"):
+    return S.FAMILIES[family] in S.available_cells(corner)
+
+
+def need(family, corner="typ"):
+    if not have(family, corner):
+        pytest.skip(f"{S.FAMILIES[family]} is not in the obtick library yet")
+
+
+def need_liberty(corner):
+    if S.obtick_liberty(corner) is None:
+        pytest.skip(f"no obtick Liberty for {corner} yet (lib/)")
+
+
+def write(tmp_path, name, text):
+    p = tmp_path / f"{name}.v"
+    p.write_text(text)
+    return p
+
+
+def mapped(tmp_path, name, text, **kw):
+    """Synthesize with the pass only; return {register net: obtick cell}."""
+    res = S.run(write(tmp_path, name, text), top=name, compare=False, out=tmp_path / "out", **kw)
+    return {net: typ for net, typ, _ in res.obt.mapped}
+
+
+# --------------------------------------------------------------------------- recognition rules
+
+TOGGLES = """
+module {name} (input clk, input rst_n, input rst, input en, input t, output [9:0] q, output qn);
+  reg a, b, c, d, e, f, g, h, i, j;
+  always @(posedge clk) a <= ~a;                                   // div2
+  always @(posedge clk) b <= ~b;                                   // div2, ~Q also used
+  always @(posedge clk or negedge rst_n) if (!rst_n) c <= 0; else c <= ~c;   // div2r
+  always @(posedge clk or posedge rst)   if (rst) d <= 0; else d <= ~d;      // div2r + inverter
+  always @(posedge clk) if (en) e <= ~e;                           // div2en
+  always @(posedge clk) f <= f ^ t;                                // div2en, EN = t
+  always @(posedge clk) if (!en) g <= ~g;                          // div2en + inverter
+  always @(posedge clk) h <= ~(h ^ t);                             // div2en, EN = ~t
+  always @(posedge clk) if (en) i <= i ^ t;                        // div2en, EN = en & t
+  always @(posedge a) j <= ~j;                                     // div2, clocked by a
+  assign q = {{j, i, h, g, f, e, d, c, b, a}};
+  assign qn = ~b;
+endmodule
+"""
+
+EXPECT = {"a": "div2", "b": "div2", "j": "div2", "c": "div2r", "d": "div2r",
+          "e": "div2en", "f": "div2en", "g": "div2en", "h": "div2en", "i": "div2en"}
+
+
+def test_toggle_flops_recognised_and_equal(tmp_path):
+    """Every supported form maps to its cell (families in the library), and the mapped
+    netlist is equal to the shipped-only one in Icarus and formally."""
+    fams = [f for f in ("div2", "div2r", "div2en") if have(f)]
+    if not fams:
+        pytest.skip("no toggle cell in the library")
+    res = S.run(write(tmp_path, "toggles", TOGGLES.format(name="toggles")), top="toggles",
+                out=tmp_path / "out", cycles=3000)
+    got = {net: typ for net, typ, _ in res.obt.mapped}
+    want = {r: S.FAMILIES[f] for r, f in EXPECT.items() if f in fams}
+    # registers are named by their Q net: the reg name or the output bit it drives
+    norm = {}
+    for net, typ in got.items():
+        m = re.fullmatch(r"q\[(\d+)\]", net)
+        norm["abcdefghij"[int(m.group(1))] if m else net] = typ
+    assert norm == want, (norm, want)
+    for c in res.checks:
+        assert c.ok, (c.name, c.detail)
+    assert {c.name for c in res.checks} >= {"icarus", "formal"}
+
+
+NOT_MAPPED = {
+    # reason -> module body (one register r, output q)
+    "init value": "reg r = 1'b1; always @(posedge clk) r <= ~r;",
+    "falling edge": "reg r; always @(negedge clk) r <= ~r;",
+    "sync reset": "reg r; always @(posedge clk) if (rst) r <= 0; else r <= ~r;",
+    "reset to one": "reg r; always @(posedge clk or negedge rst_n) if (!rst_n) r <= 1; else r <= ~r;",
+    "reset and enable": "reg r; always @(posedge clk or negedge rst_n) if (!rst_n) r <= 0; else if (en) r <= ~r;",
+    "not a toggle": "reg r; always @(posedge clk) r <= ~en;",
+    "D from another flop": "reg r, s; always @(posedge clk) begin s <= ~r; r <= s; end",
+    "set": "reg r; always @(posedge clk or posedge rst) if (rst) r <= 1; else r <= ~r;",
+}
+
+
+@pytest.mark.parametrize("why", list(NOT_MAPPED))
+def test_not_recognised_left_alone(tmp_path, why):
+    """Anything outside the rules stays with the normal flow (kit flops)."""
+    if not any(have(f) for f in ("div2", "div2r", "div2en")):
+        pytest.skip("no toggle cell in the library")
+    name = "nm_" + re.sub(r"\W", "_", why)
+    body = NOT_MAPPED[why]
+    text = (f"module {name} (input clk, input rst, input rst_n, input en, output q);\n  {body}\n"
+            f"  assign q = r;\nendmodule\n")
+    assert mapped(tmp_path, name, text) == {}
+
+
+# --------------------------------------------------------------------------- wrong mapping is caught
+
+def wrong_map(tmp_path, module, old, new):
+    src = (ROOT / "synth" / "obtick_map.v").read_text()
+    m = re.search(rf"module {module} \(.*?endmodule", src, re.S)
+    assert m and old in m.group(0)
+    bad = src[:m.start()] + m.group(0).replace(old, new) + src[m.end():]
+    p = tmp_path / "wrong_map.v"
+    p.write_text(bad)
+    return p
+
+
+@pytest.mark.parametrize("family,module,old,new,case", [
+    ("div2r", "obtx_div2r_n", ".RESET_B(R)", ".RESET_B(1'b1)", "ripple_16"),
+    ("div2en", "obtx_div2en_et", ".EN(en)", ".EN(E)", "en_counter"),
+])
+def test_wrong_mapping_is_caught(tmp_path, family, module, old, new, case):
+    """A deliberately wrong techmap (reset dropped / carry dropped from the enable) gives a
+    netlist that the Icarus comparison and the formal check both reject."""
+    need(family)
+    bad = wrong_map(tmp_path, module, old, new)
+    res = S.run(CASES / f"{case}.v", top=case, mapfile=bad, out=tmp_path / "out", cycles=4000)
+    assert res.obt.mapped, "the wrong map must have been applied"
+    by = {c.name: c for c in res.checks}
+    assert not by["icarus"].ok and "MISMATCH" in by["icarus"].detail, by["icarus"].detail
+    assert not by["formal"].ok and "counter-example" in by["formal"].detail, by["formal"].detail
+    assert S.verdicts(res)["equivalent"] is False
+
+
+# --------------------------------------------------------------------------- benchmarks
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("case", list(BENCH))
+def test_benchmark(case, corner):
+    """Mapped netlist: equal to the shipped-only one (Icarus over every ratio/enable
+    pattern with the Liberty-function models and with the kit's own Verilog models,
+    plus a formal proof), area no larger, OpenSTA worst setup slack no worse."""
+    family, cell, count = BENCH[case]
+    need(family, corner)
+    need_liberty(corner)
+    res = S.run(CASES / f"{case}.v", top=case, corner=corner)
+    got = [typ for _, typ, _ in res.obt.mapped]
+    assert got.count(cell) == count, res.obt.mapped
+    for c in res.checks:
+        assert c.ok, (c.name, c.detail)
+    assert "formal" in {c.name for c in res.checks}
+    assert res.kit.area is not None and res.obt.area is not None
+    assert res.obt.area <= res.kit.area, (res.obt.area, res.kit.area)
+    assert res.kit.sta["slack"] is not None and res.obt.sta["slack"] is not None
+    assert res.obt.sta["slack"] >= res.kit.sta["slack"], (res.obt.sta, res.kit.sta)
+    assert all(S.verdicts(res).values())
+
+
+def test_cli_compare_divn():
+    """The command of the issue prints the table and exits 0 (mapped no larger, no slower)."""
+    need("dm23")
+    need_liberty("typ")
+    p = subprocess.run(["obtick", "synth", str(CASES / "divn_16_31.v"), "--compare"], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    assert p.returncode == 0, p.stdout + p.stderr
+    for word in ("cells", "area (um^2)", "worst setup slack", "period 1 ns", "obt_dm23_1",
+                 "area no larger: yes", "setup slack no worse: yes", "equivalent: yes"):
+        assert word in p.stdout, (word, p.stdout)
+    assert (ROOT / "build" / "synth" / "divn_16_31" / "divn_16_31_kit.v").exists()
+    assert (ROOT / "build" / "synth" / "divn_16_31" / "divn_16_31_obtick.v").exists()
