@@ -40,3 +40,7 @@ export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 30.24 30.24 119.52 119.7
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
+
+# Timing repair (resizer, hold buffers) at both sign-off corners, not only at typ: with only typ
+# the slow corner kept a removal violation (rst_n against a divided clock).
+export CORNERS = typ slow

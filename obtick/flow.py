@@ -486,6 +486,30 @@ def parse_sta(text):
     return res
 
 
+LVSDB_XREF = r"""
+import sys, klayout.db as db
+l = db.LayoutVsSchematic(); l.read(sys.argv[1]); x = l.xref(); X = db.NetlistCrossReference
+ok = (X.Match, X.MatchWithWarning)
+def nm(a, b):
+    return "/".join(str(o.expanded_name() if hasattr(o, "expanded_name") else o.name) if o else "-" for o in (a, b))
+for cp in x.each_circuit_pair():
+    if cp.status() in ok:
+        continue
+    print(f"circuit {nm(cp.first(), cp.second())}: {cp.status()}")
+    for kind, it in (("net", x.each_net_pair), ("device", x.each_device_pair), ("instance", x.each_subcircuit_pair)):
+        for q in it(cp):
+            if q.status() not in ok:
+                print(f"  {kind} {nm(q.first(), q.second())} (layout/schematic): {q.status()}")
+"""
+
+
+def lvs_mismatches(lvsdb, limit=40):
+    """Unmatched circuits, nets, devices and instances of a kit LVS database (for the report)."""
+    r = subprocess.run([kit.eda_python(), "-c", LVSDB_XREF, str(lvsdb)], capture_output=True, text=True)
+    lines = (r.stdout or r.stderr).splitlines()
+    return lines[:limit] + ([f"... {len(lines) - limit} more"] if len(lines) > limit else [])
+
+
 def lvs_damage(cdl_in, cdl_out, inst):
     """Negative control: in the routed CDL, swap the first two nets of instance `inst`."""
     lines = Path(cdl_in).read_text().splitlines()
@@ -615,7 +639,10 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     lv = step("kit_lvs", lambda: lvs.run(run.final["gds"], full_cdl, TOP, run.signoff / "lvs", deep=True))
     res["lvs_match"] = lv["match"]
     if not lv["match"]:
-        res["problems"].append(f"kit LVS: netlists don't match ({lv['log']})")
+        dbs = sorted((run.signoff / "lvs").glob("*.lvsdb"))
+        res["lvs_mismatches"] = lvs_mismatches(dbs[0]) if dbs else ["no lvsdb written"]
+        res["problems"].append("kit LVS: netlists don't match: " + "; ".join(
+            x.strip() for x in res["lvs_mismatches"][:8]))
     res["sta"] = {}
     for corner in STA_CORNERS:
         s = step(f"sta_{corner}", lambda c=corner: sta_corner(run, c, lib_dir, run.signoff / f"sta_{c}"))

@@ -149,7 +149,7 @@ def cell_model(cdef, data, axes, cell_area):
     return {"name": cdef.name, "area": cell_area, "footprint": fam.footprint,
             "leakage": float(np.mean([v for _, v in states])) if states else float("nan"),
             "leakage_states": states, "ff": ff, "pins": pins,
-            "comments": [fam.comment] if fam.comment else []}
+            "comments": [fam.comment.format(**cdef.params)] if fam.comment else []}
 
 
 def render(corner, models, head):
@@ -208,25 +208,30 @@ def constraint_keys(cell_names, flat, ci=SAMPLE_CONSTRAINT):
     return pulses, checks
 
 
-def ci_compare(corner, committed, work=WORK, progress=print, cell_names=None):
-    """Re-simulate the CI sample at one corner and compare it with the committed text.
-    Returns (list of one-line failures, seconds)."""
+def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None):
+    """Re-simulate the CI sample at one corner: (regenerated text with nan where not re-simulated,
+    verified constraints, seconds)."""
     from . import libcompare as LC
     names = cell_names or list(C.CELLS)
-    flat = LC.flatten(committed)
-    pulses, checks = constraint_keys(names, flat)
+    pulses, checks = constraint_keys(names, LC.flatten(committed))
     verify = {"tol": LC.TOL["constraint"][1], "pulses": pulses, "checks": checks}
-    text, secs, checked = generate(corner, names, out=None, work=work, progress=progress, columns=SAMPLE_COLUMNS,
-                                   phases=("arcs", "leak"), verify=verify)
-    fails = LC.compare(committed, text)
+    text, secs, checked = generate(corner, names, out=None, work=work, progress=progress,
+                                   columns=SAMPLE_COLUMNS, phases=("arcs", "leak"), verify=verify)
+    return text, checked, secs
+
+
+def ci_failures(corner, committed, regenerated, checked):
+    """One line per difference between the committed text and the re-simulated sample."""
+    from . import libcompare as LC
+    fails = LC.compare(committed, regenerated)
     fails += LC.rough_entries(committed, libkit.axes(corner))
+    tol = LC.TOL["constraint"][1]
     for key, v, above, below in checked:
         if not above:
             fails.append(f"{key}: committed {v:.4g} ns does not pass when re-simulated")
         if not below:
-            fails.append(f"{key}: {v - verify['tol']:.4g} ns ({verify['tol']} below the committed {v:.4g}) "
-                         "still passes")
-    return fails, secs
+            fails.append(f"{key}: {v - tol:.4g} ns ({tol} below the committed {v:.4g}) still passes")
+    return fails
 
 
 def _cmd(a):
@@ -246,7 +251,9 @@ def _cmd(a):
             p = lib_path(c, a.out)
             if not p.exists():
                 raise RuntimeError(f"{p} does not exist (run 'obtick lib --corner {c.name}')")
-            fails, secs = ci_compare(c, p.read_text(), cell_names=cells)
+            committed = p.read_text()
+            text, checked, secs = ci_sample(c, committed, cell_names=cells)
+            fails = ci_failures(c, committed, text, checked)
             for f in fails:
                 print(f"{c.name}: {f}")
             print(f"{c.name}: {'PASS' if not fails else 'FAIL'} ({secs:.0f} s)")

@@ -124,23 +124,40 @@ def _ports(jpath: Path, top: str):
     return {n: (p["direction"], len(p["bits"])) for n, p in mod["ports"].items()}
 
 
-def _mapped(jpath: Path, top: str):
-    mod = json.loads(Path(jpath).read_text())["modules"][top]
+def _netnames(mod):
     names = {}
     for n, w in mod["netnames"].items():
+        hidden = w.get("hide_name", 0)
         for k, b in enumerate(w["bits"]):
             if isinstance(b, int):
                 nm = n if len(w["bits"]) == 1 else f"{n}[{k + w.get('offset', 0)}]"
-                hidden = w.get("hide_name", 0)
                 if b not in names or (names[b][1] and not hidden):
                     names[b] = (nm, hidden)
+    return {b: v[0] for b, v in names.items()}
+
+
+def _mapped(stem: Path, top: str):
+    """[(registers replaced, obtick cell type, instance)] from the extract matches in
+    the Yosys log, the pre-extraction netlist (register names = their Q nets) and the
+    final netlist (cell types)."""
+    pre, log, final = Path(f"{stem}.pre.json"), Path(f"{stem}.yosys.log"), Path(f"{stem}.json")
+    if not pre.exists():
+        return []
+    mod = json.loads(pre.read_text())["modules"][top]
+    names = _netnames(mod)
+    cells = mod["cells"]
+    fmod = json.loads(final.read_text())["modules"][top]
     out = []
-    for inst, c in mod["cells"].items():
-        if c["type"].startswith("obt_"):
-            pin = "Q" if "Q" in c["connections"] else ("FOUT" if "FOUT" in c["connections"] else None)
-            bits = c["connections"].get(pin, [])
-            net = names.get(bits[0], ("?", 1))[0] if bits else "?"
-            out.append((net, c["type"], inst))
+    for block in re.findall(r"Match #\d+: \(needle_\S+ in haystack_\S+\)\n(.*?)new cell: (\S+)",
+                            log.read_text(), re.S):
+        body, new = block
+        regs = []
+        for hay in re.findall(r"^\s+\S+ -> (\S+)", body, re.M):
+            c = cells.get(hay)
+            if c and c["type"].startswith("$_") and "Q" in c["connections"] and "DFF" in c["type"]:
+                regs.append(names.get(c["connections"]["Q"][0], "?"))
+        typ = fmod["cells"].get(new, {}).get("type", "?")
+        out.append((", ".join(sorted(regs)), typ, new))
     return sorted(out)
 
 
@@ -175,7 +192,7 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
         # kit cells only have area here; report None rather than a partial sum
         n.area = None if any(t.startswith("obt_") for t in n.by_type) else (float(m.group(1)) if m else None)
     n.cells = sum(n.by_type.values())
-    n.mapped = _mapped(n.json, top)
+    n.mapped = _mapped(stem, top)
     return n
 
 
@@ -547,3 +564,22 @@ def _main(a):
     print(table(res))
     v = verdicts(res)
     return 0 if all(v.values()) else 1
+
+
+def markdown(results) -> str:
+    """One markdown table row per (benchmark, corner) result, for reports/synth.md."""
+    head = ("| benchmark | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | "
+            "worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | mapped | equivalence |\n"
+            "|---|---|---|---|---|---|---|---|---|\n")
+    rows = []
+    for r in results:
+        by = {}
+        for _, typ, _ in r.obt.mapped:
+            by[typ] = by.get(typ, 0) + 1
+        m = ", ".join(f"{n} x {t}" for t, n in sorted(by.items())) or "none"
+        eq = "; ".join(f"{c.name} {'pass' if c.ok else 'FAIL'}" for c in r.checks)
+        rows.append(f"| {r.top} | {r.corner} | {r.period:g} | {r.kit.cells} / {r.obt.cells} | "
+                    f"{_f(r.kit.area, 2)} / {_f(r.obt.area, 2)} | {_f(r.kit.sta.get('slack'))} / "
+                    f"{_f(r.obt.sta.get('slack'))} | {_f(r.kit.sta.get('hold'))} / {_f(r.obt.sta.get('hold'))} | "
+                    f"{m} | {eq} |")
+    return head + "\n".join(rows) + "\n"

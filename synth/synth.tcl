@@ -51,6 +51,9 @@ if {$mode eq "obtick"} {
     if {[llength $maps]} {
         # -wire_attr init: a flop with an init value never matches (the
         # needles have none); -cell_attr keep: kept cells are not touched.
+        # The netlist before extraction names the registers that the
+        # matches (listed in the log) replace, for the report.
+        write_json $out.pre.json
         extract -wire_attr init -cell_attr keep {*}$maps
         techmap -map $map
         opt_clean

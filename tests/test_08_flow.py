@@ -169,10 +169,14 @@ def test_instance_check_catches_a_missing_instance_and_an_unrouted_pin(result):
     assert flow.check_instances(p, insts, pins) == []
     victim = p.insts[-1].name
     insts2 = {k: v for k, v in insts.items() if k != victim}
-    pins2 = [dict(q, wired=False) if q is pins[0] else q for q in pins if q["inst"] != victim]
+    first_sig = next(q for q in pins if q["terms"] >= 0 and q["inst"] != victim)
+    pins2 = [dict(q, wired=False) if q is first_sig else q for q in pins if q["inst"] != victim]
+    sup = next(k for k, q in enumerate(pins2) if q["terms"] == -1)
+    pins2[sup] = dict(pins2[sup], net="-")               # a supply pin left off the power net
     probs = flow.check_instances(p, insts2, pins2)
     assert any(victim in x and "missing" in x for x in probs), probs
     assert any("no routed wire" in x for x in probs), probs
+    assert any(x.startswith("supply pin") for x in probs), probs
 
 
 def test_lvs_check_catches_a_swapped_connection(result):

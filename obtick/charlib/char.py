@@ -204,13 +204,15 @@ class Run:
             tran.add(i)
         self.decks_run += 1
         res = session.run("leak_tran", tran.text())
-        op = Deck(self.c, self.nets, tstop=0, analysis="op")
-        for i in insts:
-            op.add(i)
-            pre = (f"v(x{i.k}.", f"v(n{i.k}_")
-            op.nodeset.update({k[2:-1]: float(v[-1]) for k, v in res.items() if k.startswith(pre)})
-        self.decks_run += 1
-        dc = session.run("leak_op", op.text())
+        dc = {}
+        for k, i in enumerate(insts):          # one operating point per state, each from its own start
+            pre = (f"v(x{k}.", f"v(n{k}_")
+            op = Deck(self.c, self.nets, tstop=0, analysis="op")
+            op.nodeset = {_renum(name[2:-1], k, 0): float(v[-1]) for name, v in res.items() if name.startswith(pre)}
+            op.add(i)                          # renumbers the instance to 0 for this deck
+            self.decks_run += 1
+            dc[k] = session.run(f"leak_op_{k:03d}", op.text())
+            i.k = k
         vdd = self.vdd()
         out = []
         for i in insts:
@@ -219,12 +221,12 @@ class Run:
                 if self.fam[i.cell].dynamic:      # a stopped clock lets dynamic nodes drift: inputs only
                     continue
                 before = res[f"v({i.node(o)})"][-1] > vdd / 2
-                after = dc[f"v({i.node(o)})"][-1] > vdd / 2
+                after = dc[i.k][f"v(n0_{o.lower()})"][-1] > vdd / 2
                 if before != after:
                     raise CharError(f"{i.cell}: the operating point lost the state of {o} "
                                     f"(step {i.tag['step']})")
                 state[o] = int(after)
-            out.append((i.cell, state, -float(dc[f"i({i.supply()})"][-1]) * vdd * 1e12))    # pW
+            out.append((i.cell, state, -float(dc[i.k]["i(v0_vdd)"][-1]) * vdd * 1e12))    # pW
         self.progress(f"  {self.c.name}: leakage: {len(insts)} states")
         return out
 
@@ -413,6 +415,13 @@ class Run:
                 got[(it["key"], w)] = it["judge"](it["observe"](res, inst), refs[it["key"]])
         return [(it["key"], values[it["key"]], got[(it["key"], "hi")], not got[(it["key"], "lo")])
                 for it, w, _ in plan if w == "ref"]
+
+
+def _renum(node, k_from, k_to):
+    """A node name of instance k_from renamed for instance k_to (x<k>.* and n<k>_*)."""
+    if node.startswith(f"x{k_from}."):
+        return f"x{k_to}." + node[len(f"x{k_from}."):]
+    return f"n{k_to}_" + node[len(f"n{k_from}_"):]
 
 
 def _with_cycles(seq, n):

@@ -137,7 +137,7 @@ FAMILIES["tspc2"] = Family(
     footprint="obt_tspc2", clock="CLK", dynamic=True,
     ff=FAMILIES["div2"].ff, functions={"Q": "IQ"},
     arcs=FAMILIES["div2"].arcs, pulses=FAMILIES["div2"].pulses,
-    comment="dynamic (TSPC): needs a running clock, see the minimum clock frequency in the obtick README")
+    comment="dynamic (TSPC): divides only with CLK above {fmin_hz:.3g} Hz; leakage is given per input level")
 FAMILIES["tspc2r"] = Family(
     footprint="obt_tspc2r", clock="CLK", dynamic=True,
     ff=FAMILIES["div2r"].ff, functions={"Q": "IQ"},
@@ -166,8 +166,9 @@ FAMILIES["dm45"] = Family(
 FAMILIES["ckrx"] = Family(
     footprint="obt_ckrx", functions={"X": "A"},
     arcs=(Arc("A", "X", "combinational", "positive_unate", ("A=0", "A=1", "A=0", "A=1", "A=0"), warm=0),),
-    comment="intended input: an AC-coupled sine on A (the cell biases A at its own threshold); the arcs below "
-            "are for a full-swing square input",
+    comment="intended input: an AC-coupled sine on A, {amp_min_v:g} to {amp_max_v:g} V amplitude, up to "
+            "{fmax_hz:.3g} Hz (the cell biases A at its own threshold, about {bias_v:g} V); the arcs below are "
+            "for a full-swing square input on A",
 )
 FAMILIES["divbuf"] = Family(
     footprint="obt_divbuf", functions={"X": "A"},
@@ -176,20 +177,14 @@ FAMILIES["divbuf"] = Family(
 
 
 def of(cell_name: str) -> tuple:
-    """(family name, Family) of a cell, from the cell module that defines it."""
-    import importlib
+    """(family name, Family) of a cell: obt_<family>_<drive> (a cell module may define several families)."""
     from .. import cells
-    for fam in cells.FAMILIES:
-        try:
-            mod = importlib.import_module(f"obtick.cells.{fam}")
-        except ModuleNotFoundError:
-            continue
-        if any(c.name == cell_name for c in mod.CELLS):
-            if fam not in FAMILIES:
-                raise KeyError(f"cell family '{fam}' ({cell_name}) has no characterization data in "
-                               "obtick/charlib/families.py")
-            return fam, FAMILIES[fam]
-    raise KeyError(f"unknown cell '{cell_name}'")
+    cells.get(cell_name)
+    fam = cell_name[len("obt_"):].rsplit("_", 1)[0] if cell_name.startswith("obt_") else None
+    if fam not in FAMILIES:
+        raise KeyError(f"cell family '{fam}' ({cell_name}) has no characterization data in "
+                       "obtick/charlib/families.py")
+    return fam, FAMILIES[fam]
 
 
 def parse_step(text: str) -> dict:

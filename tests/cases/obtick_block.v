@@ -5,26 +5,44 @@
 // clocks a kit monitor flop (mon[]); the clock buffers drive ckout[].
 module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout);
   input clk, rst_n, cfg_en, cfg_si;
-  output [4:0] mon;
+  output [8:0] mon;
   output [1:0] ckout;
-  wire u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q, u_obt_divbuf_4_x, u_obt_divbuf_8_x;
-  reg [4:0] mon_q;
+  reg [0:0] cfg;
+  // config shift register (kit flops), one bit per control pin:
+  //   cfg[0] -> u_obt_tspc2r_1/RESET_B
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) cfg <= 1'b1;
+    else if (cfg_en) cfg <= cfg_si;
+  wire u_obt_ckrx_1_x, u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q, u_obt_divbuf_4_x, u_obt_divbuf_8_x, u_obt_tspc2_1_q, u_obt_tspc2_2_q, u_obt_tspc2r_1_q;
+  reg [8:0] mon_q;
   assign mon = mon_q;
-  obt_div2_1 u_obt_div2_1 (.Q(u_obt_div2_1_q), .CLK(clk));
-  obt_div2_2 u_obt_div2_2 (.Q(u_obt_div2_2_q), .CLK(clk));
-  obt_div2_4 u_obt_div2_4 (.Q(u_obt_div2_4_q), .CLK(clk));
+  obt_ckrx_1 u_obt_ckrx_1 (.X(u_obt_ckrx_1_x), .A(clk));
+  obt_div2_1 u_obt_div2_1 (.Q(u_obt_div2_1_q), .CLK(u_obt_ckrx_1_x));
+  obt_div2_2 u_obt_div2_2 (.Q(u_obt_div2_2_q), .CLK(u_obt_ckrx_1_x));
+  obt_div2_4 u_obt_div2_4 (.Q(u_obt_div2_4_q), .CLK(u_obt_ckrx_1_x));
+  obt_tspc2_1 u_obt_tspc2_1 (.Q(u_obt_tspc2_1_q), .CLK(u_obt_ckrx_1_x));
+  obt_tspc2_2 u_obt_tspc2_2 (.Q(u_obt_tspc2_2_q), .CLK(u_obt_ckrx_1_x));
+  obt_tspc2r_1 u_obt_tspc2r_1 (.Q(u_obt_tspc2r_1_q), .CLK(u_obt_ckrx_1_x), .RESET_B(cfg[0]));
   obt_divbuf_4 u_obt_divbuf_4 (.X(u_obt_divbuf_4_x), .A(u_obt_div2_1_q));
   obt_divbuf_8 u_obt_divbuf_8 (.X(u_obt_divbuf_8_x), .A(u_obt_div2_1_q));
-  always @(posedge u_obt_div2_1_q or negedge rst_n)
+  always @(posedge u_obt_ckrx_1_x or negedge rst_n)
     if (!rst_n) mon_q[0] <= 1'b0; else mon_q[0] <= ~mon_q[0];
-  always @(posedge u_obt_div2_2_q or negedge rst_n)
+  always @(posedge u_obt_div2_1_q or negedge rst_n)
     if (!rst_n) mon_q[1] <= 1'b0; else mon_q[1] <= ~mon_q[1];
-  always @(posedge u_obt_div2_4_q or negedge rst_n)
+  always @(posedge u_obt_div2_2_q or negedge rst_n)
     if (!rst_n) mon_q[2] <= 1'b0; else mon_q[2] <= ~mon_q[2];
-  always @(posedge u_obt_divbuf_4_x or negedge rst_n)
+  always @(posedge u_obt_div2_4_q or negedge rst_n)
     if (!rst_n) mon_q[3] <= 1'b0; else mon_q[3] <= ~mon_q[3];
-  always @(posedge u_obt_divbuf_8_x or negedge rst_n)
+  always @(posedge u_obt_tspc2_1_q or negedge rst_n)
     if (!rst_n) mon_q[4] <= 1'b0; else mon_q[4] <= ~mon_q[4];
+  always @(posedge u_obt_tspc2_2_q or negedge rst_n)
+    if (!rst_n) mon_q[5] <= 1'b0; else mon_q[5] <= ~mon_q[5];
+  always @(posedge u_obt_tspc2r_1_q or negedge rst_n)
+    if (!rst_n) mon_q[6] <= 1'b0; else mon_q[6] <= ~mon_q[6];
+  always @(posedge u_obt_divbuf_4_x or negedge rst_n)
+    if (!rst_n) mon_q[7] <= 1'b0; else mon_q[7] <= ~mon_q[7];
+  always @(posedge u_obt_divbuf_8_x or negedge rst_n)
+    if (!rst_n) mon_q[8] <= 1'b0; else mon_q[8] <= ~mon_q[8];
   assign ckout[0] = u_obt_divbuf_4_x;
   assign ckout[1] = u_obt_divbuf_8_x;
 endmodule

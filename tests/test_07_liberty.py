@@ -1,0 +1,268 @@
+"""Level 7: the committed Liberty (lib/obtick_<corner>.lib) against the kit, OpenSTA and ngspice.
+
+Simulation budget (see README, "Liberty"): per corner, the CI sample of obtick.liberty (every arc at
+2 of the 7 loads, leakage, constraints verified at one slew), plus one off-sample table point per cell at
+typ and one off-grid point per cell at typ and slow for the OpenSTA comparison.
+"""
+import concurrent.futures as cf
+import hashlib
+import math
+import re
+
+import pytest
+
+from obtick import cells as C
+from obtick import corners, libkit
+from obtick import libcompare as LC
+from obtick import liberty as LB
+from obtick.charlib import char, families, sta
+
+CORNERS = ("typ", "slow", "fast")
+RESIM_TOL = 0.10          # one arc per cell re-simulated off the CI sample, and OpenSTA vs ngspice
+STA_POINT = (0.25, 0.05)  # ns, pF: off the table grid, so OpenSTA interpolates
+
+
+def committed_text(name):
+    p = LB.lib_path(corners.get(name))
+    assert p.exists(), f"{p} is not committed"
+    return p.read_text()
+
+
+@pytest.fixture(scope="module")
+def libs():
+    return {c: committed_text(c) for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def sample(built, libs, tmp_path_factory):
+    """The CI sample re-simulated at every corner, one ngspice session per corner, corners in parallel."""
+    work = tmp_path_factory.mktemp("libsample")
+    with cf.ThreadPoolExecutor(len(CORNERS)) as ex:
+        futs = {c: ex.submit(LB.ci_sample, corners.get(c), libs[c], work, lambda m: None) for c in CORNERS}
+        out = {c: f.result() for c, f in futs.items()}
+    for c, (_, _, secs) in out.items():
+        print(f"CI sample {c}: {secs:.0f} s")
+    return out
+
+
+# -- contents ---------------------------------------------------------------------------------------
+def _groups(items, name):
+    return [g for g in items if len(g) == 3 and g[0] == name]
+
+
+def _attrs(items):
+    return {g[0]: g[1] for g in items if len(g) == 2 and isinstance(g[1], str)}
+
+
+def _cells(text):
+    lib = _groups(LC.parse(text), "library")[0]
+    return lib, {g[1][0]: g[2] for g in _groups(lib[2], "cell")}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_header_and_templates_are_the_kits(libs, corner):
+    c = corners.get(corner)
+    lib, _ = _cells(libs[corner])
+    assert lib[1] == [f"obtick_{c.stem}"]
+    kit = libkit.header(c)
+    mine = _attrs(lib[2])
+    for k, v, cplx in kit["attrs"]:
+        if not cplx:
+            assert mine.get(k) == v.strip('"'), (k, mine.get(k), v)
+    for kind, name, body in kit["templates"]:
+        grp = [g for g in _groups(lib[2], kind) if g[1] == [name]]
+        assert len(grp) == 1, name
+        kit_idx = [libkit._floats(b) for b in body if b.startswith("index_")]
+        my_idx = [LC._floats(g[1]) for g in grp[0][2] if g[0].startswith("index_")]
+        assert my_idx == kit_idx, name
+
+
+def _lef_sizes():
+    text = (LB.ROOT / "lef" / "obtick.lef").read_text()
+    return {m.group(1): float(m.group(2)) * float(m.group(3))
+            for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
+
+
+def _kit_footprints():
+    text = libkit.path(corners.get("typ")).read_text()
+    return set(re.findall(r'cell_footprint : "([^"]+)"', text))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cell_is_described(libs, corner):
+    _, cells = _cells(libs[corner])
+    assert set(cells) == set(C.CELLS), "Liberty cells differ from the cell list"
+    sizes, kit_fp = _lef_sizes(), _kit_footprints()
+    for name, body in cells.items():
+        cdef, fam = C.get(name), families.of(name)[1]
+        a = _attrs(body)
+        assert abs(float(a["area"]) - sizes[name]) < 1e-3, (name, a["area"], sizes[name])
+        assert a["cell_footprint"].startswith("obt_") and a["cell_footprint"] not in kit_fp
+        assert float(a["cell_leakage_power"]) > 0
+        pins = {g[1][0]: g[2] for g in _groups(body, "pin")}
+        assert set(pins) == set(cdef.pins), name
+        for pin, d in cdef.pins.items():
+            pa = _attrs(pins[pin])
+            assert pa["direction"] == d, (name, pin)
+            timing = _groups(pins[pin], "timing")
+            if d == "input":
+                for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                    assert 0.0005 < float(pa[k]) < 0.05, (name, pin, k, pa[k])
+                continue
+            assert timing and _groups(pins[pin], "internal_power"), (name, pin)
+            for t in timing:
+                for tab in t[2]:
+                    if len(tab) == 3:
+                        vals = [r for r in tab[2] if r[0] == "values"][0][1]
+                        assert len(vals) == 7 and all(len(LC._floats([v])) == 7 for v in vals), (name, pin)
+        ffs = _groups(body, "ff")
+        assert len(ffs) == len(fam.ff)
+        for g, (names, want) in zip(ffs, fam.ff):
+            assert g[1] == list(names) and _attrs(g[2]) == want, name
+        types = {(_attrs(t[2])["related_pin"], _attrs(t[2])["timing_type"])
+                 for p in pins.values() for t in _groups(p, "timing")}
+        for arc in fam.arcs:
+            assert (arc.related, arc.type) in types, (name, arc)
+        for pu in fam.pulses:
+            assert (pu.pin, "min_pulse_width") in types, name
+        for ch in fam.checks:
+            assert (ch.related, f"{ch.kind}_rising") in types, (name, ch.kind)
+    div2 = _attrs(_groups(cells["obt_div2_1"], "ff")[0][2])
+    assert div2 == {"clocked_on": "CLK", "next_state": "IQN"}
+    assert "sine" in libs[corner].split("cell (obt_ckrx_1)")[1].split("pin (")[0]
+
+
+# -- OpenSTA ------------------------------------------------------------------------------------
+def test_sta_netlist_is_generated():
+    assert sta.CASE.read_text() == sta.netlist(), "tests/cases/sta_all_cells.v is not what sta.netlist() writes"
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_opensta_reads_and_times_every_cell(corner, tmp_path):
+    c = corners.get(corner)
+    out, delays = sta.run(c, LB.lib_path(c), tmp_path, 0.3294, 0.0648)
+    noisy = [l for l in out.splitlines() if re.match(r"\s*(Warning|Error)", l)]
+    assert not noisy, noisy[:5]
+    for n in C.CELLS:
+        arc = families.of(n)[1].arcs[0]
+        want = {"fall"} if arc.type == "clear" else {"rise", "fall"}
+        assert set(delays.get(n, {})) == want, (n, delays.get(n))
+
+
+def _ngspice_point(corner, slew, load, names, work):
+    data, _, _ = char.characterize(corners.get(corner), {"slew": [slew], "load": [load],
+                                                         "constraint": libkit.axes(corners.get(corner))["constraint"]},
+                                   names, work, lambda m: None, phases=("arcs",))
+    return {n: data[n]["arcs"][0]["tables"] for n in names}
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_opensta_agrees_with_ngspice(built, corner, tmp_path):
+    c = corners.get(corner)
+    slew, load = STA_POINT
+    _, delays = sta.run(c, LB.lib_path(c), tmp_path / "sta", slew, load)
+    sim = _ngspice_point(corner, slew, load, list(C.CELLS), tmp_path / "spice")
+    bad = []
+    for n in C.CELLS:
+        for d, v in delays[n].items():
+            ref = sim[n][f"cell_{d}"][0][0]
+            print(f"{corner} {n} {d}: OpenSTA {v:.4f} ns, ngspice {ref:.4f} ns ({slew} ns, {load} pF)")
+            if abs(v - ref) > RESIM_TOL * ref:
+                bad.append((n, d, v, ref))
+    assert not bad
+
+
+# -- regeneration -----------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_equals_regenerated_sample(sample, libs, corner):
+    text, checked, _ = sample[corner]
+    assert checked, "no min_pulse_width or constraint was verified"
+    fails = LB.ci_failures(corners.get(corner), libs[corner], text, checked)
+    assert not fails, fails[:10]
+
+
+def _halve(text, key):
+    """A copy of the Liberty text with the entry `key` (cell/pin/timing(rel,type)/table[i][j]) halved."""
+    cell, pin, tim, tab = key.split("/")
+    rel, typ = tim[len("timing("):-1].split(",")
+    name, i, j = re.match(r"(\w+)\[(\d+)\]\[(\d+)\]", tab).groups()
+    a = text.index(f"cell ({cell})")
+    a = text.index(f"pin ({pin})", a)
+    a = text.index(f'related_pin : "{rel}"', a)
+    a = text.index(f"{name} (", a)
+    a = text.index("values", a)
+    rows_end = text.index(");", a)
+    rows = re.findall(r'"([^"]*)"', text[a:rows_end])
+    vals = [v.strip() for v in rows[int(i)].split(",")]
+    vals[int(j)] = f"{float(vals[int(j)]) / 2:.6g}"
+    new_row = ", ".join(vals)
+    seg = text[a:rows_end].replace(f'"{rows[int(i)]}"', f'"{new_row}"', 1)
+    return text[:a] + seg + text[rows_end:]
+
+
+def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
+    c = corners.get("typ")
+    text, checked, _ = sample["typ"]
+    assert not LB.ci_failures(c, libs["typ"], text, checked)
+    for n in C.CELLS:
+        arc = families.of(n)[1].arcs[0]
+        d = "fall" if arc.type == "clear" else "rise"
+        for i, j in [(2, LB.SAMPLE_COLUMNS[0]), (4, 5)]:        # one re-simulated entry, one not
+            key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
+            bad = _halve(libs["typ"], key)
+            assert LC.flatten(bad)[key] == pytest.approx(LC.flatten(libs["typ"])[key] / 2, rel=1e-5)
+            fails = LB.ci_failures(c, bad, text, checked)
+            assert any(key in f for f in fails), (key, fails[:3])
+
+
+def _point(name):
+    """The table point this test re-simulates for a cell: fixed per cell, outside the CI sample columns."""
+    h = int(hashlib.sha256(name.encode()).hexdigest(), 16)
+    cols = [j for j in range(7) if j not in LB.SAMPLE_COLUMNS]
+    return 1 + h % 6, cols[(h // 7) % len(cols)]
+
+
+def resim_failures(text, measured, tol=RESIM_TOL):
+    """measured: {cell: (i, j, tables)}; each re-simulated delay within tol of the Liberty entry."""
+    flat = LC.flatten(text)
+    out = []
+    for n, (i, j, tab) in measured.items():
+        arc = families.of(n)[1].arcs[0]
+        for d in (["fall"] if arc.type == "clear" else ["rise", "fall"]):
+            key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
+            lib, sim = flat[key], tab[f"cell_{d}"][0][0]
+            if abs(lib - sim) > tol * sim:
+                out.append(f"{key}: Liberty {lib:.4g} ns, ngspice {sim:.4g} ns")
+    return out
+
+
+def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
+    ax = libkit.axes(corners.get("typ"))
+    measured = {}
+    for n in C.CELLS:
+        i, j = _point(n)
+        measured[n] = (i, j, _ngspice_point("typ", ax["slew"][i], ax["load"][j], [n], tmp_path / n)[n])
+    fails = resim_failures(libs["typ"], measured)
+    assert not fails, fails
+    n = next(iter(C.CELLS))
+    i, j, _ = measured[n]
+    arc = families.of(n)[1].arcs[0]
+    d = "fall" if arc.type == "clear" else "rise"
+    key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
+    assert any(key in f for f in resim_failures(_halve(libs["typ"], key), measured))
+
+
+def test_rough_entry_check_catches_every_halved_entry(libs):
+    """The smoothness check covers the entries CI does not re-simulate: halving any one is caught."""
+    ax = libkit.axes(corners.get("typ"))
+    assert not LC.rough_entries(libs["typ"], ax)
+    for key, t in LC.tables(libs["typ"]).items():
+        for i in range(len(t)):
+            for j in range(len(t[0])):
+                orig = t[i][j]
+                t[i][j] = orig / 2
+                preds = [LC._predict([t[i][k] for k in range(len(t[0]))], ax["load"], j),
+                         LC._predict([t[k][j] for k in range(len(t))], ax["slew"], i)]
+                assert not any(abs(t[i][j] - p) <= LC.SMOOTH * abs(p) for p in preds), (key, i, j)
+                t[i][j] = orig
+    assert math.isfinite(LC.SMOOTH)
