@@ -142,14 +142,14 @@ def cell_model(cdef, data, axes, cell_area):
         pins.append(pin)
     states = []
     order = ins + outs
-    for key, vals in sorted(data["leak"].items(), key=lambda kv: [dict(kv[0])[p] for p in order]):
+    for key, vals in sorted(data["leak"].items(), key=lambda kv: [dict(kv[0]).get(p, 0) for p in order]):
         st = dict(key)
-        states.append(("&".join(p if st[p] else f"!{p}" for p in order), float(np.mean(vals))))
+        states.append(("&".join(p if st[p] else f"!{p}" for p in order if p in st), float(np.mean(vals))))
     ff = [{"names": ",".join(names), "attrs": dict(attrs)} for names, attrs in fam.ff]
     return {"name": cdef.name, "area": cell_area, "footprint": fam.footprint,
             "leakage": float(np.mean([v for _, v in states])) if states else float("nan"),
             "leakage_states": states, "ff": ff, "pins": pins,
-            "comments": [fam.comment.format(**cdef.params)] if fam.comment else []}
+            "comments": [fam.comment.format(H=families.H, **cdef.params)] if fam.comment else []}
 
 
 def render(corner, models, head):

@@ -468,7 +468,7 @@ class _Negotiator(_Router):
 
     def run(self, order, rng, max_rounds=None):
         queue = list(order)
-        limit = max_rounds or 40 * len(order)
+        limit = max_rounds or 12 * len(order)
         rounds = 0
         while queue:
             rounds += 1

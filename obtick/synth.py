@@ -31,7 +31,8 @@ LIB_DIR = ROOT / "lib"
 
 # Pattern family -> the obtick cell it maps to.  A family is used only when its
 # cell is in the obtick library (Liberty for the corner) and its pattern file exists.
-FAMILIES = {"div2": "obt_div2_1", "div2r": "obt_div2r_1", "div2en": "obt_div2en_1", "dm23": "obt_dm23_1"}
+FAMILIES = {"div2": "obt_div2_1", "div2r": "obt_div2r_1", "div2en": "obt_div2en_1", "dm23": "obt_dm23_1",
+            "dm45": "obt_dm45_1"}
 CLOCK_RE = re.compile(r"^(clk|clock|ck)(_?in|_i)?$", re.I)
 RESET_RE = re.compile(r"^(rst|reset|res)(_?n|_?b|_ni)?$", re.I)
 DEFAULT_PERIOD = 1.0          # ns
@@ -131,8 +132,13 @@ def _netnames(mod):
         for k, b in enumerate(w["bits"]):
             if isinstance(b, int):
                 nm = n if len(w["bits"]) == 1 else f"{n}[{k + w.get('offset', 0)}]"
-                if b not in names or (names[b][1] and not hidden):
-                    names[b] = (nm, hidden)
+                # prefer public names, then hierarchical ones (after flattening),
+                # then the latest declaration: a reg is declared after the ports
+                # it drives, so this picks the register's own name
+                m = re.search(r":(\d+)\.", w.get("attributes", {}).get("src", ""))
+                rank = (hidden, "." not in n, -int(m.group(1)) if m else 0)
+                if b not in names or rank < names[b][1]:
+                    names[b] = (nm, rank)
     return {b: v[0] for b, v in names.items()}
 
 
@@ -248,6 +254,7 @@ def detect_ports(ports, clock=None, reset=None):
     if reset is None:
         cands = [n for n in ins if RESET_RE.match(n) and ports[n][1] == 1]
         reset = cands[0] if len(cands) == 1 else None
+    reset = reset or None
     active_low = bool(reset and re.search(r"(n|b|ni)$", reset, re.I))
     data = [n for n in ins if n not in (clock, reset)]
     outs = [n for n, (d, w) in ports.items() if d == "output"]
@@ -501,7 +508,7 @@ def table(res: Result) -> str:
         lines.append(f"  mapped registers ({len(o.mapped)}):")
         by = {}
         for net, typ, inst in o.mapped:
-            by.setdefault(typ, []).append(net)
+            by.setdefault(typ, []).append("{" + net + "}" if "," in net else net)
         for typ, nets in sorted(by.items()):
             lines.append(f"    {typ}: {', '.join(nets)}")
     else:

@@ -70,3 +70,15 @@ module obtx_div2en_et (input C, input E, input T, output Q);
   \$_AND_ eand (.A(E), .B(T), .Y(en));
   obt_div2en_1 _TECHMAP_REPLACE_ (.CLK(C), .EN(en), .Q(Q));
 endmodule
+
+module obtx_dm23 (input C, input P, input MI, output FO, output MO);
+  obt_dm23_1 _TECHMAP_REPLACE_ (.CLK(C), .P(P), .MODIN(MI), .FOUT(FO), .MODOUT(MO));
+endmodule
+
+module obtx_dm23_last (input C, input P, output FO, output MO);
+  obt_dm23_1 _TECHMAP_REPLACE_ (.CLK(C), .P(P), .MODIN(1'b1), .FOUT(FO), .MODOUT(MO));
+endmodule
+
+module obtx_dm45 (input C, input MODE, output Q);
+  obt_dm45_1 _TECHMAP_REPLACE_ (.CLK(C), .MODE(MODE), .Q(Q));
+endmodule

@@ -36,14 +36,28 @@ hierarchy -check -top $top
 # Generic synthesis down to fine-grained cells ($_DFF_*, $_NOT_, $_XOR_, ...),
 # without abc, so the patterns below see the flops as the design wrote them.
 synth -flatten -top $top -noabc
+# Normal form for matching, in both modes: gates other than XOR/XNOR as
+# AND/NOT (De Morgan and mux variants of the same logic become the same
+# graph), double inverters folded.  XOR/XNOR stay whole so that a T flop's
+# D = Q ^ T does not share its AND with a carry chain.  abc restructures
+# everything afterwards anyway.
+aigmap {t:$_XOR_} {t:$_XNOR_} %u %n
+opt_expr
+opt_merge
+opt_clean
 
 if {$mode eq "obtick"} {
-    # Needles: each family file lowered exactly like the design above.
+    # Needles: each family file lowered exactly like the design above
+    # (every module of the file is a top of its own).
     set maps {}
     foreach fam $::env(OBT_FAMILIES) {
         design -push
         read_verilog $here/patterns/$fam.v
-        yosys proc; opt_clean; techmap; opt -fast
+        synth -noabc
+        aigmap {t:$_XOR_} {t:$_XNOR_} %u %n
+        opt_expr
+        opt_merge
+        opt_clean
         design -stash obt_$fam
         design -pop
         lappend maps -map %obt_$fam

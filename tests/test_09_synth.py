@@ -116,6 +116,29 @@ def test_not_recognised_left_alone(tmp_path, why):
     assert mapped(tmp_path, name, text) == {}
 
 
+def pattern_modules():
+    out = []
+    for fam in S.FAMILIES:
+        f = ROOT / "synth" / "patterns" / f"{fam}.v"
+        for mod in re.findall(r"^module (\w+)", f.read_text(), re.M):
+            out.append((fam, mod))
+    return out
+
+
+@pytest.mark.parametrize("family,module", pattern_modules())
+def test_every_pattern_maps_to_an_equal_netlist(tmp_path, family, module):
+    """Each needle, synthesized as a design of its own, is replaced by one obtick cell
+    (plus inverters/gates of the techmap), and that netlist is equal to the
+    shipped-only one (Icarus and formal): every line of obtick_map.v is checked."""
+    need(family)
+    res = S.run(ROOT / "synth" / "patterns" / f"{family}.v", top=module, clock="C", reset="",
+                out=tmp_path / "out", cycles=2000)
+    assert [typ for _, typ, _ in res.obt.mapped] == [S.FAMILIES[family]], res.obt.mapped
+    assert {c.name for c in res.checks} == {"icarus", "formal"}
+    for c in res.checks:
+        assert c.ok, (c.name, c.detail)
+
+
 # --------------------------------------------------------------------------- wrong mapping is caught
 
 def wrong_map(tmp_path, module, old, new):
@@ -131,10 +154,12 @@ def wrong_map(tmp_path, module, old, new):
 @pytest.mark.parametrize("family,module,old,new,case", [
     ("div2r", "obtx_div2r_n", ".RESET_B(R)", ".RESET_B(1'b1)", "ripple_16"),
     ("div2en", "obtx_div2en_et", ".EN(en)", ".EN(E)", "en_counter"),
+    ("dm23", "obtx_dm23", ".P(P), .MODIN(MI)", ".P(MI), .MODIN(P)", "divn_16_31"),
 ])
 def test_wrong_mapping_is_caught(tmp_path, family, module, old, new, case):
-    """A deliberately wrong techmap (reset dropped / carry dropped from the enable) gives a
-    netlist that the Icarus comparison and the formal check both reject."""
+    """A deliberately wrong techmap (reset dropped / carry dropped from the enable / P and
+    MODIN swapped) gives a netlist that the Icarus comparison and the formal check both
+    reject."""
     need(family)
     bad = wrong_map(tmp_path, module, old, new)
     res = S.run(CASES / f"{case}.v", top=case, mapfile=bad, out=tmp_path / "out", cycles=4000)
@@ -173,7 +198,10 @@ def test_cli_compare_divn():
     """The command of the issue prints the table and exits 0 (mapped no larger, no slower)."""
     need("dm23")
     need_liberty("typ")
-    p = subprocess.run(["obtick", "synth", str(CASES / "divn_16_31.v"), "--compare"], cwd=ROOT,
+    # `obtick` of this checkout (python -m obtick.cli would register sub-commands on a
+    # second copy of the cli module)
+    cmd = [sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())"]
+    p = subprocess.run(cmd + ["synth", "tests/cases/divn_16_31.v", "--compare"], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stdout + p.stderr
     for word in ("cells", "area (um^2)", "worst setup slack", "period 1 ns", "obt_dm23_1",

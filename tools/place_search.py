@@ -46,6 +46,18 @@ def width(p, n, pins):
     return layout.column_x(cols)[1], cols
 
 
+def density(cols, pins):
+    """Most nets crossing one gap between columns (a lower bound on the Metal1 tracks needed)."""
+    terms, _ = router.terminals(cols, list(pins))
+    spans = []
+    for net, groups in terms.items():
+        if net in ("VDD", "VSS") or (len(groups) < 2):
+            continue
+        xs = [nd[2] for g in groups for nd in g]
+        spans.append((min(xs), max(xs)))
+    return max((sum(1 for a, b in spans if a <= i < b) for i in range(len(cols))), default=0)
+
+
 def search(blocks, pins, n=20000, seed=1, tries=100, max_routes=400):
     rng = random.Random(seed)
     seen, cands = set(), []
@@ -55,7 +67,7 @@ def search(blocks, pins, n=20000, seed=1, tries=100, max_routes=400):
             continue
         seen.add((p, q))
         w, cols = width(p, q, pins)
-        cands.append((w, p.count("|"), p, q, cols))
+        cands.append((w, density(cols, pins), p, q, cols))
     cands.sort(key=lambda c: (c[0], c[1]))
     best = None
     for k, (w, nb, p, q, cols) in enumerate(cands[:max_routes]):

@@ -2,8 +2,9 @@
 
 Phases (each a few batched decks, many DUT instances per deck):
   1. arcs:   every (slew, load) table point of every arc of every cell -> delay, transition, energy;
-             the same runs give input capacitance, passive input energy and leakage per state.
-  2. pulses: min_pulse_width, searched for all cells and slews at once (K widths per deck, ITERS decks).
+             the same runs give input capacitance and passive input energy.
+  1b. leak:  a transient into every state, then an operating point per state from its node voltages.
+  2. pulses: min_pulse_width, bisected for all cells and slews at once (ITERS decks).
   3. checks: setup/hold/recovery/removal, searched the same way.
 `columns` limits phase 1 to some load indices (CI re-simulation of a sample).  Every deck of phase 1 holds
 one (cell, arc, load) column of 7 slews, so a sample re-runs exactly the decks of a full run.
@@ -16,12 +17,11 @@ import numpy as np
 from .. import build as B
 from .. import extract as X
 from . import bench, families
-from .deck import Deck
-from .families import H_SHORT, PUSHOUT
+from .deck import PRECISE, Deck
+from .families import H, H_SHORT, PUSHOUT
 from .session import Session
 
-K = 1             # test values per search deck (bisection: fewest simulations for a given resolution)
-ITERS = 9         # search decks after the first: the interval shrinks (K+1)^ITERS = 512 times
+ITERS = 9         # bisection decks per search (fewest simulations for a resolution): range / 512
 PW_RANGE = (0.0, 4.0)        # ns, min_pulse_width search interval
 CHECK_RANGE = (-3.0, 3.0)    # ns, setup/hold search interval
 
@@ -47,7 +47,7 @@ class Run:
         self.work = Path(work)
         self.progress = progress
         self.columns = columns
-        self.nets = nets or netlists(self.cells, self.work)
+        self.nets = nets or netlists(self.cells, self.work / corner.name)
         self.fam = {c: families.of(c)[1] for c in self.cells}
         self.pins = {}
         from .. import cells as C
@@ -64,7 +64,8 @@ class Run:
         self.decks_run += 1
         t = time.time()
         res = session.run(f"{label}", dk.text())
-        self.progress(f"  {self.c.name}: {label}: {len(insts)} instances, {time.time() - t:.1f} s")
+        self.progress(f"  {self.c.name}: {label.replace('_', ' ')}: {len(insts)} instances, "
+                      f"{time.time() - t:.1f} s ({time.time() - self.t0:.0f} s so far)")
         return res
 
     def vdd(self):
@@ -199,6 +200,11 @@ class Run:
                 seq = arc.seq + arc.seq[arc.warm + 1:]       # twice round, so every state is visited
                 for k in range(arc.warm + 1, len(seq)):
                     insts.append(bench.instance(c, seq[:k + 1], {}, loads, {"cell": c, "step": k}))
+        dyn = [i for i in insts if self.fam[i.cell].dynamic]
+        insts = [i for i in insts if not self.fam[i.cell].dynamic]
+        out = self._leak_dynamic(session, dyn) if dyn else []
+        if not insts:
+            return out
         tran = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts), save_all=True)
         for i in insts:
             tran.add(i)
@@ -214,12 +220,9 @@ class Run:
             dc[k] = session.run(f"leak_op_{k:03d}", op.text())
             i.k = k
         vdd = self.vdd()
-        out = []
         for i in insts:
             state = self._levels(i, len(i.tag["times"]) - 1)
             for o in i.loads:
-                if self.fam[i.cell].dynamic:      # a stopped clock lets dynamic nodes drift: inputs only
-                    continue
                 before = res[f"v({i.node(o)})"][-1] > vdd / 2
                 after = dc[i.k][f"v(n0_{o.lower()})"][-1] > vdd / 2
                 if before != after:
@@ -227,61 +230,60 @@ class Run:
                                     f"(step {i.tag['step']})")
                 state[o] = int(after)
             out.append((i.cell, state, -float(dc[i.k]["i(v0_vdd)"][-1]) * vdd * 1e12))    # pW
-        self.progress(f"  {self.c.name}: leakage: {len(insts)} states")
+        self.progress(f"  {self.c.name}: leakage: {len(out)} states")
+        return out
+
+    def _leak_dynamic(self, session, insts):
+        """Dynamic cells have no DC state with the clock stopped (floating nodes drift to a crowbar):
+        their static power is the quiet supply current in the last 2 ns of a hold of H after the last
+        edge, from a transient with tight tolerances, per input state (outputs left out)."""
+        tstop = max(i.tag["times"][-1] for i in insts) + H
+        dk = Deck(self.c, self.nets, tstop=tstop, options=PRECISE)
+        for i in insts:
+            dk.add(i)
+        self.decks_run += 1
+        res = session.run("leak_dynamic", dk.text())
+        out = []
+        for i in insts:
+            t1 = i.tag["times"][-1] + H
+            p = bench.supply_current(res, i, t1 - 2.0, t1) * self.vdd() * 1e12
+            out.append((i.cell, self._levels(i, len(i.tag["times"]) - 1), p))
         return out
 
     # -- searches (phases 2 and 3) --------------------------------------------------------------
     def search(self, session, items, rng, label):
-        """Smallest passing value in rng for every item, all items batched in each deck.
+        """Smallest passing value in rng for every item, all items batched in each deck (bisection).
 
-        item: {"key", "ref": () -> Instance, "make": value -> Instance, "judge": (res, inst, ref_obs) -> bool,
-               "observe": (res, inst) -> obs}.  Each deck tests K values inside every item's interval
-        (the first deck also its ends and the reference); the interval shrinks to the gap between the
-        last failing and the first passing value.  When even the low end passes, the interval moves
-        down (at most 3 times) instead of reporting a clamped value."""
-        st = {it["key"]: {"lo": rng[0], "hi": rng[1], "left": ITERS, "known": {}, "moved": 0} for it in items}
+        item: {"key", "ref": () -> Instance, "make": value -> Instance, "judge": (obs, ref_obs) -> bool,
+               "observe": (res, inst) -> obs}.  The ends of rng are taken as fail (low) and pass (high)
+        without simulating them; a result that never met a simulated pass, or a simulated fail, is an
+        error (the range is too narrow), not a clamped value."""
+        st = {it["key"]: {"lo": rng[0], "hi": rng[1], "pass": False, "fail": False} for it in items}
         refs = {}
-        todo, n = list(items), 0
-        while todo:
-            n += 1
+        for n in range(1, ITERS + 1):
             plan = []
-            for it in todo:
+            for it in items:
                 s = st[it["key"]]
                 if it["key"] not in refs:
                     plan.append((it, None, it["ref"]()))
-                for v in np.linspace(s["lo"], s["hi"], K + 2):
-                    v = round(float(v), 6)
-                    if v not in s["known"]:
-                        plan.append((it, v, it["make"](v)))
-            res = self.simulate(session, [p[2] for p in plan], f"{label}_{n}")
+                plan.append((it, round((s["lo"] + s["hi"]) / 2, 6), None))
+            plan = [(it, v, inst if v is None else it["make"](v)) for it, v, inst in plan]
+            res = self.simulate(session, [p[2] for p in plan], f"{label}_{n}_of_{ITERS}")
             for it, v, inst in plan:
                 if v is None:
                     refs[it["key"]] = it["observe"](res, inst)
             for it, v, inst in plan:
                 if v is not None:
-                    st[it["key"]]["known"][v] = it["judge"](it["observe"](res, inst), refs[it["key"]])
-            nxt = []
-            for it in todo:
-                k, s = it["key"], st[it["key"]]
-                kv = sorted(s["known"].items())
-                passing = [v for v, ok in kv if ok]
-                if not passing:
-                    raise CharError(f"{label} {k}: nothing passes up to {s['hi']} ns")
-                first = passing[0]
-                fails = [v for v, ok in kv if not ok and v < first]
-                if not fails:
-                    s["moved"] += 1
-                    if s["moved"] > 3:
-                        raise CharError(f"{label} {k}: still passes at {first} ns")
-                    span = rng[1] - rng[0]
-                    s["lo"], s["hi"] = first - span, first
-                    nxt.append(it)
-                    continue
-                s["lo"], s["hi"] = fails[-1], first
-                s["left"] -= 1
-                if s["left"] > 0:
-                    nxt.append(it)
-            todo = nxt
+                    s = st[it["key"]]
+                    if it["judge"](it["observe"](res, inst), refs[it["key"]]):
+                        s["hi"], s["pass"] = v, True
+                    else:
+                        s["lo"], s["fail"] = v, True
+        for k, s in st.items():
+            if not s["pass"]:
+                raise CharError(f"{label} {k}: nothing passes below {rng[1]} ns")
+            if not s["fail"]:
+                raise CharError(f"{label} {k}: everything passes down to {s['hi']} ns (range starts at {rng[0]})")
         return {k: s["hi"] for k, s in st.items()}
 
     def observer(self, cell, causes):
@@ -465,7 +467,7 @@ def same_behaviour(test, ref, t_from, act_test, act_ref):
 
 
 def step(rng):
-    """Resolution of a search over rng: the first deck halves it, each of the other ITERS-1 halves it again."""
+    """Resolution of a search over rng: each of the ITERS decks halves the interval."""
     return (rng[1] - rng[0]) / 2 ** ITERS
 
 

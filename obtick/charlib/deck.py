@@ -8,6 +8,9 @@ from dataclasses import dataclass, field
 # Accuracy: measured against tstep=2 ps at (0.0186 ns, 1 fF) .. (2.5074 ns, 0.3 pF) on obt_div2_1 (typ):
 # delays within 1 ps and 20-80 % transitions within 3 % at a quarter of the run time of a 10 ps cap.
 OPTIONS = "trtol=1 reltol=1e-4 noinit"
+# Quiet supply current of a dynamic cell (no DC state to solve for): tight tolerances and Gear
+# integration, so capacitor currents from numerical noise stay near 10 pA.
+PRECISE = "reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear noinit"
 
 
 @dataclass
@@ -38,6 +41,7 @@ class Deck:
     analysis: str = "tran"           # "tran", or "op" (static inputs: their first level)
     nodeset: dict = field(default_factory=dict)   # node -> volts, a starting point for "op"
     save_all: bool = False
+    options: str = OPTIONS
 
     def add(self, inst: Instance) -> Instance:
         inst.k = len(self.insts)
@@ -48,7 +52,7 @@ class Deck:
         c = self.corner
         used = sorted({i.cell for i in self.insts})
         out = [f"* obtick characterization deck: corner {c.describe()}, {len(self.insts)} instances",
-               f".lib cornerMOSlv.lib {c.lib}", f".temp {c.temp:g}", f".option klu {OPTIONS}"]
+               f".lib cornerMOSlv.lib {c.lib}", f".temp {c.temp:g}", f".option klu {self.options}"]
         out += [f".include {self.netlists[n][0]}" for n in used]
         save = []
         for i in self.insts:

@@ -87,15 +87,15 @@ def _pulses(prefix=(), start=0):
 
 
 def _toggle_checks(pin, base, kinds=("setup", "hold"), variants=1):
-    """setup/hold of `pin` (both edges) against the 3rd rising CLK edge, static pins in `base`."""
+    """setup/hold of `pin` (both edges) against the 2nd rising CLK edge, static pins in `base`."""
     out = []
     for kind in kinds:
         for edge in ("rise", "fall"):
             old, new = (0, 1) if edge == "rise" else (1, 0)
             sh = "-x" if kind in ("setup", "recovery") else "+x"
             s0 = " ".join(["CLK=0", f"{pin}={old}"] + [f"{k}={v}" for k, v in base.items()])
-            seq = (s0, "CLK=1", "CLK=0", "CLK=1", "CLK=0", f"CLK=1 {pin}={new}@{sh}", "CLK=0", "CLK=1", "CLK=0")
-            out.append(Check(pin, "CLK", kind, edge, seq, at=5, variants=variants))
+            seq = (s0, "CLK=1", "CLK=0", f"CLK=1 {pin}={new}@{sh}", "CLK=0", "CLK=1")
+            out.append(Check(pin, "CLK", kind, edge, seq, at=3, variants=variants))
     return out
 
 
@@ -120,9 +120,9 @@ FAMILIES = {
                 Pulse("RESET_B", low=(_RST, "RESET_B=1", "CLK=1", "CLK=0", "RESET_B=0", "RESET_B=1 dt=pw", "CLK=1"),
                       after={"low": 4}, active="fall")),
         checks=(Check("RESET_B", "CLK", "recovery", "rise",
-                      (_RST, "CLK=1", "CLK=0", "CLK=1 RESET_B=1@-x", "CLK=0", "CLK=1", "CLK=0"), at=3),
+                      (_RST, "CLK=1", "CLK=0", "CLK=1 RESET_B=1@-x", "CLK=0", "CLK=1"), at=3),
                 Check("RESET_B", "CLK", "removal", "rise",
-                      (_RST, "CLK=1", "CLK=0", "CLK=1 RESET_B=1@+x", "CLK=0", "CLK=1", "CLK=0"), at=3)),
+                      (_RST, "CLK=1", "CLK=0", "CLK=1 RESET_B=1@+x", "CLK=0", "CLK=1"), at=3)),
     ),
     "div2en": Family(
         footprint="obt_div2en", clock="CLK",
@@ -137,7 +137,8 @@ FAMILIES["tspc2"] = Family(
     footprint="obt_tspc2", clock="CLK", dynamic=True,
     ff=FAMILIES["div2"].ff, functions={"Q": "IQ"},
     arcs=FAMILIES["div2"].arcs, pulses=FAMILIES["div2"].pulses,
-    comment="dynamic (TSPC): divides only with CLK above {fmin_hz:.3g} Hz; leakage is given per input level")
+    comment="dynamic (TSPC): divides only with CLK above {fmin_hz:.3g} Hz; leakage is the quiet current "
+            "{H:g} ns after the last edge, per input level")
 FAMILIES["tspc2r"] = Family(
     footprint="obt_tspc2r", clock="CLK", dynamic=True,
     ff=FAMILIES["div2r"].ff, functions={"Q": "IQ"},
