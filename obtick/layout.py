@@ -152,6 +152,9 @@ def build(cdef):
                 run = []
             if net is not None:
                 run.append((i, net))
+    # Metal1 jogs from one level to the next inside a column
+    for (_, t, i), net in rt.jogs.items():
+        rect(cell, "Metal1", xs[i] - T.TRACK_W / 2, level_y(t), xs[i] + T.TRACK_W / 2, level_y(t + 1), net, log)
     # Metal2 and Via1 in source/drain columns
     m2 = rt.nodes("m2")
     for i in range(len(cols)):

@@ -38,8 +38,9 @@ class RoutingError(RuntimeError):
 class Route:
     """Result: node ownership plus the Via1 and poly-contact positions."""
 
-    def __init__(self, cols, occ, vias, pconts):
+    def __init__(self, cols, occ, vias, pconts, jogs=None):
         self.cols, self.occ, self.vias, self.pconts = cols, occ, vias, pconts
+        self.jogs = jogs or {}        # ('j', level, column) -> net: Metal1 from level to level+1
 
     def nodes(self, layer):
         return {k: v for k, v in self.occ.items() if k[0] == layer}
@@ -114,6 +115,8 @@ class _Router:
         self.sd = [i for i, c in enumerate(cols) if c["kind"] == "sd"]
         self.g = [i for i, c in enumerate(cols) if c["kind"] == "g"]
         self.sdset, self.gset = set(self.sd), set(self.g)
+        self.jogs_ok = False
+        self.jogs = {}
 
     # --- spacing by construction -------------------------------------------
     def free(self, node, net):
@@ -151,6 +154,10 @@ class _Router:
                 yield ("m2", lv, i), 5
             if i in self.gset and 0 <= lv < T.N_TRACKS:
                 yield ("po", lv, i), 3
+            if self.jogs_ok:              # Metal1 up or down to the next level in this column
+                for l2 in (lv - 1, lv + 1):
+                    if LEVEL_N <= l2 <= LEVEL_P:
+                        yield ("m1", l2, i), 10 * abs(level_y(lv) - level_y(l2))
         elif layer == "m2":
             for l2 in (lv - 1, lv + 1):
                 if LEVEL_N <= l2 <= LEVEL_P:
@@ -283,7 +290,7 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15):
             rt.run(order, rng)
             rt.verify()
             _check_vias(rt)
-            return Route(cols, rt.occ, rt.vias, rt.pconts)
+            return Route(cols, rt.occ, rt.vias, rt.pconts, rt.jogs)
         except RoutingError as e:
             last = e
             rng.shuffle(order)
@@ -314,6 +321,7 @@ class _Negotiator(_Router):
         super().__init__(cols, xs, terms, reserve)
         self.reserve = dict(reserve)
         self.hist = {}
+        self.jogs_ok = True
 
     def blockers(self, node, net):
         """(hard, soft): hard if a reservation of another net is in the way, soft = routed nets."""
@@ -367,7 +375,7 @@ class _Negotiator(_Router):
     def ripup(self, net):
         for nd in [nd for nd, o in self.occ.items() if o == net and nd not in self.reserve]:
             del self.occ[nd]
-        for d in (self.vias, self.pconts):
+        for d in (self.vias, self.pconts, self.jogs):
             for k in [k for k, o in d.items() if o == net]:
                 del d[k]
 
@@ -432,6 +440,8 @@ class _Negotiator(_Router):
                 self.vias[("v", a[1], a[2])] = net
             elif ls == {"m1", "po"}:
                 self.pconts[("c", a[1], a[2])] = net
+            elif a[0] == b[0] == "m1" and a[2] == b[2]:
+                self.jogs[("j", min(a[1], b[1]), a[2])] = net
         return ripped
 
     def route_one(self, net):

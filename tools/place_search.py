@@ -225,3 +225,65 @@ if __name__ == "__main__":
     ap.add_argument("--max-routes", type=int, default=300)
     a = ap.parse_args()
     search_cdl(a.cdl, json.loads(a.pins), n=a.n, seed=a.seed, max_routes=a.max_routes)
+
+
+def _par_first(pair, s, tag):
+    """A parallel pair next to node s: 'x [g1] s [g2] x', returns (tokens, x)."""
+    g1, g2 = pair
+    return [f"{tag}", f"[{g1}]", s, f"[{g2}]", f"{tag}"], tag
+
+
+def clocked_aoi21(out, single, pair, ck_p, ck_n, tag="a"):
+    """out = !(single | pair[0] & pair[1]) while the clock devices conduct.
+    PU: clock PMOS, single PMOS and the parallel pair PMOS in series.  PD: clock NMOS in series
+    with (single NMOS || pair NMOS in series)."""
+    pus = []
+    for s_node, e_node in (("VDD", out), (out, "VDD")):
+        for pr in (pair, pair[::-1]):
+            for e2, e3 in ((single, ck_p), (ck_p, single)):
+                toks, x = _par_first(pr, s_node, f"{tag}p1")
+                toks += [f"[{e2}]", f"{tag}p2", f"[{e3}]", e_node]
+                pus.append(" ".join(toks))
+    pds = []
+    for ck_side in ("VSS", out):
+        other = out if ck_side == "VSS" else "VSS"
+        u = f"{tag}n1"                       # node between the clock NMOS and the logic
+        for pr in (pair, pair[::-1]):
+            # the clock device at the start, the logic returns to u at the end
+            pds.append(f"{ck_side} [{ck_n}] {u} [{single}] {other} [{pr[0]}] {tag}n2 [{pr[1]}] {u}")
+            pds.append(f"{ck_side} [{ck_n}] {u} [{pr[0]}] {tag}n2 [{pr[1]}] {other} [{single}] {u}")
+    return [(p, n) for p in pus for n in pds]
+
+
+def clocked_nand2(out, a, b, ck_p, ck_n, tag="n"):
+    """out = !(a & b) while the clock devices conduct.  PU: clock PMOS in series with (a || b);
+    PD: clock, a and b NMOS in series."""
+    import itertools
+    pus = []
+    for s_node, e_node in (("VDD", out), (out, "VDD")):
+        for pr in ((a, b), (b, a)):
+            toks, x = _par_first(pr, s_node, f"{tag}p1")
+            toks += [f"[{ck_p}]", e_node]
+            pus.append(" ".join(toks))
+    pds = []
+    for order in itertools.permutations((ck_n, a, b)):
+        pds.append(f"VSS [{order[0]}] {tag}n1 [{order[1]}] {tag}n2 [{order[2]}] {out}")
+    return [(p, n) for p in pus for n in pds]
+
+
+def stack(out, d, ck_p, ck_n, tag="k"):
+    """A clocked inverter d -> out alone (2 columns), both device orders."""
+    ps = [f"VDD [{ck_p}] {tag}p [{d}] {out}", f"VDD [{d}] {tag}p [{ck_p}] {out}"]
+    ns = [f"VSS [{ck_n}] {tag}n [{d}] {out}", f"VSS [{d}] {tag}n [{ck_n}] {out}"]
+    return [(p, n) for p in ps for n in ns]
+
+
+def nand2(y, a, b, tag="x"):
+    """Static NAND2 y = !(a & b): PMOS in parallel, NMOS in series (2 columns)."""
+    ps_ = []
+    for g1, g2 in ((a, b), (b, a)):
+        ps_ += [f"VDD [{g1}] {y} [{g2}] VDD", f"{y} [{g1}] VDD [{g2}] {y}"]
+    ns_ = []
+    for g1, g2 in ((a, b), (b, a)):
+        ns_ += [f"VSS [{g1}] {tag} [{g2}] {y}", f"{y} [{g1}] {tag} [{g2}] VSS"]
+    return [(p, n) for p in ps_ for n in ns_]
