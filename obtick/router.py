@@ -19,6 +19,7 @@ from .rules import r
 M1_HALO = 2 * (r("V1.a") / 2 + r("V1.c1")) + r("M1.b")       # 0.47 along a track
 M2_HALO = 2 * (r("V1.a") / 2 + r("Vn.c1")) + r("Mn.b")       # 0.50 along a column
 PO_HALO = T.POLY_PAD + r("Gat.b")                             # 0.48 along a gate column
+M2_PITCH = r("Mn.a") + r("Mn.b")                              # 0.41: Metal2 in neighbouring columns
 LEVEL_N, LEVEL_P = -1, T.N_TRACKS                            # Metal2 levels of the row pads
 SUPPLIES = ("VDD", "VSS")
 
@@ -116,6 +117,7 @@ class _Router:
         self.g = [i for i, c in enumerate(cols) if c["kind"] == "g"]
         self.sdset, self.gset = set(self.sd), set(self.g)
         self.jogs_ok = False
+        self.gate_m2 = False          # Metal2 in gate columns (then also checked across columns)
         self.jogs = {}
 
     # --- spacing by construction -------------------------------------------
@@ -154,13 +156,16 @@ class _Router:
                 yield ("m2", lv, i), 5
             if i in self.gset and 0 <= lv < T.N_TRACKS:
                 yield ("po", lv, i), 3
+                if self.gate_m2:
+                    yield ("m2", lv, i), 5
             if self.jogs_ok:              # Metal1 up or down to the next level in this column
                 for l2 in (lv - 1, lv + 1):
                     if LEVEL_N <= l2 <= LEVEL_P:
                         yield ("m1", l2, i), 10 * abs(level_y(lv) - level_y(l2))
         elif layer == "m2":
+            lo, hi = (LEVEL_N, LEVEL_P) if i in self.sdset else (0, T.N_TRACKS - 1)
             for l2 in (lv - 1, lv + 1):
-                if LEVEL_N <= l2 <= LEVEL_P:
+                if lo <= l2 <= hi:
                     yield ("m2", l2, i), 12 * abs(level_y(lv) - level_y(l2))
             yield ("m1", lv, i), 5
         elif layer == "po":
@@ -260,11 +265,12 @@ class _Router:
         raise RoutingError(f"no room for a Metal1 stub on pin {net}")
 
 
-def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15):
+def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15, rounds=30):
     """Route all nets of a cell; returns a Route or raises RoutingError.
 
     First up to `greedy_tries` net orders of the plain sequential router (each net takes
-    what is free); if none completes, up to `tries` rip-up-and-reroute rounds (_Negotiator)."""
+    what is free); if none completes, up to tries // 50 runs of negotiated congestion
+    routing (_PathFinder), each from another net order."""
     terms, reserve = terminals(cols, pins)
     nets = [n for n in terms if len(terms[n]) > 1 or n in pins]
     # pin nets that are a single gate still need Metal1: they get one contact + stub later
@@ -285,9 +291,9 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15):
             last = e
             rng.shuffle(order)
     for k in range(max(0, tries - greedy_tries) and max(1, tries // 50)):
-        rt = _Negotiator(cols, xs, terms, reserve)
+        rt = _PathFinder(cols, xs, terms, reserve)
         try:
-            rt.run(order, rng)
+            rt.run(order, rng, rounds)
             rt.verify()
             _check_vias(rt)
             return Route(cols, rt.occ, rt.vias, rt.pconts, rt.jogs)
@@ -339,6 +345,10 @@ class _Negotiator(_Router):
         elif layer == "m2":
             near = [(("m2", l2, i), abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9)
                     for l2 in range(LEVEL_N, LEVEL_P + 1) if l2 != lv]
+            near += [(("m2", l2, j), abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9)
+                     for j in (i - 1, i + 1) if 0 <= j < len(self.xs)
+                     and abs(self.xs[i] - self.xs[j]) < M2_PITCH - 1e-9
+                     for l2 in range(LEVEL_N, LEVEL_P + 1)]
         elif layer == "po":
             near = [(("po", l2, i), abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9)
                     for l2 in range(T.N_TRACKS) if l2 != lv]
@@ -489,3 +499,192 @@ class _Negotiator(_Router):
             for o in sorted(ripped):
                 if o not in queue:
                     queue.insert(rng.randrange(len(queue) + 1), o)
+
+
+class _PathFinder(_Negotiator):
+    """Negotiated congestion (PathFinder): every round re-routes every net against the others,
+    which may overlap at a price that grows with the round (present congestion) and with how
+    often a node was overused before (history).  Stops when no net conflicts with another;
+    the result is then checked like any other route (verify)."""
+
+    def __init__(self, cols, xs, terms, reserve):
+        super().__init__(cols, xs, terms, reserve)
+        self.users = {}           # node -> set of nets (routed nodes, reservations excluded)
+        self.via_users = {}       # (level, column) -> set of nets
+        self.mine = {}            # net -> (nodes, vias, pconts, jogs)
+        self.pres = 0.5
+        self.gate_m2 = True
+
+    # conflicts against routed nets are counted from `users`, reservations stay hard
+    def _soft(self, node, net):
+        hard, soft = False, set()
+        if node in self.reserve and self.reserve[node] != net:
+            return True, soft
+        soft |= self.users.get(node, set()) - {net}
+        layer, lv, i = node
+        if layer == "m1":
+            near = [("m1", lv, j) for j in (i - 2, i - 1, i + 1, i + 2)
+                    if 0 <= j < len(self.xs) and abs(self.xs[i] - self.xs[j]) < M1_HALO - 1e-9]
+        elif layer == "m2":
+            near = [("m2", l2, i) for l2 in range(LEVEL_N, LEVEL_P + 1)
+                    if l2 != lv and abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9]
+            near += [("m2", l2, j) for j in (i - 1, i + 1) if 0 <= j < len(self.xs)
+                     and abs(self.xs[i] - self.xs[j]) < M2_PITCH - 1e-9
+                     for l2 in range(LEVEL_N, LEVEL_P + 1)
+                     if abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9]
+        else:
+            near = [("po", l2, i) for l2 in range(T.N_TRACKS)
+                    if l2 != lv and abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9]
+        for nd in near:
+            o = self.reserve.get(nd)
+            if o is not None and o != net:
+                return True, soft
+            soft |= self.users.get(nd, set()) - {net}
+        return hard, soft
+
+    def _via_soft(self, lv, i, net, own_new=()):
+        soft = set()
+        for l2 in range(LEVEL_N, LEVEL_P + 1):
+            if l2 == lv:
+                soft |= self.via_users.get((l2, i), set()) - {net}
+                continue
+            if abs(level_y(lv) - level_y(l2)) < r("V1.a") + r("V1.b") - 1e-9:
+                us = self.via_users.get((l2, i), set())
+                if net in us or (l2, i) in own_new:
+                    return True, soft
+                soft |= us - {net}
+        return False, soft
+
+    def _cost(self, nd, soft):
+        h = self.hist.get(nd, 0)
+        return 2.0 * h + (self.pres * 12.0 * (1 + h) * len(soft) if soft else 0.0)
+
+    def _search2(self, net, sources, done):
+        dist = {nd: 0.0 for nd in sources}
+        prev, heap = {}, [(0.0, n) for n in sources]
+        heapq.heapify(heap)
+        while heap:
+            d, nd = heapq.heappop(heap)
+            if d > dist.get(nd, 1e18):
+                continue
+            if done(nd):
+                path = [nd]
+                while path[-1] in prev:
+                    path.append(prev[path[-1]])
+                return path
+            for nb, cost in self.neighbours(nd):
+                if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
+                    continue
+                hard, soft = self._soft(nb, net)
+                if hard:
+                    continue
+                if {nd[0], nb[0]} == {"m1", "m2"} and net not in self.via_users.get((nd[1], nd[2]), ()):
+                    vh, vs = self._via_soft(nd[1], nd[2], net)
+                    if vh:
+                        continue
+                    soft = soft | vs
+                    if nd[0] == "m2":
+                        p1 = prev.get(nd)
+                        if p1 and p1[0] == "m2" and prev.get(p1, ("",))[0] == "m1" and \
+                                abs(level_y(p1[1]) - level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
+                            continue
+                nd2 = d + cost + self._cost(nb, soft)
+                if nd2 < dist.get(nb, 1e18) - 1e-12:
+                    dist[nb] = nd2
+                    prev[nb] = nd
+                    heapq.heappush(heap, (nd2, nb))
+        return None
+
+    def _take(self, net, path, extra=()):
+        nodes, vias, pconts, jogs = self.mine.setdefault(net, (set(), set(), set(), set()))
+        for nd in list(path) + list(extra):
+            if nd not in self.reserve:
+                nodes.add(nd)
+                self.users.setdefault(nd, set()).add(net)
+        for a, b in zip(path, path[1:]):
+            ls = {a[0], b[0]}
+            if ls == {"m1", "m2"}:
+                vias.add((a[1], a[2]))
+                self.via_users.setdefault((a[1], a[2]), set()).add(net)
+            elif ls == {"m1", "po"}:
+                pconts.add((a[1], a[2]))
+            elif a[0] == b[0] == "m1" and a[2] == b[2]:
+                jogs.add((min(a[1], b[1]), a[2]))
+
+    def _drop(self, net):
+        nodes, vias, pconts, jogs = self.mine.pop(net, (set(), set(), set(), set()))
+        for nd in nodes:
+            self.users[nd].discard(net)
+        for v in vias:
+            self.via_users[v].discard(net)
+
+    def _route(self, net):
+        self._drop(net)
+        groups = [set(g) for g in self.terms[net]]
+        if len(groups) == 1:
+            if any(nd[0] == "m1" for nd in groups[0]):
+                return
+            def done(nd):
+                return nd[0] == "m1" and 0 <= nd[1] < T.N_TRACKS and self._mate2(nd, net) is not None
+            path = self._search2(net, groups[0], done)
+            if path is None:
+                raise RoutingError(f"no room for a Metal1 stub on pin {net}")
+            self._take(net, path, [self._mate2(path[0], net)])
+            return
+        tree = set(groups.pop(0))
+        while groups:
+            targets = {nd: gi for gi, g in enumerate(groups) for nd in g}
+            path = self._search2(net, tree, lambda nd: nd in targets and nd not in tree)
+            if path is None:
+                raise RoutingError(f"no path for net {net}")
+            self._take(net, path)
+            tree |= set(path) | groups.pop(targets[path[0]])
+
+    def _mate2(self, nd, net):
+        best = None
+        for nb, _ in self.neighbours(nd):
+            if nb[0] != "m1" or nb[1] != nd[1]:
+                continue
+            hard, soft = self._soft(nb, net)
+            if not hard and (best is None or len(soft) < best[0]):
+                best = (len(soft), nb)
+        return best and best[1]
+
+    def _conflicts(self):
+        bad = set()
+        for net, (nodes, vias, _, _) in self.mine.items():
+            for nd in nodes:
+                if self._soft(nd, net)[1]:
+                    bad.add(nd)
+            for (lv, i) in vias:
+                if self._via_soft(lv, i, net)[1]:
+                    bad.add(("m1", lv, i))
+        return bad
+
+    def run(self, order, rng, rounds=30):
+        order = list(order)
+        for k in range(rounds):
+            for net in order:
+                self._route(net)
+            bad = self._conflicts()
+            if not bad:
+                self._finish()
+                return
+            for nd in bad:
+                self.hist[nd] = self.hist.get(nd, 0) + 1
+            self.pres = min(self.pres * 1.6, 1e4)
+            rng.shuffle(order)
+        raise RoutingError(f"negotiation left {len(bad)} conflicting nodes after {rounds} rounds")
+
+    def _finish(self):
+        self.occ = dict(self.reserve)
+        self.vias, self.pconts, self.jogs = {}, {}, {}
+        for net, (nodes, vias, pconts, jogs) in self.mine.items():
+            for nd in nodes:
+                self.occ[nd] = net
+            for (lv, i) in vias:
+                self.vias[("v", lv, i)] = net
+            for (lv, i) in pconts:
+                self.pconts[("c", lv, i)] = net
+            for (lv, i) in jogs:
+                self.jogs[("j", lv, i)] = net

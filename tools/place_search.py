@@ -58,7 +58,7 @@ def density(cols, pins):
     return max((sum(1 for a, b in spans if a <= i < b) for i in range(len(cols))), default=0)
 
 
-def search(blocks, pins, n=20000, seed=1, tries=100, max_routes=400):
+def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15):
     rng = random.Random(seed)
     seen, cands = set(), []
     for _ in range(n):
@@ -68,14 +68,12 @@ def search(blocks, pins, n=20000, seed=1, tries=100, max_routes=400):
         seen.add((p, q))
         w, cols = width(p, q, pins)
         cands.append((w, density(cols, pins), p, q, cols))
-    cands.sort(key=lambda c: (c[0], c[1]))
+    cands.sort(key=lambda c: (c[1], c[0]))          # fewest nets across a gap first, then width
     best = None
     for k, (w, nb, p, q, cols) in enumerate(cands[:max_routes]):
-        if best and w > best[0]:
-            break
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
         except router.RoutingError:
             continue
         best = (w, p, q)
@@ -170,7 +168,7 @@ def _row(chain, breaks):
     return " ".join(toks)
 
 
-def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=100, max_routes=300, fixed=None):
+def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300, rounds=15):
     """pdevs/ndevs: lists of (gate, source, drain).  Same number of each."""
     assert len(pdevs) == len(ndevs)
     rng = random.Random(seed)
@@ -188,7 +186,7 @@ def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=100, max_routes=30
         w, cols = width(p, q, pins)
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
         except router.RoutingError:
             continue
         print(f"routed: width {w} ({round(w / 0.48)} sites, {nb} breaks) after {k + 1} router runs")
