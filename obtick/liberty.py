@@ -106,8 +106,9 @@ def cell_model(cdef, data, axes, cell_area):
         rise = [caps["rise"].get(i) for i in range(len(sl))]
         fall = [caps["fall"].get(i) for i in range(len(sl))]
         rv, fv = [v for v in rise if v is not None], [v for v in fall if v is not None]
+        last = data["max_slew"].get(p)
         pin = {"name": p, "direction": "input", "clock": p == fam.clock, "function": None,
-               "max_transition": sl[-1],
+               "max_transition": sl[-1] if last is None else sl[last],
                "rise_capacitance": float(np.mean(rv)) if rv else None,
                "fall_capacitance": float(np.mean(fv)) if fv else None,
                "rise_range": (min(rv), max(rv)) if rv else (None, None),
@@ -146,10 +147,14 @@ def cell_model(cdef, data, axes, cell_area):
         st = dict(key)
         states.append(("&".join(p if st[p] else f"!{p}" for p in order if p in st), float(np.mean(vals))))
     ff = [{"names": ",".join(names), "attrs": dict(attrs)} for names, attrs in fam.ff]
+    comments = [fam.comment.format(H=families.H, **cdef.params)] if fam.comment else []
+    for p, last in sorted(data["max_slew"].items()):
+        comments.append(f"{p} slews above {sl[last]:g} ns make the output glitch: max_transition of {p} is "
+                        f"{sl[last]:g} ns, table rows above it are extrapolated from the two below")
     return {"name": cdef.name, "area": cell_area, "footprint": fam.footprint,
             "leakage": float(np.mean([v for _, v in states])) if states else float("nan"),
             "leakage_states": states, "ff": ff, "pins": pins,
-            "comments": [fam.comment.format(H=families.H, **cdef.params)] if fam.comment else []}
+            "comments": comments}
 
 
 def render(corner, models, head):

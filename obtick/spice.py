@@ -25,6 +25,10 @@ OPTION_LADDER = ("method=gear reltol=1e-4",
                  "method=gear reltol=1e-4 abstol=1e-14",
                  "method=trap reltol=1e-4",
                  "method=gear reltol=1e-5")
+# One ngspice thread per run (decks say "set num_threads"), parallelism comes from running
+# `jobs` decks at once.  Measured: ngspice-45's default of 2 OpenMP threads with spinning
+# waits made two concurrent runs on 2 cores take 277 s each instead of 4.8 s.
+THREADS = 1
 # log lines that make a run invalid even when ngspice exits 0 and wrote data
 FATAL = ("error", "aborted", "timestep too small", "non-increasing pwl")          # the name every deck template writes with wrdata
 
@@ -41,7 +45,7 @@ def spiceinit() -> Path:
 
 
 def default_jobs() -> int:
-    """Parallel ngspice runs (each uses about two threads); OBTICK_JOBS overrides."""
+    """Parallel ngspice runs (THREADS threads each); OBTICK_JOBS overrides."""
     try:
         return max(1, int(os.environ.get("OBTICK_JOBS", "2")))
     except ValueError:
@@ -82,8 +86,10 @@ def _run(deck: str, work_dir, timeout: float) -> Result:
     (work / DATA).unlink(missing_ok=True)
     (work / "deck.cir").write_text(deck)
     t0 = time.time()
+    env = kit.spice_env()
+    env["OMP_WAIT_POLICY"] = "passive"          # no spinning threads if a deck runs more than one
     try:
-        p = subprocess.run([exe, "-b", "deck.cir"], cwd=work, env=kit.spice_env(),
+        p = subprocess.run([exe, "-b", "deck.cir"], cwd=work, env=env,
                            capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
         raise SpiceError(f"ngspice timed out after {timeout:.0f} s in {work}") from None

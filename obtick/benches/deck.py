@@ -40,7 +40,7 @@ def _common(stages, corner, work, title):
     reset = stimulus.RESET_RELEASE if (dut.uses(wiring, "rst_b") or dut.uses(wiring, "rst")) else None
     return dict(title=title, corner=corner, includes=inc, stages=_stages(stages), reset=reset,
                 buffer=kitref.CLOCK_BUFFER, load=kitref.LOAD, edge=stimulus.SOURCE_EDGE,
-                data=spice.DATA, options=OPTIONS)
+                data=spice.DATA, options=OPTIONS, threads=spice.THREADS)
 
 
 def vectors(stages):

@@ -13,7 +13,6 @@ in the sensitivity bench.
 import re
 from pathlib import Path
 
-import numpy as np
 
 from .. import spice
 from . import criterion, deck, dut, netgraph

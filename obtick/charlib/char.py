@@ -49,10 +49,9 @@ class Run:
         self.columns = columns
         self.nets = nets or netlists(self.cells, self.work / corner.name)
         self.fam = {c: families.of(c)[1] for c in self.cells}
-        self.pins = {}
         from .. import cells as C
-        for c in self.cells:
-            self.pins[c] = C.get(c).pins
+        self.pins = {c: C.get(c).pins for c in self.cells}
+        self.max_slew = {}                     # (cell, pin) -> largest slew index without a glitch
         self.decks_run = 0
         self.t0 = time.time()
 
@@ -97,8 +96,7 @@ class Run:
                     inst = bench.instance(c, seq, {pin: slews[i]}, {o: loads[0] for o in outs},
                                           {"cell": c, "cap_pin": pin, "i": i, "j": 0})
                     groups.setdefault((c, "cap", pin), []).append(inst)
-        out = []
-        return [groups[k] for k in groups]
+        return list(groups.values())
 
     def run_arcs(self, session):
         results = []          # (inst, measured dict)
@@ -108,7 +106,21 @@ class Run:
             for inst in insts:
                 m = self.measure_cap(res, inst) if "cap_pin" in inst.tag else self.measure_arc(res, inst)
                 results.append((inst, m))
+        for inst, m in results:
+            if "arc" in inst.tag:
+                key = (inst.tag["cell"], self.fam[inst.tag["cell"]].arcs[inst.tag["arc"]].related)
+                last = self.max_slew.get(key, len(self.axes["slew"]) - 1)
+                if m.get("glitch"):
+                    last = min(last, inst.tag["i"] - 1)
+                    if last < 0:
+                        raise CharError(f"{key[0]}: the output glitches even at the fastest {key[1]} slew")
+                self.max_slew[key] = last
         return results
+
+    def slew_ok(self, cell, pin, slew):
+        """False when `slew` is above the largest table slew at which `pin` works without a glitch."""
+        i = self.max_slew.get((cell, pin))
+        return i is None or slew <= self.axes["slew"][i] + 1e-12
 
     def measure_arc(self, res, inst):
         c = inst.tag["cell"]
@@ -118,7 +130,8 @@ class Run:
         rel = edges[arc.related]
         r_rel = inst.tag["slews"][arc.related] * bench.FULL
         outs = {o: bench.out_edges(res, inst, o, vdd) for o, d in self.pins[c].items() if d == "output"}
-        meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []}}
+        meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []},
+                "glitch": False}
         # every step window: [start of its first ramp, start of the next step's first ramp)
         starts = []
         for k in range(1, len(times)):
@@ -145,9 +158,9 @@ class Run:
                 continue
             if not self._edge_kind(arc.type, d) or not oe:
                 continue
-            if len(oe) > 1:
-                raise CharError(f"{c}: {len(oe)} edges of {arc.out} after one {arc.related} {d} "
-                                f"(step {k}, slew {inst.tag['slews'][arc.related]} ns)")
+            if len(oe) > 1:                    # the output glitches: this input slew is too slow for the cell
+                meas["glitch"] = True
+                continue
             tm, od, tr = oe[0]
             od = "rise" if od > 0 else "fall"
             cl = inst.loads[arc.out]
@@ -319,7 +332,7 @@ class Run:
                     if seq is None:
                         continue
                     for i, s in enumerate(idx):
-                        if only is not None and i not in only:
+                        if only is not None and i not in only or not self.slew_ok(c, pu.pin, s):
                             continue
                         tag = (c, p_i, pol, i)
 
@@ -383,7 +396,8 @@ class Run:
                 ref_seq = _moved(seq, ch.pin, at, -1 if ch.kind in ("setup", "recovery") else +1)
                 for i, sc in enumerate(idx):           # constrained pin slew
                     for j, sr in enumerate(idx):       # related pin slew
-                        if only is not None and (i, j) not in only:
+                        if only is not None and (i, j) not in only or not self.slew_ok(c, ch.related, sr) \
+                                or not self.slew_ok(c, ch.pin, sc):
                             continue
                         sl = {ch.pin: sc, ch.related: sr}
                         tag = (c, k_i, i, j)
@@ -498,6 +512,31 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 
 
+def _extrapolate(rows, axis, last):
+    """Rows above index `last` (slews the cell does not work at) from the line through rows last-1, last."""
+    if last < 1:
+        raise CharError("cannot extrapolate a table from a single slew")
+    a, b = last - 1, last
+    for i in range(last + 1, len(rows)):
+        f = (axis[i] - axis[b]) / (axis[b] - axis[a])
+        rows[i] = [vb + (vb - va) * f if va is not None and vb is not None else None
+                   for va, vb in zip(rows[a], rows[b])]
+
+
+def _extrapolate_2d(tab, axis):
+    """Fill the missing corner of a constraint table (rows and columns the slew limits skipped)."""
+    n = len(tab)
+    if all(v is not None for r in tab for v in r):
+        return
+    last_i = max(i for i in range(n) if tab[i][0] is not None)
+    last_j = max(j for j in range(n) if tab[0][j] is not None)
+    for i in range(last_i + 1):                          # columns (related slew) first
+        row = [[v] for v in tab[i]]
+        _extrapolate(row, axis, last_j)
+        tab[i] = [r[0] for r in row]
+    _extrapolate(tab, axis, last_i)
+
+
 def _mean(xs, what):
     if not xs:
         raise CharError(f"no measurement of {what}")
@@ -510,7 +549,7 @@ def assemble(run, arcs, leak, pulses, checks):
     out = {}
     for c in run.cells:
         fam = run.fam[c]
-        cell = {"arcs": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}}
+        cell = {"arcs": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}, "max_slew": {}}
         mine = [(i, m) for i, m in arcs if i.tag["cell"] == c and "arc" in i.tag]
         for inst, m in arcs:
             if inst.tag["cell"] == c and "cap_pin" in inst.tag:
@@ -525,8 +564,11 @@ def assemble(run, arcs, leak, pulses, checks):
                 continue
             tab = {k: [[None] * nl for _ in range(ns)] for k in
                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+            last = run.max_slew.get((c, arc.related), ns - 1)
             for inst, m in am:
                 i, j = inst.tag["i"], inst.tag["j"]
+                if i > last:                   # above the slew the cell works at: extrapolated below
+                    continue
                 where = f"{c} {arc.related}->{arc.out} at ({run.axes['slew'][i]} ns, {run.axes['load'][j]} pF)"
                 for od in ("rise", "fall"):
                     if arc.type in ("clear",) and od == "rise" or arc.type == "preset" and od == "fall":
@@ -545,6 +587,16 @@ def assemble(run, arcs, leak, pulses, checks):
                             _mean(m["cap"][d], f"{d} input charge of {c}.{arc.related}")
                         if m["passive"][d]:
                             cell["passive"].setdefault((arc.related, d), {})[i] = float(np.mean(m["passive"][d]))
+            if last < ns - 1:
+                cell["max_slew"][arc.related] = last
+                for t in tab.values():
+                    _extrapolate(t, run.axes["slew"], last)
+                pas = cell["passive"]
+                for d in ("rise", "fall"):
+                    if (arc.related, d) in pas:
+                        col = [[pas[(arc.related, d)].get(i)] for i in range(ns)]
+                        _extrapolate(col, run.axes["slew"], last)
+                        pas[(arc.related, d)] = {i: col[i][0] for i in range(ns)}
             cell["arcs"].append({"arc": arc, "tables": tab})
         for cc, state, p in leak:
             if cc == c:
@@ -557,5 +609,14 @@ def assemble(run, arcs, leak, pulses, checks):
             if key[0] == c:
                 _, k_i, i, j = key
                 cell.setdefault("check_tab", {}).setdefault(k_i, [[None] * nc for _ in range(nc)])[i][j] = v
+        cax = run.axes["constraint"]
+        for (pin, pol), vals in cell["mpw"].items():
+            ok = [i for i, v in enumerate(vals) if v is not None]
+            if ok and ok[-1] < nc - 1 and len(ok) == ok[-1] + 1:
+                row = [[v] for v in vals]
+                _extrapolate(row, cax, ok[-1])
+                cell["mpw"][(pin, pol)] = [r[0] for r in row]
+        for tab in cell.get("check_tab", {}).values():
+            _extrapolate_2d(tab, cax)
         out[c] = cell
     return out
