@@ -168,6 +168,10 @@ def build(cdef):
             rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
                  xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
+    for (_, t, a, b), net in rt.m2h.items():          # Metal2 along a track
+        e = r("V1.a") / 2 + r("Vn.c1")
+        rect(cell, "Metal2", xs[a] - e, level_y(t) - r("Mn.a") / 2, xs[b] + e, level_y(t) + r("Mn.a") / 2,
+             net, log)
     for (_, t, i), net in rt.vias.items():
         _via(cell, xs[i], level_y(t))
         if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):

@@ -20,6 +20,7 @@ M1_HALO = 2 * (r("V1.a") / 2 + r("V1.c1")) + r("M1.b")       # 0.47 along a trac
 M2_HALO = 2 * (r("V1.a") / 2 + r("Vn.c1")) + r("Mn.b")       # 0.50 along a column
 PO_HALO = T.POLY_PAD + r("Gat.b")                             # 0.48 along a gate column
 M2_PITCH = r("Mn.a") + r("Mn.b")                              # 0.41: Metal2 in neighbouring columns
+M2_ALONG_TRACKS = True
 LEVEL_N, LEVEL_P = -1, T.N_TRACKS                            # Metal2 levels of the row pads
 SUPPLIES = ("VDD", "VSS")
 
@@ -39,9 +40,10 @@ class RoutingError(RuntimeError):
 class Route:
     """Result: node ownership plus the Via1 and poly-contact positions."""
 
-    def __init__(self, cols, occ, vias, pconts, jogs=None):
+    def __init__(self, cols, occ, vias, pconts, jogs=None, m2h=None):
         self.cols, self.occ, self.vias, self.pconts = cols, occ, vias, pconts
         self.jogs = jogs or {}        # ('j', level, column) -> net: Metal1 from level to level+1
+        self.m2h = m2h or {}          # ('h', level, column a, column b) -> net: Metal2 along a track
 
     def nodes(self, layer):
         return {k: v for k, v in self.occ.items() if k[0] == layer}
@@ -118,6 +120,8 @@ class _Router:
         self.sdset, self.gset = set(self.sd), set(self.g)
         self.jogs_ok = False
         self.gate_m2 = False          # Metal2 in gate columns (then also checked across columns)
+        self.m2_h = False             # Metal2 along the tracks
+        self.m2h = {}
         self.jogs = {}
 
     # --- spacing by construction -------------------------------------------
@@ -168,6 +172,12 @@ class _Router:
                 if lo <= l2 <= hi:
                     yield ("m2", l2, i), 12 * abs(level_y(lv) - level_y(l2))
             yield ("m1", lv, i), 5
+            if self.m2_h and 0 <= lv < T.N_TRACKS:        # Metal2 along a track
+                for j in (i - 1, i + 1):
+                    if 0 <= j < len(self.cols):
+                        k = j if self.cols[j]["kind"] != "brk" else j + (j - i)
+                        if 0 <= k < len(self.cols):
+                            yield ("m2", lv, k), 14 * abs(self.xs[i] - self.xs[k])
         elif layer == "po":
             for l2 in (lv - 1, lv + 1):
                 if 0 <= l2 < T.N_TRACKS:
@@ -296,7 +306,7 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15, rounds=30):
             rt.run(order, rng, rounds)
             rt.verify()
             _check_vias(rt)
-            return Route(cols, rt.occ, rt.vias, rt.pconts, rt.jogs)
+            return Route(cols, rt.occ, rt.vias, rt.pconts, rt.jogs, rt.m2h)
         except RoutingError as e:
             last = e
             rng.shuffle(order)
@@ -322,6 +332,8 @@ class _Negotiator(_Router):
     Spacing is still by construction: a committed net never conflicts with another."""
 
     PENALTY = 25.0
+    PRES_GROWTH = 1.15
+    HIST_W = 10.0
 
     def __init__(self, cols, xs, terms, reserve):
         super().__init__(cols, xs, terms, reserve)
@@ -514,6 +526,7 @@ class _PathFinder(_Negotiator):
         self.mine = {}            # net -> (nodes, vias, pconts, jogs)
         self.pres = 0.5
         self.gate_m2 = True
+        self.m2_h = M2_ALONG_TRACKS
 
     # conflicts against routed nets are counted from `users`, reservations stay hard
     def _soft(self, node, net):
@@ -557,7 +570,7 @@ class _PathFinder(_Negotiator):
 
     def _cost(self, nd, soft):
         h = self.hist.get(nd, 0)
-        return 2.0 * h + (self.pres * 12.0 * (1 + h) * len(soft) if soft else 0.0)
+        return self.HIST_W * h + (self.pres * 12.0 * (1 + h) * len(soft) if soft else 0.0)
 
     def _search2(self, net, sources, done):
         dist = {nd: 0.0 for nd in sources}
@@ -610,6 +623,8 @@ class _PathFinder(_Negotiator):
                 pconts.add((a[1], a[2]))
             elif a[0] == b[0] == "m1" and a[2] == b[2]:
                 jogs.add((min(a[1], b[1]), a[2]))
+            elif a[0] == b[0] == "m2" and a[1] == b[1]:
+                jogs.add(("h", a[1], min(a[2], b[2]), max(a[2], b[2])))
 
     def _drop(self, net):
         nodes, vias, pconts, jogs = self.mine.pop(net, (set(), set(), set(), set()))
@@ -662,9 +677,12 @@ class _PathFinder(_Negotiator):
         return bad
 
     def run(self, order, rng, rounds=30):
+        """`rounds` full passes at most; between them, passes that re-route only the nets
+        in conflict (cheap) until those stop improving."""
         order = list(order)
+        todo = list(order)
         for k in range(rounds):
-            for net in order:
+            for net in todo:
                 self._route(net)
             bad = self._conflicts()
             if not bad:
@@ -672,8 +690,10 @@ class _PathFinder(_Negotiator):
                 return
             for nd in bad:
                 self.hist[nd] = self.hist.get(nd, 0) + 1
-            self.pres = min(self.pres * 1.6, 1e4)
-            rng.shuffle(order)
+            self.pres = min(self.pres * self.PRES_GROWTH, 1e4)
+            hot = {n for nd in bad for n in self.users.get(nd, ())}
+            todo = [n for n in order if n in hot] if k % 4 != 3 else list(order)
+            rng.shuffle(todo)
         raise RoutingError(f"negotiation left {len(bad)} conflicting nodes after {rounds} rounds")
 
     def _finish(self):
@@ -686,5 +706,8 @@ class _PathFinder(_Negotiator):
                 self.vias[("v", lv, i)] = net
             for (lv, i) in pconts:
                 self.pconts[("c", lv, i)] = net
-            for (lv, i) in jogs:
-                self.jogs[("j", lv, i)] = net
+            for jg in jogs:
+                if jg[0] == "h":
+                    self.m2h[jg] = net
+                else:
+                    self.jogs[("j", jg[0], jg[1])] = net

@@ -285,3 +285,113 @@ def nand2(y, a, b, tag="x"):
     for g1, g2 in ((a, b), (b, a)):
         ns_ += [f"VSS [{g1}] {tag} [{g2}] {y}", f"{y} [{g1}] {tag} [{g2}] VSS"]
     return [(p, n) for p in ps_ for n in ns_]
+
+
+# --- simulated annealing over columns (PMOS/NMOS pairing, order and orientation all free) -----
+def _rows_of(cols):
+    """cols: list of (pdev, ndev) with oriented devices (left, gate, right).  Returns the stick
+    rows with breaks where either row does not share its diffusion."""
+    p, n = [cols[0][0][0]], [cols[0][1][0]]
+    nb = 0
+    for k, (pd, nd) in enumerate(cols):
+        if k > 0:
+            pp, pn = cols[k - 1]
+            if not (pp[2] == pd[0] and pn[2] == nd[0]):
+                p += ["|", pd[0]]
+                n += ["|", nd[0]]
+                nb += 1
+        p += [f"[{pd[1]}]", pd[2]]
+        n += [f"[{nd[1]}]", nd[2]]
+    return " ".join(p), " ".join(n), nb
+
+
+def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3):
+    p, n, nb = _rows_of(cols)
+    ccols = CellDef("x", p, n, pins, "", "").columns()
+    terms, _ = router.terminals(ccols, list(pins))
+    spans = []
+    for net, groups in terms.items():
+        if net in ("VDD", "VSS") or len(groups) < 2:
+            continue
+        xs = [nd[2] for g in groups for nd in g]
+        spans.append((min(xs), max(xs)))
+    m = len(ccols)
+    cut = [0] * m
+    for a, b in spans:
+        for x in range(a, b):
+            cut[x] += 1
+    dens = max(cut) if cut else 0
+    over = sum(max(0, c - free_tracks) ** 2 for c in cut)
+    wl = sum(b - a for a, b in spans)
+    return wb * nb + wd * over / 4 + ww * wl, (p, n, nb, dens)
+
+
+def anneal(pdevs, ndevs, pins, iters=60000, seed=1, t0=3.0, t1=0.02, **ckw):
+    import math
+    rng = random.Random(seed)
+    P = [list(d) for d in pdevs]
+    N = [list(d) for d in ndevs]
+    def orient(d, f):
+        g, a, b = d
+        return (b, g, a) if f else (a, g, b)
+    # state: list of (pi, pflip, ni, nflip)
+    st = [(i, rng.random() < .5, i, rng.random() < .5) for i in range(len(P))]
+    rng.shuffle(st)
+    def cols_of(s):
+        return [(orient(P[a], fa), orient(N[b], fb)) for a, fa, b, fb in s]
+    cur, info = _cost(cols_of(st), pins, **ckw)
+    best = (cur, list(st), info)
+    n = len(st)
+    for it in range(iters):
+        T = t0 * (t1 / t0) ** (it / iters)
+        s2 = list(st)
+        m = rng.random()
+        i, j = rng.randrange(n), rng.randrange(n)
+        if m < 0.25:                                   # swap columns
+            s2[i], s2[j] = s2[j], s2[i]
+        elif m < 0.4:                                  # swap the PMOS of two columns
+            a = s2[i]; b = s2[j]
+            s2[i], s2[j] = (b[0], b[1], a[2], a[3]), (a[0], a[1], b[2], b[3])
+        elif m < 0.55:                                 # swap the NMOS of two columns
+            a = s2[i]; b = s2[j]
+            s2[i], s2[j] = (a[0], a[1], b[2], b[3]), (b[0], b[1], a[2], a[3])
+        elif m < 0.7:                                  # flip one device
+            a = s2[i]
+            s2[i] = (a[0], not a[1], a[2], a[3]) if rng.random() < .5 else (a[0], a[1], a[2], not a[3])
+        elif m < 0.85:                                 # reverse a segment (mirror it)
+            lo, hi = min(i, j), max(i, j) + 1
+            s2[lo:hi] = [(a, not fa, b, not fb) for a, fa, b, fb in reversed(s2[lo:hi])]
+        else:                                          # move a column
+            c = s2.pop(i)
+            s2.insert(j, c)
+        c2, inf2 = _cost(cols_of(s2), pins, **ckw)
+        if c2 <= cur or rng.random() < math.exp((cur - c2) / T):
+            st, cur, info = s2, c2, inf2
+            if cur < best[0]:
+                best = (cur, list(st), info)
+    return best
+
+
+def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rounds=20, keep=None):
+    """Anneal `runs` times from different seeds; route the results best-first; return the first
+    that routes (width, P, N)."""
+    res = []
+    for k in range(runs):
+        cost, st, (p, n, nb, dens) = anneal(pdevs, ndevs, pins, iters=iters, seed=seed + k)
+        w, _ = width(p, n, pins)
+        res.append((round(cost, 2), w, nb, dens, p, n))
+        print(f"anneal {k}: cost {cost:.2f} width {w} breaks {nb} density {dens}", flush=True)
+    res.sort(key=lambda r: (r[0], r[1]))
+    for cost, w, nb, dens, p, n in res:
+        _, cols = width(p, n, pins)
+        xs, _ = layout.column_x(cols)
+        try:
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+        except router.RoutingError as e:
+            print(f"  cost {cost} width {w}: {e}")
+            continue
+        print(f"routed: width {w} ({round(w / 0.48)} sites, {nb} breaks, density {dens})")
+        print("  P:", p)
+        print("  N:", n)
+        return w, p, n
+    return None

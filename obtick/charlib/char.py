@@ -21,6 +21,7 @@ from .deck import PRECISE, Deck
 from .families import H, H_SHORT, PUSHOUT
 from .session import Session
 
+CHUNK = 8         # instances per deck in the searches (see simulate_chunks)
 ITERS = 9         # bisection decks per search (fewest simulations for a resolution): range / 512
 PW_RANGE = (0.0, 4.0)        # ns, min_pulse_width search interval
 CHECK_RANGE = (-3.0, 3.0)    # ns, setup/hold search interval
@@ -66,6 +67,18 @@ class Run:
         self.progress(f"  {self.c.name}: {label.replace('_', ' ')}: {len(insts)} instances, "
                       f"{time.time() - t:.1f} s ({time.time() - self.t0:.0f} s so far)")
         return res
+
+    def simulate_chunks(self, session, insts, label):
+        """Simulate instances CHUNK at a time (instances whose edges do not line up make every time step
+        of a deck cost more and add steps, so one big deck grows as the square of its size); returns the
+        result each instance is in, in order."""
+        out = []
+        n = (len(insts) + CHUNK - 1) // CHUNK
+        for k in range(n):
+            part = insts[k * CHUNK:(k + 1) * CHUNK]
+            res = self.simulate(session, part, f"{label}_part_{k + 1}_of_{n}")
+            out += [res] * len(part)             # each instance keeps its number within its own deck
+        return out
 
     def vdd(self):
         return self.c.vdd
@@ -281,14 +294,14 @@ class Run:
                     plan.append((it, None, it["ref"]()))
                 plan.append((it, round((s["lo"] + s["hi"]) / 2, 6), None))
             plan = [(it, v, inst if v is None else it["make"](v)) for it, v, inst in plan]
-            res = self.simulate(session, [p[2] for p in plan], f"{label}_{n}_of_{ITERS}")
-            for it, v, inst in plan:
+            res = self.simulate_chunks(session, [p[2] for p in plan], f"{label}_{n}_of_{ITERS}")
+            for (it, v, inst), r in zip(plan, res):
                 if v is None:
-                    refs[it["key"]] = it["observe"](res, inst)
-            for it, v, inst in plan:
+                    refs[it["key"]] = it["observe"](r, inst)
+            for (it, v, inst), r in zip(plan, res):
                 if v is not None:
                     s = st[it["key"]]
-                    if it["judge"](it["observe"](res, inst), refs[it["key"]]):
+                    if it["judge"](it["observe"](r, inst), refs[it["key"]]):
                         s["hi"], s["pass"] = v, True
                     else:
                         s["lo"], s["fail"] = v, True
@@ -360,14 +373,15 @@ class Run:
                     plan.append((c, k_i, v, seq, at, pair))
         if not insts:
             return {}
-        res = self.simulate(session, insts, "checks_variants")
+        res = self.simulate_chunks(session, insts, "checks_variants")
+        got = {id(i): r for i, r in zip(insts, res)}
         chosen = {}
         for c, k_i, v, seq, at, (early, late) in plan:
             if (c, k_i) in chosen:
                 continue
             ch = self.fam[c].checks[k_i]
             ob = self.observer(c, self._causes(c, ch.related, "rise"))
-            a, b = ob(res, early), ob(res, late)
+            a, b = ob(got[id(early)], early), ob(got[id(late)], late)
             t_from = a["times"][at - 1] - H_SHORT / 2
             if not same_behaviour(a["out"], b["out"], t_from, a["act"], b["act"]):
                 chosen[(c, k_i)] = (seq, at)
@@ -423,12 +437,12 @@ class Run:
             plan += [(it, "ref", it["ref"]()), (it, "hi", it["make"](v + margin)), (it, "lo", it["make"](v - tol))]
         if not plan:
             return []
-        res = self.simulate(session, [p[2] for p in plan], label)
-        refs = {it["key"]: it["observe"](res, inst) for it, w, inst in plan if w == "ref"}
+        res = self.simulate_chunks(session, [p[2] for p in plan], label)
+        refs = {it["key"]: it["observe"](r, inst) for (it, w, inst), r in zip(plan, res) if w == "ref"}
         got = {}
-        for it, w, inst in plan:
+        for (it, w, inst), r in zip(plan, res):
             if w != "ref":
-                got[(it["key"], w)] = it["judge"](it["observe"](res, inst), refs[it["key"]])
+                got[(it["key"], w)] = it["judge"](it["observe"](r, inst), refs[it["key"]])
         return [(it["key"], values[it["key"]], got[(it["key"], "hi")], not got[(it["key"], "lo")])
                 for it, w, _ in plan if w == "ref"]
 
