@@ -332,8 +332,8 @@ class _Negotiator(_Router):
     Spacing is still by construction: a committed net never conflicts with another."""
 
     PENALTY = 25.0
-    PRES_GROWTH = 1.15
-    HIST_W = 10.0
+    PRES_GROWTH = 1.3
+    HIST_W = 5.0
 
     def __init__(self, cols, xs, terms, reserve):
         super().__init__(cols, xs, terms, reserve)
@@ -677,12 +677,9 @@ class _PathFinder(_Negotiator):
         return bad
 
     def run(self, order, rng, rounds=30):
-        """`rounds` full passes at most; between them, passes that re-route only the nets
-        in conflict (cheap) until those stop improving."""
         order = list(order)
-        todo = list(order)
         for k in range(rounds):
-            for net in todo:
+            for net in order:
                 self._route(net)
             bad = self._conflicts()
             if not bad:
@@ -691,9 +688,7 @@ class _PathFinder(_Negotiator):
             for nd in bad:
                 self.hist[nd] = self.hist.get(nd, 0) + 1
             self.pres = min(self.pres * self.PRES_GROWTH, 1e4)
-            hot = {n for nd in bad for n in self.users.get(nd, ())}
-            todo = [n for n in order if n in hot] if k % 4 != 3 else list(order)
-            rng.shuffle(todo)
+            rng.shuffle(order)
         raise RoutingError(f"negotiation left {len(bad)} conflicting nodes after {rounds} rounds")
 
     def _finish(self):

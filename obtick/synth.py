@@ -163,8 +163,12 @@ def _mapped(stem: Path, top: str):
             if c and c["type"].startswith("$_") and "Q" in c["connections"] and "DFF" in c["type"]:
                 regs.append(names.get(c["connections"]["Q"][0], "?"))
         typ = fmod["cells"].get(new, {}).get("type", "?")
-        out.append((", ".join(sorted(regs)), typ, new))
-    return sorted(out)
+        out.append((", ".join(sorted(regs, key=_natural)), typ, new))
+    return sorted(out, key=lambda r: (_natural(r[0]), r[1]))
+
+
+def _natural(s):
+    return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", s)]
 
 
 def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, mapfile=None) -> Netlist:
@@ -182,6 +186,8 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
         "OBT_MAP": str(Path(mapfile).resolve()) if mapfile else "",
         "OBT_ABC_D": str(int(round(period * 1000))),
     })
+    for old in out.glob(f"{top}_{mode}.*"):
+        old.unlink()              # nothing stale (e.g. a .pre.json of an earlier run) is read back
     _run([kit.tool("yosys"), "-q", "-l", f"{stem}.yosys.log", "-c", str(SYNTH / "synth.tcl")],
          out / f"{top}_{mode}.yosys.out", env=env)
     n = Netlist(mode, Path(f"{stem}.v"), Path(f"{stem}.json"))
@@ -189,14 +195,15 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
     m = re.search(r"^\s*(\d+)\s+cells\s*$", stat, re.M)
     n.cells = int(m.group(1)) if m else 0
     m = re.search(r"Chip area for (?:top )?module '\\?\S+':\s*([\d.]+)", stat)
-    if obtlib is not None and m:
+    if obtlib is not None and m and "is unknown" not in stat:
         n.area = float(m.group(1))
     mod = json.loads(n.json.read_text())["modules"][top]
     for c in mod["cells"].values():
         n.by_type[c["type"]] = n.by_type.get(c["type"], 0) + 1
     if obtlib is None:
         # kit cells only have area here; report None rather than a partial sum
-        n.area = None if any(t.startswith("obt_") for t in n.by_type) else (float(m.group(1)) if m else None)
+        n.area = None if (any(t.startswith("obt_") for t in n.by_type) or "is unknown" in stat) \
+            else (float(m.group(1)) if m else None)
     n.cells = sum(n.by_type.values())
     n.mapped = _mapped(stem, top)
     return n
@@ -224,7 +231,7 @@ def sta(net: Netlist, top, clock, period, corner):
     # pulse-width / period checks (report_check_types): the worst of them too
     pw = [float(x) for x in re.findall(r"^(?!.*slack).*\s(-?\d+\.\d+)\s+\((?:MET|VIOLATED)\)\s*$", text, re.M)]
     res["pulse"] = min(pw) if pw else None
-    if re.search(r"^(Error|\[ERROR)", text, re.M) or "unknown" in text.lower() and "link" in text.lower():
+    if re.search(r"^(Error|\[ERROR)", text, re.M):
         raise SynthError(f"OpenSTA reported an error (see {log})")
     return res
 
@@ -432,6 +439,7 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
     outdir = Path(out) if out else OUT / top
     outdir.mkdir(parents=True, exist_ok=True)
     modes = ["kit", "obtick"] if compare else ["obtick"]
+    cell_models(outdir)           # written once here, before the parallel runs read it
     with ThreadPoolExecutor(2) as ex:
         futs = {m: ex.submit(yosys_synth, design, top, m, corner, outdir, period, mapfile) for m in modes}
         nets = {m: f.result() for m, f in futs.items()}
