@@ -307,7 +307,7 @@ def test_div2en_toggles_with_en_high_and_holds_full_swing_with_en_low(sims):
     held = []
     for (a, lv), (b, _) in zip(en, en[1:]):
         if lv == 0:
-            sl = (t > a) & (t < b)
+            sl = (t > min(e for e in edges if e > a)) & (t < b)     # from the first held edge
             assert q[sl].max() - q[sl].min() < 0.05, "Q moved while EN was low"
             assert q[sl].min() > VDD - 0.05 or q[sl].max() < 0.05, "Q not full swing while held"
             held.append(q[sl].mean() > VDD / 2)

@@ -73,7 +73,7 @@ def main():
 
 
 # Stages of OPTIONAL_LATER that are part of CI (each must exist and pass once listed here).
-ENABLED = set()
+ENABLED = {"05 extraction and divider measurements"}
 
 if __name__ == "__main__":
     sys.exit(main())
