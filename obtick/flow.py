@@ -308,12 +308,15 @@ def flow_home():
     return Path(fh)
 
 
-def lib_files(lib_dir):
+def lib_files(lib_dir, required=("typ", "slow")):
+    """The obtick Liberty per corner.  typ and slow are required (synthesis, placement, CTS,
+    routing repair and sign-off use them: CORNERS = typ slow); fast is passed to ORFS through
+    ADDITIONAL_FAST_LIBS when it exists but no step reads it."""
     files = {c: Path(lib_dir) / f"obtick_{v}.lib" for c, v in CORNERS.items()}
-    missing = [str(f) for f in files.values() if not f.exists()]
+    missing = [str(files[c]) for c in required if not files[c].exists()]
     if missing:
         raise FlowError(f"obtick Liberty missing: {missing}")
-    return files
+    return {c: f for c, f in files.items() if f.exists()}
 
 
 class Run:
@@ -565,8 +568,8 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     lib_dir = Path(lib_dir or LIB_DIR).resolve()
     work = Path(work or os.environ.get("OBTICK_FLOW_WORK") or BUILD / "flow")
     res = {"cores": cores, "lib_dir": str(lib_dir), "steps": {}, "problems": [],
-           "provisional_lib": lib_dir != LIB_DIR.resolve()}
-    lib_files(lib_dir)
+           "provisional_lib": lib_dir != LIB_DIR.resolve(),
+           "lib_corners": sorted(lib_files(lib_dir))}
     stale = gen(check=True)
     if stale:
         raise FlowError(f"stale generated files {[str(s.relative_to(ROOT)) for s in stale]}: "

@@ -69,7 +69,7 @@ def build(cdef):
     cols = cdef.columns()
     xs, width = column_x(cols)
     pins = list(cdef.pins)
-    rt = route(cols, xs, pins)
+    rt = route(cols, xs, pins, **cdef.params.get("route", {}))   # router settings found with the rows
     cell = gdstk.Cell(cdef.name)
     log = []
     frame(cell, width, log)
@@ -148,7 +148,7 @@ def build(cdef):
             if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
                 net = None                    # supply straps are drawn with the devices
             if run and (net != run[0][1]):
-                _m1run(cell, xs, t, run, ends, shapes, log)
+                _m1run(cell, xs, t, run, ends, shapes, log, rt.jogs)
                 run = []
             if net is not None:
                 run.append((i, net))
@@ -168,10 +168,9 @@ def build(cdef):
             rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
                  xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
-    for (_, t, a, b), net in rt.m2h.items():          # Metal2 along a track
-        e = r("V1.a") / 2 + r("Vn.c1")
-        rect(cell, "Metal2", xs[a] - e, level_y(t) - r("Mn.a") / 2, xs[b] + e, level_y(t) + r("Mn.a") / 2,
-             net, log)
+    for (_, t, a, b), net in rt.m2h.items():          # Metal2 along a track, as tall as the
+        e = r("V1.a") / 2 + r("Vn.c1")                # via landings so that it leaves no notch
+        rect(cell, "Metal2", xs[a] - e, level_y(t) - e, xs[b] + e, level_y(t) + e, net, log)
     for (_, t, i), net in rt.vias.items():
         _via(cell, xs[i], level_y(t))
         if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
@@ -201,7 +200,7 @@ def _via(cell, x, y):
     rect(cell, "Via1", x - v, y - v, x + v, y + v)
 
 
-def _m1run(cell, xs, t, run, ends, shapes, log):
+def _m1run(cell, xs, t, run, ends, shapes, log, jogs=()):
     i0, net = run[0]
     i1 = run[-1][0]
     if t in (LEVEL_N, LEVEL_P):                  # diffusion pad level
@@ -212,6 +211,9 @@ def _m1run(cell, xs, t, run, ends, shapes, log):
     x1 = xs[i1] + max(ends.get((t, i1), 0), dflt)
     y = level_y(t)
     b = (snap(x0), snap(y - h / 2), snap(x1), snap(y + h / 2))
+    if t not in (LEVEL_N, LEVEL_P) and (b[2] - b[0]) * (b[3] - b[1]) < r("M1.d") - 1e-9 \
+            and not any(k[2] in (i0, i1) and k[1] in (t, t - 1) for k in jogs):
+        raise RuntimeError(f"internal: Metal1 of {net} on track {t} below M1.d")
     rect(cell, "Metal1", *b, net, log)
     shapes.setdefault(net, []).append(b)
 

@@ -20,7 +20,7 @@ M1_HALO = 2 * (r("V1.a") / 2 + r("V1.c1")) + r("M1.b")       # 0.47 along a trac
 M2_HALO = 2 * (r("V1.a") / 2 + r("Vn.c1")) + r("Mn.b")       # 0.50 along a column
 PO_HALO = T.POLY_PAD + r("Gat.b")                             # 0.48 along a gate column
 M2_PITCH = r("Mn.a") + r("Mn.b")                              # 0.41: Metal2 in neighbouring columns
-M2_ALONG_TRACKS = True
+M2_ALONG_TRACKS = False
 LEVEL_N, LEVEL_P = -1, T.N_TRACKS                            # Metal2 levels of the row pads
 SUPPLIES = ("VDD", "VSS")
 
@@ -275,7 +275,7 @@ class _Router:
         raise RoutingError(f"no room for a Metal1 stub on pin {net}")
 
 
-def route(cols, xs, pins, seed=1, tries=400, greedy_tries=15, rounds=30):
+def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30):
     """Route all nets of a cell; returns a Route or raises RoutingError.
 
     First up to `greedy_tries` net orders of the plain sequential router (each net takes
@@ -548,6 +548,10 @@ class _PathFinder(_Negotiator):
         else:
             near = [("po", l2, i) for l2 in range(T.N_TRACKS)
                     if l2 != lv and abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9]
+        if layer == "m2":            # even the net's own Metal2 may not run in the next column
+            for nd in near:
+                if nd[2] != i and net in self.users.get(nd, ()):
+                    return True, soft
         for nd in near:
             o = self.reserve.get(nd)
             if o is not None and o != net:
@@ -573,21 +577,34 @@ class _PathFinder(_Negotiator):
         return self.HIST_W * h + (self.pres * 12.0 * (1 + h) * len(soft) if soft else 0.0)
 
     def _search2(self, net, sources, done):
-        dist = {nd: 0.0 for nd in sources}
-        prev, heap = {}, [(0.0, n) for n in sources]
+        """Dijkstra over (node, how it was entered): a Metal1 node entered through a via or a
+        poly contact may not be left through another one (that Metal1 would be one via landing,
+        below M1.d), so the two ways of reaching a node are kept apart."""
+        start = [(nd, "h") for nd in sources]
+        dist = {st: 0.0 for st in start}
+        prev, heap = {}, [(0.0, st) for st in start]
         heapq.heapify(heap)
         while heap:
-            d, nd = heapq.heappop(heap)
-            if d > dist.get(nd, 1e18):
+            d, st = heapq.heappop(heap)
+            if d > dist.get(st, 1e18):
                 continue
+            nd, how = st
             if done(nd):
-                path = [nd]
+                path = [st]
                 while path[-1] in prev:
                     path.append(prev[path[-1]])
-                return path
+                return [x[0] for x in path]
             for nb, cost in self.neighbours(nd):
                 if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
                     continue
+                vertical = nd[0] != nb[0]
+                if nd[0] == "m1" and vertical and how == "v":
+                    continue              # Metal1 used only between a via and a contact: below M1.d
+                if nd[0] == nb[0] == "m1" and nd[2] == nb[2]:      # a jog: none of this net
+                    lv0 = min(nd[1], nb[1])                      # beside it (M1.b notch)
+                    mj = self.mine.get(net, (None, None, None, set()))[3]
+                    if (lv0, nd[2] - 1) in mj or (lv0, nd[2] + 1) in mj:
+                        continue
                 hard, soft = self._soft(nb, net)
                 if hard:
                     continue
@@ -597,15 +614,17 @@ class _PathFinder(_Negotiator):
                         continue
                     soft = soft | vs
                     if nd[0] == "m2":
-                        p1 = prev.get(nd)
-                        if p1 and p1[0] == "m2" and prev.get(p1, ("",))[0] == "m1" and \
-                                abs(level_y(p1[1]) - level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
+                        p1 = prev.get(st)
+                        p2 = prev.get(p1) if p1 else None
+                        if p1 and p1[0][0] == "m2" and p2 and p2[0][0] == "m1" and \
+                                abs(level_y(p1[0][1]) - level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
                             continue
+                s2 = (nb, "v" if vertical else "h")
                 nd2 = d + cost + self._cost(nb, soft)
-                if nd2 < dist.get(nb, 1e18) - 1e-12:
-                    dist[nb] = nd2
-                    prev[nb] = nd
-                    heapq.heappush(heap, (nd2, nb))
+                if nd2 < dist.get(s2, 1e18) - 1e-12:
+                    dist[s2] = nd2
+                    prev[s2] = st
+                    heapq.heappush(heap, (nd2, s2))
         return None
 
     def _take(self, net, path, extra=()):

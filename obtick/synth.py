@@ -117,7 +117,9 @@ class Netlist:
     area: float = None
     by_type: dict = field(default_factory=dict)
     mapped: list = field(default_factory=list)      # (register net, obtick cell type, instance)
+    flops: dict = field(default_factory=dict)       # instance -> pre-extraction flop cells
     sta: dict = field(default_factory=dict)
+    guarded: list = field(default_factory=list)     # registers the timing guard left to kit flops
 
 
 def _ports(jpath: Path, top: str):
@@ -142,10 +144,12 @@ def _netnames(mod):
     return {b: v[0] for b, v in names.items()}
 
 
-def _mapped(stem: Path, top: str):
+def _mapped(stem: Path, top: str, flops=None):
     """[(registers replaced, obtick cell type, instance)] from the extract matches in
     the Yosys log, the pre-extraction netlist (register names = their Q nets) and the
-    final netlist (cell types)."""
+    final netlist (cell types).  `flops`, if given, receives instance -> the
+    pre-extraction flop cells it replaced."""
+    flops = {} if flops is None else flops
     pre, log, final = Path(f"{stem}.pre.json"), Path(f"{stem}.yosys.log"), Path(f"{stem}.json")
     if not pre.exists():
         return []
@@ -157,11 +161,14 @@ def _mapped(stem: Path, top: str):
     for block in re.findall(r"Match #\d+: \(needle_\S+ in haystack_\S+\)\n(.*?)new cell: (\S+)",
                             log.read_text(), re.S):
         body, new = block
+        m = re.search(r"\$(\d+)$", new)
+        new = f"obt_x{m.group(1)}" if m else new      # renamed so in synth.tcl
         regs = []
         for hay in re.findall(r"^\s+\S+ -> (\S+)", body, re.M):
             c = cells.get(hay)
             if c and c["type"].startswith("$_") and "Q" in c["connections"] and "DFF" in c["type"]:
                 regs.append(names.get(c["connections"]["Q"][0], "?"))
+                flops.setdefault(new, []).append(hay)
         typ = fmod["cells"].get(new, {}).get("type", "?")
         out.append((", ".join(sorted(regs, key=_natural)), typ, new))
     return sorted(out, key=lambda r: (_natural(r[0]), r[1]))
@@ -171,7 +178,8 @@ def _natural(s):
     return [int(t) if t.isdigit() else t for t in re.split(r"(\d+)", s)]
 
 
-def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, mapfile=None) -> Netlist:
+def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, mapfile=None,
+                exclude=()) -> Netlist:
     kitlib = kit_liberty(corner)
     obtlib = obtick_liberty(corner)
     cells = available_cells(corner)
@@ -188,6 +196,10 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
     })
     for old in out.glob(f"{top}_{mode}.*"):
         old.unlink()              # nothing stale (e.g. a .pre.json of an earlier run) is read back
+    if exclude:
+        sel = out / f"{top}_{mode}.exclude.sel"
+        sel.write_text("".join(f"{top}/{c}\n" for c in sorted(exclude)))
+        env["OBT_EXCLUDE"] = str(sel)
     _run([kit.tool("yosys"), "-q", "-l", f"{stem}.yosys.log", "-c", str(SYNTH / "synth.tcl")],
          out / f"{top}_{mode}.yosys.out", env=env)
     n = Netlist(mode, Path(f"{stem}.v"), Path(f"{stem}.json"))
@@ -205,13 +217,13 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
         n.area = None if (any(t.startswith("obt_") for t in n.by_type) or "is unknown" in stat) \
             else (float(m.group(1)) if m else None)
     n.cells = sum(n.by_type.values())
-    n.mapped = _mapped(stem, top)
+    n.mapped = _mapped(stem, top, n.flops)
     return n
 
 
 # --------------------------------------------------------------------------- STA
 
-def sta(net: Netlist, top, clock, period, corner):
+def sta(net: Netlist, top, clock, period, corner, slack_below=None):
     libs = [str(kit_liberty(corner))]
     obtlib = obtick_liberty(corner)
     if any(t.startswith("obt_") for t in net.by_type):
@@ -220,7 +232,8 @@ def sta(net: Netlist, top, clock, period, corner):
         libs.append(str(obtlib))
     env = _env()
     env.update({"OBT_LIBS": " ".join(libs), "OBT_NETLIST": str(net.path), "OBT_TOP": top,
-                "OBT_CLOCK": clock, "OBT_PERIOD": f"{period:g}"})
+                "OBT_CLOCK": clock, "OBT_PERIOD": f"{period:g}",
+                "OBT_SLACK_BELOW": "" if slack_below is None else f"{slack_below:.5f}"})
     log = net.path.with_suffix(f".sta_{corner}.log")
     text = _run([kit.tool("sta"), "-no_splash", "-exit", str(SYNTH / "sta.tcl")], log, env=env)
     res = {"log": log}
@@ -233,6 +246,8 @@ def sta(net: Netlist, top, clock, period, corner):
     res["pulse"] = min(pw) if pw else None
     if re.search(r"^(Error|\[ERROR)", text, re.M):
         raise SynthError(f"OpenSTA reported an error (see {log})")
+    below = text.split("obtick: paths below", 1)
+    res["on_paths_below"] = set(re.findall(r"\b(obt_x\d+)/", below[1])) if len(below) == 2 else set()
     return res
 
 
@@ -429,12 +444,12 @@ class Result:
 
 
 def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clock=None, reset=None,
-        mapfile=None, check=True, formal=True, cycles=None, seed=1, hold=80, out=None):
+        mapfile=None, check=True, formal=True, cycles=None, seed=1, hold=80, out=None, guard=True):
     design = [Path(d) for d in (design if isinstance(design, (list, tuple)) else [design])]
     for d in design:
         if not d.exists():
             raise SynthError(f"design file not found: {d}")
-    top = top or design[0].stem
+    top = top or guess_top(design)
     corners.get(corner)
     outdir = Path(out) if out else OUT / top
     outdir.mkdir(parents=True, exist_ok=True)
@@ -449,6 +464,9 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
         futs = {m: ex.submit(sta, n, top, clock, period, corner) for m, n in nets.items()}
         for m, f in futs.items():
             nets[m].sta = f.result()
+    if compare and guard:
+        nets["obtick"] = timing_guard(nets["kit"], nets["obtick"], design, top, corner, outdir, period, mapfile,
+                                      clock)
     checks = []
     if compare and check:
         gold = sim_model(nets["kit"], top, corner, f"{top}_kit", "kit")
@@ -463,6 +481,50 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
         if formal:
             checks.append(formal_check(top, gold, gate, outdir))
     return Result(top, corner, period, clock, nets.get("kit"), nets["obtick"], checks)
+
+
+def guess_top(design):
+    """The module named like the first file, else the one module no other module instantiates."""
+    text = "\n".join(Path(d).read_text() for d in design)
+    text = re.sub(r"//.*|/\*.*?\*/", "", text, flags=re.S)
+    mods = re.findall(r"^\s*module\s+(\w+)", text, re.M)
+    if design[0].stem in mods:
+        return design[0].stem
+    used = {m for m in mods if re.search(rf"^\s*{m}\s+(#\s*\(.*?\)\s*)?\w+\s*\(", text, re.M | re.S)}
+    tops = [m for m in mods if m not in used]
+    if len(tops) != 1:
+        raise SynthError(f"cannot tell the top module among {mods}: give --top")
+    return tops[0]
+
+
+GUARD_ROUNDS = 20
+
+
+def timing_guard(kit_net, obt, design, top, corner, outdir, period, mapfile, clock):
+    """Keep the worst setup slack no worse than the shipped-only netlist's.
+
+    While the mapped netlist's worst slack is below the kit one's, every
+    obtick instance on a path (data or expanded clock path) whose slack is
+    below the kit's worst slack is undone: its registers are excluded from the
+    pass and the design is synthesized again.  If no obtick instance is on
+    those paths, every match is undone, which is the shipped-only flow; so the
+    loop ends with a netlist no slower than the shipped-only one."""
+    ks = kit_net.sta.get("slack")
+    excluded, guarded = set(), []
+    for _ in range(GUARD_ROUNDS):
+        os_ = obt.sta.get("slack")
+        if ks is None or os_ is None or os_ >= ks - 1e-9 or not obt.flops:
+            break
+        res = sta(obt, top, clock, period, corner, slack_below=ks - 5e-5)
+        culprits = res["on_paths_below"] & set(obt.flops) or set(obt.flops)
+        for net, typ, inst in obt.mapped:
+            if inst in culprits:
+                guarded.append((net, typ))
+                excluded.update(obt.flops[inst])
+        obt = yosys_synth(design, top, "obtick", corner, outdir, period, mapfile, exclude=excluded)
+        obt.sta = sta(obt, top, clock, period, corner)
+    obt.guarded = guarded
+    return obt
 
 
 def default_cycles(ports, outs):
@@ -521,6 +583,9 @@ def table(res: Result) -> str:
             lines.append(f"    {typ}: {', '.join(nets)}")
     else:
         lines.append("  mapped registers: none")
+    if o.guarded:
+        lines.append(f"  left to kit flops by the timing guard ({len(o.guarded)}): "
+                     + ", ".join(f"{{{n}}} ({t})" for n, t in o.guarded))
     for c in res.checks:
         lines.append(f"  equivalence {c.name}: {'PASS' if c.ok else 'FAIL'} ({c.detail})")
     verdict = verdicts(res)
@@ -564,6 +629,8 @@ def add(sub):
                    "and check equivalence")
     p.add_argument("--no-formal", action="store_true", help="skip the formal equivalence check")
     p.add_argument("--cycles", type=int, help="simulation cycles of the Icarus comparison")
+    p.add_argument("--no-guard", action="store_true", help="keep every match even where it makes the worst "
+                   "slack worse (default: undo those, see timing_guard)")
     p.add_argument("--map", help=argparse_suppress(), default=None)
     p.set_defaults(func=_main)
 
@@ -575,7 +642,7 @@ def argparse_suppress():
 
 def _main(a):
     res = run(a.design, top=a.top, corner=a.corner, period=a.period, compare=a.compare, clock=a.clock,
-              reset=a.reset, mapfile=a.map, formal=not a.no_formal, cycles=a.cycles)
+              reset=a.reset, mapfile=a.map, formal=not a.no_formal, cycles=a.cycles, guard=not a.no_guard)
     print(table(res))
     v = verdicts(res)
     return 0 if all(v.values()) else 1

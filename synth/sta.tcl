@@ -8,8 +8,13 @@
 #    generated clock `-divide_by 2` whose source is that register's clock pin
 #    (ripple stages, toggle flops and 2/3-cell outputs clocking the next
 #    stage; divide by 2 is the fastest any of them runs);
-#  - other inputs and all outputs: 0 ns delay to `clk`, 0.1 ns input
-#    transition, 5 fF output load.
+#  - other inputs: 0 ns delay to `clk`, 0.1 ns transition;
+#  - each output: 0 ns delay to the clock(s) of the registers that launch it
+#    (its own clock domain: a divided clock output is timed in its divided
+#    domain, not against the master), to `clk` if only inputs reach it;
+#    5 fF load.
+# With OBT_SLACK_BELOW set, also lists every path whose slack is below it,
+# clock paths expanded (the driver reads which obtick instances are on them).
 foreach lib $env(OBT_LIBS) { read_liberty $lib }
 read_verilog $env(OBT_NETLIST)
 link_design $env(OBT_TOP)
@@ -66,6 +71,22 @@ while {[llength $queue]} {
         }
     }
 }
+# Register instance -> the clock at its clock pin (found by the same walk).
+set regclock {}
+set queue [list [list [get_nets $env(OBT_CLOCK)] clk]]
+foreach c [all_clocks] {
+    if {[get_name $c] ne "clk"} {
+        foreach src [get_property $c sources] {
+            lappend queue [list [get_nets -of_objects $src] [get_name $c]]
+        }
+    }
+}
+foreach item $queue {
+    lassign $item net cname
+    foreach cp [clock_loads $net 4] {
+        dict set regclock [get_full_name [get_cells -of_objects $cp]] $cname
+    }
+}
 puts "obtick: generated clocks $ngen"
 
 set ins {}
@@ -74,7 +95,34 @@ if {[llength $ins]} {
     set_input_delay 0 -clock clk $ins
     set_input_transition 0.1 $ins
 }
-set_output_delay 0 -clock clk [all_outputs]
+# Registers driving a net, through combinational cells.
+proc launch_regs {net depth} {
+    global regouts
+    set found {}
+    foreach d [get_pins -of_objects $net] {
+        if {[get_property $d direction] ne "output"} { continue }
+        set inst [get_cells -of_objects $d]
+        set iname [get_full_name $inst]
+        if {[dict exists $regouts $iname]} {
+            lappend found $iname
+        } elseif {$depth > 0} {
+            foreach i [get_pins -of_objects $inst] {
+                if {[get_property $i direction] eq "input"} {
+                    lappend found {*}[launch_regs [get_nets -of_objects $i] [expr {$depth - 1}]]
+                }
+            }
+        }
+    }
+    return $found
+}
+foreach o [all_outputs] {
+    set clks {}
+    foreach inst [launch_regs [get_nets [get_full_name $o]] 12] {
+        if {[dict exists $regclock $inst]} { dict set clks [dict get $regclock $inst] 1 }
+    }
+    if {![dict size $clks]} { dict set clks clk 1 }
+    foreach c [dict keys $clks] { set_output_delay 0 -clock [get_clocks $c] -add_delay $o }
+}
 set_load 0.005 [all_outputs]
 set_propagated_clock [all_clocks]
 
@@ -82,3 +130,8 @@ puts "obtick: worst slack max [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "obtick: worst slack min [sta::format_time [sta::worst_slack_cmd min] 4]"
 report_checks -path_delay max -digits 3 -fields {slew cap}
 report_check_types -min_pulse_width -min_period -digits 3
+if {[info exists env(OBT_SLACK_BELOW)] && $env(OBT_SLACK_BELOW) ne ""} {
+    puts "obtick: paths below $env(OBT_SLACK_BELOW)"
+    report_checks -path_delay max -slack_max $env(OBT_SLACK_BELOW) -group_path_count 100000 \
+        -endpoint_path_count 1 -format full_clock_expanded -digits 4
+}

@@ -14,6 +14,8 @@
 #   OBT_FAMILIES  pattern families to use (patterns/<family>.v), space separated
 #   OBT_MAP       techmap file for the recognised patterns (default obtick_map.v)
 #   OBT_ABC_D     clock period in ps handed to abc -D (same in both modes)
+#   OBT_EXCLUDE   optional Yosys selection file (module/cell lines) of registers
+#                 the pass must leave alone
 yosys -import
 
 set here [file dirname [file normalize [info script]]]
@@ -68,11 +70,30 @@ if {$mode eq "obtick"} {
         # The netlist before extraction names the registers that the
         # matches (listed in the log) replace, for the report.
         write_json $out.pre.json
-        extract -wire_attr init -cell_attr keep {*}$maps
+        # Registers the driver excludes (timing guard: their cell would make
+        # the worst slack worse) carry obt_skip, which no needle has.
+        if {[info exists ::env(OBT_EXCLUDE)] && $::env(OBT_EXCLUDE) ne ""} {
+            select -read $::env(OBT_EXCLUDE)
+            setattr -set obt_skip 1
+            select -clear
+        }
+        extract -wire_attr init -cell_attr keep -cell_attr obt_skip {*}$maps
         techmap -map $map
         opt_clean
         # every match must have become an obtick cell
         select -assert-none t:obtx_*
+        # Public instance names obt_x<N> (N from $extract$...$N, see the log),
+        # so that STA reports name the matches.
+        tee -q -o $out.obtcells.txt select -list t:obt_*
+        set fh [open $out.obtcells.txt]
+        set found [split [string trim [read $fh]] "\n"]
+        close $fh
+        yosys cd $top
+        foreach line $found {
+            set name [lindex [split $line /] end]
+            if {[regexp {^\$extract\$.*\$(\d+)$} $name -> id]} { yosys rename $name obt_x$id }
+        }
+        yosys cd ..
     }
 }
 

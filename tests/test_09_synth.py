@@ -77,7 +77,7 @@ def test_toggle_flops_recognised_and_equal(tmp_path):
     if not fams:
         pytest.skip("no toggle cell in the library")
     res = S.run(write(tmp_path, "toggles", TOGGLES.format(name="toggles")), top="toggles",
-                out=tmp_path / "out", cycles=3000)
+                out=tmp_path / "out", cycles=3000, guard=False)
     got = {net: typ for net, typ, _ in res.obt.mapped}
     want = {r: S.FAMILIES[f] for r, f in EXPECT.items() if f in fams}
     # registers are named by their Q net: the reg name or the output bit it drives
@@ -132,11 +132,48 @@ def test_every_pattern_maps_to_an_equal_netlist(tmp_path, family, module):
     shipped-only one (Icarus and formal): every line of obtick_map.v is checked."""
     need(family)
     res = S.run(ROOT / "synth" / "patterns" / f"{family}.v", top=module, clock="C", reset="",
-                out=tmp_path / "out", cycles=2000)
+                out=tmp_path / "out", cycles=2000, guard=False)
     assert [typ for _, typ, _ in res.obt.mapped] == [S.FAMILIES[family]], res.obt.mapped
     assert {c.name for c in res.checks} == {"icarus", "formal"}
     for c in res.checks:
         assert c.ok, (c.name, c.detail)
+
+
+# --------------------------------------------------------------------------- timing guard
+
+GUARD = """
+module guard_case (input clk, output [2:0] q, output qn);
+  reg a, b, c;
+  always @(posedge clk) a <= ~a;
+  always @(posedge a) b <= ~b;        // a divided-clock stage
+  always @(posedge clk) c <= ~c;      // Q and ~Q both timed against clk
+  assign q = {c, b, a};
+  assign qn = ~c;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_timing_guard(tmp_path, corner):
+    """Without the guard a match may slow the design down (the obtick CLK->Q can be
+    slower than the kit flop's); with it the worst slack is never below the
+    shipped-only one, every register it undoes is reported, and the netlist stays equal."""
+    need("div2", corner)
+    need_liberty(corner)
+    src = write(tmp_path, "guard_case", GUARD)
+    raw = S.run(src, top="guard_case", corner=corner, out=tmp_path / "raw", guard=False, formal=False,
+                cycles=2000)
+    res = S.run(src, top="guard_case", corner=corner, out=tmp_path / "guarded", cycles=2000)
+    ks = res.kit.sta["slack"]
+    assert res.obt.sta["slack"] >= ks - 1e-9
+    for c in res.checks:
+        assert c.ok, (c.name, c.detail)
+    if raw.obt.sta["slack"] < ks - 1e-9:
+        # the guard had something to undo: it undid it, and said so
+        assert res.obt.guarded
+        assert len(res.obt.mapped) < len(raw.obt.mapped)
+    else:
+        assert not res.obt.guarded and len(res.obt.mapped) == len(raw.obt.mapped)
 
 
 # --------------------------------------------------------------------------- wrong mapping is caught
@@ -162,7 +199,7 @@ def test_wrong_mapping_is_caught(tmp_path, family, module, old, new, case):
     reject."""
     need(family)
     bad = wrong_map(tmp_path, module, old, new)
-    res = S.run(CASES / f"{case}.v", top=case, mapfile=bad, out=tmp_path / "out", cycles=4000)
+    res = S.run(CASES / f"{case}.v", top=case, mapfile=bad, out=tmp_path / "out", cycles=4000, guard=False)
     assert res.obt.mapped, "the wrong map must have been applied"
     by = {c.name: c for c in res.checks}
     assert not by["icarus"].ok and "MISMATCH" in by["icarus"].detail, by["icarus"].detail

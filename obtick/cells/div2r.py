@@ -1,13 +1,37 @@
-"""PROVISIONAL obt_div2r_1 (rows not placed yet)."""
+"""obt_div2r_<drive>: static divide-by-2 with an asynchronous active-low reset (RESET_B).
+
+The obt_div2 master-slave pair with its two latch feedback inverters turned into NAND2 gates
+with RESET_B (MB = !(MN & RESET_B), SB = !(SN & RESET_B)), and Q = !SB.  RESET_B low forces MB
+and SB high at once: Q is low whatever CLK does; the slave keeper then holds SN low and the
+master keeper MN low, and the slave (when CLK is high) copies !MB = 0, so both latches agree.
+After the release nothing moves until the next rising CLK edge, which sets Q (no glitch when
+RESET_B rises in either clock phase).  Forcing only one latch would not do: with CLK high at
+the release Q would rise at once.
+"""
 from ..celldef import CellDef
 
 
+def _out(drive, supply):
+    s = supply
+    for k in range(2 * drive):
+        s += " [SB] " + ("Q" if k % 2 == 0 else supply)
+    return s
+
+
 def div2r(drive: int = 1) -> CellDef:
-    p = "VDD [CLK] CKB | VDD [CLK] m2 | m2 [SN] MN | VDD [CKB] m1 | m1 [MB] MN | VDD [MN] MB | VDD [RESET_B] MB | VDD [CKB] s1 | s1 [MB] SN | VDD [SB] s2 | s2 [CLK] SN | VDD [SN] SB | VDD [RESET_B] SB | VDD [SB] Q | VDD [SB] Q"
-    n = "VSS [CLK] CKB | VSS [CKB] m3 | m3 [SN] MN | VSS [CLK] m4 | m4 [MB] MN | rm [MN] MB | VSS [RESET_B] rm | VSS [CLK] s3 | s3 [MB] SN | VSS [SB] s4 | s4 [CKB] SN | rs [SN] SB | VSS [RESET_B] rs | VSS [SB] Q | VSS [SB] Q"
-    return CellDef(name=f"obt_div2r_{drive}", p_row=p, n_row=n, pins={'Q': 'output', 'CLK': 'input', 'RESET_B': 'input'},
-                   cdl=f"obt_div2r_{drive}.cdl", verilog="div2r.v.j2", doc="static divide-by-2 with async active-low reset, Q toggles on rising CLK",
-                   params={"drive": drive})
+    # Column order found with tools/place_search.py (block search, the two NAND2 side by side
+    # so that RESET_B stays local); the router needs its negotiated mode for this density.
+    p = (f"CKB [CLK] {_out(drive, 'VDD')} [CLK] sp1 [SB] SN [CKB] sp2 [MB] VDD [CKB] mp1 [MB] MN "
+         "[CLK] mp2 [SN] VDD | VDD [SN] SB [RESET_B] VDD [MN] MB [RESET_B] VDD")
+    n = (f"CKB [CLK] {_out(drive, 'VSS')} [CKB] sn1 [SB] SN [MB] sn2 [CLK] VSS [CKB] mn1 [SN] MN "
+         "[CLK] mn2 [MB] VSS | SB [SN] rs [RESET_B] VSS [MN] rm [RESET_B] MB")
+    return CellDef(
+        name=f"obt_div2r_{drive}", p_row=p, n_row=n,
+        pins={"Q": "output", "CLK": "input", "RESET_B": "input"},
+        cdl=f"obt_div2r_{drive}.cdl", verilog="div2r.v.j2",
+        doc="static divide-by-2 with async active-low reset, Q toggles on rising CLK",
+        params={"drive": drive, "route": {"greedy_tries": 0, "tries": 50, "rounds": 60}},
+    )
 
 
 CELLS = [div2r(1)]

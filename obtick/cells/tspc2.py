@@ -15,6 +15,10 @@ CLK edge after the release sets Q.
 from ..celldef import CellDef
 
 FMIN_HZ = 1e6
+# router settings (negotiated mode) that route each row order; found with the rows
+ROUTE = {"obt_tspc2_1": {"greedy_tries": 0, "tries": 50, "seed": 1},
+         "obt_tspc2_2": {"greedy_tries": 0, "tries": 50, "seed": 1},
+         "obt_tspc2r_1": {"greedy_tries": 0, "tries": 50, "seed": 2}}
 
 
 def _fingers(drive):
@@ -37,7 +41,7 @@ def tspc2(drive: int) -> CellDef:
         cdl=f"obt_tspc2_{drive}.cdl", verilog="div2.v.j2",
         doc="TSPC (dynamic) divide-by-2, Q toggles on rising CLK; "
             f"needs CLK above {FMIN_HZ / 1e6:g} MHz",
-        params={"drive": drive, "fmin_hz": FMIN_HZ},
+        params={"drive": drive, "fmin_hz": FMIN_HZ, "route": ROUTE.get(f"obt_tspc2_{drive}", {})},
     )
 
 
@@ -51,7 +55,7 @@ def tspc2r(drive: int) -> CellDef:
         cdl=f"obt_tspc2r_{drive}.cdl", verilog="div2r.v.j2",
         doc="TSPC (dynamic) divide-by-2 with async active-low reset, Q toggles on rising CLK; "
             f"needs CLK above {FMIN_HZ / 1e6:g} MHz",
-        params={"drive": drive, "fmin_hz": FMIN_HZ},
+        params={"drive": drive, "fmin_hz": FMIN_HZ, "route": ROUTE.get(f"obt_tspc2r_{drive}", {})},
     )
 
 

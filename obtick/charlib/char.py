@@ -236,16 +236,22 @@ class Run:
             tran.add(i)
         self.decks_run += 1
         res = session.run("leak_tran", tran.text())
-        dc = {}
-        for k, i in enumerate(insts):          # one operating point per state, each from its own start
+        dc, first = {}, {}
+        vdd = self.vdd()
+        for k, i in enumerate(insts):          # one operating point per distinct state, from its own start
+            i.k = k
+            key = (i.cell, tuple(sorted(self._levels(i, len(i.tag["times"]) - 1).items())),
+                   tuple(res[f"v({i.node(o)})"][-1] > vdd / 2 for o in i.loads))
+            if key in first:
+                dc[k] = first[key]
+                continue
             pre = (f"v(x{k}.", f"v(n{k}_")
             op = Deck(self.c, self.nets, tstop=0, analysis="op")
             op.nodeset = {_renum(name[2:-1], k, 0): float(v[-1]) for name, v in res.items() if name.startswith(pre)}
             op.add(i)                          # renumbers the instance to 0 for this deck
             self.decks_run += 1
-            dc[k] = session.run(f"leak_op_{k:03d}", op.text())
+            dc[k] = first[key] = session.run(f"leak_op_{k:03d}", op.text())
             i.k = k
-        vdd = self.vdd()
         for i in insts:
             state = self._levels(i, len(i.tag["times"]) - 1)
             for o in i.loads:

@@ -10,30 +10,30 @@
 MN0 CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 MP0 CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 * master latch, transparent while CLK is low: clocked inverter SN -> MN
-MP1 m2 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP2 MN SN m2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP1 m2 SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP2 MN CLK m2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MN1 m3 CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 MN2 MN SN m3 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * master keeper, on while CLK is high: clocked inverter MB -> MN
 MP3 m1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MP4 MN MB m1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN3 m4 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN4 MN MB m4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN3 m4 MB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN4 MN CLK m4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * master feedback NAND2 MB = !(MN & RESET_B)
 MP5 MB MN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MPR1 MB RESET_B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN5 MB MN rm VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNR1 rm RESET_B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN5 rm MN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MNR1 MB RESET_B rm VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * slave latch, transparent while CLK is high: clocked inverter MB -> SN
-MP6 s1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP7 SN MB s1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP6 s1 MB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP7 SN CKB s1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MN6 s3 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 MN7 SN MB s3 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * slave keeper, on while CLK is low: clocked inverter SB -> SN
-MP8 s2 SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP9 SN CLK s2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN8 s4 SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN9 SN CKB s4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP8 s2 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP9 SN SB s2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN8 s4 CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN9 SN SB s4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * slave feedback NAND2 SB = !(SN & RESET_B)
 MP10 SB SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MPR2 SB RESET_B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
