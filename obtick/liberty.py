@@ -149,8 +149,8 @@ def cell_model(cdef, data, axes, cell_area):
     ff = [{"names": ",".join(names), "attrs": dict(attrs)} for names, attrs in fam.ff]
     comments = [fam.comment.format(H=families.H, **cdef.params)] if fam.comment else []
     for p, last in sorted(data["max_slew"].items()):
-        comments.append(f"{p} slews above {sl[last]:g} ns make the output glitch: max_transition of {p} is "
-                        f"{sl[last]:g} ns, table rows above it are extrapolated from the two below")
+        comments.append(f"{p} slews above {sl[last]:g} ns make the output glitch or miss an edge: max_transition "
+                        f"of {p} is {sl[last]:g} ns; table rows above it are extrapolated from the two below")
     return {"name": cdef.name, "area": cell_area, "footprint": fam.footprint,
             "leakage": float(np.mean([v for _, v in states])) if states else float("nan"),
             "leakage_states": states, "ff": ff, "pins": pins,

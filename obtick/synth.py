@@ -287,11 +287,14 @@ def testbench(top, ports, gold, gate, clock, reset, active_low, data, outs, cycl
     """Cycle-by-cycle comparison of two models of `top` (module names gold/gate).
 
     Stimulus, in order: reset (if any) for 4 cycles; every value of the data
-    inputs held `hold` cycles (when they are 12 bits or fewer, else random
-    values); random data every cycle; random data held 1..40 cycles; async
-    reset pulses at random points inside a cycle.  Outputs are compared at the
-    falling edge and just before the rising edge of every cycle; any X or Z
-    in either model after the first reset (from cycle 0 without reset) fails.
+    inputs held `hold` cycles (when they are 12 bits or fewer); then the rest
+    of `cycles` in three equal parts: random data every cycle, random data
+    held 1..40 cycles, random data held 50..3000 cycles each followed by a
+    2-cycle reset pulse (asserted between clock edges, asynchronously).  Data
+    change 3 time units before the rising edge.  Outputs are compared 3 units
+    after the rising edge and 4 units after the falling edge of every cycle
+    (from the first reset release on, or from cycle 0 without reset); any X or
+    Z in either model fails.
     """
     rnd = random.Random(seed)
     w = {n: ports[n][1] for n in ports}

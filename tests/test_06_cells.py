@@ -407,3 +407,87 @@ def test_dm23_lvs_catches_modin_and_clk_swapped(tmp_path):
         runs[tag] = lvs.run(out / f"{name}.gds", out / f"{name}.cdl", name, out / "lvs")
     assert runs["fresh"]["match"], "the undamaged cell must pass LVS (control)"
     assert not runs["swapped"]["match"], "LVS passed with MODIN and CLK swapped"
+
+
+# --------------------------------------------------------------------------- Verilog models
+
+def _icarus(tmp_path, models, tb):
+    import subprocess
+    from obtick import kit
+    from obtick.views import verilog
+    files = []
+    for n in models:
+        f = tmp_path / f"{n}.v"
+        f.write_text(verilog.render(cells.get(n)))
+        files.append(str(f))
+    (tmp_path / "tb.v").write_text(tb)
+    exe = tmp_path / "tb.vvp"
+    p = subprocess.run([kit.tool("iverilog"), "-o", str(exe), str(tmp_path / "tb.v"), *files],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    p = subprocess.run([kit.tool("vvp"), "-n", str(exe)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    return p.stdout
+
+
+def test_dm23_verilog_chain_gives_every_ratio(tmp_path):
+    tb = """`timescale 1ns/1ps
+module tb;
+  reg clk = 0; reg [3:0] p = 0;
+  wire [4:0] c; wire [3:0] m;
+  assign c[0] = clk;
+  genvar k;
+  generate for (k = 0; k < 4; k = k + 1) begin : g
+    obt_dm23_1 u (.FOUT(c[k+1]), .MODOUT(m[k]), .CLK(c[k]), .MODIN(k == 3 ? 1'b1 : m[k+1]), .P(p[k]));
+  end endgenerate
+  always #0.5 clk = ~clk;
+  integer n = 0, last = -1, r;
+  always @(posedge clk) n = n + 1;
+  always @(posedge c[4]) begin if (last >= 0) $display("R %0d %0d", p, n - last); last = n; end
+  initial begin
+    for (r = 0; r < 16; r = r + 1) begin p = r; last = -1; #(4 * 32); end
+    $finish;
+  end
+endmodule
+"""
+    out = _icarus(tmp_path, ["obt_dm23_1"], tb)
+    seen = {}
+    for line in out.splitlines():
+        if line.startswith("R "):
+            _, p, per = line.split()
+            seen.setdefault(int(p), []).append(int(per))
+    for p in range(16):
+        assert seen.get(p) and seen[p][-1] == 16 + p, f"P={p}: periods {seen.get(p)}"
+
+
+def test_reset_enable_and_dm45_verilog_models(tmp_path):
+    tb = """`timescale 1ns/1ps
+module tb;
+  reg clk = 0, rb = 0, en = 1, mode = 0;
+  wire qr, qe, q45, qt;
+  obt_div2r_1 a (.Q(qr), .CLK(clk), .RESET_B(rb));
+  obt_tspc2r_1 t (.Q(qt), .CLK(clk), .RESET_B(rb));
+  obt_div2en_1 b (.Q(qe), .CLK(clk), .EN(en));
+  obt_dm45_1 c (.Q(q45), .CLK(clk), .MODE(mode));
+  always #0.5 clk = ~clk;
+  integer n = 0, last = -1;
+  always @(posedge clk) n = n + 1;
+  always @(posedge q45) begin if (last >= 0) $display("P %0d %0d", mode, n - last); last = n; end
+  initial begin
+    #3.2 $display("RESET %b %b", qr, qt);
+    rb = 1; #0.1 $display("RELEASE %b %b", qr, qt);
+    #1.0 $display("EDGE1 %b %b", qr, qt);
+    #1.0 $display("EDGE2 %b %b", qr, qt);
+    en = 0; #0.3 $display("HOLD0 %b", qe); #5 $display("HOLD1 %b", qe);
+    en = 1; #1 $display("RUN %b", qe);
+    #30 mode = 1; #40 $finish;
+  end
+endmodule
+"""
+    out = _icarus(tmp_path, ["obt_div2r_1", "obt_tspc2r_1", "obt_div2en_1", "obt_dm45_1"], tb)
+    lines = dict(l.split(" ", 1) for l in out.splitlines() if not l.startswith("P "))
+    assert lines["RESET"] == "0 0" and lines["RELEASE"] == "0 0"
+    assert lines["EDGE1"] == "1 1" and lines["EDGE2"] == "0 0"
+    assert lines["HOLD0"] == lines["HOLD1"] and lines["RUN"] != lines["HOLD1"]
+    per = [tuple(map(int, l.split()[1:])) for l in out.splitlines() if l.startswith("P ")]
+    assert (0, 4) in per and (1, 5) in per and per[-1] == (1, 5), per

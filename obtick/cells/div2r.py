@@ -21,16 +21,16 @@ def _out(drive, supply):
 def div2r(drive: int = 1) -> CellDef:
     # Column order found with tools/place_search.py (block search, the two NAND2 side by side
     # so that RESET_B stays local); the router needs its negotiated mode for this density.
-    p = (f"CKB [CLK] {_out(drive, 'VDD')} [CLK] sp1 [SB] SN [CKB] sp2 [MB] VDD [CKB] mp1 [MB] MN "
-         "[CLK] mp2 [SN] VDD | VDD [SN] SB [RESET_B] VDD [MN] MB [RESET_B] VDD")
-    n = (f"CKB [CLK] {_out(drive, 'VSS')} [CKB] sn1 [SB] SN [MB] sn2 [CLK] VSS [CKB] mn1 [SN] MN "
-         "[CLK] mn2 [MB] VSS | SB [SN] rs [RESET_B] VSS [MN] rm [RESET_B] MB")
+    p = (f"CKB [CLK] {_out(drive, 'VDD')} [MB] sp1 [CKB] SN [CLK] sp2 [SB] VDD [CKB] mp1 [MB] MN "
+         "[CLK] mp2 [SN] VDD | VDD [RESET_B] SB [SN] VDD [MN] MB [RESET_B] VDD")
+    n = (f"CKB [CLK] {_out(drive, 'VSS')} [SB] sn1 [CKB] SN [CLK] sn2 [MB] VSS [CKB] mn1 [SN] MN "
+         "[CLK] mn2 [MB] VSS | SB [RESET_B] rs [SN] VSS [MN] rm [RESET_B] MB")
     return CellDef(
         name=f"obt_div2r_{drive}", p_row=p, n_row=n,
         pins={"Q": "output", "CLK": "input", "RESET_B": "input"},
         cdl=f"obt_div2r_{drive}.cdl", verilog="div2r.v.j2",
         doc="static divide-by-2 with async active-low reset, Q toggles on rising CLK",
-        params={"drive": drive, "route": {"greedy_tries": 0, "tries": 50, "rounds": 60}},
+        params={"drive": drive, "route": {"greedy_tries": 0, "tries": 50, "seed": 1}},
     )
 
 

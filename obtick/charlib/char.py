@@ -123,15 +123,19 @@ class Run:
             if "arc" in inst.tag:
                 key = (inst.tag["cell"], self.fam[inst.tag["cell"]].arcs[inst.tag["arc"]].related)
                 last = self.max_slew.get(key, len(self.axes["slew"]) - 1)
-                if m.get("glitch"):
+                arc = self.fam[inst.tag["cell"]].arcs[inst.tag["arc"]]
+                need = ["fall"] if arc.type == "clear" else ["rise"] if arc.type == "preset" else ["rise", "fall"]
+                if m.get("glitch") or not all(m[d] for d in need):
                     last = min(last, inst.tag["i"] - 1)
                     if last < 0:
-                        raise CharError(f"{key[0]}: the output glitches even at the fastest {key[1]} slew")
+                        raise CharError(f"{key[0]}: {arc.out} glitches or misses an edge even at the fastest "
+                                        f"{key[1]} slew ({self.axes['load'][inst.tag['j']]} pF)")
                 self.max_slew[key] = last
         return results
 
     def slew_ok(self, cell, pin, slew):
-        """False when `slew` is above the largest table slew at which `pin` works without a glitch."""
+        """False when `slew` is above the largest table slew at which `pin` works (no output glitch,
+        no missed output edge)."""
         i = self.max_slew.get((cell, pin))
         return i is None or slew <= self.axes["slew"][i] + 1e-12
 

@@ -77,11 +77,13 @@ def _train(n, **static):
     return (s0,) + tuple("CLK=1" if k % 2 == 0 else "CLK=0" for k in range(n))
 
 
-def _pulses(prefix=(), start=0):
-    """CLK high and low pulse sequences: two settling clock periods, the pulse, one more edge."""
+def _pulses(prefix=(), tail=0):
+    """CLK high and low pulse sequences: two settling clock periods, the pulse, one more edge, and `tail`
+    more clock periods (a state machine may show a corrupted state only some cycles later)."""
     p0 = prefix or ("CLK=0",)
-    high = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0 dt=pw", "CLK=1")
-    low = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0", "CLK=1 dt=pw", "CLK=0", "CLK=1")
+    more = ("CLK=0", "CLK=1") * tail
+    high = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0 dt=pw", "CLK=1") + more
+    low = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0", "CLK=1 dt=pw", "CLK=0", "CLK=1") + more
     n = len(p0)
     return Pulse("CLK", high=high, low=low, after={"high": n + 2, "low": n + 3})
 
@@ -151,7 +153,7 @@ FAMILIES["dm23"] = Family(
     functions={"FOUT": "T", "MODOUT": "M"},
     arcs=(Arc("CLK", "FOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2),
           Arc("CLK", "MODOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2)),
-    pulses=(_pulses(("CLK=0 MODIN=1 P=0",)),),
+    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=3),),
     checks=tuple(_toggle_checks("MODIN", {"P": 1}, variants=2) + _toggle_checks("P", {"MODIN": 1}, variants=3)),
 )
 FAMILIES["dm45"] = Family(
@@ -161,7 +163,7 @@ FAMILIES["dm45"] = Family(
         (("Q3", "Q3N"), {"clocked_on": "CLK", "next_state": "Q2"})),
     functions={"Q": "Q2"},
     arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(11, MODE=0), warm=4),),
-    pulses=(_pulses(("CLK=0 MODE=1",)),),
+    pulses=(_pulses(("CLK=0 MODE=1",), tail=5),),
     checks=tuple(_toggle_checks("MODE", {}, variants=5)),
 )
 FAMILIES["ckrx"] = Family(

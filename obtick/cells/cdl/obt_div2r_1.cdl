@@ -27,18 +27,18 @@ MNR1 MB RESET_B rm VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * slave latch, transparent while CLK is high: clocked inverter MB -> SN
 MP6 s1 MB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MP7 SN CKB s1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN6 s3 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN7 SN MB s3 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN6 s3 MB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN7 SN CLK s3 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * slave keeper, on while CLK is low: clocked inverter SB -> SN
-MP8 s2 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP9 SN SB s2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN8 s4 CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN9 SN SB s4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP8 s2 SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP9 SN CLK s2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN8 s4 SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN9 SN CKB s4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * slave feedback NAND2 SB = !(SN & RESET_B)
 MP10 SB SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MPR2 SB RESET_B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN10 SB SN rs VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNR2 rs RESET_B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN10 rs SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MNR2 SB RESET_B rs VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 * output inverter SB -> Q, 2 fingers (Q = !SB = SN)
 MNQ1 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 MPQ1 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
