@@ -65,4 +65,6 @@ def register(fn):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run through the package module so that sub-command modules register on the same object.
+    from obtick.cli import main as _main
+    sys.exit(_main())

@@ -83,7 +83,7 @@ class Inst:
 class Plan:
     insts: list = field(default_factory=list)
     cfg: list = field(default_factory=list)       # (net, "inst/pin") control bits
-    gen_clocks: list = field(default_factory=list)   # (name, inst, src pin, out pin, ratio)
+    gen_clocks: list = field(default_factory=list)   # (name, inst, src pin, out pin, ratio, master)
     monitors: list = field(default_factory=list)  # (clock net, clock name)
     ckout: list = field(default_factory=list)     # (net, clock name)
     dout: list = field(default_factory=list)      # (net, clock name)
@@ -142,7 +142,7 @@ def plan(cell_list=None):
                 continue
             if kind == "divider":
                 name = net
-                p.gen_clocks.append((name, i.name, i.clock_in, pin, DIVIDE_BY[family(i.cell)]))
+                p.gen_clocks.append((name, i.name, i.clock_in, pin, DIVIDE_BY[family(i.cell)], i.ck_clock))
             else:
                 name = i.ck_clock          # a buffer/receiver passes its clock through
             p.monitors.append((net, name))
@@ -262,10 +262,12 @@ def render_sdc(p):
          f"set clk_period {CLK_PERIOD}",
          f"set io_delay [expr $clk_period * {IO_PCT}]",
          "create_clock -name clk -period $clk_period [get_ports clk]",
-         "# divided clocks: one generated clock per divider clock output"]
-    for name, inst, src, out, ratio in p.gen_clocks:
+         "# divided clocks: one generated clock per divider clock output.  -master_clock is",
+         "# explicit: without it OpenSTA 3.1.0 never returns from the timing search when the",
+         "# source pin has a min_pulse_width arc (seen with the characterized obtick Liberty)."]
+    for name, inst, src, out, ratio, master in p.gen_clocks:
         L.append(f"create_generated_clock -name {name} -source [get_pins {inst}/{src}] "
-                 f"-divide_by {ratio} [get_pins {inst}/{out}]")
+                 f"-master_clock {master} -divide_by {ratio} [get_pins {inst}/{out}]")
     L.append("set_input_delay $io_delay -clock clk [get_ports {rst_n cfg_en cfg_si}]")
     for k, (_, clock) in enumerate(p.monitors):
         L.append(f"set_output_delay $io_delay -clock {clock} [get_ports {{mon[{k}]}}]")

@@ -172,13 +172,13 @@ def build(cdef):
         e = r("V1.a") / 2 + r("Vn.c1")                # via landings so that it leaves no notch
         rect(cell, "Metal2", xs[a] - e, level_y(t) - e, xs[b] + e, level_y(t) + e, net, log)
     for (_, t, i), net in rt.vias.items():
-        _via(cell, xs[i], level_y(t))
+        _via(cell, xs[i], level_y(t), log)
         if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
             _pad(cell, xs[i], level_y(t), net, log)     # Via1 landing on a supply strap
 
     # Pins: the Metal1 of each signal net in the channel
     for p in pins:
-        rs = shapes.get(p)
+        rs = [b for (layer, b, n) in log if layer == "Metal1" and n == p]   # every Metal1 of the pin net
         if not rs:
             raise RuntimeError(f"{cdef.name}: pin {p} has no Metal1 in the channel")
         for (x0, y0, x1, y1) in rs:
@@ -195,9 +195,9 @@ def _pad(cell, x, y, net=None, log=None):
     rect(cell, "Metal1", x - T.PAD_W / 2, y - T.PAD_H / 2, x + T.PAD_W / 2, y + T.PAD_H / 2, net, log)
 
 
-def _via(cell, x, y):
+def _via(cell, x, y, log=None):
     v = r("V1.a") / 2
-    rect(cell, "Via1", x - v, y - v, x + v, y + v)
+    rect(cell, "Via1", x - v, y - v, x + v, y + v, None, log)
 
 
 def _m1run(cell, xs, t, run, ends, shapes, log, jogs=()):

@@ -454,7 +454,7 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
             raise SynthError(f"design file not found: {d}")
     top = top or guess_top(design)
     corners.get(corner)
-    outdir = Path(out) if out else OUT / top
+    outdir = (Path(out) if out else OUT / top).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     modes = ["kit", "obtick"] if compare else ["obtick"]
     cell_models(outdir)           # written once here, before the parallel runs read it

@@ -191,6 +191,9 @@ def test_lvs_check_catches_a_swapped_connection(result):
     gds = flow.Run(WORK).final["gds"]
     r = lvs.run(gds, full, flow.TOP, neg / "lvs", deep=True)
     assert r["match"] is False, what
+    # and the mismatch is the damaged instance (meaningful even if the real LVS failed too)
+    mism = flow.lvs_mismatches(next((neg / "lvs").glob("*.lvsdb")), limit=10000)
+    assert any(victim.upper() in x.upper() and x.strip().startswith("instance") for x in mism), mism
 
 
 def test_sta_check_catches_missing_generated_clocks(result):

@@ -6,7 +6,10 @@ listed in FAMILIES so that the library order is stable.
 """
 import importlib
 
-FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "divbuf"]
+FAMILIES = ["div2", "div2r", "tspc2", "ckrx", "divbuf"]
+# Written but not yet delivered (the router does not yet find a route for them; see the
+# issue notes): div2en, dm23, dm45.  They join FAMILIES when they pass every gate.
+PENDING = ["div2en", "dm23", "dm45"]
 
 
 class UnknownCell(KeyError):

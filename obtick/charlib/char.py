@@ -487,19 +487,20 @@ def _moved(seq, pin, at, by):
 
 
 def same_behaviour(test, ref, t_from, act_test, act_ref):
-    """True when every output has the same edges after t_from as in ref, each no later than its
-    reference delay (from the latest active edge before it) times 1 + PUSHOUT."""
+    """True when every output has, after t_from, the same edges as in ref, each caused by the same input
+    edge (counted in act_*: the times of the edges that may cause output edges) and no later after it
+    than the reference delay times 1 + PUSHOUT."""
     for o in ref:
         a = [e for e in test[o] if e[0] >= t_from]
         b = [e for e in ref[o] if e[0] >= t_from]
         if [d for _, d in a] != [d for _, d in b]:
             return False
         for (ta, _), (tb, _) in zip(a, b):
-            ca = max([x for x in act_test if x <= ta], default=None)
-            cb = max([x for x in act_ref if x <= tb], default=None)
-            if ca is None or cb is None:
+            na = sum(1 for x in act_test if x <= ta)
+            nb = sum(1 for x in act_ref if x <= tb)
+            if na != nb or na == 0:
                 return False
-            if ta - ca > (tb - cb) * (1 + PUSHOUT):
+            if ta - act_test[na - 1] > (tb - act_ref[nb - 1]) * (1 + PUSHOUT):
                 return False
     return True
 

@@ -20,10 +20,12 @@ def macro(cdef, info):
                      "supply": False, "antenna": info["antenna"][name], "rects": rects, "m2": m2})
     for name, use in (("VDD", "POWER"), ("VSS", "GROUND")):
         rects = [b for (l, b, n) in metal if l == "Metal1" and n == name]
-        pins.append({"name": name, "direction": "INOUT", "use": use, "supply": True, "rects": rects})
+        m2 = [b for (l, b, n) in metal if l == "Metal2" and n == name]
+        pins.append({"name": name, "direction": "INOUT", "use": use, "supply": True, "rects": rects, "m2": m2})
     obs = []
-    for layer in ("Metal1", "Metal2"):
-        rects = [b for (l, b, n) in metal if l == layer and n not in cdef.pins and n not in ("VDD", "VSS")]
+    for layer in ("Metal1", "Via1", "Metal2"):
+        rects = [b for (l, b, n) in metal if l == layer and (layer == "Via1" or
+                                                               (n not in cdef.pins and n not in ("VDD", "VSS")))]
         if rects:
             obs.append((layer, rects))
     return {"name": cdef.name, "width": info["width"], "height": T.CELL_H, "pins": pins, "obs": obs}
