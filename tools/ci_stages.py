@@ -62,6 +62,9 @@ def main():
     for name, r in rows:
         print(f"| {name} | {r['s']:.0f} | {'ok' if r['ok'] else 'FAIL'}: {r['note']} |")
     print(f"| total | {total:.0f} | budget {BUDGET_S} s |")
+    for name, what in OPTIONAL_LATER:
+        if name not in ENABLED:
+            print(f"| {name} | - | not in CI yet ({what} does not pass yet; see the issue notes) |")
     passed = sum(r["passed"] for _, r in rows)
     failed = sum(r["failed"] for _, r in rows)
     over = total > BUDGET_S
