@@ -3,7 +3,7 @@
 # Outputs go to WORK (default ../build/flow), never under $FLOW_HOME.
 #   make -C flow                  whole flow, summary printed, rc!=0 on any failure
 #   make -C flow gen              regenerate the block Verilog and SDC from the cell list
-#   make -C flow NUM_CORES=2 WORK=/tmp/obtick_flow LIB_DIR=../lib
+#   make -C flow NUM_CORES=2 WORK=../build/flow_work LIB_DIR=../lib
 PY        ?= python3
 NUM_CORES ?=
 WORK      ?=

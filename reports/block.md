@@ -8,7 +8,7 @@ leaves out the cells' internal Metal2 and Via1. Nothing here passes yet.**
 
 ```
 make -C flow                  # = obtick flow run: ORFS, routing DRC, instance/pin check, kit DRC, kit LVS, STA typ+slow
-make -C flow NUM_CORES=2 WORK=/tmp/obtick_flow
+make -C flow NUM_CORES=2 WORK=../build/flow_work
 make -C flow gen              # regenerate tests/cases/obtick_block.v and flow/constraint.sdc from the cell list
 python3 -m pytest tests/test_08_flow.py
 ```
