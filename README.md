@@ -19,6 +19,20 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | cell | what it is |
 |---|---|
 | obt_div2_1, obt_div2_2, obt_div2_4 | fully static divide-by-2: master-slave clocked-inverter latches, each with a clocked-inverter keeper (holds with the clock stopped high or low), inverted feedback, output inverter of 2/4/8 fingers; Q toggles on every rising CLK edge |
+| obt_div2r_1 | obt_div2 with asynchronous active-low RESET_B (Q forced low) |
+| obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers (dynamic: each has a stated minimum clock in its data) |
+| obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock |
+| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
+
+All ten pass the kit DRC (alone and in the abutment array) and the kit LVS in CI.
+Written but not yet delivered (the router does not yet route them; listed in
+`obtick/cells/__init__.py` as PENDING): obt_div2en_1, obt_dm23_1, obt_dm45_1.
+
+Measured (reports/obt_div2_1.md, Magic RC extraction, load = input of sg13g2_inv_4, clock
+through sg13g2_buf_2): obt_div2_1 is 29.0 um2 (0.55x the kit sg13g2_dfrbp_1), uses
+30.2 fJ per cycle at 1 GHz at slow (0.52x), but reaches fclk,max 1.341 GHz at slow
+(mos_ss, 1.08 V, 125 C) against 1.614 GHz for the kit toggle flop, i.e. 0.83x: the
+speed target (1.5x) is **not** met yet.
 
 Where to find a cell: its definition (transistor rows and drive parameter) in
 `obtick/cells/<family>.py`, its hand-written schematic in `obtick/cells/cdl/<cell>.cdl`,
@@ -64,6 +78,31 @@ DRC lines list errors by kit rule name (e.g. `M1.b: 2`), counted from the report
 kit log (`Congratulations! Netlists match`), because `run_lvs.py` exits 0 on a mismatch.
 The command exits non-zero on any DRC item or LVS mismatch; results are also in
 `build/check/results.json`.
+
+## Measurements (`obtick static|fmax|energy|selfosc|sens|report`)
+
+Benches run ngspice with the kit models and `.spiceinit` on the Magic-extracted (R+C)
+netlist of each cell, and the kit `sg13g2_dfrbp_1` wired as a toggle flop (D = Q_N) goes
+through the same benches.  Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V,
+125 C), fast (mos_ff, 1.32 V, -40 C), from `obtick/corners.py`.
+
+Pass criterion for a correct divider, used everywhere: after settling, in every clock
+period the output crosses VDD/2 exactly as often as the Verilog model changes (for a
+divide-by-2: exactly once per clock period, no missing or extra toggles), every output half
+reaches >= 0.9 VDD or <= 0.1 VDD, and the output sampled at the end of each period equals the
+cell's Verilog model run in Icarus on the same clock edges.
+
+To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick report obt_div2_1`
+(about 20 minutes).  ngspice runs with one thread per process (`set num_threads=1`), because
+its spinning worker threads made parallel runs on 2 cores 50x slower.
+
+## Other views and flows (in progress)
+
+`obtick lib` (Liberty from our own ngspice runs; `lib/`), `make -C flow` / `obtick flow`
+(OpenROAD block with every cell, kit DRC/LVS on the merged GDS; `reports/block.md`) and
+`obtick synth DESIGN.v --compare` (Yosys mapping of toggle flops and 2/3 chains;
+`reports/synth.md`) exist with their tests (`tests/test_07..09`), but those tests do not pass
+yet, so CI lists them as "not in CI yet" rather than running them.
 
 ## CI
 
