@@ -141,10 +141,11 @@ def test_keepers_found_structurally(st):
     assert len(ks) == 2                       # master and slave latch
     assert all(len(idx) == 4 for _, _, idx in ks)
     latch = {x for x, _, _ in ks}
-    # the slave latch node drives the output inverter; its keeper's input is the node's inverse
+    # the slave latch node reaches the output through its inverse (SN -> SB -> Q);
+    # each keeper's input is its latch node's inverse
     g = keeper.parse(st.netlist, CELL)
     inv = keeper.inverters(g.devs)
-    assert any("Q" in inv.get(x, set()) for x in latch)
+    assert any("Q" in inv.get(y, set()) for x in latch for y in inv.get(x, set()))
     assert all(d in inv[x] for x, d, _ in ks)
 
 

@@ -155,6 +155,23 @@ Cq Q 0 5f
     return deck(["obt_dm45_1"], body, ["clk", "mode", "q"], 80.5e-9, 5e-12)
 
 
+def slow_deck(name, per, n=24):
+    """A dynamic divider alone at clock period `per`: obt_dm45_1 with MODE high (divide by 5),
+    obt_dm23_1 with MODIN and P high (divide by 3)."""
+    tr = min(per / 20, 50e-12)
+    clk = f"Vclk CLK 0 PULSE(0 {VDD} {per / 4} {tr} {tr} {per / 2 - tr} {per})\n"
+    if name == "obt_dm45_1":
+        body = clk + "X1 OUT CLK VDD VDD VSS obt_dm45_1\n"
+    else:
+        body = clk + "X1 OUT MO CLK VDD VDD VDD VSS obt_dm23_1\nCm MO 0 2f\n"
+    body += "Cq OUT 0 5f\n"
+    return deck([name], body, ["clk", "out"], (n + 0.25) * per, per / 200,
+                options=".option method=gear gmin=1e-15")
+
+
+SLOW_RATIO = {"obt_dm45_1": 5, "obt_dm23_1": 3}
+
+
 def ckrx_deck(freq, amp):
     per = 1 / freq
     body = f"""Vs S 0 SIN(0 {amp} {freq})
@@ -199,6 +216,9 @@ def sims(tmp_path_factory):
         d, ratio = chain_deck(bits)
         add(("chain", ratio), d)
     add("dm45", dm45_deck())
+    for name in SLOW_RATIO:
+        fmin = cells.get(name).params["fmin_hz"]
+        add(("slow", name, fmin), slow_deck(name, 1 / fmin))
     for f, a in ((1e9, 0.1), (1e8, 0.6)):
         add(("ckrx", f, a), ckrx_deck(f, a))
     for name, load in DIVBUF_LOAD.items():
@@ -355,6 +375,28 @@ def test_dm45_divides_by_4_then_by_5(sims):
     after = np.diff(out[out > switch + 12e-9]) / PER
     assert len(before) >= 5 and np.all(np.abs(before - 4) < 0.1), f"MODE low: {before}"
     assert len(after) >= 4 and np.all(np.abs(after - 5) < 0.1), f"MODE high: {after}"
+
+
+def divides_by(r, ratio, per):
+    """Problems (empty: the output period is `ratio` clock periods after the first cycle)."""
+    t = r["time"]
+    out = rises(t, r["v(out)"])
+    out = out[out > 2 * ratio * per]
+    if len(out) < 2:
+        return [f"{len(out)} output edges"]
+    p = np.diff(out) / per
+    bad = p[np.abs(p - ratio) > 0.1]
+    return [f"output periods {np.round(p, 2)} clocks"] if len(bad) else []
+
+
+@pytest.mark.parametrize("name", list(SLOW_RATIO))
+def test_dynamic_prescalers_divide_at_their_stated_minimum_clock(sims, name):
+    """obt_dm23_1 / obt_dm45_1 are built from TSPC flops: they must still divide at the stated
+    minimum clock.  (Far below it ngspice stops on a timestep error at the leaking nodes, so
+    the failing side is shown on the obt_tspc2 cells only.)"""
+    fmin = cells.get(name).params["fmin_hz"]
+    assert 0 < fmin <= 50e6
+    assert divides_by(sims[("slow", name, fmin)], SLOW_RATIO[name], 1 / fmin) == []
 
 
 @pytest.mark.parametrize("freq,amp", [(1e9, 0.1), (1e8, 0.6)])

@@ -395,3 +395,15 @@ def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rou
         print("  N:", n)
         return w, p, n
     return None
+
+
+def tspc_flop(k, d):
+    """A TSPC flop (input d, output QB<k> = !d after the rising CLK edge) as one block: the
+    obt_tspc2 core, stage 3 pull-up in 2 fingers, the stage-2 PMOS / stage-1 NMOS column after a
+    diffusion break."""
+    A, B, QB, u, c, e = f"A{k}", f"B{k}", f"QB{k}", f"u{k}", f"c{k}", f"e{k}"
+    out = []
+    for nrow in (f"{QB} [CLK] {c} [{B}] VSS [CLK] {e} [{A}] {B}", f"{B} [{A}] {e} [CLK] VSS [{B}] {c} [CLK] {QB}"):
+        out.append((f"{A} [CLK] {u} [{d}] VDD [{B}] {QB} [{B}] VDD | VDD [CLK] {B}", f"{nrow} | {A} [{d}] VSS"))
+        out.append((f"VDD [CLK] {B} | {A} [CLK] {u} [{d}] VDD [{B}] {QB} [{B}] VDD", f"{A} [{d}] VSS | {nrow}"))
+    return out

@@ -1,30 +1,44 @@
 """obt_div2_<drive>: fully static divide-by-2.
 
-Master latch (transparent while CLK is low) and slave latch (transparent while
-CLK is high), each a clocked inverter with a clocked-inverter keeper, so the
-state holds with the clock stopped in either phase.  The slave node SN is fed
-back to the master input (inverted feedback), Q = !SN through an output
-inverter of `2*drive` fingers so that the load does not slow the latch.
-Q toggles on every rising CLK edge.
+Master latch (transparent while CLK is low): a transmission gate from SB onto MN, the
+inverter MN -> MB, and a clocked-inverter keeper MB -> MN (on while CLK is high).
+Slave latch (transparent while CLK is high): a clocked inverter MB -> SN and a
+clocked-inverter keeper SB -> SN (on while CLK is low).  The inverter SN -> SB closes
+the toggle loop SB -> MN -> MB -> SN -> SB and drives the output inverter SB -> Q of
+`2*drive` fingers, so the load on Q stays out of the loop.  The clock inverter
+CLK -> CKB has 2 fingers.  Every node is driven, or held by a keeper, in both clock
+phases, so the state holds with the clock stopped high or low.  Q toggles on every
+rising CLK edge.
+
+Why this topology (schematic study at slow, mos_ss 1.08 V 125 C, load kit inv_4, clock
+through kit buf_2): with the template's 0.385/0.435 um devices a transmission-gate
+master fed by an inverter output beat the clocked-inverter master of the first version
+(extracted 1.53 vs 1.34 GHz).  A second SB-inverter finger (16 sites) gives 1.58 GHz but
+36 fJ per cycle at 1 GHz, above the energy target of 0.6x the kit flop (34.9 fJ).
+Clocked stacks keep the clock device at the supply (the clock device next to the
+output was slower).
 """
 from ..celldef import CellDef
 
 
 def _out(drive, supply):
-    """Output inverter: 2*drive fingers between two supply contacts."""
+    """Output inverter SB -> Q: 2*drive fingers between supply contacts."""
     s = supply
     for k in range(2 * drive):
-        s += " [SN] " + ("Q" if k % 2 == 0 else supply)
+        s += " [SB] " + ("Q" if k % 2 == 0 else supply)
     return s
 
 
 def div2(drive: int) -> CellDef:
-    # Column order found by the placement search (tools/placement notes in README):
-    # CK inverter | slave latch | SB inverter || master latch | output fingers | MB inverter
-    p = ("CKB [CLK] VDD [CKB] s1 [MB] SN [CLK] s2 [SB] VDD [SN] SB | "
-         "VDD [CKB] m1 [MB] MN [SN] m2 [CLK] " + _out(drive, "VDD") + " [MN] MB")
-    n = ("CKB [CLK] VSS [CLK] s3 [MB] SN [CKB] s4 [SB] VSS [SN] SB | "
-         "VSS [CKB] m3 [SN] MN [MB] m4 [CLK] " + _out(drive, "VSS") + " [MN] MB")
+    # Column order: one unbroken diffusion per row, found with a random Euler-path search
+    # over both rows (all clocked stacks with the clock device at the supply) that the
+    # channel router accepts.
+    # Q fingers | slave CI / slave keeper | SB inverter | master TG | master keeper |
+    # CK inverter (2 fingers) | MB inverter.  Routes for drive 1, 2 and 4.
+    p = (_out(drive, "VDD") + " [CKB] ps [MB] SN [SB] pj [CLK] VDD [SN] SB [CLK] MN [MB] pk [CKB] VDD"
+         " [CLK] CKB [CLK] VDD [MN] MB")
+    n = (_out(drive, "VSS") + " [CKB] nj [SB] SN [MB] ns [CLK] VSS [SN] SB [CKB] MN [MB] nk [CLK] VSS"
+         " [CLK] CKB [CLK] VSS [MN] MB")
     return CellDef(
         name=f"obt_div2_{drive}", p_row=p, n_row=n,
         pins={"Q": "output", "CLK": "input"},

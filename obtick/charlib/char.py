@@ -590,6 +590,7 @@ def assemble(run, arcs, leak, pulses, checks):
             tab = {k: [[None] * nl for _ in range(ns)] for k in
                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
             last = run.max_slew.get((c, arc.related), ns - 1)
+            j_cap = min(inst.tag["j"] for inst, _ in am)      # capacitance and passive power at the smallest load
             for inst, m in am:
                 i, j = inst.tag["i"], inst.tag["j"]
                 if i > last:                   # above the slew the cell works at: extrapolated below
@@ -606,7 +607,7 @@ def assemble(run, arcs, leak, pulses, checks):
                     tab[f"cell_{od}"][i][j] = _mean([e["delay"] for e in ev], f"{od} delay of {where}")
                     tab[f"{od}_transition"][i][j] = _mean([e["tran"] for e in ev], f"{od} transition of {where}")
                     tab[f"{od}_power"][i][j] = _mean([e["energy"] for e in ev], f"{od} energy of {where}")
-                if j == 0:
+                if j == j_cap:
                     for d in ("rise", "fall"):
                         cell["caps"].setdefault(arc.related, {"rise": {}, "fall": {}})[d][i] = \
                             _mean(m["cap"][d], f"{d} input charge of {c}.{arc.related}")

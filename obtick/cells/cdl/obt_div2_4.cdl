@@ -1,51 +1,55 @@
 * obt_div2_4: static master-slave divide-by-2, Q toggles on each rising CLK edge.
 * Hand-written schematic (the LVS reference).  NMOS 0.385 um, PMOS 0.435 um, L 0.13 um.
+* Master: transmission gate SB -> MN (on while CLK is low), inverter MN -> MB, clocked-inverter
+* keeper MB -> MN (on while CLK is high).  Slave: clocked inverter MB -> SN (on while CLK is
+* high), clocked-inverter keeper SB -> SN (on while CLK is low), inverter SN -> SB.
+* Clocked stacks have the clock device at the supply.  Q = !SB.
 .SUBCKT obt_div2_4 Q CLK VDD VSS
 *.PININFO CLK:I Q:O VDD:B VSS:B
-* clock inverter
-MN0 CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP0 CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* master latch, transparent while CLK is low: clocked inverter SN -> MN
-MP1 m2 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP2 MN SN m2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN1 m3 CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN2 MN SN m3 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* master keeper, on while CLK is high: clocked inverter MB -> MN
-MP3 m1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP4 MN MB m1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN3 m4 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN4 MN MB m4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* clock inverter CLK -> CKB, 2 fingers
+MN0A CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP0A CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN0B CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP0B CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+* master transmission gate SB -> MN, on while CLK is low
+MN1 MN CKB SB VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP1 MN CLK SB VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 * master inverter MN -> MB
-MN5 MB MN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP5 MB MN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* slave latch, transparent while CLK is high: clocked inverter MB -> SN
-MP6 s1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP7 SN MB s1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN6 s3 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN7 SN MB s3 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave keeper, on while CLK is low: clocked inverter SB -> SN
-MP8 s2 SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP9 SN CLK s2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN8 s4 SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN9 SN CKB s4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave feedback inverter SN -> SB
-MN10 SB SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP10 SB SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* output inverter SN -> Q, 8 fingers
-MNQ1 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ1 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ2 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ2 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ3 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ3 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ4 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ4 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ5 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ5 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ6 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ6 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ7 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ7 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ8 Q SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ8 Q SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN2 MB MN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP2 MB MN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+* master keeper, clocked inverter MB -> MN, on while CLK is high
+MP3 pk CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP4 MN MB pk VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN3 nk CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN4 MN MB nk VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* slave latch, clocked inverter MB -> SN, on while CLK is high
+MP5 ps CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP6 SN MB ps VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN5 ns CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN6 SN MB ns VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* slave keeper, clocked inverter SB -> SN, on while CLK is low
+MP7 pj CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP8 SN SB pj VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN7 nj CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN8 SN SB nj VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* slave inverter SN -> SB (closes the toggle loop, feeds the keeper and the output)
+MN9 SB SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP9 SB SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+* output inverter SB -> Q, 8 fingers
+MNQ1 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ1 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ2 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ2 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ3 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ3 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ4 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ4 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ5 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ5 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ6 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ6 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ7 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ7 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNQ8 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPQ8 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 .ENDS

@@ -1,78 +1,61 @@
-* obt_dm23_1: chainable divide-by-2/3 cell (Vaucher-style), static CMOS.
-* Two master-slave flops clocked by the rising edge of CLK:
-*   T (FOUT):   T+ = !T & !(M & P)      (divides by 2; a swallowed cycle when M & P)
-*   M (MODOUT): M+ = T & MODIN          (high for one CLK period per FOUT period when MODIN is high)
+* obt_dm23_1: chainable divide-by-2/3 cell (Vaucher-style) from two true-single-phase-clock
+* (TSPC) flops on the rising edge of CLK (flop k: QBk = !Dk after the edge) and static gates:
+*   T (FOUT):   D_T = !(T | MODOUT & P)   (AOI21)      T = !QBT
+*   M (MODOUT): D_M = T & MODIN = !DMB     (NAND2 DMB) MODOUT = !QBM
+* so T+ = !T & !(M & P) (divide by 2, one swallowed cycle when M & P) and M+ = T & MODIN.
 * In a chain, cell k's FOUT clocks cell k+1 and cell k+1's MODOUT is cell k's MODIN; the last
 * cell's MODIN is tied high.  N cells divide by 2^N + sum(P_k * 2^(k-1)), k = 1 at the input.
+* Dynamic like obt_tspc2: needs a minimum clock (params["fmin_hz"] in obtick/cells/dm23.py).
 * Hand-written schematic (the LVS reference).  NMOS 0.385 um, PMOS 0.435 um, L 0.13 um.
 .SUBCKT obt_dm23_1 FOUT MODOUT CLK MODIN P VDD VSS
 *.PININFO CLK:I MODIN:I P:I FOUT:O MODOUT:O VDD:B VSS:B
-* clock inverter
-MN0 CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP0 CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* --- T flop ---------------------------------------------------------------------------------
-* master, transparent while CLK is low: clocked AOI21 TM = !(TS | MODOUT & P)
-MPT1 ta CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPT2 tb TS ta VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPT3 TM MODOUT tb VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPT4 TM P tb VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNT1 tc CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNT2 TM TS tc VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNT3 TM MODOUT td VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNT4 td P tc VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* master keeper (on while CLK is high): clocked inverter TMB -> TM
-MPT5 tk1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPT6 TM TMB tk1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNT5 tk2 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNT6 TM TMB tk2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* master inverter TM -> TMB
-MPT7 TMB TM VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNT7 TMB TM VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave, transparent while CLK is high: clocked inverter TMB -> TS (TS = T)
-MPT8 ts1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPT9 TS TMB ts1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNT8 ts2 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNT9 TS TMB ts2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave keeper (on while CLK is low): clocked inverter TSB -> TS
-MPT10 ts3 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPT11 TS TSB ts3 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNT10 ts4 CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNT11 TS TSB ts4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave inverter TS -> TSB
-MPT12 TSB TS VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNT12 TSB TS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* output FOUT = T, inverter TSB -> FOUT, 2 fingers
-MNF1 FOUT TSB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPF1 FOUT TSB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNF2 FOUT TSB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPF2 FOUT TSB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* --- M flop ---------------------------------------------------------------------------------
-* master, transparent while CLK is low: clocked NAND2 MM = !(TS & MODIN)
-MPM1 ma CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPM2 MM TS ma VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPM3 MM MODIN ma VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNM1 mb CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNM2 mc MODIN mb VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNM3 MM TS mc VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* master keeper (on while CLK is high): clocked inverter MMB -> MM
-MPM5 mk1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPM6 MM MMB mk1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNM5 mk2 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNM6 MM MMB mk2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* master inverter MM -> MMB
-MPM7 MMB MM VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNM7 MMB MM VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave, transparent while CLK is high: clocked inverter MMB -> MS (MS = !M)
-MPM8 ms1 CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPM9 MS MMB ms1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNM8 ms2 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNM9 MS MMB ms2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave keeper (on while CLK is low): clocked inverter MODOUT -> MS
-MPM10 ms3 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPM11 MS MODOUT ms3 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNM10 ms4 CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNM11 MS MODOUT ms4 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave inverter MS -> MODOUT (= M)
-MPM12 MODOUT MS VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNM12 MODOUT MS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* AOI21 DT = !(MODOUT & P | FOUT)
+MPA1 x1 MODOUT VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MPA2 x1 P VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MPA3 DT FOUT x1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNA1 z1 MODOUT VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MNA2 DT P z1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MNA3 DT FOUT VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* NAND2 DMB = !(FOUT & MODIN)
+MPN1 DMB FOUT VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MPN2 DMB MODIN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNN1 z2 MODIN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MNN2 DMB FOUT z2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* --- TSPC flop 1 (T): stage 1 A1 = !DT while CLK is low
+MP11 u1 DT VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP12 A1 CLK u1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN11 A1 DT VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* stage 2: B1 precharged while CLK is low, B1 = !A1 while CLK is high
+MP13 B1 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN13 B1 A1 e1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN14 e1 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* stage 3: QB1 = !B1 while CLK is high, pull-up in 2 fingers
+MP15 QB1 B1 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP16 QB1 B1 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN15 QB1 CLK c1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN16 c1 B1 VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* FOUT = T = !QB1, 2 fingers
+MPF1 FOUT QB1 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNF1 FOUT QB1 VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPF2 FOUT QB1 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNF2 FOUT QB1 VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* --- TSPC flop 2 (M): stage 1 A2 = !DM while CLK is low
+MP21 u2 DM VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP22 A2 CLK u2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN21 A2 DM VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* stage 2: B2 precharged while CLK is low, B2 = !A2 while CLK is high
+MP23 B2 CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN23 B2 A2 e2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN24 e2 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* stage 3: QB2 = !B2 while CLK is high, pull-up in 2 fingers
+MP25 QB2 B2 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP26 QB2 B2 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN25 QB2 CLK c2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN26 c2 B2 VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* the M flop's input: DM = !DMB
+MPD DM DMB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MND DM DMB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* MODOUT = M = !QB2
+MPM MODOUT QB2 VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MNM MODOUT QB2 VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
 .ENDS
