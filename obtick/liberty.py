@@ -1,5 +1,6 @@
 """`obtick lib --corner typ|slow|fast|all`: characterize every cell and write lib/obtick_<corner>.lib."""
 import json
+import os
 import math
 import time
 from pathlib import Path
@@ -182,20 +183,23 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
         p.parent.mkdir(parents=True, exist_ok=True)
         p.write_text(text)
         progress(f"{corner.name}: wrote {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p} in {secs:.0f} s")
-    Path(work).mkdir(parents=True, exist_ok=True)
-    (Path(work) / f"{corner.name}_time.json").write_text(json.dumps({"corner": corner.name, "seconds": secs,
-                                                                     "cells": len(sel)}))
+        if columns is None and verify is None and not cell_names:      # a full run: its time goes in the report
+            from . import libreport
+            Path(work).mkdir(parents=True, exist_ok=True)
+            (Path(work) / f"{corner.name}_time.json").write_text(json.dumps(
+                {"corner": corner.name, "seconds": secs, "cells": len(sel), "cpus": libreport.cpus(),
+                 "load_1min_at_end": round(os.getloadavg()[0], 1)}))
     return text, secs, checked
 
 
 # ------------------------------------------------------------------------------------------------
 # What CI re-simulates (the rest is covered by the structure compare and the smoothness check of
-# every table entry, see libcompare): every arc at these load indices and all 7 slews (the same
-# decks as a full run, so the numbers repeat exactly; load 0 also gives input capacitance and passive
-# power), every
-# leakage state, and min_pulse_width / setup / hold / recovery / removal at SAMPLE_CONSTRAINT (each
-# committed value must pass just above and fail TOL below).
-SAMPLE_COLUMNS = (0, 3)
+# every table entry, see libcompare): every arc at the load indices SAMPLE_COLUMNS[corner] and all 7
+# slews (the same decks as a full run, so the numbers repeat; load 0 also gives input capacitance and
+# passive power), every leakage state, and every min_pulse_width / setup / hold / recovery / removal at
+# SAMPLE_CONSTRAINT (each committed value must pass just above and fail TOL below), at every corner.
+# Two load columns at typ, one at slow and fast: three corners must fit stage 07's ~10 minutes on 2 cores.
+SAMPLE_COLUMNS = {"typ": (0, 3), "slow": (0,), "fast": (0,)}
 SAMPLE_CONSTRAINT = 1
 
 
@@ -221,7 +225,7 @@ def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None):
     pulses, checks = constraint_keys(names, LC.flatten(committed))
     verify = {"tol": LC.TOL["constraint"][1], "pulses": pulses, "checks": checks}
     text, secs, checked = generate(corner, names, out=None, work=work, progress=progress,
-                                   columns=SAMPLE_COLUMNS, phases=("arcs", "leak"), verify=verify)
+                                   columns=SAMPLE_COLUMNS[corner.name], phases=("arcs", "leak"), verify=verify)
     return text, checked, secs
 
 
@@ -250,6 +254,10 @@ def _cmd(a):
         for n in cells:
             C.get(n)
     t0 = time.time()
+    if a.report:
+        from . import libreport
+        bad = libreport.write(names, WORK)
+        return 1 if any(libreport.disagreements(r) for r in bad.values()) else 0
     if a.check:
         bad = 0
         for c in sel:
@@ -285,4 +293,6 @@ def add(sub):
     p.add_argument("--jobs", type=int, default=1, help="corners characterized at once (one ngspice session each)")
     p.add_argument("--check", action="store_true",
                    help="do not write: re-simulate the CI sample and compare it with the committed file")
+    p.add_argument("--report", action="store_true",
+                   help="do not characterize: time one path per cell with OpenSTA and ngspice, write reports/liberty.md")
     p.set_defaults(func=_cmd)

@@ -14,12 +14,12 @@ import pytest
 from obtick import cells as C
 from obtick import corners, libkit
 from obtick import libcompare as LC
+from obtick import libreport as LR
 from obtick import liberty as LB
 from obtick.charlib import char, families, sta
 
 CORNERS = ("typ", "slow", "fast")
-RESIM_TOL = 0.10          # one arc per cell re-simulated off the CI sample, and OpenSTA vs ngspice
-STA_POINT = (0.25, 0.05)  # ns, pF: off the table grid, so OpenSTA interpolates
+RESIM_TOL = LR.RESIM_TOL  # one arc per cell re-simulated off the CI sample, and OpenSTA vs ngspice
 
 
 def committed_text(name):
@@ -80,7 +80,7 @@ def test_header_and_templates_are_the_kits(libs, corner):
 def _lef_sizes():
     text = (LB.ROOT / "lef" / "obtick.lef").read_text()
     return {m.group(1): float(m.group(2)) * float(m.group(3))
-            for m in re.finditer(r"MACRO (\S+).*?SIZE ([\d.]+) BY ([\d.]+)", text, re.S)}
+            for m in re.finditer(r"^MACRO (\S+)\s*$.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", text, re.S | re.M)}
 
 
 def _kit_footprints():
@@ -150,26 +150,49 @@ def test_opensta_reads_and_times_every_cell(corner, tmp_path):
 
 
 def _ngspice_point(corner, slew, load, names, work):
-    data, _, _ = char.characterize(corners.get(corner), {"slew": [slew], "load": [load],
-                                                         "constraint": libkit.axes(corners.get(corner))["constraint"]},
-                                   names, work, lambda m: None, phases=("arcs",))
-    return {n: data[n]["arcs"][0]["tables"] for n in names}
+    return LR.ngspice_point(corners.get(corner), slew, load, names, work)[0]
+
+
+def _report_rows(corner):
+    """(cell, edge) -> Liberty ns from the committed reports/liberty.md, section of `corner`."""
+    text = LR.REPORT.read_text()
+    sec = text.split(f"## {corners.get(corner).describe()}")[1].split("\n## ")[0]
+    return {(m.group(1), m.group(2)): float(m.group(3))
+            for m in re.finditer(r"^\| (\S+) \| \S+ \| (rise|fall) \| ([\d.]+) \|", sec, re.M)}
+
+
+def _halve_around(text, key_prefix, point, ax):
+    """A copy with the 4 table entries around `point` halved (key_prefix: cell/pin/timing(rel,type)/table)."""
+    i = max(k for k, v in enumerate(ax["slew"]) if v <= point[0])
+    j = max(k for k, v in enumerate(ax["load"]) if v <= point[1])
+    for a, b in ((i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)):
+        text = _halve(text, f"{key_prefix}[{a}][{b}]")
+    return text
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_opensta_agrees_with_ngspice(built, corner, tmp_path):
+    """One path per cell: OpenSTA on the committed Liberty against ngspice at an off-grid point, within
+    RESIM_TOL; reports/liberty.md shows these OpenSTA numbers; a Liberty with the entries around the
+    point halved for one cell is caught."""
     c = corners.get(corner)
-    slew, load = STA_POINT
-    _, delays = sta.run(c, LB.lib_path(c), tmp_path / "sta", slew, load)
-    sim = _ngspice_point(corner, slew, load, list(C.CELLS), tmp_path / "spice")
-    bad = []
-    for n in C.CELLS:
-        for d, v in delays[n].items():
-            ref = sim[n][f"cell_{d}"][0][0]
-            print(f"{corner} {n} {d}: OpenSTA {v:.4f} ns, ngspice {ref:.4f} ns ({slew} ns, {load} pF)")
-            if abs(v - ref) > RESIM_TOL * ref:
-                bad.append((n, d, v, ref))
-    assert not bad
+    rows, _ = LR.side_by_side(c, LB.lib_path(c), tmp_path)
+    for n, arc, d, v, ref in rows:
+        print(f"{corner} {n} {arc.related}->{arc.out} {d}: OpenSTA {v} ns, ngspice {ref:.4f} ns {LR.POINT}")
+    assert {r[0] for r in rows} == set(C.CELLS)
+    assert not LR.disagreements(rows)
+    rep = _report_rows(corner)
+    assert set(rep) == {(n, d) for n, _, d, _, _ in rows}, "reports/liberty.md does not list every cell"
+    stale = [(n, d, rep[(n, d)], v) for n, _, d, v, _ in rows if abs(rep[(n, d)] - v) > 1.5e-4]
+    assert not stale, f"reports/liberty.md is stale (run obtick lib --corner all --report): {stale[:3]}"
+    # damage: one cell's table halved around the point
+    n, arc = rows[0][0], rows[0][1]
+    bad = tmp_path / "halved.lib"
+    bad.write_text(_halve_around(LB.lib_path(c).read_text(), f"{n}/{arc.out}/timing({arc.related},{arc.type})/"
+                                 f"cell_{rows[0][2]}", LR.POINT, libkit.axes(c)))
+    _, delays = sta.run(c, bad, tmp_path / "sta_halved", *LR.POINT)
+    damaged = [(r[0], r[1], r[2], delays[r[0]][r[2]], r[4]) for r in rows]
+    assert [(r[0], r[2]) for r in LR.disagreements(damaged)] == [(n, rows[0][2])]
 
 
 # -- regeneration -----------------------------------------------------------------------------------
@@ -207,7 +230,7 @@ def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
     for n in C.CELLS:
         arc = families.of(n)[1].arcs[0]
         d = "fall" if arc.type == "clear" else "rise"
-        for i, j in [(2, LB.SAMPLE_COLUMNS[0]), (4, 5)]:        # one re-simulated entry, one not
+        for i, j in [(2, LB.SAMPLE_COLUMNS["typ"][0]), (4, 5)]:        # one re-simulated entry, one not
             key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
             bad = _halve(libs["typ"], key)
             assert LC.flatten(bad)[key] == pytest.approx(LC.flatten(libs["typ"])[key] / 2, rel=1e-5)
@@ -218,7 +241,7 @@ def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
 def _point(name):
     """The table point this test re-simulates for a cell: fixed per cell, outside the CI sample columns."""
     h = int(hashlib.sha256(name.encode()).hexdigest(), 16)
-    cols = [j for j in range(7) if j not in LB.SAMPLE_COLUMNS]
+    cols = [j for j in range(7) if j not in LB.SAMPLE_COLUMNS["typ"]]
     return 1 + h % 6, cols[(h // 7) % len(cols)]
 
 
@@ -252,17 +275,29 @@ def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
     assert any(key in f for f in resim_failures(_halve(libs["typ"], key), measured))
 
 
-def test_rough_entry_check_catches_every_halved_entry(libs):
-    """The smoothness check covers the entries CI does not re-simulate: halving any one is caught."""
+def test_every_halved_table_entry_is_caught(sample, libs):
+    """Every delay/transition entry, halved, is caught: the entries in the CI sample columns by the
+    regeneration compare (LC.close against the re-simulated value), every other entry by the smoothness
+    check (LC.rough_entries), which covers what CI does not re-simulate."""
     ax = libkit.axes(corners.get("typ"))
+    regen = LC.flatten(sample["typ"][0])
     assert not LC.rough_entries(libs["typ"], ax)
+    n_cmp = n_smooth = 0
     for key, t in LC.tables(libs["typ"]).items():
         for i in range(len(t)):
             for j in range(len(t[0])):
                 orig = t[i][j]
+                if j in LB.SAMPLE_COLUMNS["typ"]:
+                    k = f"{key}[{i}][{j}]"
+                    assert not math.isnan(regen[k]), k
+                    assert LC.close(k, regen[k], orig), (k, regen[k], orig)
+                    assert not LC.close(k, regen[k], orig / 2), k
+                    n_cmp += 1
+                    continue
                 t[i][j] = orig / 2
                 preds = [LC._predict([t[i][k] for k in range(len(t[0]))], ax["load"], j),
                          LC._predict([t[k][j] for k in range(len(t))], ax["slew"], i)]
                 assert not any(abs(t[i][j] - p) <= LC.SMOOTH * abs(p) for p in preds), (key, i, j)
                 t[i][j] = orig
-    assert math.isfinite(LC.SMOOTH)
+                n_smooth += 1
+    assert n_cmp and n_smooth

@@ -63,7 +63,7 @@ def instance(cell, seq, slews, loads, tag, dt=None, x=None, h=H):
     drive = {}
     for pin, lvl in init.items():
         drive[pin] = pwl(edges[pin], lvl, slews.get(pin, NOM_SLEW)) if edges[pin] else lvl
-    info = {"times": times, "edges": edges, "slews": {p: slews.get(p, NOM_SLEW) for p in init},
+    info = {"times": times, "edges": edges, "slews": {p: slews.get(p, NOM_SLEW) for p in init}, "init": init,
             "tstop": max(times) + h, "h": h}
     info.update(tag)
     return Instance(cell, drive, loads, tag=info)

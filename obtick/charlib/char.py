@@ -54,13 +54,45 @@ class Run:
         self.pins = {c: C.get(c).pins for c in self.cells}
         self.max_slew = {}                     # (cell, pin) -> largest slew index without a glitch
         self.decks_run = 0
+        self.states = {}                       # (cell, input levels) -> {node: V}, see initial_state
         self.t0 = time.time()
 
     # -- running -----------------------------------------------------------------------------
-    def simulate(self, session, insts, label):
-        dk = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts))
-        for i in insts:
+    def initial_state(self, session, cell, levels):
+        """Node voltages of `cell` at rest with the input `levels`, the same in every deck.
+
+        A cell without reset has no defined power-up state, and the operating point of a deck put it in
+        one state or the other depending on the deck's other instances (so a reference and its test run
+        could start in different states).  Every instance therefore starts from this state, given as a
+        .nodeset of all its nodes: it comes from one transient of the cell alone (two clock cycles, if
+        it has a clock, then H ns at rest), the same deck text every time."""
+        key = (cell, tuple(sorted(levels.items())))
+        if key not in self.states:
+            clk = self.fam[cell].clock
+            s0 = " ".join(f"{p}={v}" for p, v in sorted(levels.items()))
+            seq = (s0,) + ((f"{clk}=1", f"{clk}=0") * 2 if clk and levels.get(clk) == 0 else ())
+            loads = {o: self.axes["load"][0] for o, d in self.pins[cell].items() if d == "output"}
+            inst = bench.instance(cell, seq, {}, loads, {})
+            dk = Deck(self.c, self.nets, tstop=inst.tag["tstop"], save_all=True)
+            dk.add(inst)
+            self.decks_run += 1
+            res = session.run(f"state_{len(self.states) + 1:03d}", dk.text())
+            ins = {inst.node(p) for p in levels} | {"n0_vdd"}
+            self.states[key] = {name[2:-1]: float(v[-1]) for name, v in res.items()
+                                if name.startswith(("v(x0.", "v(n0_")) and name[2:-1] not in ins}
+        return self.states[key]
+
+    def deck(self, session, insts, **kw):
+        """A transient deck of `insts`, each starting from its cell's initial_state."""
+        dk = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts), **kw)
+        states = [self.initial_state(session, i.cell, i.tag["init"]) for i in insts]
+        for i, st in zip(insts, states):
             dk.add(i)
+            dk.nodeset.update({_renum(n, 0, i.k): v for n, v in st.items()})
+        return dk
+
+    def simulate(self, session, insts, label, **kw):
+        dk = self.deck(session, insts, **kw)
         self.decks_run += 1
         t = time.time()
         res = session.run(f"{label}", dk.text())
@@ -68,7 +100,7 @@ class Run:
                       f"{time.time() - t:.1f} s ({time.time() - self.t0:.0f} s so far)")
         return res
 
-    def simulate_chunks(self, session, insts, label):
+    def simulate_chunks(self, session, insts, label, **kw):
         """Simulate instances CHUNK at a time (instances whose edges do not line up make every time step
         of a deck cost more and add steps, so one big deck grows as the square of its size); returns the
         result each instance is in, in order."""
@@ -76,7 +108,7 @@ class Run:
         n = (len(insts) + CHUNK - 1) // CHUNK
         for k in range(n):
             part = insts[k * CHUNK:(k + 1) * CHUNK]
-            res = self.simulate(session, part, f"{label}_part_{k + 1}_of_{n}")
+            res = self.simulate(session, part, f"{label}_part_{k + 1}_of_{n}", **kw)
             out += [res] * len(part)             # each instance keeps its number within its own deck
         return out
 
@@ -220,70 +252,63 @@ class Run:
 
     # -- leakage ---------------------------------------------------------------------------------
     def run_leak(self, session):
-        """Static power in every state the arc sequences pass through: a transient brings each instance
-        into its state, then an operating point started from that transient's final node voltages gives
-        the settled supply current (a transient's own current is not accurate to pA)."""
+        """Static power in every state the arc sequences pass through.  One transient per arc runs its
+        sequence twice round (so every state is visited); at the end of each rest (REST_GUARD before the
+        next step's first ramp) the instance's node voltages start an operating point of the cell alone,
+        which gives the settled supply current (a transient's own current is not accurate to pA).
+        Dynamic cells: see _leak_dynamic."""
         insts = []
         for c in self.cells:
             loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
             for a_i, arc in enumerate(self.fam[c].arcs):
-                seq = arc.seq + arc.seq[arc.warm + 1:]       # twice round, so every state is visited
-                for k in range(arc.warm + 1, len(seq)):
-                    insts.append(bench.instance(c, seq[:k + 1], {}, loads, {"cell": c, "step": k}))
+                seq = arc.seq + arc.seq[arc.warm + 1:]
+                insts.append(bench.instance(c, seq, {}, loads, {"cell": c, "from": arc.warm + 1}))
         dyn = [i for i in insts if self.fam[i.cell].dynamic]
         insts = [i for i in insts if not self.fam[i.cell].dynamic]
         out = self._leak_dynamic(session, dyn) if dyn else []
         if not insts:
             return out
-        tran = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts), save_all=True)
-        for i in insts:
-            tran.add(i)
-        self.decks_run += 1
-        res = session.run("leak_tran", tran.text())
-        dc, first = {}, {}
+        res = self.simulate_chunks(session, insts, "leak_tran", save_all=True)
         vdd = self.vdd()
-        for k, i in enumerate(insts):          # one operating point per distinct state, from its own start
-            i.k = k
-            key = (i.cell, tuple(sorted(self._levels(i, len(i.tag["times"]) - 1).items())),
-                   tuple(res[f"v({i.node(o)})"][-1] > vdd / 2 for o in i.loads))
-            if key in first:
-                dc[k] = first[key]
-                continue
-            pre = (f"v(x{k}.", f"v(n{k}_")
-            op = Deck(self.c, self.nets, tstop=0, analysis="op")
-            op.nodeset = {_renum(name[2:-1], k, 0): float(v[-1]) for name, v in res.items() if name.startswith(pre)}
-            op.add(i)                          # renumbers the instance to 0 for this deck
-            self.decks_run += 1
-            dc[k] = first[key] = session.run(f"leak_op_{k:03d}", op.text())
-            i.k = k
-        for i in insts:
-            state = self._levels(i, len(i.tag["times"]) - 1)
-            for o in i.loads:
-                before = res[f"v({i.node(o)})"][-1] > vdd / 2
-                after = dc[i.k][f"v(n0_{o.lower()})"][-1] > vdd / 2
-                if before != after:
-                    raise CharError(f"{i.cell}: the operating point lost the state of {o} "
-                                    f"(step {i.tag['step']})")
-                state[o] = int(after)
-            out.append((i.cell, state, -float(dc[i.k]["i(v0_vdd)"][-1]) * vdd * 1e12))    # pW
-        self.progress(f"  {self.c.name}: leakage: {len(out)} states")
+        first = {}
+        for i, r in zip(insts, res):
+            t = r["time"] * 1e9
+            for k, tk in _rests(i):
+                at = {name: float(np.interp(tk, t, v)) for name, v in r.items()
+                      if name.startswith((f"v(x{i.k}.", f"v(n{i.k}_"))}
+                state = self._levels(i, k)
+                outs = tuple(at[f"v({i.node(o)})"] > vdd / 2 for o in i.loads)
+                key = (i.cell, tuple(sorted(state.items())), outs)
+                if key not in first:
+                    one = bench.instance(i.cell, (" ".join(f"{p}={v}" for p, v in sorted(state.items())),),
+                                         {}, i.loads, {})
+                    op = Deck(self.c, self.nets, tstop=0, analysis="op")
+                    op.nodeset = {_renum(n[2:-1], i.k, 0): v for n, v in at.items()}
+                    op.add(one)
+                    self.decks_run += 1
+                    dc = session.run(f"leak_op_{len(first) + 1:03d}", op.text())
+                    for o, before in zip(i.loads, outs):
+                        if (dc[f"v(n0_{o.lower()})"][-1] > vdd / 2) != before:
+                            raise CharError(f"{i.cell}: the operating point lost the state of {o} (step {k})")
+                    first[key] = -float(dc["i(v0_vdd)"][-1]) * vdd * 1e12          # pW
+                state.update({o: int(b) for o, b in zip(i.loads, outs)})
+                out.append((i.cell, state, first[key]))
+        self.progress(f"  {self.c.name}: leakage: {len(out)} states ({len(first)} distinct)")
         return out
 
     def _leak_dynamic(self, session, insts):
         """Dynamic cells have no DC state with the clock stopped (floating nodes drift to a crowbar):
-        their static power is the quiet supply current in the last 2 ns of a hold of H after the last
-        edge, from a transient with tight tolerances, per input state (outputs left out)."""
-        tstop = max(i.tag["times"][-1] for i in insts) + H
-        dk = Deck(self.c, self.nets, tstop=tstop, options=PRECISE)
-        for i in insts:
-            dk.add(i)
+        their static power is the quiet supply current in the last 2 ns of each rest of H ns (ending
+        REST_GUARD before the next step), from a transient with tight tolerances, per input state
+        (outputs left out)."""
+        dk = self.deck(session, insts, options=PRECISE)
         self.decks_run += 1
         res = session.run("leak_dynamic", dk.text())
         out = []
         for i in insts:
-            t1 = i.tag["times"][-1] + H
-            p = bench.supply_current(res, i, t1 - 2.0, t1) * self.vdd() * 1e12
-            out.append((i.cell, self._levels(i, len(i.tag["times"]) - 1), p))
+            for k, tk in _rests(i):
+                p = bench.supply_current(res, i, tk - 2.0, tk) * self.vdd() * 1e12
+                out.append((i.cell, self._levels(i, k), p))
         return out
 
     # -- searches (phases 2 and 3) --------------------------------------------------------------
@@ -455,6 +480,15 @@ class Run:
                 got[(it["key"], w)] = it["judge"](it["observe"](r, inst), refs[it["key"]])
         return [(it["key"], values[it["key"]], got[(it["key"], "hi")], not got[(it["key"], "lo")])
                 for it, w, _ in plan if w == "ref"]
+
+
+REST_GUARD = 0.2     # ns: a rest ends this long before the next step's first ramp starts (NOM_SLEW ramps)
+
+
+def _rests(inst):
+    """[(step, time)] at the end of each rest of a leakage instance, from step tag['from'] on."""
+    times = inst.tag["times"] + [inst.tag["tstop"]]
+    return [(k, times[k + 1] - REST_GUARD) for k in range(inst.tag["from"], len(times) - 1)]
 
 
 def _renum(node, k_from, k_to):

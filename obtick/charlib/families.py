@@ -6,7 +6,9 @@ one (``dt=pw`` makes it start after the pulse width under test instead).  An edg
 step time with ``PIN=v@-x`` (before) or ``PIN=v@+x`` (after) by the constraint offset under test.
 Step 0 holds the levels at t=0 (the operating point).
 
-- ``Arc``: the NLDM tables of `out` against `related`.  Every step in which `related` makes the edge the
+- ``Arc``: the NLDM tables of `out` against `related`.  The measured steps see every edge of `related` in
+  every state the cell cycles through (a divide-by-2: rising and falling CLK with Q low and with Q high),
+  so input capacitance and power are averaged over the states.  Every step in which `related` makes the edge the
   timing type names (rising CLK for ``rising_edge``, a falling RESET_B for ``clear``, any edge for
   ``combinational``) is measured, except the first `warm` steps; the output edges in that step give
   cell_rise/cell_fall and rise/fall_transition, and the supply energy gives internal_power.
@@ -77,13 +79,15 @@ def _train(n, **static):
     return (s0,) + tuple("CLK=1" if k % 2 == 0 else "CLK=0" for k in range(n))
 
 
-def _pulses(prefix=(), tail=0):
-    """CLK high and low pulse sequences: two settling clock periods, the pulse, one more edge, and `tail`
-    more clock periods (a state machine may show a corrupted state only some cycles later)."""
+def _pulses(prefix=(), tail=0, states=2):
+    """CLK high and low pulse sequences: two settling clock periods, then `states` narrow pulses in a row
+    (each pulse's active edge finds the cell in the next state of its count, so every state meets a narrow
+    pulse: a divide-by-2 meets it once with Q rising and once with Q falling), one more clock period, and
+    `tail` more (a state machine may show a corrupted state only some cycles later)."""
     p0 = prefix or ("CLK=0",)
     more = ("CLK=0", "CLK=1") * tail
-    high = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0 dt=pw", "CLK=1") + more
-    low = p0 + ("CLK=1", "CLK=0", "CLK=1", "CLK=0", "CLK=1 dt=pw", "CLK=0", "CLK=1") + more
+    high = p0 + ("CLK=1", "CLK=0") + ("CLK=1", "CLK=0 dt=pw") * states + ("CLK=1", "CLK=0", "CLK=1") + more
+    low = p0 + ("CLK=1", "CLK=0", "CLK=1") + ("CLK=0", "CLK=1 dt=pw") * states + ("CLK=0", "CLK=1") + more
     n = len(p0)
     return Pulse("CLK", high=high, low=low, after={"high": n + 2, "low": n + 3})
 
@@ -108,14 +112,14 @@ FAMILIES = {
         footprint="obt_div2", clock="CLK",
         ff=((("IQ", "IQN"), {"clocked_on": "CLK", "next_state": "IQN"}),),
         functions={"Q": "IQ"},
-        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(5), warm=2),),
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(6), warm=2),),
         pulses=(_pulses(),),
     ),
     "div2r": Family(
         footprint="obt_div2r", clock="CLK",
         ff=((("IQ", "IQN"), {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "IQN"}),),
         functions={"Q": "IQ"},
-        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", (_RST, "RESET_B=1", "CLK=1", "CLK=0", "CLK=1"), warm=1),
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", (_RST, "RESET_B=1", "CLK=1", "CLK=0", "CLK=1", "CLK=0"), warm=1),
               Arc("RESET_B", "Q", "clear", "positive_unate",
                   (_RST, "RESET_B=1", "CLK=1", "CLK=0", "RESET_B=0", "RESET_B=1"), warm=3)),
         pulses=(_pulses((_RST, "RESET_B=1")),
@@ -130,7 +134,7 @@ FAMILIES = {
         footprint="obt_div2en", clock="CLK",
         ff=((("IQ", "IQN"), {"clocked_on": "CLK", "next_state": "(EN&IQN)|(!EN&IQ)"}),),
         functions={"Q": "IQ"},
-        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(5, EN=1), warm=2),),
+        arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(6, EN=1), warm=2),),
         pulses=(_pulses(("CLK=0 EN=1",)),),
         checks=tuple(_toggle_checks("EN", {})),
     ),
@@ -153,7 +157,7 @@ FAMILIES["dm23"] = Family(
     functions={"FOUT": "T", "MODOUT": "M"},
     arcs=(Arc("CLK", "FOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2),
           Arc("CLK", "MODOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2)),
-    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=3),),
+    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=3, states=3),),
     checks=tuple(_toggle_checks("MODIN", {"P": 1}, variants=2) + _toggle_checks("P", {"MODIN": 1}, variants=3)),
 )
 FAMILIES["dm45"] = Family(
@@ -163,7 +167,7 @@ FAMILIES["dm45"] = Family(
         (("Q3", "Q3N"), {"clocked_on": "CLK", "next_state": "Q2"})),
     functions={"Q": "Q2"},
     arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(11, MODE=0), warm=4),),
-    pulses=(_pulses(("CLK=0 MODE=1",), tail=5),),
+    pulses=(_pulses(("CLK=0 MODE=1",), tail=5, states=5),),
     checks=tuple(_toggle_checks("MODE", {}, variants=5)),
 )
 FAMILIES["ckrx"] = Family(

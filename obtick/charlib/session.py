@@ -19,10 +19,13 @@ class Session:
         self.dir.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(spice.spiceinit(), self.dir / ".spiceinit")
         self.log = open(self.dir / "ngspice.log", "w")
-        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=kit.spice_env(),
+        env = kit.spice_env()
+        env["OMP_WAIT_POLICY"] = "passive"       # see spice.THREADS: no spinning OpenMP threads
+        self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=env,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.n = 0
+        self._cmd([f"set num_threads={spice.THREADS}"], "@@obtick_ready")
 
     def _cmd(self, lines, marker):
         self.proc.stdin.write("\n".join(lines) + f"\necho {marker}\n")

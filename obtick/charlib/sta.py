@@ -46,10 +46,11 @@ def netlist(names=None):
 
 
 def first_path(name):
-    """(start port, end port, Arc) of a cell's first arc."""
+    """(start point, end port, Arc) of a cell's first arc.  A clocked arc starts at the register's clock
+    pin (OpenSTA starts a register's paths there, not at the clock port); any other at its input port."""
     fam = families.of(name)[1]
     arc = fam.arcs[0]
-    start = "clk" if arc.related == fam.clock else port(name, arc.related)
+    start = f"[get_pins u_{name}/{arc.related}]" if arc.related == fam.clock else f"[get_ports {port(name, arc.related)}]"
     return start, port(name, arc.out), arc
 
 
@@ -70,7 +71,7 @@ def script(corner, obtick_lib, netlist_path, slew, load, period=20.0):
             if arc.type == "clear" and d == "rise":
                 continue
             lines += [f"puts \"@@path {n} {d}\"",
-                      f"report_checks -path_delay max -from [get_ports {s}] -{d}_to [get_ports {e}] -digits 5"]
+                      f"report_checks -path_delay max -from {s} -{d}_to [get_ports {e}] -digits 5"]
     lines.append("exit")
     return "\n".join(lines) + "\n"
 
