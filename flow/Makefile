@@ -1,9 +1,10 @@
 # obtick block flow: `make -C flow` runs ORFS ($FLOW_HOME, platform ihp-sg13g2) on
 # tests/cases/obtick_block.v, then kit DRC, kit LVS (deep) and OpenSTA typ/slow (obtick/flow.py).
-# Outputs go to WORK (default ../build/flow), never under $FLOW_HOME.
+# Outputs go to WORK (default: $OBTICK_FLOW_WORK, else obtick_flow_<hash> in the system temp dir),
+# never inside the repo or under $FLOW_HOME.
 #   make -C flow                  whole flow, summary printed, rc!=0 on any failure
 #   make -C flow gen              regenerate the block Verilog and SDC from the cell list
-#   make -C flow NUM_CORES=2 WORK=../build/flow_work LIB_DIR=../lib
+#   make -C flow NUM_CORES=2 WORK=/tmp/my_flow LIB_DIR=../lib
 PY        ?= python3
 NUM_CORES ?=
 WORK      ?=

@@ -24,6 +24,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -55,6 +56,7 @@ DATA_OUTPUTS = ("MODOUT",)
 RESET_HIGH = ("RESET_B", "EN", "MODIN")
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 STA_CORNERS = ("typ", "slow")
+WORK_MARK = ".obtick_flow_work"   # written into WORK_HOME; a folder without it is never deleted
 ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 
 
@@ -303,6 +305,27 @@ def default_cores():
     return n if os.environ.get("CI") else min(3, n)
 
 
+def default_work():
+    """WORK_HOME: $OBTICK_FLOW_WORK, else a folder under the system temp dir named after this
+    checkout (so two clones never share one).  Never inside the repo (ORFS writes GBs of
+    objects, logs and results there) and never under $FLOW_HOME."""
+    env = os.environ.get("OBTICK_FLOW_WORK")
+    if env:
+        return Path(env).resolve()
+    tag = hashlib.sha256(str(ROOT).encode()).hexdigest()[:10]
+    return Path(tempfile.gettempdir()).resolve() / f"obtick_flow_{tag}"
+
+
+def check_work(work):
+    """Refuse a WORK_HOME inside the repo or under $FLOW_HOME (or containing either)."""
+    work = Path(work).resolve()
+    fh = os.environ.get("FLOW_HOME")
+    for name, root in (("the repository", ROOT), ("$FLOW_HOME", Path(fh).resolve() if fh else None)):
+        if root is not None and (work == root or root in work.parents or work in root.parents):
+            raise FlowError(f"WORK_HOME {work} must be outside {name} ({root})")
+    return work
+
+
 def flow_home():
     fh = os.environ.get("FLOW_HOME")
     if not fh or not (Path(fh) / "Makefile").exists():
@@ -530,6 +553,36 @@ def lvs_damage(cdl_in, cdl_out, inst):
     raise FlowError(f"instance {inst} not found in {cdl_in}")
 
 
+def drc_damage(gds_in, gds_out):
+    """Negative control for the block DRC.  Two damages, each a different rule, so that a check
+    that skipped the top cell or the obtick subcells misses one of them:
+      * in the top cell, outside the core: a Metal1 line of half the M1.a width  -> M1.a;
+      * inside the first obtick master the block uses: a Via1 cut of half the V1.a size, put
+        where the cell has no Via1 within 0.5 um                                    -> V1.a.
+    Returns (the damaged obtick master, {rule: description})."""
+    import gdstk
+    from .layers import LAYERS, ld
+    from .rules import r
+    lib = gdstk.read_gds(str(gds_in))
+    top = next(c for c in lib.top_level() if c.name == TOP)
+    cell = sorted((c for c in lib.cells if c.name.startswith("obt_")), key=lambda c: c.name)[0]
+    w = round(r("M1.a") / 2, 3)
+    top.add(gdstk.rectangle((2.0, 2.0), (2.0 + w, 4.0), **ld("Metal1")))
+    v = round(r("V1.a") / 2, 3)
+    vias = [p.bounding_box() for p in cell.polygons if (p.layer, p.datatype) == LAYERS["Via1"]]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+
+    def far(x, y):
+        return all(x < a[0] - 0.5 or x > b[0] + 0.5 or y < a[1] - 0.5 or y > b[1] + 0.5 for a, b in vias)
+    spots = [(x0 + 0.05 * i, y0 + 0.05 * j) for i in range(int((x1 - x0) / 0.05))
+             for j in range(int((y1 - y0) / 0.05))]
+    x, y = next((round(x, 3), round(y, 3)) for x, y in spots if far(x, y) and far(x + v, y + v))
+    cell.add(gdstk.rectangle((x, y), (x + v, y + v), **ld("Via1")))
+    lib.write_gds(str(gds_out))
+    return cell.name, {"M1.a": f"Metal1 line {w} um wide in {TOP} at (2, 2)",
+                       "V1.a": f"Via1 cut {v} um square in {cell.name} at ({x}, {y})"}
+
+
 def views_current(lib_dir):
     """Every cell of the registry is in the LEF, the merged GDS and CDL and every Liberty corner."""
     names = set(cells.CELLS)
@@ -568,7 +621,7 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     t_all, t_wall = time.monotonic(), time.time()
     cores = cores or default_cores()
     lib_dir = Path(lib_dir or LIB_DIR).resolve()
-    work = Path(work or os.environ.get("OBTICK_FLOW_WORK") or BUILD / "flow")
+    work = check_work(work or default_work())
     res = {"cores": cores, "lib_dir": str(lib_dir), "steps": {}, "problems": [],
            "provisional_lib": lib_dir != LIB_DIR.resolve(),
            "lib_corners": sorted(lib_files(lib_dir))}
@@ -587,8 +640,12 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
         shutil.rmtree(run.signoff, ignore_errors=True)
         res["signoff_only"] = True
     elif run.work.exists():
+        if any(run.work.iterdir()) and not (run.work / WORK_MARK).exists():
+            raise FlowError(f"WORK_HOME {run.work} exists and is not an obtick flow folder "
+                            f"(no {WORK_MARK}); not deleting it")
         shutil.rmtree(run.work)
     run.work.mkdir(parents=True, exist_ok=True)
+    (run.work / WORK_MARK).write_text(str(ROOT) + "\n")
     run.signoff.mkdir()
     res["input_hash"] = input_hash(lib_dir)
     masters = write_masters_cdl(run.signoff / "masters.cdl")
@@ -760,7 +817,8 @@ def add(sub):
     p.add_argument("action", choices=["run", "gen", "plan"], nargs="?", default="run")
     p.add_argument("--check", action="store_true", help="gen: fail if the generated files are stale")
     p.add_argument("--cores", type=int, default=None, help="NUM_CORES (default: $NUM_CORES, nproc in CI, else <=3)")
-    p.add_argument("--work", default=None, help="WORK_HOME (default build/flow)")
+    p.add_argument("--work", default=None, help="WORK_HOME (default $OBTICK_FLOW_WORK, else obtick_flow_<hash> under the system "
+                        "temp dir; refused inside the repo or $FLOW_HOME)")
     p.add_argument("--lib-dir", default=None, help="folder of obtick_<corner>.lib (default lib/)")
     p.add_argument("--stop-after", choices=ORFS_STEPS, default=None)
     p.add_argument("--signoff-only", action="store_true",

@@ -1,6 +1,6 @@
 """Level 8: the obtick block through OpenROAD-flow-scripts, kit DRC, kit LVS (deep) and OpenSTA.
 
-The flow runs once per session (module fixture) into build/flow; a result from an earlier run
+The flow runs once per session (module fixture) into flow.default_work() (outside the repo); a result from an earlier run
 there is reused only when every input (block, SDC, config, LEF, GDS, CDL, Liberty, scripts)
 hashes the same and it was a full run with the real Liberty (lib/).
 Negative controls show that the instance check, the LVS check, the routing-DRC count and the
@@ -8,7 +8,6 @@ STA check can fail.
 """
 import json
 import os
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +16,7 @@ import pytest
 
 from obtick import cells, flow, lvs
 
-WORK = Path(os.environ.get("OBTICK_FLOW_WORK") or flow.BUILD / "flow")
+WORK = flow.default_work()
 
 
 # --------------------------------------------------------------------------- generation (fast)
@@ -52,7 +51,7 @@ FAKE = [FakeCell("obt_ckrx_1", {"Y": "output", "A": "input"}),
         FakeCell("obt_divbuf_4", {"X": "output", "A": "input"})]
 
 
-def test_plan_is_generic_over_the_families():
+def test_plan_is_generic_over_the_families(tmp_path):
     """The families being added (receiver, chain, control pins, buffers) get the intended roles."""
     p = flow.plan(FAKE)
     by = {i.name: i for i in p.insts}
@@ -79,8 +78,7 @@ def test_plan_is_generic_over_the_families():
     # the Verilog is accepted by Yosys with the cells as black boxes
     stubs = "".join(f"(* blackbox *) module {c.name}(" + ", ".join(c.pins) + ");"
                     + "".join(f" {d} {n};" for n, d in c.pins.items()) + " endmodule\n" for c in FAKE)
-    v = WORK.parent / "flow_test_plan" / "fake_block.v"
-    v.parent.mkdir(parents=True, exist_ok=True)
+    v = tmp_path / "fake_block.v"
     v.write_text(stubs + flow.render_verilog(p))
     r = subprocess.run(["yosys", "-q", "-p", f"read_verilog {v}; hierarchy -check -top obtick_block; "
                         "proc; check -assert"], capture_output=True, text=True)
@@ -94,9 +92,8 @@ def test_plan_refuses_a_clocked_family_without_ratio():
         flow.plan([FakeCell("obt_div7_1", {"Q": "output", "CLK": "input"})])
 
 
-def test_route_violation_count():
-    tmp = WORK.parent / "flow_test_rpt"
-    tmp.mkdir(parents=True, exist_ok=True)
+def test_route_violation_count(tmp_path):
+    tmp = tmp_path
     (tmp / "empty.rpt").write_text("")
     (tmp / "bad.rpt").write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2\n"
                                  "violation type: Metal2.b\n\tsrcs: net3\n")
@@ -104,6 +101,26 @@ def test_route_violation_count():
     assert flow.route_violations(tmp / "bad.rpt") == 2
     with pytest.raises(flow.FlowError):
         flow.route_violations(tmp / "missing.rpt")
+
+
+def test_work_home_is_outside_the_repo_and_flow_home(monkeypatch, tmp_path):
+    monkeypatch.delenv("OBTICK_FLOW_WORK", raising=False)
+    w = flow.default_work()
+    assert flow.ROOT not in w.parents and flow.check_work(w) == w
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs" / "flow"))
+    for bad in (flow.BUILD / "flow", flow.ROOT, flow.ROOT.parent, tmp_path / "orfs" / "flow" / "w",
+                tmp_path / "orfs"):
+        with pytest.raises(flow.FlowError, match="must be outside"):
+            flow.check_work(bad)
+    monkeypatch.setenv("OBTICK_FLOW_WORK", str(tmp_path / "mine"))
+    assert flow.default_work() == (tmp_path / "mine").resolve()
+
+
+def test_run_refuses_to_delete_a_foreign_work_folder(tmp_path):
+    (tmp_path / "precious.txt").write_text("x")
+    with pytest.raises(flow.FlowError, match="not deleting"):
+        flow.run_flow(work=tmp_path, cores=1)
+    assert (tmp_path / "precious.txt").exists()
 
 
 # --------------------------------------------------------------------------- the real flow
@@ -179,11 +196,9 @@ def test_instance_check_catches_a_missing_instance_and_an_unrouted_pin(result):
     assert any(x.startswith("supply pin") for x in probs), probs
 
 
-def test_lvs_check_catches_a_swapped_connection(result):
+def test_lvs_check_catches_a_swapped_connection(result, tmp_path):
     sign = WORK / "signoff"
-    neg = WORK.parent / "flow_test_lvs"
-    shutil.rmtree(neg, ignore_errors=True)
-    neg.mkdir(parents=True)
+    neg = tmp_path
     victim = flow.plan().insts[0].name
     what = flow.lvs_damage(sign / f"{flow.TOP}.cdl", neg / "damaged.cdl", victim)
     full = neg / "full.cdl"
@@ -196,11 +211,21 @@ def test_lvs_check_catches_a_swapped_connection(result):
     assert any(victim.upper() in x.upper() and x.strip().startswith("instance") for x in mism), mism
 
 
-def test_sta_check_catches_missing_generated_clocks(result):
-    neg = WORK.parent / "flow_test_sta"
-    neg.mkdir(parents=True, exist_ok=True)
+def test_sta_check_catches_missing_generated_clocks(result, tmp_path):
+    neg = tmp_path
     sdc = neg / "no_generated.sdc"
     sdc.write_text("".join(l for l in flow.SDC.read_text().splitlines(True)
                            if not l.startswith("create_generated_clock") and "-clock u_" not in l))
     s = flow.sta_corner(flow.Run(WORK), "typ", flow.LIB_DIR, neg / "sta", sdc=sdc)
     assert s["unconstrained"], s          # the divided-clock outputs are no longer timed
+
+
+def test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell(result, tmp_path):
+    from obtick import drc
+    gds = tmp_path / "damaged.gds"
+    cell, what = flow.drc_damage(flow.Run(WORK).final["gds"], gds)
+    assert cell.startswith("obt_")
+    d = drc.run(gds, flow.TOP, tmp_path / "drc")
+    assert d["rc"] == 1, what
+    for rule in what:                 # each damage is found, by its own rule
+        assert d["errors"].get(rule, 0) >= 1, (rule, what, d["errors"])
