@@ -11,6 +11,7 @@ and Icarus Verilog for the cycle-by-cycle comparison.
 
 Everything is written under build/synth/<top>/.
 """
+import importlib
 import json
 import os
 import random
@@ -22,7 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cli, corners, kit
-from .cells import CELLS
+from .cells import CELLS, PENDING
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNTH = ROOT / "synth"
@@ -80,26 +81,54 @@ def liberty_cells(path: Path):
     return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
 
 
-def cell_models(out: Path) -> Path:
-    """Behavioural Verilog of every registered obtick cell (the project's simulation models)."""
+def registry(pending=False):
+    """Cell name -> CellDef: the delivered cells (obtick.cells.CELLS) and, with
+    `pending`, also the written-but-not-delivered families (obtick.cells.PENDING),
+    whose behavioural models define their function before any layout or Liberty."""
+    cells = dict(CELLS)
+    if pending:
+        for fam in PENDING:
+            for c in importlib.import_module(f"obtick.cells.{fam}").CELLS:
+                cells.setdefault(c.name, c)
+    return cells
+
+
+def _write_models(path: Path, cells) -> Path:
     from .views import verilog
-    out.mkdir(parents=True, exist_ok=True)
-    p = out / "obtick_cells.v"
-    text = "".join(verilog.render(c) for c in CELLS.values())
-    if not p.exists() or p.read_text() != text:
-        p.write_text(text)
-    return p
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = "".join(verilog.render(c) for c in cells)
+    if not path.exists() or path.read_text() != text:
+        path.write_text(text)
+    return path
 
 
-def available_cells(corner: str):
-    """obtick cells usable at this corner: in the registry and, when the obtick
-    Liberty exists, in it.  Without the Liberty the pass still maps (Verilog
-    views as black boxes) but area and timing cannot be reported."""
+def cell_models(out: Path, pending=False) -> Path:
+    """Behavioural Verilog of every obtick cell (the project's simulation models)."""
+    return _write_models(out / ("obtick_cells_pending.v" if pending else "obtick_cells.v"),
+                         registry(pending).values())
+
+
+def available_cells(corner: str, pending=False):
+    """obtick cells the pass may map to at this corner.
+
+    Normal use: the delivered cells that are in the obtick Liberty of the corner
+    (all delivered cells if there is no obtick Liberty at all: Verilog views,
+    area and timing n/a).  With `pending`, every cell of registry(pending=True)
+    is usable; those without Liberty are read as Verilog views, so recognition
+    and equivalence can be checked before their Liberty exists, but the area
+    and slack of a netlist that uses them are reported as n/a, never guessed."""
     lib = obtick_liberty(corner)
     cells = set(CELLS)
     if lib is not None:
         cells &= liberty_cells(lib)
+    if pending:
+        cells |= set(registry(True))
     return cells
+
+
+def liberty_cell_set(corner: str):
+    lib = obtick_liberty(corner)
+    return liberty_cells(lib) if lib is not None else set()
 
 
 def families(cells):
@@ -116,10 +145,15 @@ class Netlist:
     cells: int = 0
     area: float = None
     by_type: dict = field(default_factory=dict)
+    pending: bool = False                           # pending cells usable as Verilog views
     mapped: list = field(default_factory=list)      # (register net, obtick cell type, instance)
     flops: dict = field(default_factory=dict)       # instance -> pre-extraction flop cells
     sta: dict = field(default_factory=dict)
     guarded: list = field(default_factory=list)     # registers the timing guard left to kit flops
+
+
+def _obt_types(net: Netlist):
+    return {t for t in net.by_type if t.startswith("obt_")}
 
 
 def _ports(jpath: Path, top: str):
@@ -179,11 +213,17 @@ def _natural(s):
 
 
 def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, mapfile=None,
-                exclude=()) -> Netlist:
+                exclude=(), pending=False) -> Netlist:
+    for old in out.glob(f"{top}_{mode}.*"):
+        old.unlink()              # nothing stale (e.g. a .pre.json of an earlier run) is read back
     kitlib = kit_liberty(corner)
     obtlib = obtick_liberty(corner)
-    cells = available_cells(corner)
-    views = [str(obtlib)] if obtlib else [str(cell_models(out))]
+    cells = available_cells(corner, pending)
+    libcells = liberty_cell_set(corner)
+    # cell views: the obtick Liberty, and the Verilog models of every other usable cell
+    nolib = [c for n, c in registry(pending).items() if n in cells and n not in libcells]
+    views = ([str(obtlib)] if obtlib else []) + \
+        ([str(_write_models(out / f"{top}_{mode}.views.v", nolib))] if nolib else [])
     stem = out / f"{top}_{mode}"
     env = _env()
     env.update({
@@ -194,28 +234,21 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
         "OBT_MAP": str(Path(mapfile).resolve()) if mapfile else "",
         "OBT_ABC_D": str(int(round(period * 1000))),
     })
-    for old in out.glob(f"{top}_{mode}.*"):
-        old.unlink()              # nothing stale (e.g. a .pre.json of an earlier run) is read back
     if exclude:
         sel = out / f"{top}_{mode}.exclude.sel"
         sel.write_text("".join(f"{top}/{c}\n" for c in sorted(exclude)))
         env["OBT_EXCLUDE"] = str(sel)
     _run([kit.tool("yosys"), "-q", "-l", f"{stem}.yosys.log", "-c", str(SYNTH / "synth.tcl")],
          out / f"{top}_{mode}.yosys.out", env=env)
-    n = Netlist(mode, Path(f"{stem}.v"), Path(f"{stem}.json"))
+    n = Netlist(mode, Path(f"{stem}.v"), Path(f"{stem}.json"), pending=pending)
     stat = Path(f"{stem}.stat.txt").read_text()
-    m = re.search(r"^\s*(\d+)\s+cells\s*$", stat, re.M)
-    n.cells = int(m.group(1)) if m else 0
     m = re.search(r"Chip area for (?:top )?module '\\?\S+':\s*([\d.]+)", stat)
-    if obtlib is not None and m and "is unknown" not in stat:
-        n.area = float(m.group(1))
     mod = json.loads(n.json.read_text())["modules"][top]
     for c in mod["cells"].values():
         n.by_type[c["type"]] = n.by_type.get(c["type"], 0) + 1
-    if obtlib is None:
-        # kit cells only have area here; report None rather than a partial sum
-        n.area = None if (any(t.startswith("obt_") for t in n.by_type) or "is unknown" in stat) \
-            else (float(m.group(1)) if m else None)
+    # area only when every cell has a Liberty area: n/a rather than a partial sum
+    if m and "is unknown" not in stat and not (_obt_types(n) - libcells):
+        n.area = float(m.group(1))
     n.cells = sum(n.by_type.values())
     n.mapped = _mapped(stem, top, n.flops)
     return n
@@ -226,9 +259,10 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
 def sta(net: Netlist, top, clock, period, corner, slack_below=None):
     libs = [str(kit_liberty(corner))]
     obtlib = obtick_liberty(corner)
-    if any(t.startswith("obt_") for t in net.by_type):
-        if obtlib is None:
-            return {"slack": None, "hold": None, "note": "no obtick Liberty"}
+    if _obt_types(net):
+        missing = _obt_types(net) - liberty_cell_set(corner)
+        if missing:
+            return {"slack": None, "hold": None, "note": f"no Liberty for {', '.join(sorted(missing))}"}
         libs.append(str(obtlib))
     env = _env()
     env.update({"OBT_LIBS": " ".join(libs), "OBT_NETLIST": str(net.path), "OBT_TOP": top,
@@ -248,6 +282,9 @@ def sta(net: Netlist, top, clock, period, corner, slack_below=None):
         raise SynthError(f"OpenSTA reported an error (see {log})")
     below = text.split("obtick: paths below", 1)
     res["on_paths_below"] = set(re.findall(r"\b(obt_x\d+)/", below[1])) if len(below) == 2 else set()
+    # nets on those paths that a cell drives (not a port: loading a port costs no delay here)
+    res["nets_below"] = set(re.findall(r"^.*\)\n\s+(\S+) \(net\)$", below[1].replace("(in)\n", "(in)\n!"),
+                                       re.M)) if len(below) == 2 else set()
     return res
 
 
@@ -258,7 +295,8 @@ def sim_model(net: Netlist, top, corner, name: str, tag: str) -> Path:
     cells from their Verilog models, every flop starting at 0."""
     out = net.path.parent / f"{top}_{tag}.sim.v"
     env = _env()
-    env.update({"OBT_KIT_LIB": str(kit_liberty(corner)), "OBT_MODELS": str(cell_models(net.path.parent)),
+    env.update({"OBT_KIT_LIB": str(kit_liberty(corner)),
+                "OBT_MODELS": str(cell_models(net.path.parent, net.pending)),
                 "OBT_NETLIST": str(net.path), "OBT_TOP": top, "OBT_NAME": name, "OBT_OUT": str(out)})
     _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "simmodel.tcl")], out.with_suffix(".log"), env=env)
     return out
@@ -444,10 +482,12 @@ class Result:
     kit: Netlist
     obt: Netlist
     checks: list
+    unavailable: dict = field(default_factory=dict)  # family -> cell the pass could not use here
 
 
 def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clock=None, reset=None,
-        mapfile=None, check=True, formal=True, cycles=None, seed=1, hold=80, out=None, guard=True):
+        mapfile=None, check=True, formal=True, cycles=None, seed=1, hold=80, out=None, guard=True,
+        pending=False):
     design = [Path(d) for d in (design if isinstance(design, (list, tuple)) else [design])]
     for d in design:
         if not d.exists():
@@ -457,9 +497,10 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
     outdir = (Path(out) if out else OUT / top).resolve()
     outdir.mkdir(parents=True, exist_ok=True)
     modes = ["kit", "obtick"] if compare else ["obtick"]
-    cell_models(outdir)           # written once here, before the parallel runs read it
+    cell_models(outdir, pending)  # written once here, before the parallel runs read it
     with ThreadPoolExecutor(2) as ex:
-        futs = {m: ex.submit(yosys_synth, design, top, m, corner, outdir, period, mapfile) for m in modes}
+        futs = {m: ex.submit(yosys_synth, design, top, m, corner, outdir, period, mapfile, (), pending)
+                for m in modes}
         nets = {m: f.result() for m, f in futs.items()}
     ports = _ports(nets["obtick"].json, top)
     clock, reset, active_low, data, outs = detect_ports(ports, clock, reset)
@@ -469,7 +510,7 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
             nets[m].sta = f.result()
     if compare and guard:
         nets["obtick"] = timing_guard(nets["kit"], nets["obtick"], design, top, corner, outdir, period, mapfile,
-                                      clock)
+                                      clock, pending)
     checks = []
     if compare and check:
         gold = sim_model(nets["kit"], top, corner, f"{top}_kit", "kit")
@@ -483,13 +524,15 @@ def run(design, top=None, corner="typ", period=DEFAULT_PERIOD, compare=True, clo
                                           cycles, seed, hold))
         if formal:
             checks.append(formal_check(top, gold, gate, outdir))
-    return Result(top, corner, period, clock, nets.get("kit"), nets["obtick"], checks)
+    usable = available_cells(corner, pending)
+    missing = {f: c for f, c in FAMILIES.items() if c not in usable}
+    return Result(top, corner, period, clock, nets.get("kit"), nets["obtick"], checks, missing)
 
 
 def guess_top(design):
     """The module named like the first file, else the one module no other module instantiates."""
     text = "\n".join(Path(d).read_text() for d in design)
-    text = re.sub(r"//.*|/\*.*?\*/", "", text, flags=re.S)
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
     mods = re.findall(r"^\s*module\s+(\w+)", text, re.M)
     if design[0].stem in mods:
         return design[0].stem
@@ -503,7 +546,7 @@ def guess_top(design):
 GUARD_ROUNDS = 20
 
 
-def timing_guard(kit_net, obt, design, top, corner, outdir, period, mapfile, clock):
+def timing_guard(kit_net, obt, design, top, corner, outdir, period, mapfile, clock, pending=False):
     """Keep the worst setup slack no worse than the shipped-only netlist's.
 
     While the mapped netlist's worst slack is below the kit one's, every
@@ -519,15 +562,35 @@ def timing_guard(kit_net, obt, design, top, corner, outdir, period, mapfile, clo
         if ks is None or os_ is None or os_ >= ks - 1e-9 or not obt.flops:
             break
         res = sta(obt, top, clock, period, corner, slack_below=ks - 5e-5)
-        culprits = res["on_paths_below"] & set(obt.flops) or set(obt.flops)
+        # obtick instances on those paths; else those loading a net of them (their
+        # input capacitance slows a kit cell on the path); else every match
+        culprits = (res["on_paths_below"] & set(obt.flops)
+                    or loading(obt, res["nets_below"]) & set(obt.flops)
+                    or set(obt.flops))
         for net, typ, inst in obt.mapped:
             if inst in culprits:
                 guarded.append((net, typ))
                 excluded.update(obt.flops[inst])
-        obt = yosys_synth(design, top, "obtick", corner, outdir, period, mapfile, exclude=excluded)
+        obt = yosys_synth(design, top, "obtick", corner, outdir, period, mapfile, exclude=excluded,
+                          pending=pending)
         obt.sta = sta(obt, top, clock, period, corner)
+    os_ = obt.sta.get("slack")
+    if ks is not None and os_ is not None and os_ < ks - 1e-9 and obt.flops:
+        raise SynthError(f"timing guard did not converge in {GUARD_ROUNDS} rounds")
     obt.guarded = guarded
     return obt
+
+
+def loading(net: Netlist, nets):
+    """obtick instances of the written netlist with an input on one of `nets`."""
+    text = net.path.read_text()
+    cells = registry(net.pending)
+    out = set()
+    for typ, inst, body in re.findall(r"^\s*(obt_\w+)\s+(\S+)\s*\((.*?)\);", text, re.M | re.S):
+        for pin, sig in re.findall(r"\.(\w+)\(\s*\\?([^()]*?)\s*\)", body):
+            if sig in nets and cells[typ].pins.get(pin) == "input":
+                out.add(inst)
+    return out
 
 
 def default_cycles(ports, outs):
@@ -542,7 +605,7 @@ def kit_model_check(nets, top, ports, outdir, clock, reset, active_low, data, ou
     Verilog (UDP) models and the obtick models: starts in X, compared from the
     first reset on."""
     sc = kit.stdcell() / "verilog"
-    models = [sc / "sg13g2_stdcell.v", sc / "sg13g2_udp.v", cell_models(outdir)]
+    models = [sc / "sg13g2_stdcell.v", sc / "sg13g2_udp.v", cell_models(outdir, nets["obtick"].pending)]
     renamed = []
     for m, n in nets.items():
         p = outdir / f"{top}_{m}.net_renamed.v"
@@ -570,6 +633,8 @@ def table(res: Result) -> str:
     rows.append(("worst hold slack (ns)", _f(k.sta.get("hold") if k else None), _f(o.sta.get("hold"))))
     rows.append(("worst pulse-width/period slack (ns)", _f(k.sta.get("pulse") if k else None),
                  _f(o.sta.get("pulse"))))
+    if o.sta.get("note"):
+        rows.append(("obtick STA", "", o.sta["note"]))
     rows.append(("netlist", str(_rel(k.path)) if k else "-", str(_rel(o.path))))
     w0 = max(len(r[0]) for r in rows)
     w1 = max(len(r[1]) for r in rows)
@@ -586,6 +651,9 @@ def table(res: Result) -> str:
             lines.append(f"    {typ}: {', '.join(nets)}")
     else:
         lines.append("  mapped registers: none")
+    if res.unavailable:
+        lines.append("  not mapped here, cell not in the library at this corner: "
+                     + ", ".join(f"{f} ({c})" for f, c in res.unavailable.items()))
     if o.guarded:
         lines.append(f"  left to kit flops by the timing guard ({len(o.guarded)}): "
                      + ", ".join(f"{{{n}}} ({t})" for n, t in o.guarded))
@@ -607,6 +675,11 @@ def verdicts(res: Result):
     ks, os_ = k.sta.get("slack"), o.sta.get("slack")
     if ks is not None and os_ is not None:
         v["setup slack no worse"] = os_ >= ks - 1e-9
+    kg, og = k.sta.get("generated"), o.sta.get("generated")
+    if kg is not None and og is not None:
+        # the same divided clocks were found in both: no path left unconstrained by a
+        # cell whose Liberty hides that its output is a register
+        v["same clocks timed"] = og == kg
     if res.checks:
         v["equivalent"] = all(c.ok for c in res.checks)
     return v
@@ -634,6 +707,9 @@ def add(sub):
     p.add_argument("--cycles", type=int, help="simulation cycles of the Icarus comparison")
     p.add_argument("--no-guard", action="store_true", help="keep every match even where it makes the worst "
                    "slack worse (default: undo those, see timing_guard)")
+    p.add_argument("--pending-views", action="store_true", help="also map to cells without Liberty "
+                   "(pending families included) as Verilog views, to check recognition and equivalence; "
+                   "area and slack of such a netlist are n/a")
     p.add_argument("--map", help=argparse_suppress(), default=None)
     p.set_defaults(func=_main)
 
@@ -645,7 +721,8 @@ def argparse_suppress():
 
 def _main(a):
     res = run(a.design, top=a.top, corner=a.corner, period=a.period, compare=a.compare, clock=a.clock,
-              reset=a.reset, mapfile=a.map, formal=not a.no_formal, cycles=a.cycles, guard=not a.no_guard)
+              reset=a.reset, mapfile=a.map, formal=not a.no_formal, cycles=a.cycles, guard=not a.no_guard,
+              pending=a.pending_views)
     print(table(res))
     v = verdicts(res)
     return 0 if all(v.values()) else 1

@@ -133,5 +133,5 @@ report_check_types -min_pulse_width -min_period -digits 3
 if {[info exists env(OBT_SLACK_BELOW)] && $env(OBT_SLACK_BELOW) ne ""} {
     puts "obtick: paths below $env(OBT_SLACK_BELOW)"
     report_checks -path_delay max -slack_max $env(OBT_SLACK_BELOW) -group_path_count 100000 \
-        -endpoint_path_count 1 -format full_clock_expanded -digits 4
+        -endpoint_path_count 1 -format full_clock_expanded -fields {net} -digits 4
 }

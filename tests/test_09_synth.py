@@ -1,5 +1,11 @@
 """Level 9: `obtick synth` -- recognition of toggle flops and 2/3 cells, and the three
-benchmarks: equivalent (Icarus, kit models, formal), no larger, no slower, at typ and slow."""
+benchmarks: equivalent (Icarus, kit models, formal), no larger, no slower, at typ and slow.
+
+No test skips.  Recognition and equivalence do not need a cell's layout or Liberty: they
+run with every cell of the registry, pending families included, read as Verilog views
+(`pending=True`; their behavioural model is their function).  Area and slack need the
+cell in the obtick Liberty (lib/): the benchmark criteria tests fail, saying which cell is
+missing, until it is there, and run as they are as soon as it is."""
 import re
 import subprocess
 import sys
@@ -20,18 +26,12 @@ BENCH = {
 }
 
 
-def have(family, corner="typ"):
-    return S.FAMILIES[family] in S.available_cells(corner)
-
-
-def need(family, corner="typ"):
-    if not have(family, corner):
-        pytest.skip(f"{S.FAMILIES[family]} is not in the obtick library yet")
-
-
-def need_liberty(corner):
-    if S.obtick_liberty(corner) is None:
-        pytest.skip(f"no obtick Liberty for {corner} yet (lib/)")
+def require_liberty(cell, corner):
+    """Area and slack of a netlist with `cell` need its Liberty: fail (never skip) without it."""
+    assert S.obtick_liberty(corner) is not None, f"no obtick Liberty for {corner} in lib/"
+    assert cell in S.liberty_cell_set(corner), (
+        f"{cell} is not in {S.obtick_liberty(corner).name}: its area and slack cannot be measured "
+        f"until the cell and its Liberty are delivered")
 
 
 def write(tmp_path, name, text):
@@ -42,8 +42,20 @@ def write(tmp_path, name, text):
 
 def mapped(tmp_path, name, text, **kw):
     """Synthesize with the pass only; return {register net: obtick cell}."""
-    res = S.run(write(tmp_path, name, text), top=name, compare=False, out=tmp_path / "out", **kw)
+    res = S.run(write(tmp_path, name, text), top=name, compare=False, out=tmp_path / "out", pending=True, **kw)
     return {net: typ for net, typ, _ in res.obt.mapped}
+
+
+def test_top_module_found(tmp_path):
+    """`obtick synth DESIGN.v` without --top: the module named like the file, else the one no
+    other module instantiates (comments may mention `module`), else an error."""
+    for case in BENCH:
+        assert S.guess_top([CASES / f"{case}.v"]) == case
+    two = write(tmp_path, "x", "// module fake\nmodule a (input i);\n  b u (.i(i));\nendmodule\n"
+                               "module b (input i); endmodule\n")
+    assert S.guess_top([two]) == "a"
+    with pytest.raises(S.SynthError):
+        S.guess_top([write(tmp_path, "y", "module a (); endmodule\nmodule b (); endmodule\n")])
 
 
 # --------------------------------------------------------------------------- recognition rules
@@ -71,15 +83,12 @@ EXPECT = {"a": "div2", "b": "div2", "j": "div2", "c": "div2r", "d": "div2r",
 
 
 def test_toggle_flops_recognised_and_equal(tmp_path):
-    """Every supported form maps to its cell (families in the library), and the mapped
-    netlist is equal to the shipped-only one in Icarus and formally."""
-    fams = [f for f in ("div2", "div2r", "div2en") if have(f)]
-    if not fams:
-        pytest.skip("no toggle cell in the library")
+    """Every supported form maps to its cell, and the mapped netlist is equal to the
+    shipped-only one in Icarus and formally."""
     res = S.run(write(tmp_path, "toggles", TOGGLES.format(name="toggles")), top="toggles",
-                out=tmp_path / "out", cycles=3000, guard=False)
+                out=tmp_path / "out", cycles=3000, guard=False, pending=True)
     got = {net: typ for net, typ, _ in res.obt.mapped}
-    want = {r: S.FAMILIES[f] for r, f in EXPECT.items() if f in fams}
+    want = {r: S.FAMILIES[f] for r, f in EXPECT.items()}
     # registers are named by their Q net: the reg name or the output bit it drives
     norm = {}
     for net, typ in got.items():
@@ -107,8 +116,6 @@ NOT_MAPPED = {
 @pytest.mark.parametrize("why", list(NOT_MAPPED))
 def test_not_recognised_left_alone(tmp_path, why):
     """Anything outside the rules stays with the normal flow (kit flops)."""
-    if not any(have(f) for f in ("div2", "div2r", "div2en")):
-        pytest.skip("no toggle cell in the library")
     name = "nm_" + re.sub(r"\W", "_", why)
     body = NOT_MAPPED[why]
     text = (f"module {name} (input clk, input rst, input rst_n, input en, output q);\n  {body}\n"
@@ -130,9 +137,8 @@ def test_every_pattern_maps_to_an_equal_netlist(tmp_path, family, module):
     """Each needle, synthesized as a design of its own, is replaced by one obtick cell
     (plus inverters/gates of the techmap), and that netlist is equal to the
     shipped-only one (Icarus and formal): every line of obtick_map.v is checked."""
-    need(family)
     res = S.run(ROOT / "synth" / "patterns" / f"{family}.v", top=module, clock="C", reset="",
-                out=tmp_path / "out", cycles=2000, guard=False)
+                out=tmp_path / "out", cycles=2000, guard=False, pending=True)
     assert [typ for _, typ, _ in res.obt.mapped] == [S.FAMILIES[family]], res.obt.mapped
     assert {c.name for c in res.checks} == {"icarus", "formal"}
     for c in res.checks:
@@ -153,27 +159,98 @@ endmodule
 """
 
 
-@pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_timing_guard(tmp_path, corner):
-    """Without the guard a match may slow the design down (the obtick CLK->Q can be
-    slower than the kit flop's); with it the worst slack is never below the
-    shipped-only one, every register it undoes is reported, and the netlist stays equal."""
-    need("div2", corner)
-    need_liberty(corner)
+def slowed_liberty(dst: Path, cell, factor):
+    """Damage: copies of lib/*.lib with every cell_rise/cell_fall value of `cell` times `factor`."""
+    dst.mkdir(parents=True, exist_ok=True)
+    for lib in S.LIB_DIR.glob("obtick_*.lib"):
+        text = lib.read_text()
+        m = re.search(rf"^\s*cell \({cell}\) {{.*?^  }}", text, re.M | re.S)
+        assert m, (cell, lib)
+
+        def scale(t):
+            return re.sub(r"\d+\.\d+(?:e-?\d+)?", lambda v: f"{float(v.group(0)) * factor:g}", t.group(0))
+        block = re.sub(r"(cell_rise|cell_fall) \(\w+\) {.*?values \(.*?\);", scale, m.group(0), flags=re.S)
+        assert block != m.group(0)
+        (dst / lib.name).write_text(text[:m.start()] + block + text[m.end():])
+    return dst
+
+
+def guard_runs(tmp_path, corner):
     src = write(tmp_path, "guard_case", GUARD)
     raw = S.run(src, top="guard_case", corner=corner, out=tmp_path / "raw", guard=False, formal=False,
                 cycles=2000)
     res = S.run(src, top="guard_case", corner=corner, out=tmp_path / "guarded", cycles=2000)
+    return raw, res
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_timing_guard(tmp_path, corner):
+    """With the guard the worst slack is never below the shipped-only one, every register
+    it undoes is reported, and the netlist stays equal (the committed Liberty)."""
+    require_liberty("obt_div2_1", corner)
+    raw, res = guard_runs(tmp_path, corner)
     ks = res.kit.sta["slack"]
     assert res.obt.sta["slack"] >= ks - 1e-9
     for c in res.checks:
         assert c.ok, (c.name, c.detail)
     if raw.obt.sta["slack"] < ks - 1e-9:
-        # the guard had something to undo: it undid it, and said so
-        assert res.obt.guarded
-        assert len(res.obt.mapped) < len(raw.obt.mapped)
+        assert res.obt.guarded and len(res.obt.mapped) < len(raw.obt.mapped)
     else:
         assert not res.obt.guarded and len(res.obt.mapped) == len(raw.obt.mapped)
+
+
+def test_timing_guard_catches_a_slow_cell(tmp_path, monkeypatch):
+    """Damage: obt_div2_1 made 5x slower (a Liberty copy in tmp_path).  Without the guard
+    the mapped netlist is slower and the verdict says so (the slack check can fail); with
+    it the slow matches are undone and reported, and the slack is the kit one's again."""
+    monkeypatch.setattr(S, "LIB_DIR", slowed_liberty(tmp_path / "lib", "obt_div2_1", 5.0))
+    raw, res = guard_runs(tmp_path, "typ")
+    ks = res.kit.sta["slack"]
+    assert raw.obt.sta["slack"] < ks - 1e-9, (raw.obt.sta, ks)
+    assert S.verdicts(raw)["setup slack no worse"] is False
+    assert res.obt.guarded and len(res.obt.mapped) < len(raw.obt.mapped)
+    assert res.obt.sta["slack"] >= ks - 1e-9
+    assert S.verdicts(res)["setup slack no worse"] is True
+
+
+def test_area_check_catches_a_larger_mapping(tmp_path, monkeypatch):
+    """Damage: obt_div2_1 given 10x its area.  The area verdict fails."""
+    dst = tmp_path / "lib"
+    dst.mkdir()
+    for lib in S.LIB_DIR.glob("obtick_*.lib"):
+        text = lib.read_text()
+        text, n = re.subn(r"(cell \(obt_div2_1\) {\s*area : )([\d.]+)",
+                          lambda m: f"{m.group(1)}{float(m.group(2)) * 10:g}", text)
+        assert n == 1
+        (dst / lib.name).write_text(text)
+    monkeypatch.setattr(S, "LIB_DIR", dst)
+    res = S.run(write(tmp_path, "guard_case", GUARD), top="guard_case", out=tmp_path / "out", guard=False,
+                formal=False, cycles=500)
+    assert res.obt.mapped
+    assert res.obt.area > res.kit.area
+    assert S.verdicts(res)["area no larger"] is False
+
+
+def test_clock_check_catches_a_cell_not_seen_as_register(tmp_path, monkeypatch):
+    """Damage: obt_div2_1 described as a buffer (ff group and Q function gone, CLK->Q
+    combinational): OpenSTA no longer sees Q as a register output and the stage it clocks
+    would go untimed.  The clock verdict fails."""
+    dst = tmp_path / "lib"
+    dst.mkdir()
+    for lib in S.LIB_DIR.glob("obtick_*.lib"):
+        text = lib.read_text()
+        m = re.search(r"^  cell \(obt_div2_1\) {.*?^  }", text, re.M | re.S)
+        block = re.sub(r"\n    ff \(IQ,IQN\) {.*?}|\n *function : \"IQ\";", "", m.group(0), flags=re.S)
+        block = block.replace("timing_sense : non_unate;", "timing_sense : positive_unate;") \
+                     .replace("timing_type : rising_edge;", "timing_type : combinational;")
+        assert block.count("combinational") == 1 and "ff (" not in block
+        (dst / lib.name).write_text(text[:m.start()] + block + text[m.end():])
+    monkeypatch.setattr(S, "LIB_DIR", dst)
+    res = S.run(write(tmp_path, "guard_case", GUARD), top="guard_case", out=tmp_path / "out", guard=False,
+                formal=False, cycles=500)
+    assert res.obt.mapped
+    assert res.kit.sta["generated"] == 1 and res.obt.sta["generated"] == 0, (res.kit.sta, res.obt.sta)
+    assert S.verdicts(res)["same clocks timed"] is False
 
 
 # --------------------------------------------------------------------------- wrong mapping is caught
@@ -188,18 +265,18 @@ def wrong_map(tmp_path, module, old, new):
     return p
 
 
-@pytest.mark.parametrize("family,module,old,new,case", [
-    ("div2r", "obtx_div2r_n", ".RESET_B(R)", ".RESET_B(1'b1)", "ripple_16"),
-    ("div2en", "obtx_div2en_et", ".EN(en)", ".EN(E)", "en_counter"),
-    ("dm23", "obtx_dm23", ".P(P), .MODIN(MI)", ".P(MI), .MODIN(P)", "divn_16_31"),
+@pytest.mark.parametrize("module,old,new,case", [
+    ("obtx_div2r_n", ".RESET_B(R)", ".RESET_B(1'b1)", "ripple_16"),
+    ("obtx_div2en_et", ".EN(en)", ".EN(E)", "en_counter"),
+    ("obtx_dm23", ".P(P), .MODIN(MI)", ".P(MI), .MODIN(P)", "divn_16_31"),
 ])
-def test_wrong_mapping_is_caught(tmp_path, family, module, old, new, case):
+def test_wrong_mapping_is_caught(tmp_path, module, old, new, case):
     """A deliberately wrong techmap (reset dropped / carry dropped from the enable / P and
     MODIN swapped) gives a netlist that the Icarus comparison and the formal check both
     reject."""
-    need(family)
     bad = wrong_map(tmp_path, module, old, new)
-    res = S.run(CASES / f"{case}.v", top=case, mapfile=bad, out=tmp_path / "out", cycles=4000, guard=False)
+    res = S.run(CASES / f"{case}.v", top=case, mapfile=bad, out=tmp_path / "out", cycles=4000, guard=False,
+                pending=True)
     assert res.obt.mapped, "the wrong map must have been applied"
     by = {c.name: c for c in res.checks}
     assert not by["icarus"].ok and "MISMATCH" in by["icarus"].detail, by["icarus"].detail
@@ -209,18 +286,38 @@ def test_wrong_mapping_is_caught(tmp_path, family, module, old, new, case):
 
 # --------------------------------------------------------------------------- benchmarks
 
+@pytest.mark.parametrize("case", list(BENCH))
+def test_benchmark_recognised_and_equivalent(case):
+    """Every register of the benchmark is recognised (all cells as views, no guard) and the
+    mapped netlist is equal to the shipped-only one: Icarus over every ratio / enable
+    pattern with the Liberty-function models (and with the kit's own Verilog models when
+    the design has a reset), plus a formal proof."""
+    family, cell, count = BENCH[case]
+    res = S.run(CASES / f"{case}.v", top=case, guard=False, pending=True,
+                out=S.OUT / case / "views")
+    got = [typ for _, typ, _ in res.obt.mapped]
+    assert got.count(cell) == count, res.obt.mapped
+    names = {c.name for c in res.checks}
+    assert {"icarus", "formal"} <= names
+    assert ("icarus-kit-models" in names) == (case == "ripple_16")
+    for c in res.checks:
+        assert c.ok, (c.name, c.detail)
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("case", list(BENCH))
 def test_benchmark(case, corner):
-    """Mapped netlist: equal to the shipped-only one (Icarus over every ratio/enable
-    pattern with the Liberty-function models and with the kit's own Verilog models,
-    plus a formal proof), area no larger, OpenSTA worst setup slack no worse."""
+    """The issue's three criteria with the committed Liberty, as `obtick synth --compare`
+    runs them (timing guard on): equal (Icarus, formal), area no larger, OpenSTA worst setup
+    slack no worse; and the pass did map: every register is either on its obtick cell or
+    reported as left to a kit flop by the timing guard, and at least one is mapped."""
     family, cell, count = BENCH[case]
-    need(family, corner)
-    need_liberty(corner)
+    require_liberty(cell, corner)
     res = S.run(CASES / f"{case}.v", top=case, corner=corner)
     got = [typ for _, typ, _ in res.obt.mapped]
-    assert got.count(cell) == count, res.obt.mapped
+    guarded = [typ for _, typ in res.obt.guarded]
+    assert got.count(cell) >= 1 and got.count(cell) + guarded.count(cell) == count, \
+        (res.obt.mapped, res.obt.guarded)
     for c in res.checks:
         assert c.ok, (c.name, c.detail)
     assert "formal" in {c.name for c in res.checks}
@@ -233,15 +330,14 @@ def test_benchmark(case, corner):
 
 def test_cli_compare_divn():
     """The command of the issue prints the table and exits 0 (mapped no larger, no slower)."""
-    need("dm23")
-    need_liberty("typ")
+    require_liberty("obt_dm23_1", "typ")
     # `obtick` of this checkout (python -m obtick.cli would register sub-commands on a
     # second copy of the cli module)
     cmd = [sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())"]
     p = subprocess.run(cmd + ["synth", "tests/cases/divn_16_31.v", "--compare"], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)
     assert p.returncode == 0, p.stdout + p.stderr
-    for word in ("cells", "area (um^2)", "worst setup slack", "period 1 ns", "obt_dm23_1",
+    for word in ("cells", "area (um^2)", "worst setup slack", "period 1 ns", "obt_dm23_1:",
                  "area no larger: yes", "setup slack no worse: yes", "equivalent: yes"):
         assert word in p.stdout, (word, p.stdout)
     assert (ROOT / "build" / "synth" / "divn_16_31" / "divn_16_31_kit.v").exists()
