@@ -731,17 +731,22 @@ def _main(a):
 def markdown(results) -> str:
     """One markdown table row per (benchmark, corner) result, for reports/synth.md."""
     head = ("| benchmark | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | "
-            "worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | mapped | equivalence |\n"
-            "|---|---|---|---|---|---|---|---|---|\n")
+            "worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | generated clocks kit / obtick | "
+            "mapped | left to kit flops by the guard | equivalence |\n"
+            "|---|---|---|---|---|---|---|---|---|---|---|\n")
     rows = []
-    for r in results:
+
+    def count(items):
         by = {}
-        for _, typ, _ in r.obt.mapped:
+        for typ in items:
             by[typ] = by.get(typ, 0) + 1
-        m = ", ".join(f"{n} x {t}" for t, n in sorted(by.items())) or "none"
+        return ", ".join(f"{n} x {t}" for t, n in sorted(by.items())) or "none"
+    for r in results:
         eq = "; ".join(f"{c.name} {'pass' if c.ok else 'FAIL'}" for c in r.checks)
+        gk, go = r.kit.sta.get("generated"), r.obt.sta.get("generated")
         rows.append(f"| {r.top} | {r.corner} | {r.period:g} | {r.kit.cells} / {r.obt.cells} | "
                     f"{_f(r.kit.area, 2)} / {_f(r.obt.area, 2)} | {_f(r.kit.sta.get('slack'))} / "
                     f"{_f(r.obt.sta.get('slack'))} | {_f(r.kit.sta.get('hold'))} / {_f(r.obt.sta.get('hold'))} | "
-                    f"{m} | {eq} |")
+                    f"{_f(gk, 0)} / {_f(go, 0)} | {count(t for _, t, _ in r.obt.mapped)} | "
+                    f"{count(t for _, t in r.obt.guarded)} | {eq} |")
     return head + "\n".join(rows) + "\n"

@@ -1,16 +1,16 @@
 # `obtick synth`: benchmarks (issue 7)
 
-Status on 2026-12-16: **not done yet, waiting on cells.** The pass, the equivalence checks, STA and the
-timing guard work, and so do the tests. But the committed Liberty (`lib/obtick_{typ_1p20V_25C,slow_1p08V_125C}.lib`,
-04:37 UTC) has only obt_div2_1/_2/_4, obt_tspc2_*, obt_ckrx_1 and obt_divbuf_*. The benchmarks need
-obt_div2r_1 (ripple_16), obt_dm23_1 (divn_16_31) and obt_div2en_1 (en_counter). Only obt_div2r_1 is in
-the cell registry today; div2en, dm23 and dm45 were taken out until they pass their gates. So the
-mapped-side area and slack of the three benchmarks cannot be measured yet. Every figure below comes from a
-run made on this machine. None is estimated.
+Status on 2026-12-16, 06:30 UTC (branch h/synth, `lib/` as of commit 9bfeec8): **ripple_16 meets all three
+criteria at typ and slow. divn_16_31 and en_counter cannot be measured yet.** Their cells, obt_dm23_1 and
+obt_div2en_1, are not delivered (they are `PENDING` in `obtick/cells/__init__.py`) and are not in the
+committed Liberty. The pass recognises both benchmarks completely, and the mapped netlists are proved equal
+to the shipped-only ones (section 2). Their area and slack stay "n/a" until the cells and their Liberty are
+on main. No number for them is estimated or invented. Every figure below comes from a run on this machine.
 
-Regenerate (per benchmark and corner):
+Regenerate one row:
 
-    obtick synth tests/cases/<bench>.v --corner typ|slow --compare
+    obtick synth tests/cases/<bench>.v --corner typ|slow --compare               # section 1
+    obtick synth tests/cases/<bench>.v --corner typ|slow --compare --pending-views --no-guard   # section 2
 
 The command prints the side-by-side table and writes both netlists to
 `build/synth/<bench>/<bench>_{kit,obtick}.v`.
@@ -41,77 +41,91 @@ The command prints the side-by-side table and writes both netlists to
     own UDP Verilog models, compared from the first reset release on.
   - **formal**: a miter of the two flat models goes through `clk2fflogic` (clock and reset are free
     inputs, so ripple clocks are modelled exactly), then AIGER, then `yosys-abc pdr`.
-- Timing guard (default on): if the mapped netlist's worst setup slack is below the shipped-only one, the
-  guard undoes every match on a path below that slack (clock paths included) and synthesizes again. The
-  table lists what it undid.
+- Timing guard (default on): while the mapped netlist's worst setup slack is below the shipped-only one,
+  the guard undoes the matches on the paths below that slack (clock paths included). If no obtick cell is
+  on those paths, it undoes the obtick cells whose inputs load a net of those paths (their pin
+  capacitance slows a kit cell there). If there are none of those either, it undoes every match. Then it
+  synthesizes again. The table lists what it undid.
+- "Generated clocks": how many divided clocks `sta.tcl` found. The verdict `same clocks timed` requires the
+  same count in both netlists. A cell whose Liberty hides that its output is a register would otherwise
+  leave the stages it clocks untimed, and so look faster than it is.
 
-## 1. The three benchmarks with the committed Liberty (04:37 UTC)
+## 1. The three criteria with the committed Liberty (`obtick synth ... --compare`, guard on)
 
-None of the needed cells is in that Liberty, so nothing is mapped and the two netlists are the same
-design. This is the pass leaving things alone when it does not have the cell.
+| benchmark | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | generated clocks kit / obtick | mapped | left to kit flops by the guard | equivalence |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ripple_16 | typ | 1 | 32 / 18 | 870.91 / 591.49 | 0.673 / 0.673 | -2.934 / -6.411 | 15 / 15 | 14 x obt_div2r_1 | 2 x obt_div2r_1 | icarus pass; icarus-kit-models pass; formal pass |
+| ripple_16 | slow | 1 | 32 / 18 | 870.91 / 591.49 | 0.478 / 0.478 | -4.643 / -10.421 | 15 / 15 | 14 x obt_div2r_1 | 2 x obt_div2r_1 | icarus pass; icarus-kit-models pass; formal pass |
+| divn_16_31 | typ | 1 | 16 / 16 | 462.67 / 462.67 | 0.431 / 0.431 | -0.501 / -0.501 | 3 / 3 | none | none | icarus pass; formal pass |
+| divn_16_31 | slow | 1 | 16 / 16 | 462.67 / 462.67 | 0.087 / 0.087 | -0.801 / -0.801 | 3 / 3 | none | none | icarus pass; formal pass |
+| en_counter | typ | 1 | 26 / 26 | 595.12 / 595.12 | 0.051 / 0.074 | 0.111 / 0.111 | 0 / 0 | none | none | icarus pass; formal pass |
+| en_counter | slow | 1 | 26 / 26 | 595.12 / 595.12 | -0.517 / -0.485 | 0.159 / 0.159 | 0 / 0 | none | none | icarus pass; formal pass |
 
-| benchmark | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | mapped | equivalence |
-|---|---|---|---|---|---|---|---|---|
-| ripple_16 | typ | 1 | 32 / 32 | 870.91 / 870.91 | 0.673 / 0.673 | -2.934 / -2.934 | none | icarus pass; icarus-kit-models pass; formal pass |
-| ripple_16 | slow | 1 | 32 / 32 | 870.91 / 870.91 | 0.478 / 0.478 | -4.643 / -4.643 | none | icarus pass; icarus-kit-models pass; formal pass |
-| divn_16_31 | typ | 1 | 16 / 16 | 462.67 / 462.67 | 0.431 / 0.431 | -0.501 / -0.501 | none | icarus pass; formal pass |
-| divn_16_31 | slow | 1 | 16 / 16 | 462.67 / 462.67 | 0.087 / 0.087 | -0.801 / -0.801 | none | icarus pass; formal pass |
-| en_counter | typ | 1 | 26 / 26 | 595.12 / 595.12 | 0.051 / 0.074 | 0.111 / 0.111 | none | icarus pass; formal pass |
-| en_counter | slow | 1 | 26 / 26 | 595.12 / 595.12 | -0.517 / -0.485 | 0.159 / 0.159 | none | icarus pass; formal pass |
+- **ripple_16**: 14 of the 16 stages are on obt_div2r_1. The area is 591.49 um^2 against 870.91 (0.68x).
+  The worst setup slack is equal at both corners, and the proofs pass. The guard left stages 0 and 1 on kit
+  flops. The reason is obt_div2r_1's CLK->Q in the committed Liberty. Measured as the source latency of
+  the first divided clock, it is 0.423 ns (typ) / 0.686 ns (slow), against 0.178 / 0.277 ns for the kit
+  sg13g2_dfrbpq_1 in the same place. With stage 0 mapped, the `q[0]` output path sets the worst slack:
+  0.577 vs 0.673 ns at typ and 0.314 vs 0.478 ns at slow (section 2, no guard). With only stage 0 undone,
+  stage 1's obt_div2r_1 CLK pin loads the kit stage 0, and its Q->D loop drops to 0.450 ns at slow. So
+  stage 1 is undone too. Worst hold slack gets worse: -6.411 / -10.421 against -2.934 / -4.643 ns. That
+  figure is the `rst_n` removal check against the deep ripple clocks. Hold is not one of the issue's
+  criteria, but it is reported here.
+- **divn_16_31, en_counter**: nothing is mapped. Their cells are not in the library, so the pass leaves the
+  design to the normal flow. These rows show the pass doing nothing when it has no cell. They do **not**
+  meet the issue: `test_benchmark[divn_16_31-*]`, `test_benchmark[en_counter-*]` and
+  `test_cli_compare_divn` fail until the cells land, naming the missing cell. On en_counter, abc gives a
+  slightly different (faster) netlist of the same cells once the pass has run, even though it matched
+  nothing.
 
-On en_counter, abc gives a slightly different (faster) netlist of the same cells when the pass has run,
-even though it matched nothing.
+## 2. Recognition and equivalence with every cell (pending ones as Verilog views, no guard)
 
-## 2. Recognition and equivalence, obtick cells as Verilog views (no obtick Liberty)
+`--pending-views` also maps to cells that have no Liberty, reading their behavioural model
+(`obtick/views/templates/<family>.v.j2`) as a black box. Area and slack of a netlist that uses such a cell
+are n/a. ripple_16's obt_div2r_1 is in the Liberty, so its row has real figures. Those figures show why the
+guard in section 1 undid two stages.
 
-In this mode the run has no obtick Liberty. `obtick synth` uses the Verilog models of the registered cells
-as black boxes, so the mapped area and slack are n/a.
+| benchmark | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | generated clocks kit / obtick | mapped | left to kit flops by the guard | equivalence |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ripple_16 | typ | 1 | 32 / 16 | 870.91 / 551.58 | 0.673 / 0.577 | -2.934 / -6.912 | 15 / 15 | 16 x obt_div2r_1 | none | icarus pass; icarus-kit-models pass; formal pass |
+| ripple_16 | slow | 1 | 32 / 16 | 870.91 / 551.58 | 0.478 / 0.314 | -4.643 / -11.258 | 15 / 15 | 16 x obt_div2r_1 | none | icarus pass; icarus-kit-models pass; formal pass |
+| divn_16_31 | typ | 1 | 16 / 5 | 462.67 / n/a | 0.431 / n/a | -0.501 / n/a | 3 / n/a | 4 x obt_dm23_1 | none | icarus pass; formal pass |
+| divn_16_31 | slow | 1 | 16 / 5 | 462.67 / n/a | 0.087 / n/a | -0.801 / n/a | 3 / n/a | 4 x obt_dm23_1 | none | icarus pass; formal pass |
+| en_counter | typ | 1 | 26 / 16 | 595.12 / n/a | 0.051 / n/a | 0.111 / n/a | 0 / n/a | 8 x obt_div2en_1 | none | icarus pass; formal pass |
+| en_counter | slow | 1 | 26 / 16 | 595.12 / n/a | -0.517 / n/a | 0.159 / n/a | 0 / n/a | 8 x obt_div2en_1 | none | icarus pass; formal pass |
 
-The run at 04:5x UTC was made while obt_div2en_1, obt_dm23_1 and obt_dm45_1 were still registered:
+## Rules of the pass
 
-| benchmark | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | worst setup slack ns kit / obtick | mapped | equivalence |
-|---|---|---|---|---|---|---|---|
-| ripple_16 | typ | 1 | 32 / 16 | 870.91 / n/a | 0.673 / n/a | 16 x obt_div2r_1 | icarus pass; icarus-kit-models pass; formal pass |
-| ripple_16 | slow | 1 | 32 / 16 | 870.91 / n/a | 0.478 / n/a | 16 x obt_div2r_1 | icarus pass; icarus-kit-models pass; formal pass |
-| divn_16_31 | typ | 1 | 16 / 5 | 462.67 / n/a | 0.431 / n/a | 4 x obt_dm23_1 | icarus pass; formal pass |
-| divn_16_31 | slow | 1 | 16 / 5 | 462.67 / n/a | 0.087 / n/a | 4 x obt_dm23_1 | icarus pass; formal pass |
-| en_counter | typ | 1 | 26 / 16 | 595.12 / n/a | 0.051 / n/a | 8 x obt_div2en_1 | icarus pass; formal pass |
-| en_counter | slow | 1 | 26 / 16 | 595.12 / n/a | -0.517 / n/a | 8 x obt_div2en_1 | icarus pass; formal pass |
+These are the patterns in `synth/patterns/*.v`, matched by Yosys `extract` after the same lowering as the
+design. The techmap is `synth/obtick_map.v`.
 
-The run at 05:08 UTC, with the registry as it is now (only obt_div2r_1 of the three), gives the same rows
-for ripple_16 and "none" for the other two.
+- **obt_div2_1**: posedge flop, no reset, no enable, no init value, D = ~Q (~Q may also be used elsewhere).
+- **obt_div2r_1**: the same, with an async reset to 0 of either polarity. An active-high reset gets an
+  inverter.
+- **obt_div2en_1**: an enable flop with D = ~Q (EN of either polarity), or a plain flop with
+  D = Q ^ T / ~(Q ^ T), or an enable flop with D = Q ^ T (EN = E & T). The last form is what
+  `if (en) c <= c + 1` gives.
+- **obt_dm23_1**: two flops on one clock with exactly T <= !T & !(M & P), M <= T & MODIN, in any form that
+  lowers to the same AND/NOT graph. The last cell of a chain (MODIN = 1) is included. A chain is
+  recognised cell by cell. A behavioural counter (`cnt == N` style) is **not** matched.
+- **obt_dm45_1** (beyond the issue): q1 <= !(q2 | q3 & MODE), q2 <= q1, q3 <= q2.
+- **Not matched** (each one is a test): an init value, a falling edge, a sync reset, a reset to 1, reset
+  plus enable, a set, a D that is not a toggle.
+- **TSPC cells**: not used by the pass. obt_tspc2_* are dynamic and have a minimum clock frequency. A
+  design's constraints give a maximum clock period, not a guaranteed minimum, so no constraint here can
+  prove the cell is always clocked fast enough.
 
-## 3. The pass with real Liberty figures: obt_div2_1 (the one family in the committed Liberty)
+## Tests (`tests/test_09_synth.py`) and runtime
 
-This is the `guard_case` design of `tests/test_09_synth.py`: stage `a` (clk), stage `b` (clocked by `a`),
-and stage `c` (clk), whose Q and ~Q both leave as outputs timed against clk.
-
-| design | corner | period (ns) | cells kit / obtick | area um^2 kit / obtick | worst setup slack ns kit / obtick | worst hold slack ns kit / obtick | mapped | guard undid | equivalence |
-|---|---|---|---|---|---|---|---|---|---|
-| guard_case | typ | 1 | 7 / 5 | 170.55 / 119.75 | 0.667 / 0.667 | 0.161 / 0.161 | 2 x obt_div2_1 (a, b) | c | icarus pass; formal pass |
-| guard_case | slow | 1 | 7 / 5 | 170.55 / 119.75 | 0.463 / 0.463 | 0.256 / 0.256 | 2 x obt_div2_1 (a, b) | c | icarus pass; formal pass |
-
-Without the guard (`--no-guard`), `c` is mapped as well. Its output path is then slower than with the
-kit flop: worst slack 0.664 vs 0.667 ns at typ and 0.458 vs 0.463 ns at slow. That is why the guard exists.
-
-In the committed Liberty, CLK->Q of the obtick dividers is longer than the kit flop's. This was measured
-with OpenSTA, arrival at an output with a 5 fF load, 0.1 ns clock transition, 1 ns clock:
-
-| cell | typ | slow |
-|---|---|---|
-| obt_div2_1 | 0.271 ns | 0.436 ns |
-| obt_div2_2 | 0.325 ns | 0.520 ns |
-| obt_div2_4 | 0.428 ns | 0.680 ns |
-| sg13g2_dfrbpq_1 | 0.169 ns | 0.263 ns |
-
-So a mapping saves area (29.03 vs 48.99 um^2 per flop, plus the inverter) but can lose slack on paths
-that start at the divider. The guard keeps the "no slower" criterion true by construction. Note also that
-the obtick cells' `min_pulse_width` on CLK reads as 0.000 ns required in OpenSTA.
-
-## Test runtime
-
-`tests/test_09_synth.py` on this machine:
-- With the committed Liberty: 16 s (13 passed, 24 skipped for the missing cells).
-- With every registered cell as a Verilog view: 16-23 s.
-- Each benchmark run (two syntheses, two STA runs, two or three equivalence checks) takes 2-5 s.
-  ripple_16 is the slowest at 133,072 simulated cycles.
+- 44 tests, none skipped.
+- On this branch today: 39 pass and 5 fail. The failures are the four `test_benchmark` runs of divn_16_31
+  and en_counter, and `test_cli_compare_divn`. Each fails with "obt_... is not in obtick_<corner>.lib".
+  They run unchanged once main has the cells and the Liberty.
+- Each check is shown to catch the damage it exists for:
+  - A wrong techmap (reset dropped, carry dropped from EN, P and MODIN swapped) is caught by Icarus and by
+    formal.
+  - A Liberty copy with obt_div2_1 5x slower: the slack verdict fails without the guard, and the guard
+    restores it.
+  - obt_div2_1 with 10x area: the area verdict fails.
+  - obt_div2_1 described as a buffer: the generated-clock verdict fails.
+- Wall time of the stage under `taskset -c 0,1`: 101 s (39 passed, 5 failed).
