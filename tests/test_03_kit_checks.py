@@ -71,6 +71,8 @@ def damaged(pool):
         "contact": pool.submit(_lvs, "obt_div2_1",
                                lambda c, i: damage.remove_contact(c, i, "SB", "n"), "contact"),
         "labels": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.swap_labels(c, i, "CLK", "Q"), "labels"),
+        "inputs": pool.submit(_lvs, "obt_div2r_1",
+                              lambda c, i: damage.swap_labels(c, i, "CLK", "RESET_B"), "inputs"),
         "cut": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.cut_via(c, i, "MN"), "cut"),
         "undamaged": pool.submit(_lvs, "obt_div2_1", lambda c, i: "none", "undamaged"),
     }
@@ -94,6 +96,12 @@ def test_lvs_catches_removed_only_contact_of_feedback_inverter_output(damaged):
 
 def test_lvs_catches_swapped_pin_labels(damaged):
     what, match = damaged["labels"]
+    assert match is False, what
+
+
+def test_lvs_catches_two_inputs_of_an_asymmetric_cell_swapped(damaged):
+    """CLK and RESET_B of obt_div2r_1 swapped: both are inputs, the cell is not symmetric in them."""
+    what, match = damaged["inputs"]
     assert match is False, what
 
 
