@@ -32,8 +32,10 @@ export POST_PDN_TCL      = $(OBTICK_ROOT)/flow/dont_touch.tcl
 export PRE_CTS_TCL       = $(OBTICK_ROOT)/flow/dont_touch_release.tcl
 export POST_CTS_TCL      = $(OBTICK_ROOT)/flow/dont_touch.tcl
 
-# Fill cells only: the decaps break Metal1 spacing (M1.b) in the kit DRC.
-export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+# Decaps first, then fillers for the gaps: kit DRC is clean and kit LVS matches with both in this
+# block (a note from another design said decaps broke M1.b; not seen here, and the flow's own kit
+# DRC on the merged GDS would catch it).  obtick/flow.py checks the routed CDL holds both kinds.
+export FILL_CELLS = sg13g2_decap_8 sg13g2_decap_4 sg13g2_fill_2 sg13g2_fill_1
 
 # A tiny die: the PDN (TopMetal straps at a 75.6 um pitch) needs explicit areas.
 export DIE_AREA  = 0 0 150 150

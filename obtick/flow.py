@@ -56,6 +56,8 @@ DATA_OUTPUTS = ("MODOUT",)
 RESET_HIGH = ("RESET_B", "EN", "MODIN")
 CORNERS = {"typ": "typ_1p20V_25C", "slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 STA_CORNERS = ("typ", "slow")
+# Filler kinds that must appear in the routed CDL (FILL_CELLS in flow/config.mk): LVS covers them.
+FILLER_KINDS = ("sg13g2_decap_", "sg13g2_fill_")
 WORK_MARK = ".obtick_flow_work"   # written into WORK_HOME; a folder without it is never deleted
 ORFS_STEPS = ("synth", "floorplan", "place", "cts", "route", "finish")
 
@@ -464,6 +466,20 @@ def _netlist_counts(vfile):
     return counts
 
 
+def filler_counts(cdl):
+    """Instances per filler/decap master in the routed CDL (written by post.tcl)."""
+    counts = {}
+    for m in re.finditer(r"^X\S*\s.*?\b((?:%s)\w+)\s*$" % "|".join(FILLER_KINDS),
+                         Path(cdl).read_text(), re.M):
+        counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+    return counts
+
+
+def filler_problems(counts):
+    return [f"the routed CDL has no {kind}* instance (FILL_CELLS)" for kind in FILLER_KINDS
+            if not any(k.startswith(kind) for k in counts)]
+
+
 def write_masters_cdl(out):
     kit_cdl = kit.stdcell() / "cdl" / "sg13g2_stdcell.cdl"
     ob = BUILD / "obtick.cdl"
@@ -684,6 +700,8 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
         if r.returncode or not cdl.exists() or not odb_rpt.exists():
             raise FlowError(f"openroad post.tcl failed rc={r.returncode}; see {run.signoff / 'post.log'}")
     step("cdl_and_pins", post)
+    res["fillers"] = filler_counts(cdl)
+    res["problems"] += filler_problems(res["fillers"])
     p = plan()
     insts, pins = parse_odb_report(odb_rpt)
     res["obtick_instances"] = {k: v["master"] for k, v in insts.items()}

@@ -158,6 +158,17 @@ def test_kit_drc_clean(result):
     assert result["drc"]["errors"] == {} and result["drc"]["rc"] == 0
 
 
+def test_routed_cdl_has_fillers_and_decaps(result, tmp_path):
+    """Kit LVS covers the filler and decap cells: they are in the routed CDL it compares."""
+    assert flow.filler_problems(result["fillers"]) == []
+    cdl = WORK / "signoff" / f"{flow.TOP}.cdl"
+    assert flow.filler_counts(cdl) == result["fillers"]
+    no_decap = tmp_path / "no_decap.cdl"      # negative control: a CDL written without decaps
+    no_decap.write_text("".join(l for l in cdl.read_text().splitlines(True) if "decap" not in l))
+    assert flow.filler_problems(flow.filler_counts(no_decap)) == [
+        "the routed CDL has no sg13g2_decap_* instance (FILL_CELLS)"]
+
+
 def test_kit_lvs_matches(result):
     assert result["lvs_match"] is True
 

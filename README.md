@@ -103,6 +103,8 @@ its spinning worker threads made parallel runs on 2 cores 50x slower.
 `obtick synth DESIGN.v --compare` (Yosys mapping of toggle flops and 2/3 chains;
 `reports/synth.md`) exist with their tests (`tests/test_07..09`), but those tests do not pass
 yet, so CI lists them as "not in CI yet" rather than running them.
+The block flow writes its ORFS WORK_HOME outside the checkout: `$OBTICK_FLOW_WORK` if set, else
+`obtick_flow_<hash of the checkout path>` in the system temp dir (never under `$FLOW_HOME`).
 
 ## CI
 
