@@ -73,6 +73,8 @@ def damaged(pool):
         "labels": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.swap_labels(c, i, "CLK", "Q"), "labels"),
         "cut": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.cut_via(c, i, "MN"), "cut"),
         "undamaged": pool.submit(_lvs, "obt_div2_1", lambda c, i: "none", "undamaged"),
+        "modin_clk": pool.submit(_lvs, "obt_dm23_1",
+                                 lambda c, i: damage.swap_labels(c, i, "MODIN", "CLK"), "modin_clk"),
     }
     return {k: f.result() for k, f in jobs.items()}
 
@@ -99,6 +101,14 @@ def test_lvs_catches_swapped_pin_labels(damaged):
 
 def test_lvs_catches_cut_inner_node(damaged):
     what, match = damaged["cut"]
+    assert match is False, what
+
+
+def test_dm23_lvs_catches_modin_and_clk_swapped(damaged, checked):
+    """Issue 4: mod-in and clock swapped on obt_dm23_1 must make LVS fail (the undamaged cell
+    matches in `checked`)."""
+    assert checked["lvs"]["obt_dm23_1"]["match"]
+    what, match = damaged["modin_clk"]
     assert match is False, what
 
 

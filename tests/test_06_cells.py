@@ -1,4 +1,5 @@
-"""Level 6: the function of every cell at schematic level, and the dm23 LVS damage test.
+"""Level 6: the function of every cell at schematic level (the dm23 LVS damage test is in
+test_03, which runs in CI).
 
 Each cell's hand-written CDL (the LVS reference, cells/cdl/) is simulated with the kit models
 (ngspice, `.lib cornerMOSlv.lib mos_tt`, 1.2 V, 25 C, the kit .spiceinit beside the deck).
@@ -13,8 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obtick import build as B
-from obtick import cells, damage, lvs, spice
+from obtick import cells, spice
 
 VDD = 1.2
 JOBS = 3
@@ -432,23 +432,6 @@ def test_divbuf_follows_its_input_with_balanced_rise_and_fall(sims, name):
     sf = cross(x, 0.2 * VDD, False) - cross(x, 0.8 * VDD, False)
     assert abs(tr - tf) < 0.1 * (tr + tf) / 2, f"delay rise {tr * 1e12:.1f} ps vs fall {tf * 1e12:.1f} ps"
     assert abs(sr - sf) < 0.15 * (sr + sf) / 2, f"slew rise {sr * 1e12:.1f} ps vs fall {sf * 1e12:.1f} ps"
-
-
-# --------------------------------------------------------------------------- LVS damage
-
-def test_dm23_lvs_catches_modin_and_clk_swapped(tmp_path):
-    name = "obt_dm23_1"
-    cdef = cells.get(name)
-    runs = {}
-    for tag in ("fresh", "swapped"):
-        out = tmp_path / tag
-        gcell, info = B.build_cell(cdef, out)
-        if tag == "swapped":
-            damage.swap_labels(gcell, info, "MODIN", "CLK")
-            B.write_gds(out / f"{name}.gds", [gcell])
-        runs[tag] = lvs.run(out / f"{name}.gds", out / f"{name}.cdl", name, out / "lvs")
-    assert runs["fresh"]["match"], "the undamaged cell must pass LVS (control)"
-    assert not runs["swapped"]["match"], "LVS passed with MODIN and CLK swapped"
 
 
 # --------------------------------------------------------------------------- Verilog models

@@ -305,8 +305,11 @@ def _rows_of(cols):
     return " ".join(p), " ".join(n), nb
 
 
-def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3):
+def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3, ws=0.0):
+    """ws: weight of a split gate column (P and N gates on different nets: two poly contacts
+    pinned to the outer tracks instead of one poly line reachable from every track)."""
     p, n, nb = _rows_of(cols)
+    split = sum(1 for pd, nd in cols if pd[1] != nd[1])
     ccols = CellDef("x", p, n, pins, "", "").columns()
     terms, _ = router.terminals(ccols, list(pins))
     spans = []
@@ -323,7 +326,7 @@ def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3):
     dens = max(cut) if cut else 0
     over = sum(max(0, c - free_tracks) ** 2 for c in cut)
     wl = sum(b - a for a, b in spans)
-    return wb * nb + wd * over / 4 + ww * wl, (p, n, nb, dens)
+    return wb * nb + wd * over / 4 + ww * wl + ws * split, (p, n, nb, dens)
 
 
 def anneal(pdevs, ndevs, pins, iters=60000, seed=1, t0=3.0, t1=0.02, **ckw):

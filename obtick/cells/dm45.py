@@ -1,13 +1,38 @@
-"""PROVISIONAL obt_dm45_1 (rows not placed yet)."""
+"""obt_dm45_<drive>: divide-by-4/5 dual-modulus prescaler from three TSPC flops.
+
+D1 = !(Q | Q3 & MODE) (static AOI21), D2 = Q1, D3 = Q, output Q = Q2 (2*drive fingers).  Each
+flop is the obt_tspc2 core (stage 1 A = !D while CLK is low, stage 2 B precharged while CLK is
+low, stage 3 QB = !B while CLK is high, QB pull-up in 2 fingers) and an output inverter.
+MODE low: Q1/Q form a 2-bit Johnson counter (divide by 4); MODE high: 5 states (divide by 5).
+The cell is dynamic: it needs CLK above params["fmin_hz"].
+"""
 from ..celldef import CellDef
+
+FMIN_HZ = 1e6
+# router settings (negotiated mode) that route the row order below; found with the rows
+ROUTE = {"obt_dm45_1": {"greedy_tries": 0, "tries": 250, "rounds": 60, "seed": 1}}
 
 
 def dm45(drive: int = 1) -> CellDef:
-    p = "VDD [CLK] CKB | VDD [CLK] ta | ta [Q2] tb | tb [Q3] F1M | tb [MODE] F1M | VDD [CKB] tk1 | tk1 [F1MB] F1M | VDD [F1M] F1MB | VDD [CKB] S1p1 | S1p1 [F1MB] Q1 | VDD [CLK] S1p2 | S1p2 [F1SB] Q1 | VDD [Q1] F1SB | VDD [CLK] M2p1 | M2p1 [F1SB] F2M | VDD [CKB] M2p2 | M2p2 [F2MB] F2M | VDD [F2M] F2MB | VDD [CKB] S2p1 | S2p1 [F2MB] Q2 | VDD [CLK] S2p2 | S2p2 [F2SB] Q2 | VDD [Q2] F2SB | VDD [CLK] M3p1 | M3p1 [F2SB] F3M | VDD [CKB] M3p2 | M3p2 [F3MB] F3M | VDD [F3M] F3MB | VDD [CKB] S3p1 | S3p1 [F3MB] Q3 | VDD [CLK] S3p2 | S3p2 [F3SB] Q3 | VDD [Q3] F3SB | VDD [F2SB] Q | VDD [F2SB] Q"
-    n = "VSS [CLK] CKB | VSS [CKB] tc | tc [Q2] F1M | td [Q3] F1M | tc [MODE] td | VSS [CLK] tk2 | tk2 [F1MB] F1M | VSS [F1M] F1MB | VSS [CLK] S1n1 | S1n1 [F1MB] Q1 | VSS [CKB] S1n2 | S1n2 [F1SB] Q1 | VSS [Q1] F1SB | VSS [CKB] M2n1 | M2n1 [F1SB] F2M | VSS [CLK] M2n2 | M2n2 [F2MB] F2M | VSS [F2M] F2MB | VSS [CLK] S2n1 | S2n1 [F2MB] Q2 | VSS [CKB] S2n2 | S2n2 [F2SB] Q2 | VSS [Q2] F2SB | VSS [CKB] M3n1 | M3n1 [F2SB] F3M | VSS [CLK] M3n2 | M3n2 [F3MB] F3M | VSS [F3M] F3MB | VSS [CLK] S3n1 | S3n1 [F3MB] Q3 | VSS [CKB] S3n2 | S3n2 [F3SB] Q3 | VSS [Q3] F3SB | VSS [F2SB] Q | VSS [F2SB] Q"
-    return CellDef(name=f"obt_dm45_{drive}", p_row=p, n_row=n, pins={'Q': 'output', 'CLK': 'input', 'MODE': 'input'},
-                   cdl=f"obt_dm45_{drive}.cdl", verilog="dm45.v.j2", doc="divide-by-4/5 dual-modulus prescaler, MODE high divides by 5",
-                   params={"drive": drive})
+    # column order found with tools/place_search.py (anneal over the CDL devices):
+    # flop 1 | flop 2 stage 1 | flop 2 stages 2-3, Q fingers | AOI21 | flop 3
+    # the Q fingers after the first one, each on its own diffusion
+    qp, qn = " | VDD [QB2] Q" * (2 * drive - 1), " | Q [QB2] VSS" * (2 * drive - 1)
+    p = ("VDD [B1] QB1 [B1] VDD [QB1] Q1 | VDD [Q1] u2 [CLK] A2 | B1 [CLK] VDD | "
+         f"A1 [CLK] u1 [D1] VDD [CLK] B2 | VDD [B2] QB2 [B2] VDD [QB2] Q{qp} | "
+         "D1 [Q] x1 [MODE] VDD [Q3] x1 | Q3 [QB3] VDD | VDD [B3] QB3 [B3] VDD [CLK] B3 | A3 [CLK] u3 [Q] VDD")
+    n = ("QB1 [CLK] c1 [B1] VSS [QB1] Q1 | A2 [Q1] VSS [CLK] e1 | e1 [A1] B1 | "
+         f"A1 [D1] VSS [CLK] e2 [A2] B2 | Q [QB2] VSS [B2] c2 [CLK] QB2{qn} | "
+         "VSS [Q] D1 [MODE] z1 [Q3] VSS | Q3 [QB3] VSS | QB3 [CLK] c3 [B3] VSS [Q] A3 | B3 [A3] e3 [CLK] VSS")
+    name = f"obt_dm45_{drive}"
+    return CellDef(
+        name=name, p_row=p, n_row=n,
+        pins={"Q": "output", "CLK": "input", "MODE": "input"},
+        cdl=f"{name}.cdl", verilog="dm45.v.j2",
+        doc="divide-by-4/5 dual-modulus prescaler (TSPC flops), MODE high divides by 5; "
+            f"needs CLK above {FMIN_HZ / 1e6:g} MHz",
+        params={"drive": drive, "fmin_hz": FMIN_HZ, "route": ROUTE.get(name, {})},
+    )
 
 
 CELLS = [dm45(1)]
