@@ -168,9 +168,9 @@ def build(cdef):
             rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
                  xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
-    for (_, t, a, b), net in rt.m2h.items():          # Metal2 along a track, as tall as the
-        e = r("V1.a") / 2 + r("Vn.c1")                # via landings so that it leaves no notch
-        rect(cell, "Metal2", xs[a] - e, level_y(t) - e, xs[b] + e, level_y(t) + e, net, log)
+    e = r("V1.a") / 2 + r("Vn.c1")
+    for t, a, b, net in _runs(rt.m2h):                # Metal2 along a track or pad row, as tall as
+        rect(cell, "Metal2", xs[a] - e, level_y(t) - e, xs[b] + e, level_y(t) + e, net, log)   # a via landing
     for (_, t, i), net in rt.vias.items():
         _via(cell, xs[i], level_y(t), log)
         if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
@@ -189,6 +189,18 @@ def build(cdef):
             "pin_shapes": shapes, "route": rt, "xs": xs, "cols": cols, "metal": log,
             "antenna": antenna(cols, xs, pins, cdef.pins)}
     return cell, info
+
+
+def _runs(m2h):
+    """Metal2 steps along a level merged into runs: [(level, first column, last column, net)]."""
+    steps = sorted((net, t, a, b) for (_, t, a, b), net in m2h.items())
+    out = []
+    for net, t, a, b in steps:
+        if out and out[-1][3] == net and out[-1][0] == t and a <= out[-1][2]:
+            out[-1][2] = max(out[-1][2], b)
+        else:
+            out.append([t, a, b, net])
+    return [tuple(x) for x in out]
 
 
 def _pad(cell, x, y, net=None, log=None):

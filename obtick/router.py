@@ -20,7 +20,7 @@ M1_HALO = 2 * (r("V1.a") / 2 + r("V1.c1")) + r("M1.b")       # 0.47 along a trac
 M2_HALO = 2 * (r("V1.a") / 2 + r("Vn.c1")) + r("Mn.b")       # 0.50 along a column
 PO_HALO = T.POLY_PAD + r("Gat.b")                             # 0.48 along a gate column
 M2_PITCH = r("Mn.a") + r("Mn.b")                              # 0.41: Metal2 in neighbouring columns
-M2_ALONG_TRACKS = False
+M2_ALONG_TRACKS = False      # default for the negotiated mode: Metal2 along the channel tracks
 LEVEL_N, LEVEL_P = -1, T.N_TRACKS                            # Metal2 levels of the row pads
 SUPPLIES = ("VDD", "VSS")
 
@@ -120,7 +120,7 @@ class _Router:
         self.sdset, self.gset = set(self.sd), set(self.g)
         self.jogs_ok = False
         self.gate_m2 = False          # Metal2 in gate columns (then also checked across columns)
-        self.m2_h = False             # Metal2 along the tracks
+        self.m2_levels = frozenset()  # levels where Metal2 may run along the row (tracks, pads)
         self.m2h = {}
         self.jogs = {}
 
@@ -172,7 +172,7 @@ class _Router:
                 if lo <= l2 <= hi:
                     yield ("m2", l2, i), 12 * abs(level_y(lv) - level_y(l2))
             yield ("m1", lv, i), 5
-            if self.m2_h and 0 <= lv < T.N_TRACKS:        # Metal2 along a track
+            if lv in self.m2_levels:                      # Metal2 along a track or pad row
                 for j in (i - 1, i + 1):
                     if 0 <= j < len(self.cols):
                         k = j if self.cols[j]["kind"] != "brk" else j + (j - i)
@@ -275,12 +275,14 @@ class _Router:
         raise RoutingError(f"no room for a Metal1 stub on pin {net}")
 
 
-def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30):
+def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30, m2_levels=None):
     """Route all nets of a cell; returns a Route or raises RoutingError.
 
     First up to `greedy_tries` net orders of the plain sequential router (each net takes
     what is free); if none completes, up to tries // 50 runs of negotiated congestion
-    routing (_PathFinder), each from another net order."""
+    routing (_PathFinder), each from another net order.  m2_levels: the levels (channel
+    tracks 0..N_TRACKS-1, LEVEL_N / LEVEL_P for the diffusion-pad rows) on which the
+    negotiated mode may run Metal2 along the row; None: the tracks if M2_ALONG_TRACKS."""
     terms, reserve = terminals(cols, pins)
     nets = [n for n in terms if len(terms[n]) > 1 or n in pins]
     # pin nets that are a single gate still need Metal1: they get one contact + stub later
@@ -302,6 +304,8 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30):
             rng.shuffle(order)
     for k in range(max(0, tries - greedy_tries) and max(1, tries // 50)):
         rt = _PathFinder(cols, xs, terms, reserve)
+        if m2_levels is not None:
+            rt.m2_levels = frozenset(m2_levels)
         try:
             rt.run(order, rng, rounds)
             rt.verify()
@@ -526,7 +530,7 @@ class _PathFinder(_Negotiator):
         self.mine = {}            # net -> (nodes, vias, pconts, jogs)
         self.pres = 0.5
         self.gate_m2 = True
-        self.m2_h = M2_ALONG_TRACKS
+        self.m2_levels = frozenset(range(T.N_TRACKS)) if M2_ALONG_TRACKS else frozenset()
 
     # conflicts against routed nets are counted from `users`, reservations stay hard
     def _soft(self, node, net):
@@ -549,9 +553,9 @@ class _PathFinder(_Negotiator):
             near = [("po", l2, i) for l2 in range(T.N_TRACKS)
                     if l2 != lv and abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9]
         if layer == "m2":            # even the net's own Metal2 may not run in the next column
-            for nd in near:
-                if nd[2] != i and net in self.users.get(nd, ()):
-                    return True, soft
+            for nd in near:           # (hard for the search; the conflicts below are still
+                if nd[2] != i and net in self.users.get(nd, ()):      # counted for _conflicts)
+                    hard = True
         for nd in near:
             o = self.reserve.get(nd)
             if o is not None and o != net:

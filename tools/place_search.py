@@ -58,7 +58,7 @@ def density(cols, pins):
     return max((sum(1 for a, b in spans if a <= i < b) for i in range(len(cols))), default=0)
 
 
-def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15):
+def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15, **route_kw):
     rng = random.Random(seed)
     seen, cands = set(), []
     for _ in range(n):
@@ -73,7 +73,7 @@ def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15):
     for k, (w, nb, p, q, cols) in enumerate(cands[:max_routes]):
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds, **route_kw)
         except router.RoutingError:
             continue
         best = (w, p, q)
@@ -168,7 +168,7 @@ def _row(chain, breaks):
     return " ".join(toks)
 
 
-def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300, rounds=15):
+def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300, rounds=15, **route_kw):
     """pdevs/ndevs: lists of (gate, source, drain).  Same number of each."""
     assert len(pdevs) == len(ndevs)
     rng = random.Random(seed)
@@ -186,7 +186,7 @@ def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300
         w, cols = width(p, q, pins)
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds, **route_kw)
         except router.RoutingError:
             continue
         print(f"routed: width {w} ({round(w / 0.48)} sites, {nb} breaks) after {k + 1} router runs")
@@ -375,7 +375,7 @@ def anneal(pdevs, ndevs, pins, iters=60000, seed=1, t0=3.0, t1=0.02, **ckw):
     return best
 
 
-def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rounds=20, keep=None):
+def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rounds=20, keep=None, **route_kw):
     """Anneal `runs` times from different seeds; route the results best-first; return the first
     that routes (width, P, N)."""
     res = []
@@ -389,7 +389,7 @@ def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rou
         _, cols = width(p, n, pins)
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds, **route_kw)
         except router.RoutingError as e:
             print(f"  cost {cost} width {w}: {e}")
             continue

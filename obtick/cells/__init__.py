@@ -6,10 +6,9 @@ listed in FAMILIES so that the library order is stable.
 """
 import importlib
 
-FAMILIES = ["div2", "div2r", "tspc2", "ckrx", "divbuf", "dm23", "dm45"]
-# Written but not yet delivered (the router does not yet find a route for them; see the
-# issue notes): div2en.  They join FAMILIES when they pass every gate.
-PENDING = ["div2en"]
+FAMILIES = ["div2", "div2r", "div2en", "tspc2", "ckrx", "divbuf", "dm23", "dm45"]
+# Written but not yet delivered (they join FAMILIES when they pass every gate): none now.
+PENDING = []
 
 
 class UnknownCell(KeyError):
