@@ -58,7 +58,7 @@ def density(cols, pins):
     return max((sum(1 for a, b in spans if a <= i < b) for i in range(len(cols))), default=0)
 
 
-def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15):
+def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15, **route_kw):
     rng = random.Random(seed)
     seen, cands = set(), []
     for _ in range(n):
@@ -73,7 +73,7 @@ def search(blocks, pins, n=20000, seed=1, tries=50, max_routes=400, rounds=15):
     for k, (w, nb, p, q, cols) in enumerate(cands[:max_routes]):
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds, **route_kw)
         except router.RoutingError:
             continue
         best = (w, p, q)
@@ -168,7 +168,7 @@ def _row(chain, breaks):
     return " ".join(toks)
 
 
-def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300, rounds=15):
+def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300, rounds=15, **route_kw):
     """pdevs/ndevs: lists of (gate, source, drain).  Same number of each."""
     assert len(pdevs) == len(ndevs)
     rng = random.Random(seed)
@@ -186,7 +186,7 @@ def search_devices(pdevs, ndevs, pins, n=20000, seed=1, tries=50, max_routes=300
         w, cols = width(p, q, pins)
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds, **route_kw)
         except router.RoutingError:
             continue
         print(f"routed: width {w} ({round(w / 0.48)} sites, {nb} breaks) after {k + 1} router runs")
@@ -305,8 +305,11 @@ def _rows_of(cols):
     return " ".join(p), " ".join(n), nb
 
 
-def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3):
+def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3, ws=0.0):
+    """ws: weight of a split gate column (P and N gates on different nets: two poly contacts
+    pinned to the outer tracks instead of one poly line reachable from every track)."""
     p, n, nb = _rows_of(cols)
+    split = sum(1 for pd, nd in cols if pd[1] != nd[1])
     ccols = CellDef("x", p, n, pins, "", "").columns()
     terms, _ = router.terminals(ccols, list(pins))
     spans = []
@@ -323,7 +326,7 @@ def _cost(cols, pins, wb=3.0, wd=4.0, ww=0.08, free_tracks=3):
     dens = max(cut) if cut else 0
     over = sum(max(0, c - free_tracks) ** 2 for c in cut)
     wl = sum(b - a for a, b in spans)
-    return wb * nb + wd * over / 4 + ww * wl, (p, n, nb, dens)
+    return wb * nb + wd * over / 4 + ww * wl + ws * split, (p, n, nb, dens)
 
 
 def anneal(pdevs, ndevs, pins, iters=60000, seed=1, t0=3.0, t1=0.02, **ckw):
@@ -372,7 +375,7 @@ def anneal(pdevs, ndevs, pins, iters=60000, seed=1, t0=3.0, t1=0.02, **ckw):
     return best
 
 
-def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rounds=20, keep=None):
+def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rounds=20, keep=None, **route_kw):
     """Anneal `runs` times from different seeds; route the results best-first; return the first
     that routes (width, P, N)."""
     res = []
@@ -386,7 +389,7 @@ def anneal_route(pdevs, ndevs, pins, runs=20, seed=1, iters=60000, tries=50, rou
         _, cols = width(p, n, pins)
         xs, _ = layout.column_x(cols)
         try:
-            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds)
+            router.route(cols, xs, list(pins), tries=tries, greedy_tries=0, rounds=rounds, **route_kw)
         except router.RoutingError as e:
             print(f"  cost {cost} width {w}: {e}")
             continue
