@@ -130,11 +130,11 @@ def cell_model(cdef, data, axes, cell_area):
             if ch.pin != p:
                 continue
             tab = data.get("check_tab", {}).get(k_i)
-            g = groups.setdefault((ch.related, ch.kind), [])
+            g = groups.setdefault((ch.related, families.timing_type(ch)), [])
             g.append((f"{ch.edge}_constraint", libkit.CONSTRAINT,
                       _t2(_grid(tab) if tab else [[float("nan")] * len(cs) for _ in cs], cs, cs)))
-        for (rel, kind), tables in groups.items():
-            pin["timing"].append({"related_pin": rel, "timing_sense": None, "timing_type": f"{kind}_rising",
+        for (rel, ttype), tables in groups.items():
+            pin["timing"].append({"related_pin": rel, "timing_sense": None, "timing_type": ttype,
                                   "tables": sorted(tables)})
         pas = {d: data["passive"].get((p, d)) for d in ("rise", "fall")}
         if any(pas.values()):
@@ -213,7 +213,7 @@ def constraint_keys(cell_names, flat, ci=SAMPLE_CONSTRAINT):
                 if getattr(pu, pol) is not None:
                     pulses[(c, p_i, pol, ci)] = flat[f"{c}/{pu.pin}/timing({pu.pin},min_pulse_width)/{d}_constraint[0][{ci}]"]
         for k_i, ch in enumerate(fam.checks):
-            checks[(c, k_i, ci, ci)] = flat[f"{c}/{ch.pin}/timing({ch.related},{ch.kind}_rising)/{ch.edge}_constraint[{ci}][{ci}]"]
+            checks[(c, k_i, ci, ci)] = flat[f"{c}/{ch.pin}/timing({ch.related},{families.timing_type(ch)})/{ch.edge}_constraint[{ci}][{ci}]"]
     return pulses, checks
 
 

@@ -126,7 +126,7 @@ def test_every_cell_is_described(libs, corner):
         for pu in fam.pulses:
             assert (pu.pin, "min_pulse_width") in types, name
         for ch in fam.checks:
-            assert (ch.related, f"{ch.kind}_rising") in types, (name, ch.kind)
+            assert (ch.related, families.timing_type(ch)) in types, (name, ch.kind)
     div2 = _attrs(_groups(cells["obt_div2_1"], "ff")[0][2])
     assert div2 == {"clocked_on": "CLK", "next_state": "IQN"}
     assert "sine" in libs[corner].split("cell (obt_ckrx_1)")[1].split("pin (")[0]

@@ -17,7 +17,7 @@ import numpy as np
 from .. import build as B
 from .. import extract as X
 from . import bench, families
-from .deck import PRECISE, Deck
+from .deck import PRECISE, SEARCH, Deck
 from .families import H, H_SHORT, PUSHOUT
 from .session import Session
 
@@ -130,18 +130,25 @@ class Run:
                     inst = bench.instance(c, arc.seq, {arc.related: slews[i]}, ld,
                                           {"cell": c, "arc": a_i, "i": i, "j": j})
                     groups.setdefault((c, a_i, j), []).append(inst)
-        for c in self.cells:                 # inputs no arc starts from: toggled with the clock held low
-            fam = self.fam[c]
-            rel = {a.related for a in fam.arcs}
+        for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
-            for pin in [p for p, d in self.pins[c].items() if d == "input" and p not in rel]:
-                s0 = " ".join(t for t in fam.arcs[0].seq[0].split() if not t.startswith(pin + "=")) + f" {pin}=0"
-                seq = (s0, f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0")
+            for pin, seq in self.toggle_sequences(c):
                 for i in range(len(slews)):
                     inst = bench.instance(c, seq, {pin: slews[i]}, {o: loads[0] for o in outs},
                                           {"cell": c, "cap_pin": pin, "i": i, "j": 0})
                     groups.setdefault((c, "cap", pin), []).append(inst)
         return list(groups.values())
+
+    def toggle_sequences(self, c):
+        """[(pin, sequence)] for every input no arc starts from: toggled with the other pins as in step 0
+        of the first arc (the clock held low)."""
+        fam = self.fam[c]
+        rel = {a.related for a in fam.arcs}
+        out = []
+        for pin in [p for p, d in self.pins[c].items() if d == "input" and p not in rel]:
+            s0 = " ".join(t for t in fam.arcs[0].seq[0].split() if not t.startswith(pin + "=")) + f" {pin}=0"
+            out.append((pin, (s0, f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0")))
+        return out
 
     def run_arcs(self, session):
         results = []          # (inst, measured dict)
@@ -252,10 +259,11 @@ class Run:
 
     # -- leakage ---------------------------------------------------------------------------------
     def run_leak(self, session):
-        """Static power in every state the arc sequences pass through.  One transient per arc runs its
-        sequence twice round (so every state is visited); at the end of each rest (REST_GUARD before the
-        next step's first ramp) the instance's node voltages start an operating point of the cell alone,
-        which gives the settled supply current (a transient's own current is not accurate to pA).
+        """Static power in every state the arc sequences (and toggle_sequences) pass through.  One
+        transient per arc runs its sequence twice round (so every state is visited); at the end of each
+        rest (REST_GUARD before the next step's first ramp) the instance's node voltages start an
+        operating point of the cell alone, which gives the settled supply current (a transient's own
+        current is not accurate to pA).
         Dynamic cells: see _leak_dynamic."""
         insts = []
         for c in self.cells:
@@ -263,6 +271,8 @@ class Run:
             for a_i, arc in enumerate(self.fam[c].arcs):
                 seq = arc.seq + arc.seq[arc.warm + 1:]
                 insts.append(bench.instance(c, seq, {}, loads, {"cell": c, "from": arc.warm + 1}))
+            for pin, seq in self.toggle_sequences(c):          # and the levels of the other inputs
+                insts.append(bench.instance(c, seq, {}, loads, {"cell": c, "from": 1}))
         dyn = [i for i in insts if self.fam[i.cell].dynamic]
         insts = [i for i in insts if not self.fam[i.cell].dynamic]
         out = self._leak_dynamic(session, dyn) if dyn else []
@@ -329,7 +339,7 @@ class Run:
                     plan.append((it, None, it["ref"]()))
                 plan.append((it, round((s["lo"] + s["hi"]) / 2, 6), None))
             plan = [(it, v, inst if v is None else it["make"](v)) for it, v, inst in plan]
-            res = self.simulate_chunks(session, [p[2] for p in plan], f"{label}_{n}_of_{ITERS}")
+            res = self.simulate_chunks(session, [p[2] for p in plan], f"{label}_{n}_of_{ITERS}", options=SEARCH)
             for (it, v, inst), r in zip(plan, res):
                 if v is None:
                     refs[it["key"]] = it["observe"](r, inst)
@@ -408,7 +418,7 @@ class Run:
                     plan.append((c, k_i, v, seq, at, pair))
         if not insts:
             return {}
-        res = self.simulate_chunks(session, insts, "checks_variants")
+        res = self.simulate_chunks(session, insts, "checks_variants", options=SEARCH)
         got = {id(i): r for i, r in zip(insts, res)}
         chosen = {}
         for c, k_i, v, seq, at, (early, late) in plan:
@@ -472,7 +482,7 @@ class Run:
             plan += [(it, "ref", it["ref"]()), (it, "hi", it["make"](v + margin)), (it, "lo", it["make"](v - tol))]
         if not plan:
             return []
-        res = self.simulate_chunks(session, [p[2] for p in plan], label)
+        res = self.simulate_chunks(session, [p[2] for p in plan], label, options=SEARCH)
         refs = {it["key"]: it["observe"](r, inst) for (it, w, inst), r in zip(plan, res) if w == "ref"}
         got = {}
         for (it, w, inst), r in zip(plan, res):

@@ -8,6 +8,10 @@ from dataclasses import dataclass, field
 # Accuracy: measured against tstep=2 ps at (0.0186 ns, 1 fF) .. (2.5074 ns, 0.3 pF) on obt_div2_1 (typ):
 # delays within 1 ps and 20-80 % transitions within 3 % at a quarter of the run time of a 10 ps cap.
 OPTIONS = "trtol=1 reltol=1e-4 noinit"
+# Pass/fail runs of the min_pulse_width and constraint searches: ngspice's default truncation-error
+# tolerance (trtol 7).  Measured on obt_div2en_1/obt_dm23_1 check runs (typ): output edges within 2.3 ps
+# of OPTIONS (the search step is 11.7 ps, the pass criterion a 10 % push-out), 30 % less run time.
+SEARCH = "reltol=1e-4 noinit"
 # Quiet supply current of a dynamic cell (no DC state to solve for): tight tolerances and Gear
 # integration, so capacitor currents from numerical noise stay near 10 pA.
 PRECISE = "reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear noinit"

@@ -55,9 +55,15 @@ class Check:
     edge: str                 # rise | fall: the edge of `pin` being constrained
     seq: tuple                # `pin` changes in step `at` as ``PIN=v@-x`` (setup) or ``PIN=v@+x`` (hold)
     at: int
+    clock_edge: str = "rise"  # the edge of `related` the constraint is measured to (Liberty <kind>_rising/_falling)
     variants: int = 1         # also try the sequence with 1..variants-1 extra clock cycles after step 0,
     #                           and use the first in which the edge under test changes what the outputs do
     #                           (a cell without reset starts in an unknown state)
+
+
+def timing_type(ch):
+    """Liberty timing_type of a Check, e.g. setup_rising."""
+    return f"{ch.kind}_{'rising' if ch.clock_edge == 'rise' else 'falling'}"
 
 
 @dataclass(frozen=True)
@@ -105,6 +111,18 @@ def _toggle_checks(pin, base, kinds=("setup", "hold"), variants=1):
     return out
 
 
+def _enable_checks(pin):
+    """An enable that opens a master latch while CLK is low (the master follows only while CLK is low and
+    `pin` is high, and keeps what it took): a rising `pin` must come setup before the rising CLK edge to
+    toggle (setup_rising; hold_rising: a later rise waits for the next cycle), and a falling `pin` must
+    come before the falling CLK edge to hold (setup_falling: after it the open master has already taken
+    the toggle; a fall later in the cycle changes nothing, so it has no hold against either edge)."""
+    (su, ho) = _toggle_checks(pin, {}, kinds=("setup",))[0], _toggle_checks(pin, {}, kinds=("hold",))[0]
+    fall = Check(pin, "CLK", "setup", "fall", (f"CLK=0 {pin}=1", "CLK=1", "CLK=0", "CLK=1", f"CLK=0 {pin}=0@-x",
+                                              "CLK=1", "CLK=0", "CLK=1"), at=4, clock_edge="fall")
+    return [su, ho, fall]
+
+
 _RST = "CLK=0 RESET_B=0"
 
 FAMILIES = {
@@ -136,7 +154,7 @@ FAMILIES = {
         functions={"Q": "IQ"},
         arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _train(6, EN=1), warm=2),),
         pulses=(_pulses(("CLK=0 EN=1",)),),
-        checks=tuple(_toggle_checks("EN", {})),
+        checks=tuple(_enable_checks("EN")),
     ),
 }
 FAMILIES["tspc2"] = Family(
@@ -151,7 +169,7 @@ FAMILIES["tspc2r"] = Family(
     arcs=FAMILIES["div2r"].arcs, pulses=FAMILIES["div2r"].pulses, checks=FAMILIES["div2r"].checks,
     comment=FAMILIES["tspc2"].comment)
 FAMILIES["dm23"] = Family(
-    footprint="obt_dm23", clock="CLK",
+    footprint="obt_dm23", clock="CLK", dynamic=True, comment=FAMILIES["tspc2"].comment,
     ff=((("T", "TN"), {"clocked_on": "CLK", "next_state": "!T&!(M&P)"}),
         (("M", "MN"), {"clocked_on": "CLK", "next_state": "T&MODIN"})),
     functions={"FOUT": "T", "MODOUT": "M"},
@@ -161,7 +179,7 @@ FAMILIES["dm23"] = Family(
     checks=tuple(_toggle_checks("MODIN", {"P": 1}, variants=2) + _toggle_checks("P", {"MODIN": 1}, variants=3)),
 )
 FAMILIES["dm45"] = Family(
-    footprint="obt_dm45", clock="CLK",
+    footprint="obt_dm45", clock="CLK", dynamic=True, comment=FAMILIES["tspc2"].comment,
     ff=((("Q1", "Q1N"), {"clocked_on": "CLK", "next_state": "!(Q2|(Q3&MODE))"}),
         (("Q2", "Q2N"), {"clocked_on": "CLK", "next_state": "Q1"}),
         (("Q3", "Q3N"), {"clocked_on": "CLK", "next_state": "Q2"})),

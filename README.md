@@ -96,12 +96,52 @@ To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick repo
 (about 20 minutes).  ngspice runs with one thread per process (`set num_threads=1`), because
 its spinning worker threads made parallel runs on 2 cores 50x slower.
 
+## Liberty (`obtick lib`)
+
+`obtick lib --corner typ|slow|fast|all` characterizes every cell of `obtick/cells` from its Magic R+C
+extracted netlist with ngspice, **one ngspice session per corner** (`ngspice -p`, decks fed through its
+pipe, many instances per deck), and writes `lib/obtick_typ_1p20V_25C.lib`, `lib/obtick_slow_1p08V_125C.lib`,
+`lib/obtick_fast_1p32V_m40C.lib`.  Header, units, thresholds (20/50/80 %), operating conditions and table
+templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
+load side by side; delay and power tables are 7x7 on the kit's slew and load axes, constraints 4x4.
+What each cell family is (ff groups, arcs, pulse and constraint benches) is data in
+`obtick/charlib/families.py`; a new family needs an entry there and nothing else.
+
+- Every instance starts from its cell's rest state (one transient of the cell alone, used as a
+  `.nodeset`), so a cell without reset powers up the same way in every deck.
+- min_pulse_width: narrow pulses in a row, one in each state the cell cycles through; a width passes
+  when the outputs make the same edges as with wide pulses, each no more than 10 % later.  Setup/hold,
+  recovery/removal: the same criterion against the edge moved by a whole step.  Both are bisections to
+  range/512 (7.8 ps for pulse widths, 11.7 ps for constraints).
+- obt_div2en_1's EN opens the master latch while CLK is low: EN rising has setup_rising/hold_rising,
+  EN falling has setup_falling (it must fall before CLK falls; later it changes nothing).
+- Dynamic cells (TSPC) state their minimum clock in a comment; their leakage is the quiet supply current
+  10 ns after the last edge, per input state.  obt_ckrx_1 states its intended sine input in a comment; its
+  arcs are for a square input.
+- `obtick lib --corner all --report` writes `reports/liberty.md`: one path per cell (CLK->Q, A->X) through
+  OpenSTA (kit + obtick Liberty, `tests/cases/sta_all_cells.v`) beside ngspice at 0.25 ns / 0.05 pF, and the
+  characterization time of each corner.
+
+**CI (tests/test_07_liberty.py).**  A full corner takes about half an hour or more on 2 cores
+(`reports/liberty.md`), so CI re-simulates a stated sample in one session per corner and compares it with the
+committed files: every arc at load columns 0 and 3 (typ) or 0 (slow, fast) with all 7 slews (the same decks as
+a full run), every leakage state, and every min_pulse_width and constraint at the second constraint index (the
+committed value must pass 1.5 search steps above it and fail 24 ps below it).  Regeneration tolerance
+(`obtick/libcompare.py` TOL): delays and transitions 2 % or 2 ps, constraints 2 % or 24 ps, energies 5 %,
+capacitances 2 %, leakage 2 % or 1 pW; the structure (every name and attribute) must be identical.  Entries
+outside the sample must agree with their neighbours within 30 % (smoothness).  The test halves delay entries
+(one in the sample, one outside) and shows both are caught, and shows that every delay/transition entry halved
+is caught by one of the two.  It also re-simulates one arc per cell at a table point off the sample (within
+10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
+OpenSTA against ngspice on one path per cell within 10 % (a copy with the table around the point halved fails).
+Under `taskset -c 0,1` the stage takes STAGE_TIME.
+
 ## Other views and flows (in progress)
 
-`obtick lib` (Liberty from our own ngspice runs; `lib/`), `make -C flow` / `obtick flow`
+`make -C flow` / `obtick flow`
 (OpenROAD block with every cell, kit DRC/LVS on the merged GDS; `reports/block.md`) and
 `obtick synth DESIGN.v --compare` (Yosys mapping of toggle flops and 2/3 chains;
-`reports/synth.md`) exist with their tests (`tests/test_07..09`), but those tests do not pass
+`reports/synth.md`) exist with their tests (`tests/test_08`, `tests/test_09`), but those tests do not pass
 yet, so CI lists them as "not in CI yet" rather than running them.
 The block flow writes its ORFS WORK_HOME outside the checkout: `$OBTICK_FLOW_WORK` if set, else
 `obtick_flow_<hash of the checkout path>` in the system temp dir (never under `$FLOW_HOME`).
