@@ -140,14 +140,16 @@ class Run:
         return list(groups.values())
 
     def toggle_sequences(self, c):
-        """[(pin, sequence)] for every input no arc starts from: toggled with the other pins as in step 0
-        of the first arc (the clock held low)."""
+        """[(pin, sequence)] for every input no arc starts from: two clock cycles (a dynamic cell's nodes
+        are only defined once the clock has run), then `pin` toggled with the clock held low and the
+        other pins as in step 0 of the first arc."""
         fam = self.fam[c]
         rel = {a.related for a in fam.arcs}
+        clk = (f"{fam.clock}=1", f"{fam.clock}=0") * 2 if fam.clock else ()
         out = []
         for pin in [p for p, d in self.pins[c].items() if d == "input" and p not in rel]:
             s0 = " ".join(t for t in fam.arcs[0].seq[0].split() if not t.startswith(pin + "=")) + f" {pin}=0"
-            out.append((pin, (s0, f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0")))
+            out.append((pin, (s0,) + clk + (f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0")))
         return out
 
     def run_arcs(self, session):
@@ -225,19 +227,20 @@ class Run:
         return meas
 
     def measure_cap(self, res, inst):
-        """Input charge and supply energy of every edge of a pin that changes no output (warm: step 1)."""
+        """Input charge and supply energy of every edge of a pin that changes no output (the pin's first
+        edge is left out of the energy: the state before it may not be settled)."""
         c, pin, vdd = inst.tag["cell"], inst.tag["cap_pin"], self.vdd()
         r = inst.tag["slews"][pin] * bench.FULL
         meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []}}
         outs = [e for o, d in self.pins[c].items() if d == "output" for e in bench.out_edges(res, inst, o, vdd)]
-        for cen, old, new, k in inst.tag["edges"][pin]:
+        for n, (cen, old, new, k) in enumerate(inst.tag["edges"][pin]):
             d = "rise" if new > old else "fall"
             w0 = cen - r / 2 - 0.05
             w1 = w0 + inst.tag["h"]
             if any(w0 <= e[0] < w1 for e in outs):
                 raise CharError(f"{c}: toggling {pin} with the clock low changed an output")
             meas["cap"][d].append(abs(bench.pin_charge(res, inst, pin, w0 + 0.03, cen + r / 2 + 0.05)) / vdd)
-            if k > 1:
+            if n > 0:
                 meas["passive"][d].append(bench.supply_energy(res, inst, vdd, w0, w1))
         return meas
 
@@ -310,10 +313,16 @@ class Run:
         """Dynamic cells have no DC state with the clock stopped (floating nodes drift to a crowbar):
         their static power is the quiet supply current in the last 2 ns of each rest of H ns (ending
         REST_GUARD before the next step), from a transient with tight tolerances, per input state
-        (outputs left out)."""
-        dk = self.deck(session, insts, options=PRECISE)
-        self.decks_run += 1
-        res = session.run("leak_dynamic", dk.text())
+        (outputs left out).  One deck per cell: at these tolerances the operating point of one deck with
+        every dynamic cell failed to converge at fast (each cell alone converges)."""
+        out = []
+        for c in dict.fromkeys(i.cell for i in insts):
+            mine = [i for i in insts if i.cell == c]
+            res = self.simulate(session, mine, f"leak_dynamic_{c}", options=PRECISE)
+            out += self._quiet_power(res, mine)
+        return out
+
+    def _quiet_power(self, res, insts):
         out = []
         for i in insts:
             for k, tk in _rests(i):
