@@ -20,13 +20,14 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 |---|---|
 | obt_div2_1, obt_div2_2, obt_div2_4 | fully static divide-by-2: master-slave clocked-inverter latches, each with a clocked-inverter keeper (holds with the clock stopped high or low), inverted feedback, output inverter of 2/4/8 fingers; Q toggles on every rising CLK edge |
 | obt_div2r_1 | obt_div2 with asynchronous active-low RESET_B (Q forced low) |
+| obt_div2en_1 | static divide-by-2 with clock enable EN (master gated by EN: Q holds at a rail while EN is low, toggles on every rising CLK edge while EN is high; no glitch when EN changes) |
 | obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers (dynamic: each has a stated minimum clock in its data) |
+| obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
+| obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock |
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
 
-All ten pass the kit DRC (alone and in the abutment array) and the kit LVS in CI.
-Written but not yet delivered (the router does not yet route them; listed in
-`obtick/cells/__init__.py` as PENDING): obt_div2en_1, obt_dm23_1, obt_dm45_1.
+All thirteen pass the kit DRC (alone and in the abutment array) and the kit LVS in CI.
 
 Measured (reports/obt_div2_1.md, Magic RC extraction, load = input of sg13g2_inv_4, clock
 through sg13g2_buf_2): obt_div2_1 is 29.0 um2 (0.55x the kit sg13g2_dfrbp_1), uses
@@ -47,7 +48,7 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 | `obtick/layers.py` | kit layer names and GDS numbers (checked against `sg13g2.lyp`) |
 | `obtick/template.py` | the cell template: rails, ties, wells, implants, the NMOS and PMOS row bands and the 5 channel tracks, all derived from the rules |
 | `obtick/celldef.py` | a cell as data: its P and N rows written as stick diagrams (`VDD [SN] a [CLK] MN`), its pins |
-| `obtick/router.py` | the channel router: Metal1 along the tracks (and along the diffusion-pad rows), GatPoly in gate columns, Metal2 in source/drain columns; spacing kept by construction |
+| `obtick/router.py` | the channel router: Metal1 along the tracks (and along the diffusion-pad rows), GatPoly in gate columns, Metal2 in source/drain columns (in its negotiated mode, per cell, also along chosen tracks or diffusion-pad rows); spacing kept by construction |
 | `obtick/layout.py` | devices, contacts, router result and pins into a gdstk cell |
 | `obtick/views/` | LEF and Verilog writers (jinja2 templates) |
 | `obtick/drc.py`, `obtick/lvs.py`, `obtick/kitxor.py`, `obtick/lefcheck.py` | wrappers for the kit's `run_drc.py` / `run_lvs.py`, the XOR against kit cells, the LEF/GDS compare |
