@@ -410,3 +410,76 @@ def tspc_flop(k, d):
         out.append((f"{A} [CLK] {u} [{d}] VDD [{B}] {QB} [{B}] VDD | VDD [CLK] {B}", f"{nrow} | {A} [{d}] VSS"))
         out.append((f"VDD [CLK] {B} | {A} [CLK] {u} [{d}] VDD [{B}] {QB} [{B}] VDD", f"{A} [{d}] VSS | {nrow}"))
     return out
+
+
+# --- exhaustive sub-block variants: every diffusion chain of a few devices ----------------------
+def _all_chains(devs):
+    """{(gate sequence, break positions): [stick row, ...]} over every order and orientation of
+    `devs` (gate, source, drain); neighbours share the diffusion when they can, else break."""
+    from collections import defaultdict
+    out = defaultdict(list)
+    n = len(devs)
+
+    def rec(used, cur, toks, gates, brks):
+        if len(gates) == n:
+            out[(tuple(gates), tuple(brks))].append(" ".join(toks))
+            return
+        for k in range(n):
+            if used >> k & 1:
+                continue
+            g, a, b = devs[k]
+            for s, d in ((a, b), (b, a)):
+                if cur is None:
+                    rec(used | 1 << k, d, [s, f"[{g}]", d], gates + [g], brks)
+                elif s == cur:
+                    rec(used | 1 << k, d, toks + [f"[{g}]", d], gates + [g], brks)
+                else:
+                    rec(used | 1 << k, d, toks + ["|", s, f"[{g}]", d], gates + [g], brks + [len(gates)])
+    rec(0, None, [], [], [])
+    return out
+
+
+def _dup_cost(row, supply, shared):
+    """Cost of the internal nodes a row has to route: a node on both sides of one gate or
+    break is cheap, one whose copies only have the supply between them (Metal2 along the pad
+    row) costs 1, any other 3.  `shared`: nets routed anyway (not counted)."""
+    from collections import defaultdict
+    toks = row.split()
+    pos = defaultdict(list)
+    for k, t in enumerate(toks):
+        if t != "|" and not t.startswith("["):
+            pos[t].append(k)
+    c = 0.0
+    for net, ps_ in pos.items():
+        if net in shared or len(ps_) < 2:
+            continue
+        lo, hi = min(ps_), max(ps_)
+        if hi - lo == 2:
+            c += 0.5
+        elif all(toks[j] in (supply, "|") or toks[j].startswith("[") for j in range(lo + 1, hi)):
+            c += 1.0
+        else:
+            c += 3.0
+    return c
+
+
+def sub_block_variants(pdevs, ndevs, shared, keep=60, max_breaks=3):
+    """The `keep` best (P row, N row) pairs of a small group of devices, scored by split gate
+    columns + breaks + internal nodes to route (exhaustive: use for up to ~8 devices a row)."""
+    from collections import defaultdict
+    sp, sn = _all_chains(pdevs), _all_chains(ndevs)
+    bybrk = defaultdict(list)
+    for (g, b), rows in sn.items():
+        bybrk[b].append((g, rows))
+    res = []
+    for (gp, b), prows in sp.items():
+        if len(b) > max_breaks:
+            continue
+        bp = min(prows, key=lambda r: _dup_cost(r, "VDD", shared))
+        cp = _dup_cost(bp, "VDD", shared)
+        for gn, nrows in bybrk[b]:
+            split = sum(1 for x, y in zip(gp, gn) if x != y)
+            bn = min(nrows, key=lambda r: _dup_cost(r, "VSS", shared))
+            res.append((split + len(b) + cp + _dup_cost(bn, "VSS", shared), split, len(b), bp, bn))
+    res.sort()
+    return [(p, n) for *_, p, n in res[:keep]]

@@ -11,30 +11,24 @@ whose MODOUT is this cell's MODIN; the last MODIN tied high) N cells divide by
 from ..celldef import CellDef
 
 FMIN_HZ = 1e6
-# router settings (negotiated mode) that route the row order below; found with the rows
-ROUTE = {"obt_dm23_1": {"greedy_tries": 0, "tries": 250, "rounds": 60, "seed": 1}}
-
-
-def _fingers(drive):
-    """Output inverter QB1 -> FOUT: 2*drive fingers between supply diffusions (P row, N row)."""
-    p, n = "VDD", "VSS"
-    for k in range(2 * drive):
-        p += " [QB1] " + ("FOUT" if k % 2 == 0 else "VDD")
-        n += " [QB1] " + ("FOUT" if k % 2 == 0 else "VSS")
-    return p, n
+# router settings that route the row order below (negotiated mode; Metal2 may also run along
+# the two diffusion-pad rows); found with the rows
+ROUTE = {"obt_dm23_1": {"greedy_tries": 0, "tries": 50, "rounds": 60, "seed": 13, "m2_levels": [-1, 5]}}
 
 
 def dm23(drive: int = 1) -> CellDef:
-    fp, fn = _fingers(drive)
     # column order found with tools/place_search.py (anneal over the CDL devices):
-    # FOUT fingers | flop T stage 3 | flop T stages 1-2 | AOI21 | MODOUT inverter, NAND2 |
-    # flop M stage 3, DM inverter | flop M stages 1-2
-    p = (f"{fp} [B1] QB1 [B1] VDD | B1 [CLK] VDD [DT] u1 [CLK] A1 | DT [FOUT] x1 [P] VDD [MODOUT] x1 | "
-         "MODOUT [QB2] VDD [MODIN] DMB [FOUT] VDD | VDD [B2] QB2 [B2] VDD [DMB] DM | B2 [CLK] VDD | "
-         "VDD [DM] u2 [CLK] A2")
-    n = (f"{fn} [B1] c1 [CLK] QB1 | B1 [A1] e1 [CLK] VSS [DT] A1 | VSS [FOUT] DT [P] z1 [MODOUT] VSS | "
-         "MODOUT [QB2] VSS [MODIN] z2 [FOUT] DMB | QB2 [CLK] c2 [B2] VSS [DMB] DM | VSS [DM] A2 | "
-         "B2 [A2] e2 [CLK] VSS")
+    # DM inverter, flop M stage 1 | flop M stages 2-3 | NAND2, MODOUT inverter | AOI21 |
+    # flop T stages 1-2 | flop T stage 3 between the FOUT fingers (the fingers past the
+    # first two continue the last diffusion)
+    more_p = " [QB1] VDD [QB1] FOUT" * (drive - 1)
+    more_n = " [QB1] FOUT [QB1] VSS" * (drive - 1)
+    p = ("DM [DMB] VDD [DM] u2 [CLK] A2 | VDD [B2] QB2 [B2] VDD [CLK] B2 | "
+         "VDD [FOUT] DMB [MODIN] VDD [QB2] MODOUT | x1 [MODOUT] VDD [P] x1 [FOUT] DT | "
+         f"A1 [CLK] u1 [DT] VDD [CLK] B1 | FOUT [QB1] VDD [B1] QB1 [B1] VDD [QB1] FOUT{more_p}")
+    n = ("A2 [DM] VSS [CLK] e2 [A2] B2 | DM [DMB] VSS [B2] c2 [CLK] QB2 | "
+         "DMB [FOUT] z2 [MODIN] VSS [QB2] MODOUT | VSS [MODOUT] z1 [P] DT [FOUT] VSS | "
+         f"A1 [DT] VSS [CLK] e1 [A1] B1 | QB1 [CLK] c1 [B1] VSS [QB1] FOUT [QB1] VSS{more_n}")
     name = f"obt_dm23_{drive}"
     return CellDef(
         name=name, p_row=p, n_row=n,

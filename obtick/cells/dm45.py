@@ -9,21 +9,26 @@ The cell is dynamic: it needs CLK above params["fmin_hz"].
 from ..celldef import CellDef
 
 FMIN_HZ = 1e6
-# router settings (negotiated mode) that route the row order below; found with the rows
-ROUTE = {"obt_dm45_1": {"greedy_tries": 0, "tries": 250, "rounds": 60, "seed": 1}}
+# router settings that route the row order below (negotiated mode; Metal2 may also run along
+# the two diffusion-pad rows); found with the rows
+ROUTE = {"obt_dm45_1": {"greedy_tries": 0, "tries": 150, "rounds": 60, "seed": 1, "m2_levels": [-1, 5]}}
+
+
+def _fingers(supply, drive):
+    """Output inverter QB2 -> Q: 2*drive fingers, continuing a diffusion that ends on `supply`."""
+    return " ".join(f"[QB2] Q [QB2] {supply}" for _ in range(drive))
 
 
 def dm45(drive: int = 1) -> CellDef:
     # column order found with tools/place_search.py (anneal over the CDL devices):
-    # flop 1 | flop 2 stage 1 | flop 2 stages 2-3, Q fingers | AOI21 | flop 3
-    # the Q fingers after the first one, each on its own diffusion
-    qp, qn = " | VDD [QB2] Q" * (2 * drive - 1), " | Q [QB2] VSS" * (2 * drive - 1)
-    p = ("VDD [B1] QB1 [B1] VDD [QB1] Q1 | VDD [Q1] u2 [CLK] A2 | B1 [CLK] VDD | "
-         f"A1 [CLK] u1 [D1] VDD [CLK] B2 | VDD [B2] QB2 [B2] VDD [QB2] Q{qp} | "
-         "D1 [Q] x1 [MODE] VDD [Q3] x1 | Q3 [QB3] VDD | VDD [B3] QB3 [B3] VDD [CLK] B3 | A3 [CLK] u3 [Q] VDD")
-    n = ("QB1 [CLK] c1 [B1] VSS [QB1] Q1 | A2 [Q1] VSS [CLK] e1 | e1 [A1] B1 | "
-         f"A1 [D1] VSS [CLK] e2 [A2] B2 | Q [QB2] VSS [B2] c2 [CLK] QB2{qn} | "
-         "VSS [Q] D1 [MODE] z1 [Q3] VSS | Q3 [QB3] VSS | QB3 [CLK] c3 [B3] VSS [Q] A3 | B3 [A3] e3 [CLK] VSS")
+    # flop 1 stages 2-3, Q1 inverter | flop 2 stage 1 | flop 1 stage 1, flop 2 stage 2 |
+    # flop 2 stage 3, Q fingers | AOI21 | flop 3 stage 1 | Q3 inverter, flop 3 stages 2-3
+    p = ("B1 [CLK] VDD [B1] QB1 [B1] VDD [QB1] Q1 | VDD [Q1] u2 [CLK] A2 | A1 [CLK] u1 [D1] VDD [CLK] B2 | "
+         f"VDD [B2] QB2 [B2] VDD {_fingers('VDD', drive)} | D1 [Q] x1 [MODE] VDD [Q3] x1 | "
+         "VDD [Q] u3 [CLK] A3 | Q3 [QB3] VDD [B3] QB3 [B3] VDD [CLK] B3")
+    n = ("B1 [A1] e1 [CLK] VSS [B1] c1 [CLK] QB1 | Q1 [QB1] VSS [Q1] A2 | A1 [D1] VSS [CLK] e2 [A2] B2 | "
+         f"QB2 [CLK] c2 [B2] VSS {_fingers('VSS', drive)} | VSS [Q] D1 [MODE] z1 [Q3] VSS | "
+         "A3 [Q] VSS [QB3] Q3 | QB3 [CLK] c3 [B3] VSS [CLK] e3 [A3] B3")
     name = f"obt_dm45_{drive}"
     return CellDef(
         name=name, p_row=p, n_row=n,
