@@ -717,14 +717,14 @@ class _PathFinder(_Negotiator):
     def _finish(self):
         self.occ = dict(self.reserve)
         self.vias, self.pconts, self.jogs = {}, {}, {}
-        for net, (nodes, vias, pconts, jogs) in self.mine.items():
-            for nd in nodes:
-                self.occ[nd] = net
-            for (lv, i) in vias:
+        for net, (nodes, vias, pconts, jogs) in self.mine.items():   # sets: sorted, so that the
+            for nd in sorted(nodes):                                 # result (and the LEF) does
+                self.occ[nd] = net                                   # not follow string hashing
+            for (lv, i) in sorted(vias):
                 self.vias[("v", lv, i)] = net
-            for (lv, i) in pconts:
+            for (lv, i) in sorted(pconts):
                 self.pconts[("c", lv, i)] = net
-            for jg in jogs:
+            for jg in sorted(jogs, key=repr):
                 if jg[0] == "h":
                     self.m2h[jg] = net
                 else:

@@ -29,7 +29,7 @@ def test_template(built, name):
     assert ((0, -T.TIE_HW), (w, T.TIE_HW)) in act, "p+ substrate tie under VSS"
     assert ((0, round(T.CELL_H - T.TIE_HW, 4)), (w, round(T.CELL_H + T.TIE_HW, 4))) in act, "n+ well tie under VDD"
     nw = _boxes(cell, "NWell")
-    assert nw == [((-T.NWELL_X_OUT, T.NWELL_Y0), (w + T.NWELL_X_OUT, T.NWELL_TOP))]
+    assert nw == [((-T.NWELL_X_OUT, T.NWELL_Y0), (round(w + T.NWELL_X_OUT, 4), T.NWELL_TOP))]
     labels = {l.text for l in cell.labels}
     assert labels == set(cdef.pins) | {"VDD", "VSS"}
 
