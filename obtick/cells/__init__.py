@@ -5,17 +5,22 @@ Each module in this package defines one cell family and a module-level list
 listed in FAMILIES so that the library order is stable.
 """
 import importlib
+import os
 
 FAMILIES = ["div2", "div2r", "div2en", "tspc2", "ckrx", "divbuf", "dm23", "dm45"]
 # Written but not yet delivered (they join FAMILIES when they pass every gate): none now.
 PENDING = []
+# Cells a family module lists in EXTRA (beside CELLS) are built, checked and measured when named
+# (`obtick build|check|fmax obt_div2f_1`) but are not part of the library: "all" leaves them out
+# (so Liberty, the block flow and the CI stages do not see them) unless OBTICK_EXTRA=1.
+EXTRA_ENV = "OBTICK_EXTRA"
 
 
 class UnknownCell(KeyError):
     pass
 
 
-def _load():
+def _load(attr="CELLS"):
     out = {}
     for fam in FAMILIES:
         try:
@@ -24,20 +29,24 @@ def _load():
             if e.name == f"{__name__}.{fam}":
                 continue          # family not written yet
             raise
-        for c in mod.CELLS:
+        for c in getattr(mod, attr, []):
             out[c.name] = c
     return out
 
 
 CELLS = _load()
+EXTRA = _load("EXTRA")
 
 
 def get(name):
     try:
-        return CELLS[name]
+        return CELLS[name] if name in CELLS else EXTRA[name]
     except KeyError:
-        raise UnknownCell(f"unknown cell '{name}' (known: {', '.join(CELLS)})") from None
+        raise UnknownCell(f"unknown cell '{name}' (known: {', '.join([*CELLS, *EXTRA])})") from None
 
 
 def select(name):
-    return list(CELLS.values()) if name == "all" else [get(name)]
+    if name != "all":
+        return [get(name)]
+    extra = list(EXTRA.values()) if os.environ.get(EXTRA_ENV) == "1" else []
+    return list(CELLS.values()) + extra
