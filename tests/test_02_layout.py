@@ -69,3 +69,28 @@ def test_drive_is_a_parameter():
     a, b = div2(1), div2(2)
     assert a.params["drive"] == 1 and b.params["drive"] == 2
     assert b.p_row.count("Q") == 2 * a.p_row.count("Q")
+
+
+def test_speed_is_a_parameter():
+    """div2(drive, speed): the slave clocked inverter (MB gates besides the master keeper) and the
+    SB inverter (SN gates) come in `speed` fingers; the rows hold the devices of the CDL."""
+    from obtick.cells.div2 import div2
+    a, f = div2(1), div2(1, speed=2)
+    assert f.name == "obt_div2f_1" and f.verilog == a.verilog
+    for row in ("p_row", "n_row"):
+        assert getattr(a, row).count("[SN]") == 1 and getattr(f, row).count("[SN]") == 2
+        assert getattr(a, row).count("[MB]") == 2 and getattr(f, row).count("[MB]") == 3
+    gates = sum(1 for c in f.columns() if c["kind"] == "g")
+    devices = [l for l in f.cdl_path().read_text().splitlines() if re.match(r"^M\S+\s", l)]
+    assert len(devices) == 2 * gates
+
+
+def test_extra_cells_are_named_but_not_in_all(monkeypatch):
+    """EXTRA cells (not yet in the library) build/check/measure by name; 'all' leaves them out
+    unless OBTICK_EXTRA=1."""
+    assert "obt_div2f_1" in cells.EXTRA and "obt_div2f_1" not in cells.CELLS
+    assert cells.get("obt_div2f_1").name == "obt_div2f_1"
+    monkeypatch.delenv(cells.EXTRA_ENV, raising=False)
+    assert "obt_div2f_1" not in {c.name for c in cells.select("all")}
+    monkeypatch.setenv(cells.EXTRA_ENV, "1")
+    assert {c.name for c in cells.select("all")} == set(cells.CELLS) | set(cells.EXTRA)

@@ -22,6 +22,7 @@ PIN_ROLES = {
 # re-checked at every run, and widened by factors of 1.5 if the check fails.
 FMAX_BRACKET = {
     "obt_div2_1": {"typ": (2.0e9, 2.4e9), "slow": (1.2e9, 1.5e9)},
+    "obt_div2f_1": {"typ": (2.6e9, 3.2e9), "slow": (1.6e9, 2.0e9)},
     "sg13g2_dfrbp_1": {"typ": (2.4e9, 2.9e9), "slow": (1.45e9, 1.8e9)},
 }
 DEFAULT_BRACKET = (0.5e9, 10e9)
