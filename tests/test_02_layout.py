@@ -88,9 +88,12 @@ def test_speed_is_a_parameter():
 def test_extra_cells_are_named_but_not_in_all(monkeypatch):
     """EXTRA cells (not yet in the library) build/check/measure by name; 'all' leaves them out
     unless OBTICK_EXTRA=1."""
-    assert "obt_div2f_1" in cells.EXTRA and "obt_div2f_1" not in cells.CELLS
-    assert cells.get("obt_div2f_1").name == "obt_div2f_1"
+    from obtick.cells.div2 import div2
+    x = div2(1, speed=2)
+    monkeypatch.setattr(cells, "EXTRA", {x.name: x})
+    monkeypatch.setattr(cells, "CELLS", {k: v for k, v in cells.CELLS.items() if k != x.name})
+    assert cells.get(x.name) is x
     monkeypatch.delenv(cells.EXTRA_ENV, raising=False)
-    assert "obt_div2f_1" not in {c.name for c in cells.select("all")}
+    assert x.name not in {c.name for c in cells.select("all")}
     monkeypatch.setenv(cells.EXTRA_ENV, "1")
-    assert {c.name for c in cells.select("all")} == set(cells.CELLS) | set(cells.EXTRA)
+    assert {c.name for c in cells.select("all")} == set(cells.CELLS) | {x.name}
