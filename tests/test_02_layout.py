@@ -29,7 +29,7 @@ def test_template(built, name):
     assert ((0, -T.TIE_HW), (w, T.TIE_HW)) in act, "p+ substrate tie under VSS"
     assert ((0, round(T.CELL_H - T.TIE_HW, 4)), (w, round(T.CELL_H + T.TIE_HW, 4))) in act, "n+ well tie under VDD"
     nw = _boxes(cell, "NWell")
-    assert nw == [((-T.NWELL_X_OUT, T.NWELL_Y0), (w + T.NWELL_X_OUT, T.NWELL_TOP))]
+    assert nw == [((-T.NWELL_X_OUT, T.NWELL_Y0), (round(w + T.NWELL_X_OUT, 4), T.NWELL_TOP))]
     labels = {l.text for l in cell.labels}
     assert labels == set(cdef.pins) | {"VDD", "VSS"}
 
@@ -69,3 +69,31 @@ def test_drive_is_a_parameter():
     a, b = div2(1), div2(2)
     assert a.params["drive"] == 1 and b.params["drive"] == 2
     assert b.p_row.count("Q") == 2 * a.p_row.count("Q")
+
+
+def test_speed_is_a_parameter():
+    """div2(drive, speed): the slave clocked inverter (MB gates besides the master keeper) and the
+    SB inverter (SN gates) come in `speed` fingers; the rows hold the devices of the CDL."""
+    from obtick.cells.div2 import div2
+    a, f = div2(1), div2(1, speed=2)
+    assert f.name == "obt_div2f_1" and f.verilog == a.verilog
+    for row in ("p_row", "n_row"):
+        assert getattr(a, row).count("[SN]") == 1 and getattr(f, row).count("[SN]") == 2
+        assert getattr(a, row).count("[MB]") == 2 and getattr(f, row).count("[MB]") == 3
+    gates = sum(1 for c in f.columns() if c["kind"] == "g")
+    devices = [l for l in f.cdl_path().read_text().splitlines() if re.match(r"^M\S+\s", l)]
+    assert len(devices) == 2 * gates
+
+
+def test_extra_cells_are_named_but_not_in_all(monkeypatch):
+    """EXTRA cells (not yet in the library) build/check/measure by name; 'all' leaves them out
+    unless OBTICK_EXTRA=1."""
+    from obtick.cells.div2 import div2
+    x = div2(1, speed=2)
+    monkeypatch.setattr(cells, "EXTRA", {x.name: x})
+    monkeypatch.setattr(cells, "CELLS", {k: v for k, v in cells.CELLS.items() if k != x.name})
+    assert cells.get(x.name) is x
+    monkeypatch.delenv(cells.EXTRA_ENV, raising=False)
+    assert x.name not in {c.name for c in cells.select("all")}
+    monkeypatch.setenv(cells.EXTRA_ENV, "1")
+    assert {c.name for c in cells.select("all")} == set(cells.CELLS) | {x.name}
