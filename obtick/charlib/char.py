@@ -331,7 +331,7 @@ class Run:
         return out
 
     # -- searches (phases 2 and 3) --------------------------------------------------------------
-    def search(self, session, items, rng, label):
+    def search(self, session, items, rng, label, extend=1):
         """Smallest passing value in rng for every item, all items batched in each deck (bisection).
 
         item: {"key", "ref": () -> Instance, "make": value -> Instance, "judge": (obs, ref_obs) -> bool,
@@ -359,12 +359,22 @@ class Run:
                         s["hi"], s["pass"] = v, True
                     else:
                         s["lo"], s["fail"] = v, True
+        out = {}
         for k, s in st.items():
             if not s["pass"]:
                 raise CharError(f"{label} {k}: nothing passes below {rng[1]} ns")
-            if not s["fail"]:
-                raise CharError(f"{label} {k}: everything passes down to {s['hi']} ns (range starts at {rng[0]})")
-        return {k: s["hi"] for k, s in st.items()}
+            if s["fail"]:
+                out[k] = s["hi"]
+        low = [it for it in items if it["key"] not in out]
+        if low:
+            # a value below the range (e.g. a hold time with a very slow clock edge): search those items
+            # alone one range length further down, at the same resolution; still an error if it passes there
+            if extend == 0:
+                k = low[0]["key"]
+                raise CharError(f"{label} {k}: everything passes down to {st[k]['hi']} ns (range starts at {rng[0]})")
+            span = rng[1] - rng[0]
+            out.update(self.search(session, low, (rng[0] - span, rng[0]), f"{label}_below", extend - 1))
+        return out
 
     def observer(self, cell, causes):
         """observe(res, inst): output edges, and the times of the input edges that may cause them
