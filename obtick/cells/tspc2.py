@@ -18,7 +18,7 @@ FMIN_HZ = 1e6
 # router settings (negotiated mode) that route each row order; found with the rows
 ROUTE = {"obt_tspc2_1": {"greedy_tries": 0, "tries": 50, "seed": 1},
          "obt_tspc2_2": {"greedy_tries": 0, "tries": 50, "seed": 1},
-         "obt_tspc2r_1": {"greedy_tries": 0, "tries": 50, "seed": 2}}
+         "obt_tspc2r_1": {"greedy_tries": 0, "tries": 50, "seed": 1}}
 
 
 def _fingers(drive):
@@ -32,9 +32,10 @@ def _fingers(drive):
 
 def tspc2(drive: int) -> CellDef:
     fp, fn = _fingers(drive)
-    # column order found with tools/place_search.py (search_devices), fingers in the middle
-    p = f"A [CLK] a1 [QB] {fp} [B] QB [B] VDD | VDD [CLK] B"
-    n = f"QB [CLK] q1 [B] {fn} [CLK] b1 [A] B | A [QB] VSS"
+    # column order from tools/place_tspc2.py: output fingers | stage 3 | stage 2 and stage 1 with
+    # A, B and QB kept short (the wiring on these nodes sets fclk,max)
+    p = f"{fp} [B] QB [B] VDD | B [CLK] VDD [QB] a1 [CLK] A"
+    n = f"{fn} [B] q1 [CLK] QB | B [A] b1 [CLK] VSS [QB] A"
     return CellDef(
         name=f"obt_tspc2_{drive}", p_row=p, n_row=n,
         pins={"Q": "output", "CLK": "input"},
@@ -47,7 +48,8 @@ def tspc2(drive: int) -> CellDef:
 
 def tspc2r(drive: int) -> CellDef:
     fp, fn = _fingers(drive)
-    p = f"{fp} [B] QB [B] VDD [CLK] B | VDD [RESET_B] A [CLK] a1 [QB] VDD [RESET_B] QB"
+    # the obt_tspc2 order with the reset devices beside the stacks they cut
+    p = f"{fp} [RESET_B] QB [B] VDD [B] QB | B [CLK] VDD [RESET_B] A [CLK] a1 [QB] VDD"
     n = f"{fn} [RESET_B] q2 [B] q1 [CLK] QB | B [A] b1 [CLK] VSS [RESET_B] a2 [QB] A"
     return CellDef(
         name=f"obt_tspc2r_{drive}", p_row=p, n_row=n,
