@@ -34,8 +34,8 @@ def tspc2(drive: int) -> CellDef:
     fp, fn = _fingers(drive)
     # column order from tools/place_tspc2.py: output fingers | stage 3 | stage 2 and stage 1 with
     # A, B and QB kept short (the wiring on these nodes sets fclk,max)
-    p = f"{fp} [B] QB [B] VDD | B [CLK] VDD [QB] a1 [CLK] A"
-    n = f"{fn} [B] q1 [CLK] QB | B [A] b1 [CLK] VSS [QB] A"
+    p = f"VDD [B] QB [B] VDD [B] QB [B] VDD [CLK] B [CLK] VDD [QB] a2 [CLK] A [CLK] a1 [QB] {fp}"
+    n = f"VSS [B] q2 [CLK] QB [CLK] q1 [B] VSS [CLK] b2 [A] B [A] b1 [CLK] VSS [QB] A [QB] {fn}"
     return CellDef(
         name=f"obt_tspc2_{drive}", p_row=p, n_row=n,
         pins={"Q": "output", "CLK": "input"},
