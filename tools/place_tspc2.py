@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""How the rows of obt_tspc2_<drive> (obtick/cells/tspc2.py) were found.
+"""How the rows of obt_tspc2_<drive> and obt_tspc2r_<drive> (obtick/cells/tspc2.py) were found.
 
 fclk,max of the TSPC divider is set by the wiring on its dynamic nodes: at schematic level
-(slow, no wiring) obt_tspc2_1 divides up to ~3.9 GHz, extracted with the first row order
-(A spanning the whole cell) 2.24 GHz.  place_search.anneal is run with a wire-length cost
-weighted per net (A, then B and QB, the nodes on the critical A-rise -> B-fall -> QB-rise
-path), the results are routed best-first, built, Magic-extracted and measured with the fclk,max
-bench at slow; it prints each candidate with its extracted fclk,max.
-Run from the worktree root: PYTHONPATH=$PWD python3 tools/place_tspc2.py [runs] [seed] [measured]
+(slow, no wiring) the 14-device obt_tspc2_1 divided up to ~3.9 GHz, extracted with its first
+row order (A spanning the whole cell) 2.24 GHz.  place_search.anneal is run on the cell's CDL
+with a wire-length cost weighted per net (QB, A, B: the nodes of the CLK-rise -> B-fall ->
+QB-rise and the A-rise paths), the results are routed best-first, built, Magic-extracted and
+measured with the fclk,max bench at slow; it prints each candidate with its extracted fclk,max.
+The stored rows: obt_tspc2_1 `16 21 5`, first candidate (3.27 GHz); obt_tspc2r_1 `16 21 4`,
+fourth candidate (3.04 GHz).
+Run from the worktree root: PYTHONPATH=$PWD python3 tools/place_tspc2.py CELL [runs] [seed] [measured]
 """
 import sys
 import tempfile
@@ -19,8 +21,7 @@ from obtick import build, corners, extract, layout, router  # noqa: E402
 from obtick.benches import celldata, dut, fmax as fm, suite  # noqa: E402
 from obtick.celldef import CellDef  # noqa: E402
 
-WEIGHT = {"A": 4.0, "B": 3.0, "QB": 3.0, "CLK": 1.0}      # other nets 0.5
-PINS = {"Q": "output", "CLK": "input"}
+WEIGHT = {"A": 3.0, "B": 3.0, "QB": 5.0, "CLK": 1.0}      # other nets 0.5
 
 
 def cost(cols, pins, wb=3.0, wd=4.0, free_tracks=3, ww=0.08, wc=0.3):
@@ -55,8 +56,9 @@ def routes(p, n, pins, seeds=(1, 2, 3)):
     return None
 
 
-def fmax_slow(name, p, n, route, work):
-    cd = CellDef(name, p, n, PINS, f"{name}.cdl", "div2.v.j2", params={"drive": 1, "route": route})
+def fmax_slow(ref, p, n, route, work):
+    name = ref.name
+    cd = CellDef(name, p, n, ref.pins, ref.cdl, ref.verilog, params={"drive": 1, "route": route})
     _, info = build.build_cell(cd, work)
     net = extract.extract(name, work / f"{name}.gds", work, "rc")
     st = dut.Stage(name, net, extract.ports(net, name), celldata.roles(name), [work / f"{name}.v"], info)
@@ -65,20 +67,22 @@ def fmax_slow(name, p, n, route, work):
 
 
 if __name__ == "__main__":
-    args = [int(x) for x in sys.argv[1:]]
-    runs, seed, top = (args + [12, 1, 6][len(args):])[:3]
+    from obtick import cells
+    ref = cells.get(sys.argv[1] if len(sys.argv) > 1 else "obt_tspc2_1")
+    args = [int(x) for x in sys.argv[2:]]
+    runs, seed, top = (args + [16, 21, 5][len(args):])[:3]
     ps._cost = cost
-    pd, nd = ps.cdl_devices(Path(__file__).resolve().parents[1] / "obtick/cells/cdl/obt_tspc2_1.cdl")
+    pd, nd = ps.cdl_devices(ref.cdl_path())
     found = {}
     for k in range(runs):
-        c, _, (p, n, nb, dens) = ps.anneal(pd, nd, PINS, iters=30000, seed=seed + k)
+        c, _, (p, n, nb, dens) = ps.anneal(pd, nd, ref.pins, iters=40000, seed=seed + k)
         found[(p, n)] = round(c, 2)
     work = Path(tempfile.mkdtemp(prefix="place_tspc2_"))
     for k, ((p, n), c) in enumerate(sorted(found.items(), key=lambda x: x[1])[:top]):
-        r = routes(p, n, PINS)
+        r = routes(p, n, ref.pins)
         if r is None:
             print(f"cost {c}: does not route")
             continue
-        sites, f = fmax_slow("obt_tspc2_1", p, n, r, work / str(k))
+        sites, f = fmax_slow(ref, p, n, r, work / str(k))
         print(f"cost {c}: {sites} sites, fclk,max {f / 1e9:.3f} GHz at slow, route {r}\n  P: {p}\n  N: {n}",
               flush=True)

@@ -1,25 +1,40 @@
-* obt_tspc2r_1: TSPC divide-by-2 with asynchronous active-low reset.  RESET_B low forces
-* A and QB high (so B evaluates low and Q is low) whatever CLK does; after release the first
-* rising CLK edge sets Q.  Dynamic: needs a minimum clock (params["fmin_hz"] in obtick/cells/tspc2.py).
+* obt_tspc2r_1: TSPC divide-by-2 with asynchronous active-low reset (the obt_tspc2 core).  RESET_B
+* low pulls A and QB high and cuts the pull-downs of A (so B evaluates low, QB stays high and Q is
+* low whatever CLK does); after release the first rising CLK edge sets Q.
+* Dynamic: needs a minimum clock (params["fmin_hz"] in obtick/cells/tspc2.py).
 * Hand-written schematic (the LVS reference).  NMOS 0.385 um, PMOS 0.435 um, L 0.13 um.
+* Every core device is doubled (two fingers or two stacks in parallel; the stage-3 pull-up in 4):
+* the dynamic nodes carry mostly wiring capacitance, so wider drivers raise fclk,max.
 .SUBCKT obt_tspc2r_1 Q CLK RESET_B VDD VSS
 *.PININFO CLK:I RESET_B:I Q:O VDD:B VSS:B
-* stage 1: A = !QB while CLK is low; reset pulls A high and cuts its pull-down
-MP1 a1 QB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP2 A CLK a1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN3 A QB a2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNR1 a2 RESET_B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPR1 A RESET_B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* stage 2: B precharged while CLK is low, B = !A while CLK is high
-MP4 B CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN5 B A b1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN6 b1 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* stage 3: QB = !B while CLK is high; reset pulls QB high and cuts its pull-down
+* stage 1 (p-latch, transparent while CLK is low): A = !QB, two pull-up stacks; the pull-downs
+* cut by reset
+MP1A a1 QB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP2A A CLK a1 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP1B a2 QB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP2B A CLK a2 VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN3A A QB ra VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN3B A QB ra2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* stage 2 (precharged while CLK is low, evaluates while CLK is high): B = !A, two pull-down stacks
+MP4A B CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP4B B CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN5A B A b1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN6A b1 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN5B B A b2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN6B b2 CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* stage 3 (n-latch, transparent while CLK is high): QB = !B, pull-up in 4 fingers, two pull-down stacks
 MP7A QB B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MP7B QB B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN8 QB CLK q1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN9 q1 B q2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNR2 q2 RESET_B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MP7C QB B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MP7D QB B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+MN8A QB CLK q1 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN9A q1 B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN8B QB CLK q2 VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MN9B q2 B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+* reset: A and QB pulled high, the pull-downs of A cut
+MNR1A ra RESET_B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MNR1B ra2 RESET_B VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPR1 A RESET_B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 MPR2 QB RESET_B VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
 * output inverter QB -> Q, 2 fingers
 MNQ1 Q QB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
