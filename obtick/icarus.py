@@ -24,11 +24,12 @@ def compile_tb(stages, work) -> Path:
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     wiring = dut.wire(stages)
-    nets = sorted({n for m in wiring for n in m.values()} - {"clk", "vdd", "vss", "rst_b", "rst"})
+    ctl = dut.controls(wiring)
+    nets = sorted({n for m in wiring for n in m.values()} - {"clk", "vdd", "vss", "rst_b", "rst"} - set(ctl))
     st = [{"cell": s.cell, "conns": sorted(m.items())} for s, m in zip(stages, wiring)]
     tb = work / "tb.v"
     tb.write_text(_env.get_template("tb.v.j2").render(
-        title="+".join(s.cell for s in stages), nets=nets, stages=st))
+        title="+".join(s.cell for s in stages), nets=nets, controls=ctl, stages=st))
     files = []
     for s in stages:
         for f in s.verilog:
@@ -45,11 +46,15 @@ def compile_tb(stages, work) -> Path:
     return exe
 
 
-def run(exe, work, clock_edges, samples, reset=None) -> list:
-    """clock_edges [(t s, 0|1)], samples [t s], reset release time or None -> ['0'|'1'|'x', ...]."""
+def run(exe, work, clock_edges, samples, reset=None, controls=None) -> list:
+    """clock_edges [(t s, 0|1)], samples [t s], reset release time or None,
+    controls {node: [(t s, 0|1)]} (every control node of the bench, in dut.controls order;
+    each starts at 0 unless its list says otherwise at t=0) -> ['0'|'1'|'x', ...]."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     ev = [(round(t * 1e12), 0, v) for t, v in clock_edges]
+    for k, node in enumerate(sorted(controls or {})):
+        ev += [(round(t * 1e12), 3 + k, v) for t, v in controls[node]]
     ev += [(0, 1, 0), (round(reset * 1e12), 1, 1)] if reset is not None else [(0, 1, 1)]
     ev += [(round(t * 1e12), 2, 0) for t in samples]
     ev.sort(key=lambda e: (e[0], e[1] != 1, e[1]))

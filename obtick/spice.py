@@ -25,6 +25,11 @@ OPTION_LADDER = ("method=gear reltol=1e-4",
                  "method=gear reltol=1e-4 abstol=1e-14",
                  "method=trap reltol=1e-4",
                  "method=gear reltol=1e-5")
+# Logic-only checks (benches/function.py: output crossings, rail levels, delay balance, no
+# supply current) run at ngspice's default reltol, then fall back to the ladder above.
+# Measured on the 4-cell obt_dm23_1 chain: half the run time of OPTION_LADDER[0].
+LOGIC_LADDER = ("method=gear reltol=1e-3",) + OPTION_LADDER
+LADDERS = (OPTION_LADDER, LOGIC_LADDER)
 # One ngspice thread per run (decks say "set num_threads"), parallelism comes from running
 # `jobs` decks at once.  Measured: ngspice-45's default of 2 OpenMP threads with spinning
 # waits made two concurrent runs on 2 cores take 277 s each instead of 4.8 s.
@@ -63,10 +68,10 @@ class Result:
 def run(deck: str, work_dir, timeout: float = 1800) -> Result:
     """Write `deck` to work_dir/deck.cir, run ngspice -b, parse work_dir/out.dat.
 
-    A deck whose ".options" line is OPTION_LADDER[0] is retried down the ladder when
-    ngspice stops with "timestep too small"."""
-    first = f".options {OPTION_LADDER[0]}\n"
-    ladder = OPTION_LADDER if first in deck else (None,)
+    A deck whose ".options" line is the first entry of a ladder (LADDERS) is retried down
+    that ladder when ngspice stops with "timestep too small"."""
+    ladder = next((l for l in LADDERS if f".options {l[0]}\n" in deck), (None,))
+    first = f".options {ladder[0]}\n"
     for k, opt in enumerate(ladder):
         text = deck if opt is None else deck.replace(first, f".options {opt}\n")
         try:

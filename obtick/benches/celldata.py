@@ -16,6 +16,7 @@ PIN_ROLES = {
     "obt_dm23": {"MODIN": "vdd", "P": "vdd"},          # last cell of a chain, P=1: divides by 3
     "obt_dm45": {"MODE": "vdd"},                       # divides by 5
     "obt_ckrx": {"A": "clk"},                          # clock receiver: X follows A
+    "obt_divbuf": {"A": "clk"},                        # buffer: X follows A
 }
 
 # fclk,max bisection bracket per cell, Hz (lo must divide, hi must fail, at that corner);
@@ -43,9 +44,33 @@ class BenchDataError(RuntimeError):
     pass
 
 
+def celldef(name: str):
+    """The CellDef of a delivered cell (cells.CELLS) or of one still pending (cells.PENDING:
+    written, schematic and model exist, the layout is not delivered yet)."""
+    if name in cells.CELLS:
+        return cells.CELLS[name]
+    for c in pending():
+        if c.name == name:
+            return c
+    return cells.get(name)          # raises UnknownCell
+
+
+def pending() -> list:
+    """CellDefs of the pending families that are not (yet) in the registry."""
+    import importlib
+    out = []
+    for fam in getattr(cells, "PENDING", []):
+        try:
+            mod = importlib.import_module(f"{cells.__name__}.{fam}")
+        except ModuleNotFoundError:
+            continue
+        out += [c for c in mod.CELLS if c.name not in cells.CELLS]
+    return out
+
+
 def roles(name: str) -> dict:
     """Bench roles of every signal pin of an obtick cell."""
-    cdef = cells.get(name)
+    cdef = celldef(name)
     over = _override(name)
     out, seen_out = {}, False
     for pin, d in cdef.pins.items():
@@ -63,3 +88,87 @@ def roles(name: str) -> dict:
     if sorted(out.values()).count("clk") != 1 or list(out.values()).count("out") != 1:
         raise BenchDataError(f"{name}: needs exactly one 'clk' and one 'out' pin, got {out}")
     return out
+
+
+# ---- function checks (benches/function.py, tests/test_06_cells.py) ----------------------
+# What each family is: 'divider' (clocked, compared with its Verilog model), 'buffer' (X
+# follows A, balanced rise and fall), 'receiver' (self-biased input stage for an AC-coupled
+# sine).  A family missing here fails the function test (no silent guess).
+KIND = {"obt_div2": "divider", "obt_div2r": "divider", "obt_div2en": "divider",
+        "obt_tspc2": "divider", "obt_tspc2r": "divider", "obt_dm23": "divider",
+        "obt_dm45": "divider", "obt_ckrx": "receiver", "obt_divbuf": "buffer"}
+
+FUNCTION_FREQ = 250e6        # Hz, clock of the function runs (dividers, buffers): a control
+                             # change 0.4 period after an edge stays clear of clk->Q (0.73 ns
+                             # for obt_div2r_1 at slow)
+
+# Control waveforms of the function run: pin -> (start level, [(k, level)]) with k in clock
+# periods from the first rising edge (k + 0.4 lies late in the high phase, after clk->Q has
+# settled even at slow; k + 0.75 in the low phase); 'periods' is the length of the run.  A reset is asserted and released in both
+# clock phases, with clock edges while it is held; an enable drops and returns in both
+# phases; a modulus input switches once.
+_RESET = (0, [(3.4, 1), (8.4, 0), (11.4, 1), (14.75, 0), (18.75, 1)])
+FUNCTION = {
+    "obt_div2r": {"periods": 28, "controls": {"RESET_B": _RESET}},
+    "obt_tspc2r": {"periods": 28, "controls": {"RESET_B": _RESET}},
+    "obt_div2en": {"periods": 28, "controls": {"EN": (1, [(5.4, 0), (11.75, 1), (14.4, 0), (20.75, 1)])}},
+    "obt_dm45": {"periods": 60, "controls": {"MODE": (0, [(24.75, 1)])}},
+    "obt_dm23": {"periods": 60, "controls": {"P": (1, [(20.75, 0), (40.4, 1)]),
+                                             "MODIN": (1, [(30.4, 0), (50.75, 1)])}},
+}
+FUNCTION_DEFAULT = {"periods": 24, "controls": {}}
+FUNCTION_SETTLE = 2          # clock periods not evaluated
+ACTIVE_LOW_RESET = ("RESET_B",)     # Q must be low while this pin is low
+RESET_SETTLE = 0.3           # clock periods from asserting the reset to Q checked low
+
+# dynamic cells (params['fmin_hz']): a run at the stated minimum clock must divide and one
+# far below it must not (leakage at the floating nodes); MIN_CLOCK_PERIODS clock periods each
+MIN_CLOCK_FAIL = 1e3         # Hz
+MIN_CLOCK_PERIODS = 20
+MIN_CLOCK_SETTLE = 4
+
+# the Vaucher chain test: `cells` cells of the 2/3 cell stepping through programming words
+# (one run per group; each word gets a whole cycle after the previous one's).  Every word at
+# typ; at slow the two ends and two words that flip every P bit (the logic is the same, and
+# each typ group costs ~75 s of CPU on the schematic).
+CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": 1e9,
+         "groups": {"typ": [(16, 17, 18, 19), (20, 21, 22, 23), (24, 25, 26, 27), (28, 29, 30, 31)],
+                    "slow": [(16, 21, 26, 31)]}}
+
+# buffers: extra load on X beside the kit inv_4 input (F) and the balance limits, as
+# |rise - fall| / mean for the 50 % delay and the 20-80 % output slew
+BUFFER_LOAD = {"obt_divbuf_4": 20e-15, "obt_divbuf_8": 40e-15}
+BUFFER_BALANCE = {"delay": 0.10, "slew": 0.15}
+BUFFER_PERIODS = 12
+
+# receiver: its run points (frequency, amplitude) come from the cell's stated range
+# (params amp_min_v, amp_max_v, fmax_hz; RECEIVER_FMIN the low end of the stated band);
+# the stated bias point (params bias_v) holds at RECEIVER_BIAS_CORNER within
+# RECEIVER_BIAS_TOL, and at every corner the input sits at its own switching threshold
+# within RECEIVER_VM_TOL.
+RECEIVER_FMIN = 10e6
+RECEIVER_PERIODS = 30
+RECEIVER_SETTLE = 10
+RECEIVER_BIAS_CORNER = "typ"
+RECEIVER_BIAS_TOL = 0.03
+RECEIVER_VM_TOL = 0.005
+
+
+def family(name: str, table: dict, default=None):
+    """The entry of `table` for the longest family prefix (or name) of `name`."""
+    best = default
+    for key in sorted(table, key=len):
+        if name == key or name.startswith(key + "_"):
+            best = table[key]
+    return best
+
+
+def kind(name: str) -> str:
+    k = family(name, KIND)
+    if k is None:
+        raise BenchDataError(f"{name}: no function kind; add its family to obtick/benches/celldata.py KIND")
+    return k
+
+
+def function_plan(name: str) -> dict:
+    return family(name, FUNCTION, FUNCTION_DEFAULT)

@@ -53,14 +53,15 @@ def sample_times(windows, eps=1e-12):
     return [b - max(eps, 1e-3 * (b - a)) for a, b in zip(windows[:-1], windows[1:])]
 
 
-def evaluate(t, q, vdd, windows, model, min_periods=4) -> Verdict:
+def evaluate(t, q, vdd, windows, model, min_periods=4, max_shift=MAX_SHIFT) -> Verdict:
     """t, q: output waveform; windows: rising clock edge times (evaluated part);
-    model: Icarus output sampled at sample_times(windows) (Icarus ran the whole stimulus)."""
+    model: Icarus output sampled at sample_times(windows) (Icarus ran the whole stimulus).
+    max_shift=1 compares without any shift (the model was aligned by run.finish)."""
     reasons = []
     n = len(windows) - 1
-    if n < min_periods + MAX_SHIFT:
+    if n < min_periods + max_shift:
         return Verdict(False, [f"only {max(n, 0)} clock periods to evaluate "
-                               f"(need {min_periods + MAX_SHIFT})"], max(n, 0))
+                               f"(need {min_periods + max_shift})"], max(n, 0))
     if len(model) != n:
         raise ValueError(f"model has {len(model)} samples for {n} periods")
     cr = crossings(t, q, vdd / 2)
@@ -69,7 +70,7 @@ def evaluate(t, q, vdd, windows, model, min_periods=4) -> Verdict:
     sim = ["1" if v > vdd / 2 else "0" for v in level_at(t, q, sample_times(windows))]
     m = list(model)
     # sim[k] must equal m[k - d]: the cell runs d periods ahead of the model's start state
-    shift = next((d for d in range(MAX_SHIFT) if sim[d:] == m[:n - d]), -1)
+    shift = next((d for d in range(max_shift) if sim[d:] == m[:n - d]), -1)
     if shift < 0:
         reasons.append(f"output sequence {''.join(sim[:16])}... matches no shift of the "
                        f"Verilog model {''.join(m[:16])}...")
@@ -103,6 +104,80 @@ def evaluate(t, q, vdd, windows, model, min_periods=4) -> Verdict:
     if len(cr) == 0:
         reasons.append("output never crosses VDD/2")
     return Verdict(not reasons, reasons, n, shift, int(len(cr)))
+
+
+def sampled(t, q, vdd, windows) -> list:
+    """The output sampled at sample_times(windows), as '0'/'1'."""
+    return ["1" if v > vdd / 2 else "0" for v in level_at(t, q, sample_times(windows))]
+
+
+def quiet(t, q, vdd, windows, model) -> list:
+    """No glitch: in every clock period where the (aligned) model does not change, the output
+    never moves away from its rail by more than SWING_LO VDD (the tail of a transition that
+    crossed VDD/2 in the period before may still settle towards the rail).  Failure strings."""
+    bad = []
+    for k in range(1, len(windows) - 1):
+        if model[k] != model[k - 1]:
+            continue
+        seg = q[(t >= windows[k]) & (t < windows[k + 1])]
+        if seg.size == 0:
+            continue
+        off = seg if model[k] == "0" else vdd - seg          # distance from the rail
+        rise = float(np.max(off - np.minimum.accumulate(off)))
+        if rise > SWING_LO * vdd:
+            bad.append((k, rise))
+    if bad:
+        k, rise = max(bad, key=lambda b: b[1])
+        return [f"output glitch in {len(bad)} periods where the model holds (worst: {rise * 1e3:.0f} mV "
+                f"away from the rail in the period at {windows[k] * 1e9:.3f} ns)"]
+    return []
+
+
+def square(t, q, vdd, period, t0, t1, jitter=0.1) -> list:
+    """A clock squarer (no logic): between t0 and t1 the output is a square wave of the input
+    `period` whatever its latency: one rising VDD/2 crossing per period (every spacing within
+    `jitter` of the period, as many rises as input periods in the span, +-1 at the ends) and
+    every half between crossings reaches >= SWING_HI / <= SWING_LO VDD.  Failure strings."""
+    sel = (t >= t0) & (t <= t1)
+    tt, qq = t[sel], q[sel]
+    up = crossings(tt, qq, vdd / 2, +1)
+    n = (t1 - t0) / period
+    out = []
+    if len(up) < 2:
+        return [f"{len(up)} rising output crossings in {n:.0f} input periods"]
+    if abs(len(up) - n) > 1:
+        out.append(f"{len(up)} rising output crossings in {n:.1f} input periods")
+    sp = np.diff(up) / period
+    if np.any(np.abs(sp - 1) > jitter):
+        out.append(f"output periods {np.round(sp.min(), 2)}..{np.round(sp.max(), 2)} input periods")
+    cr = crossings(tt, qq, vdd / 2)
+    hi = lo = 0
+    for a, b in zip(cr[:-1], cr[1:]):
+        seg = qq[(tt > a) & (tt < b)]
+        if seg.size == 0:
+            continue
+        if level_at(tt, qq, (a + b) / 2) > vdd / 2:
+            hi += seg.max() < SWING_HI * vdd
+        else:
+            lo += seg.min() > SWING_LO * vdd
+    if hi or lo:
+        out.append(f"output halves not full swing: {hi} high halves < {SWING_HI} VDD, "
+                   f"{lo} low halves > {SWING_LO} VDD")
+    return out
+
+
+def level(t, q, vdd, intervals, want) -> list:
+    """The output is at rail `want` (0 or 1, within SWING_LO / SWING_HI) throughout each
+    (t0, t1) interval.  Failure strings."""
+    out = []
+    for t0, t1 in intervals:
+        seg = q[(t >= t0) & (t <= t1)]
+        if seg.size == 0:
+            out.append(f"no samples in {t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns")
+        elif want and seg.min() < SWING_HI * vdd or not want and seg.max() > SWING_LO * vdd:
+            out.append(f"output not held {'high' if want else 'low'} in {t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns "
+                       f"(min {seg.min():.3f} V, max {seg.max():.3f} V)")
+    return out
 
 
 def hold(t, q, vdd, stalls, settle=10e-9) -> list:

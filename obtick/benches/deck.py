@@ -34,13 +34,13 @@ def kit_include(work: Path) -> Path:
     return p
 
 
-def _common(stages, corner, work, title):
+def _common(stages, corner, work, title, options=OPTIONS):
     wiring = dut.wire(stages)
     inc = [kit_include(work)] + sorted({st.netlist for st in stages}, key=str)
     reset = stimulus.RESET_RELEASE if (dut.uses(wiring, "rst_b") or dut.uses(wiring, "rst")) else None
     return dict(title=title, corner=corner, includes=inc, stages=_stages(stages), reset=reset,
                 buffer=kitref.CLOCK_BUFFER, load=kitref.LOAD, edge=stimulus.SOURCE_EDGE,
-                data=spice.DATA, options=OPTIONS, threads=spice.THREADS)
+                data=spice.DATA, options=options, threads=spice.THREADS)
 
 
 def vectors(stages):
@@ -48,17 +48,29 @@ def vectors(stages):
     return ["v(clk)", *inner, "v(qout)", "i(vddd)"]
 
 
-def tran(stages, corner, clock, work, title, tstep, tmax) -> str:
-    """Transient deck; `clock` is a stimulus.Digital, Sine or DCHold."""
+def tran(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0.0,
+         options=OPTIONS) -> str:
+    """Transient deck; `clock` is a stimulus.Digital, Sine, ACSine or DCHold.
+    controls: {bench node: stimulus.Digital} driving the 'ctl' pins (PWL, SOURCE_EDGE ramps,
+    straight into the pins); cload: extra capacitance on the output (F) beside the kit load;
+    options: the first entry of a spice.LADDERS ladder."""
+    wiring = dut.wire(stages)
+    want = set(dut.controls(wiring))
+    if want != set(controls or {}):
+        raise ValueError(f"control waveforms for {sorted(controls or {})}, the bench has {sorted(want)}")
+    ctl = [{"node": n, "points": controls[n].pwl(corner.vdd)} for n in sorted(want)]
     if isinstance(clock, stimulus.Digital):
         ck = {"kind": "pwl", "points": clock.pwl(corner.vdd)}
+    elif isinstance(clock, stimulus.ACSine):
+        ck = {"kind": "ac", "amp": clock.amp, "freq": clock.freq, "rs": clock.RS, "cc": clock.CC}
     elif isinstance(clock, stimulus.Sine):
         ck = {"kind": "sine", "bias": clock.bias, "amp": clock.amp, "freq": clock.freq}
     else:
         ck = {"kind": "hold", "bias": clock.bias, "ramp": clock.RAMP}
     return _env.get_template("tran.cir.j2").render(
-        clock=ck, tstep=tstep, tstop=clock.stop, tmax=tmax, vectors=vectors(stages),
-        **_common(stages, corner, work, title))
+        clock=ck, tstep=tstep, tstop=clock.stop, tmax=tmax, vectors=vectors(stages), controls=ctl,
+        cload=cload,
+        **_common(stages, corner, work, title, options))
 
 
 def dc(stages, corner, work, title, lo, hi, step, extra=()) -> str:

@@ -2,10 +2,12 @@
 
 A chain "A+B" feeds the output of A into the clock pin of B; the last output is loaded.
 """
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import build, cells, extract, kitref
+from ..views import verilog
 from . import celldata
 
 MEASURE = build.BUILD / "measure"
@@ -51,6 +53,26 @@ def stage(name: str, mode: str = "rc") -> Stage:
     return st
 
 
+def schematic(name: str) -> Stage:
+    """The cell's hand-written CDL as a simulation netlist (for a cell not delivered yet, whose
+    layout the router does not build): M devices become X calls of the kit's sg13_lv_* subckts."""
+    key = (name, "cdl")
+    if key in _cache:
+        return _cache[key]
+    cdef = celldata.celldef(name)
+    out = MEASURE / "schematic"
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / f"{name}_cdl.spice"
+    text = cdef.cdl_path().read_text()
+    net.write_text("\n".join(("X" + l[1:]) if re.match(r"^[Mm]\S*\s", l) else l
+                             for l in text.splitlines()) + "\n")
+    v = out / f"{name}.v"
+    v.write_text(verilog.render(cdef))
+    st = Stage(name, net, extract.ports(net, name), celldata.roles(name), [v], {})
+    _cache[key] = st
+    return st
+
+
 def chain(spec: str, mode: str = "rc") -> list:
     """'obt_ckrx_1+obt_div2_1' -> [Stage, Stage]."""
     names = [n.strip() for n in spec.split("+")]
@@ -66,7 +88,8 @@ def with_netlist(st: Stage, netlist: Path) -> Stage:
 
 def wire(stages) -> list:
     """Per stage: signal pin -> bench node ('clk', 'n1'.., 'qout', 'vdd', 'vss', 'rst_b', 'rst',
-    or a private node 's<k>_<PIN>')."""
+    a control node 'ctl_<pin>' (role 'ctl'), a named node (role 'net:NAME'), or a private
+    node 's<k>_<PIN>')."""
     out = []
     for k, st in enumerate(stages):
         cin = "clk" if k == 0 else f"n{k}"
@@ -81,6 +104,10 @@ def wire(stages) -> list:
                 m[pin] = role
             elif role == "node":
                 m[pin] = f"s{k}_{pin}".lower()
+            elif role == "ctl":
+                m[pin] = control_node(pin)
+            elif role.startswith("net:"):
+                m[pin] = role[4:]
             elif role.startswith("="):
                 other = role[1:]
                 if other not in st.roles:
@@ -93,6 +120,16 @@ def wire(stages) -> list:
                 m[pin] = m[role[1:]] or f"s{k}_{role[1:]}".lower()
         out.append(m)
     return out
+
+
+def control_node(pin: str) -> str:
+    """Bench node of a pin driven by a control waveform (role 'ctl')."""
+    return f"ctl_{pin}".lower()
+
+
+def controls(wiring) -> list:
+    """Control nodes (role 'ctl') of a wired chain, sorted."""
+    return sorted({n for m in wiring for n in m.values() if n.startswith("ctl_")})
 
 
 def uses(wiring, node: str) -> bool:

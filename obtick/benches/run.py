@@ -19,6 +19,7 @@ class Run:
     windows: np.ndarray
     work: Path
     seconds: float
+    model: list = None       # the aligned Verilog-model samples, one per evaluated period
 
 
 def _vec(data, name):
@@ -28,36 +29,103 @@ def _vec(data, name):
     raise spice.SpiceError(f"vector {name} not in ngspice output (have {sorted(data)})")
 
 
-def clock_level(clock, vdd):
+def clock_level(clock, vdd, t=None, clk=None, t_eval=0.0):
+    """The level at which the clock pin is read: VDD/2 for pulses, the bias of a sine or DC
+    hold, and for an AC-coupled sine the mean of the pin over the evaluated part."""
+    if isinstance(clock, stimulus.ACSine):
+        sel = t >= t_eval
+        return float(np.mean(clk[sel]))
     return clock.bias if isinstance(clock, (stimulus.Sine, stimulus.DCHold)) else vdd / 2
 
 
-def deck_for(stages, corner, clock, work, title, tstep, tmax):
-    return deck.tran(stages, corner, clock, work, title, tstep, tmax)
+def deck_for(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0.0,
+             options=deck.OPTIONS):
+    return deck.tran(stages, corner, clock, work, title, tstep, tmax, controls, cload, options)
 
 
-def finish(res: spice.Result, stages, corner, clock, t_eval, tb=None) -> Run:
-    """Evaluate an ngspice result (the pass criterion and the Icarus comparison)."""
+def prepulses(count: int, before: float) -> list:
+    """`count` clock pulses for the Verilog model only, after the reset release and before
+    `before`: they advance the model's start state by `count` periods (power-up alignment)."""
+    if count == 0:
+        return []
+    a = stimulus.RESET_RELEASE + stimulus.SOURCE_EDGE
+    step = (before - a) / (2 * count + 1)
+    if step < 2e-12:
+        raise ValueError(f"no room for {count} model pre-pulses before {before * 1e9:.3f} ns")
+    return [(a + (k + 1) * step, 1 - k % 2) for k in range(2 * count)]
+
+
+def finish(res: spice.Result, stages, corner, clock, t_eval, tb=None, controls=None,
+           both_edges=False, max_align=criterion.MAX_SHIFT) -> Run:
+    """Evaluate an ngspice result (the pass criterion and the Icarus comparison).
+
+    controls: the control waveforms of the deck (they go to Icarus as well, and each change
+    ends an evaluated period); both_edges:
+    periods are the half periods between any two clock crossings (a buffer); max_align:
+    power-up alignment (the unknown state a cell without reset powers up in): without
+    controls the output may run 0..max_align-1 periods behind the model (criterion.py); with
+    controls the model is started 0..max_align-1 periods ahead (pre-pulses before the first
+    edge) and must then match exactly.  Either way the criterion.quiet check (no glitch in a
+    period where the model holds) is added."""
     d = res.data
     t, clk, q = d["time"], _vec(d, "v(clk)"), _vec(d, "v(qout)")
     idd = -_vec(d, "i(vddd)")
-    lvl = clock_level(clock, corner.vdd)
-    win = criterion.clock_windows(t, clk, lvl, t_eval)
+    lvl = clock_level(clock, corner.vdd, t, clk, t_eval)
+    rise = criterion.crossings(t, clk, lvl, +1)
+    fall = criterion.crossings(t, clk, lvl, -1)
+    win = np.sort(np.concatenate((rise, fall))) if both_edges else rise
+    ctl = {n: w.levels() for n, w in (controls or {}).items()}
+    if ctl:
+        # an asynchronous control (a reset) changes the output inside a clock period: each
+        # control change also ends a period, so the model is sampled just before it
+        cut = [x for lv in ctl.values() for x, _ in lv[1:] if win[0] < x < win[-1]] if len(win) else []
+        win = np.unique(np.concatenate((win, cut)))
+    win = win[win >= t_eval]
     if len(win) < 2:
         v = criterion.Verdict(False, ["the clock pin never crosses its threshold"], 0)
         return Run(t, clk, q, idd, v, win, res.work, res.seconds)
-    edges = sorted([(x, 1) for x in criterion.crossings(t, clk, lvl, +1)] +
-                   [(x, 0) for x in criterion.crossings(t, clk, lvl, -1)])
+    edges = sorted([(x, 1) for x in rise] + [(x, 0) for x in fall])
     exe = tb or icarus.compile_tb(stages, res.work / "icarus")
-    model = icarus.run(exe, res.work / "icarus", edges, criterion.sample_times(win),
-                       reset=stimulus.RESET_RELEASE + stimulus.SOURCE_EDGE / 2)
-    v = criterion.evaluate(t, q, corner.vdd, win, model)
-    return Run(t, clk, q, idd, v, win, res.work, res.seconds)
+    samples = criterion.sample_times(win)
+    reset = stimulus.RESET_RELEASE + stimulus.SOURCE_EDGE / 2
+    aligned = None
+    if not ctl:
+        # free-running: the output may run d periods behind the model (criterion.evaluate)
+        model = icarus.run(exe, res.work / "icarus", edges, samples, reset=reset)
+        v = criterion.evaluate(t, q, corner.vdd, win, model, max_shift=max_align)
+        if v.ok:
+            aligned = model[:1] * v.shift + model[:len(model) - v.shift]
+            v.reasons = criterion.quiet(t, q, corner.vdd, win[v.shift:], aligned[v.shift:])
+            v.ok = not v.reasons
+    else:
+        # controls change the state: shifting the sequence is not enough, the model must start
+        # in the state the cell powered up in, so it gets 0..max_align-1 extra clock pulses
+        # before the first edge and must then match without a shift
+        best = None
+        for e in range(max_align):
+            pre = prepulses(e, edges[0][0]) if e else []
+            m = icarus.run(exe, res.work / "icarus", pre + edges, samples, reset=reset, controls=ctl)
+            ve = criterion.evaluate(t, q, corner.vdd, win, m, max_shift=1)
+            ve.shift = e if ve.ok else -1
+            if ve.ok:
+                ve.reasons = criterion.quiet(t, q, corner.vdd, win, m)
+                ve.ok = not ve.reasons
+                best = (ve, m, 0)
+                break
+            miss = sum(x != y for x, y in zip(criterion.sampled(t, q, corner.vdd, win), m))
+            if best is None or miss < best[2]:
+                best = (ve, m, miss)
+        v, aligned = best[0], best[1]
+    out = Run(t, clk, q, idd, v, win, res.work, res.seconds)
+    out.model = aligned if v.ok else None
+    return out
 
 
-def tran(stages, corner, clock, work, title, t_eval, tstep, tmax, tb=None) -> Run:
-    res = spice.run(deck_for(stages, corner, clock, work, title, tstep, tmax), work)
-    return finish(res, stages, corner, clock, t_eval, tb)
+def tran(stages, corner, clock, work, title, t_eval, tstep, tmax, tb=None, controls=None,
+         cload=0.0, both_edges=False, max_align=criterion.MAX_SHIFT, options=deck.OPTIONS) -> Run:
+    res = spice.run(deck_for(stages, corner, clock, work, title, tstep, tmax, controls, cload, options),
+                    work)
+    return finish(res, stages, corner, clock, t_eval, tb, controls, both_edges, max_align)
 
 
 def energy_per_cycle(r: Run, vdd: float, periods: int = None) -> float:

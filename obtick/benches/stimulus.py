@@ -15,15 +15,25 @@ FIRST_EDGE = 2.5e-9        # s, >= 1.5 ns of reset recovery
 
 @dataclass
 class Digital:
-    edges: list                                   # [(t, 0|1)], time-ordered, starts from level 0
+    edges: list                                   # [(t, 0|1)], time-ordered, starts from `start`
     stalls: list = field(default_factory=list)    # [(t0, t1, level)]: intervals with the clock held
+    start: int = 0                                # level at t = 0
 
     @property
     def stop(self) -> float:
         return self.edges[-1][0]
 
+    def levels(self, delay: float = 0.0) -> list:
+        """[(t, level)] from t = 0 (the start level) with each change at its mid-ramp + delay."""
+        out, lvl = [(0.0, self.start)], self.start
+        for t, v in self.edges:
+            if v != lvl:
+                out.append((t + SOURCE_EDGE / 2 + delay, v))
+                lvl = v
+        return out
+
     def pwl(self, vdd: float) -> list:
-        pts, lvl = [(0.0, 0.0)], 0
+        pts, lvl = [(0.0, self.start * vdd)], self.start
         for t, v in self.edges:
             if v != lvl:
                 pts += [(t, lvl * vdd), (t + SOURCE_EDGE, v * vdd)]
@@ -81,6 +91,27 @@ class Sine:
     @property
     def stop(self) -> float:
         return FIRST_EDGE + self.periods / self.freq
+
+
+@dataclass
+class ACSine:
+    """A sine from an RS source, AC-coupled through CC into the clock pin (the pin biases itself)."""
+    freq: float
+    amp: float        # V, peak at the source
+    periods: int
+    RS = 50.0
+    CC = 1e-12
+
+    @property
+    def stop(self) -> float:
+        return FIRST_EDGE + self.periods / self.freq
+
+
+def pattern(period: float, start: int, changes, t0: float = FIRST_EDGE) -> Digital:
+    """A control waveform: `start` level, then (k, level) changes at t0 + k * period
+    (k in clock periods from the first rising clock edge; k + 0.25 is inside the high
+    phase, k + 0.75 inside the low phase)."""
+    return Digital([(t0 + k * period, v) for k, v in changes], start=start)
 
 
 @dataclass

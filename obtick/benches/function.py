@@ -1,0 +1,296 @@
+"""Function checks of every cell on its netlist (extracted, or the schematic of a pending cell),
+at a corner: each returns an Outcome (ok, problems, figures).  Data in celldata.py.
+
+- divider: a clock at FUNCTION_FREQ through the kit buffer, control pins (reset, enable,
+  modulus) driven by the cell's FUNCTION pattern; the pass criterion against the Verilog
+  model (benches/__init__.py) including criterion.quiet (no glitch while the model holds),
+  and, for an active-low reset, Q held low from RESET_SETTLE periods after each assertion to
+  the release;
+- min_clock: a dynamic cell (params fmin_hz) at a given clock (pass at the stated minimum,
+  fail far below it);
+- static: the static test (1 MHz with 100 us stalls, static.py) for static dividers;
+- chain: CHAIN cells of the 2/3 cell wired as a Vaucher chain for one programming word,
+  against the Verilog chain;
+- buffer: X follows A (criterion over half periods, no power-up shift) and balanced rise/fall
+  (50 % delay and 20-80 % slew at the stated load);
+- receiver: an AC-coupled sine (50 ohm, 1 pF) at a frequency and amplitude: one full-swing
+  output edge per input half period; the input's DC bias equals its own threshold, and the
+  stated bias point at its stated corner.
+"""
+import dataclasses
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .. import cells, corners, icarus, spice
+from . import celldata, criterion, dut, run, static as static_mod, stimulus, threshold
+
+LOGIC = spice.LOGIC_LADDER[0]       # ngspice options of the logic checks (spice.py)
+
+
+@dataclass
+class Outcome:
+    ok: bool
+    problems: list = field(default_factory=list)
+    figures: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+    def summary(self) -> str:
+        return "pass" if self.ok else "FAIL: " + "; ".join(self.problems[:3])
+
+
+def delivered(name: str) -> bool:
+    return name in cells.CELLS
+
+
+def stage(name: str) -> dut.Stage:
+    """The extracted (RC) netlist of a delivered cell, the schematic of a pending one."""
+    return dut.stage(name) if delivered(name) else dut.schematic(name)
+
+
+def source(name: str) -> str:
+    return "extracted RC" if delivered(name) else "schematic (CDL; layout pending)"
+
+
+def _outcome(v: criterion.Verdict, extra=(), figures=None, t0=None) -> Outcome:
+    probs = list(v.reasons) + list(extra)
+    return Outcome(v.ok and not extra, probs, figures or {}, time.time() - t0 if t0 else 0.0)
+
+
+# ---------------------------------------------------------------------------- dividers
+
+def controlled(st: dut.Stage, pins) -> dut.Stage:
+    """The stage with `pins` driven by control waveforms (role 'ctl')."""
+    return dataclasses.replace(st, roles={**st.roles, **{p: "ctl" for p in pins}})
+
+
+def control_waves(plan, period) -> dict:
+    return {dut.control_node(pin): stimulus.pattern(period, start, changes)
+            for pin, (start, changes) in plan["controls"].items()}
+
+
+def reset_intervals(wave: stimulus.Digital, period, t_end) -> list:
+    """(t0, t1) where an active-low reset is held, from RESET_SETTLE periods after the
+    assertion (from the first clock edge for the power-up reset) to the release."""
+    out, lo_since = [], 0.0 if wave.start == 0 else None
+    for t, v in wave.levels()[1:] + [(t_end, None)]:
+        if lo_since is not None and v != 0:
+            a = stimulus.FIRST_EDGE if lo_since == 0.0 else lo_since + celldata.RESET_SETTLE * period
+            out.append((a, t))
+            lo_since = None
+        elif v == 0 and lo_since is None:
+            lo_since = t
+    return out
+
+
+def divider(name, corner, work, st=None, tb=None) -> Outcome:
+    """The function run of a divider cell (controls from celldata.FUNCTION)."""
+    t0 = time.time()
+    c = corners.get(corner)
+    plan = celldata.function_plan(name)
+    st = controlled(st or stage(name), plan["controls"])
+    T = 1 / celldata.FUNCTION_FREQ
+    waves = control_waves(plan, T)
+    clock = stimulus.pulses(celldata.FUNCTION_FREQ, plan["periods"])
+    r = run.tran([st], c, clock, work, f"function {name}",
+                 stimulus.FIRST_EDGE + (celldata.FUNCTION_SETTLE - 0.25) * T, T / 200, T / 50,
+                 tb=tb, controls=waves, options=LOGIC)
+    extra = []
+    for pin in plan["controls"]:
+        if pin in celldata.ACTIVE_LOW_RESET:
+            extra += criterion.level(r.t, r.q, c.vdd, reset_intervals(waves[dut.control_node(pin)], T,
+                                                                      clock.stop), 0)
+    return _outcome(r.verdict, extra, {"periods": r.verdict.periods, "align": r.verdict.shift}, t0)
+
+
+def min_clock(name, corner, work, freq, st=None, tb=None) -> Outcome:
+    """A free-running run at `freq` (a dynamic cell around its stated minimum clock)."""
+    t0 = time.time()
+    c = corners.get(corner)
+    T = 1 / freq
+    r = run.tran([st or stage(name)], c, stimulus.pulses(freq, celldata.MIN_CLOCK_PERIODS), work,
+                 f"min clock {name} {freq:g} Hz",
+                 stimulus.FIRST_EDGE + (celldata.MIN_CLOCK_SETTLE - 0.25) * T, T / 1000, T / 50, tb=tb,
+                 options=LOGIC)
+    return _outcome(r.verdict, (), {"freq": freq}, t0)
+
+
+def static(name, corner, work, st=None) -> Outcome:
+    t0 = time.time()
+    s = static_mod.static([st or stage(name)], corners.get(corner), work)
+    leak = [w for _, w in s.leakage]
+    return Outcome(s.ok, s.hold_failures + s.verdict.reasons,
+                   {"leakage": sum(leak) / len(leak)}, time.time() - t0)
+
+
+def dynamic(name) -> bool:
+    return "fmin_hz" in celldata.celldef(name).params
+
+
+# ---------------------------------------------------------------------------- the 2/3 chain
+
+def chain_bits(ratio, n):
+    lo = 2 ** n
+    if not lo <= ratio < 2 * lo:
+        raise ValueError(f"ratio {ratio} outside {lo}..{2 * lo - 1} for {n} cells")
+    return [(ratio - lo) >> k & 1 for k in range(n)]
+
+
+def chain_stages(st: dut.Stage, n) -> list:
+    """Cell k (k = 0 at the input): FOUT of cell k clocks cell k+1, MODOUT of cell k+1 drives
+    MODIN of cell k, the last cell's MODIN is tied high, P of cell k is control node ctl_p<k>."""
+    out = []
+    for k in range(n):
+        roles = dict(st.roles, MODOUT=f"net:mod{k}", MODIN="vdd" if k == n - 1 else f"net:mod{k + 1}",
+                     P=f"net:ctl_p{k}")
+        out.append(dataclasses.replace(st, roles=roles))
+    return out
+
+
+def chain_segments(words):
+    """Clock periods of each programming word in a run: the previous word's cycle may still
+    finish after the change, then a whole cycle of the new word must follow (+2 periods)."""
+    out, prev = [], 0
+    for r in words:
+        out.append(max(prev, r) + r + 2)
+        prev = r
+    return out
+
+
+def chain_waves(words, n, period, timing=None):
+    """P bit waveforms (ctl_p<k>) for the words, each changing between two clock edges, at
+    the segment starts of the words `timing` (default `words`)."""
+    seg = chain_segments(timing or words)
+    bits = [chain_bits(r, n) for r in words]
+    starts = [celldata.FUNCTION_SETTLE + sum(seg[:i]) for i in range(len(words))]
+    waves = {}
+    for k in range(n):
+        ch = [(s - 0.25, bits[i][k]) for i, s in enumerate(starts) if i]
+        waves[f"ctl_p{k}"] = stimulus.pattern(period, bits[0][k], ch)
+    return waves, starts
+
+
+def chain(words, corner, work, st=None, model_words=None, result=None) -> Outcome:
+    """The chain stepping through programming words `words` (one run), compared with the
+    Verilog chain stepping through `model_words` (default the same; others are the negative
+    control, which may reuse the spice `result` of the run)."""
+    t0 = time.time()
+    c = corners.get(corner)
+    cell, n, f = celldata.CHAIN["cell"], celldata.CHAIN["cells"], celldata.CHAIN["freq"]
+    stages = chain_stages(st or stage(cell), n)
+    T = 1 / f
+    waves, starts = chain_waves(words, n, T)
+    seg = chain_segments(words)
+    clock = stimulus.pulses(f, celldata.FUNCTION_SETTLE + sum(seg) + 1)
+    t_eval = stimulus.FIRST_EDGE + (celldata.FUNCTION_SETTLE - 0.25) * T
+    if result is None:
+        result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
+                                        T / 200, T / 10, controls=waves, options=LOGIC), work)
+    mw = chain_waves(model_words or words, n, T, timing=words)[0]
+    r = run.finish(result, stages, c, clock, t_eval, icarus.compile_tb(stages, work / "icarus_tb"),
+                   controls=mw, max_align=max(words) + 1)
+    rises = criterion.crossings(r.t, r.q, c.vdd / 2, +1)
+    extra, per = [], {}
+    for i, w in enumerate(words):
+        a = stimulus.FIRST_EDGE + starts[i] * T
+        x = rises[(rises > a) & (rises < a + seg[i] * T)]
+        per[w] = round(float((x[-1] - x[-2]) / T), 2) if len(x) >= 2 else None
+        if per[w] is None or abs(per[w] - w) > 0.1:
+            extra.append(f"word {w}: last output period in its segment {per[w]} input clocks")
+    out = _outcome(r.verdict, extra, {"periods": per}, t0)
+    out.result = result
+    return out
+
+
+# ---------------------------------------------------------------------------- buffers
+
+def edge_times(t, v, vdd):
+    """(50 % rises, 50 % falls, 20-80 % rise times, 80-20 % fall times) of a waveform."""
+    cr = lambda lvl, d: criterion.crossings(t, v, lvl * vdd, d)
+    r50, f50 = cr(0.5, +1), cr(0.5, -1)
+    r20, r80, f80, f20 = cr(0.2, +1), cr(0.8, +1), cr(0.8, -1), cr(0.2, -1)
+    rs = [b - a for a in r20 for b in r80[r80 > a][:1]]
+    fs = [b - a for a in f80 for b in f20[f20 > a][:1]]
+    return r50, f50, rs, fs
+
+
+def delays(r, vdd, t_from):
+    """Mean 50 % delays clk->X rise and fall, mean X slews, over the edges after t_from."""
+    cr50, cf50, _, _ = edge_times(r.t, r.clk, vdd)
+    xr50, xf50, xrs, xfs = edge_times(r.t, r.q, vdd)
+    pick = lambda a, b: [y - x for x in a[a >= t_from] for y in b[b > x][:1]]
+    dr, df = pick(cr50, xr50), pick(cf50, xf50)
+    tail = lambda s: s[-4:] if s else [float("nan")]
+    return (float(np.mean(dr)) if dr else float("nan"), float(np.mean(df)) if df else float("nan"),
+            float(np.mean(tail(xrs))), float(np.mean(tail(xfs))))
+
+
+def imbalance(a, b):
+    return abs(a - b) / ((a + b) / 2)
+
+
+def buffer(name, corner, work, st=None, load=None, freq=None) -> Outcome:
+    t0 = time.time()
+    c = corners.get(corner)
+    f = freq or celldata.FUNCTION_FREQ
+    T = 1 / f
+    load = celldata.BUFFER_LOAD[name] if load is None else load
+    t_eval = stimulus.FIRST_EDGE + 2 * T - T / 4
+    r = run.tran([st or stage(name)], c, stimulus.pulses(f, celldata.BUFFER_PERIODS), work,
+                 f"buffer {name}", t_eval, T / 400, T / 100, cload=load, both_edges=True, max_align=1,
+                 options=LOGIC)
+    dr, df, sr, sf = delays(r, c.vdd, t_eval)
+    lim = celldata.BUFFER_BALANCE
+    extra = []
+    if not imbalance(dr, df) <= lim["delay"]:
+        extra.append(f"delay rise {dr * 1e12:.1f} ps vs fall {df * 1e12:.1f} ps (limit {lim['delay']:.0%})")
+    if not imbalance(sr, sf) <= lim["slew"]:
+        extra.append(f"slew rise {sr * 1e12:.1f} ps vs fall {sf * 1e12:.1f} ps (limit {lim['slew']:.0%})")
+    return _outcome(r.verdict, extra, {"load": load, "delay_rise": dr, "delay_fall": df,
+                                       "slew_rise": sr, "slew_fall": sf}, t0)
+
+
+# ---------------------------------------------------------------------------- receiver
+
+def receiver_points(name):
+    """(frequency, amplitude) points of the stated range: both amplitude ends at the top
+    frequency, the smallest amplitude at the bottom of the band."""
+    p = celldata.celldef(name).params
+    return [(celldata.RECEIVER_FMIN, p["amp_min_v"]), (p["fmax_hz"], p["amp_min_v"]),
+            (p["fmax_hz"], p["amp_max_v"])]
+
+
+def receiver(name, corner, work, freq, amp, st=None) -> Outcome:
+    """An AC-coupled sine: after RECEIVER_SETTLE periods the output is a full-swing square wave
+    at the input frequency (criterion.square; no logic, so no model and any latency)."""
+    t0 = time.time()
+    c = corners.get(corner)
+    T = 1 / freq
+    clock = stimulus.ACSine(freq, amp, celldata.RECEIVER_PERIODS)
+    res = spice.run(run.deck_for([st or stage(name)], c, clock, work,
+                                 f"receiver {name} {freq:g} Hz {amp * 1e3:g} mV", T / 200, T / 50,
+                                 options=LOGIC), work)
+    t, q = res.data["time"], res.data["v(qout)"]
+    probs = criterion.square(t, q, c.vdd, T, stimulus.FIRST_EDGE + celldata.RECEIVER_SETTLE * T, clock.stop)
+    return Outcome(not probs, probs, {"freq": freq, "amp": amp, "bias": float(res.data["v(clk)"][0])},
+                   time.time() - t0)
+
+
+def receiver_bias(name, corner, work, st=None) -> Outcome:
+    """DC: the input's operating point (no signal) equals the threshold of its own input
+    inverter (threshold.py), and the stated bias point at its corner."""
+    t0 = time.time()
+    c = corners.get(corner)
+    st = st or stage(name)
+    vm = threshold.threshold([st], c, work / "threshold")
+    clock = stimulus.ACSine(1e9, 0.0, 2)
+    res = spice.run(run.deck_for([st], c, clock, work / "op", f"bias {name}", 1e-11, 1e-10), work / "op")
+    bias = float(res.data["v(clk)"][0])
+    probs = []
+    if abs(bias - vm) > celldata.RECEIVER_VM_TOL:
+        probs.append(f"input bias {bias * 1e3:.1f} mV is not at the input threshold {vm * 1e3:.1f} mV")
+    stated = celldata.celldef(name).params["bias_v"]
+    if corner == celldata.RECEIVER_BIAS_CORNER and abs(bias - stated) > celldata.RECEIVER_BIAS_TOL:
+        probs.append(f"input bias {bias * 1e3:.1f} mV, stated {stated * 1e3:.0f} mV at {corner}")
+    return Outcome(not probs, probs, {"bias": bias, "vm": vm}, time.time() - t0)

@@ -1,0 +1,48 @@
+"""Damaged copies of an extracted netlist, made by code, for the negative controls of the
+function checks (tests/test_06_cells.py): each check must catch the damage it exists for.
+
+- tie_pin: an input pin cut from its port and tied to a supply inside the cell (a reset that
+  never resets, an enable stuck high, a programming bit stuck);
+- remove_devices: transistors chosen structurally (netgraph: by gate net, kind and the nets
+  their channel touches) commented out (a missing feedback path, missing fingers).
+"""
+from pathlib import Path
+
+from .netgraph import parse
+
+
+class DamageError(RuntimeError):
+    pass
+
+
+def tie_pin(netlist, cell, pin, supply, out_path) -> str:
+    """Copy of `netlist` where port `pin` is renamed <pin>_CUT (left open by the bench) and
+    the cell's own net `pin` is tied to `supply` (VDD or VSS) by a 0 V source inside the cell."""
+    g = parse(netlist, cell)
+    head = g.lines[g.start].split()
+    if pin not in head[2:]:
+        raise DamageError(f"{cell}: no port {pin} in {Path(netlist).name}")
+    if supply not in head[2:]:
+        raise DamageError(f"{cell}: no supply port {supply}")
+    head = [f"{pin}_CUT" if t == pin else t for t in head]
+    lines = list(g.lines)
+    lines[g.start] = " ".join(head)
+    lines.insert(g.start + 1, f"Vtie_{pin} {pin} {supply} 0")
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text("\n".join(lines) + "\n")
+    return f"{pin} tied to {supply} inside the cell"
+
+
+def remove_devices(netlist, cell, out_path, select) -> list:
+    """Copy of `netlist` without the transistors for which select(dev) is true; dev is a
+    netgraph device dict {'kind': 'p'|'n', 'd', 'g', 's'} with net names.  Returns the
+    removed devices; at least one must match."""
+    g = parse(netlist, cell)
+    drop = [d for d in g.devs if select(d)]
+    if not drop:
+        raise DamageError(f"{cell}: no transistor matches the damage selection")
+    lines = set(d["line"] for d in drop)
+    text = "\n".join(("* removed: " + l) if i in lines else l for i, l in enumerate(g.lines))
+    Path(out_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(out_path).write_text(text + "\n")
+    return drop
