@@ -15,6 +15,10 @@ from . import extract, kit
 
 REF_CELL = "sg13g2_dfrbp_1"
 REF_ROLES = {"CLK": "clk", "Q": "out", "D": "=Q_N", "Q_N": "node", "RESET_B": "rst_b"}
+# kit cells measured as references, with their bench roles: the toggle flop beside every
+# divider, the kit buffers beside obtick's clock buffers
+BUFFER_REFS = {"obt_divbuf_4": "sg13g2_buf_4", "obt_divbuf_8": "sg13g2_buf_8"}
+KIT_ROLES = {REF_CELL: REF_ROLES, **{b: {"A": "clk", "X": "out"} for b in BUFFER_REFS.values()}}
 CLOCK_BUFFER = "sg13g2_buf_2"      # drives the clock pin in the pulse benches
 LOAD = "sg13g2_inv_4"              # its input loads the output of every cell and of the reference
 
@@ -35,16 +39,16 @@ def kit_verilog() -> list:
     return files
 
 
-def ref_gds(out_dir) -> Path:
-    """Copy sg13g2_dfrbp_1 (and any cells it calls) from the kit GDS into out_dir."""
-    out = Path(out_dir) / f"{REF_CELL}.gds"
+def ref_gds(out_dir, name=REF_CELL) -> Path:
+    """Copy kit cell `name` (and any cells it calls) from the kit GDS into out_dir."""
+    out = Path(out_dir) / f"{name}.gds"
     if out.exists():
         return out
     lib = gdstk.read_gds(str(kit_gds()))
     byname = {c.name: c for c in lib.cells}
-    if REF_CELL not in byname:
-        raise kit.KitError(f"kit GDS has no {REF_CELL}")
-    top = byname[REF_CELL]
+    if name not in byname:
+        raise kit.KitError(f"kit GDS has no {name}")
+    top = byname[name]
     new = gdstk.Library("kitref", unit=lib.unit, precision=lib.precision)
     new.add(top, *top.dependencies(True))
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -54,10 +58,19 @@ def ref_gds(out_dir) -> Path:
     return out
 
 
-def ref_netlist(out_dir, mode="rc") -> Path:
-    """Magic extraction of the kit flop, same flow as the library cells."""
+def ref_netlist(out_dir, mode="rc", name=REF_CELL) -> Path:
+    """Magic extraction of a kit cell, same flow as the library cells."""
     out_dir = Path(out_dir)
-    return extract.extract(REF_CELL, ref_gds(out_dir), out_dir, mode)
+    return extract.extract(name, ref_gds(out_dir, name), out_dir, mode)
+
+
+def area(name) -> float:
+    """Area of a kit cell from the kit LEF (um2)."""
+    lef = kit.stdcell() / "lef" / "sg13g2_stdcell.lef"
+    m = re.search(rf"MACRO {re.escape(name)}\b.*?SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", lef.read_text(), re.S)
+    if not m:
+        raise kit.KitError(f"kit LEF has no MACRO {name}")
+    return float(m.group(1)) * float(m.group(2))
 
 
 def kit_subckts(names) -> str:

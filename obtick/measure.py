@@ -5,6 +5,7 @@ Each command prints a table and writes a short Markdown report (default under re
 `obtick report CELL` runs them all at typ and slow and writes reports/<cell>.md.
 Set OBTICK_JOBS (default 2) for the number of parallel ngspice runs.
 """
+import json
 import os
 import time
 from pathlib import Path
@@ -88,32 +89,104 @@ def _sens(a):
     return 0
 
 
+DATA = R.ROOT / "reports" / "data"      # measured figures behind each report (JSON, committed)
+RX_CHAIN = "obt_div2_1"                 # the divider behind the receiver in its sensitivity run
+
+
+def _ref_cache(ref):
+    p = DATA / f"ref_{ref}.json"
+    return p, (json.loads(p.read_text()) if p.exists() else {})
+
+
+def _measure(spec, corner, what, a):
+    """One measurement of the report: what in static, energy, fmax, fmax_<n>x, selfosc, sens,
+    minclk, function, buffer, receiver."""
+    if what.startswith("fmax_"):
+        return suite.fmax(spec, corner, loads=int(what[5:-1]))
+    if what in ("sens", "receiver"):
+        freqs = sens_mod.parse_freqs(a.freqs, a.points)
+        return suite.sens(spec, corner, freqs) if what == "sens" else suite.receiver(spec, corner, freqs)
+    return getattr(suite, what)(spec, corner)
+
+
+def plan(cell, a) -> dict:
+    """{spec: [what, ...]} of a cell's report (cell and its kit reference)."""
+    from .benches import celldata
+    kind = celldata.kind(cell)
+    if kind == "buffer":
+        return {cell: ["buffer"], kitref.BUFFER_REFS[cell]: ["buffer"]}
+    if kind == "receiver":
+        return {cell: ["receiver"], **({} if a.no_sens else {f"{cell}+{RX_CHAIN}": ["sens"]})}
+    dyn = "fmin_hz" in celldata.celldef(cell).params
+    loads = R.DRIVE_LOADS.get(cell)
+    mine = ["function", "static", "energy", "fmax"] + ([f"fmax_{loads}x"] if loads else []) + \
+        (["minclk"] if dyn else ["selfosc"]) + ([] if a.no_sens else ["sens"])
+    ref = ["static", "energy", "fmax"] + ([f"fmax_{loads}x"] if loads else []) + ["selfosc"] + \
+        ([] if a.no_sens else ["sens"])
+    return {cell: mine, REF: ref}
+
+
+def _render(a):
+    """Rewrite reports/<cell>.md from reports/data/<cell>.json (no simulation)."""
+    data = json.loads((DATA / f"{a.cell}.json").read_text())
+    text = R.cell_report(a.cell, data)
+    out = Path(a.out) / f"{a.cell}.md"
+    out.write_text(text)
+    print(f"wrote {out}")
+    return 0
+
+
 def _report(a):
+    from .benches import celldata
+    if a.render:
+        return _render(a)
     cs = [c.strip() for c in a.corners.split(",")]
     for c in cs:
         corners.get(c)
-    freqs = sens_mod.parse_freqs(a.freqs, a.points)
     t0 = time.time()
-    data = {}
+    kind = celldata.kind(a.cell)
+    pl = plan(a.cell, a)
+    ref = next((s for s in pl if s in kitref.KIT_ROLES), None)
+    cache_path, cache = _ref_cache(ref) if ref else (None, {})
+    data = {"cell": a.cell, "kind": kind, "ref": ref, "corners": {c: {} for c in cs}}
     for c in cs:
-        data[c] = {}
-        for s in (a.cell, REF):
-            print(f"== {c}: {s}")
-            d = data[c][s] = {}
-            d["static"] = suite.static(s, c)
-            d["energy"] = suite.energy(s, c)
-            d["fmax"] = suite.fmax(s, c)
-            d["selfosc"] = suite.selfosc(s, c)
-            d["sens"] = suite.sens(s, c, freqs)
-    R.save_json(data, suite.dut.MEASURE / a.cell / "results.json")
-    text = R.cell_report(a.cell, data, time.time() - t0)
+        for spec, whats in pl.items():
+            d = data["corners"][c].setdefault(spec, {})
+            for w in whats:
+                if spec == ref and a.reuse_ref and w in cache.get(c, {}):
+                    d[w] = cache[c][w]
+                    print(f"== {c}: {spec} {w}: reused from {cache_path.name}")
+                    continue
+                print(f"== {c}: {spec} {w}", flush=True)
+                d[w] = _measure(spec, c, w, a)
+                if spec == ref:
+                    cache.setdefault(c, {})[w] = d[w]
+                    R.save_json(cache, cache_path)
+    st = suite.dut.stage(a.cell)
+    data.update(area=st.info["area"], ref_area=kitref.area(ref) if ref else None,
+                chain=next((s for s in pl if "+" in s), None), seconds=time.time() - t0,
+                date=time.strftime("%Y-%m-%d"), versions=R.versions())
+    R.save_json(data, DATA / f"{a.cell}.json")
+    text = R.cell_report(a.cell, data)
     out = Path(a.out) / f"{a.cell}.md"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text)
     print(f"wrote {out}")
-    ok = all(data[c][a.cell][k]["ok"] for c in cs for k in ("static", "energy", "fmax"))
+    mine = data["corners"]
+    ok = all(v.get("ok", True) for c in cs for w, v in mine[c].get(a.cell, {}).items()
+             if w not in ("static",) or "fmin_hz" not in celldata.celldef(a.cell).params)
     return 0 if ok else 1
+
+
+def _summary(a):
+    from .benches import summary
+    text = summary.summary(DATA)
+    out = Path(a.out) / "SUMMARY.md"
+    out.write_text(text)
+    print(text)
+    print(f"wrote {out}")
+    return 0
 
 
 def _jobs(fn):
@@ -150,4 +223,11 @@ def add(sub):
     p.add_argument("--points", type=int, default=DEFAULT_POINTS)
     p.add_argument("--out", default=str(R.ROOT / "reports"))
     p.add_argument("--jobs", type=int, default=0)
+    p.add_argument("--no-sens", action="store_true", help="leave out the input-sensitivity runs")
+    p.add_argument("--render", action="store_true", help="only rewrite the Markdown from reports/data/CELL.json")
+    p.add_argument("--reuse-ref", action="store_true",
+                   help="take kit-reference figures from reports/data/ref_<kit cell>.json where present")
     p.set_defaults(func=_jobs(_report))
+    p = sub.add_parser("summary", help="reports/SUMMARY.md: one table with every cell (from reports/data)")
+    p.add_argument("--out", default=str(R.ROOT / "reports"))
+    p.set_defaults(func=_summary)

@@ -49,11 +49,12 @@ def vectors(stages):
 
 
 def tran(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0.0,
-         options=OPTIONS) -> str:
+         options=OPTIONS, loads=1) -> str:
     """Transient deck; `clock` is a stimulus.Digital, Sine, ACSine or DCHold.
     controls: {bench node: stimulus.Digital} driving the 'ctl' pins (PWL, SOURCE_EDGE ramps,
     straight into the pins); cload: extra capacitance on the output (F) beside the kit load;
-    options: the first entry of a spice.LADDERS ladder."""
+    options: the first entry of a spice.LADDERS ladder; loads: how many kit LOAD inputs
+    load the output (1 in every bench but the loaded fclk,max)."""
     wiring = dut.wire(stages)
     want = set(dut.controls(wiring))
     if want != set(controls or {}):
@@ -69,7 +70,7 @@ def tran(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0
         ck = {"kind": "hold", "bias": clock.bias, "ramp": clock.RAMP}
     return _env.get_template("tran.cir.j2").render(
         clock=ck, tstep=tstep, tstop=clock.stop, tmax=tmax, vectors=vectors(stages), controls=ctl,
-        cload=cload,
+        cload=cload, loads=loads,
         **_common(stages, corner, work, title, options))
 
 

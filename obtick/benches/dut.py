@@ -3,6 +3,7 @@
 A chain "A+B" feeds the output of A into the clock pin of B; the last output is loaded.
 """
 import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -27,18 +28,24 @@ class Stage:
 
 
 _cache = {}
+_lock = threading.RLock()        # benches call stage() from worker threads: build/extract once
 
 
 def stage(name: str, mode: str = "rc") -> Stage:
     """Build (obtick cell) or copy (kit reference) the GDS under build/, then extract it."""
+    with _lock:
+        return _stage(name, mode)
+
+
+def _stage(name, mode):
     key = (name, mode)
     if key in _cache:
         return _cache[key]
     out = MEASURE / "extract"
-    if name == kitref.REF_CELL:
-        net = kitref.ref_netlist(out, mode)
-        st = Stage(name, net, extract.ports(net, name), dict(kitref.REF_ROLES),
-                   kitref.kit_verilog(), {})
+    if name in kitref.KIT_ROLES:
+        net = kitref.ref_netlist(out, mode, name)
+        st = Stage(name, net, extract.ports(net, name), dict(kitref.KIT_ROLES[name]),
+                   kitref.kit_verilog(), {"area": kitref.area(name)})
     else:
         cdef = cells.get(name)
         _, info = build.build_cell(cdef)
@@ -56,6 +63,11 @@ def stage(name: str, mode: str = "rc") -> Stage:
 def schematic(name: str) -> Stage:
     """The cell's hand-written CDL as a simulation netlist (for a cell not delivered yet, whose
     layout the router does not build): M devices become X calls of the kit's sg13_lv_* subckts."""
+    with _lock:
+        return _schematic(name)
+
+
+def _schematic(name):
     key = (name, "cdl")
     if key in _cache:
         return _cache[key]

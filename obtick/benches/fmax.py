@@ -37,16 +37,17 @@ class Fmax:
     ok: bool = True
 
 
-def _deck(stages, corner, f, work):
+def _deck(stages, corner, f, work, loads=1):
     clock = stimulus.pulses(f, PERIODS)
     T = 1 / f
-    return run.deck_for(stages, corner, clock, work, f"fmax point {f / 1e9:.4f} GHz", T / 200, T / 50), clock
+    return run.deck_for(stages, corner, clock, work, f"fmax point {f / 1e9:.4f} GHz", T / 200, T / 50,
+                        loads=loads), clock
 
 
-def _points(stages, corner, freqs, work, tb, jobs, progress, label):
+def _points(stages, corner, freqs, work, tb, jobs, progress, label, loads=1):
     jl, clocks = [], []
     for f in freqs:
-        d, c = _deck(stages, corner, f, work / f"f{f / 1e6:.3f}M")
+        d, c = _deck(stages, corner, f, work / f"f{f / 1e6:.3f}M", loads)
         jl.append((d, work / f"f{f / 1e6:.3f}M"))
         clocks.append(c)
     res = spice.run_many(jl, jobs)
@@ -67,13 +68,14 @@ def rise_time(r, vdd):
     return sum(d) / len(d) if d else float("nan")
 
 
-def fmax(stages, corner, work, tb, jobs=None, progress=print) -> Fmax:
+def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1) -> Fmax:
+    """loads: the output drives this many kit LOAD inputs (1 everywhere but the drive check)."""
     jobs = jobs or spice.default_jobs()
     lo, hi = br = celldata.bracket(stages[0].cell, corner.name)      # the first cell sees the clock
     pts = []
     for w in range(MAX_WIDEN + 1):
         progress(f"{corner.name}: re-checking bracket {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz")
-        (fl, okl, _), (fh, okh, _) = _points(stages, corner, [lo, hi], work, tb, jobs, progress, "bracket")
+        (fl, okl, _), (fh, okh, _) = _points(stages, corner, [lo, hi], work, tb, jobs, progress, "bracket", loads)
         pts += [(fl, okl), (fh, okh)]
         if okl and not okh:
             break
@@ -88,7 +90,7 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print) -> Fmax:
         left = max(0, math.ceil(math.log((hi - lo) / lo / TOL, n + 1)) - 1)
         progress(f"{corner.name}: bracket {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz, "
                  f"~{left * n} simulations left after these {n}")
-        res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect")
+        res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect", loads)
         pts += [(f, ok) for f, ok, _ in res]
         passing = [f for f, ok, _ in res if ok]
         failing = [f for f, ok, _ in res if not ok]
@@ -99,7 +101,7 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print) -> Fmax:
         hi = first_fail
     f0 = lo
     progress(f"{corner.name}: confirming {f0 / 1e9:.4f} GHz and points below")
-    conf = _points(stages, corner, [f0 * c for c in CONFIRM], work, tb, jobs, progress, "confirm")
+    conf = _points(stages, corner, [f0 * c for c in CONFIRM], work, tb, jobs, progress, "confirm", loads)
     rt = rise_time(conf[0][2], corner.vdd)
     result = Fmax(f0, 1 / (2 * f0), br, pts, [(f, ok) for f, ok, _ in conf], rt)
     result.ok = all(ok for _, ok, _ in conf)

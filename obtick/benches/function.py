@@ -23,7 +23,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import cells, corners, icarus, spice
+from .. import cells, corners, icarus, kitref, spice
 from . import celldata, criterion, dut, run, static as static_mod, stimulus, threshold
 
 LOGIC = spice.LOGIC_LADDER[0]       # ngspice options of the logic checks (spice.py)
@@ -41,11 +41,12 @@ class Outcome:
 
 
 def delivered(name: str) -> bool:
-    return name in cells.CELLS
+    return name in cells.CELLS or name in kitref.KIT_ROLES
 
 
 def stage(name: str) -> dut.Stage:
-    """The extracted (RC) netlist of a delivered cell, the schematic of a pending one."""
+    """The extracted (RC) netlist of a delivered cell (or kit reference), the schematic of a
+    pending one."""
     return dut.stage(name) if delivered(name) else dut.schematic(name)
 
 

@@ -39,8 +39,8 @@ def clock_level(clock, vdd, t=None, clk=None, t_eval=0.0):
 
 
 def deck_for(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0.0,
-             options=deck.OPTIONS):
-    return deck.tran(stages, corner, clock, work, title, tstep, tmax, controls, cload, options)
+             options=deck.OPTIONS, loads=1):
+    return deck.tran(stages, corner, clock, work, title, tstep, tmax, controls, cload, options, loads)
 
 
 def prepulses(count: int, before: float) -> list:

@@ -78,10 +78,19 @@ def _one(stages, corner, f, vm, work, tb):
     return Row(f, hi, checks, n)
 
 
+def bias(stages, corner, work) -> float:
+    """The sine's bias: V_M of the clock input's static inverter (threshold.py), or VDD/2 for a
+    cell whose clock drives no static inverter (a TSPC stage)."""
+    try:
+        return threshold.threshold(stages, corner, work / "threshold")
+    except threshold.ThresholdError:
+        return corner.vdd / 2
+
+
 def sens(stages, corner, freqs, work, tb, jobs=None, progress=print):
     jobs = jobs or spice.default_jobs()
     progress(f"{corner.name}: DC threshold of {stages[0].cell}")
-    vm = threshold.threshold(stages, corner, work / "threshold")
+    vm = bias(stages, corner, work)
     rows = []
     with cf.ThreadPoolExecutor(jobs) as ex:
         futs = {ex.submit(_one, stages, corner, f, vm, work, tb): f for f in freqs}

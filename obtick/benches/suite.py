@@ -6,8 +6,11 @@ name and returns a JSON-serialisable dict that states the conditions it ran unde
 import math
 import time
 
-from .. import corners, icarus, kitref
-from . import dut, fmax as fmax_mod, run, selfosc as so_mod, sens as sens_mod, static as static_mod, stimulus
+import concurrent.futures as cf
+
+from .. import corners, icarus, kitref, spice
+from . import celldata, dut, fmax as fmax_mod, function as F, run, selfosc as so_mod, sens as sens_mod, \
+    static as static_mod, stimulus
 
 ENERGY_FREQ = 1e9
 ENERGY_PERIODS = 24
@@ -56,13 +59,13 @@ def energy(spec, corner, progress=print) -> dict:
             "summary": r.verdict.summary(), "energy": e, "periods": ENERGY_WINDOW}
 
 
-def fmax(spec, corner, progress=print) -> dict:
+def fmax(spec, corner, progress=print, loads=1) -> dict:
     c = corners.get(corner)
     st = dut.chain(spec)
-    w = _work(spec, "fmax", corner)
+    w = _work(spec, "fmax" if loads == 1 else f"fmax_{loads}x", corner)
     t0 = time.time()
-    f = fmax_mod.fmax(st, c, w, _tb(st, w), progress=lambda m: progress(f"{spec} {m}"))
-    return {"spec": spec, **conditions(corner), "ok": f.ok, "fmax": f.fmax, "tgate": f.tgate,
+    f = fmax_mod.fmax(st, c, w, _tb(st, w), progress=lambda m: progress(f"{spec} {m}"), loads=loads)
+    return {"spec": spec, **conditions(corner), "loads": loads, "ok": f.ok, "fmax": f.fmax, "tgate": f.tgate,
             "bracket": list(f.bracket), "tol": fmax_mod.TOL, "sims": len(f.points) + len(f.confirm),
             "confirm": f.confirm, "clk_rise": f.clk_rise, "periods": fmax_mod.PERIODS,
             "seconds": round(time.time() - t0, 1)}
@@ -93,3 +96,90 @@ def sens(spec, corner, freqs, progress=print) -> dict:
             "vm": vm, "rows": [{"freq": r.freq, "amp": None if math.isnan(r.amp) else r.amp,
                                 "checks": r.checks, "ok": r.ok} for r in rows],
             "periods": sens_mod.PERIODS, "seconds": round(time.time() - t0, 1)}
+
+
+def function(spec, corner, progress=print) -> dict:
+    """The function check of stage 06 (function.py) with its control waveforms."""
+    progress(f"{spec} {corner}: function check (1 run)")
+    o = F.divider(spec, corner, _work(spec, "function", corner))
+    plan = celldata.function_plan(spec)
+    return {"spec": spec, **conditions(corner), "ok": o.ok, "summary": o.summary(),
+            "freq": celldata.FUNCTION_FREQ, "periods": plan["periods"],
+            "controls": {p: [lv, ch] for p, (lv, ch) in plan["controls"].items()}}
+
+
+def min_clock(spec, corner, progress=print, ratio=1.25) -> dict:
+    """A dynamic cell: pass at the stated minimum clock, fail at MIN_CLOCK_FAIL, and the lowest
+    clock that divides, by bisection in log frequency between the two to a factor `ratio`."""
+    c = corners.get(corner)
+    fmin = celldata.celldef(spec).params["fmin_hz"]
+    w = _work(spec, "minclk", corner)
+    t0 = time.time()
+    ok = lambda f: F.min_clock(spec, corner, w / f"f{f:.4g}", f).ok
+    progress(f"{spec} {corner}: stated minimum clock {fmin:g} Hz and {celldata.MIN_CLOCK_FAIL:g} Hz")
+    at, below = ok(fmin), ok(celldata.MIN_CLOCK_FAIL)
+    lo, hi, runs = celldata.MIN_CLOCK_FAIL, fmin, 2
+    if at and not below:
+        while hi / lo > ratio:
+            mid = (lo * hi) ** 0.5
+            runs += 1
+            if ok(mid):
+                hi = mid
+            else:
+                lo = mid
+    return {"spec": spec, **conditions(corner), "stated": fmin, "pass_at_stated": at,
+            "fail_freq": celldata.MIN_CLOCK_FAIL, "pass_at_fail_freq": below,
+            "lowest": hi if at and not below else None, "highest_failing": lo if at and not below else None,
+            "ratio": ratio, "periods": celldata.MIN_CLOCK_PERIODS, "runs": runs,
+            "ok": at and not below, "seconds": round(time.time() - t0, 1)}
+
+
+BUFFER_LOADS = (10e-15, 20e-15, 40e-15, 80e-15)     # F, on X beside the kit inv_4 input
+
+
+def buffer(spec, corner, progress=print, loads=BUFFER_LOADS) -> dict:
+    """50 % delay and 20-80 % slew (rise and fall) at each load, at FUNCTION_FREQ."""
+    t0 = time.time()
+    progress(f"{spec} {corner}: delay and slew at {len(loads)} loads")
+    w = _work(spec, "buffer", corner)
+    with cf.ThreadPoolExecutor(spice.default_jobs()) as ex:
+        res = list(ex.map(lambda L: F.buffer(spec, corner, w / f"C{L * 1e15:g}f", load=L), loads))
+    return {"spec": spec, **conditions(corner), "freq": celldata.FUNCTION_FREQ,
+            "rows": [{"load": L, "ok": o.ok, "summary": o.summary(), **o.figures} for L, o in zip(loads, res)],
+            "balance": celldata.BUFFER_BALANCE, "ok": all(o.ok for o in res),
+            "seconds": round(time.time() - t0, 1)}
+
+
+def receiver(spec, corner, freqs, progress=print, rel=0.05) -> dict:
+    """Bias point and the minimum AC-coupled sine amplitude (at the source) per frequency for a
+    full-swing square output (function.receiver), by bisection to `rel`, from 1 mV to VDD/2."""
+    c = corners.get(corner)
+    w = _work(spec, "receiver", corner)
+    t0 = time.time()
+    b = F.receiver_bias(spec, corner, w / "bias")
+    progress(f"{spec} {corner}: bias {b.figures['bias'] * 1e3:.1f} mV; amplitude bisection at {len(freqs)} frequencies")
+
+    def one(f):
+        ok = lambda a: F.receiver(spec, corner, w / f"f{f / 1e6:.1f}M_a{a * 1e3:.2f}mV", f, a).ok
+        lo, hi = 1e-3, c.vdd / 2
+        if not ok(hi):
+            return {"freq": f, "amp": None}
+        if ok(lo):
+            return {"freq": f, "amp": lo}
+        while hi / lo > 1 + rel:
+            mid = (lo * hi) ** 0.5
+            if ok(mid):
+                hi = mid
+            else:
+                lo = mid
+        return {"freq": f, "amp": hi, "check_2x": ok(min(2 * hi, c.vdd / 2))}
+    with cf.ThreadPoolExecutor(spice.default_jobs()) as ex:
+        rows = list(ex.map(one, freqs))
+        pts = list(ex.map(lambda fa: F.receiver(spec, corner, w / f"stated_{fa[0] / 1e6:g}M_{fa[1] * 1e3:g}mV",
+                                                 *fa).ok, F.receiver_points(spec)))
+    p = celldata.celldef(spec).params
+    return {"spec": spec, **conditions(corner), "clock": f"sine from {stimulus.ACSine.RS:g} ohm through "
+            f"{stimulus.ACSine.CC * 1e12:g} pF into A", "bias": b.figures["bias"], "vm": b.figures["vm"],
+            "bias_ok": b.ok, "bias_summary": b.summary(), "stated": {k: p[k] for k in p},
+            "rows": rows, "rel": rel, "stated_points": [[f, a, ok] for (f, a), ok in zip(F.receiver_points(spec), pts)],
+            "ok": b.ok and all(pts), "seconds": round(time.time() - t0, 1)}

@@ -1,0 +1,131 @@
+"""reports/SUMMARY.md: one table with every cell of the registry (and the pending ones), each
+beside its kit reference, from the figures the reports saved in reports/data/<cell>.json."""
+import json
+from pathlib import Path
+
+from .. import cells, corners, kitref
+from . import celldata, report as R, stimulus
+
+COLS = ["cell", "kind", "area um2 (x kit)", "function typ / slow", "static test / minimum clock",
+        "fclk,max typ (x kit)", "fclk,max slow (x kit)", "energy/cycle, 1 GHz, slow (x kit)",
+        "leakage, slow (x kit)", "buffer: delay / slew rise, fall at its stated load, slow (kit)",
+        "receiver: bias typ; min. amplitude at 1-2 GHz typ / slow", "issue-4 targets at slow"]
+
+
+def _ok(r):
+    return "-" if not r else ("pass" if r.get("ok") else "FAIL")
+
+
+def _x(a, b, unit, digits=3):
+    if a is None:
+        return "-"
+    return R.si(a, unit, digits) + (f" ({a / b:.2f}x)" if b else "")
+
+
+def _get(d, corner, spec, what, key=None):
+    r = d["corners"].get(corner, {}).get(spec, {}).get(what)
+    return r if key is None or not r else r.get(key)
+
+
+def divider_row(cell, d):
+    ref = d["ref"]
+    dyn = "minclk" in d["corners"].get("slow", {}).get(cell, {})
+    fn = " / ".join(_ok(_get(d, c, cell, "function")) for c in ("typ", "slow"))
+    if dyn:
+        m = {c: _get(d, c, cell, "minclk") for c in ("typ", "slow")}
+        st = "; ".join(f"{c}: " + (f"passes at {R.si(v['stated'], 'Hz')}, fails at {R.si(v['fail_freq'], 'Hz')}, "
+                                   f"lowest {R.si(v['lowest'], 'Hz')}" if v and v["ok"] else _ok(v))
+                       for c, v in m.items())
+    else:
+        st = " / ".join(_ok(_get(d, c, cell, "static")) for c in ("typ", "slow"))
+    f = {c: (_get(d, c, cell, "fmax", "fmax"), _get(d, c, ref, "fmax", "fmax")) for c in ("typ", "slow")}
+    e = (_get(d, "slow", cell, "energy", "energy"), _get(d, "slow", ref, "energy", "energy"))
+    lk = (_get(d, "slow", cell, "static", "leakage"), _get(d, "slow", ref, "static", "leakage"))
+    tg = R.targets(cell, d)
+    tgt = "; ".join(f"{w} {m} ({R.verdict(ok)})" for w, m, _, ok in tg) or "none stated"
+    return [cell, "divider", _area(d), fn, st,
+            _x(*f["typ"], "Hz", 4), _x(*f["slow"], "Hz", 4), _x(*e, "J"), _x(*lk, "W"), "-", "-", tgt]
+
+
+def buffer_row(cell, d):
+    ref = d["ref"]
+    load = celldata.BUFFER_LOAD[cell]
+    fn = " / ".join(_ok(next((r for r in (_get(d, c, cell, "buffer", "rows") or []) if r["load"] == load), None))
+                    for c in ("typ", "slow"))
+
+    def fig(spec):
+        r = next((r for r in (_get(d, "slow", spec, "buffer", "rows") or []) if r["load"] == load), None)
+        return "-" if not r else (f"{r['delay_rise'] * 1e12:.0f}/{r['delay_fall'] * 1e12:.0f} ps, "
+                                  f"{r['slew_rise'] * 1e12:.0f}/{r['slew_fall'] * 1e12:.0f} ps")
+    return [cell, "buffer", _area(d), fn, "-", "-", "-", "-", "-",
+            f"{R.si(load, 'F')}: {fig(cell)} ({ref}: {fig(ref)})", "-", "balanced within "
+            f"{celldata.BUFFER_BALANCE['delay']:.0%} / {celldata.BUFFER_BALANCE['slew']:.0%}: " + fn]
+
+
+def receiver_row(cell, d):
+    rx = {c: _get(d, c, cell, "receiver") or {} for c in ("typ", "slow")}
+    fn = " / ".join(("pass" if rx[c].get("ok") else "FAIL") if rx[c] else "-" for c in ("typ", "slow"))
+
+    def amp(c, f):
+        r = next((r for r in rx[c].get("rows", []) if abs(r["freq"] - f) / f < 0.3), None)
+        return "-" if not r else ("none up to VDD/2" if r["amp"] is None else f"{r['amp'] * 1e3:.0f} mV")
+    fr = sorted({r["freq"] for r in rx["typ"].get("rows", [])})
+    near = [f for f in fr if 0.9e9 <= f <= 2.5e9]
+    am = "; ".join(f"{R.si(f, 'Hz')}: {amp('typ', f)} / {amp('slow', f)}" for f in near) or "-"
+    bias = f"{rx['typ']['bias'] * 1e3:.0f} mV" if rx["typ"] else "-"
+    return [cell, "receiver", _area(d, kit=False), fn + " (stated range and bias)", "-", "-", "-", "-", "-", "-",
+            f"bias {bias}; {am}", "none stated"]
+
+
+def _area(d, kit=True):
+    return f"{d['area']:.2f}" + (f" ({d['area'] / d['ref_area']:.2f}x)" if kit and d.get("ref_area") else "")
+
+
+def summary(data_dir) -> str:
+    data_dir = Path(data_dir)
+    rows, missing = [], []
+    for name in cells.CELLS:
+        p = data_dir / f"{name}.json"
+        if not p.exists():
+            missing.append(name)
+            continue
+        d = json.loads(p.read_text())
+        kind = celldata.kind(name)
+        rows.append((divider_row if kind == "divider" else buffer_row if kind == "buffer" else receiver_row)(name, d))
+    refs = []
+    for ref in [kitref.REF_CELL, *kitref.BUFFER_REFS.values()]:
+        p = data_dir / f"ref_{ref}.json"
+        if not p.exists():
+            continue
+        c = json.loads(p.read_text())
+        g = lambda corner, what, key: (c.get(corner, {}).get(what) or {}).get(key)
+        if ref == kitref.REF_CELL:
+            refs.append([f"{ref} (toggle, D = Q_N)", "kit reference", f"{kitref.area(ref):.2f}", "-",
+                         " / ".join(_ok(c.get(x, {}).get("static")) for x in ("typ", "slow")),
+                         R.si(g("typ", "fmax", "fmax"), "Hz", 4), R.si(g("slow", "fmax", "fmax"), "Hz", 4),
+                         R.si(g("slow", "energy", "energy"), "J"), R.si(g("slow", "static", "leakage"), "W"),
+                         "-", "-", "-"])
+        else:
+            refs.append([ref, "kit reference", f"{kitref.area(ref):.2f}"] + ["-"] * 9)
+    pend = [c.name for c in celldata.pending()]
+    L = ["# obtick: summary of the measured cells", "",
+         "One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its "
+         "bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, "
+         "ngspice with the kit models.  " + ", ".join(corners.get(c).describe() for c in ("typ", "slow")) + ".  "
+         f"Load: the input of the kit {kitref.LOAD} (buffers: plus the stated capacitance); clock: PWL with "
+         f"{stimulus.SOURCE_EDGE * 1e12:.0f} ps ramps through the kit {kitref.CLOCK_BUFFER}.  Dividers are "
+         f"compared with the kit {kitref.REF_CELL} wired as a toggle flop, buffers with the kit buffer of the "
+         f"same drive ({', '.join(f'{a} - {b}' for a, b in kitref.BUFFER_REFS.items())}).  'x kit' = cell / kit "
+         "reference on the same bench.", "",
+         "| " + " | ".join(COLS) + " |", "|---" * len(COLS) + "|"]
+    L += ["| " + " | ".join(map(str, r)) + " |" for r in rows + refs]
+    L.append("")
+    if missing:
+        L.append(f"Not measured yet (no reports/data/<cell>.json): {', '.join(missing)}.")
+    if pend:
+        L.append(f"Pending (schematic and model written, layout not delivered by the router yet; their "
+                 f"function is checked on the CDL in stage 06): {', '.join(pend)}.")
+    L += ["", f"Targets (issue 4, slow corner, beside the kit toggle flop): "
+          + "; ".join(f"{fam}_*: " + ", ".join(f"{k} {v}" for k, v in t.items()) for fam, t in R.TARGETS.items())
+          + f"; the _2/_4 drives keep fclk,max into {'/'.join(f'{n}x' for n in R.DRIVE_LOADS.values())} load.", ""]
+    return "\n".join(L)
