@@ -83,7 +83,8 @@ CRITERION = (f"Pass criterion (every bench): after settling, the output crosses 
              f"period (in general: as often as the Verilog model changes), every output half reaches "
              f">= {criterion.SWING_HI} VDD / <= {criterion.SWING_LO} VDD, and the output sampled at the end of each "
              f"clock period equals the cell's Verilog model run in Icarus on the same clock edges (up to the "
-             f"unknown power-up state).")
+             f"unknown power-up state), and where the model holds the output never moves more than "
+             f"{criterion.SWING_LO} VDD away from its rail (no glitch).")
 
 
 # Targets of issue 4, at slow, beside the kit toggle flop (ratios cell / kit).  The issue
@@ -176,7 +177,7 @@ def divider_report(cell: str, data: dict) -> str:
                 vals.append(f(r) if r and (only is None or spec == only) else "-")
         if any(v != "-" for v in vals):
             L.append(f"| {name} | " + " | ".join(vals) + " |")
-    L.append(f"| area | {data['area']:.2f} um2 | {data['ref_area']:.2f} um2 |" + " |" * (2 * len(cs) - 2))
+    L.append(f"| area | {data['area']:.2f} um2 | {data['ref_area']:.2f} um2 |" + " - |" * (2 * len(cs) - 2))
     dyn = "fmin_hz" in cells.get(cell).params
     ctl = ", ".join(celldata.function_plan(cell)["controls"]) or "none"
     row(f"function check (stage 06 bench, controls: {ctl}, {si(celldata.FUNCTION_FREQ, 'Hz')})", "function",
@@ -210,7 +211,7 @@ def divider_report(cell: str, data: dict) -> str:
                    f"{r['window'][0] * 1e3:.2f}-{r['window'][1] * 1e3:.2f} mV" if r["found"] else "none found"))
     if dyn:
         L.append(f"| self-oscillation | not applicable: a TSPC divider has no static latch pair to hold at "
-                 f"its threshold |" + " |" * (2 * len(cs) - 2))
+                 f"its threshold |" + " - |" * (2 * len(cs) - 2))
     L.append("")
     tg = targets(cell, data)
     if tg:

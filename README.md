@@ -89,8 +89,9 @@ through the same benches.  Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.
 Pass criterion for a correct divider, used everywhere: after settling, in every clock
 period the output crosses VDD/2 exactly as often as the Verilog model changes (for a
 divide-by-2: exactly once per clock period, no missing or extra toggles), every output half
-reaches >= 0.9 VDD or <= 0.1 VDD, and the output sampled at the end of each period equals the
-cell's Verilog model run in Icarus on the same clock edges.
+reaches >= 0.9 VDD or <= 0.1 VDD, the output sampled at the end of each period equals the
+cell's Verilog model run in Icarus on the same clock edges, and in periods where the model
+holds the output never moves more than 0.1 VDD away from its rail (no glitch).
 
 To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick report obt_div2_1`
 (about 20 minutes).  ngspice runs with one thread per process (`set num_threads=1`), because
