@@ -29,10 +29,11 @@ Written but not yet delivered (the router does not yet route them; listed in
 `obtick/cells/__init__.py` as PENDING): obt_div2en_1, obt_dm23_1, obt_dm45_1.
 
 Measured (reports/obt_div2_1.md, Magic RC extraction, load = input of sg13g2_inv_4, clock
-through sg13g2_buf_2): obt_div2_1 is 29.0 um2 (0.55x the kit sg13g2_dfrbp_1), uses
-30.2 fJ per cycle at 1 GHz at slow (0.52x), but reaches fclk,max 1.341 GHz at slow
-(mos_ss, 1.08 V, 125 C) against 1.614 GHz for the kit toggle flop, i.e. 0.83x: the
-speed target (1.5x) is **not** met yet.
+through sg13g2_buf_2): the redesigned obt_div2_1 is 27.2 um2 (0.52x the kit sg13g2_dfrbp_1),
+uses 34.0 fJ per cycle at 1 GHz at slow (0.58x), but reaches fclk,max 1.524 GHz at slow
+(mos_ss, 1.08 V, 125 C) against 1.614 GHz for the kit toggle flop, i.e. 0.94x: the
+speed target (1.5x) is **not** met yet.  Every cell's figures beside its kit reference:
+`reports/SUMMARY.md` (`obtick summary`), details in `reports/<cell>.md`.
 
 Where to find a cell: its definition (transistor rows and drive parameter) in
 `obtick/cells/<family>.py`, its hand-written schematic in `obtick/cells/cdl/<cell>.cdl`,
@@ -94,8 +95,31 @@ cell's Verilog model run in Icarus on the same clock edges, and in periods where
 holds the output never moves more than 0.1 VDD away from its rail (no glitch).
 
 To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick report obt_div2_1`
-(about 20 minutes).  ngspice runs with one thread per process (`set num_threads=1`), because
+(about 30 minutes, the kit flop included).  The figures go to `reports/data/<cell>.json` (and the
+kit reference's to `reports/data/ref_<kit cell>.json`; `--reuse-ref` takes them from there,
+`--no-sens` leaves out the sensitivity runs, `--render` only rewrites the Markdown), and
+`obtick summary` writes `reports/SUMMARY.md` from them.  The report follows the cell's kind:
+dividers beside the kit toggle flop (function check with the cell's reset/enable/modulus
+waveforms, static test or, for a dynamic TSPC cell, pass at its stated minimum clock, fail far
+below it and the lowest clock that divides; fclk,max also into 4x/8x load for obt_div2_2/_4),
+buffers beside sg13g2_buf_4/buf_8 (delay and slew at 10-80 fF), the receiver's bias point and
+minimum amplitude vs frequency plus `obtick sens obt_ckrx_1+obt_div2_1`.  ngspice runs with one thread per process (`set num_threads=1`), because
 its spinning worker threads made parallel runs on 2 cores 50x slower.
+
+### Cell function checks (`tests/test_06_cells.py`, stage "06 cell functions")
+
+Every cell of the registry is built and extracted fresh and checked at typ and slow by the
+bench of its kind (`obtick/benches/function.py`, data in `obtick/benches/celldata.py`):
+dividers against their Verilog model with reset/enable/modulus inputs driven through both
+clock phases (a reset must also hold Q low), the static test for static dividers, the stated
+minimum clock for TSPC cells (passes there, fails at 1 kHz), the 4-cell obt_dm23_1 chain
+over every word 16..31 at typ (16, 21, 26, 31 at slow), buffers for balanced rise/fall at
+their stated load, and the receiver over its stated amplitude range and at its bias point.
+Pending cells run the same checks on their CDL until they are delivered.  Negative controls
+(stuck control pins, TSPC far below its minimum, wrong chain word, missing PMOS fingers,
+no bias feedback, too small an input, synthetic glitches) prove each check can fail.  All
+ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 4.5 minutes under
+`taskset -c 0,1`.
 
 ## Other views and flows (in progress)
 
