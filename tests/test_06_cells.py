@@ -13,7 +13,7 @@ Negative controls prove each check can fail: a control pin stuck (reset that nev
 enable stuck high, modulus stuck), a TSPC clock far below its minimum, a chain compared with
 the wrong programming word, a buffer with output PMOS fingers removed, a receiver without its
 bias feedback or driven far below its minimum amplitude, and synthetic waveforms for the
-glitch, level and square-wave checks.
+glitch, level and square-wave checks.  (The obt_dm23_1 MODIN/CLK LVS damage test is in test_03.)
 
 All ngspice runs (one thread each) go through one pool of OBTICK_JOBS (default 2) workers.
 """
@@ -23,8 +23,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from obtick import build as B
-from obtick import cells, damage, kit, lvs, spice
+from obtick import cells, kit, spice
 from obtick.benches import celldata, criterion, dut, function as F, netdamage, netgraph
 from obtick.views import verilog
 
@@ -396,24 +395,3 @@ endmodule
     assert lines["HOLD0"] == lines["HOLD1"] and lines["RUN"] != lines["HOLD1"]
     per = [tuple(map(int, l.split()[1:])) for l in out.splitlines() if l.startswith("P ")]
     assert (0, 4) in per and (1, 5) in per and per[-1] == (1, 5), per
-
-
-# --------------------------------------------------------------------------- LVS damage (needs the layout)
-
-SWAP = [(n, a, b) for n in DELIVERED for a, b in [("MODIN", "CLK")]
-        if {a, b} <= set(cells.get(n).pins)]
-
-if SWAP:            # defined once a cell with the pair is delivered (no skipped test meanwhile)
-    @pytest.mark.parametrize("name,a,b", SWAP)
-    def test_lvs_catches_modin_and_clk_swapped(tmp_path, name, a, b):
-        cdef = cells.get(name)
-        runs = {}
-        for tag in ("fresh", "swapped"):
-            out = tmp_path / tag
-            gcell, info = B.build_cell(cdef, out)
-            if tag == "swapped":
-                damage.swap_labels(gcell, info, a, b)
-                B.write_gds(out / f"{name}.gds", [gcell])
-            runs[tag] = lvs.run(out / f"{name}.gds", out / f"{name}.cdl", name, out / "lvs")
-        assert runs["fresh"]["match"], "the undamaged cell must pass LVS (control)"
-        assert not runs["swapped"]["match"], f"LVS passed with {a} and {b} swapped"
