@@ -70,7 +70,7 @@ def _tasks():
     for n in DYNAMIC:
         fmin = celldata.celldef(n).params["fmin_hz"]
         for c in CORNERS:
-            for f in (fmin, celldata.MIN_CLOCK_FAIL):
+            for f in (fmin, celldata.MIN_CLOCK_FAIL) if celldata.shows_fail_below(n) else (fmin,):
                 t[("minclk", n, c, f)] = lambda n=n, c=c, f=f: F.min_clock(n, c, W / n / c / _tag("minclk", f), f)
     for c, g in CHAIN_RUNS:
         def chain(c=c, g=g):
@@ -188,13 +188,18 @@ def test_static_divider_holds_with_clock_stopped(res, name, corner):
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", DYNAMIC)
-def test_dynamic_divider_passes_at_its_minimum_clock_and_fails_far_below(res, name, corner):
+def test_dynamic_divider_passes_at_its_stated_minimum_clock(res, name, corner):
     fmin = celldata.celldef(name).params["fmin_hz"]
     assert 0 < fmin <= 50e6, "stated minimum clock must be at most the 50 MHz target"
-    assert celldata.MIN_CLOCK_FAIL < fmin
     at = get(res, ("minclk", name, corner, fmin))
-    below = get(res, ("minclk", name, corner, celldata.MIN_CLOCK_FAIL))
     assert at.ok, f"{name} at its stated minimum {fmin:g} Hz, {corner}: {at.summary()}"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", [n for n in DYNAMIC if celldata.shows_fail_below(n)])
+def test_tspc_divider_fails_far_below_its_minimum_clock(res, name, corner):
+    assert celldata.MIN_CLOCK_FAIL < celldata.celldef(name).params["fmin_hz"]
+    below = get(res, ("minclk", name, corner, celldata.MIN_CLOCK_FAIL))
     assert not below.ok, f"{name} divided at {celldata.MIN_CLOCK_FAIL:g} Hz ({corner}): the minimum is not shown"
 
 

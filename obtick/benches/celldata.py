@@ -121,19 +121,24 @@ FUNCTION_SETTLE = 2          # clock periods not evaluated
 ACTIVE_LOW_RESET = ("RESET_B",)     # Q must be low while this pin is low
 RESET_SETTLE = 0.3           # clock periods from asserting the reset to Q checked low
 
-# dynamic cells (params['fmin_hz']): a run at the stated minimum clock must divide and one
-# far below it must not (leakage at the floating nodes); MIN_CLOCK_PERIODS clock periods each
+# dynamic cells (params['fmin_hz']): a run at the stated minimum clock must divide, and for
+# the families in MIN_CLOCK_SHOW_FAIL (the TSPC dividers, where issue 4 asks for it) one far
+# below it must not (leakage at the floating nodes); MIN_CLOCK_PERIODS clock periods each.
+# obt_dm23_1 / obt_dm45_1 at 1 kHz stop ngspice with "timestep too small" down the whole
+# option ladder (typ and slow), so a run there shows nothing either way.
 MIN_CLOCK_FAIL = 1e3         # Hz
+MIN_CLOCK_SHOW_FAIL = ("obt_tspc2", "obt_tspc2r")
 MIN_CLOCK_PERIODS = 20
 MIN_CLOCK_SETTLE = 4
 
 # the Vaucher chain test: `cells` cells of the 2/3 cell stepping through programming words
-# (one run per group; each word gets a whole cycle after the previous one's).  Every word at
-# typ; at slow the two ends and two words that flip every P bit (the logic is the same, and
-# each typ group costs ~75 s of CPU on the schematic).
-CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": 1e9,
+# (one run per group; each word gets a whole cycle after the previous one's), clocked at
+# FUNCTION_FREQ (a logic check: the chain's fclk,max is a measurement).  Every word at typ;
+# at slow the two ends, every P bit 0 and 1 (the logic is the same, and the typ groups cost
+# ~100 s of CPU each on the extracted netlists).
+CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": FUNCTION_FREQ,
          "groups": {"typ": [(16, 17, 18, 19), (20, 21, 22, 23), (24, 25, 26, 27), (28, 29, 30, 31)],
-                    "slow": [(16, 21, 26, 31)]}}
+                    "slow": [(16, 31)]}}
 
 # buffers: extra load on X beside the kit inv_4 input (F) and the balance limits, as
 # |rise - fall| / mean for the 50 % delay and the 20-80 % output slew
@@ -168,6 +173,10 @@ def kind(name: str) -> str:
     if k is None:
         raise BenchDataError(f"{name}: no function kind; add its family to obtick/benches/celldata.py KIND")
     return k
+
+
+def shows_fail_below(name: str) -> bool:
+    return family(name, {f: True for f in MIN_CLOCK_SHOW_FAIL}, False)
 
 
 def function_plan(name: str) -> dict:

@@ -188,7 +188,9 @@ def divider_report(cell: str, data: dict) -> str:
     row("stated minimum clock", "minclk", lambda r: si(r["stated"], "Hz"), only=cell)
     row("divides at the stated minimum", "minclk", lambda r: "pass" if r["pass_at_stated"] else "FAIL", only=cell)
     row("divides far below it", "minclk",
-        lambda r: f"{si(r['fail_freq'], 'Hz')}: " + ("divides (minimum not shown)" if r["pass_at_fail_freq"] else "fails, as it must"),
+        lambda r: f"{si(r['fail_freq'], 'Hz')}: " + ("ngspice stops (timestep too small)" if r["pass_at_fail_freq"] is None
+                                                     else "divides (minimum not shown)" if r["pass_at_fail_freq"]
+                                                     else "fails, as it must"),
         only=cell)
     row("lowest clock that divides (measured)", "minclk",
         lambda r: "-" if r["lowest"] is None else f"{si(r['lowest'], 'Hz')} (fails at {si(r['highest_failing'], 'Hz')})",

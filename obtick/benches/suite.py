@@ -117,9 +117,13 @@ def min_clock(spec, corner, progress=print, ratio=1.25) -> dict:
     t0 = time.time()
     ok = lambda f: F.min_clock(spec, corner, w / f"f{f:.4g}", f).ok
     progress(f"{spec} {corner}: stated minimum clock {fmin:g} Hz and {celldata.MIN_CLOCK_FAIL:g} Hz")
-    at, below = ok(fmin), ok(celldata.MIN_CLOCK_FAIL)
+    at = ok(fmin)
+    try:
+        below = ok(celldata.MIN_CLOCK_FAIL)
+    except spice.SpiceError:
+        below = None             # ngspice cannot finish there (see celldata.MIN_CLOCK_SHOW_FAIL)
     lo, hi, runs = celldata.MIN_CLOCK_FAIL, fmin, 2
-    if at and not below:
+    if at and below is False:
         while hi / lo > ratio:
             mid = (lo * hi) ** 0.5
             runs += 1
@@ -129,9 +133,11 @@ def min_clock(spec, corner, progress=print, ratio=1.25) -> dict:
                 lo = mid
     return {"spec": spec, **conditions(corner), "stated": fmin, "pass_at_stated": at,
             "fail_freq": celldata.MIN_CLOCK_FAIL, "pass_at_fail_freq": below,
-            "lowest": hi if at and not below else None, "highest_failing": lo if at and not below else None,
+            "lowest": hi if at and below is False else None,
+            "highest_failing": lo if at and below is False else None,
             "ratio": ratio, "periods": celldata.MIN_CLOCK_PERIODS, "runs": runs,
-            "ok": at and not below, "seconds": round(time.time() - t0, 1)}
+            "ok": at and (below is False or not celldata.shows_fail_below(spec)),
+            "seconds": round(time.time() - t0, 1)}
 
 
 BUFFER_LOADS = (10e-15, 20e-15, 40e-15, 80e-15)     # F, on X beside the kit inv_4 input
