@@ -120,7 +120,8 @@ def plan(cell, a) -> dict:
     dyn = "fmin_hz" in celldata.celldef(cell).params
     loads = R.DRIVE_LOADS.get(cell)
     mine = ["function", "static", "energy", "fmax"] + ([f"fmax_{loads}x"] if loads else []) + \
-        (["minclk"] if dyn else ["selfosc"]) + ([] if a.no_sens else ["sens"])
+        (["minclk"] if dyn else ["selfosc"]) + ([] if a.no_sens else ["sens"]) + \
+        (["chain_fmax"] if cell == celldata.CHAIN["cell"] else [])
     ref = ["static", "energy", "fmax"] + ([f"fmax_{loads}x"] if loads else []) + ["selfosc"] + \
         ([] if a.no_sens else ["sens"])
     return {cell: mine, REF: ref}
@@ -158,7 +159,12 @@ def _report(a):
                     print(f"== {c}: {spec} {w}: reused from {cache_path.name}")
                     continue
                 print(f"== {c}: {spec} {w}", flush=True)
-                d[w] = _measure(spec, c, w, a)
+                try:
+                    d[w] = _measure(spec, c, w, a)
+                except Exception as e:          # noqa: BLE001 - the report shows it, the rest still runs
+                    print(f"== {c}: {spec} {w}: ERROR {e}", flush=True)
+                    d[w] = {"spec": spec, "ok": False, "error": f"{type(e).__name__}: {e}"}
+                    continue
                 if spec == ref:
                     cache.setdefault(c, {})[w] = d[w]
                     R.save_json(cache, cache_path)

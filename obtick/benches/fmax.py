@@ -37,23 +37,25 @@ class Fmax:
     ok: bool = True
 
 
-def _deck(stages, corner, f, work, loads=1):
-    clock = stimulus.pulses(f, PERIODS)
+def _deck(stages, corner, f, work, loads=1, periods=PERIODS):
+    clock = stimulus.pulses(f, periods)
     T = 1 / f
     return run.deck_for(stages, corner, clock, work, f"fmax point {f / 1e9:.4f} GHz", T / 200, T / 50,
                         loads=loads), clock
 
 
-def _points(stages, corner, freqs, work, tb, jobs, progress, label, loads=1):
+def _points(stages, corner, freqs, work, tb, jobs, progress, label, loads=1, periods=PERIODS,
+            settle=SETTLE, max_align=None):
     jl, clocks = [], []
     for f in freqs:
-        d, c = _deck(stages, corner, f, work / f"f{f / 1e6:.3f}M", loads)
+        d, c = _deck(stages, corner, f, work / f"f{f / 1e6:.3f}M", loads, periods)
         jl.append((d, work / f"f{f / 1e6:.3f}M"))
         clocks.append(c)
     res = spice.run_many(jl, jobs)
     out = []
     for f, r, c in zip(freqs, res, clocks):
-        rr = run.finish(r, stages, corner, c, stimulus.FIRST_EDGE + (SETTLE - 0.25) / f, tb)
+        rr = run.finish(r, stages, corner, c, stimulus.FIRST_EDGE + (settle - 0.25) / f, tb,
+                        **({} if max_align is None else {"max_align": max_align}))
         out.append((f, rr.verdict.ok, rr))
         progress(f"  {label}: {f / 1e9:.4f} GHz {'divides' if rr.verdict.ok else 'fails'}")
     return out
@@ -68,14 +70,18 @@ def rise_time(r, vdd):
     return sum(d) / len(d) if d else float("nan")
 
 
-def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1) -> Fmax:
-    """loads: the output drives this many kit LOAD inputs (1 everywhere but the drive check)."""
+def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1, periods=PERIODS, settle=SETTLE,
+         max_align=None, bracket=None) -> Fmax:
+    """loads: the output drives this many kit LOAD inputs (1 everywhere but the drive check);
+    periods / settle / max_align: longer runs and a wider power-up alignment for a chain whose
+    output period is many clock periods; bracket: overrides celldata's."""
     jobs = jobs or spice.default_jobs()
-    lo, hi = br = celldata.bracket(stages[0].cell, corner.name)      # the first cell sees the clock
+    lo, hi = br = bracket or celldata.bracket(stages[0].cell, corner.name)   # the first cell sees the clock
     pts = []
     for w in range(MAX_WIDEN + 1):
         progress(f"{corner.name}: re-checking bracket {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz")
-        (fl, okl, _), (fh, okh, _) = _points(stages, corner, [lo, hi], work, tb, jobs, progress, "bracket", loads)
+        (fl, okl, _), (fh, okh, _) = _points(stages, corner, [lo, hi], work, tb, jobs, progress, "bracket",
+                                             loads, periods, settle, max_align)
         pts += [(fl, okl), (fh, okh)]
         if okl and not okh:
             break
@@ -90,7 +96,8 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1) -> Fmax:
         left = max(0, math.ceil(math.log((hi - lo) / lo / TOL, n + 1)) - 1)
         progress(f"{corner.name}: bracket {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz, "
                  f"~{left * n} simulations left after these {n}")
-        res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect", loads)
+        res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect",
+                      loads, periods, settle, max_align)
         pts += [(f, ok) for f, ok, _ in res]
         passing = [f for f, ok, _ in res if ok]
         failing = [f for f, ok, _ in res if not ok]
@@ -101,7 +108,8 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1) -> Fmax:
         hi = first_fail
     f0 = lo
     progress(f"{corner.name}: confirming {f0 / 1e9:.4f} GHz and points below")
-    conf = _points(stages, corner, [f0 * c for c in CONFIRM], work, tb, jobs, progress, "confirm", loads)
+    conf = _points(stages, corner, [f0 * c for c in CONFIRM], work, tb, jobs, progress, "confirm",
+                   loads, periods, settle, max_align)
     rt = rise_time(conf[0][2], corner.vdd)
     result = Fmax(f0, 1 / (2 * f0), br, pts, [(f, ok) for f, ok, _ in conf], rt)
     result.ok = all(ok for _, ok, _ in conf)

@@ -138,13 +138,15 @@ def chain_bits(ratio, n):
     return [(ratio - lo) >> k & 1 for k in range(n)]
 
 
-def chain_stages(st: dut.Stage, n) -> list:
+def chain_stages(st: dut.Stage, n, word=None) -> list:
     """Cell k (k = 0 at the input): FOUT of cell k clocks cell k+1, MODOUT of cell k+1 drives
-    MODIN of cell k, the last cell's MODIN is tied high, P of cell k is control node ctl_p<k>."""
+    MODIN of cell k, the last cell's MODIN is tied high, P of cell k is control node ctl_p<k>
+    (or tied to bit k of a fixed `word`)."""
     out = []
+    bits = chain_bits(word, n) if word else None
     for k in range(n):
-        roles = dict(st.roles, MODOUT=f"net:mod{k}", MODIN="vdd" if k == n - 1 else f"net:mod{k + 1}",
-                     P=f"net:ctl_p{k}")
+        p = f"net:ctl_p{k}" if bits is None else ("vdd" if bits[k] else "vss")
+        roles = dict(st.roles, MODOUT=f"net:mod{k}", MODIN="vdd" if k == n - 1 else f"net:mod{k + 1}", P=p)
         out.append(dataclasses.replace(st, roles=roles))
     return out
 

@@ -93,6 +93,7 @@ TARGETS = {
     "obt_div2": {"fmax": 1.5, "area": 0.6, "energy": 0.6},
     "obt_tspc2": {"fmax": 2.0, "fmin_slow": 50e6},
     "obt_tspc2r": {"fmax": 2.0, "fmin_slow": 50e6},
+    "obt_dm23": {"chain": 1.5},
 }
 # the higher drives keep fclk,max into this many kit load inputs
 DRIVE_LOADS = {"obt_div2_2": 4, "obt_div2_4": 8}
@@ -134,6 +135,11 @@ def targets(cell, data) -> list:
     if "energy" in tg:
         r = ratio(me.get("energy", {}).get("energy"), ref.get("energy", {}).get("energy"))
         out.append(("energy per cycle", fx(r), f"<= {tg['energy']}x", None if r is None else r <= tg["energy"]))
+    if "chain" in tg:
+        ch = me.get("chain_fmax", {})
+        r = ch.get("ratio") if "error" not in ch else None
+        out.append((f"{ch.get('cells', 4)}-cell chain fclk,max (word {ch.get('word', '-')}) vs the chain of kit "
+                    f"flops and gates", fx(r), f">= {tg['chain']}x", None if r is None else r >= tg["chain"]))
     if "fmin_slow" in tg:
         m = me.get("minclk", {})
         ok = m.get("ok")
@@ -174,6 +180,9 @@ def divider_report(cell: str, data: dict) -> str:
         for c in cs:
             for spec in (cell, REF):
                 r = D[c].get(spec, {}).get(what)
+                if r and "error" in r:
+                    vals.append(f"ERROR ({r['error'][:80]})")
+                    continue
                 vals.append(f(r) if r and (only is None or spec == only) else "-")
         if any(v != "-" for v in vals):
             L.append(f"| {name} | " + " | ".join(vals) + " |")
@@ -201,6 +210,9 @@ def divider_report(cell: str, data: dict) -> str:
         row(f"fclk,max into {n}x load ({n} kit {kitref.LOAD} inputs)", f"fmax_{n}x",
             lambda r: si(r["fmax"], "Hz", 4) + ("" if r["ok"] else " (confirm FAILED)"))
     row("Tgate = 1/(2 fclk,max)", "fmax", lambda r: si(r["tgate"], "s", 4))
+    row("4-cell chain fclk,max, word 31 (kit: chain of kit_dm23 = 2 dfrbp_1 + a21oi_1 + and2_1 per cell)",
+        "chain_fmax", lambda r: f"{si(r['cell']['fmax'], 'Hz', 4)} (kit chain {si(r['kit']['fmax'], 'Hz', 4)}, "
+        f"{r['ratio']:.2f}x)", only=cell)
     row("CLK 10-90 % rise at fclk,max", "fmax", lambda r: si(r["clk_rise"], "s", 3))
     row("energy per cycle at 1 GHz", "energy",
         lambda r: si(r["energy"], "J", 3) + ("" if r["ok"] else " (did not divide)"))

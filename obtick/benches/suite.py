@@ -189,3 +189,28 @@ def receiver(spec, corner, freqs, progress=print, rel=0.05) -> dict:
             "bias_ok": b.ok, "bias_summary": b.summary(), "stated": {k: p[k] for k in p},
             "rows": rows, "rel": rel, "stated_points": [[f, a, ok] for (f, a), ok in zip(F.receiver_points(spec), pts)],
             "ok": b.ok and all(pts), "seconds": round(time.time() - t0, 1)}
+
+
+CHAIN_WORD = 31                    # every cell swallows: the longest logic path of the chain
+CHAIN_BRACKET = (0.3e9, 6e9)
+
+
+def chain_fmax(spec, corner, progress=print, word=CHAIN_WORD) -> dict:
+    """fclk,max of a CHAIN['cells']-cell chain of `spec` (the 2/3 cell) at a fixed word, beside
+    the same chain of kit_dm23 (kit flops and gates, kitchain.py), same bench."""
+    from . import kitchain
+    c = corners.get(corner)
+    n = celldata.CHAIN["cells"]
+    settle, ev = word + 4, 2 * word + 6
+    out = {"word": word, "cells": n, "periods": settle + ev, "settle": settle, **conditions(corner)}
+    for tag, st in (("cell", dut.stage(spec)), ("kit", kitchain.stage())):
+        stages = F.chain_stages(st, n, word)
+        w = _work(spec, f"chain{n}_w{word}_{tag}", corner)
+        t0 = time.time()
+        f = fmax_mod.fmax(stages, c, w, _tb(stages, w), progress=lambda m: progress(f"{spec} chain {tag} {m}"),
+                          periods=settle + ev, settle=settle, max_align=word + 1, bracket=CHAIN_BRACKET)
+        out[tag] = {"fmax": f.fmax, "ok": f.ok, "confirm": f.confirm, "sims": len(f.points) + len(f.confirm),
+                    "seconds": round(time.time() - t0, 1), "area": sum(s.info.get("area", 0) for s in stages)}
+    out["ok"] = out["cell"]["ok"] and out["kit"]["ok"]
+    out["ratio"] = out["cell"]["fmax"] / out["kit"]["fmax"]
+    return out
