@@ -150,10 +150,17 @@ def _report(a):
     ref = next((s for s in pl if s in kitref.KIT_ROLES), None)
     cache_path, cache = _ref_cache(ref) if ref else (None, {})
     data = {"cell": a.cell, "kind": kind, "ref": ref, "corners": {c: {} for c in cs}}
+    old = json.loads((DATA / f"{a.cell}.json").read_text()) if a.resume and (DATA / f"{a.cell}.json").exists() \
+        else {"corners": {}}
     for c in cs:
         for spec, whats in pl.items():
             d = data["corners"][c].setdefault(spec, {})
             for w in whats:
+                prev = old["corners"].get(c, {}).get(spec, {}).get(w)
+                if prev and "error" not in prev:
+                    d[w] = prev
+                    print(f"== {c}: {spec} {w}: kept from reports/data/{a.cell}.json")
+                    continue
                 if spec == ref and a.reuse_ref and w in cache.get(c, {}):
                     d[w] = cache[c][w]
                     print(f"== {c}: {spec} {w}: reused from {cache_path.name}")
@@ -231,6 +238,8 @@ def add(sub):
     p.add_argument("--jobs", type=int, default=0)
     p.add_argument("--no-sens", action="store_true", help="leave out the input-sensitivity runs")
     p.add_argument("--render", action="store_true", help="only rewrite the Markdown from reports/data/CELL.json")
+    p.add_argument("--resume", action="store_true",
+                   help="keep the measurements reports/data/CELL.json already holds (without errors)")
     p.add_argument("--reuse-ref", action="store_true",
                    help="take kit-reference figures from reports/data/ref_<kit cell>.json where present")
     p.set_defaults(func=_jobs(_report))

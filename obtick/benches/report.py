@@ -246,8 +246,8 @@ def divider_report(cell: str, data: dict) -> str:
     L.append(f"Static: {stimulus.STATIC_PLAN} (cycles at {stimulus.STATIC_PERIOD * 1e6:g} us, stalls of "
              f"{stimulus.STATIC_STALL * 1e6:g} us); the output must stay within 10 % of a rail through each stall "
              f"and the criterion hold over the whole run; leakage = cell supply power in the last us of each stall.")
-    if any("minclk" in D[c].get(cell, {}) for c in cs):
-        m = next(D[c][cell]["minclk"] for c in cs if "minclk" in D[c].get(cell, {}))
+    m = next((D[c][cell]["minclk"] for c in cs if "periods" in D[c].get(cell, {}).get("minclk", {})), None)
+    if m:
         L.append(f"Minimum clock: {m['periods']} clock periods through the kit buffer, pass criterion as above; "
                  f"lowest clock by bisection in log frequency between {si(m['fail_freq'], 'Hz')} and the stated "
                  f"minimum to a factor {m['ratio']:g}.")

@@ -108,7 +108,7 @@ def function(spec, corner, progress=print) -> dict:
             "controls": {p: [lv, ch] for p, (lv, ch) in plan["controls"].items()}}
 
 
-def min_clock(spec, corner, progress=print, ratio=1.25) -> dict:
+def minclk(spec, corner, progress=print, ratio=1.25) -> dict:
     """A dynamic cell: pass at the stated minimum clock, fail at MIN_CLOCK_FAIL, and the lowest
     clock that divides, by bisection in log frequency between the two to a factor `ratio`."""
     c = corners.get(corner)
