@@ -131,14 +131,13 @@ MIN_CLOCK_SHOW_FAIL = ("obt_tspc2", "obt_tspc2r")
 MIN_CLOCK_PERIODS = 20
 MIN_CLOCK_SETTLE = 4
 
-# the Vaucher chain test: `cells` cells of the 2/3 cell stepping through programming words
-# (one run per group; each word gets a whole cycle after the previous one's), clocked at
-# FUNCTION_FREQ (a logic check: the chain's fclk,max is a measurement).  Every word at typ;
-# at slow the two ends, every P bit 0 and 1 (the logic is the same, and the typ groups cost
-# ~100 s of CPU each on the extracted netlists).
+# the Vaucher chain test: `cells` cells of the 2/3 cell stepping through programming words,
+# one run per group, each word switched mid-cycle so that the next output cycle is the new
+# word's (function.chain_schedule), clocked at FUNCTION_FREQ (a logic check: the chain's
+# fclk,max is a measurement).  Every word at typ; at slow the two ends, every P bit 0 and 1
+# (the logic is the same; the typ groups are 174 and 246 clock periods of 4 extracted cells).
 CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": FUNCTION_FREQ,
-         "groups": {"typ": [(16, 17, 18, 19), (20, 21, 22, 23), (24, 25, 26, 27), (28, 29, 30, 31)],
-                    "slow": [(16, 31)]}}
+         "groups": {"typ": [tuple(range(16, 24)), tuple(range(24, 32))], "slow": [(16, 31)]}}
 
 # buffers: extra load on X beside the kit inv_4 input (F) and the balance limits, as
 # |rise - fall| / mean for the 50 % delay and the 20-80 % output slew

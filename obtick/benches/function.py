@@ -151,57 +151,92 @@ def chain_stages(st: dut.Stage, n, word=None) -> list:
     return out
 
 
-def chain_segments(words):
-    """Clock periods of each programming word in a run: the previous word's cycle may still
-    finish after the change, then a whole cycle of the new word must follow (+2 periods)."""
-    out, prev = [], 0
-    for r in words:
-        out.append(max(prev, r) + r + 2)
-        prev = r
-    return out
+def chain_waves(sched, n, period):
+    """P bit waveforms (ctl_p<k>) of a schedule [(k, word)]: the first word from t = 0, each
+    next one from k clock periods after the first rising edge."""
+    bits = [chain_bits(w, n) for _, w in sched]
+    return {f"ctl_p{j}": stimulus.pattern(period, bits[0][j], [(k, b[j]) for (k, _), b in
+                                                                  list(zip(sched, bits))[1:]])
+            for j in range(n)}
 
 
-def chain_waves(words, n, period, timing=None):
-    """P bit waveforms (ctl_p<k>) for the words, each changing between two clock edges, at
-    the segment starts of the words `timing` (default `words`)."""
-    seg = chain_segments(timing or words)
-    bits = [chain_bits(r, n) for r in words]
-    starts = [celldata.FUNCTION_SETTLE + sum(seg[:i]) for i in range(len(words))]
-    waves = {}
-    for k in range(n):
-        ch = [(s - 0.25, bits[i][k]) for i, s in enumerate(starts) if i]
-        waves[f"ctl_p{k}"] = stimulus.pattern(period, bits[0][k], ch)
-    return waves, starts
+def _model(tb, work, sched, n, T, periods, e):
+    """The Verilog chain's output sampled at the end of each clock period (ideal edges), with
+    the model started e periods ahead (run.prepulses) and P following `sched`."""
+    edges = [x for k in range(periods + 1) for x in ((stimulus.FIRST_EDGE + k * T, 1),
+                                                     (stimulus.FIRST_EDGE + (k + 0.5) * T, 0))]
+    samples = [stimulus.FIRST_EDGE + (k + 1) * T - T / 100 for k in range(periods)]
+    ctl = {node: w.levels() for node, w in chain_waves(sched, n, T).items()}
+    pre = run.prepulses(e, stimulus.FIRST_EDGE) if e else []
+    return icarus.run(tb, work, pre + edges, samples, reset=stimulus.RESET_RELEASE, controls=ctl)
+
+
+def chain_schedule(words, tb, work, n, T, e):
+    """When to switch the words, from the Verilog chain started e periods ahead: each word is
+    set half a clock period after the clock period in which the output fell (mid-cycle: the 2/3
+    cells sample P at the end of a cycle), and its cycle is the one that ends at the next output
+    rise (if the model shows that cycle mixed, the next whole one).  Returns the schedule
+    [(k, word)], the checked cycles [(word, k_rise_a, k_rise_b)] in clock periods, and the
+    length of the run in clock periods."""
+    sched, checks = [(0, words[0])], []
+    for i, w in enumerate(words):
+        k0 = sched[-1][0]
+        horizon = int(k0) + 3 * max(words) + 8
+        s = _model(tb, work, sched, n, T, horizon, e)
+        rises = [k for k in range(1, horizon) if s[k - 1] == "0" and s[k] == "1"]
+        falls = [k for k in range(1, horizon) if s[k - 1] == "1" and s[k] == "0"]
+        if i == 0:
+            ra = next(k for k in rises if k >= celldata.FUNCTION_SETTLE)
+        else:
+            ra = max(k for k in rises if k < k0)
+        rb = next(k for k in rises if k > ra)
+        if rb - ra != w:                      # the cycle around the change was mixed: take the next
+            ra, rb = rb, next(k for k in rises if k > rb)
+        if rb - ra != w:
+            raise RuntimeError(f"the Verilog chain does not divide by {w} after the change at period {k0}")
+        checks.append((w, ra, rb))
+        if i + 1 < len(words):
+            sched.append((next(k for k in falls if k > rb) + 0.5, words[i + 1]))
+    return sched, checks, checks[-1][2] + 2
 
 
 def chain(words, corner, work, st=None, model_words=None, result=None) -> Outcome:
-    """The chain stepping through programming words `words` (one run), compared with the
-    Verilog chain stepping through `model_words` (default the same; others are the negative
-    control, which may reuse the spice `result` of the run)."""
+    """The chain stepping through programming words `words` in one run, P switched mid-cycle
+    (chain_schedule), compared with the Verilog chain stepping through `model_words` at the same
+    times (default the same words; others are the negative control, which may reuse the spice
+    `result` of the run).  Each word's cycle must last exactly `word` input clocks."""
     t0 = time.time()
     c = corners.get(corner)
     cell, n, f = celldata.CHAIN["cell"], celldata.CHAIN["cells"], celldata.CHAIN["freq"]
     stages = chain_stages(st or stage(cell), n)
     T = 1 / f
-    waves, starts = chain_waves(words, n, T)
-    seg = chain_segments(words)
-    clock = stimulus.pulses(f, celldata.FUNCTION_SETTLE + sum(seg) + 1)
+    tb = icarus.compile_tb(stages, work / "icarus_tb")
     t_eval = stimulus.FIRST_EDGE + (celldata.FUNCTION_SETTLE - 0.25) * T
-    if result is None:
-        result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
-                                        T / 200, T / 10, controls=waves, options=LOGIC), work)
-    mw = chain_waves(model_words or words, n, T, timing=words)[0]
-    r = run.finish(result, stages, c, clock, t_eval, icarus.compile_tb(stages, work / "icarus_tb"),
-                   controls=mw, max_align=max(words) + 1)
+    e = getattr(result, "align", 0)
+    for attempt in range(2):
+        # the schedule assumes the cell powers up e periods ahead of the model; a second run
+        # follows the alignment the first one found (ngspice is deterministic)
+        sched, checks, periods = chain_schedule(words, tb, work / "schedule", n, T, e)
+        clock = stimulus.pulses(f, periods)
+        if result is None or getattr(result, "align", None) != e:
+            result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
+                                            T / 200, T / 10, controls=chain_waves(sched, n, T),
+                                            options=LOGIC), work)
+        mw = chain_waves([(k, w) for (k, _), w in zip(sched, model_words or words)], n, T)
+        r = run.finish(result, stages, c, clock, t_eval, tb, controls=mw, max_align=max(words) + 1)
+        result.align = e
+        if model_words or not r.verdict.ok or r.verdict.shift == e:
+            break
+        e, result = r.verdict.shift, None
     rises = criterion.crossings(r.t, r.q, c.vdd / 2, +1)
     extra, per = [], {}
-    for i, w in enumerate(words):
-        a = stimulus.FIRST_EDGE + starts[i] * T
-        x = rises[(rises > a) & (rises < a + seg[i] * T)]
-        per[w] = round(float((x[-1] - x[-2]) / T), 2) if len(x) >= 2 else None
+    for w, ra, rb in checks:
+        at = lambda k: next((x for x in rises if x >= stimulus.FIRST_EDGE + k * T), None)
+        xa, xb = at(ra), at(rb)
+        per[w] = round(float((xb - xa) / T), 2) if xa is not None and xb is not None else None
         if per[w] is None or abs(per[w] - w) > 0.1:
-            extra.append(f"word {w}: last output period in its segment {per[w]} input clocks")
-    out = _outcome(r.verdict, extra, {"periods": per}, t0)
+            extra.append(f"word {w}: output cycle {per[w]} input clocks")
+    out = _outcome(r.verdict, extra, {"periods": per, "clocks": periods, "align": r.verdict.shift}, t0)
     out.result = result
     return out
 

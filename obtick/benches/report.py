@@ -216,7 +216,9 @@ def divider_report(cell: str, data: dict) -> str:
     row("CLK 10-90 % rise at fclk,max", "fmax", lambda r: si(r["clk_rise"], "s", 3))
     row("energy per cycle at 1 GHz", "energy",
         lambda r: si(r["energy"], "J", 3) + ("" if r["ok"] else " (did not divide)"))
-    row("leakage (mean of 4 stalls, clock stopped)", "static", lambda r: si(r["leakage"], "W", 3))
+    row("leakage (mean of 4 stalls, clock stopped)" + (" - for this dynamic cell: supply power once its "
+                                                      "floating nodes have decayed (short-circuit current)" if dyn else ""),
+        "static", lambda r: si(r["leakage"], "W", 3))
     row("leakage range over the stalls", "static",
         lambda r: f"{si(r['leakage_min'], 'W', 2)} - {si(r['leakage_max'], 'W', 2)}")
     row("clock threshold V_M (DC)", "selfosc", lambda r: f"{r['vm'] * 1e3:.2f} mV")

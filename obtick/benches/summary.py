@@ -43,8 +43,9 @@ def divider_row(cell, d):
     lk = (_get(d, "slow", cell, "static", "leakage"), _get(d, "slow", ref, "static", "leakage"))
     tg = R.targets(cell, d)
     tgt = "; ".join(f"{w} {m} ({R.verdict(ok)})" for w, m, _, ok in tg) or "none stated"
+    leak = _x(*lk, "W") + (" (clock stopped: decayed dynamic nodes draw short-circuit current)" if dyn else "")
     return [cell, "divider", _area(d), fn, st,
-            _x(*f["typ"], "Hz", 4), _x(*f["slow"], "Hz", 4), _x(*e, "J"), _x(*lk, "W"), "-", "-", tgt]
+            _x(*f["typ"], "Hz", 4), _x(*f["slow"], "Hz", 4), _x(*e, "J"), leak, "-", "-", tgt]
 
 
 def buffer_row(cell, d):
@@ -126,6 +127,7 @@ def summary(data_dir) -> str:
         L.append(f"Pending (schematic and model written, layout not delivered by the router yet; their "
                  f"function is checked on the CDL in stage 06): {', '.join(pend)}.")
     L += ["", f"Targets (issue 4, slow corner, beside the kit toggle flop): "
-          + "; ".join(f"{fam}_*: " + ", ".join(f"{k} {v}" for k, v in t.items()) for fam, t in R.TARGETS.items())
+          + "; ".join(f"{fam}_*: " + ", ".join(f"{k} {R.si(v, 'Hz') if k == 'fmin_slow' else f'{v}x'}"
+                                                for k, v in t.items()) for fam, t in R.TARGETS.items())
           + f"; the _2/_4 drives keep fclk,max into {'/'.join(f'{n}x' for n in R.DRIVE_LOADS.values())} load.", ""]
     return "\n".join(L)
