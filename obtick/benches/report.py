@@ -175,13 +175,17 @@ def divider_report(cell: str, data: dict) -> str:
     head = "| | " + " | ".join(f"{c}: {cell} | {c}: {REF} (toggle)" for c in cs) + " |"
     L += [head, "|---" * (1 + 2 * len(cs)) + "|"]
 
-    def row(name, what, f, only=None):
+    def row(name, what, f, only=None, absent=None):
+        """absent: text in the cell's columns when the cell has no such measurement."""
         vals = []
         for c in cs:
             for spec in (cell, REF):
                 r = D[c].get(spec, {}).get(what)
                 if r and "error" in r:
                     vals.append(f"ERROR ({r['error'][:80]})")
+                    continue
+                if not r and spec == cell and absent:
+                    vals.append(absent)
                     continue
                 vals.append(f(r) if r and (only is None or spec == only) else "-")
         if any(v != "-" for v in vals):
@@ -221,13 +225,12 @@ def divider_report(cell: str, data: dict) -> str:
         "static", lambda r: si(r["leakage"], "W", 3))
     row("leakage range over the stalls", "static",
         lambda r: f"{si(r['leakage_min'], 'W', 2)} - {si(r['leakage_max'], 'W', 2)}")
-    row("clock threshold V_M (DC)", "selfosc", lambda r: f"{r['vm'] * 1e3:.2f} mV")
+    na = "not applicable (TSPC: no static latch pair to hold at a threshold)" if dyn else None
+    row("clock threshold V_M (DC)", "selfosc", lambda r: f"{r['vm'] * 1e3:.2f} mV", absent=na and "-")
     row("self-oscillation", "selfosc",
         lambda r: (f"{si(r['freq_min'], 'Hz', 3)} - {si(r['freq_max'], 'Hz', 3)} in "
-                   f"{r['window'][0] * 1e3:.2f}-{r['window'][1] * 1e3:.2f} mV" if r["found"] else "none found"))
-    if dyn:
-        L.append(f"| self-oscillation | not applicable: a TSPC divider has no static latch pair to hold at "
-                 f"its threshold |" + " - |" * (2 * len(cs) - 2))
+                   f"{r['window'][0] * 1e3:.2f}-{r['window'][1] * 1e3:.2f} mV" if r["found"] else "none found"),
+        absent=na)
     L.append("")
     tg = targets(cell, data)
     if tg:
