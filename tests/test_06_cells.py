@@ -208,7 +208,8 @@ def test_dm23_chain_gives_every_word(res, corner, words):
     r = get(res, ("chain", corner, words))
     o = r[0] if isinstance(r, tuple) else r
     assert o.ok, f"chain of {celldata.CHAIN['cells']} {celldata.CHAIN['cell']} at {corner}: {o.summary()}"
-    assert o.figures["periods"] == {w: float(w) for w in words}
+    per = o.figures["periods"]
+    assert sorted(per) == sorted(words) and all(abs(per[w] - w) <= 0.1 for w in words), per
 
 
 def test_chain_words_cover_every_ratio_at_typ():

@@ -149,7 +149,8 @@ def square(t, q, vdd, period, t0, t1, jitter=0.1) -> list:
         out.append(f"{len(up)} rising output crossings in {n:.1f} input periods")
     sp = np.diff(up) / period
     if np.any(np.abs(sp - 1) > jitter):
-        out.append(f"output periods {np.round(sp.min(), 2)}..{np.round(sp.max(), 2)} input periods")
+        out.append(f"output periods {np.round(sp.min(), 3)}..{np.round(sp.max(), 3)} x the expected "
+                   f"{period * 1e9:.4g} ns")
     cr = crossings(tt, qq, vdd / 2)
     hi = lo = 0
     for a, b in zip(cr[:-1], cr[1:]):

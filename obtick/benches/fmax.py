@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 
 from .. import spice
 from . import celldata, run, stimulus
+from . import criterion
 from .criterion import crossings
 
 TOL = 0.005
@@ -45,7 +46,7 @@ def _deck(stages, corner, f, work, loads=1, periods=PERIODS):
 
 
 def _points(stages, corner, freqs, work, tb, jobs, progress, label, loads=1, periods=PERIODS,
-            settle=SETTLE, max_align=None):
+            settle=SETTLE, max_align=None, judge=None):
     jl, clocks = [], []
     for f in freqs:
         d, c = _deck(stages, corner, f, work / f"f{f / 1e6:.3f}M", loads, periods)
@@ -54,8 +55,16 @@ def _points(stages, corner, freqs, work, tb, jobs, progress, label, loads=1, per
     res = spice.run_many(jl, jobs)
     out = []
     for f, r, c in zip(freqs, res, clocks):
-        rr = run.finish(r, stages, corner, c, stimulus.FIRST_EDGE + (settle - 0.25) / f, tb,
-                        **({} if max_align is None else {"max_align": max_align}))
+        t_eval = stimulus.FIRST_EDGE + (settle - 0.25) / f
+        if judge:
+            d = r.data
+            t, q = d["time"], run._vec(d, "v(qout)")
+            probs = judge(t, q, f, t_eval, c.stop)
+            rr = run.Run(t, run._vec(d, "v(clk)"), q, -run._vec(d, "i(vddd)"),
+                         criterion.Verdict(not probs, probs), None, r.work, r.seconds)
+        else:
+            rr = run.finish(r, stages, corner, c, t_eval, tb,
+                            **({} if max_align is None else {"max_align": max_align}))
         out.append((f, rr.verdict.ok, rr))
         progress(f"  {label}: {f / 1e9:.4f} GHz {'divides' if rr.verdict.ok else 'fails'}")
     return out
@@ -71,17 +80,43 @@ def rise_time(r, vdd):
 
 
 def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1, periods=PERIODS, settle=SETTLE,
-         max_align=None, bracket=None) -> Fmax:
+         max_align=None, bracket=None, judge=None, scan=None) -> Fmax:
     """loads: the output drives this many kit LOAD inputs (1 everywhere but the drive check);
     periods / settle / max_align: longer runs and a wider power-up alignment for a chain whose
-    output period is many clock periods; bracket: overrides celldata's."""
+    output period is many clock periods; bracket: overrides celldata's; judge(t, q, f, t0, t1)
+    -> failure strings replaces the model comparison (a ripple chain whose output latency spans
+    clock periods: see benches/suite.chain_fmax); scan: a step factor (e.g. 1.1): instead of
+    re-checking the bracket, climb from bracket[0] by that factor (`jobs` points at a time) to
+    the first failing clock, so fclk,max is the highest clock below which every scanned point
+    divides (for a circuit with a failing band below a passing one)."""
     jobs = jobs or spice.default_jobs()
     lo, hi = br = bracket or celldata.bracket(stages[0].cell, corner.name)   # the first cell sees the clock
     pts = []
+    if scan:
+        f = lo
+        while True:
+            freqs = [f * scan ** k for k in range(jobs)]
+            progress(f"{corner.name}: scanning up from {f / 1e9:.3f} GHz")
+            res = _points(stages, corner, freqs, work, tb, jobs, progress, "scan", loads, periods, settle,
+                          max_align, judge)
+            pts += [(x, ok) for x, ok, _ in res]
+            bad = [x for x, ok, _ in res if not ok]
+            if bad:
+                hi = min(bad)
+                passing = [x for x, ok in pts if ok and x < hi]
+                if not passing:
+                    raise FmaxError(f"{stages[-1].cell} fails at the lowest scanned clock {hi / 1e9:.3f} GHz")
+                lo = max(passing)
+                break
+            f = freqs[-1] * scan
+            if f > br[1]:
+                raise FmaxError(f"{stages[-1].cell} still divides at {freqs[-1] / 1e9:.3f} GHz (scan limit)")
     for w in range(MAX_WIDEN + 1):
+        if scan:
+            break                      # the scan found the bracket
         progress(f"{corner.name}: re-checking bracket {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz")
         (fl, okl, _), (fh, okh, _) = _points(stages, corner, [lo, hi], work, tb, jobs, progress, "bracket",
-                                             loads, periods, settle, max_align)
+                                             loads, periods, settle, max_align, judge)
         pts += [(fl, okl), (fh, okh)]
         if okl and not okh:
             break
@@ -97,7 +132,7 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1, periods=P
         progress(f"{corner.name}: bracket {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz, "
                  f"~{left * n} simulations left after these {n}")
         res = _points(stages, corner, freqs, work, tb, jobs, progress, "bisect",
-                      loads, periods, settle, max_align)
+                      loads, periods, settle, max_align, judge)
         pts += [(f, ok) for f, ok, _ in res]
         passing = [f for f, ok, _ in res if ok]
         failing = [f for f, ok, _ in res if not ok]
@@ -109,7 +144,7 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1, periods=P
     f0 = lo
     progress(f"{corner.name}: confirming {f0 / 1e9:.4f} GHz and points below")
     conf = _points(stages, corner, [f0 * c for c in CONFIRM], work, tb, jobs, progress, "confirm",
-                   loads, periods, settle, max_align)
+                   loads, periods, settle, max_align, judge)
     rt = rise_time(conf[0][2], corner.vdd)
     result = Fmax(f0, 1 / (2 * f0), br, pts, [(f, ok) for f, ok, _ in conf], rt)
     result.ok = all(ok for _, ok, _ in conf)

@@ -212,22 +212,30 @@ def chain(words, corner, work, st=None, model_words=None, result=None) -> Outcom
     T = 1 / f
     tb = icarus.compile_tb(stages, work / "icarus_tb")
     t_eval = stimulus.FIRST_EDGE + (celldata.FUNCTION_SETTLE - 0.25) * T
-    e = getattr(result, "align", 0)
-    for attempt in range(2):
-        # the schedule assumes the cell powers up e periods ahead of the model; a second run
-        # follows the alignment the first one found (ngspice is deterministic)
-        sched, checks, periods = chain_schedule(words, tb, work / "schedule", n, T, e)
-        clock = stimulus.pulses(f, periods)
-        if result is None or getattr(result, "align", None) != e:
-            result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
-                                            T / 200, T / 10, controls=chain_waves(sched, n, T),
-                                            options=LOGIC), work)
-        mw = chain_waves([(k, w) for (k, _), w in zip(sched, model_words or words)], n, T)
-        r = run.finish(result, stages, c, clock, t_eval, tb, controls=mw, max_align=max(words) + 1)
+    if result is None:
+        # the schedule depends on the state the cells power up in: a short run of the first
+        # word alone (the same circuit up to the first change: ngspice is deterministic) finds
+        # how many periods ahead of the model they start
+        w0 = words[0]
+        pre = stimulus.pulses(f, celldata.FUNCTION_SETTLE + 2 * w0 + 4)
+        res0 = spice.run(run.deck_for(stages, c, pre, work / "powerup", f"{n}-cell chain, word {w0}",
+                                      T / 200, T / 10, controls=chain_waves([(0, w0)], n, T),
+                                      options=LOGIC), work / "powerup")
+        r0 = run.finish(res0, stages, c, pre, t_eval, tb, controls=chain_waves([(0, w0)], n, T),
+                        max_align=w0 + 1)
+        if not r0.verdict.ok:
+            return _outcome(r0.verdict, [f"word {w0} alone does not match the model"], {}, t0)
+        e = r0.verdict.shift
+    else:
+        e = result.align
+    sched, checks, periods = chain_schedule(words, tb, work / "schedule", n, T, e)
+    clock = stimulus.pulses(f, periods)
+    if result is None:
+        result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
+                                        T / 200, T / 10, controls=chain_waves(sched, n, T), options=LOGIC), work)
         result.align = e
-        if model_words or not r.verdict.ok or r.verdict.shift == e:
-            break
-        e, result = r.verdict.shift, None
+    mw = chain_waves([(k, w) for (k, _), w in zip(sched, model_words or words)], n, T)
+    r = run.finish(result, stages, c, clock, t_eval, tb, controls=mw, max_align=max(words) + 1)
     rises = criterion.crossings(r.t, r.q, c.vdd / 2, +1)
     extra, per = [], {}
     for w, ra, rb in checks:

@@ -9,8 +9,8 @@ import time
 import concurrent.futures as cf
 
 from .. import corners, icarus, kitref, spice
-from . import celldata, dut, fmax as fmax_mod, function as F, run, selfosc as so_mod, sens as sens_mod, \
-    static as static_mod, stimulus
+from . import celldata, criterion, dut, fmax as fmax_mod, function as F, run, selfosc as so_mod, \
+    sens as sens_mod, static as static_mod, stimulus
 
 ENERGY_FREQ = 1e9
 ENERGY_PERIODS = 24
@@ -192,23 +192,36 @@ def receiver(spec, corner, freqs, progress=print, rel=0.05) -> dict:
 
 
 CHAIN_WORD = 31                    # every cell swallows: the longest logic path of the chain
-CHAIN_BRACKET = (0.3e9, 6e9)
+CHAIN_BRACKET = (0.3e9, 6e9)       # scan start and limit
+CHAIN_SCAN = 1.1                   # the kit chain has a failing band below a passing one (typ:
+                                   # divides by 30 at 1.38 GHz, by 31 at 1.65-1.84 GHz), so the
+                                   # chain's clock is found climbing from below
 
 
 def chain_fmax(spec, corner, progress=print, word=CHAIN_WORD) -> dict:
     """fclk,max of a CHAIN['cells']-cell chain of `spec` (the 2/3 cell) at a fixed word, beside
-    the same chain of kit_dm23 (kit flops and gates, kitchain.py), same bench."""
+    the same chain of kit_dm23 (kit flops and gates, kitchain.py), same bench: the highest clock
+    below which every point of a 10 % scan from 300 MHz divides, refined by bisection.  Pass: after
+    settling, every output period is `word` clock periods (within 0.1) and every output half
+    is full swing (criterion.square).  The output of a ripple chain comes several gate delays
+    after the clock edge that causes it, often more than a clock period at these rates, so the
+    per-period sampling of the divider criterion would read transitions mid-way (the logic
+    against the model is checked at the function clock by stage 06)."""
     from . import kitchain
     c = corners.get(corner)
     n = celldata.CHAIN["cells"]
     settle, ev = word + 4, 2 * word + 6
-    out = {"word": word, "cells": n, "periods": settle + ev, "settle": settle, **conditions(corner)}
+    out = {"word": word, "cells": n, "periods": settle + ev, "settle": settle, **conditions(corner),
+           "criterion": "every output period = word clock periods (+-0.1), full swing"}
     for tag, st in (("cell", dut.stage(spec)), ("kit", kitchain.stage())):
         stages = F.chain_stages(st, n, word)
         w = _work(spec, f"chain{n}_w{word}_{tag}", corner)
         t0 = time.time()
         f = fmax_mod.fmax(stages, c, w, _tb(stages, w), progress=lambda m: progress(f"{spec} chain {tag} {m}"),
-                          periods=settle + ev, settle=settle, max_align=word + 1, bracket=CHAIN_BRACKET)
+                          periods=settle + ev, settle=settle, max_align=word + 1, bracket=CHAIN_BRACKET,
+                          scan=CHAIN_SCAN,
+                          judge=lambda t, q, fr, t0, t1: criterion.square(t, q, c.vdd, word / fr, t0, t1,
+                                                                          jitter=0.1 / word))
         out[tag] = {"fmax": f.fmax, "ok": f.ok, "confirm": f.confirm, "sims": len(f.points) + len(f.confirm),
                     "seconds": round(time.time() - t0, 1), "area": sum(s.info.get("area", 0) for s in stages)}
     out["ok"] = out["cell"]["ok"] and out["kit"]["ok"]
