@@ -24,7 +24,7 @@ import numpy as np
 import pytest
 
 from obtick import cells, kit, spice
-from obtick.benches import celldata, criterion, dut, function as F, netdamage, netgraph
+from obtick.benches import celldata, criterion, dut, function as F, keeper, netdamage, netgraph
 from obtick.views import verilog
 
 CORNERS = ("typ", "slow")
@@ -85,6 +85,8 @@ def _tasks():
     # negative controls
     for n, pin in CONTROLLED:
         t[("stuck", n, pin)] = lambda n=n, pin=pin: _stuck(n, pin)
+    for n in STATIC[:1]:
+        t[("no_keeper", n)] = lambda n=n: _no_keeper(n)
     for n in BUFFERS:
         t[("fewer_pmos", n)] = lambda n=n: _fewer_pmos(n)
     for n in RECEIVERS:
@@ -102,6 +104,17 @@ def _stuck(n, pin):
     out = W / n / "stuck" / f"{n}_{pin}_stuck.spice"
     netdamage.tie_pin(st.netlist, n, pin, "VDD" if start else "VSS", out)
     return F.divider(n, NEG, out.parent / pin, st=dut.with_netlist(st, out))
+
+
+def _no_keeper(n):
+    """Every clocked-inverter keeper removed (benches/keeper.py): at slow (125 C) the latch nodes
+    leak away within a 100 us stall, with the stage-06 step sizes too."""
+    st = F.stage(n)
+    out = W / n / "no_keeper" / f"{n}_no_keeper.spice"
+    removed = keeper.remove_keepers(st.netlist, n, out)
+    o = F.static(n, "slow", out.parent, st=dut.with_netlist(st, out))
+    o.figures["removed"] = len(removed)
+    return o
 
 
 def _fewer_pmos(n):
@@ -246,6 +259,13 @@ def test_receiver_bias_point(res, name, corner):
 def test_stuck_control_pin_is_caught(res, name, pin):
     o = get(res, ("stuck", name, pin))
     assert not o.ok, f"{name} with {pin} stuck passed the function check"
+
+
+@pytest.mark.parametrize("name", STATIC[:1])
+def test_static_test_catches_missing_keepers(res, name):
+    o = get(res, ("no_keeper", name))
+    assert o.figures["removed"] >= 2
+    assert not o.ok and any("stall" in p for p in o.problems), o.summary()
 
 
 def test_chain_against_wrong_words_is_caught(res):

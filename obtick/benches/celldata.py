@@ -121,6 +121,10 @@ FUNCTION_SETTLE = 2          # clock periods not evaluated
 ACTIVE_LOW_RESET = ("RESET_B",)     # Q must be low while this pin is low
 RESET_SETTLE = 0.3           # clock periods from asserting the reset to Q checked low
 
+# the static test as a logic check: largest time step through the 100 us stalls (the
+# measurement keeps static.TMAX = 50 ns for its leakage figures)
+STATIC_TMAX = 1e-6
+
 # dynamic cells (params['fmin_hz']): a run at the stated minimum clock must divide, and for
 # the families in MIN_CLOCK_SHOW_FAIL (the TSPC dividers, where issue 4 asks for it) one far
 # below it must not (leakage at the floating nodes); MIN_CLOCK_PERIODS clock periods each.

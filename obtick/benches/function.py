@@ -119,7 +119,8 @@ def min_clock(name, corner, work, freq, st=None, tb=None) -> Outcome:
 
 def static(name, corner, work, st=None) -> Outcome:
     t0 = time.time()
-    s = static_mod.static([st or stage(name)], corners.get(corner), work)
+    s = static_mod.static([st or stage(name)], corners.get(corner), work, tmax=celldata.STATIC_TMAX,
+                          options=LOGIC)
     leak = [w for _, w in s.leakage]
     return Outcome(s.ok, s.hold_failures + s.verdict.reasons,
                    {"leakage": sum(leak) / len(leak)}, time.time() - t0)

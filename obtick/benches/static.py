@@ -29,11 +29,14 @@ class Static:
         return "FAIL: " + "; ".join((self.hold_failures + self.verdict.reasons)[:3])
 
 
-def static(stages, corner, work, clock=None) -> Static:
+def static(stages, corner, work, clock=None, tmax=TMAX, options=None) -> Static:
+    """tmax / options: the logic check of stage 06 runs with larger steps through the stalls and
+    the logic options (function.py); the measurement keeps TMAX and the measurement options."""
     clock = clock or stimulus.static()
     T = stimulus.STATIC_PERIOD
     r = run.tran(stages, corner, clock, work, f"static {'+'.join(s.cell for s in stages)}",
-                 t_eval=stimulus.FIRST_EDGE + SETTLE_PERIODS * T - T / 4, tstep=T / 1000, tmax=TMAX)
+                 t_eval=stimulus.FIRST_EDGE + SETTLE_PERIODS * T - T / 4, tstep=T / 1000, tmax=tmax,
+                 **({"options": options} if options else {}))
     holds = criterion.hold(r.t, r.q, corner.vdd, clock.stalls)
     leak = []
     for t0, t1, lvl in clock.stalls:
