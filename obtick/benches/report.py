@@ -171,7 +171,11 @@ def divider_report(cell: str, data: dict) -> str:
     """data['corners'][corner][spec][what] -> dict from suite.  Two columns per corner."""
     cs = list(data["corners"])
     D = data["corners"]
-    L = _header(cell, data, "measured beside the kit toggle flop") + [conditions_text(), "", CRITERION, ""]
+    tied = {p: r for p, r in celldata.roles(cell).items() if r in ("vdd", "vss", "rst_b")}
+    tie = ("  Other inputs in the static, fclk,max, energy and self-oscillation benches: " +
+           ", ".join(f"{p} = {'VDD' if r == 'vdd' else 'VSS' if r == 'vss' else 'low for the first ns, then high'}"
+                     for p, r in tied.items()) + "." if tied else "")
+    L = _header(cell, data, "measured beside the kit toggle flop") + [conditions_text() + tie, "", CRITERION, ""]
     head = "| | " + " | ".join(f"{c}: {cell} | {c}: {REF} (toggle)" for c in cs) + " |"
     L += [head, "|---" * (1 + 2 * len(cs)) + "|"]
 
@@ -196,8 +200,9 @@ def divider_report(cell: str, data: dict) -> str:
     row(f"function check (stage 06 bench, controls: {ctl}, {si(celldata.FUNCTION_FREQ, 'Hz')})", "function",
         lambda r: r["summary"], only=cell)
     row("static test (1 MHz, 100 us stalls high and low)", "static",
-        lambda r: ("pass" if r["ok"] else "FAIL") + (" (dynamic: not static by design)"
-                                                     if dyn and r["spec"] == cell else ""))
+        lambda r: ("pass" if r["ok"] else "FAIL") + ("" if not (dyn and r["spec"] == cell) else
+                                                     " (dynamic cell: expected)" if not r["ok"] else
+                                                     " (dynamic cell, yet it holds 100 us here)"))
     row("stated minimum clock", "minclk", lambda r: si(r["stated"], "Hz"), only=cell)
     row("divides at the stated minimum", "minclk", lambda r: "pass" if r["pass_at_stated"] else "FAIL", only=cell)
     row("divides far below it", "minclk",
@@ -346,8 +351,10 @@ def receiver_report(cell: str, data: dict) -> str:
         vals = []
         for c in cs:
             r = next((r for r in rx[c].get("rows", []) if r["freq"] == f), None)
-            vals.append("-" if not r or r["amp"] is None else f"{r['amp'] * 1e3:.1f} mV" +
-                        ("" if r.get("check_2x", True) else " (2x re-check FAILED)"))
+            floor = r and r["amp"] is not None and r["amp"] <= 1e-3 + 1e-12
+            vals.append("-" if not r or r["amp"] is None else
+                        f"<= {r['amp'] * 1e3:.1f} mV (the lowest tried)" if floor else
+                        f"{r['amp'] * 1e3:.1f} mV" + ("" if r.get("check_2x", True) else " (2x re-check FAILED)"))
         L.append(f"| minimum amplitude at {si(f, 'Hz', 3)} | " + " | ".join(vals) + " |")
     chain = data.get("chain")
     if chain:

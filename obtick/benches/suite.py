@@ -171,7 +171,7 @@ def receiver(spec, corner, freqs, progress=print, rel=0.05) -> dict:
         if not ok(hi):
             return {"freq": f, "amp": None}
         if ok(lo):
-            return {"freq": f, "amp": lo}
+            return {"freq": f, "amp": lo, "floor": True}
         while hi / lo > 1 + rel:
             mid = (lo * hi) ** 0.5
             if ok(mid):

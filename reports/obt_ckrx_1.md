@@ -15,9 +15,9 @@ Conditions: Magic RC extraction; sine from a 50 ohm source through 1 pF into A (
 | input bias (DC, no signal) | 590.6 mV | 534.4 mV |
 | threshold of the input inverter | 590.6 mV | 534.4 mV |
 | bias check (stage 06) | pass | pass |
-| minimum amplitude at 100 MHz | 1.0 mV | 1.0 mV |
-| minimum amplitude at 187 MHz | 1.0 mV | 1.0 mV |
-| minimum amplitude at 350 MHz | 1.0 mV | 2.4 mV |
+| minimum amplitude at 100 MHz | <= 1.0 mV (the lowest tried) | <= 1.0 mV (the lowest tried) |
+| minimum amplitude at 187 MHz | <= 1.0 mV (the lowest tried) | <= 1.0 mV (the lowest tried) |
+| minimum amplitude at 350 MHz | <= 1.0 mV (the lowest tried) | 2.4 mV |
 | minimum amplitude at 654 MHz | 2.7 mV | 16.1 mV |
 | minimum amplitude at 1.22 GHz | 18.1 mV | 85.5 mV |
 | minimum amplitude at 2.29 GHz | 109.7 mV | - |

@@ -6,7 +6,7 @@ divide-by-4/5 dual-modulus prescaler (TSPC flops), MODE high divides by 5; needs
 
 **DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_ckrx_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
-Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy counts the cell's own supply only (the clock pin is charged by the buffer).
+Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy counts the cell's own supply only (the clock pin is charged by the buffer).  Other inputs in the static, fclk,max, energy and self-oscillation benches: MODE = VDD.
 
 Pass criterion (every bench): after settling, the output crosses VDD/2 exactly once per clock period (in general: as often as the Verilog model changes), every output half reaches >= 0.9 VDD / <= 0.1 VDD, and the output sampled at the end of each clock period equals the cell's Verilog model run in Icarus on the same clock edges (up to the unknown power-up state), and where the model holds the output never moves more than 0.1 VDD away from its rail (no glitch).
 
@@ -14,7 +14,7 @@ Pass criterion (every bench): after settling, the output crosses VDD/2 exactly o
 |---|---|---|---|---|
 | area | 63.50 um2 | 52.62 um2 | - | - |
 | function check (stage 06 bench, controls: MODE, 250 MHz) | pass | - | pass | - |
-| static test (1 MHz, 100 us stalls high and low) | FAIL (dynamic: not static by design) | pass | FAIL (dynamic: not static by design) | pass |
+| static test (1 MHz, 100 us stalls high and low) | FAIL (dynamic cell: expected) | pass | FAIL (dynamic cell: expected) | pass |
 | stated minimum clock | 1.00 MHz | - | 1.00 MHz | - |
 | divides at the stated minimum | pass | - | pass | - |
 | divides far below it | 1.00 kHz: ngspice stops (timestep too small) | - | 1.00 kHz: ngspice stops (timestep too small) | - |
@@ -25,8 +25,7 @@ Pass criterion (every bench): after settling, the output crosses VDD/2 exactly o
 | leakage (mean of 4 stalls, clock stopped) - for this dynamic cell: supply power once its floating nodes have decayed (short-circuit current) | 3.16 uW | 595 pW | 1.21 uW | 2.94 nW |
 | leakage range over the stalls | 114 nW - 6.2 uW | 503 pW - 681 pW | 1.7 nW - 2.4 uW | 2.8 nW - 3.2 nW |
 | clock threshold V_M (DC) | - | 605.58 mV | - | 545.01 mV |
-| self-oscillation | - | 71.7 MHz - 126 MHz in 605.28-606.98 mV | - | 41.4 MHz - 68.6 MHz in 544.71-546.21 mV |
-| self-oscillation | not applicable: a TSPC divider has no static latch pair to hold at its threshold | - | - |
+| self-oscillation | not applicable (TSPC: no static latch pair to hold at a threshold) | 71.7 MHz - 126 MHz in 605.28-606.98 mV | not applicable (TSPC: no static latch pair to hold at a threshold) | 41.4 MHz - 68.6 MHz in 544.71-546.21 mV |
 
 fclk,max: bisection on the extracted netlist to 0.5 % from the bracket in obtick/benches/celldata.py (re-checked every run), 24 clock periods per point, 6 not evaluated; confirmed at 1, 0.97, 0.9, 0.75, 0.5 x fclk,max (all must pass).
 Self-oscillation scan (each corner and cell): 20 mV around V_M in 2.5 mV steps, then +-2 mV in 0.1 mV steps around the bias with most output crossings; clock ramped to the bias in 1 ns and held 200 ns; oscillation = >= 3 rising output crossings in the second half.

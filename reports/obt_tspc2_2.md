@@ -14,7 +14,7 @@ Pass criterion (every bench): after settling, the output crosses VDD/2 exactly o
 |---|---|---|---|---|
 | area | 21.77 um2 | 52.62 um2 | - | - |
 | function check (stage 06 bench, controls: none, 250 MHz) | pass | - | pass | - |
-| static test (1 MHz, 100 us stalls high and low) | pass (dynamic: not static by design) | pass | FAIL (dynamic: not static by design) | pass |
+| static test (1 MHz, 100 us stalls high and low) | pass (dynamic cell, yet it holds 100 us here) | pass | FAIL (dynamic cell: expected) | pass |
 | stated minimum clock | 1.00 MHz | - | 1.00 MHz | - |
 | divides at the stated minimum | pass | - | pass | - |
 | divides far below it | 1.00 kHz: fails, as it must | - | 1.00 kHz: fails, as it must | - |

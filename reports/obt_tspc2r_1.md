@@ -6,7 +6,7 @@ TSPC (dynamic) divide-by-2 with async active-low reset, Q toggles on rising CLK;
 
 **DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_ckrx_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
-Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy counts the cell's own supply only (the clock pin is charged by the buffer).
+Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy counts the cell's own supply only (the clock pin is charged by the buffer).  Other inputs in the static, fclk,max, energy and self-oscillation benches: RESET_B = low for the first ns, then high.
 
 Pass criterion (every bench): after settling, the output crosses VDD/2 exactly once per clock period (in general: as often as the Verilog model changes), every output half reaches >= 0.9 VDD / <= 0.1 VDD, and the output sampled at the end of each clock period equals the cell's Verilog model run in Icarus on the same clock edges (up to the unknown power-up state), and where the model holds the output never moves more than 0.1 VDD away from its rail (no glitch).
 
@@ -14,7 +14,7 @@ Pass criterion (every bench): after settling, the output crosses VDD/2 exactly o
 |---|---|---|---|---|
 | area | 21.77 um2 | 52.62 um2 | - | - |
 | function check (stage 06 bench, controls: RESET_B, 250 MHz) | pass | - | pass | - |
-| static test (1 MHz, 100 us stalls high and low) | FAIL (dynamic: not static by design) | pass | FAIL (dynamic: not static by design) | pass |
+| static test (1 MHz, 100 us stalls high and low) | FAIL (dynamic cell: expected) | pass | FAIL (dynamic cell: expected) | pass |
 | stated minimum clock | 1.00 MHz | - | 1.00 MHz | - |
 | divides at the stated minimum | pass | - | pass | - |
 | divides far below it | 1.00 kHz: fails, as it must | - | 1.00 kHz: fails, as it must | - |
