@@ -33,11 +33,7 @@ def bracket(cell: str, corner: str):
 
 
 def _override(name: str) -> dict:
-    best = {}
-    for key in sorted(PIN_ROLES, key=len):
-        if name == key or name.startswith(key + "_"):
-            best = PIN_ROLES[key]
-    return best
+    return family(name, PIN_ROLES, {})
 
 
 class BenchDataError(RuntimeError):

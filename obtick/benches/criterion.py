@@ -42,12 +42,6 @@ class Verdict:
         return "pass" if self.ok else "FAIL: " + "; ".join(self.reasons[:3])
 
 
-def clock_windows(t, clk, level, t_eval):
-    """Rising clock crossings at the cell's clock pin; windows start at or after t_eval."""
-    r = crossings(t, clk, level, +1)
-    return r[r >= t_eval]
-
-
 def sample_times(windows, eps=1e-12):
     """One sample per window, eps before the next rising edge."""
     return [b - max(eps, 1e-3 * (b - a)) for a, b in zip(windows[:-1], windows[1:])]
