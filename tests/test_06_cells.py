@@ -92,7 +92,8 @@ def _tasks():
     for n in RECEIVERS:
         t[("no_feedback", n)] = lambda n=n: _no_feedback(n)
         p = celldata.celldef(n).params
-        t[("too_small", n)] = lambda n=n, p=p: F.receiver(n, NEG, W / n / "too_small", p["fmax_hz"],
+        # at slow, the corner that sets the stated minimum amplitude (at typ 1/10 of it still passes at 1 GHz)
+        t[("too_small", n)] = lambda n=n, p=p: F.receiver(n, "slow", W / n / "too_small", p["fmax_hz"],
                                                            p["amp_min_v"] / 10)
     return t
 

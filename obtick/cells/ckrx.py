@@ -7,10 +7,11 @@ input back onto itself).  X1 -> X2 (2 fingers) -> X3 -> X (2 fingers) square the
 signal; X is in phase with A.
 
 Input bias point: A sits at the inverter threshold, 0.59 V at typ (1.2 V, 25 C) with no signal;
-the source must be AC-coupled (e.g. 1 pF from a 50 ohm source).  Intended input amplitude
-(schematic level, 1 pF / 50 ohm source, 5 fF load; typ, slow 125 C and fast -40 C corners):
-50 to 600 mV peak from 10 MHz to 2 GHz; at 3 GHz at least 100 mV; at 4 GHz at least 400 mV
-(slow corner).  With no input the stage sits at its threshold and X follows noise: gate
+the source must be AC-coupled (e.g. 1 pF from a 50 ohm source).  Stated input amplitude
+(measured on the Magic RC extracted netlist, 1 pF / 50 ohm source, X into a kit sg13g2_inv_4;
+typ and slow corners, reports/obt_ckrx_1.md): 100 to 600 mV peak up to 1 GHz.  The first
+statement (schematic level, 5 fF load: 50 mV up to 2 GHz) did not hold after extraction: at
+slow, 1.22 GHz needs 85.5 mV and 2.29 GHz is not reached at any amplitude.  With no input the stage sits at its threshold and X follows noise: gate
 the clock downstream if the source can stop.
 """
 from ..celldef import CellDef
@@ -25,7 +26,7 @@ def ckrx() -> CellDef:
         pins={"X": "output", "A": "input"},
         cdl="obt_ckrx_1.cdl", verilog="divbuf.v.j2",
         doc="self-biased clock receiver, AC-coupled sine in (bias 0.59 V), square clock out",
-        params={"bias_v": 0.59, "amp_min_v": 0.05, "amp_max_v": 0.6, "fmax_hz": 2e9},
+        params={"bias_v": 0.59, "amp_min_v": 0.1, "amp_max_v": 0.6, "fmax_hz": 1e9},
     )
 
 
