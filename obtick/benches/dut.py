@@ -2,10 +2,13 @@
 
 A chain "A+B" feeds the output of A into the clock pin of B; the last output is loaded.
 """
+import re
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import build, cells, extract, kitref
+from ..views import verilog
 from . import celldata
 
 MEASURE = build.BUILD / "measure"
@@ -25,18 +28,24 @@ class Stage:
 
 
 _cache = {}
+_lock = threading.RLock()        # benches call stage() from worker threads: build/extract once
 
 
 def stage(name: str, mode: str = "rc") -> Stage:
     """Build (obtick cell) or copy (kit reference) the GDS under build/, then extract it."""
+    with _lock:
+        return _stage(name, mode)
+
+
+def _stage(name, mode):
     key = (name, mode)
     if key in _cache:
         return _cache[key]
     out = MEASURE / "extract"
-    if name == kitref.REF_CELL:
-        net = kitref.ref_netlist(out, mode)
-        st = Stage(name, net, extract.ports(net, name), dict(kitref.REF_ROLES),
-                   kitref.kit_verilog(), {})
+    if name in kitref.KIT_ROLES:
+        net = kitref.ref_netlist(out, mode, name)
+        st = Stage(name, net, extract.ports(net, name), dict(kitref.KIT_ROLES[name]),
+                   kitref.kit_verilog(), {"area": kitref.area(name)})
     else:
         cdef = cells.get(name)
         _, info = build.build_cell(cdef)
@@ -47,6 +56,31 @@ def stage(name: str, mode: str = "rc") -> Stage:
     if missing:
         raise extract.ExtractError(f"{st.netlist.name}: pins {sorted(missing)} of {name} not among "
                                    f"the extracted ports {st.ports}")
+    _cache[key] = st
+    return st
+
+
+def schematic(name: str) -> Stage:
+    """The cell's hand-written CDL as a simulation netlist (for a cell not delivered yet, whose
+    layout the router does not build): M devices become X calls of the kit's sg13_lv_* subckts."""
+    with _lock:
+        return _schematic(name)
+
+
+def _schematic(name):
+    key = (name, "cdl")
+    if key in _cache:
+        return _cache[key]
+    cdef = celldata.celldef(name)
+    out = MEASURE / "schematic"
+    out.mkdir(parents=True, exist_ok=True)
+    net = out / f"{name}_cdl.spice"
+    text = cdef.cdl_path().read_text()
+    net.write_text("\n".join(("X" + l[1:]) if re.match(r"^[Mm]\S*\s", l) else l
+                             for l in text.splitlines()) + "\n")
+    v = out / f"{name}.v"
+    v.write_text(verilog.render(cdef))
+    st = Stage(name, net, extract.ports(net, name), celldata.roles(name), [v], {})
     _cache[key] = st
     return st
 
@@ -66,7 +100,8 @@ def with_netlist(st: Stage, netlist: Path) -> Stage:
 
 def wire(stages) -> list:
     """Per stage: signal pin -> bench node ('clk', 'n1'.., 'qout', 'vdd', 'vss', 'rst_b', 'rst',
-    or a private node 's<k>_<PIN>')."""
+    a control node 'ctl_<pin>' (role 'ctl'), a named node (role 'net:NAME'), or a private
+    node 's<k>_<PIN>')."""
     out = []
     for k, st in enumerate(stages):
         cin = "clk" if k == 0 else f"n{k}"
@@ -81,6 +116,10 @@ def wire(stages) -> list:
                 m[pin] = role
             elif role == "node":
                 m[pin] = f"s{k}_{pin}".lower()
+            elif role == "ctl":
+                m[pin] = control_node(pin)
+            elif role.startswith("net:"):
+                m[pin] = role[4:]
             elif role.startswith("="):
                 other = role[1:]
                 if other not in st.roles:
@@ -93,6 +132,16 @@ def wire(stages) -> list:
                 m[pin] = m[role[1:]] or f"s{k}_{role[1:]}".lower()
         out.append(m)
     return out
+
+
+def control_node(pin: str) -> str:
+    """Bench node of a pin driven by a control waveform (role 'ctl')."""
+    return f"ctl_{pin}".lower()
+
+
+def controls(wiring) -> list:
+    """Control nodes (role 'ctl') of a wired chain, sorted."""
+    return sorted({n for m in wiring for n in m.values() if n.startswith("ctl_")})
 
 
 def uses(wiring, node: str) -> bool:
