@@ -21,7 +21,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_div2_1, obt_div2_2, obt_div2_4 | fully static divide-by-2: master-slave clocked-inverter latches, each with a clocked-inverter keeper (holds with the clock stopped high or low), inverted feedback, output inverter of 2/4/8 fingers; Q toggles on every rising CLK edge |
 | obt_div2r_1 | obt_div2 with asynchronous active-low RESET_B (Q forced low) |
 | obt_div2en_1 | static divide-by-2 with clock enable EN (master gated by EN: Q holds at a rail while EN is low, toggles on every rising CLK edge while EN is high; no glitch when EN changes) |
-| obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers (dynamic: each has a stated minimum clock in its data) |
+| obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers, every core device in 2 fingers (dynamic: stated minimum clock 1 MHz in its data) |
 | obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock |
@@ -29,12 +29,20 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 
 All thirteen pass the kit DRC (alone and in the abutment array) and the kit LVS in CI.
 
-Measured (reports/obt_div2_1.md, Magic RC extraction, load = input of sg13g2_inv_4, clock
-through sg13g2_buf_2): the redesigned obt_div2_1 is 27.2 um2 (0.52x the kit sg13g2_dfrbp_1),
-uses 34.0 fJ per cycle at 1 GHz at slow (0.58x), but reaches fclk,max 1.524 GHz at slow
-(mos_ss, 1.08 V, 125 C) against 1.614 GHz for the kit toggle flop, i.e. 0.94x: the
-speed target (1.5x) is **not** met yet.  Every cell's figures beside its kit reference:
-`reports/SUMMARY.md` (`obtick summary`), details in `reports/<cell>.md`.
+Measured at slow (mos_ss, 1.08 V, 125 C; Magic RC extraction, load = input of sg13g2_inv_4,
+clock through sg13g2_buf_2), beside the kit sg13g2_dfrbp_1 toggle flop (1.614 GHz, 52.6 um2,
+58.2 fJ per cycle at 1 GHz):
+
+- obt_div2_1 (static): 27.2 um2 (0.52x), 34.0 fJ (0.58x), fclk,max 1.524 GHz (0.94x): the
+  speed target (1.5x) is **not** met; a study of static master-slave variants found none near
+  1.5x after extraction (the fastest, obt_div2f_1, reaches 1.812 GHz = 1.12x; it is built and
+  measured as an extra cell, `OBTICK_EXTRA=1`, and not part of the library).
+- obt_tspc2_1 (dynamic): 25.4 um2, 23.4 fJ, fclk,max 3.263 GHz (2.02x, target 2x met);
+  obt_tspc2_2 3.110 GHz (1.93x) and obt_tspc2r_1 fall short of 2x.
+- The obt_div2_2/_4 area and energy targets and the obt_dm23_1 chain target (1.5x a kit chain)
+  are not met; see the Targets section of each report.
+
+Every cell's figures: `reports/SUMMARY.md` (`obtick summary`), details in `reports/<cell>.md`.
 
 Where to find a cell: its definition (transistor rows and drive parameter) in
 `obtick/cells/<family>.py`, its hand-written schematic in `obtick/cells/cdl/<cell>.cdl`,
