@@ -76,7 +76,7 @@ def main():
 
 
 # Stages of OPTIONAL_LATER that are part of CI (each must exist and pass once listed here).
-ENABLED = {"05 extraction and divider measurements", "08 OpenROAD block"}
+ENABLED = {"05 extraction and divider measurements", "06 cell functions", "08 OpenROAD block"}
 
 if __name__ == "__main__":
     sys.exit(main())
