@@ -7,9 +7,11 @@ listed in FAMILIES so that the library order is stable.
 import importlib
 import os
 
-FAMILIES = ["div2", "div2r", "div2en", "tspc2", "ckrx", "divbuf", "dm23", "dm45"]
-# Written but not yet delivered (they join FAMILIES when they pass every gate): none now.
-PENDING = []
+FAMILIES = ["div2", "div2r", "div2en", "tspc2", "ckrx", "divbuf", "dm23"]
+# Written but not yet delivered (they join FAMILIES when they pass every gate).  dm45: its layout
+# passes kit DRC/LVS and its slow and fast Liberty were characterized, but at typ the MODE hold
+# search at a 2.5 ns CLK slew passes down to -9 ns (no defined hold), so it has no typ Liberty yet.
+PENDING = ["dm45"]
 # Cells a family module lists in EXTRA (beside CELLS) are built, checked and measured when named
 # (`obtick build|check|fmax obt_div2f_1`) but are not part of the library: "all" leaves them out
 # (so Liberty, the block flow and the CI stages do not see them) unless OBTICK_EXTRA=1.

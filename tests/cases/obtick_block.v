@@ -5,10 +5,10 @@
 // clocks a kit monitor flop (mon[]); the clock buffers drive ckout[].
 module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
   input clk, rst_n, cfg_en, cfg_si;
-  output [14:0] mon;
+  output [13:0] mon;
   output [1:0] ckout;
   output [0:0] dout;
-  reg [7:0] cfg;
+  reg [6:0] cfg;
   // config shift register (kit flops), one bit per control pin:
   //   cfg[0] -> u_chain0_obt_dm23_1/P
   //   cfg[1] -> u_chain1_obt_dm23_1/P
@@ -17,12 +17,11 @@ module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
   //   cfg[4] -> u_obt_div2r_1/RESET_B
   //   cfg[5] -> u_obt_div2en_1/EN
   //   cfg[6] -> u_obt_tspc2r_1/RESET_B
-  //   cfg[7] -> u_obt_dm45_1/MODE
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) cfg <= 8'b01110100;
-    else if (cfg_en) cfg <= {cfg[6:0], cfg_si};
-  wire u_chain0_obt_dm23_1_fout, u_chain0_obt_dm23_1_modout, u_chain1_obt_dm23_1_fout, u_chain1_obt_dm23_1_modout, u_chain2_obt_dm23_1_fout, u_chain2_obt_dm23_1_modout, u_obt_ckrx_1_x, u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q, u_obt_div2en_1_q, u_obt_div2r_1_q, u_obt_divbuf_4_x, u_obt_divbuf_8_x, u_obt_dm45_1_q, u_obt_tspc2_1_q, u_obt_tspc2_2_q, u_obt_tspc2r_1_q;
-  reg [14:0] mon_q;
+    if (!rst_n) cfg <= 7'b1110100;
+    else if (cfg_en) cfg <= {cfg[5:0], cfg_si};
+  wire u_chain0_obt_dm23_1_fout, u_chain0_obt_dm23_1_modout, u_chain1_obt_dm23_1_fout, u_chain1_obt_dm23_1_modout, u_chain2_obt_dm23_1_fout, u_chain2_obt_dm23_1_modout, u_obt_ckrx_1_x, u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q, u_obt_div2en_1_q, u_obt_div2r_1_q, u_obt_divbuf_4_x, u_obt_divbuf_8_x, u_obt_tspc2_1_q, u_obt_tspc2_2_q, u_obt_tspc2r_1_q;
+  reg [13:0] mon_q;
   assign mon = mon_q;
   obt_ckrx_1 u_obt_ckrx_1 (.X(u_obt_ckrx_1_x), .A(clk));
   obt_dm23_1 u_chain0_obt_dm23_1 (.FOUT(u_chain0_obt_dm23_1_fout), .MODOUT(u_chain0_obt_dm23_1_modout), .CLK(u_obt_ckrx_1_x), .MODIN(u_chain1_obt_dm23_1_modout), .P(cfg[0]));
@@ -36,7 +35,6 @@ module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
   obt_tspc2_1 u_obt_tspc2_1 (.Q(u_obt_tspc2_1_q), .CLK(u_obt_ckrx_1_x));
   obt_tspc2_2 u_obt_tspc2_2 (.Q(u_obt_tspc2_2_q), .CLK(u_obt_ckrx_1_x));
   obt_tspc2r_1 u_obt_tspc2r_1 (.Q(u_obt_tspc2r_1_q), .CLK(u_obt_ckrx_1_x), .RESET_B(cfg[6]));
-  obt_dm45_1 u_obt_dm45_1 (.Q(u_obt_dm45_1_q), .CLK(u_obt_ckrx_1_x), .MODE(cfg[7]));
   obt_divbuf_4 u_obt_divbuf_4 (.X(u_obt_divbuf_4_x), .A(u_chain2_obt_dm23_1_fout));
   obt_divbuf_8 u_obt_divbuf_8 (.X(u_obt_divbuf_8_x), .A(u_chain2_obt_dm23_1_fout));
   always @(posedge u_obt_ckrx_1_x or negedge rst_n)
@@ -63,12 +61,10 @@ module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
     if (!rst_n) mon_q[10] <= 1'b0; else mon_q[10] <= ~mon_q[10];
   always @(posedge u_obt_tspc2r_1_q or negedge rst_n)
     if (!rst_n) mon_q[11] <= 1'b0; else mon_q[11] <= ~mon_q[11];
-  always @(posedge u_obt_dm45_1_q or negedge rst_n)
-    if (!rst_n) mon_q[12] <= 1'b0; else mon_q[12] <= ~mon_q[12];
   always @(posedge u_obt_divbuf_4_x or negedge rst_n)
-    if (!rst_n) mon_q[13] <= 1'b0; else mon_q[13] <= ~mon_q[13];
+    if (!rst_n) mon_q[12] <= 1'b0; else mon_q[12] <= ~mon_q[12];
   always @(posedge u_obt_divbuf_8_x or negedge rst_n)
-    if (!rst_n) mon_q[14] <= 1'b0; else mon_q[14] <= ~mon_q[14];
+    if (!rst_n) mon_q[13] <= 1'b0; else mon_q[13] <= ~mon_q[13];
   assign ckout[0] = u_obt_divbuf_4_x;
   assign ckout[1] = u_obt_divbuf_8_x;
   assign dout[0] = u_chain0_obt_dm23_1_modout;
