@@ -168,10 +168,13 @@ FAMILIES["tspc2r"] = Family(
     ff=FAMILIES["div2r"].ff, functions={"Q": "IQ"},
     arcs=FAMILIES["div2r"].arcs, pulses=FAMILIES["div2r"].pulses, checks=FAMILIES["div2r"].checks,
     comment=FAMILIES["tspc2"].comment)
+# Two ff groups: each next_state names the other state bit through its output pin (FOUT = T,
+# MODOUT = M), because OpenSTA does not know another group's variables (warning 1130, then
+# report_power crashed on the unresolved name in ORFS floorplan).
 FAMILIES["dm23"] = Family(
     footprint="obt_dm23", clock="CLK", dynamic=True, comment=FAMILIES["tspc2"].comment,
-    ff=((("T", "TN"), {"clocked_on": "CLK", "next_state": "!T&!(M&P)"}),
-        (("M", "MN"), {"clocked_on": "CLK", "next_state": "T&MODIN"})),
+    ff=((("T", "TN"), {"clocked_on": "CLK", "next_state": "!FOUT&!(MODOUT&P)"}),
+        (("M", "MN"), {"clocked_on": "CLK", "next_state": "FOUT&MODIN"})),
     functions={"FOUT": "T", "MODOUT": "M"},
     arcs=(Arc("CLK", "FOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2),
           Arc("CLK", "MODOUT", "rising_edge", "non_unate", _train(7, MODIN=1, P=0), warm=2)),
