@@ -75,6 +75,7 @@ def damaged(pool):
                               lambda c, i: damage.swap_labels(c, i, "CLK", "RESET_B"), "inputs"),
         "cut": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.cut_via(c, i, "MN"), "cut"),
         "undamaged": pool.submit(_lvs, "obt_div2_1", lambda c, i: "none", "undamaged"),
+        "dm23_undamaged": pool.submit(_lvs, "obt_dm23_1", lambda c, i: "none", "dm23_undamaged"),
         "modin_clk": pool.submit(_lvs, "obt_dm23_1",
                                  lambda c, i: damage.swap_labels(c, i, "MODIN", "CLK"), "modin_clk"),
     }
@@ -112,10 +113,10 @@ def test_lvs_catches_cut_inner_node(damaged):
     assert match is False, what
 
 
-def test_dm23_lvs_catches_modin_and_clk_swapped(damaged, checked):
-    """Issue 4: mod-in and clock swapped on obt_dm23_1 must make LVS fail (the undamaged cell
-    matches in `checked`)."""
-    assert checked["lvs"]["obt_dm23_1"]["match"]
+def test_dm23_lvs_catches_modin_and_clk_swapped(damaged):
+    """Issue 4: mod-in and clock swapped on obt_dm23_1 must make LVS fail (a fresh undamaged copy
+    matches; obt_dm23_1 is pending, so it is not in `checked`)."""
+    assert damaged["dm23_undamaged"][1] is True
     what, match = damaged["modin_clk"]
     assert match is False, what
 

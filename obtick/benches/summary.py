@@ -124,8 +124,8 @@ def summary(data_dir) -> str:
     if missing:
         L.append(f"Not measured yet (no reports/data/<cell>.json): {', '.join(missing)}.")
     if pend:
-        L.append(f"Pending (schematic and model written, layout not delivered by the router yet; their "
-                 f"function is checked on the CDL in stage 06): {', '.join(pend)}.")
+        L.append(f"Pending (not in the library yet, the reason is beside PENDING in obtick/cells/__init__.py; "
+                 f"their function is checked on the CDL in stage 06): {', '.join(pend)}.")
     L += ["", f"Targets (issue 4, slow corner, beside the kit toggle flop): "
           + "; ".join(f"{fam}_*: " + ", ".join(f"{k} {R.si(v, 'Hz') if k == 'fmin_slow' else f'{v}x'}"
                                                 for k, v in t.items()) for fam, t in R.TARGETS.items())

@@ -22,12 +22,18 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_div2r_1 | obt_div2 with asynchronous active-low RESET_B (Q forced low) |
 | obt_div2en_1 | static divide-by-2 with clock enable EN (master gated by EN: Q holds at a rail while EN is low, toggles on every rising CLK edge while EN is high; no glitch when EN changes) |
 | obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers, every core device in 2 fingers (dynamic: stated minimum clock 1 MHz in its data) |
-| obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
-| obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
-| obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock |
+| obt_dm23_1 (pending) | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
+| obt_dm45_1 (pending) | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
+| obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
 
-All thirteen pass the kit DRC (alone and in the abutment array) and the kit LVS in CI.
+The eleven delivered cells pass the kit DRC (alone and in the abutment array), the kit LVS, the
+extracted-netlist function checks at typ and slow, and route in the OpenROAD block, in CI.
+obt_dm23_1 and obt_dm45_1 are pending (`PENDING` in `obtick/cells/__init__.py`, addressable by
+name: `obtick build|check obt_dm23_1`): both are kit DRC/LVS clean, but obt_dm23_1's MODIN pin has
+no access point for the OpenROAD detailed router (DRT-0073) and obt_dm45_1's MODE hold at typ with a
+2.5 ns CLK slew has no defined value (the search passes down to -9 ns); until then their function
+is checked on the CDL in stage 06 and the dm23 LVS damage test runs on a fresh copy.
 
 Measured at slow (mos_ss, 1.08 V, 125 C; Magic RC extraction, load = input of sg13g2_inv_4,
 clock through sg13g2_buf_2), beside the kit sg13g2_dfrbp_1 toggle flop (1.614 GHz, 52.6 um2,
@@ -153,7 +159,7 @@ outside the sample must agree with their neighbours within 30 % (smoothness).  T
 is caught by one of the two.  It also re-simulates one arc per cell at a table point off the sample (within
 10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
 OpenSTA against ngspice on one path per cell within 10 % (a copy with the table around the point halved fails).
-Under `taskset -c 0,1` the stage takes STAGE_TIME.
+Under the same load, `obtick lib --check --corner slow` (one of the three corners) took 499 s.
 
 ### Cell function checks (`tests/test_06_cells.py`, stage "06 cell functions")
 
@@ -170,15 +176,24 @@ no bias feedback, too small an input, synthetic glitches) prove each check can f
 ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 4.5 minutes under
 `taskset -c 0,1`.
 
-## Other views and flows (in progress)
+## Other views and flows
 
-`make -C flow` / `obtick flow`
-(OpenROAD block with every cell, kit DRC/LVS on the merged GDS; `reports/block.md`) and
-`obtick synth DESIGN.v --compare` (Yosys mapping of toggle flops and 2/3 chains;
-`reports/synth.md`) exist with their tests (`tests/test_08`, `tests/test_09`), but those tests do not pass
-yet, so CI lists them as "not in CI yet" rather than running them.
-The block flow writes its ORFS WORK_HOME outside the checkout: `$OBTICK_FLOW_WORK` if set, else
-`obtick_flow_<hash of the checkout path>` in the system temp dir (never under `$FLOW_HOME`).
+- Liberty: `lib/*.lib` hold the eleven delivered cells at typ, slow and fast.  slow and fast come from
+  one `obtick lib --corner all` session per corner (13 cells, about 2.5 hours each on this machine;
+  obt_dm23_1/obt_dm45_1 removed afterwards); the TSPC cells were re-characterized after their
+  redesign with `obtick lib --cells`, and typ was made in four `--cells` groups run side by side
+  after the all-cell typ session stopped on the obt_dm45_1 hold, the groups spliced in registry order.
+  Stage 07 (`tests/test_07_liberty.py`) is **not in CI yet**: its sample re-simulation at slow found
+  two obt_dm23_1 P setup entries that still pass 24 ps below the committed value (the pass/fail
+  boundary is not monotonic there), and the typ file is not yet proven equal to one-session
+  regeneration.
+- `make -C flow` / `obtick flow`: OpenROAD block with every delivered cell, kit DRC/LVS on the merged
+  GDS (`reports/block.md`); stage 08 in CI.  The ORFS WORK_HOME is outside the checkout:
+  `$OBTICK_FLOW_WORK` if set, else `obtick_flow_<hash of the checkout path>` in the system temp dir
+  (never under `$FLOW_HOME`).
+- `obtick synth DESIGN.v --compare` (Yosys mapping of toggle flops and 2/3 chains; `reports/synth.md`):
+  test_09 passed (44 tests, 170 s on 2 cores) while obt_dm23_1 was in the library; with obt_dm23_1
+  pending, the divn_16_31 benchmark has no Liberty for its cell, so stage 09 is not in CI yet.
 
 ## CI
 
