@@ -1,9 +1,36 @@
 # obtick block through OpenROAD-flow-scripts, kit DRC, kit LVS and OpenSTA (issue 6)
 
-**Status: PASS for the 10 cells now in the registry.** This covers the routed block, the merged GDS,
-kit DRC, kit LVS with fillers and decaps, and STA at typ and slow. `obt_div2en_1`, `obt_dm23_1` and
-`obt_dm45_1` are still PENDING and are not in the block yet. The block is generated from the
-registry, so they join it when they land.
+**Status: PASS for the 11 cells now in the registry** (latest run, below): routed block, merged GDS,
+kit DRC, kit LVS with fillers and decaps, and STA at typ and slow.  `obt_dm23_1` and `obt_dm45_1` are
+PENDING: in a run with obt_dm23_1 in the block the detailed router stopped with DRT-0073 (no access
+point for MODIN) on three of the four chain cells, so it was taken out of the registry; obt_dm45_1
+has no typ Liberty yet.
+
+## Latest run (2026-12-16, 11 cells)
+
+`pytest tests/test_08_flow.py` on /work/main at the commit that made obt_dm23_1 pending, under
+`taskset -c 0,1` (NUM_CORES as the flow chose: 3 threads on 2 cores) with the machine loaded by
+other characterization runs; 20 passed in 501 s.  Liberty: the committed lib/*.lib (11 cells).
+Corners typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), `set_load 0.01` pF on every
+port, input clock 2.5 ns.  From WORK_HOME/block.md of that run:
+
+| item | value |
+|---|---|
+| instances (no fillers) | 105 (11 obtick, 94 kit) |
+| cell area | 1934.15 um2 |
+| core / die area | 7762 / 22500 um2 |
+| utilisation | 24.9 % |
+| worst slack typ setup / hold | 0.8918 / 0.1796 ns |
+| worst slack slow setup / hold | 0.2729 / 0.3074 ns |
+| routing DRC violations | 0 |
+| kit DRC --no_density | 0 items |
+| kit LVS --run_mode=deep | match |
+
+| step | orfs_synth | floorplan | place | cts | route | finish | kit_drc | kit_lvs | sta typ+slow | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| seconds | 6.3 | 11.9 | 14.1 | 39.8 | 87.6 | 163.8 | 87.6 | 12.8 | 0.4 | 424.9 |
+
+The sections below describe the earlier 10-cell run.
 
 ## How to run
 
@@ -22,7 +49,7 @@ python3 -m pytest tests/test_08_flow.py
 - **Outputs:** `result.json` and `block.md` are in WORK_HOME, and the sign-off outputs are in
   `WORK_HOME/signoff/`.
 
-## The run behind these numbers
+## The earlier 10-cell run
 
 - **What was run:** a clean clone of `h/flow` at 679e5e2, cloned into /tmp on 2026-12-16 at
   06:34 UTC. I ran `obtick build all` (14 s), then
