@@ -4,7 +4,7 @@
 # never inside the repo or under $FLOW_HOME.
 #   make -C flow                  whole flow, summary printed, rc!=0 on any failure
 #   make -C flow gen              regenerate the block Verilog and SDC from the cell list
-#   make -C flow NUM_CORES=2 WORK=/tmp/my_flow LIB_DIR=../lib
+#   make -C flow NUM_CORES=2 WORK=$TMPDIR/my_flow LIB_DIR=../lib
 PY        ?= python3
 NUM_CORES ?=
 WORK      ?=

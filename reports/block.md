@@ -8,7 +8,7 @@ has no typ Liberty yet.
 
 ## Latest run (2026-12-16, 11 cells)
 
-`pytest tests/test_08_flow.py` on /work/main at the commit that made obt_dm23_1 pending, under
+`pytest tests/test_08_flow.py` on the main checkout at the commit that made obt_dm23_1 pending, under
 `taskset -c 0,1` (NUM_CORES as the flow chose: 3 threads on 2 cores) with the machine loaded by
 other characterization runs; 20 passed in 501 s.  Liberty: the committed lib/*.lib (11 cells).
 Corners typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), `set_load 0.01` pF on every
@@ -36,7 +36,7 @@ The sections below describe the earlier 10-cell run.
 
 ```
 make -C flow                  # = obtick flow run: ORFS, routing DRC, instance/pin check, kit DRC, kit LVS, STA typ+slow
-make -C flow NUM_CORES=2 WORK=/tmp/my_flow
+make -C flow NUM_CORES=2 WORK=$TMPDIR/my_flow
 make -C flow gen              # regenerate tests/cases/obtick_block.v and flow/constraint.sdc from the cell list
 python3 -m pytest tests/test_08_flow.py
 ```
