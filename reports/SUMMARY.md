@@ -10,7 +10,7 @@ One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has eve
 | obt_div2r_1 | divider | 34.47 (0.66x) | pass / pass | pass / pass | 2.003 GHz (0.76x) | 1.226 GHz (0.76x) | 36.0 fJ (0.62x) | 1.19 nW (0.40x) | - | - | none stated |
 | obt_div2en_1 | divider | 43.55 (0.83x) | pass / pass | pass / pass | 1.651 GHz (0.63x) | 1.013 GHz (0.63x) | 35.9 fJ (0.62x) | 1.22 nW (0.42x) | - | - | none stated |
 | obt_tspc2_1 | divider | 25.40 (0.48x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest 6.98 kHz; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest 60.4 kHz | 5.337 GHz (2.03x) | 3.263 GHz (2.02x) | 23.4 fJ (0.40x) | 3.01 uW (1023.17x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | fclk,max 2.02x (met); stated minimum clock, shown at slow 1.00 MHz (met) |
-| obt_tspc2_2 | divider | 29.03 (0.55x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest 5.62 kHz; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest 48.7 kHz | 5.146 GHz (1.95x) | 3.110 GHz (1.93x) | 27.1 fJ (0.46x) | 3.01 uW (1023.49x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | fclk,max 1.93x (**not met**); stated minimum clock, shown at slow 1.00 MHz (met) |
+| obt_tspc2_2 | divider | 29.03 (0.55x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest 5.62 kHz; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest 48.7 kHz | 5.139 GHz (1.95x) | 3.111 GHz (1.93x) | 27.1 fJ (0.46x) | 3.01 uW (1023.49x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | fclk,max 1.93x (**not met**); stated minimum clock, shown at slow 1.00 MHz (met) |
 | obt_tspc2r_1 | divider | 32.66 (0.62x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest 6.98 kHz; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest 60.4 kHz | 4.989 GHz (1.89x) | 3.044 GHz (1.89x) | 24.9 fJ (0.43x) | 3.11 uW (1054.40x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | fclk,max 1.89x (**not met**); stated minimum clock, shown at slow 1.00 MHz (met) |
 | obt_ckrx_1 | receiver | 21.77 | pass / pass (stated range and bias) | - | - | - | - | - | - | bias 591 mV; 1.22 GHz: 18 mV / 85 mV; 2.29 GHz: 110 mV / none up to VDD/2 | none stated |
 | obt_divbuf_4 | buffer | 32.66 (2.25x) | pass / pass | - | - | - | - | - | 20.0 fF: 196/202 ps, 96/96 ps (sg13g2_buf_4: 174/152 ps, 91/79 ps) | - | balanced within 10% / 15%: pass / pass |
