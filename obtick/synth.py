@@ -83,13 +83,12 @@ def liberty_cells(path: Path):
 
 def registry(pending=False):
     """Cell name -> CellDef: the delivered cells (obtick.cells.CELLS) and, with
-    `pending`, also the written-but-not-delivered families (obtick.cells.PENDING),
+    `pending`, also the written-but-not-delivered cells (obtick.cells.PENDING, rows of unmet.toml),
     whose behavioural models define their function before any layout or Liberty."""
     cells = dict(CELLS)
     if pending:
-        for fam in PENDING:
-            for c in importlib.import_module(f"obtick.cells.{fam}").CELLS:
-                cells.setdefault(c.name, c)
+        for n, c in PENDING.items():
+            cells.setdefault(n, c)
     return cells
 
 

@@ -46,7 +46,7 @@ class BenchDataError(RuntimeError):
 
 def celldef(name: str):
     """The CellDef of a delivered cell (cells.CELLS) or of one still pending (cells.PENDING:
-    written, schematic and model exist, the layout is not delivered yet)."""
+    a row of unmet.toml keeps it out of the library)."""
     if name in cells.CELLS:
         return cells.CELLS[name]
     for c in pending():
@@ -56,16 +56,8 @@ def celldef(name: str):
 
 
 def pending() -> list:
-    """CellDefs of the pending families that are not (yet) in the registry."""
-    import importlib
-    out = []
-    for fam in getattr(cells, "PENDING", []):
-        try:
-            mod = importlib.import_module(f"{cells.__name__}.{fam}")
-        except ModuleNotFoundError:
-            continue
-        out += [c for c in mod.CELLS if c.name not in cells.CELLS]
-    return out
+    """CellDefs of the pending cells (rows of unmet.toml with `pending`), not in the registry."""
+    return list(cells.PENDING.values())
 
 
 def roles(name: str) -> dict:

@@ -7,13 +7,9 @@ listed in FAMILIES so that the library order is stable.
 import importlib
 import os
 
-FAMILIES = ["div2", "div2r", "div2en", "tspc2", "ckrx", "divbuf"]
-# Written but not yet delivered (they join FAMILIES when they pass every gate).  dm45: its layout
-# passes kit DRC/LVS and its slow and fast Liberty were characterized, but at typ the MODE hold
-# search at a 2.5 ns CLK slew passes down to -9 ns (no defined hold), so it has no typ Liberty yet.
-# dm23: kit DRC/LVS clean and characterized at every corner, but in the OpenROAD block the
-# detailed router finds no access point on its MODIN pin (DRT-0073 on 3 of the 4 chain cells).
-PENDING = ["dm23", "dm45"]
+from .. import unmet
+
+FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "divbuf"]
 # Cells a family module lists in EXTRA (beside CELLS) are built, checked and measured when named
 # (`obtick build|check|fmax obt_div2f_1`) but are not part of the library: "all" leaves them out
 # (so Liberty, the block flow and the CI stages do not see them) unless OBTICK_EXTRA=1.
@@ -38,9 +34,14 @@ def _load(attr="CELLS", families=None):
     return out
 
 
-CELLS = _load()
-# pending families' cells are addressable by name like EXTRA cells (built and checked when named)
-EXTRA = {**_load("EXTRA"), **_load("CELLS", PENDING)}
+# A cell is pending (written, built and checked by name, not in the library) while a row of the one
+# list of unmet figures (unmet.toml, obtick/unmet.py) names it with `pending = "CELL"`: the reason is
+# there, with its measured value and the test that still fails.  Removing the row delivers the cell.
+_ALL = _load()
+PENDING = {n: c for n, c in _ALL.items() if n in unmet.pending_cells()}
+CELLS = {n: c for n, c in _ALL.items() if n not in PENDING}
+# pending cells are addressable by name like EXTRA cells (built and checked when named)
+EXTRA = {**_load("EXTRA"), **PENDING}
 
 
 def get(name):
