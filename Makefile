@@ -2,7 +2,7 @@
 PY ?= python3
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: library test deps
+.PHONY: library test deps release
 
 # Python packages the project imports (pyproject.toml); the EDA tools come with the machine.
 deps:
@@ -19,3 +19,7 @@ library: deps
 # Run every CI stage from this checkout (uses PYTHONPATH, installs nothing else).
 test: deps
 	$(PY) tools/ci_stages.py
+
+# Cut a release folder (build/release/obtick-<version>/); refused while unmet.toml holds a row.
+release: deps
+	$(PY) -m obtick.cli release

@@ -48,7 +48,7 @@ def main(argv=None):
 
 _EXTRA = []          # other modules register their sub-commands here
 # Modules that add sub-commands (each calls cli.register); a module not written yet is skipped.
-COMMAND_MODULES = ["measure", "liberty", "synth", "flow"]
+COMMAND_MODULES = ["measure", "liberty", "synth", "flow", "release"]
 
 
 def _load_commands():

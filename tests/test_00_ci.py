@@ -1,0 +1,244 @@
+"""Level 0: the CI's own accounting -- the one list of unmet figures (unmet.toml), the pytest plugin
+that reports its tests as UNMET (obtick/unmetplugin.py), the stage runner (tools/ci_stages.py), the
+ban on skip/xfail markers and early returns in tests, and `obtick release`.
+
+The synthetic stages are tests/cases/unmet/*_case.py, copied into a folder of their own with a list
+written for each case."""
+import ast
+import importlib.util
+import io
+import os
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from obtick import cells, unmet
+from obtick import release as R
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "unmet"
+
+
+def _ci_stages():
+    spec = importlib.util.spec_from_file_location("ci_stages", ROOT / "tools" / "ci_stages.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+CI = _ci_stages()
+
+
+def row(id, tests, fails_with="target >= 1.5x", pending=None):
+    tests = ", ".join(f'"{t}"' for t in tests)
+    text = textwrap.dedent(f"""
+        [[row]]
+        id = "{id}"
+        what = "the speed of a synthetic figure"
+        measured = "0.94x"
+        target = ">= 1.5x"
+        tests = [{tests}]
+        fails_with = "{fails_with}"
+        date = 2026-12-16
+        """)
+    return text + (f'pending = "{pending}"\n' if pending else "")
+
+
+@pytest.fixture
+def stage(tmp_path, monkeypatch):
+    """A folder with tests/ holding the synthetic stages and a pytest.ini loading the plugin."""
+    (tmp_path / "tests").mkdir()
+    for f in CASES.glob("*_case.py"):
+        shutil.copyfile(f, tmp_path / "tests" / f"test_{f.stem[:-len('_case')]}.py")
+    (tmp_path / "pytest.ini").write_text("[pytest]\naddopts = -p obtick.unmetplugin\n")
+    monkeypatch.setenv("PYTHONPATH", str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
+    return tmp_path
+
+
+def pytest_in(folder, listed, *args):
+    (folder / "unmet.toml").write_text(listed)
+    p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                        f"--unmet-list={folder / 'unmet.toml'}", *args], cwd=folder, capture_output=True, text=True)
+    return p.returncode, p.stdout + p.stderr
+
+
+def ci_run(folder, listed, files):
+    (folder / "unmet.toml").write_text(listed)
+    out = io.StringIO()
+    stages = [(f, f"tests/{f}") for f in files]
+    ok, passed, failed = CI.run(stages, root=folder, unmet_list=folder / "unmet.toml", out=out)
+    return ok, out.getvalue()
+
+
+UNMET = "tests/test_figures.py::test_unmet"
+MET = "tests/test_figures.py::test_met"
+BROKEN = "tests/test_figures.py::test_broken"
+
+
+# -- the list --------------------------------------------------------------------------------------
+def test_the_list_is_well_formed_and_names_real_tests():
+    rows = unmet.load()
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", "tests"],
+                       cwd=ROOT, capture_output=True, text=True)
+    collected = set(l.strip() for l in p.stdout.splitlines() if "::" in l)
+    assert len(collected) > 100, p.stdout[-2000:] + p.stderr[-2000:]
+    for r in rows:
+        for t in r.tests:
+            assert t in collected, f"row {r.id}: {t} is not a test of this checkout"
+        assert r.what and r.measured and r.target and r.fails_with
+    pend = {r.pending for r in rows if r.pending}
+    assert set(cells.PENDING) == pend and not pend & set(cells.CELLS)
+
+
+def test_a_malformed_list_is_one_clear_error(tmp_path):
+    bad = tmp_path / "unmet.toml"
+    bad.write_text(row("a", [UNMET]).replace('target = ">= 1.5x"\n', ""))
+    with pytest.raises(unmet.UnmetListError, match=r"row 1 \(a\): missing target"):
+        unmet.load(bad)
+    bad.write_text(row("a", [UNMET]) + row("a", [MET]))
+    with pytest.raises(unmet.UnmetListError, match="id a used twice"):
+        unmet.load(bad)
+    bad.write_text(row("a", [UNMET]) + row("b", [UNMET]))
+    with pytest.raises(unmet.UnmetListError, match="already behind row a"):
+        unmet.load(bad)
+    bad.write_text(row("a", ["test_unmet"]))
+    with pytest.raises(unmet.UnmetListError, match="node ids"):
+        unmet.load(bad)
+    with pytest.raises(unmet.UnmetListError, match="is missing"):
+        unmet.load(tmp_path / "none.toml")
+
+
+# -- the plugin ------------------------------------------------------------------------------------
+def test_listed_failing_figure_is_unmet_and_the_run_passes(stage):
+    rc, out = pytest_in(stage, row("speed", [UNMET]), "tests/test_figures.py::test_unmet", "tests/test_figures.py::test_met")
+    assert rc == 0, out
+    assert re.search(r"1 passed, 1 unmet", out), out
+    assert "UNMET [speed] tests/test_figures.py::test_unmet: speed: 0.94x" in out
+
+
+def test_listed_test_that_passes_is_a_stale_row(stage):
+    rc, out = pytest_in(stage, row("speed", [MET]), "tests/test_figures.py::test_met")
+    assert rc == 1 and "stale row speed" in out and "1 failed" in out, out
+
+
+def test_listed_test_failing_otherwise_still_fails(stage):
+    rc, out = pytest_in(stage, row("speed", [BROKEN]), "tests/test_figures.py::test_broken")
+    assert rc == 1 and "1 failed" in out and "listed under row speed" in out, out
+    # an assertion without the row's words is not the figure either
+    rc, out = pytest_in(stage, row("speed", [UNMET], fails_with="area"), "tests/test_figures.py::test_unmet")
+    assert rc == 1 and "1 failed" in out, out
+
+
+def test_unlisted_failing_figure_fails(stage):
+    rc, out = pytest_in(stage, "", "tests/test_figures.py::test_unmet")
+    assert rc == 1 and "1 failed" in out, out
+
+
+# -- CI (tools/ci_stages.py) -----------------------------------------------------------------------
+def test_ci_passes_with_every_failing_figure_listed_and_prints_the_list(stage):
+    (stage / "tests" / "test_figures.py").write_text(
+        (CASES / "figures_case.py").read_text().replace("def test_broken", "def broken"))
+    for f in ("test_skip.py", "test_xfail.py"):
+        (stage / "tests" / f).unlink()
+    ok, out = ci_run(stage, row("speed", [UNMET]), ["test_figures.py"])
+    assert ok, out
+    assert "The list of unmet figures (unmet.toml): 1 row" in out
+    assert "| speed | the speed of a synthetic figure | 0.94x | >= 1.5x | test_figures.py::test_unmet | unmet |" in out
+    assert out.rstrip().splitlines()[-1] == "1 passed, 0 failed"
+
+
+def test_ci_fails_on_a_stale_row(stage):                                     # (a)
+    ok, out = ci_run(stage, row("speed", [UNMET]) + row("old", [MET]), ["test_figures.py", "test_skip.py",
+                                                                         "test_xfail.py"])
+    assert not ok and "stale row old" in out and "row old: tests/test_figures.py::test_met stale" in out, out
+
+
+def test_ci_fails_on_an_unlisted_failing_figure(stage):                      # (b)
+    ok, out = ci_run(stage, "", ["test_figures.py", "test_skip.py", "test_xfail.py"])
+    assert not ok, out
+    assert re.search(r"\| test_figures.py \| \d+ \| FAIL: .*2 failed", out), out
+
+
+@pytest.mark.parametrize("case", ["skip", "xfail"])
+def test_ci_fails_on_a_skip_or_xfail_marker(stage, case):                    # (c)
+    ok, out = ci_run(stage, row("speed", [UNMET]), [f"test_{case}.py", "test_figures.py"])
+    assert not ok
+    word = {"skip": "1 skipped", "xfail": "1 xfailed"}[case]
+    assert re.search(rf"\| test_{case}.py \| \d+ \| FAIL: 1 passed, {word}.*fails the stage", out), out
+
+
+def test_ci_fails_when_a_row_test_does_not_run_or_a_test_file_is_no_stage(stage):
+    ok, out = ci_run(stage, row("speed", [UNMET]), ["test_skip.py", "test_xfail.py"])
+    assert not ok and "row speed: tests/test_figures.py::test_unmet not run" in out, out
+    assert "tests/test_figures.py is not a CI stage" in out
+
+
+def test_every_test_file_is_a_stage():
+    assert CI.unstaged(CI.STAGES) == []
+    assert len([s for s in CI.STAGES if isinstance(s[1], str)]) == len(list((ROOT / "tests").glob("test_*.py")))
+
+
+# -- no skips, xfails or early returns in the tests ------------------------------------------------
+BANNED = {"skip", "skipif", "xfail", "importorskip", "skipTest"}
+
+
+def banned_in(path):
+    """(line, what) for every skip/xfail marker or call, and every `return` inside a test function."""
+    tree = ast.parse(Path(path).read_text())
+    out = [(n.lineno, n.attr) for n in ast.walk(tree) if isinstance(n, ast.Attribute) and n.attr in BANNED]
+    for f in ast.walk(tree):
+        if isinstance(f, ast.FunctionDef) and f.name.startswith("test"):
+            for n in ast.walk(f):
+                if isinstance(n, ast.Return) and not any(
+                        isinstance(g, (ast.FunctionDef, ast.Lambda)) and g is not f and n in ast.walk(g)
+                        for g in ast.walk(f)):
+                    out.append((n.lineno, f"return in {f.name}"))
+    return out
+
+
+def test_no_test_skips_xfails_or_returns_early():
+    found = {p.name: banned_in(p) for p in (ROOT / "tests").glob("*.py")}
+    assert {k: v for k, v in found.items() if v} == {}
+
+
+def test_the_scan_finds_skips_xfails_and_early_returns():
+    assert [w for _, w in banned_in(CASES / "skip_case.py")] == ["skip"]
+    assert [w for _, w in banned_in(CASES / "xfail_case.py")] == ["xfail"]
+    early = CASES.parent.parent.parent / "build" / "ci" / "early_return.py"
+    early.parent.mkdir(parents=True, exist_ok=True)
+    early.write_text("def test_a():\n    if True:\n        return\n    assert False\n\n"
+                     "def test_b():\n    def helper():\n        return 1\n    assert helper() == 1\n")
+    assert [w for _, w in banned_in(early)] == ["return in test_a"]
+
+
+# -- release ---------------------------------------------------------------------------------------
+def test_release_refuses_while_the_list_holds_a_row(tmp_path):              # (d)
+    assert unmet.load(), "the list is empty: this test must then show a release being cut instead"
+    p = subprocess.run([sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())",
+                        "release", "--out", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode == 1, p.stdout + p.stderr
+    lines = p.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("obtick: error: release refused: unmet.toml holds"), p.stderr
+    assert list(tmp_path.iterdir()) == []
+    listed = tmp_path / "one.toml"
+    listed.write_text(row("speed", [UNMET]))
+    with pytest.raises(R.ReleaseRefused, match="holds 1 unmet figure "):
+        R.release(tmp_path / "out", listed)
+
+
+def test_release_is_cut_when_the_list_is_empty(tmp_path):
+    empty = tmp_path / "unmet.toml"
+    empty.write_text("# every figure met\n")
+    dest = R.release(tmp_path / "out", empty, progress=lambda m: None)
+    names = sorted(f.name for f in dest.iterdir())
+    assert names == sorted(["MANIFEST.txt", "obtick.gds", "obtick.cdl", "obtick.v", "obtick.lef",
+                            "obtick_typ_1p20V_25C.lib", "obtick_slow_1p08V_125C.lib", "obtick_fast_1p32V_m40C.lib"])
+    man = (dest / "MANIFEST.txt").read_text().splitlines()
+    assert all(c in man[0] for c in cells.CELLS) and len(man) == len(names)
+    with pytest.raises(R.ReleaseRefused, match="exists"):
+        R.release(tmp_path / "out", empty)
