@@ -229,18 +229,48 @@ def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None):
     return text, checked, secs
 
 
-def ci_failures(corner, committed, regenerated, checked):
-    """One line per difference between the committed text and the re-simulated sample."""
+def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print):
+    """The setup/hold/recovery/removal searches of one cell, as a full characterization runs them, at the
+    fastest constrained slew and the largest constraint-axis related (clock) slew at which the cell's arcs
+    work (the arcs are simulated at load column 0 to find it, as a full run limits its slews), in one
+    ngspice session.  Returns ({(cell, check index, i, j): ns}, related slew in ns).  Raises
+    charlib.char.CharError where a search finds no pass/fail boundary."""
+    from .charlib.session import Session
+    axes = libkit.axes(corner)
+    fam = families.of(cell)[1]
+    run = char.Run(corner, axes, [cell], Path(work), progress, columns=(0,))
+    with Session(Path(work) / corner.name) as ss:
+        run.run_arcs(ss)
+        idx = axes["constraint"]
+        j = max(k for k, sr in enumerate(idx) if all(run.slew_ok(cell, ch.related, sr) for ch in fam.checks))
+        items = run.check_items(ss, {(0, j)})
+        return (run.search(ss, items, char.CHECK_RANGE, "checks") if items else {}), idx[j]
+
+
+def table_failures(corner, committed, regenerated):
+    """Differences between the committed text and the re-simulated sample in structure, tables, leakage
+    and capacitance, and committed entries rougher than their neighbours allow."""
     from . import libcompare as LC
-    fails = LC.compare(committed, regenerated)
-    fails += LC.rough_entries(committed, libkit.axes(corner))
+    return LC.compare(committed, regenerated) + LC.rough_entries(committed, libkit.axes(corner))
+
+
+def constraint_failures(checked):
+    """Committed min_pulse_width / constraint values that do not pass 1.5 search steps above, or still pass
+    the tolerance below, when re-simulated."""
+    from . import libcompare as LC
     tol = LC.TOL["constraint"][1]
+    fails = []
     for key, v, above, below in checked:
         if not above:
             fails.append(f"{key}: committed {v:.4g} ns does not pass when re-simulated")
         if not below:
             fails.append(f"{key}: {v - tol:.4g} ns ({tol} below the committed {v:.4g}) still passes")
     return fails
+
+
+def ci_failures(corner, committed, regenerated, checked):
+    """One line per difference between the committed text and the re-simulated sample."""
+    return table_failures(corner, committed, regenerated) + constraint_failures(checked)
 
 
 def _cmd(a):

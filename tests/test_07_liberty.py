@@ -198,10 +198,22 @@ def test_opensta_agrees_with_ngspice(built, corner, tmp_path):
 # -- regeneration -----------------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_equals_regenerated_sample(sample, libs, corner):
-    text, checked, _ = sample[corner]
-    assert checked, "no min_pulse_width or constraint was verified"
-    fails = LB.ci_failures(corners.get(corner), libs[corner], text, checked)
+    """Structure, delay/transition/energy tables, leakage and capacitance of the CI sample, and the
+    smoothness of every committed table."""
+    text, _, _ = sample[corner]
+    fails = LB.table_failures(corners.get(corner), libs[corner], text)
     assert not fails, fails[:10]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_constraints_hold_when_resimulated(sample, libs, corner):
+    """Every committed min_pulse_width and setup/hold/recovery/removal at the sampled constraint index
+    passes 1.5 search steps above its value and fails the tolerance below it."""
+    _, checked, _ = sample[corner]
+    n_pulses, n_checks = (len(d) for d in LB.constraint_keys(list(C.CELLS), LC.flatten(libs[corner])))
+    assert len(checked) == n_pulses + n_checks > 0, (len(checked), n_pulses, n_checks)
+    fails = LB.constraint_failures(checked)
+    assert not fails, f"{len(fails)} committed constraint values do not hold when re-simulated: {fails[:10]}"
 
 
 def _halve(text, key):
@@ -225,8 +237,8 @@ def _halve(text, key):
 
 def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
     c = corners.get("typ")
-    text, checked, _ = sample["typ"]
-    assert not LB.ci_failures(c, libs["typ"], text, checked)
+    text, _, _ = sample["typ"]
+    assert not LB.table_failures(c, libs["typ"], text)
     for n in C.CELLS:
         arc = families.of(n)[1].arcs[0]
         d = "fall" if arc.type == "clear" else "rise"
@@ -234,7 +246,7 @@ def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
             key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
             bad = _halve(libs["typ"], key)
             assert LC.flatten(bad)[key] == pytest.approx(LC.flatten(libs["typ"])[key] / 2, rel=1e-5)
-            fails = LB.ci_failures(c, bad, text, checked)
+            fails = LB.table_failures(c, bad, text)
             assert any(key in f for f in fails), (key, fails[:3])
 
 
@@ -301,3 +313,29 @@ def test_every_halved_table_entry_is_caught(sample, libs):
                 t[i][j] = orig
                 n_smooth += 1
     assert n_cmp and n_smooth
+
+
+# -- pending cells ----------------------------------------------------------------------------------
+PENDING_CHECKED = [(n, "typ") for n in C.PENDING if families.of(n)[1].checks]
+
+
+@pytest.mark.parametrize("cell,corner", PENDING_CHECKED, ids=[f"{n}-{c}" for n, c in PENDING_CHECKED])
+def test_pending_cell_constraints_are_defined(cell, corner, tmp_path):
+    """A pending cell's setup/hold searches at its largest working clock slew of the kit's constraint
+    template and the fastest constrained slew -- where obt_dm45_1's MODE hold at typ passes down to the
+    bottom of the extended range -- each find a pass/fail boundary, as a full characterization must."""
+    from obtick import build as B
+    from obtick.charlib import char
+    B.build(cell, progress=lambda m: None)
+    c = corners.get(corner)
+    fam = families.of(cell)[1]
+    err, got, slew = None, {}, None
+    try:
+        got, slew = LB.constraints_at_largest_clock_slew(c, cell, tmp_path, lambda m: None)
+    except char.CharError as e:
+        err = e
+    assert err is None, (f"{cell} at {corner}: no defined constraint at its largest working CLK slew "
+                         f"({', '.join(f'{k.kind} of {k.pin} {k.edge}' for k in fam.checks)}): {err}")
+    assert sorted(k[1] for k in got) == list(range(len(fam.checks))), (slew, got)
+    lo, hi = char.CHECK_RANGE
+    assert all(2 * lo - hi <= v <= hi for v in got.values()), (slew, got)

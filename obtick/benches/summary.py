@@ -124,10 +124,12 @@ def summary(data_dir) -> str:
     if missing:
         L.append(f"Not measured yet (no reports/data/<cell>.json): {', '.join(missing)}.")
     if pend:
-        L.append(f"Pending (not in the library yet, the reason is beside PENDING in obtick/cells/__init__.py; "
-                 f"their function is checked on the CDL in stage 06): {', '.join(pend)}.")
+        L.append(f"Pending (not in the library yet; the reason, measured value and test are their rows in "
+                 f"unmet.toml): {', '.join(pend)}.")
     L += ["", f"Targets (issue 4, slow corner, beside the kit toggle flop): "
           + "; ".join(f"{fam}_*: " + ", ".join(f"{k} {R.si(v, 'Hz') if k == 'fmin_slow' else f'{v}x'}"
                                                 for k, v in t.items()) for fam, t in R.TARGETS.items())
-          + f"; the _2/_4 drives keep fclk,max into {'/'.join(f'{n}x' for n in R.DRIVE_LOADS.values())} load.", ""]
+          + f"; the _2/_4 drives keep fclk,max into {'/'.join(f'{n}x' for n in R.DRIVE_LOADS.values())} load.  "
+          "Every target not met is a row of the one list, unmet.toml, which CI prints and re-measures "
+          "(tests/test_05_measure.py::test_target).", ""]
     return "\n".join(L)

@@ -22,31 +22,29 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_div2r_1 | obt_div2 with asynchronous active-low RESET_B (Q forced low) |
 | obt_div2en_1 | static divide-by-2 with clock enable EN (master gated by EN: Q holds at a rail while EN is low, toggles on every rising CLK edge while EN is high; no glitch when EN changes) |
 | obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers, every core device in 2 fingers (dynamic: stated minimum clock 1 MHz in its data) |
-| obt_dm23_1 (pending) | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
-| obt_dm45_1 (pending) | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
+| obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
+| obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
 
-The eleven delivered cells pass the kit DRC (alone and in the abutment array), the kit LVS, the
-extracted-netlist function checks at typ and slow, and route in the OpenROAD block, in CI.
-obt_dm23_1 and obt_dm45_1 are pending (`PENDING` in `obtick/cells/__init__.py`, addressable by
-name: `obtick build|check obt_dm23_1`): both are kit DRC/LVS clean, but obt_dm23_1's MODIN pin has
-no access point for the OpenROAD detailed router (DRT-0073) and obt_dm45_1's MODE hold at typ with a
-2.5 ns CLK slew has no defined value (the search passes down to -9 ns); until then their function
-is checked on the CDL in stage 06 and the dm23 LVS damage test runs on a fresh copy.
+## Status: the one list of unmet figures
 
-Measured at slow (mos_ss, 1.08 V, 125 C; Magic RC extraction, load = input of sg13g2_inv_4,
-clock through sg13g2_buf_2), beside the kit sg13g2_dfrbp_1 toggle flop (1.614 GHz, 52.6 um2,
-58.2 fJ per cycle at 1 GHz):
+What is not met yet -- a target, a cell not delivered, a criterion that does not pass -- is a row of
+**`unmet.toml`**, and only there: each row has the measured value with its corner and bench, the target,
+the test that checks it and the date.  CI prints the list with its row count at the end of every run;
+the test behind each row runs in CI and must still fail its target (reported `UNMET`), so a row whose
+figure is now met fails CI as stale, and a failing figure without a row fails CI as before.  No test
+skips or xfails (CI fails a stage that has one), and `obtick release` (`make release`) refuses while
+the list holds a row.  A row with `pending = "CELL"` keeps that cell out of the library
+(`obtick.cells.PENDING`); it is still built, kit DRC/LVS-checked, XORed, LEF-compared and
+function-checked on its extracted netlist in CI, by name (`obtick build|check obt_dm23_1`).
 
-- obt_div2_1 (static): 27.2 um2 (0.52x), 34.0 fJ (0.58x), fclk,max 1.524 GHz (0.94x): the
-  speed target (1.5x) is **not** met; a study of static master-slave variants found none near
-  1.5x after extraction (the fastest, obt_div2f_1, reaches 1.812 GHz = 1.12x; it is built and
-  measured as an extra cell, `OBTICK_EXTRA=1`, and not part of the library).
-- obt_tspc2_1 (dynamic): 25.4 um2, 23.4 fJ, fclk,max 3.263 GHz (2.02x, target 2x met);
-  obt_tspc2_2 3.110 GHz (1.93x) and obt_tspc2r_1 fall short of 2x.
-- The obt_div2_2/_4 area and energy targets and the obt_dm23_1 chain target (1.5x a kit chain)
-  are not met; see the Targets section of each report.
+The delivered cells (`obtick.cells.CELLS`) pass the kit DRC (alone and in the abutment array), the kit
+LVS, the extracted-netlist function checks at typ and slow, and route in the OpenROAD block, in CI.
+Measured figures are set beside the kit sg13g2_dfrbp_1 toggle flop (slow: mos_ss, 1.08 V, 125 C; Magic
+RC extraction, load = input of sg13g2_inv_4, clock through sg13g2_buf_2).  The fastest static
+master-slave variant tried so far, obt_div2f_1, is built and measured as an extra cell outside the
+library (`OBTICK_EXTRA=1`).
 
 Every cell's figures: `reports/SUMMARY.md` (`obtick summary`), details in `reports/<cell>.md`.
 

@@ -19,6 +19,6 @@ One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has eve
 | sg13g2_buf_4 | kit reference | 14.52 | - | - | - | - | - | - | - | - | - |
 | sg13g2_buf_8 | kit reference | 23.59 | - | - | - | - | - | - | - | - | - |
 
-Pending (not in the library yet, the reason is beside PENDING in obtick/cells/__init__.py; their function is checked on the CDL in stage 06): obt_dm23_1, obt_dm45_1.
+Pending (not in the library yet; the reason, measured value and test are their rows in unmet.toml): obt_dm23_1, obt_dm45_1.
 
-Targets (issue 4, slow corner, beside the kit toggle flop): obt_div2_*: fmax 1.5x, area 0.6x, energy 0.6x; obt_tspc2_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_tspc2r_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_dm23_*: chain 1.5x; the _2/_4 drives keep fclk,max into 4x/8x load.
+Targets (issue 4, slow corner, beside the kit toggle flop): obt_div2_*: fmax 1.5x, area 0.6x, energy 0.6x; obt_tspc2_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_tspc2r_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_dm23_*: chain 1.5x; the _2/_4 drives keep fclk,max into 4x/8x load.  Every target not met is a row of the one list, unmet.toml, which CI prints and re-measures (tests/test_05_measure.py::test_target).
