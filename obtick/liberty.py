@@ -229,7 +229,7 @@ def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None):
     return text, checked, secs
 
 
-def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print):
+def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print, gds_dir=None):
     """The setup/hold/recovery/removal searches of one cell, as a full characterization runs them, at the
     fastest constrained slew and the largest constraint-axis related (clock) slew at which the cell's arcs
     work (the arcs are simulated at load column 0 to find it, as a full run limits its slews), in one
@@ -238,7 +238,8 @@ def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print):
     from .charlib.session import Session
     axes = libkit.axes(corner)
     fam = families.of(cell)[1]
-    run = char.Run(corner, axes, [cell], Path(work), progress, columns=(0,))
+    nets = char.netlists([cell], Path(work) / corner.name, **({"gds_dir": gds_dir} if gds_dir else {}))
+    run = char.Run(corner, axes, [cell], Path(work), progress, columns=(0,), nets=nets)
     with Session(Path(work) / corner.name) as ss:
         run.run_arcs(ss)
         idx = axes["constraint"]

@@ -33,16 +33,39 @@ def libs():
     return {c: committed_text(c) for c in CORNERS}
 
 
+PENDING_CHECKED = [(n, "typ") for n in C.PENDING if families.of(n)[1].checks]
+
+
+def _pending_constraints(cell, corner, work):
+    from obtick import build as B
+    from obtick.charlib import char
+    B.build(cell, out=work / "gds", progress=lambda m: None)
+    try:
+        got, slew = LB.constraints_at_largest_clock_slew(corners.get(corner), cell, work, lambda m: None,
+                                                         gds_dir=work / "gds")
+        return got, slew, None
+    except char.CharError as e:
+        return {}, None, e
+
+
 @pytest.fixture(scope="module")
-def sample(built, libs, tmp_path_factory):
-    """The CI sample re-simulated at every corner, one ngspice session per corner, corners in parallel."""
+def resim(built, libs, tmp_path_factory):
+    """Every simulation of this module that takes minutes, in one pool so that they share the cores: the
+    CI sample at every corner (one ngspice session per corner) and the pending cells' constraint searches."""
     work = tmp_path_factory.mktemp("libsample")
-    with cf.ThreadPoolExecutor(len(CORNERS)) as ex:
-        futs = {c: ex.submit(LB.ci_sample, corners.get(c), libs[c], work, lambda m: None) for c in CORNERS}
-        out = {c: f.result() for c, f in futs.items()}
-    for c, (_, _, secs) in out.items():
-        print(f"CI sample {c}: {secs:.0f} s")
+    jobs = {("sample", c): (LB.ci_sample, corners.get(c), libs[c], work, lambda m: None) for c in CORNERS}
+    jobs.update({("pending", n, c): (_pending_constraints, n, c, work / f"pending_{n}") for n, c in PENDING_CHECKED})
+    with cf.ThreadPoolExecutor(len(jobs)) as ex:
+        futs = {k: ex.submit(*v) for k, v in jobs.items()}
+        out = {k: f.result() for k, f in futs.items()}
+    for c in CORNERS:
+        print(f"CI sample {c}: {out[('sample', c)][2]:.0f} s")
     return out
+
+
+@pytest.fixture(scope="module")
+def sample(resim):
+    return {c: resim[("sample", c)] for c in CORNERS}
 
 
 # -- contents ---------------------------------------------------------------------------------------
@@ -316,24 +339,14 @@ def test_every_halved_table_entry_is_caught(sample, libs):
 
 
 # -- pending cells ----------------------------------------------------------------------------------
-PENDING_CHECKED = [(n, "typ") for n in C.PENDING if families.of(n)[1].checks]
-
-
 @pytest.mark.parametrize("cell,corner", PENDING_CHECKED, ids=[f"{n}-{c}" for n, c in PENDING_CHECKED])
-def test_pending_cell_constraints_are_defined(cell, corner, tmp_path):
+def test_pending_cell_constraints_are_defined(resim, cell, corner):
     """A pending cell's setup/hold searches at its largest working clock slew of the kit's constraint
-    template and the fastest constrained slew -- where obt_dm45_1's MODE hold at typ passes down to the
-    bottom of the extended range -- each find a pass/fail boundary, as a full characterization must."""
-    from obtick import build as B
+    template and the fastest constrained slew -- where obt_dm45_1's MODE setup and hold at typ pass down to
+    the bottom of the extended range -- each find a pass/fail boundary, as a full characterization must."""
     from obtick.charlib import char
-    B.build(cell, progress=lambda m: None)
-    c = corners.get(corner)
+    got, slew, err = resim[("pending", cell, corner)]
     fam = families.of(cell)[1]
-    err, got, slew = None, {}, None
-    try:
-        got, slew = LB.constraints_at_largest_clock_slew(c, cell, tmp_path, lambda m: None)
-    except char.CharError as e:
-        err = e
     assert err is None, (f"{cell} at {corner}: no defined constraint at its largest working CLK slew "
                          f"({', '.join(f'{k.kind} of {k.pin} {k.edge}' for k in fam.checks)}): {err}")
     assert sorted(k[1] for k in got) == list(range(len(fam.checks))), (slew, got)
