@@ -176,25 +176,24 @@ ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 4.5 minutes
 
 ## Other views and flows
 
-- Liberty: `lib/*.lib` hold the eleven delivered cells at typ, slow and fast.  slow and fast come from
-  one `obtick lib --corner all` session per corner (13 cells, about 2.5 hours each on this machine;
-  obt_dm23_1/obt_dm45_1 removed afterwards); the TSPC cells were re-characterized after their
-  redesign with `obtick lib --cells`, and typ was made in four `--cells` groups run side by side
-  after the all-cell typ session stopped on the obt_dm45_1 hold, the groups spliced in registry order.
-  Stage 07 (`tests/test_07_liberty.py`) is **not in CI yet**: its sample re-simulation at slow found
-  two obt_dm23_1 P setup entries that still pass 24 ps below the committed value (the pass/fail
-  boundary is not monotonic there), and the typ file is not yet proven equal to one-session
-  regeneration.
+- Liberty: `lib/*.lib` hold the delivered cells at typ, slow and fast, written by one command,
+  `obtick lib --corner all --jobs 3` (one ngspice session per corner, the corners side by side).
+  Stage 07 (`tests/test_07_liberty.py`) runs in CI; whatever of it does not hold yet is a row of
+  `unmet.toml`.
 - `make -C flow` / `obtick flow`: OpenROAD block with every delivered cell, kit DRC/LVS on the merged
   GDS (`reports/block.md`); stage 08 in CI.  The ORFS WORK_HOME is outside the checkout:
   `$OBTICK_FLOW_WORK` if set, else `obtick_flow_<hash of the checkout path>` in the system temp dir
   (never under `$FLOW_HOME`).
 - `obtick synth DESIGN.v --compare` (Yosys mapping of toggle flops and 2/3 chains; `reports/synth.md`):
-  test_09 passed (44 tests, 170 s on 2 cores) while obt_dm23_1 was in the library; with obt_dm23_1
-  pending, the divn_16_31 benchmark has no Liberty for its cell, so stage 09 is not in CI yet.
+  stage 09 in CI.  The formal proof is bounded by frames and conflicts, not seconds; an undecided
+  proof fails.
 
 ## CI
 
-`.ci/run` calls `make test`, which runs `tools/ci_stages.py`: it rebuilds every cell, runs each
-test level as a stage, prints a timing table per stage, and fails on any failure, on a missing
-or skipped stage, or if the whole run passes 60 minutes.
+`.ci/run` calls `make test`, which runs `tools/ci_stages.py`: it rebuilds every cell and runs every
+test file under `tests/` as a stage (a test file that is no stage fails the run), prints a timing
+table per stage, then the list of unmet figures (`unmet.toml`) with its row count and what each row's
+test did in this run, and a closing `N passed, N failed` line.  It fails on any failing test, on a
+stage that runs no test or skips, xfails, xpasses or deselects one, on a row whose test passed (stale:
+remove the row) or did not run, or if the whole run passes 60 minutes.  Tests marked UNMET in a
+stage's output are the tests behind the rows: they ran and still fail their targets, as listed.
