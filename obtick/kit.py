@@ -13,9 +13,27 @@ def pdk_root() -> Path:
     if not root:
         raise KitError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
     kit = Path(root) / "ihp-sg13g2"
-    if not kit.is_dir():
-        raise KitError(f"PDK_ROOT={root} has no ihp-sg13g2 folder")
-    return kit
+    if kit.is_dir():
+        return kit
+    # one line that says what IS there, so a wrong PDK_ROOT (another kit, a parent folder) is seen at once
+    shown = _printable(root)
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT={shown} is not a folder (it should hold ihp-sg13g2)")
+    try:
+        names = sorted(_printable(p.name) for p in Path(root).iterdir())
+    except OSError as e:
+        raise KitError(f"PDK_ROOT={shown} cannot be read ({e.strerror}), so no ihp-sg13g2 was found") from None
+    if "ihp-sg13g2" in names:
+        raise KitError(f"PDK_ROOT={shown} holds ihp-sg13g2 but it is not a folder")
+    if not names:
+        raise KitError(f"PDK_ROOT={shown} is empty: no ihp-sg13g2 folder")
+    held = ", ".join(names[:6]) + (f" and {len(names) - 6} more" if len(names) > 6 else "")
+    raise KitError(f"PDK_ROOT={shown} holds {held} but no ihp-sg13g2 folder")
+
+
+def _printable(text) -> str:
+    """`text` with control characters (a newline in a folder name) shown as '?': errors stay one line."""
+    return "".join(c if c.isprintable() else "?" for c in str(text))
 
 
 def stdcell() -> Path:

@@ -37,6 +37,26 @@ def test_missing_pdk_root():
     one_line_error(p, "PDK_ROOT")
 
 
+def test_pdk_root_without_the_kit(tmp_path):
+    """PDK_ROOT points at a folder that holds only another kit (`nokit/`): `obtick check` (it needs
+    the kit's DRC/LVS scripts) stops with exactly one line on stderr that names the missing
+    ihp-sg13g2, the PDK_ROOT folder and what it holds; exit code 2, no traceback."""
+    root = tmp_path / "pdk"
+    (root / "nokit").mkdir(parents=True)
+    env = dict(os.environ, PDK_ROOT=str(root))
+    cmd = [sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())",
+           "check", "obt_div2_1"]
+    p = subprocess.run(cmd, cwd=ROOT, env=env, capture_output=True, text=True)
+    assert p.returncode == 2, (p.returncode, p.stdout, p.stderr)
+    assert "Traceback" not in p.stdout + p.stderr, p.stderr
+    lines = p.stderr.splitlines()
+    assert len(lines) == 1, p.stderr
+    assert lines[0].startswith("obtick: error:"), lines[0]
+    for word in ("ihp-sg13g2", f"PDK_ROOT={root}", "nokit"):
+        assert word in lines[0], (word, lines[0])
+    assert not (root / "ihp-sg13g2").exists()          # nothing was created in its place
+
+
 def test_missing_kit_python(tmp_path):
     p = run(["check", "obt_div2_1"], env={"PYTHON_EXE": str(tmp_path / "no_python")})
     one_line_error(p, "PYTHON_EXE")
