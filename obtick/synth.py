@@ -13,7 +13,6 @@ Everything is written under build/synth/<top>/.
 """
 import importlib
 import json
-import os
 import random
 import re
 import shutil
@@ -44,18 +43,23 @@ class SynthError(RuntimeError):
 
 
 def _env():
-    e = dict(os.environ)
-    e["TMPDIR"] = "/tmp"      # yosys-abc hangs with a long TMPDIR and TERM unset/dumb
-    if e.get("TERM", "dumb") == "dumb":
-        e["TERM"] = "xterm"
-    return e
+    # yosys-abc hangs with a long TMPDIR and TERM unset/dumb: a short private TMPDIR (tempfile) and TERM set
+    return kit.abc_env()
 
 
-def _run(cmd, log: Path, env=None, timeout=1200):
+# Hang guard of every tool run here (yosys, yosys-abc, sta, iverilog, vvp), never a verdict: the benchmarks take seconds.
+HANG_GUARD = 4 * 3600         # s
+# Bounds of the formal proof (yosys-abc `pdr`), counts, so the verdict is the same on any machine:
+# the project's miters prove within 33 frames and 200 conflicts per SAT call (tests/test_09_synth.py).
+PDR_FRAMES = 1000             # -F: time frames explored
+PDR_CONFLICTS = 20000         # -C: conflicts in one SAT call
+
+
+def _run(cmd, log: Path, env=None, guard=HANG_GUARD):
     log.parent.mkdir(parents=True, exist_ok=True)
     with open(log, "w") as f:
-        p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env or _env(), timeout=timeout,
-                           cwd=log.parent)
+        p = kit.run_guarded(cmd, guard, log.parent, stdout=f, stderr=subprocess.STDOUT, env=env or _env(),
+                            cwd=log.parent)
     text = log.read_text(errors="replace")
     if p.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
@@ -453,21 +457,24 @@ def icarus_check(top, ports, gold_model, gate_model, gold, gate, out: Path, cloc
     return Check("icarus", ok, det + ("; " + "; ".join(lines) if lines else ""))
 
 
-def formal_check(top, gold_model, gate_model, out: Path, timeout=600):
+def formal_check(top, gold_model, gate_model, out: Path, frames=PDR_FRAMES, conflicts=PDR_CONFLICTS):
     """Sequential equivalence from the all-zero state, every input sequence
-    (clock and reset are free inputs, clk2fflogic): miter -> AIGER -> yosys-abc pdr."""
+    (clock and reset are free inputs, clk2fflogic): miter -> AIGER -> yosys-abc pdr,
+    bounded by `frames` time frames and `conflicts` per SAT call.  Only "Property proved" passes;
+    a counter-example or an undecided run (a bound reached) fails."""
     aig = out / f"{top}_miter.aig"
     env = _env()
     env.update({"OBT_GOLD": str(gold_model), "OBT_GATE": str(gate_model), "OBT_TOP": top, "OBT_OUT": str(aig)})
     _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "equiv.tcl")], out / f"{top}_miter.log", env=env)
     log = out / f"{top}_pdr.log"
-    text = _run([kit.tool("yosys-abc"), "-c", f"read_aiger {aig}; strash; pdr -T {timeout}"], log,
-                timeout=timeout + 60)
-    if re.search(r"Property proved", text):
+    text = _run([kit.tool("yosys-abc"), "-c", f"read_aiger {aig}; strash; pdr -F {frames} -C {conflicts}"], log)
+    if re.search(r"^Property proved", text, re.M):
         return Check("formal", True, "pdr: property proved (miter outputs never differ)")
     if re.search(r"Output \d+ of miter .* was asserted|asserted in frame|Counter-example", text, re.I):
         return Check("formal", False, "pdr: counter-example found")
-    return Check("formal", False, "pdr: undecided (" + text.strip().splitlines()[-1] + ")")
+    last = text.strip().splitlines()[-1] if text.strip() else "no output"
+    limit = re.search(r"^Reached .*$", text, re.M)
+    return Check("formal", False, "pdr: undecided (" + (limit.group(0) + " " if limit else "") + last + ")")
 
 
 # --------------------------------------------------------------------------- driver

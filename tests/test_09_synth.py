@@ -7,13 +7,12 @@ run with every cell of the registry, pending families included, read as Verilog 
 cell in the obtick Liberty (lib/): the benchmark criteria tests fail, saying which cell is
 missing, until it is there, and run as they are as soon as it is."""
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from obtick import synth as S
+from obtick import kit, synth as S
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -284,6 +283,24 @@ def test_wrong_mapping_is_caught(tmp_path, module, old, new, case):
     assert S.verdicts(res)["equivalent"] is False
 
 
+def test_formal_bounds_are_counts_and_undecided_fails(tmp_path):
+    """The proof is bounded by counts (pdr -F frames, -C conflicts per SAT call), not seconds: with
+    the defaults the ripple_16 miter (the one that needs the most conflicts, 200) proves; with 10
+    conflicts per call the same miter is undecided, and undecided is a failure, never a pass."""
+    res = S.run(CASES / "ripple_16.v", top="ripple_16", out=tmp_path, guard=False, pending=True, formal=False,
+                cycles=500)
+    assert [c.name for c in res.checks if c.name == "formal"] == []
+    gold, gate = tmp_path / "ripple_16_kit.sim.v", tmp_path / "ripple_16_obtick.sim.v"
+    assert gold.exists() and gate.exists()
+    ok = S.formal_check("ripple_16", gold, gate, tmp_path)
+    assert ok.ok and "proved" in ok.detail, ok.detail
+    assert f"pdr -F {S.PDR_FRAMES} -C {S.PDR_CONFLICTS}" in (tmp_path / "ripple_16_pdr.log").read_text()
+    low = S.formal_check("ripple_16", gold, gate, tmp_path, conflicts=10)
+    assert not low.ok and "undecided" in low.detail and "conflict limit" in low.detail, low.detail
+    shallow = S.formal_check("ripple_16", gold, gate, tmp_path, frames=2)
+    assert not shallow.ok and "undecided" in shallow.detail and "timeframes" in shallow.detail, shallow.detail
+
+
 # --------------------------------------------------------------------------- benchmarks
 
 @pytest.mark.parametrize("case", list(BENCH))
@@ -334,8 +351,10 @@ def test_cli_compare_divn():
     # `obtick` of this checkout (python -m obtick.cli would register sub-commands on a
     # second copy of the cli module)
     cmd = [sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())"]
-    p = subprocess.run(cmd + ["synth", "tests/cases/divn_16_31.v", "--compare"], cwd=ROOT,
-                       capture_output=True, text=True, timeout=600)
+    # hang guard only (kit.HangGuard names it): every tool inside has its own, the run takes seconds
+    p = kit.run_guarded(cmd + ["synth", "tests/cases/divn_16_31.v", "--compare"], S.HANG_GUARD,
+                        ROOT / "build" / "synth" / "divn_16_31", tool="obtick synth", cwd=ROOT,
+                        capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     for word in ("cells", "area (um^2)", "worst setup slack", "period 1 ns", "obt_dm23_1:",
                  "area no larger: yes", "setup slack no worse: yes", "equivalent: yes"):
