@@ -23,6 +23,11 @@ export ADDITIONAL_LIBS      = $(ADDITIONAL_TYP_LIBS)
 export ADDITIONAL_GDS       = $(OBTICK_ROOT)/build/obtick.gds
 export CDL_FILE             = $(OBTICK_CDL)
 
+# Fixed seed of the detailed router, so a rerun on the same inputs routes alike: ORFS hands $OR_SEED
+# from the environment to `detailed_route -or_seed` (scripts/detail_route.tcl); exported from here, which
+# every ORFS sub-make includes again (DESIGN_CONFIG), and no obtick command line overrides it.
+export OR_SEED = 42
+
 # Hand-instantiated obtick cells only: never picked by abc, dfflibmap or the resizer.
 export DONT_USE_CELLS += obt_*
 

@@ -363,9 +363,8 @@ class Run:
 
 
 def _make(run, cores, lib_dir, masters_cdl, target, log):
-    env = dict(os.environ)
-    env["TMPDIR"] = "/tmp"                 # yosys-abc hangs with a long TMPDIR and no TERM
-    env.setdefault("TERM", "xterm")
+    # yosys-abc (ORFS synthesis) hangs with a long TMPDIR and TERM unset/dumb: short private TMPDIR (tempfile), TERM set
+    env = kit.abc_env()
     cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
            f"WORK_HOME={run.work}", f"NUM_CORES={cores}", f"OBTICK_ROOT={ROOT}",
            f"OBTICK_LIB_DIR={Path(lib_dir).resolve()}", f"OBTICK_CDL={masters_cdl}",
@@ -377,6 +376,20 @@ def _make(run, cores, lib_dir, masters_cdl, target, log):
     if r.returncode:
         tail = "".join(Path(log).read_text().splitlines(True)[-25:])
         raise FlowError(f"ORFS `make {target}` failed (rc={r.returncode}); log {log}:\n{tail}")
+
+
+def config_value(name):
+    """The value flow/config.mk gives `name` (`export NAME = value`), or None."""
+    m = re.search(rf"^\s*(?:export\s+)?{re.escape(name)}\s*[:?]?=\s*(\S+)", CONFIG.read_text(), re.M)
+    return m.group(1) if m else None
+
+
+def route_seed(run):
+    """The -or_seed detailed_route ran with (ORFS logs the command in 5_2_route.log), or None."""
+    log = run.logs / "5_2_route.log"
+    m = re.search(r"^detailed_route\b.*\s-or_seed\s+(\S+)", log.read_text(errors="replace"), re.M) \
+        if log.exists() else None
+    return m.group(1) if m else None
 
 
 def route_violations(rpt):
@@ -683,6 +696,12 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     res["flow_home_touched"] = touched[:20]
     if touched:
         res["problems"].append(f"files under $FLOW_HOME changed during the run: {touched[:5]}")
+
+    # OR_SEED of flow/config.mk reaches OpenROAD through the environment of every ORFS sub-make
+    res["or_seed"] = route_seed(run)
+    if res["or_seed"] != config_value("OR_SEED"):
+        res["problems"].append(f"detailed_route ran with -or_seed {res['or_seed']}, flow/config.mk sets "
+                               f"OR_SEED={config_value('OR_SEED')} (see {run.logs / '5_2_route.log'})")
 
     res["route_violations"] = route_violations(run.reports / "5_route_drc.rpt")
     if res["route_violations"]:
