@@ -5,7 +5,6 @@ mode "cc": device + coupling/ground capacitance; mode "rc": also wire resistance
 CDL, so benches must map pins by name with :func:`ports`.
 """
 import re
-import subprocess
 from pathlib import Path
 
 import gdstk
@@ -14,6 +13,7 @@ import jinja2
 from . import kit
 
 MODES = ("rc", "cc")
+HANG_GUARD = 2 * 3600        # s, one Magic extraction: hang guard only, never a verdict
 
 _TCL = jinja2.Template("""\
 gds read {{ gds }}
@@ -64,8 +64,9 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     out = work.parent / f"{cell}_{mode}.spice"
     out.unlink(missing_ok=True)
     (work / "extract.tcl").write_text(_TCL.render(gds=gds, cell=cell, mode=mode, out=out))
-    p = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"],
-                       cwd=work, capture_output=True, text=True, timeout=600)
+    # hang guard only (magic has no iteration count to bound; one cell extracts in seconds)
+    p = kit.run_guarded([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], HANG_GUARD, work,
+                        cwd=work, capture_output=True, text=True)
     (work / "magic.log").write_text(p.stdout + p.stderr)
     if not out.exists():
         raise ExtractError(f"magic wrote no netlist for {cell} from {gds.name} (rc={p.returncode}); "

@@ -6,7 +6,6 @@ Each deck runs in its own work directory (under build/) holding a copy of the ki
 import concurrent.futures as cf
 import os
 import shutil
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,6 +37,10 @@ THREADS = 1
 FATAL = ("error", "aborted", "timestep too small", "non-increasing pwl")          # the name every deck template writes with wrdata
 
 
+# Hang guard of one ngspice run (s), never a verdict: ngspice has no total step count (ITL5 is parsed and ignored).
+HANG_GUARD = 4 * 3600
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -65,7 +68,7 @@ class Result:
     options: str = ""     # the OPTION_LADDER entry the run used
 
 
-def run(deck: str, work_dir, timeout: float = 1800) -> Result:
+def run(deck: str, work_dir, guard: float = HANG_GUARD) -> Result:
     """Write `deck` to work_dir/deck.cir, run ngspice -b, parse work_dir/out.dat.
 
     A deck whose ".options" line is the first entry of a ladder (LADDERS) is retried down
@@ -75,7 +78,7 @@ def run(deck: str, work_dir, timeout: float = 1800) -> Result:
     for k, opt in enumerate(ladder):
         text = deck if opt is None else deck.replace(first, f".options {opt}\n")
         try:
-            res = _run(text, work_dir, timeout)
+            res = _run(text, work_dir, guard)
             res.options = opt or ""
             return res
         except SpiceError as e:
@@ -83,7 +86,7 @@ def run(deck: str, work_dir, timeout: float = 1800) -> Result:
                 raise
 
 
-def _run(deck: str, work_dir, timeout: float) -> Result:
+def _run(deck: str, work_dir, guard: float) -> Result:
     exe = kit.tool("ngspice")
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
@@ -93,11 +96,8 @@ def _run(deck: str, work_dir, timeout: float) -> Result:
     t0 = time.time()
     env = kit.spice_env()
     env["OMP_WAIT_POLICY"] = "passive"          # no spinning threads if a deck runs more than one
-    try:
-        p = subprocess.run([exe, "-b", "deck.cir"], cwd=work, env=env,
-                           capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice timed out after {timeout:.0f} s in {work}") from None
+    # a stuck transient ends by count in ngspice itself (ITL4 iterations per time point, then "timestep too small")
+    p = kit.run_guarded([exe, "-b", "deck.cir"], guard, work, cwd=work, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (work / "ngspice.log").write_text(log)
     bad = [l.strip() for l in log.splitlines()

@@ -47,12 +47,9 @@ def _env():
     return kit.abc_env()
 
 
-# Hang guard of every tool run here (yosys, yosys-abc, sta, iverilog, vvp), never a verdict: the benchmarks take seconds.
-HANG_GUARD = 4 * 3600         # s
-# Bounds of the formal proof (yosys-abc `pdr`), counts, so the verdict is the same on any machine:
-# the project's miters prove within 33 frames and 200 conflicts per SAT call (tests/test_09_synth.py).
-PDR_FRAMES = 1000             # -F: time frames explored
-PDR_CONFLICTS = 20000         # -C: conflicts in one SAT call
+HANG_GUARD = 4 * 3600    # s, each yosys/yosys-abc/sta/iverilog/vvp run (seconds here): hang guard only, never a verdict
+PDR_FRAMES = 1000        # pdr -F, a count (same verdict on any machine): the project's miters prove within 33 frames
+PDR_CONFLICTS = 20000    # pdr -C, conflicts per SAT call (a count): the project's miters need at most 200
 
 
 def _run(cmd, log: Path, env=None, guard=HANG_GUARD):

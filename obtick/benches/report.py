@@ -11,6 +11,7 @@ from . import celldata, criterion, dut, fmax as fmax_mod, selfosc as so_mod, sen
 
 ROOT = build.ROOT
 REF = kitref.REF_CELL
+VERSION_HANG_GUARD = 600     # s, one `tool --version` probe: hang guard only
 
 
 def si(v, unit, digits=3):
@@ -31,12 +32,15 @@ def versions() -> str:
     for exe, arg, pat in (("ngspice", "-v", r"ngspice-\S+"), ("magic", "--version", r"\S+"),
                           ("iverilog", "-V", r"version \S+")):
         try:
-            p = subprocess.run([kit.tool(exe), arg], capture_output=True, text=True, timeout=30,
-                               stdin=subprocess.DEVNULL)
-            m = re.search(pat, p.stdout + p.stderr)
-            out.append(f"{exe} {m.group(0) if m else '?'}")
-        except (kit.KitError, subprocess.TimeoutExpired):
+            tool = kit.tool(exe)
+        except kit.KitError:
             out.append(f"{exe} ?")
+            continue
+        # hang guard only (a version probe answers at once): raises kit.HangGuard, never reads as "?"
+        p = kit.run_guarded([tool, arg], VERSION_HANG_GUARD, Path.cwd(), capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+        m = re.search(pat, p.stdout + p.stderr)
+        out.append(f"{exe} {m.group(0) if m else '?'}")
     return ", ".join(out)
 
 

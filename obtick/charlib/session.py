@@ -6,11 +6,15 @@ vectors to a binary raw file and drops the circuit.
 """
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from .. import kit, spice
 from ..spice import SpiceError
 from . import raw
+
+HANG_GUARD = spice.HANG_GUARD    # s, one deck in the session: hang guard only (ngspice has no total step count)
+QUIT_HANG_GUARD = 600            # s, ngspice's exit after `quit` (it exits at once): hang guard only
 
 
 class Session:
@@ -30,12 +34,28 @@ class Session:
     def _cmd(self, lines, marker):
         self.proc.stdin.write("\n".join(lines) + f"\necho {marker}\n")
         self.proc.stdin.flush()
-        out = []
-        for line in self.proc.stdout:
-            self.log.write(line)
-            if line.strip().endswith(marker) and "echo" not in line:
-                return out
-            out.append(line)
+        out, done = [], False
+        hung = threading.Event()
+
+        def kill():                 # the hang guard: ngspice is killed, its stdout ends, the loop stops
+            hung.set()
+            self.proc.kill()
+        timer = threading.Timer(HANG_GUARD, kill)
+        timer.daemon = True
+        timer.start()
+        try:
+            for line in self.proc.stdout:
+                self.log.write(line)
+                if line.strip().endswith(marker) and "echo" not in line:
+                    done = True
+                    break
+                out.append(line)
+        finally:
+            timer.cancel()
+        if hung.is_set():
+            raise kit.hang_guard("ngspice", HANG_GUARD, self.dir)
+        if done:
+            return out
         raise SpiceError(f"ngspice ended early (see {self.dir / 'ngspice.log'})")
 
     def run(self, name: str, deck: str) -> dict:
@@ -51,18 +71,26 @@ class Session:
             raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
         return raw.read(rawf)
 
-    def close(self):
+    def close(self, quiet=False):
+        """Quit ngspice; past QUIT_HANG_GUARD it is killed and HangGuard raised (unless `quiet`: an
+        error is already on its way)."""
+        hung = False
         if self.proc.poll() is None:
             try:
                 self.proc.stdin.write("quit\n")
                 self.proc.stdin.flush()
-                self.proc.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
+                self.proc.wait(timeout=QUIT_HANG_GUARD)
+            except OSError:
                 self.proc.kill()
+            except subprocess.TimeoutExpired:
+                self.proc.kill()
+                hung = True
         self.log.close()
+        if hung and not quiet:
+            raise kit.hang_guard("ngspice", QUIT_HANG_GUARD, self.dir)
 
     def __enter__(self):
         return self
 
     def __exit__(self, *exc):
-        self.close()
+        self.close(quiet=exc[0] is not None)

@@ -5,7 +5,6 @@ port, so each cell's first arc is one port-to-port path: clk -> CLK -> Q for the
 for the buffers and the receiver.
 """
 import re
-import subprocess
 from pathlib import Path
 
 from .. import cells as C
@@ -13,6 +12,7 @@ from .. import kit, libkit
 from . import families
 
 CASE = Path(__file__).resolve().parent.parent.parent / "tests" / "cases" / "sta_all_cells.v"
+HANG_GUARD = 2 * 3600        # s, one OpenSTA run (no iterations to count; it takes seconds): hang guard only
 
 
 def port(cell, pin):
@@ -81,8 +81,8 @@ def run(corner, obtick_lib, work, slew, load):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "sta.tcl").write_text(script(corner, Path(obtick_lib).resolve(), CASE, slew, load))
-    p = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", "sta.tcl"], cwd=work,
-                       capture_output=True, text=True, timeout=600)
+    p = kit.run_guarded([kit.tool("sta"), "-no_init", "-no_splash", "-exit", "sta.tcl"], HANG_GUARD, work, cwd=work,
+                        capture_output=True, text=True)
     out = p.stdout + p.stderr
     (work / "sta.log").write_text(out)
     if p.returncode != 0:
