@@ -57,6 +57,25 @@ def test_pdk_root_without_the_kit(tmp_path):
     assert not (root / "ihp-sg13g2").exists()          # nothing was created in its place
 
 
+def test_hang_guard_is_one_loud_line(tmp_path):
+    """A tool still running at its hang guard is killed and reported in one line that says it is the
+    hang guard and names the tool and the run folder; for ngspice it is not a SpiceError (which a
+    bench could read as "the cell fails there")."""
+    from obtick import kit, spice
+    import pytest
+    with pytest.raises(kit.HangGuard) as e:
+        kit.run_guarded(["sleep", "30"], 0.5, tmp_path)
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith("hang guard: sleep ") and str(tmp_path) in msg, msg
+    deck = ("* rc, far more steps than the guard allows\nV1 in 0 PULSE(0 1 0 1n 1n 10n 20n)\nR1 in out 1k\n"
+            "C1 out 0 1p\n.tran 1f 10m 0 1f\n.control\nrun\nwrdata out.dat v(out)\nquit\n.endc\n.end\n")
+    with pytest.raises(kit.HangGuard) as e:
+        spice.run(deck, tmp_path / "ng", guard=1)
+    assert not isinstance(e.value, spice.SpiceError)
+    msg = str(e.value)
+    assert "\n" not in msg and msg.startswith("hang guard: ngspice ") and str(tmp_path / "ng") in msg, msg
+
+
 def test_missing_kit_python(tmp_path):
     p = run(["check", "obt_div2_1"], env={"PYTHON_EXE": str(tmp_path / "no_python")})
     one_line_error(p, "PYTHON_EXE")
