@@ -90,8 +90,8 @@ class HangGuard(RuntimeError):
 
 
 def hang_guard(tool, seconds, folder) -> HangGuard:
-    return HangGuard(f"hang guard: {_printable(Path(str(tool)).name)} still running after {seconds:.0f} s in {folder}; "
-                     f"killed, no result (a normal run takes a small part of that)")
+    return HangGuard(f"hang guard: {_printable(Path(str(tool)).name)} still running after {seconds:.0f} s "
+                     f"in {_printable(folder)}; killed, no result (a normal run takes a small part of that)")
 
 
 def run_guarded(cmd, guard: float, folder, tool=None, **kw) -> subprocess.CompletedProcess:

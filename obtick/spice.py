@@ -96,7 +96,7 @@ def _run(deck: str, work_dir, guard: float) -> Result:
     t0 = time.time()
     env = kit.spice_env()
     env["OMP_WAIT_POLICY"] = "passive"          # no spinning threads if a deck runs more than one
-    # a stuck transient ends by count in ngspice itself (ITL4 iterations per time point, then "timestep too small")
+    # ngspice ends a non-converging transient by count (ITL4 iterations per time point, then "timestep too small")
     p = kit.run_guarded([exe, "-b", "deck.cir"], guard, work, cwd=work, env=env, capture_output=True, text=True)
     log = p.stdout + p.stderr
     (work / "ngspice.log").write_text(log)
