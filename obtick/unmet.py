@@ -82,14 +82,16 @@ def pending_cells(path=PATH) -> dict:
 
 
 def table(rows, seen=None) -> str:
-    """The list as a Markdown table (as CI prints it); `seen`: node id -> outcome in this run."""
-    L = [f"The list of unmet figures (unmet.toml): {len(rows)} row{'s' if len(rows) != 1 else ''}"]
+    """The list as CI prints it, one block per row; `seen`: node id -> what the test did in this run."""
+    head = f"The list of unmet figures (unmet.toml): {len(rows)} row{'s' if len(rows) != 1 else ''}"
     if not rows:
-        return L[0] + " -- every figure is met; a release may be cut."
-    L += ["", "| id | what | measured | target | test | this run | since |", "|---|---|---|---|---|---|---|"]
+        return head + " -- every figure is met; a release may be cut."
+    L = [head]
     for r in rows:
-        tests = "<br>".join(t.split("/")[-1] for t in r.tests)
-        run = "<br>".join((seen or {}).get(t, "not run") for t in r.tests)
-        L.append(f"| {r.id} | {r.what} | {r.measured} | {r.target} | {tests} | {run} | {r.date} |")
-    L += ["", "No release is cut while this list holds a row (`obtick release` refuses)."]
+        L += ["", f"[{r.id}] {r.what}" + (f" (keeps {r.pending} out of the library)" if r.pending else ""),
+              f"    measured: {r.measured}", f"    target:   {r.target}"]
+        L += [f"    test:     {t} -> {(seen or {}).get(t, 'not run')}" for t in r.tests]
+        L.append(f"    since:    {r.date}")
+    L += ["", f"{len(rows)} unmet figure{'s' if len(rows) != 1 else ''}: no release is cut while the list "
+              f"holds a row (`obtick release` refuses)."]
     return "\n".join(L)

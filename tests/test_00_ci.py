@@ -148,7 +148,8 @@ def test_ci_passes_with_every_failing_figure_listed_and_prints_the_list(stage):
     ok, out = ci_run(stage, row("speed", [UNMET]), ["test_figures.py"])
     assert ok, out
     assert "The list of unmet figures (unmet.toml): 1 row" in out
-    assert "| speed | the speed of a synthetic figure | 0.94x | >= 1.5x | test_figures.py::test_unmet | unmet |" in out
+    assert "[speed] the speed of a synthetic figure\n    measured: 0.94x\n    target:   >= 1.5x\n" \
+           "    test:     tests/test_figures.py::test_unmet -> unmet\n" in out, out
     assert out.rstrip().splitlines()[-1] == "1 passed, 0 failed"
 
 
