@@ -1,5 +1,6 @@
 """`obtick lib --corner typ|slow|fast|all`: characterize every cell and write lib/obtick_<corner>.lib."""
 import json
+import re
 import os
 import math
 import time
@@ -158,8 +159,17 @@ def cell_model(cdef, data, axes, cell_area):
             "comments": comments}
 
 
-def render(corner, models, head):
-    lib = {"name": lib_name(corner), "corner": corner.describe(), "corner_name": corner.name,
+ONE_SESSION = "in one ngspice session with every cell of the library"
+
+
+def made_line(text):
+    """The 'Made:' line of a Liberty header: how the file was characterized."""
+    m = re.search(r"^ Made: (.*)$", text, re.M)
+    return m.group(1) if m else None
+
+
+def render(corner, models, head, made="not stated"):
+    lib = {"name": lib_name(corner), "corner": corner.describe(), "corner_name": corner.name, "made": made,
            "models": f"cornerMOSlv.lib {corner.lib}", "kit": libkit.path(corner).name,
            "attrs": head["attrs"], "opcond": head["opcond"], "templates": head["templates"], "cells": models}
     return _env.get_template("liberty.lib.j2").render(lib=lib)
@@ -177,7 +187,12 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
     data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
                                             phases, verify)
     models = [cell_model(c, data[c.name], axes, area(c)) for c in sel]
-    text = render(corner, models, head)
+    if cell_names or columns is not None or verify is not None or len(phases) < 4:
+        made = (f"a partial run (cells {', '.join(c.name for c in sel)}; phases {', '.join(phases)}"
+                f"{'; load columns ' + str(tuple(columns)) if columns is not None else ''}), {secs:.0f} s")
+    else:
+        made = f"{ONE_SESSION} ({len(sel)} cells, {secs:.0f} s)"
+    text = render(corner, models, head, made)
     if out is not None:
         p = lib_path(corner, out)
         p.parent.mkdir(parents=True, exist_ok=True)

@@ -100,6 +100,15 @@ def test_header_and_templates_are_the_kits(libs, corner):
         assert my_idx == kit_idx, name
 
 
+@pytest.mark.parametrize("corner", CORNERS)
+def test_each_corner_is_made_in_one_session(libs, corner):
+    """Every corner is what one `obtick lib --corner CORNER` (or `--corner all`) writes: one ngspice
+    session with every cell of the library, all phases, stamped in the header by liberty.generate."""
+    made = LB.made_line(libs[corner])
+    assert made is not None and made.startswith(LB.ONE_SESSION), \
+        f"{LB.lib_path(corners.get(corner)).name} is not made {LB.ONE_SESSION}: {made}"
+
+
 def _lef_sizes():
     text = (LB.ROOT / "lef" / "obtick.lef").read_text()
     return {m.group(1): float(m.group(2)) * float(m.group(3))
