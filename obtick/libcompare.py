@@ -39,7 +39,9 @@ def kind(key):
 
 
 def skeleton(text):
-    return NUM.sub("#", text)
+    """The text with every number masked; the header's 'Made:' line (how the file was characterized,
+    liberty.made_line) is provenance, not content, and is left out."""
+    return NUM.sub("#", re.sub(r"^ Made: .*\n", "", text, count=1, flags=re.M))
 
 
 def _tokens(text):
