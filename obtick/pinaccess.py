@@ -1,0 +1,416 @@
+"""Detailed-router pin access of one cell in the kit rows, in seconds (no block flow).
+
+A small OpenROAD design (the ihp-sg13g2 platform's tech LEF, kit cell LEF, make_tracks.tcl and
+signal routing layers, as in the ORFS block of obtick/flow.py) holds the cell in each of the four
+row orientations, each instance alone between two kit sg13g2_inv_1 cells (in the orientation of
+their row: N in even rows, FS in odd ones), every signal pin on a net; then the router's own
+`pin_access` (flow/pin_access.tcl, as ORFS global_route.tcl calls it).  OpenROAD stops at the first
+pin without an access point ([ERROR DRT-0073] No access point for INST/PIN); that pin is then left
+without a net (pins without a net are not analysed) and the run repeated, so that every pin without
+access is found, in every orientation.  A pass means every connected signal pin has a preferred
+access point in the odb.
+
+Each orientation is placed at PHASES (site index, row) positions: the Metal2/Metal4 tracks
+(0.42 um) and the Metal1/Metal3 tracks (0.48 um) fall differently on the cell at other sites and
+rows.
+"""
+import concurrent.futures as cf
+import os
+import re
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import build as B
+from . import cells, flow, kit
+
+TCL = flow.FLOW_DIR / "pin_access.tcl"
+NEIGHBOUR = "sg13g2_inv_1"
+# orientation in the row -> (OpenROAD orientation, row parity: 0 = an N row, 1 = an FS row)
+ORIENTS = {"N": ("R0", 0), "FN": ("MY", 0), "FS": ("MX", 1), "S": ("R180", 1)}
+ROW_ORIENT = {0: "R0", 1: "MX"}
+# positions of each orientation: (site index of the cell's lower-left corner, row pair index)
+PHASES = ((0, 0),)
+GAP_SITES = 2                  # free sites between two inv | cell | inv groups
+NO_AP = "DRT-0073"
+_DRT73 = re.compile(r"No access point for (?P<inst>[^\s/]+)/(?P<pin>[^\s.(]+)")
+
+
+class PinAccessError(RuntimeError):
+    pass
+
+
+# --------------------------------------------------------------------------- inputs
+
+def platform_dir() -> Path:
+    p = flow.flow_home() / "platforms" / flow.PLATFORM
+    if not p.is_dir():
+        raise kit.KitError(f"no {flow.PLATFORM} platform in $FLOW_HOME ({p})")
+    return p
+
+
+def platform_var(name) -> str:
+    """A plain `export NAME ?= value` of the platform's config.mk."""
+    text = (platform_dir() / "config.mk").read_text()
+    m = re.search(rf"^export\s+{name}\s*\??=\s*(\S+)\s*$", text, re.M)
+    if not m:
+        raise kit.KitError(f"{flow.PLATFORM} config.mk sets no {name}")
+    return m.group(1)
+
+
+def routing_layers() -> str:
+    return f"{platform_var('MIN_ROUTING_LAYER')}-{platform_var('MAX_ROUTING_LAYER')}"
+
+
+def tech_lef() -> Path:
+    return platform_dir() / "lef" / "sg13g2_tech.lef"
+
+
+def kit_lef() -> Path:
+    return platform_dir() / "lef" / "sg13g2_stdcell.lef"
+
+
+def macros(text) -> dict:
+    """{macro: {"size": (w, h), "site": str, "signal": [pins], "supply": [pins]}} of a LEF."""
+    out = {}
+    for m in re.finditer(r"^\s*MACRO\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", text, re.M | re.S):
+        body = m.group(2)
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", body, re.M)
+        site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
+        sig, sup = [], []
+        for p in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+            use = re.search(r"^\s*USE\s+(\w+)", p.group(2), re.M)
+            (sup if use and use.group(1).upper() in ("POWER", "GROUND") else sig).append(p.group(1))
+        out[m.group(1)] = {"size": (float(size.group(1)), float(size.group(2))) if size else None,
+                           "site": site.group(1) if site else None, "signal": sig, "supply": sup}
+    return out
+
+
+def lef_of(name) -> Path:
+    """The LEF the router reads for a cell: the library's lef/obtick.lef for a delivered cell, its
+    own build/<cell>.lef for a pending (or extra) one."""
+    return flow.LEF if name in cells.CELLS else B.BUILD / f"{name}.lef"
+
+
+def site() -> tuple:
+    """(name, width, height) of the platform's PLACE_SITE, from the LEF that defines it."""
+    name = platform_var("PLACE_SITE")
+    for path in (tech_lef(), kit_lef()):
+        m = re.search(rf"^\s*SITE\s+{name}\s*$(.*?)^\s*END\s+{name}", path.read_text(), re.M | re.S)
+        if m:
+            break
+    else:
+        raise kit.KitError(f"no SITE {name} in {tech_lef()} or {kit_lef()}")
+    size = re.search(r"SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", m.group(1))
+    return name, float(size.group(1)), float(size.group(2))
+
+
+# --------------------------------------------------------------------------- the design
+
+@dataclass
+class Design:
+    cell: str
+    verilog: str
+    places: list                    # (inst, x, y, orientation)
+    die: tuple
+    groups: dict                    # cell inst -> (row orientation name, site index, row)
+    neighbours: dict                # kit inst -> cell inst it stands beside
+    pins: dict                      # inst -> signal pins on a net
+
+
+def design(cell, lef, drop=(), phases=PHASES) -> Design:
+    """inv | cell | inv groups, one per (orientation, phase); `drop`: (inst, pin) left without a net."""
+    _, sw, sh = site()
+    kitm = macros(kit_lef().read_text())
+    ours = macros(Path(lef).read_text())
+    if cell not in ours:
+        raise PinAccessError(f"{lef} has no MACRO {cell}")
+    if NEIGHBOUR not in kitm:
+        raise kit.KitError(f"{kit_lef()} has no MACRO {NEIGHBOUR}")
+    cw = round(ours[cell]["size"][0] / sw)
+    iw = round(kitm[NEIGHBOUR]["size"][0] / sw)
+    x_period = _track_period(sw)
+    rows = 2 * (1 + max(r for _, r in phases))
+    cursor = {r: 0 for r in range(rows)}
+    places, groups, neigh, pins = [], {}, {}, {}
+    insts = []
+    for oname, (orient, parity) in ORIENTS.items():
+        for k, (phase, pair) in enumerate(phases):
+            row = 2 * pair + parity
+            start = cursor[row]
+            # the cell's site index = phase modulo the Metal2 track period in sites (7)
+            cell_site = start + iw
+            cell_site += (phase - cell_site) % x_period
+            start = cell_site - iw
+            u, il, ir = (f"u_{oname}_{k}", f"il_{oname}_{k}", f"ir_{oname}_{k}")
+            y = round(row * sh, 4)
+            places += [(il, start * sw, y, ROW_ORIENT[parity]), (u, cell_site * sw, y, orient),
+                       (ir, (cell_site + cw) * sw, y, ROW_ORIENT[parity])]
+            groups[u] = (oname, cell_site, row)
+            neigh[il] = neigh[ir] = u
+            insts += [(NEIGHBOUR, il, kitm[NEIGHBOUR]["signal"]), (cell, u, ours[cell]["signal"]),
+                      (NEIGHBOUR, ir, kitm[NEIGHBOUR]["signal"])]
+            cursor[row] = cell_site + cw + iw + GAP_SITES
+    width = (max(cursor.values()) + GAP_SITES) * sw
+    nets, lines = [], []
+    for master, inst, sig in insts:
+        conns = []
+        for p in sig:
+            if (inst, p) in drop:
+                continue
+            n = f"n_{inst}_{p}"
+            nets.append(n)
+            conns.append(f".{p}({n})")
+            pins.setdefault(inst, []).append(p)
+        lines.append(f"  {master} {inst} ({', '.join(conns)});")
+    top = f"pa_{cell}"
+    v = [f"module {top} ();"] + ([f"  wire {', '.join(nets)};"] if nets else []) + lines + ["endmodule", ""]
+    places = [(i, round(x, 4), y, o) for i, x, y, o in places]
+    return Design(cell, "\n".join(v), places, (0.0, 0.0, round(width, 4), round(rows * sh, 4)),
+                  groups, neigh, pins)
+
+
+def _track_period(sw):
+    """Sites after which the vertical Metal2 tracks fall on the cell the same way again."""
+    pitch = _m2_pitch()
+    for n in range(1, 100):
+        if abs(round(n * sw / pitch) * pitch - n * sw) < 1e-6:
+            return n
+    raise kit.KitError(f"site {sw} and Metal2 pitch {pitch} have no common period below 100 sites")
+
+
+# --------------------------------------------------------------------------- running OpenROAD
+
+def parse_log(text) -> list:
+    """(inst, pin) of every DRT-0073 (no access point) line.  A DRT-0073 line that does not name
+    an inst/pin is an error, never a pass."""
+    out = []
+    for line in text.splitlines():
+        if NO_AP not in line:
+            continue
+        m = _DRT73.search(line)
+        if not m:
+            raise PinAccessError(f"unreadable {NO_AP} line: {line.strip()}")
+        out.append((m.group("inst"), m.group("pin")))
+    return out
+
+
+def parse_report(text) -> dict:
+    rep = {"rows": [], "insts": {}, "aps": {}, "error": None, "done": False}
+    for line in text.splitlines():
+        f = line.split()
+        if not f:
+            continue
+        if f[0] == "ROW":
+            rep["rows"].append((float(f[1]), f[2]))
+        elif f[0] == "INST":
+            rep["insts"][f[1]] = (f[2], f[3], float(f[4]), float(f[5]))
+        elif f[0] == "AP":
+            rep["aps"][(f[1], f[2])] = int(f[3])
+        elif f[0] == "ERROR":
+            rep["error"] = line[6:]
+        elif f[0] == "DONE":
+            rep["done"] = True
+    return rep
+
+
+def run_once(d: Design, lefs, work: Path) -> dict:
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "top.v").write_text(d.verilog)
+    (work / "place.txt").write_text("".join(f"{i} {x} {y} {o}\n" for i, x, y, o in d.places))
+    env = dict(os.environ, OBT_LEFS=" ".join(str(p) for p in [tech_lef(), kit_lef(), *lefs]),
+               OBT_VERILOG=str(work / "top.v"), OBT_TOP=f"pa_{d.cell}", OBT_SITE=site()[0],
+               OBT_DIE=" ".join(str(v) for v in d.die), OBT_TRACKS=str(platform_dir() / "make_tracks.tcl"),
+               OBT_PLACE=str(work / "place.txt"), OBT_LAYERS=routing_layers(),
+               OBT_REPORT=str(work / "report.txt"))
+    log = work / "openroad.log"
+    with open(log, "w") as f:
+        r = subprocess.run([kit.tool("openroad"), "-threads", "1", "-no_init", "-no_splash", "-exit", str(TCL)],
+                           env=env, stdout=f, stderr=subprocess.STDOUT, cwd=work)
+    text = log.read_text()
+    rep = parse_report((work / "report.txt").read_text()) if (work / "report.txt").exists() else None
+    missing = parse_log(text)
+    if rep is None or (not missing and not rep["done"]):
+        tail = "".join(text.splitlines(True)[-15:])
+        raise PinAccessError(f"openroad pin access of {d.cell} failed (rc={r.returncode}), log {log}:\n{tail}")
+    _check_placement(d, rep)
+    return {"missing": missing, "aps": rep["aps"], "rc": r.returncode, "log": text}
+
+
+def _check_placement(d, rep):
+    """The rows alternate N / FS from the bottom and every instance sits where it was put."""
+    for y, o in rep["rows"]:
+        want = ROW_ORIENT[round(y / (d.die[3] / len(rep["rows"]))) % 2]
+        if o != want:
+            raise PinAccessError(f"row at y={y} is {o}, expected {want}")
+    for inst, x, y, o in d.places:
+        got = rep["insts"].get(inst)
+        if got is None or got[1] != o or abs(got[2] - x) > 1e-3 or abs(got[3] - y) > 1e-3:
+            raise PinAccessError(f"{inst} placed as {got}, expected {o} at ({x}, {y})")
+
+
+@dataclass
+class Result:
+    cell: str
+    lefs: list
+    missing: list = field(default_factory=list)   # (orientation, inst, pin, how)
+    aps: dict = field(default_factory=dict)       # (orientation, pin) -> smallest count over phases
+    runs: int = 0
+    seconds: float = 0.0
+    logs: list = field(default_factory=list, repr=False)   # the OpenROAD log text of each run
+
+    @property
+    def ok(self):
+        return not self.missing
+
+    def message(self) -> str:
+        """'obt_x: no access point for PIN in N, FN, FS, S (DRT-0073)' per pin, '; '-joined."""
+        if self.ok:
+            return f"{self.cell}: every pin has an access point in {', '.join(ORIENTS)}"
+        by = {}
+        for o, inst, pin, how in self.missing:
+            who = pin if inst.startswith("u_") else f"{NEIGHBOUR} {inst}/{pin} beside the cell"
+            by.setdefault((who, how), [])
+            if o not in by[(who, how)]:
+                by[(who, how)].append(o)
+        return "; ".join(f"{self.cell}: no access point for {who} in "
+                         f"{', '.join(o for o in ORIENTS if o in os_)} ({how})" for (who, how), os_ in by.items())
+
+
+def check(cell, lefs=None, work=None, phases=PHASES) -> Result:
+    """Pin access of `cell` (default LEF: lef_of(cell)) in every orientation and phase."""
+    t0 = time.time()
+    lefs = [Path(p) for p in (lefs or [lef_of(cell)])]
+    cell_lef = next((p for p in lefs if cell in macros(p.read_text())), None)
+    if cell_lef is None:
+        raise PinAccessError(f"no MACRO {cell} in {[str(p) for p in lefs]}")
+    res = Result(cell, [str(p) for p in lefs])
+    with _work(work, cell) as w:
+        drop = set()
+        d = design(cell, cell_lef, drop, phases)
+        limit = 1 + sum(len(v) for v in d.pins.values())       # every pin dropped at most once
+        for k in range(limit):
+            d = design(cell, cell_lef, drop, phases)
+            out = run_once(d, lefs, Path(w) / f"run{k}")
+            res.runs += 1
+            res.logs.append(out["log"])
+            if out["missing"]:
+                for inst, pin in out["missing"]:
+                    if (inst, pin) in drop:
+                        raise PinAccessError(f"{inst}/{pin} reported again after its net was removed")
+                    drop.add((inst, pin))
+                    u = inst if inst in d.groups else d.neighbours.get(inst)
+                    if u is None:
+                        raise PinAccessError(f"{NO_AP} names {inst}, not an instance of the design")
+                    res.missing.append((d.groups[u][0], inst, pin, NO_AP))
+                continue
+            for (inst, pin), n in out["aps"].items():
+                u = inst if inst in d.groups else d.neighbours[inst]
+                o = d.groups[u][0]
+                if n < 1:
+                    res.missing.append((o, inst, pin, "0 preferred access points"))
+                if inst == u:
+                    res.aps[(o, pin)] = min(n, res.aps.get((o, pin), n))
+            seen = {(i, p) for i, p in out["aps"]}
+            lost = [(i, p) for i, ps in d.pins.items() for p in ps if (i, p) not in seen]
+            if lost:
+                raise PinAccessError(f"pins on a net with no access-point report: {lost[:5]}")
+            break
+        else:
+            raise PinAccessError(f"{cell}: pin access did not settle in {limit} runs")
+    res.missing.sort(key=lambda m: (list(ORIENTS).index(m[0]), m[1], m[2]))
+    res.seconds = round(time.time() - t0, 1)
+    return res
+
+
+class _work:
+    """A run folder made with tempfile (outside the repo and $FLOW_HOME, flow.check_work), removed
+    afterwards; or the given folder, kept."""
+
+    def __init__(self, work, cell):
+        self.given, self.cell, self.tmp = work, cell, None
+
+    def __enter__(self):
+        if self.given is not None:
+            return flow.check_work(self.given)
+        self.tmp = tempfile.TemporaryDirectory(prefix=f"obtick_pinaccess_{self.cell}_")
+        return flow.check_work(self.tmp.name)
+
+    def __exit__(self, *exc):
+        if self.tmp is not None:
+            self.tmp.cleanup()
+        return False
+
+
+def sliver_pin(text, cell, pin, side=0.02) -> tuple:
+    """Negative control: the LEF text with every port rectangle of `cell`/`pin` replaced by one
+    `side` x `side` um square centred between two vertical Metal2 tracks (cell at a site index = 0
+    modulo the track period), inside the pin's first rectangle: no via fits on it.  Returns
+    (new text, the square)."""
+    m = re.search(rf"^(\s*MACRO\s+{cell}\s*$.*?^\s*END\s+{cell}\s*$)", text, re.M | re.S)
+    if not m:
+        raise PinAccessError(f"no MACRO {cell}")
+    macro = m.group(1)
+    p = re.search(rf"^\s*PIN\s+{pin}\s*$.*?^\s*END\s+{pin}\s*$", macro, re.M | re.S)
+    if not p:
+        raise PinAccessError(f"{cell} has no PIN {pin}")
+    rects = re.findall(r"^(\s*)RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;\s*$", p.group(0), re.M)
+    if not rects:
+        raise PinAccessError(f"{cell}/{pin} has no RECT")
+    indent, x0, y0, x1, y1 = rects[0][0], *map(float, rects[0][1:])
+    pitch = _m2_pitch()
+    xs = [(k + 0.5) * pitch for k in range(int(x0 / pitch), int(x1 / pitch) + 1)]
+    x = next((v for v in xs if x0 + side / 2 <= v <= x1 - side / 2), None)
+    if x is None:
+        raise PinAccessError(f"{cell}/{pin}: first rectangle spans no point between Metal2 tracks")
+    y = (y0 + y1) / 2
+    sq = (round(x - side / 2, 3), round(y - side / 2, 3), round(x + side / 2, 3), round(y + side / 2, 3))
+    body, first = [], True
+    for line in p.group(0).splitlines(True):
+        if re.match(r"^\s*RECT\s", line):
+            if first:
+                body.append(f"{indent}RECT {sq[0]:g} {sq[1]:g} {sq[2]:g} {sq[3]:g} ;\n")
+                first = False
+            continue
+        body.append(line)
+    new_macro = macro.replace(p.group(0), "".join(body))
+    return text.replace(macro, new_macro), sq
+
+
+def _m2_pitch():
+    text = (platform_dir() / "make_tracks.tcl").read_text()
+    m = re.search(r"make_tracks\s+Metal2\s.*-x_pitch\s+([0-9.]+)", text)
+    if not m:
+        raise kit.KitError("make_tracks.tcl sets no Metal2 -x_pitch")
+    return float(m.group(1))
+
+
+def default_jobs():
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def check_all(names, jobs=None, work=None, phases=PHASES) -> dict:
+    """{cell: Result} for cells run side by side (one OpenROAD thread each)."""
+    with cf.ThreadPoolExecutor(jobs or default_jobs()) as ex:
+        futs = {n: ex.submit(check, n, None, None if work is None else Path(work) / n, phases) for n in names}
+        return {n: f.result() for n, f in futs.items()}
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cells", nargs="*", help="cell names (default: every delivered and pending cell)")
+    ap.add_argument("--work", default=None, help="keep the runs in this folder (outside the repo)")
+    a = ap.parse_args(argv)
+    names = a.cells or [*cells.CELLS, *cells.PENDING]
+    bad = 0
+    for n, r in check_all(names, work=a.work).items():
+        print(f"{r.message()}  [{r.runs} run(s), {r.seconds} s]")
+        bad += not r.ok
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
