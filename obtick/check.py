@@ -1,5 +1,15 @@
-"""`obtick check`: kit DRC (cells batched into one GDS, plus an abutment array) and kit LVS."""
+"""`obtick check`: kit DRC (cells batched into one GDS, plus an abutment array) and kit LVS.
+
+`check all` takes the library (cells.CELLS) and the pending cells (cells.PENDING, each built from
+its layout into build/<cell>.*): a pending cell joins the same two DRC runs and has its own LVS, as
+a delivered one; only what it fails is a row of unmet.toml.  The library views (build/obtick.*,
+lef/obtick.lef) are written by `build all` and hold the delivered cells only.  DRC items are also
+attributed to the cell they lie in (its box in the batch, its stretch of the abutment array), so
+each cell has its own DRC verdict.
+"""
 import concurrent.futures as cf
+import json
+import subprocess
 import time
 from pathlib import Path
 
@@ -41,7 +51,10 @@ def place(top, cell, x, row, w, flip=False):
     top.add(ref)
 
 
-def batch_gds(built, path, gap=4.8):
+BATCH_GAP = 4.8
+
+
+def batch_gds(built, path, gap=BATCH_GAP):
     top = gdstk.Cell("obtick_batch")
     x, boxes = 0.0, {}
     for name, (_, gc, info) in built.items():
@@ -53,31 +66,99 @@ def batch_gds(built, path, gap=4.8):
 
 
 def abut_gds(built, path):
-    """Two rows (N and FS); each cell beside itself mirrored and beside shipped cells."""
+    """Two rows (N and FS); each cell beside itself mirrored and beside shipped cells.
+    Returns {cell: [(x0, y0, x1, y1)]}: the stretch of each row that holds its sequence."""
     kc = kit_cells(KIT_NEIGHBOURS)
     kw = {n: kit_width(n) for n in KIT_NEIGHBOURS}
     inv, dff, fill = KIT_NEIGHBOURS
     top = gdstk.Cell("obtick_abut")
+    spans = {}
     for row in (0, 1):
         x = 0.0
         for name, (_, gc, info) in built.items():
             w = info["width"]
             seq = [(kc[inv], kw[inv], False), (gc, w, False), (gc, w, True), (kc[dff], kw[dff], False),
                    (gc, w, False), (kc[fill], kw[fill], False), (gc, w, True), (kc[inv], kw[inv], True)]
+            x0 = x
             for cell, cw, flip in seq:
                 place(top, cell, x, row, cw, flip)
                 x += cw
+            # the rows' outer edges get 1 um for the wells over the cell outline
+            spans.setdefault(name, []).append((x0, row * T.CELL_H - (1.0 if row == 0 else 0.0), x,
+                                               (row + 1) * T.CELL_H + (1.0 if row == 1 else 0.0)))
     B.write_gds(path, [top] + [b[1] for b in built.values()] + list(kc.values()))
+    return spans
 
 
-def check(name="all", out=B.BUILD, progress=print, jobs=4):
+# KLayout: every item of a DRC report database as [rule, cell, x0, y0, x1, y1] (bbox of its shapes,
+# in the coordinates of `cell`; no bbox when it has no shape)
+RDB_ITEMS = r"""
+import sys, json, klayout.rdb as rdb, klayout.db as db
+r = rdb.ReportDatabase(""); r.load(sys.argv[1])
+out = []
+for it in r.each_item():
+    bb = db.DBox()
+    for v in it.each_value():
+        for k in ("box", "polygon", "edge_pair", "edge", "path", "text"):
+            if getattr(v, "is_" + k)():
+                bb += getattr(v, k)().bbox()
+    rule = r.category_by_id(it.category_id()).name().strip("'")
+    cell = r.cell_by_id(it.cell_id()).name()
+    out.append([rule, cell] + ([] if bb.empty() else [bb.left, bb.bottom, bb.right, bb.top]))
+print(json.dumps(out))
+"""
+
+
+def drc_items(report):
+    """[[rule, cell, x0, y0, x1, y1]] of a kit DRC report database (*_full.lyrdb)."""
+    p = subprocess.run([kit.eda_python(), "-c", RDB_ITEMS, str(report)], capture_output=True, text=True)
+    if p.returncode:
+        raise kit.KitError(f"could not read {report}: {p.stderr.strip()[-400:]}")
+    return json.loads(p.stdout.strip().splitlines()[-1])
+
+
+def attribute(items, regions, names):
+    """{cell: {rule: count}} for every cell of `names` (empty when clean), and the items no cell
+    holds.  An item reported inside an obtick cell (deep mode) belongs to it; an item of the top
+    cell belongs to the cell whose region (regions: cell -> [(x0, y0, x1, y1)]) holds its centre."""
+    per = {n: {} for n in names}
+    stray = []
+    for it in items:
+        rule, cell = it[0], it[1]
+        owner = cell if cell in per else None
+        if owner is None and len(it) == 6:
+            cx, cy = (it[2] + it[4]) / 2, (it[3] + it[5]) / 2
+            owner = next((n for n, rs in regions.items() for (x0, y0, x1, y1) in rs
+                          if x0 <= cx <= x1 and y0 <= cy <= y1), None)
+        if owner is None:
+            stray.append(it)
+        else:
+            per[owner][rule] = per[owner].get(rule, 0) + 1
+    return per, stray
+
+
+def with_pending(built, out):
+    """`built` plus every pending cell, each built into `out` (build/<cell>.*) on its own."""
+    built = dict(built)
+    for n, cdef in cells.PENDING.items():
+        if n not in built:
+            gc, info = B.build_cell(cdef, out)
+            built[n] = (cdef, gc, info)
+    return built
+
+
+def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
+    """Kit DRC (batch and abutment array) and LVS of `name`; "all" is the library and, unless
+    pending=False, every pending cell."""
     kit.eda_python(), kit.drc_script(), kit.lvs_script()
     t0 = time.time()
     built = B.build(name, out, progress=lambda m: None)
+    if name == "all" and pending:
+        built = with_pending(built, out)
     out = Path(out)
     chk = out / "check"
     boxes = batch_gds(built, chk / "batch.gds")
-    abut_gds(built, chk / "abut.gds")
+    spans = abut_gds(built, chk / "abut.gds")
     results = {"drc_batch": None, "drc_abut": None, "lvs": {}}
     with cf.ThreadPoolExecutor(jobs) as ex:
         f_batch = ex.submit(drc.run, chk / "batch.gds", "obtick_batch", chk / "drc_batch")
@@ -91,14 +172,24 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4):
         progress(f"DRC batch ({len(built)} cells): {_fmt(results['drc_batch']['errors'])}")
         results["drc_abut"] = f_abut.result()
         progress(f"DRC abutment array: {_fmt(results['drc_abut']['errors'])}")
+    H, g = T.CELL_H, BATCH_GAP / 2          # a cell's box in the batch reaches half way to the next
+    regions = {"batch": {n: [(x0 - g, -g, x1 + g, H + g)] for n, (x0, x1) in boxes.items()}, "abut": spans}
+    results["drc_cells"], results["drc_stray"] = {}, {}
+    for run in ("batch", "abut"):
+        per, stray = attribute(drc_items(results[f"drc_{run}"]["report"]), regions[run], built)
+        results["drc_stray"][run] = stray
+        for n, errs in per.items():
+            results["drc_cells"].setdefault(n, {})[run] = errs
+    results["pending"] = [n for n in built if n in cells.PENDING]
+    results["regions"] = regions
     results["ok"] = (not results["drc_batch"]["errors"] and not results["drc_abut"]["errors"]
                      and all(v["match"] for v in results["lvs"].values()))
     results["seconds"] = round(time.time() - t0, 1)
     results["cells"] = {n: b[2] for n, b in built.items()}
-    import json
     (chk / "results.json").write_text(json.dumps({
         "ok": results["ok"], "seconds": results["seconds"],
         "drc_batch": results["drc_batch"]["errors"], "drc_abut": results["drc_abut"]["errors"],
+        "drc_cells": results["drc_cells"], "pending": results["pending"],
         "lvs": {n: v["match"] for n, v in results["lvs"].items()},
         "cells": {n: {"sites": i["sites"], "area": i["area"], "width": i["width"]}
                   for n, i in results["cells"].items()}}, indent=1))
@@ -110,14 +201,18 @@ def _fmt(errs):
 
 
 def report(results):
-    lines = ["| cell | sites | area um2 | DRC (batch) | LVS |", "|---|---|---|---|---|"]
-    batch = "clean" if not results["drc_batch"]["errors"] else "errors (see below)"
+    lines = ["| cell | sites | area um2 | DRC (batch) | DRC (abutment) | LVS |", "|---|---|---|---|---|---|"]
     for n, info in results["cells"].items():
-        lines.append(f"| {n} | {info['sites']} | {info['area']} | {batch} | "
+        d = results["drc_cells"][n]
+        lines.append(f"| {n}{' (pending)' if n in results['pending'] else ''} | {info['sites']} | "
+                     f"{info['area']} | {_fmt(d['batch'])} | {_fmt(d['abut'])} | "
                      f"{'match' if results['lvs'][n]['match'] else 'MISMATCH'} |")
     lines.append("")
     lines.append(f"DRC batch: {_fmt(results['drc_batch']['errors'])}")
     lines.append(f"DRC abutment array (N and FS rows, self-mirrored, beside {', '.join(KIT_NEIGHBOURS)}): "
                  f"{_fmt(results['drc_abut']['errors'])}")
+    for run, stray in results["drc_stray"].items():
+        if stray:
+            lines.append(f"DRC {run}: {len(stray)} item(s) outside every cell's region")
     lines.append(f"verdict: {'PASS' if results['ok'] else 'FAIL'} ({results['seconds']} s)")
     return "\n".join(lines)

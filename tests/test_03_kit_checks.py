@@ -1,5 +1,11 @@
 """Level 3: kit DRC and LVS on every cell, the abutment array, and proof that each check
-catches the damage it exists for (damages applied by code to fresh copies)."""
+catches the damage it exists for (damages applied by code to fresh copies).
+
+Every check runs on the delivered cells (cells.CELLS) and on the pending ones (cells.PENDING,
+built from their layouts into build/<cell>.*): kit DRC alone (the same batch GDS) and in the
+abutment array, kit LVS, the XOR against every kit cell and the LEF/GDS compare; the per-cell tests
+are parametrized by cell name.  The library views (build/obtick.*, lef/obtick.lef) hold the
+delivered cells only."""
 import subprocess
 from pathlib import Path
 
@@ -7,31 +13,82 @@ import gdstk
 import pytest
 
 from obtick import build as B
-from obtick import cells, damage, drc, kitxor, layout, lefcheck, lvs
+from obtick import cells, check, damage, drc, kitxor, layout, lefcheck, lvs
 
 ROOT = Path(__file__).resolve().parent.parent
 DMG = B.BUILD / "damage"
+ALL = [*cells.CELLS, *cells.PENDING]          # delivered, then pending
 
 
 def test_every_cell_clean_in_kit_drc_and_lvs(checked):
     assert checked["drc_batch"]["errors"] == {}, checked["drc_batch"]
     assert checked["drc_abut"]["errors"] == {}, checked["drc_abut"]
-    assert set(checked["lvs"]) == set(cells.CELLS)
+    assert set(checked["lvs"]) == set(cells.CELLS) | set(cells.PENDING)
     bad = [n for n, v in checked["lvs"].items() if not v["match"]]
     assert bad == []
     assert checked["ok"]
 
 
-def test_abutment_array_holds_every_cell_both_rows_and_kit_neighbours(checked):
+def test_pending_cells_are_in_the_kit_check_runs(checked):
+    """The pending cells share the two DRC runs of the library and have an LVS run each."""
+    assert {"obt_dm23_1", "obt_dm45_1"} <= set(cells.PENDING)
+    assert checked["pending"] == list(cells.PENDING)
+    lib = gdstk.read_gds(str(B.BUILD / "check" / "batch.gds"))
+    top = next(c for c in lib.cells if c.name == "obtick_batch")
+    assert sorted(r.cell.name for r in top.references) == sorted(ALL)
+    for n in cells.PENDING:
+        assert n in checked["lvs"] and n in checked["drc_cells"], n
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_kit_drc_clean_alone_and_in_the_abutment_array(checked, name):
+    """DRC items attributed to the cell: in the batch (its own box) and in the abutment array
+    (its stretch of each row: N and FS, beside itself mirrored and the kit neighbours)."""
+    assert name in checked["drc_cells"], f"{name} is not in the kit DRC runs"
+    d = checked["drc_cells"][name]
+    assert d["batch"] == {}, f"{name}: kit DRC alone (batch): {d['batch']}"
+    assert d["abut"] == {}, f"{name}: kit DRC in the abutment array: {d['abut']}"
+    assert len(checked["regions"]["abut"][name]) == 2 and len(checked["regions"]["batch"][name]) == 1
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_kit_lvs_matches(checked, name):
+    assert name in checked["lvs"], f"{name} has no kit LVS run"
+    assert checked["lvs"][name]["match"], f"{name}: kit LVS: netlists don't match ({checked['lvs'][name]['log']})"
+
+
+def test_drc_items_are_attributed_to_the_cell_they_lie_in(damaged):
+    """The M1.b items of the damaged obt_div2_1 are read with their positions: reported in the cell
+    they belong to it; reported in a top cell they belong to the cell whose region holds them, and
+    to none when no region does."""
+    what, errors, report = damaged["m1"]
+    items = check.drc_items(report)
+    n = errors["M1.b"]
+    assert n >= 1 and sum(1 for it in items if it[0] == "M1.b") == n
+    assert all(len(it) == 6 for it in items), items
+    names = ["obt_div2_1", "obt_dm23_1"]
+    per, stray = check.attribute(items, {}, names)
+    assert per["obt_div2_1"].get("M1.b") == n and per["obt_dm23_1"] == {} and stray == []
+    w = _fresh("obt_div2_1")[2]["width"]
+    in_top = [["M1.b", "obtick_batch", *it[2:]] for it in items if it[0] == "M1.b"]
+    here = {"obt_div2_1": [(0.0, 0.0, w, 3.78)], "obt_dm23_1": [(w + 4.8, 0.0, w + 30, 3.78)]}
+    per, stray = check.attribute(in_top, here, names)
+    assert per == {"obt_div2_1": {"M1.b": n}, "obt_dm23_1": {}} and stray == []
+    away = {"obt_div2_1": [(w + 4.8, 0.0, w + 9, 3.78)], "obt_dm23_1": [(-9.0, 0.0, -4.8, 3.78)]}
+    per, stray = check.attribute(in_top, away, names)
+    assert per == {"obt_div2_1": {}, "obt_dm23_1": {}} and len(stray) == n
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_abutment_array_holds_the_cell_both_rows_and_kit_neighbours(checked, name):
     lib = gdstk.read_gds(str(B.BUILD / "check" / "abut.gds"))
     top = [c for c in lib.cells if c.name == "obtick_abut"][0]
     seen = {}
     for ref in top.references:
         key = (ref.cell.name, bool(ref.x_reflection), round(ref.rotation or 0, 3), round(ref.origin[1], 3))
         seen[key] = True
-    for name in cells.CELLS:
-        orients = {(k[1], k[2], k[3]) for k in seen if k[0] == name}
-        assert len(orients) == 4, f"{name} must appear as N, FN (row 0) and FS, S (row 1): {orients}"
+    orients = {(k[1], k[2], k[3]) for k in seen if k[0] == name}
+    assert len(orients) == 4, f"{name} must appear as N, FN (row 0) and FS, S (row 1): {orients}"
     for kc in ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_fill_1"):
         assert any(k[0] == kc for k in seen)
 
@@ -52,7 +109,8 @@ def _drc(name, fn, tag):
     cdef, cell, info = _fresh(name)
     what = fn(cell, info)
     path = _write(cell, tag)
-    return what, drc.run(path, name, DMG / f"drc_{tag}")["errors"]
+    r = drc.run(path, name, DMG / f"drc_{tag}")
+    return what, r["errors"], r["report"]
 
 
 def _lvs(name, fn, tag):
@@ -75,7 +133,6 @@ def damaged(pool):
                               lambda c, i: damage.swap_labels(c, i, "CLK", "RESET_B"), "inputs"),
         "cut": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.cut_via(c, i, "MN"), "cut"),
         "undamaged": pool.submit(_lvs, "obt_div2_1", lambda c, i: "none", "undamaged"),
-        "dm23_undamaged": pool.submit(_lvs, "obt_dm23_1", lambda c, i: "none", "dm23_undamaged"),
         "modin_clk": pool.submit(_lvs, "obt_dm23_1",
                                  lambda c, i: damage.swap_labels(c, i, "MODIN", "CLK"), "modin_clk"),
     }
@@ -83,12 +140,12 @@ def damaged(pool):
 
 
 def test_drc_catches_metal1_spacing_cut(damaged):
-    what, errors = damaged["m1"]
+    what, errors, _ = damaged["m1"]
     assert "M1.b" in errors, (what, errors)
 
 
 def test_drc_catches_poly_spacing_cut(damaged):
-    what, errors = damaged["poly"]
+    what, errors, _ = damaged["poly"]
     assert "Gat.b" in errors, (what, errors)
 
 
@@ -113,10 +170,10 @@ def test_lvs_catches_cut_inner_node(damaged):
     assert match is False, what
 
 
-def test_dm23_lvs_catches_modin_and_clk_swapped(damaged):
-    """Issue 4: mod-in and clock swapped on obt_dm23_1 must make LVS fail (a fresh undamaged copy
-    matches; obt_dm23_1 is pending, so it is not in `checked`)."""
-    assert damaged["dm23_undamaged"][1] is True
+def test_dm23_lvs_catches_modin_and_clk_swapped(checked, damaged):
+    """Issue 4: mod-in and clock swapped on obt_dm23_1 must make LVS fail (the undamaged cell, built
+    the same way, matches in `checked`, pending or not)."""
+    assert checked["lvs"]["obt_dm23_1"]["match"] is True
     what, match = damaged["modin_clk"]
     assert match is False, what
 
@@ -126,10 +183,27 @@ def test_lvs_passes_an_undamaged_fresh_copy(damaged):
     assert damaged["undamaged"][1] is True
 
 
-def test_no_obtick_cell_equals_a_kit_cell(built):
-    res = kitxor.compare(B.BUILD / "obtick.gds")
-    assert set(res) == set(cells.CELLS)
-    assert [n for n, v in res.items() if v["equal"]] == []
+@pytest.fixture(scope="module")
+def xor(checked, tmp_path_factory):
+    """One KLayout XOR run over the library GDS (build/obtick.gds) and every pending cell's GDS."""
+    lib = gdstk.read_gds(str(B.BUILD / "obtick.gds"))
+    gcs = list(lib.top_level())
+    for n in cells.PENDING:
+        gcs += gdstk.read_gds(str(B.BUILD / f"{n}.gds")).top_level()
+    path = tmp_path_factory.mktemp("xor") / "library_and_pending.gds"
+    B.write_gds(path, gcs)
+    return kitxor.compare(path)
+
+
+def test_xor_covers_the_library_and_the_pending_cells(xor):
+    assert set(xor) == set(cells.CELLS) | set(cells.PENDING)
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_no_obtick_cell_equals_a_kit_cell(xor, name):
+    assert name in xor, f"{name} was not compared with the kit cells"
+    v = xor[name]
+    assert not v["equal"] and v["min_xor_um2"] > 0, f"{name} equals kit cell {v['kit_cell']} ({v['orientation']})"
 
 
 def test_xor_catches_a_renamed_kit_cell(tmp_path):
@@ -146,6 +220,25 @@ def test_xor_catches_a_renamed_kit_cell(tmp_path):
 
 def test_lef_agrees_with_gds(built):
     assert lefcheck.compare(B.BUILD / "obtick.lef", B.BUILD / "obtick.gds") == []
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_cell_lef_agrees_with_its_gds(checked, name):
+    """build/<cell>.lef against build/<cell>.gds (written by `check all` for a pending cell)."""
+    lef = lefcheck.parse((B.BUILD / f"{name}.lef").read_text())
+    assert list(lef) == [name]
+    assert set(lef[name]["pins"]) == set(cells.get(name).pins) | {"VDD", "VSS"}
+    assert lefcheck.compare(B.BUILD / f"{name}.lef", B.BUILD / f"{name}.gds") == []
+
+
+def test_library_views_hold_the_delivered_cells_only(checked):
+    import re
+    for lef in (B.BUILD / "obtick.lef", ROOT / "lef" / "obtick.lef"):
+        assert re.findall(r"^MACRO (\S+)", lef.read_text(), re.M) == list(cells.CELLS), lef
+    tops = {c.name for c in gdstk.read_gds(str(B.BUILD / "obtick.gds")).top_level()}
+    assert tops == set(cells.CELLS)
+    cdl = re.findall(r"^\.SUBCKT (\S+)", (B.BUILD / "obtick.cdl").read_text(), re.M | re.I)
+    assert cdl == list(cells.CELLS)
 
 
 def test_lef_compare_catches_a_moved_pin(built, tmp_path):
