@@ -1,13 +1,13 @@
 """Level 6: the function of every cell on its Magic-extracted (R+C) netlist at typ and slow.
 
-Generic over the registry (obtick.cells.CELLS): each delivered cell is built and extracted
-fresh into build/ and run through the function check of its kind (obtick/benches/function.py,
-data in obtick/benches/celldata.py): dividers against their Verilog model (with reset,
-enable and modulus inputs driven through both clock phases), the static test for static
-dividers, the stated minimum clock for dynamic (TSPC) ones, balanced rise/fall for buffers,
-the stated amplitude range and DC bias point for the receiver, and the 4-cell 2/3 chain.
-Cells still pending (cells.PENDING: schematic and model written, layout not delivered) run
-the same function checks on their hand-written CDL until they join the registry.
+Generic over the registry (obtick.cells.CELLS) and the pending cells (obtick.cells.PENDING: built
+from their layouts, kept out of the library by a row of unmet.toml): each cell is built and
+extracted fresh into build/ and run on its extracted RC netlist through the function check of its
+kind (obtick/benches/function.py, data in obtick/benches/celldata.py): dividers against their
+Verilog model (with reset, enable and modulus inputs driven through both clock phases), the static
+test for static dividers, the stated minimum clock for dynamic (TSPC) ones, balanced rise/fall for
+buffers, the stated amplitude range and DC bias point for the receiver, and the 4-cell 2/3 chain
+(of extracted obt_dm23_1 cells).
 
 Negative controls prove each check can fail: a control pin stuck (reset that never resets,
 enable stuck high, modulus stuck), a TSPC clock far below its minimum, a chain compared with
@@ -34,8 +34,8 @@ PENDING = [c.name for c in celldata.pending()]
 ALL = DELIVERED + PENDING
 KIND = {n: celldata.kind(n) for n in ALL}
 DIVIDERS = [n for n in ALL if KIND[n] == "divider"]
-DYNAMIC = [n for n in DELIVERED if KIND[n] == "divider" and F.dynamic(n)]
-STATIC = [n for n in DELIVERED if KIND[n] == "divider" and not F.dynamic(n)]
+DYNAMIC = [n for n in ALL if KIND[n] == "divider" and F.dynamic(n)]
+STATIC = [n for n in ALL if KIND[n] == "divider" and not F.dynamic(n)]
 BUFFERS = [n for n in ALL if KIND[n] == "buffer"]
 RECEIVERS = [n for n in ALL if KIND[n] == "receiver"]
 CONTROLLED = [(n, p) for n in DIVIDERS for p in celldata.function_plan(n)["controls"]]
@@ -144,7 +144,7 @@ def _no_feedback(n):
 @pytest.fixture(scope="module")
 def res():
     """Every run of this file, OBTICK_JOBS at a time; exceptions are kept and raised by the test."""
-    # netlists first (layout build + Magic, or the CDL), one per cell, so no two runs race
+    # netlists first (layout build + Magic extraction), one per cell, so no two runs race
     with cf.ThreadPoolExecutor(spice.default_jobs()) as ex:
         list(ex.map(F.stage, ALL))
     tasks = _tasks()
@@ -177,6 +177,19 @@ def test_registry_and_pending_cells_all_have_a_function_check():
     assert DELIVERED, "no delivered cells"
     assert set(KIND.values()) <= {"divider", "buffer", "receiver"}
     assert not set(DELIVERED) & set(PENDING)
+    assert set(PENDING) == set(cells.PENDING)
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_function_runs_on_the_extracted_netlist(res, name):
+    """Delivered and pending cells alike: the netlist of every run is Magic's extraction of the
+    cell's layout (build/<cell>.gds), with every signal pin a port."""
+    st = F.stage(name)
+    assert F.source(name) == "extracted RC"
+    assert st.netlist == dut.MEASURE / "extract" / f"{name}_rc.spice", st.netlist
+    assert st.info.get("sites", 0) > 0, st.info          # built from its layout
+    assert set(cells.get(name).pins) <= set(st.ports), (st.ports, cells.get(name).pins)
+    assert st.transistors() > 0
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -1,5 +1,6 @@
-"""Function checks of every cell on its netlist (extracted, or the schematic of a pending cell),
-at a corner: each returns an Outcome (ok, problems, figures).  Data in celldata.py.
+"""Function checks of every cell on its Magic-extracted (R+C) netlist, delivered or pending (a
+pending cell has its layout: only what it fails keeps it out of the library), at a corner: each
+returns an Outcome (ok, problems, figures).  Data in celldata.py.
 
 - divider: a clock at FUNCTION_FREQ through the kit buffer, control pins (reset, enable,
   modulus) driven by the cell's FUNCTION pattern; the pass criterion against the Verilog
@@ -40,18 +41,23 @@ class Outcome:
         return "pass" if self.ok else "FAIL: " + "; ".join(self.problems[:3])
 
 
-def delivered(name: str) -> bool:
-    return name in cells.CELLS or name in kitref.KIT_ROLES
-
-
-def stage(name: str) -> dut.Stage:
-    """The extracted (RC) netlist of a delivered cell (or kit reference), the schematic of a
-    pending one."""
-    return dut.stage(name) if delivered(name) else dut.schematic(name)
+def has_layout(name: str) -> bool:
+    """Every obtick cell known by name (delivered, pending or extra) is built from its layout; the
+    kit reference cells come with theirs."""
+    return name in cells.CELLS or name in cells.EXTRA or name in kitref.KIT_ROLES
 
 
 def source(name: str) -> str:
-    return "extracted RC" if delivered(name) else "schematic (CDL; layout pending)"
+    """What the function checks of `name` simulate."""
+    if not has_layout(name):
+        raise cells.UnknownCell(f"{name}: not an obtick cell (delivered, pending, extra) or kit reference")
+    return "extracted RC"
+
+
+def stage(name: str) -> dut.Stage:
+    """The Magic-extracted (RC) netlist of a delivered, pending or extra cell (or kit reference)."""
+    source(name)
+    return dut.stage(name)
 
 
 def _outcome(v: criterion.Verdict, extra=(), figures=None, t0=None) -> Outcome:
