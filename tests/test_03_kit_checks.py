@@ -20,13 +20,23 @@ DMG = B.BUILD / "damage"
 ALL = [*cells.CELLS, *cells.PENDING]          # delivered, then pending
 
 
-def test_every_cell_clean_in_kit_drc_and_lvs(checked):
-    assert checked["drc_batch"]["errors"] == {}, checked["drc_batch"]
-    assert checked["drc_abut"]["errors"] == {}, checked["drc_abut"]
+def test_every_delivered_cell_clean_in_kit_drc_and_lvs(checked):
+    """The library: every delivered cell clean in both DRC runs and matching in LVS, and no DRC
+    item outside the cells' regions.  (A pending cell's DRC and LVS are its own parametrized tests
+    below, so that only what it fails is a row of unmet.toml.)"""
     assert set(checked["lvs"]) == set(cells.CELLS) | set(cells.PENDING)
-    bad = [n for n, v in checked["lvs"].items() if not v["match"]]
+    for run in ("batch", "abut"):
+        assert checked["drc_stray"][run] == [], (run, checked["drc_stray"][run])
+        # every item of the report is attributed: the per-cell counts add up to the run's counts
+        total = {}
+        for n in checked["drc_cells"]:
+            for rule, k in checked["drc_cells"][n][run].items():
+                total[rule] = total.get(rule, 0) + k
+        assert total == checked[f"drc_{run}"]["errors"], (run, total, checked[f"drc_{run}"]["errors"])
+    dirty = {n: checked["drc_cells"][n] for n in cells.CELLS if checked["drc_cells"][n] != {"batch": {}, "abut": {}}}
+    assert dirty == {}
+    bad = [n for n in cells.CELLS if not checked["lvs"][n]["match"]]
     assert bad == []
-    assert checked["ok"]
 
 
 def test_pending_cells_are_in_the_kit_check_runs(checked):
@@ -120,10 +130,11 @@ def _lvs(name, fn, tag):
     return what, lvs.run(path, cdef.cdl_path(), name, DMG / f"lvs_{tag}")["match"]
 
 
-@pytest.fixture(scope="module")
-def damaged(pool):
-    """Run every damaged copy through its check concurrently."""
-    jobs = {
+@pytest.fixture(scope="module", autouse=True)
+def damage_jobs(pool):
+    """Every damaged copy submitted to the pool when the module starts, so that the damage runs
+    share the cores with the `checked` runs (its abutment DRC runs alone at the end)."""
+    return {
         "m1": pool.submit(_drc, "obt_div2_1", damage.m1_spacing, "m1"),
         "poly": pool.submit(_drc, "obt_div2_1", damage.poly_spacing, "poly"),
         "contact": pool.submit(_lvs, "obt_div2_1",
@@ -136,7 +147,12 @@ def damaged(pool):
         "modin_clk": pool.submit(_lvs, "obt_dm23_1",
                                  lambda c, i: damage.swap_labels(c, i, "MODIN", "CLK"), "modin_clk"),
     }
-    return {k: f.result() for k, f in jobs.items()}
+
+
+@pytest.fixture(scope="module")
+def damaged(damage_jobs):
+    """The results of every damaged copy through its check."""
+    return {k: f.result() for k, f in damage_jobs.items()}
 
 
 def test_drc_catches_metal1_spacing_cut(damaged):
