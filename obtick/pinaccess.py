@@ -8,11 +8,14 @@ their row: N in even rows, FS in odd ones), every signal pin on a net; then the 
 pin without an access point ([ERROR DRT-0073] No access point for INST/PIN); that pin is then left
 without a net (pins without a net are not analysed) and the run repeated, so that every pin without
 access is found, in every orientation.  A pass means every connected signal pin has a preferred
-access point in the odb.
+access point in the odb.  The LEFs are the platform's (ORFS reads these, not the kit's copies);
+OpenROAD runs with one thread (pin_access takes no seed; ORFS passes OR_SEED to detailed_route only).
 
-Each orientation is placed at PHASES (site index, row) positions: the Metal2/Metal4 tracks
-(0.42 um) and the Metal1/Metal3 tracks (0.48 um) fall differently on the cell at other sites and
-rows.
+Each orientation is placed at PHASES (site index modulo the Metal2 track period of 7 sites, row
+pair): the vertical Metal2/Metal4 tracks (0.42 um) and the horizontal Metal1/Metal3 tracks
+(0.48 um, rows 3.78 um) fall differently on a cell at other sites and rows.  CI takes one position
+per orientation (PHASES); ALL_PHASES (7 x 4 positions per orientation, minutes per cell) is for
+`python -m obtick.pinaccess --all-phases`.
 """
 import concurrent.futures as cf
 import os
@@ -31,8 +34,9 @@ NEIGHBOUR = "sg13g2_inv_1"
 # orientation in the row -> (OpenROAD orientation, row parity: 0 = an N row, 1 = an FS row)
 ORIENTS = {"N": ("R0", 0), "FN": ("MY", 0), "FS": ("MX", 1), "S": ("R180", 1)}
 ROW_ORIENT = {0: "R0", 1: "MX"}
-# positions of each orientation: (site index of the cell's lower-left corner, row pair index)
+# positions of each orientation: (site index of the cell modulo the Metal2 track period, row pair)
 PHASES = ((0, 0),)
+ALL_PHASES = tuple((x, y) for x in range(7) for y in range(4))
 GAP_SITES = 2                  # free sites between two inv | cell | inv groups
 NO_AP = "DRT-0073"
 _DRT73 = re.compile(r"No access point for (?P<inst>[^\s/]+)/(?P<pin>[^\s.(]+)")
@@ -403,10 +407,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*", help="cell names (default: every delivered and pending cell)")
     ap.add_argument("--work", default=None, help="keep the runs in this folder (outside the repo)")
+    ap.add_argument("--all-phases", action="store_true", help="every Metal2 x Metal1 track phase (slow)")
     a = ap.parse_args(argv)
     names = a.cells or [*cells.CELLS, *cells.PENDING]
     bad = 0
-    for n, r in check_all(names, work=a.work).items():
+    for n, r in check_all(names, work=a.work, phases=ALL_PHASES if a.all_phases else PHASES).items():
         print(f"{r.message()}  [{r.runs} run(s), {r.seconds} s]")
         bad += not r.ok
     return 1 if bad else 0
