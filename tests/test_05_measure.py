@@ -4,16 +4,22 @@ Runs on obt_div2_1 built and extracted fresh into build/ (nothing cached between
 the static test and the Verilog-model comparison at typ and slow, the keeper-removal
 damage caught by the static test, fclk,max at typ and slow from the cell's bracket,
 energy at 1 GHz, and negative controls proving each check can fail.
+
+test_target: every issue-4 target (obtick/benches/report.py TARGETS and DRIVE_LOADS) of the
+delivered and pending cells, measured at the slow corner with the benches of `obtick report`
+beside the kit toggle flop (measured once per module), judged by report.targets().  A target
+that is not met fails here and has its row in unmet.toml.
 """
 import dataclasses
 import subprocess
 import sys
+import threading
 
 import numpy as np
 import pytest
 
-from obtick import corners, extract, spice
-from obtick.benches import criterion, dut, fmax, keeper, run, static, stimulus
+from obtick import corners, extract, kitref, spice
+from obtick.benches import criterion, dut, fmax, keeper, run, static, stimulus, targets
 
 CELL = "obt_div2_1"
 
@@ -177,3 +183,40 @@ def test_fmax(st, corner):
     assert min(f for f in failing if f > r.fmax) <= r.fmax * (1 + fmax.TOL) + 1
     assert r.tgate == pytest.approx(1 / (2 * r.fmax))
     assert 0 < r.clk_rise < 0.5 / r.fmax
+
+
+# ---- issue-4 targets at the slow corner (one test per target; unmet.toml lists the unmet) ----
+
+TARGET_CASES = targets.cases()
+
+
+class KitReference:
+    """The kit toggle flop's figures at the target corner, each measured once per module (on the
+    first test that needs it) by the report's bench."""
+
+    def __init__(self):
+        self._lock = threading.Lock()
+        self._figs = {"area": kitref.area(targets.REF)}
+
+    def figures(self, what) -> dict:
+        with self._lock:
+            for m in targets.ref_needs([what]):
+                if m not in self._figs:
+                    self._figs[m] = targets.measure_ref(m)
+            return dict(self._figs)
+
+
+@pytest.fixture(scope="module")
+def kit_ref():
+    return KitReference()
+
+
+@pytest.mark.parametrize("cell,what", TARGET_CASES, ids=[f"{c}-{w}" for c, w in TARGET_CASES])
+def test_target(kit_ref, cell, what):
+    """The target of report.TARGETS / DRIVE_LOADS measured freshly at report.TARGET_CORNER on the
+    cell's extracted netlist (built fresh), beside the kit toggle flop measured by the same bench,
+    judged by report.targets()."""
+    ref = kit_ref.figures(what)
+    mine = targets.measure(cell, what)
+    met, msg = targets.judge(cell, what, mine, ref)
+    assert met, msg

@@ -1,0 +1,181 @@
+"""The issue-4 targets as checks: each (cell, target) that report.TARGETS and report.DRIVE_LOADS
+define, measured at report.TARGET_CORNER by the very benches of `obtick report` (suite.py) and
+judged by report.targets(), so that the test and the report cannot disagree.
+
+cases() lists them with short ids (`fmax`, `fmax_4x`, `fmax_8x`, `area`, `energy`, `fmin_slow`,
+`chain`); measure() runs a cell's figure; reference() runs the kit toggle flop's figures (once, by
+the caller); judge() returns (met, message), the message starting with the figure and holding the
+measured numbers and the target.
+"""
+import concurrent.futures as cf
+
+from .. import cells, corners, kitref
+from . import dut, report, suite
+
+REF = kitref.REF_CELL
+CORNER = report.TARGET_CORNER
+# the kit reference figures a target compares with (the fmax_<n>x targets are judged against the
+# kit flop at 1x load, as in report.targets)
+REF_NEEDS = {"fmax": ("fmax",), "energy": ("energy",)}
+
+
+def cell_names() -> list:
+    """Delivered and pending cells, in registry order."""
+    return [*cells.CELLS, *cells.PENDING]
+
+
+def cases() -> list:
+    """[(cell, what)] for every target of report.TARGETS (fmax into DRIVE_LOADS after fmax)."""
+    out = []
+    for cell in cell_names():
+        for key in report._family(cell, report.TARGETS) or {}:
+            out.append((cell, key))
+            n = report.DRIVE_LOADS.get(cell)
+            if key == "fmax" and n:
+                out.append((cell, f"fmax_{n}x"))
+    return out
+
+
+def target_key(what: str) -> str:
+    """The report.TARGETS key behind a case id (fmax_4x -> fmax)."""
+    return "fmax" if what.startswith("fmax") else what
+
+
+def ref_needs(whats) -> list:
+    """The kit reference measurements the given case ids compare with."""
+    out = []
+    for w in whats:
+        for m in REF_NEEDS.get(target_key(w), ()):
+            if m not in out:
+                out.append(m)
+    return out
+
+
+def measure_ref(what: str, progress=lambda m: None) -> dict:
+    """One kit toggle-flop figure at CORNER: 'fmax' (1x load) or 'energy', by the report's bench."""
+    if what == "fmax":
+        return suite.fmax(REF, CORNER, progress=progress)
+    if what == "energy":
+        return suite.energy(REF, CORNER, progress=progress)
+    raise ValueError(f"no kit reference figure '{what}'")
+
+
+def reference(whats, progress=lambda m: None, jobs=1) -> dict:
+    """{figure: result} of the kit toggle flop for the case ids `whats`, plus its area; `jobs` > 1
+    runs the figures side by side."""
+    need = ref_needs(whats)
+    with cf.ThreadPoolExecutor(max(1, jobs)) as ex:
+        res = dict(zip(need, ex.map(lambda m: measure_ref(m, progress), need)))
+    res["area"] = kitref.area(REF)
+    return res
+
+
+def measure(cell: str, what: str, progress=lambda m: None) -> dict:
+    """The cell's figure behind case `what`, at CORNER, on its Magic-extracted netlist (built and
+    extracted by dut.stage), with the report's bench; the result dict of suite.py (or
+    {'area': um2})."""
+    if what == "area":
+        return {"area": dut.stage(cell).info["area"]}
+    if what == "fmax":
+        return suite.fmax(cell, CORNER, progress=progress)
+    if what.startswith("fmax_"):
+        return suite.fmax(cell, CORNER, progress=progress, loads=int(what[5:-1]))
+    if what == "energy":
+        return suite.energy(cell, CORNER, progress=progress)
+    if what == "fmin_slow":
+        return suite.minclk(cell, CORNER, progress=progress)
+    if what == "chain":
+        return suite.chain_fmax(cell, CORNER, progress=progress)
+    raise ValueError(f"unknown target '{what}' of {cell}")
+
+
+SUITE_KEY = {"fmax": "fmax", "energy": "energy", "fmin_slow": "minclk", "chain": "chain_fmax"}
+
+
+def data_for(cell, what, mine, ref) -> dict:
+    """The report's data dict (measure._report shape) holding just these figures."""
+    me, rf = {}, {k: v for k, v in ref.items() if k != "area"}
+    area = None
+    if what == "area":
+        area = mine["area"]
+    elif what.startswith("fmax_"):
+        me[what] = mine
+    else:
+        me[SUITE_KEY[what]] = mine
+    return {"ref": REF, "area": area, "ref_area": ref.get("area"),
+            "corners": {CORNER: {cell: me, REF: rf}}}
+
+
+def _row(cell, what, rows):
+    """The report.targets() row of case `what` (rows in report order: fmax, fmax into Nx load,
+    area, energy, chain, minimum clock)."""
+    pick = {"fmax": lambda w: w == "fclk,max",
+            "area": lambda w: w == "area",
+            "energy": lambda w: w.startswith("energy per cycle"),
+            "chain": lambda w: "-cell chain fclk,max" in w,
+            "fmin_slow": lambda w: w.startswith("stated minimum clock")}
+    if what.startswith("fmax_"):
+        n = what[5:-1]
+        f = lambda w: w.startswith(f"fclk,max into {n}x load")
+    else:
+        f = pick[what]
+    hit = [r for r in rows if f(r[0])]
+    if len(hit) != 1:
+        raise ValueError(f"{cell} {what}: report.targets() has {len(hit)} matching rows in {[r[0] for r in rows]}")
+    return hit[0]
+
+
+def _ghz(f):
+    return f"{f / 1e9:.3f} GHz"
+
+
+def judge(cell: str, what: str, mine: dict, ref: dict):
+    """(met, message): the verdict of report.targets() on these figures (and the bench's own
+    pass flag: a confirmation that failed or a run that did not divide is no figure), and a
+    message that starts with the figure and holds the measured numbers and the target."""
+    tg = report._family(cell, report.TARGETS)[target_key(what)]
+    data = data_for(cell, what, mine, ref)
+    _, _, _, met = _row(cell, what, report.targets(cell, data))
+    ok = True
+    c = corners.get(CORNER)
+    if what == "fmax" or what.startswith("fmax_"):
+        rf = ref["fmax"]
+        r = mine["fmax"] / rf["fmax"]
+        ok = mine["ok"] and rf["ok"]
+        load = "" if what == "fmax" else f" into {what[5:]} load"
+        vs = "" if what == "fmax" else " at 1x load"
+        msg = (f"fclk,max{load} at {CORNER}: {r:.2f}x the kit toggle flop{vs} ({_ghz(mine['fmax'])} / "
+               f"{_ghz(rf['fmax'])}), target >= {tg}x")
+        if not ok:
+            msg += (f"; confirmation FAILED (cell {mine['confirm']}, kit {rf['confirm']})")
+    elif what == "area":
+        r = mine["area"] / ref["area"]
+        msg = (f"area: {r:.2f}x the kit toggle flop ({mine['area']:.2f} / {ref['area']:.2f} um2), "
+               f"target <= {tg}x")
+    elif what == "energy":
+        rf = ref["energy"]
+        r = mine["energy"] / rf["energy"]
+        ok = mine["ok"] and rf["ok"]
+        msg = (f"energy per cycle at {mine['freq'] / 1e9:g} GHz, {CORNER}: {r:.2f}x the kit toggle flop "
+               f"({mine['energy'] * 1e15:.1f} fJ / {rf['energy'] * 1e15:.1f} fJ), target <= {tg}x")
+        if not ok:
+            msg += f"; the run did not divide (cell: {mine['summary']}; kit: {rf['summary']})"
+    elif what == "chain":
+        ok = mine["ok"]
+        msg = (f"{mine['cells']}-cell chain fclk,max at {CORNER} (word {mine['word']}): {mine['ratio']:.2f}x the "
+               f"chain of kit flops and gates ({_ghz(mine['cell']['fmax'])} / {_ghz(mine['kit']['fmax'])}), "
+               f"target >= {tg}x")
+        if not ok:
+            msg += f"; confirmation FAILED (cell {mine['cell']['confirm']}, kit {mine['kit']['confirm']})"
+    elif what == "fmin_slow":
+        ok = mine["ok"]
+        below = {True: "divides (minimum not shown)", False: "fails",
+                 None: "ngspice stops (timestep too small)"}[mine["pass_at_fail_freq"]]
+        low = ("" if mine["lowest"] is None else
+               f"; lowest clock that divides {report.si(mine['lowest'], 'Hz')}")
+        msg = (f"stated minimum clock at {CORNER}: {report.si(mine['stated'], 'Hz')} (divides there: "
+               f"{'yes' if mine['pass_at_stated'] else 'NO'}; at {report.si(mine['fail_freq'], 'Hz')}: {below}"
+               f"{low}), target <= {report.si(tg, 'Hz')}")
+    else:
+        raise ValueError(f"unknown target '{what}'")
+    return bool(met) and bool(ok), msg + f" [{c.describe()}]"
