@@ -3,12 +3,10 @@ define, measured at report.TARGET_CORNER by the very benches of `obtick report` 
 judged by report.targets(), so that the test and the report cannot disagree.
 
 cases() lists them with short ids (`fmax`, `fmax_4x`, `fmax_8x`, `area`, `energy`, `fmin_slow`,
-`chain`); measure() runs a cell's figure; reference() runs the kit toggle flop's figures (once, by
-the caller); judge() returns (met, message), the message starting with the figure and holding the
+`chain`); measure() runs a cell's figure; measure_ref() one of the kit toggle flop's (the caller
+measures each once); judge() returns (met, message), the message starting with the figure and holding the
 measured numbers and the target.
 """
-import concurrent.futures as cf
-
 from .. import cells, corners, kitref
 from . import dut, report, suite
 
@@ -58,16 +56,6 @@ def measure_ref(what: str, progress=lambda m: None) -> dict:
     if what == "energy":
         return suite.energy(REF, CORNER, progress=progress)
     raise ValueError(f"no kit reference figure '{what}'")
-
-
-def reference(whats, progress=lambda m: None, jobs=1) -> dict:
-    """{figure: result} of the kit toggle flop for the case ids `whats`, plus its area; `jobs` > 1
-    runs the figures side by side."""
-    need = ref_needs(whats)
-    with cf.ThreadPoolExecutor(max(1, jobs)) as ex:
-        res = dict(zip(need, ex.map(lambda m: measure_ref(m, progress), need)))
-    res["area"] = kitref.area(REF)
-    return res
 
 
 def measure(cell: str, what: str, progress=lambda m: None) -> dict:
