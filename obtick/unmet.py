@@ -3,7 +3,7 @@
 Every row names a figure (a target, a cell not delivered, a criterion that does not pass), its
 measured value with corner and bench, the target, the test(s) that check it and the date.  The test
 behind a row runs in CI and must still fail its target, with an AssertionError whose text holds the
-row's `fails_with`; the pytest plugin in tests/conftest.py reports it as UNMET.  A listed test that
+row's `fails_with`; the pytest plugin obtick/unmetplugin.py (loaded by pyproject.toml) reports it as UNMET.  A listed test that
 passes fails as a stale row; a listed test that fails in another way fails as before; a failing test
 without a row fails as before.  `obtick release` refuses while the list holds a row.
 

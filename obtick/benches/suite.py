@@ -198,6 +198,60 @@ CHAIN_SCAN = 1.1                   # the kit chain has a failing band below a pa
                                    # chain's clock is found climbing from below
 
 
+def _chain_bench(stages, c, word):
+    settle, ev = word + 4, 2 * word + 6
+    return dict(periods=settle + ev, settle=settle, max_align=word + 1,
+                judge=lambda t, q, fr, t0, t1: criterion.square(t, q, c.vdd, word / fr, t0, t1, jitter=0.1 / word))
+
+
+# CI's bracket of the chain ratio (chain_fmax, the full scan of both chains, takes about 40 minutes on
+# 2 cores): the kit chain's fclk,max is re-checked around CHAIN_KIT_FMAX (from chain_fmax; it must divide
+# at (1 - CHAIN_MARGIN) and fail at (1 + CHAIN_MARGIN) times it) and our chain is run at the target
+# ratio times both ends: failing at the low end proves the ratio below target, dividing at the high end
+# (and at every scan point below it) proves it met; between the two the ratio is not proven met.
+CHAIN_KIT_FMAX = {"slow": 0.830e9}     # chain_fmax of the kit chain, word 31, slow, 2026-12-16
+CHAIN_MARGIN = 0.02
+
+
+def chain_ratio_bracket(spec, corner, ratio, progress=print, word=CHAIN_WORD) -> dict:
+    """Whether our CHAIN['cells']-cell chain reaches `ratio` x the kit chain's fclk,max, by the bench of
+    chain_fmax at a few points (see CHAIN_KIT_FMAX): {'met': True|False|None, ...}."""
+    from . import kitchain
+    c = corners.get(corner)
+    n = celldata.CHAIN["cells"]
+    k = CHAIN_KIT_FMAX[corner]
+    k_lo, k_hi = k * (1 - CHAIN_MARGIN), k * (1 + CHAIN_MARGIN)
+    out = {"word": word, "cells": n, "target_ratio": ratio, "kit_ref": k, "margin": CHAIN_MARGIN, **conditions(corner)}
+    t0 = time.time()
+    runs = {}
+
+    def points(tag, st, freqs):
+        stages = F.chain_stages(st, n, word)
+        w = _work(spec, f"chain{n}_w{word}_{tag}_bracket", corner)
+        res = fmax_mod._points(stages, c, freqs, w, _tb(stages, w), spice.default_jobs(),
+                               lambda m: progress(f"{spec} chain {tag} {m}"), "bracket", **_chain_bench(stages, c, word))
+        runs[tag] = {f: ok for f, ok, _ in res}
+    with cf.ThreadPoolExecutor(2) as ex:
+        futs = [ex.submit(points, "kit", kitchain.stage(), [k_lo, k_hi]),
+                ex.submit(points, "cell", dut.stage(spec), [ratio * k_lo, ratio * k_hi])]
+        for f in futs:
+            f.result()
+    out["kit"] = {"passes_at": k_lo, "ok_lo": runs["kit"][k_lo], "fails_at": k_hi, "ok_hi": runs["kit"][k_hi]}
+    out["kit_bracket_ok"] = runs["kit"][k_lo] and not runs["kit"][k_hi]
+    lo_ok, hi_ok = runs["cell"][ratio * k_lo], runs["cell"][ratio * k_hi]
+    out["cell"] = {"at_lo": ratio * k_lo, "ok_lo": lo_ok, "at_hi": ratio * k_hi, "ok_hi": hi_ok}
+    met = False if not lo_ok else None
+    if lo_ok and hi_ok:
+        # met only if every scan point of chain_fmax below the high end divides too
+        scan = [CHAIN_BRACKET[0] * CHAIN_SCAN ** i for i in range(200) if CHAIN_BRACKET[0] * CHAIN_SCAN ** i < ratio * k_hi]
+        points("cell_scan", dut.stage(spec), scan)
+        out["cell"]["scan_ok"] = all(runs["cell_scan"].values())
+        met = out["cell"]["scan_ok"]
+    out["met"] = met
+    out["seconds"] = round(time.time() - t0, 1)
+    return out
+
+
 def chain_fmax(spec, corner, progress=print, word=CHAIN_WORD) -> dict:
     """fclk,max of a CHAIN['cells']-cell chain of `spec` (the 2/3 cell) at a fixed word, beside
     the same chain of kit_dm23 (kit flops and gates, kitchain.py), same bench: the highest clock

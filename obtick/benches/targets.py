@@ -4,13 +4,19 @@ judged by report.targets(), so that the test and the report cannot disagree.
 
 cases() lists them with short ids (`fmax`, `fmax_4x`, `fmax_8x`, `area`, `energy`, `fmin_slow`,
 `chain`); measure() runs a cell's figure; measure_ref() one of the kit toggle flop's (the caller
-measures each once); judge() returns (met, message), the message starting with the figure and holding the
+measures each once); judge() returns (met, message) or raises BenchFailed when the bench gave no figure, the message starting with the figure and holding the
 measured numbers and the target.
 """
 from .. import cells, corners, kitref
 from . import dut, report, suite
 
 REF = kitref.REF_CELL
+
+
+class BenchFailed(RuntimeError):
+    """The bench behind a target did not give a figure (a failed confirmation, a run that did not
+    divide, a kit bracket that no longer holds)."""
+
 CORNER = report.TARGET_CORNER
 # the kit reference figures a target compares with (the fmax_<n>x targets are judged against the
 # kit flop at 1x load, as in report.targets)
@@ -73,7 +79,9 @@ def measure(cell: str, what: str, progress=lambda m: None) -> dict:
     if what == "fmin_slow":
         return suite.minclk(cell, CORNER, progress=progress)
     if what == "chain":
-        return suite.chain_fmax(cell, CORNER, progress=progress)
+        # the full chain_fmax of both chains takes ~40 min on 2 cores: CI brackets the ratio instead
+        tg = report._family(cell, report.TARGETS)["chain"]
+        return suite.chain_ratio_bracket(cell, CORNER, tg, progress=progress)
     raise ValueError(f"unknown target '{what}' of {cell}")
 
 
@@ -149,12 +157,21 @@ def judge(cell: str, what: str, mine: dict, ref: dict):
         if not ok:
             msg += f"; the run did not divide (cell: {mine['summary']}; kit: {rf['summary']})"
     elif what == "chain":
-        ok = mine["ok"]
-        msg = (f"{mine['cells']}-cell chain fclk,max at {CORNER} (word {mine['word']}): {mine['ratio']:.2f}x the "
-               f"chain of kit flops and gates ({_ghz(mine['cell']['fmax'])} / {_ghz(mine['kit']['fmax'])}), "
-               f"target >= {tg}x")
+        # a bracket (suite.chain_ratio_bracket), not report.targets()'s ratio: judged here
+        ok = mine["kit_bracket_ok"]
+        met = mine["met"]
+        k, m, r = mine["kit_ref"], mine["margin"], mine["target_ratio"]
+        lo, hi = mine["cell"]["at_lo"], mine["cell"]["at_hi"]
+        verdict = {False: f"fails at {_ghz(lo)} = {r}x the bracket's low end, so below {r}x",
+                   None: f"divides at {_ghz(lo)} but fails at {_ghz(hi)}: not proven {r}x",
+                   True: f"divides at every scan point up to {_ghz(hi)} = {r}x the bracket's high end"}[met]
+        msg = (f"{mine['cells']}-cell chain fclk,max at {CORNER} (word {mine['word']}): our chain {verdict}; "
+               f"the chain of kit flops and gates is re-checked to reach {_ghz(k * (1 - m))} and fail at "
+               f"{_ghz(k * (1 + m))}, target >= {tg}x")
         if not ok:
-            msg += f"; confirmation FAILED (cell {mine['cell']['confirm']}, kit {mine['kit']['confirm']})"
+            msg = (f"kit chain bracket FAILED at {CORNER}: divides at {_ghz(k * (1 - m))}: "
+                   f"{mine['kit']['ok_lo']}, at {_ghz(k * (1 + m))}: {mine['kit']['ok_hi']} -- re-measure "
+                   f"suite.CHAIN_KIT_FMAX with `obtick report obt_dm23_1` (chain_fmax)")
     elif what == "fmin_slow":
         ok = mine["ok"]
         below = {True: "divides (minimum not shown)", False: "fails",
@@ -166,4 +183,8 @@ def judge(cell: str, what: str, mine: dict, ref: dict):
                f"{low}), target <= {report.si(tg, 'Hz')}")
     else:
         raise ValueError(f"unknown target '{what}'")
-    return bool(met) and bool(ok), msg + f" [{c.describe()}]"
+    msg += f" [{c.describe()}]"
+    if not ok:
+        # no figure: a bench that did not work is an error, never an unmet target
+        raise BenchFailed(msg)
+    return bool(met), msg

@@ -75,7 +75,12 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 - `obtick check CELL|all` runs the kit's `run_drc.py --no_density` (full deck, main + maximal)
   on one GDS with every selected cell and on an abutment array (two rows, N and FS; each cell
   beside itself mirrored and beside `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_fill_1`), and the
-  kit's `run_lvs.py` of each cell against its hand-written CDL.
+  kit's `run_lvs.py` of each cell against its hand-written CDL.  `all` takes the delivered and the
+  pending cells (each DRC item is attributed to the cell it lies in); the library views stay the
+  delivered cells.
+- `python -m obtick.pinaccess [CELL ...] [--all-phases]`: the detailed router's pin access of each
+  cell between kit sg13g2_inv_1 cells in N, FN, FS and S rows (OpenROAD `pin_access`, seconds per
+  cell; CI takes one track position per orientation, `--all-phases` every Metal2 x Metal1 phase).
 
 ### Reading `obtick check` output
 
@@ -168,10 +173,10 @@ clock phases (a reset must also hold Q low), the static test for static dividers
 minimum clock for TSPC cells (passes there, fails at 1 kHz), the 4-cell obt_dm23_1 chain
 over every word 16..31 at typ (16, 21, 26, 31 at slow), buffers for balanced rise/fall at
 their stated load, and the receiver over its stated amplitude range and at its bias point.
-Pending cells run the same checks on their CDL until they are delivered.  Negative controls
+Pending cells run the same checks on their extracted netlist.  Negative controls
 (stuck control pins, TSPC far below its minimum, wrong chain word, missing PMOS fingers,
 no bias feedback, too small an input, synthetic glitches) prove each check can fail.  All
-ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 4.5 minutes under
+ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 3 to 5 minutes under
 `taskset -c 0,1`.
 
 ## Other views and flows
