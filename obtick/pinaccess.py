@@ -13,9 +13,10 @@ OpenROAD runs with one thread (pin_access takes no seed; ORFS passes OR_SEED to 
 
 Each orientation is placed at PHASES (site index modulo the Metal2 track period of 7 sites, row
 pair): the vertical Metal2/Metal4 tracks (0.42 um) and the horizontal Metal1/Metal3 tracks
-(0.48 um, rows 3.78 um) fall differently on a cell at other sites and rows.  CI takes one position
-per orientation (PHASES); ALL_PHASES (7 x 4 positions per orientation, minutes per cell) is for
-`python -m obtick.pinaccess --all-phases`.
+(0.48 um, rows 3.78 um) fall differently on a cell at other sites and rows.  CI takes every Metal2
+phase in one row pair (PHASES, 7 positions per orientation: obt_div2en_1's EN has no access point at
+site index 1 mod 7 in N/FS and 3 mod 7 in FN/S, in every row pair); ALL_PHASES (7 x 4 positions per
+orientation, minutes per cell) is for `python -m obtick.pinaccess --all-phases`.
 """
 import concurrent.futures as cf
 import os
@@ -35,7 +36,7 @@ NEIGHBOUR = "sg13g2_inv_1"
 ORIENTS = {"N": ("R0", 0), "FN": ("MY", 0), "FS": ("MX", 1), "S": ("R180", 1)}
 ROW_ORIENT = {0: "R0", 1: "MX"}
 # positions of each orientation: (site index of the cell modulo the Metal2 track period, row pair)
-PHASES = ((0, 0),)
+PHASES = tuple((x, 0) for x in range(7))
 ALL_PHASES = tuple((x, y) for x in range(7) for y in range(4))
 GAP_SITES = 2                  # free sites between two inv | cell | inv groups
 NO_AP = "DRT-0073"

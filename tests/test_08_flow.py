@@ -295,7 +295,8 @@ def test_pin_access_catches_a_pin_cut_to_a_sliver(tmp_path):
     assert round(sq[2] - sq[0], 3) == 0.02 and text != good.read_text()
     bad = tmp_path / "sliver.lef"
     bad.write_text(text)
-    r = pinaccess.check("obt_div2_1", [bad])
+    one = ((0, 0),)                   # one placement per orientation is enough for the control
+    r = pinaccess.check("obt_div2_1", [bad], phases=one)
     assert not r.ok
     msg = r.message()
     assert msg == "obt_div2_1: no access point for CLK in N, FN, FS, S (DRT-0073)", msg
@@ -304,7 +305,7 @@ def test_pin_access_catches_a_pin_cut_to_a_sliver(tmp_path):
     # the parser misses no DRT-0073 line of the real log
     raw = [l for l in r.logs[0].splitlines() if "DRT-0073" in l]
     assert len(raw) == 4 and len(pinaccess.parse_log(r.logs[0])) == 4
-    assert pinaccess.check("obt_div2_1", [good]).ok
+    assert pinaccess.check("obt_div2_1", [good], phases=one).ok
 
 
 def test_pin_access_log_parser_reads_every_drt_0073_line():

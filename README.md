@@ -80,7 +80,7 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
   delivered cells.
 - `python -m obtick.pinaccess [CELL ...] [--all-phases]`: the detailed router's pin access of each
   cell between kit sg13g2_inv_1 cells in N, FN, FS and S rows (OpenROAD `pin_access`, seconds per
-  cell; CI takes one track position per orientation, `--all-phases` every Metal2 x Metal1 phase).
+  cell; CI takes the 7 Metal2 track phases of one row pair per orientation, `--all-phases` also the 4 Metal1 row pairs).
 
 ### Reading `obtick check` output
 
