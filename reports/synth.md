@@ -1,11 +1,10 @@
 # `obtick synth`: benchmarks (issue 7)
 
-Status on 2026-12-16, 06:30 UTC (branch h/synth, `lib/` as of commit 9bfeec8): **ripple_16 meets all three
-criteria at typ and slow. divn_16_31 and en_counter cannot be measured yet.** Their cells, obt_dm23_1 and
-obt_div2en_1, are not delivered (they are `PENDING` in `obtick/cells/__init__.py`) and are not in the
-committed Liberty. The pass recognises both benchmarks completely, and the mapped netlists are proved equal
-to the shipped-only ones (section 2). Their area and slack stay "n/a" until the cells and their Liberty are
-on main. No number for them is estimated or invented. Every figure below comes from a run on this machine.
+What is not met today is in the one list, `unmet.toml` (row divn-16-31-area-slack: obt_dm23_1 is
+pending, so divn_16_31 has no area or slack; its recognition and equivalence pass in stage 09).  The
+figures below are from a run of 2026-12-16, 06:30 UTC (branch h/synth, `lib/` as of commit 9bfeec8), when
+obt_div2en_1 was not delivered either; en_counter has been measured in CI (stage 09) since it was.
+No number is estimated or invented; every figure below comes from a run on this machine.
 
 Regenerate one row:
 
