@@ -2,8 +2,9 @@
 that reports its tests as UNMET (obtick/unmetplugin.py), the stage runner (tools/ci_stages.py), the
 ban on skip/xfail markers and early returns in tests, and `obtick release`.
 
-The synthetic stages are tests/cases/unmet/*_case.py, copied into a folder of their own with a list
-written for each case."""
+The synthetic stages are tests/cases/unmet/figures_case.py and two stages with a skip and an xfail
+marker written by marked_case() below (made here, so that the only markers in the repository's tests
+are the ones that must fail), each in a folder of its own with a list written for each case."""
 import ast
 import importlib.util
 import io
@@ -22,6 +23,14 @@ from obtick import release as R
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "unmet"
+
+
+def marked_case(kind):
+    """A synthetic stage: one test that passes and one carrying a `kind` marker (skip or xfail)."""
+    marker = ".".join(("pytest", "mark", kind))
+    return (f'"""A synthetic stage for tests/test_00_ci.py: a {kind} marker, which must fail CI."""\n'
+            f"import pytest\n\n\ndef test_runs():\n    assert 1 + 1 == 2\n\n\n"
+            f'@{marker}(reason="not ready")\ndef test_marked():\n    assert False\n')
 
 
 def _ci_stages():
@@ -53,8 +62,9 @@ def row(id, tests, fails_with="target >= 1.5x", pending=None):
 def stage(tmp_path, monkeypatch):
     """A folder with tests/ holding the synthetic stages and a pytest.ini loading the plugin."""
     (tmp_path / "tests").mkdir()
-    for f in CASES.glob("*_case.py"):
-        shutil.copyfile(f, tmp_path / "tests" / f"test_{f.stem[:-len('_case')]}.py")
+    shutil.copyfile(CASES / "figures_case.py", tmp_path / "tests" / "test_figures.py")
+    for kind in ("skip", "xfail"):
+        (tmp_path / "tests" / f"test_{kind}.py").write_text(marked_case(kind))
     (tmp_path / "pytest.ini").write_text("[pytest]\naddopts = -p obtick.unmetplugin\n")
     monkeypatch.setenv("PYTHONPATH", str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
     return tmp_path
@@ -207,11 +217,12 @@ def test_no_test_skips_xfails_or_returns_early():
     assert {k: v for k, v in found.items() if v} == {}
 
 
-def test_the_scan_finds_skips_xfails_and_early_returns():
-    assert [w for _, w in banned_in(CASES / "skip_case.py")] == ["skip"]
-    assert [w for _, w in banned_in(CASES / "xfail_case.py")] == ["xfail"]
-    early = CASES.parent.parent.parent / "build" / "ci" / "early_return.py"
-    early.parent.mkdir(parents=True, exist_ok=True)
+def test_the_scan_finds_skips_xfails_and_early_returns(tmp_path):
+    for kind in ("skip", "xfail"):
+        case = tmp_path / f"{kind}_case.py"
+        case.write_text(marked_case(kind))
+        assert [w for _, w in banned_in(case)] == [kind]
+    early = tmp_path / "early_return.py"
     early.write_text("def test_a():\n    if True:\n        return\n    assert False\n\n"
                      "def test_b():\n    def helper():\n        return 1\n    assert helper() == 1\n")
     assert [w for _, w in banned_in(early)] == ["return in test_a"]
