@@ -7,7 +7,6 @@ committed lef/obtick.lef is not what the build writes, or a Liberty does not hol
 delivered cells.
 """
 import hashlib
-import re
 import shutil
 import subprocess
 import sys
@@ -41,7 +40,7 @@ def release(out=OUT, list_path=unmet.PATH, lib_dir=None, progress=print) -> Path
         raise ReleaseRefused(f"release refused: {Path(list_path).name} holds {len(rows)} unmet figure"
                              f"{'s' if len(rows) != 1 else ''} ({', '.join(r.id for r in rows)}); "
                              f"no release is cut while the list holds a row")
-    from . import build, liberty
+    from . import build, liberty, synth
     lib_dir = Path(lib_dir) if lib_dir else liberty.LIB_DIR
     dest = Path(out) / f"obtick-{version()}"
     if dest.exists():
@@ -51,7 +50,7 @@ def release(out=OUT, list_path=unmet.PATH, lib_dir=None, progress=print) -> Path
         p = liberty.lib_path(corners.get(name), lib_dir)
         if not p.exists():
             raise ReleaseRefused(f"release refused: {p} is missing")
-        got = set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", p.read_text(), re.M))
+        got = synth.liberty_cells(p)
         if got != set(C.CELLS):
             raise ReleaseRefused(f"release refused: {p.name} holds {sorted(got)}, the library is {sorted(C.CELLS)}")
         libs[name] = p

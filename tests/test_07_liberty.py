@@ -109,6 +109,20 @@ def test_each_corner_is_made_in_one_session(libs, corner):
         f"{LB.lib_path(corners.get(corner)).name} is not made {LB.ONE_SESSION}: {made}"
 
 
+def test_one_session_check_and_compare_read_the_made_line(libs):
+    """Damage: the slow file's Made line replaced by a partial run's, or removed, fails the one-session
+    check; the compare leaves that line alone (provenance) but still sees any other header change."""
+    text = libs["slow"]
+    made = LB.made_line(text)
+    assert made.startswith(LB.ONE_SESSION)
+    partial = text.replace(f" Made: {made}\n", " Made: a partial run (cells obt_div2_1; phases arcs), 9 s\n")
+    assert partial != text and not LB.made_line(partial).startswith(LB.ONE_SESSION)
+    assert LB.made_line(text.replace(f" Made: {made}\n", "")) is None
+    assert LC.skeleton(partial) == LC.skeleton(text)
+    other = text.replace(" Units, thresholds", " Units, limits", 1)
+    assert other != text and LC.skeleton(other) != LC.skeleton(text)
+
+
 def _lef_sizes():
     text = (LB.ROOT / "lef" / "obtick.lef").read_text()
     return {m.group(1): float(m.group(2)) * float(m.group(3))

@@ -198,7 +198,8 @@ CHAIN_SCAN = 1.1                   # the kit chain has a failing band below a pa
                                    # chain's clock is found climbing from below
 
 
-def _chain_bench(stages, c, word):
+def _chain_bench(c, word):
+    """The chain bench's run length and pass criterion (chain_fmax, chain_ratio_bracket)."""
     settle, ev = word + 4, 2 * word + 6
     return dict(periods=settle + ev, settle=settle, max_align=word + 1,
                 judge=lambda t, q, fr, t0, t1: criterion.square(t, q, c.vdd, word / fr, t0, t1, jitter=0.1 / word))
@@ -229,7 +230,7 @@ def chain_ratio_bracket(spec, corner, ratio, progress=print, word=CHAIN_WORD) ->
         stages = F.chain_stages(st, n, word)
         w = _work(spec, f"chain{n}_w{word}_{tag}_bracket", corner)
         res = fmax_mod._points(stages, c, freqs, w, _tb(stages, w), spice.default_jobs(),
-                               lambda m: progress(f"{spec} chain {tag} {m}"), "bracket", **_chain_bench(stages, c, word))
+                               lambda m: progress(f"{spec} chain {tag} {m}"), "bracket", **_chain_bench(c, word))
         runs[tag] = {f: ok for f, ok, _ in res}
     with cf.ThreadPoolExecutor(2) as ex:
         futs = [ex.submit(points, "kit", kitchain.stage(), [k_lo, k_hi]),
@@ -264,18 +265,15 @@ def chain_fmax(spec, corner, progress=print, word=CHAIN_WORD) -> dict:
     from . import kitchain
     c = corners.get(corner)
     n = celldata.CHAIN["cells"]
-    settle, ev = word + 4, 2 * word + 6
-    out = {"word": word, "cells": n, "periods": settle + ev, "settle": settle, **conditions(corner),
+    bench = _chain_bench(c, word)
+    out = {"word": word, "cells": n, "periods": bench["periods"], "settle": bench["settle"], **conditions(corner),
            "criterion": "every output period = word clock periods (+-0.1), full swing"}
     for tag, st in (("cell", dut.stage(spec)), ("kit", kitchain.stage())):
         stages = F.chain_stages(st, n, word)
         w = _work(spec, f"chain{n}_w{word}_{tag}", corner)
         t0 = time.time()
         f = fmax_mod.fmax(stages, c, w, _tb(stages, w), progress=lambda m: progress(f"{spec} chain {tag} {m}"),
-                          periods=settle + ev, settle=settle, max_align=word + 1, bracket=CHAIN_BRACKET,
-                          scan=CHAIN_SCAN,
-                          judge=lambda t, q, fr, t0, t1: criterion.square(t, q, c.vdd, word / fr, t0, t1,
-                                                                          jitter=0.1 / word))
+                          bracket=CHAIN_BRACKET, scan=CHAIN_SCAN, **bench)
         out[tag] = {"fmax": f.fmax, "ok": f.ok, "confirm": f.confirm, "sims": len(f.points) + len(f.confirm),
                     "seconds": round(time.time() - t0, 1), "area": sum(s.info.get("area", 0) for s in stages)}
     out["ok"] = out["cell"]["ok"] and out["kit"]["ok"]

@@ -4,23 +4,22 @@ judged by report.targets(), so that the test and the report cannot disagree.
 
 cases() lists them with short ids (`fmax`, `fmax_4x`, `fmax_8x`, `area`, `energy`, `fmin_slow`,
 `chain`); measure() runs a cell's figure; measure_ref() one of the kit toggle flop's (the caller
-measures each once); judge() returns (met, message) or raises BenchFailed when the bench gave no figure, the message starting with the figure and holding the
-measured numbers and the target.
+measures each once); judge() returns (met, message), the message starting with the figure and holding
+the measured numbers and the target, or raises BenchFailed when the bench gave no figure.
 """
 from .. import cells, corners, kitref
 from . import dut, report, suite
 
 REF = kitref.REF_CELL
+CORNER = report.TARGET_CORNER
+# the kit reference figures a target compares with (the fmax_<n>x targets are judged against the
+# kit flop at 1x load, as in report.targets)
+REF_NEEDS = {"fmax": ("fmax",), "energy": ("energy",)}
 
 
 class BenchFailed(RuntimeError):
     """The bench behind a target did not give a figure (a failed confirmation, a run that did not
     divide, a kit bracket that no longer holds)."""
-
-CORNER = report.TARGET_CORNER
-# the kit reference figures a target compares with (the fmax_<n>x targets are judged against the
-# kit flop at 1x load, as in report.targets)
-REF_NEEDS = {"fmax": ("fmax",), "energy": ("energy",)}
 
 
 def cell_names() -> list:
