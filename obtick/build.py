@@ -9,7 +9,10 @@ from . import cells, layout
 from .views import lef, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+# Every view and run folder of a command goes under BUILD; $OBTICK_BUILD gives a process a folder of its
+# own (CI runs its stages side by side, each in build/ci/<stage>/build).  The memo store
+# (obtick/memo.py) stays shared.
+BUILD = Path(os.environ.get("OBTICK_BUILD") or ROOT / "build").resolve()
 LEF_OUT = ROOT / "lef" / "obtick.lef"
 
 
@@ -28,7 +31,7 @@ def write_gds(path: Path, gcells):
         path.parent.mkdir(parents=True, exist_ok=True)
         with open(tmp, "wb"):            # fail here, cleanly, before gdstk prints its own error
             pass
-        lib.write_gds(str(tmp))
+        lib.write_gds(str(tmp), timestamp=layout.GDS_TIME)
         os.replace(tmp, path)
     except OSError as e:
         if tmp.is_file():
@@ -61,5 +64,7 @@ def build(name="all", out=BUILD, progress=print):
         text = lef.write(out / "obtick.lef", [lef.macro(b[0], b[2]) for b in built.values()])
         if out.resolve() == BUILD.resolve():          # the committed view follows the default build
             LEF_OUT.parent.mkdir(exist_ok=True)
-            LEF_OUT.write_text(text)
+            tmp = LEF_OUT.with_name(f"{LEF_OUT.name}.{os.getpid()}.tmp")
+            tmp.write_text(text)
+            os.replace(tmp, LEF_OUT)             # a reader never sees half a file
     return built

@@ -29,14 +29,15 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, kit
+from . import build as B
+from . import cells, cores, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
 BLOCK_V = ROOT / "tests" / "cases" / "obtick_block.v"
 SDC = FLOW_DIR / "constraint.sdc"
 CONFIG = FLOW_DIR / "config.mk"
-BUILD = ROOT / "build"
+BUILD = B.BUILD
 LEF = ROOT / "lef" / "obtick.lef"
 LIB_DIR = ROOT / "lib"
 TOP = "obtick_block"
@@ -301,7 +302,8 @@ def gen(check=False):
 # ---------------------------------------------------------------------------------------------
 
 def default_cores():
-    n = os.cpu_count() or 1
+    """$NUM_CORES, else the cores this process may run on (obtick/cores.py), at most 3 outside CI."""
+    n = cores.jobs()
     if os.environ.get("NUM_CORES"):
         return int(os.environ["NUM_CORES"])
     return n if os.environ.get("CI") else min(3, n)

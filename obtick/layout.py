@@ -1,15 +1,19 @@
 """Turn a CellDef into a gdstk cell: frame, devices, router result, pins."""
+import datetime
 import math
+import tempfile
+from pathlib import Path
 
 import gdstk
 
-from . import access
+from . import access, memo
 from . import template as T
 from .layers import ld
 from .router import LEVEL_N, LEVEL_P, level_y, route, sd_contacted
 from .rules import r
 
 GRID = r("grid")
+GDS_TIME = datetime.datetime(2026, 1, 1)     # the GDS header's date: the same cell gives the same bytes
 
 
 def snap(v):
@@ -67,7 +71,31 @@ def _txt():
 
 def build(cdef, check_access=True):
     """Build the layout of one cell; returns (gdstk.Cell, info dict).  Raises access.AccessError where a
-    pin misses the pin-access rule (check_access=False: only for searches that report it themselves)."""
+    pin misses the pin-access rule (check_access=False: only for searches that report it themselves).
+
+    Made once per state of the sources (obtick/memo.py): a cell built before from the same CellDef and the
+    same generator code is read back from build/memo/layout (GDS and info), a fresh gdstk.Cell each call."""
+    k = memo.key("layout", repr(cdef), check_access, gdstk.__version__)
+    hit = memo.load_pickle("layout", k)
+    if hit is not None:
+        gds, info = hit
+        with tempfile.TemporaryDirectory() as d:
+            f = Path(d) / "c.gds"
+            f.write_bytes(gds)
+            cells = {c.name: c for c in gdstk.read_gds(str(f)).cells}
+        if cdef.name in cells:
+            return cells[cdef.name], info
+    cell, info = _build(cdef, check_access)
+    with tempfile.TemporaryDirectory() as d:
+        f = Path(d) / "c.gds"
+        lib = gdstk.Library("obtick", unit=1e-6, precision=1e-9)
+        lib.add(cell.copy(cdef.name))
+        lib.write_gds(str(f), timestamp=GDS_TIME)
+        memo.store_pickle("layout", k, (f.read_bytes(), info))
+    return cell, info
+
+
+def _build(cdef, check_access=True):
     cols = cdef.columns()
     xs, width = column_x(cols)
     pins = list(cdef.pins)

@@ -10,13 +10,14 @@ import jinja2
 import numpy as np
 
 from . import cli, corners, kit, libkit
+from .build import BUILD
 from . import cells as C
 from . import template as T
 from .charlib import bench, char, families
 
 ROOT = Path(__file__).resolve().parent.parent
 LIB_DIR = ROOT / "lib"
-WORK = ROOT / "build" / "lib"
+WORK = BUILD / "lib"
 
 
 def _num(v):

@@ -3,7 +3,7 @@ netlists, each beside the kit sg13g2_dfrbp_1 toggle flop measured by the same be
 
 Each command prints a table and writes a short Markdown report (default under reports/);
 `obtick report CELL` runs them all at typ and slow and writes reports/<cell>.md.
-Set OBTICK_JOBS (default 2) for the number of parallel ngspice runs.
+Set OBTICK_JOBS (default: the cores this process may run on) for the number of parallel ngspice runs.
 """
 import json
 import os
@@ -225,7 +225,7 @@ def add(sub):
         p.add_argument("--corner", choices=ch, default="typ")
         p.add_argument("--no-ref", action="store_true", help=f"skip the {REF} reference")
         p.add_argument("--out", default=str(R.ROOT / "reports"), help="folder of the Markdown report")
-        p.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default OBTICK_JOBS or 2)")
+        p.add_argument("--jobs", type=int, default=0, help="parallel ngspice runs (default OBTICK_JOBS, else the cores given)")
         if name == "sens":
             p.add_argument("--freqs", default=DEFAULT_FREQS, help="FMIN:FMAX (log-spaced) or F1,F2,...")
             p.add_argument("--points", type=int, default=DEFAULT_POINTS)

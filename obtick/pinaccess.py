@@ -28,7 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build as B
-from . import cells, flow, kit
+from . import cells, cores, flow, kit
 
 TCL = flow.FLOW_DIR / "pin_access.tcl"
 NEIGHBOUR = "sg13g2_inv_1"
@@ -480,7 +480,7 @@ def _m2_pitch():
 
 
 def default_jobs():
-    return max(1, len(os.sched_getaffinity(0)))
+    return cores.jobs()
 
 
 def check_all(names, jobs=None, work=None, phases=PHASES) -> dict:

@@ -15,10 +15,11 @@ import tomllib
 from pathlib import Path
 
 from . import cli, corners, unmet
+from .build import BUILD
 from . import cells as C
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "release"
+OUT = BUILD / "release"
 
 
 class ReleaseRefused(RuntimeError):

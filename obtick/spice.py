@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit
+from . import cores, kit
 
 DATA = "out.dat"
 # Simulator options, first entry used by every bench deck (its ".options" line): Gear
@@ -53,11 +53,12 @@ def spiceinit() -> Path:
 
 
 def default_jobs() -> int:
-    """Parallel ngspice runs (THREADS threads each); OBTICK_JOBS overrides."""
+    """Parallel ngspice runs (THREADS threads each): the cores this process may use (obtick/cores.py);
+    OBTICK_JOBS overrides."""
     try:
-        return max(1, int(os.environ.get("OBTICK_JOBS", "2")))
-    except ValueError:
-        raise SpiceError("OBTICK_JOBS must be an integer") from None
+        return cores.jobs()
+    except cores.CoresError as e:
+        raise SpiceError(str(e)) from None
 
 
 @dataclass

@@ -22,11 +22,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import cli, corners, kit
+from .build import BUILD
 from .cells import CELLS, PENDING
 
 ROOT = Path(__file__).resolve().parent.parent
 SYNTH = ROOT / "synth"
-OUT = ROOT / "build" / "synth"
+OUT = BUILD / "synth"
 LIB_DIR = ROOT / "lib"
 
 # Pattern family -> the obtick cell it maps to.  A family is used only when its

@@ -1,11 +1,11 @@
 """Shared fixtures: the library is built once per session, the kit checks run once."""
 import concurrent.futures as cf
-import os
 from pathlib import Path
 
 import pytest
 
 from obtick import build as B
+from obtick import cores
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -19,10 +19,10 @@ def built():
 @pytest.fixture(scope="session")
 def checked(built):
     from obtick import check
-    return check.check("all", jobs=max(2, os.cpu_count() or 2))
+    return check.check("all", jobs=cores.jobs())
 
 
 @pytest.fixture(scope="session")
 def pool():
-    with cf.ThreadPoolExecutor(max(2, min(4, os.cpu_count() or 2))) as ex:
+    with cf.ThreadPoolExecutor(cores.jobs()) as ex:
         yield ex

@@ -172,7 +172,7 @@ def test_ci_fails_on_a_stale_row(stage):                                     # (
 def test_ci_fails_on_an_unlisted_failing_figure(stage):                      # (b)
     ok, out = ci_run(stage, "", ["test_figures.py", "test_skip.py", "test_xfail.py"])
     assert not ok, out
-    assert re.search(r"\| test_figures.py \| \d+ \| FAIL: .*2 failed", out), out
+    assert re.search(r"\| test_figures.py (\| \d+ ){4}\| FAIL: .*2 failed", out), out
 
 
 @pytest.mark.parametrize("case", ["skip", "xfail"])
@@ -180,13 +180,57 @@ def test_ci_fails_on_a_skip_or_xfail_marker(stage, case):                    # (
     ok, out = ci_run(stage, row("speed", [UNMET]), [f"test_{case}.py", "test_figures.py"])
     assert not ok
     word = {"skip": "1 skipped", "xfail": "1 xfailed"}[case]
-    assert re.search(rf"\| test_{case}.py \| \d+ \| FAIL: 1 passed, {word}.*fails the stage", out), out
+    assert re.search(rf"\| test_{case}.py (\| \d+ ){{4}}\| FAIL: 1 passed, {word}.*fails the stage", out), out
 
 
 def test_ci_fails_when_a_row_test_does_not_run_or_a_test_file_is_no_stage(stage):
     ok, out = ci_run(stage, row("speed", [UNMET]), ["test_skip.py", "test_xfail.py"])
     assert not ok and "row speed: tests/test_figures.py::test_unmet not run" in out, out
     assert "tests/test_figures.py is not a CI stage" in out
+
+
+def test_the_budget_is_judged_at_its_edge():
+    """A made-up stage table: stages one after another summing to one second over the budget fail, one
+    second under pass; side by side, the run's span (first start to last end) is judged, not the sum."""
+    def serial(walls):
+        rows, t = [], 0.0
+        for w in walls:
+            rows.append({"start": t, "end": t + w})
+            t += w
+        return rows
+    b = CI.BUDGET_S
+    assert b == 3600
+    over, under = serial([85, 1200, 2316]), serial([85, 1200, 2314])
+    assert CI.span(over) == b + 1 and CI.span(under) == b - 1
+    assert CI.budget_problem(over) == f"the run took {b + 1} s, over the {b} s budget"
+    assert CI.budget_problem(under) is None
+    side = [{"start": 0, "end": 85}, {"start": 85, "end": b - 1}, {"start": 85, "end": 2000}, {"start": 90, "end": 3000}]
+    assert sum(r["end"] - r["start"] for r in side) > b and CI.budget_problem(side) is None
+    side[2]["end"] = b + 1
+    assert CI.budget_problem(side) == f"the run took {b + 1} s, over the {b} s budget"
+
+
+def test_side_by_side_stages_each_have_a_run_folder_and_the_same_verdicts(stage):
+    """lanes=2: the synthetic stages run at once, each with OBTICK_BUILD and pytest's tmp_path in
+    build/ci/<stage>/, and the verdicts are those of the serial run (a stale row still fails)."""
+    (stage / "tests" / "test_folder.py").write_text(
+        "import os\nfrom pathlib import Path\n\n\ndef test_own_folder(tmp_path):\n"
+        "    b = Path(os.environ['OBTICK_BUILD'])\n    assert b.parts[-3:] == ('ci', 'test_folder', 'build')\n"
+        "    assert 'test_folder' in tmp_path.parts\n")
+    (stage / "tests" / "test_figures.py").write_text(
+        (CASES / "figures_case.py").read_text().replace("def test_broken", "def broken"))
+    for f in ("test_skip.py", "test_xfail.py"):
+        (stage / "tests" / f).unlink()
+    files = ["test_figures.py", "test_folder.py"]
+    stages = [(f, f"tests/{f}") for f in files]
+    for listed, want, n in ((row("speed", [UNMET]), True, 2), (row("speed", [UNMET]) + row("old", [MET]), False, 1)):
+        (stage / "unmet.toml").write_text(listed)
+        out = io.StringIO()
+        ok, passed, _ = CI.run(stages, root=stage, unmet_list=stage / "unmet.toml", out=out, lanes=2)
+        assert ok is want and passed == n, out.getvalue()
+        assert out.getvalue().count("=== stage started:") == 2
+    assert "row old: tests/test_figures.py::test_met stale" in out.getvalue()
+    assert (stage / "build" / "ci" / "test_folder.out").exists()
 
 
 def test_every_test_file_is_a_stage():

@@ -208,3 +208,61 @@ def test_layout_digest_sees_one_grid_step():
     for l in gcell.labels:
         same.add(l.copy())
     assert tool.digest(same) == tool.digest(gcell)
+
+
+# -- the layout memo (obtick/memo.py): a layout is made once per state of the sources ----------------
+def _plain(x):
+    """x as dicts, lists and values (objects by their attributes), for comparing build infos."""
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_plain(v) for v in x]
+    if isinstance(x, (set, frozenset)):
+        return sorted(repr(_plain(v)) for v in x)
+    if hasattr(x, "__dict__"):
+        return {"__class__": type(x).__name__, **_plain(vars(x))}
+    return x
+
+
+def test_layout_memo_is_keyed_by_the_cell_and_the_sources(tmp_path, monkeypatch):
+    """The same CellDef gives the stored layout back (a fresh gdstk cell each call, equal to one made with
+    the memo off); a changed parameter or a changed source text is another key; a garbled entry is made
+    afresh; OBTICK_MEMO=off stores nothing."""
+    import dataclasses
+    import gdstk
+    from obtick import layout, memo
+    tool = _digest_tool()
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    cdef = cells.get("obt_divbuf_4")
+    a, info_a = layout.build(cdef)
+    stored = list((tmp_path / "memo" / "layout").glob("*.pkl"))
+    assert len(stored) == 1
+    b, info_b = layout.build(cdef)
+    same = lambda x, y: _plain(x) == _plain(y)                              # info holds the router's Route
+    assert a is not b and same(info_a, info_b) and tool.digest(a) == tool.digest(b)
+    b.add(gdstk.rectangle((0, 0), (1, 1), layer=8, datatype=0))           # a caller's change stays its own
+    assert tool.digest(layout.build(cdef)[0]) == tool.digest(a)
+    monkeypatch.setenv("OBTICK_MEMO", "off")
+    fresh, info_f = layout.build(cdef)
+    assert tool.digest(fresh) == tool.digest(a) and same(info_f, info_a)
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    other = dataclasses.replace(cdef, params={**cdef.params, "drive": -1})
+    assert memo.key("layout", repr(other)) != memo.key("layout", repr(cdef))
+    memo.sources.cache_clear()
+    k0 = memo.key("layout", repr(cdef))
+    monkeypatch.setattr(memo, "PKG", tmp_path / "pkg")
+    (tmp_path / "pkg").mkdir()
+    (tmp_path / "pkg" / "x.py").write_text("A = 1\n")
+    memo.sources.cache_clear()
+    k1 = memo.key("layout", repr(cdef))
+    (tmp_path / "pkg" / "x.py").write_text("A = 2\n")
+    memo.sources.cache_clear()
+    assert len({k0, k1, memo.key("layout", repr(cdef))}) == 3
+    monkeypatch.undo()
+    memo.sources.cache_clear()
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    stored[0].write_bytes(stored[0].read_bytes()[:40])                     # garbled: made afresh
+    again, _ = layout.build(cdef)
+    assert tool.digest(again) == tool.digest(a) and len(stored[0].read_bytes()) > 40
+    monkeypatch.setenv("OBTICK_MEMO", "off")
+    assert not memo.enabled() and memo.load_pickle("layout", "x") is None

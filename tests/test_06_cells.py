@@ -15,7 +15,8 @@ the wrong programming word, a buffer with output PMOS fingers removed, a receive
 bias feedback or driven far below its minimum amplitude, and synthetic waveforms for the
 glitch, level and square-wave checks.  (The obt_dm23_1 MODIN/CLK LVS damage test is in test_03.)
 
-All ngspice runs (one thread each) go through one pool of OBTICK_JOBS (default 2) workers.
+All ngspice runs (one thread each) go through one pool of OBTICK_JOBS workers (default: the cores
+this process may run on, obtick/cores.py).
 """
 import concurrent.futures as cf
 import subprocess
@@ -143,7 +144,7 @@ def _no_feedback(n):
 
 @pytest.fixture(scope="module")
 def res():
-    """Every run of this file, OBTICK_JOBS at a time; exceptions are kept and raised by the test."""
+    """Every run of this file, spice.default_jobs() at a time; exceptions are kept and raised by the test."""
     # netlists first (layout build + Magic extraction), one per cell, so no two runs race
     with cf.ThreadPoolExecutor(spice.default_jobs()) as ex:
         list(ex.map(F.stage, ALL))

@@ -353,11 +353,11 @@ def test_cli_compare_divn():
     cmd = [sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())"]
     # hang guard only (kit.HangGuard names it): every tool inside has its own, the run takes seconds
     p = kit.run_guarded(cmd + ["synth", "tests/cases/divn_16_31.v", "--compare"], S.HANG_GUARD,
-                        ROOT / "build" / "synth" / "divn_16_31", tool="obtick synth", cwd=ROOT,
+                        S.OUT / "divn_16_31", tool="obtick synth", cwd=ROOT,
                         capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     for word in ("cells", "area (um^2)", "worst setup slack", "period 1 ns", "obt_dm23_1:",
                  "area no larger: yes", "setup slack no worse: yes", "equivalent: yes"):
         assert word in p.stdout, (word, p.stdout)
-    assert (ROOT / "build" / "synth" / "divn_16_31" / "divn_16_31_kit.v").exists()
-    assert (ROOT / "build" / "synth" / "divn_16_31" / "divn_16_31_obtick.v").exists()
+    assert (S.OUT / "divn_16_31" / "divn_16_31_kit.v").exists()
+    assert (S.OUT / "divn_16_31" / "divn_16_31_obtick.v").exists()

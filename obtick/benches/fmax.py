@@ -3,7 +3,8 @@
 The clock is a PWL with 20 ps source ramps driving the cell's CLK through the kit
 sg13g2_buf_2 (stimulus.py).  The search starts from the cell's bracket (celldata.py),
 re-checks it (lo must pass, hi must fail; widened by 1.5x per side otherwise), then
-narrows it with `jobs` parallel points per round until (hi - lo) / lo <= TOL.
+narrows it with ROUND points per round until (hi - lo) / lo <= TOL (a fixed count: the points
+tried, and so the figure, do not depend on how many cores run them).
 fclk,max is the last passing frequency; it is then confirmed together with the
 points CONFIRM x fclk,max below it, all of which must pass.  Tgate = 1 / (2 fclk,max).
 """
@@ -21,6 +22,7 @@ SETTLE = 6                 # periods not evaluated
 CONFIRM = (1.0, 0.97, 0.9, 0.75, 0.5)
 WIDEN = 1.5
 MAX_WIDEN = 4
+ROUND = 2                  # points per scan or bisection round (the committed figures were made with 2)
 
 
 class FmaxError(RuntimeError):
@@ -86,16 +88,17 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1, periods=P
     output period is many clock periods; bracket: overrides celldata's; judge(t, q, f, t0, t1)
     -> failure strings replaces the model comparison (a ripple chain whose output latency spans
     clock periods: see benches/suite.chain_fmax); scan: a step factor (e.g. 1.1): instead of
-    re-checking the bracket, climb from bracket[0] by that factor (`jobs` points at a time) to
+    re-checking the bracket, climb from bracket[0] by that factor (ROUND points at a time) to
     the first failing clock, so fclk,max is the highest clock below which every scanned point
-    divides (for a circuit with a failing band below a passing one)."""
+    divides (for a circuit with a failing band below a passing one).  `jobs`: ngspice runs at once
+    (default: the cores given)."""
     jobs = jobs or spice.default_jobs()
     lo, hi = br = bracket or celldata.bracket(stages[0].cell, corner.name)   # the first cell sees the clock
     pts = []
     if scan:
         f = lo
         while True:
-            freqs = [f * scan ** k for k in range(jobs)]
+            freqs = [f * scan ** k for k in range(ROUND)]
             progress(f"{corner.name}: scanning up from {f / 1e9:.3f} GHz")
             res = _points(stages, corner, freqs, work, tb, jobs, progress, "scan", loads, periods, settle,
                           max_align, judge)
@@ -126,7 +129,7 @@ def fmax(stages, corner, work, tb, jobs=None, progress=print, loads=1, periods=P
                         f"(last {lo / 1e9:.3f}-{hi / 1e9:.3f} GHz)")
     best = None
     while (hi - lo) / lo > TOL:
-        n = jobs
+        n = ROUND
         freqs = [lo + (hi - lo) * (k + 1) / (n + 1) for k in range(n)]
         left = max(0, math.ceil(math.log((hi - lo) / lo / TOL, n + 1)) - 1)
         progress(f"{corner.name}: bracket {lo / 1e9:.4f}-{hi / 1e9:.4f} GHz, "

@@ -1,0 +1,80 @@
+"""Work that several commands and CI stages need, made once and reused, keyed by what it is made from.
+
+A result is stored under ``build/memo/<kind>/<key>`` (``$OBTICK_MEMO`` overrides the folder), where the
+key is the sha256 of every input it is made from: the text of every source file of the obtick package
+(``sources()``: a change to any of them makes every key new), the versions of the Python packages that
+write it, and the arguments (a cell definition by its ``repr``, which holds every row, pin and parameter).
+A CI run starts from a fresh clone, so its store starts empty: each view is made once per run by the
+first stage that needs it and read by the others.  ``OBTICK_MEMO=off`` makes everything afresh.
+
+Nothing is kept on a failure: a build that raises stores nothing, and a stored entry is written to a
+temporary name and renamed, so a reader never sees half an entry.
+"""
+import hashlib
+import os
+import pickle
+import tempfile
+from functools import lru_cache
+from pathlib import Path
+
+PKG = Path(__file__).resolve().parent
+ROOT = PKG.parent
+SOURCE_SUFFIXES = (".py", ".cdl", ".j2", ".tcl", ".json", ".sdc", ".mk", ".txt")
+
+
+def enabled() -> bool:
+    return os.environ.get("OBTICK_MEMO", "").lower() != "off"
+
+
+def folder() -> Path:
+    env = os.environ.get("OBTICK_MEMO", "")
+    return Path(env) if env and env.lower() != "off" else ROOT / "build" / "memo"
+
+
+@lru_cache(maxsize=None)
+def sources() -> str:
+    """sha256 over the path and text of every source file of the package."""
+    h = hashlib.sha256()
+    for p in sorted(q for q in PKG.rglob("*") if q.is_file() and q.suffix in SOURCE_SUFFIXES
+                    and "__pycache__" not in q.parts):
+        h.update(str(p.relative_to(PKG)).encode() + b"\0" + p.read_bytes() + b"\0")
+    return h.hexdigest()
+
+
+def key(kind: str, *parts) -> str:
+    h = hashlib.sha256(f"{kind}\0{sources()}".encode())
+    for p in parts:
+        h.update(b"\0" + (p if isinstance(p, bytes) else repr(p).encode()))
+    return h.hexdigest()[:32]
+
+
+def path(kind: str, k: str, suffix: str) -> Path:
+    return folder() / kind / f"{k}{suffix}"
+
+
+def write_atomic(dst: Path, data: bytes):
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=dst.parent, prefix=dst.name + ".")
+    try:
+        with os.fdopen(fd, "wb") as f:
+            f.write(data)
+        os.replace(tmp, dst)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+def load_pickle(kind: str, k: str):
+    """The stored object, or None."""
+    p = path(kind, k, ".pkl")
+    if not enabled() or not p.is_file():
+        return None
+    try:
+        return pickle.loads(p.read_bytes())
+    except (pickle.UnpicklingError, EOFError, AttributeError, ImportError):
+        return None                    # unreadable: made afresh and stored again
+
+
+def store_pickle(kind: str, k: str, obj):
+    if enabled():
+        write_atomic(path(kind, k, ".pkl"), pickle.dumps(obj))
