@@ -192,7 +192,8 @@ TARGET_CASES = targets.cases()
 
 class KitReference:
     """The kit toggle flop's figures at the target corner, each measured once per module (on the
-    first test that needs it) by the report's bench."""
+    first test that needs it) by the report's bench: its energy, and its fclk,max bracket around
+    suite.REF_FMAX (2 runs)."""
 
     def __init__(self):
         self._lock = threading.Lock()
@@ -215,8 +216,49 @@ def kit_ref():
 def test_target(kit_ref, cell, what):
     """The target of report.TARGETS / DRIVE_LOADS measured freshly at report.TARGET_CORNER on the
     cell's extracted netlist (built fresh), beside the kit toggle flop measured by the same bench,
-    judged by report.targets()."""
+    judged by report.targets(); fclk,max and the chain decided at the target ratio times the kit's
+    bracket (targets.py)."""
     ref = kit_ref.figures(what)
-    mine = targets.measure(cell, what)
+    mine = targets.measure(cell, what, ref=ref.get("fmax"))
     met, msg = targets.judge(cell, what, mine, ref)
     assert met, msg
+
+
+def test_kit_fmax_reference_is_the_reports():
+    """The low end of suite.REF_FMAX_BRACKET, where CI re-checks that the kit flop divides, is the fclk,max
+    that `obtick report` measured for it (reports/data), so the two cannot drift apart; the high end lies
+    within the bisection's tolerance above it."""
+    import json
+    from obtick.benches import suite
+    d = json.loads((dut.build.ROOT / "reports" / "data" / "obt_div2_1.json").read_text())
+    ref = d["corners"][targets.CORNER][targets.REF]["fmax"]
+    assert ref["ok"] and ref["loads"] == 1 and ref["tol"] == fmax.TOL
+    lo, hi = suite.REF_FMAX_BRACKET[targets.CORNER]
+    assert lo == ref["fmax"] and lo < hi <= lo * (1 + fmax.TOL)
+
+
+def _fmax_case(ok_lo, ok_hi, confirm=True, kit=(True, False), ratio=1.5, lo=1.6e9):
+    hi = lo * (1 + fmax.TOL)
+    ref = {"fmax": {"lo": lo, "hi": hi, "ok_lo": kit[0], "ok_hi": kit[1], "ok": kit[0] and not kit[1]}}
+    conf = [(ratio * hi * k, confirm) for k in fmax.CONFIRM[1:]] if ok_lo and ok_hi else []
+    mine = {"at_lo": ratio * lo, "ok_lo": ok_lo, "at_hi": ratio * hi, "ok_hi": ok_hi, "confirm": conf,
+            "ok": all(ok for _, ok in conf), "met": (False if not ok_lo else True if ok_hi and confirm else None)}
+    return mine, ref
+
+
+def test_fmax_target_decision():
+    """targets.judge on made-up bracket results: failing at the low end is an unmet target, dividing at the
+    high end and the points below it a met one; undecided, a failing point below, or a kit bracket that no
+    longer holds is no figure (BenchFailed), never a pass."""
+    met, msg = targets.judge("obt_div2_1", "fmax", *_fmax_case(False, False))
+    assert met is False and msg.startswith("fclk,max at slow: the cell fails at 2.400 GHz = 1.5x"), msg
+    met, msg = targets.judge("obt_div2_2", "fmax_4x", *_fmax_case(False, False))
+    assert met is False and msg.startswith("fclk,max into 4x load at slow: the cell fails"), msg
+    met, msg = targets.judge("obt_div2_1", "fmax", *_fmax_case(True, True))
+    assert met is True and "divides at 2.412 GHz = 1.5x the kit flop's high end and at the points below" in msg
+    for case, words in ((_fmax_case(True, False), "not decided"),
+                        (_fmax_case(True, True, confirm=False), "FAILED"),
+                        (_fmax_case(False, False, kit=(True, True)), "kit toggle flop bracket FAILED"),
+                        (_fmax_case(True, True, kit=(False, False)), "kit toggle flop bracket FAILED")):
+        with pytest.raises(targets.BenchFailed, match=words):
+            targets.judge("obt_div2_1", "fmax", *case)

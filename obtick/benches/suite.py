@@ -108,8 +108,8 @@ def function(spec, corner, progress=print) -> dict:
             "controls": {p: [lv, ch] for p, (lv, ch) in plan["controls"].items()}}
 
 
-def minclk(spec, corner, progress=print, ratio=1.25) -> dict:
-    """A dynamic cell: pass at the stated minimum clock, fail at MIN_CLOCK_FAIL, and the lowest
+def minclk(spec, corner, progress=print, ratio=1.25, lowest=True) -> dict:
+    """A dynamic cell: pass at the stated minimum clock, fail at MIN_CLOCK_FAIL, and (`lowest`) the lowest
     clock that divides, by bisection in log frequency between the two to a factor `ratio`."""
     c = corners.get(corner)
     fmin = celldata.celldef(spec).params["fmin_hz"]
@@ -123,7 +123,7 @@ def minclk(spec, corner, progress=print, ratio=1.25) -> dict:
     except spice.SpiceError:
         below = None             # ngspice cannot finish there (see celldata.MIN_CLOCK_SHOW_FAIL)
     lo, hi, runs = celldata.MIN_CLOCK_FAIL, fmin, 2
-    if at and below is False:
+    if at and below is False and lowest:
         while hi / lo > ratio:
             mid = (lo * hi) ** 0.5
             runs += 1
@@ -133,8 +133,8 @@ def minclk(spec, corner, progress=print, ratio=1.25) -> dict:
                 lo = mid
     return {"spec": spec, **conditions(corner), "stated": fmin, "pass_at_stated": at,
             "fail_freq": celldata.MIN_CLOCK_FAIL, "pass_at_fail_freq": below,
-            "lowest": hi if at and below is False else None,
-            "highest_failing": lo if at and below is False else None,
+            "lowest": hi if at and below is False and lowest else None,
+            "highest_failing": lo if at and below is False and lowest else None,
             "ratio": ratio, "periods": celldata.MIN_CLOCK_PERIODS, "runs": runs,
             "ok": at and (below is False or not celldata.shows_fail_below(spec)),
             "seconds": round(time.time() - t0, 1)}
@@ -189,6 +189,56 @@ def receiver(spec, corner, freqs, progress=print, rel=0.05) -> dict:
             "bias_ok": b.ok, "bias_summary": b.summary(), "stated": {k: p[k] for k in p},
             "rows": rows, "rel": rel, "stated_points": [[f, a, ok] for (f, a), ok in zip(F.receiver_points(spec), pts)],
             "ok": b.ok and all(pts), "seconds": round(time.time() - t0, 1)}
+
+
+# CI's decision of an fclk,max target (targets.py): a target `ratio` x the kit toggle flop needs only the
+# runs that decide it, not a bisection of either.  REF_FMAX_BRACKET holds a point where the kit flop (1x
+# load) divides, its fclk,max by `fmax` in `obtick report` (reports/data), and the lowest point above it where
+# it fails, found by `fmax` (ROUND 2) on 2026-12-17: 1.6185 GHz.  Its edge is not monotonic within fmax.TOL
+# (it fails at 1.6185 GHz and divides again at 1.6221 GHz), so the failing end is a measured point, not
+# fmax * (1 + TOL).  CI re-checks both ends every run; the cell is then run at `ratio` times both ends:
+# failing at the low end proves fclk,max below target; dividing at the high end and at the fmax.CONFIRM
+# points below it proves it met; in between the target is not decided.
+REF_FMAX_BRACKET = {"slow": (1.6140625e9, 1.6185185185e9)}
+
+
+def ref_fmax_bracket(corner, progress=print) -> dict:
+    """The kit toggle flop re-checked at both ends of REF_FMAX_BRACKET[corner] (2 runs):
+    {'lo', 'hi', 'ok_lo', 'ok_hi', 'ok'}."""
+    c = corners.get(corner)
+    lo, hi = REF_FMAX_BRACKET[corner]
+    st = dut.chain(kitref.REF_CELL)
+    w = _work(kitref.REF_CELL, "fmax_bracket", corner)
+    res = fmax_mod._points(st, c, [lo, hi], w, _tb(st, w), spice.default_jobs(),
+                           lambda m: progress(f"{kitref.REF_CELL} {m}"), "ref bracket")
+    (_, ok_lo, _), (_, ok_hi, _) = res
+    return {"spec": kitref.REF_CELL, **conditions(corner), "lo": lo, "hi": hi, "ok_lo": ok_lo, "ok_hi": ok_hi,
+            "ok": ok_lo and not ok_hi}
+
+
+def fmax_ratio_bracket(spec, corner, ratio, ref, progress=print, loads=1) -> dict:
+    """Whether `spec`'s fclk,max into `loads` kit loads reaches `ratio` x the kit flop's (ref: from
+    ref_fmax_bracket), by the bench of `fmax` at 2 points, and at the fmax.CONFIRM points below the high one
+    when both divide: {'met': True|False|None, 'at_lo', 'ok_lo', 'at_hi', 'ok_hi', 'confirm', 'ok'}."""
+    c = corners.get(corner)
+    st = dut.chain(spec)
+    w = _work(spec, "fmax_target" if loads == 1 else f"fmax_{loads}x_target", corner)
+    tb = _tb(st, w)
+    lo, hi = ratio * ref["lo"], ratio * ref["hi"]
+    say = lambda m: progress(f"{spec} {m}")
+    (_, ok_lo, _), (_, ok_hi, _) = fmax_mod._points(st, c, [lo, hi], w, tb, spice.default_jobs(), say, "target",
+                                                     loads)
+    out = {"spec": spec, **conditions(corner), "loads": loads, "ratio": ratio, "at_lo": lo, "ok_lo": ok_lo,
+           "at_hi": hi, "ok_hi": ok_hi, "confirm": [], "ok": True}
+    met = False if not ok_lo else None
+    if ok_lo and ok_hi:
+        conf = fmax_mod._points(st, c, [hi * k for k in fmax_mod.CONFIRM[1:]], w, tb, spice.default_jobs(), say,
+                                "confirm", loads)
+        out["confirm"] = [(f, ok) for f, ok, _ in conf]
+        out["ok"] = all(ok for _, ok in out["confirm"])      # a failing point below: no fclk,max, an error
+        met = True if out["ok"] else None
+    out["met"] = met
+    return out
 
 
 CHAIN_WORD = 31                    # every cell swallows: the longest logic path of the chain

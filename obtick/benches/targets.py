@@ -1,6 +1,10 @@
 """The issue-4 targets as checks: each (cell, target) that report.TARGETS and report.DRIVE_LOADS
 define, measured at report.TARGET_CORNER by the very benches of `obtick report` (suite.py) and
-judged by report.targets(), so that the test and the report cannot disagree.
+judged by report.targets(), so that the test and the report cannot disagree.  A figure that the
+report finds by a search is decided here by the runs that decide the target only: fclk,max at the
+target ratio times the two ends of the kit flop's bracket (suite.fmax_ratio_bracket), the chain the
+same way (suite.chain_ratio_bracket), the minimum clock at its stated and its failing frequency
+without the report's search for the lowest clock (suite.minclk(lowest=False)).
 
 cases() lists them with short ids (`fmax`, `fmax_4x`, `fmax_8x`, `area`, `energy`, `fmin_slow`,
 `chain`); measure() runs a cell's figure; measure_ref() one of the kit toggle flop's (the caller
@@ -55,28 +59,30 @@ def ref_needs(whats) -> list:
 
 
 def measure_ref(what: str, progress=lambda m: None) -> dict:
-    """One kit toggle-flop figure at CORNER: 'fmax' (1x load) or 'energy', by the report's bench."""
+    """One kit toggle-flop figure at CORNER: 'fmax' (its bracket around suite.REF_FMAX, 2 runs) or
+    'energy', by the report's bench."""
     if what == "fmax":
-        return suite.fmax(REF, CORNER, progress=progress)
+        return suite.ref_fmax_bracket(CORNER, progress=progress)
     if what == "energy":
         return suite.energy(REF, CORNER, progress=progress)
     raise ValueError(f"no kit reference figure '{what}'")
 
 
-def measure(cell: str, what: str, progress=lambda m: None) -> dict:
+def measure(cell: str, what: str, progress=lambda m: None, ref=None) -> dict:
     """The cell's figure behind case `what`, at CORNER, on its Magic-extracted netlist (built and
     extracted by dut.stage), with the report's bench; the result dict of suite.py (or
-    {'area': um2})."""
+    {'area': um2}).  An fclk,max target is decided at its two points (suite.fmax_ratio_bracket; `ref`: the
+    kit flop's bracket from measure_ref('fmax')), not by a bisection: the report keeps the bisection."""
     if what == "area":
         return {"area": dut.stage(cell).info["area"]}
-    if what == "fmax":
-        return suite.fmax(cell, CORNER, progress=progress)
-    if what.startswith("fmax_"):
-        return suite.fmax(cell, CORNER, progress=progress, loads=int(what[5:-1]))
+    if what == "fmax" or what.startswith("fmax_"):
+        tg = report._family(cell, report.TARGETS)["fmax"]
+        loads = 1 if what == "fmax" else int(what[5:-1])
+        return suite.fmax_ratio_bracket(cell, CORNER, tg, ref, progress=progress, loads=loads)
     if what == "energy":
         return suite.energy(cell, CORNER, progress=progress)
     if what == "fmin_slow":
-        return suite.minclk(cell, CORNER, progress=progress)
+        return suite.minclk(cell, CORNER, progress=progress, lowest=False)
     if what == "chain":
         # the full chain_fmax of both chains takes ~40 min on 2 cores: CI brackets the ratio instead
         tg = report._family(cell, report.TARGETS)["chain"]
@@ -129,20 +135,35 @@ def judge(cell: str, what: str, mine: dict, ref: dict):
     pass flag: a confirmation that failed or a run that did not divide is no figure), and a
     message that starts with the figure and holds the measured numbers and the target."""
     tg = report._family(cell, report.TARGETS)[target_key(what)]
-    data = data_for(cell, what, mine, ref)
-    _, _, _, met = _row(cell, what, report.targets(cell, data))
+    met = None
+    if not (what.startswith("fmax") or what == "chain"):       # those two are decided by their brackets
+        _, _, _, met = _row(cell, what, report.targets(cell, data_for(cell, what, mine, ref)))
     ok = True
     c = corners.get(CORNER)
     if what == "fmax" or what.startswith("fmax_"):
+        # decided at two points (suite.fmax_ratio_bracket), not report.targets()'s ratio: judged here
         rf = ref["fmax"]
-        r = mine["fmax"] / rf["fmax"]
         ok = mine["ok"] and rf["ok"]
+        met = mine["met"]
         load = "" if what == "fmax" else f" into {what[5:]} load"
         vs = "" if what == "fmax" else " at 1x load"
-        msg = (f"fclk,max{load} at {CORNER}: {r:.2f}x the kit toggle flop{vs} ({_ghz(mine['fmax'])} / "
-               f"{_ghz(rf['fmax'])}), target >= {tg}x")
-        if not ok:
-            msg += (f"; confirmation FAILED (cell {mine['confirm']}, kit {rf['confirm']})")
+        lo, hi = mine["at_lo"], mine["at_hi"]
+        if not mine["ok_lo"]:
+            verdict = f"fails at {_ghz(lo)} = {tg}x the kit flop's low end, so below {tg}x"
+        elif not mine["ok_hi"]:
+            verdict = f"divides at {_ghz(lo)} but fails at {_ghz(hi)}: {tg}x not decided"
+        else:
+            verdict = (f"divides at {_ghz(hi)} = {tg}x the kit flop's high end"
+                       + (" and at the points below it" if mine["ok"] else ""))
+        msg = (f"fclk,max{load} at {CORNER}: the cell {verdict}; the kit toggle flop{vs} divides at "
+               f"{_ghz(rf['lo'])} and fails at {_ghz(rf['hi'])}, target >= {tg}x")
+        if not rf["ok"]:
+            msg = (f"kit toggle flop bracket FAILED at {CORNER}: divides at {_ghz(rf['lo'])}: {rf['ok_lo']}, at "
+                   f"{_ghz(rf['hi'])}: {rf['ok_hi']} -- re-measure suite.REF_FMAX with `obtick report obt_div2_1`")
+        elif not mine["ok"]:
+            msg += f"; but a point below {_ghz(hi)} FAILED: {mine['confirm']}"
+        elif met is None:
+            ok = False                  # an undecided target is never a pass and never an unmet figure
     elif what == "area":
         r = mine["area"] / ref["area"]
         msg = (f"area: {r:.2f}x the kit toggle flop ({mine['area']:.2f} / {ref['area']:.2f} um2), "
