@@ -7,7 +7,8 @@ make test         # installs the same, then runs every CI stage (this is what .c
 
 Both commands expect the machine's EDA tools (KLayout + its Python as `$PYTHON_EXE`, Magic,
 ngspice, Yosys, OpenSTA, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus) and the kit in
-`$PDK_ROOT/ihp-sg13g2`, as on the project's `chip` machine.  Python 3.11 with gdstk, numpy,
+`$PDK_ROOT/ihp-sg13g2`, as on the project's `chip` machine, at the versions listed under CI (`.ci/run` checks
+them first: `python3 tools/check_tools.py`).  Python 3.11 with gdstk, numpy,
 jinja2 and pytest (installed by `make`).
 
 obtick cells sit in the kit's 3.78 um CoreSite rows beside the shipped `sg13g2_stdcell`
@@ -221,7 +222,48 @@ ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 3 to 5 minu
 
 ## CI
 
-`.ci/run` calls `make test`, which runs `tools/ci_stages.py`: it rebuilds every cell and runs every
+`.ci/run` first installs what CI itself uses and checks the machine, then calls `make test`:
+
+1. `apt-get update` once, then `apt-get install --no-install-recommends` of the Debian packages CI uses
+   (`make`, `git`; the table's `debian` fields), quietly (log `build/ci/apt.log`, shown on failure).
+   Where `apt-get update` fails (no package index), it says so in one line and goes on only if every one
+   of those packages is already installed, else fails in one line.
+2. `make deps`: the Python packages (the list is the Makefile's `deps` target; log `build/ci/deps.log`).
+3. `python3 tools/check_tools.py`: before any test, every tool and folder below at the version named,
+   each with its own version command under a hang guard; one line `ok TOOL VERSION (PATH)` each, and on
+   the first tool missing, at another version, hanging, or an environment variable or folder missing,
+   one line `check_tools: error: TOOL ...: what is wrong, what was wanted, what was found` and exit 1.
+
+The table is data in one place, `tools/requirements.toml`; the one below is printed from it
+(`python3 tools/check_tools.py --write-readme`) and stage 04 fails when they differ.  A version marked
+`.x` is a prefix (Debian's point releases of `make` and `git`, Python 3.11); the others must match
+exactly.  Netgen is on the machine but no stage calls it, so it is not checked.
+
+<!-- begin: tools/requirements.toml (`python3 tools/check_tools.py --write-readme` writes this table) -->
+
+| what | checked with | version | used for |
+|---|---|---|---|
+| ihp-sg13g2 | `$PDK_ROOT/ihp-sg13g2` holds `libs.tech/klayout/tech/drc/run_drc.py`, `libs.tech/klayout/tech/lvs/run_lvs.py`, `libs.tech/klayout/tech/sg13g2.lyp`, `libs.tech/ngspice/.spiceinit`, `libs.ref/sg13g2_stdcell` | (folder) | the process kit: rules, layers, models, kit cells, DRC and LVS decks |
+| OpenROAD-flow-scripts | `$FLOW_HOME` holds `Makefile`, `platforms/ihp-sg13g2` | (folder) | the block flow of stage 08 (`make -f $FLOW_HOME/Makefile`) and the pin-access platform |
+| klayout | `klayout -v` | 0.30.8 | the flow's final GDS (ORFS finish step, stage 08) |
+| klayout.db | `$PYTHON_EXE -c 'import klayout.db as db; print(db.__version__)'` | 0.30.12 | the Python ($PYTHON_EXE) that runs the kit's run_drc.py / run_lvs.py, the XOR and the report readers |
+| magic | `magic --version` | 8.3.629 | R+C extraction of every cell (obtick/extract.py) |
+| ngspice | `ngspice -v` | 45 | measurements, function checks and Liberty characterization |
+| yosys | `yosys -V` | 0.69 | Liberty read-back (stage 07), block netlist checks (stage 08), `obtick synth` and its miters (stage 09) |
+| yosys-abc | `yosys-abc -c version` | 1.01 | the bounded proof (pdr) of `obtick synth --compare`; ships with Yosys |
+| sta | `sta -version` | 3.1.0 | OpenSTA on kit + obtick Liberty (stages 07, 08, 09) |
+| openroad | `openroad -version` | 26Q2 | pin access (stage 03), Liberty read-back (stage 07), the block's checks after the flow (stage 08) |
+| orfs-openroad | `$FLOW_HOME/../tools/install/OpenROAD/bin/openroad -version` | 26Q2 | the OpenROAD that ORFS runs (its OPENROAD_EXE) |
+| orfs-yosys | `$FLOW_HOME/../tools/install/yosys/bin/yosys -V` | 0.69 | the Yosys that ORFS synthesis runs (its YOSYS_EXE) |
+| iverilog | `iverilog -V` | 13.0 | compiling the Verilog models and gate-level checks |
+| vvp | `vvp -V` | 13.0 | running what iverilog compiled |
+| python3 | `python3 --version` | 3.11.x | obtick, pytest and the CI stages |
+| make | `make --version` | 4.4.x | `make test` / `make deps` and ORFS's Makefile (Debian package `make`, installed by `.ci/run`) |
+| git | `git --version` | 2.47.x | the release's commit id and the committed-LEF check (stage 03) (Debian package `git`, installed by `.ci/run`) |
+
+<!-- end: tools/requirements.toml -->
+
+`make test` runs `tools/ci_stages.py`: it rebuilds every cell and runs every
 test file under `tests/` as a stage (a test file that is no stage fails the run), prints a timing
 table per stage, then the list of unmet figures (`unmet.toml`) with its row count and what each row's
 test did in this run, and a closing `N passed, N failed` line.  It fails on any failing test, on a
