@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 import jinja2
 
-from . import kit
+from . import kit, memo
 
 MODES = ("rc", "cc")
 HANG_GUARD = 2 * 3600        # s, one Magic extraction: hang guard only, never a verdict
@@ -63,6 +63,19 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     work.mkdir(parents=True, exist_ok=True)
     out = work.parent / f"{cell}_{mode}.spice"
     out.unlink(missing_ok=True)
+    # made once per GDS (obtick/memo.py): every stage simulates the same netlist
+    k = memo.key("extract", cell, mode, memo.file_digest(gds), memo.file_digest(rc), memo.tool_identity(magic))
+    with memo.lock("extract", k):
+        if memo.load_file("extract", k, ".spice", out):
+            (work / "magic.log").write_text(f"netlist from build/memo/extract/{k}.spice (same GDS, cell, mode, "
+                                            f"magicrc and magic)\n")
+            return out
+        _magic(cell, gds, mode, magic, rc, work, out)
+        memo.store_file("extract", k, ".spice", out)
+    return out
+
+
+def _magic(cell, gds, mode, magic, rc, work, out):
     (work / "extract.tcl").write_text(_TCL.render(gds=gds, cell=cell, mode=mode, out=out))
     # hang guard only (magic has no iteration count to bound; one cell extracts in seconds)
     p = kit.run_guarded([magic, "-dnull", "-noconsole", "-rcfile", str(rc), "extract.tcl"], HANG_GUARD, work,

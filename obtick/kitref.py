@@ -12,6 +12,7 @@ from pathlib import Path
 import gdstk
 
 from . import extract, kit
+from .layout import GDS_TIME
 
 REF_CELL = "sg13g2_dfrbp_1"
 REF_ROLES = {"CLK": "clk", "Q": "out", "D": "=Q_N", "Q_N": "node", "RESET_B": "rst_b"}
@@ -53,7 +54,7 @@ def ref_gds(out_dir, name=REF_CELL) -> Path:
     new.add(top, *top.dependencies(True))
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.name + ".tmp")
-    new.write_gds(str(tmp))
+    new.write_gds(str(tmp), timestamp=GDS_TIME)       # the same cell gives the same bytes
     tmp.replace(out)
     return out
 

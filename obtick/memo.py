@@ -7,13 +7,22 @@ write it, and the arguments (a cell definition by its ``repr``, which holds ever
 A CI run starts from a fresh clone, so its store starts empty: each view is made once per run by the
 first stage that needs it and read by the others.  ``OBTICK_MEMO=off`` makes everything afresh.
 
+What is stored: a cell's layout (obtick/layout.py: GDS and build info), a Magic extraction
+(obtick/extract.py: keyed by the GDS bytes, the cell, the mode, the kit's magicrc and the magic binary;
+Magic writes a cell's capacitors in a different order from one run to the next, so one extraction shared
+by every stage also gives every stage the same netlist), and an ngspice result of a characterization deck
+(obtick/charlib/session.py: keyed by the deck text with each included netlist replaced by its digest,
+the kit's .spiceinit and the ngspice binary).
+
 Nothing is kept on a failure: a build that raises stores nothing, and a stored entry is written to a
 temporary name and renamed, so a reader never sees half an entry.
 """
 import hashlib
 import os
 import pickle
+import shutil
 import tempfile
+import threading
 from functools import lru_cache
 from pathlib import Path
 
@@ -78,3 +87,64 @@ def load_pickle(kind: str, k: str):
 def store_pickle(kind: str, k: str, obj):
     if enabled():
         write_atomic(path(kind, k, ".pkl"), pickle.dumps(obj))
+
+
+def file_digest(path) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def tool_identity(path) -> str:
+    """A tool by its resolved path, size and modification time (a new build of it is a new key)."""
+    p = Path(path).resolve()
+    st = p.stat()
+    return f"{p}:{st.st_size}:{int(st.st_mtime)}"
+
+
+# In one process, two threads asking for the same key: the second waits for the first to make it.
+_locks = {}
+_locks_lock = threading.Lock()
+
+
+def lock(kind: str, k: str) -> threading.Lock:
+    with _locks_lock:
+        return _locks.setdefault((kind, k), threading.Lock())
+
+
+def load_file(kind: str, k: str, suffix: str, dst: Path, link=False) -> bool:
+    """Put the stored file at dst, a copy (`link`: a hard link where the folder allows, for a file that
+    its reader never writes); False if none is stored."""
+    src = path(kind, k, suffix)
+    if not enabled() or not src.is_file():
+        return False
+    dst = Path(dst)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    dst.unlink(missing_ok=True)
+    try:
+        if not link:
+            raise OSError
+        os.link(src, dst)
+    except OSError:
+        shutil.copyfile(src, dst)
+    return True
+
+
+def store_file(kind: str, k: str, suffix: str, src: Path, link=False):
+    """Store a finished file (an atomic copy; `link`: a hard link where the folder allows)."""
+    if not enabled():
+        return
+    dst = path(kind, k, suffix)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=dst.parent, prefix=dst.name + ".")
+    os.close(fd)
+    try:
+        os.unlink(tmp)
+        try:
+            if not link:
+                raise OSError
+            os.link(src, tmp)
+        except OSError:
+            shutil.copyfile(src, tmp)
+        os.replace(tmp, dst)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise

@@ -6,13 +6,14 @@ Each deck runs in its own work directory (under build/) holding a copy of the ki
 import concurrent.futures as cf
 import os
 import shutil
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import cores, kit
+from . import cores, kit, memo
 
 DATA = "out.dat"
 # Simulator options, first entry used by every bench deck (its ".options" line): Gear
@@ -67,6 +68,7 @@ class Result:
     data: dict            # vector name (lower case) -> numpy array; 'time' or the sweep vector
     seconds: float
     options: str = ""     # the OPTION_LADDER entry the run used
+    memo_hit: bool = False  # read from the memo store (the same deck was simulated before), not run
 
 
 def run(deck: str, work_dir, guard: float = HANG_GUARD) -> Result:
@@ -87,13 +89,54 @@ def run(deck: str, work_dir, guard: float = HANG_GUARD) -> Result:
                 raise
 
 
+_digests = {}
+_digests_lock = threading.Lock()
+
+
+def _digest(path) -> str:
+    """The digest of an included file, once per (path, size, mtime)."""
+    p = Path(path)
+    st = p.stat()
+    k = (str(p.resolve()), st.st_size, st.st_mtime_ns)
+    with _digests_lock:
+        if k not in _digests:
+            _digests[k] = memo.file_digest(p)
+        return _digests[k]
+
+
+def deck_key(deck: str) -> str:
+    """The memo key of a deck (obtick/memo.py): its text with every `.include PATH` made the digest of that
+    file, the kit's .spiceinit and the ngspice binary.  Every other line counts as written."""
+    lines = [f".include sha256:{_digest(l.split(None, 1)[1].strip())}" if l.lower().startswith(".include ")
+             else l for l in deck.splitlines()]
+    return memo.key("deck", "\n".join(lines), memo.file_digest(spiceinit()),
+                    memo.tool_identity(kit.tool("ngspice")))
+
+
 def _run(deck: str, work_dir, guard: float) -> Result:
+    """One ngspice run; a deck simulated before (same key, deck_key) gives its stored out.dat instead."""
     exe = kit.tool("ngspice")
     work = Path(work_dir)
     work.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(spiceinit(), work / ".spiceinit")
     (work / DATA).unlink(missing_ok=True)
     (work / "deck.cir").write_text(deck)
+    k = deck_key(deck)
+    with memo.lock("spice", k):
+        if memo.load_file("spice", k, ".dat", work / DATA):
+            try:
+                data = read_wrdata(work / DATA)
+            except SpiceError:
+                (work / DATA).unlink(missing_ok=True)        # unreadable: simulated afresh below
+            else:
+                (work / "ngspice.log").write_text(f"* the result of this deck text from build/memo/spice/{k}.dat\n")
+                return Result(work, data, 0.0, memo_hit=True)
+        res = _simulate(exe, work, guard)
+        memo.store_file("spice", k, ".dat", work / DATA)
+        return res
+
+
+def _simulate(exe, work, guard) -> Result:
     t0 = time.time()
     env = kit.spice_env()
     env["OMP_WAIT_POLICY"] = "passive"          # no spinning threads if a deck runs more than one

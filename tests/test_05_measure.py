@@ -58,6 +58,52 @@ def test_extract_errors(tmp_path, st):
     assert any(l.startswith("R") for l in st.netlist.read_text().splitlines())      # rc mode
 
 
+def test_an_extraction_is_made_once_per_gds(tmp_path, monkeypatch, st):
+    """The same GDS extracted into another folder is the stored netlist (magic does not run; Magic writes
+    capacitors in another order from run to run, so a shared extraction keeps every stage on one netlist);
+    a GDS with other bytes is extracted afresh; OBTICK_MEMO=off runs magic every time."""
+    import shutil
+    import gdstk
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    gds = tmp_path / f"{CELL}.gds"
+    shutil.copyfile(dut.build.BUILD / f"{CELL}.gds", gds)
+    a = extract.extract(CELL, gds, tmp_path / "a")
+    assert "netlist from build/memo" not in (tmp_path / "a" / f"{CELL}_rc.magic" / "magic.log").read_text()
+    b = extract.extract(CELL, gds, tmp_path / "b")
+    assert "netlist from build/memo" in (tmp_path / "b" / f"{CELL}_rc.magic" / "magic.log").read_text()
+    assert a.read_text() == b.read_text() and a != b
+    lib = gdstk.read_gds(str(gds))
+    lib.cells[0].add(gdstk.rectangle((0, 0), (0.1, 0.1), layer=8, datatype=0))      # a Metal1 square
+    lib.write_gds(str(gds))
+    extract.extract(CELL, gds, tmp_path / "c")
+    assert "netlist from build/memo" not in (tmp_path / "c" / f"{CELL}_rc.magic" / "magic.log").read_text()
+    monkeypatch.setenv("OBTICK_MEMO", "off")
+    extract.extract(CELL, dut.build.BUILD / f"{CELL}.gds", tmp_path / "d")
+    extract.extract(CELL, dut.build.BUILD / f"{CELL}.gds", tmp_path / "e")
+    assert "netlist from build/memo" not in (tmp_path / "e" / f"{CELL}_rc.magic" / "magic.log").read_text()
+
+
+def test_a_bench_deck_is_simulated_once(tmp_path, monkeypatch):
+    """spice.run: the same deck text in another folder gives the stored result (memo_hit, same vectors);
+    the same text including a netlist with other content runs ngspice; a failing deck stores nothing."""
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    net = tmp_path / "rc.spice"
+    net.write_text(".subckt rcsub a b\nr1 a b 1k\nc1 b 0 1p\n.ends\n")
+    deck = (f"* memo\n.include {net}\nv1 in 0 PWL(0n 0 1n 0 1.01n 1)\nx1 in out rcsub\n.tran 10p 3n\n"
+            ".control\nrun\nset wr_singlescale\nset wr_vecnames\nwrdata out.dat v(out)\n.endc\n.end\n")
+    a, b = spice.run(deck, tmp_path / "a"), spice.run(deck, tmp_path / "b")
+    assert (a.memo_hit, b.memo_hit) == (False, True)
+    assert np.array_equal(a.data["v(out)"], b.data["v(out)"]) and "build/memo/spice" in (tmp_path / "b" / "ngspice.log").read_text()
+    net.write_text(".subckt rcsub a b\nr1 a b 2k\nc1 b 0 1p\n.ends\n")
+    c = spice.run(deck, tmp_path / "c")
+    assert not c.memo_hit and not np.array_equal(c.data["v(out)"], a.data["v(out)"])
+    bad = deck.replace("x1 in out rcsub", "x1 in out nosuchsubckt")
+    for w in ("d", "e"):
+        with pytest.raises(spice.SpiceError):
+            spice.run(bad, tmp_path / w)
+    assert len(list((tmp_path / "memo" / "spice").glob("*.dat"))) == 2
+
+
 def test_spice_error_is_one_line(tmp_path):
     with pytest.raises(spice.SpiceError) as e:
         spice.run("* broken\nX1 a b nosuchsubckt\n.tran 1p 1n\n.end\n", tmp_path)

@@ -883,3 +883,51 @@ def test_a_deck_that_stops_on_timestep_too_small_is_rerun_instance_by_instance()
         char.Run.simulate_chunks(fake, None, [0, 1], "broken")
     with pytest.raises(SpiceError, match="Timestep too small"):
         char.Run.simulate_chunks(fake, None, [0], "bad")
+
+
+# -- a deck is simulated once (obtick/memo.py via charlib/session.py) ----------------------------------
+_RC_DECK = """* memo test deck
+.include {net}
+v1 in 0 PWL(0n 0 1n 0 1.01n 1)
+x1 in out rcsub
+.tran 10p 3n
+.save v(out)
+.end
+"""
+
+
+def test_a_deck_is_simulated_once_and_keyed_by_what_it_includes(tmp_path, monkeypatch):
+    """The same deck text in a second session is read from the memo (the same vectors, no ngspice run);
+    the same text including a netlist with other content, or a stored result that is garbled, is simulated
+    afresh; OBTICK_MEMO=off simulates every time."""
+    import numpy as np
+    from obtick.charlib.session import Session
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    net = tmp_path / "rc.spice"
+    net.write_text(".subckt rcsub a b\nr1 a b 1k\nc1 b 0 1p\n.ends\n")
+    deck = _RC_DECK.format(net=net)
+    runs = []
+    for k in range(2):
+        with Session(tmp_path / f"s{k}") as ss:
+            runs.append((ss.run("rc", deck), ss.memo_hits))
+    (a, hits_a), (b, hits_b) = runs
+    assert (hits_a, hits_b) == (0, 1)
+    assert set(a) == set(b) and all(np.array_equal(a[v], b[v]) for v in a)
+    assert "from build/memo/deck/" in (tmp_path / "s1" / "ngspice.log").read_text()
+    net.write_text(".subckt rcsub a b\nr1 a b 2k\nc1 b 0 1p\n.ends\n")        # same deck text, other netlist
+    with Session(tmp_path / "s2") as ss:
+        c = ss.run("rc", deck)
+        assert ss.memo_hits == 0
+    assert not np.allclose(c["v(out)"][-50:], a["v(out)"][-50:]) or len(c["time"]) != len(a["time"])
+    stored = list((tmp_path / "memo" / "deck").glob("*.raw"))
+    assert len(stored) == 2
+    for f in stored:
+        f.write_bytes(b"garbled")
+    with Session(tmp_path / "s3") as ss:
+        d = ss.run("rc", deck)
+        assert ss.memo_hits == 0 and np.array_equal(d["v(out)"], c["v(out)"])
+    monkeypatch.setenv("OBTICK_MEMO", "off")
+    with Session(tmp_path / "s4") as ss:
+        ss.run("rc", deck)
+        ss.run("rc", deck)
+        assert ss.memo_hits == 0

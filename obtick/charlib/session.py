@@ -3,13 +3,19 @@
 The kit's .spiceinit is copied beside the decks (ngspice reads it from its working directory), so the
 models and OSDI files are loaded once; each `run()` sources a new circuit, runs it, writes the saved
 vectors to a binary raw file and drops the circuit.
+
+A deck is simulated once (obtick/memo.py): its raw file is stored under a key made of the deck text (each
+`.include` replaced by the digest of the netlist it names), the kit's .spiceinit and the ngspice binary,
+and a session given the same deck again -- in this process or another -- reads the stored result (its
+log says so).  A deck's result does not depend on what the session ran before: every deck is sourced
+afresh and dropped (`remcirc`), and the committed Liberty and CI's sample rely on that already.
 """
 import shutil
 import subprocess
 import threading
 from pathlib import Path
 
-from .. import kit, spice
+from .. import kit, memo, spice
 from ..spice import SpiceError
 from . import raw
 
@@ -29,6 +35,7 @@ class Session:
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.n = 0
+        self.memo_hits = 0
         self._cmd([f"set num_threads={spice.THREADS}"], "@@obtick_ready")
 
     def _cmd(self, lines, marker):
@@ -65,11 +72,24 @@ class Session:
         rawf = self.dir / f"{name}.raw"
         cir.write_text(deck)
         rawf.unlink(missing_ok=True)
-        out = self._cmd([f"source {cir.name}", "run", f"write {rawf.name}", "remcirc"], f"@@obtick_done_{self.n}")
-        bad = [l.strip() for l in out if any(k in l.lower() for k in spice.FATAL)]
-        if bad or not rawf.exists():
-            raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
-        return raw.read(rawf)
+        k = spice.deck_key(deck)
+        with memo.lock("deck", k):
+            if memo.load_file("deck", k, ".raw", rawf, link=True):
+                try:
+                    data = raw.read(rawf)
+                except (ValueError, OSError, IndexError):
+                    rawf.unlink(missing_ok=True)      # unreadable: simulated afresh below
+                else:
+                    self.memo_hits += 1
+                    self.log.write(f"* {name}: the result of this deck text from build/memo/deck/{k}.raw\n")
+                    return data
+            out = self._cmd([f"source {cir.name}", "run", f"write {rawf.name}", "remcirc"], f"@@obtick_done_{self.n}")
+            bad = [l.strip() for l in out if any(k_ in l.lower() for k_ in spice.FATAL)]
+            if bad or not rawf.exists():
+                raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
+            data = raw.read(rawf)
+            memo.store_file("deck", k, ".raw", rawf, link=True)
+            return data
 
     def close(self, quiet=False):
         """Quit ngspice; past QUIT_HANG_GUARD it is killed and HangGuard raised (unless `quiet`: an
@@ -94,3 +114,4 @@ class Session:
 
     def __exit__(self, *exc):
         self.close(quiet=exc[0] is not None)
+
