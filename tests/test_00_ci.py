@@ -233,6 +233,48 @@ def test_side_by_side_stages_each_have_a_run_folder_and_the_same_verdicts(stage)
     assert (stage / "build" / "ci" / "test_folder.out").exists()
 
 
+# Every stage of CI and the fewest tests it may hold: the counts of 2026-12-17 (main 7e73f24: 431 in all, 415
+# passed and 16 listed as unmet on 2 cores).  Making CI faster drops no test: a stage may grow, never shrink.
+MIN_TESTS = {
+    "tests/test_00_ci.py": 17, "tests/test_01_rules.py": 4, "tests/test_02_layout.py": 73,
+    "tests/test_03_kit_checks.py": 82, "tests/test_03_pin_access.py": 20, "tests/test_04_errors.py": 7,
+    "tests/test_05_measure.py": 31, "tests/test_06_cells.py": 90, "tests/test_07_liberty.py": 42,
+    "tests/test_08_flow.py": 20, "tests/test_09_synth.py": 45,
+}
+
+
+def collected(path):
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q", "-p", "no:cacheprovider", path],
+                       cwd=ROOT, capture_output=True, text=True)
+    m = re.search(r"^(\d+) tests? collected", p.stdout, re.M)
+    assert p.returncode == 0 and m, f"{path}: collection failed: {p.stdout[-1000:]}{p.stderr[-1000:]}"
+    return int(m.group(1))
+
+
+def shortfalls(got, minimum=MIN_TESTS):
+    """{stage: (collected, minimum)} for every stage that holds fewer tests than its minimum."""
+    return {f: (got.get(f, 0), n) for f, n in minimum.items() if got.get(f, 0) < n}
+
+
+def test_the_stages_hold_no_fewer_tests_than_before():
+    """The stages are the test files of MIN_TESTS, each collecting at least its count (431 in all before CI
+    ran its stages side by side)."""
+    assert {w for _, w in CI.STAGES if isinstance(w, str)} == set(MIN_TESTS)
+    assert sum(MIN_TESTS.values()) == 431
+    short = shortfalls({f: collected(f) for f in MIN_TESTS})
+    assert not short, f"stages with fewer tests than before (collected, minimum): {short}"
+
+
+def test_a_stage_one_test_short_is_caught():
+    at = dict(MIN_TESTS)
+    assert shortfalls(at) == {}
+    for f in MIN_TESTS:
+        one_short = {**at, f: at[f] - 1}
+        assert shortfalls(one_short) == {f: (at[f] - 1, at[f])}
+    assert shortfalls({k: v for k, v in at.items() if k != "tests/test_07_liberty.py"}) == \
+        {"tests/test_07_liberty.py": (0, 42)}
+
+
 def test_every_test_file_is_a_stage():
     assert CI.unstaged(CI.STAGES) == []
     assert len([s for s in CI.STAGES if isinstance(s[1], str)]) == len(list((ROOT / "tests").glob("test_*.py")))
