@@ -125,7 +125,11 @@ cell's Verilog model run in Icarus on the same clock edges, and in periods where
 holds the output never moves more than 0.1 VDD away from its rail (no glitch).
 
 To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick report obt_div2_1`
-(about 30 minutes, the kit flop included).  The figures go to `reports/data/<cell>.json` (and the
+(about 30 minutes, the kit flop included).  `OBTICK_JOBS` sets how many ngspice runs go at once; the
+fclk,max search tries 2 points a round whatever it is (`fmax.ROUND`), so its figure no longer depends on
+the machine.  The committed reports of 2026-12-16 were searched 3 points a round (OBTICK_JOBS=3 then
+set both): a re-run moves their fclk,max within the search's 0.5 % (kit flop at slow: 1.6141 GHz then,
+1.6142 GHz with 2 a round on 2026-12-17).  The figures go to `reports/data/<cell>.json` (and the
 kit reference's to `reports/data/ref_<kit cell>.json`; `--reuse-ref` takes them from there,
 `--no-sens` leaves out the sensitivity runs, `--render` only rewrites the Markdown), and
 `obtick summary` writes `reports/SUMMARY.md` from them.  The report follows the cell's kind:
@@ -203,7 +207,7 @@ their stated load, and the receiver over its stated amplitude range and at its b
 Pending cells run the same checks on their extracted netlist.  Negative controls
 (stuck control pins, TSPC far below its minimum, wrong chain word, missing PMOS fingers,
 no bias feedback, too small an input, synthetic glitches) prove each check can fail.  All
-ngspice runs go through one pool of `OBTICK_JOBS` (default 2): about 3 to 5 minutes under
+ngspice runs go through one pool of `OBTICK_JOBS` (default: the cores given): about 3 to 5 minutes under
 `taskset -c 0,1`.
 
 ## Other views and flows
@@ -263,13 +267,29 @@ exactly.  Netgen is on the machine but no stage calls it, so it is not checked.
 
 <!-- end: tools/requirements.toml -->
 
-`make test` runs `tools/ci_stages.py`: it rebuilds every cell and runs every
-test file under `tests/` as a stage (a test file that is no stage fails the run), prints a timing
-table per stage, then the list of unmet figures (`unmet.toml`) with its row count and what each row's
-test did in this run, and a closing `N passed, N failed` line.  It fails on any failing test, on a
-stage that runs no test or skips, xfails, xpasses or deselects one, on a row whose test passed (stale:
-remove the row) or did not run, or if the whole run passes 60 minutes.  Tests marked UNMET in a
-stage's output are the tests behind the rows: they ran and still fail their targets, as listed.
-On a clean clone with an empty HOME under `taskset -c 0,1` (2026-12-16) the run took 2105 s: 352
-passed, 0 failed, 20 rows (22 tests UNMET); the longest stages are 08 (552 s, block flow and pin
-access at 7 track phases), 07 (536 s) and 05 (499 s, the issue-4 targets re-measured at slow).
+`make test` runs `tools/ci_stages.py`: it rebuilds every cell (alone, first), then runs every test file
+under `tests/` as a stage (a test file that is no stage fails the run; `tests/test_00_ci.py` holds the
+stages and the fewest tests each may have: 431 in all on 2026-12-17).  The test stages run side by side,
+4 at a time: stage 07, whose one-ngspice-session-per-corner sample is the run's longest chain of work,
+starts first at normal priority; the others run at `nice 10` and take the cycles it leaves.  Each stage
+has a run folder of its own, `build/ci/<stage>/` (`OBTICK_BUILD` for the views and measurements it makes,
+pytest's `tmp_path`), and every pool of tool runs inside it is sized by the cores the run may use
+(`obtick/cores.py`: the affinity mask, so `taskset -c 0,1` means 2; `OBTICK_JOBS` overrides).  The run
+prints a line as a stage starts and ends, then a table per stage (start, end, wall and CPU seconds),
+the list of unmet figures (`unmet.toml`) with its row count and what each row's test did in this run,
+and a closing `N passed, N failed` line; each stage's whole output, with every test's time, is kept in
+`build/ci/<stage>.out` and the table in `build/ci/timing.json` (`python tools/ci_report.py FOLDER
+--command ...` writes `reports/ci.md` from it).  It fails on any failing test, on a stage that runs no
+test or skips, xfails, xpasses or deselects one, on a row whose test passed (stale: remove the row) or
+did not run, or if the run, from the first stage's start to the last one's end, passes 60 minutes.
+Tests marked UNMET in a stage's output are the tests behind the rows: they ran and still fail their
+targets, as listed.
+
+**Work done once.**  What several stages need is made by the first that needs it and stored under
+`build/memo/`, keyed by what it is made from (`obtick/memo.py`): a cell's layout (by the CellDef and
+the text of every source file of the package), a Magic extraction (by the GDS bytes, cell, mode, the
+kit's magicrc and the magic binary) and an ngspice result (by the deck text with each included netlist
+made its digest, the kit's .spiceinit and the ngspice binary).  A fresh clone starts with an empty
+store, so every CI run makes each of them once; `OBTICK_MEMO=off` makes everything afresh.  A target of
+stage 05 is decided by the runs that decide it (`obtick/benches/targets.py`), not by the report's
+searches.  The times of the last measured run are in `reports/ci.md`.
