@@ -226,10 +226,13 @@ def fmax_ratio_bracket(spec, corner, ratio, ref, progress=print, loads=1) -> dic
     tb = _tb(st, w)
     lo, hi = ratio * ref["lo"], ratio * ref["hi"]
     say = lambda m: progress(f"{spec} {m}")
-    (_, ok_lo, _), (_, ok_hi, _) = fmax_mod._points(st, c, [lo, hi], w, tb, spice.default_jobs(), say, "target",
-                                                     loads)
+    # the low end first: failing there decides the target (not met) without the high end
+    [(_, ok_lo, _)] = fmax_mod._points(st, c, [lo], w, tb, spice.default_jobs(), say, "target", loads)
+    ok_hi = False
+    if ok_lo:
+        [(_, ok_hi, _)] = fmax_mod._points(st, c, [hi], w, tb, spice.default_jobs(), say, "target", loads)
     out = {"spec": spec, **conditions(corner), "loads": loads, "ratio": ratio, "at_lo": lo, "ok_lo": ok_lo,
-           "at_hi": hi, "ok_hi": ok_hi, "confirm": [], "ok": True}
+           "at_hi": hi, "ok_hi": ok_hi if ok_lo else None, "confirm": [], "ok": True}
     met = False if not ok_lo else None
     if ok_lo and ok_hi:
         conf = fmax_mod._points(st, c, [hi * k for k in fmax_mod.CONFIRM[1:]], w, tb, spice.default_jobs(), say,
@@ -284,12 +287,15 @@ def chain_ratio_bracket(spec, corner, ratio, progress=print, word=CHAIN_WORD) ->
         runs[tag] = {f: ok for f, ok, _ in res}
     with cf.ThreadPoolExecutor(2) as ex:
         futs = [ex.submit(points, "kit", kitchain.stage(), [k_lo, k_hi]),
-                ex.submit(points, "cell", dut.stage(spec), [ratio * k_lo, ratio * k_hi])]
+                ex.submit(points, "cell", dut.stage(spec), [ratio * k_lo])]
         for f in futs:
             f.result()
     out["kit"] = {"passes_at": k_lo, "ok_lo": runs["kit"][k_lo], "fails_at": k_hi, "ok_hi": runs["kit"][k_hi]}
     out["kit_bracket_ok"] = runs["kit"][k_lo] and not runs["kit"][k_hi]
-    lo_ok, hi_ok = runs["cell"][ratio * k_lo], runs["cell"][ratio * k_hi]
+    lo_ok, hi_ok = runs["cell"][ratio * k_lo], None
+    if lo_ok:            # failing at the low end decides it (below the ratio) without the high end
+        points("cell_hi", dut.stage(spec), [ratio * k_hi])
+        hi_ok = runs["cell_hi"][ratio * k_hi]
     out["cell"] = {"at_lo": ratio * k_lo, "ok_lo": lo_ok, "at_hi": ratio * k_hi, "ok_hi": hi_ok}
     met = False if not lo_ok else None
     if lo_ok and hi_ok:

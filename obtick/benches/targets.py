@@ -159,7 +159,7 @@ def judge(cell: str, what: str, mine: dict, ref: dict):
                f"{_ghz(rf['lo'])} and fails at {_ghz(rf['hi'])}, target >= {tg}x")
         if not rf["ok"]:
             msg = (f"kit toggle flop bracket FAILED at {CORNER}: divides at {_ghz(rf['lo'])}: {rf['ok_lo']}, at "
-                   f"{_ghz(rf['hi'])}: {rf['ok_hi']} -- re-measure suite.REF_FMAX with `obtick report obt_div2_1`")
+                   f"{_ghz(rf['hi'])}: {rf['ok_hi']} -- re-measure suite.REF_FMAX_BRACKET with `obtick report obt_div2_1`")
         elif not mine["ok"]:
             msg += f"; but a point below {_ghz(hi)} FAILED: {mine['confirm']}"
         elif met is None:
