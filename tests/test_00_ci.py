@@ -340,3 +340,48 @@ def test_release_is_cut_when_the_list_is_empty(tmp_path):
     assert all(c in man[0] for c in cells.CELLS) and len(man) == len(names)
     with pytest.raises(R.ReleaseRefused, match="exists"):
         R.release(tmp_path / "out", empty)
+
+
+# -- the run time on 2 cores (reports/ci.md) ---------------------------------------------------------
+CI_REPORT = ROOT / "reports" / "ci.md"
+
+
+def recorded_run(text):
+    """(cores, total s, command, date) of the run reports/ci.md records (tools/ci_report.py's first line)."""
+    m = re.search(r"^Run: `([^`]+)` on (\d{4}-\d\d-\d\d), (\d+) cores \([^)]*\).*?total (\d+) s", text, re.M | re.S)
+    assert m, "reports/ci.md names no run (tools/ci_report.py writes it)"
+    return int(m.group(3)), int(m.group(4)), m.group(1), m.group(2)
+
+
+def test_recorded_run_is_read_or_refused():
+    line = ("Run: `taskset -c 0,1 bash .ci/run` on 2026-12-17, 2 cores (0, 1), test stages 4 at a time "
+            "(tools/ci_stages.py).  431 passed, 0 listed as unmet, 0 failed; total 2699 s (45.0 min)")
+    assert recorded_run(line) == (2, 2699, "taskset -c 0,1 bash .ci/run", "2026-12-17")
+    for bad in ("", line.replace("Run: ", "Ran: "), line.replace("total 2699 s", "total s")):
+        with pytest.raises(AssertionError, match="names no run"):
+            recorded_run(bad)
+
+
+def test_ci_on_two_cores_within_its_target():
+    """The last measured CI run (reports/ci.md) was on 2 cores and took no longer than TARGET_2_CORES_S."""
+    cores, total, command, date = recorded_run(CI_REPORT.read_text())
+    assert cores == 2, f"reports/ci.md records a run on {cores} cores, not 2"
+    assert total <= CI.TARGET_2_CORES_S, (f"CI on 2 cores took {total} s ({total / 60:.1f} min; `{command}`, {date}), "
+                                          f"target <= {CI.TARGET_2_CORES_S} s")
+
+
+def test_a_stage_that_cannot_start_fails_the_run(stage, monkeypatch):
+    """A stage whose process cannot be started (here: no such Python) is a failed stage with its reason in
+    the table, side by side or one at a time; the other stages still run."""
+    (stage / "tests" / "test_figures.py").write_text(
+        (CASES / "figures_case.py").read_text().replace("def test_broken", "def broken"))
+    for f in ("test_skip.py", "test_xfail.py"):
+        (stage / "tests" / f).unlink()
+    (stage / "unmet.toml").write_text(row("speed", [UNMET]))
+    stages = [("build", [str(stage / "no_such_python"), "-c", "pass"]), ("test_figures.py", "tests/test_figures.py")]
+    for lanes in (1, 2):
+        out = io.StringIO()
+        ok, passed, failed = CI.run(stages, root=stage, unmet_list=stage / "unmet.toml", out=out, lanes=lanes)
+        text = out.getvalue()
+        assert not ok and failed >= 1 and passed == 1, text
+        assert re.search(r"\| build (\| \d+ ){4}\| FAIL: the stage could not run: FileNotFoundError", text), text

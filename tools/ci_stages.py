@@ -31,7 +31,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from obtick import unmet  # noqa: E402
 
-BUDGET_S = 3600
+BUDGET_S = 3600          # a run over this fails (CI's own limit is 7200 s; this leaves room for a slower machine)
+# The time a whole run should take on 2 cores (a clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`), the
+# machine CI may have: judged by tests/test_00_ci.py on the run that reports/ci.md records.
+TARGET_2_CORES_S = 2700
 
 # (stage name, command or test file).  Every tests/test_*.py is a stage; none is left out.
 BUILD_STAGE = "build all cells from source"
@@ -179,8 +182,13 @@ def run(stages=STAGES, root=ROOT, unmet_list=None, budget=BUDGET_S, out=sys.stdo
                       f"{', nice ' + str(prio) if prio else ''}) ===\n")
             out.flush()
         start = time.time() - t0
-        r = run_stage(name, what, root, unmet_list=unmet_list, out=out, nice=prio,
-                      isolate=isolate and isinstance(what, str))
+        try:
+            r = run_stage(name, what, root, unmet_list=unmet_list, out=out, nice=prio,
+                          isolate=isolate and isinstance(what, str))
+        except Exception as e:              # noqa: BLE001 - a stage that cannot run is a failed stage
+            r = {"ok": False, "passed": 0, "failed": 1, "unmet": 0, "s": time.time() - t0 - start, "cpu": 0.0,
+                 "note": f"the stage could not run: {type(e).__name__}: {e}", "seen": {}, "stdout": "",
+                 "stderr": "", "durations": []}
         r.update(start=start, end=time.time() - t0, nice=prio)
         if isinstance(what, str):
             (ci_dir / f"{Path(what).stem}.out").write_text(r["stdout"] + "\n--- stderr ---\n" + r["stderr"])
