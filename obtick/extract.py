@@ -64,7 +64,8 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     out = work.parent / f"{cell}_{mode}.spice"
     out.unlink(missing_ok=True)
     # made once per GDS (obtick/memo.py): every stage simulates the same netlist
-    k = memo.key("extract", cell, mode, memo.file_digest(gds), memo.file_digest(rc), memo.tool_identity(magic))
+    k = memo.key("extract", cell, mode, memo.file_digest(gds), memo.file_digest(rc), memo.tool_identity(magic),
+                 code=False)
     with memo.lock("extract", k):
         if memo.load_file("extract", k, ".spice", out):
             (work / "magic.log").write_text(f"netlist from build/memo/extract/{k}.spice (same GDS, cell, mode, "

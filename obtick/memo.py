@@ -1,9 +1,10 @@
 """Work that several commands and CI stages need, made once and reused, keyed by what it is made from.
 
 A result is stored under ``build/memo/<kind>/<key>`` (``$OBTICK_MEMO`` overrides the folder), where the
-key is the sha256 of every input it is made from: the text of every source file of the obtick package
-(``sources()``: a change to any of them makes every key new), the versions of the Python packages that
-write it, and the arguments (a cell definition by its ``repr``, which holds every row, pin and parameter).
+key is the sha256 of every input it is made from: for what our code makes (a layout), the text of every
+source file of the obtick package (``sources()``: a change to any of them makes every such key new), the
+versions of the Python packages that write it, and the arguments (a cell definition by its ``repr``, which
+holds every row, pin and parameter); for what a tool makes, the tool and its whole input.
 A CI run starts from a fresh clone, so its store starts empty: each view is made once per run by the
 first stage that needs it and read by the others.  ``OBTICK_MEMO=off`` makes everything afresh.
 
@@ -50,8 +51,11 @@ def sources() -> str:
     return h.hexdigest()
 
 
-def key(kind: str, *parts) -> str:
-    h = hashlib.sha256(f"{kind}\0{sources()}".encode())
+def key(kind: str, *parts, code=True) -> str:
+    """The key of a result of `kind` made from `parts`; `code`: our own code makes it (a layout), so the text
+    of every source file counts too.  A tool's result (an extraction, an ngspice run) is keyed by its whole
+    input and the tool alone (code=False)."""
+    h = hashlib.sha256(f"{kind}\0{sources() if code else ''}".encode())
     for p in parts:
         h.update(b"\0" + (p if isinstance(p, bytes) else repr(p).encode()))
     return h.hexdigest()[:32]

@@ -110,7 +110,7 @@ def deck_key(deck: str) -> str:
     lines = [f".include sha256:{_digest(l.split(None, 1)[1].strip())}" if l.lower().startswith(".include ")
              else l for l in deck.splitlines()]
     return memo.key("deck", "\n".join(lines), memo.file_digest(spiceinit()),
-                    memo.tool_identity(kit.tool("ngspice")))
+                    memo.tool_identity(kit.tool("ngspice")), code=False)
 
 
 def _run(deck: str, work_dir, guard: float) -> Result:

@@ -55,16 +55,28 @@ def _pending_constraints(cell, corner, work):
         return {}, None, e, {}
 
 
-@pytest.fixture(scope="module")
-def resim(built, libs, tmp_path_factory):
-    """Every simulation of this module that takes minutes, in one pool so that they share the cores: the
-    CI sample at every corner (one ngspice session per corner) and the pending cells' constraint searches."""
+@pytest.fixture(scope="module", autouse=True)
+def resim_started(request, built, libs, tmp_path_factory):
+    """Every simulation of this module that takes minutes, started before the first test of the module (they
+    are the longest chain of work of a CI run; the other tests of the module run beside them), in one pool:
+    the CI sample at every corner (one ngspice session per corner) and the pending cells' constraint
+    searches.  A deck that two of them share (the typ sample's and a constraint search's arcs of the same
+    cell) is simulated once (obtick/memo.py).  Started only when a selected test needs them."""
+    if not any("resim" in it.fixturenames for it in request.session.items):
+        yield {}
+        return
     work = tmp_path_factory.mktemp("libsample")
     jobs = {("sample", c): (LB.ci_sample, corners.get(c), libs[c], work, lambda m: None) for c in CORNERS}
     jobs.update({("pending", n, c): (_pending_constraints, n, c, work / f"pending_{n}") for n, c in PENDING_CHECKED})
-    with cf.ThreadPoolExecutor(len(jobs)) as ex:
-        futs = {k: ex.submit(*v) for k, v in jobs.items()}
-        out = {k: f.result() for k, f in futs.items()}
+    ex = cf.ThreadPoolExecutor(len(jobs))
+    futs = {k: ex.submit(*v) for k, v in jobs.items()}
+    yield futs
+    ex.shutdown(wait=True)
+
+
+@pytest.fixture(scope="module")
+def resim(resim_started):
+    out = {k: f.result() for k, f in resim_started.items()}
     for c in CORNERS:
         print(f"CI sample {c}: {out[('sample', c)][2]:.0f} s")
     return out
