@@ -6,6 +6,7 @@ The synthetic stages are tests/cases/unmet/figures_case.py and two stages with a
 marker written by marked_case() below (made here, so that the only markers in the repository's tests
 are the ones that must fail), each in a folder of its own with a list written for each case."""
 import ast
+import json
 import importlib.util
 import io
 import os
@@ -385,3 +386,36 @@ def test_a_stage_that_cannot_start_fails_the_run(stage, monkeypatch):
         text = out.getvalue()
         assert not ok and failed >= 1 and passed == 1, text
         assert re.search(r"\| build (\| \d+ ){4}\| FAIL: the stage could not run: FileNotFoundError", text), text
+
+
+def _ci_report():
+    spec = importlib.util.spec_from_file_location("ci_report", ROOT / "tools" / "ci_report.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_ci_report_names_its_run_and_refuses_a_partial_one(tmp_path):
+    """tools/ci_report.py: the report's first line names the command, date and cores (read back by
+    recorded_run); a missing, garbled or partial timing.json is one clear error, never a report."""
+    rep = _ci_report()
+    timing = {"total": 2000.0, "budget": 3600, "lanes": 4, "cores": [0, 1], "stages": [
+        {"name": "build", "what": "-m obtick.cli build all", "start": 0, "end": 40, "s": 40, "cpu": 40, "nice": 0,
+         "passed": 0, "unmet": 0, "failed": 0, "ok": True, "note": "rc=0", "durations": []},
+        {"name": "07", "what": "tests/test_07_liberty.py", "start": 40, "end": 2000, "s": 1960, "cpu": 3500,
+         "nice": 0, "passed": 40, "unmet": 3, "failed": 0, "ok": True, "note": "",
+         "durations": [[1500.0, "setup", "tests/test_07_liberty.py::test_a"], [3.0, "call", "tests/x::b"]]}]}
+    ci = tmp_path / "run" / "build" / "ci"
+    ci.mkdir(parents=True)
+    (ci / "timing.json").write_text(json.dumps(timing))
+    text = rep.render(rep.load(tmp_path / "run"), "taskset -c 0,1 bash .ci/run", "2026-12-17")
+    assert recorded_run(text) == (2, 2000, "taskset -c 0,1 bash .ci/run", "2026-12-17")
+    assert "| 07 | 40 | 2000 | 1960 | 3500 | 0 | 43 | ok |" in text and "| 1500 | setup |" in text
+    for bad in ("{", json.dumps({**timing, "stages": timing["stages"][:1] + [{"name": "07"}]}),
+                json.dumps({k: v for k, v in timing.items() if k != "cores"})):
+        (ci / "timing.json").write_text(bad)
+        with pytest.raises(rep.ReportError):
+            rep.load(tmp_path / "run")
+    (ci / "timing.json").unlink()
+    with pytest.raises(rep.ReportError, match="no CI timing"):
+        rep.load(tmp_path / "run")
