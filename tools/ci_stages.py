@@ -80,9 +80,11 @@ def durations(stdout):
 
 def _spawn(cmd, root, env, nice):
     """Run `cmd`; returns (rc, stdout, stderr, cpu seconds of it and every process it waited for)."""
-    pre = (lambda: os.nice(nice)) if nice else None
-    p = subprocess.Popen(cmd, cwd=root, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                         preexec_fn=pre)
+    p = subprocess.Popen(cmd, cwd=root, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    if nice:
+        # set from here, not by a preexec_fn (not safe beside other threads): pytest starts no tool in its
+        # first milliseconds, and every process it starts later inherits the priority
+        os.setpriority(os.PRIO_PROCESS, p.pid, nice)
     out, err = [], []
     readers = [threading.Thread(target=lambda s=s, b=b: b.append(s.read()), daemon=True)
                for s, b in ((p.stdout, out), (p.stderr, err))]
