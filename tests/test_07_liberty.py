@@ -262,6 +262,51 @@ def test_opensta_agrees_with_ngspice(built, corner, tmp_path):
     assert [(r[0], r[2]) for r in LR.disagreements(damaged)] == [(n, rows[0][2])]
 
 
+# -- one arc per cell off the sample (runs while the CI sample, started first, is simulated) -------
+def _point(name, text):
+    """The table point this test re-simulates for a cell: fixed per cell, outside the CI sample columns,
+    and at an input slew the cell works at (rows above its related pin's max_transition are marked in the
+    file as extrapolated from the two below: the cell glitches or misses an edge there, and STA flags the
+    slew, so no simulation can confirm them)."""
+    h = int(hashlib.sha256(name.encode()).hexdigest(), 16)
+    cols = [j for j in range(7) if j not in LB.SAMPLE_COLUMNS["typ"]]
+    related = families.of(name)[1].arcs[0].related
+    pins = {g[1][0]: _attrs(g[2]) for g in _groups(_cells(text)[1][name], "pin")}
+    mt = float(pins[related].get("max_transition", "inf"))
+    rows = max(i for i, v in enumerate(libkit.axes(corners.get("typ"))["slew"]) if v <= mt + 1e-9)
+    return min(1 + h % 6, rows), cols[(h // 7) % len(cols)]
+
+
+def resim_failures(text, measured, tol=RESIM_TOL):
+    """measured: {cell: (i, j, tables)}; each re-simulated delay within tol of the Liberty entry."""
+    flat = LC.flatten(text)
+    out = []
+    for n, (i, j, tab) in measured.items():
+        arc = families.of(n)[1].arcs[0]
+        for d in (["fall"] if arc.type == "clear" else ["rise", "fall"]):
+            key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
+            lib, sim = flat[key], tab[f"cell_{d}"][0][0]
+            if abs(lib - sim) > tol * sim:
+                out.append(f"{key}: Liberty {lib:.4g} ns, ngspice {sim:.4g} ns")
+    return out
+
+
+def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
+    ax = libkit.axes(corners.get("typ"))
+    measured = {}
+    for n in C.CELLS:
+        i, j = _point(n, libs["typ"])
+        measured[n] = (i, j, _ngspice_point("typ", ax["slew"][i], ax["load"][j], [n], tmp_path / n)[n])
+    fails = resim_failures(libs["typ"], measured)
+    assert not fails, fails
+    n = next(iter(C.CELLS))
+    i, j, _ = measured[n]
+    arc = families.of(n)[1].arcs[0]
+    d = "fall" if arc.type == "clear" else "rise"
+    key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
+    assert any(key in f for f in resim_failures(_halve(libs["typ"], key), measured))
+
+
 # -- regeneration -----------------------------------------------------------------------------------
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_equals_regenerated_sample(sample, libs, corner):
@@ -315,50 +360,6 @@ def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
             assert LC.flatten(bad)[key] == pytest.approx(LC.flatten(libs["typ"])[key] / 2, rel=1e-5)
             fails = LB.table_failures(c, bad, text)
             assert any(key in f for f in fails), (key, fails[:3])
-
-
-def _point(name, text):
-    """The table point this test re-simulates for a cell: fixed per cell, outside the CI sample columns,
-    and at an input slew the cell works at (rows above its related pin's max_transition are marked in the
-    file as extrapolated from the two below: the cell glitches or misses an edge there, and STA flags the
-    slew, so no simulation can confirm them)."""
-    h = int(hashlib.sha256(name.encode()).hexdigest(), 16)
-    cols = [j for j in range(7) if j not in LB.SAMPLE_COLUMNS["typ"]]
-    related = families.of(name)[1].arcs[0].related
-    pins = {g[1][0]: _attrs(g[2]) for g in _groups(_cells(text)[1][name], "pin")}
-    mt = float(pins[related].get("max_transition", "inf"))
-    rows = max(i for i, v in enumerate(libkit.axes(corners.get("typ"))["slew"]) if v <= mt + 1e-9)
-    return min(1 + h % 6, rows), cols[(h // 7) % len(cols)]
-
-
-def resim_failures(text, measured, tol=RESIM_TOL):
-    """measured: {cell: (i, j, tables)}; each re-simulated delay within tol of the Liberty entry."""
-    flat = LC.flatten(text)
-    out = []
-    for n, (i, j, tab) in measured.items():
-        arc = families.of(n)[1].arcs[0]
-        for d in (["fall"] if arc.type == "clear" else ["rise", "fall"]):
-            key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
-            lib, sim = flat[key], tab[f"cell_{d}"][0][0]
-            if abs(lib - sim) > tol * sim:
-                out.append(f"{key}: Liberty {lib:.4g} ns, ngspice {sim:.4g} ns")
-    return out
-
-
-def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
-    ax = libkit.axes(corners.get("typ"))
-    measured = {}
-    for n in C.CELLS:
-        i, j = _point(n, libs["typ"])
-        measured[n] = (i, j, _ngspice_point("typ", ax["slew"][i], ax["load"][j], [n], tmp_path / n)[n])
-    fails = resim_failures(libs["typ"], measured)
-    assert not fails, fails
-    n = next(iter(C.CELLS))
-    i, j, _ = measured[n]
-    arc = families.of(n)[1].arcs[0]
-    d = "fall" if arc.type == "clear" else "rise"
-    key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
-    assert any(key in f for f in resim_failures(_halve(libs["typ"], key), measured))
 
 
 def test_every_halved_table_entry_is_caught(sample, libs):
