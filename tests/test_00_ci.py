@@ -212,13 +212,13 @@ def test_the_budget_is_judged_at_its_edge():
 
 
 def test_side_by_side_stages_each_have_a_run_folder_and_the_same_verdicts(stage):
-    """lanes=2: the synthetic stages run at once, each with OBTICK_BUILD and pytest's tmp_path in
-    build/ci/<stage>/ and at nice 10 (neither is the critical stage), and the verdicts are those of the
+    """lanes=2: the synthetic stages run at once, each with OBTICK_BUILD in build/ci/<stage>/, pytest's
+    tmp_path in a folder of its own outside the checkout, and at nice 10 (neither is the critical stage), and the verdicts are those of the
     serial run (a stale row still fails)."""
     (stage / "tests" / "test_folder.py").write_text(
         "import os\nfrom pathlib import Path\n\n\ndef test_own_folder(tmp_path):\n"
         "    b = Path(os.environ['OBTICK_BUILD'])\n    assert b.parts[-3:] == ('ci', 'test_folder', 'build')\n"
-        "    assert 'test_folder' in tmp_path.parts\n"
+        "    assert 'test_folder' in tmp_path.parts and Path.cwd() not in tmp_path.parents\n"
         "    assert os.nice(0) == 10          # not the critical stage: it runs at nice 10\n")
     (stage / "tests" / "test_figures.py").write_text(
         (CASES / "figures_case.py").read_text().replace("def test_broken", "def broken"))

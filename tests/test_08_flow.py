@@ -111,7 +111,7 @@ def test_work_home_is_outside_the_repo_and_flow_home(monkeypatch, tmp_path):
     w = flow.default_work()
     assert flow.ROOT not in w.parents and flow.check_work(w) == w
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "orfs" / "flow"))
-    for bad in (flow.BUILD / "flow", flow.ROOT, flow.ROOT.parent, tmp_path / "orfs" / "flow" / "w",
+    for bad in (flow.ROOT / "build" / "flow", flow.ROOT, flow.ROOT.parent, tmp_path / "orfs" / "flow" / "w",
                 tmp_path / "orfs"):
         with pytest.raises(flow.FlowError, match="must be outside"):
             flow.check_work(bad)

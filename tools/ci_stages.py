@@ -4,7 +4,7 @@
 The build stage runs first and alone: it makes every cell's layout from source and stores it
 (obtick/memo.py), so that no later stage makes a layout again.  The test stages then run side by side,
 at most LANES at a time, each in a run folder of its own (OBTICK_BUILD=build/ci/<stage>/build, pytest's
-temporary folder build/ci/<stage>/tmp), in ORDER: the stage whose longest single simulation is the
+temporary folder obtick_ci_<checkout>/<stage> in the system's temporary folder), in ORDER: the stage whose longest single simulation is the
 run's critical path (stage 07: one ngspice session per corner) starts first at normal priority; every
 other stage runs at `nice NICE`, so it takes the cycles that stage leaves and never slows it.  Pools
 inside a stage are sized by the cores the run may use (obtick/cores.py).
@@ -18,11 +18,13 @@ test; if a test file under tests/ is not a stage; if a row's test did not fail i
 (stale, not run or failed another way); or if the run, from the first stage's start to the last one's
 end, takes longer than BUDGET_S.
 """
+import hashlib
 import json
 import os
 import re
 import subprocess
 import sys
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -101,6 +103,13 @@ def stage_dir(root, what):
     return Path(root) / "build" / "ci" / Path(what).stem
 
 
+def stage_tmp(root, what):
+    """pytest's temporary folder of a stage: outside the checkout (the block flow refuses a WORK_HOME inside
+    it), in the system's temporary folder, named after the checkout and the stage."""
+    tag = hashlib.sha256(str(Path(root).resolve()).encode()).hexdigest()[:10]
+    return Path(tempfile.gettempdir()) / f"obtick_ci_{tag}" / Path(what).stem
+
+
 def run_stage(name, what, root=ROOT, seen_dir=None, unmet_list=None, out=sys.stdout, nice=0, isolate=False):
     """Run one stage; returns its row of the stage table (ok, counts, note, seconds, cpu, output)."""
     t0 = time.time()
@@ -122,7 +131,8 @@ def run_stage(name, what, root=ROOT, seen_dir=None, unmet_list=None, out=sys.std
         # a run folder of its own: views, measurements, Liberty work, pytest's tmp_path
         (own / "build").mkdir(parents=True, exist_ok=True)
         env["OBTICK_BUILD"] = str(own / "build")
-        cmd.append(f"--basetemp={own / 'tmp'}")
+        stage_tmp(root, what).parent.mkdir(parents=True, exist_ok=True)     # pytest makes the last level only
+        cmd.append(f"--basetemp={stage_tmp(root, what)}")
     if unmet_list:
         cmd.append(f"--unmet-list={unmet_list}")
     rc, so, se, cpu = _spawn(cmd + [what], root, env, nice)

@@ -272,8 +272,9 @@ under `tests/` as a stage (a test file that is no stage fails the run; `tests/te
 stages and the fewest tests each may have: 431 in all on 2026-12-17).  The test stages run side by side,
 4 at a time: stage 07, whose one-ngspice-session-per-corner sample is the run's longest chain of work,
 starts first at normal priority; the others run at `nice 10` and take the cycles it leaves.  Each stage
-has a run folder of its own, `build/ci/<stage>/` (`OBTICK_BUILD` for the views and measurements it makes,
-pytest's `tmp_path`), and every pool of tool runs inside it is sized by the cores the run may use
+has a run folder of its own, `build/ci/<stage>/build` (`OBTICK_BUILD`, for the views and measurements it
+makes) and `obtick_ci_<checkout>/<stage>` in the system's temporary folder (pytest's `tmp_path`: outside
+the checkout, where the block flow may run), and every pool of tool runs inside it is sized by the cores the run may use
 (`obtick/cores.py`: the affinity mask, so `taskset -c 0,1` means 2; `OBTICK_JOBS` overrides).  The run
 prints a line as a stage starts and ends, then a table per stage (start, end, wall and CPU seconds),
 the list of unmet figures (`unmet.toml`) with its row count and what each row's test did in this run,
