@@ -49,9 +49,30 @@ def build_cell(cdef, out=BUILD):
     return gcell, info
 
 
-def build(name="all", out=BUILD, progress=print):
+def _layout(name):
+    layout.build(cells.get(name))          # stored in the memo for the parent to read
+    return name
+
+
+def prefill(names, jobs=None):
+    """Make the layouts of `names` side by side (one process per core given) into the memo store, so that
+    the cells' own build reads them; nothing to do with the memo off, one core, or other threads running
+    in this process (a fork beside them is not safe: the build is then one cell after the other)."""
+    import threading
+    from . import cores, memo
+    jobs = jobs or cores.jobs()
+    if jobs < 2 or len(names) < 2 or not memo.enabled() or threading.active_count() > 1:
+        return
+    import concurrent.futures as cf
+    import multiprocessing
+    with cf.ProcessPoolExecutor(min(jobs, len(names)), mp_context=multiprocessing.get_context("fork")) as ex:
+        list(ex.map(_layout, names))
+
+
+def build(name="all", out=BUILD, progress=print, jobs=None):
     sel = cells.select(name)
     out = Path(out)
+    prefill([c.name for c in sel], jobs)
     built = {}
     for k, cdef in enumerate(sel, 1):
         gcell, info = build_cell(cdef, out)
