@@ -68,11 +68,14 @@ def main(argv=None):
     ap.add_argument("run_dir")
     ap.add_argument("--command", required=True, help="the command that made the run, as typed")
     ap.add_argument("--date", default=datetime.date.today().isoformat())
-    ap.add_argument("--note", default="")
+    ap.add_argument("--note", default="", help="text after the run line")
+    ap.add_argument("--tail-file", help="Markdown appended at the end (e.g. the run it is compared with)")
     ap.add_argument("--out", default=str(ROOT / "reports" / "ci.md"))
     a = ap.parse_args(argv)
     try:
         text = render(load(a.run_dir), a.command, a.date, a.note)
+        if a.tail_file:
+            text += "\n" + Path(a.tail_file).read_text()
     except ReportError as e:
         print(f"ci_report: error: {e}", file=sys.stderr)
         return 1
