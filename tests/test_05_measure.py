@@ -6,8 +6,10 @@ damage caught by the static test, fclk,max at typ and slow from the cell's brack
 energy at 1 GHz, and negative controls proving each check can fail.
 
 test_target: every issue-4 target (obtick/benches/report.py TARGETS and DRIVE_LOADS) of the
-delivered and pending cells, measured at the slow corner with the benches of `obtick report`
-beside the kit toggle flop (measured once per module), judged by report.targets().  A target
+delivered and pending cells, at the slow corner with the benches of `obtick report` beside the kit
+toggle flop (its figures measured once per module), decided by the runs that decide it
+(obtick/benches/targets.py: fclk,max and the chain at the target ratio times both ends of the kit's
+bracket, the low end first; the minimum clock without the search for the lowest one).  A target
 that is not met fails here and has its row in unmet.toml.
 """
 import dataclasses
