@@ -123,13 +123,19 @@ def load_file(kind: str, k: str, suffix: str, dst: Path, link=False) -> bool:
     dst = Path(dst)
     dst.parent.mkdir(parents=True, exist_ok=True)
     dst.unlink(missing_ok=True)
-    try:
-        if not link:
-            raise OSError
-        os.link(src, dst)
-    except OSError:
-        shutil.copyfile(src, dst)
+    _put(src, dst, link)
     return True
+
+
+def _put(src, dst, link):
+    """dst as a hard link to src (`link`, where the folder allows), else a copy; dst must not exist."""
+    if link:
+        try:
+            os.link(src, dst)
+            return
+        except OSError:
+            pass
+    shutil.copyfile(src, dst)
 
 
 def store_file(kind: str, k: str, suffix: str, src: Path, link=False):
@@ -142,12 +148,7 @@ def store_file(kind: str, k: str, suffix: str, src: Path, link=False):
     os.close(fd)
     try:
         os.unlink(tmp)
-        try:
-            if not link:
-                raise OSError
-            os.link(src, tmp)
-        except OSError:
-            shutil.copyfile(src, tmp)
+        _put(src, tmp, link)
         os.replace(tmp, dst)
     except BaseException:
         Path(tmp).unlink(missing_ok=True)
