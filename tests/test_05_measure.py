@@ -310,3 +310,24 @@ def test_fmax_target_decision():
                         (_fmax_case(True, True, kit=(False, False)), "kit toggle flop bracket FAILED")):
         with pytest.raises(targets.BenchFailed, match=words):
             targets.judge("obt_div2_1", "fmax", *case)
+
+
+def _chain_case(cell_lo, cell_hi=None, kit_lo=True, kit_hi=None, scan=True, ratio=1.5, k=0.83e9, m=0.02):
+    met = False if not cell_lo else (scan if cell_hi else None)
+    cell = {"at_lo": ratio * k * (1 - m), "ok_lo": cell_lo, "at_hi": ratio * k * (1 + m), "ok_hi": cell_hi}
+    return {"word": 31, "cells": 4, "target_ratio": ratio, "kit_ref": k, "margin": m, "met": met,
+            "kit": {"ok_lo": kit_lo, "ok_hi": kit_hi}, "kit_bracket_ok": kit_lo and not kit_hi, "cell": cell}, {}
+
+
+def test_chain_target_decision():
+    """targets.judge on made-up chain results: ours failing at the low end where the kit chain divides is
+    below target without the high end run; met needs the kit chain failing at the high end; a kit chain that
+    fails at the low end, or still divides at the high end, is no figure."""
+    met, msg = targets.judge("obt_dm23_1", "chain", *_chain_case(False))
+    assert met is False and msg.startswith("4-cell chain fclk,max at slow (word 31): our chain fails at 1.220 GHz")
+    assert "it divides at 0.813 GHz, target" in msg, msg
+    met, msg = targets.judge("obt_dm23_1", "chain", *_chain_case(True, True, kit_hi=False))
+    assert met is True and "it divides at 0.813 GHz and fails at 0.847 GHz" in msg, msg
+    for case in (_chain_case(False, kit_lo=False), _chain_case(True, True, kit_hi=True)):
+        with pytest.raises(targets.BenchFailed, match="kit chain bracket FAILED"):
+            targets.judge("obt_dm23_1", "chain", *case)

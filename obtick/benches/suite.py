@@ -259,10 +259,12 @@ def _chain_bench(c, word):
 
 
 # CI's bracket of the chain ratio (chain_fmax, the full scan of both chains, takes about 40 minutes on
-# 2 cores): the kit chain's fclk,max is re-checked around CHAIN_KIT_FMAX (from chain_fmax; it must divide
-# at (1 - CHAIN_MARGIN) and fail at (1 + CHAIN_MARGIN) times it) and our chain is run at the target
-# ratio times both ends: failing at the low end proves the ratio below target, dividing at the high end
-# (and at every scan point below it) proves it met; between the two the ratio is not proven met.
+# 2 cores): the kit chain's fclk,max is re-checked around CHAIN_KIT_FMAX (from chain_fmax) and our chain
+# is run at the target ratio times the bracket's ends.  Below target: the kit chain divides at the low end
+# (1 - CHAIN_MARGIN) x CHAIN_KIT_FMAX and ours fails at the ratio times it.  Met: ours divides at the ratio
+# times the high end (1 + CHAIN_MARGIN) x CHAIN_KIT_FMAX, where the kit chain fails, and at every scan point
+# below it.  The high end is run only when ours divides at the low end (a verdict below target needs no
+# bound on the kit chain from above); between the two the ratio is not proven met.
 CHAIN_KIT_FMAX = {"slow": 0.830e9}     # chain_fmax of the kit chain, word 31, slow, 2026-12-16
 CHAIN_MARGIN = 0.02
 
@@ -285,17 +287,19 @@ def chain_ratio_bracket(spec, corner, ratio, progress=print, word=CHAIN_WORD) ->
         res = fmax_mod._points(stages, c, freqs, w, _tb(stages, w), spice.default_jobs(),
                                lambda m: progress(f"{spec} chain {tag} {m}"), "bracket", **_chain_bench(c, word))
         runs[tag] = {f: ok for f, ok, _ in res}
-    with cf.ThreadPoolExecutor(2) as ex:
-        futs = [ex.submit(points, "kit", kitchain.stage(), [k_lo, k_hi]),
-                ex.submit(points, "cell", dut.stage(spec), [ratio * k_lo])]
-        for f in futs:
-            f.result()
-    out["kit"] = {"passes_at": k_lo, "ok_lo": runs["kit"][k_lo], "fails_at": k_hi, "ok_hi": runs["kit"][k_hi]}
-    out["kit_bracket_ok"] = runs["kit"][k_lo] and not runs["kit"][k_hi]
-    lo_ok, hi_ok = runs["cell"][ratio * k_lo], None
-    if lo_ok:            # failing at the low end decides it (below the ratio) without the high end
-        points("cell_hi", dut.stage(spec), [ratio * k_hi])
-        hi_ok = runs["cell_hi"][ratio * k_hi]
+    def both(kit_f, cell_f, tag):
+        with cf.ThreadPoolExecutor(2) as ex:
+            futs = [ex.submit(points, f"kit{tag}", kitchain.stage(), [kit_f]),
+                    ex.submit(points, f"cell{tag}", dut.stage(spec), [cell_f])]
+            for f in futs:
+                f.result()
+        return runs[f"kit{tag}"][kit_f], runs[f"cell{tag}"][cell_f]
+    kit_lo, lo_ok = both(k_lo, ratio * k_lo, "")
+    kit_hi = hi_ok = None
+    if lo_ok:            # ours failing at the low end decides it (below the ratio) without the high end
+        kit_hi, hi_ok = both(k_hi, ratio * k_hi, "_hi")
+    out["kit"] = {"passes_at": k_lo, "ok_lo": kit_lo, "fails_at": k_hi, "ok_hi": kit_hi}
+    out["kit_bracket_ok"] = kit_lo and not kit_hi
     out["cell"] = {"at_lo": ratio * k_lo, "ok_lo": lo_ok, "at_hi": ratio * k_hi, "ok_hi": hi_ok}
     met = False if not lo_ok else None
     if lo_ok and hi_ok:

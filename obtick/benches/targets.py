@@ -185,9 +185,10 @@ def judge(cell: str, what: str, mine: dict, ref: dict):
         verdict = {False: f"fails at {_ghz(lo)} = {r}x the bracket's low end, so below {r}x",
                    None: f"divides at {_ghz(lo)} but fails at {_ghz(hi)}: not proven {r}x",
                    True: f"divides at every scan point up to {_ghz(hi)} = {r}x the bracket's high end"}[met]
+        kit = (f"divides at {_ghz(k * (1 - m))}" if mine["kit"]["ok_hi"] is None else
+               f"divides at {_ghz(k * (1 - m))} and fails at {_ghz(k * (1 + m))}")
         msg = (f"{mine['cells']}-cell chain fclk,max at {CORNER} (word {mine['word']}): our chain {verdict}; "
-               f"the chain of kit flops and gates is re-checked to reach {_ghz(k * (1 - m))} and fail at "
-               f"{_ghz(k * (1 + m))}, target >= {tg}x")
+               f"the chain of kit flops and gates is re-checked: it {kit}, target >= {tg}x")
         if not ok:
             msg = (f"kit chain bracket FAILED at {CORNER}: divides at {_ghz(k * (1 - m))}: "
                    f"{mine['kit']['ok_lo']}, at {_ghz(k * (1 + m))}: {mine['kit']['ok_hi']} -- re-measure "
