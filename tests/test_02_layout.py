@@ -61,7 +61,7 @@ def test_transistors_match_the_schematic(built, name):
 
 def test_div2_1_is_small(built):
     _, _, info = built["obt_div2_1"]
-    assert info["area"] <= 30.0, "issue 2 target: at most 30 um2 (kit dfrbp_1 is 52.6 um2)"
+    assert info["area"] <= 30.0, "target: at most 30 um2 (kit dfrbp_1 is 52.6 um2)"
 
 
 def test_drive_is_a_parameter():

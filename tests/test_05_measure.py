@@ -1,11 +1,11 @@
-"""Issue 3: extraction and the divider measurements (lean CI part, a few minutes on 2 cores).
+"""Level 5: extraction and the divider measurements (lean CI part, a few minutes on 2 cores).
 
 Runs on obt_div2_1 built and extracted fresh into build/ (nothing cached between runs):
 the static test and the Verilog-model comparison at typ and slow, the keeper-removal
 damage caught by the static test, fclk,max at typ and slow from the cell's bracket,
 energy at 1 GHz, and negative controls proving each check can fail.
 
-test_target: every issue-4 target (obtick/benches/report.py TARGETS and DRIVE_LOADS) of the
+test_target: every target of the library (obtick/benches/report.py TARGETS and DRIVE_LOADS) of the
 delivered and pending cells, at the slow corner with the benches of `obtick report` beside the kit
 toggle flop (its figures measured once per module), decided by the runs that decide it
 (obtick/benches/targets.py: fclk,max and the chain at the target ratio times both ends of the kit's
@@ -233,7 +233,7 @@ def test_fmax(st, corner):
     assert 0 < r.clk_rise < 0.5 / r.fmax
 
 
-# ---- issue-4 targets at the slow corner (one test per target; unmet.toml lists the unmet) ----
+# ---- the targets at the slow corner (report.TARGETS; one test per target; unmet.toml lists the unmet) ----
 
 TARGET_CASES = targets.cases()
 

@@ -1,4 +1,4 @@
-"""The issue-4 targets as checks: each (cell, target) that report.TARGETS and report.DRIVE_LOADS
+"""The library's targets (report.TARGETS) as checks: each (cell, target) that report.TARGETS and report.DRIVE_LOADS
 define, measured at report.TARGET_CORNER by the very benches of `obtick report` (suite.py) and
 judged by report.targets(), so that the test and the report cannot disagree.  A figure that the
 report finds by a search is decided here by the runs that decide the target only: fclk,max at the
