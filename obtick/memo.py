@@ -18,6 +18,8 @@ the kit's .spiceinit and the ngspice binary).
 Nothing is kept on a failure: a build that raises stores nothing, and a stored entry is written to a
 temporary name and renamed, so a reader never sees half an entry.
 """
+import contextlib
+import fcntl
 import hashlib
 import os
 import pickle
@@ -104,14 +106,28 @@ def tool_identity(path) -> str:
     return f"{p}:{st.st_size}:{int(st.st_mtime)}"
 
 
-# In one process, two threads asking for the same key: the second waits for the first to make it.
+# Two threads, or two processes (CI's stages side by side), asking for the same key: the second waits for
+# the first to make it (a thread lock, then an flock on build/memo/<kind>/<key>.lock).
 _locks = {}
 _locks_lock = threading.Lock()
 
 
-def lock(kind: str, k: str) -> threading.Lock:
+@contextlib.contextmanager
+def lock(kind: str, k: str):
     with _locks_lock:
-        return _locks.setdefault((kind, k), threading.Lock())
+        tl = _locks.setdefault((kind, k), threading.Lock())
+    with tl:
+        if not enabled():
+            yield
+            return
+        p = path(kind, k, ".lock")
+        p.parent.mkdir(parents=True, exist_ok=True)
+        with open(p, "a") as f:
+            fcntl.flock(f, fcntl.LOCK_EX)
+            try:
+                yield
+            finally:
+                fcntl.flock(f, fcntl.LOCK_UN)
 
 
 def load_file(kind: str, k: str, suffix: str, dst: Path, link=False) -> bool:

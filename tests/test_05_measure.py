@@ -85,6 +85,23 @@ def test_an_extraction_is_made_once_per_gds(tmp_path, monkeypatch, st):
     assert "netlist from build/memo" not in (tmp_path / "e" / f"{CELL}_rc.magic" / "magic.log").read_text()
 
 
+def test_two_processes_extracting_one_gds_run_magic_once(tmp_path, st):
+    """CI's stages run side by side: two processes asking for the same extraction at once, the second waits
+    for the first (an flock in the memo store) and reads its netlist; magic runs once."""
+    import os
+    import shutil
+    gds = tmp_path / f"{CELL}.gds"
+    shutil.copyfile(dut.build.BUILD / f"{CELL}.gds", gds)
+    env = dict(os.environ, OBTICK_MEMO=str(tmp_path / "memo"))
+    code = "import sys; from obtick import extract; extract.extract(sys.argv[1], sys.argv[2], sys.argv[3])"
+    procs = [subprocess.Popen([sys.executable, "-c", code, CELL, str(gds), str(tmp_path / w)], env=env,
+                              cwd=dut.build.ROOT) for w in ("a", "b")]
+    assert [p.wait() for p in procs] == [0, 0]
+    logs = [(tmp_path / w / f"{CELL}_rc.magic" / "magic.log").read_text() for w in ("a", "b")]
+    assert sorted("netlist from build/memo" in l for l in logs) == [False, True], logs
+    assert (tmp_path / "a" / f"{CELL}_rc.spice").read_text() == (tmp_path / "b" / f"{CELL}_rc.spice").read_text()
+
+
 def test_a_bench_deck_is_simulated_once(tmp_path, monkeypatch):
     """spice.run: the same deck text in another folder gives the stored result (memo_hit, same vectors);
     the same text including a netlist with other content runs ngspice; a failing deck stores nothing."""
