@@ -1,43 +1,43 @@
 # CI run time
 
-Run: `taskset -c 2,3 bash .ci/run` on 2026-12-17, 2 cores (2, 3), test stages 4 at a time (tools/ci_stages.py).  463 passed, 16 listed as unmet, 2 failed; total 2834 s (47.2 min) of the 3600 s budget, 5569 s of CPU in all.
+Run: `taskset -c 0,1 bash .ci/run` on 2026-12-17, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  467 passed, 17 listed as unmet, 0 failed; total 2439 s (40.7 min) of the 3600 s budget, 4860 s of CPU in all.
 
-A clean clone of main 4f1b271 with an empty HOME and CI=true.  Stages side by side (tools/ci_stages.py), work done once (build/memo).  Two tests failed in this run and were mended after it: `test_ci_on_two_cores_within_its_target` (this report did not exist yet) and `test_run_refuses_to_delete_a_foreign_work_folder` (pytest's tmp_path was inside the checkout, where the block flow refuses a WORK_HOME; it is now outside).  The run is bound by CPU: 5569 s of CPU in 2834 s on 2 cores is 98 % of both cores; stage 07 alone (the CI sample, one ngspice session per corner, and the two constraint searches) is 58 % of it.  The baseline below ran beside it on other cores of the same 8-core machine.
+A clean clone of main ca6d947 with an empty HOME and CI=true, on cores 0 and 1 of the 8-core machine with no other run beside it.  The test stages run side by side (tools/ci_stages.py): stage 07 first at normal priority, the others at nice 10 in the cycles it leaves; what several stages need is made once (build/memo: 13 layouts, the Magic extractions, and the ngspice decks two stages share, e.g. the typ sample's arcs of obt_dm23_1 and obt_dm45_1 that the constraint searches also run).  The run is bound by CPU: 4860 s of CPU in 2439 s is 99.6 % of both cores; stage 07 (the CI sample, one ngspice session per corner, and the two constraint searches) is 57 % of it.  Its 17 unmet rows are the 16 of before and the 2-core run time, which this run met (the row is removed since).  The same stages on a run with two other CI runs on the machine's other cores (main 4f1b271, cores 2 and 3) took 2834 s and 5569 s of CPU.
 
 | stage | start s | end s | wall s | CPU s | nice | tests (passed + unmet) | result |
 |---|---|---|---|---|---|---|---|
-| build all cells from source | 0 | 68 | 68 | 68 | 0 | - | ok |
-| 00 CI accounting: unmet list, markers, release | 2759 | 2806 | 46 | 19 | 10 | 23 | FAIL |
-| 01 rule table and layer map | 2796 | 2797 | 1 | 1 | 10 | 4 | ok |
-| 02 layout geometry | 2738 | 2759 | 21 | 8 | 10 | 74 | ok |
-| 03 kit DRC/LVS, abutment, XOR, LEF, damages | 2393 | 2782 | 389 | 233 | 10 | 82 | ok |
-| 03 router pin access, every cell, four orientations | 2039 | 2834 | 795 | 459 | 10 | 20 | ok |
-| 04 errors on bad input | 2782 | 2811 | 29 | 17 | 10 | 44 | ok |
-| 05 extraction, divider measurements, targets | 68 | 2573 | 2505 | 508 | 10 | 35 | ok |
-| 06 cell functions | 68 | 2393 | 2325 | 485 | 10 | 90 | ok |
-| 07 Liberty and OpenSTA | 68 | 2039 | 1970 | 3238 | 0 | 43 | ok |
-| 08 OpenROAD block | 68 | 2738 | 2670 | 444 | 10 | 19 | FAIL |
-| 09 synthesis mapping | 2573 | 2796 | 223 | 89 | 10 | 45 | ok |
+| build all cells from source | 0 | 21 | 21 | 40 | 0 | - | ok |
+| 00 CI accounting: unmet list, markers, release | 2362 | 2415 | 54 | 21 | 10 | 25 | ok |
+| 01 rule table and layer map | 2422 | 2424 | 2 | 1 | 10 | 4 | ok |
+| 02 layout geometry | 2345 | 2362 | 16 | 8 | 10 | 74 | ok |
+| 03 kit DRC/LVS, abutment, XOR, LEF, damages | 2098 | 2431 | 333 | 232 | 10 | 82 | ok |
+| 03 router pin access, every cell, four orientations | 1665 | 2422 | 757 | 453 | 10 | 20 | ok |
+| 04 errors on bad input | 2416 | 2439 | 23 | 17 | 10 | 44 | ok |
+| 05 extraction, divider measurements, targets | 21 | 2200 | 2180 | 355 | 10 | 37 | ok |
+| 06 cell functions | 21 | 2098 | 2077 | 447 | 10 | 90 | ok |
+| 07 Liberty and OpenSTA | 21 | 1665 | 1644 | 2778 | 0 | 43 | ok |
+| 08 OpenROAD block | 21 | 2345 | 2324 | 419 | 10 | 20 | ok |
+| 09 synthesis mapping | 2200 | 2424 | 223 | 91 | 10 | 45 | ok |
 
 The 15 slowest test phases (pytest `--durations`; a module fixture's time falls on the first test that uses it):
 
 | s | phase | test |
 |---|---|---|
-| 2400 | setup | `tests/test_08_flow.py::test_flow_uses_real_liberty` |
-| 2316 | setup | `tests/test_06_cells.py::test_function_runs_on_the_extracted_netlist[obt_div2_1]` |
-| 1680 | setup | `tests/test_07_liberty.py::test_committed_equals_regenerated_sample[typ]` |
-| 780 | setup | `tests/test_03_pin_access.py::test_every_pin_has_router_access[obt_div2_1]` |
-| 514 | call | `tests/test_05_measure.py::test_target[obt_dm23_1-chain]` |
-| 297 | call | `tests/test_05_measure.py::test_fmax[typ]` |
-| 276 | call | `tests/test_05_measure.py::test_fmax[slow]` |
-| 272 | call | `tests/test_05_measure.py::test_static_and_model_match[typ]` |
-| 255 | setup | `tests/test_03_kit_checks.py::test_every_delivered_cell_clean_in_kit_drc_and_lvs` |
-| 213 | call | `tests/test_08_flow.py::test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell` |
-| 207 | call | `tests/test_05_measure.py::test_static_and_model_match[slow]` |
-| 176 | call | `tests/test_05_measure.py::test_keeper_removed_fails_static[0]` |
-| 152 | call | `tests/test_05_measure.py::test_keeper_removed_fails_static[1]` |
-| 141 | call | `tests/test_05_measure.py::test_wrong_verilog_model_is_caught` |
-| 132 | call | `tests/test_07_liberty.py::test_opensta_agrees_with_ngspice[typ]` |
+| 2094 | setup | `tests/test_08_flow.py::test_flow_uses_real_liberty` |
+| 2067 | setup | `tests/test_06_cells.py::test_function_runs_on_the_extracted_netlist[obt_div2_1]` |
+| 1357 | setup | `tests/test_07_liberty.py::test_committed_equals_regenerated_sample[typ]` |
+| 721 | setup | `tests/test_03_pin_access.py::test_every_pin_has_router_access[obt_div2_1]` |
+| 431 | call | `tests/test_05_measure.py::test_target[obt_dm23_1-chain]` |
+| 299 | call | `tests/test_05_measure.py::test_fmax[typ]` |
+| 273 | call | `tests/test_05_measure.py::test_fmax[slow]` |
+| 224 | setup | `tests/test_03_kit_checks.py::test_every_delivered_cell_clean_in_kit_drc_and_lvs` |
+| 213 | call | `tests/test_05_measure.py::test_static_and_model_match[typ]` |
+| 195 | call | `tests/test_08_flow.py::test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell` |
+| 158 | call | `tests/test_05_measure.py::test_static_and_model_match[slow]` |
+| 150 | call | `tests/test_05_measure.py::test_keeper_removed_fails_static[1]` |
+| 148 | call | `tests/test_05_measure.py::test_keeper_removed_fails_static[0]` |
+| 113 | call | `tests/test_05_measure.py::test_wrong_verilog_model_is_caught` |
+| 100 | call | `tests/test_07_liberty.py::test_opensta_agrees_with_ngspice[typ]` |
 
 ## Before: main 7e73f24, stages one after another
 
