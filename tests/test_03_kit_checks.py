@@ -198,7 +198,7 @@ def test_lvs_catches_cut_inner_node(damaged):
 
 
 def test_dm23_lvs_catches_modin_and_clk_swapped(checked, damaged):
-    """Issue 4: mod-in and clock swapped on obt_dm23_1 must make LVS fail (the undamaged cell, built
+    """Mod-in and clock swapped on obt_dm23_1 must make LVS fail (the undamaged cell, built
     the same way, matches in `checked`, pending or not)."""
     assert checked["lvs"]["obt_dm23_1"]["match"] is True
     what, match = damaged["modin_clk"]

@@ -118,7 +118,7 @@ RESET_SETTLE = 0.3           # clock periods from asserting the reset to Q check
 STATIC_TMAX = 1e-6
 
 # dynamic cells (params['fmin_hz']): a run at the stated minimum clock must divide, and for
-# the families in MIN_CLOCK_SHOW_FAIL (the TSPC dividers, where issue 4 asks for it) one far
+# the families in MIN_CLOCK_SHOW_FAIL (the TSPC dividers, whose targets ask for it) one far
 # below it must not (leakage at the floating nodes); MIN_CLOCK_PERIODS clock periods each.
 # obt_dm23_1 / obt_dm45_1 at 1 kHz stop ngspice with "timestep too small" down the whole
 # option ladder (typ and slow), so a run there shows nothing either way.

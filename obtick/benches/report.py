@@ -102,8 +102,8 @@ CRITERION = (f"Pass criterion (every bench): after settling, the output crosses 
              f"{criterion.SWING_LO} VDD away from its rail (no glitch).")
 
 
-# Targets of issue 4, at slow, beside the kit toggle flop (ratios cell / kit).  The issue
-# names obt_div2_* and obt_tspc2_*; the tspc2r variant is held to the tspc2 targets too.
+# The library's targets at slow, beside the kit toggle flop (ratios cell / kit), for obt_div2_* and
+# obt_tspc2_*; the tspc2r variant is held to the tspc2 targets too.
 TARGETS = {
     "obt_div2": {"fmax": 1.5, "area": 0.6, "energy": 0.6},
     "obt_tspc2": {"fmax": 2.0, "fmin_slow": 50e6},
@@ -254,7 +254,7 @@ def divider_report(cell: str, data: dict) -> str:
     L.append("")
     tg = targets(cell, data)
     if tg:
-        L += [f"## Targets (issue 4, {TARGET_CORNER} corner, beside the kit toggle flop)", "",
+        L += [f"## Targets ({TARGET_CORNER} corner, beside the kit toggle flop)", "",
               "| target | measured | wanted | |", "|---|---|---|---|"]
         L += [f"| {w} | {m} | {t} | {verdict(ok)} |" for w, m, t, ok in tg]
         L.append("")

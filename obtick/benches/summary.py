@@ -9,7 +9,7 @@ from . import celldata, report as R, stimulus
 COLS = ["cell", "kind", "area um2 (x kit)", "function typ / slow", "static test / minimum clock",
         "fclk,max typ (x kit)", "fclk,max slow (x kit)", "energy/cycle, 1 GHz, slow (x kit)",
         "leakage, slow (x kit)", "buffer: delay / slew rise, fall at its stated load, slow (kit)",
-        "receiver: bias typ; min. amplitude at 1-2 GHz typ / slow", "issue-4 targets at slow"]
+        "receiver: bias typ; min. amplitude at 1-2 GHz typ / slow", "targets at slow"]
 
 
 def _ok(r):
@@ -128,7 +128,7 @@ def summary(data_dir) -> str:
     if pend:
         L.append(f"Pending (not in the library yet; the reason, measured value and test are their rows in "
                  f"unmet.toml): {', '.join(pend)}.")
-    L += ["", f"Targets (issue 4, slow corner, beside the kit toggle flop): "
+    L += ["", f"Targets (slow corner, beside the kit toggle flop): "
           + "; ".join(f"{fam}_*: " + ", ".join(f"{k} {R.si(v, 'Hz') if k == 'fmin_slow' else f'{v}x'}"
                                                 for k, v in t.items()) for fam, t in R.TARGETS.items())
           + f"; the _2/_4 drives keep fclk,max into {'/'.join(f'{n}x' for n in R.DRIVE_LOADS.values())} load.  "

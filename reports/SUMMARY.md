@@ -2,7 +2,7 @@
 
 One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, ngspice with the kit models.  typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C).  Load: the input of the kit sg13g2_inv_4 (buffers: plus the stated capacitance); clock: PWL with 20 ps ramps through the kit sg13g2_buf_2.  Dividers are compared with the kit sg13g2_dfrbp_1 wired as a toggle flop, buffers with the kit buffer of the same drive (obt_divbuf_4 - sg13g2_buf_4, obt_divbuf_8 - sg13g2_buf_8).  'x kit' = cell / kit reference on the same bench.
 
-| cell | kind | area um2 (x kit) | function typ / slow | static test / minimum clock | fclk,max typ (x kit) | fclk,max slow (x kit) | energy/cycle, 1 GHz, slow (x kit) | leakage, slow (x kit) | buffer: delay / slew rise, fall at its stated load, slow (kit) | receiver: bias typ; min. amplitude at 1-2 GHz typ / slow | issue-4 targets at slow |
+| cell | kind | area um2 (x kit) | function typ / slow | static test / minimum clock | fclk,max typ (x kit) | fclk,max slow (x kit) | energy/cycle, 1 GHz, slow (x kit) | leakage, slow (x kit) | buffer: delay / slew rise, fall at its stated load, slow (kit) | receiver: bias typ; min. amplitude at 1-2 GHz typ / slow | targets at slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | obt_div2_1 | divider | 27.22 (0.52x) | pass / pass | pass / pass | 2.469 GHz (0.94x) | 1.524 GHz (0.94x) | 34.0 fJ (0.58x) | 1.13 nW (0.38x) | - | - | fclk,max 0.94x (**not met**); area 0.52x (met); energy per cycle 0.58x (met) |
 | obt_div2_2 | divider | 32.66 (0.62x) | pass / pass | pass / pass | 2.253 GHz (0.86x) | 1.388 GHz (0.86x) | 37.7 fJ (0.65x) | 1.36 nW (0.46x) | - | - | fclk,max 0.86x (**not met**); fclk,max into 4x load (vs kit at 1x) 0.89x (**not met**); area 0.62x (**not met**); energy per cycle 0.65x (**not met**) |
@@ -22,4 +22,4 @@ One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has eve
 | sg13g2_buf_8 | kit reference | 23.59 | - | - | - | - | - | - | - | - | - |
 
 
-Targets (issue 4, slow corner, beside the kit toggle flop): obt_div2_*: fmax 1.5x, area 0.6x, energy 0.6x; obt_tspc2_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_tspc2r_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_dm23_*: chain 1.5x; the _2/_4 drives keep fclk,max into 4x/8x load.  Every target not met is a row of the one list, unmet.toml, which CI prints and re-measures (tests/test_05_measure.py::test_target).
+Targets (slow corner, beside the kit toggle flop): obt_div2_*: fmax 1.5x, area 0.6x, energy 0.6x; obt_tspc2_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_tspc2r_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_dm23_*: chain 1.5x; the _2/_4 drives keep fclk,max into 4x/8x load.  Every target not met is a row of the one list, unmet.toml, which CI prints and re-measures (tests/test_05_measure.py::test_target).

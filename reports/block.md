@@ -1,4 +1,4 @@
-# obtick block through OpenROAD-flow-scripts, kit DRC, kit LVS and OpenSTA (issue 6)
+# obtick block through OpenROAD-flow-scripts, kit DRC, kit LVS and OpenSTA
 
 **Status: PASS with all 13 cells** (latest run, below): every cell placed and routed in the block
 (obt_dm23_1 as a 3-stage 2/3 chain), routing DRC 0, merged GDS kit DRC 0 items, kit LVS match with

@@ -27,7 +27,7 @@ Pass criterion (every bench): after settling, the output crosses VDD/2 exactly o
 | clock threshold V_M (DC) | 590.59 mV | 605.58 mV | 534.39 mV | 545.01 mV |
 | self-oscillation | none found | 71.7 MHz - 126 MHz in 605.28-606.98 mV | none found | 41.4 MHz - 68.6 MHz in 544.71-546.21 mV |
 
-## Targets (issue 4, slow corner, beside the kit toggle flop)
+## Targets (slow corner, beside the kit toggle flop)
 
 | target | measured | wanted | |
 |---|---|---|---|

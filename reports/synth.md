@@ -1,4 +1,4 @@
-# `obtick synth`: benchmarks (issue 7)
+# `obtick synth`: benchmarks
 
 All 13 cells are in the library; the three criteria hold for every benchmark at typ and slow (section
 1), so `unmet.toml` holds no synthesis row.  The figures of section 1 are from runs of 2026-12-17,
