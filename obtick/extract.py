@@ -91,7 +91,24 @@ def _magic(cell, gds, mode, magic, rc, work, out):
                            f"(is {cell} in {gds.name}?)")
     if not any(l.startswith(("X", "x")) for l in out.read_text().splitlines()):
         raise ExtractError(f"{out.name}: no devices extracted for {cell}")
+    out.write_text(canonical(out.read_text()))
     return out
+
+
+def canonical(text: str) -> str:
+    """The netlist with its two-terminal capacitors in one order.  Magic writes the coupling capacitors
+    between ports in an order and orientation that change from run to run (14 of obt_dm23_1's lines over
+    three runs), and the order of a netlist's elements moves ngspice's results in the last digits.  Each
+    `C<n> a b value` line gets its nodes sorted, the lines are sorted and renumbered in the places they
+    held.  Some values still differ in their last digit from run to run (0.302f / 0.30201f, seen in 1 of
+    obt_dm23_1's 135 capacitors): runs that must agree to the bit read one extraction (the memo's, or
+    `nets` passed to charlib.char.Run)."""
+    lines = text.splitlines()
+    at = [k for k, l in enumerate(lines) if re.match(r"^C\d+ \S+ \S+ \S+$", l)]
+    caps = sorted((tuple(sorted(lines[k].split()[1:3])), lines[k].split()[3]) for k in at)
+    for n, (k, ((a, b), v)) in enumerate(zip(at, caps)):
+        lines[k] = f"C{n} {a} {b} {v}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
 def subckt_names(netlist) -> list:

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cli, corners, kit, libkit
+from . import cli, corners, kit, libkit, spice
 from .build import BUILD
 from . import cells as C
 from . import template as T
@@ -170,7 +170,34 @@ def cell_model(cdef, data, axes, cell_area):
             "comments": comments}
 
 
-ONE_SESSION = "in one ngspice session with every cell of the library"
+ONE_RUN = "in one run of obtick lib with every cell of the library"
+# Simulation budget of a corner, as a count of ngspice time points (never seconds: the same count on any
+# machine; charlib.char counts every run's points, a saved state once).  "full": a whole corner (the Made
+# line of lib/obtick_<corner>.lib); "sample": the CI sample of ci_sample.  Set about 10 % above the counts of
+# the runs that made the committed files (README, "Liberty"); a change to the engine or the benches that
+# simulates more must raise them here, in sight.
+POINT_BUDGET = {
+    "full": {"typ": 0, "slow": 0, "fast": 0},
+    "sample": {"typ": 0, "slow": 0, "fast": 0},
+}
+_POINTS = re.compile(r"\b(\d+) ngspice runs, (\d+) time points\b")
+
+
+def made_counts(made):
+    """(runs, time points) stated in a Made line, or None."""
+    m = _POINTS.search(made or "")
+    return (int(m.group(1)), int(m.group(2))) if m else None
+
+
+def point_budget_failures(corner, made, kind):
+    """One line if the Made line's count of time points is over POINT_BUDGET[kind][corner], or states none."""
+    got = made_counts(made)
+    if got is None:
+        return [f"{corner}: the Made line states no count of time points: {made!r}"]
+    budget = POINT_BUDGET[kind][corner]
+    if got[1] > budget:
+        return [f"{corner}: {got[1]} time points ({kind}), over the budget of {budget} (liberty.POINT_BUDGET)"]
+    return []
 
 
 def made_line(text):
@@ -187,22 +214,24 @@ def render(corner, models, head, made="not stated"):
 
 
 def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, columns=None,
-             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None):
-    """Characterize and render one corner; returns (text, seconds, verified constraints).
-    Writes the file unless out is None."""
+             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None, jobs=1, nets=None):
+    """Characterize and render one corner with `jobs` ngspice processes (the text does not depend on
+    `jobs`); returns (text, seconds, verified constraints).  Writes the file unless out is None."""
     head = libkit.header(corner)
     check_kit(corner, head)
     axes = axes or libkit.axes(corner)
     sel = [C.get(n) for n in cell_names] if cell_names else list(C.CELLS.values())
     progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
+    stats = {}
     data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
-                                            phases, verify)
+                                            phases, verify, jobs=jobs, stats=stats, nets=nets)
     models = [cell_model(c, data[c.name], axes, area(c)) for c in sel]
     if cell_names or columns is not None or verify is not None or len(phases) < 4:
         made = (f"a partial run (cells {', '.join(c.name for c in sel)}; phases {', '.join(phases)}"
-                f"{'; load columns ' + str(tuple(columns)) if columns is not None else ''}), {secs:.0f} s")
+                f"{'; load columns ' + str(tuple(columns)) if columns is not None else ''}), "
+                f"{stats['runs']} ngspice runs, {stats['points']} time points")
     else:
-        made = f"{ONE_SESSION} ({len(sel)} cells, {secs:.0f} s)"
+        made = f"{ONE_RUN} ({len(sel)} cells, {stats['runs']} ngspice runs, {stats['points']} time points)"
     text = render(corner, models, head, made)
     if out is not None:
         p = lib_path(corner, out)
@@ -213,7 +242,8 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
             from . import libreport
             Path(work).mkdir(parents=True, exist_ok=True)
             (Path(work) / f"{corner.name}_time.json").write_text(json.dumps(
-                {"corner": corner.name, "seconds": secs, "cells": len(sel), "cpus": libreport.cpus(),
+                {"corner": corner.name, "seconds": secs, "cells": len(sel), "cpus": libreport.cpus(), "jobs": jobs,
+                 "runs": stats["runs"], "points": stats["points"],
                  "load_1min_at_end": round(os.getloadavg()[0], 1)}))
     return text, secs, checked
 
@@ -243,7 +273,7 @@ def constraint_keys(cell_names, flat, ci=SAMPLE_CONSTRAINT):
     return pulses, checks
 
 
-def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None):
+def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None, jobs=1):
     """Re-simulate the CI sample at one corner: (regenerated text with nan where not re-simulated,
     verified constraints, seconds)."""
     from . import libcompare as LC
@@ -251,32 +281,30 @@ def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None):
     pulses, checks = constraint_keys(names, LC.flatten(committed))
     verify = {"tol": LC.TOL["constraint"][1], "pulses": pulses, "checks": checks}
     text, secs, checked = generate(corner, names, out=None, work=work, progress=progress,
-                                   columns=SAMPLE_COLUMNS[corner.name], phases=("arcs", "leak"), verify=verify)
+                                   columns=SAMPLE_COLUMNS[corner.name], phases=("arcs", "leak"), verify=verify, jobs=jobs)
     return text, checked, secs
 
 
-def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print, gds_dir=None, proof=False):
+def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print, gds_dir=None, proof=False, jobs=1):
     """The setup/hold/recovery/removal searches of one cell, as a full characterization runs them, at the
     fastest constrained slew and the largest constraint-axis related (clock) slew at which the cell's arcs
-    work (the arcs are simulated at load column 0 to find it, as a full run limits its slews), in one
-    ngspice session.  Returns ({(cell, check index, i, j): ns}, related slew in ns), and with `proof` also
+    work (the arcs are simulated at load column 0 to find it, as a full run limits its slews).  Returns
+    ({(cell, check index, i, j): ns}, related slew in ns), and with `proof` also
     charlib.char.Run.edge_proof of every value found (1.5 search steps inside and outside, and the
-    rising edges before and after the edge under test), in the same session.  Raises
-    charlib.char.CharError where a search finds no pass/fail boundary."""
-    from .charlib.session import Session
+    rising edges before and after the edge under test).  Raises charlib.char.CharError where a search
+    finds no pass/fail boundary."""
     axes = libkit.axes(corner)
     fam = families.of(cell)[1]
     nets = char.netlists([cell], Path(work) / corner.name, **({"gds_dir": gds_dir} if gds_dir else {}))
-    run = char.Run(corner, axes, [cell], Path(work), progress, columns=(0,), nets=nets)
-    with Session(Path(work) / corner.name) as ss:
-        run.run_arcs(ss)
+    with char.Run(corner, axes, [cell], Path(work), progress, columns=(0,), nets=nets, jobs=jobs) as run:
+        run.run_arcs()
         idx = axes["constraint"]
         j = max(k for k, sr in enumerate(idx) if all(run.slew_ok(cell, ch.related, sr) for ch in fam.checks))
-        items = run.check_items(ss, {(0, j)})
-        got = run.search(ss, items, char.CHECK_RANGE, "checks") if items else {}
+        items = run.check_items({(0, j)})
+        got = run.search(items, char.CHECK_RANGE, "checks") if items else {}
         if not proof:
             return got, idx[j]
-        return got, idx[j], run.edge_proof(ss, items, got, 1.5 * char.step(char.CHECK_RANGE))
+        return got, idx[j], run.edge_proof(items, got, 1.5 * char.step(char.CHECK_RANGE))
 
 
 def table_failures(corner, committed, regenerated):
@@ -315,6 +343,10 @@ def _cmd(a):
     if cells:
         for n in cells:
             C.get(n)
+    if a.jobs is None:
+        a.jobs = spice.default_jobs()
+    if a.jobs < 1:
+        raise RuntimeError(f"--jobs {a.jobs}: give 1 or more ngspice processes")
     t0 = time.time()
     if a.report:
         from . import libreport
@@ -334,14 +366,8 @@ def _cmd(a):
             print(f"{c.name}: {'PASS' if not fails else 'FAIL'} ({secs:.0f} s)")
             bad += len(fails)
         return 1 if bad else 0
-    if a.jobs > 1 and len(sel) > 1:
-        import concurrent.futures as cf
-        with cf.ThreadPoolExecutor(min(a.jobs, len(sel))) as ex:
-            for f in [ex.submit(generate, c, cells, a.out) for c in sel]:
-                f.result()
-    else:
-        for c in sel:
-            generate(c, cells, a.out)
+    for c in sel:
+        generate(c, cells, a.out, jobs=a.jobs)
     print(f"obtick lib: {', '.join(names)} in {time.time() - t0:.0f} s")
     return 0
 
@@ -352,7 +378,9 @@ def add(sub):
     p.add_argument("--corner", required=True, help="typ, slow, fast or all")
     p.add_argument("--cells", help="comma-separated cell names (default: every cell)")
     p.add_argument("--out", type=Path, default=LIB_DIR, help="folder for the .lib files (default lib/)")
-    p.add_argument("--jobs", type=int, default=1, help="corners characterized at once (one ngspice session each)")
+    p.add_argument("--jobs", type=int, default=None,
+                   help="ngspice processes per corner (default: the cores this process may use); the file is "
+                        "the same for any number")
     p.add_argument("--check", action="store_true",
                    help="do not write: re-simulate the CI sample and compare it with the committed file")
     p.add_argument("--report", action="store_true",

@@ -244,6 +244,9 @@ MIN_TESTS = {
     "tests/test_05_measure.py": 31, "tests/test_06_cells.py": 90, "tests/test_07_liberty.py": 42,
     "tests/test_08_flow.py": 20, "tests/test_09_synth.py": 45,
 }
+BEFORE = 431                 # tests of the stages above when CI first ran its stages side by side
+# stages added since, with their own minimum
+MIN_TESTS.update({"tests/test_07_engine.py": 19})
 
 
 def collected(path):
@@ -263,7 +266,7 @@ def test_the_stages_hold_no_fewer_tests_than_before():
     """The stages are the test files of MIN_TESTS, each collecting at least its count (431 in all before CI
     ran its stages side by side)."""
     assert {w for _, w in CI.STAGES if isinstance(w, str)} == set(MIN_TESTS)
-    assert sum(MIN_TESTS.values()) == 431
+    assert sum(n for f, n in MIN_TESTS.items() if f != "tests/test_07_engine.py") == BEFORE
     short = shortfalls({f: collected(f) for f in MIN_TESTS})
     assert not short, f"stages with fewer tests than before (collected, minimum): {short}"
 

@@ -120,22 +120,24 @@ def test_header_and_templates_are_the_kits(libs, corner):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_each_corner_is_made_in_one_session(libs, corner):
-    """Every corner is what one `obtick lib --corner CORNER` (or `--corner all`) writes: one ngspice
-    session with every cell of the library, all phases, stamped in the header by liberty.generate."""
+def test_each_corner_is_made_in_one_run(libs, corner):
+    """Every corner is what one `obtick lib --corner CORNER` (or `--corner all`) writes: one run with every
+    cell of the library, all phases, stamped in the header by liberty.generate (with its count of ngspice
+    runs and time points, never a time: the file is the same for any --jobs)."""
     made = LB.made_line(libs[corner])
-    assert made is not None and made.startswith(LB.ONE_SESSION), \
-        f"{LB.lib_path(corners.get(corner)).name} is not made {LB.ONE_SESSION}: {made}"
+    assert made is not None and made.startswith(LB.ONE_RUN), \
+        f"{LB.lib_path(corners.get(corner)).name} is not made {LB.ONE_RUN}: {made}"
 
 
-def test_one_session_check_and_compare_read_the_made_line(libs):
-    """Damage: the slow file's Made line replaced by a partial run's, or removed, fails the one-session
+def test_one_run_check_and_compare_read_the_made_line(libs):
+    """Damage: the slow file's Made line replaced by a partial run's, or removed, fails the one-run
     check; the compare leaves that line alone (provenance) but still sees any other header change."""
     text = libs["slow"]
     made = LB.made_line(text)
-    assert made.startswith(LB.ONE_SESSION)
-    partial = text.replace(f" Made: {made}\n", " Made: a partial run (cells obt_div2_1; phases arcs), 9 s\n")
-    assert partial != text and not LB.made_line(partial).startswith(LB.ONE_SESSION)
+    assert made.startswith(LB.ONE_RUN)
+    partial = text.replace(f" Made: {made}\n", " Made: a partial run (cells obt_div2_1; phases arcs), "
+                                                 "9 ngspice runs, 900 time points\n")
+    assert partial != text and not LB.made_line(partial).startswith(LB.ONE_RUN)
     assert LB.made_line(text.replace(f" Made: {made}\n", "")) is None
     assert LC.skeleton(partial) == LC.skeleton(text)
     other = text.replace(" Units, thresholds", " Units, limits", 1)
@@ -308,6 +310,14 @@ def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
 
 
 # -- regeneration -----------------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_ci_sample_is_within_its_time_point_budget(sample, corner):
+    """The CI sample's count of time points (its Made line: a count, never seconds) is within
+    liberty.POINT_BUDGET["sample"]; the edge of that budget is tested in tests/test_07_engine.py."""
+    fails = LB.point_budget_failures(corner, LB.made_line(sample[corner][0]), "sample")
+    assert not fails, fails
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_equals_regenerated_sample(sample, libs, corner):
     """Structure, delay/transition/energy tables, leakage and capacitance of the CI sample, and the
@@ -864,38 +874,6 @@ def test_yosys_reads_internal_pins_as_no_ports(tmp_path):
     nets = json.loads((tmp_path / "orfs_wb.json").read_text())["modules"][cell]["netnames"]
     assert nets["IQ1"]["bits"] == nets["Q1"]["bits"] and nets["IQ3"]["bits"] == nets["Q3"]["bits"]
     assert nets["Q"]["bits"] == nets["Q2"]["bits"] and nets["Q1"]["bits"] != nets["Q3"]["bits"]
-
-
-# -- convergence fallback ------------------------------------------------------------------------------
-def test_a_deck_that_stops_on_timestep_too_small_is_rerun_instance_by_instance():
-    """simulate_chunks: a deck that ngspice stops with 'timestep too small' is simulated again one instance
-    per deck (each instance then reads its own result) and reported; any other error, or the same error
-    on a deck of one instance, still stops the run."""
-    import types
-    from obtick.spice import SpiceError
-    calls, said = [], []
-
-    def simulate(self, session, insts, label, **kw):
-        calls.append((label, list(insts)))
-        if "bad" in label and "_alone_" not in label:
-            raise SpiceError(f"{label}: doAnalyses: TRAN:  Timestep too small; time = 3.5e-08")
-        if "broken" in label:
-            raise SpiceError(f"{label}: some other error")
-        return {"deck": label}
-
-    fake = types.SimpleNamespace(alone=[], progress=said.append, c=types.SimpleNamespace(name="typ"))
-    fake.simulate = types.MethodType(simulate, fake)
-    insts = list(range(char.CHUNK + 2))
-    out = char.Run.simulate_chunks(fake, None, insts, "bad")
-    assert len(out) == len(insts)
-    first = f"bad_part_1_of_2"
-    assert [o["deck"] for o in out[:char.CHUNK]] == [f"{first}_alone_{j + 1}" for j in range(char.CHUNK)]
-    assert fake.alone == [first, "bad_part_2_of_2"] and len(said) == 2 and "fallback" in said[0]
-    assert [o["deck"] for o in char.Run.simulate_chunks(fake, None, [0, 1], "good")] == ["good_part_1_of_1"] * 2
-    with pytest.raises(SpiceError, match="other error"):
-        char.Run.simulate_chunks(fake, None, [0, 1], "broken")
-    with pytest.raises(SpiceError, match="Timestep too small"):
-        char.Run.simulate_chunks(fake, None, [0], "bad")
 
 
 # -- a deck is simulated once (obtick/memo.py via charlib/session.py) ----------------------------------

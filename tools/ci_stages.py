@@ -51,12 +51,13 @@ STAGES = [
     ("05 extraction, divider measurements, targets", "tests/test_05_measure.py"),
     ("06 cell functions", "tests/test_06_cells.py"),
     ("07 Liberty and OpenSTA", "tests/test_07_liberty.py"),
+    ("07 characterization engine: points alone, restarts, jobs", "tests/test_07_engine.py"),
     ("08 OpenROAD block", "tests/test_08_flow.py"),
     ("09 synthesis mapping", "tests/test_09_synth.py"),
 ]
 # Start order of the test stages after the build: the critical path first, then the longest.
 ORDER = ["tests/test_07_liberty.py", "tests/test_08_flow.py", "tests/test_05_measure.py",
-         "tests/test_06_cells.py", "tests/test_03_pin_access.py", "tests/test_03_kit_checks.py",
+         "tests/test_06_cells.py", "tests/test_07_engine.py", "tests/test_03_pin_access.py", "tests/test_03_kit_checks.py",
          "tests/test_09_synth.py", "tests/test_02_layout.py", "tests/test_00_ci.py", "tests/test_04_errors.py",
          "tests/test_01_rules.py"]
 CRITICAL = {"tests/test_07_liberty.py"}      # runs at normal priority; the others at `nice NICE`

@@ -1,14 +1,25 @@
-"""Characterize cells at one corner in ONE ngspice session.
+"""Characterize cells at one corner: every table point simulated alone, `jobs` ngspice processes at once.
 
-Phases (each a few batched decks, many DUT instances per deck):
+Phases:
   1. arcs:   every (slew, load) table point of every arc of every cell -> delay, transition, energy;
              the same runs give input capacitance and passive input energy.
   1b. leak:  a transient into every state, then an operating point per state from its node voltages.
-  2. pulses: min_pulse_width, bisected for all cells and slews at once (ITERS decks).
+  2. pulses: min_pulse_width, bisected (ITERS runs per entry).
   3. checks: setup/hold/recovery/removal, searched the same way.
-`columns` limits phase 1 to some load indices (CI re-simulation of a sample).  Every deck of phase 1 holds
-one (cell, arc, load) column of 7 slews, so a sample re-runs exactly the decks of a full run.
+`columns` limits phase 1 to some load indices (CI re-simulation of a sample).
+
+Each run holds one cell instance (charlib/deck.py says why), so a point's value is a function of its own
+deck text: the same whether it is simulated first, last, alone or beside other work, and the same for any
+number of jobs (tests/test_07_liberty.py).  A bench whose first steps only bring the cell into the state
+its measured steps start from (the warm steps of an arc, the synchronizing word of a check) is split
+there (`split` in an instance's tag, see Run.sim): the prefix is simulated once per distinct drive (cell,
+input slews and sequence up to the split), its node voltages saved, and every point that shares it starts
+from them (deck `.ic`) -- a search's 10 runs re-run only what follows its prefix.
 """
+import concurrent.futures as cf
+import math
+import queue
+import threading
 import time
 from pathlib import Path
 
@@ -17,15 +28,15 @@ import numpy as np
 from .. import build as B
 from .. import extract as X
 from . import bench, families
-from .deck import PRECISE, SEARCH, Deck
+from .deck import OPTIONS, PRECISE, SEARCH, Deck, Instance
 from .families import H, H_SHORT, PUSHOUT
 from .session import Session
 from ..spice import SpiceError
 
-CHUNK = 8         # instances per deck in the searches (see simulate_chunks)
-ITERS = 9         # bisection decks per search (fewest simulations for a resolution): range / 512
+ITERS = 9         # bisection runs per search (fewest simulations for a resolution): range / 512
 PW_RANGE = (0.0, 4.0)        # ns, min_pulse_width search interval
 CHECK_RANGE = (-3.0, 3.0)    # ns, setup/hold search interval
+SPLIT_GUARD = 0.2            # ns: a bench is split this long before the first input ramp that follows it
 
 
 class CharError(RuntimeError):
@@ -42,34 +53,103 @@ def netlists(cells, work, gds_dir=B.BUILD):
 
 
 class Run:
-    """Shared state of one corner's characterization."""
+    """Shared state of one corner's characterization; `with run:` holds its `jobs` ngspice sessions."""
 
-    def __init__(self, corner, axes, cells, work, progress=print, columns=None, nets=None):
+    def __init__(self, corner, axes, cells, work, progress=print, columns=None, nets=None, jobs=1):
         self.c, self.axes, self.cells = corner, axes, list(cells)
         self.work = Path(work)
         self.progress = progress
         self.columns = columns
+        if int(jobs) < 1:
+            raise CharError(f"jobs must be at least 1, not {jobs}")
+        self.jobs = int(jobs)
         self.nets = nets or netlists(self.cells, self.work / corner.name)
         self.fam = {c: families.of(c)[1] for c in self.cells}
         from .. import cells as C
         self.pins = {c: C.get(c).pins for c in self.cells}
         self.max_slew = {}                     # (cell, pin) -> largest slew index without a glitch
-        self.decks_run = 0
-        self.alone = []               # decks that stopped on "timestep too small", re-run instance by instance
         self.states = {}                       # (cell, input levels) -> {node: V}, see initial_state
+        self.saved = {}                        # prefix deck text -> {node: V} at its end, see Run.sim
+        self.whole = []                        # split runs that stopped and were simulated whole (Run.sim)
+        self._lock = threading.Lock()
+        self._key_locks = {}
+        self._sessions = None
+        self._all = []
         self.t0 = time.time()
+
+    # -- sessions -----------------------------------------------------------------------------
+    def __enter__(self):
+        self._all = [Session(self.work / self.c.name / f"job{k}") for k in range(self.jobs)]
+        self._sessions = queue.Queue()
+        for s in self._all:
+            self._sessions.put(s)
+        return self
+
+    def __exit__(self, *exc):
+        for s in self._all:
+            s.close(quiet=exc[0] is not None)
+        self._sessions = None
+
+    @property
+    def decks_run(self):
+        """Runs (a saved prefix or an initial state counts once, however many points start from it)."""
+        return sum(s.n for s in self._all)
+
+    @property
+    def points(self):
+        """Time points of every run (memo hits too): the count CI budgets (never seconds)."""
+        return sum(s.points for s in self._all)
+
+    def map(self, fn, items, label):
+        """[fn(session, item) for item in items], `jobs` at a time, each call on a session of its own;
+        results in the order of items."""
+        items = list(items)
+        if not items:
+            return []
+        t0, done, every = time.time(), [0], max(1, len(items) // 10)
+
+        def task(it):
+            ss = self._sessions.get()
+            try:
+                return fn(ss, it)
+            finally:
+                self._sessions.put(ss)
+                with self._lock:
+                    done[0] += 1
+                    if done[0] % every == 0 or done[0] == len(items):
+                        self.progress(f"  {self.c.name}: {label.replace('_', ' ')}: {done[0]}/{len(items)}, "
+                                      f"{time.time() - t0:.0f} s ({time.time() - self.t0:.0f} s so far)")
+        if self.jobs == 1:
+            return [task(it) for it in items]
+        with cf.ThreadPoolExecutor(self.jobs) as ex:
+            return list(ex.map(task, items))
+
+    def _once(self, store, key, make):
+        """store[key], made by make() once (other threads that need it wait for it)."""
+        with self._lock:
+            if key in store:
+                return store[key]
+            lk = self._key_locks.setdefault((id(store), key), threading.Lock())
+        with lk:
+            with self._lock:
+                if key in store:
+                    return store[key]
+            v = make()
+            with self._lock:
+                store[key] = v
+            return v
 
     # -- running -----------------------------------------------------------------------------
     def initial_state(self, session, cell, levels):
         """Node voltages of `cell` at rest with the input `levels`, the same in every deck.
 
-        A cell without reset has no defined power-up state, and the operating point of a deck put it in
-        one state or the other depending on the deck's other instances (so a reference and its test run
-        could start in different states).  Every instance therefore starts from this state, given as a
-        .nodeset of all its nodes: it comes from one transient of the cell alone (two clock cycles, if
-        it has a clock, then H ns at rest), the same deck text every time."""
+        A cell without reset has no defined power-up state, and an operating point alone may put it in one
+        state or another.  Every bench therefore starts from this state, given as a .nodeset of all its
+        nodes: it comes from one transient of the cell alone (two clock cycles, if it has a clock, then
+        H ns at rest), the same deck text every time."""
         key = (cell, tuple(sorted(levels.items())))
-        if key not in self.states:
+
+        def make():
             clk = self.fam[cell].clock
             s0 = " ".join(f"{p}={v}" for p, v in sorted(levels.items()))
             seq = (s0,) + ((f"{clk}=1", f"{clk}=0") * 2 if clk and levels.get(clk) == 0 else ())
@@ -77,105 +157,103 @@ class Run:
             inst = bench.instance(cell, seq, {}, loads, {})
             dk = Deck(self.c, self.nets, tstop=inst.tag["tstop"], save_all=True)
             dk.add(inst)
-            self.decks_run += 1
-            res = session.run(f"state_{len(self.states) + 1:03d}", dk.text())
-            ins = {inst.node(p) for p in levels} | {"n0_vdd"}
-            self.states[key] = {name[2:-1]: float(v[-1]) for name, v in res.items()
-                                if name.startswith(("v(x0.", "v(n0_")) and name[2:-1] not in ins}
-        return self.states[key]
+            res = session.run(f"state_{cell}", dk.text())
+            return _node_voltages(res, inst)
+        return self._once(self.states, key, make)
 
-    def deck(self, session, insts, **kw):
-        """A transient deck of `insts`, each starting from its cell's initial_state."""
-        dk = Deck(self.c, self.nets, tstop=max(i.tag["tstop"] for i in insts), **kw)
-        states = [self.initial_state(session, i.cell, i.tag["init"]) for i in insts]
-        for i, st in zip(insts, states):
-            dk.add(i)
-            dk.nodeset.update({_renum(n, 0, i.k): v for n, v in st.items()})
+    def deck(self, session, inst, **kw):
+        """A transient deck of `inst` alone, starting from its cell's initial_state."""
+        dk = Deck(self.c, self.nets, tstop=inst.tag["tstop"], **kw)
+        dk.add(inst)
+        dk.nodeset.update(self.initial_state(session, inst.cell, inst.tag["init"]))
         return dk
 
-    def simulate(self, session, insts, label, **kw):
-        dk = self.deck(session, insts, **kw)
-        self.decks_run += 1
-        t = time.time()
-        res = session.run(f"{label}", dk.text())
-        self.progress(f"  {self.c.name}: {label.replace('_', ' ')}: {len(insts)} instances, "
-                      f"{time.time() - t:.1f} s ({time.time() - self.t0:.0f} s so far)")
-        return res
+    def sim(self, session, inst, label="run", options=OPTIONS, **kw):
+        """Simulate `inst` alone; its vectors on the bench's own time axis.
 
-    def simulate_chunks(self, session, insts, label, **kw):
-        """Simulate instances CHUNK at a time (instances whose edges do not line up make every time step
-        of a deck cost more and add steps, so one big deck grows as the square of its size); returns the
-        result each instance is in, in order."""
-        out = []
-        n = (len(insts) + CHUNK - 1) // CHUNK
-        for k in range(n):
-            part = insts[k * CHUNK:(k + 1) * CHUNK]
-            name = f"{label}_part_{k + 1}_of_{n}"
-            try:
-                res = self.simulate(session, part, name, **kw)
-            except SpiceError as e:
-                if len(part) == 1 or "timestep too small" not in str(e).lower():
-                    raise
-                # Stated fallback (deterministic): ngspice's time step is shared by every instance of a
-                # deck, and one instance's fast edge can drive it below the minimum while the same
-                # instance alone converges; each instance of the deck is then simulated in a deck of its
-                # own (same instance, same numbering, same options) and the run reports it.
-                self.alone.append(name)
-                self.progress(f"  {self.c.name}: {name.replace('_', ' ')}: {e}; fallback: its {len(part)} "
-                              f"instances one deck each")
-                out += [self.simulate(session, [i], f"{name}_alone_{j + 1}", **kw) for j, i in enumerate(part)]
-                continue
-            out += [res] * len(part)             # each instance keeps its number within its own deck
-        return out
+        With tag["split"] = (step, judged or None), the bench is split before the first input ramp of that
+        step (and before the time a search's judge looks from, see split_time), where every input is at rest: the part before is simulated once per distinct prefix deck (Run.saved), and this
+        run starts from its final node voltages (.ic), so what it returns starts at the split."""
+        t_s = split_time(inst)
+        if t_s is None:
+            return session.run(label, self.deck(session, inst, options=options, **kw).text())
+        pre = _cut(inst, t_s, {o: self.axes["load"][0] for o in inst.loads})
+        pdk = self.deck(session, pre, options=options, save_all=True)
+        text = pdk.text()
+
+        def make():
+            return _node_voltages(session.run(f"{label}_prefix", text), pre)
+        state = self._once(self.saved, text, make)
+        post = _shift(inst, t_s)
+        dk = Deck(self.c, self.nets, tstop=round(inst.tag["tstop"] - t_s, 6), options=options, ic=state, **kw)
+        dk.add(post)
+        try:
+            res = dict(session.run(label, dk.text()))
+        except SpiceError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            # Stated fallback (a function of the deck, so still the same in any order): a run that starts
+            # from a saved state and stops on "timestep too small" (seen once in a typ corner, obt_tspc2r_1's
+            # recovery bench, 21 ns after its start) is simulated whole from t = 0, and the run reports it.
+            with self._lock:
+                self.whole.append(f"{label} ({inst.cell})")
+            return session.run(label + "_whole", self.deck(session, inst, options=options, **kw).text())
+        res["time"] = res["time"] + t_s * 1e-9
+        return res
 
     def vdd(self):
         return self.c.vdd
 
     # -- phase 1 -------------------------------------------------------------------------------
     def arc_instances(self):
+        """Groups of arc and capacitance instances, each group one bench at its loads (run in a row on one
+        session: only the load capacitors change between them).  An arc bench is split after its warm
+        steps (if it has any), a capacitance bench after its clock cycles (Run.sim)."""
         slews, loads = self.axes["slew"], self.axes["load"]
         cols = self.columns if self.columns is not None else range(len(loads))
-        pts = [(i, j) for j in cols for i in range(len(slews))]
         groups = {}
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
             for a_i, arc in enumerate(self.fam[c].arcs):
-                for (i, j) in pts:
-                    ld = {o: loads[0] for o in outs}
-                    ld[arc.out] = loads[j]
-                    inst = bench.instance(c, arc.seq, {arc.related: slews[i]}, ld,
-                                          {"cell": c, "arc": a_i, "i": i, "j": j})
-                    groups.setdefault((c, a_i, j), []).append(inst)
+                for i in range(len(slews)):
+                    for j in cols:
+                        ld = {o: loads[0] for o in outs}
+                        ld[arc.out] = loads[j]
+                        inst = bench.instance(c, arc.seq, {arc.related: slews[i]}, ld,
+                                              {"cell": c, "arc": a_i, "i": i, "j": j,
+                                               "split": (arc.warm + 1, None) if arc.warm else None})
+                        groups.setdefault((c, a_i, i), []).append(inst)
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
-            for pin, seq in self.toggle_sequences(c):
+            for pin, seq, first in self.toggle_sequences(c):
                 for i in range(len(slews)):
                     inst = bench.instance(c, seq, {pin: slews[i]}, {o: loads[0] for o in outs},
-                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0})
+                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0, "split": (first, None)})
                     groups.setdefault((c, "cap", pin), []).append(inst)
         return list(groups.values())
 
     def toggle_sequences(self, c):
-        """[(pin, sequence)] for every input no arc starts from: two clock cycles (a dynamic cell's nodes
-        are only defined once the clock has run), then `pin` toggled with the clock held low and the
-        other pins as in step 0 of the first arc."""
+        """[(pin, sequence, step of the pin's first edge)] for every input no arc starts from: two clock
+        cycles (a dynamic cell's nodes are only defined once the clock has run), then `pin` toggled with
+        the clock held low and the other pins as in step 0 of the first arc."""
         fam = self.fam[c]
         rel = {a.related for a in fam.arcs}
         clk = (f"{fam.clock}=1", f"{fam.clock}=0") * 2 if fam.clock else ()
         out = []
         for pin in [p for p, d in self.pins[c].items() if d == "input" and p not in rel]:
             s0 = " ".join(t for t in fam.arcs[0].seq[0].split() if not t.startswith(pin + "=")) + f" {pin}=0"
-            out.append((pin, (s0,) + clk + (f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0")))
+            out.append((pin, (s0,) + clk + (f"{pin}=1", f"{pin}=0", f"{pin}=1", f"{pin}=0"), 1 + len(clk)))
         return out
 
-    def run_arcs(self, session):
-        results = []          # (inst, measured dict)
-        batches = self.arc_instances()
-        for n, insts in enumerate(batches, 1):
-            res = self.simulate(session, insts, f"arcs_{n:03d}_of_{len(batches):03d}")
+    def run_arcs(self):
+        def task(ss, insts):
+            out = []
             for inst in insts:
-                m = self.measure_cap(res, inst) if "cap_pin" in inst.tag else self.measure_arc(res, inst)
-                results.append((inst, m))
+                t = inst.tag
+                res = self.sim(ss, inst, f"arc_{t['cell']}_{t.get('arc', t.get('cap_pin'))}_{t['i']}_{t['j']}")
+                out.append((inst, self.measure_cap(res, inst) if "cap_pin" in t else self.measure_arc(res, inst)))
+            return out
+        results = [r for grp in self.map(task, self.arc_instances(), "arcs") for r in grp]
         fastest = {(i.tag["cell"], i.tag["arc"], i.tag["j"]): m["pattern"] for i, m in results
                    if "arc" in i.tag and i.tag["i"] == 0}
         for inst, m in results:
@@ -286,12 +364,12 @@ class Run:
         return lv
 
     # -- leakage ---------------------------------------------------------------------------------
-    def run_leak(self, session):
+    def run_leak(self):
         """Static power in every state the arc sequences (and toggle_sequences) pass through.  One
         transient per arc runs its sequence twice round (so every state is visited); at the end of each
         rest (REST_GUARD before the next step's first ramp) the instance's node voltages start an
         operating point of the cell alone, which gives the settled supply current (a transient's own
-        current is not accurate to pA).
+        current is not accurate to pA); the first rest in a state (in the order of the benches) gives it.
         Dynamic cells: see _leak_dynamic."""
         insts = []
         for c in self.cells:
@@ -299,53 +377,56 @@ class Run:
             for a_i, arc in enumerate(self.fam[c].arcs):
                 seq = arc.seq + arc.seq[arc.warm + 1:]
                 insts.append(bench.instance(c, seq, {}, loads, {"cell": c, "from": arc.warm + 1}))
-            for pin, seq in self.toggle_sequences(c):          # and the levels of the other inputs
+            for pin, seq, _ in self.toggle_sequences(c):          # and the levels of the other inputs
                 insts.append(bench.instance(c, seq, {}, loads, {"cell": c, "from": 1}))
         dyn = [i for i in insts if self.fam[i.cell].dynamic]
         insts = [i for i in insts if not self.fam[i.cell].dynamic]
-        out = self._leak_dynamic(session, dyn) if dyn else []
+        out = self._leak_dynamic(dyn) if dyn else []
         if not insts:
             return out
-        res = self.simulate_chunks(session, insts, "leak_tran", save_all=True)
         vdd = self.vdd()
-        first = {}
-        for i, r in zip(insts, res):
+
+        def rests(ss, i):
+            r = self.sim(ss, i, f"leak_tran_{i.cell}", save_all=True)
             t = r["time"] * 1e9
+            rows = []
             for k, tk in _rests(i):
-                at = {name: float(np.interp(tk, t, v)) for name, v in r.items()
-                      if name.startswith((f"v(x{i.k}.", f"v(n{i.k}_"))}
-                state = self._levels(i, k)
-                outs = tuple(at[f"v({i.node(o)})"] > vdd / 2 for o in i.loads)
-                key = (i.cell, tuple(sorted(state.items())), outs)
-                if key not in first:
-                    one = bench.instance(i.cell, (" ".join(f"{p}={v}" for p, v in sorted(state.items())),),
-                                         {}, i.loads, {})
-                    op = Deck(self.c, self.nets, tstop=0, analysis="op")
-                    op.nodeset = {_renum(n[2:-1], i.k, 0): v for n, v in at.items()}
-                    op.add(one)
-                    self.decks_run += 1
-                    dc = session.run(f"leak_op_{len(first) + 1:03d}", op.text())
-                    for o, before in zip(i.loads, outs):
-                        if (dc[f"v(n0_{o.lower()})"][-1] > vdd / 2) != before:
-                            raise CharError(f"{i.cell}: the operating point lost the state of {o} (step {k})")
-                    first[key] = -float(dc["i(v0_vdd)"][-1]) * vdd * 1e12          # pW
-                state.update({o: int(b) for o, b in zip(i.loads, outs)})
-                out.append((i.cell, state, first[key]))
+                at = {name: float(np.interp(tk, t, v)) for name, v in r.items() if name.startswith(("v(x0.", "v(n0_"))}
+                rows.append((k, self._levels(i, k), tuple(at[f"v({i.node(o)})"] > vdd / 2 for o in i.loads), at))
+            return rows
+        per = self.map(rests, insts, "leakage_transients")
+        first = {}
+        for i, rows in zip(insts, per):
+            for k, state, outs, at in rows:
+                first.setdefault((i.cell, tuple(sorted(state.items())), outs), (i, k, state, outs, at))
+
+        def op(ss, item):
+            i, k, state, outs, at = item
+            one = bench.instance(i.cell, (" ".join(f"{p}={v}" for p, v in sorted(state.items())),), {}, i.loads, {})
+            dk = Deck(self.c, self.nets, tstop=0, analysis="op")
+            dk.nodeset = {n[2:-1]: v for n, v in at.items()}
+            dk.add(one)
+            dc = ss.run(f"leak_op_{i.cell}", dk.text())
+            for o, before in zip(i.loads, outs):
+                if (dc[f"v(n0_{o.lower()})"][-1] > vdd / 2) != before:
+                    raise CharError(f"{i.cell}: the operating point lost the state of {o} (step {k})")
+            return -float(dc["i(v0_vdd)"][-1]) * vdd * 1e12          # pW
+        power = dict(zip(first, self.map(op, list(first.values()), "leakage_operating_points")))
+        for i, rows in zip(insts, per):
+            for k, state, outs, at in rows:
+                p = power[(i.cell, tuple(sorted(state.items())), outs)]
+                out.append((i.cell, dict(state, **{o: int(b) for o, b in zip(i.loads, outs)}), p))
         self.progress(f"  {self.c.name}: leakage: {len(out)} states ({len(first)} distinct)")
         return out
 
-    def _leak_dynamic(self, session, insts):
+    def _leak_dynamic(self, insts):
         """Dynamic cells have no DC state with the clock stopped (floating nodes drift to a crowbar):
         their static power is the quiet supply current in the last 2 ns of each rest of H ns (ending
         REST_GUARD before the next step), from a transient with tight tolerances, per input state
-        (outputs left out).  One deck per cell: at these tolerances the operating point of one deck with
-        every dynamic cell failed to converge at fast (each cell alone converges)."""
-        out = []
-        for c in dict.fromkeys(i.cell for i in insts):
-            mine = [i for i in insts if i.cell == c]
-            res = self.simulate(session, mine, f"leak_dynamic_{c}", options=PRECISE)
-            out += self._quiet_power(res, mine)
-        return out
+        (outputs left out)."""
+        got = self.map(lambda ss, i: self._quiet_power(self.sim(ss, i, f"leak_dynamic_{i.cell}", options=PRECISE), [i]),
+                       insts, "leakage_of_dynamic_cells")
+        return [x for r in got for x in r]
 
     def _quiet_power(self, res, insts):
         out = []
@@ -356,34 +437,31 @@ class Run:
         return out
 
     # -- searches (phases 2 and 3) --------------------------------------------------------------
-    def search(self, session, items, rng, label, extend=1):
-        """Smallest passing value in rng for every item, all items batched in each deck (bisection).
+    def sim_groups(self, groups, label, options=SEARCH):
+        """[[results of a group's instances]]: each group run in a row on one session."""
+        return self.map(lambda ss, g: [self.sim(ss, i, label, options=options) for i in g], groups, label)
+
+    def search(self, items, rng, label, extend=1):
+        """Smallest passing value in rng for every item (bisection: a reference run and ITERS runs per item,
+        in a row on one session).
 
         item: {"key", "ref": () -> Instance, "make": value -> Instance, "judge": (obs, ref_obs) -> bool,
                "observe": (res, inst) -> obs}.  The ends of rng are taken as fail (low) and pass (high)
         without simulating them; a result that never met a simulated pass, or a simulated fail, is an
         error (the range is too narrow), not a clamped value."""
-        st = {it["key"]: {"lo": rng[0], "hi": rng[1], "pass": False, "fail": False} for it in items}
-        refs = {}
-        for n in range(1, ITERS + 1):
-            plan = []
-            for it in items:
-                s = st[it["key"]]
-                if it["key"] not in refs:
-                    plan.append((it, None, it["ref"]()))
-                plan.append((it, round((s["lo"] + s["hi"]) / 2, 6), None))
-            plan = [(it, v, inst if v is None else it["make"](v)) for it, v, inst in plan]
-            res = self.simulate_chunks(session, [p[2] for p in plan], f"{label}_{n}_of_{ITERS}", options=SEARCH)
-            for (it, v, inst), r in zip(plan, res):
-                if v is None:
-                    refs[it["key"]] = it["observe"](r, inst)
-            for (it, v, inst), r in zip(plan, res):
-                if v is not None:
-                    s = st[it["key"]]
-                    if it["judge"](it["observe"](r, inst), refs[it["key"]]):
-                        s["hi"], s["pass"] = v, True
-                    else:
-                        s["lo"], s["fail"] = v, True
+        def chain(ss, it):
+            r = it["ref"]()
+            ref = it["observe"](self.sim(ss, r, label, options=SEARCH), r)
+            s = {"lo": rng[0], "hi": rng[1], "pass": False, "fail": False}
+            for _ in range(ITERS):
+                v = round((s["lo"] + s["hi"]) / 2, 6)
+                inst = it["make"](v)
+                if it["judge"](it["observe"](self.sim(ss, inst, label, options=SEARCH), inst), ref):
+                    s["hi"], s["pass"] = v, True
+                else:
+                    s["lo"], s["fail"] = v, True
+            return s
+        st = {it["key"]: s for it, s in zip(items, self.map(chain, items, label))}
         out = {}
         for k, s in st.items():
             if not s["pass"]:
@@ -398,7 +476,7 @@ class Run:
                 k = low[0]["key"]
                 raise CharError(f"{label} {k}: everything passes down to {st[k]['hi']} ns (range starts at {rng[0]})")
             span = rng[1] - rng[0]
-            out.update(self.search(session, low, (rng[0] - span, rng[0]), f"{label}_below", extend - 1))
+            out.update(self.search(low, (rng[0] - span, rng[0]), f"{label}_below", extend - 1))
         return out
 
     def observer(self, cell, causes):
@@ -418,9 +496,9 @@ class Run:
         clk = self.fam[c].clock
         return [(pin, edge)] + ([(clk, "rise")] if clk and clk != pin else [])
 
-    def run_pulses(self, session):
+    def run_pulses(self):
         items = self.pulse_items()
-        return self.search(session, items, PW_RANGE, "pulses") if items else {}
+        return self.search(items, PW_RANGE, "pulses") if items else {}
 
     def pulse_items(self, only=None):
         """Search items for every min_pulse_width entry (only: constraint-axis indices to include)."""
@@ -437,15 +515,16 @@ class Run:
                         if only is not None and i not in only or not self.slew_ok(c, pu.pin, s):
                             continue
                         tag = (c, p_i, pol, i)
+                        split = (pu.after[pol], pu.after[pol])   # split where the judge starts to look
 
-                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=tag, loads=loads):
-                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag}, dt=v, h=H_SHORT)
+                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=tag, loads=loads, split=split):
+                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag, "split": split}, dt=v, h=H_SHORT)
                         items.append({"key": tag, "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
                                       "observe": self.observer(c, self._causes(c, pu.pin, pu.active)),
                                       "judge": _judge_from(pu.after[pol])})
         return items
 
-    def check_edges_matter(self, session):
+    def check_edges_matter(self):
         """Each check's edge under test must change what the outputs do: its sequence with `pin`'s change a
         whole step earlier and a whole step later (both edges of `pin` at NOM_SLEW) must differ after the
         step before it, or the check has no boundary to find.  Raises CharError naming the check."""
@@ -453,13 +532,13 @@ class Run:
         for c in self.cells:
             loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
             for k_i, ch in enumerate(self.fam[c].checks):
-                pair = [bench.instance(c, _moved(ch.seq, ch.pin, ch.at, by), {}, loads, {}, h=H_SHORT)
-                        for by in (-1, +1)]
+                pair = [bench.instance(c, _moved(ch.seq, ch.pin, ch.at, by), {}, loads,
+                                       {"split": (ch.at - 1, ch.at - 1)}, h=H_SHORT) for by in (-1, +1)]
                 insts += pair
                 plan.append((c, k_i, pair))
         if not insts:
             return
-        res = self.simulate_chunks(session, insts, "checks_edges", options=SEARCH)
+        res = [r for g in self.sim_groups([p[2] for p in plan], "checks_edges") for r in g]
         got = {id(i): r for i, r in zip(insts, res)}
         for c, k_i, (early, late) in plan:
             ch = self.fam[c].checks[k_i]
@@ -469,16 +548,16 @@ class Run:
                 raise CharError(f"{c}: {ch.kind} of {ch.pin} {ch.edge}: moving its edge from before to after "
                                 f"the {ch.related} edge of step {ch.at} changes nothing (not the edge that samples it)")
 
-    def run_checks(self, session):
-        items = self.check_items(session)
-        return self.search(session, items, CHECK_RANGE, "checks") if items else {}
+    def run_checks(self):
+        items = self.check_items()
+        return self.search(items, CHECK_RANGE, "checks") if items else {}
 
-    def check_items(self, session, only=None):
+    def check_items(self, only=None):
         """Search items for every setup/hold/recovery/removal entry (only: (i, j) pairs to include)."""
         idx = self.axes["constraint"]
         if not any(self.fam[c].checks for c in self.cells):
             return []
-        self.check_edges_matter(session)
+        self.check_edges_matter()
         items = []
         for c in self.cells:
             loads = {o: self.axes["load"][0] for o, d in self.pins[c].items() if d == "output"}
@@ -491,19 +570,19 @@ class Run:
                                 or not self.slew_ok(c, ch.pin, sc):
                             continue
                         sl = {ch.pin: sc, ch.related: sr}
-                        tag = (c, k_i, i, j)
+                        tag = {"key": (c, k_i, i, j), "split": (at - 1, at - 1)}   # split where the judge looks
 
                         def mk(v, c=c, seq=seq, sl=sl, tag=tag, loads=loads):
-                            return bench.instance(c, seq, sl, loads, {"key": tag}, x=v, h=H_SHORT)
+                            return bench.instance(c, seq, sl, loads, tag, x=v, h=H_SHORT)
 
                         def ref(c=c, rs=ref_seq, sl=sl, tag=tag, loads=loads):
-                            return bench.instance(c, rs, sl, loads, {"key": tag}, h=H_SHORT)
-                        items.append({"key": tag, "make": mk, "ref": ref,
+                            return bench.instance(c, rs, sl, loads, tag, h=H_SHORT)
+                        items.append({"key": tag["key"], "make": mk, "ref": ref,
                                       "observe": self.observer(c, self._causes(c, ch.related, "rise")),
                                       "judge": _judge_from(at - 1)})
         return items
 
-    def edge_proof(self, session, items, values, margin, label="edge_proof"):
+    def edge_proof(self, items, values, margin, label="edge_proof"):
         """That each check is measured to the CLK edge that samples its pin, on its own bench at the item's
         slews: for each item (key with a searched value v), v + margin passes and v - margin fails, and the
         pin's change moved (as a plain level change, no offset) from one step before to one step after a
@@ -523,10 +602,11 @@ class Run:
             for e in (-2, 0, 2):
                 for by in (-1, +1):
                     seq = _moved(ch.seq, ch.pin, ch.at, e + by)
-                    plan.append((it, (e, by), bench.instance(c, seq, sl, loads, {"key": it["key"]}, h=H_SHORT)))
+                    plan.append((it, (e, by), bench.instance(c, seq, sl, loads, {"key": it["key"], "split": (
+                        ch.at + e - 1, ch.at + e - 1)}, h=H_SHORT)))
         if not plan:
             return {}
-        res = self.simulate_chunks(session, [p[2] for p in plan], label, options=SEARCH)
+        res = self._plan_results(plan, label)
         obs = {(it["key"], w): it["observe"](r, inst) for (it, w, inst), r in zip(plan, res)}
         out = {}
         for it in {id(p[0]): p[0] for p in plan}.values():
@@ -542,7 +622,7 @@ class Run:
                       "edges": edges}
         return out
 
-    def verify(self, session, items, values, margin, tol, label):
+    def verify(self, items, values, margin, tol, label):
         """For each item with a committed value v: v + margin must pass and v - tol must fail.
         Returns [(key, v, passes at v + margin, fails at v - tol)]."""
         plan = []
@@ -553,7 +633,7 @@ class Run:
             plan += [(it, "ref", it["ref"]()), (it, "hi", it["make"](v + margin)), (it, "lo", it["make"](v - tol))]
         if not plan:
             return []
-        res = self.simulate_chunks(session, [p[2] for p in plan], label, options=SEARCH)
+        res = self._plan_results(plan, label)
         refs = {it["key"]: it["observe"](r, inst) for (it, w, inst), r in zip(plan, res) if w == "ref"}
         got = {}
         for (it, w, inst), r in zip(plan, res):
@@ -563,6 +643,21 @@ class Run:
                 for it, w, _ in plan if w == "ref"]
 
 
+
+    def _plan_results(self, plan, label):
+        """Results of plan [(item, what, instance)], in its order; one item's runs in a row on one session."""
+        groups = {}
+        for p in plan:
+            groups.setdefault(id(p[0]), []).append(p[2])
+        got = dict(zip(groups, self.sim_groups(list(groups.values()), label)))
+        seen = {k: 0 for k in groups}
+        out = []
+        for p in plan:
+            out.append(got[id(p[0])][seen[id(p[0])]])
+            seen[id(p[0])] += 1
+        return out
+
+
 REST_GUARD = 0.2     # ns: a rest ends this long before the next step's first ramp starts (NOM_SLEW ramps)
 
 
@@ -570,13 +665,6 @@ def _rests(inst):
     """[(step, time)] at the end of each rest of a leakage instance, from step tag['from'] on."""
     times = inst.tag["times"] + [inst.tag["tstop"]]
     return [(k, times[k + 1] - REST_GUARD) for k in range(inst.tag["from"], len(times) - 1)]
-
-
-def _renum(node, k_from, k_to):
-    """A node name of instance k_from renamed for instance k_to (x<k>.* and n<k>_*)."""
-    if node.startswith(f"x{k_from}."):
-        return f"x{k_to}." + node[len(f"x{k_from}."):]
-    return f"n{k_to}_" + node[len(f"n{k_from}_"):]
 
 
 def _judge_from(step):
@@ -621,31 +709,37 @@ def step(rng):
 
 
 def characterize(corner, axes, cells, work, progress=print, columns=None,
-                 phases=("arcs", "leak", "pulses", "checks"), verify=None):
-    """All measurements of `cells` at `corner` in one ngspice session: ({cell: data}, seconds, checked).
+                 phases=("arcs", "leak", "pulses", "checks"), verify=None, jobs=1, stats=None, nets=None):
+    """All measurements of `cells` at `corner`, `jobs` ngspice processes at once: ({cell: data}, seconds,
+    checked).  The data do not depend on `jobs` (each point is simulated alone, see the module text).
 
     verify: {"tol": ns, "pulses": {key: value}, "checks": {key: value}} -- committed min_pulse_width
     and constraint values to confirm (each must pass 1.5 search steps above and fail `tol` below);
-    `checked` lists (key, value, passes above, fails below)."""
-    run = Run(corner, axes, cells, work, progress, columns)
+    `checked` lists (key, value, passes above, fails below).  stats: a dict that gets the count of runs
+    ("runs") and of simulated time points ("points").  nets: extracted netlists (see netlists), else
+    extracted here."""
+    run = Run(corner, axes, cells, work, progress, columns, nets=nets, jobs=jobs)
     t0 = time.time()
     checked = []
-    with Session(Path(work) / corner.name) as ss:
-        arcs = run.run_arcs(ss) if "arcs" in phases else []
-        leak = run.run_leak(ss) if "leak" in phases else []
-        pulses = run.run_pulses(ss) if "pulses" in phases else {}
-        checks = run.run_checks(ss) if "checks" in phases else {}
+    with run:
+        arcs = run.run_arcs() if "arcs" in phases else []
+        leak = run.run_leak() if "leak" in phases else []
+        pulses = run.run_pulses() if "pulses" in phases else {}
+        checks = run.run_checks() if "checks" in phases else {}
         if verify:
             only_i = {k[3] for k in verify["pulses"]}
-            checked += run.verify(ss, run.pulse_items(only_i), verify["pulses"], 1.5 * step(PW_RANGE),
+            checked += run.verify(run.pulse_items(only_i), verify["pulses"], 1.5 * step(PW_RANGE),
                                   verify["tol"], "verify_pulses")
             only_ij = {k[2:] for k in verify["checks"]}
             if only_ij:
-                checked += run.verify(ss, run.check_items(ss, only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
+                checked += run.verify(run.check_items(only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
                                       verify["tol"], "verify_checks")
-    progress(f"  {corner.name}: {run.decks_run} decks in one ngspice session, {time.time() - t0:.0f} s"
-             + (f"; {len(run.alone)} re-run instance by instance after 'timestep too small': {', '.join(run.alone)}"
-                if run.alone else ""))
+        runs, points = run.decks_run, run.points
+    progress(f"  {corner.name}: {runs} ngspice runs, {points} time points, {jobs} job(s), {time.time() - t0:.0f} s"
+             + (f"; {len(run.whole)} run(s) from a saved state stopped on 'timestep too small' and were simulated "
+                f"whole: {', '.join(run.whole)}" if run.whole else ""))
+    if stats is not None:
+        stats.update(runs=runs, points=points)
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 
 
@@ -758,3 +852,49 @@ def assemble(run, arcs, leak, pulses, checks):
             _extrapolate_2d(tab, cax)
         out[c] = cell
     return out
+
+
+def split_time(inst):
+    """Where Run.sim splits `inst` (tag["split"] = (step, judged or None)): SPLIT_GUARD before the first
+    input ramp of `step`, or before H_SHORT / 2 ahead of step `judged` (where a search's judge starts to
+    compare outputs), whichever is earlier, rounded down to 1 ps; None where the bench has no split or an
+    input ramp runs at that time (then it is simulated whole)."""
+    sp = inst.tag.get("split")
+    if not sp:
+        return None
+    step, judged = sp
+    times = inst.tag["times"]
+    ramps = [(c - inst.tag["slews"][p] * bench.FULL / 2, c + inst.tag["slews"][p] * bench.FULL / 2, k)
+             for p, es in inst.tag["edges"].items() for (c, _, _, k) in es]
+    first = [a for a, _, k in ramps if k == step] or [times[step]]
+    if judged is not None:
+        first.append(times[judged] - H_SHORT / 2)
+    t = math.floor((min(first) - SPLIT_GUARD) * 1000) / 1000
+    if t <= 0 or any(a <= t <= b for a, b, _ in ramps):
+        return None
+    return t
+
+
+def _level_at(pts, t):
+    return [v for tt, v in pts if tt <= t][-1]
+
+
+def _cut(inst, t, loads):
+    """The bench up to time t (every input at rest there), with `loads`."""
+    drive = {p: d if isinstance(d, (int, float)) else [x for x in d if x[0] < t] + [(t, _level_at(d, t))]
+             for p, d in inst.drive.items()}
+    return Instance(inst.cell, drive, loads, tag={"tstop": t, "init": inst.tag["init"]})
+
+
+def _shift(inst, t):
+    """The bench from time t on, on a time axis that starts at t."""
+    drive = {p: d if isinstance(d, (int, float)) else [(0.0, _level_at(d, t))] + [(x - t, v) for x, v in d if x > t]
+             for p, d in inst.drive.items()}
+    return Instance(inst.cell, drive, inst.loads, tag=inst.tag)
+
+
+def _node_voltages(res, inst):
+    """{node: V} at the last time point of a save-all run of `inst` (instance 0), inputs and supply left out."""
+    ins = {inst.node(p) for p in inst.drive} | {"n0_vdd"}
+    return {name[2:-1]: float(v[-1]) for name, v in res.items()
+            if name.startswith(("v(x0.", "v(n0_")) and name[2:-1] not in ins}

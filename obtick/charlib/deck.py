@@ -1,17 +1,23 @@
-"""Batched testbenches: many independent DUT instances in one ngspice deck.
+"""Testbench decks: a DUT instance with its own supply source (so its energy and leakage are measured
+alone), its own input sources (PWL ramps or static levels) and its own loads; VSS is the global ground.
 
-Each instance has its own supply source (so its energy and leakage are measured alone), its own
-input sources (PWL ramps or static levels) and its own loads.  VSS is the global ground.
+The characterization simulates one instance per deck (charlib/char.py: a deck of several instances steps
+every one of them on the union of their time steps, 1.6-2.3x the time of each alone, and near a boundary
+an instance's edges moved with what else was in its deck).  A deck may start from saved node voltages
+(`ic`: `.ic` of every node, so the first operating point keeps them) instead of from rest.
 """
 from dataclasses import dataclass, field
 
 # Accuracy: measured against tstep=2 ps at (0.0186 ns, 1 fF) .. (2.5074 ns, 0.3 pF) on obt_div2_1 (typ):
 # delays within 1 ps and 20-80 % transitions within 3 % at a quarter of the run time of a 10 ps cap.
 OPTIONS = "trtol=1 reltol=1e-4 noinit"
-# Pass/fail runs of the min_pulse_width and constraint searches: ngspice's default truncation-error
-# tolerance (trtol 7).  Measured on obt_div2en_1/obt_dm23_1 check runs (typ): output edges within 2.3 ps
-# of OPTIONS (the search step is 11.7 ps, the pass criterion a 10 % push-out), 30 % less run time.
-SEARCH = "reltol=1e-4 noinit"
+# Pass/fail runs of the min_pulse_width and constraint searches: the same as the tables.  ngspice's
+# default truncation-error tolerance (trtol 7, 30 % less run time) was used here until an output edge of
+# obt_tspc2r_1 (typ, CLK high pulse bench at a 2.5 ns CLK slew) moved by 46 ps with the time steps alone:
+# the reference run and a run that differed from it only after that edge came out 21.431 and 21.477 ns,
+# or the other way round when both started from a saved state, so the 10 % push-out verdict was decided
+# by the time steps.  Under trtol 1 the same runs agree within 1 ps, whole or split.
+SEARCH = OPTIONS
 # Quiet supply current of a dynamic cell (no DC state to solve for): tight tolerances and Gear
 # integration, so capacitor currents from numerical noise stay near 10 pA.
 PRECISE = "reltol=1e-6 abstol=1e-15 vntol=1e-9 method=gear noinit"
@@ -44,6 +50,7 @@ class Deck:
     insts: list = field(default_factory=list)
     analysis: str = "tran"           # "tran", or "op" (static inputs: their first level)
     nodeset: dict = field(default_factory=dict)   # node -> volts, a starting point for "op"
+    ic: dict = field(default_factory=dict)        # node -> volts held in the first operating point (.ic)
     save_all: bool = False
     options: str = OPTIONS
 
@@ -80,6 +87,7 @@ class Deck:
                 out.append(f"c{i.k}_{pin.lower()} {i.node(pin)} 0 {cl:g}p")
                 save.append(f"v({i.node(pin)})")
         out += [f".nodeset v({n})={v:.6g}" for n, v in self.nodeset.items()]
+        out += [f".ic v({n})={v:.9g}" for n, v in sorted(self.ic.items())]
         if not self.save_all:
             out.append(".save " + " ".join(save))
         out.append(f".tran {self.tstep:g}n {self.tstop:g}n" if self.analysis == "tran" else ".op")

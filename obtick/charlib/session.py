@@ -1,15 +1,21 @@
-"""One ngspice process per corner, fed decks through its pipe (`ngspice -p`).
+"""An ngspice process fed decks through its pipe (`ngspice -p`); a characterization runs one per job.
 
 The kit's .spiceinit is copied beside the decks (ngspice reads it from its working directory), so the
-models and OSDI files are loaded once; each `run()` sources a new circuit, runs it, writes the saved
-vectors to a binary raw file and drops the circuit.
+OSDI files are loaded once.  Each `run()` simulates one deck and writes its saved vectors to a binary raw
+file.  A deck that differs from the circuit already loaded only in its PWL sources, its load capacitors
+(`c0_*`) and its .tran line is not sourced again: those are changed with `alter` and `tran` is run (a
+source costs about 0.2 s of model setup, more than many a deck's whole run).  Both ways give the same
+vectors to the last bit (tests/test_07_liberty.py), so a deck's result is a function of its text alone.
+ngspice grows slower with every circuit it sources (about 2.6 ms more per deck, measured); the process is
+started again after RESTART_EVERY sources, so no session slows down as it goes.
 
 A deck is simulated once (obtick/memo.py): its raw file is stored under a key made of the deck text (each
 `.include` replaced by the digest of the netlist it names), the kit's .spiceinit and the ngspice binary,
 and a session given the same deck again -- in this process or another -- reads the stored result (its
 log says so).  A deck's result does not depend on what the session ran before: every deck is sourced
-afresh and dropped (`remcirc`), and the committed Liberty and CI's sample rely on that already.
+afresh or altered as above, and each process starts again before it slows.
 """
+import re
 import shutil
 import subprocess
 import threading
@@ -21,6 +27,26 @@ from . import raw
 
 HANG_GUARD = spice.HANG_GUARD    # s, one deck in the session: hang guard only (ngspice has no total step count)
 QUIT_HANG_GUARD = 600            # s, ngspice's exit after `quit` (it exits at once): hang guard only
+RESTART_EVERY = 40               # sources per ngspice process (then a new process: no slow-down)
+
+_PWL = re.compile(r"^(v0_\w+) (\S+) 0 PWL\((.*)\)$", re.M)
+_CAP = re.compile(r"^(c0_\w+) (\S+) 0 (\S+)$", re.M)
+_TRAN = re.compile(r"^\.tran (\S+) (\S+)$", re.M)
+
+
+def frame(deck: str):
+    """(the deck with its alterable values blanked, {alterable name: value text}, .tran arguments or None):
+    two decks with the same frame and the same PWL point counts differ only in what `alter` changes."""
+    vals = {}
+    for m in _PWL.finditer(deck):
+        vals[f"@{m.group(1)}[pwl]"] = m.group(3)
+    for m in _CAP.finditer(deck):
+        vals[m.group(1)] = m.group(3)
+    t = _TRAN.search(deck)
+    body = _PWL.sub(lambda m: f"{m.group(1)} {m.group(2)} 0 PWL(#{len(m.group(3).split())})", deck)
+    body = _CAP.sub(lambda m: f"{m.group(1)} {m.group(2)} 0 #", body)
+    body = _TRAN.sub(".tran #", body)
+    return body, vals, (t.group(1), t.group(2)) if t else None
 
 
 class Session:
@@ -29,14 +55,27 @@ class Session:
         self.dir.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(spice.spiceinit(), self.dir / ".spiceinit")
         self.log = open(self.dir / "ngspice.log", "w")
+        self.n = 0
+        self.memo_hits = 0
+        self.sourced = 0             # decks sourced (the rest were altered)
+        self.points = 0              # time points of every result returned (memo hits too)
+        self.proc = None
+        self._start()
+
+    def _start(self):
+        if self.proc is not None and self.proc.poll() is None:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=QUIT_HANG_GUARD)
         env = kit.spice_env()
         env["OMP_WAIT_POLICY"] = "passive"       # see spice.THREADS: no spinning OpenMP threads
         self.proc = subprocess.Popen([kit.tool("ngspice"), "-p"], cwd=self.dir, env=env,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.n = 0
-        self.memo_hits = 0
-        self._cmd([f"set num_threads={spice.THREADS}"], "@@obtick_ready")
+        self.loaded = None           # frame() of the circuit ngspice holds, when its last run succeeded
+        self.holds = False           # ngspice holds a circuit (remcirc before the next source)
+        self.since_start = 0
+        self._cmd([f"set num_threads={spice.THREADS}"], f"@@obtick_ready_{self.n}")
 
     def _cmd(self, lines, marker):
         self.proc.stdin.write("\n".join(lines) + f"\necho {marker}\n")
@@ -81,13 +120,30 @@ class Session:
                     rawf.unlink(missing_ok=True)      # unreadable: simulated afresh below
                 else:
                     self.memo_hits += 1
+                    self.points += len(data["time"]) if "time" in data else 1
                     self.log.write(f"* {name}: the result of this deck text from build/memo/deck/{k}.raw\n")
                     return data
-            out = self._cmd([f"source {cir.name}", "run", f"write {rawf.name}", "remcirc"], f"@@obtick_done_{self.n}")
+            body, vals, tran = frame(deck)
+            if self.loaded is not None and tran and self.loaded[0] == body:
+                cmds = [f"alter {n} = [ {v} ]" if n.startswith("@") else f"alter {n} = {v}"
+                        for n, v in vals.items() if self.loaded[1].get(n) != v]
+                cmds += [f"tran {tran[0]} {tran[1]}", f"write {rawf.name}", "destroy all"]
+            else:
+                if self.since_start >= RESTART_EVERY:
+                    self._start()
+                cmds = (["remcirc"] if self.holds else []) + [f"source {cir.name}", "run", f"write {rawf.name}",
+                                                               "destroy all"]
+                self.holds = True
+                self.sourced += 1
+                self.since_start += 1
+            self.loaded = None               # until this deck is known to have run
+            out = self._cmd(cmds, f"@@obtick_done_{self.n}")
             bad = [l.strip() for l in out if any(k_ in l.lower() for k_ in spice.FATAL)]
             if bad or not rawf.exists():
                 raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
+            self.loaded = (body, vals)
             data = raw.read(rawf)
+            self.points += len(data["time"]) if "time" in data else 1
             memo.store_file("deck", k, ".raw", rawf, link=True)
             return data
 

@@ -1,0 +1,240 @@
+"""Level 7, the characterization engine (obtick/charlib/char.py, session.py): every table point is simulated
+alone and its value is a function of its own deck; a bench split at a saved state gives what the whole
+bench gives; the file is the same for any number of jobs; the count of time points is within its budget.
+
+Every simulation here runs with the memo off (OBTICK_MEMO=off): a stored result would make any two runs
+equal.
+"""
+import dataclasses
+import re
+
+import numpy as np
+import pytest
+
+from obtick import cells as C
+from obtick import corners, libkit
+from obtick import liberty as LB
+from obtick.charlib import bench, char, families
+from obtick.charlib.deck import SEARCH
+from obtick.charlib.session import Session, frame
+
+TYP = corners.get("typ")
+
+
+@pytest.fixture(autouse=True)
+def memo_off(monkeypatch):
+    monkeypatch.setenv("OBTICK_MEMO", "off")
+
+
+def _one_per_family():
+    """The first delivered cell of every family."""
+    out = {}
+    for n in C.CELLS:
+        out.setdefault(families.of(n)[0], n)
+    return out
+
+
+FAMILY_CELL = _one_per_family()
+
+
+def _same(a, b):
+    return set(a) == set(b) and all(np.array_equal(a[k], b[k]) for k in a)
+
+
+def _probe_points(run, cell):
+    """An arc point (split after its warm steps), a pulse-width point and, where the cell has checks, a
+    constraint point (both split where their judge starts to look), each as (label, Instance)."""
+    ax = run.axes
+    arc = run.fam[cell].arcs[0]
+    outs = [p for p, d in run.pins[cell].items() if d == "output"]
+    loads = {o: ax["load"][0] for o in outs}
+    loads[arc.out] = ax["load"][3]
+    pts = [("arc", bench.instance(cell, arc.seq, {arc.related: ax["slew"][2]}, loads,
+                                  {"cell": cell, "arc": 0, "i": 2, "j": 3,
+                                   "split": (arc.warm + 1, None) if arc.warm else None}))]
+    pulses = run.pulse_items({1})
+    if pulses:
+        pts.append(("pulse", pulses[0]["make"](0.4)))
+    if run.fam[cell].checks:
+        pts.append(("check", run.check_items({(1, 1)})[0]["make"](0.1)))
+    return pts
+
+
+# -- the session: alter and source give the same vectors ------------------------------------------------
+def test_an_altered_deck_gives_the_vectors_of_a_fresh_one(built, tmp_path):
+    """A deck run on a circuit already loaded with another pulse width and load (only PWL values, load
+    capacitors and the .tran line differ: `alter`) gives bit for bit the vectors of the same deck sourced
+    in a new ngspice; a deck that differs elsewhere is sourced."""
+    cell = FAMILY_CELL["div2r"]
+    run = char.Run(TYP, libkit.axes(TYP), [cell], tmp_path, progress=lambda m: None)
+    with run:
+        ss = run._all[0]
+        it = run.pulse_items({1})[0]
+        a, b = it["make"](0.9), it["make"](1.5)      # both wider than the ramp: the same PWL counts
+        b.loads = {o: 0.05 for o in b.loads}
+        da = run.deck(ss, a, options=SEARCH).text()
+        db = run.deck(ss, b, options=SEARCH).text()
+    body_a, vals_a, tran_a = frame(da)
+    body_b, vals_b, tran_b = frame(db)
+    assert body_a == body_b and vals_a != vals_b and any(k.startswith("c0_") for k in vals_a)
+    with Session(tmp_path / "fresh") as s1:
+        fresh = s1.run("a", da)
+    with Session(tmp_path / "altered") as s2:
+        s2.run("b", db)
+        altered = s2.run("a", da)
+        assert s2.sourced == 1, "the second deck was sourced, not altered"
+        s2.run("c", da.replace(".temp 25", ".temp 26"))
+        assert s2.sourced == 2, "a deck with another temperature was altered, not sourced"
+    assert len(fresh["time"]) == len(altered["time"]) and _same(fresh, altered)
+
+
+def test_a_session_starts_a_new_ngspice_before_it_slows(tmp_path, monkeypatch):
+    """After RESTART_EVERY sourced decks the session runs a new ngspice process (each source leaves ngspice
+    slower, about 2.6 ms per deck), and the results do not change."""
+    from obtick.charlib import session as S
+    monkeypatch.setattr(S, "RESTART_EVERY", 2)
+    net = tmp_path / "rc.spice"
+    net.write_text(".subckt rcsub a b\nr1 a b 1k\nc1 b 0 1p\n.ends\n")
+    decks = [f"* deck {k}\n.include {net}\nv0_in in 0 PWL(0n 0 1n 0 1.01n 1)\nx1 in out rcsub\n"
+             f".temp {20 + k}\n.tran 10p 3n\n.save v(out)\n.end\n" for k in range(5)]
+    with Session(tmp_path / "s") as ss:
+        pids = []
+        got = []
+        for k, d in enumerate(decks):
+            got.append(ss.run(f"d{k}", d))
+            pids.append(ss.proc.pid)
+    assert len(set(pids)) == 3 and pids[0] == pids[1] != pids[2] == pids[3] != pids[4], pids
+    with Session(tmp_path / "t") as ss:
+        again = ss.run("d4", decks[4])
+    assert _same(got[4], again)
+
+
+# -- one point alone, whatever else runs ---------------------------------------------------------------
+def test_a_point_is_the_same_first_last_or_beside_other_work(built, tmp_path):
+    """obt_div2r_1's arc, pulse and check points (split benches): simulated each in a run of its own, in
+    one run in reverse order after other decks, and two jobs at once beside the other points: the same
+    vectors to the last bit."""
+    cell = FAMILY_CELL["div2r"]
+    ax = libkit.axes(TYP)
+    nets = char.netlists([cell], tmp_path / "nets")          # one extraction (Magic's last digits vary)
+
+    def results(order, jobs, work, before=()):
+        run = char.Run(TYP, ax, [cell], work, progress=lambda m: None, jobs=jobs, nets=nets)
+        with run:
+            pts = dict(_probe_points(run, cell))
+            others = [p for _, p in _probe_points(run, cell)]
+            for o in before:
+                run.sim(run._all[0], others[o], "other", options=SEARCH)
+            got = run.map(lambda ss, k: run.sim(ss, pts[k], k, options=SEARCH if k != "arc" else char.OPTIONS),
+                          order, "probe")
+        return dict(zip(order, got))
+    alone = {k: results([k], 1, tmp_path / f"alone_{k}")[k] for k in ("arc", "pulse", "check")}
+    last = results(["check", "pulse", "arc"], 1, tmp_path / "last", before=(2, 1, 0))
+    beside = results(["arc", "pulse", "check", "arc", "check"], 2, tmp_path / "beside")
+    for k, v in alone.items():
+        assert _same(v, last[k]), f"{k}: other when run last"
+        assert _same(v, beside[k]), f"{k}: other when run beside other work"
+
+
+# -- a split bench gives what the whole bench gives -------------------------------------------------------
+RESTART_TOL = {"delay": 0.002, "transition": 0.003, "energy": 0.02}   # ns, ns, relative
+
+
+@pytest.mark.parametrize("family", sorted(FAMILY_CELL))
+def test_a_restarted_point_matches_the_whole_bench(built, tmp_path, family):
+    """For one cell of every family: an arc point started from the saved state after its warm steps gives
+    the delays and transitions of the whole bench within RESTART_TOL, its energies within 2 % (a
+    combinational cell's arc has no warm steps and is not split); a
+    pulse-width and a constraint point (where the family has them) started from the state before the
+    judged steps give the whole bench's verdict."""
+    cell = FAMILY_CELL[family]
+    run = char.Run(TYP, libkit.axes(TYP), [cell], tmp_path, progress=lambda m: None)
+    with run:
+        ss = run._all[0]
+        for kind, inst in _probe_points(run, cell):
+            t_s = char.split_time(inst)
+            if kind == "arc" and not run.fam[cell].arcs[0].warm:       # a combinational bench: nothing to skip
+                assert t_s is None and all(a.warm == 0 for a in run.fam[cell].arcs) and not run.fam[cell].clock
+                continue
+            assert t_s is not None and t_s > bench.T0, f"{kind}: no split"
+            whole = dataclasses.replace(inst, tag={k: v for k, v in inst.tag.items() if k != "split"})
+            assert char.split_time(whole) is None
+            opts = char.OPTIONS if kind == "arc" else SEARCH
+            a, b = run.sim(ss, inst, kind, options=opts), run.sim(ss, whole, kind + "_whole", options=opts)
+            assert a["time"][0] == pytest.approx(t_s * 1e-9) and b["time"][0] == 0.0
+            if kind == "arc":
+                ma, mb = run.measure_arc(a, inst), run.measure_arc(b, whole)
+                assert ma["pattern"] == mb["pattern"]
+                for d in ("rise", "fall"):
+                    assert len(ma[d]) == len(mb[d]) > 0 or d == "rise" and run.fam[cell].arcs[0].type == "clear"
+                    for x, y in zip(ma[d], mb[d]):
+                        assert abs(x["delay"] - y["delay"]) <= RESTART_TOL["delay"], (d, x, y)
+                        assert abs(x["tran"] - y["tran"]) <= RESTART_TOL["transition"], (d, x, y)
+                        assert abs(x["energy"] - y["energy"]) <= RESTART_TOL["energy"] * abs(y["energy"]), (d, x, y)
+            else:
+                item = (run.pulse_items({1}) if kind == "pulse" else run.check_items({(1, 1)}))[0]
+                ref = item["ref"]()
+                ra = item["observe"](run.sim(ss, ref, "ref", options=SEARCH), ref)
+                rb_inst = dataclasses.replace(ref, tag={k: v for k, v in ref.tag.items() if k != "split"})
+                rb = item["observe"](run.sim(ss, rb_inst, "ref_whole", options=SEARCH), rb_inst)
+                va = item["judge"](item["observe"](a, inst), ra)
+                vb = item["judge"](item["observe"](b, whole), rb)
+                assert va == vb, f"{kind}: {va} split, {vb} whole"
+
+
+def test_split_time_is_before_the_step_and_the_judged_window():
+    """split_time: SPLIT_GUARD before the first ramp of the split step, or before the judged step's window
+    (H_SHORT / 2 before that step), whichever comes first; None with no split or inside a ramp."""
+    tag = {"times": [0.0, 3.0, 9.0, 15.0], "slews": {"CLK": 0.6},
+           "edges": {"CLK": [(3.0, 0, 1, 1), (9.0, 1, 0, 2), (15.0, 0, 1, 3)]}}
+    r = 0.6 * bench.FULL / 2
+    inst = lambda split: bench.Instance("x", {}, {}, tag=dict(tag, split=split))
+    assert char.split_time(inst((3, None))) == pytest.approx(round(15.0 - r - char.SPLIT_GUARD, 3), abs=1e-3)
+    assert char.split_time(inst((3, 3))) == pytest.approx(15.0 - families.H_SHORT / 2 - char.SPLIT_GUARD, abs=1e-3)
+    assert char.split_time(inst((2, 3))) == pytest.approx(round(9.0 - r - char.SPLIT_GUARD, 3), abs=1e-3)
+    assert char.split_time(bench.Instance("x", {}, {}, tag=dict(tag))) is None
+    wide = dict(tag, slews={"CLK": 6.0}, split=(3, None))       # ramps of 10 ns overlap the split time
+    assert char.split_time(bench.Instance("x", {}, {}, tag=wide)) is None
+
+
+# -- jobs --------------------------------------------------------------------------------------------------
+SMALL_AXES = {"slew": [0.0186, 0.3294], "load": [0.001, 0.0648], "constraint": [0.0186, 0.174]}
+
+
+def test_one_job_and_two_jobs_write_the_same_file(built, tmp_path):
+    """obt_div2r_1 (arcs, leakage, pulse widths, recovery and removal) on a 2 x 2 grid: the Liberty text of
+    `--jobs 1` and `--jobs 2` is the same, byte for byte, Made line (runs and time points) included."""
+    cell = FAMILY_CELL["div2r"]
+    nets = char.netlists([cell], tmp_path / "nets")          # one extraction (Magic's last digits vary)
+    texts = [LB.generate(TYP, [cell], out=None, work=tmp_path / f"j{j}", progress=lambda m: None,
+                         axes=SMALL_AXES, jobs=j, nets=nets)[0] for j in (1, 2)]
+    assert "ngspice runs" in LB.made_line(texts[0])
+    assert texts[0] == texts[1]
+
+
+def test_jobs_below_one_is_an_error(tmp_path):
+    with pytest.raises(char.CharError, match="jobs must be at least 1"):
+        char.Run(TYP, libkit.axes(TYP), [FAMILY_CELL["div2"]], tmp_path, nets={"x": None}, jobs=0)
+
+
+# -- the count of time points, against its budget -----------------------------------------------------------
+@pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
+def test_each_committed_corner_is_within_its_time_point_budget(corner):
+    """The Made line of every committed corner states its runs and time points (a count, the same on any
+    machine), and the count is within liberty.POINT_BUDGET."""
+    made = LB.made_line(LB.lib_path(corners.get(corner)).read_text())
+    fails = LB.point_budget_failures(corner, made, "full")
+    assert not fails, fails
+
+
+def test_the_time_point_budget_is_judged_at_its_edge():
+    """A made-up Made line with the budget's count passes, one point more fails, a line without a count
+    fails (a count that cannot be read is never within budget)."""
+    for kind in ("full", "sample"):
+        b = LB.POINT_BUDGET[kind]["typ"]
+        line = f"{LB.ONE_RUN} (13 cells, 9 ngspice runs, {b} time points)"
+        assert LB.point_budget_failures("typ", line, kind) == []
+        over = LB.point_budget_failures("typ", line.replace(f"{b} time", f"{b + 1} time"), kind)
+        assert len(over) == 1 and str(b + 1) in over[0] and str(b) in over[0]
+        assert LB.point_budget_failures("typ", line.replace(" time points", ""), kind)
+        assert LB.point_budget_failures("typ", None, kind)
