@@ -244,6 +244,7 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
             (Path(work) / f"{corner.name}_time.json").write_text(json.dumps(
                 {"corner": corner.name, "seconds": secs, "cells": len(sel), "cpus": libreport.cpus(), "jobs": jobs,
                  "runs": stats["runs"], "points": stats["points"],
+                 "points_by_phase_and_cell": {f"{ph}/{c}": n for (ph, c), n in sorted(stats["tally"].items())},
                  "load_1min_at_end": round(os.getloadavg()[0], 1)}))
     return text, secs, checked
 

@@ -28,7 +28,7 @@ def edges(name):
 
 
 def ngspice_point(corner, slew, load, names, work):
-    """{cell: tables of its first arc} at one (slew, load) point, one ngspice session."""
+    """{cell: tables of its first arc} at one (slew, load) point."""
     ax = {"slew": [slew], "load": [load], "constraint": libkit.axes(corner)["constraint"]}
     data, secs, _ = char.characterize(corner, ax, names, work, lambda m: None, phases=("arcs",))
     return {n: data[n]["arcs"][0]["tables"] for n in names}, secs
@@ -85,16 +85,18 @@ def render(results, times):
             lines.append(f"| {n} | {arc.related}->{arc.out} | {d} | {vs} | {ref:.4f} | {diff} |")
         lines.append("")
     lines += ["## Characterization time per corner", "",
-              "Whole library, one ngspice session per corner (`obtick lib --corner C`), wall time of the "
-              "characterization (extraction, arcs, leakage, min_pulse_width and constraint searches).", "",
-              "| corner | cells | seconds | minutes | CPUs the process was allowed | machine load (1 min) at the end |",
-              "|---|---|---|---|---|---|"]
+              "Whole library, one `obtick lib --corner C --jobs N` run per corner (every table point simulated "
+              "alone, N ngspice processes), wall time of the characterization (extraction, arcs, leakage, "
+              "min_pulse_width and constraint searches).  The runs and time points are counts, the same on "
+              "any machine and for any N (the Made line of each file); the seconds are this machine's.", "",
+              "| corner | cells | jobs | seconds | minutes | ngspice runs | time points | CPUs the process was allowed "
+              "| machine load (1 min) at the end |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for cname, t in times.items():
-        lines.append(f"| {cname} | {t['cells']} | {t['seconds']:.0f} | "
-                     f"{t['seconds'] / 60:.1f} | {t.get('cpus', '-')} | {t.get('load_1min_at_end', '-')} |")
-    lines += ["", "A full corner is too long for CI's 60-minute budget on 2 cores next to the other stages, so "
-              "CI re-simulates the sample stated in the README (Liberty section) at every corner and compares "
-              "the rest structurally and by table smoothness.", ""]
+        lines.append(f"| {cname} | {t['cells']} | {t.get('jobs', '-')} | {t['seconds']:.0f} | "
+                     f"{t['seconds'] / 60:.1f} | {t.get('runs', '-')} | {t.get('points', '-')} | "
+                     f"{t.get('cpus', '-')} | {t.get('load_1min_at_end', '-')} |")
+    lines += [""]
     return "\n".join(lines)
 
 

@@ -310,6 +310,17 @@ def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
 
 
 # -- regeneration -----------------------------------------------------------------------------------
+def test_ci_regenerates_every_corner_in_full():
+    """The statement of work asks CI to show that the committed Liberty equals a regenerated one: every
+    corner, every cell, every load column, every phase and every constraint index.  CI re-simulates the
+    sample of liberty.SAMPLE_COLUMNS / SAMPLE_CONSTRAINT instead (a listed miss until it regenerates all)."""
+    nl = len(libkit.axes(corners.get("typ"))["load"])
+    partial = {c: cols for c, cols in LB.SAMPLE_COLUMNS.items() if tuple(cols) != tuple(range(nl))}
+    assert not partial, (f"CI re-simulates a sample, not whole corners: load columns {partial} of {nl}, "
+                         f"constraint index {LB.SAMPLE_CONSTRAINT} only, pulse widths and constraints "
+                         "verified at the committed values, not searched")
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_the_ci_sample_is_within_its_time_point_budget(sample, corner):
     """The CI sample's count of time points (its Made line: a count, never seconds) is within

@@ -56,7 +56,7 @@ def main(argv=None):
     names = a.cells.split(",") if a.cells else None
     out = a.out or (B.BUILD / "bench")
     t0 = time.time()
-    text, _, _ = LB.generate(corner, names, out=out, work=B.BUILD / "bench" / "work", jobs=1,
+    text, _, _ = LB.generate(corner, names, out=out, work=LB.WORK, jobs=1,
                              progress=lambda m: print(m, flush=True))
     secs = time.time() - t0
     runs, points = LB.made_counts(LB.made_line(text))

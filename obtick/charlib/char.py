@@ -71,6 +71,8 @@ class Run:
         self.states = {}                       # (cell, input levels) -> {node: V}, see initial_state
         self.saved = {}                        # prefix deck text -> {node: V} at its end, see Run.sim
         self.whole = []                        # split runs that stopped and were simulated whole (Run.sim)
+        self.phase = "-"                       # the label of the current Run.map (for tally)
+        self.tally = {}                        # (phase, cell) -> time points simulated
         self._lock = threading.Lock()
         self._key_locks = {}
         self._sessions = None
@@ -106,6 +108,7 @@ class Run:
         items = list(items)
         if not items:
             return []
+        self.phase = label
         t0, done, every = time.time(), [0], max(1, len(items) // 10)
 
         def task(it):
@@ -157,7 +160,7 @@ class Run:
             inst = bench.instance(cell, seq, {}, loads, {})
             dk = Deck(self.c, self.nets, tstop=inst.tag["tstop"], save_all=True)
             dk.add(inst)
-            res = session.run(f"state_{cell}", dk.text())
+            res = self._run(session, f"state_{cell}", dk.text(), cell)
             return _node_voltages(res, inst)
         return self._once(self.states, key, make)
 
@@ -172,23 +175,24 @@ class Run:
         """Simulate `inst` alone; its vectors on the bench's own time axis.
 
         With tag["split"] = (step, judged or None), the bench is split before the first input ramp of that
-        step (and before the time a search's judge looks from, see split_time), where every input is at rest: the part before is simulated once per distinct prefix deck (Run.saved), and this
-        run starts from its final node voltages (.ic), so what it returns starts at the split."""
+        step (and before the time a search's judge looks from, see split_time), where every input is at
+        rest: the part before is simulated once per distinct prefix deck (Run.saved), and this run starts
+        from its final node voltages (.ic), so what it returns starts at the split."""
         t_s = split_time(inst)
         if t_s is None:
-            return session.run(label, self.deck(session, inst, options=options, **kw).text())
+            return self._run(session, label, self.deck(session, inst, options=options, **kw).text(), inst.cell)
         pre = _cut(inst, t_s, {o: self.axes["load"][0] for o in inst.loads})
         pdk = self.deck(session, pre, options=options, save_all=True)
         text = pdk.text()
 
         def make():
-            return _node_voltages(session.run(f"{label}_prefix", text), pre)
+            return _node_voltages(self._run(session, f"{label}_prefix", text, inst.cell), pre)
         state = self._once(self.saved, text, make)
         post = _shift(inst, t_s)
         dk = Deck(self.c, self.nets, tstop=round(inst.tag["tstop"] - t_s, 6), options=options, ic=state, **kw)
         dk.add(post)
         try:
-            res = dict(session.run(label, dk.text()))
+            res = dict(self._run(session, label, dk.text(), inst.cell))
         except SpiceError as e:
             if "timestep too small" not in str(e).lower():
                 raise
@@ -197,8 +201,15 @@ class Run:
             # recovery bench, 21 ns after its start) is simulated whole from t = 0, and the run reports it.
             with self._lock:
                 self.whole.append(f"{label} ({inst.cell})")
-            return session.run(label + "_whole", self.deck(session, inst, options=options, **kw).text())
+            return self._run(session, label + "_whole", self.deck(session, inst, options=options, **kw).text(), inst.cell)
         res["time"] = res["time"] + t_s * 1e-9
+        return res
+
+    def _run(self, session, label, text, cell):
+        res = session.run(label, text)
+        with self._lock:
+            k = (self.phase, cell)
+            self.tally[k] = self.tally.get(k, 0) + (len(res["time"]) if "time" in res else 1)
         return res
 
     def vdd(self):
@@ -406,7 +417,7 @@ class Run:
             dk = Deck(self.c, self.nets, tstop=0, analysis="op")
             dk.nodeset = {n[2:-1]: v for n, v in at.items()}
             dk.add(one)
-            dc = ss.run(f"leak_op_{i.cell}", dk.text())
+            dc = self._run(ss, f"leak_op_{i.cell}", dk.text(), i.cell)
             for o, before in zip(i.loads, outs):
                 if (dc[f"v(n0_{o.lower()})"][-1] > vdd / 2) != before:
                     raise CharError(f"{i.cell}: the operating point lost the state of {o} (step {k})")
@@ -735,11 +746,12 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
                 checked += run.verify(run.check_items(only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
                                       verify["tol"], "verify_checks")
         runs, points = run.decks_run, run.points
+        tally = dict(run.tally)
     progress(f"  {corner.name}: {runs} ngspice runs, {points} time points, {jobs} job(s), {time.time() - t0:.0f} s"
              + (f"; {len(run.whole)} run(s) from a saved state stopped on 'timestep too small' and were simulated "
                 f"whole: {', '.join(run.whole)}" if run.whole else ""))
     if stats is not None:
-        stats.update(runs=runs, points=points)
+        stats.update(runs=runs, points=points, tally=tally)
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 
 

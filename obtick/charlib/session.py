@@ -27,7 +27,7 @@ from . import raw
 
 HANG_GUARD = spice.HANG_GUARD    # s, one deck in the session: hang guard only (ngspice has no total step count)
 QUIT_HANG_GUARD = 600            # s, ngspice's exit after `quit` (it exits at once): hang guard only
-RESTART_EVERY = 40               # sources per ngspice process (then a new process: no slow-down)
+RESTART_EVERY = 20               # sources per ngspice process, then a new one (measured: 80 short decks 19.0 s, 24.6 s in one process)
 
 _PWL = re.compile(r"^(v0_\w+) (\S+) 0 PWL\((.*)\)$", re.M)
 _CAP = re.compile(r"^(c0_\w+) (\S+) 0 (\S+)$", re.M)

@@ -142,17 +142,36 @@ its spinning worker threads made parallel runs on 2 cores 50x slower.
 
 ## Liberty (`obtick lib`)
 
-`obtick lib --corner typ|slow|fast|all` characterizes every cell of `obtick/cells` from its Magic R+C
-extracted netlist with ngspice, **one ngspice session per corner** (`ngspice -p`, decks fed through its
-pipe, many instances per deck), and writes `lib/obtick_typ_1p20V_25C.lib`, `lib/obtick_slow_1p08V_125C.lib`,
-`lib/obtick_fast_1p32V_m40C.lib`.  Header, units, thresholds (20/50/80 %), operating conditions and table
+`obtick lib --corner typ|slow|fast|all [--jobs N]` characterizes every cell of `obtick/cells` from its Magic
+R+C extracted netlist with ngspice and writes `lib/obtick_typ_1p20V_25C.lib`, `lib/obtick_slow_1p08V_125C.lib`,
+`lib/obtick_fast_1p32V_m40C.lib`, one corner after another, each with N ngspice processes (`ngspice -p`, decks
+fed through its pipe; default: the cores the process may use).  The engine (`obtick/charlib/char.py`):
+
+- **Every table point is simulated alone**: one cell instance per run.  A deck of several instances steps
+  every one on the union of their time steps (1.6-2.3x the time of each alone) and moved edges near a
+  boundary.  A point's value is a function of its own deck text: the same first, last, or beside other
+  work, and the file is byte for byte the same for `--jobs 1` and `--jobs 2` (`tests/test_07_engine.py`).
+- **A bench is loaded once and re-run**: a run that differs from the circuit ngspice holds only in its
+  PWL sources, load capacitors and `.tran` line is changed with `alter` (same vectors to the last bit as a
+  fresh source, tested), and each ngspice process is replaced after 20 sources (ngspice grows about 2.6 ms
+  slower per deck it sources).
+- **Only what a point needs**: the steps that bring a cell into the state a point measures (an arc's warm
+  steps, a check's synchronizing word, the settling cycles of a pulse bench) are simulated once per
+  distinct drive, their node voltages saved, and every point and search step starts from them (`.ic`).  A
+  restarted point gives the whole bench's delay within 2 ps, transition within 3 ps, energy within 2 %, and
+  the same pass/fail, on one cell of every family (tested).  A run from a saved state that stops on
+  "timestep too small" is simulated whole, and the run says so.
+- **Counted, not timed**: every run's time points are counted; the Made line of each file states the count
+  of ngspice runs and time points (never seconds), and CI checks the counts of every committed corner and of
+  its own sample against `liberty.POINT_BUDGET`.  `python tools/char_bench.py --corner typ` times one corner
+  of every cell on one core (see "Characterization time" below).  Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
 load side by side; delay and power tables are 7x7 on the kit's slew and load axes, constraints 4x4.
 What each cell family is (ff groups, arcs, pulse and constraint benches) is data in
 `obtick/charlib/families.py`; a new family needs an entry there and nothing else.
 
-- Every instance starts from its cell's rest state (one transient of the cell alone, used as a
-  `.nodeset`), so a cell without reset powers up the same way in every deck.
+- Every bench starts from its cell's rest state (one transient of the cell alone, used as a
+  `.nodeset`), so a cell without reset powers up the same way in every run.
 - min_pulse_width: narrow pulses in a row, one in each state the cell cycles through; a width passes
   when the outputs make the same edges as with wide pulses, each no more than 10 % later.  Setup/hold,
   recovery/removal: the same criterion against the edge moved by a whole step.  Both are bisections to
@@ -181,9 +200,8 @@ What each cell family is (ff groups, arcs, pulse and constraint benches) is data
   OpenSTA (kit + obtick Liberty, `tests/cases/sta_all_cells.v`) beside ngspice at 0.25 ns / 0.05 pF, and the
   characterization time of each corner.
 
-**CI (tests/test_07_liberty.py).**  A full corner takes about half an hour or more on 2 cores
-(`reports/liberty.md`), so CI re-simulates a stated sample in one session per corner and compares it with the
-committed files: every arc at load columns 0 and 3 (typ) or 0 (slow, fast) with all 7 slews (the same decks as
+**CI (tests/test_07_liberty.py, tests/test_07_engine.py).**  CI does not regenerate whole corners yet (a row of
+`unmet.toml`); it re-simulates a stated sample per corner and compares it with the committed files: every arc at load columns 0 and 3 (typ) or 0 (slow, fast) with all 7 slews (the same decks as
 a full run), every leakage state, and every min_pulse_width and constraint at the second constraint index (the
 committed value must pass 1.5 search steps above it and fail 24 ps below it).  Regeneration tolerance
 (`obtick/libcompare.py` TOL): delays and transitions 2 % or 2 ps, constraints 2 % or 24 ps, energies 5 %,
@@ -212,8 +230,8 @@ ngspice runs go through one pool of `OBTICK_JOBS` (default: the cores given): ab
 
 ## Other views and flows
 
-- Liberty: `lib/*.lib` hold the delivered cells at typ, slow and fast, written by one command,
-  `obtick lib --corner all --jobs 3` (one ngspice session per corner, the corners side by side).
+- Liberty: `lib/*.lib` hold the delivered cells at typ, slow and fast, written by one command per corner,
+  `obtick lib --corner C --jobs N` (or `--corner all`).
   Stage 07 (`tests/test_07_liberty.py`) runs in CI; whatever of it does not hold yet is a row of
   `unmet.toml`.
 - `make -C flow` / `obtick flow`: OpenROAD block with every delivered cell, kit DRC/LVS on the merged
