@@ -180,6 +180,9 @@ POINT_BUDGET = {
     "full": {"typ": 0, "slow": 0, "fast": 0},
     "sample": {"typ": 0, "slow": 0, "fast": 0},
 }
+# One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
+# on the recorded run, never timed in CI.
+ONE_CORE_TARGET_S = 1200
 _POINTS = re.compile(r"\b(\d+) ngspice runs, (\d+) time points\b")
 
 

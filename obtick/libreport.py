@@ -119,3 +119,24 @@ def cpus():
         return ",".join(str(x) for x in sorted(os.sched_getaffinity(0)))
     except AttributeError:
         return "-"
+
+
+def one_core_runs(text):
+    """[(corner, seconds)] of the rows of the report's time table that ran with one job on one core (the
+    benchmark of tools/char_bench.py); a row whose numbers cannot be read is an error, not left out."""
+    out = []
+    sec = text.split("## Characterization time per corner", 1)
+    if len(sec) < 2:
+        raise ValueError("reports/liberty.md has no 'Characterization time per corner' section")
+    for line in sec[1].splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) != 9 or cells[0] in ("corner",) or set(cells[0]) <= set("-"):
+            continue
+        try:
+            jobs, secs, cpus = cells[2], float(cells[3]), cells[7]
+        except ValueError:
+            raise ValueError(f"unreadable time row: {line.strip()}") from None
+        if jobs == "1" and cpus.isdigit():
+            out.append((cells[0], secs))
+    return out
+

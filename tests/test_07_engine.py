@@ -238,3 +238,41 @@ def test_the_time_point_budget_is_judged_at_its_edge():
         assert len(over) == 1 and str(b + 1) in over[0] and str(b) in over[0]
         assert LB.point_budget_failures("typ", line.replace(" time points", ""), kind)
         assert LB.point_budget_failures("typ", None, kind)
+
+
+# -- one corner on one core: the recorded benchmark against its target ---------------------------------------
+def one_core_failures(text):
+    from obtick import libreport as LR
+    runs = LR.one_core_runs(text)
+    if not runs:
+        return ["reports/liberty.md records no corner run with one job on one core (tools/char_bench.py)"]
+    return [f"a corner on one core took {s:.0f} s ({s / 60:.1f} min, {c}), target <= {LB.ONE_CORE_TARGET_S} s"
+            for c, s in runs if s > LB.ONE_CORE_TARGET_S]
+
+
+def test_a_corner_on_one_core_within_its_target():
+    """The benchmark run recorded in reports/liberty.md (tools/char_bench.py: one corner of every cell, one
+    job, one core) took no longer than liberty.ONE_CORE_TARGET_S."""
+    from obtick import libreport as LR
+    fails = one_core_failures(LR.REPORT.read_text())
+    assert not fails, fails
+
+
+def test_the_one_core_target_is_judged_at_its_edge():
+    """A made-up time table: a one-core row at the target passes, one second over fails, a row with two jobs
+    or two cores is not the benchmark, no benchmark row fails, an unreadable row is an error."""
+    head = ("## Characterization time per corner\n\n| corner | cells | jobs | seconds | minutes | ngspice runs | "
+            "time points | CPUs the process was allowed | machine load (1 min) at the end |\n|---|---|---|---|---|---|---|---|---|\n")
+    row = "| typ | 13 | {j} | {s} | 20.0 | 4589 | 2255528 | {c} | 1.0 |\n"
+    t = LB.ONE_CORE_TARGET_S
+    assert one_core_failures(head + row.format(j=1, s=t, c="3")) == []
+    over = one_core_failures(head + row.format(j=1, s=t + 1, c="3"))
+    assert len(over) == 1 and f"{t + 1} s" in over[0]
+    assert one_core_failures(head + row.format(j=1, s=t + 1, c="3,4") + row.format(j=2, s=t + 1, c="3")) == \
+        ["reports/liberty.md records no corner run with one job on one core (tools/char_bench.py)"]
+    assert one_core_failures(head) == ["reports/liberty.md records no corner run with one job on one core "
+                                       "(tools/char_bench.py)"]
+    with pytest.raises(ValueError, match="unreadable time row"):
+        one_core_failures(head + row.format(j=1, s="fast", c="3"))
+    with pytest.raises(ValueError, match="no 'Characterization time per corner' section"):
+        one_core_failures("# nothing here\n")
