@@ -211,7 +211,8 @@ outside the sample must agree with their neighbours within 30 % (smoothness).  T
 is caught by one of the two.  It also re-simulates one arc per cell at a table point off the sample (within
 10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
 OpenSTA against ngspice on one path per cell within 10 % (a copy with the table around the point halved fails).
-Under the same load, `obtick lib --check --corner slow` (one of the three corners) took 499 s.
+The sample of one corner takes about 8 minutes on one core with the memo off (`liberty.ci_sample`, 2026-12-17, one
+job: slow 463 s, 257145 time points; fast 500 s, 274854 time points).
 
 ### Cell function checks (`tests/test_06_cells.py`, stage "06 cell functions")
 
