@@ -13,6 +13,7 @@ import jinja2
 from . import kit, memo
 
 MODES = ("rc", "cc")
+CANONICAL = "canonical 2: capacitors sorted, 4 significant digits"   # in the memo key: what canonical() does
 HANG_GUARD = 2 * 3600        # s, one Magic extraction: hang guard only, never a verdict
 
 _TCL = jinja2.Template("""\
@@ -65,7 +66,7 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     out.unlink(missing_ok=True)
     # made once per GDS (obtick/memo.py): every stage simulates the same netlist
     k = memo.key("extract", cell, mode, memo.file_digest(gds), memo.file_digest(rc), memo.tool_identity(magic),
-                 code=False)
+                 CANONICAL, code=False)
     with memo.lock("extract", k):
         if memo.load_file("extract", k, ".spice", out):
             (work / "magic.log").write_text(f"netlist from build/memo/extract/{k}.spice (same GDS, cell, mode, "
@@ -100,12 +101,15 @@ def canonical(text: str) -> str:
     between ports in an order and orientation that change from run to run (14 of obt_dm23_1's lines over
     three runs), and the order of a netlist's elements moves ngspice's results in the last digits.  Each
     `C<n> a b value` line gets its nodes sorted, the lines are sorted and renumbered in the places they
-    held.  Some values still differ in their last digit from run to run (0.302f / 0.30201f, seen in 1 of
-    obt_dm23_1's 135 capacitors): runs that must agree to the bit read one extraction (the memo's, or
-    `nets` passed to charlib.char.Run)."""
+    held.  Magic also writes some values with a different fifth digit from run to run (its summation order
+    follows memory addresses: under `setarch -R` and one environment the output repeats): obt_dm23_1
+    0.302f / 0.30201f in 2 of 33 runs, obt_dm45_1 0.25432f / 0.25433f and 0.34321f / 0.34322f in 4
+    variants over 16 runs, and a dynamic cell's quiet current moved 3 % with that one capacitor of
+    obt_dm23_1.  So every capacitance is rounded to 4 significant digits (at most 0.05 %): values that
+    differ in the fifth digit then agree, unless they lie on two sides of a rounding boundary."""
     lines = text.splitlines()
     at = [k for k, l in enumerate(lines) if re.match(r"^C\d+ \S+ \S+ \S+$", l)]
-    caps = sorted((tuple(sorted(lines[k].split()[1:3])), lines[k].split()[3]) for k in at)
+    caps = sorted((tuple(sorted(lines[k].split()[1:3])), _sig4(lines[k].split()[3])) for k in at)
     for n, (k, ((a, b), v)) in enumerate(zip(at, caps)):
         lines[k] = f"C{n} {a} {b} {v}"
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
@@ -138,3 +142,16 @@ def _joined(text: str) -> list:
         else:
             out.append(line)
     return out
+
+
+def _sig4(value: str) -> str:
+    """A SPICE capacitance ('0.30201f') rounded to 4 significant digits ('0.302f'); other text as it is."""
+    m = re.match(r"^([-+0-9.eE]+)([a-zA-Z]*)$", value)
+    if not m:
+        return value
+    try:
+        v = float(m.group(1))
+    except ValueError:
+        return value
+    return f"{v:.4g}{m.group(2)}"
+

@@ -86,9 +86,11 @@ def render(results, times):
         lines.append("")
     lines += ["## Characterization time per corner", "",
               "Whole library, one `obtick lib --corner C --jobs N` run per corner (every table point simulated "
-              "alone, N ngspice processes), wall time of the characterization (extraction, arcs, leakage, "
-              "min_pulse_width and constraint searches).  The runs and time points are counts, the same on "
-              "any machine and for any N (the Made line of each file); the seconds are this machine's.", "",
+              "alone, N ngspice processes), wall time of the characterization (arcs, leakage, min_pulse_width "
+              "and constraint searches; not the Magic extraction before it).  The runs and time points are "
+              "counts (the Made line of each file), the same for any N from one extraction (Magic's last "
+              "digits vary between extractions, and with them a few time points); the seconds are this "
+              "machine's.  The row with one job on one CPU is the benchmark of `tools/char_bench.py`.", "",
               "| corner | cells | jobs | seconds | minutes | ngspice runs | time points | CPUs the process was allowed "
               "| machine load (1 min) at the end |",
               "|---|---|---|---|---|---|---|---|---|"]

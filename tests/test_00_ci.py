@@ -246,7 +246,7 @@ MIN_TESTS = {
 }
 BEFORE = 431                 # tests of the stages above when CI first ran its stages side by side
 # stages added since, with their own minimum
-MIN_TESTS.update({"tests/test_07_engine.py": 21})
+MIN_TESTS.update({"tests/test_07_engine.py": 22})
 
 
 def collected(path):

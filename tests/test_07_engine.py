@@ -109,6 +109,22 @@ def test_a_session_starts_a_new_ngspice_before_it_slows(tmp_path, monkeypatch):
     assert _same(got[4], again)
 
 
+# -- the extracted netlist is the same every time ----------------------------------------------------------
+def test_magic_netlists_in_one_order_and_to_four_digits():
+    """extract.canonical: two netlists that differ only in the order and orientation of their capacitor lines
+    and in the fifth digit of a value (as Magic writes them from run to run) come out the same; a fourth-digit
+    difference, a resistor or a device line is kept as it is."""
+    from obtick.extract import canonical
+    a = ("* x\n.subckt c A B Q\nX0 Q A VSS VSS sg13_lv_nmos w=0.385u l=0.13u\nR0 A A.t1 12.5\n"
+         "C0 Q A 0.30201f\nC1 VDD B 0.25432f\nC2 A VSS 1.2f\n.ends\n")
+    b = ("* x\n.subckt c A B Q\nX0 Q A VSS VSS sg13_lv_nmos w=0.385u l=0.13u\nR0 A A.t1 12.5\n"
+         "C0 VSS A 1.2f\nC1 A Q 0.302f\nC2 B VDD 0.25433f\n.ends\n")
+    assert canonical(a) == canonical(b)
+    assert "C0 A Q 0.302f" in canonical(a) and "X0 Q A VSS VSS sg13_lv_nmos w=0.385u l=0.13u" in canonical(a)
+    assert canonical(a.replace("0.30201f", "0.3031f")) != canonical(b)
+    assert canonical(a.replace("R0 A A.t1 12.5", "R0 A A.t1 12.6")) != canonical(a)
+
+
 # -- one point alone, whatever else runs ---------------------------------------------------------------
 def test_a_point_is_the_same_first_last_or_beside_other_work(built, tmp_path):
     """obt_div2r_1's arc, pulse and check points (split benches): simulated each in a run of its own, in

@@ -162,9 +162,20 @@ fed through its pipe; default: the cores the process may use).  The engine (`obt
   the same pass/fail, on one cell of every family (tested).  A run from a saved state that stops on
   "timestep too small" is simulated whole, and the run says so.
 - **Counted, not timed**: every run's time points are counted; the Made line of each file states the count
-  of ngspice runs and time points (never seconds), and CI checks the counts of every committed corner and of
-  its own sample against `liberty.POINT_BUDGET`.  `python tools/char_bench.py --corner typ` times one corner
-  of every cell on one core (see "Characterization time" below).  Header, units, thresholds (20/50/80 %), operating conditions and table
+  of ngspice runs and time points (never seconds; the same for any machine and `--jobs` from one extraction,
+  a few points apart between two Magic extractions), and CI checks the counts of every committed corner and
+  of its own sample against `liberty.POINT_BUDGET`.  `python tools/char_bench.py --corner typ` times one corner
+  of every cell on one core (see "Characterization time" below).
+
+**Characterization time.**  `python tools/char_bench.py --corner typ --out lib` (2026-12-17, core 3 of the 8-core
+AMD EPYC machine, the slow and fast corners running on four other cores) printed: `typ, 13 cells, 2888 s (48.1
+min) on one core, 4589 ngspice runs, 2255607 time points`; it wrote the committed typ file.  The engine before
+(one ngspice session, many instances per deck) took 11013 s for the same corner.  The slow and fast files
+came from `obtick lib --corner slow|fast --jobs 2` the same hour: 1248 s and 981 s of characterization,
+2455354 and 1936636 time points (`reports/liberty.md`).  The target of 20 minutes on one core is not met
+(row `liberty-one-core-corner-time` of `unmet.toml`): 51 % of the time points are the setup/hold searches
+(256 entries of 10 runs each, a reference and 9 bisection steps), 14 % the pulse-width searches, 28 % the
+arcs (obt_dm23_1 and obt_dm45_1 alone 18 %).  Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
 load side by side; delay and power tables are 7x7 on the kit's slew and load axes, constraints 4x4.
 What each cell family is (ff groups, arcs, pulse and constraint benches) is data in
