@@ -59,7 +59,7 @@ def _pending_constraints(cell, corner, work):
 def resim_started(request, built, libs, tmp_path_factory):
     """Every simulation of this module that takes minutes, started before the first test of the module (they
     are the longest chain of work of a CI run; the other tests of the module run beside them), in one pool:
-    the CI sample at every corner (one ngspice session per corner) and the pending cells' constraint
+    the CI sample at every corner (one job per corner) and the pending cells' constraint
     searches.  A deck that two of them share (the typ sample's and a constraint search's arcs of the same
     cell) is simulated once (obtick/memo.py).  Started only when a selected test needs them."""
     if not any("resim" in it.fixturenames for it in request.session.items):

@@ -5,7 +5,7 @@ The build stage runs first and alone: it makes every cell's layout from source a
 (obtick/memo.py), so that no later stage makes a layout again.  The test stages then run side by side,
 at most LANES at a time, each in a run folder of its own (OBTICK_BUILD=build/ci/<stage>/build, pytest's
 temporary folder obtick_ci_<checkout>/<stage> in the system's temporary folder), in ORDER: the stage whose longest single simulation is the
-run's critical path (stage 07: one ngspice session per corner) starts first at normal priority; every
+run's critical path (stage 07: the CI sample, one job per corner) starts first at normal priority; every
 other stage runs at `nice NICE`, so it takes the cycles that stage leaves and never slows it.  Pools
 inside a stage are sized by the cores the run may use (obtick/cores.py).
 

@@ -180,7 +180,7 @@ class Run:
         from its final node voltages (.ic), so what it returns starts at the split."""
         t_s = split_time(inst)
         if t_s is None:
-            return self._run(session, label, self.deck(session, inst, options=options, **kw).text(), inst.cell)
+            return self._whole(session, inst, label, options, **kw)
         pre = _cut(inst, t_s, {o: self.axes["load"][0] for o in inst.loads})
         pdk = self.deck(session, pre, options=options, save_all=True)
         text = pdk.text()
@@ -200,10 +200,24 @@ class Run:
             # from a saved state and stops on "timestep too small" (seen once in a typ corner, obt_tspc2r_1's
             # recovery bench, 21 ns after its start) is simulated whole from t = 0, and the run reports it.
             with self._lock:
-                self.whole.append(f"{label} ({inst.cell})")
-            return self._run(session, label + "_whole", self.deck(session, inst, options=options, **kw).text(), inst.cell)
+                self.whole.append(f"{label} ({inst.cell}): whole")
+            return self._whole(session, inst, label + "_whole", options, **kw)
         res["time"] = res["time"] + t_s * 1e-9
         return res
+
+    def _whole(self, session, inst, label, options, **kw):
+        """`inst` simulated from t = 0.  Stated fallback: a run that stops on "timestep too small" is run
+        again with Gear integration (seen at fast: obt_div2r_1's recovery bench with RESET_B rising right at
+        the CLK edge stopped 21 ns in under the trapezoidal rule), and the run reports it."""
+        try:
+            return self._run(session, label, self.deck(session, inst, options=options, **kw).text(), inst.cell)
+        except SpiceError as e:
+            if "timestep too small" not in str(e).lower() or "method=gear" in options:
+                raise
+        with self._lock:
+            self.whole.append(f"{label} ({inst.cell}): Gear")
+        return self._run(session, label + "_gear", self.deck(session, inst, options=options + " method=gear",
+                                                              **kw).text(), inst.cell)
 
     def _run(self, session, label, text, cell):
         res = session.run(label, text)
@@ -748,8 +762,8 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
         runs, points = run.decks_run, run.points
         tally = dict(run.tally)
     progress(f"  {corner.name}: {runs} ngspice runs, {points} time points, {jobs} job(s), {time.time() - t0:.0f} s"
-             + (f"; {len(run.whole)} run(s) from a saved state stopped on 'timestep too small' and were simulated "
-                f"whole: {', '.join(run.whole)}" if run.whole else ""))
+             + (f"; {len(run.whole)} run(s) stopped on 'timestep too small' and were simulated again (whole from "
+                f"t = 0, or with Gear integration): {', '.join(run.whole)}" if run.whole else ""))
     if stats is not None:
         stats.update(runs=runs, points=points, tally=tally)
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
