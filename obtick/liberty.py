@@ -172,14 +172,13 @@ def cell_model(cdef, data, axes, cell_area):
 
 ONE_RUN = "in one run of obtick lib with every cell of the library"
 # Simulation budget of a corner, as a count of ngspice time points (never seconds: the count is the same on
-# any machine from one extraction; Magic's last digits vary between extractions and move it by a few points,
-# 274854 / 274856 for the fast sample; charlib.char counts every run's points, a saved state once).  "full": a whole corner (the Made
+# any machine and for any --jobs; charlib.char counts every run's points, a saved state once).  "full": a whole corner (the Made
 # line of lib/obtick_<corner>.lib); "sample": the CI sample of ci_sample.  Set about 10 % above the counts of
 # the runs that made the committed files (README, "Liberty"); a change to the engine or the benches that
 # simulates more must raise them here, in sight.
 POINT_BUDGET = {
-    "full": {"typ": 2_480_000, "slow": 2_700_000, "fast": 2_130_000},      # 2255607, 2455354, 1936636
-    "sample": {"typ": 0, "slow": 283_000, "fast": 302_000},                 # ?, 257145, 274854
+    "full": {"typ": 2_480_000, "slow": 2_700_000, "fast": 2_130_000},      # 2256948, 2455265, 1936521
+    "sample": {"typ": 388_000, "slow": 283_000, "fast": 302_000},           # 353004, 257218, 274941
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
 # on the recorded run, never timed in CI.

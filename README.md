@@ -160,22 +160,27 @@ fed through its pipe; default: the cores the process may use).  The engine (`obt
   distinct drive, their node voltages saved, and every point and search step starts from them (`.ic`).  A
   restarted point gives the whole bench's delay within 2 ps, transition within 3 ps, energy within 2 %, and
   the same pass/fail, on one cell of every family (tested).  A run from a saved state that stops on
-  "timestep too small" is simulated whole, and the run says so.
+  "timestep too small" is simulated whole, a whole run that stops so again with Gear integration, and the
+  run says which.
 - **Counted, not timed**: every run's time points are counted; the Made line of each file states the count
-  of ngspice runs and time points (never seconds; the same for any machine and `--jobs` from one extraction,
-  a few points apart between two Magic extractions), and CI checks the counts of every committed corner and
-  of its own sample against `liberty.POINT_BUDGET`.  `python tools/char_bench.py --corner typ` times one corner
+  of ngspice runs and time points (never seconds; the same for any `--jobs`), and CI checks the counts of
+  every committed corner and of its own sample against `liberty.POINT_BUDGET`.  Magic writes some
+  capacitances with another fifth digit from run to run, so `obtick/extract.py` rounds every one to 4
+  significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --out lib` (2026-12-17, core 3 of the 8-core
-AMD EPYC machine, the slow and fast corners running on four other cores) printed: `typ, 13 cells, 2888 s (48.1
-min) on one core, 4589 ngspice runs, 2255607 time points`; it wrote the committed typ file.  The engine before
-(one ngspice session, many instances per deck) took 11013 s for the same corner.  The slow and fast files
-came from `obtick lib --corner slow|fast --jobs 2` the same hour: 1248 s and 981 s of characterization,
-2455354 and 1936636 time points (`reports/liberty.md`).  The target of 20 minutes on one core is not met
-(row `liberty-one-core-corner-time` of `unmet.toml`): 51 % of the time points are the setup/hold searches
-(256 entries of 10 runs each, a reference and 9 bisection steps), 14 % the pulse-width searches, 28 % the
-arcs (obt_dm23_1 and obt_dm45_1 alone 18 %).  Header, units, thresholds (20/50/80 %), operating conditions and table
+**Characterization time.**  `python tools/char_bench.py --corner typ --out lib` (2026-12-18 00:06 UTC, core 3 of
+the 8-core AMD EPYC machine, other runs on four other cores) printed: `typ, 13 cells, 2814 s (46.9 min) on one
+core, 4589 ngspice runs, 2256948 time points`; it wrote the committed typ file.  The engine before (one ngspice
+session, many instances per deck) took 11013 s for the same corner.  The slow and fast files came from
+`obtick lib --corner slow|fast --jobs 2` the same hour: 1260 s and 1212 s of characterization (the fast one
+with the memo off; a run of it that read most decks from the memo wrote the same bytes), 2455265 and 1936521
+time points (`reports/liberty.md`).  The target of 20 minutes on one core is not met (row
+`liberty-one-core-corner-time` of `unmet.toml`): 54 % of the time points are the setup/hold searches (256
+entries of 10 runs each, a reference and 9 bisection steps), 15 % the pulse-width searches, 29 % the arcs
+(obt_dm23_1 and obt_dm45_1 alone 18 %).
+
+Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
 load side by side; delay and power tables are 7x7 on the kit's slew and load axes, constraints 4x4.
 What each cell family is (ff groups, arcs, pulse and constraint benches) is data in
