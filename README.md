@@ -328,8 +328,8 @@ kit's magicrc and the magic binary) and an ngspice result (by the deck text with
 made its digest, the kit's .spiceinit and the ngspice binary).  A fresh clone starts with an empty
 store, so every CI run makes each of them once; `OBTICK_MEMO=off` makes everything afresh.  A target of
 stage 05 is decided by the runs that decide it (`obtick/benches/targets.py`), not by the report's
-searches.  On a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run` with nothing else running
-took 2910 s (48.5 min, 5797 s of CPU, 58 % of it stage 07) on main 1f6cad5 and 2439 s (4860 s of CPU) on
-the same stages 50 minutes earlier, where main 7e73f24 took 4690 s with its stages one after another
-(2026-12-17, `reports/ci.md`).  `tests/test_00_ci.py` holds the recorded run to `TARGET_2_CORES_S`
-(2700 s, in `tools/ci_stages.py` beside the 3600 s budget): not met in every run, a row of `unmet.toml`.
+searches.  On a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run` took 2081 s (34.7 min, 4123 s
+of CPU) on main 7742454 (2026-12-18, `reports/ci.md`), after the characterization engine was rebuilt (stage
+07: 1423 s of CPU, 3388 s before).  Before it the same stages took 2439-2910 s (the machine's speed moves a
+run by about 20 %), and main 7e73f24, its stages one after another, 4690 s.  `tests/test_00_ci.py` holds the
+recorded run to `TARGET_2_CORES_S` (2700 s, in `tools/ci_stages.py` beside the 3600 s budget).

@@ -1,43 +1,51 @@
 # CI run time
 
-Run: `taskset -c 0,1 bash .ci/run` on 2026-12-17, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  468 passed, 16 listed as unmet, 0 failed; total 2910 s (48.5 min) of the 3600 s budget, 5797 s of CPU in all.
+Run: `taskset -c 0,1 bash .ci/run` on 2026-12-18, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  494 passed, 15 listed as unmet, 0 failed; total 2081 s (34.7 min) of the 3600 s budget, 4123 s of CPU in all.
 
-A clean clone of main 1f6cad5 with an empty HOME and CI=true, on cores 0 and 1 of the 8-core machine with no other run beside it.  The test stages run side by side (tools/ci_stages.py): stage 07 first at normal priority, the others at nice 10 in the cycles it leaves; what several stages need is made once (build/memo: 13 layouts, the Magic extractions, and the ngspice decks two stages share, e.g. the typ sample's arcs of obt_dm23_1 and obt_dm45_1 that the constraint searches also run).  The run is bound by CPU: 5797 s of CPU in 2910 s is 99.6 % of both cores; stage 07 (the CI sample, one ngspice session per corner, and the two constraint searches) is 58 % of it.  The same stages (main ca6d947: the code of 1f6cad5 without this report) ran 50 minutes earlier on the same cores, also alone, in 2439 s with 4860 s of CPU: the stages took 4-23 % more CPU in this run (07: 3388 s against 2778 s, 06 550 s against 447 s), so the machine itself was slower, and the run time on 2 cores moves by that much from run to run.  A third run (main 4f1b271, cores 2 and 3, two other runs on the other cores) took 2834 s and 5569 s of CPU.
+A clean clone of main 7742454 with an empty HOME and CI=true, on cores 0 and 1 of the 8-core machine; other work on cores 2-7 was light (no simulation) during the run.  The test stages run side by side (tools/ci_stages.py), stage 07 first at normal priority, the others at nice 10.  Stage 07 (the CI sample of every corner and the pending cells' constraint searches) took 839 s and 1423 s of CPU with the rebuilt characterization engine (every point alone, saved states; obtick/charlib/char.py), against 2089 s and 3388 s of CPU before; the new stage 07 engine tests took 303 s of CPU.
 
 | stage | start s | end s | wall s | CPU s | nice | tests (passed + unmet) | result |
 |---|---|---|---|---|---|---|---|
-| build all cells from source | 0 | 25 | 25 | 45 | 0 | - | ok |
-| 00 CI accounting: unmet list, markers, release | 2828 | 2883 | 56 | 22 | 10 | 25 | ok |
-| 01 rule table and layer map | 2885 | 2886 | 1 | 1 | 10 | 4 | ok |
-| 02 layout geometry | 2808 | 2828 | 20 | 8 | 10 | 74 | ok |
-| 03 kit DRC/LVS, abutment, XOR, LEF, damages | 2517 | 2893 | 377 | 253 | 10 | 82 | ok |
-| 03 router pin access, every cell, four orientations | 2114 | 2901 | 786 | 497 | 10 | 20 | ok |
-| 04 errors on bad input | 2883 | 2910 | 27 | 21 | 10 | 44 | ok |
-| 05 extraction, divider measurements, targets | 25 | 2648 | 2623 | 427 | 10 | 37 | ok |
-| 06 cell functions | 25 | 2517 | 2491 | 550 | 10 | 90 | ok |
-| 07 Liberty and OpenSTA | 25 | 2114 | 2089 | 3388 | 0 | 43 | ok |
-| 08 OpenROAD block | 25 | 2808 | 2782 | 490 | 10 | 20 | ok |
-| 09 synthesis mapping | 2648 | 2884 | 236 | 95 | 10 | 45 | ok |
+| build all cells from source | 0 | 23 | 23 | 44 | 0 | - | ok |
+| 00 CI accounting: unmet list, markers, release | 1951 | 2003 | 52 | 20 | 10 | 25 | ok |
+| 01 rule table and layer map | 2002 | 2003 | 2 | 1 | 10 | 4 | ok |
+| 02 layout geometry | 1930 | 1952 | 22 | 8 | 10 | 74 | ok |
+| 03 kit DRC/LVS, abutment, XOR, LEF, damages | 1541 | 1950 | 409 | 251 | 10 | 82 | ok |
+| 03 router pin access, every cell, four orientations | 1423 | 2080 | 658 | 474 | 10 | 20 | ok |
+| 04 errors on bad input | 1952 | 2001 | 50 | 19 | 10 | 44 | ok |
+| 05 extraction, divider measurements, targets | 23 | 1541 | 1518 | 375 | 10 | 37 | ok |
+| 06 cell functions | 23 | 1423 | 1400 | 460 | 10 | 90 | ok |
+| 07 Liberty and OpenSTA | 23 | 862 | 839 | 1423 | 0 | 46 | ok |
+| 07 characterization engine: points alone, restarts, jobs | 862 | 1678 | 817 | 303 | 10 | 22 | ok |
+| 08 OpenROAD block | 23 | 2052 | 2029 | 651 | 10 | 20 | ok |
+| 09 synthesis mapping | 1678 | 1930 | 252 | 93 | 10 | 45 | ok |
 
 The 15 slowest test phases (pytest `--durations`; a module fixture's time falls on the first test that uses it):
 
 | s | phase | test |
 |---|---|---|
-| 2523 | setup | `tests/test_08_flow.py::test_flow_uses_real_liberty` |
-| 2488 | setup | `tests/test_06_cells.py::test_function_runs_on_the_extracted_netlist[obt_div2_1]` |
-| 1782 | setup | `tests/test_07_liberty.py::test_committed_equals_regenerated_sample[typ]` |
-| 764 | setup | `tests/test_03_pin_access.py::test_every_pin_has_router_access[obt_div2_1]` |
-| 491 | call | `tests/test_05_measure.py::test_target[obt_dm23_1-chain]` |
-| 388 | call | `tests/test_05_measure.py::test_fmax[slow]` |
-| 384 | call | `tests/test_05_measure.py::test_fmax[typ]` |
+| 1851 | setup | `tests/test_08_flow.py::test_flow_uses_real_liberty` |
+| 1395 | setup | `tests/test_06_cells.py::test_function_runs_on_the_extracted_netlist[obt_div2_1]` |
+| 642 | setup | `tests/test_03_pin_access.py::test_every_pin_has_router_access[obt_div2_1]` |
+| 509 | setup | `tests/test_07_liberty.py::test_the_ci_sample_is_within_its_time_point_budget[typ]` |
+| 411 | call | `tests/test_05_measure.py::test_target[obt_dm23_1-chain]` |
+| 272 | call | `tests/test_07_engine.py::test_one_job_and_two_jobs_write_the_same_file` |
 | 255 | setup | `tests/test_03_kit_checks.py::test_every_delivered_cell_clean_in_kit_drc_and_lvs` |
-| 228 | call | `tests/test_05_measure.py::test_static_and_model_match[typ]` |
-| 223 | call | `tests/test_08_flow.py::test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell` |
-| 181 | call | `tests/test_05_measure.py::test_keeper_removed_fails_static[0]` |
-| 160 | call | `tests/test_05_measure.py::test_static_and_model_match[slow]` |
-| 134 | call | `tests/test_05_measure.py::test_wrong_verilog_model_is_caught` |
-| 121 | call | `tests/test_05_measure.py::test_keeper_removed_fails_static[1]` |
-| 109 | call | `tests/test_07_liberty.py::test_opensta_agrees_with_ngspice[typ]` |
+| 230 | call | `tests/test_05_measure.py::test_static_and_model_match[typ]` |
+| 186 | call | `tests/test_07_engine.py::test_a_restarted_point_matches_the_whole_bench[dm45]` |
+| 160 | call | `tests/test_07_engine.py::test_a_restarted_point_matches_the_whole_bench[dm23]` |
+| 155 | call | `tests/test_05_measure.py::test_static_and_model_match[slow]` |
+| 133 | call | `tests/test_08_flow.py::test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell` |
+| 125 | call | `tests/test_07_liberty.py::test_opensta_agrees_with_ngspice[typ]` |
+| 123 | call | `tests/test_05_measure.py::test_fmax[typ]` |
+| 116 | setup | `tests/test_03_kit_checks.py::test_drc_items_are_attributed_to_the_cell_they_lie_in` |
+
+## Earlier: the same stages before the characterization engine was rebuilt
+
+The same command on clean clones, nothing else running, 2026-12-17: main 1f6cad5 took 2910 s (5797 s of CPU;
+stage 07 2089 s wall, 3388 s CPU, one ngspice session per corner with many instances per deck), main ca6d947
+2439 s (4860 s of CPU), main 0f27e99 2579 s (5091 s of CPU): 467-468 tests passed and 16-17 were listed as
+unmet.  The machine's speed moved those runs by about 20 %.
 
 ## Before: main 7e73f24, stages one after another
 
