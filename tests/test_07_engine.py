@@ -6,7 +6,6 @@ Every simulation here runs with the memo off (OBTICK_MEMO=off): a stored result 
 equal.
 """
 import dataclasses
-import re
 
 import numpy as np
 import pytest

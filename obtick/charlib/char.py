@@ -29,8 +29,8 @@ from .. import build as B
 from .. import extract as X
 from . import bench, families
 from .deck import OPTIONS, PRECISE, SEARCH, Deck, Instance
-from .families import H, H_SHORT, PUSHOUT
-from .session import Session
+from .families import H_SHORT, PUSHOUT
+from .session import Session, count_points
 from ..spice import SpiceError
 
 ITERS = 9         # bisection runs per search (fewest simulations for a resolution): range / 512
@@ -223,7 +223,7 @@ class Run:
         res = session.run(label, text)
         with self._lock:
             k = (self.phase, cell)
-            self.tally[k] = self.tally.get(k, 0) + (len(res["time"]) if "time" in res else 1)
+            self.tally[k] = self.tally.get(k, 0) + count_points(res)
         return res
 
     def vdd(self):

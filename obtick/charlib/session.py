@@ -5,7 +5,7 @@ OSDI files are loaded once.  Each `run()` simulates one deck and writes its save
 file.  A deck that differs from the circuit already loaded only in its PWL sources, its load capacitors
 (`c0_*`) and its .tran line is not sourced again: those are changed with `alter` and `tran` is run (a
 source costs about 0.2 s of model setup, more than many a deck's whole run).  Both ways give the same
-vectors to the last bit (tests/test_07_liberty.py), so a deck's result is a function of its text alone.
+vectors to the last bit (tests/test_07_engine.py), so a deck's result is a function of its text alone.
 ngspice grows slower with every circuit it sources (about 2.6 ms more per deck, measured); the process is
 started again after RESTART_EVERY sources, so no session slows down as it goes.
 
@@ -47,6 +47,11 @@ def frame(deck: str):
     body = _CAP.sub(lambda m: f"{m.group(1)} {m.group(2)} 0 #", body)
     body = _TRAN.sub(".tran #", body)
     return body, vals, (t.group(1), t.group(2)) if t else None
+
+
+def count_points(data):
+    """Time points of a result (an operating point counts as one)."""
+    return len(data["time"]) if "time" in data else 1
 
 
 class Session:
@@ -120,7 +125,7 @@ class Session:
                     rawf.unlink(missing_ok=True)      # unreadable: simulated afresh below
                 else:
                     self.memo_hits += 1
-                    self.points += len(data["time"]) if "time" in data else 1
+                    self.points += count_points(data)
                     self.log.write(f"* {name}: the result of this deck text from build/memo/deck/{k}.raw\n")
                     return data
             body, vals, tran = frame(deck)
@@ -143,7 +148,7 @@ class Session:
                 raise SpiceError(f"{name}: {bad[0] if bad else 'no output'} (see {self.dir / 'ngspice.log'})")
             self.loaded = (body, vals)
             data = raw.read(rawf)
-            self.points += len(data["time"]) if "time" in data else 1
+            self.points += count_points(data)
             memo.store_file("deck", k, ".raw", rawf, link=True)
             return data
 
