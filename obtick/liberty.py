@@ -161,6 +161,15 @@ def cell_model(cdef, data, axes, cell_area):
             comments.append(f"{p} setup/hold: measured at the rising {ch.related} edge that samples {p}, {st}"
                             + (f' (when : "{ch.when}")' if ch.when else "")
                             + f"; OpenSTA applies them at every {ch.related} edge")
+    for n in data.get("nonmonotonic", []):
+        k = n["key"]
+        if len(k) == 4 and isinstance(k[2], str):       # (cell, pulse, "high"|"low", i)
+            pu = fam.pulses[k[1]]
+            what = f"{pu.pin} min_pulse_width {k[2]} at constraint index {k[3]}"
+        else:                                           # (cell, check, i, j)
+            ch = fam.checks[k[1]]
+            what = f"{ch.pin} {ch.kind} {ch.edge} at constraint index ({k[2]}, {k[3]})"
+        comments.append(f"{what}: pass/fail not monotonic ({char.describe_nonmonotonic(n)})")
     for p, last in sorted(data["max_slew"].items()):
         comments.append(f"{p} slews above {sl[last]:g} ns make the output glitch or miss an edge: max_transition "
                         f"of {p} is {sl[last]:g} ns; table rows above it are extrapolated from the two below")
@@ -217,15 +226,16 @@ def render(corner, models, head, made="not stated"):
 
 
 def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, columns=None,
-             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None, jobs=1, nets=None):
+             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None, jobs=1, nets=None, stats=None):
     """Characterize and render one corner with `jobs` ngspice processes (the text does not depend on
-    `jobs`); returns (text, seconds, verified constraints).  Writes the file unless out is None."""
+    `jobs`); returns (text, seconds, verified constraints).  Writes the file unless out is None.  stats: a
+    dict that gets the counts of char.characterize (runs, points, and points and seconds per phase and cell)."""
     head = libkit.header(corner)
     check_kit(corner, head)
     axes = axes or libkit.axes(corner)
     sel = [C.get(n) for n in cell_names] if cell_names else list(C.CELLS.values())
     progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
-    stats = {}
+    stats = {} if stats is None else stats
     data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
                                             phases, verify, jobs=jobs, stats=stats, nets=nets)
     models = [cell_model(c, data[c.name], axes, area(c)) for c in sel]
@@ -248,6 +258,7 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
                 {"corner": corner.name, "seconds": secs, "cells": len(sel), "cpus": libreport.cpus(), "jobs": jobs,
                  "runs": stats["runs"], "points": stats["points"],
                  "points_by_phase_and_cell": {f"{ph}/{c}": n for (ph, c), n in sorted(stats["tally"].items())},
+                 "seconds_by_phase_and_cell": {f"{ph}/{c}": round(n, 1) for (ph, c), n in sorted(stats["seconds"].items())},
                  "load_1min_at_end": round(os.getloadavg()[0], 1)}))
     return text, secs, checked
 

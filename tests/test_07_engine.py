@@ -291,3 +291,74 @@ def test_the_one_core_target_is_judged_at_its_edge():
         one_core_failures(head + row.format(j=1, s="fast", c="3"))
     with pytest.raises(ValueError, match="no 'Characterization time per corner' section"):
         one_core_failures("# nothing here\n")
+
+
+# -- the pass/fail boundary of a search (charlib/boundary.py), on made-up verdicts ------------------------------
+from obtick.charlib import boundary as BD     # noqa: E402
+
+
+def _find(passes, seed, first=1, k_min=-512, k_max=512):
+    return BD.find(passes, k_min, k_max, seed, first)
+
+
+@pytest.mark.parametrize("b", [-300, -1, 0, 1, 7, 255, 511, 512])
+def test_a_search_finds_the_one_boundary_from_any_seed(b):
+    """Monotonic verdicts (pass at b and above): the same boundary from no seed (bisection), the exact seed,
+    seeds above and below it, and a seed at the bottom of the range; confirmed 1.5 steps each side."""
+    for seed in (None, b, b + 1, b - 1, b + 13, b - 40, -512):
+        f = _find(lambda k: k >= b, seed, 512 if seed is None else 1)
+        assert f.k == b, (b, seed)
+        assert f.tested[b] and not f.tested[b - 1] and f.tested[b + BD.CONFIRM] and not f.tested[b - BD.CONFIRM]
+        assert not f.below_passes and not f.restarts
+
+
+def test_a_seeded_search_costs_few_runs():
+    """From the exact seed a search takes 4 runs (the seed, one step below, the two confirmations); from a
+    seed one step off, at most 6; a bisection of the range, 11 (9 and the confirmations)."""
+    b = 40
+    assert _find(lambda k: k >= b, b).runs == 4
+    assert _find(lambda k: k >= b, b - 1).runs == 4 and _find(lambda k: k >= b, b + 1).runs == 6
+    assert _find(lambda k: k >= b, None, 512).runs == 11
+
+
+def test_a_search_raises_where_there_is_no_boundary():
+    """Nothing passing up to the top, or everything passing down to the bottom, is an error, not a value at
+    an end of the range (both orders of seed)."""
+    for seed in (None, 0, 500, -500):
+        with pytest.raises(BD.NoBoundary, match="nothing passes up to grid step 512"):
+            _find(lambda k: False, seed, 512 if seed is None else 1)
+        with pytest.raises(BD.NoBoundary, match="everything passes down to grid step -512"):
+            _find(lambda k: True, seed, 512 if seed is None else 1)
+
+
+def test_a_search_moves_above_a_failure_just_inside():
+    """Pass at 10 and 11, fail from 11.5 to 14, pass from 15: 10 is not safe (11.5 fails), so the search
+    starts again above the failure and writes 15, saying where it went up."""
+    f = _find(lambda k: 10 <= k <= 11 or k >= 15, 10)
+    assert f.k == 15 and f.restarts == [(10, 11.5)] and not f.below_passes
+    assert f.tested[15] and not f.tested[14] and f.tested[15 + BD.CONFIRM]
+
+
+def test_a_search_says_where_a_pass_lies_just_outside():
+    """Pass at 10 and above, fail at 9, pass at 8.5 and below 9: 10 is still safe (written), and the search
+    says that 1.5 steps outside passes."""
+    f = _find(lambda k: k >= 10 or k <= 8.5, 10)
+    assert f.k == 10 and f.below_passes and not f.restarts
+
+
+def test_a_search_that_never_settles_is_undecided():
+    """Every grid point from 0 up passes and every point between them fails, so 1.5 steps inside of any
+    boundary fails: after ROUNDS restarts the search stops with an error naming the points, never a value."""
+    with pytest.raises(BD.UndecidedBoundary, match=r"alternates.*0 passes, 1.5 fails, 2 passes, 3.5 fails"):
+        _find(lambda k: k == int(k) and k >= 0, 0)
+
+
+@pytest.mark.parametrize("done,pos,want", [
+    ({}, (0,), None), ({(0,): 5}, (1,), 5), ({(0,): 5, (1,): 8}, (2,), 11), ({(0,): 8, (1,): 5}, (2,), 2),
+    ({}, (0, 0), None), ({(0, 0): 4}, (0, 1), 4), ({(0, 0): 4, (0, 1): 6}, (0, 2), 8),
+    ({(0, 0): 6, (0, 1): 4}, (0, 2), 2), ({(0, 0): 4}, (1, 0), 4), ({(0, 0): 4, (1, 0): 9}, (2, 0), 14),
+    ({(0, 0): 4, (0, 1): 6, (1, 0): 9}, (1, 1), 11), ({(0, 0): 6, (0, 1): 4, (1, 0): 1}, (1, 1), -1)])
+def test_the_seed_follows_the_neighbours_in_both_orders(done, pos, want):
+    """The seed: the plane through the three entries before (left + up - diagonal), else the line through
+    two, else the one entry before; rising and falling neighbours give different seeds."""
+    assert BD.predict(done, pos) == want

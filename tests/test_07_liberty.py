@@ -614,6 +614,78 @@ def test_arc_benches_see_every_state(cell):
     assert missing(held, 4)
 
 
+def _outs(fam, st):
+    return tuple(dict(st)[f] for f in fam.functions.values())
+
+
+def show_edges(fam, levels):
+    """Rising edges after an edge that left the cell in a wrong state until that state shows on the output
+    pins or merges with the right one, at the worst: over every reachable right state and every other
+    state in its place, with the inputs at `levels`."""
+    worst = 0
+    for s in _reachable(fam, list(levels)):
+        for x in _power_up(fam):
+            a, b, r = s, x, 0
+            while a != b and _outs(fam, a) == _outs(fam, b):
+                a, b, r = _next(fam, dict(a), levels), _next(fam, dict(b), levels), r + 1
+                if r > 2 ** len(fam.ff):
+                    return None                 # never shows and never merges
+            worst = max(worst, r)
+    return worst
+
+
+def _risings_after(seq, step):
+    return sum(1 for k, _ in _edges(seq) if k > step)
+
+
+def watch_failures(fam, n_show):
+    """Pulse and setup/hold benches that watch fewer than n_show + 1 rising edges after the last narrow pulse
+    or after the edge under test."""
+    out = []
+    for pu in fam.pulses:
+        for pol in ("high", "low"):
+            seq = getattr(pu, pol)
+            if seq is not None:
+                last = max(k for k, t in enumerate(seq) if "dt=pw" in t)
+                if _risings_after(seq, last) < n_show + 1:
+                    out.append(f"{pu.pin} {pol} pulse bench: {_risings_after(seq, last)} rising edges after the last narrow pulse")
+    for ch in fam.checks:
+        if _risings_after(ch.seq, ch.at) < n_show + 1:
+            out.append(f"{ch.kind} {ch.pin} {ch.edge}: {_risings_after(ch.seq, ch.at)} rising edges after the edge under test")
+    return out
+
+
+@pytest.mark.parametrize("name", sorted(families.SHOW_EDGES))
+def test_benches_watch_long_enough_for_a_wrong_state_to_show(name):
+    """families.SHOW_EDGES is what the ff groups give (the worst over the input levels of the benches), and
+    every pulse and setup/hold bench of the family watches SHOW_EDGES + 1 rising edges after the last narrow
+    pulse or the edge under test.  Each bench cut to SHOW_EDGES rising edges there is caught, cut to
+    SHOW_EDGES + 1 it passes; dm45 with Q3 taken out of Q1's next state gives another count."""
+    fam = families.FAMILIES[name]
+    ins = sorted({p for pu in fam.pulses for p in families.parse_step(pu.high[0])["levels"]} - {fam.clock})
+    got = max(show_edges(fam, dict(zip(ins, lv))) for lv in itertools.product((0, 1), repeat=len(ins)))
+    assert got == families.SHOW_EDGES[name], (name, got)
+    assert not watch_failures(fam, got), watch_failures(fam, got)
+
+    def cut(seq, start, keep):                  # seq up to its keep-th rising edge after step `start`
+        ks = [k for k, _ in _edges(seq) if k > start]
+        return seq[:ks[keep - 1] + 1] if keep else seq[:start + 1]
+    for pu in fam.pulses:
+        for pol in ("high", "low"):
+            seq = getattr(pu, pol)
+            last = max(k for k, t in enumerate(seq) if "dt=pw" in t)
+            for keep, caught in ((got + 1, False), (got, True)):
+                f = dataclasses.replace(fam, checks=(), pulses=(dataclasses.replace(pu, **{pol: cut(seq, last, keep)}),))
+                assert bool(watch_failures(f, got)) == caught, (name, pol, keep)
+    for ch in fam.checks:
+        for keep, caught in ((got + 1, False), (got, True)):
+            f = dataclasses.replace(fam, pulses=(), checks=(dataclasses.replace(ch, seq=cut(ch.seq, ch.at, keep)),))
+            assert bool(watch_failures(f, got)) == caught, (name, ch.kind, ch.pin, ch.edge, keep)
+    if name == "dm45":
+        ff = ((fam.ff[0][0], {**fam.ff[0][1], "next_state": "!Q"}),) + fam.ff[1:]
+        assert show_edges(dataclasses.replace(fam, ff=ff), {"MODE": 1}) != got
+
+
 @pytest.mark.parametrize("cell", SAMPLED)
 def test_sampled_checks_state_their_edge_in_the_liberty(cell):
     """The Liberty model of the cell: each sampled check's timing group carries its `when` (dm23: FOUT for

@@ -56,14 +56,33 @@ def main(argv=None):
     names = a.cells.split(",") if a.cells else None
     out = a.out or (B.BUILD / "bench")
     t0 = time.time()
+    stats = {}
     text, _, _ = LB.generate(corner, names, out=out, work=LB.WORK, jobs=1,
-                             progress=lambda m: print(m, flush=True))
+                             progress=lambda m: print(m, flush=True), stats=stats)
     secs = time.time() - t0
     runs, points = LB.made_counts(LB.made_line(text))
     n = len(names) if names else len(C.CELLS)
     print(f"char_bench: {corner.name}, {n} cells, {secs:.0f} s ({secs / 60:.1f} min) on one core (core {core}, "
           f"{cpu_model()}), {runs} ngspice runs, {points} time points, {time.strftime('%Y-%m-%d')}")
+    print(breakdown(stats))
     return 0
+
+
+def breakdown(stats):
+    """Seconds and time points per phase (rows) and cell (the three costliest per phase): where a corner's
+    time goes."""
+    rows = {}
+    for (ph, cell), sec in stats["seconds"].items():
+        r = rows.setdefault(ph, {"s": 0.0, "p": 0, "cells": {}})
+        r["s"] += sec
+        r["p"] += stats["tally"].get((ph, cell), 0)
+        r["cells"][cell] = r["cells"].get(cell, 0.0) + sec
+    total = sum(r["s"] for r in rows.values()) or 1.0
+    out = ["phase                        seconds   share   time points  costliest cells (s)"]
+    for ph, r in sorted(rows.items(), key=lambda kv: -kv[1]["s"]):
+        top = ", ".join(f"{c} {s:.0f}" for c, s in sorted(r["cells"].items(), key=lambda kv: -kv[1])[:3])
+        out.append(f"{ph:<28} {r['s']:8.0f} {100 * r['s'] / total:6.1f} % {r['p']:12d}  {top}")
+    return "\n".join(out)
 
 
 if __name__ == "__main__":

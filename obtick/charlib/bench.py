@@ -74,6 +74,11 @@ def out_edges(res, inst, pin, vdd):
     return [(tm, d, tr) for tm, d, tr in M.edges(t, res[f"v({inst.node(pin)})"], vdd, LO, HI)]
 
 
+def out_glitches(res, inst, pin, vdd):
+    """Mid-rail crossings of an output that are no full edge (measure.glitches): [(t, direction)]."""
+    return M.glitches(res["time"] * 1e9, res[f"v({inst.node(pin)})"], vdd, LO, HI)
+
+
 def supply_energy(res, inst, vdd, t0, t1):
     """Energy (pJ) drawn from the instance's VDD source between t0 and t1 (ns)."""
     t = res["time"] * 1e9

@@ -4,7 +4,8 @@ Phases:
   1. arcs:   every (slew, load) table point of every arc of every cell -> delay, transition, energy;
              the same runs give input capacitance and passive input energy.
   1b. leak:  a transient into every state, then an operating point per state from its node voltages.
-  2. pulses: min_pulse_width, bisected (ITERS runs per entry).
+  2. pulses: min_pulse_width, each entry's pass/fail boundary from a seed its neighbours predict, confirmed
+             1.5 search steps each side (charlib/boundary.py, Run.search).
   3. checks: setup/hold/recovery/removal, searched the same way.
 `columns` limits phase 1 to some load indices (CI re-simulation of a sample).
 
@@ -14,7 +15,7 @@ number of jobs (tests/test_07_liberty.py).  A bench whose first steps only bring
 its measured steps start from (the warm steps of an arc, the synchronizing word of a check) is split
 there (`split` in an instance's tag, see Run.sim): the prefix is simulated once per distinct drive (cell,
 input slews and sequence up to the split), its node voltages saved, and every point that shares it starts
-from them (deck `.ic`) -- a search's 10 runs re-run only what follows its prefix.
+from them (deck `.ic`) -- every run of a search re-runs only what follows its prefix.
 """
 import concurrent.futures as cf
 import math
@@ -27,13 +28,14 @@ import numpy as np
 
 from .. import build as B
 from .. import extract as X
-from . import bench, families
+from . import bench, boundary, families
 from .deck import OPTIONS, PRECISE, SEARCH, Deck, Instance
 from .families import H_SHORT, PUSHOUT
 from .session import Session, count_points
 from ..spice import SpiceError
 
-ITERS = 9         # bisection runs per search (fewest simulations for a resolution): range / 512
+GRID = 512        # search steps per range: the resolution of every min_pulse_width and constraint is range / 512
+FIRST_MOVE = 1    # grid steps of a search's first move away from a seed predicted from its neighbours
 PW_RANGE = (0.0, 4.0)        # ns, min_pulse_width search interval
 CHECK_RANGE = (-3.0, 3.0)    # ns, setup/hold search interval
 SPLIT_GUARD = 0.2            # ns: a bench is split this long before the first input ramp that follows it
@@ -71,8 +73,11 @@ class Run:
         self.states = {}                       # (cell, input levels) -> {node: V}, see initial_state
         self.saved = {}                        # prefix deck text -> {node: V} at its end, see Run.sim
         self.whole = []                        # split runs that stopped and were simulated whole (Run.sim)
+        self.nonmonotonic = []                 # search entries whose pass/fail is not monotonic (Run.search)
+        self.search_runs = {}                  # search label -> runs (reference runs included)
         self.phase = "-"                       # the label of the current Run.map (for tally)
         self.tally = {}                        # (phase, cell) -> time points simulated
+        self.seconds = {}                      # (phase, cell) -> seconds of ngspice runs (a report, never a gate)
         self._lock = threading.Lock()
         self._key_locks = {}
         self._sessions = None
@@ -177,7 +182,8 @@ class Run:
         With tag["split"] = (step, judged or None), the bench is split before the first input ramp of that
         step (and before the time a search's judge looks from, see split_time), where every input is at
         rest: the part before is simulated once per distinct prefix deck (Run.saved), and this run starts
-        from its final node voltages (.ic), so what it returns starts at the split."""
+        from its final node voltages (.ic), so what it returns starts at the split.  With tag["split2"] (a
+        time after the split, see second_split) the same is done once more from the first saved state."""
         t_s = split_time(inst)
         if t_s is None:
             return self._whole(session, inst, label, options, **kw)
@@ -188,6 +194,17 @@ class Run:
         def make():
             return _node_voltages(self._run(session, f"{label}_prefix", text, inst.cell), pre)
         state = self._once(self.saved, text, make)
+        t2 = second_split(inst, t_s)
+        if t2 is not None:
+            # a second saved state, later: the part between the two splits (the same for every run of a search
+            # whose inputs differ only after t2) is simulated once per distinct deck too
+            mid = _cut(_shift(inst, t_s), round(t2 - t_s, 6), {o: self.axes["load"][0] for o in inst.loads})
+            mdk = Deck(self.c, self.nets, tstop=round(t2 - t_s, 6), options=options, ic=state, save_all=True)
+            mdk.add(mid)
+            mtext = mdk.text()
+            state = self._once(self.saved, mtext, lambda: _node_voltages(
+                self._run(session, f"{label}_prefix2", mtext, inst.cell), mid))
+            t_s = t2
         post = _shift(inst, t_s)
         dk = Deck(self.c, self.nets, tstop=round(inst.tag["tstop"] - t_s, 6), options=options, ic=state, **kw)
         dk.add(post)
@@ -220,10 +237,12 @@ class Run:
                                                               **kw).text(), inst.cell)
 
     def _run(self, session, label, text, cell):
+        t0 = time.time()
         res = session.run(label, text)
         with self._lock:
             k = (self.phase, cell)
             self.tally[k] = self.tally.get(k, 0) + count_points(res)
+            self.seconds[k] = self.seconds.get(k, 0.0) + time.time() - t0
         return res
 
     def vdd(self):
@@ -271,14 +290,27 @@ class Run:
         return out
 
     def run_arcs(self):
+        """Every arc and capacitance point.  Two arcs of one bench (obt_dm23_1's FOUT and MODOUT) at the same
+        load on every output are the same deck: it is simulated once and measured for each."""
+        groups = self.arc_instances()
+        count = {}
+        for g in groups:
+            for inst in g:
+                count[_same_run(inst)] = count.get(_same_run(inst), 0) + 1
+        shared = {}
+
         def task(ss, insts):
             out = []
             for inst in insts:
                 t = inst.tag
-                res = self.sim(ss, inst, f"arc_{t['cell']}_{t.get('arc', t.get('cap_pin'))}_{t['i']}_{t['j']}")
+                label = f"arc_{t['cell']}_{t.get('arc', t.get('cap_pin'))}_{t['i']}_{t['j']}"
+                k = _same_run(inst)
+                res = self._once(shared, k, lambda: self.sim(ss, inst, label)) if count[k] > 1 else \
+                    self.sim(ss, inst, label)
                 out.append((inst, self.measure_cap(res, inst) if "cap_pin" in t else self.measure_arc(res, inst)))
             return out
-        results = [r for grp in self.map(task, self.arc_instances(), "arcs") for r in grp]
+        results = [r for grp in self.map(task, groups, "arcs") for r in grp]
+        shared.clear()
         fastest = {(i.tag["cell"], i.tag["arc"], i.tag["j"]): m["pattern"] for i, m in results
                    if "arc" in i.tag and i.tag["i"] == 0}
         for inst, m in results:
@@ -311,6 +343,7 @@ class Run:
         rel = edges[arc.related]
         r_rel = inst.tag["slews"][arc.related] * bench.FULL
         outs = {o: bench.out_edges(res, inst, o, vdd) for o, d in self.pins[c].items() if d == "output"}
+        runts = [g[0] for o, d in self.pins[c].items() if d == "output" for g in bench.out_glitches(res, inst, o, vdd)]
         meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []},
                 "glitch": False}
         # every step window: [start of its first ramp, start of the next step's first ramp)
@@ -329,6 +362,8 @@ class Run:
             d = "rise" if new > old else "fall"
             if k <= arc.warm:
                 continue
+            if any(w0 <= g < w1 for g in runts):   # an output crosses mid-rail and turns back: a glitch
+                meas["glitch"] = True
             # input charge of the related pin over its ramp
             qin = bench.pin_charge(res, inst, arc.related, cen - r_rel / 2 - 0.02, cen + r_rel / 2 + 0.05)
             meas["cap"][d].append(abs(qin) / vdd)
@@ -361,6 +396,7 @@ class Run:
         r = inst.tag["slews"][pin] * bench.FULL
         meas = {"rise": [], "fall": [], "passive": {"rise": [], "fall": []}, "cap": {"rise": [], "fall": []}}
         outs = [e for o, d in self.pins[c].items() if d == "output" for e in bench.out_edges(res, inst, o, vdd)]
+        outs += [g for o, d in self.pins[c].items() if d == "output" for g in bench.out_glitches(res, inst, o, vdd)]
         for n, (cen, old, new, k) in enumerate(inst.tag["edges"][pin]):
             d = "rise" if new > old else "fall"
             w0 = cen - r / 2 - 0.05
@@ -466,55 +502,66 @@ class Run:
         """[[results of a group's instances]]: each group run in a row on one session."""
         return self.map(lambda ss, g: [self.sim(ss, i, label, options=options) for i in g], groups, label)
 
-    def search(self, items, rng, label, extend=1):
-        """Smallest passing value in rng for every item (bisection: a reference run and ITERS runs per item,
-        in a row on one session).
+    def search(self, items, rng, label):
+        """Smallest passing value of every item, on the grid of step(rng) from rng[0] (charlib/boundary.py):
+        {key: value}.  Items of one table (same it["table"]) run in a row on one session, in their order,
+        each seeded from the entries before it (boundary.predict); the first entry of a table is a bisection
+        of rng.  Every item also has a reference run.
+        The search may go one range length below rng[0] (a hold time at a very slow clock edge); the
+        value found passes CONFIRM steps inside, and where it does not fail CONFIRM steps outside, the entry
+        is listed in self.nonmonotonic.  No boundary, or none that holds after ROUNDS restarts, is a
+        CharError.
 
-        item: {"key", "ref": () -> Instance, "make": value -> Instance, "judge": (obs, ref_obs) -> bool,
-               "observe": (res, inst) -> obs}.  The ends of rng are taken as fail (low) and pass (high)
-        without simulating them; a result that never met a simulated pass, or a simulated fail, is an
-        error (the range is too narrow), not a clamped value."""
-        def chain(ss, it):
-            r = it["ref"]()
-            ref = it["observe"](self.sim(ss, r, label, options=SEARCH), r)
-            s = {"lo": rng[0], "hi": rng[1], "pass": False, "fail": False}
-            for _ in range(ITERS):
-                v = round((s["lo"] + s["hi"]) / 2, 6)
-                inst = it["make"](v)
-                if it["judge"](it["observe"](self.sim(ss, inst, label, options=SEARCH), inst), ref):
-                    s["hi"], s["pass"] = v, True
-                else:
-                    s["lo"], s["fail"] = v, True
-            return s
-        st = {it["key"]: s for it, s in zip(items, self.map(chain, items, label))}
+        item: {"key", "table", "pos": (i,) or (i, j), "ref": () -> Instance, "make": value -> Instance,
+               "judge": (obs, ref_obs) -> bool, "observe": (res, inst) -> obs}."""
+        s = step(rng)
+        k_min, k_max = -GRID, GRID
+        tables = {}
+        for it in items:
+            tables.setdefault(it["table"], []).append(it)
+
+        def chain(ss, its):
+            done, out = {}, []
+            for it in its:
+                r = it["ref"]()
+                ref = it["observe"](self.sim(ss, r, label, options=SEARCH), r)
+
+                def test(k, it=it, ref=ref):
+                    inst = it["make"](round(rng[0] + k * s, 6))
+                    return it["judge"](it["observe"](self.sim(ss, inst, label, options=SEARCH), inst), ref)
+                seed = boundary.predict(done, it["pos"])
+                try:
+                    f = boundary.find(test, k_min, k_max, seed, GRID if seed is None else FIRST_MOVE)
+                except (boundary.NoBoundary, boundary.UndecidedBoundary) as e:
+                    raise CharError(f"{label} {it['key']}: {e} (grid step {s:g} ns from {rng[0]} ns)") from None
+                done[it["pos"]] = f.k
+                out.append((it["key"], f))
+            return out
+        got = [r for rs in self.map(chain, list(tables.values()), label) for r in rs]
         out = {}
-        for k, s in st.items():
-            if not s["pass"]:
-                raise CharError(f"{label} {k}: nothing passes below {rng[1]} ns")
-            if s["fail"]:
-                out[k] = s["hi"]
-        low = [it for it in items if it["key"] not in out]
-        if low:
-            # a value below the range (e.g. a hold time with a very slow clock edge): search those items
-            # alone one range length further down, at the same resolution; still an error if it passes there
-            if extend == 0:
-                k = low[0]["key"]
-                raise CharError(f"{label} {k}: everything passes down to {st[k]['hi']} ns (range starts at {rng[0]})")
-            span = rng[1] - rng[0]
-            out.update(self.search(low, (rng[0] - span, rng[0]), f"{label}_below", extend - 1))
+        for key, f in got:
+            v = round(rng[0] + f.k * s, 6)
+            out[key] = v
+            self.search_runs[label] = self.search_runs.get(label, 0) + f.runs + 1
+            if f.below_passes or f.restarts:
+                self.nonmonotonic.append({"label": label, "key": key, "value": v, "step": s,
+                                          "below_passes": f.below_passes,
+                                          "restarts": [(round(rng[0] + a * s, 6), round(rng[0] + b * s, 6))
+                                                       for a, b in f.restarts]})
         return out
 
     def observer(self, cell, causes):
-        """observe(res, inst): output edges, and the times of the input edges that may cause them
-        (causes: [(pin, 'rise'|'fall')])."""
+        """observe(res, inst): output edges, output glitches (mid-rail crossings that are no full edge), and
+        the times of the input edges that may cause them (causes: [(pin, 'rise'|'fall')])."""
         vdd, pins = self.vdd(), self.pins[cell]
 
         def observe(res, inst):
             out = {o: [(tm, dd) for tm, dd, _ in bench.out_edges(res, inst, o, vdd)]
                    for o, d in pins.items() if d == "output"}
+            runts = {o: bench.out_glitches(res, inst, o, vdd) for o, d in pins.items() if d == "output"}
             act = sorted(c for pin, edge in causes for c, old, new, _ in inst.tag["edges"].get(pin, [])
                          if (new > old) == (edge == "rise"))
-            return {"out": out, "act": act, "times": inst.tag["times"]}
+            return {"out": out, "glitch": runts, "act": act, "times": inst.tag["times"]}
         return observe
 
     def _causes(self, c, pin, edge):
@@ -544,7 +591,7 @@ class Run:
 
                         def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=tag, loads=loads, split=split):
                             return bench.instance(c, seq, {pin: s}, loads, {"key": tag, "split": split}, dt=v, h=H_SHORT)
-                        items.append({"key": tag, "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
+                        items.append({"key": tag, "table": tag[:3], "pos": (i,), "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
                                       "observe": self.observer(c, self._causes(c, pu.pin, pu.active)),
                                       "judge": _judge_from(pu.after[pol])})
         return items
@@ -569,7 +616,7 @@ class Run:
             ch = self.fam[c].checks[k_i]
             ob = self.observer(c, self._causes(c, ch.related, "rise"))
             a, b = ob(got[id(early)], early), ob(got[id(late)], late)
-            if same_behaviour(a["out"], b["out"], a["times"][ch.at - 1] - H_SHORT / 2, a["act"], b["act"]):
+            if _alike(a, b, a["times"][ch.at - 1] - H_SHORT / 2):
                 raise CharError(f"{c}: {ch.kind} of {ch.pin} {ch.edge}: moving its edge from before to after "
                                 f"the {ch.related} edge of step {ch.at} changes nothing (not the edge that samples it)")
 
@@ -595,14 +642,23 @@ class Run:
                                 or not self.slew_ok(c, ch.pin, sc):
                             continue
                         sl = {ch.pin: sc, ch.related: sr}
-                        tag = {"key": (c, k_i, i, j), "split": (at - 1, at - 1)}   # split where the judge looks
+                        # split where the judge looks, and again just before the earliest the pin's edge can
+                        # start (CHECK_RANGE[1] ahead of step `at`): the steps before `at` are then simulated once
+                        # per entry, not in each of its runs
+                        # (only where step at - 1 is a falling edge of the clock, at which no output changes: the
+                        # judge's window from step at - 1 on then holds nothing before the second split)
+                        tag = {"key": (c, k_i, i, j), "split": (at - 1, at - 1)}
+                        if ch.clock_edge == "rise" and families.parse_step(seq[at - 1])["levels"].get(ch.related) == 0:
+                            t_at = bench.schedule(seq, x=0.0, h=H_SHORT)[0][at]
+                            t2 = t_at - max(CHECK_RANGE[1], -CHECK_RANGE[0]) - sc * bench.FULL / 2 - SPLIT_GUARD
+                            tag["split2"] = math.floor(t2 * 1000) / 1000
 
                         def mk(v, c=c, seq=seq, sl=sl, tag=tag, loads=loads):
                             return bench.instance(c, seq, sl, loads, tag, x=v, h=H_SHORT)
 
                         def ref(c=c, rs=ref_seq, sl=sl, tag=tag, loads=loads):
                             return bench.instance(c, rs, sl, loads, tag, h=H_SHORT)
-                        items.append({"key": tag["key"], "make": mk, "ref": ref,
+                        items.append({"key": tag["key"], "table": (c, k_i), "pos": (i, j), "make": mk, "ref": ref,
                                       "observe": self.observer(c, self._causes(c, ch.related, "rise")),
                                       "judge": _judge_from(at - 1)})
         return items
@@ -642,7 +698,7 @@ class Run:
             for e in (-2, 0, 2):
                 a, b = obs[(k, (e, -1))], obs[(k, (e, +1))]
                 t_from = a["times"][ch.at + e - 1] - H_SHORT / 2
-                edges[e] = not same_behaviour(a["out"], b["out"], t_from, a["act"], b["act"])
+                edges[e] = not _alike(a, b, t_from)
             out[k] = {"inside": it["judge"](obs[(k, "inside")], ref), "outside": it["judge"](obs[(k, "outside")], ref),
                       "edges": edges}
         return out
@@ -693,8 +749,14 @@ def _rests(inst):
 
 
 def _judge_from(step):
+    """The functional criterion of a pulse width or constraint: from H_SHORT / 2 before step `step` on, the
+    outputs make the reference's full edges (each from the 20 % to the 80 % threshold or back, between
+    mid-rail crossings), caused by the same input edges and no more than PUSHOUT later, and no glitch (no
+    mid-rail crossing that is no full edge)."""
     def judge(obs, ref):
         t_from = obs["times"][step] - H_SHORT / 2
+        if any(t >= t_from for gs in obs["glitch"].values() for t, _ in gs):
+            return False
         return same_behaviour(obs["out"], ref["out"], t_from, obs["act"], ref["act"])
     return judge
 
@@ -707,6 +769,12 @@ def _moved(seq, pin, at, by):
     steps[at] = " ".join(t for t in toks if t.split("=")[0] != pin)
     steps[at + by] = (steps[at + by] + " " + mine[0].split("@")[0]).strip()
     return tuple(steps)
+
+
+def _alike(a, b, t_from):
+    """Two observations make the same full edges (same_behaviour) and the same glitches after t_from."""
+    g = lambda o: {p: [d for t, d in gs if t >= t_from] for p, gs in o["glitch"].items()}
+    return same_behaviour(a["out"], b["out"], t_from, a["act"], b["act"]) and g(a) == g(b)
 
 
 def same_behaviour(test, ref, t_from, act_test, act_ref):
@@ -729,8 +797,8 @@ def same_behaviour(test, ref, t_from, act_test, act_ref):
 
 
 def step(rng):
-    """Resolution of a search over rng: each of the ITERS decks halves the interval."""
-    return (rng[1] - rng[0]) / 2 ** ITERS
+    """Resolution of a search over rng (its grid step)."""
+    return (rng[1] - rng[0]) / GRID
 
 
 def characterize(corner, axes, cells, work, progress=print, columns=None,
@@ -760,13 +828,26 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
                 checked += run.verify(run.check_items(only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
                                       verify["tol"], "verify_checks")
         runs, points = run.decks_run, run.points
-        tally = dict(run.tally)
+        tally, seconds = dict(run.tally), dict(run.seconds)
+    for n in run.nonmonotonic:
+        progress(f"  {corner.name}: {n['label']} {n['key']}: pass/fail is not monotonic near {n['value']:g} ns "
+                 f"({describe_nonmonotonic(n)})")
     progress(f"  {corner.name}: {runs} ngspice runs, {points} time points, {jobs} job(s), {time.time() - t0:.0f} s"
              + (f"; {len(run.whole)} run(s) stopped on 'timestep too small' and were simulated again (whole from "
                 f"t = 0, or with Gear integration): {', '.join(run.whole)}" if run.whole else ""))
     if stats is not None:
-        stats.update(runs=runs, points=points, tally=tally)
+        stats.update(runs=runs, points=points, tally=tally, seconds=seconds, search_runs=dict(run.search_runs),
+                     nonmonotonic=list(run.nonmonotonic))
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
+
+
+def describe_nonmonotonic(n):
+    """What a search saw where pass/fail is not monotonic (an entry of Run.nonmonotonic), in words."""
+    s = n["step"]
+    out = [f"{b:g} ns failed above {a:g} ns that passed; searched again above it" for a, b in n["restarts"]]
+    if n["below_passes"]:
+        out.append(f"{n['value'] - boundary.CONFIRM * s:g} ns passes, {n['value'] - s:g} ns fails")
+    return "; ".join(out) + f"; written: {n['value']:g} ns, above which every tested value passes"
 
 
 def _extrapolate(rows, axis, last):
@@ -806,7 +887,8 @@ def assemble(run, arcs, leak, pulses, checks):
     out = {}
     for c in run.cells:
         fam = run.fam[c]
-        cell = {"arcs": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}, "max_slew": {}}
+        cell = {"arcs": [], "caps": {}, "passive": {}, "leak": {}, "mpw": {}, "max_slew": {},
+                "nonmonotonic": [n for n in run.nonmonotonic if n["key"][0] == c]}
         mine = [(i, m) for i, m in arcs if i.tag["cell"] == c and "arc" in i.tag]
         for inst, m in arcs:
             if inst.tag["cell"] == c and "cap_pin" in inst.tag:
@@ -899,6 +981,25 @@ def split_time(inst):
     if t <= 0 or any(a <= t <= b for a, b, _ in ramps):
         return None
     return t
+
+
+def second_split(inst, t_s):
+    """tag["split2"] (ns) where it is later than t_s + SPLIT_GUARD and no input ramp runs within
+    SPLIT_GUARD of it; else None (the run starts at t_s)."""
+    t2 = inst.tag.get("split2")
+    if t2 is None or t2 <= t_s + SPLIT_GUARD:
+        return None
+    for p, es in inst.tag["edges"].items():
+        r = inst.tag["slews"][p] * bench.FULL / 2
+        if any(c - r - SPLIT_GUARD <= t2 <= c + r + SPLIT_GUARD for c, _, _, _ in es):
+            return None
+    return t2
+
+
+def _same_run(inst):
+    """What a run of `inst` depends on: two instances with the same key give the same deck."""
+    return (inst.cell, repr(sorted(inst.drive.items())), repr(sorted(inst.loads.items())), inst.tag.get("split"),
+            inst.tag.get("tstop"))
 
 
 def _level_at(pts, t):

@@ -97,7 +97,8 @@ def _pulses(prefix=(), tail=0, states=2):
     """CLK high and low pulse sequences: two settling clock periods, then `states` narrow pulses in a row
     (each pulse's active edge finds the cell in the next state of its count, so every state meets a narrow
     pulse: a divide-by-2 meets it once with Q rising and once with Q falling), one more clock period, and
-    `tail` more (a state machine may show a corrupted state only some cycles later)."""
+    `tail` more: a state machine may show a corrupted state only some rising edges later (SHOW_EDGES), and
+    after the last narrow pulse the low bench has 1 + tail rising edges, the high bench 2 + tail."""
     p0 = prefix or ("CLK=0",)
     more = ("CLK=0", "CLK=1") * tail
     high = p0 + ("CLK=1", "CLK=0") + ("CLK=1", "CLK=0 dt=pw") * states + ("CLK=1", "CLK=0", "CLK=1") + more
@@ -137,7 +138,7 @@ def _walk(pins, word, static=None, fast=0):
     return tuple(steps), 2 * fast
 
 
-def _sampled_checks(pin, word, static, state, when=None, after=4):
+def _sampled_checks(pin, word, static, state, when=None, after=1):
     """setup/hold of `pin` (rise and fall) against the one rising CLK edge that samples it, in a cell whose
     next state depends on `pin` in one state only (a counter without reset).
 
@@ -146,7 +147,7 @@ def _sampled_checks(pin, word, static, state, when=None, after=4):
     in which `pin` decides the next state; None in it stands for the level the edge under test starts
     from (old: 0 for a rising `pin`, 1 for a falling one).  `static`: the other inputs, held.  `pin` changes
     in the CLK-low half before the edge it is sampled at, so only the edge under test sees a change near it;
-    `after` more rising edges show the state the edge under test made.  `state`: that state in words;
+    `after` more rising edges show the state the edge under test made (SHOW_EDGES + 1).  `state`: that state in words;
     `when`: that state on pins, if it shows on them (the Liberty `when` of the check)."""
     out = []
     for kind in ("setup", "hold"):
@@ -243,6 +244,14 @@ DM23_MODIN_WORD = (0, 1, 0, None)         # P = 1: (T, M) = (0, 0) after 3 edges
 DM23_P_WORD = (0, 1, 0, None)             # MODIN = 1: (1, 0) after 3 edges, (0, 1) after the 4th
 DM45_SYNC = (0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0)    # MODE: (Q1, Q2, Q3) = (1, 0, 0) after 13 edges
 DM45_MODE_WORD = DM45_SYNC + (None,) * 3  # then (1, 1, 0), (0, 1, 1), (0, 0, 1) whatever MODE is
+# How many rising CLK edges after an edge that left a counter in a wrong state (a narrow pulse, a late
+# input) the state needs to show on the output pins -- or to merge with the right one, which then needs no
+# showing: from every reachable state, with any other state in its place, with the benches' input levels
+# (tests/test_07_liberty.py computes it from the ff groups).  obt_dm23_1's two bits are its two outputs;
+# obt_dm45_1's Q1 reaches Q one edge later, and Q3 reaches Q1 one edge before that.  The pulse and setup/hold
+# benches watch one rising edge more than this after such an edge (the margin), and no longer: every edge
+# watched costs every run of a search (the benches watched 3 and 5 edges more before).
+SHOW_EDGES = {"dm23": 0, "dm45": 2}
 # The arc benches: a cell "works" at an input slew when its outputs make, step by step, the edges they make
 # at the fastest slew (charlib.char.Run.run_arcs), so the arcs must see every CLK edge in every reachable
 # state with every input level (the counters fail in some of them only: at typ with a 2.5 ns CLK slew,
@@ -265,8 +274,9 @@ FAMILIES["dm23"] = Family(
     functions={"FOUT": "T", "MODOUT": "M"},
     arcs=(Arc("CLK", "FOUT", "rising_edge", "non_unate", _DM23_ARC, warm=_DM23_WARM),
           Arc("CLK", "MODOUT", "rising_edge", "non_unate", _DM23_ARC, warm=_DM23_WARM)),
-    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=3, states=3),),
-    checks=tuple(_sampled_checks("MODIN", DM23_MODIN_WORD, {"P": 1}, "with FOUT high (M+ = T & MODIN)", when="FOUT")
+    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=SHOW_EDGES["dm23"], states=3),),
+    checks=tuple(_sampled_checks("MODIN", DM23_MODIN_WORD, {"P": 1}, "with FOUT high (M+ = T & MODIN)", when="FOUT",
+                                 after=SHOW_EDGES["dm23"] + 1)
                  + _sampled_checks("P", DM23_P_WORD, {"MODIN": 1}, "with FOUT low and MODOUT high "
                                    "(T+ = !T & !(M & P))", when="!FOUT&MODOUT")),
 )
@@ -282,9 +292,10 @@ FAMILIES["dm45"] = Family(
         (("Q3", "Q3N"), {"clocked_on": "CLK", "next_state": "Q"})),
     functions={"Q": "Q2"}, internal={"IQ1": "Q1", "IQ3": "Q3"},
     arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _DM45_ARC, warm=_DM45_WARM),),
-    pulses=(_pulses(("CLK=0 MODE=1",), tail=5, states=5),),
+    pulses=(_pulses(("CLK=0 MODE=1",), tail=SHOW_EDGES["dm45"], states=5),),
     checks=tuple(_sampled_checks("MODE", DM45_MODE_WORD, {}, "the edge after the one at which Q fell, in "
-                                 "(Q1, Q2, Q3) = (0, 0, 1) (Q1+ = !(Q2 | Q3 & MODE)); no pin shows that state")),
+                                 "(Q1, Q2, Q3) = (0, 0, 1) (Q1+ = !(Q2 | Q3 & MODE)); no pin shows that state",
+                                 after=SHOW_EDGES["dm45"] + 1)),
 )
 FAMILIES["ckrx"] = Family(
     footprint="obt_ckrx", functions={"X": "A"},

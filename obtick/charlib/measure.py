@@ -14,17 +14,32 @@ def crossings(t, v, level):
 
 
 def edges(t, v, vdd, lo=0.2, hi=0.8):
-    """Full output edges: [(t50, direction, transition 20-80 %)] for each completed mid-rail crossing."""
+    """Full output edges: [(t50, direction, transition 20-80 %)] for each mid-rail crossing that swings from
+    the lo threshold to the hi one (or back) between the mid-rail crossings before and after it."""
+    return _classify(t, v, vdd, lo, hi)[0]
+
+
+def glitches(t, v, vdd, lo=0.2, hi=0.8):
+    """Mid-rail crossings that are no full edge: [(t, direction)] (a pulse that crosses half the supply but
+    turns back before the 80 % / 20 % threshold, or an edge that does not complete)."""
+    return _classify(t, v, vdd, lo, hi)[1]
+
+
+def _classify(t, v, vdd, lo, hi):
     mids = crossings(t, v, 0.5 * vdd)
     lows = crossings(t, v, lo * vdd)
     highs = crossings(t, v, hi * vdd)
-    out = []
-    for tm, d in mids:
-        a = [x for x, dd in (lows if d > 0 else highs) if dd == d and x <= tm]
-        b = [x for x, dd in (highs if d > 0 else lows) if dd == d and x >= tm]
+    full, part = [], []
+    for n, (tm, d) in enumerate(mids):
+        prev = mids[n - 1][0] if n else -np.inf
+        nxt = mids[n + 1][0] if n + 1 < len(mids) else np.inf
+        a = [x for x, dd in (lows if d > 0 else highs) if dd == d and prev < x <= tm]
+        b = [x for x, dd in (highs if d > 0 else lows) if dd == d and tm <= x < nxt]
         if a and b:
-            out.append((tm, d, b[0] - a[-1]))
-    return out
+            full.append((tm, d, b[0] - a[-1]))
+        else:
+            part.append((tm, d))
+    return full, part
 
 
 def integral(t, y, t0, t1):
