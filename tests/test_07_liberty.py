@@ -618,18 +618,26 @@ def _outs(fam, st):
     return tuple(dict(st)[f] for f in fam.functions.values())
 
 
-def show_edges(fam, levels):
-    """Rising edges after an edge that left the cell in a wrong state until that state shows on the output
-    pins or merges with the right one, at the worst: over every reachable right state and every other
-    state in its place, with the inputs at `levels`."""
+def _bits_read_by(fam, pin):
+    """The state bits whose next_state reads `pin` (through its name; the clock: every bit)."""
+    if pin == fam.clock:
+        return {names[0] for names, _ in fam.ff}
+    return {names[0] for names, a in fam.ff if pin in re.findall(r"[A-Za-z_]\w*", a["next_state"])}
+
+
+def show_edges(fam, levels, bits):
+    """Rising edges after an edge that left the cell in a wrong state (the right one with any of `bits`
+    flipped) until that state shows on the output pins or merges with the right one, at the worst over every
+    reachable right state, with the inputs at `levels`; None if it never does."""
     worst = 0
+    wrong = [set(c) for n in range(1, len(bits) + 1) for c in itertools.combinations(sorted(bits), n)]
     for s in _reachable(fam, list(levels)):
-        for x in _power_up(fam):
-            a, b, r = s, x, 0
+        for flipped in wrong:
+            a, b, r = s, tuple(sorted((k, v ^ (k in flipped)) for k, v in s)), 0
             while a != b and _outs(fam, a) == _outs(fam, b):
                 a, b, r = _next(fam, dict(a), levels), _next(fam, dict(b), levels), r + 1
                 if r > 2 ** len(fam.ff):
-                    return None                 # never shows and never merges
+                    return None
             worst = max(worst, r)
     return worst
 
@@ -638,32 +646,35 @@ def _risings_after(seq, step):
     return sum(1 for k, _ in _edges(seq) if k > step)
 
 
-def watch_failures(fam, n_show):
-    """Pulse and setup/hold benches that watch fewer than n_show + 1 rising edges after the last narrow pulse
-    or after the edge under test."""
+def watch_failures(fam, need):
+    """Pulse and setup/hold benches that watch fewer than need[pin] + 1 rising edges after the last narrow
+    pulse or after the edge under test."""
     out = []
     for pu in fam.pulses:
         for pol in ("high", "low"):
             seq = getattr(pu, pol)
             if seq is not None:
                 last = max(k for k, t in enumerate(seq) if "dt=pw" in t)
-                if _risings_after(seq, last) < n_show + 1:
+                if _risings_after(seq, last) < need[pu.pin] + 1:
                     out.append(f"{pu.pin} {pol} pulse bench: {_risings_after(seq, last)} rising edges after the last narrow pulse")
     for ch in fam.checks:
-        if _risings_after(ch.seq, ch.at) < n_show + 1:
+        if _risings_after(ch.seq, ch.at) < need[ch.pin] + 1:
             out.append(f"{ch.kind} {ch.pin} {ch.edge}: {_risings_after(ch.seq, ch.at)} rising edges after the edge under test")
     return out
 
 
 @pytest.mark.parametrize("name", sorted(families.SHOW_EDGES))
 def test_benches_watch_long_enough_for_a_wrong_state_to_show(name):
-    """families.SHOW_EDGES is what the ff groups give (the worst over the input levels of the benches), and
-    every pulse and setup/hold bench of the family watches SHOW_EDGES + 1 rising edges after the last narrow
-    pulse or the edge under test.  Each bench cut to SHOW_EDGES rising edges there is caught, cut to
-    SHOW_EDGES + 1 it passes; dm45 with Q3 taken out of Q1's next state gives another count."""
+    """families.SHOW_EDGES is what the ff groups give (the worst over the input levels of the benches; CLK may
+    leave any wrong state, an input only flips the bits whose next_state reads it), and every pulse and
+    setup/hold bench of the family watches SHOW_EDGES + 1 rising edges after the last narrow pulse or the edge
+    under test.  Each bench cut to SHOW_EDGES rising edges there is caught, cut to SHOW_EDGES + 1 it passes;
+    dm45 with Q3 taken out of Q1's next state gives another count, and dm45's MODE, taken to flip any bit,
+    needs more edges than it does flipping Q1 alone."""
     fam = families.FAMILIES[name]
     ins = sorted({p for pu in fam.pulses for p in families.parse_step(pu.high[0])["levels"]} - {fam.clock})
-    got = max(show_edges(fam, dict(zip(ins, lv))) for lv in itertools.product((0, 1), repeat=len(ins)))
+    got = {pin: max(show_edges(fam, dict(zip(ins, lv)), _bits_read_by(fam, pin))
+                    for lv in itertools.product((0, 1), repeat=len(ins))) for pin in [fam.clock] + ins}
     assert got == families.SHOW_EDGES[name], (name, got)
     assert not watch_failures(fam, got), watch_failures(fam, got)
 
@@ -674,16 +685,17 @@ def test_benches_watch_long_enough_for_a_wrong_state_to_show(name):
         for pol in ("high", "low"):
             seq = getattr(pu, pol)
             last = max(k for k, t in enumerate(seq) if "dt=pw" in t)
-            for keep, caught in ((got + 1, False), (got, True)):
+            for keep, caught in ((got[pu.pin] + 1, False), (got[pu.pin], True)):
                 f = dataclasses.replace(fam, checks=(), pulses=(dataclasses.replace(pu, **{pol: cut(seq, last, keep)}),))
                 assert bool(watch_failures(f, got)) == caught, (name, pol, keep)
     for ch in fam.checks:
-        for keep, caught in ((got + 1, False), (got, True)):
+        for keep, caught in ((got[ch.pin] + 1, False), (got[ch.pin], True)):
             f = dataclasses.replace(fam, pulses=(), checks=(dataclasses.replace(ch, seq=cut(ch.seq, ch.at, keep)),))
             assert bool(watch_failures(f, got)) == caught, (name, ch.kind, ch.pin, ch.edge, keep)
     if name == "dm45":
         ff = ((fam.ff[0][0], {**fam.ff[0][1], "next_state": "!Q"}),) + fam.ff[1:]
-        assert show_edges(dataclasses.replace(fam, ff=ff), {"MODE": 1}) != got
+        assert show_edges(dataclasses.replace(fam, ff=ff), {"MODE": 1}, {"Q1", "Q2", "Q3"}) != got["CLK"]
+        assert max(show_edges(fam, {"MODE": m}, {"Q1", "Q2", "Q3"}) for m in (0, 1)) > got["MODE"]
 
 
 @pytest.mark.parametrize("cell", SAMPLED)

@@ -39,10 +39,12 @@ def schedule(seq, dt=None, x=None, h=H):
 
 
 def pwl(edges, init, slew):
-    """PWL corners of one pin; overlapping ramps (a pulse narrower than its ramp) meet where they cross."""
-    r = slew * FULL
+    """PWL corners of one pin; overlapping ramps (a pulse narrower than its ramp) meet where they cross.
+    slew: the 20-80 % slew of every edge, or a list with one per edge (in the order of `edges`)."""
+    slews = slew if isinstance(slew, (list, tuple)) else [slew] * len(edges)
     pts = [(0.0, init)]
-    for c, old, new, _ in sorted(edges):
+    for (c, old, new, _), s in sorted(zip(edges, slews)):
+        r = s * FULL
         a, b = (c - r / 2, old), (c + r / 2, new)
         if pts and a[0] < pts[-1][0]:          # overlaps the previous ramp: cut both at their crossing
             p0, p1 = pts[-2], pts[-1]
@@ -57,14 +59,19 @@ def pwl(edges, init, slew):
     return pts
 
 
-def instance(cell, seq, slews, loads, tag, dt=None, x=None, h=H):
-    """An Instance driving `seq` with steps `h` ns apart; slews: pin -> 20-80 % slew (others NOM_SLEW)."""
+def instance(cell, seq, slews, loads, tag, dt=None, x=None, h=H, early=None):
+    """An Instance driving `seq` with steps `h` ns apart; slews: pin -> 20-80 % slew (others NOM_SLEW).
+    early: {pin: step}: the pin's edges before that step at NOM_SLEW (a synchronizing word whose edges only
+    set a state), so the steps before it do not depend on the pin's table slew."""
     times, edges, init = schedule(seq, dt, x, h)
-    drive = {}
+    drive, ramps = {}, []
     for pin, lvl in init.items():
-        drive[pin] = pwl(edges[pin], lvl, slews.get(pin, NOM_SLEW)) if edges[pin] else lvl
+        s = slews.get(pin, NOM_SLEW)
+        per = [NOM_SLEW if early and pin in early and k < early[pin] else s for _, _, _, k in edges[pin]]
+        drive[pin] = pwl(edges[pin], lvl, per) if edges[pin] else lvl
+        ramps += [(c - sl * FULL / 2, c + sl * FULL / 2, k) for (c, _, _, k), sl in zip(edges[pin], per)]
     info = {"times": times, "edges": edges, "slews": {p: slews.get(p, NOM_SLEW) for p in init}, "init": init,
-            "tstop": max(times) + h, "h": h}
+            "tstop": max(times) + h, "h": h, "ramps": sorted(ramps)}
     info.update(tag)
     return Instance(cell, drive, loads, tag=info)
 

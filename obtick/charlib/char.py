@@ -74,6 +74,7 @@ class Run:
         self.saved = {}                        # prefix deck text -> {node: V} at its end, see Run.sim
         self.whole = []                        # split runs that stopped and were simulated whole (Run.sim)
         self.nonmonotonic = []                 # search entries whose pass/fail is not monotonic (Run.search)
+        self.long_steps = []                   # arc points simulated again with steps H apart (Run.run_arcs)
         self.search_runs = {}                  # search label -> runs (reference runs included)
         self.phase = "-"                       # the label of the current Run.map (for tally)
         self.tally = {}                        # (phase, cell) -> time points simulated
@@ -182,8 +183,7 @@ class Run:
         With tag["split"] = (step, judged or None), the bench is split before the first input ramp of that
         step (and before the time a search's judge looks from, see split_time), where every input is at
         rest: the part before is simulated once per distinct prefix deck (Run.saved), and this run starts
-        from its final node voltages (.ic), so what it returns starts at the split.  With tag["split2"] (a
-        time after the split, see second_split) the same is done once more from the first saved state."""
+        from its final node voltages (.ic), so what it returns starts at the split."""
         t_s = split_time(inst)
         if t_s is None:
             return self._whole(session, inst, label, options, **kw)
@@ -194,17 +194,6 @@ class Run:
         def make():
             return _node_voltages(self._run(session, f"{label}_prefix", text, inst.cell), pre)
         state = self._once(self.saved, text, make)
-        t2 = second_split(inst, t_s)
-        if t2 is not None:
-            # a second saved state, later: the part between the two splits (the same for every run of a search
-            # whose inputs differ only after t2) is simulated once per distinct deck too
-            mid = _cut(_shift(inst, t_s), round(t2 - t_s, 6), {o: self.axes["load"][0] for o in inst.loads})
-            mdk = Deck(self.c, self.nets, tstop=round(t2 - t_s, 6), options=options, ic=state, save_all=True)
-            mdk.add(mid)
-            mtext = mdk.text()
-            state = self._once(self.saved, mtext, lambda: _node_voltages(
-                self._run(session, f"{label}_prefix2", mtext, inst.cell), mid))
-            t_s = t2
         post = _shift(inst, t_s)
         dk = Deck(self.c, self.nets, tstop=round(inst.tag["tstop"] - t_s, 6), options=options, ic=state, **kw)
         dk.add(post)
@@ -261,20 +250,27 @@ class Run:
             for a_i, arc in enumerate(self.fam[c].arcs):
                 for i in range(len(slews)):
                     for j in cols:
-                        ld = {o: loads[0] for o in outs}
-                        ld[arc.out] = loads[j]
-                        inst = bench.instance(c, arc.seq, {arc.related: slews[i]}, ld,
-                                              {"cell": c, "arc": a_i, "i": i, "j": j,
-                                               "split": (arc.warm + 1, None) if arc.warm else None})
-                        groups.setdefault((c, a_i, i), []).append(inst)
+                        groups.setdefault((c, a_i, i), []).append(self.arc_instance(c, a_i, i, j))
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
             for pin, seq, first in self.toggle_sequences(c):
                 for i in range(len(slews)):
                     inst = bench.instance(c, seq, {pin: slews[i]}, {o: loads[0] for o in outs},
-                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0, "split": (first, None)})
+                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0, "split": (first, None)},
+                                          h=families.arc_step(slews[i], loads[0]))
                     groups.setdefault((c, "cap", pin), []).append(inst)
         return list(groups.values())
+
+    def arc_instance(self, c, a_i, i, j, h=None):
+        """The bench of arc a_i of cell c at slew index i and load index j (the arc's output at that load, the
+        other outputs at the smallest), its steps families.arc_step apart unless `h` is given."""
+        arc = self.fam[c].arcs[a_i]
+        slew, loads = self.axes["slew"][i], self.axes["load"]
+        ld = {o: loads[0] for o, d in self.pins[c].items() if d == "output"}
+        ld[arc.out] = loads[j]
+        return bench.instance(c, arc.seq, {arc.related: slew}, ld,
+                              {"cell": c, "arc": a_i, "i": i, "j": j, "split": (arc.warm + 1, None) if arc.warm else None},
+                              h=families.arc_step(slew, loads[j]) if h is None else h)
 
     def toggle_sequences(self, c):
         """[(pin, sequence, step of the pin's first edge)] for every input no arc starts from: two clock
@@ -307,7 +303,14 @@ class Run:
                 k = _same_run(inst)
                 res = self._once(shared, k, lambda: self.sim(ss, inst, label)) if count[k] > 1 else \
                     self.sim(ss, inst, label)
-                out.append((inst, self.measure_cap(res, inst) if "cap_pin" in t else self.measure_arc(res, inst)))
+                m = self.measure_cap(res, inst) if "cap_pin" in t else self.measure_arc(res, inst)
+                if m.get("unsettled") and inst.tag["h"] < families.H:
+                    # stated fallback: an output that does not settle within the short step -> the bench with H
+                    with self._lock:
+                        self.long_steps.append(label)
+                    inst = self.arc_instance(t["cell"], t["arc"], t["i"], t["j"], h=families.H)
+                    m = self.measure_arc(self.sim(ss, inst, label + "_long"), inst)
+                out.append((inst, m))
             return out
         results = [r for grp in self.map(task, groups, "arcs") for r in grp]
         shared.clear()
@@ -364,6 +367,8 @@ class Run:
                 continue
             if any(w0 <= g < w1 for g in runts):   # an output crosses mid-rail and turns back: a glitch
                 meas["glitch"] = True
+            if any(e[0] + families.SETTLE * e[2] > w1 for es in outs.values() for e in es if w0 <= e[0] < w1):
+                meas["unsettled"] = True       # the step is too short for this load (see families.arc_step)
             # input charge of the related pin over its ramp
             qin = bench.pin_charge(res, inst, arc.related, cen - r_rel / 2 - 0.02, cen + r_rel / 2 + 0.05)
             meas["cap"][d].append(abs(qin) / vdd)
@@ -506,7 +511,7 @@ class Run:
         """Smallest passing value of every item, on the grid of step(rng) from rng[0] (charlib/boundary.py):
         {key: value}.  Items of one table (same it["table"]) run in a row on one session, in their order,
         each seeded from the entries before it (boundary.predict); the first entry of a table is a bisection
-        of rng.  Every item also has a reference run.
+        of rng.  Every item has a reference run (items of a table whose reference decks are the same share it).
         The search may go one range length below rng[0] (a hold time at a very slow clock edge); the
         value found passes CONFIRM steps inside, and where it does not fail CONFIRM steps outside, the entry
         is listed in self.nonmonotonic.  No boundary, or none that holds after ROUNDS restarts, is a
@@ -516,15 +521,20 @@ class Run:
                "judge": (obs, ref_obs) -> bool, "observe": (res, inst) -> obs}."""
         s = step(rng)
         k_min, k_max = -GRID, GRID
-        tables = {}
+        tables, runs = {}, [0]
         for it in items:
             tables.setdefault(it["table"], []).append(it)
 
         def chain(ss, its):
-            done, out = {}, []
+            done, out, refs = {}, [], {}
             for it in its:
                 r = it["ref"]()
-                ref = it["observe"](self.sim(ss, r, label, options=SEARCH), r)
+                k = _same_run(r)                 # entries of a table may share their reference run
+                if k not in refs:
+                    refs[k] = it["observe"](self.sim(ss, r, label, options=SEARCH), r)
+                    with self._lock:
+                        runs[0] += 1
+                ref = refs[k]
 
                 def test(k, it=it, ref=ref):
                     inst = it["make"](round(rng[0] + k * s, 6))
@@ -538,11 +548,13 @@ class Run:
                 out.append((it["key"], f))
             return out
         got = [r for rs in self.map(chain, list(tables.values()), label) for r in rs]
+        with self._lock:
+            self.search_runs[label] = self.search_runs.get(label, 0) + runs[0]
         out = {}
         for key, f in got:
             v = round(rng[0] + f.k * s, 6)
             out[key] = v
-            self.search_runs[label] = self.search_runs.get(label, 0) + f.runs + 1
+            self.search_runs[label] = self.search_runs.get(label, 0) + f.runs
             if f.below_passes or f.restarts:
                 self.nonmonotonic.append({"label": label, "key": key, "value": v, "step": s,
                                           "below_passes": f.below_passes,
@@ -589,8 +601,13 @@ class Run:
                         tag = (c, p_i, pol, i)
                         split = (pu.after[pol], pu.after[pol])   # split where the judge starts to look
 
-                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=tag, loads=loads, split=split):
-                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag, "split": split}, dt=v, h=H_SHORT)
+                        # the settling edges before the first narrow pulse at NOM_SLEW: one saved state serves
+                        # every slew of the table
+                        early = {pu.pin: pu.after[pol]}
+
+                        def mk(v, c=c, seq=seq, s=s, pin=pu.pin, tag=tag, loads=loads, split=split, early=early):
+                            return bench.instance(c, seq, {pin: s}, loads, {"key": tag, "split": split}, dt=v, h=H_SHORT,
+                                                  early=early)
                         items.append({"key": tag, "table": tag[:3], "pos": (i,), "make": mk, "ref": (lambda mk=mk: mk(H_SHORT)),
                                       "observe": self.observer(c, self._causes(c, pu.pin, pu.active)),
                                       "judge": _judge_from(pu.after[pol])})
@@ -636,28 +653,27 @@ class Run:
             for k_i, ch in enumerate(self.fam[c].checks):
                 seq, at = ch.seq, ch.at
                 ref_seq = _moved(seq, ch.pin, at, -1 if ch.kind in ("setup", "recovery") else +1)
-                for i, sc in enumerate(idx):           # constrained pin slew
-                    for j, sr in enumerate(idx):       # related pin slew
+                # related (clock) slew outer: the entries of one clock slew share the saved state before the split
+                # (see early below), so a search's runs and the next entry's are the same circuit, altered
+                for j, sr in enumerate(idx):           # related pin slew
+                    for i, sc in enumerate(idx):       # constrained pin slew
                         if only is not None and (i, j) not in only or not self.slew_ok(c, ch.related, sr) \
                                 or not self.slew_ok(c, ch.pin, sc):
                             continue
                         sl = {ch.pin: sc, ch.related: sr}
-                        # split where the judge looks, and again just before the earliest the pin's edge can
-                        # start (CHECK_RANGE[1] ahead of step `at`): the steps before `at` are then simulated once
-                        # per entry, not in each of its runs
-                        # (only where step at - 1 is a falling edge of the clock, at which no output changes: the
-                        # judge's window from step at - 1 on then holds nothing before the second split)
-                        tag = {"key": (c, k_i, i, j), "split": (at - 1, at - 1)}
-                        if ch.clock_edge == "rise" and families.parse_step(seq[at - 1])["levels"].get(ch.related) == 0:
-                            t_at = bench.schedule(seq, x=0.0, h=H_SHORT)[0][at]
-                            t2 = t_at - max(CHECK_RANGE[1], -CHECK_RANGE[0]) - sc * bench.FULL / 2 - SPLIT_GUARD
-                            tag["split2"] = math.floor(t2 * 1000) / 1000
+                        tag = {"key": (c, k_i, i, j), "split": (at - 1, at - 1)}   # split where the judge looks
 
-                        def mk(v, c=c, seq=seq, sl=sl, tag=tag, loads=loads):
-                            return bench.instance(c, seq, sl, loads, tag, x=v, h=H_SHORT)
+                        # the pin's edges of the synchronizing word (before step at - 1) at NOM_SLEW: the
+                        # saved state before the split then serves every constrained-pin slew of the table
+                        early = {ch.pin: at - 1}
 
-                        def ref(c=c, rs=ref_seq, sl=sl, tag=tag, loads=loads):
-                            return bench.instance(c, rs, sl, loads, tag, h=H_SHORT)
+                        def mk(v, c=c, seq=seq, sl=sl, tag=tag, loads=loads, early=early):
+                            return bench.instance(c, seq, sl, loads, tag, x=v, h=H_SHORT, early=early)
+
+                        # the reference: the pin's change a whole step away, at NOM_SLEW (so far from the clock
+                        # edge its slew changes no output): one reference run serves every pin slew of a clock slew
+                        def ref(c=c, rs=ref_seq, rel=ch.related, sr=sr, tag=tag, loads=loads, early=early):
+                            return bench.instance(c, rs, {rel: sr}, loads, tag, h=H_SHORT, early=early)
                         items.append({"key": tag["key"], "table": (c, k_i), "pos": (i, j), "make": mk, "ref": ref,
                                       "observe": self.observer(c, self._causes(c, ch.related, "rise")),
                                       "judge": _judge_from(at - 1)})
@@ -678,13 +694,13 @@ class Run:
             ch = self.fam[c].checks[k_i]
             v = values[it["key"]]
             ref = it["ref"]()
-            sl, loads = ref.tag["slews"], ref.loads
+            sl, loads = it["make"](v).tag["slews"], ref.loads
             plan += [(it, "ref", ref), (it, "inside", it["make"](v + margin)), (it, "outside", it["make"](v - margin))]
             for e in (-2, 0, 2):
                 for by in (-1, +1):
                     seq = _moved(ch.seq, ch.pin, ch.at, e + by)
                     plan.append((it, (e, by), bench.instance(c, seq, sl, loads, {"key": it["key"], "split": (
-                        ch.at + e - 1, ch.at + e - 1)}, h=H_SHORT)))
+                        ch.at + e - 1, ch.at + e - 1)}, h=H_SHORT, early={ch.pin: ch.at + e - 2})))
         if not plan:
             return {}
         res = self._plan_results(plan, label)
@@ -832,12 +848,15 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
     for n in run.nonmonotonic:
         progress(f"  {corner.name}: {n['label']} {n['key']}: pass/fail is not monotonic near {n['value']:g} ns "
                  f"({describe_nonmonotonic(n)})")
+    if run.long_steps:
+        progress(f"  {corner.name}: {len(run.long_steps)} arc point(s) simulated again with steps {families.H:g} ns apart "
+                 f"(an output did not settle within {H_SHORT:g} ns): {', '.join(run.long_steps)}")
     progress(f"  {corner.name}: {runs} ngspice runs, {points} time points, {jobs} job(s), {time.time() - t0:.0f} s"
              + (f"; {len(run.whole)} run(s) stopped on 'timestep too small' and were simulated again (whole from "
                 f"t = 0, or with Gear integration): {', '.join(run.whole)}" if run.whole else ""))
     if stats is not None:
         stats.update(runs=runs, points=points, tally=tally, seconds=seconds, search_runs=dict(run.search_runs),
-                     nonmonotonic=list(run.nonmonotonic))
+                     nonmonotonic=list(run.nonmonotonic), long_steps=list(run.long_steps))
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 
 
@@ -972,8 +991,8 @@ def split_time(inst):
         return None
     step, judged = sp
     times = inst.tag["times"]
-    ramps = [(c - inst.tag["slews"][p] * bench.FULL / 2, c + inst.tag["slews"][p] * bench.FULL / 2, k)
-             for p, es in inst.tag["edges"].items() for (c, _, _, k) in es]
+    ramps = inst.tag.get("ramps") or [(c - inst.tag["slews"][p] * bench.FULL / 2, c + inst.tag["slews"][p] * bench.FULL / 2, k)
+                                      for p, es in inst.tag["edges"].items() for (c, _, _, k) in es]
     first = [a for a, _, k in ramps if k == step] or [times[step]]
     if judged is not None:
         first.append(times[judged] - H_SHORT / 2)
@@ -981,19 +1000,6 @@ def split_time(inst):
     if t <= 0 or any(a <= t <= b for a, b, _ in ramps):
         return None
     return t
-
-
-def second_split(inst, t_s):
-    """tag["split2"] (ns) where it is later than t_s + SPLIT_GUARD and no input ramp runs within
-    SPLIT_GUARD of it; else None (the run starts at t_s)."""
-    t2 = inst.tag.get("split2")
-    if t2 is None or t2 <= t_s + SPLIT_GUARD:
-        return None
-    for p, es in inst.tag["edges"].items():
-        r = inst.tag["slews"][p] * bench.FULL / 2
-        if any(c - r - SPLIT_GUARD <= t2 <= c + r + SPLIT_GUARD for c, _, _, _ in es):
-            return None
-    return t2
 
 
 def _same_run(inst):

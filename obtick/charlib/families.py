@@ -28,6 +28,18 @@ from dataclasses import dataclass, field
 H = 12.0            # ns between steps: the slowest edge at the largest load settles well inside it
 H_SHORT = 6.0       # ns between steps in the min_pulse_width / constraint benches (smallest load only)
 NOM_SLEW = 0.0966   # ns (20-80 %), slew of the pins that are not the one a table is indexed by
+# Arc benches step H_SHORT apart where the input slew and the load are at most these (the outputs settle well
+# inside: obt_dm23_1 at typ gave the same delays within 0.5 ps and energies within 0.3 % as with H), else H.
+# A point whose output edge does not settle (t50 + SETTLE x its 20-80 % transition) before the next step's
+# first ramp is simulated again with H (charlib.char.Run.run_arcs).
+ARC_FAST_SLEW = 1.3     # ns
+ARC_FAST_LOAD = 0.2     # pF
+SETTLE = 4.0
+
+
+def arc_step(slew, load):
+    """ns between the steps of an arc bench at this input slew and load."""
+    return H_SHORT if slew <= ARC_FAST_SLEW and load <= ARC_FAST_LOAD else H
 PUSHOUT = 0.10      # a pulse width or constraint passes when every output delay is within 10 % of the reference
 
 
@@ -138,7 +150,7 @@ def _walk(pins, word, static=None, fast=0):
     return tuple(steps), 2 * fast
 
 
-def _sampled_checks(pin, word, static, state, when=None, after=1):
+def _sampled_checks(pin, word, static, state, when=None, after=None):
     """setup/hold of `pin` (rise and fall) against the one rising CLK edge that samples it, in a cell whose
     next state depends on `pin` in one state only (a counter without reset).
 
@@ -244,14 +256,15 @@ DM23_MODIN_WORD = (0, 1, 0, None)         # P = 1: (T, M) = (0, 0) after 3 edges
 DM23_P_WORD = (0, 1, 0, None)             # MODIN = 1: (1, 0) after 3 edges, (0, 1) after the 4th
 DM45_SYNC = (0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 0, 1, 0)    # MODE: (Q1, Q2, Q3) = (1, 0, 0) after 13 edges
 DM45_MODE_WORD = DM45_SYNC + (None,) * 3  # then (1, 1, 0), (0, 1, 1), (0, 0, 1) whatever MODE is
-# How many rising CLK edges after an edge that left a counter in a wrong state (a narrow pulse, a late
-# input) the state needs to show on the output pins -- or to merge with the right one, which then needs no
-# showing: from every reachable state, with any other state in its place, with the benches' input levels
-# (tests/test_07_liberty.py computes it from the ff groups).  obt_dm23_1's two bits are its two outputs;
-# obt_dm45_1's Q1 reaches Q one edge later, and Q3 reaches Q1 one edge before that.  The pulse and setup/hold
-# benches watch one rising edge more than this after such an edge (the margin), and no longer: every edge
-# watched costs every run of a search (the benches watched 3 and 5 edges more before).
-SHOW_EDGES = {"dm23": 0, "dm45": 2}
+# How many rising CLK edges after an edge that left a counter in a wrong state the state needs to show on the
+# output pins -- or to merge with the right one, which then needs no showing: from every reachable state,
+# with the benches' input levels (tests/test_07_liberty.py computes it from the ff groups).  Keyed by the pin
+# whose timing is marginal: a narrow CLK pulse may leave any state in place of the right one; a late input
+# only flips the state bits whose next_state reads it.  obt_dm23_1's two bits are its two outputs; obt_dm45_1's
+# Q1 (the only bit MODE feeds) reaches Q one edge later, and Q3 reaches Q1 one edge before that.  The pulse and
+# setup/hold benches watch one rising edge more than this after such an edge (the margin), and no longer:
+# every edge watched costs every run of a search (the benches watched 3 to 5 edges more before).
+SHOW_EDGES = {"dm23": {"CLK": 0, "MODIN": 0, "P": 0}, "dm45": {"CLK": 2, "MODE": 1}}
 # The arc benches: a cell "works" at an input slew when its outputs make, step by step, the edges they make
 # at the fastest slew (charlib.char.Run.run_arcs), so the arcs must see every CLK edge in every reachable
 # state with every input level (the counters fail in some of them only: at typ with a 2.5 ns CLK slew,
@@ -274,11 +287,11 @@ FAMILIES["dm23"] = Family(
     functions={"FOUT": "T", "MODOUT": "M"},
     arcs=(Arc("CLK", "FOUT", "rising_edge", "non_unate", _DM23_ARC, warm=_DM23_WARM),
           Arc("CLK", "MODOUT", "rising_edge", "non_unate", _DM23_ARC, warm=_DM23_WARM)),
-    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=SHOW_EDGES["dm23"], states=3),),
+    pulses=(_pulses(("CLK=0 MODIN=1 P=1",), tail=SHOW_EDGES["dm23"]["CLK"], states=3),),
     checks=tuple(_sampled_checks("MODIN", DM23_MODIN_WORD, {"P": 1}, "with FOUT high (M+ = T & MODIN)", when="FOUT",
-                                 after=SHOW_EDGES["dm23"] + 1)
+                                 after=SHOW_EDGES["dm23"]["MODIN"] + 1)
                  + _sampled_checks("P", DM23_P_WORD, {"MODIN": 1}, "with FOUT low and MODOUT high "
-                                   "(T+ = !T & !(M & P))", when="!FOUT&MODOUT")),
+                                   "(T+ = !T & !(M & P))", when="!FOUT&MODOUT", after=SHOW_EDGES["dm23"]["P"] + 1)),
 )
 # Three ff groups: Q2 shows on Q, Q1 and Q3 on no pin, so they are named through internal pins
 # (pin (IQ1) { direction : internal; function : "Q1"; }): with a next_state naming Q2/Q3 directly,
@@ -292,10 +305,10 @@ FAMILIES["dm45"] = Family(
         (("Q3", "Q3N"), {"clocked_on": "CLK", "next_state": "Q"})),
     functions={"Q": "Q2"}, internal={"IQ1": "Q1", "IQ3": "Q3"},
     arcs=(Arc("CLK", "Q", "rising_edge", "non_unate", _DM45_ARC, warm=_DM45_WARM),),
-    pulses=(_pulses(("CLK=0 MODE=1",), tail=SHOW_EDGES["dm45"], states=5),),
+    pulses=(_pulses(("CLK=0 MODE=1",), tail=SHOW_EDGES["dm45"]["CLK"], states=5),),
     checks=tuple(_sampled_checks("MODE", DM45_MODE_WORD, {}, "the edge after the one at which Q fell, in "
                                  "(Q1, Q2, Q3) = (0, 0, 1) (Q1+ = !(Q2 | Q3 & MODE)); no pin shows that state",
-                                 after=SHOW_EDGES["dm45"] + 1)),
+                                 after=SHOW_EDGES["dm45"]["MODE"] + 1)),
 )
 FAMILIES["ckrx"] = Family(
     footprint="obt_ckrx", functions={"X": "A"},
