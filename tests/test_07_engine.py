@@ -362,3 +362,33 @@ def test_the_seed_follows_the_neighbours_in_both_orders(done, pos, want):
     """The seed: the plane through the three entries before (left + up - diagonal), else the line through
     two, else the one entry before; rising and falling neighbours give different seeds."""
     assert BD.predict(done, pos) == want
+
+
+# -- what a table's points share, and the arc step --------------------------------------------------------------
+def test_a_check_table_shares_its_saved_state_and_reference(tmp_path):
+    """obt_dm23_1's MODIN setup at one clock slew: the part before the split (the synchronizing word, its MODIN
+    edges at NOM_SLEW) and the reference run are the same for every MODIN slew, so they are simulated once;
+    the runs under test differ; another clock slew gives another saved state."""
+    run = char.Run(TYP, libkit.axes(TYP), ["obt_dm23_1"], tmp_path, nets={"obt_dm23_1": None})
+    run.check_edges_matter = lambda: None                   # a logic check that simulates; not what this tests
+    items = [it for it in run.check_items() if it["key"][1] == 0]
+    by = {it["pos"]: it for it in items}
+    loads = {o: 0.001 for o in ("FOUT", "MODOUT")}
+
+    def prefix(it):
+        inst = it["make"](0.2)
+        return char._cut(inst, char.split_time(inst), loads).drive
+    j = 1
+    col = [by[(i, j)] for i in range(4) if (i, j) in by]
+    assert len(col) >= 2
+    assert all(prefix(it) == prefix(col[0]) for it in col)
+    assert len({char._same_run(it["ref"]()) for it in col}) == 1
+    assert len({char._same_run(it["make"](0.2)) for it in col}) == len(col)
+    assert prefix(by[(0, 0)]) != prefix(by[(0, 1)])
+    # the edge under test keeps the table slew; only the word's edges before it are at NOM_SLEW
+    inst = col[-1]["make"](0.2)
+    at = run.fam["obt_dm23_1"].checks[0].at
+    assert all(abs(b - a - families.NOM_SLEW * bench.FULL) < 1e-9 for a, b, k in inst.tag["ramps"]
+               if k < at - 1 and any(e[3] == k for e in inst.tag["edges"]["MODIN"]) and b - a < 0.5)
+    under = [(a, b) for a, b, k in inst.tag["ramps"] if k == at and (a + b) / 2 != inst.tag["times"][at]]
+    assert len(under) == 1 and under[0][1] - under[0][0] == pytest.approx(inst.tag["slews"]["MODIN"] * bench.FULL)

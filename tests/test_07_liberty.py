@@ -464,6 +464,7 @@ def _expr(text, env):
 def _env(fam, state, levels):
     env = dict(levels)
     env.update(state)
+    env.update({names[1]: 1 - state[names[0]] for names, _ in fam.ff if names[0] in state})
     env.update({o: state[f] for o, f in fam.functions.items()})
     env.update({p: state[f] for p, f in fam.internal.items()})
     return env
@@ -622,7 +623,8 @@ def _bits_read_by(fam, pin):
     """The state bits whose next_state reads `pin` (through its name; the clock: every bit)."""
     if pin == fam.clock:
         return {names[0] for names, _ in fam.ff}
-    return {names[0] for names, a in fam.ff if pin in re.findall(r"[A-Za-z_]\w*", a["next_state"])}
+    return {names[0] for names, a in fam.ff
+            if any(pin in re.findall(r"[A-Za-z_]\w*", a.get(k, "")) for k in ("next_state", "clear", "preset"))}
 
 
 def show_edges(fam, levels, bits):
@@ -672,7 +674,8 @@ def test_benches_watch_long_enough_for_a_wrong_state_to_show(name):
     dm45 with Q3 taken out of Q1's next state gives another count, and dm45's MODE, taken to flip any bit,
     needs more edges than it does flipping Q1 alone."""
     fam = families.FAMILIES[name]
-    ins = sorted({p for pu in fam.pulses for p in families.parse_step(pu.high[0])["levels"]} - {fam.clock})
+    seqs = [q for pu in fam.pulses for q in (pu.high, pu.low) if q] + [ch.seq for ch in fam.checks]
+    ins = sorted({p for q in seqs for p in families.parse_step(q[0])["levels"]} - {fam.clock})
     got = {pin: max(show_edges(fam, dict(zip(ins, lv)), _bits_read_by(fam, pin))
                     for lv in itertools.product((0, 1), repeat=len(ins))) for pin in [fam.clock] + ins}
     assert got == families.SHOW_EDGES[name], (name, got)
@@ -684,6 +687,8 @@ def test_benches_watch_long_enough_for_a_wrong_state_to_show(name):
     for pu in fam.pulses:
         for pol in ("high", "low"):
             seq = getattr(pu, pol)
+            if seq is None:
+                continue
             last = max(k for k, t in enumerate(seq) if "dt=pw" in t)
             for keep, caught in ((got[pu.pin] + 1, False), (got[pu.pin], True)):
                 f = dataclasses.replace(fam, checks=(), pulses=(dataclasses.replace(pu, **{pol: cut(seq, last, keep)}),))

@@ -74,7 +74,6 @@ class Run:
         self.saved = {}                        # prefix deck text -> {node: V} at its end, see Run.sim
         self.whole = []                        # split runs that stopped and were simulated whole (Run.sim)
         self.nonmonotonic = []                 # search entries whose pass/fail is not monotonic (Run.search)
-        self.long_steps = []                   # arc points simulated again with steps H apart (Run.run_arcs)
         self.search_runs = {}                  # search label -> runs (reference runs included)
         self.phase = "-"                       # the label of the current Run.map (for tally)
         self.tally = {}                        # (phase, cell) -> time points simulated
@@ -239,9 +238,10 @@ class Run:
 
     # -- phase 1 -------------------------------------------------------------------------------
     def arc_instances(self):
-        """Groups of arc and capacitance instances, each group one bench at its loads (run in a row on one
-        session: only the load capacitors change between them).  An arc bench is split after its warm
-        steps (if it has any), a capacitance bench after its clock cycles (Run.sim)."""
+        """Groups of arc and capacitance instances, each run in a row on one session: an arc's points from
+        the fastest slew up, each slew's loads in a row (only the load capacitors change between them, and a
+        slew at which the cell does not work ends the group, see run_arcs).  An arc bench is split after
+        its warm steps (if it has any), a capacitance bench after its clock cycles (Run.sim)."""
         slews, loads = self.axes["slew"], self.axes["load"]
         cols = self.columns if self.columns is not None else range(len(loads))
         groups = {}
@@ -250,27 +250,30 @@ class Run:
             for a_i, arc in enumerate(self.fam[c].arcs):
                 for i in range(len(slews)):
                     for j in cols:
-                        groups.setdefault((c, a_i, i), []).append(self.arc_instance(c, a_i, i, j))
+                        groups.setdefault((c, a_i), []).append(self.arc_instance(c, a_i, i, j))
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
             for pin, seq, first in self.toggle_sequences(c):
                 for i in range(len(slews)):
                     inst = bench.instance(c, seq, {pin: slews[i]}, {o: loads[0] for o in outs},
-                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0, "split": (first, None)},
-                                          h=families.arc_step(slews[i], loads[0]))
+                                          {"cell": c, "cap_pin": pin, "i": i, "j": 0, "split": (first, None)})
                     groups.setdefault((c, "cap", pin), []).append(inst)
         return list(groups.values())
 
-    def arc_instance(self, c, a_i, i, j, h=None):
-        """The bench of arc a_i of cell c at slew index i and load index j (the arc's output at that load, the
-        other outputs at the smallest), its steps families.arc_step apart unless `h` is given."""
+    def arc_instance(self, c, a_i, i, j):
+        """The bench of arc a_i of cell c at slew index i and load index j: the arc's output at that load, and
+        so is every output of an arc with the same
+        bench (sequence and related pin: obt_dm23_1's FOUT and MODOUT), so one run gives all their tables
+        (loading the other output too moved obt_dm23_1's delays by 0.15 % at most); the other outputs at
+        the smallest load."""
         arc = self.fam[c].arcs[a_i]
         slew, loads = self.axes["slew"][i], self.axes["load"]
         ld = {o: loads[0] for o, d in self.pins[c].items() if d == "output"}
-        ld[arc.out] = loads[j]
+        for a in self.fam[c].arcs:
+            if (a.seq, a.related) == (arc.seq, arc.related):
+                ld[a.out] = loads[j]
         return bench.instance(c, arc.seq, {arc.related: slew}, ld,
-                              {"cell": c, "arc": a_i, "i": i, "j": j, "split": (arc.warm + 1, None) if arc.warm else None},
-                              h=families.arc_step(slew, loads[j]) if h is None else h)
+                              {"cell": c, "arc": a_i, "i": i, "j": j, "split": (arc.warm + 1, None) if arc.warm else None})
 
     def toggle_sequences(self, c):
         """[(pin, sequence, step of the pin's first edge)] for every input no arc starts from: two clock
@@ -286,8 +289,9 @@ class Run:
         return out
 
     def run_arcs(self):
-        """Every arc and capacitance point.  Two arcs of one bench (obt_dm23_1's FOUT and MODOUT) at the same
-        load on every output are the same deck: it is simulated once and measured for each."""
+        """Every arc and capacitance point up to the first slew at which the cell does not work (the table rows
+        above it are extrapolated, see assemble).  Arcs of one bench (obt_dm23_1's FOUT and MODOUT, see
+        arc_instance) at one slew and load are the same deck: it is simulated once and measured for each."""
         groups = self.arc_instances()
         count = {}
         for g in groups:
@@ -296,7 +300,7 @@ class Run:
         shared = {}
 
         def task(ss, insts):
-            out = []
+            out, fastest = [], {}
             for inst in insts:
                 t = inst.tag
                 label = f"arc_{t['cell']}_{t.get('arc', t.get('cap_pin'))}_{t['i']}_{t['j']}"
@@ -304,13 +308,11 @@ class Run:
                 res = self._once(shared, k, lambda: self.sim(ss, inst, label)) if count[k] > 1 else \
                     self.sim(ss, inst, label)
                 m = self.measure_cap(res, inst) if "cap_pin" in t else self.measure_arc(res, inst)
-                if m.get("unsettled") and inst.tag["h"] < families.H:
-                    # stated fallback: an output that does not settle within the short step -> the bench with H
-                    with self._lock:
-                        self.long_steps.append(label)
-                    inst = self.arc_instance(t["cell"], t["arc"], t["i"], t["j"], h=families.H)
-                    m = self.measure_arc(self.sim(ss, inst, label + "_long"), inst)
                 out.append((inst, m))
+                if "arc" in t:
+                    fastest.setdefault(t["j"], m["pattern"])
+                    if not self._works(inst, m, fastest[t["j"]]):
+                        break                  # the cell does not work at this slew: the larger slews are not simulated
             return out
         results = [r for grp in self.map(task, groups, "arcs") for r in grp]
         shared.clear()
@@ -321,15 +323,21 @@ class Run:
                 key = (inst.tag["cell"], self.fam[inst.tag["cell"]].arcs[inst.tag["arc"]].related)
                 last = self.max_slew.get(key, len(self.axes["slew"]) - 1)
                 arc = self.fam[inst.tag["cell"]].arcs[inst.tag["arc"]]
-                need = ["fall"] if arc.type == "clear" else ["rise"] if arc.type == "preset" else ["rise", "fall"]
                 ref = fastest.get((inst.tag["cell"], inst.tag["arc"], inst.tag["j"]), m["pattern"])
-                if m.get("glitch") or not all(m[d] for d in need) or m["pattern"] != ref:
+                if not self._works(inst, m, ref):
                     last = min(last, inst.tag["i"] - 1)
                     if last < 0:
                         raise CharError(f"{key[0]}: {arc.out} glitches or misses an edge even at the fastest "
                                         f"{key[1]} slew ({self.axes['load'][inst.tag['j']]} pF)")
                 self.max_slew[key] = last
         return results
+
+    def _works(self, inst, m, fastest_pattern):
+        """An arc point shows the cell working: no output glitch, every edge the arc type needs, and the
+        outputs' edges step by step as at the fastest slew (same load)."""
+        arc = self.fam[inst.tag["cell"]].arcs[inst.tag["arc"]]
+        need = ["fall"] if arc.type == "clear" else ["rise"] if arc.type == "preset" else ["rise", "fall"]
+        return not m.get("glitch") and all(m[d] for d in need) and m["pattern"] == fastest_pattern
 
     def slew_ok(self, cell, pin, slew):
         """False when `slew` is above the largest table slew at which `pin` works (no output glitch,
@@ -367,8 +375,6 @@ class Run:
                 continue
             if any(w0 <= g < w1 for g in runts):   # an output crosses mid-rail and turns back: a glitch
                 meas["glitch"] = True
-            if any(e[0] + families.SETTLE * e[2] > w1 for es in outs.values() for e in es if w0 <= e[0] < w1):
-                meas["unsettled"] = True       # the step is too short for this load (see families.arc_step)
             # input charge of the related pin over its ramp
             qin = bench.pin_charge(res, inst, arc.related, cen - r_rel / 2 - 0.02, cen + r_rel / 2 + 0.05)
             meas["cap"][d].append(abs(qin) / vdd)
@@ -384,8 +390,9 @@ class Run:
                 continue
             tm, od, tr = oe[0]
             od = "rise" if od > 0 else "fall"
-            cl = inst.loads[arc.out]
-            e_int = energy - (cl * vdd * vdd if od == "rise" else 0.0)   # pF*V^2 = pJ
+            # internal energy: the supply's, less what charged the load of every output that rose in this step
+            e_int = energy - sum(inst.loads[o] * vdd * vdd for o, es in outs.items()
+                                 for e in es if w0 <= e[0] < w1 and e[1] > 0)   # pF*V^2 = pJ
             meas[od].append({"delay": tm - cen, "tran": tr, "energy": e_int, "in": d})
         # what the outputs do, step by step after the warm steps (run_arcs compares it with the fastest slew)
         meas["pattern"] = tuple(
@@ -848,15 +855,12 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
     for n in run.nonmonotonic:
         progress(f"  {corner.name}: {n['label']} {n['key']}: pass/fail is not monotonic near {n['value']:g} ns "
                  f"({describe_nonmonotonic(n)})")
-    if run.long_steps:
-        progress(f"  {corner.name}: {len(run.long_steps)} arc point(s) simulated again with steps {families.H:g} ns apart "
-                 f"(an output did not settle within {H_SHORT:g} ns): {', '.join(run.long_steps)}")
     progress(f"  {corner.name}: {runs} ngspice runs, {points} time points, {jobs} job(s), {time.time() - t0:.0f} s"
              + (f"; {len(run.whole)} run(s) stopped on 'timestep too small' and were simulated again (whole from "
                 f"t = 0, or with Gear integration): {', '.join(run.whole)}" if run.whole else ""))
     if stats is not None:
         stats.update(runs=runs, points=points, tally=tally, seconds=seconds, search_runs=dict(run.search_runs),
-                     nonmonotonic=list(run.nonmonotonic), long_steps=list(run.long_steps))
+                     nonmonotonic=list(run.nonmonotonic))
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 
 

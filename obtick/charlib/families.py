@@ -28,18 +28,6 @@ from dataclasses import dataclass, field
 H = 12.0            # ns between steps: the slowest edge at the largest load settles well inside it
 H_SHORT = 6.0       # ns between steps in the min_pulse_width / constraint benches (smallest load only)
 NOM_SLEW = 0.0966   # ns (20-80 %), slew of the pins that are not the one a table is indexed by
-# Arc benches step H_SHORT apart where the input slew and the load are at most these (the outputs settle well
-# inside: obt_dm23_1 at typ gave the same delays within 0.5 ps and energies within 0.3 % as with H), else H.
-# A point whose output edge does not settle (t50 + SETTLE x its 20-80 % transition) before the next step's
-# first ramp is simulated again with H (charlib.char.Run.run_arcs).
-ARC_FAST_SLEW = 1.3     # ns
-ARC_FAST_LOAD = 0.2     # pF
-SETTLE = 4.0
-
-
-def arc_step(slew, load):
-    """ns between the steps of an arc bench at this input slew and load."""
-    return H_SHORT if slew <= ARC_FAST_SLEW and load <= ARC_FAST_LOAD else H
 PUSHOUT = 0.10      # a pulse width or constraint passes when every output delay is within 10 % of the reference
 
 
@@ -108,12 +96,12 @@ def _train(n, **static):
 def _pulses(prefix=(), tail=0, states=2):
     """CLK high and low pulse sequences: two settling clock periods, then `states` narrow pulses in a row
     (each pulse's active edge finds the cell in the next state of its count, so every state meets a narrow
-    pulse: a divide-by-2 meets it once with Q rising and once with Q falling), one more clock period, and
-    `tail` more: a state machine may show a corrupted state only some rising edges later (SHOW_EDGES), and
-    after the last narrow pulse the low bench has 1 + tail rising edges, the high bench 2 + tail."""
+    pulse: a divide-by-2 meets it once with Q rising and once with Q falling), then one rising CLK edge and
+    `tail` clock periods more: a state machine may show a wrong state only some rising edges later
+    (SHOW_EDGES); after the last narrow pulse both benches have 1 + tail rising edges."""
     p0 = prefix or ("CLK=0",)
     more = ("CLK=0", "CLK=1") * tail
-    high = p0 + ("CLK=1", "CLK=0") + ("CLK=1", "CLK=0 dt=pw") * states + ("CLK=1", "CLK=0", "CLK=1") + more
+    high = p0 + ("CLK=1", "CLK=0") + ("CLK=1", "CLK=0 dt=pw") * states + ("CLK=1",) + more
     low = p0 + ("CLK=1", "CLK=0", "CLK=1") + ("CLK=0", "CLK=1 dt=pw") * states + ("CLK=0", "CLK=1") + more
     n = len(p0)
     return Pulse("CLK", high=high, low=low, after={"high": n + 2, "low": n + 3})
@@ -180,7 +168,7 @@ def _enable_checks(pin):
     the toggle; a fall later in the cycle changes nothing, so it has no hold against either edge)."""
     (su, ho) = _toggle_checks(pin, {}, kinds=("setup",))[0], _toggle_checks(pin, {}, kinds=("hold",))[0]
     fall = Check(pin, "CLK", "setup", "fall", (f"CLK=0 {pin}=1", "CLK=1", "CLK=0", "CLK=1", f"CLK=0 {pin}=0@-x",
-                                              "CLK=1", "CLK=0", "CLK=1"), at=4, clock_edge="fall")
+                                              "CLK=1"), at=4, clock_edge="fall")
     return [su, ho, fall]
 
 
@@ -264,7 +252,9 @@ DM45_MODE_WORD = DM45_SYNC + (None,) * 3  # then (1, 1, 0), (0, 1, 1), (0, 0, 1)
 # Q1 (the only bit MODE feeds) reaches Q one edge later, and Q3 reaches Q1 one edge before that.  The pulse and
 # setup/hold benches watch one rising edge more than this after such an edge (the margin), and no longer:
 # every edge watched costs every run of a search (the benches watched 3 to 5 edges more before).
-SHOW_EDGES = {"dm23": {"CLK": 0, "MODIN": 0, "P": 0}, "dm45": {"CLK": 2, "MODE": 1}}
+SHOW_EDGES = {"div2": {"CLK": 0}, "div2r": {"CLK": 0, "RESET_B": 0}, "div2en": {"CLK": 0, "EN": 0},
+              "tspc2": {"CLK": 0}, "tspc2r": {"CLK": 0, "RESET_B": 0},
+              "dm23": {"CLK": 0, "MODIN": 0, "P": 0}, "dm45": {"CLK": 2, "MODE": 1}}
 # The arc benches: a cell "works" at an input slew when its outputs make, step by step, the edges they make
 # at the fastest slew (charlib.char.Run.run_arcs), so the arcs must see every CLK edge in every reachable
 # state with every input level (the counters fail in some of them only: at typ with a 2.5 ns CLK slew,

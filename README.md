@@ -189,9 +189,17 @@ What each cell family is (ff groups, arcs, pulse and constraint benches) is data
 - Every bench starts from its cell's rest state (one transient of the cell alone, used as a
   `.nodeset`), so a cell without reset powers up the same way in every run.
 - min_pulse_width: narrow pulses in a row, one in each state the cell cycles through; a width passes
-  when the outputs make the same edges as with wide pulses, each no more than 10 % later.  Setup/hold,
-  recovery/removal: the same criterion against the edge moved by a whole step.  Both are bisections to
-  range/512 (7.8 ps for pulse widths, 11.7 ps for constraints).
+  when the outputs make the same full edges as with wide pulses (each from 20 % to 80 % of the supply or
+  back between its mid-rail crossings), each no more than 10 % later, and no glitch (no mid-rail crossing
+  that is no full edge).  Setup/hold, recovery/removal: the same criterion against the edge moved by a
+  whole step.  A bench watches one rising CLK edge more after the edge under test (or the last narrow
+  pulse) than a wrong state needs to show on the pins (`families.SHOW_EDGES`, computed from the ff groups
+  by a test).
+- Each entry is found on a grid of range/512 (7.8 ps for pulse widths, 11.7 ps for constraints) from a seed
+  its table neighbours predict (`obtick/charlib/boundary.py`): the first entry of a table by bisection, the
+  others in 2-4 runs; the value found must pass 1.5 grid steps above it and fail 1.5 steps below, each
+  simulated.  Where a point above fails, the search goes up (the value written is then the conservative
+  edge); where a point below passes, the Liberty says so in a comment.
 - obt_div2en_1's EN opens the master latch while CLK is low: EN rising has setup_rising/hold_rising,
   EN falling has setup_falling (it must fall before CLK falls; later it changes nothing).
 - A control input that decides the next state in one state of a count only -- obt_dm23_1's MODIN
