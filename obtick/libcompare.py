@@ -11,7 +11,8 @@ NUM = re.compile(r"(?<![\w.])[-+]?(?:nan|\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE]
 
 # Regeneration tolerance: |new - committed| <= max(REL * |committed|, ABS), per quantity.
 # Delays and transitions: 2 % or 2 ps (a re-run in a different batch moves the time steps; measured
-# differences stay below 1 %).  Pulse widths and constraints: two steps of the bisection.  Energies: 5 %
+# differences stay below 1 %).  Pulse widths and constraints: two search grid steps (charlib.char.step; a
+# search runs on a grid of range/512).  Energies: 5 %
 # (the smallest are differences of two supply integrals).  A halved delay is off by 50 %.
 TOL = {
     "time": (0.02, 0.002),

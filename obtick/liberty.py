@@ -186,7 +186,7 @@ ONE_RUN = "in one run of obtick lib with every cell of the library"
 # the runs that made the committed files (README, "Liberty"); a change to the engine or the benches that
 # simulates more must raise them here, in sight.
 POINT_BUDGET = {
-    "full": {"typ": 2_480_000, "slow": 2_700_000, "fast": 2_130_000},      # 2256948, 2455265, 1936521
+    "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1313695, 1385623, 1130133
     "sample": {"typ": 388_000, "slow": 283_000, "fast": 302_000},           # 353004, 257218, 274941
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged

@@ -157,7 +157,13 @@ fed through its pipe; default: the cores the process may use).  The engine (`obt
   slower per deck it sources).
 - **Only what a point needs**: the steps that bring a cell into the state a point measures (an arc's warm
   steps, a check's synchronizing word, the settling cycles of a pulse bench) are simulated once per
-  distinct drive, their node voltages saved, and every point and search step starts from them (`.ic`).  A
+  distinct drive, their node voltages saved, and every point and search step starts from them (`.ic`).
+  The constrained pin's edges in a synchronizing word and a pulse bench's settling edges run at NOM_SLEW,
+  so one saved state serves a whole clock slew of a table; a check's reference (the pin's change a whole
+  step away, at NOM_SLEW) is simulated once per clock slew; arcs that share a bench (obt_dm23_1's FOUT
+  and MODOUT) are simulated once with both outputs at the table load (their delays moved 0.15 % at most
+  against the other output at the smallest load), and an arc stops at the first slew the cell does not
+  work at (the rows above are extrapolated anyway).  A
   restarted point gives the whole bench's delay within 2 ps, transition within 3 ps, energy within 2 %, and
   the same pass/fail, on one cell of every family (tested).  A run from a saved state that stops on
   "timestep too small" is simulated whole, a whole run that stops so again with Gear integration, and the
@@ -169,16 +175,20 @@ fed through its pipe; default: the cores the process may use).  The engine (`obt
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --out lib` (2026-12-18 00:06 UTC, core 3 of
-the 8-core AMD EPYC machine, other runs on four other cores) printed: `typ, 13 cells, 2814 s (46.9 min) on one
-core, 4589 ngspice runs, 2256948 time points`; it wrote the committed typ file.  The engine before (one ngspice
-session, many instances per deck) took 11013 s for the same corner.  The slow and fast files came from
-`obtick lib --corner slow|fast --jobs 2` the same hour: 1260 s and 1212 s of characterization (the fast one
-with the memo off; a run of it that read most decks from the memo wrote the same bytes), 2455265 and 1936521
-time points (`reports/liberty.md`).  The target of 20 minutes on one core is not met (row
-`liberty-one-core-corner-time` of `unmet.toml`): 54 % of the time points are the setup/hold searches (256
-entries of 10 runs each, a reference and 9 bisection steps), 15 % the pulse-width searches, 29 % the arcs
-(obt_dm23_1 and obt_dm45_1 alone 18 %).
+**Characterization time.**  `python tools/char_bench.py --corner typ --out <folder>` (2026-12-18 03:32-04:00 UTC,
+core 7 of the 8-core AMD EPYC machine, two `obtick lib` runs of 3 jobs each on six other cores for part of
+the time) printed `typ, 13 cells, 1664 s (27.7 min) on one core, 3681 ngspice runs, 1313695 time points`
+(1618 s of characterization); its file is the committed typ file.  Seconds per phase, as it printed them:
+arcs 600 (obt_dm23_1 167, obt_dm45_1 157), setup/hold searches 598 (obt_dm23_1 234, obt_dm45_1 185),
+pulse-width searches 313, leakage 75, the checks' edge test 27.  The same command on the engine before
+these searches (bisection of every entry, 10 runs each) took 2916 s the same night on the same core, and the
+engine before that (one ngspice session, many instances per deck) 11013 s.  The slow and fast files came from
+`obtick lib --corner slow|fast --jobs 3` the same hour: 755 s and 613 s of characterization, 1385623 and
+1130133 time points (`reports/liberty.md`).  The target of 20 minutes on one core is not met (row
+`liberty-one-core-corner-time` of `unmet.toml`): the arcs alone take 10 minutes (every (slew, load) point
+runs the cell's bench through every state it counts in: obt_dm23_1 and obt_dm45_1 28 clock edges each), and
+a search entry takes a reference run (one per clock slew), 2-4 runs to its boundary and the two runs that
+confirm it 1.5 grid steps each side.
 
 Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
