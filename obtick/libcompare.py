@@ -39,10 +39,17 @@ def kind(key):
     return "other"
 
 
-def skeleton(text):
+# A cell comment that a min_pulse_width or constraint search wrote (liberty.cell_model: where pass/fail is not
+# monotonic); a run that searched nothing (the CI sample) cannot write it.
+SEARCH_NOTE = re.compile(r"^[ \t]*/\* search: .*\*/[ \t]*\n", re.M)
+
+
+def skeleton(text, searched=True):
     """The text with every number masked; the header's 'Made:' line (how the file was characterized,
-    liberty.made_line) is provenance, not content, and is left out."""
-    return NUM.sub("#", re.sub(r"^ Made: .*\n", "", text, count=1, flags=re.M))
+    liberty.made_line) is provenance, not content, and is left out, and so are the search notes unless
+    `searched` (both texts come from runs that searched)."""
+    text = re.sub(r"^ Made: .*\n", "", text, count=1, flags=re.M)
+    return NUM.sub("#", text if searched else SEARCH_NOTE.sub("", text))
 
 
 def _tokens(text):
@@ -163,12 +170,14 @@ def close(key, new, old):
     return abs(new - old) <= max(rel * abs(old), ab)
 
 
-def compare(committed, regenerated):
-    """Differences between two Liberty texts: structure (after masking numbers) and every number the
+def compare(committed, regenerated, searched=True):
+    """Differences between two Liberty texts: structure (after masking numbers; the search notes only if
+    `searched`: the regenerated run searched every min_pulse_width and constraint) and every number the
     regenerated text has (nan in it means 'not re-simulated').  Returns a list of one-line strings."""
     out = []
-    if skeleton(committed) != skeleton(regenerated):
-        a, b = skeleton(committed).splitlines(), skeleton(regenerated).splitlines()
+    a, b = skeleton(committed, searched), skeleton(regenerated, searched)
+    if a != b:
+        a, b = a.splitlines(), b.splitlines()
         for n, (x, y) in enumerate(zip(a, b), 1):
             if x != y:
                 out.append(f"structure differs at line {n}: committed '{x.strip()}' vs regenerated '{y.strip()}'")

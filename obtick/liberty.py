@@ -169,7 +169,7 @@ def cell_model(cdef, data, axes, cell_area):
         else:                                           # (cell, check, i, j)
             ch = fam.checks[k[1]]
             what = f"{ch.pin} {ch.kind} {ch.edge} at constraint index ({k[2]}, {k[3]})"
-        comments.append(f"{what}: pass/fail not monotonic ({char.describe_nonmonotonic(n)})")
+        comments.append(f"search: {what}: pass/fail not monotonic ({char.describe_nonmonotonic(n)})")
     for p, last in sorted(data["max_slew"].items()):
         comments.append(f"{p} slews above {sl[last]:g} ns make the output glitch or miss an edge: max_transition "
                         f"of {p} is {sl[last]:g} ns; table rows above it are extrapolated from the two below")
@@ -187,7 +187,7 @@ ONE_RUN = "in one run of obtick lib with every cell of the library"
 # simulates more must raise them here, in sight.
 POINT_BUDGET = {
     "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1313695, 1385623, 1130133
-    "sample": {"typ": 388_000, "slow": 283_000, "fast": 302_000},           # 353004, 257218, 274941
+    "sample": {"typ": 316_000, "slow": 238_000, "fast": 243_000},           # 286521, 216079, 220332
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
 # on the recorded run, never timed in CI.
@@ -326,7 +326,7 @@ def table_failures(corner, committed, regenerated):
     """Differences between the committed text and the re-simulated sample in structure, tables, leakage
     and capacitance, and committed entries rougher than their neighbours allow."""
     from . import libcompare as LC
-    return LC.compare(committed, regenerated) + LC.rough_entries(committed, libkit.axes(corner))
+    return LC.compare(committed, regenerated, searched=False) + LC.rough_entries(committed, libkit.axes(corner))
 
 
 def constraint_failures(checked):

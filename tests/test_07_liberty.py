@@ -144,6 +144,21 @@ def test_one_run_check_and_compare_read_the_made_line(libs):
     assert other != text and LC.skeleton(other) != LC.skeleton(text)
 
 
+def test_search_notes_are_compared_only_between_runs_that_searched(libs):
+    """The slow file's search note (pass/fail not monotonic at one obt_dm23_1 entry): a text without it
+    differs in structure when both runs searched, and not when the regenerated run searched nothing (the CI
+    sample); any other comment taken out still differs in both."""
+    text = libs["slow"]
+    notes = LC.SEARCH_NOTE.findall(text)
+    assert notes and all("not monotonic" in n for n in notes)
+    bare = text.replace(notes[0], "", 1)
+    assert LC.compare(text, bare, searched=True)[0].startswith("structure differs")
+    assert not [f for f in LC.compare(text, bare, searched=False) if f.startswith("structure")]
+    other = re.search(r"^[ \t]*/\* (?!search: ).*\*/[ \t]*\n", text, re.M).group(0)
+    for searched in (True, False):
+        assert LC.compare(text, text.replace(other, "", 1), searched=searched)[0].startswith("structure differs")
+
+
 def _lef_sizes():
     text = (LB.ROOT / "lef" / "obtick.lef").read_text()
     return {m.group(1): float(m.group(2)) * float(m.group(3))

@@ -245,8 +245,7 @@ outside the sample must agree with their neighbours within 30 % (smoothness).  T
 is caught by one of the two.  It also re-simulates one arc per cell at a table point off the sample (within
 10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
 OpenSTA against ngspice on one path per cell within 10 % (a copy with the table around the point halved fails).
-The sample of one corner takes about 8 minutes on one core with the memo off (`liberty.ci_sample`, 2026-12-17, one
-job: slow 463 s, 257145 time points; fast 500 s, 274854 time points).
+The sample of one corner takes 6-7 minutes on one core with the memo off (`liberty.ci_sample`, 2026-12-18, one job each, three corners at once on three cores: typ 427 s, 286521 time points; slow 355 s, 216079; fast 367 s, 220332; typ and fast: no difference from the committed files; slow: only the search note of one obt_dm23_1 entry, which a run without searches cannot write and the compare now leaves to runs that searched, `libcompare.SEARCH_NOTE`).
 
 ### Cell function checks (`tests/test_06_cells.py`, stage "06 cell functions")
 
