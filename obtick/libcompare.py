@@ -45,10 +45,11 @@ SEARCH_NOTE = re.compile(r"^[ \t]*/\* search: .*\*/[ \t]*\n", re.M)
 
 
 def skeleton(text, searched=True):
-    """The text with every number masked; the header's 'Made:' line (how the file was characterized,
-    liberty.made_line) is provenance, not content, and is left out, and so are the search notes unless
+    """The text with every number masked; the header's 'Made:' and 'Run:' lines (how, by what command, on
+    which day and commit the file was characterized: liberty.made_line, run_line) are provenance, not content,
+    and are left out, and so are the search notes unless
     `searched` (both texts come from runs that searched)."""
-    text = re.sub(r"^ Made: .*\n", "", text, count=1, flags=re.M)
+    text = re.sub(r"^ (Made|Run): .*\n", "", text, count=2, flags=re.M)
     return NUM.sub("#", text if searched else SEARCH_NOTE.sub("", text))
 
 

@@ -218,8 +218,66 @@ def made_line(text):
     return m.group(1) if m else None
 
 
-def render(corner, models, head, made="not stated"):
+def run_line(corner, cell_names=None):
+    """The header's Run line: the command (without --jobs: the file is the same for any number), the day and
+    the commit it ran on (liberty.made_line says how much it simulated)."""
+    cmd = f"obtick lib --corner {corner.name}" + (f" --cells {','.join(cell_names)}" if cell_names else "")
+    return f"`{cmd}` on {time.strftime('%Y-%m-%d')}, commit {_commit()}"
+
+
+def _commit():
+    """The checkout's commit, '+changes' where its files differ from it, or 'unknown' outside a git checkout."""
+    import subprocess
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired):
+        return "unknown"
+    if head.returncode != 0:
+        return "unknown"
+    return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
+
+
+def run_of(text):
+    """The 'Run:' line of a Liberty header, or None."""
+    m = re.search(r"^ Run: (.*)$", text, re.M)
+    return m.group(1) if m else None
+
+
+CELL_GROUP = re.compile(r"^  cell \((\S+)\) \{\n.*?^  \}\n", re.M | re.S)
+
+
+def merge(old, new):
+    """`old` (a whole corner) with the cell groups of `new` (a run of some cells) put in place of its own, or
+    added after them; the Made and Run lines say which cells came from which run.  Returns (text, replaced
+    cells, added cells)."""
+    got = {m.group(1): m.group(0) for m in CELL_GROUP.finditer(new)}
+    if not got:
+        raise ValueError("the new run holds no cell")
+    have = [m.group(1) for m in CELL_GROUP.finditer(old)]
+    if not have:
+        raise ValueError("the file to merge into holds no cell")
+    text = CELL_GROUP.sub(lambda m: got.get(m.group(1), m.group(0)), old)
+    added = [c for c in got if c not in have]
+    if added:
+        last = list(CELL_GROUP.finditer(text))[-1]
+        text = text[:last.end()] + "".join(got[c] for c in added) + text[last.end():]
+    replaced = [c for c in got if c in have]
+    made = (f"merged: cells {', '.join(got)} from {made_line(new)}; every other cell from {made_line(old)}")
+    run = f"{run_of(new)}; every other cell: {run_of(old) or 'not stated'}"
+    text = re.sub(r"^ Made: .*$", lambda m: f" Made: {made}", text, count=1, flags=re.M)
+    if run_of(text) is not None:
+        text = re.sub(r"^ Run: .*$", lambda m: f" Run: {run}", text, count=1, flags=re.M)
+    else:
+        text = re.sub(r"^( Made: .*)$", lambda m: m.group(1) + f"\n Run: {run}", text, count=1, flags=re.M)
+    return text, replaced, added
+
+
+def render(corner, models, head, made="not stated", run="not stated"):
     lib = {"name": lib_name(corner), "corner": corner.describe(), "corner_name": corner.name, "made": made,
+           "run": run,
            "models": f"cornerMOSlv.lib {corner.lib}", "kit": libkit.path(corner).name,
            "attrs": head["attrs"], "opcond": head["opcond"], "templates": head["templates"], "cells": models}
     return _env.get_template("liberty.lib.j2").render(lib=lib)
@@ -245,10 +303,17 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
                 f"{stats['runs']} ngspice runs, {stats['points']} time points")
     else:
         made = f"{ONE_RUN} ({len(sel)} cells, {stats['runs']} ngspice runs, {stats['points']} time points)"
-    text = render(corner, models, head, made)
+    text = render(corner, models, head, made, run_line(corner, cell_names))
+    if stats.get("memo_hits"):
+        progress(f"{corner.name}: {stats['memo_hits']} of {stats['runs']} runs read back from the memo (build/memo: the "
+                 "same decks simulated before, by this command stopped midway or by another)")
     if out is not None:
         p = lib_path(corner, out)
         p.parent.mkdir(parents=True, exist_ok=True)
+        if cell_names and columns is None and verify is None and len(phases) == 4 and p.exists():
+            text, replaced, added = merge(p.read_text(), text)
+            progress(f"{corner.name}: {p.name}: replaced cells {', '.join(replaced) or '-'}"
+                     + (f", added {', '.join(added)}" if added else "") + "; every other cell kept as it was")
         p.write_text(text)
         progress(f"{corner.name}: wrote {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p} in {secs:.0f} s")
         if columns is None and verify is None and not cell_names:      # a full run: its time goes in the report

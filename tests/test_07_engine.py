@@ -6,6 +6,7 @@ Every simulation here runs with the memo off (OBTICK_MEMO=off): a stored result 
 equal.
 """
 import dataclasses
+import re
 
 import numpy as np
 import pytest
@@ -392,3 +393,61 @@ def test_a_check_table_shares_its_saved_state_and_reference(tmp_path):
                if k < at - 1 and any(e[3] == k for e in inst.tag["edges"]["MODIN"]) and b - a < 0.5)
     under = [(a, b) for a, b, k in inst.tag["ramps"] if k == at and (a + b) / 2 != inst.tag["times"][at]]
     assert len(under) == 1 and under[0][1] - under[0][0] == pytest.approx(inst.tag["slews"]["MODIN"] * bench.FULL)
+
+
+# -- a run of some cells merges into the corner's file; a run that stops resumes from the memo ---------------------
+def test_a_run_of_some_cells_merges_into_the_corner_file():
+    """liberty.merge on the committed typ file and a made-up run of obt_div2_1 (its area changed) and of a cell
+    the file lacks: obt_div2_1's group is replaced in place, the new cell added after the others, every other
+    group kept byte for byte, and the Made and Run lines name both runs, so the one-run check fails for the
+    merged file.  A run without cells is an error."""
+    old = LB.lib_path(TYP).read_text()
+    groups = {m.group(1): m.group(0) for m in LB.CELL_GROUP.finditer(old)}
+    assert len(groups) == len(C.CELLS)
+    mine = groups["obt_div2_1"].replace("    area : ", "    area : 1", 1)
+    extra = groups["obt_div2_2"].replace("cell (obt_div2_2)", "cell (obt_new_1)", 1)
+    head = old[:LB.CELL_GROUP.search(old).start()]
+    head = re.sub(r"^ (Made|Run): .*\n", "", head, flags=re.M).replace(
+        " Units, thresholds", " Made: a partial run (cells obt_div2_1, obt_new_1; phases arcs, leak, pulses, checks), 9 "
+        "ngspice runs, 900 time points\n Run: `obtick lib --corner typ --cells obt_div2_1,obt_new_1` on 2026-12-18, "
+        "commit abc1234\n Units, thresholds", 1)
+    new = head + mine + extra + "}\n"
+    text, replaced, added = LB.merge(old, new)
+    got = [m.group(1) for m in LB.CELL_GROUP.finditer(text)]
+    assert got == list(groups) + ["obt_new_1"] and replaced == ["obt_div2_1"] and added == ["obt_new_1"]
+    after = {m.group(1): m.group(0) for m in LB.CELL_GROUP.finditer(text)}
+    assert after["obt_div2_1"] == mine and all(after[c] == g for c, g in groups.items() if c != "obt_div2_1")
+    assert LB.made_line(text).startswith("merged: cells obt_div2_1, obt_new_1 from a partial run")
+    assert LB.ONE_RUN in LB.made_line(text) and not LB.made_line(text).startswith(LB.ONE_RUN)
+    assert "--cells obt_div2_1,obt_new_1" in LB.run_of(text) and f"every other cell: {LB.run_of(old) or 'not stated'}" \
+        in LB.run_of(text)
+    with pytest.raises(ValueError, match="holds no cell"):
+        LB.merge(old, head + "}\n")
+
+
+def test_a_run_that_stops_resumes_from_the_memo(built, tmp_path, monkeypatch):
+    """obt_div2r_1 on a 2 x 2 grid with the memo in a folder of its own: a run stopped after 40 ngspice runs,
+    then the same command again, reads those runs back from the memo (it says how many) and writes the
+    file an uninterrupted run with the memo off writes."""
+    cell = FAMILY_CELL["div2r"]
+    nets = char.netlists([cell], tmp_path / "nets")
+    plain = LB.generate(TYP, [cell], out=None, work=tmp_path / "plain", progress=lambda m: None, axes=SMALL_AXES,
+                        nets=nets)[0]
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    real, calls = Session.run, [0]
+
+    def stop_after_40(self, name, deck):
+        calls[0] += 1
+        if calls[0] > 40:
+            raise KeyboardInterrupt("stopped midway (deliberate test stop)")
+        return real(self, name, deck)
+    monkeypatch.setattr(Session, "run", stop_after_40)
+    with pytest.raises(KeyboardInterrupt):
+        LB.generate(TYP, [cell], out=None, work=tmp_path / "first", progress=lambda m: None, axes=SMALL_AXES, nets=nets)
+    monkeypatch.setattr(Session, "run", real)
+    said, st = [], {}
+    again = LB.generate(TYP, [cell], out=None, work=tmp_path / "again", progress=said.append, axes=SMALL_AXES,
+                        nets=nets, stats=st)[0]
+    assert st["memo_hits"] >= 35, st["memo_hits"]
+    assert any("read back from the memo" in m for m in said)
+    assert again == plain

@@ -703,9 +703,12 @@ class Run:
             ref = it["ref"]()
             sl, loads = it["make"](v).tag["slews"], ref.loads
             plan += [(it, "ref", ref), (it, "inside", it["make"](v + margin)), (it, "outside", it["make"](v - margin))]
+            # two clock periods more than the bench has, so the pin's change can move to the step after the
+            # rising edge two steps later and that edge's outputs still be watched
+            longer = ch.seq + (f"{ch.related}=0", f"{ch.related}=1") * 2
             for e in (-2, 0, 2):
                 for by in (-1, +1):
-                    seq = _moved(ch.seq, ch.pin, ch.at, e + by)
+                    seq = _moved(longer, ch.pin, ch.at, e + by)
                     plan.append((it, (e, by), bench.instance(c, seq, sl, loads, {"key": it["key"], "split": (
                         ch.at + e - 1, ch.at + e - 1)}, h=H_SHORT, early={ch.pin: ch.at + e - 2})))
         if not plan:
@@ -851,6 +854,7 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
                 checked += run.verify(run.check_items(only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
                                       verify["tol"], "verify_checks")
         runs, points = run.decks_run, run.points
+        memo_hits = sum(ss.memo_hits for ss in run._all)
         tally, seconds = dict(run.tally), dict(run.seconds)
     for n in run.nonmonotonic:
         progress(f"  {corner.name}: {n['label']} {n['key']}: pass/fail is not monotonic near {n['value']:g} ns "
@@ -860,6 +864,7 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
                 f"t = 0, or with Gear integration): {', '.join(run.whole)}" if run.whole else ""))
     if stats is not None:
         stats.update(runs=runs, points=points, tally=tally, seconds=seconds, search_runs=dict(run.search_runs),
+                     memo_hits=memo_hits,
                      nonmonotonic=list(run.nonmonotonic))
     return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
 

@@ -145,7 +145,13 @@ its spinning worker threads made parallel runs on 2 cores 50x slower.
 `obtick lib --corner typ|slow|fast|all [--jobs N]` characterizes every cell of `obtick/cells` from its Magic
 R+C extracted netlist with ngspice and writes `lib/obtick_typ_1p20V_25C.lib`, `lib/obtick_slow_1p08V_125C.lib`,
 `lib/obtick_fast_1p32V_m40C.lib`, one corner after another, each with N ngspice processes (`ngspice -p`, decks
-fed through its pipe; default: the cores the process may use).  The engine (`obtick/charlib/char.py`):
+fed through its pipe; default: the cores the process may use).  `--cells A,B` characterizes those cells only
+and merges them into the corner's file: it replaces their groups, keeps every other cell's as it was, and
+says which it replaced; the Made and Run lines then name both runs (such a file is not "one run", which the
+committed files must be).  Each file's header states its Run: the command (without `--jobs`), the day and
+the commit.  A run that stops midway resumes when started again: every deck's result is kept in
+`build/memo` as it finishes, and the new run reads them back (it says how many) and simulates the rest.
+The engine (`obtick/charlib/char.py`):
 
 - **Every table point is simulated alone**: one cell instance per run.  A deck of several instances steps
   every one on the union of their time steps (1.6-2.3x the time of each alone) and moved edges near a
