@@ -293,6 +293,7 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
     axes = axes or libkit.axes(corner)
     sel = [C.get(n) for n in cell_names] if cell_names else list(C.CELLS.values())
     progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
+    run = run_line(corner, cell_names)          # the commit as the run starts (it may write lib/ itself)
     stats = {} if stats is None else stats
     data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
                                             phases, verify, jobs=jobs, stats=stats, nets=nets)
@@ -303,7 +304,7 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
                 f"{stats['runs']} ngspice runs, {stats['points']} time points")
     else:
         made = f"{ONE_RUN} ({len(sel)} cells, {stats['runs']} ngspice runs, {stats['points']} time points)"
-    text = render(corner, models, head, made, run_line(corner, cell_names))
+    text = render(corner, models, head, made, run)
     if stats.get("memo_hits"):
         progress(f"{corner.name}: {stats['memo_hits']} of {stats['runs']} runs read back from the memo (build/memo: the "
                  "same decks simulated before, by this command stopped midway or by another)")

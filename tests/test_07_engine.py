@@ -228,6 +228,24 @@ def test_one_job_and_two_jobs_write_the_same_file(built, tmp_path):
     assert texts[0] == texts[1]
 
 
+def test_a_shared_arc_bench_is_one_task_for_any_jobs(built, tmp_path):
+    """obt_dm23_1's arcs (FOUT and MODOUT share one bench, simulated once per point by one task) on a 2 x 2
+    grid: one job and two jobs write the same text with the same count of runs, and the FOUT and MODOUT points
+    come from 2 x 2 runs of the bench, not 2 x 2 x 2."""
+    cell = "obt_dm23_1"
+    nets = char.netlists([cell], tmp_path / "nets")
+    got, runs = [], []
+    for j in (1, 2):
+        st = {}
+        got.append(LB.generate(TYP, [cell], out=None, work=tmp_path / f"j{j}", progress=lambda m: None,
+                               axes=SMALL_AXES, jobs=j, nets=nets, phases=("arcs",), stats=st)[0])
+        runs.append(st["runs"])
+        arc_runs = [f for f in (tmp_path / f"j{j}" / "typ").glob("job*/arc_obt_dm23_1_*.cir")
+                    if re.fullmatch(r"arc_obt_dm23_1_\d+_\d+_\d+\.cir", f.name)]
+        assert sorted(f.name for f in arc_runs) == sorted(f"arc_obt_dm23_1_0_{i}_{k}.cir" for i in (0, 1) for k in (0, 1))
+    assert got[0] == got[1] and runs[0] == runs[1]
+
+
 def test_jobs_below_one_is_an_error(tmp_path):
     with pytest.raises(char.CharError, match="jobs must be at least 1"):
         char.Run(TYP, libkit.axes(TYP), [FAMILY_CELL["div2"]], tmp_path, nets={"x": None}, jobs=0)

@@ -119,6 +119,7 @@ class Run:
         def task(it):
             ss = self._sessions.get()
             try:
+                ss.forget()                    # the task's decks run as they would in a session of their own
                 return fn(ss, it)
             finally:
                 self._sessions.put(ss)
@@ -165,6 +166,7 @@ class Run:
             inst = bench.instance(cell, seq, {}, loads, {})
             dk = Deck(self.c, self.nets, tstop=inst.tag["tstop"], save_all=True)
             dk.add(inst)
+            session.forget()                    # sourced afresh: the same whichever task makes it
             res = self._run(session, f"state_{cell}", dk.text(), cell)
             return _node_voltages(res, inst)
         return self._once(self.states, key, make)
@@ -190,7 +192,8 @@ class Run:
         pdk = self.deck(session, pre, options=options, save_all=True)
         text = pdk.text()
 
-        def make():
+        def make():                             # sourced afresh: the state is the same whichever task makes it
+            session.forget()
             return _node_voltages(self._run(session, f"{label}_prefix", text, inst.cell), pre)
         state = self._once(self.saved, text, make)
         post = _shift(inst, t_s)
@@ -238,19 +241,20 @@ class Run:
 
     # -- phase 1 -------------------------------------------------------------------------------
     def arc_instances(self):
-        """Groups of arc and capacitance instances, each run in a row on one session: an arc's points from
-        the fastest slew up, each slew's loads in a row (only the load capacitors change between them, and a
-        slew at which the cell does not work ends the group, see run_arcs).  An arc bench is split after
-        its warm steps (if it has any), a capacitance bench after its clock cycles (Run.sim)."""
+        """Groups of arc and capacitance instances, each run in a row on one session: the points of the arcs
+        that share a bench (see arc_instance), from the fastest slew up, each slew's loads in a row (only the
+        load capacitors change between them; a slew at which the cell does not work ends the group, see
+        run_arcs).  An arc bench is split after its warm steps (if it has any), a capacitance bench after its
+        clock cycles (Run.sim)."""
         slews, loads = self.axes["slew"], self.axes["load"]
         cols = self.columns if self.columns is not None else range(len(loads))
         groups = {}
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
-            for a_i, arc in enumerate(self.fam[c].arcs):
-                for i in range(len(slews)):
-                    for j in cols:
-                        groups.setdefault((c, a_i), []).append(self.arc_instance(c, a_i, i, j))
+            for i in range(len(slews)):
+                for j in cols:
+                    for a_i, arc in enumerate(self.fam[c].arcs):
+                        groups.setdefault((c, arc.seq, arc.related), []).append(self.arc_instance(c, a_i, i, j))
         for c in self.cells:
             outs = [p for p, d in self.pins[c].items() if d == "output"]
             for pin, seq, first in self.toggle_sequences(c):
@@ -291,31 +295,26 @@ class Run:
     def run_arcs(self):
         """Every arc and capacitance point up to the first slew at which the cell does not work (the table rows
         above it are extrapolated, see assemble).  Arcs of one bench (obt_dm23_1's FOUT and MODOUT, see
-        arc_instance) at one slew and load are the same deck: it is simulated once and measured for each."""
+        arc_instance) at one slew and load are the same deck: one task simulates it once and measures it for
+        each."""
         groups = self.arc_instances()
-        count = {}
-        for g in groups:
-            for inst in g:
-                count[_same_run(inst)] = count.get(_same_run(inst), 0) + 1
-        shared = {}
 
         def task(ss, insts):
-            out, fastest = [], {}
+            out, fastest, last = [], {}, (None, None)
             for inst in insts:
                 t = inst.tag
                 label = f"arc_{t['cell']}_{t.get('arc', t.get('cap_pin'))}_{t['i']}_{t['j']}"
-                k = _same_run(inst)
-                res = self._once(shared, k, lambda: self.sim(ss, inst, label)) if count[k] > 1 else \
-                    self.sim(ss, inst, label)
+                k = _same_run(inst)             # the arcs of one bench at one point: one run, measured for each
+                res = last[1] if last[0] == k else self.sim(ss, inst, label)
+                last = (k, res)
                 m = self.measure_cap(res, inst) if "cap_pin" in t else self.measure_arc(res, inst)
                 out.append((inst, m))
                 if "arc" in t:
-                    fastest.setdefault(t["j"], m["pattern"])
-                    if not self._works(inst, m, fastest[t["j"]]):
+                    fastest.setdefault((t["arc"], t["j"]), m["pattern"])
+                    if not self._works(inst, m, fastest[(t["arc"], t["j"])]):
                         break                  # the cell does not work at this slew: the larger slews are not simulated
             return out
         results = [r for grp in self.map(task, groups, "arcs") for r in grp]
-        shared.clear()
         fastest = {(i.tag["cell"], i.tag["arc"], i.tag["j"]): m["pattern"] for i, m in results
                    if "arc" in i.tag and i.tag["i"] == 0}
         for inst, m in results:

@@ -12,8 +12,10 @@ started again after RESTART_EVERY sources, so no session slows down as it goes.
 A deck is simulated once (obtick/memo.py): its raw file is stored under a key made of the deck text (each
 `.include` replaced by the digest of the netlist it names), the kit's .spiceinit and the ngspice binary,
 and a session given the same deck again -- in this process or another -- reads the stored result (its
-log says so).  A deck's result does not depend on what the session ran before: every deck is sourced
-afresh or altered as above, and each process starts again before it slows.
+log says so).  A deck's result depends on what the session ran before only through the pivot order the
+sparse solver keeps from the last sourced deck (the last digits of a result): charlib.char.Run.map makes every
+task start by sourcing its first deck (forget), so a task's results are the same in any session and for any
+number of jobs; each process starts again before it slows.
 """
 import re
 import shutil
@@ -151,6 +153,13 @@ class Session:
             self.points += count_points(data)
             memo.store_file("deck", k, ".raw", rawf, link=True)
             return data
+
+    def forget(self):
+        """The next deck is sourced, whatever circuit ngspice holds.  ngspice's sparse solver keeps the pivot
+        order of the first solution after a source for every run it `alter`s, so a run's last digits depend on
+        which deck was sourced before it; a task that starts with forget() gives the same digits in any
+        session and after any other task (charlib.char.Run.map)."""
+        self.loaded = None
 
     def close(self, quiet=False):
         """Quit ngspice; past QUIT_HANG_GUARD it is killed and HangGuard raised (unless `quiet`: an

@@ -160,7 +160,10 @@ The engine (`obtick/charlib/char.py`):
 - **A bench is loaded once and re-run**: a run that differs from the circuit ngspice holds only in its
   PWL sources, load capacitors and `.tran` line is changed with `alter` (same vectors to the last bit as a
   fresh source, tested), and each ngspice process is replaced after 20 sources (ngspice grows about 2.6 ms
-  slower per deck it sources).
+  slower per deck it sources).  Every task (an arc bench, a search table) and every saved state starts
+  with a freshly sourced circuit, so what a task simulates does not depend on which session it lands in:
+  a typ run with 3 jobs and one with 1 job (each task free to alter what the last task left) differed in
+  8 numbers of obt_dm23_1 in their 6th digit before that.
 - **Only what a point needs**: the steps that bring a cell into the state a point measures (an arc's warm
   steps, a check's synchronizing word, the settling cycles of a pulse bench) are simulated once per
   distinct drive, their node voltages saved, and every point and search step starts from them (`.ic`).
