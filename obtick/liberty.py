@@ -218,10 +218,10 @@ def made_line(text):
     return m.group(1) if m else None
 
 
-def run_line(corner, cell_names=None):
-    """The header's Run line: the command (without --jobs: the file is the same for any number), the day and
-    the commit it ran on (liberty.made_line says how much it simulated)."""
-    cmd = f"obtick lib --corner {corner.name}" + (f" --cells {','.join(cell_names)}" if cell_names else "")
+def run_line(corner, cell_names=None, command=None):
+    """The header's Run line: the command (default: the obtick lib command, without --jobs: the file is the
+    same for any number), the day and the commit it ran on (liberty.made_line says how much it simulated)."""
+    cmd = command or f"obtick lib --corner {corner.name}" + (f" --cells {','.join(cell_names)}" if cell_names else "")
     return f"`{cmd}` on {time.strftime('%Y-%m-%d')}, commit {_commit()}"
 
 
@@ -284,7 +284,8 @@ def render(corner, models, head, made="not stated", run="not stated"):
 
 
 def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, columns=None,
-             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None, jobs=1, nets=None, stats=None):
+             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None, jobs=1, nets=None, stats=None,
+             command=None):
     """Characterize and render one corner with `jobs` ngspice processes (the text does not depend on
     `jobs`); returns (text, seconds, verified constraints).  Writes the file unless out is None.  stats: a
     dict that gets the counts of char.characterize (runs, points, and points and seconds per phase and cell)."""
@@ -293,7 +294,7 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
     axes = axes or libkit.axes(corner)
     sel = [C.get(n) for n in cell_names] if cell_names else list(C.CELLS.values())
     progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
-    run = run_line(corner, cell_names)          # the commit as the run starts (it may write lib/ itself)
+    run = run_line(corner, cell_names, command)  # the commit as the run starts (it may write lib/ itself)
     stats = {} if stats is None else stats
     data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
                                             phases, verify, jobs=jobs, stats=stats, nets=nets)
