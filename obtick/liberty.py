@@ -186,7 +186,7 @@ ONE_RUN = "in one run of obtick lib with every cell of the library"
 # the runs that made the committed files (README, "Liberty"); a change to the engine or the benches that
 # simulates more must raise them here, in sight.
 POINT_BUDGET = {
-    "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1313695, 1385623, 1130133
+    "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1313695, 1385623, 1130129
     "sample": {"typ": 316_000, "slow": 238_000, "fast": 243_000},           # 286521, 216079, 220332
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged

@@ -184,19 +184,19 @@ The engine (`obtick/charlib/char.py`):
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --out <folder>` (2026-12-18 03:32-04:00 UTC,
-core 7 of the 8-core AMD EPYC machine, two `obtick lib` runs of 3 jobs each on six other cores for part of
-the time) printed `typ, 13 cells, 1664 s (27.7 min) on one core, 3681 ngspice runs, 1313695 time points`
-(1618 s of characterization); its file is the committed typ file.  Seconds per phase, as it printed them:
-arcs 600 (obt_dm23_1 167, obt_dm45_1 157), setup/hold searches 598 (obt_dm23_1 234, obt_dm45_1 185),
-pulse-width searches 313, leakage 75, the checks' edge test 27.  The same command on the engine before
-these searches (bisection of every entry, 10 runs each) took 2916 s the same night on the same core, and the
-engine before that (one ngspice session, many instances per deck) 11013 s.  The slow and fast files came from
-`obtick lib --corner slow|fast --jobs 3` the same hour: 755 s and 613 s of characterization, 1385623 and
-1130133 time points (`reports/liberty.md`).  The target of 20 minutes on one core is not met (row
-`liberty-one-core-corner-time` of `unmet.toml`): the arcs alone take 10 minutes (every (slew, load) point
-runs the cell's bench through every state it counts in: obt_dm23_1 and obt_dm45_1 28 clock edges each), and
-a search entry takes a reference run (one per clock slew), 2-4 runs to its boundary and the two runs that
+**Characterization time.**  `python tools/char_bench.py --corner typ --core 7 --out lib` (2026-12-18 04:52-05:19
+UTC, core 7 of the 8-core AMD EPYC machine, two `obtick lib` runs of 3 jobs each on six other cores for the
+first 13 minutes) printed `typ, 13 cells, 1638 s (27.3 min) on one core, 3681 ngspice runs, 1313695 time
+points` (1591 s of characterization); it wrote the committed typ file.  Seconds per phase, as it printed
+them: arcs 581 (obt_dm45_1 177, obt_dm23_1 142), setup/hold searches 579 (obt_dm23_1 222, obt_dm45_1 189),
+pulse-width searches 326, leakage 75, the checks' edge test 26.  The engine of the morning (a bisection of
+every search entry, 10 runs each) took 2916 s on the same core the same night, and the engine before that
+(one ngspice session, many instances per deck) 11013 s.  The slow and fast files came from `obtick lib
+--corner slow|fast --jobs 3` at the same time: 706 s and 526 s of characterization, 1385623 and 1130129 time
+points (`reports/liberty.md`).  The target of 20 minutes on one core is not met (row
+`liberty-one-core-corner-time` of `unmet.toml`): the arcs alone take 10 minutes (every (slew, load) point runs
+the cell's bench through every state it counts in: obt_dm23_1 and obt_dm45_1 28 clock edges each), and a
+search entry takes a reference run (one per clock slew), 2-4 runs to its boundary and the two runs that
 confirm it 1.5 grid steps each side.
 
 Header, units, thresholds (20/50/80 %), operating conditions and table

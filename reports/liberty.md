@@ -101,6 +101,6 @@ Whole library, one `obtick lib --corner C --jobs N` run per corner (every table 
 
 | corner | cells | jobs | seconds | minutes | ngspice runs | time points | CPUs the process was allowed | machine load (1 min) at the end |
 |---|---|---|---|---|---|---|---|---|
-| typ | 13 | 1 | 1618 | 27.0 | 3681 | 1313695 | 7 | 1.0 |
-| slow | 13 | 3 | 755 | 12.6 | 4019 | 1385623 | 0,1,2 | 2.8 |
-| fast | 13 | 3 | 613 | 10.2 | 3030 | 1130133 | 3,4,5 | 5.9 |
+| typ | 13 | 1 | 1591 | 26.5 | 3681 | 1313695 | 7 | 1.0 |
+| slow | 13 | 3 | 706 | 11.8 | 4019 | 1385623 | 0,1,2 | 2.7 |
+| fast | 13 | 3 | 526 | 8.8 | 3030 | 1130129 | 3,4,5 | 6.2 |
