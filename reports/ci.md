@@ -1,44 +1,48 @@
 # CI run time
 
-Run: `taskset -c 0,1 bash .ci/run` on 2026-12-18, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  494 passed, 15 listed as unmet, 0 failed; total 2081 s (34.7 min) of the 3600 s budget, 4123 s of CPU in all.
+Run: `taskset -c 0,1 bash .ci/run` on 2026-12-18, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  532 passed, 14 listed as unmet, 0 failed; total 2154 s (35.9 min) of the 3600 s budget, 4297 s of CPU in all.
 
-A clean clone of main 7742454 with an empty HOME and CI=true, on cores 0 and 1 of the 8-core machine; other work on cores 2-7 was light (no simulation) during the run.  The test stages run side by side (tools/ci_stages.py), stage 07 first at normal priority, the others at nice 10.  Stage 07 (the CI sample of every corner and the pending cells' constraint searches) took 839 s and 1423 s of CPU with the rebuilt characterization engine (every point alone, saved states; obtick/charlib/char.py), against 2089 s and 3388 s of CPU before; the new stage 07 engine tests took 303 s of CPU.
+A clean clone of main 5c86e0a (git clone of the repository to a new folder) with an empty HOME and CI=true (env -i with PATH, PDK_ROOT, PYTHON_EXE and FLOW_HOME only), on cores 0 and 1 of the 8-core machine, 05:21-05:58 UTC; no other simulation ran on the machine during the run.  The test stages run side by side (tools/ci_stages.py), stage 07 first at normal priority, the others at nice 10.  Stage 07 (the CI sample of every corner against the files the seeded searches wrote, and the pending cells' constraint searches with their edge proof) took 840 s and 1325 s of CPU; the engine stage (51 tests: now also the search on made-up verdicts, the merge of a --cells run, a run stopped midway and resumed, a shared arc bench for 1 and 2 jobs) 1185 s and 423 s of CPU.
 
 | stage | start s | end s | wall s | CPU s | nice | tests (passed + unmet) | result |
 |---|---|---|---|---|---|---|---|
-| build all cells from source | 0 | 23 | 23 | 44 | 0 | - | ok |
-| 00 CI accounting: unmet list, markers, release | 1951 | 2003 | 52 | 20 | 10 | 25 | ok |
-| 01 rule table and layer map | 2002 | 2003 | 2 | 1 | 10 | 4 | ok |
-| 02 layout geometry | 1930 | 1952 | 22 | 8 | 10 | 74 | ok |
-| 03 kit DRC/LVS, abutment, XOR, LEF, damages | 1541 | 1950 | 409 | 251 | 10 | 82 | ok |
-| 03 router pin access, every cell, four orientations | 1423 | 2080 | 658 | 474 | 10 | 20 | ok |
-| 04 errors on bad input | 1952 | 2001 | 50 | 19 | 10 | 44 | ok |
-| 05 extraction, divider measurements, targets | 23 | 1541 | 1518 | 375 | 10 | 37 | ok |
-| 06 cell functions | 23 | 1423 | 1400 | 460 | 10 | 90 | ok |
-| 07 Liberty and OpenSTA | 23 | 862 | 839 | 1423 | 0 | 46 | ok |
-| 07 characterization engine: points alone, restarts, jobs | 862 | 1678 | 817 | 303 | 10 | 22 | ok |
-| 08 OpenROAD block | 23 | 2052 | 2029 | 651 | 10 | 20 | ok |
-| 09 synthesis mapping | 1678 | 1930 | 252 | 93 | 10 | 45 | ok |
+| build all cells from source | 0 | 28 | 28 | 53 | 0 | - | ok |
+| 00 CI accounting: unmet list, markers, release | 2070 | 2116 | 46 | 22 | 10 | 25 | ok |
+| 01 rule table and layer map | 2140 | 2141 | 1 | 1 | 10 | 4 | ok |
+| 02 layout geometry | 2053 | 2070 | 17 | 9 | 10 | 74 | ok |
+| 03 kit DRC/LVS, abutment, XOR, LEF, damages | 1502 | 1929 | 427 | 253 | 10 | 82 | ok |
+| 03 router pin access, every cell, four orientations | 1363 | 2140 | 777 | 505 | 10 | 20 | ok |
+| 04 errors on bad input | 2116 | 2152 | 36 | 19 | 10 | 44 | ok |
+| 05 extraction, divider measurements, targets | 28 | 1502 | 1474 | 387 | 10 | 37 | ok |
+| 06 cell functions | 28 | 1363 | 1335 | 476 | 10 | 90 | ok |
+| 07 Liberty and OpenSTA | 28 | 868 | 840 | 1325 | 0 | 54 | ok |
+| 07 characterization engine: points alone, restarts, jobs | 868 | 2053 | 1185 | 423 | 10 | 51 | ok |
+| 08 OpenROAD block | 28 | 2154 | 2126 | 715 | 10 | 20 | ok |
+| 09 synthesis mapping | 1929 | 2151 | 222 | 111 | 10 | 45 | ok |
 
 The 15 slowest test phases (pytest `--durations`; a module fixture's time falls on the first test that uses it):
 
 | s | phase | test |
 |---|---|---|
-| 1851 | setup | `tests/test_08_flow.py::test_flow_uses_real_liberty` |
-| 1395 | setup | `tests/test_06_cells.py::test_function_runs_on_the_extracted_netlist[obt_div2_1]` |
-| 642 | setup | `tests/test_03_pin_access.py::test_every_pin_has_router_access[obt_div2_1]` |
-| 509 | setup | `tests/test_07_liberty.py::test_the_ci_sample_is_within_its_time_point_budget[typ]` |
-| 411 | call | `tests/test_05_measure.py::test_target[obt_dm23_1-chain]` |
-| 272 | call | `tests/test_07_engine.py::test_one_job_and_two_jobs_write_the_same_file` |
-| 255 | setup | `tests/test_03_kit_checks.py::test_every_delivered_cell_clean_in_kit_drc_and_lvs` |
-| 230 | call | `tests/test_05_measure.py::test_static_and_model_match[typ]` |
-| 186 | call | `tests/test_07_engine.py::test_a_restarted_point_matches_the_whole_bench[dm45]` |
-| 160 | call | `tests/test_07_engine.py::test_a_restarted_point_matches_the_whole_bench[dm23]` |
-| 155 | call | `tests/test_05_measure.py::test_static_and_model_match[slow]` |
-| 133 | call | `tests/test_08_flow.py::test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell` |
-| 125 | call | `tests/test_07_liberty.py::test_opensta_agrees_with_ngspice[typ]` |
-| 123 | call | `tests/test_05_measure.py::test_fmax[typ]` |
-| 116 | setup | `tests/test_03_kit_checks.py::test_drc_items_are_attributed_to_the_cell_they_lie_in` |
+| 1911 | setup | `tests/test_08_flow.py::test_flow_uses_real_liberty` |
+| 1332 | setup | `tests/test_06_cells.py::test_function_runs_on_the_extracted_netlist[obt_div2_1]` |
+| 746 | setup | `tests/test_03_pin_access.py::test_every_pin_has_router_access[obt_div2_1]` |
+| 495 | setup | `tests/test_07_liberty.py::test_the_ci_sample_is_within_its_time_point_budget[typ]` |
+| 412 | call | `tests/test_05_measure.py::test_target[obt_dm23_1-chain]` |
+| 271 | call | `tests/test_07_engine.py::test_a_run_that_stops_resumes_from_the_memo` |
+| 267 | setup | `tests/test_03_kit_checks.py::test_every_delivered_cell_clean_in_kit_drc_and_lvs` |
+| 237 | call | `tests/test_05_measure.py::test_static_and_model_match[typ]` |
+| 234 | call | `tests/test_07_engine.py::test_one_job_and_two_jobs_write_the_same_file` |
+| 167 | call | `tests/test_08_flow.py::test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell` |
+| 167 | call | `tests/test_07_engine.py::test_a_restarted_point_matches_the_whole_bench[dm45]` |
+| 161 | call | `tests/test_07_engine.py::test_a_shared_arc_bench_is_one_task_for_any_jobs` |
+| 143 | call | `tests/test_05_measure.py::test_static_and_model_match[slow]` |
+| 127 | call | `tests/test_07_liberty.py::test_opensta_agrees_with_ngspice[typ]` |
+| 115 | call | `tests/test_07_engine.py::test_a_restarted_point_matches_the_whole_bench[dm23]` |
+
+## Earlier: main 7742454, before the seeded searches
+
+The same command on a clean clone of main 7742454 with an empty HOME, 2026-12-18 (night): green, 494 passed and 15 listed as unmet, 2081 s (4123 s of CPU); stage 07 Liberty 839 s wall and 1423 s of CPU (the CI sample then re-simulated the committed files of the bisection engine), the engine stage 817 s and 303 s of CPU (22 tests).
 
 ## Earlier: the same stages before the characterization engine was rebuilt
 
