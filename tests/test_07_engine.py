@@ -469,3 +469,31 @@ def test_a_run_that_stops_resumes_from_the_memo(built, tmp_path, monkeypatch):
     assert st["memo_hits"] >= 35, st["memo_hits"]
     assert any("read back from the memo" in m for m in said)
     assert again == plain
+
+
+# -- the functional criterion: a full edge, or a glitch (charlib/measure.py, char._judge_from) ----------------------
+def _pulse(peak, vdd=1.2):
+    """A waveform at 0 V with one pulse of `peak` x vdd from 5 to 6 ns (0.1 ns ramps)."""
+    t = np.linspace(0.0, 10.0, 2001)
+    return t, np.interp(t, [0, 4.95, 5.05, 5.95, 6.05, 10], [0, 0, peak * vdd, peak * vdd, 0, 0])
+
+
+def test_a_glitch_is_a_mid_rail_crossing_that_is_no_full_edge():
+    """A pulse to 0.49 x VDD crosses nothing; to 0.51 or 0.79 it crosses mid-rail without reaching 80 %: two
+    glitches and no edge; to 0.81 it is a full rise and a full fall, no glitch."""
+    from obtick.charlib import measure as M
+    for peak, n_edges, n_glitches in ((0.49, 0, 0), (0.51, 0, 2), (0.79, 0, 2), (0.81, 2, 0)):
+        t, v = _pulse(peak)
+        assert (len(M.edges(t, v, 1.2)), len(M.glitches(t, v, 1.2))) == (n_edges, n_glitches), peak
+
+
+def test_a_glitch_after_the_judged_step_fails_a_search_point():
+    """The judge of a pulse width or constraint: the reference's edges alone pass; the same edges with a glitch
+    on an output from the judged window on fail; a glitch before the window is not judged."""
+    judge = char._judge_from(1)
+    times = [0.0, 10.0, 20.0]
+    ref = {"out": {"Q": [(21.0, 1)]}, "glitch": {"Q": []}, "act": [20.0], "times": times}
+    t_from = times[1] - families.H_SHORT / 2
+    assert judge(ref, ref)
+    assert not judge(dict(ref, glitch={"Q": [(t_from, 1)]}), ref)
+    assert judge(dict(ref, glitch={"Q": [(t_from - 0.01, 1)]}), ref)

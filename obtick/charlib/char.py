@@ -527,7 +527,7 @@ class Run:
                "judge": (obs, ref_obs) -> bool, "observe": (res, inst) -> obs}."""
         s = step(rng)
         k_min, k_max = -GRID, GRID
-        tables, runs = {}, [0]
+        tables = {}
         for it in items:
             tables.setdefault(it["table"], []).append(it)
 
@@ -538,8 +538,6 @@ class Run:
                 k = _same_run(r)                 # entries of a table may share their reference run
                 if k not in refs:
                     refs[k] = it["observe"](self.sim(ss, r, label, options=SEARCH), r)
-                    with self._lock:
-                        runs[0] += 1
                 ref = refs[k]
 
                 def test(k, it=it, ref=ref):
@@ -552,10 +550,10 @@ class Run:
                     raise CharError(f"{label} {it['key']}: {e} (grid step {s:g} ns from {rng[0]} ns)") from None
                 done[it["pos"]] = f.k
                 out.append((it["key"], f))
-            return out
-        got = [r for rs in self.map(chain, list(tables.values()), label) for r in rs]
-        with self._lock:
-            self.search_runs[label] = self.search_runs.get(label, 0) + runs[0]
+            return out, len(refs)
+        per = self.map(chain, list(tables.values()), label)
+        got = [r for rs, _ in per for r in rs]
+        self.search_runs[label] = self.search_runs.get(label, 0) + sum(n for _, n in per)
         out = {}
         for key, f in got:
             v = round(rng[0] + f.k * s, 6)
