@@ -6,6 +6,12 @@ a delivered one; only what it fails is a row of unmet.toml.  The library views (
 lef/obtick.lef) are written by `build all` and hold the delivered cells only.  DRC items are also
 attributed to the cell they lie in (its box in the batch, its stretch of the abutment array), so
 each cell has its own DRC verdict.
+
+Each run starts afresh: the check folder (build/check) and every DRC and LVS run folder in it are
+emptied first (obtick/rundir.py), and each verdict is read from what this run wrote.  The schematic's
+.SUBCKT line is checked against the cell's definition (ports in its order, *.PININFO directions): the
+kit's LVS pairs the top cell's pins by name, so a schematic with two ports swapped matches in LVS, yet
+places that instantiate the cell by position (a SPICE bench, a netlister) would wire it wrong.
 """
 import concurrent.futures as cf
 import json
@@ -13,10 +19,13 @@ import subprocess
 import time
 from pathlib import Path
 
+import re
+
 import gdstk
 
 from . import build as B
-from . import cells, drc, kit, lvs
+from . import cells, drc, kit, lvs, rundir
+from .celldef import SUPPLIES
 from . import template as T
 
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_fill_1")
@@ -147,6 +156,45 @@ def with_pending(built, out):
     return built
 
 
+PININFO_DIR = {"input": "I", "output": "O"}
+
+
+def subckt_lines(text: str) -> list:
+    """The .SUBCKT lines of a CDL text, '+' continuations joined, as token lists."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [l.split() for l in joined if l.split() and l.split()[0].lower() == ".subckt"]
+
+
+def port_problems(cdef, cdl_path) -> list:
+    """What the schematic's .SUBCKT line says against the cell's definition: its ports must be the
+    definition's signal pins in their order, then VDD, VSS (the order every view is written in), and its
+    *.PININFO must give each the definition's direction (supplies B).  [] when they agree."""
+    text = Path(cdl_path).read_text(errors="replace")
+    heads = [t for t in subckt_lines(text) if len(t) > 1 and t[1] == cdef.name]
+    if len(heads) != 1:
+        return [f"{Path(cdl_path).name}: {len(heads)} .SUBCKT {cdef.name} lines, expected 1"]
+    got = [t for t in heads[0][2:] if "=" not in t]
+    want = [*cdef.pins, *SUPPLIES]
+    probs = []
+    if got != want:
+        probs.append(f".SUBCKT {cdef.name} ports {' '.join(got)}; its definition gives {' '.join(want)}")
+    info = [l.split()[1:] for l in text.splitlines() if l.upper().startswith("*.PININFO")]
+    if len(info) != 1:
+        probs.append(f"{len(info)} *.PININFO lines, expected 1")
+    else:
+        dirs = dict(tok.split(":", 1) for tok in info[0] if ":" in tok)
+        wdirs = {**{n: PININFO_DIR[d] for n, d in cdef.pins.items()}, **{n: "B" for n in SUPPLIES}}
+        if dirs != wdirs or len(info[0]) != len(wdirs):
+            probs.append(f"*.PININFO {' '.join(info[0])}; its definition gives "
+                         f"{' '.join(f'{n}:{d}' for n, d in wdirs.items())}")
+    return probs
+
+
 def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
     """Kit DRC (batch and abutment array) and LVS of `name`; "all" is the library and, unless
     pending=False, every pending cell."""
@@ -156,10 +204,14 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
     if name == "all" and pending:
         built = with_pending(built, out)
     out = Path(out)
-    chk = out / "check"
+    chk = rundir.fresh(out / "check").folder      # nothing of an earlier check is left to be read
     boxes = batch_gds(built, chk / "batch.gds")
     spans = abut_gds(built, chk / "abut.gds")
-    results = {"drc_batch": None, "drc_abut": None, "lvs": {}}
+    results = {"drc_batch": None, "drc_abut": None, "lvs": {},
+               "ports": {n: port_problems(b[0], out / f"{n}.cdl") for n, b in built.items()}}
+    for n, probs in results["ports"].items():
+        for x in probs:
+            progress(f"ports {n}: {x}")
     with cf.ThreadPoolExecutor(jobs) as ex:
         f_batch = ex.submit(drc.run, chk / "batch.gds", "obtick_batch", chk / "drc_batch")
         f_abut = ex.submit(drc.run, chk / "abut.gds", "obtick_abut", chk / "drc_abut")
@@ -183,14 +235,15 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
     results["pending"] = [n for n in built if n in cells.PENDING]
     results["regions"] = regions
     results["ok"] = (not results["drc_batch"]["errors"] and not results["drc_abut"]["errors"]
-                     and all(v["match"] for v in results["lvs"].values()))
+                     and all(v["match"] for v in results["lvs"].values())
+                     and not any(results["ports"].values()))
     results["seconds"] = round(time.time() - t0, 1)
     results["cells"] = {n: b[2] for n, b in built.items()}
     (chk / "results.json").write_text(json.dumps({
         "ok": results["ok"], "seconds": results["seconds"],
         "drc_batch": results["drc_batch"]["errors"], "drc_abut": results["drc_abut"]["errors"],
         "drc_cells": results["drc_cells"], "pending": results["pending"],
-        "lvs": {n: v["match"] for n, v in results["lvs"].items()},
+        "lvs": {n: v["match"] for n, v in results["lvs"].items()}, "ports": results["ports"],
         "cells": {n: {"sites": i["sites"], "area": i["area"], "width": i["width"]}
                   for n, i in results["cells"].items()}}, indent=1))
     return results
@@ -201,16 +254,20 @@ def _fmt(errs):
 
 
 def report(results):
-    lines = ["| cell | sites | area um2 | DRC (batch) | DRC (abutment) | LVS |", "|---|---|---|---|---|---|"]
+    lines = ["| cell | sites | area um2 | DRC (batch) | DRC (abutment) | LVS | ports |",
+             "|---|---|---|---|---|---|---|"]
     for n, info in results["cells"].items():
         d = results["drc_cells"][n]
         lines.append(f"| {n}{' (pending)' if n in results['pending'] else ''} | {info['sites']} | "
                      f"{info['area']} | {_fmt(d['batch'])} | {_fmt(d['abut'])} | "
-                     f"{'match' if results['lvs'][n]['match'] else 'MISMATCH'} |")
+                     f"{'match' if results['lvs'][n]['match'] else 'MISMATCH'} | "
+                     f"{'as defined' if not results['ports'][n] else 'WRONG'} |")
     lines.append("")
     lines.append(f"DRC batch: {_fmt(results['drc_batch']['errors'])}")
     lines.append(f"DRC abutment array (N and FS rows, self-mirrored, beside {', '.join(KIT_NEIGHBOURS)}): "
                  f"{_fmt(results['drc_abut']['errors'])}")
+    for n, probs in results["ports"].items():
+        lines += [f"ports {n}: {x}" for x in probs]
     for run, stray in results["drc_stray"].items():
         if stray:
             lines.append(f"DRC {run}: {len(stray)} item(s) outside every cell's region")

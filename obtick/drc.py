@@ -1,9 +1,13 @@
-"""Wrapper for the kit's run_drc.py (full deck, --no_density); counts lyrdb items by rule."""
+"""Wrapper for the kit's run_drc.py (full deck, --no_density); counts lyrdb items by rule.
+
+Each run starts in a fresh run folder (obtick/rundir.py) and reads only the report this run wrote:
+<layout>_<topcell>_full.lyrdb, named as run_drc.py names it, no older than the run.  (It once read
+whatever *_full.lyrdb the folder held first, an earlier run's when this one wrote none or another name.)"""
 import collections
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import kit, rundir
 
 COUNT_RDB = r"""
 import sys, collections, klayout.rdb as rdb
@@ -15,19 +19,21 @@ for k, v in sorted(cnt.items()): print(f"{k}\t{v}")
 
 def run(gds: Path, topcell: str, run_dir: Path) -> dict:
     """Run kit DRC on one GDS top cell.  Returns {'errors': {rule: count}, 'rc': int}."""
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run = rundir.fresh(run_dir)
+    run_dir = run.folder
     cmd = [kit.eda_python(), str(kit.drc_script()), f"--path={Path(gds).resolve()}",
            f"--topcell={topcell}", "--no_density", f"--run_dir={run_dir.resolve()}"]
     p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_drc.out").write_text(p.stdout + p.stderr)
-    rdbs = sorted(run_dir.glob("*_full.lyrdb"))
-    if not rdbs:
-        raise kit.KitError(f"kit DRC wrote no *_full.lyrdb in {run_dir} (rc={p.returncode}); "
-                           f"see {run_dir / 'run_drc.out'}")
-    q = subprocess.run([kit.eda_python(), "-c", COUNT_RDB, str(rdbs[0])], capture_output=True, text=True)
+    rdb = report_path(run_dir, gds, topcell)
+    try:
+        rundir.written(run, rdb)
+    except rundir.RunDirError as e:
+        raise kit.KitError(f"kit DRC wrote no {rdb.name} (rc={p.returncode}); see {run_dir / 'run_drc.out'} "
+                           f"({e})") from None
+    q = subprocess.run([kit.eda_python(), "-c", COUNT_RDB, str(rdb)], capture_output=True, text=True)
     if q.returncode:
-        raise kit.KitError(f"could not read {rdbs[0]}: {q.stderr.strip()}")
+        raise kit.KitError(f"could not read {rdb}: {q.stderr.strip()[-300:]}")
     errors = {}
     for line in q.stdout.splitlines():
         k, v = line.split("\t")
@@ -36,4 +42,9 @@ def run(gds: Path, topcell: str, run_dir: Path) -> dict:
         raise kit.KitError(f"kit DRC failed to run (rc={p.returncode}); see {run_dir / 'run_drc.out'}")
     if p.returncode == 1 and not errors:
         raise kit.KitError(f"kit DRC says failed but its report is empty; see {run_dir}")
-    return {"errors": errors, "rc": p.returncode, "report": str(rdbs[0])}
+    return {"errors": errors, "rc": p.returncode, "report": str(rdb), "run": run.id}
+
+
+def report_path(run_dir, gds, topcell) -> Path:
+    """The merged report run_drc.py writes: <layout stem>_<topcell>_full.lyrdb in its run folder."""
+    return Path(run_dir) / f"{Path(gds).stem}_{topcell}_full.lyrdb"

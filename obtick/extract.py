@@ -10,7 +10,7 @@ from pathlib import Path
 import gdstk
 import jinja2
 
-from . import kit, memo
+from . import kit, memo, rundir
 
 MODES = ("rc", "cc")
 CANONICAL = "canonical 2: capacitors sorted, 4 significant digits"   # in the memo key: what canonical() does
@@ -61,18 +61,19 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     magic = kit.tool("magic")
     rc = magicrc()
     work = Path(out_dir).resolve() / f"{cell}_{mode}.magic"     # .ext/.sim/.nodes land here
-    work.mkdir(parents=True, exist_ok=True)
     out = work.parent / f"{cell}_{mode}.spice"
-    out.unlink(missing_ok=True)
     # made once per GDS (obtick/memo.py): every stage simulates the same netlist
     k = memo.key("extract", cell, mode, memo.file_digest(gds), memo.file_digest(rc), memo.tool_identity(magic),
                  CANONICAL, code=False)
     with memo.lock("extract", k):
+        run = rundir.fresh(work)           # nothing of an earlier extraction is read: a run folder of its own
+        out.unlink(missing_ok=True)
         if memo.load_file("extract", k, ".spice", out):
             (work / "magic.log").write_text(f"netlist from build/memo/extract/{k}.spice (same GDS, cell, mode, "
                                             f"magicrc and magic)\n")
             return out
         _magic(cell, gds, mode, magic, rc, work, out)
+        rundir.written(run, out)
         memo.store_file("extract", k, ".spice", out)
     return out
 

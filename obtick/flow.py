@@ -30,7 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build as B
-from . import cells, cores, kit
+from . import cells, cores, kit, rundir
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
@@ -505,8 +505,8 @@ def write_masters_cdl(out):
 def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
     """OpenSTA on the routed netlist with SPEF; returns the parsed result dict."""
     p = plan()
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
+    run_sta = rundir.fresh(out_dir)        # a run folder of its own: result.txt is this run's or missing
+    out_dir = run_sta.folder
     kit_lib = kit.stdcell() / "lib" / f"sg13g2_stdcell_{CORNERS[corner]}.lib"
     env = dict(os.environ)
     env.update({
@@ -525,6 +525,7 @@ def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
     res_file = out_dir / "result.txt"
     if r.returncode or not res_file.exists():
         raise FlowError(f"OpenSTA ({corner}) failed rc={r.returncode}; see {log}")
+    rundir.written(run_sta, res_file)
     return parse_sta(res_file.read_text())
 
 

@@ -28,7 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build as B
-from . import cells, cores, flow, kit
+from . import cells, cores, flow, kit, rundir
 
 TCL = flow.FLOW_DIR / "pin_access.tcl"
 NEIGHBOUR = "sg13g2_inv_1"
@@ -253,7 +253,7 @@ def parse_report(text) -> dict:
 
 
 def run_once(d: Design, lefs, work: Path) -> dict:
-    work.mkdir(parents=True, exist_ok=True)
+    rundir.fresh(work)                     # a run folder of its own: report.txt is this run's or missing
     (work / "top.v").write_text(d.verilog)
     (work / "place.txt").write_text("".join(f"{i} {x} {y} {o}\n" for i, x, y, o in d.places))
     run_lefs = []

@@ -224,7 +224,7 @@ def test_sta_netlist_is_generated():
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 def test_opensta_reads_and_times_every_cell(corner, tmp_path):
     c = corners.get(corner)
-    out, delays = sta.run(c, LB.lib_path(c), tmp_path, 0.3294, 0.0648)
+    out, delays = sta.run(c, LB.lib_path(c), tmp_path / "sta", 0.3294, 0.0648)
     noisy = [l for l in out.splitlines() if re.match(r"\s*(Warning|Error)", l)]
     assert not noisy, noisy[:5]
     for n in C.CELLS:

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from .. import cells as C
-from .. import kit, libkit
+from .. import kit, libkit, rundir
 from . import families
 
 CASE = Path(__file__).resolve().parent.parent.parent / "tests" / "cases" / "sta_all_cells.v"
@@ -78,8 +78,7 @@ def script(corner, obtick_lib, netlist_path, slew, load, period=20.0):
 
 def run(corner, obtick_lib, work, slew, load):
     """Run `sta` on the all-cell netlist; returns (full output, {cell: {'rise': ns, 'fall': ns}})."""
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
+    work = rundir.fresh(work).folder        # a run folder of its own: nothing of an earlier run is read
     (work / "sta.tcl").write_text(script(corner, Path(obtick_lib).resolve(), CASE, slew, load))
     p = kit.run_guarded([kit.tool("sta"), "-no_init", "-no_splash", "-exit", "sta.tcl"], HANG_GUARD, work, cwd=work,
                         capture_output=True, text=True)
