@@ -5,15 +5,21 @@ Every check runs on the delivered cells (cells.CELLS) and on the pending ones (c
 built from their layouts into build/<cell>.*): kit DRC alone (the same batch GDS) and in the
 abutment array, kit LVS, the XOR against every kit cell and the LEF/GDS compare; the per-cell tests
 are parametrized by cell name.  The library views (build/obtick.*, lef/obtick.lef) hold the
-delivered cells only."""
+delivered cells only.
+
+Fixed fault cases (tests/cases/faults/*.patch, each a deliberate test bug applied to a copy of the
+checkout, tests/planted.py) go through `obtick check` after a clean run of the same cell in the same build
+folder: every one must fail it.  The schematic's ports are checked against the cell's definition."""
+import json
 import subprocess
 from pathlib import Path
 
 import gdstk
 import pytest
 
+import planted
 from obtick import build as B
-from obtick import cells, check, damage, drc, kitxor, layout, lefcheck, lvs
+from obtick import cells, check, damage, drc, kit, kitxor, layout, lefcheck, lvs, rundir
 
 ROOT = Path(__file__).resolve().parent.parent
 DMG = B.BUILD / "damage"
@@ -73,6 +79,37 @@ def test_kit_drc_clean_alone_and_in_the_abutment_array(checked, name):
 
 
 @pytest.mark.parametrize("name", ALL)
+def test_schematic_ports_agree_with_the_definition(checked, name):
+    assert name in checked["ports"], f"{name}: its schematic's ports were not checked"
+    assert checked["ports"][name] == [], checked["ports"][name]
+
+
+def test_port_check_catches_each_way_a_subckt_line_can_be_wrong(tmp_path):
+    """check.port_problems on copies of obt_div2r_1's schematic: as written it agrees; two ports swapped,
+    a port missing, a direction wrong, no *.PININFO, two .SUBCKT lines of the cell, none: each a problem."""
+    cdef = cells.get("obt_div2r_1")
+    text = cdef.cdl_path().read_text()
+    head = next(l for l in text.splitlines() if l.startswith(".SUBCKT"))
+    info = next(l for l in text.splitlines() if l.startswith("*.PININFO"))
+    assert head == ".SUBCKT obt_div2r_1 Q CLK RESET_B VDD VSS"
+    assert check.port_problems(cdef, cdef.cdl_path()) == []
+    f = tmp_path / "obt_div2r_1.cdl"
+    cont = text.replace(head, ".SUBCKT obt_div2r_1 Q CLK\n+ RESET_B VDD VSS")
+    f.write_text(cont)
+    assert check.port_problems(cdef, f) == [], "a '+' continuation of the .SUBCKT line is the same line"
+    for what, bad in {"CLK and RESET_B swapped": text.replace(head, ".SUBCKT obt_div2r_1 Q RESET_B CLK VDD VSS"),
+                      "VDD and VSS swapped": text.replace(head, ".SUBCKT obt_div2r_1 Q CLK RESET_B VSS VDD"),
+                      "a port missing": text.replace(head, ".SUBCKT obt_div2r_1 Q CLK VDD VSS"),
+                      "a direction wrong": text.replace(info, info.replace("CLK:I", "CLK:O")),
+                      "a pin missing from PININFO": text.replace(info, info.replace(" RESET_B:I", "")),
+                      "no PININFO": text.replace(info, "* no pin information"),
+                      "two .SUBCKT lines": text + "\n" + head + "\n.ENDS\n",
+                      "no .SUBCKT line": text.replace(head, "* no subcircuit")}.items():
+        f.write_text(bad)
+        assert check.port_problems(cdef, f), f"{what}: not seen"
+
+
+@pytest.mark.parametrize("name", ALL)
 def test_kit_lvs_matches(checked, name):
     assert name in checked["lvs"], f"{name} has no kit LVS run"
     assert checked["lvs"][name]["match"], f"{name}: kit LVS: netlists don't match ({checked['lvs'][name]['log']})"
@@ -126,11 +163,30 @@ def _write(cell, tag):
     return path
 
 
-def _drc(name, fn, tag):
+PLANT_CLEAN_REPORT = r"""
+import sys, klayout.rdb as rdb
+r = rdb.ReportDatabase("a clean report of an earlier run"); r.save(sys.argv[1])
+"""
+
+
+def _plant_clean_report(folder):
+    """An empty (clean) *_full.lyrdb in `folder`, named to sort before any report a run writes there: the
+    one an earlier version of drc.run read, whatever the run wrote."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / rundir.MARK).write_text("an earlier run\n")
+    p = subprocess.run([kit.eda_python(), "-c", PLANT_CLEAN_REPORT, str(folder / "0_earlier_full.lyrdb")],
+                       capture_output=True, text=True)
+    assert p.returncode == 0 and (folder / "0_earlier_full.lyrdb").exists(), p.stderr[-300:]
+
+
+def _drc(name, fn, tag, plant=False):
     cdef, cell, info = _fresh(name)
     what = fn(cell, info)
     path = _write(cell, tag)
+    if plant:
+        _plant_clean_report(DMG / f"drc_{tag}")
     r = drc.run(path, name, DMG / f"drc_{tag}")
+    assert not (DMG / f"drc_{tag}" / "0_earlier_full.lyrdb").exists(), "the earlier run's report was left"
     return what, r["errors"], r["report"]
 
 
@@ -146,7 +202,7 @@ def damage_jobs(pool):
     """Every damaged copy submitted to the pool when the module starts, so that the damage runs
     share the cores with the `checked` runs (its abutment DRC runs alone at the end)."""
     return {
-        "m1": pool.submit(_drc, "obt_div2_1", damage.m1_spacing, "m1"),
+        "m1": pool.submit(_drc, "obt_div2_1", damage.m1_spacing, "m1", plant=True),
         "poly": pool.submit(_drc, "obt_div2_1", damage.poly_spacing, "poly"),
         "contact": pool.submit(_lvs, "obt_div2_1",
                                lambda c, i: damage.remove_contact(c, i, "SB", "n"), "contact"),
@@ -167,6 +223,8 @@ def damaged(damage_jobs):
 
 
 def test_drc_catches_metal1_spacing_cut(damaged):
+    """Run in a folder that held a clean report of an earlier run (named to be read first): the damage is
+    still found, from the report this run wrote."""
     what, errors, _ = damaged["m1"]
     assert "M1.b" in errors, (what, errors)
 
@@ -287,3 +345,175 @@ def test_committed_lef_equals_regenerated(built):
     committed = subprocess.run(["git", "show", "HEAD:lef/obtick.lef"], cwd=ROOT, capture_output=True, text=True)
     assert committed.returncode == 0, "lef/obtick.lef is not committed"
     assert committed.stdout == (B.BUILD / "obtick.lef").read_text()
+
+
+# --------------------------------------------------------------------------- every check run afresh
+# `obtick check` once passed a schematic with a device removed: kit LVS ran in the folder of an earlier
+# run, KLayout appended to that run's log, and "Netlists match" was read from the old lines.  Each fixed
+# fault case below (tests/cases/faults/<name>.patch, a deliberate test bug) is applied to a copy of the
+# checkout and checked with `obtick check` in a build folder that holds a clean run of the same cell (its
+# DRC reports and its matching LVS log): the check must fail, and for the reason the fault is about.
+# fault case -> (cell, what must catch it: "lvs", "drc" with the kit rule, or "ports")
+FAULT_CASES = {
+    "tspc2r_1_finger_deleted": ("obt_tspc2r_1", "lvs"),
+    "tspc2r_1_ports_vdd_vss_swapped": ("obt_tspc2r_1", "ports"),
+    "divbuf_4_ports_vdd_x_swapped": ("obt_divbuf_4", "ports"),
+    "tie_contacts_too_close": ("obt_tspc2r_1", "drc Cnt.b"),
+}
+
+
+def _check_in_copy(tmp, tag, cell, build, fault=None):
+    """`obtick check CELL` in a fresh copy of the checkout (with `fault` applied) and build folder `build`;
+    returns what it printed, its exit code, the results.json of that run and the schematic it checked."""
+    copy = planted.checkout_copy(tmp / f"copy_{tag}")
+    if fault:
+        planted.apply(copy, fault)
+    p = planted.obtick(copy, build, "check", cell, "--jobs", "3")
+    res = build / "check" / "results.json"
+    return {"rc": p.returncode, "out": p.stdout + p.stderr,
+            "results": json.loads(res.read_text()) if res.exists() else None,
+            "cdl": (build / f"{cell}.cdl").read_text() if (build / f"{cell}.cdl").exists() else ""}
+
+
+def _cell_chain(tmp, cell):
+    """A clean `obtick check CELL`, then each fault case of CELL in a copy of that clean build folder."""
+    import shutil
+    clean_build = tmp / f"build_clean_{cell}"
+    out = {"clean": _check_in_copy(tmp, f"clean_{cell}", cell, clean_build)}
+    for fault, (c, _) in FAULT_CASES.items():
+        if c != cell:
+            continue
+        build = tmp / f"build_{fault}"
+        shutil.copytree(clean_build, build)
+        old = build / "check" / f"lvs_{cell}" / f"{cell}.log"
+        planted_match = old.exists() and lvs.MATCH in old.read_text()
+        out[fault] = dict(_check_in_copy(tmp, fault, cell, build, fault), planted_match=planted_match)
+    return out
+
+
+@pytest.fixture(scope="module", autouse=True)
+def fault_jobs(pool, tmp_path_factory):
+    """One chain per cell of the fault cases, submitted when the module starts (beside the damage jobs)."""
+    tmp = tmp_path_factory.mktemp("faults")
+    return {cell: pool.submit(_cell_chain, tmp, cell) for cell in dict.fromkeys(c for c, _ in FAULT_CASES.values())}
+
+
+@pytest.fixture(scope="module")
+def fault_runs(fault_jobs):
+    """{cell: {"clean": run, fault: run}} of every chain."""
+    return {cell: f.result() for cell, f in fault_jobs.items()}
+
+
+def test_the_fault_cases_are_the_fixed_list_and_each_says_it_is_a_test_bug():
+    assert planted.patches() == sorted(FAULT_CASES), "tests/cases/faults holds other patches than FAULT_CASES"
+    for name in FAULT_CASES:
+        head = (planted.FAULTS / f"{name}.patch").read_text().splitlines()[0]
+        assert head.startswith(planted.HEADER), (name, head)
+
+
+@pytest.mark.parametrize("cell", sorted({c for c, _ in FAULT_CASES.values()}))
+def test_obtick_check_passes_the_clean_copy_first(fault_runs, cell):
+    r = fault_runs[cell]["clean"]
+    assert r["rc"] == 0 and "verdict: PASS" in r["out"], r["out"][-800:]
+    assert r["results"]["ok"] is True and r["results"]["lvs"] == {cell: True}
+
+
+@pytest.mark.parametrize("fault", list(FAULT_CASES))
+def test_obtick_check_fails_a_fault_after_a_clean_run(fault_runs, fault):
+    """The fault applied to the copy, checked in a copy of the clean run's build folder (which holds that
+    run's matching LVS log and clean DRC reports): exit 1, verdict FAIL, caught by the check it is about."""
+    cell, by = FAULT_CASES[fault]
+    r = fault_runs[cell][fault]
+    assert r["planted_match"], "the build folder did not hold the clean run's matching LVS log"
+    text = (planted.FAULTS / f"{fault}.patch").read_text()
+    if f"+++ b/obtick/cells/cdl/{cell}.cdl" in text:      # a schematic fault: the checked CDL is the damaged one
+        added = [l[1:] for l in text.splitlines() if l.startswith("+") and not l.startswith("+++")]
+        assert added and all(l in r["cdl"].splitlines() for l in added), "the check read another schematic"
+    assert r["rc"] == 1 and "verdict: FAIL" in r["out"], r["out"][-800:]
+    res = r["results"]
+    assert res["ok"] is False
+    if by == "lvs":
+        assert res["lvs"][cell] is False and f"| MISMATCH |" in r["out"], r["out"][-800:]
+    elif by == "ports":
+        assert res["ports"][cell] and f"ports {cell}:" in r["out"], r["out"][-800:]
+        assert res["drc_batch"] == {} and res["drc_abut"] == {}
+    else:
+        rule = by.split()[1]
+        assert res["drc_cells"][cell]["batch"].get(rule, 0) >= 1, res["drc_cells"][cell]
+
+
+@pytest.mark.parametrize("fault", [f for f, (_, by) in FAULT_CASES.items() if by == "ports"])
+def test_kit_lvs_alone_fails_two_ports_swapped(fault_runs, fault):
+    """The kit's LVS pairs the top cell's pins by name, so a schematic with two ports swapped in its .SUBCKT
+    line matches; only obtick check's port check catches it (row lvs-alone-port-swap of unmet.toml)."""
+    cell = FAULT_CASES[fault][0]
+    match = fault_runs[cell][fault]["results"]["lvs"][cell]
+    assert match is False, f"kit LVS alone passes {cell} with two ports swapped ({fault})"
+
+
+def test_lvs_verdict_is_this_runs_one_line():
+    """lvs.verdict on made-up logs: one verdict line stamped in this run decides; an earlier run's line, two
+    verdicts, a line without its time, no line, no kit summary, or a summary that contradicts the log
+    (the kit's own symptom in a reused folder: PASS with 'Netlists don't match' above it) is no verdict."""
+    start = 1_800_000_000                                           # 2027-01-15 08:00:00 UTC
+    now, before = "2027-01-15 08:00:00 +0000", "2027-01-15 07:59:59 +0000"
+    line = lambda t, ok: (f"{t}: Memory Usage (1K) : INFO : Congratulations! Netlists match." if ok
+                          else f"{t}: Memory Usage (1K) : ERROR : Netlists don't match")
+    pas, fail = "| Comparison mode: PASS (netlists match). |", "| Comparison mode: FAIL (netlists do not match). |"
+    assert lvs.verdict(line(now, True), pas, start) is True
+    assert lvs.verdict(line(now, False), fail, start) is False
+    assert lvs.verdict("x\n" + line("2027-01-15 08:00:07 +0000", False) + "\ny", fail, start) is False
+    bad = {"earlier run": (line(before, True) + "\n" + line(now, False), pas),
+           "earlier run only": (line(before, True), pas),
+           "two verdicts": (line(now, True) + "\n" + line(now, True), pas),
+           "no time": ("INFO : Congratulations! Netlists match.", pas),
+           "no verdict": ("2027-01-15 08:00:00 +0000: LVS done", pas),
+           "no summary": (line(now, True), "Comparison mode: outcome unknown"),
+           "two summaries": (line(now, True), pas + "\n" + pas),
+           "summary says PASS": (line(now, False), pas),
+           "summary says FAIL": (line(now, True), fail)}
+    for what, (log, console) in bad.items():
+        with pytest.raises(kit.KitError):
+            lvs.verdict(log, console, start)
+            pytest.fail(f"{what}: read as a verdict")
+
+
+def test_a_run_folder_is_emptied_and_only_this_runs_files_count(tmp_path, monkeypatch):
+    """rundir.fresh removes what an earlier run left (its own mark or an empty folder), refuses a folder
+    that no obtick run made, a file or a link; rundir.written refuses a missing file and an older one."""
+    import os
+    import time
+    f = tmp_path / "run"
+    (f / "sub").mkdir(parents=True)
+    (f / "sub" / "old.log").write_text("Congratulations! Netlists match.\n")
+    with pytest.raises(rundir.RunDirError, match="no obtick run made"):
+        rundir.fresh(f)                                  # unmarked, not in the build tree: kept
+    assert (f / "sub" / "old.log").exists()
+    (f / rundir.MARK).write_text("an earlier run\n")
+    run = rundir.fresh(f)
+    assert sorted(p.name for p in f.iterdir()) == [rundir.MARK] and run.id in (f / rundir.MARK).read_text()
+    again = rundir.fresh(f)
+    assert again.id != run.id
+    with pytest.raises(rundir.RunDirError, match="taken over"):
+        (f / "new.txt").write_text("x")
+        rundir.written(run, f / "new.txt")               # the folder is another run's now
+    assert rundir.written(again, f / "new.txt") == f / "new.txt"
+    old = f / "old.txt"
+    old.write_text("x")
+    os.utime(old, (again.start - 10, again.start - 10))
+    with pytest.raises(rundir.RunDirError, match="older than this run"):
+        rundir.written(again, old)
+    with pytest.raises(rundir.RunDirError, match="not written by this run"):
+        rundir.written(again, f / "missing.txt")
+    (tmp_path / "file").write_text("x")
+    with pytest.raises(rundir.RunDirError, match="file or a link"):
+        rundir.fresh(tmp_path / "file")
+    (tmp_path / "link").symlink_to(f)
+    with pytest.raises(rundir.RunDirError, match="file or a link"):
+        rundir.fresh(tmp_path / "link")
+    inside = B.BUILD / "check_rundir_test"                 # a folder of the build tree made before the mark
+    (inside / "x").mkdir(parents=True, exist_ok=True)
+    rundir.fresh(inside)
+    assert [p.name for p in inside.iterdir()] == [rundir.MARK]
+    import shutil
+    shutil.rmtree(inside)
