@@ -238,15 +238,17 @@ def test_side_by_side_stages_each_have_a_run_folder_and_the_same_verdicts(stage)
 
 # Every stage of CI and the fewest tests it may hold: the counts of 2026-12-17 (main 7e73f24: 431 in all, 415
 # passed and 16 listed as unmet on 2 cores).  Making CI faster drops no test: a stage may grow, never shrink.
-MIN_TESTS = {
+FLOOR_2026_12_17 = {
     "tests/test_00_ci.py": 17, "tests/test_01_rules.py": 4, "tests/test_02_layout.py": 73,
     "tests/test_03_kit_checks.py": 82, "tests/test_03_pin_access.py": 20, "tests/test_04_errors.py": 7,
     "tests/test_05_measure.py": 31, "tests/test_06_cells.py": 90, "tests/test_07_liberty.py": 42,
     "tests/test_08_flow.py": 20, "tests/test_09_synth.py": 45,
 }
 BEFORE = 431                 # tests of the stages above when CI first ran its stages side by side
-# stages added since, with their own minimum
-MIN_TESTS.update({"tests/test_07_engine.py": 22})
+MIN_TESTS = dict(FLOOR_2026_12_17)
+# stages added since, with their own minimum, and stages that grew since (a floor only rises)
+MIN_TESTS.update({"tests/test_07_engine.py": 22,
+                  "tests/test_03_kit_checks.py": 107})    # 2026-12-18: the fault cases of obtick check
 
 
 def collected(path):
@@ -266,7 +268,8 @@ def test_the_stages_hold_no_fewer_tests_than_before():
     """The stages are the test files of MIN_TESTS, each collecting at least its count (431 in all before CI
     ran its stages side by side)."""
     assert {w for _, w in CI.STAGES if isinstance(w, str)} == set(MIN_TESTS)
-    assert sum(n for f, n in MIN_TESTS.items() if f != "tests/test_07_engine.py") == BEFORE
+    assert sum(FLOOR_2026_12_17.values()) == BEFORE
+    assert all(MIN_TESTS[f] >= n for f, n in FLOOR_2026_12_17.items())
     short = shortfalls({f: collected(f) for f in MIN_TESTS})
     assert not short, f"stages with fewer tests than before (collected, minimum): {short}"
 

@@ -69,6 +69,8 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 | `obtick/views/` | LEF and Verilog writers (jinja2 templates) |
 | `obtick/drc.py`, `obtick/lvs.py`, `obtick/kitxor.py`, `obtick/lefcheck.py` | wrappers for the kit's `run_drc.py` / `run_lvs.py`, the XOR against kit cells, the LEF/GDS compare |
 | `obtick/damage.py` | damaged copies made by code, to prove each check catches what it exists for |
+| `obtick/rundir.py` | run folders of the checks: each run starts in an empty folder, its verdict read only from files it wrote |
+| `tests/planted.py`, `tests/cases/faults/` | fixed fault cases: patches (deliberate test bugs) applied to a copy of the checkout, then `obtick check` |
 
 ## Commands
 
@@ -78,9 +80,10 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 - `obtick check CELL|all` runs the kit's `run_drc.py --no_density` (full deck, main + maximal)
   on one GDS with every selected cell and on an abutment array (two rows, N and FS; each cell
   beside itself mirrored and beside `sg13g2_inv_1`, `sg13g2_dfrbp_1`, `sg13g2_fill_1`), and the
-  kit's `run_lvs.py` of each cell against its hand-written CDL.  `all` takes the delivered and the
-  pending cells (each DRC item is attributed to the cell it lies in); the library views stay the
-  delivered cells.
+  kit's `run_lvs.py` of each cell against its hand-written CDL, and checks each schematic's
+  `.SUBCKT` line against the cell's definition (its ports in the definition's order, then VDD, VSS;
+  `*.PININFO` directions).  `all` takes the delivered and the pending cells (each DRC item is
+  attributed to the cell it lies in); the library views stay the delivered cells.
 - `python -m obtick.pinaccess [CELL ...] [--all-phases]`: the detailed router's pin access of each
   cell between kit sg13g2_inv_1 cells in N, FN, FS and S rows (OpenROAD `pin_access -min_access_points 2`,
   seconds per cell): every signal pin needs 2 or more access points at every position (each placed
@@ -100,15 +103,32 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 LVS obt_div2_1: match
 DRC batch (3 cells): clean
 DRC abutment array: clean
-| cell | sites | area um2 | DRC (batch) | LVS |
+| cell | sites | area um2 | DRC (batch) | DRC (abutment) | LVS | ports |
 ...
 verdict: PASS (17.9 s)
 ```
-DRC lines list errors by kit rule name (e.g. `M1.b: 2`), counted from the report database
-(`build/check/drc_*/*_full.lyrdb`), not from the exit code.  The LVS verdict is read from the
-kit log (`Congratulations! Netlists match`), because `run_lvs.py` exits 0 on a mismatch.
-The command exits non-zero on any DRC item or LVS mismatch; results are also in
-`build/check/results.json`.
+DRC lines list errors by kit rule name (e.g. `M1.b: 2`), counted from the report database this run
+wrote (`build/check/drc_*/<layout>_<top>_full.lyrdb`), not from the exit code.  The LVS verdict is read
+from this run's kit log (`build/check/lvs_<cell>/<cell>.log`: exactly one `Congratulations! Netlists
+match` or `Netlists don't match` line, stamped no earlier than the run, and the kit's `Comparison mode:
+PASS/FAIL` summary must say the same), because `run_lvs.py` exits 0 on a mismatch.  `ports` is
+`WRONG` when the schematic's `.SUBCKT` line or `*.PININFO` differs from the cell's definition: the
+kit's LVS pairs the top cell's pins by name, so it matches a schematic with two ports swapped (row
+`lvs-alone-port-swap` of `unmet.toml`), which a bench or netlister that places the cell by position
+would wire wrong.  The command exits non-zero on any DRC item, LVS mismatch or port problem; results
+are also in `build/check/results.json`.
+
+**Every run in a fresh folder.**  `build/check` and each DRC and LVS run folder in it, each Magic
+extraction folder, each OpenSTA folder (characterization report, the block's sign-off) and each pin-access
+run are emptied before the tool starts (`obtick/rundir.py`: a folder is removed only when an obtick run
+made it, it is empty, or it lies in the build tree; any other is refused with one line), and a verdict is
+read only from a file that run wrote.  (Until 2026-12-18 KLayout appended each LVS run to the log of the
+one before, and the first clean run's "Netlists match" passed every later run of that cell, a deleted
+PMOS finger included.)  Stage 03 proves it with fixed fault cases, `tests/cases/faults/*.patch`, each a
+deliberate test bug applied to a copy of the checkout (`tests/planted.py`) and checked by `obtick check`
+in a copy of a clean run's build folder: a deleted PMOS finger of obt_tspc2r_1 (LVS), VDD and VSS
+swapped in obt_tspc2r_1's `.SUBCKT` line and VDD and X in obt_divbuf_4's (ports), tie contacts drawn
+under Cnt.b (DRC); each must fail.
 
 ## Measurements (`obtick static|fmax|energy|selfosc|sens|report`)
 
