@@ -19,8 +19,6 @@ import subprocess
 import time
 from pathlib import Path
 
-import re
-
 import gdstk
 
 from . import build as B
