@@ -22,7 +22,7 @@ from pathlib import Path
 import gdstk
 
 from . import build as B
-from . import cells, drc, kit, lvs, rundir
+from . import cells, drc, extract, kit, lvs, rundir
 from .celldef import SUPPLIES
 from . import template as T
 
@@ -159,13 +159,7 @@ PININFO_DIR = {"input": "I", "output": "O"}
 
 def subckt_lines(text: str) -> list:
     """The .SUBCKT lines of a CDL text, '+' continuations joined, as token lists."""
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return [l.split() for l in joined if l.split() and l.split()[0].lower() == ".subckt"]
+    return [l.split() for l in extract.joined(text) if l.split() and l.split()[0].lower() == ".subckt"]
 
 
 def port_problems(cdef, cdl_path) -> list:

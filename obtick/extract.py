@@ -126,7 +126,7 @@ def ports(netlist_path, cell: str) -> list:
     path = Path(netlist_path)
     if not path.is_file():
         raise ExtractError(f"netlist not found: {path}")
-    lines = _joined(path.read_text())
+    lines = joined(path.read_text())
     for line in lines:
         tok = line.split()
         if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == cell:
@@ -134,8 +134,8 @@ def ports(netlist_path, cell: str) -> list:
     raise ExtractError(f"{path.name}: no .subckt {cell}")
 
 
-def _joined(text: str) -> list:
-    """Netlist lines with '+' continuations joined."""
+def joined(text: str) -> list:
+    """Netlist lines (SPICE or CDL) with '+' continuations joined."""
     out = []
     for line in text.splitlines():
         if line.startswith("+") and out:

@@ -28,7 +28,7 @@ class Graph:
 
 
 def parse(netlist, cell) -> Graph:
-    lines = extract._joined(Path(netlist).read_text())
+    lines = extract.joined(Path(netlist).read_text())
     devs, start, end, net = _parse(lines, cell)
     nodes = {}
     for i in range(start, end):
