@@ -187,6 +187,13 @@ def port_problems(cdef, cdl_path) -> list:
     return probs
 
 
+def passes(drc_batch: dict, drc_abut: dict, lvs_match: dict, ports: dict) -> bool:
+    """The verdict of a check run: no DRC item in the batch or the abutment array, every cell's LVS a
+    match ({cell: bool}) and no port problem in any cell ({cell: [problem]})."""
+    return (not drc_batch and not drc_abut and all(lvs_match.values())
+            and not any(ports.values()))
+
+
 def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
     """Kit DRC (batch and abutment array) and LVS of `name`; "all" is the library and, unless
     pending=False, every pending cell."""
@@ -226,9 +233,8 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
             results["drc_cells"].setdefault(n, {})[run] = errs
     results["pending"] = [n for n in built if n in cells.PENDING]
     results["regions"] = regions
-    results["ok"] = (not results["drc_batch"]["errors"] and not results["drc_abut"]["errors"]
-                     and all(v["match"] for v in results["lvs"].values())
-                     and not any(results["ports"].values()))
+    results["ok"] = passes(results["drc_batch"]["errors"], results["drc_abut"]["errors"],
+                           {n: v["match"] for n, v in results["lvs"].items()}, results["ports"])
     results["seconds"] = round(time.time() - t0, 1)
     results["cells"] = {n: b[2] for n, b in built.items()}
     (chk / "results.json").write_text(json.dumps({

@@ -517,3 +517,42 @@ def test_a_run_folder_is_emptied_and_only_this_runs_files_count(tmp_path, monkey
     assert [p.name for p in inside.iterdir()] == [rundir.MARK]
     import shutil
     shutil.rmtree(inside)
+
+
+def test_the_check_verdict_fails_on_any_one_term_of_any_one_cell():
+    """check.passes over three cells: all clean passes; one DRC item in the batch or the abutment array,
+    one cell's LVS mismatch or one cell's port problem fails it alone, the first cell's or the last's."""
+    names = ["obt_div2_1", "obt_tspc2r_1", "obt_divbuf_4"]
+    lvs_ok, ports_ok = {n: True for n in names}, {n: [] for n in names}
+    assert check.passes({}, {}, lvs_ok, ports_ok) is True
+    assert check.passes({"Cnt.b": 1}, {}, lvs_ok, ports_ok) is False
+    assert check.passes({}, {"M1.b": 1}, lvs_ok, ports_ok) is False
+    for n in (names[0], names[-1]):
+        assert check.passes({}, {}, {**lvs_ok, n: False}, ports_ok) is False, n
+        assert check.passes({}, {}, lvs_ok, {**ports_ok, n: ["VDD and VSS swapped"]}) is False, n
+
+
+def test_a_garbled_gds_gives_no_drc_and_no_lvs_verdict(built, tmp_path):
+    """The first 300 bytes of obt_div2_1's GDS: kit DRC writes no report and kit LVS no verdict line, and
+    each wrapper raises (never a clean count or a match)."""
+    bad = tmp_path / "garbled.gds"
+    bad.write_bytes((B.BUILD / "obt_div2_1.gds").read_bytes()[:300])
+    with pytest.raises(kit.KitError, match="wrote no"):
+        drc.run(bad, "obt_div2_1", tmp_path / "drc")
+    with pytest.raises(kit.KitError, match="no verdict|wrote no layout log"):
+        lvs.run(bad, cells.get("obt_div2_1").cdl_path(), "obt_div2_1", tmp_path / "lvs")
+
+
+def test_a_file_counts_from_the_run_start_on(tmp_path):
+    """rundir.written at its edge: a file stamped at the run's start counts, one stamped 1 ms before
+    does not."""
+    import os
+    run = rundir.fresh(tmp_path / "run")
+    at, before = tmp_path / "run" / "at.txt", tmp_path / "run" / "before.txt"
+    ns = (tmp_path / "run" / rundir.MARK).stat().st_mtime_ns             # the run's start (run.start)
+    for f, t in ((at, ns), (before, ns - 1_000_000)):
+        f.write_text("x")
+        os.utime(f, ns=(t, t))
+    assert rundir.written(run, at) == at
+    with pytest.raises(rundir.RunDirError, match="older than this run"):
+        rundir.written(run, before)
