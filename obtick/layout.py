@@ -9,7 +9,7 @@ import gdstk
 from . import access, memo
 from . import template as T
 from .layers import ld
-from .router import LEVEL_N, LEVEL_P, level_y, route, sd_contacted
+from .router import LEVEL_N, M1_HALO, route, sd_contacted
 from .rules import r
 
 GRID = r("grid")
@@ -27,8 +27,16 @@ def rect(cell, layer, x0, y0, x1, y1, net=None, log=None):
         log.append((layer, b, net))
 
 
-def column_x(cols):
-    """x of every column (gate, source/drain, break), before centring."""
+def column_x(cols, through=()):
+    """x of every column (gate, source/drain, break), centred in whole sites, and the cell width.
+
+    through: nets whose source/drain columns carry Metal1 up through the channel (an output joining its
+    P and N drains): such a column stands M1_HALO from a gate column of another net beside it, so that
+    the gate's poly contact and its Metal1 fit on every track beside the column (template v2)."""
+    def far(a, b):
+        sd, g = (a, b) if a["kind"] == "sd" else (b, a)
+        return sd["kind"] == "sd" and g["kind"] == "g" and any(
+            sd[s] in through and sd[s] not in (g["p"], g["n"]) for s in ("p", "n"))
     xs, x = [], T.EDGE_MARGIN + T.ACT_END
     prev = None
     for c in cols:
@@ -37,6 +45,8 @@ def column_x(cols):
                 x += T.ACT_END + r("Act.b") / 2
             elif prev["kind"] == "brk":
                 x += T.ACT_END + r("Act.b") / 2
+            elif far(prev, c):
+                x += max(T.SD_TO_GATE, M1_HALO)
             else:
                 x += T.SD_TO_GATE
         xs.append(x)
@@ -97,38 +107,46 @@ def build(cdef, check_access=True):
 
 def _build(cdef, check_access=True):
     cols = cdef.columns()
-    xs, width = column_x(cols)
+    tm = T.of(cdef)                    # the cell's template: channel tracks and device bands
+    xs, width = column_x(cols, cdef.params.get("through", ()))
     pins = list(cdef.pins)
-    rt = route(cols, xs, pins, **cdef.params.get("route", {}))   # router settings found with the rows
+    rt = route(cols, xs, pins, tp=tm, **cdef.params.get("route", {}))   # router settings found with the rows
+    ly = tm.level_y
     cell = gdstk.Cell(cdef.name)
     log = []
     frame(cell, width, log)
     H = T.CELL_H
 
-    # Activ islands (split at breaks)
+    # Activ islands (split at breaks), each device at its own width from the rail-side edge
+    wid = device_widths(cols, tm)
     start = 0
     for i, c in enumerate(cols + [{"kind": "brk"}]):
         if c["kind"] == "brk":
-            x0, x1 = xs[start] - T.ACT_END, xs[i - 1] + T.ACT_END
-            rect(cell, "Activ", x0, T.N_ACT_BOT, x1, T.N_ACT_TOP)
-            rect(cell, "Activ", x0, T.P_ACT_BOT, x1, T.P_ACT_TOP)
+            for side in ("n", "p"):
+                _island(cell, xs, wid, start, i - 1, side)
             start = i + 1
 
-    # Diffusion contacts, supply straps and pads
+    # Diffusion contacts (a column of them up the device where Metal1 of the net covers it: the
+    # supply straps, and a net's Metal1 jog from its pad row into the channel), supply straps, pads
     hw = T.CNT / 2
-    for (i, side) in sorted(sd_contacted(cols, pins)):
+    for (i, side) in sorted(sd_contacted(cols, pins, tm)):
         x, net = xs[i], cols[i][side]
+        reach = _contact_reach(cols, wid, tm, rt, i, side)
         if side == "n":
             cy0 = T.N_CONT_Y0
-            rect(cell, "Cont", x - hw, cy0, x + hw, cy0 + T.CNT)
+            ys = _contact_stack(cy0, reach, +1)
+            for y in ys:
+                rect(cell, "Cont", x - hw, y, x + hw, y + T.CNT)
             if net == "VSS":
-                rect(cell, "Metal1", x - hw, 0, x + hw, cy0 + T.CNT + r("M1.c1"), "VSS", log)
+                rect(cell, "Metal1", x - hw, 0, x + hw, ys[-1] + T.CNT + r("M1.c1"), "VSS", log)
 
         else:
             cy1 = T.P_CONT_Y1
-            rect(cell, "Cont", x - hw, cy1 - T.CNT, x + hw, cy1)
+            ys = _contact_stack(cy1, reach, -1)
+            for y in ys:
+                rect(cell, "Cont", x - hw, y - T.CNT, x + hw, y)
             if net == "VDD":
-                rect(cell, "Metal1", x - hw, cy1 - T.CNT - r("M1.c1"), x + hw, H, "VDD", log)
+                rect(cell, "Metal1", x - hw, ys[-1] - T.CNT - r("M1.c1"), x + hw, H, "VDD", log)
 
 
     # Gates: poly lines, split where the P and N gate nets differ
@@ -149,17 +167,17 @@ def _build(cdef, check_access=True):
         else:
             tp = min(mine.pop(c["p"]))
             tn = max(mine.pop(c["n"]))
-            rect(cell, "GatPoly", x - gl, T.TRACKS[tp], x + gl, y_top)
-            rect(cell, "GatPoly", x - gl, y_bot, x + gl, T.TRACKS[tn])
+            rect(cell, "GatPoly", x - gl, tm.track_y[tp], x + gl, y_top)
+            rect(cell, "GatPoly", x - gl, y_bot, x + gl, tm.track_y[tn])
         for net, ts in mine.items():          # poly jumpers of other nets
-            rect(cell, "GatPoly", x - gl, T.TRACKS[min(ts)], x + gl, T.TRACKS[max(ts)])
+            rect(cell, "GatPoly", x - gl, tm.track_y[min(ts)], x + gl, tm.track_y[max(ts)])
     pp = T.POLY_PAD / 2
     for (_, t, i), net in rt.pconts.items():
-        x, y = xs[i], T.TRACKS[t]
+        x, y = xs[i], tm.track_y[t]
         rect(cell, "GatPoly", x - pp, y - pp, x + pp, y + pp)
         rect(cell, "Cont", x - hw, y - hw, x + hw, y + hw)
         if rt.pconts.get(("c", t + 1, i)) == net:      # two pads of one net on neighbouring
-            rect(cell, "GatPoly", x - pp, y, x + pp, T.TRACKS[t + 1])   # tracks: fill the notch
+            rect(cell, "GatPoly", x - pp, y, x + pp, tm.track_y[t + 1])   # tracks: fill the notch
 
     # Metal1 along the tracks
     m1 = rt.nodes("m1")
@@ -169,22 +187,22 @@ def _build(cdef, check_access=True):
     for (_, t, i) in rt.pconts:
         ends.setdefault((t, i), T.CNT / 2 + r("M1.c1"))
     shapes = {}
-    for t in range(LEVEL_N, LEVEL_P + 1):
+    for t in range(LEVEL_N, tm.level_p + 1):
         run = []
         for i in range(len(cols) + 1):
             net = m1.get(("m1", t, i)) if i < len(cols) else None
             if cols[i]["kind"] == "brk" if i < len(cols) else False:
                 continue
-            if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
+            if net in ("VDD", "VSS") and t in (LEVEL_N, tm.level_p):
                 net = None                    # supply straps are drawn with the devices
             if run and (net != run[0][1]):
-                _m1run(cell, xs, t, run, ends, shapes, log, rt.jogs)
+                _m1run(cell, xs, t, run, ends, shapes, log, rt.jogs, tm)
                 run = []
             if net is not None:
                 run.append((i, net))
     # Metal1 jogs from one level to the next inside a column
     for (_, t, i), net in rt.jogs.items():
-        rect(cell, "Metal1", xs[i] - T.TRACK_W / 2, level_y(t), xs[i] + T.TRACK_W / 2, level_y(t + 1), net, log)
+        rect(cell, "Metal1", xs[i] - T.TRACK_W / 2, ly(t), xs[i] + T.TRACK_W / 2, ly(t + 1), net, log)
     # Metal2 and Via1 in source/drain columns
     m2 = rt.nodes("m2")
     for i in range(len(cols)):
@@ -195,16 +213,16 @@ def _build(cdef, check_access=True):
             while k2 + 1 < len(lvls) and lvls[k2 + 1][1] == lvls[k][1] and lvls[k2 + 1][0] == lvls[k2][0] + 1:
                 k2 += 1
             e = r("V1.a") / 2 + r("Vn.c1")
-            rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, level_y(lvls[k][0]) - e,
-                 xs[i] + r("Mn.a") / 2, level_y(lvls[k2][0]) + e, lvls[k][1], log)
+            rect(cell, "Metal2", xs[i] - r("Mn.a") / 2, ly(lvls[k][0]) - e,
+                 xs[i] + r("Mn.a") / 2, ly(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
     e = r("V1.a") / 2 + r("Vn.c1")
     for t, a, b, net in _runs(rt.m2h):                # Metal2 along a track or pad row, as tall as
-        rect(cell, "Metal2", xs[a] - e, level_y(t) - e, xs[b] + e, level_y(t) + e, net, log)   # a via landing
+        rect(cell, "Metal2", xs[a] - e, ly(t) - e, xs[b] + e, ly(t) + e, net, log)   # a via landing
     for (_, t, i), net in rt.vias.items():
-        _via(cell, xs[i], level_y(t), log)
-        if net in ("VDD", "VSS") and t in (LEVEL_N, LEVEL_P):
-            _pad(cell, xs[i], level_y(t), net, log)     # Via1 landing on a supply strap
+        _via(cell, xs[i], ly(t), log)
+        if net in ("VDD", "VSS") and t in (LEVEL_N, tm.level_p):
+            _pad(cell, xs[i], ly(t), net, log)     # Via1 landing on a supply strap
 
     # Pins: the Metal1 of each signal net in the channel
     for p in pins:
@@ -217,14 +235,14 @@ def _build(cdef, check_access=True):
         cell.add(gdstk.Label(p, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), **_txt()))
     info = {"width": width, "sites": round(width / T.SITE_W), "area": round(width * H, 4),
             "pin_shapes": shapes, "route": rt, "xs": xs, "cols": cols, "metal": log,
-            "antenna": antenna(cols, xs, pins, cdef.pins),
-            "access": access.fewest(log, pins), "metal2": metal2_use(log, cdef.params.get("route", {}), pins, xs)}
+            "antenna": antenna(cols, xs, pins, cdef.pins, tm),
+            "access": access.fewest(log, pins), "metal2": metal2_use(log, cdef.params.get("route", {}), pins, xs, tm)}
     if check_access:
         access.check(cdef.name, log, pins)      # the pin-access rule, for every cell (obtick/access.py)
     return cell, info
 
 
-def metal2_use(log, route_settings, pins, xs):
+def metal2_use(log, route_settings, pins, xs, tm=T.V1):
     """What the cell's Metal2 is for, in shapes: {"shapes", "via1", "spines": {pin: n}, "pins": n,
     "nets": n, "supply": n}.  A spine (route setting `spines`) is Metal2 of a pin laid for the block
     router's Via2; "pins" is the rest of the pins' Metal2 (straps joining a pin's P and N diffusion),
@@ -237,7 +255,7 @@ def metal2_use(log, route_settings, pins, xs):
     for pin, (i, l0, l1) in spines_of(route_settings).items():
         for layer, b, n in log:
             if layer == "Metal2" and n == pin and abs((b[0] + b[2]) / 2 - xs[i]) < 1e-6 \
-                    and b[1] <= level_y(l0) and b[3] >= level_y(l1):
+                    and b[1] <= tm.level_y(l0) and b[3] >= tm.level_y(l1):
                 spine_shapes.add(b)
     for layer, b, n in log:
         if layer != "Metal2":
@@ -278,37 +296,119 @@ def _via(cell, x, y, log=None):
     rect(cell, "Via1", x - v, y - v, x + v, y + v, None, log)
 
 
-def _m1run(cell, xs, t, run, ends, shapes, log, jogs=()):
+def _m1run(cell, xs, t, run, ends, shapes, log, jogs=(), tm=T.V1):
     i0, net = run[0]
     i1 = run[-1][0]
-    if t in (LEVEL_N, LEVEL_P):                  # diffusion pad level
+    if t in (LEVEL_N, tm.level_p):               # diffusion pad level
         dflt, h = T.PAD_W / 2, T.PAD_H
     else:
         dflt, h = T.CNT / 2 + r("M1.c1"), T.TRACK_W
     x0 = xs[i0] - max(ends.get((t, i0), 0), dflt)
     x1 = xs[i1] + max(ends.get((t, i1), 0), dflt)
-    y = level_y(t)
+    y = tm.level_y(t)
     b = (snap(x0), snap(y - h / 2), snap(x1), snap(y + h / 2))
-    if t not in (LEVEL_N, LEVEL_P) and (b[2] - b[0]) * (b[3] - b[1]) < r("M1.d") - 1e-9 \
+    if t not in (LEVEL_N, tm.level_p) and (b[2] - b[0]) * (b[3] - b[1]) < r("M1.d") - 1e-9 \
             and not any(k[2] in (i0, i1) and k[1] in (t, t - 1) for k in jogs):
         raise RuntimeError(f"internal: Metal1 of {net} on track {t} below M1.d")
     rect(cell, "Metal1", *b, net, log)
     shapes.setdefault(net, []).append(b)
 
 
-def antenna(cols, xs, pins, dirs):
+def antenna(cols, xs, pins, dirs, tm=T.V1):
     """ANTENNAGATEAREA of inputs (W*L of gates on the pin) and ANTENNADIFFAREA of outputs
     (Activ area of the source/drain regions on the pin), in um2."""
+    wid = device_widths(cols, tm)
     out = {}
     for p in pins:
         area = 0.0
         for i, c in enumerate(cols):
             if c["kind"] == "g":
-                area += (T.P_W if c["p"] == p else 0) * T.GATE_L + (T.N_W if c["n"] == p else 0) * T.GATE_L
+                area += (wid[i]["p"] if c["p"] == p else 0) * T.GATE_L + (wid[i]["n"] if c["n"] == p else 0) * T.GATE_L
             elif c["kind"] == "sd":
                 left = xs[i - 1] + T.GATE_L / 2 if i > 0 and cols[i - 1]["kind"] == "g" else xs[i] - T.ACT_END
                 right = xs[i + 1] - T.GATE_L / 2 if i + 1 < len(cols) and cols[i + 1]["kind"] == "g" else xs[i] + T.ACT_END
                 if dirs[p] == "output":
-                    area += (right - left) * ((T.P_W if c["p"] == p else 0) + (T.N_W if c["n"] == p else 0))
+                    for side in ("p", "n"):
+                        if c[side] != p:
+                            continue
+                        # each half of the region at the width of the device beside it
+                        if left < xs[i]:
+                            area += (xs[i] - left) * _side_w(cols, wid, i, i - 1, side)
+                        if right > xs[i]:
+                            area += (right - xs[i]) * _side_w(cols, wid, i, i + 1, side)
         out[p] = round(area, 4)
     return out
+
+
+def device_widths(cols, tm):
+    """{gate column: {"n": um, "p": um}}: each device's width, its stick width or its row's band."""
+    return {i: {"n": c["wn"] if c.get("wn") is not None else tm.n_w,
+                "p": c["wp"] if c.get("wp") is not None else tm.p_w}
+            for i, c in enumerate(cols) if c["kind"] == "g"}
+
+
+def _side_w(cols, wid, i, j, side):
+    """Width of the diffusion of source/drain column i on the side of column j: that of the gate at j,
+    or at an island end that of the gate on i's other side."""
+    if 0 <= j < len(cols) and cols[j]["kind"] == "g":
+        return wid[j][side]
+    k = 2 * i - j
+    return wid[k][side]
+
+
+def _island(cell, xs, wid, a, b, side):
+    """The Activ of one row of the island of columns a..b: each gate's device at its width, joined at the
+    source/drain centres (a step in width lies there: the narrower gate's endcap keeps Gat.d from the
+    wider Activ); one rectangle where every device of the island has the same width."""
+    ws = [wid[i][side] for i in range(a, b + 1) if i in wid]
+    def band(w):
+        return (T.N_ACT_BOT, T.N_ACT_BOT + w) if side == "n" else (T.P_ACT_TOP - w, T.P_ACT_TOP)
+    x0, x1 = xs[a] - T.ACT_END, xs[b] + T.ACT_END
+    if len(set(ws)) == 1:
+        rect(cell, "Activ", x0, *band(ws[0])[:1], x1, band(ws[0])[1])
+        return
+    parts = []
+    for i in range(a, b + 1):
+        if i not in wid:
+            continue
+        l = xs[i - 1] if i - 1 > a else x0
+        rr = xs[i + 1] if i + 1 < b else x1
+        y0, y1 = band(wid[i][side])
+        parts.append(gdstk.rectangle((snap(l), snap(y0)), (snap(rr), snap(y1))))
+    for poly in gdstk.boolean(parts, [], "or", **ld("Activ")):
+        cell.add(poly)
+
+
+def _contact_reach(cols, wid, tm, rt, i, side):
+    """How far from its rail-side edge the contacts of source/drain column i may go (a y): inside the
+    narrower device beside it (Cnt.c), and where Metal1 of the column's own net covers them: a supply
+    strap up to M1.b short of a channel track's Metal1, a signal net as far as its Metal1 jog from the
+    pad row into the channel reaches; a signal net without a jog keeps its one contact."""
+    ws = [wid[j][side] for j in (i - 1, i + 1) if j in wid]
+    w = min(ws)
+    net = cols[i][side]
+    if side == "n":
+        act = T.N_ACT_BOT + w - r("Cnt.c")
+        if net in ("VDD", "VSS"):
+            return min(act, tm.track_y[0] - T.TRACK_W / 2 - r("M1.b") - r("M1.c1"))
+        if rt.jogs.get(("j", LEVEL_N, i)) == net:
+            return act
+        return T.N_CONT_Y0 + T.CNT
+    act = T.P_ACT_TOP - w + r("Cnt.c")
+    if net in ("VDD", "VSS"):
+        return max(act, tm.track_y[-1] + T.TRACK_W / 2 + r("M1.b") + r("M1.c1"))
+    if rt.jogs.get(("j", tm.tracks - 1, i)) == net:
+        return act
+    return T.P_CONT_Y1 - T.CNT
+
+
+def _contact_stack(y_first, reach, sense):
+    """Contact edges from the rail-side one (y_first: its bottom for +1, its top for -1) towards the
+    channel at the Cnt.a + Cnt.b pitch while a contact ends within reach; always the first one."""
+    ys, pitch = [y_first], T.CNT + r("Cnt.b")
+    while True:
+        y = ys[-1] + sense * pitch
+        far_edge = y + T.CNT if sense > 0 else y - T.CNT
+        if (far_edge - reach) * sense > 1e-9:
+            return [snap(v) for v in ys]
+        ys.append(y)

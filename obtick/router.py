@@ -21,16 +21,13 @@ M2_HALO = 2 * (r("V1.a") / 2 + r("Vn.c1")) + r("Mn.b")       # 0.50 along a colu
 PO_HALO = T.POLY_PAD + r("Gat.b")                             # 0.48 along a gate column
 M2_PITCH = r("Mn.a") + r("Mn.b")                              # 0.41: Metal2 in neighbouring columns
 M2_ALONG_TRACKS = False      # default for the negotiated mode: Metal2 along the channel tracks
-LEVEL_N, LEVEL_P = -1, T.N_TRACKS                            # Metal2 levels of the row pads
+LEVEL_N, LEVEL_P = T.LEVEL_N, T.V1.level_p                   # levels of the row pads (template v1)
 SUPPLIES = ("VDD", "VSS")
 
 
-def level_y(lv):
-    if lv == LEVEL_N:
-        return T.N_VIA_Y
-    if lv == LEVEL_P:
-        return T.P_VIA_Y
-    return T.TRACKS[lv]
+def level_y(lv, tp=None):
+    """y of a router level in a cell of template tp (default: template v1)."""
+    return (tp or T.V1).level_y(lv)
 
 
 class RoutingError(RuntimeError):
@@ -40,8 +37,9 @@ class RoutingError(RuntimeError):
 class Route:
     """Result: node ownership plus the Via1 and poly-contact positions."""
 
-    def __init__(self, cols, occ, vias, pconts, jogs=None, m2h=None):
+    def __init__(self, cols, occ, vias, pconts, jogs=None, m2h=None, tp=None):
         self.cols, self.occ, self.vias, self.pconts = cols, occ, vias, pconts
+        self.tp = tp or T.V1          # the cell's template: its levels' y (level_y)
         self.jogs = jogs or {}        # ('j', level, column) -> net: Metal1 from level to level+1
         self.m2h = m2h or {}          # ('h', level, column a, column b) -> net: Metal2 along a track
 
@@ -49,15 +47,16 @@ class Route:
         return {k: v for k, v in self.occ.items() if k[0] == layer}
 
 
-def spine_nodes(cols, spines):
+def spine_nodes(cols, spines, tp=None):
     """{Metal2 node: pin}: each pin's Metal2 spine, a vertical run in one column from level l0 to l1
     (a gate column: channel tracks only), part of the pin: the block router lands Via2 on it from Metal3,
     where a cell draws nothing.  spines: {pin: (column, l0, l1)}."""
+    tp = tp or T.V1
     out = {}
     for pin, (i, l0, l1) in (spines or {}).items():
         if not 0 <= i < len(cols) or cols[i]["kind"] == "brk":
             raise RoutingError(f"Metal2 spine of {pin} {(i, l0, l1)}: no such column")
-        lo, hi = (LEVEL_N, LEVEL_P) if cols[i]["kind"] == "sd" else (0, T.N_TRACKS - 1)
+        lo, hi = (LEVEL_N, tp.level_p) if cols[i]["kind"] == "sd" else (0, tp.tracks - 1)
         if not lo <= l0 <= l1 <= hi:
             raise RoutingError(f"Metal2 spine of {pin} {(i, l0, l1)}: levels outside {lo}..{hi}")
         for lv in range(l0, l1 + 1):
@@ -65,8 +64,9 @@ def spine_nodes(cols, spines):
     return out
 
 
-def terminals(cols, pins, spines=None):
+def terminals(cols, pins, spines=None, tp=None):
     """Terminal groups per net, and the nodes each net reserves (a pin's Metal2 spine is one group)."""
+    tp = tp or T.V1
     count = {}
     for c in cols:
         if c["kind"] == "sd":
@@ -79,7 +79,7 @@ def terminals(cols, pins, spines=None):
     terms, reserve = {}, {}
     for i, c in enumerate(cols):
         if c["kind"] == "sd":
-            for side, lv in (("p", LEVEL_P), ("n", LEVEL_N)):
+            for side, lv in (("p", tp.level_p), ("n", LEVEL_N)):
                 net = c[side]
                 if net is None:
                     continue
@@ -92,14 +92,17 @@ def terminals(cols, pins, spines=None):
                 terms.setdefault(net, []).append({("m1", lv, i)})
         elif c["kind"] == "g":
             if c["p"] == c["n"]:
-                grp = {("po", t, i) for t in range(T.N_TRACKS)}
+                grp = {("po", t, i) for t in range(tp.tracks)}
                 for nd in grp:
                     reserve[nd] = c["p"]
                 terms.setdefault(c["p"], []).append(grp)
             else:
-                reserve[("po", T.N_TRACKS - 1, i)] = c["p"]
+                if tp.tracks < 2:
+                    raise RoutingError(f"gate column {i} has P gate {c['p']} and N gate {c['n']}: a split "
+                                       "gate needs 2 or more channel tracks")
+                reserve[("po", tp.tracks - 1, i)] = c["p"]
                 reserve[("po", 0, i)] = c["n"]
-                terms.setdefault(c["p"], []).append({("po", T.N_TRACKS - 1, i)})
+                terms.setdefault(c["p"], []).append({("po", tp.tracks - 1, i)})
                 terms.setdefault(c["n"], []).append({("po", 0, i)})
     # A gate tied to a supply (e.g. an always-on transmission gate) is routed to the
     # supply's diffusion straps: reaching any one strap of that supply is enough.
@@ -109,7 +112,7 @@ def terminals(cols, pins, spines=None):
             if not straps:
                 raise RoutingError(f"gate tied to {s} but the cell has no {s} diffusion strap")
             terms[s] = [straps] + terms[s]
-    nodes = spine_nodes(cols, spines)
+    nodes = spine_nodes(cols, spines, tp)
     for nd, pin in nodes.items():
         if nd in reserve and reserve[nd] != pin:
             raise RoutingError(f"Metal2 spine of {pin} takes {nd}, reserved for {reserve[nd]}")
@@ -119,21 +122,23 @@ def terminals(cols, pins, spines=None):
     return terms, reserve
 
 
-def sd_contacted(cols, pins):
+def sd_contacted(cols, pins, tp=None):
     """(column, side) pairs that get a diffusion contact."""
-    _, reserve = terminals(cols, pins)
+    tp = tp or T.V1
+    _, reserve = terminals(cols, pins, tp=tp)
     out = set()
     for i, c in enumerate(cols):
         if c["kind"] != "sd":
             continue
-        for side, lv in (("p", LEVEL_P), ("n", LEVEL_N)):
+        for side, lv in (("p", tp.level_p), ("n", LEVEL_N)):
             if ("m1", lv, i) in reserve:
                 out.add((i, side))
     return out
 
 
 class _Router:
-    def __init__(self, cols, xs, terms, reserve):
+    def __init__(self, cols, xs, terms, reserve, tp=None):
+        self.tp = tp or T.V1
         self.cols, self.xs = cols, xs
         self.terms = terms
         self.occ = dict(reserve)
@@ -160,14 +165,14 @@ class _Router:
                 if o is not None and o != net and abs(self.xs[i] - self.xs[j]) < M1_HALO - 1e-9:
                     return False
         elif layer == "m2":
-            for l2 in range(LEVEL_N, LEVEL_P + 1):
+            for l2 in range(LEVEL_N, self.tp.level_p + 1):
                 o = self.occ.get(("m2", l2, i))
-                if o is not None and o != net and abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9:
+                if o is not None and o != net and abs(self.tp.level_y(lv) - self.tp.level_y(l2)) < M2_HALO - 1e-9:
                     return False
         elif layer == "po":
-            for l2 in range(T.N_TRACKS):
+            for l2 in range(self.tp.tracks):
                 o = self.occ.get(("po", l2, i))
-                if o is not None and o != net and abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9:
+                if o is not None and o != net and abs(self.tp.track_y[lv] - self.tp.track_y[l2]) < PO_HALO - 1e-9:
                     return False
         return True
 
@@ -182,19 +187,19 @@ class _Router:
                     yield ("m1", lv, k), 10 * abs(self.xs[i] - self.xs[k])
             if i in self.sdset:
                 yield ("m2", lv, i), 5 * self.m2_weight
-            if i in self.gset and 0 <= lv < T.N_TRACKS:
+            if i in self.gset and 0 <= lv < self.tp.tracks:
                 yield ("po", lv, i), 3
                 if self.gate_m2:
                     yield ("m2", lv, i), 5 * self.m2_weight
             if self.jogs_ok:              # Metal1 up or down to the next level in this column
                 for l2 in (lv - 1, lv + 1):
-                    if LEVEL_N <= l2 <= LEVEL_P:
-                        yield ("m1", l2, i), 10 * abs(level_y(lv) - level_y(l2))
+                    if LEVEL_N <= l2 <= self.tp.level_p:
+                        yield ("m1", l2, i), 10 * abs(self.tp.level_y(lv) - self.tp.level_y(l2))
         elif layer == "m2":
-            lo, hi = (LEVEL_N, LEVEL_P) if i in self.sdset else (0, T.N_TRACKS - 1)
+            lo, hi = (LEVEL_N, self.tp.level_p) if i in self.sdset else (0, self.tp.tracks - 1)
             for l2 in (lv - 1, lv + 1):
                 if lo <= l2 <= hi:
-                    yield ("m2", l2, i), 12 * self.m2_weight * abs(level_y(lv) - level_y(l2))
+                    yield ("m2", l2, i), 12 * self.m2_weight * abs(self.tp.level_y(lv) - self.tp.level_y(l2))
             yield ("m1", lv, i), 5 * self.m2_weight
             if lv in self.m2_levels:                      # Metal2 along a track or pad row
                 for j in (i - 1, i + 1):
@@ -204,13 +209,13 @@ class _Router:
                             yield ("m2", lv, k), 14 * self.m2_weight * abs(self.xs[i] - self.xs[k])
         elif layer == "po":
             for l2 in (lv - 1, lv + 1):
-                if 0 <= l2 < T.N_TRACKS:
+                if 0 <= l2 < self.tp.tracks:
                     yield ("po", l2, i), 40 * T.TRACK_PITCH
             yield ("m1", lv, i), 3
 
     def via_ok(self, t, i):
         for (_, t2, j) in self.vias:
-            if j == i and t2 != t and abs(level_y(t) - level_y(t2)) < r("V1.a") + r("V1.b") - 1e-9:
+            if j == i and t2 != t and abs(self.tp.level_y(t) - self.tp.level_y(t2)) < r("V1.a") + r("V1.b") - 1e-9:
                 return False
         return True
 
@@ -237,7 +242,7 @@ class _Router:
                 for nb, cost in self.neighbours(nd):
                     if not self.free(nb, net):
                         continue
-                    if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
+                    if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, self.tp.level_p):
                         continue      # supplies leave their straps only through Metal2
                     if {nd[0], nb[0]} == {"m1", "m2"} and not self.via_ok(nd[1], nd[2]):
                         continue
@@ -276,7 +281,7 @@ class _Router:
             d, nd = heapq.heappop(heap)
             if d > dist.get(nd, 1e18):
                 continue
-            if nd[0] == "m1" and 0 <= nd[1] < T.N_TRACKS:
+            if nd[0] == "m1" and 0 <= nd[1] < self.tp.tracks:
                 mate = next((nb for nb, _ in self.neighbours(nd)
                              if nb[0] == "m1" and self.free(nb, net)), None)
                 if mate is not None:
@@ -300,29 +305,30 @@ class _Router:
 
 
 def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30, m2_levels=None, spines=None,
-          m2_weight=1.0):
+          m2_weight=1.0, tp=None):
     """Route all nets of a cell; returns a Route or raises RoutingError.
 
     First up to `greedy_tries` net orders of the plain sequential router (each net takes
     what is free); if none completes, up to tries // 50 runs of negotiated congestion
     routing (_PathFinder), each from another net order.  m2_levels: the levels (channel
-    tracks 0..N_TRACKS-1, LEVEL_N / LEVEL_P for the diffusion-pad rows) on which the
+    tracks 0..tracks-1, LEVEL_N / level_p for the diffusion-pad rows) on which the
     negotiated mode may run Metal2 along the row; None: the tracks if M2_ALONG_TRACKS.
     spines: {pin: [column, first level, last level]}, each pin's Metal2 spine (spine_nodes);
     m2_weight: the cost of Metal2 and Via1 steps over their default (1): above 1 the negotiated mode takes
-    Metal2 only where Metal1 cannot cross."""
+    Metal2 only where Metal1 cannot cross.  tp: the cell's template (obtick/template.py; default v1)."""
+    tp = tp or T.V1
     spines = {p: tuple(w) for p, w in (spines or {}).items()}
     unknown = set(spines) - set(pins)
     if unknown:
         raise RoutingError(f"Metal2 spines for pins the cell does not have: {', '.join(sorted(unknown))}")
-    terms, reserve = terminals(cols, pins, spines)
+    terms, reserve = terminals(cols, pins, spines, tp)
     nets = [n for n in terms if len(terms[n]) > 1 or n in pins]
     # pin nets that are a single gate still need Metal1: they get one contact + stub later
     order = sorted(nets, key=lambda n: -_span(cols, terms[n]))
     rng = random.Random(seed)
     last = None
     for k in range(min(tries, greedy_tries)):
-        rt = _Router(cols, xs, terms, reserve)
+        rt = _Router(cols, xs, terms, reserve, tp)
         rt.m2_weight = m2_weight
         try:
             for n in order:
@@ -331,12 +337,12 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30, m2_lev
                 else:
                     rt.pin_stub(n)
             _check_vias(rt)
-            return Route(cols, rt.occ, rt.vias, rt.pconts)
+            return Route(cols, rt.occ, rt.vias, rt.pconts, tp=tp)
         except RoutingError as e:
             last = e
             rng.shuffle(order)
     for k in range(max(0, tries - greedy_tries) and max(1, tries // 50)):
-        rt = _PathFinder(cols, xs, terms, reserve)
+        rt = _PathFinder(cols, xs, terms, reserve, tp)
         rt.m2_weight = m2_weight
         if m2_levels is not None:
             rt.m2_levels = frozenset(m2_levels)
@@ -344,7 +350,7 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30, m2_lev
             rt.run(order, rng, rounds)
             rt.verify()
             _check_vias(rt)
-            return Route(cols, rt.occ, rt.vias, rt.pconts, rt.jogs, rt.m2h)
+            return Route(cols, rt.occ, rt.vias, rt.pconts, rt.jogs, rt.m2h, tp)
         except RoutingError as e:
             last = e
             rng.shuffle(order)
@@ -354,7 +360,7 @@ def route(cols, xs, pins, seed=1, tries=400, greedy_tries=400, rounds=30, m2_lev
 def _check_vias(rt):
     for (_, t, i) in rt.vias:
         for (_, t2, j) in rt.vias:
-            if j == i and t < t2 and level_y(t2) - level_y(t) < r("V1.a") + r("V1.b") - 1e-9:
+            if j == i and t < t2 and rt.tp.level_y(t2) - rt.tp.level_y(t) < r("V1.a") + r("V1.b") - 1e-9:
                 raise RoutingError(f"Via1 too close at column {i} levels {t},{t2}")
 
 
@@ -373,8 +379,8 @@ class _Negotiator(_Router):
     PRES_GROWTH = 1.3
     HIST_W = 5.0
 
-    def __init__(self, cols, xs, terms, reserve):
-        super().__init__(cols, xs, terms, reserve)
+    def __init__(self, cols, xs, terms, reserve, tp=None):
+        super().__init__(cols, xs, terms, reserve, tp)
         self.reserve = dict(reserve)
         self.hist = {}
         self.jogs_ok = True
@@ -393,15 +399,15 @@ class _Negotiator(_Router):
             near = [(("m1", lv, j), abs(self.xs[i] - self.xs[j]) < M1_HALO - 1e-9)
                     for j in (i - 2, i - 1, i + 1, i + 2) if 0 <= j < len(self.xs)]
         elif layer == "m2":
-            near = [(("m2", l2, i), abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9)
-                    for l2 in range(LEVEL_N, LEVEL_P + 1) if l2 != lv]
-            near += [(("m2", l2, j), abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9)
+            near = [(("m2", l2, i), abs(self.tp.level_y(lv) - self.tp.level_y(l2)) < M2_HALO - 1e-9)
+                    for l2 in range(LEVEL_N, self.tp.level_p + 1) if l2 != lv]
+            near += [(("m2", l2, j), abs(self.tp.level_y(lv) - self.tp.level_y(l2)) < M2_HALO - 1e-9)
                      for j in (i - 1, i + 1) if 0 <= j < len(self.xs)
                      and abs(self.xs[i] - self.xs[j]) < M2_PITCH - 1e-9
-                     for l2 in range(LEVEL_N, LEVEL_P + 1)]
+                     for l2 in range(LEVEL_N, self.tp.level_p + 1)]
         elif layer == "po":
-            near = [(("po", l2, i), abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9)
-                    for l2 in range(T.N_TRACKS) if l2 != lv]
+            near = [(("po", l2, i), abs(self.tp.track_y[lv] - self.tp.track_y[l2]) < PO_HALO - 1e-9)
+                    for l2 in range(self.tp.tracks) if l2 != lv]
         for nd, close in near:
             o = self.occ.get(nd)
             if close and o is not None and o != net:
@@ -413,7 +419,7 @@ class _Negotiator(_Router):
     def via_blockers(self, lv, i, net):
         soft = set()
         for (_, t2, j), o in self.vias.items():
-            if j == i and (t2 == lv or abs(level_y(lv) - level_y(t2)) < r("V1.a") + r("V1.b") - 1e-9):
+            if j == i and (t2 == lv or abs(self.tp.level_y(lv) - self.tp.level_y(t2)) < r("V1.a") + r("V1.b") - 1e-9):
                 if o == net and t2 == lv:
                     continue
                 if o == net:
@@ -455,7 +461,7 @@ class _Negotiator(_Router):
                     path.append(prev[path[-1]])
                 return path
             for nb, cost in self.neighbours(nd):
-                if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
+                if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, self.tp.level_p):
                     continue
                 hard, soft = self.blockers(nb, net)
                 if hard:
@@ -468,7 +474,7 @@ class _Negotiator(_Router):
                     if nd[0] == "m2":           # a Metal2 segment of one step: vias too close
                         p1 = prev.get(nd)
                         if p1 and p1[0] == "m2" and prev.get(p1, ("",))[0] == "m1" and \
-                                abs(level_y(p1[1]) - level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
+                                abs(self.tp.level_y(p1[1]) - self.tp.level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
                             continue
                 if soft:
                     cost += self.PENALTY * len(soft) * (1 + self.hist.get(nb, 0))
@@ -511,7 +517,7 @@ class _Negotiator(_Router):
             if any(nd[0] == "m1" for nd in groups[0]):
                 return ripped
             def done(nd):
-                return nd[0] == "m1" and 0 <= nd[1] < T.N_TRACKS and self._mate(nd, net) is not None
+                return nd[0] == "m1" and 0 <= nd[1] < self.tp.tracks and self._mate(nd, net) is not None
             path = self._search(net, groups[0], done)
             if path is None:
                 raise RoutingError(f"no room for a Metal1 stub on pin {net}")
@@ -557,14 +563,14 @@ class _PathFinder(_Negotiator):
     often a node was overused before (history).  Stops when no net conflicts with another;
     the result is then checked like any other route (verify)."""
 
-    def __init__(self, cols, xs, terms, reserve):
-        super().__init__(cols, xs, terms, reserve)
+    def __init__(self, cols, xs, terms, reserve, tp=None):
+        super().__init__(cols, xs, terms, reserve, tp)
         self.users = {}           # node -> set of nets (routed nodes, reservations excluded)
         self.via_users = {}       # (level, column) -> set of nets
         self.mine = {}            # net -> (nodes, vias, pconts, jogs)
         self.pres = 0.5
         self.gate_m2 = True
-        self.m2_levels = frozenset(range(T.N_TRACKS)) if M2_ALONG_TRACKS else frozenset()
+        self.m2_levels = frozenset(range(self.tp.tracks)) if M2_ALONG_TRACKS else frozenset()
 
     # conflicts against routed nets are counted from `users`, reservations stay hard
     def _soft(self, node, net):
@@ -577,15 +583,15 @@ class _PathFinder(_Negotiator):
             near = [("m1", lv, j) for j in (i - 2, i - 1, i + 1, i + 2)
                     if 0 <= j < len(self.xs) and abs(self.xs[i] - self.xs[j]) < M1_HALO - 1e-9]
         elif layer == "m2":
-            near = [("m2", l2, i) for l2 in range(LEVEL_N, LEVEL_P + 1)
-                    if l2 != lv and abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9]
+            near = [("m2", l2, i) for l2 in range(LEVEL_N, self.tp.level_p + 1)
+                    if l2 != lv and abs(self.tp.level_y(lv) - self.tp.level_y(l2)) < M2_HALO - 1e-9]
             near += [("m2", l2, j) for j in (i - 1, i + 1) if 0 <= j < len(self.xs)
                      and abs(self.xs[i] - self.xs[j]) < M2_PITCH - 1e-9
-                     for l2 in range(LEVEL_N, LEVEL_P + 1)
-                     if abs(level_y(lv) - level_y(l2)) < M2_HALO - 1e-9]
+                     for l2 in range(LEVEL_N, self.tp.level_p + 1)
+                     if abs(self.tp.level_y(lv) - self.tp.level_y(l2)) < M2_HALO - 1e-9]
         else:
-            near = [("po", l2, i) for l2 in range(T.N_TRACKS)
-                    if l2 != lv and abs(T.TRACKS[lv] - T.TRACKS[l2]) < PO_HALO - 1e-9]
+            near = [("po", l2, i) for l2 in range(self.tp.tracks)
+                    if l2 != lv and abs(self.tp.track_y[lv] - self.tp.track_y[l2]) < PO_HALO - 1e-9]
         if layer == "m2":            # even the net's own Metal2 may not run in the next column
             for nd in near:           # (hard for the search; the conflicts below are still
                 if nd[2] != i and net in self.users.get(nd, ()):      # counted for _conflicts)
@@ -599,11 +605,11 @@ class _PathFinder(_Negotiator):
 
     def _via_soft(self, lv, i, net, own_new=()):
         soft = set()
-        for l2 in range(LEVEL_N, LEVEL_P + 1):
+        for l2 in range(LEVEL_N, self.tp.level_p + 1):
             if l2 == lv:
                 soft |= self.via_users.get((l2, i), set()) - {net}
                 continue
-            if abs(level_y(lv) - level_y(l2)) < r("V1.a") + r("V1.b") - 1e-9:
+            if abs(self.tp.level_y(lv) - self.tp.level_y(l2)) < r("V1.a") + r("V1.b") - 1e-9:
                 us = self.via_users.get((l2, i), set())
                 if net in us or (l2, i) in own_new:
                     return True, soft
@@ -633,7 +639,7 @@ class _PathFinder(_Negotiator):
                     path.append(prev[path[-1]])
                 return [x[0] for x in path]
             for nb, cost in self.neighbours(nd):
-                if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, LEVEL_P):
+                if net in SUPPLIES and nb[0] == nd[0] == "m1" and nb[1] in (LEVEL_N, self.tp.level_p):
                     continue
                 vertical = nd[0] != nb[0]
                 if nd[0] == "m1" and vertical and how == "v":
@@ -655,7 +661,7 @@ class _PathFinder(_Negotiator):
                         p1 = prev.get(st)
                         p2 = prev.get(p1) if p1 else None
                         if p1 and p1[0][0] == "m2" and p2 and p2[0][0] == "m1" and \
-                                abs(level_y(p1[0][1]) - level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
+                                abs(self.tp.level_y(p1[0][1]) - self.tp.level_y(nd[1])) < r("V1.a") + r("V1.b") - 1e-9:
                             continue
                 s2 = (nb, "v" if vertical else "h")
                 nd2 = d + cost + self._cost(nb, soft)
@@ -697,7 +703,7 @@ class _PathFinder(_Negotiator):
             if any(nd[0] == "m1" for nd in groups[0]):
                 return
             def done(nd):
-                return nd[0] == "m1" and 0 <= nd[1] < T.N_TRACKS and self._mate2(nd, net) is not None
+                return nd[0] == "m1" and 0 <= nd[1] < self.tp.tracks and self._mate2(nd, net) is not None
             path = self._search2(net, groups[0], done)
             if path is None:
                 raise RoutingError(f"no room for a Metal1 stub on pin {net}")
