@@ -357,24 +357,35 @@ def _side_w(cols, wid, i, j, side):
 
 
 def _island(cell, xs, wid, a, b, side):
-    """The Activ of one row of the island of columns a..b: each gate's device at its width, joined at the
-    source/drain centres (a step in width lies there: the narrower gate's endcap keeps Gat.d from the
-    wider Activ); one rectangle where every device of the island has the same width."""
+    """The Activ of one row of the island of columns a..b: each gate's device at its width.  Where two
+    devices of unequal width share a source/drain, the step lies Act.c past the wider gate (its
+    diffusion extends that far at its full width) and so Gat.d or more from the narrower gate's poly;
+    one rectangle where every device of the island has the same width."""
     ws = [wid[i][side] for i in range(a, b + 1) if i in wid]
+
     def band(w):
         return (T.N_ACT_BOT, T.N_ACT_BOT + w) if side == "n" else (T.P_ACT_TOP - w, T.P_ACT_TOP)
     x0, x1 = xs[a] - T.ACT_END, xs[b] + T.ACT_END
     if len(set(ws)) == 1:
-        rect(cell, "Activ", x0, *band(ws[0])[:1], x1, band(ws[0])[1])
+        rect(cell, "Activ", x0, band(ws[0])[0], x1, band(ws[0])[1])
         return
+    reach = T.GATE_L / 2 + r("Act.c")
+    gates = [i for i in range(a, b + 1) if i in wid]
+    edge = {}                                   # (left gate, right gate) -> x of the step between them
+    for i, j in zip(gates, gates[1:]):
+        k = (i + j) // 2
+        wi, wj = wid[i][side], wid[j][side]
+        x = xs[k] if wi == wj else max(xs[k], xs[i] + reach) if wi > wj else min(xs[k], xs[j] - reach)
+        narrow = j if wi > wj else i
+        if wi != wj and abs(x - xs[narrow]) - T.GATE_L / 2 < r("Gat.d") - 1e-9:
+            raise RuntimeError(f"internal: a width step at x={x:.3f} breaks Gat.d")
+        edge[(i, j)] = x
     parts = []
-    for i in range(a, b + 1):
-        if i not in wid:
-            continue
-        l = xs[i - 1] if i - 1 > a else x0
-        rr = xs[i + 1] if i + 1 < b else x1
+    for n, i in enumerate(gates):
+        left = edge[(gates[n - 1], i)] if n > 0 else x0
+        right = edge[(i, gates[n + 1])] if n + 1 < len(gates) else x1
         y0, y1 = band(wid[i][side])
-        parts.append(gdstk.rectangle((snap(l), snap(y0)), (snap(rr), snap(y1))))
+        parts.append(gdstk.rectangle((snap(left), snap(y0)), (snap(right), snap(y1))))
     for poly in gdstk.boolean(parts, [], "or", **ld("Activ")):
         cell.add(poly)
 

@@ -1,9 +1,12 @@
 """The obtick cell template: the vertical stack every cell shares, derived from the rule table.
 
 Cells sit in the kit's 3.78 um rows (CoreSite 0.48 x 3.78).  From bottom to top:
-VSS rail + p+ substrate tie | NMOS row | routing channel (5 Metal1 tracks, poly
-contacts) | PMOS row | n+ well tie + VDD rail.  All numbers below are computed
-from rules.py so that a rule change moves the template, not a hand-edited number.
+VSS rail + p+ substrate tie | NMOS row | routing channel (Metal1 tracks, poly contacts) |
+PMOS row | n+ well tie + VDD rail.  The frame (rails, ties, NWell, pSD) is the same in every
+cell, so that it abuts the kit's cells; the channel and the two device bands are chosen per
+cell (template(), of(): template v2; a cell without device widths keeps template v1, the
+5-track channel).  All numbers are computed from rules.py so that a rule change moves the
+template, not a hand-edited number.
 """
 from dataclasses import dataclass
 
@@ -28,7 +31,7 @@ NWELL_TOP = round(CELL_H + 0.39, 3)
 N_ACT_BOT = round(PSD_TIE_HW + r("pSD.j"), 3)                     # 0.48
 P_ACT_TOP = round(PSD_Y1 - r("pSD.i"), 3)                         # 3.30
 
-# Diffusion contacts: one per source/drain, held against the rail-side Activ edge.
+# Diffusion contacts: the first of each source/drain held against the rail-side Activ edge.
 N_CONT_Y0 = round(N_ACT_BOT + r("Cnt.c"), 3)
 P_CONT_Y1 = round(P_ACT_TOP - r("Cnt.c"), 3)
 

@@ -57,6 +57,130 @@ def test_transistors_match_the_schematic(built, name):
     cdl = cdef.cdl_path().read_text()
     devices = [l for l in cdl.splitlines() if re.match(r"^M\S+\s", l)]
     assert len(devices) == 2 * gates
+    assert sorted(_drawn_widths(info["cols"], T.of(cdef))) == sorted(_cdl_widths(cdl))
+
+
+_UNIT = {"u": 1.0, "n": 1e-3}
+
+
+def _cdl_widths(cdl):
+    """[(device model, W in um)] of a hand-written CDL."""
+    out = []
+    for line in cdl.splitlines():
+        m = re.match(r"^M\S+(?:\s+\S+){4}\s+(sg13_lv_[np]mos)\s.*\bw=([0-9.]+)([un])", line)
+        if m:
+            out.append((m.group(1), round(float(m.group(2)) * _UNIT[m.group(3)], 3)))
+    return out
+
+
+def _drawn_widths(cols, tm):
+    """[(device model, W in um)] the rows draw: each gate's stick width or its row's band."""
+    out = []
+    for c in cols:
+        if c["kind"] == "g":
+            out.append(("sg13_lv_pmos", c["wp"] if c["wp"] is not None else tm.p_w))
+            out.append(("sg13_lv_nmos", c["wn"] if c["wn"] is not None else tm.n_w))
+    return out
+
+
+def test_device_widths_compare_catches_one_finger_off():
+    cdl = cells.get("obt_ckinv_1").cdl_path().read_text()
+    cols = cells.get("obt_ckinv_1").columns()
+    tm = T.of(cells.get("obt_ckinv_1"))
+    assert sorted(_drawn_widths(cols, tm)) == sorted(_cdl_widths(cdl))
+    assert sorted(_drawn_widths(cols, tm)) != sorted(_cdl_widths(cdl.replace("w=740n", "w=745n")))
+    assert sorted(_drawn_widths(cols, tm)) != sorted(_cdl_widths(cdl.replace("w=1.12u", "w=0.74u")))
+
+
+# ---- template v2 -------------------------------------------------------------------------------
+def test_template_v1_is_the_five_track_channel():
+    v1 = T.template(5)
+    assert v1 == T.V1 and (v1.n_w, v1.p_w) == (0.385, 0.435)
+    assert v1.track_y == (1.085, 1.475, 1.865, 2.255, 2.645)
+    assert (v1.n_act_top, v1.p_act_bot) == (T.N_ACT_TOP, T.P_ACT_BOT)
+
+
+def test_template_v2_bands_reach_the_well_and_implant_edges_and_no_further():
+    """The widest NMOS stops NW.d short of the NWell (0.96 um), the widest PMOS pSD.i / NW.c inside the
+    pSD and NWell (1.24 um); one grid step past either fails, naming the rule."""
+    g = r("grid")
+    n_max = round(T.NWELL_Y0 - r("NW.d") - T.N_ACT_BOT, 3)
+    p_max = round(T.P_ACT_TOP - max(T.PSD_Y0 + r("pSD.i"), T.NWELL_Y0 + r("NW.c")), 3)
+    assert (n_max, p_max) == (0.96, 1.24)
+    tm = T.template(1, n_max, p_max)
+    assert (tm.n_w, tm.p_w) == (n_max, p_max)
+    with pytest.raises(T.TemplateError, match="NW.d"):
+        T.template(1, n_max + g, 0.74)
+    with pytest.raises(T.TemplateError, match=r"NW\.c|pSD\.i"):     # the two edges coincide
+        T.template(1, 0.74, p_max + g)
+    T.template(1, r("Act.a"), r("Act.a"))
+    with pytest.raises(T.TemplateError, match="Act.a"):
+        T.template(1, round(r("Act.a") - g, 3), 0.74)
+    with pytest.raises(T.TemplateError, match="Act.a"):
+        T.template(1, 0.74, round(r("Act.a") - g, 3))
+
+
+def test_template_v2_fits_the_tracks_between_the_bands_or_says_it_cannot():
+    tm = T.template(2, 0.74, 1.12)
+    lo = tm.n_act_top + T.PCONT_TO_ACT
+    hi = tm.p_act_bot - T.PCONT_TO_ACT
+    assert tm.track_y[0] >= lo - 1e-9 and tm.track_y[-1] <= hi + 1e-9
+    assert abs((tm.track_y[0] - lo) - (hi - tm.track_y[-1])) <= r("grid") + 1e-9, "centred"
+    assert round(tm.track_y[1] - tm.track_y[0], 3) == T.TRACK_PITCH
+    with pytest.raises(T.TemplateError, match="3 channel tracks need 1.220 um"):
+        T.template(3, 0.74, 1.12)
+    # the edge: the PMOS band that leaves exactly room for 3 tracks passes, one grid step wider fails
+    p_fit = round(T.P_ACT_TOP - (T.N_ACT_BOT + 0.74 + 2 * T.PCONT_TO_ACT + 2 * T.TRACK_PITCH), 3)
+    T.template(3, 0.74, p_fit)
+    with pytest.raises(T.TemplateError, match="channel tracks"):
+        T.template(3, 0.74, round(p_fit + r("grid"), 3))
+    with pytest.raises(T.TemplateError, match="both"):
+        T.template(1, 0.74, None)
+
+
+def test_a_gate_width_must_be_a_number():
+    from obtick.celldef import CellDef
+    with pytest.raises(ValueError, match="gate width 'wide'"):
+        CellDef("x", "VDD [A:wide] Y", "VSS [A] Y", {}, "", "").columns()
+
+
+def test_ckinv_is_drawn_at_the_kit_finger_widths(built):
+    """Activ of each device at its stick width from the rail-side edge; a column of contacts under the
+    output's Metal1 and each supply strap; no Metal2; the kit sg13g2_inv_1's 3 sites."""
+    cdef, cell, info = built["obt_ckinv_1"]
+    act = sorted(b for b in _boxes(cell, "Activ") if T.TIE_HW < b[0][1] < T.CELL_H - T.TIE_HW)
+    assert [(b[0][1], b[1][1]) for b in act] == [(T.N_ACT_BOT, round(T.N_ACT_BOT + 0.74, 4)),
+                                                  (round(T.P_ACT_TOP - 1.12, 4), T.P_ACT_TOP)]
+    conts = [b for b in _boxes(cell, "Cont") if T.TIE_HW < b[0][1] < T.CELL_H - T.TIE_HW]
+    n_conts = [b for b in conts if b[1][1] <= T.N_ACT_BOT + 0.74]
+    p_conts = [b for b in conts if b[0][1] >= T.P_ACT_TOP - 1.12]
+    assert len(n_conts) == 4 and len(p_conts) == 6, (n_conts, p_conts)   # 2 / 3 per source and drain
+    assert info["metal2"]["shapes"] == 0 and info["sites"] == 3
+    assert info["antenna"]["A"] == round((0.74 + 1.12) * T.GATE_L, 4)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mixed_widths_step_act_c_past_the_wider_gate(reverse):
+    """tests/cases/v2/mixed.py: the Activ of each row steps where the wider device's diffusion has run
+    Act.c past its gate, which is Gat.d or more from the narrower gate."""
+    import importlib.util
+    from pathlib import Path
+    spec = importlib.util.spec_from_file_location("mixed", Path(__file__).parent / "cases" / "v2" / "mixed.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    from obtick import layout
+    cdef = mod.mixed(reverse)
+    cell, info = layout.build(cdef)
+    xs = info["xs"]
+    l, d = LAYERS["Activ"]
+    polys = [p for p in cell.polygons if (p.layer, p.datatype) == (l, d)
+             and T.TIE_HW < p.bounding_box()[0][1] < T.CELL_H - T.TIE_HW]
+    assert len(polys) == 2
+    wide, narrow, sense = (1, 3, +1) if reverse else (3, 1, -1)     # B, the wider gate in both rows
+    step = round(xs[wide] + sense * (T.GATE_L / 2 + r("Act.c")), 4)
+    for p in polys:
+        assert step in {round(x, 4) for x, _ in p.points}, p.points
+        assert abs(step - xs[narrow]) - T.GATE_L / 2 >= r("Gat.d") - 1e-9
 
 
 def test_div2_1_is_small(built):

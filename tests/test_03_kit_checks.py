@@ -11,6 +11,7 @@ Fixed fault cases (tests/cases/faults/*.patch, each a deliberate test bug applie
 checkout, tests/planted.py) go through `obtick check` after a clean run of the same cell in the same build
 folder: every one must fail it.  The schematic's ports are checked against the cell's definition."""
 import json
+import importlib.util
 import subprocess
 from pathlib import Path
 
@@ -220,6 +221,33 @@ def damage_jobs(pool):
 def damaged(damage_jobs):
     """The results of every damaged copy through its check."""
     return {k: f.result() for k, f in damage_jobs.items()}
+
+
+def _v2_mixed(reverse):
+    """The template-v2 test cell of mixed widths (tests/cases/v2/mixed.py) through kit DRC and LVS."""
+    spec = importlib.util.spec_from_file_location("v2_mixed", ROOT / "tests" / "cases" / "v2" / "mixed.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    cdef = mod.mixed(reverse)
+    cell, _ = layout.build(cdef)
+    tag = "v2_mixed_rev" if reverse else "v2_mixed"
+    path = _write(cell, tag)
+    return (drc.run(path, cdef.name, DMG / f"drc_{tag}")["errors"],
+            lvs.run(path, cdef.cdl_path(), cdef.name, DMG / f"lvs_{tag}")["match"])
+
+
+@pytest.fixture(scope="module", autouse=True)
+def v2_mixed_jobs(pool):
+    return {rev: pool.submit(_v2_mixed, rev) for rev in (False, True)}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_template_v2_mixed_widths_clean_in_kit_drc_and_lvs(v2_mixed_jobs, reverse):
+    """Devices of unequal width in each row (the step both ways round): kit DRC clean, kit LVS match,
+    so each device is drawn at the width its schematic gives."""
+    errors, match = v2_mixed_jobs[reverse].result()
+    assert errors == {}, errors
+    assert match is True
 
 
 def test_drc_catches_metal1_spacing_cut(damaged):

@@ -27,6 +27,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
+| obt_ckinv_1 | clock inverter (Y = !A) at the kit's finger widths, NMOS 0.74 / PMOS 1.12 um, in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
 ## Status: the one list of unmet figures
 
@@ -39,7 +40,7 @@ skips or xfails (CI fails a stage that has one), and `obtick release` (`make rel
 the list holds a row.  A row with `pending = "CELL"` keeps that cell out of the library
 (`obtick.cells.PENDING`); it is still built, kit DRC/LVS-checked, XORed, LEF-compared and
 function-checked on its extracted netlist in CI, by name (`obtick build|check CELL`).  Today no cell is
-pending: all 13 cells of the first delivery are in the library.
+pending: all 13 cells of the first delivery and obt_ckinv_1 are in the library.
 
 The delivered cells (`obtick.cells.CELLS`) pass the kit DRC (alone and in the abutment array), the kit
 LVS, the extracted-netlist function checks at typ and slow, and route in the OpenROAD block, in CI.
@@ -61,8 +62,8 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 |---|---|
 | `obtick/rules.py` | the rule table: each value beside its kit rule name (checked against the kit's `sg13g2_tech_default.json`) |
 | `obtick/layers.py` | kit layer names and GDS numbers (checked against `sg13g2.lyp`) |
-| `obtick/template.py` | the cell template: rails, ties, wells, implants, the NMOS and PMOS row bands and the 5 channel tracks, all derived from the rules |
-| `obtick/celldef.py` | a cell as data: its P and N rows written as stick diagrams (`VDD [SN] a [CLK] MN`), its pins |
+| `obtick/template.py` | the cell template: rails, ties, wells, implants shared by every cell; per cell (`template.of(cdef)`) its channel tracks and its NMOS and PMOS bands, all derived from the rules (below) |
+| `obtick/celldef.py` | a cell as data: its P and N rows written as stick diagrams (`VDD [SN] a [CLK] MN`, a gate's width as `[A:0.74]`), its pins |
 | `obtick/router.py` | the channel router: Metal1 along the tracks (and along the diffusion-pad rows), GatPoly in gate columns, Metal2 in source/drain columns (in its negotiated mode, per cell, also along chosen tracks or diffusion-pad rows, a pin's Metal2 spine, and a Metal2 weight that keeps Metal2 to where Metal1 cannot go); spacing kept by construction |
 | `obtick/access.py` | the pin-access rule every cell meets at build time: each signal pin offers at least 2 positions where the block router lands a Via1 (Metal2 track, half track, shape centre or end of its Metal1, clear of other Metal2 and Via1) or a Via2 (Metal3 track on its own Metal2), at the worst of the 7 Metal2 / 8 Metal3 track phases a placement can give |
 | `obtick/layout.py` | devices, contacts, router result and pins into a gdstk cell; the Metal2 count by use and the pin-access count go to the cell's report |
@@ -71,6 +72,34 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 | `obtick/damage.py` | damaged copies made by code, to prove each check catches what it exists for |
 | `obtick/rundir.py` | run folders of the checks: each run starts in an empty folder, its verdict read only from files it wrote |
 | `tests/planted.py`, `tests/cases/faults/` | fixed fault cases: patches (deliberate test bugs) applied to a copy of the checkout, then `obtick check` |
+| `tools/picture.py` | a PNG of cells as KLayout draws them in the kit's colours (`--v1 CELL`: the same rows on template v1 beside them) |
+
+### Template v2: how a cell chooses its channel and widths
+
+Every cell shares the frame that abuts the kit's cells (rails, ties, NWell from y = 1.75 um, pSD).
+Between the two device rows a cell chooses, in its definition:
+
+- **its devices' widths**, in the stick rows: `[A:0.74]` is a gate A whose device is 0.74 um wide.  Each
+  device grows from its row's rail-side Activ edge; a row's band is its widest device; a gate written
+  without a width is drawn at the band.  Widths may differ along a row: the Activ steps where the wider
+  device's diffusion has run Act.c past its gate (Gat.d or more from the narrower gate's poly).
+- **its channel tracks** (`params["tracks"]`, default 5): as many Metal1 tracks as its routing needs,
+  0.39 um apart, centred between the bands, each poly contact Cnt.e from both rows' Activ.  The bands
+  may grow to the well and implant edges: NMOS up to 0.96 um (NW.d, pSD.j), PMOS up to 1.24 um (NW.c,
+  pSD.i); `template.template(tracks, n_w, p_w)` raises one line naming the rule or the missing room.
+- **Metal1 over the diffusion**: a source or drain gets a column of contacts (Cnt.a + Cnt.b pitch)
+  wherever Metal1 of its own net covers it: the supply straps (up to M1.b short of the first track) and a
+  net's Metal1 jog from its pad row into the channel.  `params["through"]` names the outputs whose
+  drains are joined by Metal1 straight through the channel; their columns stand M1_HALO off the gates
+  beside them, so that a poly contact's Metal1 fits on every track.
+
+A cell without widths is template v1 (5 tracks, NMOS 0.385 / PMOS 0.435 um) and builds bit-identical
+to before (`tests/cases/layout_digest.json`).  obt_ckinv_1 on template v1 (left: the rows
+`VDD [A] Y` / `VSS [A] Y`, 5 tracks; its output needs Metal2, and pin A misses the pin-access rule) and
+on template v2 (right: `VDD [A:1.12] Y` / `VSS [A:0.74] Y`, 1 track, no Metal2, 3 sites like
+sg13g2_inv_1), drawn by `python tools/picture.py obt_ckinv_1 --v1 obt_ckinv_1 --out docs/template_v2_ckinv.png`:
+
+![obt_ckinv_1 on template v1 and v2](docs/template_v2_ckinv.png)
 
 ## Commands
 
