@@ -9,7 +9,7 @@ import gdstk
 from . import access, memo
 from . import template as T
 from .layers import ld
-from .router import LEVEL_N, M1_HALO, route, sd_contacted
+from .router import LEVEL_N, M1_HALO, RoutingError, route, sd_contacted
 from .rules import r
 
 GRID = r("grid")
@@ -106,8 +106,19 @@ def build(cdef, check_access=True):
 
 
 def _build(cdef, check_access=True):
+    """The cell on the first of its templates (template.choices: fewest channel tracks first) on which
+    it routes and, with check_access, meets the pin-access rule."""
+    last = None
+    for tm in T.choices(cdef):
+        try:
+            return _build_on(cdef, tm, check_access)
+        except (RoutingError, access.AccessError) as e:
+            last = e
+    raise last
+
+
+def _build_on(cdef, tm, check_access):
     cols = cdef.columns()
-    tm = T.of(cdef)                    # the cell's template: channel tracks and device bands
     xs, width = column_x(cols, cdef.params.get("through", ()))
     pins = list(cdef.pins)
     rt = route(cols, xs, pins, tp=tm, **cdef.params.get("route", {}))   # router settings found with the rows
@@ -233,7 +244,7 @@ def _build(cdef, check_access=True):
             rect(cell, "Metal1.pin", x0, y0, x1, y1)
         x0, y0, x1, y1 = max(rs, key=lambda b: b[2] - b[0])
         cell.add(gdstk.Label(p, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)), **_txt()))
-    info = {"width": width, "sites": round(width / T.SITE_W), "area": round(width * H, 4),
+    info = {"width": width, "sites": round(width / T.SITE_W), "area": round(width * H, 4), "template": tm,
             "pin_shapes": shapes, "route": rt, "xs": xs, "cols": cols, "metal": log,
             "antenna": antenna(cols, xs, pins, cdef.pins, tm),
             "access": access.fewest(log, pins), "metal2": metal2_use(log, cdef.params.get("route", {}), pins, xs, tm)}

@@ -160,14 +160,32 @@ assert PSD_Y1 - P_ACT_TOP >= r("pSD.c") - 1e-9
 assert (CELL_H - TIE_HW) - PSD_Y1 >= r("pSD.d1") - 1e-9
 
 
-def of(cdef) -> Template:
-    """The template of a cell: `tracks` from its params (default 5) and, for template v2, the bands
-    of its widest NMOS and PMOS as its stick rows give them (CellDef.widths)."""
-    tracks = cdef.params.get("tracks", N_TRACKS)
+def of(cdef, tracks=None) -> Template:
+    """The template of a cell with `tracks` channel tracks (default: the number its params name, else 5
+    for template v1 and 1 for template v2), its bands those of its widest NMOS and PMOS as its stick rows
+    give them (CellDef.widths); a cell without widths is template v1."""
+    tracks = tracks or cdef.params.get("tracks")
     wn, wp = cdef.widths()
     if wn is None and wp is None:
+        tracks = tracks or N_TRACKS
         return V1 if tracks == N_TRACKS else template(tracks)
     try:
-        return template(tracks, wn, wp)
+        return template(tracks or 1, wn, wp)
     except TemplateError as e:
         raise TemplateError(f"{cdef.name}: {e}") from None
+
+
+def choices(cdef) -> list:
+    """The templates a cell may be drawn on, in the order the generator tries them: the one with the
+    tracks its params name; else, for template v2, every track count from 1 up that its bands leave room
+    for (the channel is as tall as the cell's routing needs: the first on which it routes and meets the
+    pin-access rule); else template v1."""
+    wn, wp = cdef.widths()
+    if "tracks" in cdef.params or (wn is None and wp is None):
+        return [of(cdef)]
+    out = [of(cdef, 1)]
+    while True:
+        try:
+            out.append(template(out[-1].tracks + 1, wn, wp))
+        except TemplateError:
+            return out

@@ -159,17 +159,39 @@ def test_ckinv_is_drawn_at_the_kit_finger_widths(built):
     assert info["antenna"]["A"] == round((0.74 + 1.12) * T.GATE_L, 4)
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_mixed_widths_step_act_c_past_the_wider_gate(reverse):
-    """tests/cases/v2/mixed.py: the Activ of each row steps where the wider device's diffusion has run
-    Act.c past its gate, which is Gat.d or more from the narrower gate."""
+def _mixed_module():
     import importlib.util
     from pathlib import Path
     spec = importlib.util.spec_from_file_location("mixed", Path(__file__).parent / "cases" / "v2" / "mixed.py")
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
+    return mod
+
+
+def test_a_v2_cell_takes_the_fewest_tracks_it_routes_on():
+    """The channel is as tall as the routing needs: obt_ckinv_1 on 1 track; the mixed test cell on 2,
+    because on 1 it does not route (named, 1 track fails; named, 2 gives the same cell)."""
+    import dataclasses
     from obtick import layout
-    cdef = mod.mixed(reverse)
+    from obtick.router import RoutingError
+    assert layout.build(cells.get("obt_ckinv_1"))[1]["template"].tracks == 1
+    cdef = _mixed_module().mixed()
+    assert [t.tracks for t in T.choices(cdef)] == [1, 2]          # 3 do not fit between 0.74 and 1.12 um
+    cell, info = layout.build(cdef)
+    assert info["template"].tracks == 2
+    with pytest.raises(RoutingError):
+        layout.build(dataclasses.replace(cdef, params={**cdef.params, "tracks": 1}))
+    named = layout.build(dataclasses.replace(cdef, params={**cdef.params, "tracks": 2}))[0]
+    assert sorted(map(repr, (p.points.tolist() for p in named.polygons))) == \
+        sorted(map(repr, (p.points.tolist() for p in cell.polygons)))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mixed_widths_step_act_c_past_the_wider_gate(reverse):
+    """tests/cases/v2/mixed.py: the Activ of each row steps where the wider device's diffusion has run
+    Act.c past its gate, which is Gat.d or more from the narrower gate."""
+    from obtick import layout
+    cdef = _mixed_module().mixed(reverse)
     cell, info = layout.build(cdef)
     xs = info["xs"]
     l, d = LAYERS["Activ"]

@@ -20,4 +20,4 @@ def mixed(reverse=False) -> CellDef:
     return CellDef(
         name="v2_mixed", p_row=flip(P_ROW), n_row=flip(N_ROW),
         pins={"Y1": "output", "Y2": "output", "A": "input", "B": "input"}, cdl=str(CDL), verilog="",
-        params={"tracks": 2, "through": ["Y1", "Y2"], "route": {"greedy_tries": 0, "m2_weight": 10}})
+        params={"through": ["Y1", "Y2"], "route": {"greedy_tries": 0, "m2_weight": 10}})

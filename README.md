@@ -83,8 +83,11 @@ Between the two device rows a cell chooses, in its definition:
   device grows from its row's rail-side Activ edge; a row's band is its widest device; a gate written
   without a width is drawn at the band.  Widths may differ along a row: the Activ steps where the wider
   device's diffusion has run Act.c past its gate (Gat.d or more from the narrower gate's poly).
-- **its channel tracks** (`params["tracks"]`, default 5): as many Metal1 tracks as its routing needs,
-  0.39 um apart, centred between the bands, each poly contact Cnt.e from both rows' Activ.  The bands
+- **its channel tracks**: as many Metal1 tracks as its routing needs, 0.39 um apart, centred between
+  the bands, each poly contact Cnt.e from both rows' Activ.  A cell with widths is drawn on the fewest
+  tracks (1, 2, ... as long as they fit) on which it routes and meets the pin-access rule
+  (`template.choices`; `params["tracks"]` fixes the number instead); the test cell
+  `tests/cases/v2/mixed.py` takes 2, because on 1 its two input contacts and two outputs do not route.  The bands
   may grow to the well and implant edges: NMOS up to 0.96 um (NW.d, pSD.j), PMOS up to 1.24 um (NW.c,
   pSD.i); `template.template(tracks, n_w, p_w)` raises one line naming the rule or the missing room.
 - **Metal1 over the diffusion**: a source or drain gets a column of contacts (Cnt.a + Cnt.b pitch)
