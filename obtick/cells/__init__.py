@@ -9,7 +9,7 @@ import os
 
 from .. import unmet
 
-FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "divbuf"]
+FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "ckinv", "divbuf"]
 # Cells a family module lists in EXTRA (beside CELLS) are built, checked and measured when named
 # (`obtick build|check|fmax obt_div2f_1`) but are not part of the library: "all" leaves them out
 # (so Liberty, the block flow and the CI stages do not see them) unless OBTICK_EXTRA=1.
