@@ -17,9 +17,13 @@ from .layout import GDS_TIME
 REF_CELL = "sg13g2_dfrbp_1"
 REF_ROLES = {"CLK": "clk", "Q": "out", "D": "=Q_N", "Q_N": "node", "RESET_B": "rst_b"}
 # kit cells measured as references, with their bench roles: the toggle flop beside every
-# divider, the kit buffers beside obtick's clock buffers
-BUFFER_REFS = {"obt_divbuf_4": "sg13g2_buf_4", "obt_divbuf_8": "sg13g2_buf_8"}
-KIT_ROLES = {REF_CELL: REF_ROLES, **{b: {"A": "clk", "X": "out"} for b in BUFFER_REFS.values()}}
+# divider, the kit buffer or inverter of the same function beside each obtick clock driver
+# (celldata.DRIVERS: buffers and inverters); A is the clock, the output (X of a kit buffer,
+# Y of a kit inverter) is measured
+DRIVER_REFS = {"obt_divbuf_4": "sg13g2_buf_4", "obt_divbuf_8": "sg13g2_buf_8", "obt_ckinv_1": "sg13g2_inv_1"}
+_DRIVER_OUT = {"sg13g2_buf": "X", "sg13g2_inv": "Y"}
+KIT_ROLES = {REF_CELL: REF_ROLES,
+             **{k: {"A": "clk", _DRIVER_OUT[k.rsplit("_", 1)[0]]: "out"} for k in DRIVER_REFS.values()}}
 CLOCK_BUFFER = "sg13g2_buf_2"      # drives the clock pin in the pulse benches
 LOAD = "sg13g2_inv_4"              # its input loads the output of every cell and of the reference
 

@@ -113,8 +113,8 @@ def plan(cell, a) -> dict:
     """{spec: [what, ...]} of a cell's report (cell and its kit reference)."""
     from .benches import celldata
     kind = celldata.kind(cell)
-    if kind == "buffer":
-        return {cell: ["buffer"], kitref.BUFFER_REFS[cell]: ["buffer"]}
+    if kind in celldata.DRIVERS:
+        return {cell: ["buffer"], kitref.DRIVER_REFS[cell]: ["buffer"]}
     if kind == "receiver":
         return {cell: ["receiver"], **({} if a.no_sens else {f"{cell}+{RX_CHAIN}": ["sens"]})}
     dyn = "fmin_hz" in celldata.celldef(cell).params

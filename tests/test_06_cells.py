@@ -5,26 +5,27 @@ from their layouts, kept out of the library by a row of unmet.toml): each cell i
 extracted fresh into build/ and run on its extracted RC netlist through the function check of its
 kind (obtick/benches/function.py, data in obtick/benches/celldata.py): dividers against their
 Verilog model (with reset, enable and modulus inputs driven through both clock phases), the static
-test for static dividers, the stated minimum clock for dynamic (TSPC) ones, balanced rise/fall for
-buffers, the stated amplitude range and DC bias point for the receiver, and the 4-cell 2/3 chain
+test for static dividers, the stated minimum clock for dynamic (TSPC) ones, the sense (X = A, Y = !A)
+and balanced rise/fall for clock buffers and inverters, the stated amplitude range and DC bias point for the receiver, and the 4-cell 2/3 chain
 (of extracted obt_dm23_1 cells).
 
 Negative controls prove each check can fail: a control pin stuck (reset that never resets,
 enable stuck high, modulus stuck), a TSPC clock far below its minimum, a chain compared with
-the wrong programming word, a buffer with output PMOS fingers removed, a receiver without its
-bias feedback or driven far below its minimum amplitude, and synthetic waveforms for the
-glitch, level and square-wave checks.  (The obt_dm23_1 MODIN/CLK LVS damage test is in test_03.)
+the wrong programming word, a buffer or inverter with output PMOS fingers removed, a receiver without
+its bias feedback or driven far below its minimum amplitude, and synthetic waveforms for the
+glitch, level, square-wave and driver-sense checks.  (The obt_dm23_1 MODIN/CLK LVS damage test is in test_03.)
 
 All ngspice runs (one thread each) go through one pool of OBTICK_JOBS workers (default: the cores
 this process may run on, obtick/cores.py).
 """
 import concurrent.futures as cf
 import subprocess
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from obtick import cells, kit, spice
+from obtick import cells, kit, kitref, spice
 from obtick.benches import celldata, criterion, dut, function as F, keeper, netdamage, netgraph
 from obtick.views import verilog
 
@@ -37,7 +38,7 @@ KIND = {n: celldata.kind(n) for n in ALL}
 DIVIDERS = [n for n in ALL if KIND[n] == "divider"]
 DYNAMIC = [n for n in ALL if KIND[n] == "divider" and F.dynamic(n)]
 STATIC = [n for n in ALL if KIND[n] == "divider" and not F.dynamic(n)]
-BUFFERS = [n for n in ALL if KIND[n] == "buffer"]
+BUFFERS = [n for n in ALL if KIND[n] in celldata.DRIVERS]      # clock buffers and inverters
 RECEIVERS = [n for n in ALL if KIND[n] == "receiver"]
 CONTROLLED = [(n, p) for n in DIVIDERS for p in celldata.function_plan(n)["controls"]]
 CHAIN_RUNS = [(c, tuple(g)) for c in CORNERS for g in celldata.CHAIN["groups"][c]]
@@ -58,7 +59,7 @@ def _tasks():
             w = W / n / c
             if KIND[n] == "divider":
                 t[("function", n, c)] = lambda n=n, c=c, w=w: F.divider(n, c, w / "function")
-            elif KIND[n] == "buffer":
+            elif KIND[n] in celldata.DRIVERS:
                 t[("function", n, c)] = lambda n=n, c=c, w=w: F.buffer(n, c, w / "function")
             else:
                 for f, a in F.receiver_points(n):
@@ -176,7 +177,7 @@ def get(res, key):
 
 def test_registry_and_pending_cells_all_have_a_function_check():
     assert DELIVERED, "no delivered cells"
-    assert set(KIND.values()) <= {"divider", "buffer", "receiver"}
+    assert set(KIND.values()) <= {"divider", "receiver", *celldata.DRIVERS}
     assert not set(DELIVERED) & set(PENDING)
     assert set(PENDING) == set(cells.PENDING)
 
@@ -197,7 +198,8 @@ def test_function_runs_on_the_extracted_netlist(res, name):
 @pytest.mark.parametrize("name", DIVIDERS + BUFFERS)
 def test_function_matches_model(res, name, corner):
     """Dividers: the criterion against the Verilog model with the cell's control waveforms
-    (a reset also holds Q low while asserted); buffers: X follows A and rise/fall balance."""
+    (a reset also holds Q low while asserted); buffers: X follows A, inverters: Y follows !A (against
+    the model and the sense of the kind), and rise/fall balance."""
     o = get(res, ("function", name, corner))
     assert o.ok, f"{name} ({F.source(name)}) at {corner}: {o.summary()}"
     if KIND[name] == "divider":
@@ -348,6 +350,61 @@ def test_square_check_catches_missing_edges_and_half_swing():
     assert any("full swing" in p for p in criterion.square(t, half, 1.2, T, 2 * T, 18 * T))
     slow = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * t / (2 * T)))   # divides by 2
     assert criterion.square(t, slow, 1.2, T, 2 * T, 18 * T)
+
+
+def _driver_run(invert, d_rise=30e-12, d_fall=20e-12, T=2e-9, n=12, vdd=1.2):
+    """A synthetic clock-driver run: input A a square wave of half period T, the output a buffer's
+    (invert=False) or an inverter's, each output rise d_rise after the input edge that causes it, each
+    fall d_fall after its; ideal steps."""
+    t = np.linspace(0, 2 * n * T, 2 * n * 4000 + 1)
+    edges = np.arange(1, 2 * n) * T                        # input edges, rising first
+    a = np.array([vdd * (np.searchsorted(edges, x, side="right") % 2) for x in t])
+    out_edges = [(e + (d_rise if (k % 2 == 0) != invert else d_fall), (k % 2 == 0) != invert)
+                 for k, e in enumerate(edges)]
+    q = np.full(t.shape, 0.0 if not invert else vdd)
+    for x, up in out_edges:
+        q[t >= x] = vdd if up else 0.0
+    return SimpleNamespace(t=t, clk=a, q=q, windows=edges[1:])      # evaluated from the second input edge
+
+
+def test_driver_sense_check_tells_a_buffer_from_an_inverter():
+    """The sense check of the buffer bench (function.sense_problems, criterion.follower): an output that
+    follows A passes as a buffer and fails as an inverter, an output that follows !A the other way round."""
+    buf, inv = _driver_run(False), _driver_run(True)
+    assert F.sense_problems(buf, 1.2, invert=False) == []
+    assert F.sense_problems(inv, 1.2, invert=True) == []
+    bad = F.sense_problems(buf, 1.2, invert=True)
+    assert bad and "does not follow !A" in bad[0], bad
+    bad = F.sense_problems(inv, 1.2, invert=False)
+    assert bad and "does not follow A" in bad[0], bad
+    # the same waveforms against a model of the other sense fail the Verilog-model criterion as well
+    for r, invert in ((buf, True), (inv, False)):
+        model = criterion.follower(r.t, r.clk, 0.6, r.windows, invert)
+        assert not criterion.evaluate(r.t, r.q, 1.2, r.windows, model, max_shift=1).ok
+
+
+def test_driver_delays_pair_the_output_edge_with_its_cause():
+    """Buffer: an output rise is timed from the rising input; inverter: from the falling input."""
+    for invert in (False, True):
+        r = _driver_run(invert, d_rise=30e-12, d_fall=20e-12)
+        dr, df, _, _ = F.delays(r, 1.2, r.windows[0], invert)
+        assert dr == pytest.approx(30e-12, abs=1e-12) and df == pytest.approx(20e-12, abs=1e-12), (invert, dr, df)
+        # paired the other way, an inverter's delays are a half period off
+        wrong = F.delays(r, 1.2, r.windows[0], not invert)
+        assert wrong[0] > 1e-9 and wrong[1] > 1e-9, (invert, wrong)
+
+
+def test_every_driver_has_a_kit_cell_of_its_sense():
+    """Each clock buffer and inverter has its load, and its kit cell (kitref.DRIVER_REFS) has the same
+    output pin and is measured with the same sense; a non-driver has no sense."""
+    for n in BUFFERS:
+        ref = kitref.DRIVER_REFS[n]
+        assert n in celldata.BUFFER_LOAD
+        assert celldata.inverting(ref) == celldata.inverting(n) == celldata.DRIVERS[KIND[n]]
+        assert kitref.KIT_ROLES[ref] == celldata.roles(n), (n, ref)
+    assert celldata.inverting("obt_ckinv_1") and not celldata.inverting("obt_divbuf_4")
+    with pytest.raises(celldata.BenchDataError):
+        celldata.inverting(DIVIDERS[0])
 
 
 def test_reset_intervals_follow_the_control_pattern():

@@ -6,7 +6,7 @@ complement), '=PIN' (wired to the cell's own PIN), 'node' (a net left to the cel
 Defaults: an input named CLK is 'clk', the first output is 'out', other outputs are
 'node'; any other input must be listed in PIN_ROLES (no silent guess).
 """
-from .. import cells
+from .. import cells, kitref
 
 PIN_ROLES = {
     # family prefix or cell name -> roles of pins the defaults do not cover
@@ -16,6 +16,7 @@ PIN_ROLES = {
     "obt_dm23": {"MODIN": "vdd", "P": "vdd"},          # last cell of a chain, P=1: divides by 3
     "obt_dm45": {"MODE": "vdd"},                       # divides by 5
     "obt_ckrx": {"A": "clk"},                          # clock receiver: X follows A
+    "obt_ckinv": {"A": "clk"},                         # inverter: Y follows !A
     "obt_divbuf": {"A": "clk"},                        # buffer: X follows A
 }
 
@@ -84,11 +85,18 @@ def roles(name: str) -> dict:
 
 # ---- function checks (benches/function.py, tests/test_06_cells.py) ----------------------
 # What each family is: 'divider' (clocked, compared with its Verilog model), 'buffer' (X
-# follows A, balanced rise and fall), 'receiver' (self-biased input stage for an AC-coupled
-# sine).  A family missing here fails the function test (no silent guess).
+# follows A, balanced rise and fall), 'inverter' (Y follows !A, balanced rise and fall),
+# 'receiver' (self-biased input stage for an AC-coupled sine).  A family missing here fails
+# the function test (no silent guess).
 KIND = {"obt_div2": "divider", "obt_div2r": "divider", "obt_div2en": "divider",
         "obt_tspc2": "divider", "obt_tspc2r": "divider", "obt_dm23": "divider",
-        "obt_dm45": "divider", "obt_ckrx": "receiver", "obt_divbuf": "buffer"}
+        "obt_dm45": "divider", "obt_ckrx": "receiver", "obt_ckinv": "inverter",
+        "obt_divbuf": "buffer"}
+# The clock drivers (one clock input A, one output): the kinds that run the buffer bench
+# (function.buffer) with one load table and one set of balance limits, each with its sense:
+# does the output invert A?  The bench checks the sense from this table, apart from the
+# cell's Verilog model, so a model of the wrong sense cannot make a wrong cell pass.
+DRIVERS = {"buffer": False, "inverter": True}
 
 FUNCTION_FREQ = 250e6        # Hz, clock of the function runs (dividers, buffers): a control
                              # change 0.4 period after an edge stays clear of clk->Q (0.73 ns
@@ -135,9 +143,12 @@ MIN_CLOCK_SETTLE = 4
 CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": FUNCTION_FREQ,
          "groups": {"typ": [tuple(range(16, 24)), tuple(range(24, 32))], "slow": [(16, 31)]}}
 
-# buffers: extra load on X beside the kit inv_4 input (F) and the balance limits, as
-# |rise - fall| / mean for the 50 % delay and the 20-80 % output slew
-BUFFER_LOAD = {"obt_divbuf_4": 20e-15, "obt_divbuf_8": 40e-15}
+# clock drivers (buffers and inverters): extra load on the output beside the kit inv_4 input
+# (F) and the balance limits, as |rise - fall| / mean for the 50 % delay and the 20-80 %
+# output slew.  obt_ckinv_1 gets no extra load: the kit inv_4 input alone (11.2 fF in the kit
+# Liberty, typ) is already about four inputs of the kit sg13g2_inv_1 (2.9 fF), the usual
+# fanout-of-4 load of a drive-1 inverter, as 20 / 40 fF are for the drive-4 / 8 buffers.
+BUFFER_LOAD = {"obt_divbuf_4": 20e-15, "obt_divbuf_8": 40e-15, "obt_ckinv_1": 0.0}
 BUFFER_BALANCE = {"delay": 0.10, "slew": 0.15}
 BUFFER_PERIODS = 12
 
@@ -168,6 +179,21 @@ def kind(name: str) -> str:
     if k is None:
         raise BenchDataError(f"{name}: no function kind; add its family to obtick/benches/celldata.py KIND")
     return k
+
+
+def is_driver(name: str) -> bool:
+    """A clock buffer or inverter (DRIVERS): the buffer bench checks it."""
+    return kind(name) in DRIVERS
+
+
+def inverting(name: str) -> bool:
+    """The sense of a clock driver in the buffer bench: of an obtick buffer or inverter from its
+    kind, of a kit cell from the obtick cells it is measured beside (kitref.DRIVER_REFS)."""
+    mine = [c for c, r in kitref.DRIVER_REFS.items() if r == name] or [name]
+    senses = {DRIVERS.get(kind(c)) for c in mine}
+    if len(senses) != 1 or None in senses:
+        raise BenchDataError(f"{name}: not a clock buffer or inverter of one sense ({mine}: {senses})")
+    return senses.pop()
 
 
 def shows_fail_below(name: str) -> bool:

@@ -47,9 +47,10 @@ def sample_times(windows, eps=1e-12):
     return [b - max(eps, 1e-3 * (b - a)) for a, b in zip(windows[:-1], windows[1:])]
 
 
-def evaluate(t, q, vdd, windows, model, min_periods=4, max_shift=MAX_SHIFT) -> Verdict:
+def evaluate(t, q, vdd, windows, model, min_periods=4, max_shift=MAX_SHIFT, model_name="the Verilog model") -> Verdict:
     """t, q: output waveform; windows: rising clock edge times (evaluated part);
-    model: Icarus output sampled at sample_times(windows) (Icarus ran the whole stimulus).
+    model: Icarus output sampled at sample_times(windows) (Icarus ran the whole stimulus), or another
+    expected sequence named by model_name in the reasons (follower: a clock driver's sense).
     max_shift=1 compares without any shift (the model was aligned by run.finish)."""
     reasons = []
     n = len(windows) - 1
@@ -66,8 +67,8 @@ def evaluate(t, q, vdd, windows, model, min_periods=4, max_shift=MAX_SHIFT) -> V
     # sim[k] must equal m[k - d]: the cell runs d periods ahead of the model's start state
     shift = next((d for d in range(max_shift) if sim[d:] == m[:n - d]), -1)
     if shift < 0:
-        reasons.append(f"output sequence {''.join(sim[:16])}... matches no shift of the "
-                       f"Verilog model {''.join(m[:16])}...")
+        reasons.append(f"output sequence {''.join(sim[:16])}... matches no shift of "
+                       f"{model_name} {''.join(m[:16])}...")
     else:
         # crossings expected in window k: the model changes between samples k-1 and k
         bad = [k for k in range(shift + 1, n)
@@ -103,6 +104,15 @@ def evaluate(t, q, vdd, windows, model, min_periods=4, max_shift=MAX_SHIFT) -> V
 def sampled(t, q, vdd, windows) -> list:
     """The output sampled at sample_times(windows), as '0'/'1'."""
     return ["1" if v > vdd / 2 else "0" for v in level_at(t, q, sample_times(windows))]
+
+
+def follower(t, a, level, windows, invert=False) -> list:
+    """The sequence a clock buffer (or, with invert, a clock inverter) must give, from its input
+    alone (no Verilog model): per window between two input crossings, the input's level at the
+    window's middle, complemented for an inverter; '0'/'1' per window, as evaluate() takes a model."""
+    windows = np.asarray(windows)
+    high = level_at(t, a, (windows[:-1] + windows[1:]) / 2) > level
+    return ["1" if h != invert else "0" for h in high]
 
 
 def quiet(t, q, vdd, windows, model) -> list:

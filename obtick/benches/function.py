@@ -12,8 +12,9 @@ returns an Outcome (ok, problems, figures).  Data in celldata.py.
 - static: the static test (1 MHz with 100 us stalls, static.py) for static dividers;
 - chain: CHAIN cells of the 2/3 cell wired as a Vaucher chain for one programming word,
   against the Verilog chain;
-- buffer: X follows A (criterion over half periods, no power-up shift) and balanced rise/fall
-  (50 % delay and 20-80 % slew at the stated load);
+- buffer: a clock driver (celldata.DRIVERS): a buffer's X follows A, an inverter's Y follows !A
+  (criterion over half periods, no power-up shift, against the Verilog model and against the
+  sense of its kind), and balanced rise/fall (50 % delay and 20-80 % slew at the stated load);
 - receiver: an AC-coupled sine (50 ohm, 1 pF) at a frequency and amplitude: one full-swing
   output edge per input half period; the input's DC bias equals its own threshold, and the
   stated bias point at its stated corner.
@@ -268,12 +269,15 @@ def edge_times(t, v, vdd):
     return r50, f50, rs, fs
 
 
-def delays(r, vdd, t_from):
-    """Mean 50 % delays clk->X rise and fall, mean X slews, over the edges after t_from."""
+def delays(r, vdd, t_from, invert=False):
+    """Mean 50 % delays from the input to the output's rise and fall, mean output slews, over the
+    edges after t_from.  An output rise follows a rising input (a buffer) or, with invert, a
+    falling one (an inverter); likewise the fall."""
     cr50, cf50, _, _ = edge_times(r.t, r.clk, vdd)
     xr50, xf50, xrs, xfs = edge_times(r.t, r.q, vdd)
     pick = lambda a, b: [y - x for x in a[a >= t_from] for y in b[b > x][:1]]
-    dr, df = pick(cr50, xr50), pick(cf50, xf50)
+    to_rise, to_fall = (cf50, cr50) if invert else (cr50, cf50)
+    dr, df = pick(to_rise, xr50), pick(to_fall, xf50)
     tail = lambda s: s[-4:] if s else [float("nan")]
     return (float(np.mean(dr)) if dr else float("nan"), float(np.mean(df)) if df else float("nan"),
             float(np.mean(tail(xrs))), float(np.mean(tail(xfs))))
@@ -283,19 +287,30 @@ def imbalance(a, b):
     return abs(a - b) / ((a + b) / 2)
 
 
+def sense_problems(r, vdd, invert) -> list:
+    """The output against the sense of the driver's kind (celldata.DRIVERS), from the input alone:
+    a buffer's follows A, an inverter's follows !A, in every half period (no power-up shift)."""
+    want = "!A (inverter)" if invert else "A (buffer)"
+    v = criterion.evaluate(r.t, r.q, vdd, r.windows, criterion.follower(r.t, r.clk, vdd / 2, r.windows, invert),
+                           max_shift=1, model_name=f"the sequence of {want}")
+    return [] if v.ok else [f"output does not follow {want}: {v.reasons[0]}"]
+
+
 def buffer(name, corner, work, st=None, load=None, freq=None) -> Outcome:
+    """A clock buffer or inverter (celldata.DRIVERS), or the kit cell measured beside one."""
     t0 = time.time()
     c = corners.get(corner)
     f = freq or celldata.FUNCTION_FREQ
     T = 1 / f
+    inv = celldata.inverting(name)
     load = celldata.BUFFER_LOAD[name] if load is None else load
     t_eval = stimulus.FIRST_EDGE + 2 * T - T / 4
     r = run.tran([st or stage(name)], c, stimulus.pulses(f, celldata.BUFFER_PERIODS), work,
-                 f"buffer {name}", t_eval, T / 400, T / 100, cload=load, both_edges=True, max_align=1,
-                 options=LOGIC)
-    dr, df, sr, sf = delays(r, c.vdd, t_eval)
+                 f"{'inverter' if inv else 'buffer'} {name}", t_eval, T / 400, T / 100, cload=load,
+                 both_edges=True, max_align=1, options=LOGIC)
+    dr, df, sr, sf = delays(r, c.vdd, t_eval, inv)
     lim = celldata.BUFFER_BALANCE
-    extra = []
+    extra = sense_problems(r, c.vdd, inv)
     if not imbalance(dr, df) <= lim["delay"]:
         extra.append(f"delay rise {dr * 1e12:.1f} ps vs fall {df * 1e12:.1f} ps (limit {lim['delay']:.0%})")
     if not imbalance(sr, sf) <= lim["slew"]:

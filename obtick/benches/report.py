@@ -175,7 +175,7 @@ def _header(cell, data, title):
 
 def cell_report(cell: str, data: dict) -> str:
     kind = celldata.kind(cell)
-    if kind == "buffer":
+    if kind in celldata.DRIVERS:
         return buffer_report(cell, data)
     if kind == "receiver":
         return receiver_report(cell, data)
@@ -310,14 +310,19 @@ def sens_section(cell, ref, D, cs, title="Input sensitivity"):
 
 
 def buffer_report(cell: str, data: dict) -> str:
+    """A clock buffer or inverter (celldata.DRIVERS) beside its kit cell (kitref.DRIVER_REFS)."""
     ref = data["ref"]
     cs = list(data["corners"])
     D = data["corners"]
+    out = next(p for p, r in celldata.roles(cell).items() if r == "out")
+    inv = celldata.inverting(cell)
+    pair = (f"A falling 50 % to {out} rising 50 % (rise), A rising to {out} falling (fall)" if inv
+            else f"A 50 % to {out} 50 %")
     L = _header(cell, data, f"delay and slew beside the kit {ref}")
     L += [f"Conditions: Magic RC extraction of both cells; input A driven by a PWL clock at "
           f"{si(celldata.FUNCTION_FREQ, 'Hz')} ({stimulus.SOURCE_EDGE * 1e12:.0f} ps ramps) through the kit "
-          f"{kitref.CLOCK_BUFFER}; load on X = the input of one kit {kitref.LOAD} plus the capacitance in the "
-          f"first column.  Delay: A 50 % to X 50 %; slew: X 20-80 %; mean of the evaluated edges.  Balance "
+          f"{kitref.CLOCK_BUFFER}; load on {out} = the input of one kit {kitref.LOAD} plus the capacitance in the "
+          f"first column.  Delay: {pair}; slew: {out} 20-80 %; mean of the evaluated edges.  Balance "
           f"limit of stage 06: |rise - fall| / mean <= {celldata.BUFFER_BALANCE['delay']:.0%} (delay), "
           f"{celldata.BUFFER_BALANCE['slew']:.0%} (slew) at the cell's stated load "
           f"{si(celldata.BUFFER_LOAD[cell], 'F')}.", "",

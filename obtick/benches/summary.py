@@ -8,7 +8,7 @@ from . import celldata, report as R, stimulus
 
 COLS = ["cell", "kind", "area um2 (x kit)", "function typ / slow", "static test / minimum clock",
         "fclk,max typ (x kit)", "fclk,max slow (x kit)", "energy/cycle, 1 GHz, slow (x kit)",
-        "leakage, slow (x kit)", "buffer: delay / slew rise, fall at its stated load, slow (kit)",
+        "leakage, slow (x kit)", "buffer / inverter: delay / slew rise, fall at its stated load, slow (kit)",
         "receiver: bias typ; min. amplitude at 1-2 GHz typ / slow", "targets at slow"]
 
 
@@ -60,7 +60,7 @@ def buffer_row(cell, d):
         r = next((r for r in (_get(d, "slow", spec, "buffer", "rows") or []) if r["load"] == load), None)
         return "-" if not r else (f"{r['delay_rise'] * 1e12:.0f}/{r['delay_fall'] * 1e12:.0f} ps, "
                                   f"{r['slew_rise'] * 1e12:.0f}/{r['slew_fall'] * 1e12:.0f} ps")
-    return [cell, "buffer", _area(d), fn, "-", "-", "-", "-", "-",
+    return [cell, celldata.kind(cell), _area(d), fn, "-", "-", "-", "-", "-",
             f"{R.si(load, 'F')}: {fig(cell)} ({ref}: {fig(ref)})", "-", "balanced within "
             f"{celldata.BUFFER_BALANCE['delay']:.0%} / {celldata.BUFFER_BALANCE['slew']:.0%}: " + fn]
 
@@ -94,9 +94,10 @@ def summary(data_dir) -> str:
             continue
         d = json.loads(p.read_text())
         kind = celldata.kind(name)
-        rows.append((divider_row if kind == "divider" else buffer_row if kind == "buffer" else receiver_row)(name, d))
+        rows.append((divider_row if kind == "divider" else buffer_row if kind in celldata.DRIVERS
+                     else receiver_row)(name, d))
     refs = []
-    for ref in [kitref.REF_CELL, *kitref.BUFFER_REFS.values()]:
+    for ref in [kitref.REF_CELL, *kitref.DRIVER_REFS.values()]:
         p = data_dir / f"ref_{ref}.json"
         if not p.exists():
             continue
@@ -115,10 +116,11 @@ def summary(data_dir) -> str:
          "One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its "
          "bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, "
          "ngspice with the kit models.  " + ", ".join(corners.get(c).describe() for c in ("typ", "slow")) + ".  "
-         f"Load: the input of the kit {kitref.LOAD} (buffers: plus the stated capacitance); clock: PWL with "
-         f"{stimulus.SOURCE_EDGE * 1e12:.0f} ps ramps through the kit {kitref.CLOCK_BUFFER}.  Dividers are "
-         f"compared with the kit {kitref.REF_CELL} wired as a toggle flop, buffers with the kit buffer of the "
-         f"same drive ({', '.join(f'{a} - {b}' for a, b in kitref.BUFFER_REFS.items())}).  'x kit' = cell / kit "
+         f"Load: the input of the kit {kitref.LOAD} (buffers and inverters: plus the stated capacitance); clock: "
+         f"PWL with {stimulus.SOURCE_EDGE * 1e12:.0f} ps ramps through the kit {kitref.CLOCK_BUFFER}.  Dividers are "
+         f"compared with the kit {kitref.REF_CELL} wired as a toggle flop, buffers and inverters with the kit cell "
+         f"of the same function ({', '.join(f'{a} - {b}' for a, b in kitref.DRIVER_REFS.items())}).  "
+         "'x kit' = cell / kit "
          "reference on the same bench.", "",
          "| " + " | ".join(COLS) + " |", "|---" * len(COLS) + "|"]
     L += ["| " + " | ".join(map(str, r)) + " |" for r in rows + refs]
