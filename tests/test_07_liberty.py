@@ -207,6 +207,11 @@ def test_every_cell_is_described(libs, corner):
                  for p in pins.values() for t in _groups(p, "timing")}
         for arc in fam.arcs:
             assert (arc.related, arc.type) in types, (name, arc)
+            senses = {_attrs(t[2]).get("timing_sense") for t in _groups(pins[arc.out], "timing")
+                      if _attrs(t[2])["related_pin"] == arc.related and _attrs(t[2])["timing_type"] == arc.type}
+            assert senses == {arc.sense}, (name, arc, senses)
+        for pin, f in fam.functions.items():
+            assert _attrs(pins[pin])["function"] == f, (name, pin)
         for pu in fam.pulses:
             assert (pu.pin, "min_pulse_width") in types, name
         for ch in fam.checks:
@@ -214,6 +219,36 @@ def test_every_cell_is_described(libs, corner):
     div2 = _attrs(_groups(cells["obt_div2_1"], "ff")[0][2])
     assert div2 == {"clocked_on": "CLK", "next_state": "IQN"}
     assert "sine" in libs[corner].split("cell (obt_ckrx_1)")[1].split("pin (")[0]
+
+
+# Cells with an inverting combinational arc (obt_ckinv): cell_rise must come from the falling input.
+INVERTING = [n for n in C.CELLS if any(a.type == "combinational" and a.sense == "negative_unate"
+                                       for a in families.of(n)[1].arcs)]
+
+
+@pytest.mark.parametrize("name", INVERTING)
+def test_an_inverting_arc_times_cell_rise_from_the_falling_input(built, name, tmp_path, monkeypatch):
+    """One table point of the cell at typ (seconds): its Liberty says the family's function and
+    negative_unate, with cell_rise and cell_fall measured; read as positive_unate, the same benches find no
+    output rise after a rising input (char.assemble pairs an output edge with the input edge of the arc's
+    sense), so the tables could not come out of the wrong pairing."""
+    c = corners.get("typ")
+    ax = {"slew": [0.0966], "load": [0.0234], "constraint": libkit.axes(c)["constraint"]}
+    fam_name, fam = families.of(name)
+    text, _, _ = LB.generate(c, [name], out=None, work=tmp_path / "neg", progress=lambda m: None, phases=("arcs",),
+                             axes=ax)
+    _, cells = _cells(text)
+    pins = {g[1][0]: g[2] for g in _groups(cells[name], "pin")}
+    for arc in fam.arcs:
+        assert _attrs(pins[arc.out])["function"] == fam.functions[arc.out] and fam.functions[arc.out].startswith("!")
+        (t,) = [t for t in _groups(pins[arc.out], "timing") if _attrs(t[2])["related_pin"] == arc.related]
+        assert _attrs(t[2])["timing_sense"] == "negative_unate"
+        tabs = {g[0]: LC._floats([r for r in g[2] if r[0] == "values"][0][1]) for g in t[2] if len(g) == 3}
+        assert 0 < tabs["cell_rise"][0] < 1 and 0 < tabs["cell_fall"][0] < 1, tabs   # ns
+    wrong = dataclasses.replace(fam, arcs=tuple(dataclasses.replace(a, sense="positive_unate") for a in fam.arcs))
+    monkeypatch.setitem(families.FAMILIES, fam_name, wrong)
+    with pytest.raises(char.CharError, match="no measurement"):
+        LB.generate(c, [name], out=None, work=tmp_path / "pos", progress=lambda m: None, phases=("arcs",), axes=ax)
 
 
 # -- OpenSTA ------------------------------------------------------------------------------------

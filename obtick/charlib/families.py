@@ -300,16 +300,23 @@ FAMILIES["dm45"] = Family(
                                  "(Q1, Q2, Q3) = (0, 0, 1) (Q1+ = !(Q2 | Q3 & MODE)); no pin shows that state",
                                  after=SHOW_EDGES["dm45"]["MODE"] + 1)),
 )
+# The clock drivers and the receiver: A toggles, every edge of it measured (a combinational arc).  An
+# inverter's arc is negative_unate: char.assemble pairs its cell_rise with the falling A edges.
+_A_TOGGLE = ("A=0", "A=1", "A=0", "A=1", "A=0")
 FAMILIES["ckrx"] = Family(
     footprint="obt_ckrx", functions={"X": "A"},
-    arcs=(Arc("A", "X", "combinational", "positive_unate", ("A=0", "A=1", "A=0", "A=1", "A=0"), warm=0),),
+    arcs=(Arc("A", "X", "combinational", "positive_unate", _A_TOGGLE, warm=0),),
     comment="intended input: an AC-coupled sine on A, {amp_min_v:g} to {amp_max_v:g} V amplitude, up to "
             "{fmax_hz:.3g} Hz (the cell biases A at its own threshold, about {bias_v:g} V); the arcs below are "
             "for a full-swing square input on A",
 )
+FAMILIES["ckinv"] = Family(
+    footprint="obt_ckinv", functions={"Y": "!A"},
+    arcs=(Arc("A", "Y", "combinational", "negative_unate", _A_TOGGLE, warm=0),),
+)
 FAMILIES["divbuf"] = Family(
     footprint="obt_divbuf", functions={"X": "A"},
-    arcs=(Arc("A", "X", "combinational", "positive_unate", ("A=0", "A=1", "A=0", "A=1", "A=0"), warm=0),),
+    arcs=(Arc("A", "X", "combinational", "positive_unate", _A_TOGGLE, warm=0),),
 )
 
 
