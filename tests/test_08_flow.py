@@ -51,11 +51,12 @@ FAKE = [FakeCell("obt_ckrx_1", {"Y": "output", "A": "input"}),
         FakeCell("obt_dm23_1", {"MODOUT": "output", "FOUT": "output", "CLK": "input",
                                 "P": "input", "MODIN": "input"}),
         FakeCell("obt_dm45_1", {"Q": "output", "CLK": "input", "MODE": "input"}),
+        FakeCell("obt_ckinv_1", {"Y": "output", "A": "input"}),
         FakeCell("obt_divbuf_4", {"X": "output", "A": "input"})]
 
 
 def test_plan_is_generic_over_the_families(tmp_path):
-    """The families being added (receiver, chain, control pins, buffers) get the intended roles."""
+    """The families being added (receiver, chain, control pins, buffers, inverters) get the intended roles."""
     p = flow.plan(FAKE)
     by = {i.name: i for i in p.insts}
     assert {i.cell for i in p.insts} == {c.name for c in FAKE}
@@ -70,13 +71,17 @@ def test_plan_is_generic_over_the_families(tmp_path):
     assert by["u_obt_div2r_1"].conns["RESET_B"].startswith("cfg[")
     assert by["u_obt_div2en_1"].conns["EN"].startswith("cfg[")
     assert by["u_obt_dm45_1"].conns["MODE"].startswith("cfg[")
-    assert by["u_obt_divbuf_4"].conns["A"] == chain[-1].conns["FOUT"]
+    for drv in ("u_obt_divbuf_4", "u_obt_ckinv_1"):           # clock buffer and inverter alike
+        assert by[drv].conns["A"] == chain[-1].conns["FOUT"]
+    # each drives a ckout port with the clock it takes (in the cell list's order)
+    assert p.ckout == [(by[i].conns[pin], chain[-1].conns["FOUT"]) for i, pin in
+                       (("u_obt_ckinv_1", "Y"), ("u_obt_divbuf_4", "X"))]
     gen = {g[0]: g for g in p.gen_clocks}
     assert gen[by["u_obt_dm45_1"].conns["Q"]][4] == 4
     assert gen[chain[1].conns["FOUT"]][4] == 2
     assert all(i.conns["MODOUT"] not in gen for i in chain)
     # every clock output is monitored; the data output of stage 0 leaves on dout
-    assert len(p.monitors) == len(p.gen_clocks) + 2        # + receiver and buffer outputs
+    assert len(p.monitors) == len(p.gen_clocks) + 3        # + receiver, buffer and inverter outputs
     assert p.dout == [(chain[0].conns["MODOUT"], chain[0].ck_clock)]
     # the Verilog is accepted by Yosys with the cells as black boxes
     stubs = "".join(f"(* blackbox *) module {c.name}(" + ", ".join(c.pins) + ");"
