@@ -26,6 +26,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
+| obt_ckinv_1 | clock inverter (Y = !A) for divided clocks, beside the kit sg13g2_inv_1; its definition here is provisional (one template-width finger each) until the template-v2 cell, and it is not in the committed Liberty yet |
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
 
 ## Status: the one list of unmet figures
