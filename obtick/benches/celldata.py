@@ -147,7 +147,7 @@ CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": FUNCTION_FREQ,
 # (F) and the balance limits, as |rise - fall| / mean for the 50 % delay and the 20-80 %
 # output slew.  obt_ckinv_1 gets no extra load: the kit inv_4 input alone (11.2 fF in the kit
 # Liberty, typ) is already about four inputs of the kit sg13g2_inv_1 (2.9 fF), the usual
-# fanout-of-4 load of a drive-1 inverter, as 20 / 40 fF are for the drive-4 / 8 buffers.
+# fanout-of-4 load of a drive-1 inverter.
 BUFFER_LOAD = {"obt_divbuf_4": 20e-15, "obt_divbuf_8": 40e-15, "obt_ckinv_1": 0.0}
 BUFFER_BALANCE = {"delay": 0.10, "slew": 0.15}
 BUFFER_PERIODS = 12
@@ -179,11 +179,6 @@ def kind(name: str) -> str:
     if k is None:
         raise BenchDataError(f"{name}: no function kind; add its family to obtick/benches/celldata.py KIND")
     return k
-
-
-def is_driver(name: str) -> bool:
-    """A clock buffer or inverter (DRIVERS): the buffer bench checks it."""
-    return kind(name) in DRIVERS
 
 
 def inverting(name: str) -> bool:
