@@ -400,6 +400,10 @@ def test_every_driver_has_a_kit_cell_of_its_sense():
     for n in BUFFERS:
         ref = kitref.DRIVER_REFS[n]
         assert n in celldata.BUFFER_LOAD
+        # the report's bench (suite.buffer) measures the kit cell at the driver's stated load too
+        mates = [c for c, r in kitref.DRIVER_REFS.items() if r == ref]
+        assert celldata.stated_loads(ref) == {celldata.BUFFER_LOAD[c] for c in mates}
+        assert celldata.stated_loads(n) == {celldata.BUFFER_LOAD[n]} <= celldata.stated_loads(ref)
         assert celldata.inverting(ref) == celldata.inverting(n) == celldata.DRIVERS[KIND[n]]
         assert kitref.KIT_ROLES[ref] == celldata.roles(n), (n, ref)
     assert celldata.inverting("obt_ckinv_1") and not celldata.inverting("obt_divbuf_4")

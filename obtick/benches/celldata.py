@@ -181,10 +181,21 @@ def kind(name: str) -> str:
     return k
 
 
+def _drivers_of(name: str) -> list:
+    """The obtick clock drivers whose data serve `name` in the buffer bench: the cell itself, or the
+    obtick cells a kit cell is measured beside (kitref.DRIVER_REFS)."""
+    return [c for c, r in kitref.DRIVER_REFS.items() if r == name] or [name]
+
+
+def stated_loads(name: str) -> set:
+    """The stated loads (BUFFER_LOAD) of a clock driver, or of the drivers a kit cell is measured beside."""
+    return {BUFFER_LOAD[c] for c in _drivers_of(name)}
+
+
 def inverting(name: str) -> bool:
     """The sense of a clock driver in the buffer bench: of an obtick buffer or inverter from its
     kind, of a kit cell from the obtick cells it is measured beside (kitref.DRIVER_REFS)."""
-    mine = [c for c, r in kitref.DRIVER_REFS.items() if r == name] or [name]
+    mine = _drivers_of(name)
     senses = {DRIVERS.get(kind(c)) for c in mine}
     if len(senses) != 1 or None in senses:
         raise BenchDataError(f"{name}: not a clock buffer or inverter of one sense ({mine}: {senses})")

@@ -140,12 +140,15 @@ def minclk(spec, corner, progress=print, ratio=1.25, lowest=True) -> dict:
             "seconds": round(time.time() - t0, 1)}
 
 
-BUFFER_LOADS = (10e-15, 20e-15, 40e-15, 80e-15)     # F, on X beside the kit inv_4 input
+BUFFER_LOADS = (10e-15, 20e-15, 40e-15, 80e-15)     # F, on the output beside the kit inv_4 input
 
 
 def buffer(spec, corner, progress=print, loads=BUFFER_LOADS) -> dict:
-    """50 % delay and 20-80 % slew (rise and fall) at each load, at FUNCTION_FREQ."""
+    """50 % delay and 20-80 % slew (rise and fall) at each load and at the stated load of the clock
+    buffer or inverter (or of those a kit cell stands beside: the report and summary read that row), at
+    FUNCTION_FREQ."""
     t0 = time.time()
+    loads = tuple(sorted(set(loads) | celldata.stated_loads(spec)))
     progress(f"{spec} {corner}: delay and slew at {len(loads)} loads")
     w = _work(spec, "buffer", corner)
     with cf.ThreadPoolExecutor(spice.default_jobs()) as ex:
