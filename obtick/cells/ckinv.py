@@ -1,16 +1,20 @@
 """obt_ckinv_<drive>: clock inverter, the first cell on template v2 (obtick/template.py).
 
-Each device at the kit's own finger widths: NMOS 0.74 um, PMOS 1.12 um (the PMOS/NMOS ratio of the
-kit's inverters), L 0.13 um, `drive` fingers of each.  The generator gives it the fewest channel
-tracks it routes on: one (A's poly contact and its Metal1); the output Y joins its P and N drains with Metal1 straight through the channel
-(`through`), over a column of diffusion contacts on each drain, and the supplies' straps carry a
+Each device at a kit finger width, L 0.13 um, `drive` fingers of each: PMOS 1.12 um (the kit
+inverters' finger), NMOS 0.60 um (within the kit's 0.42-0.74 um fingers), chosen so that rise and fall
+stay within the buffers' balance limits (celldata.BUFFER_BALANCE) into the kit sg13g2_inv_4 input:
+at the kit inverter's 0.74 um the output rose 22 % slower than it fell at typ; at 0.60 um it is 8 % in
+delay and 10 % in slew at typ, 6 % and 5 % at slow (Magic R+C extraction, 2026-12-18; 0.58 um
+misses the delay limit the other way at typ, 0.64 um the slew limit).  The generator gives it the
+fewest channel tracks it routes on: one (A's poly contact and its Metal1); the output Y joins its P
+and N drains with Metal1 straight through the channel (`through`), over a column of diffusion contacts on each drain, and the supplies' straps carry a
 column of contacts over each source.  No Metal2.  drive 1 has the kit sg13g2_inv_1's size
 (3 sites); drive 2 and up need a poly strap across Y (not built: the router's poly runs only in
 gate columns), so only drive 1 is in the library.
 """
 from ..celldef import CellDef
 
-N_W, P_W = 0.74, 1.12            # um, every finger (the kit's inverter widths)
+N_W, P_W = 0.6, 1.12            # um, every finger (balanced rise and fall, above)
 
 
 def _rows(drive):
