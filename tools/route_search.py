@@ -30,7 +30,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from obtick import access, cells, layout  # noqa: E402
 from obtick import template as T  # noqa: E402
-from obtick.router import LEVEL_N, LEVEL_P, RoutingError  # noqa: E402
+from obtick.router import LEVEL_N, RoutingError  # noqa: E402
 
 SPINE_LEVELS = (4, 3)     # spine lengths tried: 4 levels always hold 2 Metal3 tracks; 3 hold 1 or 2, enough
 #                           where the pin's own Metal1 adds a Via1 position (the rule counts both)
@@ -65,7 +65,7 @@ def fmax(cdef, settings, corner):
         dut._cache.clear()
 
 
-def spine_candidates(cols, pin):
+def spine_candidates(cols, pin, tm=T.V1):
     gates = [i for i, c in enumerate(cols) if c["kind"] == "g" and pin in (c["p"], c["n"])]
     out = []
     for g in gates:
@@ -73,7 +73,7 @@ def spine_candidates(cols, pin):
             i = g + d
             if not 0 <= i < len(cols) or cols[i]["kind"] == "brk":
                 continue
-            lo, hi = (LEVEL_N, LEVEL_P) if cols[i]["kind"] == "sd" else (0, T.N_TRACKS - 1)
+            lo, hi = (LEVEL_N, tm.level_p) if cols[i]["kind"] == "sd" else (0, tm.tracks - 1)
             for n in SPINE_LEVELS:
                 for l0 in range(lo, hi - n + 2):
                     if [i, l0, l0 + n - 1] not in out:
@@ -113,7 +113,7 @@ def main(argv=None):
     choices = {}
     for pin in low:
         choices[pin] = []
-        for cand in spine_candidates(cols, pin):
+        for cand in spine_candidates(cols, pin, T.of(cdef)):
             got = next((g for s in seeds if (g := attempt(cdef, dict(base, seed=s, spines={pin: cand})))), None)
             ok = got is not None and got[0][pin] >= access.MIN_AP
             print(f"  spine {pin} {cand}: {got if got else 'does not route'}{'' if ok else ' (rejected)'}", flush=True)
