@@ -1,8 +1,8 @@
 # obtick: summary of the measured cells
 
-One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, ngspice with the kit models.  typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C).  Load: the input of the kit sg13g2_inv_4 (buffers: plus the stated capacitance); clock: PWL with 20 ps ramps through the kit sg13g2_buf_2.  Dividers are compared with the kit sg13g2_dfrbp_1 wired as a toggle flop, buffers with the kit buffer of the same drive (obt_divbuf_4 - sg13g2_buf_4, obt_divbuf_8 - sg13g2_buf_8).  'x kit' = cell / kit reference on the same bench.
+One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, ngspice with the kit models.  typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C).  Load: the input of the kit sg13g2_inv_4 (buffers and inverters: plus the stated capacitance); clock: PWL with 20 ps ramps through the kit sg13g2_buf_2.  Dividers are compared with the kit sg13g2_dfrbp_1 wired as a toggle flop, buffers and inverters with the kit cell of the same function (obt_divbuf_4 - sg13g2_buf_4, obt_divbuf_8 - sg13g2_buf_8, obt_ckinv_1 - sg13g2_inv_1).  'x kit' = cell / kit reference on the same bench.
 
-| cell | kind | area um2 (x kit) | function typ / slow | static test / minimum clock | fclk,max typ (x kit) | fclk,max slow (x kit) | energy/cycle, 1 GHz, slow (x kit) | leakage, slow (x kit) | buffer: delay / slew rise, fall at its stated load, slow (kit) | receiver: bias typ; min. amplitude at 1-2 GHz typ / slow | targets at slow |
+| cell | kind | area um2 (x kit) | function typ / slow | static test / minimum clock | fclk,max typ (x kit) | fclk,max slow (x kit) | energy/cycle, 1 GHz, slow (x kit) | leakage, slow (x kit) | buffer / inverter: delay / slew rise, fall at its stated load, slow (kit) | receiver: bias typ; min. amplitude at 1-2 GHz typ / slow | targets at slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | obt_div2_1 | divider | 27.22 (0.52x) | pass / pass | pass / pass | 2.469 GHz (0.94x) | 1.524 GHz (0.94x) | 34.0 fJ (0.58x) | 1.13 nW (0.38x) | - | - | fclk,max 0.94x (**not met**); area 0.52x (met); energy per cycle 0.58x (met) |
 | obt_div2_2 | divider | 32.66 (0.62x) | pass / pass | pass / pass | 2.253 GHz (0.86x) | 1.388 GHz (0.86x) | 37.7 fJ (0.65x) | 1.36 nW (0.46x) | - | - | fclk,max 0.86x (**not met**); fclk,max into 4x load (vs kit at 1x) 0.89x (**not met**); area 0.62x (**not met**); energy per cycle 0.65x (**not met**) |
@@ -15,11 +15,13 @@ One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has eve
 | obt_dm23_1 | divider | 48.99 (0.93x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest -; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest - | 2.437 GHz (0.93x) | 1.495 GHz (0.93x) | 34.3 fJ (0.59x) | - (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | 4-cell chain fclk,max (word 31) vs the chain of kit flops and gates 1.25x (**not met**) |
 | obt_dm45_1 | divider | 56.25 (1.07x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest -; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest - | 2.485 GHz (0.94x) | 1.534 GHz (0.95x) | 28.3 fJ (0.49x) | 365 nW (123.77x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | none stated |
 | obt_ckrx_1 | receiver | 21.77 | pass / pass (stated range and bias) | - | - | - | - | - | - | bias 591 mV; 1.22 GHz: 18 mV / 85 mV; 2.29 GHz: 110 mV / none up to VDD/2 | none stated |
+| obt_ckinv_1 | inverter | 5.44 (1.00x) | pass / pass | - | - | - | - | - | 0 F: 80/85 ps, 120/115 ps (sg13g2_inv_1: 81/75 ps, 120/94 ps) | - | balanced within 10% / 15%: pass / pass |
 | obt_divbuf_4 | buffer | 32.66 (2.25x) | pass / pass | - | - | - | - | - | 20.0 fF: 196/202 ps, 96/96 ps (sg13g2_buf_4: 174/152 ps, 91/79 ps) | - | balanced within 10% / 15%: pass / pass |
 | obt_divbuf_8 | buffer | 58.06 (2.46x) | pass / pass | - | - | - | - | - | 40.0 fF: 225/220 ps, 95/93 ps (sg13g2_buf_8: 151/158 ps, 72/69 ps) | - | balanced within 10% / 15%: pass / pass |
 | sg13g2_dfrbp_1 (toggle, D = Q_N) | kit reference | 52.62 | - | pass / pass | 2.635 GHz | 1.614 GHz | 58.2 fJ | 2.94 nW | - | - | - |
 | sg13g2_buf_4 | kit reference | 14.52 | - | - | - | - | - | - | - | - | - |
 | sg13g2_buf_8 | kit reference | 23.59 | - | - | - | - | - | - | - | - | - |
+| sg13g2_inv_1 | kit reference | 5.44 | - | - | - | - | - | - | - | - | - |
 
 
 Targets (slow corner, beside the kit toggle flop): obt_div2_*: fmax 1.5x, area 0.6x, energy 0.6x; obt_tspc2_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_tspc2r_*: fmax 2.0x, fmin_slow 50.0 MHz; obt_dm23_*: chain 1.5x; the _2/_4 drives keep fclk,max into 4x/8x load.  Every target not met is a row of the one list, unmet.toml, which CI prints and re-measures (tests/test_05_measure.py::test_target).
