@@ -7,6 +7,10 @@
 # The clocked obtick cells are never dont_touch (CTS reconnects their CLK pins, hold repair may
 # buffer their control inputs); their own cell_footprint and DONT_USE_CELLS keep them from swaps.
 set flag [expr {[info exists ::obtick_dont_touch_flag] ? $::obtick_dont_touch_flag : 1}]
+# Instances made since the PDN (cts.tcl repair_clock_inverters clones a clock inverter next to each of its
+# loads) have no supply yet, and ODB skips a dont_touch instance in every later global_connect: connect
+# them to VDD/VSS by the PDN's rules before they are marked.
+if {$flag} { global_connect }
 set n 0
 foreach inst [[ord::get_db_block] getInsts] {
   set master [$inst getMaster]

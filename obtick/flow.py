@@ -16,7 +16,11 @@ Pin roles (generic over the cell list, see ``roles``):
     inverted: OpenSTA propagates it through the negative_unate arc, no generated clock).
 Cells with MODIN/MODOUT/FOUT are chained as a programmable divider (stage i+1 is clocked by
 stage i's FOUT, and gives stage i its MODIN).  Every clock output also clocks a kit monitor
-flop, so every divided clock reaches a timed endpoint.
+flop, so every divided clock reaches a timed endpoint -- except an inverter's (celldata.DRIVERS):
+with a register on its output ORFS clones the inverter next to it (cts.tcl repair_clock_inverters),
+flow/dont_touch.tcl marks the clones before the final global_connect so they lose VDD and VSS, and
+CTS balances the inverted branch against the registers of the same clock, so that the reset's
+removal check failed (row block-inverted-clock-register of unmet.toml).
 """
 import hashlib
 import json
@@ -112,6 +116,24 @@ def roles(cdef):
     return kind, ins[0], ins[1:], outs
 
 
+def inverting(cell_name):
+    """An inverting clock driver (celldata.DRIVERS): its output clocks no monitor flop (module doc)."""
+    from .benches import celldata
+    k = celldata.family(cell_name, celldata.KIND)
+    return celldata.DRIVERS.get(k, False)
+
+
+def unmonitored(p):
+    """Clock outputs of the plan that clock no register: [(instance, pin)]."""
+    mon = {net for net, _ in p.monitors}
+    out = []
+    for i in p.insts:
+        for pin, net in i.conns.items():
+            if net.startswith(i.name + "_") and net not in mon and pin not in DATA_OUTPUTS:
+                out.append((i.name, pin))
+    return out
+
+
 def plan(cell_list=None):
     cl = list(cell_list if cell_list is not None else cells.CELLS.values())
     if not cl:
@@ -152,7 +174,8 @@ def plan(cell_list=None):
                 p.gen_clocks.append((name, i.name, i.clock_in, pin, DIVIDE_BY[family(i.cell)], i.ck_clock))
             else:
                 name = i.ck_clock          # a buffer/inverter/receiver passes its clock through
-            p.monitors.append((net, name))
+            if not inverting(i.cell):
+                p.monitors.append((net, name))
             res[pin] = (net, name)
         return res
 
@@ -419,34 +442,50 @@ def parse_odb_report(path):
     return insts, pins
 
 
+def routed_names(p, masters):
+    """{planned instance: [its names in the routed block]}: its own name, or for an inverting clock driver
+    the clones ORFS made of it (cts.tcl repair_clock_inverters replaces a clock inverter by one copy next
+    to each load, named <name>_<n>, same master).  masters: {routed instance: master}."""
+    out = {}
+    for i in p.insts:
+        if i.name in masters:
+            out[i.name] = [i.name]
+        elif inverting(i.cell):
+            out[i.name] = sorted(n for n, m in masters.items()
+                                 if m == i.cell and re.fullmatch(re.escape(i.name) + r"_\d+", n))
+        else:
+            out[i.name] = []
+    return out
+
+
 def check_instances(p, insts, pins, cell_names=None):
-    """Problems (list of str): a planned obtick instance missing or of another master, a cell of
-    the library never placed, a signal pin unconnected or not routed."""
+    """Problems (list of str): a planned obtick instance missing (an inverting clock driver may be
+    there as its clones, routed_names) or of another master, a cell of the library never placed, a
+    signal pin unconnected or not routed, a supply pin not on its net."""
     problems = []
     cell_names = set(cell_names if cell_names is not None else cells.CELLS)
+    names = routed_names(p, {k: v["master"] for k, v in insts.items()})
     for i in p.insts:
-        got = insts.get(i.name)
-        if got is None:
+        if not names[i.name]:
             problems.append(f"instance {i.name} ({i.cell}) missing from the routed block")
-        elif got["master"] != i.cell:
-            problems.append(f"instance {i.name} is {got['master']}, expected {i.cell}")
-        elif got["status"] not in ("PLACED", "FIRM", "LOCKED", "FIXED"):
-            problems.append(f"instance {i.name} is {got['status']}")
+        for n in names[i.name]:
+            got = insts[n]
+            if got["master"] != i.cell:
+                problems.append(f"instance {n} is {got['master']}, expected {i.cell}")
+            elif got["status"] not in ("PLACED", "FIRM", "LOCKED", "FIXED"):
+                problems.append(f"instance {n} is {got['status']}")
     placed = {v["master"] for v in insts.values()}
     for c in sorted(cell_names - placed):
         problems.append(f"cell {c} has no instance in the routed block")
     seen = {(q["inst"], q["pin"]) for q in pins}
     for i in p.insts:
-        if i.name not in insts:
-            continue
-        for pin in i.conns:
-            if (i.name, pin) not in seen:
-                problems.append(f"pin {i.name}/{pin} has no net")
-    for i in p.insts:
-        if i.name in insts:
+        for n in names[i.name]:
+            for pin in i.conns:
+                if (n, pin) not in seen:
+                    problems.append(f"pin {n}/{pin} has no net")
             for sup in ("VDD", "VSS"):
-                if (i.name, sup) not in seen:
-                    problems.append(f"supply pin {i.name}/{sup} missing from the odb report")
+                if (n, sup) not in seen:
+                    problems.append(f"supply pin {n}/{sup} missing from the odb report")
     for q in pins:
         if q["terms"] == -1:
             if q["net"] != q["pin"]:
@@ -504,9 +543,17 @@ def write_masters_cdl(out):
     return Path(out)
 
 
+def netlist_masters(path):
+    """{instance: master} of the obtick instances of a routed Verilog netlist."""
+    return dict((n, m) for m, n in re.findall(r"^\s*(obt_\w+)\s+(\S+)\s*\(", Path(path).read_text(), re.M))
+
+
 def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
-    """OpenSTA on the routed netlist with SPEF; returns the parsed result dict."""
+    """OpenSTA on the routed netlist with SPEF; returns the parsed result dict.  Each planned obtick
+    instance is checked under its routed names (routed_names: an inverter's clones)."""
     p = plan()
+    names = routed_names(p, netlist_masters(run.final["v"]))
+    routed = [(i, n) for i in p.insts for n in (names[i.name] or [i.name])]   # a missing one stays named
     run_sta = rundir.fresh(out_dir)        # a run folder of its own: result.txt is this run's or missing
     out_dir = run_sta.folder
     kit_lib = kit.stdcell() / "lib" / f"sg13g2_stdcell_{CORNERS[corner]}.lib"
@@ -515,8 +562,8 @@ def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
         "OBT_LIBS": f"{kit_lib} {lib_files(lib_dir)[corner]}",
         "OBT_NETLIST": str(run.final["v"]), "OBT_TOP": TOP,
         "OBT_SDC": str(sdc), "OBT_SPEF": str(run.final["spef"]),
-        "OBT_INSTS": " ".join(i.name for i in p.insts),
-        "OBT_CLOCK_PINS": " ".join(f"{i.name}/{i.clock_in}" for i in p.insts),
+        "OBT_INSTS": " ".join(n for _, n in routed),
+        "OBT_CLOCK_PINS": " ".join(f"{n}/{i.clock_in}" for i, n in routed),
         "OBT_GEN_CLOCKS": " ".join(g[0] for g in p.gen_clocks),
         "OBT_OUT": str(out_dir / "result.txt"),
     })

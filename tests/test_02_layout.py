@@ -88,7 +88,7 @@ def test_device_widths_compare_catches_one_finger_off():
     cols = cells.get("obt_ckinv_1").columns()
     tm = T.of(cells.get("obt_ckinv_1"))
     assert sorted(_drawn_widths(cols, tm)) == sorted(_cdl_widths(cdl))
-    assert sorted(_drawn_widths(cols, tm)) != sorted(_cdl_widths(cdl.replace("w=600n", "w=605n")))
+    assert sorted(_drawn_widths(cols, tm)) != sorted(_cdl_widths(cdl.replace("w=640n", "w=645n")))
     assert sorted(_drawn_widths(cols, tm)) != sorted(_cdl_widths(cdl.replace("w=1.12u", "w=0.74u")))
 
 
@@ -145,21 +145,21 @@ def test_a_gate_width_must_be_a_number():
 
 
 def test_ckinv_is_drawn_at_the_kit_finger_widths(built):
-    """Activ of each device at its stick width from the rail-side edge (NMOS 0.60, PMOS 1.12 um); a column of contacts under the
+    """Activ of each device at its stick width from the rail-side edge (NMOS 0.64, PMOS 1.12 um); a column of contacts under the
     output's Metal1 and each supply strap; no Metal2; the kit sg13g2_inv_1's 3 sites."""
     cdef, cell, info = built["obt_ckinv_1"]
     act = sorted(b for b in _boxes(cell, "Activ") if T.TIE_HW < b[0][1] < T.CELL_H - T.TIE_HW)
-    assert [(b[0][1], b[1][1]) for b in act] == [(T.N_ACT_BOT, round(T.N_ACT_BOT + 0.6, 4)),
+    assert [(b[0][1], b[1][1]) for b in act] == [(T.N_ACT_BOT, round(T.N_ACT_BOT + 0.64, 4)),
                                                   (round(T.P_ACT_TOP - 1.12, 4), T.P_ACT_TOP)]
     conts = [b for b in _boxes(cell, "Cont") if T.TIE_HW < b[0][1] < T.CELL_H - T.TIE_HW]
-    n_conts = [b for b in conts if b[1][1] <= T.N_ACT_BOT + 0.6]
+    n_conts = [b for b in conts if b[1][1] <= T.N_ACT_BOT + 0.64]
     p_conts = [b for b in conts if b[0][1] >= T.P_ACT_TOP - 1.12]
     def fit(w):                # contacts in a column across a device of width w (Cnt.c at both ends)
         return int((w - 2 * r("Cnt.c") + r("Cnt.b")) // (T.CNT + r("Cnt.b")) + 1e-9)
-    assert (fit(0.6), fit(1.12)) == (1, 3)
-    assert len(n_conts) == 2 * fit(0.6) and len(p_conts) == 2 * fit(1.12), (n_conts, p_conts)
+    assert (fit(0.64), fit(1.12)) == (2, 3)
+    assert len(n_conts) == 2 * fit(0.64) and len(p_conts) == 2 * fit(1.12), (n_conts, p_conts)
     assert info["metal2"]["shapes"] == 0 and info["sites"] == 3
-    assert info["antenna"]["A"] == round((0.6 + 1.12) * T.GATE_L, 4)
+    assert info["antenna"]["A"] == round((0.64 + 1.12) * T.GATE_L, 4)
 
 
 def _mixed_module():

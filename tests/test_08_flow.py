@@ -81,7 +81,8 @@ def test_plan_is_generic_over_the_families(tmp_path):
     assert gen[chain[1].conns["FOUT"]][4] == 2
     assert all(i.conns["MODOUT"] not in gen for i in chain)
     # every clock output is monitored; the data output of stage 0 leaves on dout
-    assert len(p.monitors) == len(p.gen_clocks) + 3        # + receiver, buffer and inverter outputs
+    assert len(p.monitors) == len(p.gen_clocks) + 2        # + receiver and buffer outputs (not the inverter's)
+    assert flow.unmonitored(p) == [("u_obt_ckinv_1", "Y")]
     assert p.dout == [(chain[0].conns["MODOUT"], chain[0].ck_clock)]
     # the Verilog is accepted by Yosys with the cells as black boxes
     stubs = "".join(f"(* blackbox *) module {c.name}(" + ", ".join(c.pins) + ");"
@@ -93,6 +94,37 @@ def test_plan_is_generic_over_the_families(tmp_path):
     assert r.returncode == 0, r.stdout + r.stderr
     sdc = flow.render_sdc(p)
     assert sdc.count("create_generated_clock") == len(p.gen_clocks)
+
+
+def test_an_inverter_may_be_routed_as_its_clones_and_nothing_else_may():
+    """ORFS clones a clock inverter next to its loads (repair_clock_inverters) and drops the original: the
+    checks take u_obt_ckinv_1_<n> of the same master for it; a buffer's clone, a clone of another master or a
+    name that merely starts alike is no stand-in."""
+    p = flow.plan()
+    routed = {i.name: i.cell for i in p.insts if i.name != "u_obt_ckinv_1"}
+    assert flow.routed_names(p, {**routed, "u_obt_ckinv_1_37": "obt_ckinv_1"})["u_obt_ckinv_1"] == ["u_obt_ckinv_1_37"]
+    assert flow.routed_names(p, {**routed, "u_obt_ckinv_1_3": "obt_ckinv_1", "u_obt_ckinv_1_40": "obt_ckinv_1"}
+                             )["u_obt_ckinv_1"] == ["u_obt_ckinv_1_3", "u_obt_ckinv_1_40"]
+    assert flow.routed_names(p, {**routed, "u_obt_ckinv_1_37": "obt_divbuf_4"})["u_obt_ckinv_1"] == []
+    assert flow.routed_names(p, {**routed, "u_obt_ckinv_1_x": "obt_ckinv_1"})["u_obt_ckinv_1"] == []
+    no_buf = {k: v for k, v in routed.items() if k != "u_obt_divbuf_4"}
+    assert flow.routed_names(p, {**no_buf, "u_obt_divbuf_4_3": "obt_divbuf_4"})["u_obt_divbuf_4"] == []
+    insts = {n: {"master": m, "status": "PLACED"} for n, m in {**routed, "u_obt_ckinv_1_37": "obt_ckinv_1"}.items()}
+    pins = [{"inst": n, "pin": q, "net": "x", "terms": 2, "wired": True}
+            for i in p.insts for n in ([i.name] if i.name in insts else ["u_obt_ckinv_1_37"]) for q in i.conns]
+    pins += [{"inst": n, "pin": q, "net": q, "terms": -1, "wired": True} for n in insts for q in ("VDD", "VSS")]
+    assert flow.check_instances(p, insts, pins) == []
+    unpowered = [q if q["inst"] != "u_obt_ckinv_1_37" or q["terms"] != -1 else {**q, "net": "-"} for q in pins]
+    assert flow.check_instances(p, insts, unpowered) == ["supply pin u_obt_ckinv_1_37/VDD is on net -, not VDD",
+                                                         "supply pin u_obt_ckinv_1_37/VSS is on net -, not VSS"]
+
+
+def test_every_clock_output_clocks_a_register_in_the_block():
+    """A library user clocks registers from every clock output; the block does so for each one (row
+    block-inverted-clock-register of unmet.toml while an inverter's output clocks none)."""
+    missing = flow.unmonitored(flow.plan())
+    assert not missing, ("no register in the block is clocked by " +
+                         ", ".join(f"{i}/{pin}" for i, pin in missing))
 
 
 def test_plan_refuses_a_clocked_family_without_ratio():

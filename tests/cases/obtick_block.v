@@ -5,7 +5,7 @@
 // clocks a kit monitor flop (mon[]); the clock buffers and inverters drive ckout[].
 module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
   input clk, rst_n, cfg_en, cfg_si;
-  output [15:0] mon;
+  output [14:0] mon;
   output [2:0] ckout;
   output [0:0] dout;
   reg [7:0] cfg;
@@ -22,7 +22,7 @@ module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
     if (!rst_n) cfg <= 8'b01110100;
     else if (cfg_en) cfg <= {cfg[6:0], cfg_si};
   wire u_chain0_obt_dm23_1_fout, u_chain0_obt_dm23_1_modout, u_chain1_obt_dm23_1_fout, u_chain1_obt_dm23_1_modout, u_chain2_obt_dm23_1_fout, u_chain2_obt_dm23_1_modout, u_obt_ckinv_1_y, u_obt_ckrx_1_x, u_obt_div2_1_q, u_obt_div2_2_q, u_obt_div2_4_q, u_obt_div2en_1_q, u_obt_div2r_1_q, u_obt_divbuf_4_x, u_obt_divbuf_8_x, u_obt_dm45_1_q, u_obt_tspc2_1_q, u_obt_tspc2_2_q, u_obt_tspc2r_1_q;
-  reg [15:0] mon_q;
+  reg [14:0] mon_q;
   assign mon = mon_q;
   obt_ckrx_1 u_obt_ckrx_1 (.X(u_obt_ckrx_1_x), .A(clk));
   obt_dm23_1 u_chain0_obt_dm23_1 (.FOUT(u_chain0_obt_dm23_1_fout), .MODOUT(u_chain0_obt_dm23_1_modout), .CLK(u_obt_ckrx_1_x), .MODIN(u_chain1_obt_dm23_1_modout), .P(cfg[0]));
@@ -66,12 +66,10 @@ module obtick_block (clk, rst_n, cfg_en, cfg_si, mon, ckout, dout);
     if (!rst_n) mon_q[11] <= 1'b0; else mon_q[11] <= ~mon_q[11];
   always @(posedge u_obt_dm45_1_q or negedge rst_n)
     if (!rst_n) mon_q[12] <= 1'b0; else mon_q[12] <= ~mon_q[12];
-  always @(posedge u_obt_ckinv_1_y or negedge rst_n)
-    if (!rst_n) mon_q[13] <= 1'b0; else mon_q[13] <= ~mon_q[13];
   always @(posedge u_obt_divbuf_4_x or negedge rst_n)
-    if (!rst_n) mon_q[14] <= 1'b0; else mon_q[14] <= ~mon_q[14];
+    if (!rst_n) mon_q[13] <= 1'b0; else mon_q[13] <= ~mon_q[13];
   always @(posedge u_obt_divbuf_8_x or negedge rst_n)
-    if (!rst_n) mon_q[15] <= 1'b0; else mon_q[15] <= ~mon_q[15];
+    if (!rst_n) mon_q[14] <= 1'b0; else mon_q[14] <= ~mon_q[14];
   assign ckout[0] = u_obt_ckinv_1_y;
   assign ckout[1] = u_obt_divbuf_4_x;
   assign ckout[2] = u_obt_divbuf_8_x;

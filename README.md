@@ -27,7 +27,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
-| obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.60 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
+| obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.64 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
 ## Status: the one list of unmet figures
 
@@ -99,7 +99,7 @@ Between the two device rows a cell chooses, in its definition:
 A cell without widths is template v1 (5 tracks, NMOS 0.385 / PMOS 0.435 um) and builds bit-identical
 to before (`tests/cases/layout_digest.json`).  obt_ckinv_1 on template v1 (left: the rows
 `VDD [A] Y` / `VSS [A] Y`, 5 tracks; its output needs Metal2, and pin A misses the pin-access rule) and
-on template v2 (right: `VDD [A:1.12] Y` / `VSS [A:0.6] Y`, 1 track, no Metal2, 3 sites like
+on template v2 (right: `VDD [A:1.12] Y` / `VSS [A:0.64] Y`, 1 track, no Metal2, 3 sites like
 sg13g2_inv_1), drawn by `python tools/picture.py obt_ckinv_1 --v1 obt_ckinv_1 --out docs/template_v2_ckinv.png`:
 
 ![obt_ckinv_1 on template v1 and v2](docs/template_v2_ckinv.png)
