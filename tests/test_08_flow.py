@@ -191,7 +191,9 @@ def test_routing_has_no_violations(result):
 def test_every_obtick_cell_is_placed_and_routed(result):
     assert result["instance_problems"] == []
     assert set(result["obtick_instances"].values()) == set(cells.CELLS)
-    assert set(result["obtick_instances"]) == {i.name for i in flow.plan().insts}
+    names = flow.routed_names(flow.plan(), result["obtick_instances"])
+    assert all(names.values()), names                          # each planned instance, or its clones
+    assert set(result["obtick_instances"]) == {n for ns in names.values() for n in ns}
 
 
 def test_kit_drc_clean(result):
