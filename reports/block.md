@@ -1,33 +1,45 @@
 # obtick block through OpenROAD-flow-scripts, kit DRC, kit LVS and OpenSTA
 
-**Status: PASS with all 13 cells** (latest run, below): every cell placed and routed in the block
-(obt_dm23_1 as a 3-stage 2/3 chain), routing DRC 0, merged GDS kit DRC 0 items, kit LVS match with
-fillers and decaps, STA at typ and slow with every obtick pin constrained and no negative slack.
+**Status: PASS with all 14 cells** (latest run, below): every cell placed and routed in the block
+(obt_dm23_1 as a 3-stage 2/3 chain; obt_ckinv_1 as the copy ORFS cloned it into), routing DRC 0,
+merged GDS kit DRC 0 items, kit LVS match with fillers and decaps, STA at typ and slow with every
+obtick pin constrained and no negative slack.  Not shown yet: a register clocked by obt_ckinv_1's
+output (row block-inverted-clock-register of unmet.toml).
 
-## Latest run (2026-12-17, 13 cells)
+## Latest run (2026-12-18, 14 cells)
 
-`pytest tests/test_08_flow.py` on the main checkout at the commit that put the 13-cell Liberty in `lib/`,
-under `taskset -c 2,3` (NUM_CORES as the flow chose: 3 threads on 2 cores) with the machine loaded by
-stage 07 on four other cores; 20 passed in 453 s.  Liberty: the committed lib/*.lib (13 cells, one
-ngspice session per corner).  Corners typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C),
-`set_load 0.01` pF on every port, input clock 2.5 ns.  From WORK_HOME/block.md of that run:
+`pytest tests/test_08_flow.py` on the main checkout at the commit that put obt_ckinv_1 (NMOS 0.64 um)
+in `lib/`, under `taskset -c 0,1` (NUM_CORES 2) with the machine's load average at 1.4 (1 min); 21
+passed and 1 unmet in 188 s.  Liberty: the committed lib/*.lib (14 cells).  Corners typ (mos_tt,
+1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), `set_load 0.01` pF on every port, input clock 2.5 ns.
+From WORK_HOME/block.md of that run:
 
 | item | value |
 |---|---|
-| instances (no fillers) | 154 (15 obtick: one of each cell, three obt_dm23_1; 139 kit) |
-| cell area | 3015.53 um2 |
+| instances (no fillers) | 160 (16 obtick: one of each cell, three obt_dm23_1, obt_ckinv_1 as its clone u_obt_ckinv_1_36; 144 kit) |
+| cell area | 3089.92 um2 |
 | core / die area | 7762 / 22500 um2 |
-| utilisation | 38.8 % |
+| utilisation | 39.8 % |
 | clocks timed (typ, slow) | 13, 13; unconstrained obtick pins 0 |
-| worst slack typ setup / hold | 1.1272 / 0.1936 ns (TNS 0) |
-| worst slack slow setup / hold | 0.5752 / 0.3348 ns (TNS 0) |
+| worst slack typ setup / hold | 1.0595 / 0.1917 ns (TNS 0) |
+| worst slack slow setup / hold | 0.5346 / 0.0229 ns (TNS 0) |
 | routing DRC violations | 0 |
 | kit DRC --no_density | 0 items |
 | kit LVS --run_mode=deep | match |
 
 | step | orfs_synth | floorplan | place | cts | route | finish | CDL + pins | kit_drc | kit_lvs | sta typ+slow | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| seconds | 10.8 | 14.3 | 17.6 | 14.4 | 127.3 | 29.2 | 0.2 | 91.4 | 14.9 | 0.8 | 321.0 |
+| seconds | 3.9 | 6.6 | 8.4 | 5.7 | 51.6 | 12.9 | 0.1 | 38.8 | 5.3 | 0.3 | 133.8 |
+
+The clock inverter in the block: ORFS's cts.tcl starts with `repair_clock_inverters`, which replaces a
+clock inverter by a copy next to each of its loads (here one: the kit buffer to ckout[0]), named
+`u_obt_ckinv_1_<n>`.  The instance, pin and STA checks take those copies for the planned instance
+(`obtick.flow.routed_names`; no other cell may be replaced so).  On the first run with the inverter
+(2026-12-18) the copies had VDD and VSS on no net, because flow/dont_touch.tcl marked them dont_touch
+after CTS and ODB skips a dont_touch instance in the final global_connect (kit LVS NoMatch); the hook
+now runs `global_connect` before it marks.  With a monitor flop on the inverter's output, CTS balanced
+the inverted branch against chain2's registers (three delay buffers) and the reset's removal check at
+mon_q[3] failed, hold WNS -0.123 ns typ / -0.494 ns slow; so the inverter clocks no monitor flop yet.
 
 ## How to run
 
@@ -54,16 +66,19 @@ python3 -m pytest tests/test_08_flow.py
   - CDL_FILE is the kit CDL plus `build/obtick.cdl`.
   - `DONT_USE_CELLS += obt_*` keeps abc, dfflibmap and the resizer from picking obtick cells.
 - **dont_touch:**
-  - `obt_ckrx` and `obt_divbuf` are dont_touch from the PDN step on. Their Liberty function is a
-    buffer, so timing-driven `remove_buffers` would otherwise delete them.
-  - The flag is released for CTS, which must reconnect their inputs, and set again after it.
+  - `obt_ckrx`, `obt_ckinv` and `obt_divbuf` (the obtick cells without CLK) are dont_touch from the
+    PDN step on. Their Liberty function is a buffer or an inverter, so timing-driven `remove_buffers`
+    would otherwise delete them.
+  - The flag is released for CTS, which must reconnect their inputs, and set again after it, after a
+    `global_connect` that gives VDD/VSS to the instances CTS made (clones of the clock inverter).
 - **Timing repair corners:** `CORNERS = typ slow`.
 - **Die:** DIE_AREA 0 0 150 150, CORE_AREA 30.24 30.24 119.52 119.7.
 - **Block:**
   - clk drives obt_ckrx, which gives ck0. ck0 clocks a bank of every divider.
-  - The divbufs take the first divided clock and drive the ckout ports.
+  - The divbufs and the clock inverter take the last divided clock of the chain and drive the ckout
+    ports.
   - The control pins (RESET_B) come from a config shift register of kit flops.
-  - Every divided clock clocks a kit monitor flop.
+  - Every divided clock clocks a kit monitor flop, except the inverter's output (see above).
   - A chain of 3 obt_dm23_1 stages: FOUT clocks the next stage, and MODOUT goes to the previous
     stage's MODIN.
 
@@ -72,6 +87,7 @@ python3 -m pytest tests/test_08_flow.py
 | check | negative control (in the test) |
 |---|---|
 | every planned obtick instance is placed, its signal pins are routed, and VDD/VSS are on the supply nets | a missing instance, an unrouted pin and a supply pin off its net are each reported |
+| a clock inverter counts as placed when ORFS cloned it (u_obt_ckinv_1_<n>, same master) | a buffer's clone, a clone of another master and a name that merely starts alike are not taken; an unpowered clone is reported |
 | kit DRC on the merged GDS | a Metal1 line of 0.08 um in the top cell and a 0.095 um Via1 inside an obtick master give M1.a and V1.a |
 | kit LVS (deep) | two nets swapped on one obtick instance in the routed CDL: mismatch, naming that instance |
 | the routed CDL holds decaps and fillers | a CDL without decaps is reported |
