@@ -15,7 +15,7 @@ One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has eve
 | obt_dm23_1 | divider | 48.99 (0.93x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest -; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest - | 2.437 GHz (0.93x) | 1.495 GHz (0.93x) | 34.3 fJ (0.59x) | - (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | 4-cell chain fclk,max (word 31) vs the chain of kit flops and gates 1.25x (**not met**) |
 | obt_dm45_1 | divider | 56.25 (1.07x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest -; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest - | 2.485 GHz (0.94x) | 1.534 GHz (0.95x) | 28.3 fJ (0.49x) | 365 nW (123.77x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | none stated |
 | obt_ckrx_1 | receiver | 21.77 | pass / pass (stated range and bias) | - | - | - | - | - | - | bias 591 mV; 1.22 GHz: 18 mV / 85 mV; 2.29 GHz: 110 mV / none up to VDD/2 | none stated |
-| obt_ckinv_1 | inverter | 5.44 (1.00x) | pass / pass | - | - | - | - | - | 0 F: 80/85 ps, 120/115 ps (sg13g2_inv_1: 81/75 ps, 120/94 ps) | - | balanced within 10% / 15%: pass / pass |
+| obt_ckinv_1 | inverter | 5.44 (1.00x) | FAIL / pass | - | - | - | - | - | 0 F: 81/82 ps, 121/109 ps (sg13g2_inv_1: 81/75 ps, 120/94 ps) | - | balanced within 10% / 15%: FAIL / pass |
 | obt_divbuf_4 | buffer | 32.66 (2.25x) | pass / pass | - | - | - | - | - | 20.0 fF: 196/202 ps, 96/96 ps (sg13g2_buf_4: 174/152 ps, 91/79 ps) | - | balanced within 10% / 15%: pass / pass |
 | obt_divbuf_8 | buffer | 58.06 (2.46x) | pass / pass | - | - | - | - | - | 40.0 fF: 225/220 ps, 95/93 ps (sg13g2_buf_8: 151/158 ps, 72/69 ps) | - | balanced within 10% / 15%: pass / pass |
 | sg13g2_dfrbp_1 (toggle, D = Q_N) | kit reference | 52.62 | - | pass / pass | 2.635 GHz | 1.614 GHz | 58.2 fJ | 2.94 nW | - | - | - |
