@@ -236,20 +236,17 @@ The engine (`obtick/charlib/char.py`):
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --core 7 --out lib` (2026-12-18 04:52-05:19
-UTC, core 7 of the 8-core AMD EPYC machine, two `obtick lib` runs of 3 jobs each on six other cores for the
-first 13 minutes) printed `typ, 13 cells, 1638 s (27.3 min) on one core, 3681 ngspice runs, 1313695 time
-points` (1591 s of characterization); it wrote the committed typ file.  Seconds per phase, as it printed
-them: arcs 581 (obt_dm45_1 177, obt_dm23_1 142), setup/hold searches 579 (obt_dm23_1 222, obt_dm45_1 189),
-pulse-width searches 326, leakage 75, the checks' edge test 26.  The engine of the morning (a bisection of
-every search entry, 10 runs each) took 2916 s on the same core the same night, and the engine before that
-(one ngspice session, many instances per deck) 11013 s.  The slow and fast files came from `obtick lib
---corner slow|fast --jobs 3` at the same time: 706 s and 526 s of characterization, 1385623 and 1130129 time
-points (`reports/liberty.md`).  The target of 20 minutes on one core is not met (row
-`liberty-one-core-corner-time` of `unmet.toml`): the arcs alone take 10 minutes (every (slew, load) point runs
-the cell's bench through every state it counts in: obt_dm23_1 and obt_dm45_1 28 clock edges each), and a
-search entry takes a reference run (one per clock slew), 2-4 runs to its boundary and the two runs that
-confirm it 1.5 grid steps each side.
+**Characterization time.**  `python tools/char_bench.py --corner typ --core 1 --out lib` (2026-12-18 13:38-13:55
+UTC, core 1 of the 8-core AMD EPYC machine, load average 7.9 at the end: stage runs on four other cores)
+printed `typ, 14 cells, 1013 s (16.9 min) on one core (core 1, AMD EPYC), 3734 ngspice runs, 1332497 time
+points` (982 s of characterization), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
+reached); it wrote the committed typ file, byte for byte the one `obtick lib --corner typ --jobs 6` wrote before
+it apart from the Run line.  Seconds per phase, as it printed them: setup/hold searches 386 (obt_dm23_1 148,
+obt_dm45_1 116), arcs 338 (obt_dm45_1 93, obt_dm23_1 85), pulse-width searches 196, leakage 43, the checks'
+edge test 17.  The same benchmark with 13 cells took 1591 s of characterization on core 7 on the morning of
+2026-12-18, while two 3-job `obtick lib` runs loaded six other cores (the load moves this figure by more
+than 1.5x).  The slow and fast files came from `OBTICK_MEMO=off obtick lib --corner slow|fast --jobs 4` on
+cores 2, 3, 6 and 7 the same afternoon (`reports/liberty.md` has their seconds and load).
 
 Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
