@@ -236,17 +236,21 @@ The engine (`obtick/charlib/char.py`):
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --core 1 --out lib` (2026-12-18 13:38-13:55
-UTC, core 1 of the 8-core AMD EPYC machine, load average 7.9 at the end: stage runs on four other cores)
-printed `typ, 14 cells, 1013 s (16.9 min) on one core (core 1, AMD EPYC), 3734 ngspice runs, 1332497 time
-points` (982 s of characterization), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
-reached); it wrote the committed typ file, byte for byte the one `obtick lib --corner typ --jobs 6` wrote before
-it apart from the Run line.  Seconds per phase, as it printed them: setup/hold searches 386 (obt_dm23_1 148,
-obt_dm45_1 116), arcs 338 (obt_dm45_1 93, obt_dm23_1 85), pulse-width searches 196, leakage 43, the checks'
-edge test 17.  The same benchmark with 13 cells took 1591 s of characterization on core 7 on the morning of
-2026-12-18, while two 3-job `obtick lib` runs loaded six other cores (the load moves this figure by more
-than 1.5x).  The slow and fast files came from `OBTICK_MEMO=off obtick lib --corner slow|fast --jobs 4` on
-cores 2, 3, 6 and 7 the same afternoon (`reports/liberty.md` has their seconds and load).
+**Characterization time.**  `python tools/char_bench.py --corner typ --core 7 --out lib` (2026-12-18 15:11-15:29
+UTC, core 7 of the 8-core AMD EPYC machine, nothing else running: load average 1.0 at the end) printed
+`typ, 14 cells, 1070 s (17.8 min) on one core (core 7, AMD EPYC), 3734 ngspice runs, 1332497 time points`
+(1039 s of characterization), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
+reached); it wrote the committed typ file, byte for byte the one `obtick lib --corner typ --jobs 6` wrote
+earlier that day apart from the Run line.  Seconds per phase, as it printed them: setup/hold searches 420
+(obt_dm23_1 161, obt_dm45_1 140), arcs 338 (obt_dm45_1 95, obt_dm23_1 88), pulse-width searches 212,
+leakage 47, the checks' edge test 18.  The same benchmark took 982 s of characterization on core 1 at
+13:38-13:55 UTC with stage runs on four other cores (load average 7.9), and with 13 cells 1591 s on core 7
+that morning while two 3-job `obtick lib` runs loaded six other cores.  The committed slow and fast files
+came from `OBTICK_MEMO=off obtick lib --corner slow|fast --jobs 4` on cores 2, 3, 6 and 7 (317 s and 249
+s of characterization, 2026-12-18 afternoon); `reports/liberty.md` records the last run of each corner:
+`OBTICK_MEMO=off obtick lib --corner all --jobs 2 --out /tmp/...` on cores 2 and 3 at 14:42-15:09 UTC,
+beside a CI run on cores 0 and 1 (slow 551 s, fast 454 s; typ 499 s), which wrote all three committed files
+again, each equal to it apart from the Run line.
 
 Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two

@@ -107,6 +107,6 @@ Whole library, one `obtick lib --corner C --jobs N` run per corner (every table 
 
 | corner | cells | jobs | seconds | minutes | ngspice runs | time points | CPUs the process was allowed | machine load (1 min) at the end |
 |---|---|---|---|---|---|---|---|---|
-| typ | 14 | 1 | 983 | 16.4 | 3734 | 1332497 | 1 | 7.9 |
-| slow | 14 | 4 | 317 | 5.3 | 4072 | 1403652 | 2,3,6,7 | 10.0 |
-| fast | 14 | 4 | 249 | 4.1 | 3083 | 1149523 | 2,3,6,7 | 4.6 |
+| typ | 14 | 1 | 1039 | 17.3 | 3734 | 1332497 | 7 | 1.0 |
+| slow | 14 | 2 | 551 | 9.2 | 4072 | 1403652 | 2,3 | 8.0 |
+| fast | 14 | 2 | 454 | 7.6 | 3083 | 1149523 | 2,3 | 1.8 |
