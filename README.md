@@ -248,7 +248,7 @@ leakage 47, the checks' edge test 18.  The same benchmark took 982 s of characte
 that morning while two 3-job `obtick lib` runs loaded six other cores.  The committed slow and fast files
 came from `OBTICK_MEMO=off obtick lib --corner slow|fast --jobs 4` on cores 2, 3, 6 and 7 (317 s and 249
 s of characterization, 2026-12-18 afternoon); `reports/liberty.md` records the last run of each corner:
-`OBTICK_MEMO=off obtick lib --corner all --jobs 2 --out /tmp/...` on cores 2 and 3 at 14:42-15:09 UTC,
+`OBTICK_MEMO=off obtick lib --corner all --jobs 2 --out DIR` (DIR outside the checkout) on cores 2 and 3 at 14:42-15:09 UTC,
 beside a CI run on cores 0 and 1 (slow 551 s, fast 454 s; typ 499 s), which wrote all three committed files
 again, each equal to it apart from the Run line.
 

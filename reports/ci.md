@@ -2,7 +2,7 @@
 
 Run: `taskset -c 0,1 bash .ci/run` on 2026-12-18, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  593 passed, 17 listed as unmet, 0 failed; total 1292 s (21.5 min) of the 3600 s budget, 2567 s of CPU in all.
 
-clean clone of main e5dfc65 in /tmp/ciB, empty HOME, env -i, 2026-12-18 14:11-14:33 UTC; nothing else was started on the machine during the run (load average 0.9 at its start); 593 passed, 0 failed, 16 rows of unmet.toml (17 tests) listed
+clean clone of main e5dfc65 in a fresh folder, empty HOME, env -i, 2026-12-18 14:11-14:33 UTC; nothing else was started on the machine during the run (load average 0.9 at its start); 593 passed, 0 failed, 16 rows of unmet.toml (17 tests) listed
 
 | stage | start s | end s | wall s | CPU s | nice | tests (passed + unmet) | result |
 |---|---|---|---|---|---|---|---|
