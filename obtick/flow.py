@@ -17,10 +17,10 @@ Pin roles (generic over the cell list, see ``roles``):
 Cells with MODIN/MODOUT/FOUT are chained as a programmable divider (stage i+1 is clocked by
 stage i's FOUT, and gives stage i its MODIN).  Every clock output also clocks a kit monitor
 flop, so every divided clock reaches a timed endpoint -- except an inverter's (celldata.DRIVERS):
-with a register on its output ORFS clones the inverter next to it (cts.tcl repair_clock_inverters),
-flow/dont_touch.tcl marks the clones before the final global_connect so they lose VDD and VSS, and
-CTS balances the inverted branch against the registers of the same clock, so that the reset's
-removal check failed (row block-inverted-clock-register of unmet.toml).
+with a register on its output, CTS balanced the inverted branch against the registers of the same
+clock and the reset's removal check failed (row block-inverted-clock-register of unmet.toml).  ORFS
+clones a clock inverter next to its loads (cts.tcl repair_clock_inverters): the checks take the
+clones for it (routed_names), and flow/dont_touch.tcl gives them VDD/VSS before it marks them.
 """
 import hashlib
 import json
@@ -119,8 +119,7 @@ def roles(cdef):
 def inverting(cell_name):
     """An inverting clock driver (celldata.DRIVERS): its output clocks no monitor flop (module doc)."""
     from .benches import celldata
-    k = celldata.family(cell_name, celldata.KIND)
-    return celldata.DRIVERS.get(k, False)
+    return celldata.family(cell_name, celldata.KIND) in celldata.DRIVERS and celldata.inverting(cell_name)
 
 
 def unmonitored(p):
