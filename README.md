@@ -239,7 +239,7 @@ The engine (`obtick/charlib/char.py`):
 **Characterization time.**  `python tools/char_bench.py --corner typ --core 7 --out lib` (2026-12-18 15:11-15:29
 UTC, core 7 of the 8-core AMD EPYC machine, nothing else running: load average 1.0 at the end) printed
 `typ, 14 cells, 1070 s (17.8 min) on one core (core 7, AMD EPYC), 3734 ngspice runs, 1332497 time points`
-(1039 s of characterization), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
+(1039 s of characterization; wall time of one ngspice process at a time pinned to that core -- char_bench does not record CPU seconds, so none are stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
 reached); it wrote the committed typ file, byte for byte the one `obtick lib --corner typ --jobs 6` wrote
 earlier that day apart from the Run line.  Seconds per phase, as it printed them: setup/hold searches 420
 (obt_dm23_1 161, obt_dm45_1 140), arcs 338 (obt_dm45_1 95, obt_dm23_1 88), pulse-width searches 212,
