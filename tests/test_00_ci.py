@@ -174,6 +174,12 @@ def test_ci_fails_on_an_unlisted_failing_figure(stage):                      # (
     ok, out = ci_run(stage, "", ["test_figures.py", "test_skip.py", "test_xfail.py"])
     assert not ok, out
     assert re.search(r"\| test_figures.py (\| \d+ ){4}\| FAIL: .*2 failed", out), out
+    # each failed test is named again after the list, one line each, where the log's tail shows it
+    tail = out[out.index("The list of unmet figures"):]
+    for t, why in ((UNMET, "AssertionError: speed: 0.94x the reference, target >= 1.5x"),     # whole, not cut
+                   (BROKEN, "RuntimeError: the bench did not run")):
+        assert f"FAIL: stage test_figures.py: FAILED {t} - {why}" in tail, out
+    assert "FAIL: stage test_skip.py: 1 passed, 1 skipped" in tail, out
 
 
 @pytest.mark.parametrize("case", ["skip", "xfail"])

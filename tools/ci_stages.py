@@ -10,10 +10,12 @@ other stage runs at `nice NICE`, so it takes the cycles that stage leaves and ne
 inside a stage are sized by the cores the run may use (obtick/cores.py).
 
 Prints a line when a stage starts and ends, a timing table per stage (start, end, wall and CPU
-seconds), the list of unmet figures (unmet.toml) with its row count, and a closing `N passed, N failed`
-line.  Each stage's whole pytest output, with the time of every test (`--durations=0`), is kept in
-build/ci/<stage>.out and the timings in build/ci/timing.json (tools/ci_report.py writes reports/ci.md
-from them).  Fails if a stage fails, is missing, runs no test, or skips, xfails, deselects or xpasses a
+seconds), the list of unmet figures (unmet.toml) with its row count, every failed test again, one line
+each (pytest's `FAILED tests/x.py::t - why`, or the stage's note when it has none), so that the tail of
+the log names it, and a closing `N passed, N failed` line.  Each stage's whole output, with the time of
+every test (`--durations=0`), is kept in build/ci/<stage>.out (the build's in build/ci/build.out) and the
+timings in build/ci/timing.json (tools/ci_report.py writes reports/ci.md from them).  Fails if a stage
+fails, is missing, runs no test, or skips, xfails, deselects or xpasses a
 test; if a test file under tests/ is not a stage; if a row's test did not fail its target in this run
 (stale, not run or failed another way); or if the run, from the first stage's start to the last one's
 end, takes longer than BUDGET_S.
@@ -75,6 +77,13 @@ def closing_counts(stdout):
     return tail.strip("= "), {k: int(v) for v, k in re.findall(r"(\d+) (" + "|".join(COUNTED) + r")\b", tail)}
 
 
+def failed_lines(stdout):
+    """pytest's one-line verdicts of the tests that failed or errored ('FAILED tests/x.py::t - why'), from
+    the short summary that `-rfE` prints, in order."""
+    block = stdout.split("short test summary info", 1)[1] if "short test summary info" in stdout else ""
+    return [l.strip() for l in block.splitlines() if re.match(r"(FAILED|ERROR) ", l.strip())]
+
+
 def durations(stdout):
     """[(seconds, phase, node id)] from pytest's '--durations' block."""
     block = stdout.split("slowest durations", 1)[1] if "slowest durations" in stdout else ""
@@ -115,6 +124,7 @@ def run_stage(name, what, root=ROOT, seen_dir=None, unmet_list=None, out=sys.std
     """Run one stage; returns its row of the stage table (ok, counts, note, seconds, cpu, output)."""
     t0 = time.time()
     env = dict(os.environ)
+    env["COLUMNS"] = "400"                  # pytest cuts its FAILED lines at the terminal's width; keep them whole
     if isinstance(what, list):
         rc, so, se, cpu = _spawn(what, root, env, nice)
         return {"ok": rc == 0, "passed": 0, "failed": int(rc != 0), "unmet": 0, "note": f"rc={rc}",
@@ -203,8 +213,7 @@ def run(stages=STAGES, root=ROOT, unmet_list=None, budget=BUDGET_S, out=sys.stdo
                  "note": f"the stage could not run: {type(e).__name__}: {e}", "seen": {}, "stdout": "",
                  "stderr": "", "durations": []}
         r.update(start=start, end=time.time() - t0, nice=prio)
-        if isinstance(what, str):
-            (ci_dir / f"{Path(what).stem}.out").write_text(r["stdout"] + "\n--- stderr ---\n" + r["stderr"])
+        (ci_dir / f"{_stem(stages, name)}.out").write_text(r["stdout"] + "\n--- stderr ---\n" + r["stderr"])
         with lock:
             rows[name] = r
             out.write(f"\n=== stage: {name} ({r['s']:.0f} s, {r['cpu']:.0f} s CPU) ===\n")
@@ -255,6 +264,12 @@ def run(stages=STAGES, root=ROOT, unmet_list=None, budget=BUDGET_S, out=sys.stdo
     if over:
         problems.append(over)
     out.write("\n" + unmet.table(rows_list, outcome) + "\n\n")
+    # every failed test again, one line each, last, where a reader of the log's tail sees it
+    for name, r in table:
+        if not r["ok"]:
+            lines = failed_lines(r["stdout"]) or [r["note"]]
+            for l in lines:
+                out.write(f"FAIL: stage {name}: {l}  (whole output: build/ci/{_stem(stages, name)}.out)\n")
     for p in problems:
         out.write(f"FAIL: {p}\n")
     failed += len(problems)
@@ -264,6 +279,11 @@ def run(stages=STAGES, root=ROOT, unmet_list=None, budget=BUDGET_S, out=sys.stdo
     out.write(f"{passed} passed, {failed} failed\n")
     out.flush()
     return ok, passed, failed
+
+
+def _stem(stages, name):
+    what = dict(stages)[name]
+    return Path(what).stem if isinstance(what, str) else "build"
 
 
 def _cores():
