@@ -185,8 +185,11 @@ def test_a_v2_cell_takes_the_fewest_tracks_it_routes_on():
     with pytest.raises(RoutingError):
         layout.build(dataclasses.replace(cdef, params={**cdef.params, "tracks": 1}))
     named = layout.build(dataclasses.replace(cdef, params={**cdef.params, "tracks": 2}))[0]
-    assert sorted(map(repr, (p.points.tolist() for p in named.polygons))) == \
-        sorted(map(repr, (p.points.tolist() for p in cell.polygons)))
+
+    def nm(c):          # shapes in whole nm: a cell from the memo was read back from GDS, a fresh one is floats
+        return sorted((p.layer, p.datatype, tuple(tuple(int(round(v * 1000)) for v in pt) for pt in p.points))
+                      for p in c.polygons)
+    assert nm(named) == nm(cell)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
