@@ -1,4 +1,4 @@
-"""Read a Liberty file into flat numbers, and compare two of them within the stated tolerances.
+"""Read a Liberty file into flat numbers; compare a committed corner with its regeneration, line by line.
 
 `flatten(text)` gives {key: float} with keys such as
 ``obt_div2_1/Q/timing(CLK,rising_edge)/cell_rise[3][4]``; `skeleton(text)` is the text with every
@@ -8,21 +8,6 @@ import math
 import re
 
 NUM = re.compile(r"(?<![\w.])[-+]?(?:nan|\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)(?![\w.])")
-
-# Regeneration tolerance: |new - committed| <= max(REL * |committed|, ABS), per quantity.
-# Delays and transitions: 2 % or 2 ps (a re-run in a different batch moves the time steps; measured
-# differences stay below 1 %).  Pulse widths and constraints: two search grid steps (charlib.char.step; a
-# search runs on a grid of range/512).  Energies: 5 %
-# (the smallest are differences of two supply integrals).  A halved delay is off by 50 %.
-TOL = {
-    "time": (0.02, 0.002),
-    "constraint": (0.02, 0.024),
-    "energy": (0.05, 0.0005),
-    "cap": (0.02, 1e-5),
-    "leak": (0.02, 1.0),
-    "other": (0.0, 1e-9),
-}
-
 
 def kind(key):
     last = key.rsplit("/", 1)[-1].split("[")[0]
@@ -39,18 +24,9 @@ def kind(key):
     return "other"
 
 
-# A cell comment that a min_pulse_width or constraint search wrote (liberty.cell_model: where pass/fail is not
-# monotonic); a run that searched nothing (the CI sample) cannot write it.
-SEARCH_NOTE = re.compile(r"^[ \t]*/\* search: .*\*/[ \t]*\n", re.M)
-
-
-def skeleton(text, searched=True):
-    """The text with every number masked; the header's 'Made:' and 'Run:' lines (how, by what command, on
-    which day and commit the file was characterized: liberty.made_line, run_line) are provenance, not content,
-    and are left out, and so are the search notes unless
-    `searched` (both texts come from runs that searched)."""
-    text = re.sub(r"^ (Made|Run): .*\n", "", text, count=2, flags=re.M)
-    return NUM.sub("#", text if searched else SEARCH_NOTE.sub("", text))
+def skeleton(text):
+    """The text with every number masked (the structure, names and attributes that are not numbers)."""
+    return NUM.sub("#", text)
 
 
 def _tokens(text):
@@ -89,6 +65,8 @@ def parse(text):
                 if toks[pos] == "{":
                     pos += 1
                     body = group_body()
+                    if pos >= len(toks):
+                        raise ValueError(f"the text ends inside group {name} ({', '.join(args)})")
                     pos += 1
                     items.append((name, args, body))
                 else:
@@ -166,39 +144,78 @@ def _flat_group(body, prefix, flat):
                 flat[f"{prefix}/{item[0]}[{k}]"] = v
 
 
-def close(key, new, old):
-    rel, ab = TOL[kind(key)]
-    return abs(new - old) <= max(rel * abs(old), ab)
+# What CI's compare of a regenerated corner with the committed one leaves out (regen_differences): the
+# header's Run line (the command, day and commit of the run: provenance, not content), and in its Made line
+# the counts of ngspice runs and time points and the note that the searches were seeded (CI's run seeds each
+# search with the committed value and so simulates fewer runs than the unseeded run that wrote the file).
+RUN_LINE = re.compile(r"^ Run: .*$", re.M)
+MADE_LINE = re.compile(r"^ Made: .*$", re.M)
+MADE_COUNTS = re.compile(r"\b\d+ ngspice runs, \d+ time points\b")
+SEEDED_NOTE = "; searches seeded from the committed values"
 
 
-def compare(committed, regenerated, searched=True):
-    """Differences between two Liberty texts: structure (after masking numbers; the search notes only if
-    `searched`: the regenerated run searched every min_pulse_width and constraint) and every number the
-    regenerated text has (nan in it means 'not re-simulated').  Returns a list of one-line strings."""
+def comparable(text):
+    """The lines of a Liberty text as CI compares them: the Run line out, the Made line's counts masked."""
+    text = RUN_LINE.sub(" Run: (not compared)", text, count=1)
+    text = MADE_LINE.sub(lambda m: MADE_COUNTS.sub("# ngspice runs, # time points", m.group(0)).replace(
+        SEEDED_NOTE, ""), text, count=1)
+    return text.splitlines()
+
+
+def cell_names(text):
+    return re.findall(r"^  cell \((\S+)\) \{$", text, re.M)
+
+
+def regen_differences(committed, regenerated):
+    """Every difference between a committed corner and its regeneration, one line each: the verdict is
+    that every line is equal but for the exclusions of `comparable`.  A text that does not parse as Liberty,
+    a cell group in one text only, every number that differs (by its key, both values), and every other line
+    that differs are named; an empty list means equal."""
+    a, b = comparable(committed), comparable(regenerated)
     out = []
-    a, b = skeleton(committed, searched), skeleton(regenerated, searched)
+    flats = {}
+    for what, text in (("committed", committed), ("regenerated", regenerated)):
+        try:
+            flats[what] = flatten(text)
+        except (ValueError, IndexError) as e:
+            out.append(f"the {what} file does not parse as Liberty: {type(e).__name__}: {e}")
+        if not MADE_LINE.search(text) or not RUN_LINE.search(text):
+            out.append(f"the {what} file has no Made or no Run line in its header")
+    ca, cb = cell_names(committed), cell_names(regenerated)
+    out += [f"cell {c}: in the committed file, not in the regenerated one" for c in ca if c not in cb]
+    out += [f"cell {c}: in the regenerated file, not in the committed one" for c in cb if c not in ca]
+    named = set()
+    if len(flats) == 2:
+        fa, fb = flats["committed"], flats["regenerated"]
+        both = [c for c in ca if c in cb]
+        for k in sorted(set(fa) | set(fb)):
+            if k.split("/", 1)[0] not in both:
+                continue
+            x, y = fa.get(k), fb.get(k)
+            if x is None or y is None:
+                out.append(f"{k}: {'only in the regenerated file' if x is None else 'only in the committed file'}")
+            elif not (x == y or math.isnan(x) and math.isnan(y)):
+                out.append(f"{k}: committed {x:.6g}, regenerated {y:.6g}")
+            else:
+                continue
+            named.add(k.split("/", 1)[0])
+    # every block of lines that differs (numbers above by key; here also a comment, a name, a spelling)
     if a != b:
-        a, b = a.splitlines(), b.splitlines()
-        for n, (x, y) in enumerate(zip(a, b), 1):
-            if x != y:
-                out.append(f"structure differs at line {n}: committed '{x.strip()}' vs regenerated '{y.strip()}'")
-                break
-        else:
-            out.append(f"structure differs: {len(a)} vs {len(b)} lines")
-    fa, fb = flatten(committed), flatten(regenerated)
-    checked = 0
-    for k, v in fb.items():
-        if math.isnan(v):
-            continue
-        if k not in fa:
-            out.append(f"{k}: missing from the committed file")
-            continue
-        checked += 1
-        if not close(k, v, fa[k]):
-            rel, ab = TOL[kind(k)]
-            out.append(f"{k}: committed {fa[k]:.6g}, regenerated {v:.6g} (tolerance {rel:.0%} or {ab:g})")
-    if checked == 0:
-        out.append("no number was compared")
+        import difflib
+        for tag, i1, i2, j1, j2 in difflib.SequenceMatcher(None, a, b, autojunk=False).get_opcodes():
+            if tag == "equal":
+                continue
+            where = (f"committed line{'s' if i2 - i1 > 1 else ''} {i1 + 1}{'-' + str(i2) if i2 - i1 > 1 else ''}"
+                     if i2 > i1 else f"nothing in the committed file after line {i1}")
+            cell = next((m.group(1) for m in (re.match(r"  cell \((\S+)\) \{$", x) for x in reversed(a[:i1 + 1]))
+                         if m), None)
+            where += f" (in cell {cell})" if cell else " (in the header)"
+            first_a = repr(a[i1].strip()) if i2 > i1 else "-"
+            first_b = repr(b[j1].strip()) if j2 > j1 else "nothing"
+            out.append(f"{where} {'differ' if i2 - i1 > 1 else 'differs'}: {tag} ({i2 - i1} committed, "
+                       f"{j2 - j1} regenerated line(s)); committed {first_a}, regenerated {first_b}")
+    if not out and a != b:
+        out.append("the texts differ")          # cannot happen: a line that differs is named above
     return out
 
 

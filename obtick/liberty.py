@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cli, corners, kit, libkit, spice
+from . import cli, corners, kit, libcompare as LC, libkit, spice
 from .build import BUILD
 from . import cells as C
 from . import template as T
@@ -181,13 +181,14 @@ def cell_model(cdef, data, axes, cell_area):
 
 ONE_RUN = "in one run of obtick lib with every cell of the library"
 # Simulation budget of a corner, as a count of ngspice time points (never seconds: the count is the same on
-# any machine and for any --jobs; charlib.char counts every run's points, a saved state once).  "full": a whole corner (the Made
-# line of lib/obtick_<corner>.lib); "sample": the CI sample of ci_sample.  Set about 10 % above the counts of
-# the runs that made the committed files (README, "Liberty"); a change to the engine or the benches that
-# simulates more must raise them here, in sight.
+# any machine and for any --jobs; charlib.char counts every run's points, a saved state once).  "full": a whole
+# corner (the Made line of lib/obtick_<corner>.lib); "seeded": CI's regeneration of it (regenerate: the
+# searches seeded from the committed values).  Set about 10 % above the counts of the runs that made the
+# committed files and of `obtick lib --check --corner C --jobs 2` on 2026-12-18 (README, "Liberty"); a change
+# to the engine or the benches that simulates more must raise them here, in sight.
 POINT_BUDGET = {
     "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1313695, 1385623, 1130129
-    "sample": {"typ": 316_000, "slow": 238_000, "fast": 243_000},           # 286521, 216079, 220332
+    "seeded": {"typ": 1_110_000, "slow": 1_175_000, "fast": 975_000},       # 1009479, 1068433, 885687
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
 # on the recorded run, never timed in CI.
@@ -284,11 +285,15 @@ def render(corner, models, head, made="not stated", run="not stated"):
 
 
 def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, columns=None,
-             phases=("arcs", "leak", "pulses", "checks"), axes=None, verify=None, jobs=1, nets=None, stats=None,
-             command=None):
+             phases=("arcs", "leak", "pulses", "checks"), axes=None, jobs=1, nets=None, stats=None,
+             command=None, seed_from=None):
     """Characterize and render one corner with `jobs` ngspice processes (the text does not depend on
-    `jobs`); returns (text, seconds, verified constraints).  Writes the file unless out is None.  stats: a
-    dict that gets the counts of char.characterize (runs, points, and points and seconds per phase and cell)."""
+    `jobs`); returns (text, seconds).  Writes the file unless out is None.  stats: a dict that gets the
+    counts of char.characterize (runs, points, and points and seconds per phase and cell).  seed_from: a
+    Liberty text whose min_pulse_width and constraint values seed the searches (seeds); such a run never
+    writes lib/ (the committed files come from unseeded runs) and its Made line says it was seeded."""
+    if seed_from is not None and out is not None:
+        raise ValueError("a run seeded from a committed file does not write lib/: give out=None")
     head = libkit.header(corner)
     check_kit(corner, head)
     axes = axes or libkit.axes(corner)
@@ -296,15 +301,17 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
     progress(f"{corner.name}: characterizing {len(sel)} cells ({corner.describe()})")
     run = run_line(corner, cell_names, command)  # the commit as the run starts (it may write lib/ itself)
     stats = {} if stats is None else stats
-    data, secs, checked = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
-                                            phases, verify, jobs=jobs, stats=stats, nets=nets)
+    seeded = seeds(seed_from, [c.name for c in sel], axes) if seed_from is not None else None
+    data, secs = char.characterize(corner, axes, [c.name for c in sel], Path(work), progress, columns,
+                                   phases, seeded, jobs=jobs, stats=stats, nets=nets)
     models = [cell_model(c, data[c.name], axes, area(c)) for c in sel]
-    if cell_names or columns is not None or verify is not None or len(phases) < 4:
+    if cell_names or columns is not None or len(phases) < 4:
         made = (f"a partial run (cells {', '.join(c.name for c in sel)}; phases {', '.join(phases)}"
                 f"{'; load columns ' + str(tuple(columns)) if columns is not None else ''}), "
                 f"{stats['runs']} ngspice runs, {stats['points']} time points")
     else:
-        made = f"{ONE_RUN} ({len(sel)} cells, {stats['runs']} ngspice runs, {stats['points']} time points)"
+        made = (f"{ONE_RUN} ({len(sel)} cells, {stats['runs']} ngspice runs, {stats['points']} time points"
+                f"{LC.SEEDED_NOTE if seeded is not None else ''})")
     text = render(corner, models, head, made, run)
     if stats.get("memo_hits"):
         progress(f"{corner.name}: {stats['memo_hits']} of {stats['runs']} runs read back from the memo (build/memo: the "
@@ -312,13 +319,13 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
     if out is not None:
         p = lib_path(corner, out)
         p.parent.mkdir(parents=True, exist_ok=True)
-        if cell_names and columns is None and verify is None and len(phases) == 4 and p.exists():
+        if cell_names and columns is None and len(phases) == 4 and p.exists():
             text, replaced, added = merge(p.read_text(), text)
             progress(f"{corner.name}: {p.name}: replaced cells {', '.join(replaced) or '-'}"
                      + (f", added {', '.join(added)}" if added else "") + "; every other cell kept as it was")
         p.write_text(text)
         progress(f"{corner.name}: wrote {p.relative_to(ROOT) if p.is_relative_to(ROOT) else p} in {secs:.0f} s")
-        if columns is None and verify is None and not cell_names:      # a full run: its time goes in the report
+        if columns is None and not cell_names:      # a full run: its time goes in the report
             from . import libreport
             Path(work).mkdir(parents=True, exist_ok=True)
             (Path(work) / f"{corner.name}_time.json").write_text(json.dumps(
@@ -327,44 +334,51 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
                  "points_by_phase_and_cell": {f"{ph}/{c}": n for (ph, c), n in sorted(stats["tally"].items())},
                  "seconds_by_phase_and_cell": {f"{ph}/{c}": round(n, 1) for (ph, c), n in sorted(stats["seconds"].items())},
                  "load_1min_at_end": round(os.getloadavg()[0], 1)}))
-    return text, secs, checked
+    return text, secs
 
 
 # ------------------------------------------------------------------------------------------------
-# What CI re-simulates (the rest is covered by the structure compare and the smoothness check of
-# every table entry, see libcompare): every arc at the load indices SAMPLE_COLUMNS[corner] and all 7
-# slews (the same decks as a full run, so the numbers repeat; load 0 also gives input capacitance and
-# passive power), every leakage state, and every min_pulse_width / setup / hold / recovery / removal at
-# SAMPLE_CONSTRAINT (each committed value must pass just above and fail TOL below), at every corner.
-# Two load columns at typ, one at slow and fast: three corners must fit stage 07's ~10 minutes on 2 cores.
-SAMPLE_COLUMNS = {"typ": (0, 3), "slow": (0,), "fast": (0,)}
-SAMPLE_CONSTRAINT = 1
-
-
-def constraint_keys(cell_names, flat, ci=SAMPLE_CONSTRAINT):
-    """Committed min_pulse_width and constraint values at constraint index ci, keyed as the benches key them."""
+# CI regenerates every committed corner in full (every cell, load column, phase and constraint index) with
+# each search seeded from the committed value, and compares the text with the committed file line by line
+# (libcompare.regen_differences): a stale, hand-edited or damaged file fails.
+def seeds(text, cell_names, axes):
+    """The committed min_pulse_width and constraint values of `text`, keyed as the searches key them
+    (char.Run.pulse_items, check_items): {"pulses": {(cell, pulse, 'high'|'low', i): ns},
+    "checks": {(cell, check, i, j): ns}}; entries that are nan or absent give no seed."""
+    flat = LC.flatten(text)
+    n = len(axes["constraint"])
     pulses, checks = {}, {}
     for c in cell_names:
         fam = families.of(c)[1]
         for p_i, pu in enumerate(fam.pulses):
             for pol, d in (("high", "rise"), ("low", "fall")):
-                if getattr(pu, pol) is not None:
-                    pulses[(c, p_i, pol, ci)] = flat[f"{c}/{pu.pin}/timing({pu.pin},min_pulse_width)/{d}_constraint[0][{ci}]"]
+                for i in range(n):
+                    v = flat.get(f"{c}/{pu.pin}/timing({pu.pin},min_pulse_width)/{d}_constraint[0][{i}]")
+                    if getattr(pu, pol) is not None and v is not None and not math.isnan(v):
+                        pulses[(c, p_i, pol, i)] = v
         for k_i, ch in enumerate(fam.checks):
-            checks[(c, k_i, ci, ci)] = flat[f"{c}/{ch.pin}/timing({ch.related},{families.timing_type(ch)})/{ch.edge}_constraint[{ci}][{ci}]"]
-    return pulses, checks
+            for i in range(n):
+                for j in range(n):
+                    v = flat.get(f"{c}/{ch.pin}/timing({ch.related},{families.timing_type(ch)})/{ch.edge}_constraint[{i}][{j}]")
+                    if v is not None and not math.isnan(v):
+                        checks[(c, k_i, i, j)] = v
+    return {"pulses": pulses, "checks": checks}
 
 
-def ci_sample(corner, committed, work=WORK, progress=print, cell_names=None, jobs=1):
-    """Re-simulate the CI sample at one corner: (regenerated text with nan where not re-simulated,
-    verified constraints, seconds)."""
-    from . import libcompare as LC
-    names = cell_names or list(C.CELLS)
-    pulses, checks = constraint_keys(names, LC.flatten(committed))
-    verify = {"tol": LC.TOL["constraint"][1], "pulses": pulses, "checks": checks}
-    text, secs, checked = generate(corner, names, out=None, work=work, progress=progress,
-                                   columns=SAMPLE_COLUMNS[corner.name], phases=("arcs", "leak"), verify=verify, jobs=jobs)
-    return text, checked, secs
+def regenerate(corner, committed, work=WORK, progress=print, jobs=1, stats=None, nets=None):
+    """CI's regeneration of a committed corner: every cell, load column, phase and constraint index, the
+    searches seeded from `committed`; returns (text, seconds)."""
+    return generate(corner, None, out=None, work=work, progress=progress, jobs=jobs, stats=stats, nets=nets,
+                    seed_from=committed)
+
+
+def regen_failures(corner, committed, regenerated):
+    """One line per way the committed corner is not what a full run writes: not made in one run
+    (made_line), or any line of it not equal to the regenerated text (libcompare.regen_differences)."""
+    made = made_line(committed)
+    fails = [] if made and made.startswith(ONE_RUN) and LC.SEEDED_NOTE not in made else \
+        [f"{corner.name}: the committed file is not made {ONE_RUN} (unseeded): Made: {made}"]
+    return fails + [f"{corner.name}: {d}" for d in LC.regen_differences(committed, regenerated)]
 
 
 def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print, gds_dir=None, proof=False, jobs=1):
@@ -389,32 +403,6 @@ def constraints_at_largest_clock_slew(corner, cell, work=WORK, progress=print, g
         return got, idx[j], run.edge_proof(items, got, 1.5 * char.step(char.CHECK_RANGE))
 
 
-def table_failures(corner, committed, regenerated):
-    """Differences between the committed text and the re-simulated sample in structure, tables, leakage
-    and capacitance, and committed entries rougher than their neighbours allow."""
-    from . import libcompare as LC
-    return LC.compare(committed, regenerated, searched=False) + LC.rough_entries(committed, libkit.axes(corner))
-
-
-def constraint_failures(checked):
-    """Committed min_pulse_width / constraint values that do not pass 1.5 search steps above, or still pass
-    the tolerance below, when re-simulated."""
-    from . import libcompare as LC
-    tol = LC.TOL["constraint"][1]
-    fails = []
-    for key, v, above, below in checked:
-        if not above:
-            fails.append(f"{key}: committed {v:.4g} ns does not pass when re-simulated")
-        if not below:
-            fails.append(f"{key}: {v - tol:.4g} ns ({tol} below the committed {v:.4g}) still passes")
-    return fails
-
-
-def ci_failures(corner, committed, regenerated, checked):
-    """One line per difference between the committed text and the re-simulated sample."""
-    return table_failures(corner, committed, regenerated) + constraint_failures(checked)
-
-
 def _cmd(a):
     names = list(corners.CORNERS) if a.corner == "all" else [a.corner]
     try:
@@ -436,16 +424,24 @@ def _cmd(a):
         return 1 if any(libreport.disagreements(r) for r in bad.values()) else 0
     if a.check:
         bad = 0
+        if cells:
+            raise RuntimeError("--check regenerates whole corners: give no --cells")
         for c in sel:
             p = lib_path(c, a.out)
             if not p.exists():
                 raise RuntimeError(f"{p} does not exist (run 'obtick lib --corner {c.name}')")
             committed = p.read_text()
-            text, checked, secs = ci_sample(c, committed, cell_names=cells)
-            fails = ci_failures(c, committed, text, checked)
-            for f in fails:
-                print(f"{c.name}: {f}")
-            print(f"{c.name}: {'PASS' if not fails else 'FAIL'} ({secs:.0f} s)")
+            text, secs = regenerate(c, committed, jobs=a.jobs)
+            kept = WORK / f"{c.name}_regenerated.lib"
+            kept.parent.mkdir(parents=True, exist_ok=True)
+            kept.write_text(text)
+            fails = regen_failures(c, committed, text)
+            for f in fails[:20]:
+                print(f)
+            if len(fails) > 20:
+                print(f"{c.name}: {len(fails) - 20} more differences (regenerated file: {kept})")
+            print(f"{c.name}: {'PASS' if not fails else 'FAIL'}: {p.name} regenerated in full in {secs:.0f} s, "
+                  f"{'equal' if not fails else f'{len(fails)} difference(s)'} (kept in {kept})")
             bad += len(fails)
         return 1 if bad else 0
     for c in sel:
@@ -464,7 +460,8 @@ def add(sub):
                    help="ngspice processes per corner (default: the cores this process may use); the file is "
                         "the same for any number")
     p.add_argument("--check", action="store_true",
-                   help="do not write: re-simulate the CI sample and compare it with the committed file")
+                   help="do not write: regenerate each corner in full (searches seeded from the committed values) "
+                        "and compare it with the committed file, line by line")
     p.add_argument("--report", action="store_true",
                    help="do not characterize: time one path per cell with OpenSTA and ngspice, write reports/liberty.md")
     p.set_defaults(func=_cmd)

@@ -30,7 +30,7 @@ def edges(name):
 def ngspice_point(corner, slew, load, names, work):
     """{cell: tables of its first arc} at one (slew, load) point."""
     ax = {"slew": [slew], "load": [load], "constraint": libkit.axes(corner)["constraint"]}
-    data, secs, _ = char.characterize(corner, ax, names, work, lambda m: None, phases=("arcs",))
+    data, secs = char.characterize(corner, ax, names, work, lambda m: None, phases=("arcs",))
     return {n: data[n]["arcs"][0]["tables"] for n in names}, secs
 
 

@@ -254,7 +254,8 @@ BEFORE = 431                 # tests of the stages above when CI first ran its s
 MIN_TESTS = dict(FLOOR_2026_12_17)
 # stages added since, with their own minimum, and stages that grew since (a floor only rises)
 MIN_TESTS.update({"tests/test_07_engine.py": 22,
-                  "tests/test_03_kit_checks.py": 110})    # 2026-12-18: the fault cases of obtick check
+                  "tests/test_03_kit_checks.py": 110,     # 2026-12-18: the fault cases of obtick check
+                  "tests/test_07_liberty.py": 60})        # 2026-12-18: every corner regenerated in full, damages
 
 
 def collected(path):

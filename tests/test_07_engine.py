@@ -1,6 +1,7 @@
 """Level 7, the characterization engine (obtick/charlib/char.py, session.py): every table point is simulated
 alone and its value is a function of its own deck; a bench split at a saved state gives what the whole
-bench gives; the file is the same for any number of jobs; the count of time points is within its budget.
+bench gives; the count of time points is within its budget.  (That the file is the same for any number of
+jobs is shown on whole corners: CI regenerates each committed corner with two, tests/test_07_liberty.py.)
 
 Every simulation here runs with the memo off (OBTICK_MEMO=off): a stored result would make any two runs
 equal.
@@ -13,6 +14,7 @@ import pytest
 
 from obtick import cells as C
 from obtick import corners, libkit
+from obtick import libcompare as LC
 from obtick import liberty as LB
 from obtick.charlib import bench, char, families
 from obtick.charlib.deck import SEARCH
@@ -217,33 +219,22 @@ def test_split_time_is_before_the_step_and_the_judged_window():
 SMALL_AXES = {"slew": [0.0186, 0.3294], "load": [0.001, 0.0648], "constraint": [0.0186, 0.174]}
 
 
-def test_one_job_and_two_jobs_write_the_same_file(built, tmp_path):
-    """obt_div2r_1 (arcs, leakage, pulse widths, recovery and removal) on a 2 x 2 grid: the Liberty text of
-    `--jobs 1` and `--jobs 2` is the same, byte for byte, Made line (runs and time points) included."""
-    cell = FAMILY_CELL["div2r"]
-    nets = char.netlists([cell], tmp_path / "nets")          # one extraction (Magic's last digits vary)
-    texts = [LB.generate(TYP, [cell], out=None, work=tmp_path / f"j{j}", progress=lambda m: None,
-                         axes=SMALL_AXES, jobs=j, nets=nets)[0] for j in (1, 2)]
-    assert "ngspice runs" in LB.made_line(texts[0])
-    assert texts[0] == texts[1]
-
-
-def test_a_shared_arc_bench_is_one_task_for_any_jobs(built, tmp_path):
+def test_a_shared_arc_bench_is_one_task(built, tmp_path):
     """obt_dm23_1's arcs (FOUT and MODOUT share one bench, simulated once per point by one task) on a 2 x 2
-    grid: one job and two jobs write the same text with the same count of runs, and the FOUT and MODOUT points
-    come from 2 x 2 runs of the bench, not 2 x 2 x 2."""
+    grid with two jobs: the FOUT and MODOUT points come from 2 x 2 runs of the bench, not 2 x 2 x 2.  (That
+    the text is the same for any number of jobs is shown on whole corners: CI regenerates each committed
+    corner with two jobs, tests/test_07_liberty.py.)"""
     cell = "obt_dm23_1"
     nets = char.netlists([cell], tmp_path / "nets")
-    got, runs = [], []
-    for j in (1, 2):
-        st = {}
-        got.append(LB.generate(TYP, [cell], out=None, work=tmp_path / f"j{j}", progress=lambda m: None,
-                               axes=SMALL_AXES, jobs=j, nets=nets, phases=("arcs",), stats=st)[0])
-        runs.append(st["runs"])
-        arc_runs = [f for f in (tmp_path / f"j{j}" / "typ").glob("job*/arc_obt_dm23_1_*.cir")
-                    if re.fullmatch(r"arc_obt_dm23_1_\d+_\d+_\d+\.cir", f.name)]
-        assert sorted(f.name for f in arc_runs) == sorted(f"arc_obt_dm23_1_0_{i}_{k}.cir" for i in (0, 1) for k in (0, 1))
-    assert got[0] == got[1] and runs[0] == runs[1]
+    st = {}
+    text = LB.generate(TYP, [cell], out=None, work=tmp_path / "j2", progress=lambda m: None,
+                       axes=SMALL_AXES, jobs=2, nets=nets, phases=("arcs",), stats=st)[0]
+    arc_runs = [f for f in (tmp_path / "j2" / "typ").glob("job*/arc_obt_dm23_1_*.cir")
+                if re.fullmatch(r"arc_obt_dm23_1_\d+_\d+_\d+\.cir", f.name)]
+    assert sorted(f.name for f in arc_runs) == sorted(f"arc_obt_dm23_1_0_{i}_{k}.cir" for i in (0, 1) for k in (0, 1))
+    flat = LC.flatten(text)
+    for pin in ("FOUT", "MODOUT"):
+        assert [k for k in flat if k.startswith(f"{cell}/{pin}/timing(") and "cell_" in k], pin
 
 
 def test_jobs_below_one_is_an_error(tmp_path):
@@ -264,7 +255,7 @@ def test_each_committed_corner_is_within_its_time_point_budget(corner):
 def test_the_time_point_budget_is_judged_at_its_edge():
     """A made-up Made line with the budget's count passes, one point more fails, a line without a count
     fails (a count that cannot be read is never within budget)."""
-    for kind in ("full", "sample"):
+    for kind in ("full", "seeded"):
         b = LB.POINT_BUDGET[kind]["typ"]
         line = f"{LB.ONE_RUN} (13 cells, 9 ngspice runs, {b} time points)"
         assert LB.point_budget_failures("typ", line, kind) == []

@@ -1,8 +1,9 @@
 """Level 7: the committed Liberty (lib/obtick_<corner>.lib) against the kit, OpenSTA and ngspice.
 
-Simulation budget (see README, "Liberty"): per corner, the CI sample of obtick.liberty (every arc at
-2 of the 7 loads, leakage, constraints verified at one slew), plus one off-sample table point per cell at
-typ and one off-grid point per cell at typ and slow for the OpenSTA comparison.
+Simulation budget (see README, "Liberty"): every corner regenerated in full (liberty.regenerate: every
+cell, load column, phase and constraint index, the searches seeded from the committed values) and compared
+with the committed file line by line, plus one table point per cell at typ and one off-grid point per cell
+at typ and slow for the OpenSTA comparison.
 """
 import concurrent.futures as cf
 import dataclasses
@@ -21,7 +22,7 @@ from obtick import liberty as LB
 from obtick.charlib import char, families, sta
 
 CORNERS = ("typ", "slow", "fast")
-RESIM_TOL = LR.RESIM_TOL  # one arc per cell re-simulated off the CI sample, and OpenSTA vs ngspice
+RESIM_TOL = LR.RESIM_TOL  # one arc per cell re-simulated by other code, and OpenSTA vs ngspice
 
 
 def committed_text(name):
@@ -37,7 +38,7 @@ def libs():
 
 # Cells whose control inputs decide the next state in one state only: their setup/hold are measured at the
 # CLK edge that samples the input (families.Check.state).  Searched here at their largest working CLK slew,
-# pending or delivered (a delivered cell's committed values are also verified by the CI sample).
+# pending or delivered (a delivered cell's committed values are also searched again by CI's regeneration).
 SAMPLED = [n for n in [*C.PENDING, *C.CELLS] if any(ch.state for ch in families.of(n)[1].checks)]
 PENDING_CHECKED = [(n, "typ") for n in SAMPLED]
 
@@ -59,14 +60,16 @@ def _pending_constraints(cell, corner, work):
 def resim_started(request, built, libs, tmp_path_factory):
     """Every simulation of this module that takes minutes, started before the first test of the module (they
     are the longest chain of work of a CI run; the other tests of the module run beside them), in one pool:
-    the CI sample at every corner (one job per corner) and the pending cells' constraint
-    searches.  A deck that two of them share (the typ sample's and a constraint search's arcs of the same
-    cell) is simulated once (obtick/memo.py).  Started only when a selected test needs them."""
+    every corner regenerated in full (liberty.regenerate, each with as many ngspice jobs as this process has
+    cores, the three corners at once), and the pending cells' constraint searches.  A deck that two of them
+    share (a constraint search's arcs and the typ regeneration's of the same cell) is simulated once
+    (obtick/memo.py).  Each regenerated text is kept in the run folder (liberty.WORK/<corner>_regenerated.lib).
+    Started only when a selected test needs them."""
     if not any("resim" in it.fixturenames for it in request.session.items):
         yield {}
         return
     work = tmp_path_factory.mktemp("libsample")
-    jobs = {("sample", c): (LB.ci_sample, corners.get(c), libs[c], work, lambda m: None) for c in CORNERS}
+    jobs = {("regen", c): (_regenerate, c, libs[c], work) for c in CORNERS}
     jobs.update({("pending", n, c): (_pending_constraints, n, c, work / f"pending_{n}") for n, c in PENDING_CHECKED})
     ex = cf.ThreadPoolExecutor(len(jobs))
     futs = {k: ex.submit(*v) for k, v in jobs.items()}
@@ -74,17 +77,29 @@ def resim_started(request, built, libs, tmp_path_factory):
     ex.shutdown(wait=True)
 
 
+def _regenerate(corner, committed, work):
+    """(regenerated text, seconds, stats) of one corner; the text is kept in liberty.WORK."""
+    from obtick import cores
+    st = {}
+    text, secs = LB.regenerate(corners.get(corner), committed, work=work, progress=lambda m: None,
+                               jobs=cores.jobs(), stats=st)
+    LB.WORK.mkdir(parents=True, exist_ok=True)
+    (LB.WORK / f"{corner}_regenerated.lib").write_text(text)
+    return text, secs, st
+
+
 @pytest.fixture(scope="module")
 def resim(resim_started):
     out = {k: f.result() for k, f in resim_started.items()}
     for c in CORNERS:
-        print(f"CI sample {c}: {out[('sample', c)][2]:.0f} s")
+        text, secs, st = out[("regen", c)]
+        print(f"CI regeneration {c}: {secs:.0f} s, {st['runs']} ngspice runs, {st['points']} time points")
     return out
 
 
 @pytest.fixture(scope="module")
-def sample(resim):
-    return {c: resim[("sample", c)] for c in CORNERS}
+def regen(resim):
+    return {c: resim[("regen", c)] for c in CORNERS}
 
 
 # -- contents ---------------------------------------------------------------------------------------
@@ -130,33 +145,30 @@ def test_each_corner_is_made_in_one_run(libs, corner):
 
 
 def test_one_run_check_and_compare_read_the_made_line(libs):
-    """Damage: the slow file's Made line replaced by a partial run's, or removed, fails the one-run
-    check; the compare leaves that line alone (provenance) but still sees any other header change."""
+    """Damage: the slow file's Made line replaced by a partial run's, a seeded run's, or removed, fails the
+    one-run check; the compare leaves out the Run line and the Made line's counts and seeded note (and only
+    those: any other header change differs)."""
     text = libs["slow"]
     made = LB.made_line(text)
-    assert made.startswith(LB.ONE_RUN)
+    c = corners.get("slow")
+    assert made.startswith(LB.ONE_RUN) and not LB.regen_failures(c, text, text)
     partial = text.replace(f" Made: {made}\n", " Made: a partial run (cells obt_div2_1; phases arcs), "
                                                  "9 ngspice runs, 900 time points\n")
-    assert partial != text and not LB.made_line(partial).startswith(LB.ONE_RUN)
+    seeded = text.replace(" time points)", f" time points{LC.SEEDED_NOTE})", 1)
+    for bad in (partial, seeded):
+        assert bad != text and any("is not made" in f for f in LB.regen_failures(c, bad, text)), bad[:300]
     assert LB.made_line(text.replace(f" Made: {made}\n", "")) is None
-    assert LC.skeleton(partial) == LC.skeleton(text)
-    other = text.replace(" Units, thresholds", " Units, limits", 1)
-    assert other != text and LC.skeleton(other) != LC.skeleton(text)
-
-
-def test_search_notes_are_compared_only_between_runs_that_searched(libs):
-    """The slow file's search note (pass/fail not monotonic at one obt_dm23_1 entry): a text without it
-    differs in structure when both runs searched, and not when the regenerated run searched nothing (the CI
-    sample); any other comment taken out still differs in both."""
-    text = libs["slow"]
-    notes = LC.SEARCH_NOTE.findall(text)
-    assert notes and all("not monotonic" in n for n in notes)
-    bare = text.replace(notes[0], "", 1)
-    assert LC.compare(text, bare, searched=True)[0].startswith("structure differs")
-    assert not [f for f in LC.compare(text, bare, searched=False) if f.startswith("structure")]
-    other = re.search(r"^[ \t]*/\* (?!search: ).*\*/[ \t]*\n", text, re.M).group(0)
-    for searched in (True, False):
-        assert LC.compare(text, text.replace(other, "", 1), searched=searched)[0].startswith("structure differs")
+    # what the compare leaves out: the Run line, the Made line's counts, the seeded note
+    run = LB.run_of(text)
+    recounted = re.sub(r"\d+ ngspice runs, \d+ time points", "1 ngspice runs, 2 time points", text, count=1)
+    assert recounted != text
+    for same in (text.replace(run, "`obtick lib --corner slow` on 2026-01-01, commit 0000000"), recounted,
+                 seeded):
+        assert LC.regen_differences(text, same) == [], same[:300]
+    for k, other in enumerate((text.replace(" Units, thresholds", " Units, limits", 1),
+                               text.replace(" Made: ", " Made: (edited) ", 1),
+                               text.replace(f" Run: {run}\n", "", 1))):
+        assert other != text and LC.regen_differences(text, other), k
 
 
 def _lef_sizes():
@@ -235,7 +247,7 @@ def test_an_inverting_arc_times_cell_rise_from_the_falling_input(built, name, tm
     c = corners.get("typ")
     ax = {"slew": [0.0966], "load": [0.0234], "constraint": libkit.axes(c)["constraint"]}
     fam_name, fam = families.of(name)
-    text, _, _ = LB.generate(c, [name], out=None, work=tmp_path / "neg", progress=lambda m: None, phases=("arcs",),
+    text, _ = LB.generate(c, [name], out=None, work=tmp_path / "neg", progress=lambda m: None, phases=("arcs",),
                              axes=ax)
     _, cells = _cells(text)
     pins = {g[1][0]: g[2] for g in _groups(cells[name], "pin")}
@@ -314,14 +326,13 @@ def test_opensta_agrees_with_ngspice(built, corner, tmp_path):
     assert [(r[0], r[2]) for r in LR.disagreements(damaged)] == [(n, rows[0][2])]
 
 
-# -- one arc per cell off the sample (runs while the CI sample, started first, is simulated) -------
+# -- one arc per cell re-simulated by other code (runs while CI's regeneration, started first, is simulated) --
 def _point(name, text):
-    """The table point this test re-simulates for a cell: fixed per cell, outside the CI sample columns,
-    and at an input slew the cell works at (rows above its related pin's max_transition are marked in the
+    """The table point this test re-simulates for a cell: fixed per cell (a hash of its name), at an input slew the cell works at (rows above its related pin's max_transition are marked in the
     file as extrapolated from the two below: the cell glitches or misses an edge there, and STA flags the
     slew, so no simulation can confirm them)."""
     h = int(hashlib.sha256(name.encode()).hexdigest(), 16)
-    cols = [j for j in range(7) if j not in LB.SAMPLE_COLUMNS["typ"]]
+    cols = list(range(7))
     related = families.of(name)[1].arcs[0].related
     pins = {g[1][0]: _attrs(g[2]) for g in _groups(_cells(text)[1][name], "pin")}
     mt = float(pins[related].get("max_transition", "inf"))
@@ -360,105 +371,164 @@ def test_one_arc_per_cell_resimulated_within_10_percent(built, libs, tmp_path):
 
 
 # -- regeneration -----------------------------------------------------------------------------------
-def test_ci_regenerates_every_corner_in_full():
-    """The statement of work asks CI to show that the committed Liberty equals a regenerated one: every
-    corner, every cell, every load column, every phase and every constraint index.  CI re-simulates the
-    sample of liberty.SAMPLE_COLUMNS / SAMPLE_CONSTRAINT instead (a listed miss until it regenerates all)."""
-    nl = len(libkit.axes(corners.get("typ"))["load"])
-    partial = {c: cols for c, cols in LB.SAMPLE_COLUMNS.items() if tuple(cols) != tuple(range(nl))}
-    assert not partial, (f"CI re-simulates a sample, not whole corners: load columns {partial} of {nl}, "
-                         f"constraint index {LB.SAMPLE_CONSTRAINT} only, pulse widths and constraints "
-                         "verified at the committed values, not searched")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_ci_regenerates_every_corner_in_full(regen, libs, corner):
+    """The statement of work asks CI to show that the committed Liberty equals a regenerated one: CI's run
+    is one run of every cell (its Made line, with the seeded note), and every number of the committed file --
+    every load column, phase and constraint index -- is a number in it too, none left out as nan."""
+    text, _, st = regen[corner]
+    made = LB.made_line(text)
+    assert made.startswith(LB.ONE_RUN) and made.endswith(f"{LC.SEEDED_NOTE})"), made
+    assert LC.cell_names(text) == LC.cell_names(libs[corner]) == list(C.CELLS)
+    fa, fb = LC.flatten(libs[corner]), LC.flatten(text)
+    left = [k for k, v in fa.items() if not math.isnan(v) and (k not in fb or math.isnan(fb[k]))]
+    assert not left, f"{len(left)} committed numbers not regenerated: {left[:5]}"
+    assert {ph for ph, _ in st["tally"]} >= {"arcs", "pulses", "checks"}, sorted(st["tally"])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_the_ci_sample_is_within_its_time_point_budget(sample, corner):
-    """The CI sample's count of time points (its Made line: a count, never seconds) is within
-    liberty.POINT_BUDGET["sample"]; the edge of that budget is tested in tests/test_07_engine.py."""
-    fails = LB.point_budget_failures(corner, LB.made_line(sample[corner][0]), "sample")
+def test_the_ci_regeneration_is_within_its_time_point_budget(regen, corner):
+    """The count of time points of CI's seeded regeneration (its Made line: a count, never seconds) is
+    within liberty.POINT_BUDGET["seeded"]; the edge of that budget is tested in tests/test_07_engine.py."""
+    fails = LB.point_budget_failures(corner, LB.made_line(regen[corner][0]), "seeded")
     assert not fails, fails
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_equals_regenerated_sample(sample, libs, corner):
-    """Structure, delay/transition/energy tables, leakage and capacitance of the CI sample, and the
-    smoothness of every committed table."""
-    text, _, _ = sample[corner]
-    fails = LB.table_failures(corners.get(corner), libs[corner], text)
-    assert not fails, fails[:10]
+def test_committed_equals_regenerated(regen, libs, corner):
+    """Every line of the committed corner equals CI's regeneration of it but the Run line and the Made
+    line's counts (libcompare.regen_differences); the regenerated file is kept in the run folder."""
+    fails = LB.regen_failures(corners.get(corner), libs[corner], regen[corner][0])
+    assert not fails, f"{len(fails)} difference(s) (regenerated file: {LB.WORK / (corner + '_regenerated.lib')}): " \
+                      + "; ".join(fails[:20])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_constraints_hold_when_resimulated(sample, libs, corner):
-    """Every committed min_pulse_width and setup/hold/recovery/removal at the sampled constraint index
-    passes 1.5 search steps above its value and fails the tolerance below it."""
-    _, checked, _ = sample[corner]
-    n_pulses, n_checks = (len(d) for d in LB.constraint_keys(list(C.CELLS), LC.flatten(libs[corner])))
-    assert len(checked) == n_pulses + n_checks > 0, (len(checked), n_pulses, n_checks)
-    fails = LB.constraint_failures(checked)
-    assert not fails, f"{len(fails)} committed constraint values do not hold when re-simulated: {fails[:10]}"
+def test_committed_tables_are_smooth(libs, corner):
+    """Every committed delay/transition entry is predicted by its neighbours within libcompare.SMOOTH (a
+    physical check beside the compare: it holds for the file however it was made)."""
+    bad = LC.rough_entries(libs[corner], libkit.axes(corners.get(corner)))
+    assert not bad, bad[:10]
+
+
+def _edit(text, key, fn):
+    """A copy of the Liberty text with the table entry `key` (as libcompare.flatten names it:
+    cell/pin/timing(related,type)/table[i][j] or cell/pin/power(related,when)/table[i][j]) set to
+    fn(its value), written as the file writes numbers."""
+    cell, pin, grp, tab = key.split("/")
+    kind, inner = grp[:-1].split("(", 1)
+    rel, typ = inner.split(",")
+    name, i, j = re.match(r"(\w+)\[(\d+)\]\[(\d+)\]", tab).groups()
+    a = text.index(f"pin ({pin})", text.index(f"  cell ({cell})"))
+    head = "timing ()" if kind == "timing" else "internal_power ()"
+    while True:
+        a = text.index(head, a + 1)
+        depth, b = 0, text.index("{", a)
+        for b in range(b, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[b], 0)
+            if depth == 0:
+                break
+        body = text[a:b]
+        if f'related_pin : "{rel}";' in body and (kind != "timing" or f"timing_type : {typ};" in body):
+            break
+    t = body.index("values", body.index(f"{name} ("))
+    t_end = body.index(");", t)
+    rows = re.findall(r'"([^"]*)"', body[t:t_end])
+    vals = [v.strip() for v in rows[int(i)].split(",")]
+    vals[int(j)] = LB._num(fn(float(vals[int(j)])))
+    seg = body[t:t_end].replace(f'"{rows[int(i)]}"', f'"{", ".join(vals)}"', 1)
+    return text[:a] + body[:t] + seg + body[t_end:] + text[b:]
 
 
 def _halve(text, key):
-    """A copy of the Liberty text with the entry `key` (cell/pin/timing(rel,type)/table[i][j]) halved."""
-    cell, pin, tim, tab = key.split("/")
-    rel, typ = tim[len("timing("):-1].split(",")
-    name, i, j = re.match(r"(\w+)\[(\d+)\]\[(\d+)\]", tab).groups()
-    a = text.index(f"cell ({cell})")
-    a = text.index(f"pin ({pin})", a)
-    a = text.index(f'related_pin : "{rel}"', a)
-    a = text.index(f"{name} (", a)
-    a = text.index("values", a)
-    rows_end = text.index(");", a)
-    rows = re.findall(r'"([^"]*)"', text[a:rows_end])
-    vals = [v.strip() for v in rows[int(i)].split(",")]
-    vals[int(j)] = f"{float(vals[int(j)]) / 2:.6g}"
-    new_row = ", ".join(vals)
-    seg = text[a:rows_end].replace(f'"{rows[int(i)]}"', f'"{new_row}"', 1)
-    return text[:a] + seg + text[rows_end:]
+    return _edit(text, key, lambda v: v / 2)
 
 
-def test_halved_delay_is_caught_by_the_regeneration_compare(sample, libs):
-    c = corners.get("typ")
-    text, _, _ = sample["typ"]
-    assert not LB.table_failures(c, libs["typ"], text)
-    for n in C.CELLS:
-        arc = families.of(n)[1].arcs[0]
-        d = "fall" if arc.type == "clear" else "rise"
-        for i, j in [(2, LB.SAMPLE_COLUMNS["typ"][0]), (4, 5)]:        # one re-simulated entry, one not
-            key = f"{n}/{arc.out}/timing({arc.related},{arc.type})/cell_{d}[{i}][{j}]"
-            bad = _halve(libs["typ"], key)
-            assert LC.flatten(bad)[key] == pytest.approx(LC.flatten(libs["typ"])[key] / 2, rel=1e-5)
-            fails = LB.table_failures(c, bad, text)
-            assert any(key in f for f in fails), (key, fails[:3])
+def _damages(text):
+    """(name, damaged copy, what a failure line must name) for each damage CI's compare exists to catch."""
+    delay = "obt_div2_1/Q/timing(CLK,rising_edge)/cell_rise[3][4]"          # an inner table point
+    energy = "obt_div2_1/Q/power(CLK,)/rise_power[3][4]"
+    assert LC.flatten(text)[delay] > 0 and LC.flatten(text)[energy] != 0
+    group = LB.CELL_GROUP.search(text[text.index("  cell (obt_tspc2_1)"):]).group(0)
+    number = re.search(r'values \("([\d.]+)', text[text.index("  cell (obt_div2r_1)"):]).group(1)
+    k = text.index(f'"{number}', text.index("  cell (obt_div2r_1)"))
+    return [("delay 3 % high", _edit(text, delay, lambda v: v * 1.03), delay),
+            ("delay 3 % low", _edit(text, delay, lambda v: v * 0.97), delay),
+            ("energy doubled", _edit(text, energy, lambda v: v * 2), energy),
+            ("cell group removed", text.replace(group, "", 1), "cell obt_tspc2_1"),
+            ("truncated", text[:len(text) * 2 // 3], "does not parse"),
+            ("number replaced by text", text[:k + 1] + "fast" + text[k + 1 + len(number):], "obt_div2r_1")]
 
 
-def test_every_halved_table_entry_is_caught(sample, libs):
-    """Every delay/transition entry, halved, is caught: the entries in the CI sample columns by the
-    regeneration compare (LC.close against the re-simulated value), every other entry by the smoothness
-    check (LC.rough_entries), which covers what CI does not re-simulate."""
-    ax = libkit.axes(corners.get("typ"))
-    regen = LC.flatten(sample["typ"][0])
-    assert not LC.rough_entries(libs["typ"], ax)
-    n_cmp = n_smooth = 0
-    for key, t in LC.tables(libs["typ"]).items():
-        for i in range(len(t)):
-            for j in range(len(t[0])):
-                orig = t[i][j]
-                if j in LB.SAMPLE_COLUMNS["typ"]:
-                    k = f"{key}[{i}][{j}]"
-                    assert not math.isnan(regen[k]), k
-                    assert LC.close(k, regen[k], orig), (k, regen[k], orig)
-                    assert not LC.close(k, regen[k], orig / 2), k
-                    n_cmp += 1
-                    continue
-                t[i][j] = orig / 2
-                preds = [LC._predict([t[i][k] for k in range(len(t[0]))], ax["load"], j),
-                         LC._predict([t[k][j] for k in range(len(t))], ax["slew"], i)]
-                assert not any(abs(t[i][j] - p) <= LC.SMOOTH * abs(p) for p in preds), (key, i, j)
-                t[i][j] = orig
-                n_smooth += 1
-    assert n_cmp and n_smooth
+def test_every_damage_fails_the_compare(regen, libs):
+    """Each damaged copy of the committed typ corner -- one delay 3 % high and one 3 % low at an inner table
+    point, one energy entry doubled, a cell group removed, the file truncated, a number replaced by text --
+    fails CI's compare against the regeneration with a line naming what is wrong, in either order of the
+    two files; the undamaged copy passes."""
+    c, text = corners.get("typ"), regen["typ"][0]
+    assert not LB.regen_failures(c, libs["typ"], text)
+    for name, bad, named in _damages(libs["typ"]):
+        assert bad != libs["typ"], name
+        for fails in (LB.regen_failures(c, bad, text), LC.regen_differences(text, bad)):
+            assert fails and any(named in f for f in fails), (name, fails[:5])
+
+
+def test_the_compare_catches_a_one_digit_change_anywhere():
+    """A made-up two-cell file: the last digit of any one number changed fails the compare, naming its key
+    (a factor of 2 or a swapped sense would fail the same way)."""
+    text = LB.lib_path(corners.get("typ")).read_text()
+    head = text[:text.index("  cell (")]
+    cells = [m.group(0) for m in LB.CELL_GROUP.finditer(text)][:2]
+    small = head + "".join(cells) + "}\n"
+    assert not LC.regen_differences(small, small)
+    nums = list(re.finditer(r"(?<=[\s\"(,])\d+\.\d*[1-8](?=[\s\",)])", small[len(head):]))
+    assert len(nums) > 100
+    for m in nums[::37]:
+        at = len(head) + m.end() - 1
+        bad = small[:at] + str(int(small[at]) + 1) + small[at + 1:]
+        fails = LC.regen_differences(small, bad)
+        assert fails and (any("committed" in f and "regenerated" in f for f in fails)), m.group(0)
+
+
+SEARCH_CELLS = {"dynamic": "obt_tspc2r_1", "static": "obt_div2r_1"}
+
+
+def _search_keys(text, cell):
+    """{key: ns} of every min_pulse_width and constraint entry of `cell` in a Liberty text."""
+    return {k: v for k, v in LC.flatten(text).items() if k.startswith(cell + "/") and "_constraint[" in k}
+
+
+@pytest.mark.parametrize("kind", sorted(SEARCH_CELLS))
+def test_seeded_and_unseeded_searches_write_the_same_values(built, regen, kind, tmp_path):
+    """On every min_pulse_width and constraint table of one dynamic and one static cell at typ, the searches
+    of CI's seeded regeneration write the values an unseeded search of this code writes (run here, with
+    the arcs at load column 0 only: the searches use the arcs only to know which slews work)."""
+    cell = SEARCH_CELLS[kind]
+    text, _ = LB.generate(corners.get("typ"), [cell], out=None, work=tmp_path, progress=lambda m: None,
+                          columns=(0,), phases=("arcs", "pulses", "checks"))
+    assert LC.SEEDED_NOTE not in LB.made_line(text)
+    plain, seeded = _search_keys(text, cell), _search_keys(regen["typ"][0], cell)
+    assert len(plain) > 10 and set(plain) == set(seeded), (len(plain), set(plain) ^ set(seeded))
+    diff = {k: (plain[k], seeded[k]) for k in plain if plain[k] != seeded[k]}
+    assert not diff, diff
+
+
+@pytest.mark.parametrize("steps", [-2, +2])
+def test_a_constraint_off_its_boundary_is_not_written_again(built, libs, steps, tmp_path):
+    """A copy of the committed typ corner with one obt_tspc2r_1 constraint two search steps too low, or too
+    high: the search seeded from it moves back to the committed boundary, so CI's compare fails on it."""
+    c, cell = corners.get("typ"), "obt_tspc2r_1"
+    keys = sorted(k for k in _search_keys(libs["typ"], cell) if "min_pulse_width" not in k)
+    key = keys[len(keys) // 2]
+    v = LC.flatten(libs["typ"])[key]
+    bad = _edit(libs["typ"], key, lambda x: x + steps * char.step(char.CHECK_RANGE))
+    assert LC.flatten(bad)[key] == pytest.approx(v + steps * char.step(char.CHECK_RANGE), abs=1e-6), key
+    text, _ = LB.generate(c, [cell], out=None, work=tmp_path, progress=lambda m: None, columns=(0,),
+                          phases=("arcs", "pulses", "checks"), seed_from=bad)
+    got = LC.flatten(text)[key]
+    assert got == v, (key, v, got)
+    fails = LC.regen_differences(bad, libs["typ"])
+    assert any(f.startswith(key) for f in fails), fails[:5]
 
 
 # -- constraints at the edge that samples the input ----------------------------------------------------

@@ -58,7 +58,7 @@ def main(argv=None):
     t0 = time.time()
     stats = {}
     cmd = "python tools/char_bench.py " + " ".join(argv if argv is not None else sys.argv[1:])
-    text, _, _ = LB.generate(corner, names, out=out, work=LB.WORK, jobs=1,
+    text, _ = LB.generate(corner, names, out=out, work=LB.WORK, jobs=1,
                              progress=lambda m: print(m, flush=True), stats=stats, command=cmd)
     secs = time.time() - t0
     runs, points = LB.made_counts(LB.made_line(text))

@@ -7,7 +7,9 @@ Phases:
   2. pulses: min_pulse_width, each entry's pass/fail boundary from a seed its neighbours predict, confirmed
              1.5 search steps each side (charlib/boundary.py, Run.search).
   3. checks: setup/hold/recovery/removal, searched the same way.
-`columns` limits phase 1 to some load indices (CI re-simulation of a sample).
+`columns` limits phase 1 to some load indices.  `seeds` (CI's regeneration of a committed corner) starts
+each search at the committed value instead of the neighbours' prediction: where pass/fail is monotonic the
+search finds the same boundary either way (Run.search), in fewer runs.
 
 Each run holds one cell instance (charlib/deck.py says why), so a point's value is a function of its own
 deck text: the same whether it is simulated first, last, alone or beside other work, and the same for any
@@ -513,7 +515,7 @@ class Run:
         """[[results of a group's instances]]: each group run in a row on one session."""
         return self.map(lambda ss, g: [self.sim(ss, i, label, options=options) for i in g], groups, label)
 
-    def search(self, items, rng, label):
+    def search(self, items, rng, label, seeds=None):
         """Smallest passing value of every item, on the grid of step(rng) from rng[0] (charlib/boundary.py):
         {key: value}.  Items of one table (same it["table"]) run in a row on one session, in their order,
         each seeded from the entries before it (boundary.predict); the first entry of a table is a bisection
@@ -522,6 +524,11 @@ class Run:
         value found passes CONFIRM steps inside, and where it does not fail CONFIRM steps outside, the entry
         is listed in self.nonmonotonic.  No boundary, or none that holds after ROUNDS restarts, is a
         CharError.
+
+        seeds: {key: ns} -- an item with a (non-nan) value here starts at it instead of the prediction, FIRST_MOVE
+        steps away, and is bisected and confirmed as any other: the value is the grid index where pass turns
+        to fail, found from any seed where pass/fail is monotonic (boundary.find); a wrong seed only costs
+        runs.  CI seeds from the committed file, so a committed value off the boundary is not written again.
 
         item: {"key", "table", "pos": (i,) or (i, j), "ref": () -> Instance, "make": value -> Instance,
                "judge": (obs, ref_obs) -> bool, "observe": (res, inst) -> obs}."""
@@ -544,6 +551,9 @@ class Run:
                     inst = it["make"](round(rng[0] + k * s, 6))
                     return it["judge"](it["observe"](self.sim(ss, inst, label, options=SEARCH), inst), ref)
                 seed = boundary.predict(done, it["pos"])
+                v0 = (seeds or {}).get(it["key"])
+                if v0 is not None and not math.isnan(v0):
+                    seed = round((v0 - rng[0]) / s)
                 try:
                     f = boundary.find(test, k_min, k_max, seed, GRID if seed is None else FIRST_MOVE)
                 except (boundary.NoBoundary, boundary.UndecidedBoundary) as e:
@@ -584,9 +594,9 @@ class Run:
         clk = self.fam[c].clock
         return [(pin, edge)] + ([(clk, "rise")] if clk and clk != pin else [])
 
-    def run_pulses(self):
+    def run_pulses(self, seeds=None):
         items = self.pulse_items()
-        return self.search(items, PW_RANGE, "pulses") if items else {}
+        return self.search(items, PW_RANGE, "pulses", seeds) if items else {}
 
     def pulse_items(self, only=None):
         """Search items for every min_pulse_width entry (only: constraint-axis indices to include)."""
@@ -641,9 +651,9 @@ class Run:
                 raise CharError(f"{c}: {ch.kind} of {ch.pin} {ch.edge}: moving its edge from before to after "
                                 f"the {ch.related} edge of step {ch.at} changes nothing (not the edge that samples it)")
 
-    def run_checks(self):
+    def run_checks(self, seeds=None):
         items = self.check_items()
-        return self.search(items, CHECK_RANGE, "checks") if items else {}
+        return self.search(items, CHECK_RANGE, "checks", seeds) if items else {}
 
     def check_items(self, only=None):
         """Search items for every setup/hold/recovery/removal entry (only: (i, j) pairs to include)."""
@@ -726,28 +736,6 @@ class Run:
                       "edges": edges}
         return out
 
-    def verify(self, items, values, margin, tol, label):
-        """For each item with a committed value v: v + margin must pass and v - tol must fail.
-        Returns [(key, v, passes at v + margin, fails at v - tol)]."""
-        plan = []
-        for it in items:
-            if it["key"] not in values:
-                continue
-            v = values[it["key"]]
-            plan += [(it, "ref", it["ref"]()), (it, "hi", it["make"](v + margin)), (it, "lo", it["make"](v - tol))]
-        if not plan:
-            return []
-        res = self._plan_results(plan, label)
-        refs = {it["key"]: it["observe"](r, inst) for (it, w, inst), r in zip(plan, res) if w == "ref"}
-        got = {}
-        for (it, w, inst), r in zip(plan, res):
-            if w != "ref":
-                got[(it["key"], w)] = it["judge"](it["observe"](r, inst), refs[it["key"]])
-        return [(it["key"], values[it["key"]], got[(it["key"], "hi")], not got[(it["key"], "lo")])
-                for it, w, _ in plan if w == "ref"]
-
-
-
     def _plan_results(self, plan, label):
         """Results of plan [(item, what, instance)], in its order; one item's runs in a row on one session."""
         groups = {}
@@ -825,31 +813,22 @@ def step(rng):
 
 
 def characterize(corner, axes, cells, work, progress=print, columns=None,
-                 phases=("arcs", "leak", "pulses", "checks"), verify=None, jobs=1, stats=None, nets=None):
-    """All measurements of `cells` at `corner`, `jobs` ngspice processes at once: ({cell: data}, seconds,
-    checked).  The data do not depend on `jobs` (each point is simulated alone, see the module text).
+                 phases=("arcs", "leak", "pulses", "checks"), seeds=None, jobs=1, stats=None, nets=None):
+    """All measurements of `cells` at `corner`, `jobs` ngspice processes at once: ({cell: data}, seconds).
+    The data do not depend on `jobs` (each point is simulated alone, see the module text).
 
-    verify: {"tol": ns, "pulses": {key: value}, "checks": {key: value}} -- committed min_pulse_width
-    and constraint values to confirm (each must pass 1.5 search steps above and fail `tol` below);
-    `checked` lists (key, value, passes above, fails below).  stats: a dict that gets the count of runs
-    ("runs") and of simulated time points ("points").  nets: extracted netlists (see netlists), else
+    seeds: {"pulses": {key: ns}, "checks": {key: ns}} -- values each search starts from (Run.search); the
+    values found do not depend on them where pass/fail is monotonic.  stats: a dict that gets the count of
+    runs ("runs") and of simulated time points ("points").  nets: extracted netlists (see netlists), else
     extracted here."""
     run = Run(corner, axes, cells, work, progress, columns, nets=nets, jobs=jobs)
     t0 = time.time()
-    checked = []
     with run:
         arcs = run.run_arcs() if "arcs" in phases else []
         leak = run.run_leak() if "leak" in phases else []
-        pulses = run.run_pulses() if "pulses" in phases else {}
-        checks = run.run_checks() if "checks" in phases else {}
-        if verify:
-            only_i = {k[3] for k in verify["pulses"]}
-            checked += run.verify(run.pulse_items(only_i), verify["pulses"], 1.5 * step(PW_RANGE),
-                                  verify["tol"], "verify_pulses")
-            only_ij = {k[2:] for k in verify["checks"]}
-            if only_ij:
-                checked += run.verify(run.check_items(only_ij), verify["checks"], 1.5 * step(CHECK_RANGE),
-                                      verify["tol"], "verify_checks")
+        seeds = seeds or {}
+        pulses = run.run_pulses(seeds.get("pulses")) if "pulses" in phases else {}
+        checks = run.run_checks(seeds.get("checks")) if "checks" in phases else {}
         runs, points = run.decks_run, run.points
         memo_hits = sum(ss.memo_hits for ss in run._all)
         tally, seconds = dict(run.tally), dict(run.seconds)
@@ -863,7 +842,7 @@ def characterize(corner, axes, cells, work, progress=print, columns=None,
         stats.update(runs=runs, points=points, tally=tally, seconds=seconds, search_runs=dict(run.search_runs),
                      memo_hits=memo_hits,
                      nonmonotonic=list(run.nonmonotonic))
-    return assemble(run, arcs, leak, pulses, checks), time.time() - t0, checked
+    return assemble(run, arcs, leak, pulses, checks), time.time() - t0
 
 
 def describe_nonmonotonic(n):

@@ -231,7 +231,7 @@ The engine (`obtick/charlib/char.py`):
   run says which.
 - **Counted, not timed**: every run's time points are counted; the Made line of each file states the count
   of ngspice runs and time points (never seconds; the same for any `--jobs`), and CI checks the counts of
-  every committed corner and of its own sample against `liberty.POINT_BUDGET`.  Magic writes some
+  every committed corner and of its own seeded regeneration against `liberty.POINT_BUDGET`.  Magic writes some
   capacitances with another fifth digit from run to run, so `obtick/extract.py` rounds every one to 4
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
@@ -296,18 +296,38 @@ What each cell family is (ff groups, arcs, pulse and constraint benches) is data
   OpenSTA (kit + obtick Liberty, `tests/cases/sta_all_cells.v`) beside ngspice at 0.25 ns / 0.05 pF, and the
   characterization time of each corner.
 
-**CI (tests/test_07_liberty.py, tests/test_07_engine.py).**  CI does not regenerate whole corners yet (a row of
-`unmet.toml`); it re-simulates a stated sample per corner and compares it with the committed files: every arc at load columns 0 and 3 (typ) or 0 (slow, fast) with all 7 slews (the same decks as
-a full run), every leakage state, and every min_pulse_width and constraint at the second constraint index (the
-committed value must pass 1.5 search steps above it and fail 24 ps below it).  Regeneration tolerance
-(`obtick/libcompare.py` TOL): delays and transitions 2 % or 2 ps, constraints 2 % or 24 ps, energies 5 %,
-capacitances 2 %, leakage 2 % or 1 pW; the structure (every name and attribute) must be identical.  Entries
-outside the sample must agree with their neighbours within 30 % (smoothness).  The test halves delay entries
-(one in the sample, one outside) and shows both are caught, and shows that every delay/transition entry halved
-is caught by one of the two.  It also re-simulates one arc per cell at a table point off the sample (within
-10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
-OpenSTA against ngspice on one path per cell within 10 % (a copy with the table around the point halved fails).
-The sample of one corner takes 6-7 minutes on one core with the memo off (`liberty.ci_sample`, 2026-12-18, one job each, three corners at once on three cores: typ 427 s, 286521 time points; slow 355 s, 216079; fast 367 s, 220332; typ and fast: no difference from the committed files; slow: only the search note of one obt_dm23_1 entry, which a run without searches cannot write and the compare now leaves to runs that searched, `libcompare.SEARCH_NOTE`).
+**CI (tests/test_07_liberty.py, tests/test_07_engine.py).**  CI regenerates every committed corner in full
+(`liberty.regenerate`: every cell, load column, phase and constraint index, with as many ngspice jobs as
+the stage has cores, the three corners at once) and compares it with the committed file line by line
+(`libcompare.regen_differences`): every line must be equal except the header's Run line (the command, day and
+commit: provenance) and, in the Made line, the counts of ngspice runs and time points and the note that the
+searches were seeded (CI's run simulates fewer runs than the unseeded run that wrote the file).  A file that
+does not parse, a cell group in one file only, each number that differs (by its key, with both values) and
+each block of lines that differs is named on a line of its own; the regenerated files are kept in the stage's
+run folder (`build/lib/<corner>_regenerated.lib`).  `obtick lib --check --corner all` does the same by hand.
+- **Seeded searches.**  In CI each min_pulse_width and constraint search starts at the committed value
+  (`char.Run.search`, `seeds`) and is bisected and confirmed there by the same runs an unseeded search uses
+  (the value passes, one grid step below fails, 1.5 steps inside passes, 1.5 steps outside is looked at for
+  the search note).  Where pass/fail is monotonic this is the boundary an unseeded search finds, and a wrong
+  committed value only moves the search away from it, so the compare still fails.  The runs that write
+  `lib/` stay unseeded (a seeded run refuses to write there).  Tested: on every table of obt_tspc2r_1
+  (dynamic) and obt_div2r_1 (static) at typ, an unseeded search writes the values of CI's seeded one; a
+  copy with one obt_tspc2r_1 constraint two grid steps too low, or too high, is searched back to the
+  committed value.
+- **Damaged copies** of the typ file, each failing the compare in both orders of the two files with a line
+  naming it: a delay 3 % high and one 3 % low at an inner table point, an energy entry doubled, a cell group
+  removed, the file truncated, a number replaced by text; and the last digit of any number changed.
+- Committed delay/transition entries must agree with their neighbours within 30 % (smoothness, a physical
+  check beside the compare).  CI also re-simulates one arc per cell at one table point with other code (within
+  10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
+  OpenSTA against ngspice on one path per cell within 10 % (a copy with the table around the point halved fails).
+- **Cost** (`OBTICK_MEMO=off obtick lib --check --corner C --jobs 2`, 2026-12-18, each corner under
+  `taskset` on 2 cores of its own of the 8-core machine: typ alone on cores 2-3 at 19:12-19:20 UTC, then slow
+  and fast at once on cores 4-5 and 6-7 at 19:22-19:30; nothing else running): typ 474 s wall, 878 s CPU
+  (2577 ngspice runs, 1009479 time points); slow 459 s, 861 s CPU (2835, 1068433); fast 375 s, 700 s CPU
+  (2176, 885687); each file equal to the committed one but its Run line.  An unseeded 2-job regeneration of
+  the three (`OBTICK_MEMO=off obtick lib --corner all --jobs 2`, 2026-12-18, cores 2-3) took 499 s, 551 s and
+  454 s.
 
 ### Cell function checks (`tests/test_06_cells.py`, stage "06 cell functions")
 
@@ -384,7 +404,7 @@ exactly.  Netgen is on the machine but no stage calls it, so it is not checked.
 `make test` runs `tools/ci_stages.py`: it rebuilds every cell (alone, first), then runs every test file
 under `tests/` as a stage (a test file that is no stage fails the run; `tests/test_00_ci.py` holds the
 stages and the fewest tests each may have: 431 in all on 2026-12-17).  The test stages run side by side,
-4 at a time: stage 07, whose one-ngspice-session-per-corner sample is the run's longest chain of work,
+4 at a time: stage 07, whose regeneration of the three corners is the run's longest chain of work,
 starts first at normal priority; the others run at `nice 10` and take the cycles it leaves.  Each stage
 has a run folder of its own, `build/ci/<stage>/build` (`OBTICK_BUILD`, for the views and measurements it
 makes) and `obtick_ci_<checkout>/<stage>` in the system's temporary folder (pytest's `tmp_path`: outside
