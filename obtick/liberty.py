@@ -187,7 +187,7 @@ ONE_RUN = "in one run of obtick lib with every cell of the library"
 # committed files and of `obtick lib --check --corner C --jobs 2` on 2026-12-18 (README, "Liberty"); a change
 # to the engine or the benches that simulates more must raise them here, in sight.
 POINT_BUDGET = {
-    "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1313695, 1385623, 1130129
+    "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1332497, 1403652, 1149523
     "seeded": {"typ": 1_110_000, "slow": 1_175_000, "fast": 975_000},       # 1009479, 1068433, 885687
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
@@ -308,7 +308,8 @@ def generate(corner, cell_names=None, out=LIB_DIR, work=WORK, progress=print, co
     if cell_names or columns is not None or len(phases) < 4:
         made = (f"a partial run (cells {', '.join(c.name for c in sel)}; phases {', '.join(phases)}"
                 f"{'; load columns ' + str(tuple(columns)) if columns is not None else ''}), "
-                f"{stats['runs']} ngspice runs, {stats['points']} time points")
+                f"{stats['runs']} ngspice runs, {stats['points']} time points"
+                f"{LC.SEEDED_NOTE if seeded is not None else ''}")
     else:
         made = (f"{ONE_RUN} ({len(sel)} cells, {stats['runs']} ngspice runs, {stats['points']} time points"
                 f"{LC.SEEDED_NOTE if seeded is not None else ''})")
@@ -345,7 +346,10 @@ def seeds(text, cell_names, axes):
     """The committed min_pulse_width and constraint values of `text`, keyed as the searches key them
     (char.Run.pulse_items, check_items): {"pulses": {(cell, pulse, 'high'|'low', i): ns},
     "checks": {(cell, check, i, j): ns}}; entries that are nan or absent give no seed."""
-    flat = LC.flatten(text)
+    try:
+        flat = LC.flatten(text)
+    except (ValueError, IndexError) as e:
+        raise ValueError(f"the file to seed from does not parse as Liberty: {type(e).__name__}: {e}") from None
     n = len(axes["constraint"])
     pulses, checks = {}, {}
     for c in cell_names:
@@ -431,7 +435,12 @@ def _cmd(a):
             if not p.exists():
                 raise RuntimeError(f"{p} does not exist (run 'obtick lib --corner {c.name}')")
             committed = p.read_text()
-            text, secs = regenerate(c, committed, jobs=a.jobs)
+            try:
+                text, secs = regenerate(c, committed, jobs=a.jobs)
+            except ValueError as e:             # a committed file that cannot seed a run cannot pass either
+                print(f"{c.name}: FAIL: {p.name}: {e}")
+                bad += 1
+                continue
             kept = WORK / f"{c.name}_regenerated.lib"
             kept.parent.mkdir(parents=True, exist_ok=True)
             kept.write_text(text)

@@ -498,36 +498,56 @@ def _search_keys(text, cell):
     return {k: v for k, v in LC.flatten(text).items() if k.startswith(cell + "/") and "_constraint[" in k}
 
 
+def _searched(cell, work, seed_from=None):
+    """(text, runs the searches simulated) of a typ run of `cell`: its arcs at load column 0 only (the searches
+    use the arcs only to know which slews work), its pulse widths and constraints, seeded from `seed_from`."""
+    st = {}
+    text, _ = LB.generate(corners.get("typ"), [cell], out=None, work=work, progress=lambda m: None,
+                          columns=(0,), phases=("arcs", "pulses", "checks"), stats=st, seed_from=seed_from)
+    return text, st["search_runs"].get("pulses", 0) + st["search_runs"].get("checks", 0)
+
+
+@pytest.fixture(scope="module")
+def searched(built, libs, tmp_path_factory):
+    """Each cell of SEARCH_CELLS searched at typ unseeded, and seeded from the committed file."""
+    work = tmp_path_factory.mktemp("searched")
+    return {(cell, how): _searched(cell, work / f"{cell}_{how}", libs["typ"] if how == "seeded" else None)
+            for cell in SEARCH_CELLS.values() for how in ("unseeded", "seeded")}
+
+
 @pytest.mark.parametrize("kind", sorted(SEARCH_CELLS))
-def test_seeded_and_unseeded_searches_write_the_same_values(built, regen, kind, tmp_path):
-    """On every min_pulse_width and constraint table of one dynamic and one static cell at typ, the searches
-    of CI's seeded regeneration write the values an unseeded search of this code writes (run here, with
-    the arcs at load column 0 only: the searches use the arcs only to know which slews work)."""
+def test_seeded_and_unseeded_searches_write_the_same_values(regen, searched, kind):
+    """On every min_pulse_width and constraint table of one dynamic and one static cell at typ, an unseeded
+    search of this code, a search seeded from the committed file and CI's seeded regeneration write the
+    same values; the seeded search simulates fewer runs (it starts at the seed, so the seeds are used)."""
     cell = SEARCH_CELLS[kind]
-    text, _ = LB.generate(corners.get("typ"), [cell], out=None, work=tmp_path, progress=lambda m: None,
-                          columns=(0,), phases=("arcs", "pulses", "checks"))
-    assert LC.SEEDED_NOTE not in LB.made_line(text)
-    plain, seeded = _search_keys(text, cell), _search_keys(regen["typ"][0], cell)
-    assert len(plain) > 10 and set(plain) == set(seeded), (len(plain), set(plain) ^ set(seeded))
-    diff = {k: (plain[k], seeded[k]) for k in plain if plain[k] != seeded[k]}
+    (plain_text, plain_runs), (seeded_text, seeded_runs) = searched[(cell, "unseeded")], searched[(cell, "seeded")]
+    assert LC.SEEDED_NOTE not in LB.made_line(plain_text) and LC.SEEDED_NOTE in LB.made_line(seeded_text)
+    plain, seeded, ci = (_search_keys(t, cell) for t in (plain_text, seeded_text, regen["typ"][0]))
+    assert len(plain) > 10 and set(plain) == set(seeded) == set(ci), (len(plain), set(plain) ^ set(ci))
+    diff = {k: (plain[k], seeded[k], ci[k]) for k in plain if not plain[k] == seeded[k] == ci[k]}
     assert not diff, diff
+    assert seeded_runs < 0.8 * plain_runs, (seeded_runs, plain_runs)
 
 
 @pytest.mark.parametrize("steps", [-2, +2])
-def test_a_constraint_off_its_boundary_is_not_written_again(built, libs, steps, tmp_path):
+def test_a_constraint_off_its_boundary_is_not_written_again(searched, libs, steps, tmp_path):
     """A copy of the committed typ corner with one obt_tspc2r_1 constraint two search steps too low, or too
-    high: the search seeded from it moves back to the committed boundary, so CI's compare fails on it."""
-    c, cell = corners.get("typ"), "obt_tspc2r_1"
+    high: the search seeded from it moves back to the committed boundary, in more runs than from the
+    committed file, so CI's compare of the copy with what is regenerated from it fails on that entry."""
+    cell = "obt_tspc2r_1"
     keys = sorted(k for k in _search_keys(libs["typ"], cell) if "min_pulse_width" not in k)
     key = keys[len(keys) // 2]
     v = LC.flatten(libs["typ"])[key]
     bad = _edit(libs["typ"], key, lambda x: x + steps * char.step(char.CHECK_RANGE))
     assert LC.flatten(bad)[key] == pytest.approx(v + steps * char.step(char.CHECK_RANGE), abs=1e-6), key
-    text, _ = LB.generate(c, [cell], out=None, work=tmp_path, progress=lambda m: None, columns=(0,),
-                          phases=("arcs", "pulses", "checks"), seed_from=bad)
-    got = LC.flatten(text)[key]
-    assert got == v, (key, v, got)
-    fails = LC.regen_differences(bad, libs["typ"])
+    text, runs = _searched(cell, tmp_path, seed_from=bad)
+    got = _search_keys(text, cell)
+    assert got[key] == v, (key, v, got[key])
+    assert got == _search_keys(searched[(cell, "seeded")][0], cell)
+    assert runs > searched[(cell, "seeded")][1], (runs, searched[(cell, "seeded")][1])
+    regenerated = _edit(bad, key, lambda x: got[key])        # the copy with what its seeded search wrote
+    fails = LC.regen_differences(bad, regenerated)
     assert any(f.startswith(key) for f in fails), fails[:5]
 
 

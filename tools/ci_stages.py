@@ -4,8 +4,9 @@
 The build stage runs first and alone: it makes every cell's layout from source and stores it
 (obtick/memo.py), so that no later stage makes a layout again.  The test stages then run side by side,
 at most LANES at a time, each in a run folder of its own (OBTICK_BUILD=build/ci/<stage>/build, pytest's
-temporary folder obtick_ci_<checkout>/<stage> in the system's temporary folder), in ORDER: the stage whose longest single simulation is the
-run's critical path (stage 07: the CI sample, one job per corner) starts first at normal priority; every
+temporary folder obtick_ci_<checkout>/<stage> in the system's temporary folder), in ORDER: the stage whose
+simulations are the run's critical path (stage 07: every Liberty corner regenerated in full, the three at
+once, each with the run's cores) starts first at normal priority; every
 other stage runs at `nice NICE`, so it takes the cycles that stage leaves and never slows it.  Pools
 inside a stage are sized by the cores the run may use (obtick/cores.py).
 
@@ -53,7 +54,7 @@ STAGES = [
     ("05 extraction, divider measurements, targets", "tests/test_05_measure.py"),
     ("06 cell functions", "tests/test_06_cells.py"),
     ("07 Liberty and OpenSTA", "tests/test_07_liberty.py"),
-    ("07 characterization engine: points alone, restarts, jobs", "tests/test_07_engine.py"),
+    ("07 characterization engine: points alone, restarts, searches", "tests/test_07_engine.py"),
     ("08 OpenROAD block", "tests/test_08_flow.py"),
     ("09 synthesis mapping", "tests/test_09_synth.py"),
 ]

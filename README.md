@@ -208,7 +208,10 @@ The engine (`obtick/charlib/char.py`):
 - **Every table point is simulated alone**: one cell instance per run.  A deck of several instances steps
   every one on the union of their time steps (1.6-2.3x the time of each alone) and moved edges near a
   boundary.  A point's value is a function of its own deck text: the same first, last, or beside other
-  work, and the file is byte for byte the same for `--jobs 1` and `--jobs 2` (`tests/test_07_engine.py`).
+  work, and so the same for any `--jobs`: the committed files were written with one job or two, and CI
+  regenerates every corner with two (and finds every value equal).  The counts of runs and time points of
+  the Made line were equal too when typ was regenerated with `--jobs 2` on 2026-12-18; CI does not compare
+  them (its seeded searches simulate fewer runs).
 - **A bench is loaded once and re-run**: a run that differs from the circuit ngspice holds only in its
   PWL sources, load capacitors and `.tran` line is changed with `alter` (same vectors to the last bit as a
   fresh source, tested), and each ngspice process is replaced after 20 sources (ngspice grows about 2.6 ms
@@ -230,7 +233,7 @@ The engine (`obtick/charlib/char.py`):
   "timestep too small" is simulated whole, a whole run that stops so again with Gear integration, and the
   run says which.
 - **Counted, not timed**: every run's time points are counted; the Made line of each file states the count
-  of ngspice runs and time points (never seconds; the same for any `--jobs`), and CI checks the counts of
+  of ngspice runs and time points (never seconds), and CI checks the counts of
   every committed corner and of its own seeded regeneration against `liberty.POINT_BUDGET`.  Magic writes some
   capacitances with another fifth digit from run to run, so `obtick/extract.py` rounds every one to 4
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
@@ -316,7 +319,8 @@ run folder (`build/lib/<corner>_regenerated.lib`).  `obtick lib --check --corner
   committed value.
 - **Damaged copies** of the typ file, each failing the compare in both orders of the two files with a line
   naming it: a delay 3 % high and one 3 % low at an inner table point, an energy entry doubled, a cell group
-  removed, the file truncated, a number replaced by text; and the last digit of any number changed.
+  removed, the file truncated, a number replaced by text; and, in a made-up file of two cells, the last
+  digit of every 37th number changed, one at a time.
 - Committed delay/transition entries must agree with their neighbours within 30 % (smoothness, a physical
   check beside the compare).  CI also re-simulates one arc per cell at one table point with other code (within
   10 %), runs OpenSTA on kit + obtick Liberty at typ and slow (no warning, every cell timed), and checks
@@ -325,7 +329,8 @@ run folder (`build/lib/<corner>_regenerated.lib`).  `obtick lib --check --corner
   `taskset` on 2 cores of its own of the 8-core machine: typ alone on cores 2-3 at 19:12-19:20 UTC, then slow
   and fast at once on cores 4-5 and 6-7 at 19:22-19:30; nothing else running): typ 474 s wall, 878 s CPU
   (2577 ngspice runs, 1009479 time points); slow 459 s, 861 s CPU (2835, 1068433); fast 375 s, 700 s CPU
-  (2176, 885687); each file equal to the committed one but its Run line.  An unseeded 2-job regeneration of
+  (2176, 885687); each file equal to the committed one but its Run line and its Made line's counts and
+  seeded note.  An unseeded 2-job regeneration of
   the three (`OBTICK_MEMO=off obtick lib --corner all --jobs 2`, 2026-12-18, cores 2-3) took 499 s, 551 s and
   454 s.
 
