@@ -288,7 +288,7 @@ def test_a_stage_one_test_short_is_caught():
         one_short = {**at, f: at[f] - 1}
         assert shortfalls(one_short) == {f: (at[f] - 1, at[f])}
     assert shortfalls({k: v for k, v in at.items() if k != "tests/test_07_liberty.py"}) == \
-        {"tests/test_07_liberty.py": (0, 42)}
+        {"tests/test_07_liberty.py": (0, MIN_TESTS["tests/test_07_liberty.py"])}
 
 
 def test_every_test_file_is_a_stage():
