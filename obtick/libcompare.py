@@ -7,6 +7,8 @@ number replaced by ``#`` (the structure, names and attributes that are not numbe
 import math
 import re
 
+from . import spec
+
 NUM = re.compile(r"(?<![\w.])[-+]?(?:nan|\d+\.?\d*(?:[eE][-+]?\d+)?|\.\d+(?:[eE][-+]?\d+)?)(?![\w.])")
 
 def kind(key):
@@ -220,7 +222,7 @@ def regen_differences(committed, regenerated):
 
 
 # ------------------------------------------------------------------------------------------------
-SMOOTH = 0.30   # an NLDM entry may differ from the value its neighbours predict by at most 30 %
+SMOOTH = spec.get("liberty.smooth_max")   # an NLDM entry may differ from what its neighbours predict by at most this
 
 
 def tables(text):

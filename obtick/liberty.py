@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import cli, corners, kit, libcompare as LC, libkit, spice
+from . import cli, corners, kit, libcompare as LC, libkit, spec, spice
 from .build import BUILD
 from . import cells as C
 from . import template as T
@@ -192,7 +192,7 @@ POINT_BUDGET = {
 }
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
 # on the recorded run, never timed in CI.
-ONE_CORE_TARGET_S = 1200
+ONE_CORE_TARGET_S = spec.get("liberty.one_core_corner_s_max")
 _POINTS = re.compile(r"\b(\d+) ngspice runs, (\d+) time points\b")
 
 

@@ -12,13 +12,14 @@ import time
 from pathlib import Path
 
 from . import cells as C
-from . import corners, libkit
+from . import corners, libkit, spec
 from .charlib import char, families, sta
 
 ROOT = Path(__file__).resolve().parent.parent
 REPORT = ROOT / "reports" / "liberty.md"
-POINT = (0.25, 0.05)        # ns (20-80 % input slew), pF (output load): off the table grid
-RESIM_TOL = 0.10            # Liberty (OpenSTA) against ngspice, and one re-simulated table entry
+# the specification's (spec/obtick.toml, [liberty])
+POINT = (spec.get("liberty.sta_point.slew_ns"), spec.get("liberty.sta_point.load_pf"))   # off the table grid
+RESIM_TOL = spec.get("liberty.resim_tol")   # Liberty (OpenSTA) against ngspice, and one re-simulated table entry
 
 
 def edges(name):

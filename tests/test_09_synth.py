@@ -324,7 +324,7 @@ def test_benchmark_recognised_and_equivalent(case):
 @pytest.mark.parametrize("corner", ["typ", "slow"])
 @pytest.mark.parametrize("case", list(BENCH))
 def test_benchmark(case, corner):
-    """The issue's three criteria with the committed Liberty, as `obtick synth --compare`
+    """The statement of work's three criteria with the committed Liberty, as `obtick synth --compare`
     runs them (timing guard on): equal (Icarus, formal), area no larger, OpenSTA worst setup
     slack no worse; and the pass did map: every register is either on its obtick cell or
     reported as left to a kit flop by the timing guard, and at least one is mapped."""
@@ -346,7 +346,7 @@ def test_benchmark(case, corner):
 
 
 def test_cli_compare_divn():
-    """The command of the issue prints the table and exits 0 (mapped no larger, no slower)."""
+    """The statement of work's command prints the table and exits 0 (mapped no larger, no slower)."""
     require_liberty("obt_dm23_1", "typ")
     # `obtick` of this checkout (python -m obtick.cli would register sub-commands on a
     # second copy of the cli module)

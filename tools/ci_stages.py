@@ -34,19 +34,19 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from obtick import unmet  # noqa: E402
+from obtick import spec, unmet  # noqa: E402
 
-BUDGET_S = 3600          # a run over this fails (CI's own limit is 7200 s; this leaves room for a slower machine)
+BUDGET_S = spec.get("ci.budget_s")       # a run over this fails (the specification's, spec/obtick.toml)
 # The time a whole run should take on 2 cores (a clean clone, empty HOME, `taskset -c 0,1 bash .ci/run`), the
 # machine CI may have: judged by tests/test_00_ci.py on the run that reports/ci.md records.
-TARGET_2_CORES_S = 2700
+TARGET_2_CORES_S = spec.get("ci.two_core_target_s")
 
 # (stage name, command or test file).  Every tests/test_*.py is a stage; none is left out.
 BUILD_STAGE = "build all cells from source"
 STAGES = [
     (BUILD_STAGE, [sys.executable, "-m", "obtick.cli", "build", "all"]),
     ("00 CI accounting: unmet list, markers, release", "tests/test_00_ci.py"),
-    ("01 rule table and layer map", "tests/test_01_rules.py"),
+    ("01 rule table, layer map, specification", "tests/test_01_rules.py"),
     ("02 layout geometry", "tests/test_02_layout.py"),
     ("03 kit DRC/LVS, abutment, XOR, LEF, damages", "tests/test_03_kit_checks.py"),
     ("03 router pin access, every cell, four orientations", "tests/test_03_pin_access.py"),

@@ -6,7 +6,7 @@ complement), '=PIN' (wired to the cell's own PIN), 'node' (a net left to the cel
 Defaults: an input named CLK is 'clk', the first output is 'out', other outputs are
 'node'; any other input must be listed in PIN_ROLES (no silent guess).
 """
-from .. import cells, kitref
+from .. import cells, kitref, spec
 
 PIN_ROLES = {
     # family prefix or cell name -> roles of pins the defaults do not cover
@@ -148,8 +148,8 @@ CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": FUNCTION_FREQ,
 # output slew.  obt_ckinv_1 gets no extra load: the kit inv_4 input alone (11.2 fF in the kit
 # Liberty, typ) is already about four inputs of the kit sg13g2_inv_1 (2.9 fF), the usual
 # fanout-of-4 load of a drive-1 inverter.
-BUFFER_LOAD = {"obt_divbuf_4": 20e-15, "obt_divbuf_8": 40e-15, "obt_ckinv_1": 0.0}
-BUFFER_BALANCE = {"delay": 0.10, "slew": 0.15}
+BUFFER_LOAD = dict(spec.get("drivers.load_f"))                  # the specification's (spec/obtick.toml)
+BUFFER_BALANCE = {"delay": spec.get("drivers.balance_delay_max"), "slew": spec.get("drivers.balance_slew_max")}
 BUFFER_PERIODS = 12
 
 # receiver: its run points (frequency, amplitude) come from the cell's stated range
@@ -157,12 +157,12 @@ BUFFER_PERIODS = 12
 # the stated bias point (params bias_v) holds at RECEIVER_BIAS_CORNER within
 # RECEIVER_BIAS_TOL, and at every corner the input sits at its own switching threshold
 # within RECEIVER_VM_TOL.
-RECEIVER_FMIN = 10e6
+RECEIVER_FMIN = spec.get("receiver.fmin_hz")
 RECEIVER_PERIODS = 30
 RECEIVER_SETTLE = 10
-RECEIVER_BIAS_CORNER = "typ"
-RECEIVER_BIAS_TOL = 0.03
-RECEIVER_VM_TOL = 0.005
+RECEIVER_BIAS_CORNER = spec.get("receiver.bias_corner")
+RECEIVER_BIAS_TOL = spec.get("receiver.bias_tol_v")
+RECEIVER_VM_TOL = spec.get("receiver.vm_tol_v")
 
 
 def family(name: str, table: dict, default=None):

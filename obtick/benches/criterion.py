@@ -11,8 +11,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-SWING_HI = 0.9            # fraction of VDD a high output half must reach
-SWING_LO = 0.1            # fraction of VDD a low output half must reach
+from .. import spec
+
+SWING_HI = spec.get("function.swing_hi_vdd")     # fraction of VDD a high output half must reach (spec/obtick.toml)
+SWING_LO = spec.get("function.swing_lo_vdd")     # fraction of VDD a low output half must reach
 MAX_SHIFT = 8
 
 

@@ -309,14 +309,20 @@ def buffer(name, corner, work, st=None, load=None, freq=None) -> Outcome:
                  f"{'inverter' if inv else 'buffer'} {name}", t_eval, T / 400, T / 100, cload=load,
                  both_edges=True, max_align=1, options=LOGIC)
     dr, df, sr, sf = delays(r, c.vdd, t_eval, inv)
-    lim = celldata.BUFFER_BALANCE
-    extra = sense_problems(r, c.vdd, inv)
-    if not imbalance(dr, df) <= lim["delay"]:
-        extra.append(f"delay rise {dr * 1e12:.1f} ps vs fall {df * 1e12:.1f} ps (limit {lim['delay']:.0%})")
-    if not imbalance(sr, sf) <= lim["slew"]:
-        extra.append(f"slew rise {sr * 1e12:.1f} ps vs fall {sf * 1e12:.1f} ps (limit {lim['slew']:.0%})")
+    extra = sense_problems(r, c.vdd, inv) + balance_problems(dr, df, sr, sf)
     return _outcome(r.verdict, extra, {"load": load, "delay_rise": dr, "delay_fall": df,
                                        "slew_rise": sr, "slew_fall": sf}, t0)
+
+
+def balance_problems(dr, df, sr, sf):
+    """One line per balance over the specification's limit (celldata.BUFFER_BALANCE): |rise - fall| / mean
+    of the 50 % delay (dr, df) and of the 20-80 % output slew (sr, sf), in s."""
+    lim, out = celldata.BUFFER_BALANCE, []
+    if not imbalance(dr, df) <= lim["delay"]:
+        out.append(f"delay rise {dr * 1e12:.1f} ps vs fall {df * 1e12:.1f} ps (limit {lim['delay']:.0%})")
+    if not imbalance(sr, sf) <= lim["slew"]:
+        out.append(f"slew rise {sr * 1e12:.1f} ps vs fall {sf * 1e12:.1f} ps (limit {lim['slew']:.0%})")
+    return out
 
 
 # ---------------------------------------------------------------------------- receiver
@@ -345,6 +351,17 @@ def receiver(name, corner, work, freq, amp, st=None) -> Outcome:
                    time.time() - t0)
 
 
+def bias_problems(corner, bias, vm, stated):
+    """The receiver's input bias (V) against its own threshold vm (the specification's receiver.vm_tol_v,
+    every corner) and against the stated bias point (receiver.bias_tol_v at receiver.bias_corner)."""
+    probs = []
+    if abs(bias - vm) > celldata.RECEIVER_VM_TOL:
+        probs.append(f"input bias {bias * 1e3:.1f} mV is not at the input threshold {vm * 1e3:.1f} mV")
+    if corner == celldata.RECEIVER_BIAS_CORNER and abs(bias - stated) > celldata.RECEIVER_BIAS_TOL:
+        probs.append(f"input bias {bias * 1e3:.1f} mV, stated {stated * 1e3:.0f} mV at {corner}")
+    return probs
+
+
 def receiver_bias(name, corner, work, st=None) -> Outcome:
     """DC: the input's operating point (no signal) equals the threshold of its own input
     inverter (threshold.py), and the stated bias point at its corner."""
@@ -355,10 +372,5 @@ def receiver_bias(name, corner, work, st=None) -> Outcome:
     clock = stimulus.ACSine(1e9, 0.0, 2)
     res = spice.run(run.deck_for([st], c, clock, work / "op", f"bias {name}", 1e-11, 1e-10), work / "op")
     bias = float(res.data["v(clk)"][0])
-    probs = []
-    if abs(bias - vm) > celldata.RECEIVER_VM_TOL:
-        probs.append(f"input bias {bias * 1e3:.1f} mV is not at the input threshold {vm * 1e3:.1f} mV")
-    stated = celldata.celldef(name).params["bias_v"]
-    if corner == celldata.RECEIVER_BIAS_CORNER and abs(bias - stated) > celldata.RECEIVER_BIAS_TOL:
-        probs.append(f"input bias {bias * 1e3:.1f} mV, stated {stated * 1e3:.0f} mV at {corner}")
+    probs = bias_problems(corner, bias, vm, celldata.celldef(name).params["bias_v"])
     return Outcome(not probs, probs, {"bias": bias, "vm": vm}, time.time() - t0)

@@ -6,7 +6,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from .. import access, build, cells, corners, kit, kitref
+from .. import access, build, cells, corners, kit, kitref, spec
 from . import celldata, criterion, dut, fmax as fmax_mod, selfosc as so_mod, sens as sens_mod, stimulus
 
 ROOT = build.ROOT
@@ -102,17 +102,15 @@ CRITERION = (f"Pass criterion (every bench): after settling, the output crosses 
              f"{criterion.SWING_LO} VDD away from its rail (no glitch).")
 
 
-# The library's targets at slow, beside the kit toggle flop (ratios cell / kit), for obt_div2_* and
-# obt_tspc2_*; the tspc2r variant is held to the tspc2 targets too.
-TARGETS = {
-    "obt_div2": {"fmax": 1.5, "area": 0.6, "energy": 0.6},
-    "obt_tspc2": {"fmax": 2.0, "fmin_slow": 50e6},
-    "obt_tspc2r": {"fmax": 2.0, "fmin_slow": 50e6},
-    "obt_dm23": {"chain": 1.5},
-}
+# The library's targets, beside the kit toggle flop (ratios cell / kit), at the target corner: the
+# specification's (spec/obtick.toml, [targets]), by family prefix; the short names are the target ids of
+# the report and of tests/test_05_measure.py::test_target.
+SPEC_NAMES = {"fmax_ratio_min": "fmax", "area_ratio_max": "area", "energy_ratio_max": "energy",
+              "fmin_hz_max": "fmin_slow", "chain_ratio_min": "chain"}
+TARGETS = {fam: {SPEC_NAMES[k]: v for k, v in t.items()} for fam, t in spec.get("targets.family").items()}
 # the higher drives keep fclk,max into this many kit load inputs
-DRIVE_LOADS = {"obt_div2_2": 4, "obt_div2_4": 8}
-TARGET_CORNER = "slow"
+DRIVE_LOADS = dict(spec.get("targets.drive_loads"))
+TARGET_CORNER = spec.get("targets.corner")
 
 
 def _family(cell, table):

@@ -25,10 +25,12 @@ Step 0 holds the levels at t=0 (the operating point).
 """
 from dataclasses import dataclass, field
 
+from .. import spec
+
 H = 12.0            # ns between steps: the slowest edge at the largest load settles well inside it
 H_SHORT = 6.0       # ns between steps in the min_pulse_width / constraint benches (smallest load only)
 NOM_SLEW = 0.0966   # ns (20-80 %), slew of the pins that are not the one a table is indexed by
-PUSHOUT = 0.10      # a pulse width or constraint passes when every output delay is within 10 % of the reference
+PUSHOUT = spec.get("liberty.pushout_max")   # a pulse width or constraint passes when every output delay is within this of the reference
 
 
 @dataclass(frozen=True)

@@ -29,6 +29,15 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
 | obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.64 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
+## The specification
+
+Every target, limit and tolerance the library is judged against -- the cell targets beside the kit toggle
+flop, the function criteria, the clock drivers' and receiver's limits, the Liberty tolerances, the block's
+SDC, derates, slack limit and corner/parasitics pairs, CI's budget -- is in **`spec/obtick.toml`**
+(`spec/README.md` says what each table holds and where it is judged), read by `obtick/spec.py`, and
+defined nowhere else; tests/test_01_rules.py changes one value of each kind in a copy and shows the
+verdict that reads it change.
+
 ## Status: the one list of unmet figures
 
 What is not met yet -- a target, a cell not delivered, a criterion that does not pass -- is a row of

@@ -68,8 +68,8 @@ The command prints the side-by-side table and writes both netlists to
   0.577 vs 0.673 ns at typ and 0.314 vs 0.478 ns at slow (section 2, no guard). With only stage 0 undone,
   stage 1's obt_div2r_1 CLK pin loads the kit stage 0, and its Q->D loop drops to 0.450 ns at slow. So
   stage 1 is undone too. Worst hold slack gets worse: -6.216 / -10.107 against -2.934 / -4.643 ns. That
-  figure is the `rst_n` removal check against the deep ripple clocks. Hold is not one of the issue's
-  criteria, but it is reported here.
+  figure is the `rst_n` removal check against the deep ripple clocks. Hold is not one of the statement of
+  work's criteria, but it is reported here.
 - **divn_16_31** (a 2/3 chain of four stages, words 16..31): at typ all four stages map to obt_dm23_1,
   203.21 um^2 against 462.67 (0.44x), setup slack 0.432 vs 0.431 ns.  At slow the guard leaves stages 0
   and 1 (the fast end of the chain) on kit flops and gates: 337.48 um^2 (0.73x), slack 0.087 = 0.087 ns.
@@ -77,7 +77,7 @@ The command prints the side-by-side table and writes both netlists to
   At slow the "worst pulse-width/period slack" column of the command (not one of the three criteria) is
   -0.075 ns with obt_div2en_1 against 0.309 ns shipped-only: its committed CLK min_pulse_width at slow
   does not fit a 1 ns clock (its slow fclk,max is 0.995 GHz, reports/obt_div2en_1.md).  The criteria do not
-  judge pulse width today; the Liberty-truth issue (minimum_period, min_pulse_width) takes it up.
+  judge pulse width today; writing minimum_period and checking min_pulse_width in synthesis is not built yet.
 
 ## 2. Every match kept: the same runs without the guard (`--no-guard`, 2026-12-17)
 
@@ -110,7 +110,7 @@ design. The techmap is `synth/obtick_map.v`.
 - **obt_dm23_1**: two flops on one clock with exactly T <= !T & !(M & P), M <= T & MODIN, in any form that
   lowers to the same AND/NOT graph. The last cell of a chain (MODIN = 1) is included. A chain is
   recognised cell by cell. A behavioural counter (`cnt == N` style) is **not** matched.
-- **obt_dm45_1** (beyond the issue): q1 <= !(q2 | q3 & MODE), q2 <= q1, q3 <= q2.
+- **obt_dm45_1** (beyond the statement of work's 2/3 patterns): q1 <= !(q2 | q3 & MODE), q2 <= q1, q3 <= q2.
 - **Not matched** (each one is a test): an init value, a falling edge, a sync reset, a reset to 1, reset
   plus enable, a set, a D that is not a toggle.
 - **TSPC cells**: not used by the pass. obt_tspc2_* are dynamic and have a minimum clock frequency. A
