@@ -25,7 +25,10 @@ def _specs(a):
 
 
 def _emit(a, title, what, header, rows, notes=()):
-    lines = [f"# {title}", "", *notes, "", "| " + " | ".join(header) + " |",
+    import time
+    from .liberty import _commit
+    run = (f"Run: `obtick {what} {a.cell} --corner {a.corner}` on {time.strftime('%Y-%m-%d')}, commit {_commit()}.")
+    lines = [f"# {title}", "", run, "", *notes, "", "| " + " | ".join(header) + " |",
              "|---" * len(header) + "|", *("| " + " | ".join(map(str, r)) + " |" for r in rows), ""]
     text = "\n".join(lines)
     print(text)

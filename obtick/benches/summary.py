@@ -86,13 +86,14 @@ def _area(d, kit=True):
 
 def summary(data_dir) -> str:
     data_dir = Path(data_dir)
-    rows, missing = [], []
+    rows, missing, dates = [], [], {}
     for name in cells.CELLS:
         p = data_dir / f"{name}.json"
         if not p.exists():
             missing.append(name)
             continue
         d = json.loads(p.read_text())
+        dates[name] = d.get("date", "not stated")
         kind = celldata.kind(name)
         rows.append((divider_row if kind == "divider" else buffer_row if kind in celldata.DRIVERS
                      else receiver_row)(name, d))
@@ -122,6 +123,9 @@ def summary(data_dir) -> str:
          f"of the same function ({', '.join(f'{a} - {b}' for a, b in kitref.DRIVER_REFS.items())}).  "
          "'x kit' = cell / kit "
          "reference on the same bench.", "",
+         f"Runs: each row comes from `obtick report CELL` (all corners) on the day its reports/data/<cell>.json "
+         f"states: " + "; ".join(f"{d}: {', '.join(n for n in dates if dates[n] == d)}" for d in sorted(set(dates.values())))
+         + f".  The newest is {max(dates.values()) if dates else 'none'}.", "",
          "| " + " | ".join(COLS) + " |", "|---" * len(COLS) + "|"]
     L += ["| " + " | ".join(map(str, r)) + " |" for r in rows + refs]
     L.append("")

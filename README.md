@@ -441,9 +441,8 @@ kit's magicrc and the magic binary) and an ngspice result (by the deck text with
 made its digest, the kit's .spiceinit and the ngspice binary).  A fresh clone starts with an empty
 store, so every CI run makes each of them once; `OBTICK_MEMO=off` makes everything afresh.  A target of
 stage 05 is decided by the runs that decide it (`obtick/benches/targets.py`), not by the report's
-searches.  On a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run` took 1292 s of stages (2567 s of CPU) on main e5dfc65 (2026-12-18 14:11-14:33 UTC, 14 cells, nothing else started on the machine; `reports/ci.md`); 1640 s (3259 s of CPU) on main 519c806 the same morning, with a stage-08 run on four other cores for 16 minutes, stage 03 then first with the fault cases of `obtick check` (578 s, 527 s of CPU); earlier the same day 2172 s for the command
-(2154 s of stages, 35.9 min, 4297 s of CPU) on main 5c86e0a (2026-12-18; `reports/ci.md` of that commit), with the seeded
-searches (stage 07: 1325 s of CPU), and 2081 s on main 7742454 the night before, after the characterization
-engine was rebuilt (stage 07: 1423 s of CPU, 3388 s before).  Before it the same stages took 2439-2910 s (the machine's speed moves a
-run by about 20 %), and main 7e73f24, its stages one after another, 4690 s.  `tests/test_00_ci.py` holds the
-recorded run to `TARGET_2_CORES_S` (2700 s, in `tools/ci_stages.py` beside the 3600 s budget).
+searches.  How long CI takes and how many rows the list holds are not written here by hand: every run
+prints its stage table (wall and CPU seconds) and the list with its row count, and `reports/ci.md`
+records the latest clean-clone 2-core run (command, commit, date, load; written by `tools/ci_report.py`
+from the run's own timing file).  `tests/test_00_ci.py` holds that recorded run to the specification's
+`ci.two_core_target_s`, and a run over `ci.budget_s` fails (spec/obtick.toml).
