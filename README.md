@@ -178,12 +178,19 @@ netlist of each cell, and the kit `sg13g2_dfrbp_1` wired as a toggle flop (D = Q
 through the same benches.  Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V,
 125 C), fast (mos_ff, 1.32 V, -40 C), from `obtick/corners.py`.
 
+The method follows two papers (context only: their InP figures are no targets here).  "Static frequency
+divider > 150 GHz in a narrow-mesa InP/InGaAs/InP DHBT technology", its measurement section: the static
+test at a low clock, input sensitivity against frequency (its Fig. 6) and self-oscillation; and
+"Transistor and Circuit Design for 100-200-GHz ICs" (IEEE JSSC, 2005), Sec. II: fclk,max of a static
+divider as the technology's benchmark and Tgate = 1/(2 fclk,max), the sum of a gate's RC delays.
+
 Pass criterion for a correct divider, used everywhere: after settling, in every clock
 period the output crosses VDD/2 exactly as often as the Verilog model changes (for a
 divide-by-2: exactly once per clock period, no missing or extra toggles), every output half
-reaches >= 0.9 VDD or <= 0.1 VDD, the output sampled at the end of each period equals the
-cell's Verilog model run in Icarus on the same clock edges, and in periods where the model
-holds the output never moves more than 0.1 VDD away from its rail (no glitch).
+reaches the specification's swing (`function` in spec/obtick.toml: >= 0.9 VDD or <= 0.1 VDD), the
+output sampled at the end of each period equals the cell's Verilog model run in Icarus on the same
+clock edges, and in periods where the model holds the output never moves more than the low swing
+limit away from its rail (no glitch).
 
 To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick report obt_div2_1`
 (about 30 minutes, the kit flop included).  `OBTICK_JOBS` sets how many ngspice runs go at once; the
