@@ -2,8 +2,7 @@
 import argparse
 import sys
 
-from . import kit
-from .cells import UnknownCell
+from . import MissingModule, kit
 
 CORNERS = ("typ", "slow", "fast")
 
@@ -32,7 +31,12 @@ def main(argv=None):
     p.add_argument("cell", help="cell name or 'all'")
     p.add_argument("--jobs", type=int, default=4)
     p.set_defaults(func=_check)
-    _load_commands()
+    try:
+        from .cells import UnknownCell            # loads every cell family module
+        _load_commands()
+    except MissingModule as e:
+        print(f"obtick: error: {e}", file=sys.stderr)
+        return 2
     for extra in _EXTRA:
         extra(sub)
     a = ap.parse_args(argv)
@@ -47,16 +51,20 @@ def main(argv=None):
 
 
 _EXTRA = []          # other modules register their sub-commands here
-# Modules that add sub-commands (each calls cli.register); a module not written yet is skipped.
+# Modules that add sub-commands (each calls cli.register); one that is not there is an error naming it.
 COMMAND_MODULES = ["measure", "liberty", "synth", "flow", "release"]
 
 
 def _load_commands():
     import importlib
-    import importlib.util
     for m in COMMAND_MODULES:
-        if importlib.util.find_spec(f"obtick.{m}") is not None:
+        try:
             importlib.import_module(f"obtick.{m}")
+        except ModuleNotFoundError as e:
+            if e.name != f"obtick.{m}":
+                raise             # the command module is there; something it imports is not
+            raise MissingModule(f"command module obtick.{m} (obtick/{m}.py) is missing; "
+                                f"obtick.cli.COMMAND_MODULES names it", name=e.name) from None
 
 
 def register(fn):

@@ -105,6 +105,54 @@ def test_malformed_row_is_named():
         CellDef("x", "VDD [A] [B] Y", "VSS [A] [B] Y", {}, "", "").columns()
 
 
+# --------------------------------------------------------------------------- a module a list names is missing
+# obtick.cells.FAMILIES names the cell family modules, obtick.cli.COMMAND_MODULES the modules that add
+# sub-commands.  One that is not there is an error naming it (obtick.MissingModule, one line), never a
+# family or a command silently left out.
+
+def test_the_registry_loader_names_a_missing_family_module():
+    from obtick import MissingModule, cells
+    with pytest.raises(MissingModule) as e:
+        cells._load(families=["div2", "nofamily", "divbuf"])
+    msg = str(e.value)
+    assert "\n" not in msg, msg
+    assert msg.startswith("cell family module obtick.cells.nofamily (obtick/cells/nofamily.py) is missing"), msg
+    assert "obtick.cells.FAMILIES" in msg and e.value.name == "obtick.cells.nofamily"
+    # the same loader with the families that are there loads their cells
+    assert {"obt_div2_1", "obt_divbuf_8"} <= set(cells._load(families=["div2", "divbuf"]))
+
+
+def _package_copy(tmp_path, edit):
+    """A copy of the package (and the unmet list it reads) with one module list edited: (file, old, new)."""
+    shutil.copytree(ROOT / "obtick", tmp_path / "obtick", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copyfile(ROOT / "unmet.toml", tmp_path / "unmet.toml")
+    path, old, new = edit
+    f = tmp_path / "obtick" / path
+    text = f.read_text()
+    assert text.count(old) == 1, (path, old)
+    f.write_text(text.replace(old, new))
+    return tmp_path
+
+
+@pytest.mark.parametrize("edit, words", [
+    (("cells/__init__.py", 'FAMILIES = ["div2", ', 'FAMILIES = ["div2", "nofamily", '),
+     ("cell family module obtick.cells.nofamily", "obtick/cells/nofamily.py", "is missing", "FAMILIES")),
+    (("cli.py", 'COMMAND_MODULES = ["measure", ', 'COMMAND_MODULES = ["measure", "nocommand", '),
+     ("command module obtick.nocommand", "obtick/nocommand.py", "is missing", "COMMAND_MODULES")),
+], ids=["family", "command"])
+def test_obtick_names_a_missing_module_in_one_line(tmp_path, edit, words):
+    """The command line on a copy of the package whose list names a module that is not there: exit 2, one
+    line on stderr naming it, no traceback (the copy is what runs: the clean package has no such error)."""
+    copy = _package_copy(tmp_path, edit)
+    env = {k: v for k, v in os.environ.items() if k != "PYTHONPATH"}
+    env["PYTHONPATH"] = str(copy)
+    p = subprocess.run([sys.executable, "-c", "import sys; from obtick.cli import main; sys.exit(main())",
+                        "build", "obt_div2_1", "--out", str(tmp_path / "out")], cwd=copy, env=env,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and "Traceback" not in p.stderr, (p.returncode, p.stderr)
+    one_line_error(p, *words)
+    assert not (tmp_path / "out").exists()              # nothing was built
+
 # --------------------------------------------------------------------------- tools/check_tools.py
 # Before any test, .ci/run runs tools/check_tools.py: every tool and folder of tools/requirements.toml at
 # the version it names, or one line naming what is wrong.  These tests show it passes on this machine and

@@ -2,12 +2,13 @@
 
 Each module in this package defines one cell family and a module-level list
 ``CELLS`` of CellDef objects (one per drive strength / variant).  Modules are
-listed in FAMILIES so that the library order is stable.
+listed in FAMILIES so that the library order is stable; a module FAMILIES names that is not
+there is an error naming it (obtick.MissingModule), never a family skipped.
 """
 import importlib
 import os
 
-from .. import unmet
+from .. import MissingModule, unmet
 
 FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "ckinv", "divbuf"]
 # Cells a family module lists in EXTRA (beside CELLS) are built, checked and measured when named
@@ -27,8 +28,9 @@ def _load(attr="CELLS", families=None):
             mod = importlib.import_module(f"{__name__}.{fam}")
         except ModuleNotFoundError as e:
             if e.name == f"{__name__}.{fam}":
-                continue          # family not written yet
-            raise
+                raise MissingModule(f"cell family module {e.name} (obtick/cells/{fam}.py) is missing; "
+                                    f"obtick.cells.FAMILIES names it", name=e.name) from None
+            raise                 # the family module is there; something it imports is not
         for c in getattr(mod, attr, []):
             out[c.name] = c
     return out
