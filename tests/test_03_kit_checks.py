@@ -375,6 +375,21 @@ def test_committed_lef_equals_regenerated(built):
     assert committed.stdout == (B.BUILD / "obtick.lef").read_text()
 
 
+ECL = "obt_ecl2_1"          # the npn13G2 ECL divide-by-2 of the later work (row ecl2-lef-block of unmet.toml)
+
+
+def test_ecl_divider_is_shipped_as_a_lef_block():
+    """Later work: the ECL divide-by-2 is shipped as a LEF block (not a row cell of lef/obtick.lef), committed
+    as lef/obt_ecl2_1.lef: one MACRO of that name, CLASS BLOCK, with a SIZE and pins."""
+    import re
+    lef = ROOT / "lef" / f"{ECL}.lef"
+    assert lef.exists(), f"no LEF block for {ECL}: lef/{lef.name} is not there"
+    text = lef.read_text()
+    assert re.findall(r"^MACRO\s+(\S+)", text, re.M) == [ECL], f"lef/{lef.name}: not one MACRO {ECL}"
+    assert re.search(r"^\s*CLASS\s+BLOCK\s*;", text, re.M), f"lef/{lef.name}: MACRO {ECL} is not CLASS BLOCK"
+    assert re.search(r"^\s*SIZE\s+[0-9.]+\s+BY\s+[0-9.]+\s*;", text, re.M) and re.search(r"^\s*PIN\s+", text, re.M)
+
+
 # --------------------------------------------------------------------------- every check run afresh
 # `obtick check` once passed a schematic with a device removed: kit LVS ran in the folder of an earlier
 # run, KLayout appended to that run's log, and "Netlists match" was read from the old lines.  Each fixed

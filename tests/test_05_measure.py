@@ -11,6 +11,10 @@ toggle flop (its figures measured once per module), decided by the runs that dec
 (obtick/benches/targets.py: fclk,max and the chain at the target ratio times both ends of the kit's
 bracket, the low end first; the minimum clock without the search for the lowest one).  A target
 that is not met fails here and has its row in unmet.toml.
+
+Also: figures that fail in the committed reports, run again on the report's bench (obt_div2en_1's energy at
+1 GHz, slow; the obt_ckrx_1+obt_div2_1 sensitivity re-check at 654 MHz, slow), and the measured deliverables
+of the npn13G2 ECL divide-by-2 (its supply headroom, its table), not built: each has its row in unmet.toml.
 """
 import dataclasses
 import subprocess
@@ -348,3 +352,82 @@ def test_chain_target_decision():
     for case in (_chain_case(False, kit_lo=False), _chain_case(True, True, kit_hi=True)):
         with pytest.raises(targets.BenchFailed, match="kit chain bracket FAILED"):
             targets.judge("obt_dm23_1", "chain", *case)
+
+
+# ---- figures of the committed reports that fail, run again on the report's bench (rows of unmet.toml) ----
+
+def test_div2en_energy_at_1ghz_slow_is_measured_on_a_dividing_cell():
+    """reports/obt_div2en_1.md: the energy per cycle at 1 GHz, slow, comes from a run in which the cell does not
+    divide (its fclk,max at slow is 0.995 GHz): the report's bench (suite.energy), one run."""
+    from obtick.benches import suite
+    e = suite.energy("obt_div2en_1", "slow", progress=lambda m: None)
+    assert e["ok"], (f"energy per cycle at 1 GHz, slow: obt_div2en_1 did not divide at 1 GHz, so its "
+                     f"{e['energy'] * 1e15:.1f} fJ is no figure ({e['summary']})")
+    assert 1e-15 < e["energy"] < 1e-12, e
+
+
+def test_ckrx_chain_sensitivity_at_654_mhz_slow_holds_above_its_minimum():
+    """reports/obt_ckrx_1.md, `obtick sens obt_ckrx_1+obt_div2_1` at slow: at the report's fourth frequency
+    (654 MHz) the bisected minimum amplitude divides but a re-check at 1.25x or 2x of it does not (the chain
+    divides at a minimum only if it also divides above it); the report's bench (suite.sens), one frequency."""
+    from obtick import measure
+    from obtick.benches import sens, suite
+    f = sens.parse_freqs(measure.DEFAULT_FREQS, measure.DEFAULT_POINTS)[3]
+    s = suite.sens("obt_ckrx_1+obt_div2_1", "slow", [f], progress=lambda m: None)
+    r = s["rows"][0]
+    assert r["amp"] is not None, f"obt_ckrx_1+obt_div2_1 at slow, {f / 1e6:.0f} MHz: does not divide even at VDD/2"
+    bad = [f"{a * 1e3:.1f} mV" for a, ok in r["checks"] if not ok]
+    assert not bad, (f"input sensitivity of obt_ckrx_1+obt_div2_1 at slow, {f / 1e6:.0f} MHz: divides at "
+                     f"{r['amp'] * 1e3:.1f} mV but the re-check FAILED at {', '.join(bad)}")
+
+
+# ---- the npn13G2 ECL divide-by-2 of the later work: not built (rows ecl2-* of unmet.toml) ----
+ECL = "obt_ecl2_1"
+ECL_CORNERS = ("typ", "slow")
+
+
+def kit_hbt_vce_max(device="npn13G2") -> float:
+    """The rated collector-emitter voltage of a kit HBT: vce_max of its model card in the kit's
+    sg13g2_hbt_mod.lib (1.6 V for npn13G2, the BVCEO target of the kit's process specification)."""
+    import re
+    from obtick import kit
+    text = (kit.pdk_root() / "libs.tech" / "ngspice" / "models" / "sg13g2_hbt_mod.lib").read_text(errors="replace")
+    m = re.search(rf"^\.subckt\s+{device}\s.*?^\+\s*vce_max\s*=\s*([0-9.]+)", text, re.M | re.S | re.I)
+    assert m, f"no vce_max for {device} in the kit's sg13g2_hbt_mod.lib"
+    return float(m.group(1))
+
+
+def _ecl_data():
+    import json
+    return dut.build.ROOT / "reports" / "data" / f"{ECL}.json", json
+
+
+def test_ecl_stated_supply_has_headroom_below_the_hbt_bvceo():
+    """Later work: a stated supply with headroom checked against the HBT's breakdown.  The cell states its
+    supply (params['vcc_v']); at that supply the largest collector-emitter voltage of any of its HBTs,
+    measured at typ and slow (reports/data, `obtick report`), stays at or below the kit's rated vce_max."""
+    limit = kit_hbt_vce_max("npn13G2")
+    assert 1.0 < limit < 5.0, limit
+    from obtick import cells
+    assert ECL in cells.CELLS, f"no stated supply for {ECL}: it is not in the cell registry (obtick.cells.CELLS)"
+    vcc = cells.CELLS[ECL].params.get("vcc_v")
+    assert vcc, f"no stated supply for {ECL}: its definition states no params['vcc_v']"
+    path, json = _ecl_data()
+    assert path.exists(), f"no measured headroom for {ECL}: {path.name} is not in reports/data"
+    d = json.loads(path.read_text())
+    for c in ECL_CORNERS:
+        h = d["corners"][c][ECL]["headroom"]
+        assert h["vcc"] == vcc, (c, h, vcc)
+        assert h["vce_max"] <= limit, f"{ECL} at {c}, {vcc} V: VCE reaches {h['vce_max']} V, above {limit} V"
+
+
+def test_ecl_measured_table_of_swing_current_and_fclk_max():
+    """Later work: shipped with a measured table of swing, current and maximum clock, at typ and slow
+    (reports/data/obt_ecl2_1.json, written by `obtick report`)."""
+    path, json = _ecl_data()
+    assert path.exists(), f"no measured table for {ECL}: reports/data/{path.name} is not there (`obtick report {ECL}`)"
+    d = json.loads(path.read_text())
+    for c in ECL_CORNERS:
+        m = d["corners"][c][ECL]
+        for what in ("swing", "current", "fmax"):
+            assert m.get(what, {}).get("ok"), f"{ECL} at {c}: no {what} in the measured table"

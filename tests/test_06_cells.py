@@ -72,7 +72,7 @@ def _tasks():
     for n in DYNAMIC:
         fmin = celldata.celldef(n).params["fmin_hz"]
         for c in CORNERS:
-            for f in (fmin, celldata.MIN_CLOCK_FAIL) if celldata.shows_fail_below(n) else (fmin,):
+            for f in (fmin, celldata.MIN_CLOCK_FAIL):
                 t[("minclk", n, c, f)] = lambda n=n, c=c, f=f: F.min_clock(n, c, W / n / c / _tag("minclk", f), f)
     for c, g in CHAIN_RUNS:
         def chain(c=c, g=g):
@@ -231,6 +231,24 @@ def test_tspc_divider_fails_far_below_its_minimum_clock(res, name, corner):
     assert celldata.MIN_CLOCK_FAIL < celldata.celldef(name).params["fmin_hz"]
     below = get(res, ("minclk", name, corner, celldata.MIN_CLOCK_FAIL))
     assert not below.ok, f"{name} divided at {celldata.MIN_CLOCK_FAIL:g} Hz ({corner}): the minimum is not shown"
+
+
+# The statement of work: TSPC cells must fail below their stated minimum clock, and the report shows it.  The
+# dynamic cells outside celldata.MIN_CLOCK_SHOW_FAIL (obt_dm23_1 and obt_dm45_1, built from TSPC flops) show
+# nothing there yet: ngspice stops on "timestep too small" (rows dm23_1-fail-below-minimum-clock and
+# dm45_1-fail-below-minimum-clock of unmet.toml).  A cell joins MIN_CLOCK_SHOW_FAIL (and leaves this test) once
+# its run far below the minimum gives a verdict.
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", [n for n in DYNAMIC if not celldata.shows_fail_below(n)])
+def test_dynamic_divider_shows_it_fails_far_below_its_minimum_clock(res, name, corner):
+    f = celldata.MIN_CLOCK_FAIL
+    assert f < celldata.celldef(name).params["fmin_hz"]
+    try:
+        below = get(res, ("minclk", name, corner, f))
+    except spice.SpiceError as e:
+        raise AssertionError(f"{name} at {corner}: no verdict at {f:g} Hz, far below its stated minimum clock: "
+                             f"ngspice stopped ({e})") from None
+    assert not below.ok, f"{name} divided at {f:g} Hz ({corner}): the minimum is not shown"
 
 
 @pytest.mark.parametrize("corner,words", CHAIN_RUNS, ids=[f"{c}-{'_'.join(map(str, g))}" for c, g in CHAIN_RUNS])
@@ -497,3 +515,30 @@ endmodule
     assert lines["HOLD0"] == lines["HOLD1"] and lines["RUN"] != lines["HOLD1"]
     per = [tuple(map(int, l.split()[1:])) for l in out.splitlines() if l.startswith("P ")]
     assert (0, 4) in per and (1, 5) in per and per[-1] == (1, 5), per
+
+
+# --------------------------------------------------------------------------- cells not built yet
+# Cells of the statement of work that are not in the registry, each behind a row of unmet.toml: the test
+# fails while the cell is missing and passes (its row then stale) once it is delivered.  Phase 2 asks for x8
+# drives: the x8 of each divide-by-2 family offered in more than one drive (obt_div2: 1/2/4, obt_tspc2: 1/2),
+# and a 2/3 cell with a retimed output (a name of our choosing); later work: the npn13G2 ECL divide-by-2.
+X8_DRIVES = ["obt_div2_8", "obt_tspc2_8"]
+RETIMED_23 = "obt_dm23rt_1"
+ECL = "obt_ecl2_1"
+
+
+@pytest.mark.parametrize("name", X8_DRIVES + [RETIMED_23, ECL])
+def test_statement_of_work_cell_is_delivered(name):
+    assert name in cells.CELLS, f"{name} is not in the cell registry (obtick.cells.CELLS): not built yet"
+    if name in X8_DRIVES:
+        assert cells.CELLS[name].params.get("drive") == 8, cells.CELLS[name].params
+
+
+def test_ecl_divider_is_checked_for_its_stated_swing():
+    """Statement of work, CI: current-mode and HBT cells also reach their stated swing.  The ECL divide-by-2
+    must be a cell of this stage that states its swing and has a swing run at typ and slow."""
+    assert ECL in ALL, f"no swing check for {ECL}: it is not a cell of this stage (not in obtick.cells)"
+    swing = celldata.celldef(ECL).params.get("swing_v")
+    assert swing, f"no swing check for {ECL}: its definition states no swing (params['swing_v'])"
+    runs = {k[2] for k in _tasks() if k[:2] == ("swing", ECL)}
+    assert runs == set(CORNERS), f"no swing check for {ECL} at {sorted(set(CORNERS) - runs)} in this stage's runs"

@@ -129,7 +129,8 @@ STATIC_TMAX = 1e-6
 # the families in MIN_CLOCK_SHOW_FAIL (the TSPC dividers, whose targets ask for it) one far
 # below it must not (leakage at the floating nodes); MIN_CLOCK_PERIODS clock periods each.
 # obt_dm23_1 / obt_dm45_1 at 1 kHz stop ngspice with "timestep too small" down the whole
-# option ladder (typ and slow), so a run there shows nothing either way.
+# option ladder (typ and slow), so a run there shows nothing either way (rows
+# dm23_1-fail-below-minimum-clock and dm45_1-fail-below-minimum-clock of unmet.toml).
 MIN_CLOCK_FAIL = 1e3         # Hz
 MIN_CLOCK_SHOW_FAIL = ("obt_tspc2", "obt_tspc2r")
 MIN_CLOCK_PERIODS = 20
