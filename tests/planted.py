@@ -17,7 +17,7 @@ FAULTS = ROOT / "tests" / "cases" / "faults"
 HEADER = "DELIBERATE TEST BUG"
 # what `obtick check` reads of a checkout besides the package: the list of unmet figures (the CLI loads
 # every command module), the project file, and lef/ (where `build all` writes the library LEF)
-COPIED = ("obtick", "unmet.toml", "pyproject.toml", "lef")
+COPIED = ("obtick", "unmet.toml", "pyproject.toml", "lef", "spec")
 HANG_GUARD = 1800            # s, one `obtick` command in a copy: hang guard only, never a verdict
 
 

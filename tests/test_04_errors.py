@@ -126,6 +126,7 @@ def _package_copy(tmp_path, edit):
     """A copy of the package (and the unmet list it reads) with one module list edited: (file, old, new)."""
     shutil.copytree(ROOT / "obtick", tmp_path / "obtick", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copyfile(ROOT / "unmet.toml", tmp_path / "unmet.toml")
+    shutil.copytree(ROOT / "spec", tmp_path / "spec")
     path, old, new = edit
     f = tmp_path / "obtick" / path
     text = f.read_text()
