@@ -183,13 +183,10 @@ ONE_RUN = "in one run of obtick lib with every cell of the library"
 # Simulation budget of a corner, as a count of ngspice time points (never seconds: the count is the same on
 # any machine and for any --jobs; charlib.char counts every run's points, a saved state once).  "full": a whole
 # corner (the Made line of lib/obtick_<corner>.lib); "seeded": CI's regeneration of it (regenerate: the
-# searches seeded from the committed values).  Set about 10 % above the counts of the runs that made the
-# committed files and of `obtick lib --check --corner C --jobs 2` on 2026-12-18 (README, "Liberty"); a change
-# to the engine or the benches that simulates more must raise them here, in sight.
-POINT_BUDGET = {
-    "full": {"typ": 1_450_000, "slow": 1_530_000, "fast": 1_250_000},      # 1332497, 1403652, 1149523
-    "seeded": {"typ": 1_110_000, "slow": 1_175_000, "fast": 975_000},       # 1009479, 1068433, 885687
-}
+# searches seeded from the committed values).  The specification's (liberty.point_budget_*): a change to the
+# engine or the benches that simulates more must raise them there, in sight.
+POINT_BUDGET = {"full": dict(spec.get("liberty.point_budget_full")),
+                "seeded": dict(spec.get("liberty.point_budget_seeded"))}
 # One corner of every cell on one core (tools/char_bench.py, recorded in reports/liberty.md): a target, judged
 # on the recorded run, never timed in CI.
 ONE_CORE_TARGET_S = spec.get("liberty.one_core_corner_s_max")

@@ -50,9 +50,10 @@ def _leaves(node, prefix=""):
 
 
 def test_every_value_of_the_specification_is_read_by_the_code():
-    """Each value of spec/obtick.toml is read (spec.get of it or of the table that holds it) by obtick/ or
-    tools/: the file holds nothing that judges nothing."""
+    """Each value of spec/obtick.toml is read (spec.get of it or of the table that holds it) by obtick/,
+    tools/ or a test file (tests/test_*.py): the file holds nothing that judges nothing."""
     code = "".join(p.read_text() for d in ("obtick", "tools") for p in (ROOT / d).rglob("*.py"))
+    code += "".join(p.read_text() for p in (ROOT / "tests").glob("test_*.py") if p.name != "test_01_rules.py")
     read = set(re.findall(r'spec\.get\("([\w.]+)"\)', code))
     unread = [k for k in _leaves(spec.data()) if not any(k == r or k.startswith(r + ".") for r in read)]
     assert read and not unread, unread
@@ -137,6 +138,18 @@ CHANGES = [
      "print(json.dumps(len(LC.rough_entries(LB.lib_path(c).read_text(), libkit.axes(c))) > 0))"),
     ("liberty.one_core_corner_s_max", 900,
      "from obtick import liberty as LB\nprint(json.dumps(LB.ONE_CORE_TARGET_S))"),
+    ("liberty.point_budget_full.typ", 1_000_000,
+     "from obtick import liberty as LB\nprint(json.dumps(LB.point_budget_failures('typ', LB.made_line("
+     "LB.lib_path(LB.corners.get('typ')).read_text()), 'full')))"),
+    ("liberty.point_budget_seeded.slow", 1_000_000,
+     "from obtick import liberty as LB\nprint(json.dumps(LB.point_budget_failures('slow', "
+     "f'{LB.ONE_RUN} (14 cells, 9 ngspice runs, 1068433 time points)', 'seeded')))"),
+    ("liberty.restart_delay_ns", 0.004,
+     "import sys\nsys.path.insert(0, 'tests')\nimport test_07_engine as E\nprint(json.dumps(E.RESTART_TOL))"),
+    ("liberty.restart_transition_ns", 0.004,
+     "import sys\nsys.path.insert(0, 'tests')\nimport test_07_engine as E\nprint(json.dumps(E.RESTART_TOL))"),
+    ("liberty.restart_energy_rel", 0.03,
+     "import sys\nsys.path.insert(0, 'tests')\nimport test_07_engine as E\nprint(json.dumps(E.RESTART_TOL))"),
     ("block.clock_period_ns", 2.0, "from obtick import flow\nprint(json.dumps(flow.render_sdc(flow.plan())))"),
     ("block.io_delay_of_period", 0.3, "from obtick import flow\nprint(json.dumps(flow.render_sdc(flow.plan())))"),
     ("block.output_load_pf", 0.02, "from obtick import flow\nprint(json.dumps(flow.render_sdc(flow.plan())))"),
@@ -226,7 +239,8 @@ def _kind(key):
     parts = key.split(".")
     if parts[:2] == ["targets", "family"]:
         return "targets.family.*." + parts[-1]
-    if parts[-2] in ("drive_loads", "load_f", "corner_liberty", "corner_rc"):
+    if parts[-2] in ("drive_loads", "load_f", "corner_liberty", "corner_rc", "point_budget_full",
+                     "point_budget_seeded"):
         return ".".join(parts[:-1])
     return key
 

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from obtick import cells as C
-from obtick import corners, libkit
+from obtick import corners, libkit, spec
 from obtick import libcompare as LC
 from obtick import liberty as LB
 from obtick.charlib import bench, char, families
@@ -155,7 +155,8 @@ def test_a_point_is_the_same_first_last_or_beside_other_work(built, tmp_path):
 
 
 # -- a split bench gives what the whole bench gives -------------------------------------------------------
-RESTART_TOL = {"delay": 0.002, "transition": 0.003, "energy": 0.02}   # ns, ns, relative
+RESTART_TOL = {"delay": spec.get("liberty.restart_delay_ns"), "transition": spec.get("liberty.restart_transition_ns"),
+               "energy": spec.get("liberty.restart_energy_rel")}   # ns, ns, relative: the specification's
 
 
 @pytest.mark.parametrize("family", sorted(FAMILY_CELL))

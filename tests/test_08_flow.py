@@ -28,6 +28,14 @@ def test_generated_block_and_sdc_are_current():
     assert flow.gen(check=True) == [], "run `obtick flow gen` (or `make -C flow gen`) and commit"
 
 
+def test_the_sdc_sets_the_design_rule_limits():
+    """The block's SDC sets the design-rule limits (max_transition, max_capacitance, max_fanout); a row of
+    unmet.toml until it does, from the specification's values, and sign-off STA fails on a violation."""
+    sdc = flow.SDC.read_text()
+    missing = [c for c in ("set_max_transition", "set_max_capacitance", "set_max_fanout") if c not in sdc]
+    assert not missing, f"the block's SDC does not set {', '.join(missing)}"
+
+
 def test_plan_instantiates_every_cell_with_every_pin():
     p = flow.plan()
     assert {i.cell for i in p.insts} == set(cells.CELLS)

@@ -10,10 +10,11 @@ numbers.  `$OBTICK_SPEC` names another file: the tests judge changed copies with
 | `function` | the output swing every cell-function bench asks for (fractions of VDD) | obtick/benches/criterion.py, stage 06 |
 | `drivers` | the clock drivers' extra output load and their delay and slew balance limits | obtick/benches/function.py, stage 06 |
 | `receiver` | the receiver's band, bias point and threshold tolerances | obtick/benches/function.py, stage 06 |
-| `liberty` | the search criterion of pulse widths and constraints, the re-simulation and OpenSTA-against-ngspice tolerance and its point, the smoothness of committed tables, the one-core corner time | obtick/charlib, obtick/libreport.py, obtick/libcompare.py, stage 07 |
+| `liberty` | the search criterion of pulse widths and constraints, the re-simulation and OpenSTA-against-ngspice tolerance and its point, the smoothness of committed tables, the one-core corner time, a restarted point against the whole bench, the time-point budgets of a corner (full and CI's seeded regeneration) | obtick/charlib, obtick/liberty.py, obtick/libreport.py, obtick/libcompare.py, stages 07 |
 | `block` | the block's SDC (clock period, I/O delays, output load, derates), the sign-off slack limit, sign-off corners, and each corner's Liberty and parasitics | obtick/flow.py (`obtick flow gen` writes flow/constraint.sdc from it), stage 08 |
 | `ci` | the CI run's budget (the statement of work: within 60 minutes) and the recorded 2-core run's target | tools/ci_stages.py, tests/test_00_ci.py |
 
 tests/test_01_rules.py shows that every value is read by the code, that the committed SDC and flow config
 state the `block` values, and, for one value of each kind, that a copy of this file with that value changed
-changes the verdict of the check that reads it.
+changes the verdict of the check that reads it.  The block's design-rule limits (max_transition,
+max_capacitance, max_fanout) are not in it yet: a row of unmet.toml (block-design-rule-limits).
