@@ -2,8 +2,11 @@
 
 Every value is transcribed from the kit's rule values
 ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json);
-the key is the kit rule name with '.' (the JSON uses '_').  tests/test_01_rules.py
-compares this table with the kit file and fails on any disagreement.
+the key is the kit rule name with '.' (the JSON uses '_').  Each rule is defined in the kit's layout
+rules document ("SG13G2 Layout Rules") in the section of its layer, SECTIONS by the name's prefix
+(`cite('Act.c')` -> "SG13G2 Layout Rules, 5.5 Activ, rule Act.c").  tests/test_01_rules.py compares the
+values with the kit file and the sections with the kit's DRC decks (one deck file per section) and rule
+list, and fails on any disagreement.
 """
 
 RULES = {
@@ -49,6 +52,23 @@ RULES = {
     "pSD.j":  (0.3,   "pSD space to NFET gate"),
     "pSD.k":  (0.25,  "pSD min area (um2)"),
 }
+
+
+# the section of the kit's layout rules document that defines the rules of each prefix
+SECTIONS = {"grid": ("3.1", "Off-Grid"), "NW": ("5.1", "NWell"), "Act": ("5.5", "Activ"), "Gat": ("5.8", "GatPoly"),
+            "pSD": ("5.10", "pSD"), "Cnt": ("5.14", "Cont"), "M1": ("5.16", "Metal1"), "Mn": ("5.17", "Metal(n)"),
+            "V1": ("5.19", "Via1"), "Vn": ("5.20", "Via(n)")}
+DOCUMENT = "SG13G2 Layout Rules"
+
+
+def section(name: str):
+    """(number, title) of the section of the kit's layout rules that defines rule `name`."""
+    return SECTIONS[name.split(".")[0]]
+
+
+def cite(name: str) -> str:
+    n, title = section(name)
+    return f"{DOCUMENT}, {n} {title}, rule {name}"
 
 
 def r(name: str) -> float:

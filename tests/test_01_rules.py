@@ -18,6 +18,39 @@ def test_every_rule_carries_its_kit_name_and_text():
         assert text and value >= 0
 
 
+def section_problems(sections=None):
+    """Disagreements of rules.SECTIONS (or `sections`) with the kit: each rule's section must be a section
+    of the kit's layout rules -- the kit's DRC decks keep one file per section, named by its number and
+    layer (5_5_activ.drc) -- and where the kit's rule list (its DRC docs, main_rules.md) names the rule, it
+    gives the same section number."""
+    import os
+    import re
+    from pathlib import Path
+    sections = rules.SECTIONS if sections is None else sections
+    drc = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc"
+    decks = {".".join(f.stem.split("_", 2)[:2]): f.stem.split("_", 2)[2]
+             for f in (drc / "rule_decks").glob("*/*.drc") if re.match(r"\d+_\d+_", f.stem)}
+    listed = {m.group(1): m.group(2) for m in re.finditer(r"^\|([\w.]+)\s*\|\s*(\d+\.\d+)\.\s",
+                                                           (drc / "docs" / "main_rules.md").read_text(), re.M)}
+    out, seen = [], 0
+    for name in rules.RULES:
+        n, title = sections[name.split(".")[0]]
+        if decks.get(n) != re.sub(r"\W", "", title).lower():
+            out.append(f"{name}: section {n} {title} is no section of the kit's decks ({decks.get(n)})")
+        if name in listed:
+            seen += 1
+            if listed[name] != n:
+                out.append(f"{name}: section {n}, the kit's rule list says {listed[name]}")
+    return out if seen >= 10 else out + [f"only {seen} rules found in the kit's rule list"]
+
+
+def test_every_rule_cites_the_section_of_the_kit_layout_rules_that_defines_it():
+    assert section_problems() == []
+    assert rules.cite("Act.c") == f"{rules.DOCUMENT}, 5.5 Activ, rule Act.c"
+    assert any("Act.a" in m for m in section_problems(dict(rules.SECTIONS, Act=("5.8", "GatPoly"))))
+    assert any("M1.a" in m for m in section_problems(dict(rules.SECTIONS, M1=("5.16", "Metal2"))))
+
+
 def test_layer_map_matches_kit_lyp():
     assert layers.compare_with_kit() == []
     wrong = dict(layers.LAYERS, prBoundary=(189, 0))
