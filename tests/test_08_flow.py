@@ -29,10 +29,12 @@ def test_generated_block_and_sdc_are_current():
 
 
 def test_the_sdc_sets_the_design_rule_limits():
-    """The block's SDC sets the design-rule limits (max_transition, max_capacitance, max_fanout); a row of
-    unmet.toml until it does, from the specification's values, and sign-off STA fails on a violation."""
+    """The block's SDC sets the design-rule limits (max_transition, max_capacitance, max_fanout) and the
+    input transition; a row of unmet.toml until it does, from the specification's values, and sign-off STA
+    fails on a violation."""
     sdc = flow.SDC.read_text()
-    missing = [c for c in ("set_max_transition", "set_max_capacitance", "set_max_fanout") if c not in sdc]
+    missing = [c for c in ("set_max_transition", "set_max_capacitance", "set_max_fanout", "set_input_transition")
+               if c not in sdc]
     assert not missing, f"the block's SDC does not set {', '.join(missing)}"
 
 
