@@ -29,6 +29,15 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
 | obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.64 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
+## The specification
+
+Every target, limit and tolerance the library is judged against -- the cell targets beside the kit toggle
+flop, the function criteria, the clock drivers' and receiver's limits, the Liberty tolerances, the block's
+SDC, derates, slack limit and corner/parasitics pairs, CI's budget -- is in **`spec/obtick.toml`**
+(`spec/README.md` says what each table holds and where it is judged), read by `obtick/spec.py`, and
+defined nowhere else; tests/test_01_rules.py changes one value of each kind in a copy and shows the
+verdict that reads it change.
+
 ## Status: the one list of unmet figures
 
 What is not met yet -- a target, a cell not delivered, a criterion that does not pass -- is a row of
@@ -169,12 +178,19 @@ netlist of each cell, and the kit `sg13g2_dfrbp_1` wired as a toggle flop (D = Q
 through the same benches.  Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V,
 125 C), fast (mos_ff, 1.32 V, -40 C), from `obtick/corners.py`.
 
+The method follows two papers (context only: their InP figures are no targets here).  "Static frequency
+divider > 150 GHz in a narrow-mesa InP/InGaAs/InP DHBT technology", its measurement section: the static
+test at a low clock, input sensitivity against frequency (its Fig. 6) and self-oscillation; and
+"Transistor and Circuit Design for 100-200-GHz ICs" (IEEE JSSC, 2005), Sec. II: fclk,max of a static
+divider as the technology's benchmark and Tgate = 1/(2 fclk,max), the sum of a gate's RC delays.
+
 Pass criterion for a correct divider, used everywhere: after settling, in every clock
 period the output crosses VDD/2 exactly as often as the Verilog model changes (for a
 divide-by-2: exactly once per clock period, no missing or extra toggles), every output half
-reaches >= 0.9 VDD or <= 0.1 VDD, the output sampled at the end of each period equals the
-cell's Verilog model run in Icarus on the same clock edges, and in periods where the model
-holds the output never moves more than 0.1 VDD away from its rail (no glitch).
+reaches the specification's swing (`function` in spec/obtick.toml: >= 0.9 VDD or <= 0.1 VDD), the
+output sampled at the end of each period equals the cell's Verilog model run in Icarus on the same
+clock edges, and in periods where the model holds the output never moves more than the low swing
+limit away from its rail (no glitch).
 
 To reproduce `reports/obt_div2_1.md`: `make library && OBTICK_JOBS=3 obtick report obt_div2_1`
 (about 30 minutes, the kit flop included).  `OBTICK_JOBS` sets how many ngspice runs go at once; the
@@ -432,9 +448,8 @@ kit's magicrc and the magic binary) and an ngspice result (by the deck text with
 made its digest, the kit's .spiceinit and the ngspice binary).  A fresh clone starts with an empty
 store, so every CI run makes each of them once; `OBTICK_MEMO=off` makes everything afresh.  A target of
 stage 05 is decided by the runs that decide it (`obtick/benches/targets.py`), not by the report's
-searches.  On a clean clone with an empty HOME, `taskset -c 0,1 bash .ci/run` took 1292 s of stages (2567 s of CPU) on main e5dfc65 (2026-12-18 14:11-14:33 UTC, 14 cells, nothing else started on the machine; `reports/ci.md`); 1640 s (3259 s of CPU) on main 519c806 the same morning, with a stage-08 run on four other cores for 16 minutes, stage 03 then first with the fault cases of `obtick check` (578 s, 527 s of CPU); earlier the same day 2172 s for the command
-(2154 s of stages, 35.9 min, 4297 s of CPU) on main 5c86e0a (2026-12-18; `reports/ci.md` of that commit), with the seeded
-searches (stage 07: 1325 s of CPU), and 2081 s on main 7742454 the night before, after the characterization
-engine was rebuilt (stage 07: 1423 s of CPU, 3388 s before).  Before it the same stages took 2439-2910 s (the machine's speed moves a
-run by about 20 %), and main 7e73f24, its stages one after another, 4690 s.  `tests/test_00_ci.py` holds the
-recorded run to `TARGET_2_CORES_S` (2700 s, in `tools/ci_stages.py` beside the 3600 s budget).
+searches.  How long CI takes and how many rows the list holds are not written here by hand: every run
+prints its stage table (wall and CPU seconds) and the list with its row count, and `reports/ci.md`
+records the latest clean-clone 2-core run (command, commit, date, load; written by `tools/ci_report.py`
+from the run's own timing file).  `tests/test_00_ci.py` holds that recorded run to the specification's
+`ci.two_core_target_s`, and a run over `ci.budget_s` fails (spec/obtick.toml).
