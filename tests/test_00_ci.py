@@ -435,3 +435,6 @@ def test_ci_report_names_its_run_and_refuses_a_partial_one(tmp_path):
     (ci / "timing.json").unlink()
     with pytest.raises(rep.ReportError, match="no CI timing"):
         rep.load(tmp_path / "run")
+    rep.machine_paths(text, tmp_path / "run")                      # the report itself names no machine folder
+    with pytest.raises(rep.ReportError, match="line 2 of the report names the machine folder"):
+        rep.machine_paths(f"x\nfailed in {(tmp_path / 'run').resolve()}/build/ci\n", tmp_path / "run")

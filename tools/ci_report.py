@@ -63,6 +63,18 @@ def render(t: dict, command: str, date: str, note: str = "", slowest: int = 15) 
     return "\n".join(L) + "\n"
 
 
+def machine_paths(text, run_dir):
+    """A tracked report names no folder of this machine: ReportError naming the first line that holds the run
+    folder, the home folder or a temporary folder (a --tail-file of the run's raw output would)."""
+    import os
+    import tempfile
+    folders = {str(Path(run_dir).resolve()), os.path.expanduser("~"), tempfile.gettempdir()} - {"", "/"}
+    for n, line in enumerate(text.splitlines(), 1):
+        hit = next((f for f in folders if f in line), None)
+        if hit:
+            raise ReportError(f"line {n} of the report names the machine folder {hit}: {line[:120]}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run_dir")
@@ -76,6 +88,7 @@ def main(argv=None):
         text = render(load(a.run_dir), a.command, a.date, a.note)
         if a.tail_file:
             text += "\n" + Path(a.tail_file).read_text()
+        machine_paths(text, a.run_dir)
     except ReportError as e:
         print(f"ci_report: error: {e}", file=sys.stderr)
         return 1
