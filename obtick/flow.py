@@ -35,7 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build as B
-from . import cells, cores, kit, rundir, spec
+from . import cells, corners, cores, kit, rundir, spec
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_DIR = ROOT / "flow"
@@ -64,7 +64,7 @@ RECEIVER_FAMILIES = ("obt_ckrx",)
 DATA_OUTPUTS = ("MODOUT",)
 # control pins whose config bit resets to 1 (divider running, chain end MODIN high); others reset to 0
 RESET_HIGH = ("RESET_B", "EN", "MODIN")
-CORNERS = dict(spec.get("block.corner_liberty"))
+CORNERS = {c: corners.get(c).stem for c in corners.CORNERS}      # the kit Liberty's name of each corner
 STA_CORNERS = tuple(spec.get("block.sta_corners"))
 CORNER_RC = dict(spec.get("block.corner_rc"))
 # Filler kinds that must appear in the routed CDL (FILL_CELLS in flow/config.mk): LVS covers them.
@@ -289,16 +289,15 @@ def render_verilog(p):
     return "\n".join(L) + "\n"
 
 
-def slack_problems(corner, s, limit=None):
+def slack_problems(corner, s):
     """One line per sign-off slack (worst setup, worst hold) under the specification's block.slack_min_ns at
     `corner`, or not found (s: the parsed STA result)."""
-    limit = SLACK_MIN if limit is None else limit
     out = []
     for k in ("wns_setup", "wns_hold"):
         if k not in s or abs(s[k]) > 1e6:
             out.append(f"STA {corner}: no constrained path ({k} {s.get(k)})")
-        elif s[k] < limit:
-            out.append(f"STA {corner}: slack under the specification's {limit} ns ({k} {s[k]} ns)")
+        elif s[k] < SLACK_MIN:
+            out.append(f"STA {corner}: slack under the specification's {SLACK_MIN} ns ({k} {s[k]} ns)")
     return out
 
 

@@ -216,8 +216,6 @@ def regen_differences(committed, regenerated):
             first_b = repr(b[j1].strip()) if j2 > j1 else "nothing"
             out.append(f"{where} {'differ' if i2 - i1 > 1 else 'differs'}: {tag} ({i2 - i1} committed, "
                        f"{j2 - j1} regenerated line(s)); committed {first_a}, regenerated {first_b}")
-    if not out and a != b:
-        out.append("the texts differ")          # cannot happen: a line that differs is named above
     return out
 
 

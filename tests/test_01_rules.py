@@ -191,7 +191,6 @@ CHANGES = [
     ("block.slack_min_ns", 0.05,
      "from obtick import flow\nprint(json.dumps(flow.slack_problems('slow', {'wns_setup': 0.5, 'wns_hold': 0.023})))"),
     ("block.sta_corners", ["typ", "slow", "fast"], "from obtick import flow\nprint(json.dumps(flow.STA_CORNERS))"),
-    ("block.corner_liberty.slow", "slow_1p20V_125C", "from obtick import flow\nprint(json.dumps(flow.CORNERS))"),
     ("block.corner_rc.slow", "6_final_slow.spef",
      "from obtick import flow\nclass R: results = flow.Path('r')\nprint(json.dumps(str(flow.spef_of(R, 'slow'))))"),
     ("ci.budget_s", 1000,
@@ -272,7 +271,7 @@ def _kind(key):
     parts = key.split(".")
     if parts[:2] == ["targets", "family"]:
         return "targets.family.*." + parts[-1]
-    if parts[-2] in ("drive_loads", "load_f", "corner_liberty", "corner_rc", "point_budget_full",
+    if parts[-2] in ("drive_loads", "load_f", "corner_rc", "point_budget_full",
                      "point_budget_seeded"):
         return ".".join(parts[:-1])
     return key

@@ -11,7 +11,7 @@ numbers.  `$OBTICK_SPEC` names another file: the tests judge changed copies with
 | `drivers` | the clock drivers' extra output load and their delay and slew balance limits | obtick/benches/function.py, stage 06 |
 | `receiver` | the receiver's band, bias point and threshold tolerances | obtick/benches/function.py, stage 06 |
 | `liberty` | the search criterion of pulse widths and constraints, the re-simulation and OpenSTA-against-ngspice tolerance and its point, the smoothness of committed tables, the one-core corner time, a restarted point against the whole bench, the time-point budgets of a corner (full and CI's seeded regeneration) | obtick/charlib, obtick/liberty.py, obtick/libreport.py, obtick/libcompare.py, stages 07 |
-| `block` | the block's SDC (clock period, I/O delays, output load, derates), the sign-off slack limit, sign-off corners, and each corner's Liberty and parasitics | obtick/flow.py (`obtick flow gen` writes flow/constraint.sdc from it), stage 08 |
+| `block` | the block's SDC (clock period, I/O delays, output load, derates), the sign-off slack limit, sign-off corners, and each sign-off corner's parasitics | obtick/flow.py (`obtick flow gen` writes flow/constraint.sdc from it), stage 08 |
 | `ci` | the CI run's budget (the statement of work: within 60 minutes) and the recorded 2-core run's target | tools/ci_stages.py, tests/test_00_ci.py |
 
 tests/test_01_rules.py shows that every value is read by the code, that the committed SDC and flow config
