@@ -129,6 +129,10 @@ _TARGET_DATA = ('data = {"ref_area": 1.0, "area": %(area)s, "corners": {"%(c)s":
                 '"sg13g2_dfrbp_1": {"fmax": {"fmax": 1e9}, "energy": {"energy": 1.0}}}}}\n')
 _TARGETS = ("from obtick.benches import report as R\n" + _TARGET_DATA % {"area": 0.7, "c": "slow"} +
             "print(json.dumps({c: R.targets(c, data) for c in ('obt_div2_1', 'obt_div2_2', 'obt_tspc2_1', 'obt_dm23_1')}))")
+# the comparison with the kit buffer: every figure 100 ps at every corner, the cell's slow delay rise d ps
+_KIT = ("from obtick.benches import function as F\nkit = {c: {f: 100e-12 for f in F.KIT_FIGURES} for c in ('slow', 'typ')}\n"
+        "me = {c: dict(kit[c]) for c in kit}\nme['slow']['delay_rise'] = %(d)s * 1e-12\n"
+        "print(json.dumps(F.kit_problems(me, kit, %(area)s, 10.0)))")
 CHANGES = [
     ("targets.family.obt_div2.fmax_ratio_min", 1.3, _TARGETS),
     ("targets.family.obt_div2.area_ratio_max", 0.8, _TARGETS),
@@ -149,6 +153,11 @@ CHANGES = [
      "from obtick.benches import function as F\nprint(json.dumps(F.balance_problems(50e-12, 44e-12, 60e-12, 60e-12)))"),
     ("drivers.balance_slew_max", 0.2,
      "from obtick.benches import function as F\nprint(json.dumps(F.balance_problems(50e-12, 50e-12, 80e-12, 67e-12)))"),
+    ("drivers.kit.area_ratio_max", 1.2, _KIT % {"area": 11.0, "d": 100}),
+    ("drivers.kit.edge_ratio_max", 1.1, _KIT % {"area": 10.0, "d": 105}),
+    ("drivers.kit.corners", ["typ"], _KIT % {"area": 10.0, "d": 105}),
+    ("drivers.kit.families", ["obt_ckinv"],
+     "from obtick.benches import celldata\nprint(json.dumps([celldata.beside_kit(c) for c in ('obt_divbuf_4', 'obt_ckinv_1')]))"),
     ("drivers.load_f.obt_divbuf_4", 10e-15,
      "from obtick.benches import celldata\nprint(json.dumps(celldata.BUFFER_LOAD))"),
     ("receiver.bias_tol_v", 0.05,

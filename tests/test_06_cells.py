@@ -40,6 +40,8 @@ DYNAMIC = [n for n in ALL if KIND[n] == "divider" and F.dynamic(n)]
 STATIC = [n for n in ALL if KIND[n] == "divider" and not F.dynamic(n)]
 BUFFERS = [n for n in ALL if KIND[n] in celldata.DRIVERS]      # clock buffers and inverters
 RECEIVERS = [n for n in ALL if KIND[n] == "receiver"]
+BESIDE = [n for n in BUFFERS if celldata.beside_kit(n)]        # compared with their kit buffer ([drivers.kit])
+KIT_CORNERS = tuple(celldata.BESIDE_KIT["corners"])
 CONTROLLED = [(n, p) for n in DIVIDERS for p in celldata.function_plan(n)["controls"]]
 CHAIN_RUNS = [(c, tuple(g)) for c in CORNERS for g in celldata.CHAIN["groups"][c]]
 W = dut.MEASURE / "test06"
@@ -66,6 +68,12 @@ def _tasks():
                     t[("receiver", n, c, f, a)] = lambda n=n, c=c, w=w, f=f, a=a: \
                         F.receiver(n, c, w / _tag("rx", f, a), f, a)
                 t[("bias", n, c)] = lambda n=n, c=c, w=w: F.receiver_bias(n, c, w / "bias")
+    for n in BESIDE:                     # the kit buffer on the same bench, at the cell's stated load
+        ref, load = kitref.DRIVER_REFS[n], celldata.BUFFER_LOAD[n]
+        for c in KIT_CORNERS:
+            if ("function", n, c) not in t:
+                t[("function", n, c)] = lambda n=n, c=c: F.buffer(n, c, W / n / c / "function")
+            t[("kit", n, c)] = lambda ref=ref, c=c, load=load, n=n: F.buffer(ref, c, W / ref / c / n, load=load)
     for n in STATIC:
         for c in CORNERS:
             t[("static", n, c)] = lambda n=n, c=c: F.static(n, c, W / n / c / "static")
@@ -206,6 +214,54 @@ def test_function_matches_model(res, name, corner):
         assert o.figures["periods"] >= 20
     else:
         assert set(o.figures) >= {"delay_rise", "delay_fall", "slew_rise", "slew_fall"}
+
+
+@pytest.mark.parametrize("name", BESIDE)
+def test_buffer_no_bigger_and_no_edge_slower_than_its_kit_buffer(res, name):
+    """The specification's [drivers.kit]: the cell's area and, at each of its corners, the four figures at the
+    stated load against the kit buffer of the same drive, on the same bench in this run (function.kit_problems,
+    the verdict of tools/size_divbuf.py and of the report)."""
+    ref = kitref.DRIVER_REFS[name]
+    me = {c: get(res, ("function", name, c)).figures for c in KIT_CORNERS}
+    kit = {c: get(res, ("kit", name, c)).figures for c in KIT_CORNERS}
+    assert all(me[c]["load"] == kit[c]["load"] == celldata.BUFFER_LOAD[name] for c in KIT_CORNERS)
+    probs = F.kit_problems(me, kit, F.stage(name).info["area"], kitref.area(ref), ref)
+    assert not probs, f"{name}: " + "; ".join(probs)
+
+
+def test_kit_comparison_fails_one_term_just_past_its_limit():
+    """function.kit_problems on made-up figures: equal to the kit passes; each figure at each corner alone,
+    and the area alone, just past the limit fails naming that term and no other, just inside passes; a
+    cell faster on rise but slower on fall is caught on fall (the edges are not swapped); a corner or a
+    figure missing on either side fails."""
+    lim = celldata.BESIDE_KIT
+    kit = {c: {f: 100e-12 for f in F.KIT_FIGURES} for c in KIT_CORNERS}
+    copy = lambda: {c: dict(kit[c]) for c in kit}
+    assert F.kit_problems(copy(), kit, 10.0, 10.0) == []
+    for c in KIT_CORNERS:
+        for f in F.KIT_FIGURES:
+            for k, fails in ((1 + 1e-3, True), (1 - 1e-3, False)):
+                me = copy()
+                me[c][f] = 100e-12 * lim["edge_ratio_max"] * k
+                got = F.kit_problems(me, kit, 10.0, 10.0)
+                if fails:
+                    assert len(got) == 1 and got[0].startswith(f"{c} {f.replace('_', ' ')} "), (c, f, got)
+                else:
+                    assert got == [], (c, f, got)
+    for k, n in ((1 + 1e-3, 1), (1 - 1e-3, 0)):
+        got = F.kit_problems(copy(), kit, 10.0 * lim["area_ratio_max"] * k, 10.0)
+        assert len(got) == n and all(g.startswith("area ") for g in got), got
+    c = KIT_CORNERS[0]
+    me = copy()
+    me[c]["delay_rise"], me[c]["delay_fall"] = 90e-12, 110e-12          # faster rise, slower fall
+    got = F.kit_problems(me, kit, 10.0, 10.0)
+    assert len(got) == 1 and "delay fall" in got[0], got
+    me = copy()
+    del me[KIT_CORNERS[-1]]
+    assert any("not measured for the cell" in g for g in F.kit_problems(me, kit, 10.0, 10.0))
+    k2 = copy()
+    del k2[c]["slew_fall"]
+    assert F.kit_problems(copy(), k2, 10.0, 10.0) == [f"{c} slew_fall: not measured for the kit buffer"]
 
 
 @pytest.mark.parametrize("corner", CORNERS)

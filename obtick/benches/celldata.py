@@ -152,6 +152,13 @@ CHAIN = {"cell": "obt_dm23_1", "cells": 4, "freq": FUNCTION_FREQ,
 BUFFER_LOAD = dict(spec.get("drivers.load_f"))                  # the specification's (spec/obtick.toml)
 BUFFER_BALANCE = {"delay": spec.get("drivers.balance_delay_max"), "slew": spec.get("drivers.balance_slew_max")}
 BUFFER_PERIODS = 12
+# the clock buffers judged beside their kit buffer (function.kit_problems): families, corners, limits
+BESIDE_KIT = dict(spec.get("drivers.kit"))
+
+
+def beside_kit(name: str) -> bool:
+    """A clock driver of a family the specification compares with its kit buffer ([drivers.kit])."""
+    return family(name, {f: True for f in BESIDE_KIT["families"]}, False)
 
 # receiver: its run points (frequency, amplitude) come from the cell's stated range
 # (params amp_min_v, amp_max_v, fmax_hz; RECEIVER_FMIN the low end of the stated band);

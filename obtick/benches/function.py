@@ -283,6 +283,29 @@ def delays(r, vdd, t_from, invert=False):
             float(np.mean(tail(xrs))), float(np.mean(tail(xfs))))
 
 
+KIT_FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
+
+
+def kit_problems(figs, kit, area, kit_area, ref="the kit buffer"):
+    """One line per term of the comparison with the kit buffer ([drivers.kit] of the specification) over
+    its limit: the area, and at each corner of celldata.BESIDE_KIT each of the four figures against the kit
+    buffer's same figure.  figs, kit: {corner: {figure: s}}; a corner or figure missing from either is a
+    line of its own, never a pass."""
+    lim = celldata.BESIDE_KIT
+    out = []
+    if not area <= kit_area * lim["area_ratio_max"] + 1e-9:
+        out.append(f"area {area:.2f} um2 > {lim['area_ratio_max']:g} x {ref}'s {kit_area:.2f} um2")
+    for c in lim["corners"]:
+        for f in KIT_FIGURES:
+            a, b = figs.get(c, {}).get(f), kit.get(c, {}).get(f)
+            if a is None or b is None:
+                out.append(f"{c} {f}: not measured for {'the cell' if a is None else ref}")
+            elif not a <= b * lim["edge_ratio_max"] + 1e-15:
+                out.append(f"{c} {f.replace('_', ' ')} {a * 1e12:.1f} ps > {lim['edge_ratio_max']:g} x {ref}'s "
+                           f"{b * 1e12:.1f} ps")
+    return out
+
+
 def imbalance(a, b):
     return abs(a - b) / ((a + b) / 2)
 

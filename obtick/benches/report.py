@@ -7,7 +7,7 @@ import time
 from pathlib import Path
 
 from .. import access, build, cells, corners, kit, kitref, spec
-from . import celldata, criterion, dut, fmax as fmax_mod, selfosc as so_mod, sens as sens_mod, stimulus
+from . import celldata, criterion, dut, fmax as fmax_mod, function as F, selfosc as so_mod, sens as sens_mod, stimulus
 
 ROOT = build.ROOT
 REF = kitref.REF_CELL
@@ -61,7 +61,30 @@ def metal2_line(info) -> str:
     return (f"**Metal2 and pin access:** {m['shapes']} Metal2 shapes and {m['via1']} Via1: pin spines "
             f"(Via2 landings for the block router) {spines}; pin straps {m['pins']}; internal nets "
             f"{m['nets']}; supply-strap landings {m['supply']}.  Router access positions per pin at the worst "
-            f"track phase (generator rule, at least {access.MIN_AP}; the OpenROAD check is stage 03): {acc}.")
+            f"track phase (generator rule, at least {access.MIN_AP}; the OpenROAD check is stage 03): {acc}."
+            + metal2_crossings(info))
+
+
+def crossings(info) -> list:
+    """[(net, (x0, y0, x1, y1), [other nets whose Metal1 it passes over])] for every in-cell Metal2 shape."""
+    m1 = [(b, n) for layer, b, n in info["metal"] if layer == "Metal1"]
+    out = []
+    for layer, b, n in info["metal"]:
+        if layer != "Metal2":
+            continue
+        over = sorted({m for q, m in m1 if m != n and q[0] < b[2] and b[0] < q[2] and q[1] < b[3] and b[1] < q[3]})
+        out.append((n, tuple(b), over))
+    return out
+
+
+def metal2_crossings(info) -> str:
+    """Each Metal2 shape, where it lies and the Metal1 of other nets it crosses (the reason a cell has it)."""
+    xs = crossings(info)
+    if not xs:
+        return "  No Metal2 in the cell."
+    items = [f"{n} x {b[0]:.3f}-{b[2]:.3f}, y {b[1]:.3f}-{b[3]:.3f} um: "
+             + (f"crosses {', '.join(o)}" if o else "crosses no other net (a Via1 landing)") for n, b, o in xs]
+    return "  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): " + "; ".join(items) + "."
 
 
 def check_line() -> str:
@@ -325,6 +348,8 @@ def buffer_report(cell: str, data: dict) -> str:
           f"{celldata.BUFFER_BALANCE['slew']:.0%} (slew) at the cell's stated load "
           f"{si(celldata.BUFFER_LOAD[cell], 'F')}.", "",
           f"Area: {cell} {data['area']:.2f} um2, {ref} {data['ref_area']:.2f} um2 ({fx(ratio(data['area'], data['ref_area']))}).", ""]
+    if celldata.beside_kit(cell):
+        L += kit_section(cell, data)
     for c in cs:
         L += [f"### {corners.get(c).describe()}", "",
               f"| load | {cell} delay rise / fall | {cell} slew rise / fall | {cell} balance | "
@@ -340,6 +365,39 @@ def buffer_report(cell: str, data: dict) -> str:
                       if b else "- | - |"))
         L.append("")
     return "\n".join(L)
+
+
+def stated_rows(cell, data):
+    """({corner: figures of the cell}, {corner: figures of its kit cell}) at the cell's stated load."""
+    load = celldata.BUFFER_LOAD[cell]
+    pick = lambda c, s: next(({k: r[k] for k in F.KIT_FIGURES} for r in data["corners"].get(c, {}).get(s, {})
+                              .get("buffer", {}).get("rows", []) if r["load"] == load), {})
+    return ({c: pick(c, cell) for c in data["corners"]}, {c: pick(c, data["ref"]) for c in data["corners"]})
+
+
+def kit_verdict(cell, data) -> list:
+    """function.kit_problems of the report's own runs: [] when the cell meets [drivers.kit]."""
+    me, kit = stated_rows(cell, data)
+    return F.kit_problems(me, kit, data["area"], data["ref_area"], data["ref"])
+
+
+def kit_section(cell, data) -> list:
+    lim, ref = celldata.BESIDE_KIT, data["ref"]
+    me, kit = stated_rows(cell, data)
+    probs = kit_verdict(cell, data)
+    L = [f"## Beside the kit {ref} (specification: spec/obtick.toml [drivers.kit])", "",
+         f"Target: area at most {lim['area_ratio_max']:g} x the kit buffer's, and at "
+         f"{' and '.join(lim['corners'])} each delay and slew edge at the stated load "
+         f"{si(celldata.BUFFER_LOAD[cell], 'F')} at most {lim['edge_ratio_max']:g} x the kit buffer's same edge, "
+         f"both from this report's runs.  Verdict: " + ("**met**." if not probs else "**not met**: " + "; ".join(probs) + "."),
+         "", f"| corner | figure | {cell} | {ref} | ratio |", "|---|---|---|---|---|",
+         f"| - | area | {data['area']:.2f} um2 | {data['ref_area']:.2f} um2 | {fx(ratio(data['area'], data['ref_area']))} |"]
+    for c in lim["corners"]:
+        for f in F.KIT_FIGURES:
+            a, b = me.get(c, {}).get(f), kit.get(c, {}).get(f)
+            L.append(f"| {c} | {f.replace('_', ' ')} | {'-' if a is None else f'{a * 1e12:.1f} ps'} | "
+                     f"{'-' if b is None else f'{b * 1e12:.1f} ps'} | {fx(ratio(a, b))} |")
+    return L + [""]
 
 
 def imb(a, b):

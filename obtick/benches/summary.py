@@ -60,9 +60,13 @@ def buffer_row(cell, d):
         r = next((r for r in (_get(d, "slow", spec, "buffer", "rows") or []) if r["load"] == load), None)
         return "-" if not r else (f"{r['delay_rise'] * 1e12:.0f}/{r['delay_fall'] * 1e12:.0f} ps, "
                                   f"{r['slew_rise'] * 1e12:.0f}/{r['slew_fall'] * 1e12:.0f} ps")
+    tgt = (f"balanced within {celldata.BUFFER_BALANCE['delay']:.0%} / {celldata.BUFFER_BALANCE['slew']:.0%}: " + fn)
+    if celldata.beside_kit(cell):
+        probs = R.kit_verdict(cell, d)
+        tgt += (f"; no bigger, no edge slower than {ref} at {' and '.join(celldata.BESIDE_KIT['corners'])}: "
+                + ("met" if not probs else f"**not met** ({'; '.join(probs)})"))
     return [cell, celldata.kind(cell), _area(d), fn, "-", "-", "-", "-", "-",
-            f"{R.si(load, 'F')}: {fig(cell)} ({ref}: {fig(ref)})", "-", "balanced within "
-            f"{celldata.BUFFER_BALANCE['delay']:.0%} / {celldata.BUFFER_BALANCE['slew']:.0%}: " + fn]
+            f"{R.si(load, 'F')}: {fig(cell)} ({ref}: {fig(ref)})", "-", tgt]
 
 
 def receiver_row(cell, d):

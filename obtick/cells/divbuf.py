@@ -1,54 +1,65 @@
-"""obt_divbuf_<drive>: clock buffer for divided clocks, with balanced rise and fall.
+"""obt_divbuf_<drive>: clock buffer for divided clocks, rise and fall balanced, on template v2.
 
-Two inverters A -> XB -> X.  Every device has the template width (NMOS 0.385, PMOS 0.435 um),
-so the PMOS/NMOS strength ratio is set by finger counts: about 1.5 PMOS fingers per NMOS
-finger (1.6 in the predriver), which matches the rise and fall delays and slews (schematic
-level, typ: within 5 %).  The NMOS row positions under the extra PMOS fingers hold tied-off
-NMOS (gate and source at VSS, drain on the stage output: off, they only add leakage).  Output: 2*drive NMOS / 3*drive PMOS fingers, so drive 4
-has about the NMOS width of the kit's sg13g2_buf_4 (8 x 0.385 = 3.08 um vs 2.96 um).
+Two inverters A -> XB -> X, each a row of fingers at one width per stage (Sizing: fingers and the
+NMOS / PMOS finger widths of the predriver and of the output stage).  The rows share every source
+with the neighbouring stage: the predriver is laid out from its shared supply column outwards (an odd
+finger count puts an XB drain at the cell's left edge), so a cell of G gate columns is as wide as the
+kit's buffer of G columns (6 columns: 8 sites, 11 columns: 13 sites).  The sizes are the result of
+tools/size_divbuf.py (a search on the Magic-extracted cell against the kit's sg13g2_buf_<drive> at the
+specification's corners, [drivers] of spec/obtick.toml); the run that chose them is named beside SIZES.
+The hand-written schematics (cells/cdl/obt_divbuf_<drive>.cdl) hold the same devices.
 """
-import math
+from dataclasses import asdict, dataclass, field
 
 from ..celldef import CellDef
 
 
-def _rows(gate, out, pattern, p_start):
-    """P and N stick rows of one inverter stage; diffusions alternate supply / output in both
-    rows.  pattern: one letter per column, 'r' a real NMOS finger, 'd' a tied-off NMOS (gate
-    and source at VSS, drain on the output); every column has a real PMOS finger."""
-    p, n = [p_start], ["VSS" if p_start == "VDD" else out]
-    for k in pattern:
-        p += [f"[{gate}]", out if p[-1] == "VDD" else "VDD"]
-        n += [f"[{gate}]" if k == "r" else "[VSS]", out if n[-1] == "VSS" else "VSS"]
-    return " ".join(p), " ".join(n)
+@dataclass(frozen=True)
+class Sizing:
+    pre: int                  # predriver fingers (A -> XB)
+    pre_n: float              # um, each predriver NMOS finger
+    pre_p: float              # um, each predriver PMOS finger
+    out: int                  # output fingers (XB -> X)
+    out_n: float
+    out_p: float
+    route: dict = field(default_factory=dict, hash=False)   # router settings (obtick/router.py route())
 
 
-def _pattern(n_real, n_dummy):
-    """Spread the tied-off NMOS evenly among the real fingers."""
-    out, acc = [], 0.0
-    for k in range(n_real + n_dummy):
-        acc += n_dummy / (n_real + n_dummy)
-        if acc >= 1 - 1e-9:
-            out.append("d"); acc -= 1
-        else:
-            out.append("r")
-    return "".join(out)
+def _stage(gate, out, fingers, wn, wp, first):
+    """P and N stick rows of one inverter stage from its supply column `first` ('VDD' side) outwards:
+    the diffusions alternate supply / output."""
+    p, n = ["VDD" if first else out], ["VSS" if first else out]
+    for _ in range(fingers):
+        p += [f"[{gate}:{wp:g}]", out if p[-1] == "VDD" else "VDD"]
+        n += [f"[{gate}:{wn:g}]", out if n[-1] == "VSS" else "VSS"]
+    return p, n
 
 
-def divbuf(drive: int) -> CellDef:
-    out_n, out_p = 2 * drive, 3 * drive
-    pre_n = math.ceil(3 * drive / 8)
-    pre_p = round(1.6 * pre_n)
-    p1, n1 = _rows("A", "XB", _pattern(pre_n, pre_p - pre_n), "XB" if pre_p % 2 else "VDD")
-    p2, n2 = _rows("XB", "X", _pattern(out_n, out_p - out_n), "VDD")
-    p = p1 + " " + " ".join(p2.split()[1:])
-    n = n1 + " " + " ".join(n2.split()[1:])
+def rows(s: Sizing):
+    """(P row, N row): the predriver (mirrored, so that it ends on the supply the output stage starts
+    from), then the output stage."""
+    p1, n1 = _stage("A", "XB", s.pre, s.pre_n, s.pre_p, True)
+    p2, n2 = _stage("XB", "X", s.out, s.out_n, s.out_p, True)
+    return " ".join(p1[::-1] + p2[1:]), " ".join(n1[::-1] + n2[1:])
+
+
+# Chosen by `python tools/size_divbuf.py`: see that tool's docstring for the search and its bench.
+SIZES = {
+    4: Sizing(2, 0.78, 1.14, 4, 0.85, 1.13, {"spines": {"A": [0, -1, 1]}}),
+    8: Sizing(3, 0.86, 1.12, 8, 0.82, 1.12, {}),
+}
+
+
+def divbuf(drive: int, s: Sizing = None) -> CellDef:
+    s = s or SIZES[drive]
+    p, n = rows(s)
     return CellDef(
         name=f"obt_divbuf_{drive}", p_row=p, n_row=n,
         pins={"X": "output", "A": "input"},
         cdl=f"obt_divbuf_{drive}.cdl", verilog="divbuf.v.j2",
-        doc=f"clock buffer, balanced rise/fall, {out_p}/{out_n} output fingers",
-        params={"drive": drive, "fingers": {"pre_p": pre_p, "pre_n": pre_n, "out_p": out_p, "out_n": out_n}},
+        doc=(f"clock buffer, balanced rise/fall: predriver {s.pre} x {s.pre_n:g} / {s.pre_p:g} um, "
+             f"output {s.out} x {s.out_n:g} / {s.out_p:g} um (NMOS / PMOS fingers)"),
+        params={"drive": drive, "sizing": {k: v for k, v in asdict(s).items() if k != "route"}, **({"route": dict(s.route)} if s.route else {})},
     )
 
 

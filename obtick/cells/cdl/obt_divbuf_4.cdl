@@ -1,43 +1,22 @@
-* obt_divbuf_4: clock buffer for divided clocks with balanced rise and fall.
-* Two inverters A -> XB -> X.  The PMOS are given about 1.5x the NMOS width (more fingers) so
-* that the rise and fall delays and slews match; the extra device positions in the NMOS row
-* hold tied-off NMOS (gate and source at VSS, drain on the stage output), which never
-* conduct.
-* Predriver: 3 PMOS / 2 NMOS fingers; output: 12 PMOS / 8 NMOS fingers; 5 tied-off NMOS.
-* Hand-written schematic (the LVS reference).  NMOS 0.385 um, PMOS 0.435 um, L 0.13 um.
+* obt_divbuf_4: clock buffer for divided clocks, rise and fall balanced.
+* Two inverters A -> XB -> X on template v2, every finger at its stage's width
+* (obtick/cells/divbuf.py SIZES, sized by tools/size_divbuf.py against the kit sg13g2_buf_4):
+* predriver 2 fingers of NMOS 0.78 / PMOS 1.14 um, output 4 fingers of NMOS 0.85 / PMOS 1.13 um.
+* Hand-written schematic (the LVS reference), L 0.13 um.
 .SUBCKT obt_divbuf_4 X A VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 * predriver A -> XB
-MPA1 XB A VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPA2 XB A VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPA3 XB A VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNA1 XB A VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNA2 XB A VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPA1 XB A VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPA2 XB A VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MNA1 XB A VSS VSS sg13_lv_nmos m=1 w=780n l=130n ng=1
+MNA2 XB A VSS VSS sg13_lv_nmos m=1 w=780n l=130n ng=1
 * output stage XB -> X
-MPX1 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX2 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX3 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX4 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX5 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX6 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX7 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX8 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX9 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX10 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX11 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MPX12 X XB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNX1 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX2 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX3 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX4 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX5 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX6 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX7 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MNX8 X XB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* tied-off NMOS under the extra PMOS fingers (gate and source at VSS): predriver, then output
-MND1 XB VSS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MND2 X VSS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MND3 X VSS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MND4 X VSS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MND5 X VSS VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
+MPX1 X XB VDD VDD sg13_lv_pmos m=1 w=1.13u l=130n ng=1
+MPX2 X XB VDD VDD sg13_lv_pmos m=1 w=1.13u l=130n ng=1
+MPX3 X XB VDD VDD sg13_lv_pmos m=1 w=1.13u l=130n ng=1
+MPX4 X XB VDD VDD sg13_lv_pmos m=1 w=1.13u l=130n ng=1
+MNX1 X XB VSS VSS sg13_lv_nmos m=1 w=850n l=130n ng=1
+MNX2 X XB VSS VSS sg13_lv_nmos m=1 w=850n l=130n ng=1
+MNX3 X XB VSS VSS sg13_lv_nmos m=1 w=850n l=130n ng=1
+MNX4 X XB VSS VSS sg13_lv_nmos m=1 w=850n l=130n ng=1
 .ENDS
