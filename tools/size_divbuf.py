@@ -148,7 +148,7 @@ def line(m, kit):
     if "error" in m:
         return f"{head}: {m['error']}"
     figs = "  ".join(f"{c} " + "/".join(f"{m[c][f] * 1e12:.1f}" for f in FIGURES) for c in corners())
-    return f"{head}  {m['area']:.2f} um2 {m['tracks']} tr {m['metal2']} M2  {figs}  score {score[0]:.3f} {score[1]:.3f}  {'MEETS' if not probs else '; '.join(probs[:2])}"
+    return f"{head}  {m['area']:.2f} um2 {m.get('tracks', '-')} tr {m.get('metal2', '-')} M2  {figs}  score {score[0]:.3f} {score[1]:.3f}  {'MEETS' if not probs else '; '.join(probs[:2])}"
 
 
 def kit_widths(ref):

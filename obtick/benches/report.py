@@ -83,7 +83,7 @@ def metal2_crossings(info) -> str:
     if not xs:
         return "  No Metal2 in the cell."
     items = [f"{n} x {b[0]:.3f}-{b[2]:.3f}, y {b[1]:.3f}-{b[3]:.3f} um: "
-             + (f"crosses {', '.join(o)}" if o else "crosses no other net (a Via1 landing)") for n, b, o in xs]
+             + (f"crosses {', '.join(o)}" if o else "crosses no Metal1 of another net") for n, b, o in xs]
     return "  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): " + "; ".join(items) + "."
 
 
@@ -397,7 +397,25 @@ def kit_section(cell, data) -> list:
             a, b = me.get(c, {}).get(f), kit.get(c, {}).get(f)
             L.append(f"| {c} | {f.replace('_', ' ')} | {'-' if a is None else f'{a * 1e12:.1f} ps'} | "
                      f"{'-' if b is None else f'{b * 1e12:.1f} ps'} | {fx(ratio(a, b))} |")
-    return L + [""]
+    for c in lim["corners"]:
+        a, b = input_cap(cell, c), input_cap(ref, c)
+        L.append(f"| {c} | A capacitance (Liberty, no target) | {'-' if a is None else f'{a * 1e3:.2f} fF'} | "
+                 f"{'-' if b is None else f'{b * 1e3:.2f} fF'} | {fx(ratio(a, b))} |")
+    return L + ["", "The input capacitance is the load the cell puts on the stage before it (lib/ for the cell, "
+                "the kit's Liberty for the kit buffer): no target in the specification; a larger predriver "
+                "buys the delays above with it.", ""]
+
+
+def input_cap(cell, corner):
+    """pF: pin A's capacitance in the Liberty of `corner` (obtick's lib/ for an obtick cell, the kit's for a kit
+    cell); None where the file or the entry is not there."""
+    from .. import libcompare, libkit, liberty
+    c = corners.get(corner)
+    path = libkit.path(c) if cell in kitref.KIT_ROLES or cell.startswith("sg13g2_") else liberty.lib_path(c)
+    try:
+        return libcompare.flatten(Path(path).read_text()).get(f"{cell}/A/capacitance")
+    except (OSError, ValueError):
+        return None
 
 
 def imb(a, b):

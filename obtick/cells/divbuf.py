@@ -46,7 +46,7 @@ def rows(s: Sizing):
 # Chosen by `python tools/size_divbuf.py`: see that tool's docstring for the search and its bench.
 SIZES = {
     4: Sizing(2, 0.78, 1.14, 4, 0.85, 1.13, {"spines": {"A": [0, -1, 1]}}),
-    8: Sizing(3, 0.86, 1.12, 8, 0.82, 1.12, {}),
+    8: Sizing(3, 0.78, 1.2, 8, 0.74, 1.16, {"spines": {"A": [2, -1, 1]}}),
 }
 
 
