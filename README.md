@@ -26,7 +26,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
-| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
+| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks, rise and fall balanced, on template v2 in the kit sg13g2_buf_4's 8 / sg13g2_buf_8's 13 sites: predriver 2 / 3 fingers and output 4 / 8 fingers at the widths `tools/size_divbuf.py` found (`obtick/cells/divbuf.py` SIZES); each delay and slew edge at the stated load no slower than the kit buffer's at slow and typ ([drivers.kit] of the specification; figures in `reports/obt_divbuf_4.md`, `_8.md`) |
 | obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.64 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
 ## The specification
@@ -134,6 +134,7 @@ sg13g2_inv_1), drawn by `python tools/picture.py obt_ckinv_1 --v1 obt_ckinv_1 --
 - `python tools/route_search.py CELL`: router settings for a cell that meet the pin-access rule with the
   fewest Metal2 shapes (Metal2 spines for pins below the rule, then seeds x Metal2 weights); paste the
   printed `ROUTE` entry into the cell's family module.
+- `python tools/size_divbuf.py DRIVE [--jobs N]`: sizes obt_divbuf_DRIVE (predriver and output finger counts and widths) on its Magic-extracted layout beside the kit sg13g2_buf_DRIVE, on the report's buffer bench at the specification's corners ([drivers.kit]): a coordinate descent from the committed sizing and the kit buffer's widths; prints every sizing tried and the winning `SIZES` entry (`--eval P,PN,PP,O,ON,OP`: one sizing).  The hand-written schematic follows by hand.
 - `python tools/layout_digest.py [--write]`: which cells' geometry differs from `tests/cases/layout_digest.json`
   (stage 02 fails on any difference; write it after a layout change you meant, then re-check and
   re-characterize those cells).
