@@ -113,6 +113,10 @@ sg13g2_inv_1), drawn by `python tools/picture.py obt_ckinv_1 --v1 obt_ckinv_1 --
 
 ![obt_ckinv_1 on template v1 and v2](docs/template_v2_ckinv.png)
 
+The clock buffers on template v2, obt_divbuf_4 (8 sites) and obt_divbuf_8 (13 sites): the predriver's fingers on the left (A), the output stage's on the right (XB -> X), two channel tracks; each Metal2 shape and the Metal1 it crosses is listed in the cell's report.  Drawn by `python tools/picture.py obt_divbuf_4 obt_divbuf_8 --out docs/divbuf_v2.png --px 1400`:
+
+![obt_divbuf_4 and obt_divbuf_8](docs/divbuf_v2.png)
+
 ## Commands
 
 - `obtick build CELL|all [--out DIR]` writes `build/CELL.gds`, `CELL.cdl` (copy of the
