@@ -130,8 +130,9 @@ _TARGET_DATA = ('data = {"ref_area": 1.0, "area": %(area)s, "corners": {"%(c)s":
 _TARGETS = ("from obtick.benches import report as R\n" + _TARGET_DATA % {"area": 0.7, "c": "slow"} +
             "print(json.dumps({c: R.targets(c, data) for c in ('obt_div2_1', 'obt_div2_2', 'obt_tspc2_1', 'obt_dm23_1')}))")
 # the comparison with the kit buffer: every figure 100 ps at every corner, the cell's slow delay rise d ps
-_KIT = ("from obtick.benches import function as F\nkit = {c: {f: 100e-12 for f in F.KIT_FIGURES} for c in ('slow', 'typ')}\n"
-        "me = {c: dict(kit[c]) for c in kit}\nme['slow']['delay_rise'] = %(d)s * 1e-12\n"
+_KIT = ("from obtick.benches import function as F\nkit = {c: {**{f: 100e-12 for f in F.KIT_FIGURES}, 'cin_rise': 5e-15, "
+        "'cin_fall': 5e-15} for c in ('slow', 'typ')}\nme = {c: dict(kit[c]) for c in kit}\n"
+        "me['slow']['delay_rise'] = %(d)s * 1e-12\nme['slow']['cin_rise'] = me['slow']['cin_fall'] = %(cin)s * 1e-15\n"
         "print(json.dumps(F.kit_problems(me, kit, %(area)s, 10.0)))")
 CHANGES = [
     ("targets.family.obt_div2.fmax_ratio_min", 1.3, _TARGETS),
@@ -153,9 +154,10 @@ CHANGES = [
      "from obtick.benches import function as F\nprint(json.dumps(F.balance_problems(50e-12, 44e-12, 60e-12, 60e-12)))"),
     ("drivers.balance_slew_max", 0.2,
      "from obtick.benches import function as F\nprint(json.dumps(F.balance_problems(50e-12, 50e-12, 80e-12, 67e-12)))"),
-    ("drivers.kit.area_ratio_max", 1.2, _KIT % {"area": 11.0, "d": 100}),
-    ("drivers.kit.edge_ratio_max", 1.1, _KIT % {"area": 10.0, "d": 105}),
-    ("drivers.kit.corners", ["typ"], _KIT % {"area": 10.0, "d": 105}),
+    ("drivers.kit.area_ratio_max", 1.2, _KIT % {"area": 11.0, "d": 100, "cin": 5}),
+    ("drivers.kit.cin_ratio_max", 1.2, _KIT % {"area": 10.0, "d": 100, "cin": 5.5}),
+    ("drivers.kit.edge_ratio_max", 1.1, _KIT % {"area": 10.0, "d": 105, "cin": 5}),
+    ("drivers.kit.corners", ["typ"], _KIT % {"area": 10.0, "d": 105, "cin": 5}),
     ("drivers.kit.families", ["obt_ckinv"],
      "from obtick.benches import celldata\nprint(json.dumps([celldata.beside_kit(c) for c in ('obt_divbuf_4', 'obt_ckinv_1')]))"),
     ("drivers.load_f.obt_divbuf_4", 10e-15,

@@ -229,13 +229,17 @@ def test_buffer_no_bigger_and_no_edge_slower_than_its_kit_buffer(res, name):
     assert not probs, f"{name}: " + "; ".join(probs)
 
 
+def _kit_figs(rise=100e-12, fall=100e-12, cin=5e-15):
+    return {c: {"delay_rise": rise, "delay_fall": fall, "slew_rise": rise, "slew_fall": fall,
+                "cin_rise": cin, "cin_fall": cin} for c in KIT_CORNERS}
+
+
 def test_kit_comparison_fails_one_term_just_past_its_limit():
     """function.kit_problems on made-up figures: equal to the kit passes; each figure at each corner alone,
-    and the area alone, just past the limit fails naming that term and no other, just inside passes; a
-    cell faster on rise but slower on fall is caught on fall (the edges are not swapped); a corner or a
-    figure missing on either side fails."""
+    the input capacitance at each corner alone and the area alone, just past the limit, fail naming that
+    term and no other, just inside pass; a corner or a figure missing on either side fails."""
     lim = celldata.BESIDE_KIT
-    kit = {c: {f: 100e-12 for f in F.KIT_FIGURES} for c in KIT_CORNERS}
+    kit = _kit_figs()
     copy = lambda: {c: dict(kit[c]) for c in kit}
     assert F.kit_problems(copy(), kit, 10.0, 10.0) == []
     for c in KIT_CORNERS:
@@ -248,20 +252,34 @@ def test_kit_comparison_fails_one_term_just_past_its_limit():
                     assert len(got) == 1 and got[0].startswith(f"{c} {f.replace('_', ' ')} "), (c, f, got)
                 else:
                     assert got == [], (c, f, got)
+        for k, fails in ((1 + 1e-3, True), (1 - 1e-3, False)):
+            me = copy()
+            me[c]["cin_rise"] = me[c]["cin_fall"] = 5e-15 * lim["cin_ratio_max"] * k
+            got = F.kit_problems(me, kit, 10.0, 10.0)
+            assert (len(got) == 1 and got[0].startswith(f"{c} input capacitance")) if fails else got == [], (c, got)
     for k, n in ((1 + 1e-3, 1), (1 - 1e-3, 0)):
         got = F.kit_problems(copy(), kit, 10.0 * lim["area_ratio_max"] * k, 10.0)
         assert len(got) == n and all(g.startswith("area ") for g in got), got
-    c = KIT_CORNERS[0]
-    me = copy()
-    me[c]["delay_rise"], me[c]["delay_fall"] = 90e-12, 110e-12          # faster rise, slower fall
-    got = F.kit_problems(me, kit, 10.0, 10.0)
-    assert len(got) == 1 and "delay fall" in got[0], got
     me = copy()
     del me[KIT_CORNERS[-1]]
     assert any("not measured for the cell" in g for g in F.kit_problems(me, kit, 10.0, 10.0))
     k2 = copy()
-    del k2[c]["slew_fall"]
-    assert F.kit_problems(copy(), k2, 10.0, 10.0) == [f"{c} slew_fall: not measured for the kit buffer"]
+    del k2[KIT_CORNERS[0]]["slew_fall"]
+    assert F.kit_problems(copy(), k2, 10.0, 10.0) == [f"{KIT_CORNERS[0]} slew_fall: not measured for the kit buffer"]
+
+
+@pytest.mark.parametrize("kit_rise,kit_fall", [(100e-12, 90e-12), (90e-12, 100e-12)])
+def test_kit_comparison_takes_the_kit_buffers_slower_edge(kit_rise, kit_fall):
+    """Each edge of the cell is judged against the kit buffer's slower edge of that figure (the greater of
+    its rise and fall), in both orders: a cell at 95 ps on both edges passes beside a kit at 100 / 90 ps
+    and at 90 / 100 ps (against the faster edge it would fail), and at 101 ps fails on that edge alone."""
+    kit = _kit_figs(kit_rise, kit_fall)
+    assert F.kit_problems(_kit_figs(95e-12, 95e-12), kit, 10.0, 10.0) == []
+    for f in F.KIT_FIGURES:
+        me = _kit_figs(95e-12, 95e-12)
+        me[KIT_CORNERS[0]][f] = 101e-12
+        got = F.kit_problems(me, kit, 10.0, 10.0)
+        assert len(got) == 1 and f.replace("_", " ") in got[0] and "100.0 ps" in got[0], (f, got)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -455,6 +473,27 @@ def test_driver_sense_check_tells_a_buffer_from_an_inverter():
     for r, invert in ((buf, True), (inv, False)):
         model = criterion.follower(r.t, r.clk, 0.6, r.windows, invert)
         assert not criterion.evaluate(r.t, r.q, 1.2, r.windows, model, max_shift=1).ok
+
+
+def test_input_capacitance_is_the_charge_of_each_input_transition_over_vdd():
+    """function.input_caps on a synthetic run: the pin draws C_r dV/dt on rising and C_f dV/dt on falling
+    input edges (50 ps ramps): it gives back C_r for rise and C_f for fall, in both orders (rise and fall
+    are not swapped), and refuses a run without the probe."""
+    T, vdd = 2e-9, 1.2
+    t = np.linspace(0, 12 * T, 12 * 4000 + 1)
+    edges = np.arange(1, 24) * T / 2
+    clk = np.zeros_like(t)
+    for k, e in enumerate(edges):
+        up = k % 2 == 0
+        ramp = np.clip((t - e) / 50e-12, 0, 1) * vdd
+        clk = np.where(t >= e, ramp if up else vdd - ramp, clk)
+    dv = np.gradient(clk, t)
+    for c_r, c_f in ((6e-15, 4e-15), (4e-15, 6e-15)):
+        r = SimpleNamespace(t=t, clk=clk, iin=np.where(dv > 0, c_r, c_f) * dv)
+        got = F.input_caps(r, vdd, T, T)
+        assert got == pytest.approx((c_r, c_f), rel=0.01), (c_r, c_f, got)
+    with pytest.raises(ValueError, match="probe"):
+        F.input_caps(SimpleNamespace(t=t, clk=clk, iin=None), vdd, T, T)
 
 
 def test_driver_delays_pair_the_output_edge_with_its_cause():

@@ -3,6 +3,7 @@
 
     python tools/size_divbuf.py 4 [--jobs N] [--run DIR]                  # the search
     python tools/size_divbuf.py 4 --eval 2,0.37,0.84,4,0.74,1.12         # one sizing, every figure
+    python tools/size_divbuf.py 4 --start 1,0.74,1.24,5,0.6,0.9          # the descent from one sizing
 
 A sizing (obtick/cells/divbuf.py Sizing) is the predriver's fingers and NMOS / PMOS finger widths and
 the output stage's.  Each sizing is laid out by the generator (template v2; where pin A misses the
@@ -11,14 +12,16 @@ run through the report's buffer bench (obtick/benches/function.py buffer(): a 25
 kit sg13g2_buf_2 into A, X loaded by one kit sg13g2_inv_4 input plus the stated load of
 spec/obtick.toml [drivers] load_f) at each corner of [drivers.kit] corners, beside the kit buffer on
 the same bench in the same run.  A sizing meets the specification when function.kit_problems and
-function.balance_problems find nothing (the verdict of tests/test_06_cells.py): its area at most the kit
-buffer's, each of its four figures (delay rise, delay fall, slew rise, slew fall) at most the kit
-buffer's same figure, rise and fall balanced within [drivers] balance_delay_max / balance_slew_max.
+function.balance_problems find nothing (the verdict of tests/test_06_cells.py): its area and its input
+capacitance at most the kit buffer's, each of its four figures (delay rise, delay fall, slew rise, slew
+fall) at most the kit buffer's slower edge of that figure, rise and fall balanced within [drivers]
+balance_delay_max / balance_slew_max.
 
 The search: the finger split of the kit buffer's gate columns (the same cell width), then a coordinate
 descent over the four widths on the kit's 5 nm grid, from the kit buffer's own widths, in steps of
-SEARCH_STEPS um, each round keeping the sizing with the best score (judge(): balanced first, then the
-worst of its figures over the kit's same figure) until no step improves it.  Deterministic: no random
+SEARCH_STEPS um, each round keeping the sizing with the best score (judge(): within the balance and
+input-capacitance limits first, then the worst of its figures over the kit's slower edge) until no step
+improves it.  Deterministic: no random
 draw.  Prints one line per sizing tried and the winning SIZES entry of obtick/cells/divbuf.py.  Every
 sizing is a layout, an extraction and one ngspice run per corner (a few seconds each, --jobs at once).
 """
@@ -41,6 +44,7 @@ from obtick.template import TemplateError  # noqa: E402
 from obtick.views import verilog  # noqa: E402
 
 FIGURES = F.KIT_FIGURES
+CIN = ("cin_rise", "cin_fall", "cin")
 SEARCH_STEPS = (0.04, 0.02, 0.01)      # um, the coordinate descent's steps, coarse to fine
 
 WIDTH_RANGE = {"n": (0.30, 1.20), "p": (0.30, 1.60)}    # um, kit finger widths stay inside these
@@ -107,7 +111,7 @@ def measure(drive, s, run, jobs=1):
     with cf.ThreadPoolExecutor(jobs) as ex:
         res = dict(zip(corners(), ex.map(lambda c: F.buffer(name, c, w / c, st=st, load=load), corners())))
     for c, o in res.items():
-        out[c] = {k: o.figures[k] for k in FIGURES}
+        out[c] = {k: o.figures[k] for k in FIGURES + CIN}
         out[c]["ok"] = o.ok
         out[c]["problems"] = o.problems
     return out
@@ -118,25 +122,29 @@ def kit_figures(drive, run, jobs=1):
     load = celldata.BUFFER_LOAD[f"obt_divbuf_{drive}"]
     with cf.ThreadPoolExecutor(jobs) as ex:
         res = dict(zip(corners(), ex.map(lambda c: F.buffer(ref, c, Path(run) / ref / c, load=load), corners())))
-    return {"cell": ref, "area": kit_area(ref), **{c: {k: o.figures[k] for k in FIGURES} for c, o in res.items()}}
+    return {"cell": ref, "area": kit_area(ref), **{c: {k: o.figures[k] for k in FIGURES + CIN} for c, o in res.items()}}
 
 
 def judge(m, kit):
     """(problems, score) of one sizing against the kit buffer: the problems are function.kit_problems' and
     balance_problems' (the verdict of tests/test_06_cells.py); the score (lower is better) is the pair
-    (the balance terms' excess over their limits summed, the worst figure over the kit's same figure):
-    a balanced sizing beats every unbalanced one."""
+    (the excess over their limits of the balance terms and of the input capacitance, summed; the worst of
+    the four figures over the kit's slower edge of that figure): a sizing within those limits beats every
+    other."""
     if "error" in m:
         return [m["error"]], (float("inf"), float("inf"))
     lim = celldata.BUFFER_BALANCE
     probs = F.kit_problems({c: m[c] for c in corners()}, {c: kit[c] for c in corners()}, m["area"], kit["area"],
                            kit["cell"])
-    excess = 0.0
+    excess, worst = 0.0, 0.0
     for c in corners():
         probs += [f"{c} {p}" for p in F.balance_problems(*(m[c][f] for f in FIGURES))]
         for kind in ("delay", "slew"):
             excess += max(0.0, F.imbalance(m[c][f"{kind}_rise"], m[c][f"{kind}_fall"]) - lim[kind])
-    return probs, (round(excess, 6), max(m[c][f] / kit[c][f] for c in corners() for f in FIGURES))
+            slower = max(kit[c][f"{kind}_rise"], kit[c][f"{kind}_fall"])
+            worst = max(worst, m[c][f"{kind}_rise"] / slower, m[c][f"{kind}_fall"] / slower)
+        excess += max(0.0, m[c]["cin"] / kit[c]["cin"] - celldata.BESIDE_KIT["cin_ratio_max"])
+    return probs, (round(excess, 6), worst)
 
 
 def line(m, kit):
@@ -147,7 +155,8 @@ def line(m, kit):
             f"{s['out_p']:.3f}")
     if "error" in m:
         return f"{head}: {m['error']}"
-    figs = "  ".join(f"{c} " + "/".join(f"{m[c][f] * 1e12:.1f}" for f in FIGURES) for c in corners())
+    figs = "  ".join(f"{c} " + "/".join(f"{m[c][f] * 1e12:.1f}" for f in FIGURES) + f" {m[c]['cin'] * 1e15:.2f}fF"
+                     for c in corners())
     return f"{head}  {m['area']:.2f} um2 {m.get('tracks', '-')} tr {m.get('metal2', '-')} M2  {figs}  score {score[0]:.3f} {score[1]:.3f}  {'MEETS' if not probs else '; '.join(probs[:2])}"
 
 
@@ -192,11 +201,16 @@ def neighbours(s, step):
     return out
 
 
-def search(drive, run, jobs, progress=print):
+def parse(text):
+    v = text.split(",")
+    return D.Sizing(int(v[0]), float(v[1]), float(v[2]), int(v[3]), float(v[4]), float(v[5]))
+
+
+def search(drive, run, jobs, progress=print, start=None):
     kit = kit_figures(drive, run, jobs)
     progress(f"kit {kit['cell']}: {kit['area']:.2f} um2  " + "  ".join(
-        f"{c} " + "/".join(f"{kit[c][f] * 1e12:.1f}" for f in FIGURES) for c in corners())
-        + "  (delay rise/fall, slew rise/fall, ps)")
+        f"{c} " + "/".join(f"{kit[c][f] * 1e12:.1f}" for f in FIGURES) + f" {kit[c]['cin'] * 1e15:.2f}fF"
+        for c in corners()) + "  (delay rise/fall, slew rise/fall in ps, input capacitance)")
     ref = kitref.DRIVER_REFS[f"obt_divbuf_{drive}"]
     seen = {}
 
@@ -213,7 +227,7 @@ def search(drive, run, jobs, progress=print):
     k0 = D.SIZES[drive]
     cols = k0.pre + k0.out
     kw = kit_widths(ref)
-    starts = [dataclasses.replace(k0, route={})] + [
+    starts = [start] if start else [dataclasses.replace(k0, route={})] + [
         D.Sizing(p, snap5(kw["pre", "n"] / p, "n"), snap5(kw["pre", "p"] / p, "p"), cols - p,
                  snap5(kw["out", "n"] / (cols - p), "n"), snap5(kw["out", "p"] / (cols - p), "p"))
         for p in range(1, cols // 2 + 1)]
@@ -236,21 +250,21 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("drive", type=int, choices=sorted(D.SIZES))
     ap.add_argument("--eval", help="one sizing: pre,pre_n,pre_p,out,out_n,out_p")
+    ap.add_argument("--start", help="descend from this sizing (pre,pre_n,pre_p,out,out_n,out_p) alone")
     ap.add_argument("--jobs", type=int, default=cores.jobs())
     ap.add_argument("--run", default=str(build.BUILD / "size_divbuf"))
     a = ap.parse_args(argv)
     run = Path(a.run) / str(a.drive)
     t0, c0 = time.time(), os.times()
     if a.eval:
-        v = a.eval.split(",")
-        s = D.Sizing(int(v[0]), float(v[1]), float(v[2]), int(v[3]), float(v[4]), float(v[5]))
+        s = parse(a.eval)
         kit = kit_figures(a.drive, run, a.jobs)
         print(line(kit | {"sizing": {"pre": 0, "pre_n": 0, "pre_p": 0, "out": 0, "out_n": 0, "out_p": 0}}, kit))
         m = measure(a.drive, s, run, a.jobs)
         print(line(m, kit))
         ok = not judge(m, kit)[0]
     else:
-        _, _, probs = search(a.drive, run, a.jobs)
+        _, _, probs = search(a.drive, run, a.jobs, start=parse(a.start) if a.start else None)
         ok = not probs
     c1 = os.times()
     cpu = c1.children_user + c1.children_system + c1.user + c1.system - (c0.children_user + c0.children_system + c0.user + c0.system)

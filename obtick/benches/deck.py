@@ -49,12 +49,13 @@ def vectors(stages):
 
 
 def tran(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0.0,
-         options=OPTIONS, loads=1) -> str:
+         options=OPTIONS, loads=1, probe=False) -> str:
     """Transient deck; `clock` is a stimulus.Digital, Sine, ACSine or DCHold.
     controls: {bench node: stimulus.Digital} driving the 'ctl' pins (PWL, SOURCE_EDGE ramps,
     straight into the pins); cload: extra capacitance on the output (F) beside the kit load;
     options: the first entry of a spice.LADDERS ladder; loads: how many kit LOAD inputs
-    load the output (1 in every bench but the loaded fclk,max)."""
+    load the output (1 in every bench but the loaded fclk,max); probe: a 0 V source between the kit
+    clock buffer and the cell's clock pin, its current written as i(vcin) (a PWL clock only)."""
     wiring = dut.wire(stages)
     want = set(dut.controls(wiring))
     if want != set(controls or {}):
@@ -68,9 +69,11 @@ def tran(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0
         ck = {"kind": "sine", "bias": clock.bias, "amp": clock.amp, "freq": clock.freq}
     else:
         ck = {"kind": "hold", "bias": clock.bias, "ramp": clock.RAMP}
+    if probe and ck["kind"] != "pwl":
+        raise ValueError("the input-current probe needs the PWL clock through the kit buffer")
     return _env.get_template("tran.cir.j2").render(
-        clock=ck, tstep=tstep, tstop=clock.stop, tmax=tmax, vectors=vectors(stages), controls=ctl,
-        cload=cload, loads=loads,
+        clock=ck, tstep=tstep, tstop=clock.stop, tmax=tmax, vectors=vectors(stages) + (["i(vcin)"] if probe else []),
+        controls=ctl, cload=cload, loads=loads, probe=probe,
         **_common(stages, corner, work, title, options))
 
 

@@ -288,21 +288,32 @@ KIT_FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 
 def kit_problems(figs, kit, area, kit_area, ref="the kit buffer"):
     """One line per term of the comparison with the kit buffer ([drivers.kit] of the specification) over
-    its limit: the area, and at each corner of celldata.BESIDE_KIT each of the four figures against the kit
-    buffer's same figure.  figs, kit: {corner: {figure: s}}; a corner or figure missing from either is a
-    line of its own, never a pass."""
+    its limit: the area; and at each corner of celldata.BESIDE_KIT the input capacitance (the mean of
+    cin_rise and cin_fall) against the kit buffer's, and each of the four figures against the kit buffer's
+    slower edge of the same figure (delay: the greater of its delay rise and fall; slew likewise).
+    figs, kit: {corner: {figure: value}}; a corner or figure missing from either is a line of its own,
+    never a pass."""
     lim = celldata.BESIDE_KIT
     out = []
     if not area <= kit_area * lim["area_ratio_max"] + 1e-9:
         out.append(f"area {area:.2f} um2 > {lim['area_ratio_max']:g} x {ref}'s {kit_area:.2f} um2")
     for c in lim["corners"]:
+        me, k = figs.get(c, {}), kit.get(c, {})
+        missing = [f"{c} {f}: not measured for {'the cell' if me.get(f) is None else ref}"
+                   for f in KIT_FIGURES + ("cin_rise", "cin_fall") if me.get(f) is None or k.get(f) is None]
+        if missing:
+            out += missing
+            continue
+        cin, kcin = (me["cin_rise"] + me["cin_fall"]) / 2, (k["cin_rise"] + k["cin_fall"]) / 2
+        if not cin <= kcin * lim["cin_ratio_max"] * (1 + 1e-12):
+            out.append(f"{c} input capacitance {cin * 1e15:.2f} fF > {lim['cin_ratio_max']:g} x {ref}'s "
+                       f"{kcin * 1e15:.2f} fF")
         for f in KIT_FIGURES:
-            a, b = figs.get(c, {}).get(f), kit.get(c, {}).get(f)
-            if a is None or b is None:
-                out.append(f"{c} {f}: not measured for {'the cell' if a is None else ref}")
-            elif not a <= b * lim["edge_ratio_max"] + 1e-15:
-                out.append(f"{c} {f.replace('_', ' ')} {a * 1e12:.1f} ps > {lim['edge_ratio_max']:g} x {ref}'s "
-                           f"{b * 1e12:.1f} ps")
+            kind = f.split("_")[0]
+            worst = max(k[f"{kind}_rise"], k[f"{kind}_fall"])
+            if not me[f] <= worst * lim["edge_ratio_max"] * (1 + 1e-12):
+                out.append(f"{c} {f.replace('_', ' ')} {me[f] * 1e12:.1f} ps > {lim['edge_ratio_max']:g} x {ref}'s "
+                           f"slower {kind} edge {worst * 1e12:.1f} ps")
     return out
 
 
@@ -330,11 +341,32 @@ def buffer(name, corner, work, st=None, load=None, freq=None) -> Outcome:
     t_eval = stimulus.FIRST_EDGE + 2 * T - T / 4
     r = run.tran([st or stage(name)], c, stimulus.pulses(f, celldata.BUFFER_PERIODS), work,
                  f"{'inverter' if inv else 'buffer'} {name}", t_eval, T / 400, T / 100, cload=load,
-                 both_edges=True, max_align=1, options=LOGIC)
+                 both_edges=True, max_align=1, options=LOGIC, probe=True)
     dr, df, sr, sf = delays(r, c.vdd, t_eval, inv)
+    cr, cf = input_caps(r, c.vdd, t_eval, T)
     extra = sense_problems(r, c.vdd, inv) + balance_problems(dr, df, sr, sf)
     return _outcome(r.verdict, extra, {"load": load, "delay_rise": dr, "delay_fall": df,
-                                       "slew_rise": sr, "slew_fall": sf}, t0)
+                                       "slew_rise": sr, "slew_fall": sf, "cin_rise": cr, "cin_fall": cf,
+                                       "cin": (cr + cf) / 2}, t0)
+
+
+def input_caps(r, vdd, t_from, period):
+    """(rise, fall) input capacitance of the clock pin, F: the charge the pin draws (rising input) or gives
+    back (falling input) within a quarter period either side of each input 50 % crossing after t_from, over
+    VDD, the mean over those edges (the driver's load as the kit's Liberty states it: the charge of a
+    whole input transition, gate and Miller alike)."""
+    if r.iin is None:
+        raise ValueError("no input current in this run (the deck's probe is off)")
+    cr50, cf50, _, _ = edge_times(r.t, r.clk, vdd)
+    tr = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+
+    def q(x):
+        sel = (r.t >= x - period / 4) & (r.t <= x + period / 4)
+        return float(tr(r.iin[sel], r.t[sel]))
+    rise = [q(x) / vdd for x in cr50 if x >= t_from and x + period / 4 <= r.t[-1]]
+    fall = [-q(x) / vdd for x in cf50 if x >= t_from and x + period / 4 <= r.t[-1]]
+    mean = lambda v: float(np.mean(v)) if v else float("nan")
+    return mean(rise), mean(fall)
 
 
 def balance_problems(dr, df, sr, sf):

@@ -370,7 +370,8 @@ def buffer_report(cell: str, data: dict) -> str:
 def stated_rows(cell, data):
     """({corner: figures of the cell}, {corner: figures of its kit cell}) at the cell's stated load."""
     load = celldata.BUFFER_LOAD[cell]
-    pick = lambda c, s: next(({k: r[k] for k in F.KIT_FIGURES} for r in data["corners"].get(c, {}).get(s, {})
+    keys = F.KIT_FIGURES + ("cin_rise", "cin_fall")
+    pick = lambda c, s: next(({k: r.get(k) for k in keys} for r in data["corners"].get(c, {}).get(s, {})
                               .get("buffer", {}).get("rows", []) if r["load"] == load), {})
     return ({c: pick(c, cell) for c in data["corners"]}, {c: pick(c, data["ref"]) for c in data["corners"]})
 
@@ -385,37 +386,31 @@ def kit_section(cell, data) -> list:
     lim, ref = celldata.BESIDE_KIT, data["ref"]
     me, kit = stated_rows(cell, data)
     probs = kit_verdict(cell, data)
+    ps = lambda v: "-" if v is None else f"{v * 1e12:.1f} ps"
     L = [f"## Beside the kit {ref} (specification: spec/obtick.toml [drivers.kit])", "",
-         f"Target: area at most {lim['area_ratio_max']:g} x the kit buffer's, and at "
-         f"{' and '.join(lim['corners'])} each delay and slew edge at the stated load "
-         f"{si(celldata.BUFFER_LOAD[cell], 'F')} at most {lim['edge_ratio_max']:g} x the kit buffer's same edge, "
-         f"both from this report's runs.  Verdict: " + ("**met**." if not probs else "**not met**: " + "; ".join(probs) + "."),
-         "", f"| corner | figure | {cell} | {ref} | ratio |", "|---|---|---|---|---|",
+         f"Target: area at most {lim['area_ratio_max']:g} x the kit buffer's; at {' and '.join(lim['corners'])}, "
+         f"input capacitance at most {lim['cin_ratio_max']:g} x the kit buffer's, and each delay and slew edge at "
+         f"the stated load {si(celldata.BUFFER_LOAD[cell], 'F')} at most {lim['edge_ratio_max']:g} x the kit "
+         f"buffer's slower edge of that figure; all from this report's runs.  Verdict: "
+         + ("**met**." if not probs else "**not met**: " + "; ".join(probs) + "."), "",
+         f"| corner | figure | {cell} | {ref} (its slower edge) | ratio |", "|---|---|---|---|---|",
          f"| - | area | {data['area']:.2f} um2 | {data['ref_area']:.2f} um2 | {fx(ratio(data['area'], data['ref_area']))} |"]
     for c in lim["corners"]:
+        m, k = me.get(c, {}), kit.get(c, {})
+        cin = lambda d: None if d.get("cin_rise") is None or d.get("cin_fall") is None else (d["cin_rise"] + d["cin_fall"]) / 2
+        a, b = cin(m), cin(k)
+        L.append(f"| {c} | input capacitance | {'-' if a is None else f'{a * 1e15:.2f} fF'} | "
+                 f"{'-' if b is None else f'{b * 1e15:.2f} fF'} | {fx(ratio(a, b))} |")
         for f in F.KIT_FIGURES:
-            a, b = me.get(c, {}).get(f), kit.get(c, {}).get(f)
-            L.append(f"| {c} | {f.replace('_', ' ')} | {'-' if a is None else f'{a * 1e12:.1f} ps'} | "
-                     f"{'-' if b is None else f'{b * 1e12:.1f} ps'} | {fx(ratio(a, b))} |")
-    for c in lim["corners"]:
-        a, b = input_cap(cell, c), input_cap(ref, c)
-        L.append(f"| {c} | A capacitance (Liberty, no target) | {'-' if a is None else f'{a * 1e3:.2f} fF'} | "
-                 f"{'-' if b is None else f'{b * 1e3:.2f} fF'} | {fx(ratio(a, b))} |")
-    return L + ["", "The input capacitance is the load the cell puts on the stage before it (lib/ for the cell, "
-                "the kit's Liberty for the kit buffer): no target in the specification; a larger predriver "
-                "buys the delays above with it.", ""]
-
-
-def input_cap(cell, corner):
-    """pF: pin A's capacitance in the Liberty of `corner` (obtick's lib/ for an obtick cell, the kit's for a kit
-    cell); None where the file or the entry is not there."""
-    from .. import libcompare, libkit, liberty
-    c = corners.get(corner)
-    path = libkit.path(c) if cell in kitref.KIT_ROLES or cell.startswith("sg13g2_") else liberty.lib_path(c)
-    try:
-        return libcompare.flatten(Path(path).read_text()).get(f"{cell}/A/capacitance")
-    except (OSError, ValueError):
-        return None
+            kind = f.split("_")[0]
+            both = [k.get(f"{kind}_rise"), k.get(f"{kind}_fall")]
+            slower = None if None in both else max(both)
+            L.append(f"| {c} | {f.replace('_', ' ')} | {ps(m.get(f))} | {ps(k.get(f))} ({ps(slower)}) | "
+                     f"{fx(ratio(m.get(f), slower))} |")
+    return L + ["", "Input capacitance: the charge into A over a whole input transition (a quarter period either "
+                "side of its 50 % crossing, gate and Miller charge alike) over VDD, rise and fall averaged, on the "
+                "bench below; it is larger than a Liberty pin capacitance, which counts the input ramp only, and is "
+                "compared here with the kit buffer's on the same bench.", ""]
 
 
 def imb(a, b):

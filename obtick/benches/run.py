@@ -20,6 +20,7 @@ class Run:
     work: Path
     seconds: float
     model: list = None       # the aligned Verilog-model samples, one per evaluated period
+    iin: np.ndarray = None   # current into the clock pin (deck probe), A; None without the probe
 
 
 def _vec(data, name):
@@ -39,8 +40,8 @@ def clock_level(clock, vdd, t=None, clk=None, t_eval=0.0):
 
 
 def deck_for(stages, corner, clock, work, title, tstep, tmax, controls=None, cload=0.0,
-             options=deck.OPTIONS, loads=1):
-    return deck.tran(stages, corner, clock, work, title, tstep, tmax, controls, cload, options, loads)
+             options=deck.OPTIONS, loads=1, probe=False):
+    return deck.tran(stages, corner, clock, work, title, tstep, tmax, controls, cload, options, loads, probe)
 
 
 def prepulses(count: int, before: float) -> list:
@@ -118,13 +119,14 @@ def finish(res: spice.Result, stages, corner, clock, t_eval, tb=None, controls=N
         v, aligned = best[0], best[1]
     out = Run(t, clk, q, idd, v, win, res.work, res.seconds)
     out.model = aligned if v.ok else None
+    out.iin = _vec(d, "i(vcin)") if "i(vcin)" in d or "vcin#branch" in d else None
     return out
 
 
 def tran(stages, corner, clock, work, title, t_eval, tstep, tmax, tb=None, controls=None,
-         cload=0.0, both_edges=False, max_align=criterion.MAX_SHIFT, options=deck.OPTIONS) -> Run:
-    res = spice.run(deck_for(stages, corner, clock, work, title, tstep, tmax, controls, cload, options),
-                    work)
+         cload=0.0, both_edges=False, max_align=criterion.MAX_SHIFT, options=deck.OPTIONS, probe=False) -> Run:
+    res = spice.run(deck_for(stages, corner, clock, work, title, tstep, tmax, controls, cload, options,
+                             probe=probe), work)
     return finish(res, stages, corner, clock, t_eval, tb, controls, both_edges, max_align)
 
 

@@ -45,8 +45,8 @@ def rows(s: Sizing):
 
 # Chosen by `python tools/size_divbuf.py`: see that tool's docstring for the search and its bench.
 SIZES = {
-    4: Sizing(2, 0.78, 1.14, 4, 0.85, 1.13, {"spines": {"A": [0, -1, 1]}}),
-    8: Sizing(3, 0.78, 1.2, 8, 0.74, 1.16, {"spines": {"A": [2, -1, 1]}}),
+    4: Sizing(2, 0.34, 0.69, 4, 0.59, 1.21, {"spines": {"A": [0, -1, 1]}}),
+    8: Sizing(3, 0.65, 1.08, 8, 0.74, 1.14, {"spines": {"A": [2, -1, 1]}}),
 }
 
 

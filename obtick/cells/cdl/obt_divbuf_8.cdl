@@ -1,26 +1,26 @@
 * obt_divbuf_8: clock buffer for divided clocks, rise and fall balanced.
 * Two inverters A -> XB -> X on template v2, every finger at its stage's width
 * (obtick/cells/divbuf.py SIZES, sized by tools/size_divbuf.py against the kit sg13g2_buf_8):
-* predriver 3 fingers of NMOS 0.78 / PMOS 1.20 um, output 8 fingers of NMOS 0.74 / PMOS 1.16 um.
+* predriver 3 fingers of NMOS 0.65 / PMOS 1.08 um, output 8 fingers of NMOS 0.74 / PMOS 1.14 um.
 * Hand-written schematic (the LVS reference), L 0.13 um.
 .SUBCKT obt_divbuf_8 X A VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 * predriver A -> XB
-MPA1 XB A VDD VDD sg13_lv_pmos m=1 w=1.2u l=130n ng=1
-MPA2 XB A VDD VDD sg13_lv_pmos m=1 w=1.2u l=130n ng=1
-MPA3 XB A VDD VDD sg13_lv_pmos m=1 w=1.2u l=130n ng=1
-MNA1 XB A VSS VSS sg13_lv_nmos m=1 w=780n l=130n ng=1
-MNA2 XB A VSS VSS sg13_lv_nmos m=1 w=780n l=130n ng=1
-MNA3 XB A VSS VSS sg13_lv_nmos m=1 w=780n l=130n ng=1
+MPA1 XB A VDD VDD sg13_lv_pmos m=1 w=1.08u l=130n ng=1
+MPA2 XB A VDD VDD sg13_lv_pmos m=1 w=1.08u l=130n ng=1
+MPA3 XB A VDD VDD sg13_lv_pmos m=1 w=1.08u l=130n ng=1
+MNA1 XB A VSS VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
+MNA2 XB A VSS VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
+MNA3 XB A VSS VSS sg13_lv_nmos m=1 w=650n l=130n ng=1
 * output stage XB -> X
-MPX1 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX2 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX3 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX4 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX5 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX6 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX7 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
-MPX8 X XB VDD VDD sg13_lv_pmos m=1 w=1.16u l=130n ng=1
+MPX1 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX2 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX3 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX4 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX5 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX6 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX7 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
+MPX8 X XB VDD VDD sg13_lv_pmos m=1 w=1.14u l=130n ng=1
 MNX1 X XB VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
 MNX2 X XB VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
 MNX3 X XB VSS VSS sg13_lv_nmos m=1 w=740n l=130n ng=1
