@@ -63,8 +63,9 @@ def buffer_row(cell, d):
     tgt = (f"balanced within {celldata.BUFFER_BALANCE['delay']:.0%} / {celldata.BUFFER_BALANCE['slew']:.0%}: " + fn)
     if celldata.beside_kit(cell):
         probs = R.kit_verdict(cell, d)
-        tgt += (f"; no bigger, no edge slower than {ref} at {' and '.join(celldata.BESIDE_KIT['corners'])}: "
-                + ("met" if not probs else f"**not met** ({'; '.join(probs)})"))
+        tgt += (f"; beside {ref} at {' and '.join(celldata.BESIDE_KIT['corners'])} (area, input capacitance, each "
+                f"edge against its slower edge): " + ("met" if not probs else
+                f"**not met** ({len(probs)} terms; first: {probs[0]}; reports/{cell}.md)"))
     return [cell, celldata.kind(cell), _area(d), fn, "-", "-", "-", "-", "-",
             f"{R.si(load, 'F')}: {fig(cell)} ({ref}: {fig(ref)})", "-", tgt]
 

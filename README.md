@@ -26,7 +26,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
-| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks, rise and fall balanced, on template v2 in the kit sg13g2_buf_4's 8 / sg13g2_buf_8's 13 sites: predriver 2 / 3 fingers and output 4 / 8 fingers at the widths `tools/size_divbuf.py` found (`obtick/cells/divbuf.py` SIZES); each delay and slew edge at the stated load no slower than the kit buffer's at slow and typ ([drivers.kit] of the specification; figures in `reports/obt_divbuf_4.md`, `_8.md`) |
+| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks, rise and fall balanced, on template v2 in the kit sg13g2_buf_4's 8 / sg13g2_buf_8's 13 sites: predriver 2 / 3 fingers and output 4 / 8 fingers at the widths `tools/size_divbuf.py` found (`obtick/cells/divbuf.py` SIZES) with no more input capacitance than the kit buffer; at the stated load each delay and slew edge is within 1.03x of the kit buffer's slower edge at slow and typ, not yet within it (rows divbuf_4- and divbuf_8-beside-kit-buffer of unmet.toml; figures in `reports/obt_divbuf_4.md`, `_8.md`) |
 | obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.64 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
 ## The specification

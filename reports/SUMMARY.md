@@ -2,7 +2,7 @@
 
 One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, ngspice with the kit models.  typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C).  Load: the input of the kit sg13g2_inv_4 (buffers and inverters: plus the stated capacitance); clock: PWL with 20 ps ramps through the kit sg13g2_buf_2.  Dividers are compared with the kit sg13g2_dfrbp_1 wired as a toggle flop, buffers and inverters with the kit cell of the same function (obt_divbuf_4 - sg13g2_buf_4, obt_divbuf_8 - sg13g2_buf_8, obt_ckinv_1 - sg13g2_inv_1).  'x kit' = cell / kit reference on the same bench.
 
-Runs: each row comes from `obtick report CELL` (all corners) on the day its reports/data/<cell>.json states: 2026-12-16: obt_div2_1, obt_div2_2, obt_div2_4, obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1, obt_ckrx_1, obt_divbuf_4, obt_divbuf_8; 2026-12-17: obt_div2r_1, obt_div2en_1, obt_dm23_1, obt_dm45_1; 2026-12-18: obt_ckinv_1.  The newest is 2026-12-18.
+Runs: each row comes from `obtick report CELL` (all corners) on the day its reports/data/<cell>.json states: 2026-12-16: obt_div2_1, obt_div2_2, obt_div2_4, obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1, obt_ckrx_1; 2026-12-17: obt_div2r_1, obt_div2en_1, obt_dm23_1, obt_dm45_1; 2026-12-18: obt_ckinv_1; 2026-12-19: obt_divbuf_4, obt_divbuf_8.  The newest is 2026-12-19.
 
 | cell | kind | area um2 (x kit) | function typ / slow | static test / minimum clock | fclk,max typ (x kit) | fclk,max slow (x kit) | energy/cycle, 1 GHz, slow (x kit) | leakage, slow (x kit) | buffer / inverter: delay / slew rise, fall at its stated load, slow (kit) | receiver: bias typ; min. amplitude at 1-2 GHz typ / slow | targets at slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -18,8 +18,8 @@ Runs: each row comes from `obtick report CELL` (all corners) on the day its repo
 | obt_dm45_1 | divider | 56.25 (1.07x) | pass / pass | typ: passes at 1.00 MHz, fails at 1.00 kHz, lowest -; slow: passes at 1.00 MHz, fails at 1.00 kHz, lowest - | 2.485 GHz (0.94x) | 1.534 GHz (0.95x) | 28.3 fJ (0.49x) | 365 nW (123.77x) (clock stopped: decayed dynamic nodes draw short-circuit current) | - | - | none stated |
 | obt_ckrx_1 | receiver | 21.77 | pass / pass (stated range and bias) | - | - | - | - | - | - | bias 591 mV; 1.22 GHz: 18 mV / 85 mV; 2.29 GHz: 110 mV / none up to VDD/2 | none stated |
 | obt_ckinv_1 | inverter | 5.44 (1.00x) | FAIL / pass | - | - | - | - | - | 0 F: 81/82 ps, 121/109 ps (sg13g2_inv_1: 81/75 ps, 120/94 ps) | - | balanced within 10% / 15%: FAIL / pass |
-| obt_divbuf_4 | buffer | 32.66 (2.25x) | pass / pass | - | - | - | - | - | 20.0 fF: 196/202 ps, 96/96 ps (sg13g2_buf_4: 174/152 ps, 91/79 ps) | - | balanced within 10% / 15%: pass / pass |
-| obt_divbuf_8 | buffer | 58.06 (2.46x) | pass / pass | - | - | - | - | - | 40.0 fF: 225/220 ps, 95/93 ps (sg13g2_buf_8: 151/158 ps, 72/69 ps) | - | balanced within 10% / 15%: pass / pass |
+| obt_divbuf_4 | buffer | 14.52 (1.00x) | pass / pass | - | - | - | - | - | 20.0 fF: 178/178 ps, 91/93 ps (sg13g2_buf_4: 174/152 ps, 91/79 ps) | - | balanced within 10% / 15%: pass / pass; beside sg13g2_buf_4 at slow and typ (area, input capacitance, each edge against its slower edge): **not met** (6 terms; first: slow delay rise 178.0 ps > 1 x sg13g2_buf_4's slower delay edge 173.5 ps; reports/obt_divbuf_4.md) |
+| obt_divbuf_8 | buffer | 23.59 (1.00x) | pass / pass | - | - | - | - | - | 40.0 fF: 161/162 ps, 74/71 ps (sg13g2_buf_8: 151/158 ps, 72/69 ps) | - | balanced within 10% / 15%: pass / pass; beside sg13g2_buf_8 at slow and typ (area, input capacitance, each edge against its slower edge): **not met** (7 terms; first: slow delay rise 161.5 ps > 1 x sg13g2_buf_8's slower delay edge 158.1 ps; reports/obt_divbuf_8.md) |
 | sg13g2_dfrbp_1 (toggle, D = Q_N) | kit reference | 52.62 | - | pass / pass | 2.635 GHz | 1.614 GHz | 58.2 fJ | 2.94 nW | - | - | - |
 | sg13g2_buf_4 | kit reference | 14.52 | - | - | - | - | - | - | - | - | - |
 | sg13g2_buf_8 | kit reference | 23.59 | - | - | - | - | - | - | - | - | - |

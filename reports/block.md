@@ -4,32 +4,34 @@
 (obt_dm23_1 as a 3-stage 2/3 chain; obt_ckinv_1 as the copy ORFS cloned it into), routing DRC 0,
 merged GDS kit DRC 0 items, kit LVS match with fillers and decaps, STA at typ and slow with every
 obtick pin constrained and no negative slack.  Not shown yet: a register clocked by obt_ckinv_1's
-output (row block-inverted-clock-register of unmet.toml).
+output (row block-inverted-clock-register of unmet.toml), and the SDC's design-rule limits (row
+block-design-rule-limits).
 
-## Latest run (2026-12-18, 14 cells)
+## Latest run (2026-12-19, 14 cells)
 
-`pytest tests/test_08_flow.py` on the main checkout at the commit that put obt_ckinv_1 (NMOS 0.64 um)
-in `lib/`, under `taskset -c 0,1` (NUM_CORES 2) with the machine's load average at 1.4 (1 min); 21
-passed and 1 unmet in 188 s.  Liberty: the committed lib/*.lib (14 cells).  Corners typ (mos_tt,
-1.20 V, 25 C) and slow (mos_ss, 1.08 V, 125 C), `set_load 0.01` pF on every port, input clock 2.5 ns.
-From WORK_HOME/block.md of that run:
+`pytest tests/test_08_flow.py` on the main checkout with the re-sized obt_divbuf_4 and obt_divbuf_8
+(template v2, 8 and 13 sites) and the lib/*.lib regenerated for them (the files committed with them), under `taskset -c 6,7` (NUM_CORES 2) with a
+one-core Liberty benchmark on another core (load average 1.3 at the end, 1 min); 21 passed and 2 unmet in
+173 s.  Liberty: the committed lib/*.lib (14 cells).  Corners typ (mos_tt, 1.20 V, 25 C) and slow (mos_ss,
+1.08 V, 125 C), `set_load 0.01` pF on every port, input clock 2.5 ns.  From WORK_HOME/block.md and
+result.json of that run:
 
 | item | value |
 |---|---|
-| instances (no fillers) | 160 (16 obtick: one of each cell, three obt_dm23_1, obt_ckinv_1 as its clone u_obt_ckinv_1_36; 144 kit) |
-| cell area | 3089.92 um2 |
+| instances (no fillers) | 160 (16 obtick: one of each cell, three obt_dm23_1, obt_ckinv_1 as its clone u_obt_ckinv_1_37; 144 kit) |
+| cell area | 3044.56 um2 |
 | core / die area | 7762 / 22500 um2 |
-| utilisation | 39.8 % |
+| utilisation | 39.2 % |
 | clocks timed (typ, slow) | 13, 13; unconstrained obtick pins 0 |
-| worst slack typ setup / hold | 1.0595 / 0.1917 ns (TNS 0) |
-| worst slack slow setup / hold | 0.5346 / 0.0229 ns (TNS 0) |
+| worst slack typ setup / hold | 0.9117 / 0.2015 ns (TNS 0) |
+| worst slack slow setup / hold | 0.2971 / 0.3491 ns (TNS 0) |
 | routing DRC violations | 0 |
 | kit DRC --no_density | 0 items |
 | kit LVS --run_mode=deep | match |
 
 | step | orfs_synth | floorplan | place | cts | route | finish | CDL + pins | kit_drc | kit_lvs | sta typ+slow | total |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| seconds | 3.9 | 6.6 | 8.4 | 5.7 | 51.6 | 12.9 | 0.1 | 38.8 | 5.3 | 0.3 | 133.8 |
+| seconds | 5.6 | 7.0 | 8.5 | 5.6 | 49.1 | 13.5 | 0.1 | 38.8 | 5.9 | 0.3 | 134.4 |
 
 The clock inverter in the block: ORFS's cts.tcl starts with `repair_clock_inverters`, which replaces a
 clock inverter by a copy next to each of its loads (here one: the kit buffer to ckout[0]), named
