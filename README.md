@@ -260,21 +260,20 @@ The engine (`obtick/charlib/char.py`):
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --core 7 --out lib` (2026-12-18 15:11-15:29
-UTC, core 7 of the 8-core AMD EPYC machine, nothing else running: load average 1.0 at the end) printed
-`typ, 14 cells, 1070 s (17.8 min) on one core (core 7, AMD EPYC), 3734 ngspice runs, 1332497 time points`
-(1039 s of characterization; wall time of one ngspice process at a time pinned to that core -- char_bench does not record CPU seconds, so none are stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
-reached); it wrote the committed typ file, byte for byte the one `obtick lib --corner typ --jobs 6` wrote
-earlier that day apart from the Run line.  Seconds per phase, as it printed them: setup/hold searches 420
-(obt_dm23_1 161, obt_dm45_1 140), arcs 338 (obt_dm45_1 95, obt_dm23_1 88), pulse-width searches 212,
-leakage 47, the checks' edge test 18.  The same benchmark took 982 s of characterization on core 1 at
-13:38-13:55 UTC with stage runs on four other cores (load average 7.9), and with 13 cells 1591 s on core 7
-that morning while two 3-job `obtick lib` runs loaded six other cores.  The committed slow and fast files
-came from `OBTICK_MEMO=off obtick lib --corner slow|fast --jobs 4` on cores 2, 3, 6 and 7 (317 s and 249
-s of characterization, 2026-12-18 afternoon); `reports/liberty.md` records the last run of each corner:
-`OBTICK_MEMO=off obtick lib --corner all --jobs 2 --out DIR` (DIR outside the checkout) on cores 2 and 3 at 14:42-15:09 UTC,
-beside a CI run on cores 0 and 1 (slow 551 s, fast 454 s; typ 499 s), which wrote all three committed files
-again, each equal to it apart from the Run line.
+**Characterization time.**  `python tools/char_bench.py --corner typ --core 5 --out lib` (2026-12-19 00:36-00:54
+UTC, core 5 of the 8-core AMD EPYC machine; a block flow on cores 6-7 and test stages on others ran beside
+it for part of the time, load average 1.0 at the end) printed `typ, 14 cells, 1067 s (17.8 min) on one core
+(core 5, AMD EPYC), 3734 ngspice runs, 1332863 time points` (1036 s of characterization; wall time of one
+ngspice process at a time pinned to that core -- char_bench does not record CPU seconds, so none are
+stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not reached).  Its file was the
+committed typ file byte for byte apart from the Run line.  Seconds per phase, as it printed them:
+setup/hold searches 408 (obt_dm23_1 154, obt_dm45_1 135), arcs 334 (obt_dm45_1 99, obt_dm23_1 91), pulse-width
+searches 228, leakage 45, the checks' edge test 18.  The same benchmark took 1039 s on core 7 on 2026-12-18
+with the buffers of template v1 (nothing else running).  The committed files of all three corners came from
+`OBTICK_MEMO=off obtick lib --corner all --jobs 7` on cores 0-6 (2026-12-19 00:17-00:33 UTC: typ 269 s,
+slow 310 s, fast 240 s; the load average at the end of each 6.8, 3.8, 3.3); `reports/liberty.md` records
+the char_bench run for typ and that run for slow and fast.  Against the files before the buffers were
+re-sized, only the groups of obt_divbuf_4 and obt_divbuf_8 and the Made and Run lines changed.
 
 Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two

@@ -107,6 +107,6 @@ Whole library, one `obtick lib --corner C --jobs N` run per corner (every table 
 
 | corner | cells | jobs | seconds | minutes | ngspice runs | time points | CPUs the process was allowed | machine load (1 min) at the end |
 |---|---|---|---|---|---|---|---|---|
-| typ | 14 | 7 | 269 | 4.5 | 3734 | 1332863 | 0,1,2,3,4,5,6 | 6.8 |
+| typ | 14 | 1 | 1036 | 17.3 | 3734 | 1332863 | 5 | 1.0 |
 | slow | 14 | 7 | 310 | 5.2 | 4072 | 1403902 | 0,1,2,3,4,5,6 | 3.8 |
 | fast | 14 | 7 | 240 | 4.0 | 3083 | 1149900 | 0,1,2,3,4,5,6 | 3.3 |
