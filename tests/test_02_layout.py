@@ -1,5 +1,6 @@
 """Level 2: geometry regression of every generated cell against the template."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -418,3 +419,28 @@ def test_layout_memo_is_keyed_by_the_cell_and_the_sources(tmp_path, monkeypatch)
     assert tool.digest(again) == tool.digest(a) and len(stored[0].read_bytes()) > 40
     monkeypatch.setenv("OBTICK_MEMO", "off")
     assert not memo.enabled() and memo.load_pickle("layout", "x") is None
+
+
+def test_the_committed_buffer_sizes_are_what_the_sizing_tool_lays_out():
+    """tools/size_divbuf.py lays out each committed sizing (obtick/cells/divbuf.py SIZES) with the route settings
+    the cell carries, in the kit buffer's width (8 and 13 sites), and the hand-written schematic holds the same
+    devices: each finger of each stage at its SIZES width."""
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "tools" / "size_divbuf.py"
+    spec_ = importlib.util.spec_from_file_location("size_divbuf", path)
+    tool = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(tool)
+    from obtick.cells import divbuf as D
+    for drive, sites in ((4, 8), (8, 13)):
+        s = D.SIZES[drive]
+        cdef, info = tool.routed(drive, s)
+        assert cdef.params.get("route", {}) == cells.get(f"obt_divbuf_{drive}").params.get("route", {}), drive
+        assert info["sites"] == sites, (drive, info["sites"])
+        want = sorted([("p", "A", s.pre_p)] * s.pre + [("n", "A", s.pre_n)] * s.pre +
+                      [("p", "XB", s.out_p)] * s.out + [("n", "XB", s.out_n)] * s.out)
+        got = []
+        for line in cells.get(f"obt_divbuf_{drive}").cdl_path().read_text().splitlines():
+            m = re.match(r"M\S+ \S+ (\S+) \S+ \S+ sg13_lv_([np])mos .*w=([\d.]+)([un])", line)
+            if m:
+                got.append((m.group(2), m.group(1), round(float(m.group(3)) * (1 if m.group(4) == "u" else 1e-3), 3)))
+        assert sorted(got) == want, (drive, sorted(got), want)

@@ -54,33 +54,19 @@ def corners():
     return list(celldata.BESIDE_KIT["corners"])
 
 
-def kit_area(ref):
-    return kitref.area(ref)
-
-
-def cell_of(drive, s):
-    return D.divbuf(drive, s)
-
-
 def routed(drive, s):
-    """(CellDef, build info) of the sizing laid out, its own route settings first, then a Metal2 spine for
-    A in each supply column (levels from the NMOS to the PMOS pad row); None where none routes and meets
-    the pin-access rule."""
-    tries = [dict(s.route)] if s.route else [{}]
-    base = cell_of(drive, dataclasses.replace(s, route={}))
-    sup = [i for i, c in enumerate(base.columns()) if c["kind"] == "sd" and c["p"] == "VDD"]
-    for i in sup:
-        tries.append({"spines": {"A": [i, -1, None]}})
+    """(CellDef, build info) of the sizing laid out: with its own route settings, else without any, else with
+    a Metal2 spine for A in each supply column (from the NMOS pad row to the highest level of the cell's
+    fewest-track template); None where none routes and meets the pin-access rule."""
+    bare = dataclasses.replace(s, route={})
+    try:
+        top = layout.T.of(D.divbuf(drive, bare)).level_p
+    except TemplateError:
+        return None
+    supply = [i for i, c in enumerate(D.divbuf(drive, bare).columns()) if c["kind"] == "sd" and c["p"] == "VDD"]
+    tries = ([dict(s.route)] if s.route else []) + [{}] + [{"spines": {"A": [i, -1, top]}} for i in supply]
     for rt in tries:
-        s2 = dataclasses.replace(s, route=rt)
-        if "spines" in rt and rt["spines"]["A"][2] is None:
-            try:
-                tm = layout.T.of(cell_of(drive, dataclasses.replace(s, route={})))
-            except TemplateError:
-                return None
-            rt = {"spines": {"A": [rt["spines"]["A"][0], -1, tm.level_p]}}
-            s2 = dataclasses.replace(s, route=rt)
-        cdef = cell_of(drive, s2)
+        cdef = D.divbuf(drive, dataclasses.replace(s, route=rt))
         try:
             _, info = layout.build(cdef, check_access=False)
         except (RoutingError, TemplateError):
@@ -122,7 +108,7 @@ def kit_figures(drive, run, jobs=1):
     load = celldata.BUFFER_LOAD[f"obt_divbuf_{drive}"]
     with cf.ThreadPoolExecutor(jobs) as ex:
         res = dict(zip(corners(), ex.map(lambda c: F.buffer(ref, c, Path(run) / ref / c, load=load), corners())))
-    return {"cell": ref, "area": kit_area(ref), **{c: {k: o.figures[k] for k in FIGURES + CIN} for c, o in res.items()}}
+    return {"cell": ref, "area": kitref.area(ref), **{c: {k: o.figures[k] for k in FIGURES + CIN} for c, o in res.items()}}
 
 
 def judge(m, kit):
