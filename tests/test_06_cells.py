@@ -40,6 +40,8 @@ DYNAMIC = [n for n in ALL if KIND[n] == "divider" and F.dynamic(n)]
 STATIC = [n for n in ALL if KIND[n] == "divider" and not F.dynamic(n)]
 BUFFERS = [n for n in ALL if KIND[n] in celldata.DRIVERS]      # clock buffers and inverters
 RECEIVERS = [n for n in ALL if KIND[n] == "receiver"]
+BESIDE = [n for n in BUFFERS if celldata.beside_kit(n)]        # compared with their kit buffer ([drivers.kit])
+KIT_CORNERS = tuple(celldata.BESIDE_KIT["corners"])
 CONTROLLED = [(n, p) for n in DIVIDERS for p in celldata.function_plan(n)["controls"]]
 CHAIN_RUNS = [(c, tuple(g)) for c in CORNERS for g in celldata.CHAIN["groups"][c]]
 W = dut.MEASURE / "test06"
@@ -66,6 +68,12 @@ def _tasks():
                     t[("receiver", n, c, f, a)] = lambda n=n, c=c, w=w, f=f, a=a: \
                         F.receiver(n, c, w / _tag("rx", f, a), f, a)
                 t[("bias", n, c)] = lambda n=n, c=c, w=w: F.receiver_bias(n, c, w / "bias")
+    for n in BESIDE:                     # the kit buffer on the same bench, at the cell's stated load
+        ref, load = kitref.DRIVER_REFS[n], celldata.BUFFER_LOAD[n]
+        for c in KIT_CORNERS:
+            if ("function", n, c) not in t:
+                t[("function", n, c)] = lambda n=n, c=c: F.buffer(n, c, W / n / c / "function")
+            t[("kit", n, c)] = lambda ref=ref, c=c, load=load, n=n: F.buffer(ref, c, W / ref / c / n, load=load)
     for n in STATIC:
         for c in CORNERS:
             t[("static", n, c)] = lambda n=n, c=c: F.static(n, c, W / n / c / "static")
@@ -206,6 +214,72 @@ def test_function_matches_model(res, name, corner):
         assert o.figures["periods"] >= 20
     else:
         assert set(o.figures) >= {"delay_rise", "delay_fall", "slew_rise", "slew_fall"}
+
+
+@pytest.mark.parametrize("name", BESIDE)
+def test_buffer_no_bigger_and_no_edge_slower_than_its_kit_buffer(res, name):
+    """The specification's [drivers.kit]: the cell's area and, at each of its corners, the four figures at the
+    stated load against the kit buffer of the same drive, on the same bench in this run (function.kit_problems,
+    the verdict of tools/size_divbuf.py and of the report)."""
+    ref = kitref.DRIVER_REFS[name]
+    me = {c: get(res, ("function", name, c)).figures for c in KIT_CORNERS}
+    kit = {c: get(res, ("kit", name, c)).figures for c in KIT_CORNERS}
+    assert all(me[c]["load"] == kit[c]["load"] == celldata.BUFFER_LOAD[name] for c in KIT_CORNERS)
+    probs = F.kit_problems(me, kit, F.stage(name).info["area"], kitref.area(ref), ref)
+    assert not probs, f"{name}: " + "; ".join(probs)
+
+
+def _kit_figs(rise=100e-12, fall=100e-12, cin=5e-15):
+    return {c: {"delay_rise": rise, "delay_fall": fall, "slew_rise": rise, "slew_fall": fall,
+                "cin_rise": cin, "cin_fall": cin} for c in KIT_CORNERS}
+
+
+def test_kit_comparison_fails_one_term_just_past_its_limit():
+    """function.kit_problems on made-up figures: equal to the kit passes; each figure at each corner alone,
+    the input capacitance at each corner alone and the area alone, just past the limit, fail naming that
+    term and no other, just inside pass; a corner or a figure missing on either side fails."""
+    lim = celldata.BESIDE_KIT
+    kit = _kit_figs()
+    copy = lambda: {c: dict(kit[c]) for c in kit}
+    assert F.kit_problems(copy(), kit, 10.0, 10.0) == []
+    for c in KIT_CORNERS:
+        for f in F.KIT_FIGURES:
+            for k, fails in ((1 + 1e-3, True), (1 - 1e-3, False)):
+                me = copy()
+                me[c][f] = 100e-12 * lim["edge_ratio_max"] * k
+                got = F.kit_problems(me, kit, 10.0, 10.0)
+                if fails:
+                    assert len(got) == 1 and got[0].startswith(f"{c} {f.replace('_', ' ')} "), (c, f, got)
+                else:
+                    assert got == [], (c, f, got)
+        for k, fails in ((1 + 1e-3, True), (1 - 1e-3, False)):
+            me = copy()
+            me[c]["cin_rise"] = me[c]["cin_fall"] = 5e-15 * lim["cin_ratio_max"] * k
+            got = F.kit_problems(me, kit, 10.0, 10.0)
+            assert (len(got) == 1 and got[0].startswith(f"{c} input capacitance")) if fails else got == [], (c, got)
+    for k, n in ((1 + 1e-3, 1), (1 - 1e-3, 0)):
+        got = F.kit_problems(copy(), kit, 10.0 * lim["area_ratio_max"] * k, 10.0)
+        assert len(got) == n and all(g.startswith("area ") for g in got), got
+    me = copy()
+    del me[KIT_CORNERS[-1]]
+    assert any("not measured for the cell" in g for g in F.kit_problems(me, kit, 10.0, 10.0))
+    k2 = copy()
+    del k2[KIT_CORNERS[0]]["slew_fall"]
+    assert F.kit_problems(copy(), k2, 10.0, 10.0) == [f"{KIT_CORNERS[0]} slew_fall: not measured for the kit buffer"]
+
+
+@pytest.mark.parametrize("kit_rise,kit_fall", [(100e-12, 90e-12), (90e-12, 100e-12)])
+def test_kit_comparison_takes_the_kit_buffers_slower_edge(kit_rise, kit_fall):
+    """Each edge of the cell is judged against the kit buffer's slower edge of that figure (the greater of
+    its rise and fall), in both orders: a cell at 95 ps on both edges passes beside a kit at 100 / 90 ps
+    and at 90 / 100 ps (against the faster edge it would fail), and at 101 ps fails on that edge alone."""
+    kit = _kit_figs(kit_rise, kit_fall)
+    assert F.kit_problems(_kit_figs(95e-12, 95e-12), kit, 10.0, 10.0) == []
+    for f in F.KIT_FIGURES:
+        me = _kit_figs(95e-12, 95e-12)
+        me[KIT_CORNERS[0]][f] = 101e-12
+        got = F.kit_problems(me, kit, 10.0, 10.0)
+        assert len(got) == 1 and f.replace("_", " ") in got[0] and "100.0 ps" in got[0], (f, got)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -399,6 +473,27 @@ def test_driver_sense_check_tells_a_buffer_from_an_inverter():
     for r, invert in ((buf, True), (inv, False)):
         model = criterion.follower(r.t, r.clk, 0.6, r.windows, invert)
         assert not criterion.evaluate(r.t, r.q, 1.2, r.windows, model, max_shift=1).ok
+
+
+def test_input_capacitance_is_the_charge_of_each_input_transition_over_vdd():
+    """function.input_caps on a synthetic run: the pin draws C_r dV/dt on rising and C_f dV/dt on falling
+    input edges (50 ps ramps): it gives back C_r for rise and C_f for fall, in both orders (rise and fall
+    are not swapped), and refuses a run without the probe."""
+    T, vdd = 2e-9, 1.2
+    t = np.linspace(0, 12 * T, 12 * 4000 + 1)
+    edges = np.arange(1, 24) * T / 2
+    clk = np.zeros_like(t)
+    for k, e in enumerate(edges):
+        up = k % 2 == 0
+        ramp = np.clip((t - e) / 50e-12, 0, 1) * vdd
+        clk = np.where(t >= e, ramp if up else vdd - ramp, clk)
+    dv = np.gradient(clk, t)
+    for c_r, c_f in ((6e-15, 4e-15), (4e-15, 6e-15)):
+        r = SimpleNamespace(t=t, clk=clk, iin=np.where(dv > 0, c_r, c_f) * dv)
+        got = F.input_caps(r, vdd, T, T)
+        assert got == pytest.approx((c_r, c_f), rel=0.01), (c_r, c_f, got)
+    with pytest.raises(ValueError, match="probe"):
+        F.input_caps(SimpleNamespace(t=t, clk=clk, iin=None), vdd, T, T)
 
 
 def test_driver_delays_pair_the_output_edge_with_its_cause():

@@ -26,7 +26,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 | obt_dm23_1 | chainable Vaucher divide-by-2/3 cell (FOUT MODOUT CLK MODIN P) from two TSPC flops (dynamic, minimum clock in its data) |
 | obt_dm45_1 | divide-by-4/5 prescaler (Q CLK MODE) from three TSPC flops (dynamic, minimum clock in its data) |
 | obt_ckrx_1 | self-biased input stage that squares a small AC-coupled sine clock (stated: 100-600 mV peak up to 1 GHz, from the extracted netlist at typ and slow) |
-| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks |
+| obt_divbuf_4, obt_divbuf_8 | clock buffers for divided clocks, rise and fall balanced, on template v2 in the kit sg13g2_buf_4's 8 / sg13g2_buf_8's 13 sites: predriver 2 / 3 fingers and output 4 / 8 fingers at the widths `tools/size_divbuf.py` found (`obtick/cells/divbuf.py` SIZES) with no more input capacitance than the kit buffer; at the stated load each delay and slew edge is within 1.03x of the kit buffer's slower edge at slow and typ, not yet within it (rows divbuf_4- and divbuf_8-beside-kit-buffer of unmet.toml; figures in `reports/obt_divbuf_4.md`, `_8.md`) |
 | obt_ckinv_1 | clock inverter (Y = !A) with balanced rise and fall, at kit finger widths (NMOS 0.64 / PMOS 1.12 um), in the kit sg13g2_inv_1's 3 sites: the first cell on template v2 |
 
 ## The specification
@@ -113,6 +113,10 @@ sg13g2_inv_1), drawn by `python tools/picture.py obt_ckinv_1 --v1 obt_ckinv_1 --
 
 ![obt_ckinv_1 on template v1 and v2](docs/template_v2_ckinv.png)
 
+The clock buffers on template v2, obt_divbuf_4 (8 sites) and obt_divbuf_8 (13 sites): the predriver's fingers on the left (A), the output stage's on the right (XB -> X), two channel tracks; each Metal2 shape and the Metal1 it crosses is listed in the cell's report.  Drawn by `python tools/picture.py obt_divbuf_4 obt_divbuf_8 --out docs/divbuf_v2.png --px 1400`:
+
+![obt_divbuf_4 and obt_divbuf_8](docs/divbuf_v2.png)
+
 ## Commands
 
 - `obtick build CELL|all [--out DIR]` writes `build/CELL.gds`, `CELL.cdl` (copy of the
@@ -134,6 +138,7 @@ sg13g2_inv_1), drawn by `python tools/picture.py obt_ckinv_1 --v1 obt_ckinv_1 --
 - `python tools/route_search.py CELL`: router settings for a cell that meet the pin-access rule with the
   fewest Metal2 shapes (Metal2 spines for pins below the rule, then seeds x Metal2 weights); paste the
   printed `ROUTE` entry into the cell's family module.
+- `python tools/size_divbuf.py DRIVE [--jobs N]`: sizes obt_divbuf_DRIVE (predriver and output finger counts and widths) on its Magic-extracted layout beside the kit sg13g2_buf_DRIVE, on the report's buffer bench at the specification's corners ([drivers.kit]): a coordinate descent from the committed sizing and the kit buffer's widths; prints every sizing tried and the winning `SIZES` entry (`--eval P,PN,PP,O,ON,OP`: one sizing).  The hand-written schematic follows by hand.
 - `python tools/layout_digest.py [--write]`: which cells' geometry differs from `tests/cases/layout_digest.json`
   (stage 02 fails on any difference; write it after a layout change you meant, then re-check and
   re-characterize those cells).
@@ -255,21 +260,20 @@ The engine (`obtick/charlib/char.py`):
   significant digits (a fresh extraction then gave the fast file byte for byte).  `python tools/char_bench.py --corner typ` times one corner
   of every cell on one core (see "Characterization time" below).
 
-**Characterization time.**  `python tools/char_bench.py --corner typ --core 7 --out lib` (2026-12-18 15:11-15:29
-UTC, core 7 of the 8-core AMD EPYC machine, nothing else running: load average 1.0 at the end) printed
-`typ, 14 cells, 1070 s (17.8 min) on one core (core 7, AMD EPYC), 3734 ngspice runs, 1332497 time points`
-(1039 s of characterization; wall time of one ngspice process at a time pinned to that core -- char_bench does not record CPU seconds, so none are stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not
-reached); it wrote the committed typ file, byte for byte the one `obtick lib --corner typ --jobs 6` wrote
-earlier that day apart from the Run line.  Seconds per phase, as it printed them: setup/hold searches 420
-(obt_dm23_1 161, obt_dm45_1 140), arcs 338 (obt_dm45_1 95, obt_dm23_1 88), pulse-width searches 212,
-leakage 47, the checks' edge test 18.  The same benchmark took 982 s of characterization on core 1 at
-13:38-13:55 UTC with stage runs on four other cores (load average 7.9), and with 13 cells 1591 s on core 7
-that morning while two 3-job `obtick lib` runs loaded six other cores.  The committed slow and fast files
-came from `OBTICK_MEMO=off obtick lib --corner slow|fast --jobs 4` on cores 2, 3, 6 and 7 (317 s and 249
-s of characterization, 2026-12-18 afternoon); `reports/liberty.md` records the last run of each corner:
-`OBTICK_MEMO=off obtick lib --corner all --jobs 2 --out DIR` (DIR outside the checkout) on cores 2 and 3 at 14:42-15:09 UTC,
-beside a CI run on cores 0 and 1 (slow 551 s, fast 454 s; typ 499 s), which wrote all three committed files
-again, each equal to it apart from the Run line.
+**Characterization time.**  `python tools/char_bench.py --corner typ --core 5 --out lib` (2026-12-19 00:36-00:54
+UTC, core 5 of the 8-core AMD EPYC machine; a block flow on cores 6-7 and test stages on others ran beside
+it for part of the time, load average 1.0 at the end) printed `typ, 14 cells, 1067 s (17.8 min) on one core
+(core 5, AMD EPYC), 3734 ngspice runs, 1332863 time points` (1036 s of characterization; wall time of one
+ngspice process at a time pinned to that core -- char_bench does not record CPU seconds, so none are
+stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not reached).  Its file was the
+committed typ file byte for byte apart from the Run line.  Seconds per phase, as it printed them:
+setup/hold searches 408 (obt_dm23_1 154, obt_dm45_1 135), arcs 334 (obt_dm45_1 99, obt_dm23_1 91), pulse-width
+searches 228, leakage 45, the checks' edge test 18.  The same benchmark took 1039 s on core 7 on 2026-12-18
+with the buffers of template v1 (nothing else running).  The committed files of all three corners came from
+`OBTICK_MEMO=off obtick lib --corner all --jobs 7` on cores 0-6 (2026-12-19 00:17-00:33 UTC: typ 269 s,
+slow 310 s, fast 240 s; the load average at the end of each 6.8, 3.8, 3.3); `reports/liberty.md` records
+the char_bench run for typ and that run for slow and fast.  Against the files before the buffers were
+re-sized, only the groups of obt_divbuf_4 and obt_divbuf_8 and the Made and Run lines changed.
 
 Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
