@@ -138,7 +138,7 @@ The clock buffers on template v2, obt_divbuf_4 (8 sites) and obt_divbuf_8 (13 si
 - `python tools/route_search.py CELL`: router settings for a cell that meet the pin-access rule with the
   fewest Metal2 shapes (Metal2 spines for pins below the rule, then seeds x Metal2 weights); paste the
   printed `ROUTE` entry into the cell's family module.
-- `python tools/size_divbuf.py DRIVE [--jobs N]`: sizes obt_divbuf_DRIVE (predriver and output finger counts and widths) on its Magic-extracted layout beside the kit sg13g2_buf_DRIVE, on the report's buffer bench at the specification's corners ([drivers.kit]): a coordinate descent from the committed sizing and the kit buffer's widths; prints every sizing tried and the winning `SIZES` entry (`--eval P,PN,PP,O,ON,OP`: one sizing).  The hand-written schematic follows by hand.
+- `python tools/size_divbuf.py DRIVE [--jobs N]`: sizes obt_divbuf_DRIVE (predriver and output finger counts and widths) on its Magic-extracted layout beside the kit sg13g2_buf_DRIVE, on the report's buffer bench at the specification's corners ([drivers.kit]): a coordinate descent from the committed sizing and the kit buffer's widths; prints every sizing tried and the winning `SIZES` entry (`--eval P,PN,PP,O,ON,OP`: one sizing; `--start P,PN,PP,O,ON,OP`: the descent from that sizing alone).  The hand-written schematic follows by hand.
 - `python tools/layout_digest.py [--write]`: which cells' geometry differs from `tests/cases/layout_digest.json`
   (stage 02 fails on any difference; write it after a layout change you meant, then re-check and
   re-characterize those cells).
@@ -209,7 +209,7 @@ kit reference's to `reports/data/ref_<kit cell>.json`; `--reuse-ref` takes them 
 dividers beside the kit toggle flop (function check with the cell's reset/enable/modulus
 waveforms, static test or, for a dynamic TSPC cell, pass at its stated minimum clock, fail far
 below it and the lowest clock that divides; fclk,max also into 4x/8x load for obt_div2_2/_4),
-buffers beside sg13g2_buf_4/buf_8 (delay and slew at 10-80 fF), the receiver's bias point and
+buffers beside sg13g2_buf_4/buf_8 (delay and slew at 10-80 fF; at the stated load also the input capacitance, the charge of each input transition through a 0 V probe, and the [drivers.kit] verdict), the receiver's bias point and
 minimum amplitude vs frequency plus `obtick sens obt_ckrx_1+obt_div2_1`.  ngspice runs with one thread per process (`set num_threads=1`), because
 its spinning worker threads made parallel runs on 2 cores 50x slower.
 

@@ -9,7 +9,7 @@ numbers.  `$OBTICK_SPEC` names another file: the tests judge changed copies with
 | `targets` | the target corner; per cell family (longest name prefix) fclk,max, area and energy ratios beside the kit's sg13g2_dfrbp_1 toggle flop, the stated minimum clock, the 2/3 chain ratio; the loads the higher drives keep fclk,max into | `obtick report` (obtick/benches/report.py), tests/test_05_measure.py::test_target |
 | `function` | the output swing every cell-function bench asks for (fractions of VDD) | obtick/benches/criterion.py, stage 06 |
 | `drivers` | the clock drivers' extra output load and their delay and slew balance limits | obtick/benches/function.py, stage 06 |
-| `drivers.kit` | the clock buffers compared with the kit buffer of the same drive: which families, at which corners, the area ratio and each delay and slew edge's ratio to the kit buffer's same edge | obtick/benches/function.py kit_problems, stage 06, tools/size_divbuf.py, the buffer reports and SUMMARY |
+| `drivers.kit` | the clock buffers compared with the kit buffer of the same drive: which families, at which corners, the ratios of the area and of the input capacitance to the kit buffer's, and of each delay and slew edge to the kit buffer's slower edge of that figure | obtick/benches/function.py kit_problems, stage 06, tools/size_divbuf.py, the buffer reports and SUMMARY |
 | `receiver` | the receiver's band, bias point and threshold tolerances | obtick/benches/function.py, stage 06 |
 | `liberty` | the search criterion of pulse widths and constraints, the re-simulation and OpenSTA-against-ngspice tolerance and its point, the smoothness of committed tables, the one-core corner time, a restarted point against the whole bench, the time-point budgets of a corner (full and CI's seeded regeneration) | obtick/charlib, obtick/liberty.py, obtick/libreport.py, obtick/libcompare.py, stages 07 |
 | `block` | the block's SDC (clock period, I/O delays, output load, derates), the sign-off slack limit, sign-off corners, and each sign-off corner's parasitics | obtick/flow.py (`obtick flow gen` writes flow/constraint.sdc from it), stage 08 |
