@@ -433,7 +433,7 @@ def test_the_committed_buffer_sizes_are_what_the_sizing_tool_lays_out():
     from obtick.cells import divbuf as D
     for drive, sites in ((4, 8), (8, 13)):
         s = D.SIZES[drive]
-        cdef, info = tool.routed(drive, s)
+        cdef, _, info = tool.routed(drive, s)
         assert cdef.params.get("route", {}) == cells.get(f"obt_divbuf_{drive}").params.get("route", {}), drive
         assert info["sites"] == sites, (drive, info["sites"])
         want = sorted([("p", "A", s.pre_p)] * s.pre + [("n", "A", s.pre_n)] * s.pre +

@@ -47,7 +47,9 @@ FIGURES = F.KIT_FIGURES
 CIN = ("cin_rise", "cin_fall", "cin")
 SEARCH_STEPS = (0.04, 0.02, 0.01)      # um, the coordinate descent's steps, coarse to fine
 
-WIDTH_RANGE = {"n": (0.30, 1.20), "p": (0.30, 1.60)}    # um, kit finger widths stay inside these
+# um, the outer bounds of the search's widths; a width the template cannot draw beside the others (its
+# bands and channel tracks, obtick/template.py) is refused by routed()
+WIDTH_RANGE = {"n": (0.30, 1.20), "p": (0.30, 1.60)}
 
 
 def corners():
@@ -55,9 +57,9 @@ def corners():
 
 
 def routed(drive, s):
-    """(CellDef, build info) of the sizing laid out: with its own route settings, else without any, else with
-    a Metal2 spine for A in each supply column (from the NMOS pad row to the highest level of the cell's
-    fewest-track template); None where none routes and meets the pin-access rule."""
+    """(CellDef, gdstk cell, build info) of the sizing laid out: with its own route settings, else without any,
+    else with a Metal2 spine for A in each supply column (from the NMOS pad row to the highest level of the
+    cell's fewest-track template); None where none routes and meets the pin-access rule."""
     bare = dataclasses.replace(s, route={})
     try:
         top = layout.T.of(D.divbuf(drive, bare)).level_p
@@ -68,11 +70,11 @@ def routed(drive, s):
     for rt in tries:
         cdef = D.divbuf(drive, dataclasses.replace(s, route=rt))
         try:
-            _, info = layout.build(cdef, check_access=False)
+            gcell, info = layout.build(cdef, check_access=False)
         except (RoutingError, TemplateError):
             continue
         if min(info["access"].values()) >= access.MIN_AP:
-            return cdef, info
+            return cdef, gcell, info
     return None
 
 
@@ -82,11 +84,10 @@ def measure(drive, s, run, jobs=1):
     got = routed(drive, s)
     if got is None:
         return {"sizing": s, "error": "does not route or misses the pin-access rule"}
-    cdef, info = got
+    cdef, gcell, info = got
     name = cdef.name
     tag = f"{s.pre}_{s.pre_n:g}_{s.pre_p:g}_{s.out}_{s.out_n:g}_{s.out_p:g}".replace(".", "p")
     w = Path(run) / tag
-    gcell, info = layout.build(cdef)
     build.write_gds(w / f"{name}.gds", [gcell])
     net = extract.extract(name, w / f"{name}.gds", w, "rc")
     (w / f"{name}.v").write_text(verilog.render(cdef))

@@ -286,6 +286,13 @@ def delays(r, vdd, t_from, invert=False):
 KIT_FIGURES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 
 
+def input_cap(figs):
+    """The input capacitance of a buffer run's figures: the mean of cin_rise and cin_fall; None where either
+    is missing."""
+    r, f = figs.get("cin_rise"), figs.get("cin_fall")
+    return None if r is None or f is None else (r + f) / 2
+
+
 def kit_problems(figs, kit, area, kit_area, ref="the kit buffer"):
     """One line per term of the comparison with the kit buffer ([drivers.kit] of the specification) over
     its limit: the area; and at each corner of celldata.BESIDE_KIT the input capacitance (the mean of
@@ -304,7 +311,7 @@ def kit_problems(figs, kit, area, kit_area, ref="the kit buffer"):
         if missing:
             out += missing
             continue
-        cin, kcin = (me["cin_rise"] + me["cin_fall"]) / 2, (k["cin_rise"] + k["cin_fall"]) / 2
+        cin, kcin = input_cap(me), input_cap(k)
         if not cin <= kcin * lim["cin_ratio_max"] * (1 + 1e-12):
             out.append(f"{c} input capacitance {cin * 1e15:.2f} fF > {lim['cin_ratio_max']:g} x {ref}'s "
                        f"{kcin * 1e15:.2f} fF")
@@ -347,14 +354,14 @@ def buffer(name, corner, work, st=None, load=None, freq=None) -> Outcome:
     extra = sense_problems(r, c.vdd, inv) + balance_problems(dr, df, sr, sf)
     return _outcome(r.verdict, extra, {"load": load, "delay_rise": dr, "delay_fall": df,
                                        "slew_rise": sr, "slew_fall": sf, "cin_rise": cr, "cin_fall": cf,
-                                       "cin": (cr + cf) / 2}, t0)
+                                       "cin": input_cap({"cin_rise": cr, "cin_fall": cf})}, t0)
 
 
 def input_caps(r, vdd, t_from, period):
     """(rise, fall) input capacitance of the clock pin, F: the charge the pin draws (rising input) or gives
     back (falling input) within a quarter period either side of each input 50 % crossing after t_from, over
-    VDD, the mean over those edges (the driver's load as the kit's Liberty states it: the charge of a
-    whole input transition, gate and Miller alike)."""
+    VDD, the mean over those edges: the charge of a whole input transition, gate and Miller alike (more
+    than a Liberty pin capacitance, which counts the input ramp only)."""
     if r.iin is None:
         raise ValueError("no input current in this run (the deck's probe is off)")
     cr50, cf50, _, _ = edge_times(r.t, r.clk, vdd)

@@ -397,8 +397,7 @@ def kit_section(cell, data) -> list:
          f"| - | area | {data['area']:.2f} um2 | {data['ref_area']:.2f} um2 | {fx(ratio(data['area'], data['ref_area']))} |"]
     for c in lim["corners"]:
         m, k = me.get(c, {}), kit.get(c, {})
-        cin = lambda d: None if d.get("cin_rise") is None or d.get("cin_fall") is None else (d["cin_rise"] + d["cin_fall"]) / 2
-        a, b = cin(m), cin(k)
+        a, b = F.input_cap(m), F.input_cap(k)
         L.append(f"| {c} | input capacitance | {'-' if a is None else f'{a * 1e15:.2f} fF'} | "
                  f"{'-' if b is None else f'{b * 1e15:.2f} fF'} | {fx(ratio(a, b))} |")
         for f in F.KIT_FIGURES:

@@ -6,7 +6,7 @@ with the neighbouring stage: the predriver is laid out from its shared supply co
 finger count puts an XB drain at the cell's left edge), so a cell of G gate columns is as wide as the
 kit's buffer of G columns (6 columns: 8 sites, 11 columns: 13 sites).  The sizes are the result of
 tools/size_divbuf.py (a search on the Magic-extracted cell against the kit's sg13g2_buf_<drive> at the
-specification's corners, [drivers] of spec/obtick.toml); the run that chose them is named beside SIZES.
+specification's corners, [drivers.kit] of spec/obtick.toml); the run that chose them is named beside SIZES.
 The hand-written schematics (cells/cdl/obt_divbuf_<drive>.cdl) hold the same devices.
 """
 from dataclasses import asdict, dataclass, field
@@ -25,10 +25,10 @@ class Sizing:
     route: dict = field(default_factory=dict, hash=False)   # router settings (obtick/router.py route())
 
 
-def _stage(gate, out, fingers, wn, wp, first):
-    """P and N stick rows of one inverter stage from its supply column `first` ('VDD' side) outwards:
-    the diffusions alternate supply / output."""
-    p, n = ["VDD" if first else out], ["VSS" if first else out]
+def _stage(gate, out, fingers, wn, wp):
+    """P and N stick rows of one inverter stage from its supply column outwards: the diffusions alternate
+    supply / output."""
+    p, n = ["VDD"], ["VSS"]
     for _ in range(fingers):
         p += [f"[{gate}:{wp:g}]", out if p[-1] == "VDD" else "VDD"]
         n += [f"[{gate}:{wn:g}]", out if n[-1] == "VSS" else "VSS"]
@@ -38,12 +38,13 @@ def _stage(gate, out, fingers, wn, wp, first):
 def rows(s: Sizing):
     """(P row, N row): the predriver (mirrored, so that it ends on the supply the output stage starts
     from), then the output stage."""
-    p1, n1 = _stage("A", "XB", s.pre, s.pre_n, s.pre_p, True)
-    p2, n2 = _stage("XB", "X", s.out, s.out_n, s.out_p, True)
+    p1, n1 = _stage("A", "XB", s.pre, s.pre_n, s.pre_p)
+    p2, n2 = _stage("XB", "X", s.out, s.out_n, s.out_p)
     return " ".join(p1[::-1] + p2[1:]), " ".join(n1[::-1] + n2[1:])
 
 
-# Chosen by `python tools/size_divbuf.py`: see that tool's docstring for the search and its bench.
+# Chosen by `python tools/size_divbuf.py 4 --jobs 4` and `... 8 --jobs 4` on 2026-12-19 (the search and its
+# bench: that tool's docstring; the figures: reports/obt_divbuf_4.md, _8.md).
 SIZES = {
     4: Sizing(2, 0.34, 0.69, 4, 0.59, 1.21, {"spines": {"A": [0, -1, 1]}}),
     8: Sizing(3, 0.65, 1.08, 8, 0.74, 1.14, {"spines": {"A": [2, -1, 1]}}),

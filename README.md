@@ -271,7 +271,9 @@ setup/hold searches 408 (obt_dm23_1 154, obt_dm45_1 135), arcs 334 (obt_dm45_1 9
 searches 228, leakage 45, the checks' edge test 18.  The same benchmark took 1039 s on core 7 on 2026-12-18
 with the buffers of template v1 (nothing else running).  The committed files of all three corners came from
 `OBTICK_MEMO=off obtick lib --corner all --jobs 7` on cores 0-6 (2026-12-19 00:17-00:33 UTC: typ 269 s,
-slow 310 s, fast 240 s; the load average at the end of each 6.8, 3.8, 3.3); `reports/liberty.md` records
+slow 310 s, fast 240 s of wall time; `obtick lib` does not record CPU seconds, so none are stated; a kit-check
+test run on core 7 beside it for its first 7 minutes; the load average at the end of each corner 6.8, 3.8,
+3.3); `reports/liberty.md` records
 the char_bench run for typ and that run for slow and fast.  Against the files before the buffers were
 re-sized, only the groups of obt_divbuf_4 and obt_divbuf_8 and the Made and Run lines changed.
 
