@@ -268,6 +268,17 @@ def test_kit_comparison_fails_one_term_just_past_its_limit():
     assert F.kit_problems(copy(), k2, 10.0, 10.0) == [f"{KIT_CORNERS[0]} slew_fall: not measured for the kit buffer"]
 
 
+def test_kit_comparison_fails_a_figure_the_bench_could_not_measure():
+    """A figure the bench gave as NaN (no edge found, no input current integrated), on either side, fails the
+    comparison naming that corner; it never passes as a number would."""
+    for side in ("cell", "kit"):
+        for f in F.KIT_FIGURES + ("cin_rise",):
+            me, kit = _kit_figs(), _kit_figs()
+            (me if side == "cell" else kit)[KIT_CORNERS[0]][f] = float("nan")
+            got = F.kit_problems(me, kit, 10.0, 10.0)
+            assert got and all(g.startswith(KIT_CORNERS[0]) for g in got), (side, f, got)
+
+
 @pytest.mark.parametrize("kit_rise,kit_fall", [(100e-12, 90e-12), (90e-12, 100e-12)])
 def test_kit_comparison_takes_the_kit_buffers_slower_edge(kit_rise, kit_fall):
     """Each edge of the cell is judged against the kit buffer's slower edge of that figure (the greater of

@@ -298,16 +298,17 @@ def kit_problems(figs, kit, area, kit_area, ref="the kit buffer"):
     its limit: the area; and at each corner of celldata.BESIDE_KIT the input capacitance (the mean of
     cin_rise and cin_fall) against the kit buffer's, and each of the four figures against the kit buffer's
     slower edge of the same figure (delay: the greater of its delay rise and fall; slew likewise).
-    figs, kit: {corner: {figure: value}}; a corner or figure missing from either is a line of its own,
-    never a pass."""
+    figs, kit: {corner: {figure: value}}; a corner or figure missing from either, or NaN, is a line of its
+    own, never a pass (max() would otherwise take a kit buffer's NaN edge for its other edge)."""
     lim = celldata.BESIDE_KIT
     out = []
     if not area <= kit_area * lim["area_ratio_max"] + 1e-9:
         out.append(f"area {area:.2f} um2 > {lim['area_ratio_max']:g} x {ref}'s {kit_area:.2f} um2")
     for c in lim["corners"]:
         me, k = figs.get(c, {}), kit.get(c, {})
-        missing = [f"{c} {f}: not measured for {'the cell' if me.get(f) is None else ref}"
-                   for f in KIT_FIGURES + ("cin_rise", "cin_fall") if me.get(f) is None or k.get(f) is None]
+        gone = lambda v: v is None or v != v                  # not there, or NaN (the bench found no edge)
+        missing = [f"{c} {f}: not measured for {'the cell' if gone(me.get(f)) else ref}"
+                   for f in KIT_FIGURES + ("cin_rise", "cin_fall") if gone(me.get(f)) or gone(k.get(f))]
         if missing:
             out += missing
             continue
