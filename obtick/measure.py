@@ -160,11 +160,11 @@ def _report(a):
             d = data["corners"][c].setdefault(spec, {})
             for w in whats:
                 prev = old["corners"].get(c, {}).get(spec, {}).get(w)
-                if prev and "error" not in prev:
+                if prev and "error" not in prev and not R.stale(w, prev):
                     d[w] = prev
                     print(f"== {c}: {spec} {w}: kept from reports/data/{a.cell}.json")
                     continue
-                if spec == ref and a.reuse_ref and w in cache.get(c, {}):
+                if spec == ref and a.reuse_ref and w in cache.get(c, {}) and not R.stale(w, cache[c][w]):
                     d[w] = cache[c][w]
                     print(f"== {c}: {spec} {w}: reused from {cache_path.name}")
                     continue

@@ -123,10 +123,12 @@ def test_the_flow_files_state_the_specifications_block():
 
 # One changed value of each kind, in a copy of the specification: (key, new value, the code that judges
 # with it, printing its verdict as JSON).  Each verdict must differ from the one with the file as it is.
+# (_TARGET_DATA's energies, relative to the kit flop's, are obt_div2_1's at slow: 0.70x in all, the clock pins
+# 0.16 / 0.074 of the kit flop's total; targets.energy_ratio_max 0.65 turns its 'met' at 0.75 into 'not met'.)
 _TARGET_DATA = ('data = {"ref_area": 1.0, "area": %(area)s, "corners": {"%(c)s": {"obt_div2_1": {"fmax": {"fmax": 1.4e9}, '
-                '"energy": {"energy": 0.7}}, "obt_div2_2": {"fmax": {"fmax": 1.4e9}, "fmax_4x": {"fmax": 1.4e9}}, '
+                '"energy": {"energy": 0.7, "energy_clock": 0.16}}, "obt_div2_2": {"fmax": {"fmax": 1.4e9}, "fmax_4x": {"fmax": 1.4e9}}, '
                 '"obt_tspc2_1": {"minclk": {"ok": True, "stated": 60e6}}, "obt_dm23_1": {"chain_fmax": {"ratio": 1.25}}, '
-                '"sg13g2_dfrbp_1": {"fmax": {"fmax": 1e9}, "energy": {"energy": 1.0}}}}}\n')
+                '"sg13g2_dfrbp_1": {"fmax": {"fmax": 1e9}, "energy": {"energy": 1.0, "energy_clock": 0.074}}}}}\n')
 _TARGETS = ("from obtick.benches import report as R\n" + _TARGET_DATA % {"area": 0.7, "c": "slow"} +
             "print(json.dumps({c: R.targets(c, data) for c in ('obt_div2_1', 'obt_div2_2', 'obt_tspc2_1', 'obt_dm23_1')}))")
 # the comparison with the kit buffer: every figure 100 ps at every corner, the cell's slow delay rise d ps
@@ -137,7 +139,7 @@ _KIT = ("from obtick.benches import function as F\nkit = {c: {**{f: 100e-12 for 
 CHANGES = [
     ("targets.family.obt_div2.fmax_ratio_min", 1.3, _TARGETS),
     ("targets.family.obt_div2.area_ratio_max", 0.8, _TARGETS),
-    ("targets.family.obt_div2.energy_ratio_max", 0.8, _TARGETS),
+    ("targets.family.obt_div2.energy_ratio_max", 0.65, _TARGETS),
     ("targets.family.obt_tspc2.fmin_hz_max", 70e6, _TARGETS),
     ("targets.family.obt_dm23.chain_ratio_min", 1.2, _TARGETS),
     ("targets.drive_loads.obt_div2_2", 2, _TARGETS),

@@ -211,6 +211,112 @@ def test_wrong_verilog_model_is_caught(st, tmp_path):
     assert 1e-15 < e < 1e-12
 
 
+# ---- the clock pin's share of the energy per cycle (run.clock_energy_per_cycle; suite.energy) ----
+
+def _clocked_run(pulse_at, vdd=1.2, T=1e-9, n=24, iin=True):
+    """A made-up Run: a 50 % clock with 20 ps ramps, and a clock-pin current that is, for each (edge, q) of
+    pulse_at, a 30 ps triangle of charge q (C; negative: charge given back) centred on each 50 % crossing of
+    that edge ('rise', 'fall'), else zero; its windows the clock's rising crossings from the third period on."""
+    from pathlib import Path
+    t = np.linspace(0, n * T, n * 2000 + 1)
+    ph = (t % T) / T
+    ramp = 20e-12 / T
+    clk = vdd * np.clip(np.minimum(ph / ramp, (0.5 + ramp - ph) / ramp), 0, 1)
+    cur = np.zeros_like(t)
+    for kind, q in pulse_at:
+        for x in criterion.crossings(t, clk, vdd / 2, +1 if kind == "rise" else -1):
+            cur += q / 15e-12 * np.clip(1 - np.abs(t - x) / 15e-12, 0, None)      # triangle of area q
+    win = criterion.crossings(t, clk, vdd / 2, +1)
+    win = win[win >= 2 * T]
+    zero = np.zeros_like(t)
+    return run.Run(t, clk, zero, zero, criterion.Verdict(True, [], len(win) - 1), win, Path("."), 0.0,
+                   iin=cur if iin else None)
+
+
+def test_clock_energy_counts_the_charge_of_each_rising_clock_edge():
+    """run.clock_energy_per_cycle on made-up waveforms: a known charge into the pin at every rising edge
+    costs VDD x that charge per period; the same at the falling edges (or given back there) is not counted;
+    twice the charge costs twice; a run without the probe's current raises instead of giving 0."""
+    vdd, T, q0 = 1.2, 1e-9, 10e-15
+    e = run.clock_energy_per_cycle(_clocked_run([("rise", q0)]), vdd, T, 16)
+    assert e == pytest.approx(vdd * q0, rel=1e-3, abs=0)
+    assert run.clock_energy_per_cycle(_clocked_run([("rise", 2 * q0)]), vdd, T, 16) == \
+        pytest.approx(2 * vdd * q0, rel=1e-3, abs=0)
+    assert abs(run.clock_energy_per_cycle(_clocked_run([("fall", q0)]), vdd, T, 16)) < 1e-3 * vdd * q0
+    both = _clocked_run([("rise", q0), ("fall", -q0)])          # a pin charged and discharged each period
+    assert run.clock_energy_per_cycle(both, vdd, T, 16) == pytest.approx(vdd * q0, rel=1e-3, abs=0)
+    # the periods averaged are those of energy_per_cycle: a pulse doubled in the last 16 periods only counts
+    late = _clocked_run([("rise", q0)])
+    late.iin = np.where(late.t >= late.windows[-17] - T / 4, 2 * late.iin, late.iin)
+    assert run.clock_energy_per_cycle(late, vdd, T, 16) == pytest.approx(2 * vdd * q0, rel=1e-3, abs=0)
+    with pytest.raises(ValueError, match="probe is off"):
+        run.clock_energy_per_cycle(_clocked_run([("rise", q0)], iin=False), vdd, T, 16)
+
+
+def test_energy_per_cycle_counts_the_clock_pin(st):
+    """suite.energy on obt_div2_1 at typ, 1 GHz (one run, the probe on): the energy is the supply's plus the
+    clock pin's, and the clock pin's lies within 0.3x-3x of C x VDD^2 with C the CLK pin capacitance of
+    obt_div2_1 in the committed typ Liberty (lib/); the probe leaves the supply's share as it was: the same
+    run without it gives the same supply energy within 0.1 %.  (The kit clock buffer shares its supply source
+    with the load inverter in the deck, so its own supply current is no independent path here.)"""
+    from obtick import libcompare
+    from obtick.benches import suite
+    c = corners.get("typ")
+    text = (dut.build.ROOT / "lib" / f"obtick_{c.stem}.lib").read_text()
+    assert "capacitive_load_unit (1,pf)" in text
+    cap = libcompare.flatten(text)[f"{CELL}/CLK/capacitance"] * 1e-12
+    assert 1e-15 < cap < 50e-15, cap
+    e = suite.energy(CELL, "typ", progress=lambda m: None)
+    assert e["ok"], e["summary"]
+    assert e["energy"] == pytest.approx(e["energy_supply"] + e["energy_clock"], rel=1e-12, abs=0)
+    assert 0.3 * cap * c.vdd ** 2 < e["energy_clock"] < 3 * cap * c.vdd ** 2, (e, cap)
+    assert 1e-15 < e["energy_supply"] < 1e-12, e
+    T = 1 / suite.ENERGY_FREQ
+    r = run.tran(dut.chain(CELL), c, stimulus.pulses(suite.ENERGY_FREQ, suite.ENERGY_PERIODS), work("energy_noprobe"),
+                 "energy", stimulus.FIRST_EDGE + (suite.ENERGY_PERIODS - suite.ENERGY_WINDOW - 0.25) * T, T / 200,
+                 T / 50)
+    assert r.iin is None and r.verdict.ok
+    assert run.energy_per_cycle(r, c.vdd, suite.ENERGY_WINDOW) == pytest.approx(e["energy_supply"], rel=1e-3, abs=0)
+
+
+def test_energy_measured_before_the_clock_pin_was_counted_is_no_figure():
+    """reports/data written before the clock pin was counted hold an energy without "energy_clock" (the supply
+    only): report.targets() gives no ratio and no verdict for it (not 'met' against the target of the new
+    count), targets.judge() raises BenchFailed, the report and summary say so, and `obtick report --resume /
+    --reuse-ref` measure it again (report.stale); a result with the clock pin's share is judged as before."""
+    import json
+    from obtick.benches import report, summary
+    old = {"energy": 37.7e-15, "ok": True, "summary": "pass", "freq": 1e9}
+    new = dict(old, energy=47.6e-15, energy_supply=37.7e-15, energy_clock=9.9e-15)
+    kit_old = dict(old, energy=58.2e-15)
+    kit_new = dict(kit_old, energy=62.9e-15, energy_supply=58.2e-15, energy_clock=4.7e-15)
+
+    def data(mine, kit):
+        return {"ref": targets.REF, "area": 30.0, "ref_area": 52.62,
+                "corners": {"slow": {"obt_div2_2": {"energy": mine}, targets.REF: {"energy": kit}}}}
+
+    def row(d):
+        return next(r for r in report.targets("obt_div2_2", d) if r[0] == "energy per cycle")
+    assert row(data(new, kit_new))[1:] == ("0.76x", "<= 0.75x", False)
+    for mine, kit in ((old, kit_old), (new, kit_old), (old, kit_new)):
+        _, text, _, met = row(data(mine, kit))
+        assert met is None and "supply only" in text, (mine, kit, text)
+        with pytest.raises(targets.BenchFailed, match="without its clock pin's share"):
+            targets.judge("obt_div2_2", "energy", mine, {"energy": kit, "area": 52.62})
+    assert report.stale("energy", old) and not report.stale("energy", new)
+    assert not report.stale("energy", {"ok": False, "error": "x"}) and not report.stale("fmax", {"fmax": 1e9})
+    assert targets.judge("obt_div2_2", "energy", new, {"energy": kit_new, "area": 52.62})[0] is False
+    # the summary row: no ratio between figures counted differently, the old one marked
+    d = json.loads((dut.build.ROOT / "reports" / "data" / "obt_div2_2.json").read_text())
+    d["corners"]["slow"]["obt_div2_2"]["energy"] = old
+    d["corners"]["slow"][targets.REF]["energy"] = kit_old
+    cell = summary.divider_row("obt_div2_2", d)
+    assert cell[7] == f"37.7 fJ ({report.SUPPLY_ONLY})", cell[7]
+    d["corners"]["slow"]["obt_div2_2"]["energy"] = new
+    d["corners"]["slow"][targets.REF]["energy"] = kit_new
+    assert summary.divider_row("obt_div2_2", d)[7] == "47.6 fJ (0.76x)"
+
+
 def test_keepers_found_structurally(st):
     ks = keeper.find_keepers(st.netlist, CELL)
     assert len(ks) == 2                       # master and slave latch

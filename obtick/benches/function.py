@@ -366,11 +366,7 @@ def input_caps(r, vdd, t_from, period):
     if r.iin is None:
         raise ValueError("no input current in this run (the deck's probe is off)")
     cr50, cf50, _, _ = edge_times(r.t, r.clk, vdd)
-    tr = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
-
-    def q(x):
-        sel = (r.t >= x - period / 4) & (r.t <= x + period / 4)
-        return float(tr(r.iin[sel], r.t[sel]))
+    q = lambda x: run.pin_charge(r, x, period / 4)
     rise = [q(x) / vdd for x in cr50 if x >= t_from and x + period / 4 <= r.t[-1]]
     fall = [-q(x) / vdd for x in cf50 if x >= t_from and x + period / 4 <= r.t[-1]]
     mean = lambda v: float(np.mean(v)) if v else float("nan")

@@ -113,8 +113,9 @@ def conditions_text() -> str:
             f"{kitref.LOAD} on the output of every cell and of the reference.  Pulse clocks: PWL with "
             f"{stimulus.SOURCE_EDGE * 1e12:.0f} ps ramps through the kit {kitref.CLOCK_BUFFER} into CLK.  "
             f"Reference: {REF} with D = Q_N, RESET_B low for the first {stimulus.RESET_RELEASE * 1e9:g} ns and "
-            f"then released; Q measured.  Energy counts the cell's own supply only (the clock pin is "
-            f"charged by the buffer).")
+            f"then released; Q measured.  Energy per cycle counts the cell's supply plus the charge its clock "
+            f"pin draws from the kit {kitref.CLOCK_BUFFER} x VDD (through a 0 V probe), for the cell and the "
+            f"reference alike.")
 
 
 CRITERION = (f"Pass criterion (every bench): after settling, the output crosses VDD/2 exactly once per clock "
@@ -138,6 +139,24 @@ TARGET_CORNER = spec.get("targets.corner")
 
 def _family(cell, table):
     return celldata.family(cell, table, {})
+
+
+# An energy bench result without "energy_clock" was measured before the energy per cycle counted the clock
+# pin (reports/data written before 2026-12-19: the cell's supply only); it is never compared with one that
+# counts it, nor judged against the target, and `obtick report --resume / --reuse-ref` measure it again.
+SUPPLY_ONLY = "supply only: measured before the clock pin was counted; re-run `obtick report`"
+
+
+def energy_counted(r):
+    """The energy per cycle (J) of an energy bench result as the target counts it (supply + clock pin), or
+    None for no result, an error, or a result measured before the clock pin was counted."""
+    return r.get("energy") if r and "error" not in r and "energy_clock" in r else None
+
+
+def stale(what, r) -> bool:
+    """A saved measurement that the current bench would give another meaning (an energy without its
+    clock pin's share): to be measured again, not kept."""
+    return what == "energy" and bool(r) and "error" not in r and "energy_clock" not in r
 
 
 def ratio(a, b):
@@ -169,8 +188,10 @@ def targets(cell, data) -> list:
         r = ratio(data.get("area"), data.get("ref_area"))
         out.append(("area", fx(r), f"<= {tg['area']}x", None if r is None else r <= tg["area"]))
     if "energy" in tg:
-        r = ratio(me.get("energy", {}).get("energy"), ref.get("energy", {}).get("energy"))
-        out.append(("energy per cycle", fx(r), f"<= {tg['energy']}x", None if r is None else r <= tg["energy"]))
+        r = ratio(energy_counted(me.get("energy")), energy_counted(ref.get("energy")))
+        old = r is None and any(stale("energy", x.get("energy")) for x in (me, ref))
+        out.append(("energy per cycle", f"- ({SUPPLY_ONLY})" if old else fx(r), f"<= {tg['energy']}x",
+                    None if r is None else r <= tg["energy"]))
     if "chain" in tg:
         ch = me.get("chain_fmax", {})
         r = ch.get("ratio") if "error" not in ch else None
@@ -259,8 +280,10 @@ def divider_report(cell: str, data: dict) -> str:
         "chain_fmax", lambda r: f"{si(r['cell']['fmax'], 'Hz', 4)} (kit chain {si(r['kit']['fmax'], 'Hz', 4)}, "
         f"{r['ratio']:.2f}x)", only=cell)
     row("CLK 10-90 % rise at fclk,max", "fmax", lambda r: si(r["clk_rise"], "s", 3))
-    row("energy per cycle at 1 GHz", "energy",
-        lambda r: si(r["energy"], "J", 3) + ("" if r["ok"] else " (did not divide)"))
+    row("energy per cycle at 1 GHz (supply + clock pin)", "energy",
+        lambda r: si(r["energy"], "J", 3) + ("" if r["ok"] else " (did not divide)")
+        + ("" if "energy_clock" in r else " (supply only: measured before the clock pin was counted)"))
+    row("  of which clock pin", "energy", lambda r: si(r["energy_clock"], "J", 3) if "energy_clock" in r else "-")
     row("leakage (mean of 4 stalls, clock stopped)" + (" - for this dynamic cell: supply power once its "
                                                       "floating nodes have decayed (short-circuit current)" if dyn else ""),
         "static", lambda r: si(r["leakage"], "W", 3))

@@ -82,9 +82,10 @@ def finish(res: spice.Result, stages, corner, clock, t_eval, tb=None, controls=N
         cut = [x for lv in ctl.values() for x, _ in lv[1:] if win[0] < x < win[-1]] if len(win) else []
         win = np.unique(np.concatenate((win, cut)))
     win = win[win >= t_eval]
+    iin = _vec(d, "i(vcin)") if "i(vcin)" in d or "vcin#branch" in d else None
     if len(win) < 2:
         v = criterion.Verdict(False, ["the clock pin never crosses its threshold"], 0)
-        return Run(t, clk, q, idd, v, win, res.work, res.seconds)
+        return Run(t, clk, q, idd, v, win, res.work, res.seconds, iin=iin)
     edges = sorted([(x, 1) for x in rise] + [(x, 0) for x in fall])
     exe = tb or icarus.compile_tb(stages, res.work / "icarus")
     samples = criterion.sample_times(win)
@@ -119,7 +120,7 @@ def finish(res: spice.Result, stages, corner, clock, t_eval, tb=None, controls=N
         v, aligned = best[0], best[1]
     out = Run(t, clk, q, idd, v, win, res.work, res.seconds)
     out.model = aligned if v.ok else None
-    out.iin = _vec(d, "i(vcin)") if "i(vcin)" in d or "vcin#branch" in d else None
+    out.iin = iin
     return out
 
 
@@ -131,7 +132,8 @@ def tran(stages, corner, clock, work, title, t_eval, tstep, tmax, tb=None, contr
 
 
 def energy_per_cycle(r: Run, vdd: float, periods: int = None) -> float:
-    """Average cell supply power x VDD / f over whole evaluated clock periods, in J."""
+    """Average cell supply power x VDD / f over whole evaluated clock periods, in J: the cell's own supply
+    (i(vddd)) only; clock_energy_per_cycle adds what its clock pin draws from the driver."""
     w = r.windows if periods is None else r.windows[-periods - 1:]
     a, b = w[0], w[-1]
     sel = (r.t >= a) & (r.t <= b)
@@ -139,3 +141,25 @@ def energy_per_cycle(r: Run, vdd: float, periods: int = None) -> float:
     ii = np.concatenate(([np.interp(a, r.t, r.idd)], r.idd[sel], [np.interp(b, r.t, r.idd)]))
     charge = np.trapezoid(ii, tt) if hasattr(np, "trapezoid") else np.trapz(ii, tt)
     return charge * vdd / (len(w) - 1)
+
+
+def pin_charge(r: Run, x: float, half: float) -> float:
+    """The charge into the clock pin (Run.iin, the deck's probe) from x - half to x + half, C."""
+    if r.iin is None:
+        raise ValueError("no clock-pin current in this run (the deck's probe is off)")
+    sel = (r.t >= x - half) & (r.t <= x + half)
+    tr = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
+    return float(tr(r.iin[sel], r.t[sel]))
+
+
+def clock_energy_per_cycle(r: Run, vdd: float, period: float, periods: int = None) -> float:
+    """The energy per clock period that the clock pin costs its driver, in J: VDD x the charge the pin draws
+    (Run.iin, the deck's probe) within a quarter period either side of the 50 % rising crossing that opens
+    each period energy_per_cycle averages over (the same `periods`), the mean over those periods.  The
+    driver's supply pays that charge; what the pin gives back on a falling edge flows to the driver's
+    ground and is not counted.  The windows must be the clock's rising crossings (a bench without
+    controls) and `period` its period.  Raises ValueError in a run without the probe."""
+    w = r.windows if periods is None else r.windows[-periods - 1:]
+    if len(w) < 2:
+        raise ValueError("no whole clock period evaluated in this run")
+    return vdd * sum(pin_charge(r, x, period / 4) for x in w[:-1]) / (len(w) - 1)

@@ -48,15 +48,21 @@ def static(spec, corner, progress=print) -> dict:
 
 
 def energy(spec, corner, progress=print) -> dict:
+    """Energy per clock period at ENERGY_FREQ over the last ENERGY_WINDOW periods: "energy" = the cell's own
+    supply ("energy_supply", run.energy_per_cycle) + the charge its clock pin draws from the kit clock
+    buffer x VDD ("energy_clock", run.clock_energy_per_cycle, through the deck's 0 V probe), in J."""
     c = corners.get(corner)
     st = dut.chain(spec)
     progress(f"{spec} {corner}: energy per cycle at {ENERGY_FREQ / 1e9:g} GHz (1 run)")
     T = 1 / ENERGY_FREQ
     r = run.tran(st, c, stimulus.pulses(ENERGY_FREQ, ENERGY_PERIODS), _work(spec, "energy", corner),
-                 "energy", stimulus.FIRST_EDGE + (ENERGY_PERIODS - ENERGY_WINDOW - 0.25) * T, T / 200, T / 50)
-    e = run.energy_per_cycle(r, c.vdd, ENERGY_WINDOW)
+                 "energy", stimulus.FIRST_EDGE + (ENERGY_PERIODS - ENERGY_WINDOW - 0.25) * T, T / 200, T / 50,
+                 probe=True)
+    es = run.energy_per_cycle(r, c.vdd, ENERGY_WINDOW)
+    ec = run.clock_energy_per_cycle(r, c.vdd, T, ENERGY_WINDOW)
     return {"spec": spec, **conditions(corner), "freq": ENERGY_FREQ, "ok": r.verdict.ok,
-            "summary": r.verdict.summary(), "energy": e, "periods": ENERGY_WINDOW}
+            "summary": r.verdict.summary(), "energy": es + ec, "energy_supply": es, "energy_clock": ec,
+            "periods": ENERGY_WINDOW}
 
 
 def fmax(spec, corner, progress=print, loads=1) -> dict:

@@ -39,13 +39,16 @@ def divider_row(cell, d):
     else:
         st = " / ".join(_ok(_get(d, c, cell, "static")) for c in ("typ", "slow"))
     f = {c: (_get(d, c, cell, "fmax", "fmax"), _get(d, c, ref, "fmax", "fmax")) for c in ("typ", "slow")}
-    e = (_get(d, "slow", cell, "energy", "energy"), _get(d, "slow", ref, "energy", "energy"))
+    en, enr = _get(d, "slow", cell, "energy"), _get(d, "slow", ref, "energy")
+    e = (R.energy_counted(en), R.energy_counted(enr))
+    if R.stale("energy", en) or (e[0] is not None and R.stale("energy", enr)):
+        e = (en["energy"], None)        # no ratio between figures counted differently
     lk = (_get(d, "slow", cell, "static", "leakage"), _get(d, "slow", ref, "static", "leakage"))
     tg = R.targets(cell, d)
     tgt = "; ".join(f"{w} {m} ({R.verdict(ok)})" for w, m, _, ok in tg) or "none stated"
     leak = _x(*lk, "W") + (" (clock stopped: decayed dynamic nodes draw short-circuit current)" if dyn else "")
-    en = _get(d, "slow", cell, "energy")
-    energy = _x(*e, "J") + (" (did not divide)" if en and not en.get("ok", True) else "")
+    energy = _x(*e, "J") + (" (did not divide)" if en and not en.get("ok", True) else "") \
+        + (f" ({R.SUPPLY_ONLY})" if R.stale("energy", en) else "")
     return [cell, "divider", _area(d), fn, st,
             _x(*f["typ"], "Hz", 4), _x(*f["slow"], "Hz", 4), energy, leak, "-", "-", tgt]
 
@@ -113,7 +116,9 @@ def summary(data_dir) -> str:
             refs.append([f"{ref} (toggle, D = Q_N)", "kit reference", f"{kitref.area(ref):.2f}", "-",
                          " / ".join(_ok(c.get(x, {}).get("static")) for x in ("typ", "slow")),
                          R.si(g("typ", "fmax", "fmax"), "Hz", 4), R.si(g("slow", "fmax", "fmax"), "Hz", 4),
-                         R.si(g("slow", "energy", "energy"), "J"), R.si(g("slow", "static", "leakage"), "W"),
+                         R.si(g("slow", "energy", "energy"), "J")
+                         + (f" ({R.SUPPLY_ONLY})" if R.stale("energy", c.get("slow", {}).get("energy")) else ""),
+                         R.si(g("slow", "static", "leakage"), "W"),
                          "-", "-", "-"])
         else:
             refs.append([ref, "kit reference", f"{kitref.area(ref):.2f}"] + ["-"] * 9)

@@ -170,10 +170,14 @@ def judge(cell: str, what: str, mine: dict, ref: dict):
                f"target <= {tg}x")
     elif what == "energy":
         rf = ref["energy"]
+        if report.stale("energy", mine) or report.stale("energy", rf):
+            raise BenchFailed(f"energy per cycle at {CORNER}: a figure without its clock pin's share "
+                              f"({report.SUPPLY_ONLY}), not judged")
         r = mine["energy"] / rf["energy"]
         ok = mine["ok"] and rf["ok"]
         msg = (f"energy per cycle at {mine['freq'] / 1e9:g} GHz, {CORNER}: {r:.2f}x the kit toggle flop "
-               f"({mine['energy'] * 1e15:.1f} fJ / {rf['energy'] * 1e15:.1f} fJ), target <= {tg}x")
+               f"({mine['energy'] * 1e15:.1f} fJ / {rf['energy'] * 1e15:.1f} fJ, each its supply plus its clock "
+               f"pin: {mine['energy_clock'] * 1e15:.1f} / {rf['energy_clock'] * 1e15:.1f} fJ), target <= {tg}x")
         if not ok:
             msg += f"; the run did not divide (cell: {mine['summary']}; kit: {rf['summary']})"
     elif what == "chain":

@@ -14,7 +14,8 @@ Why this topology (schematic study at slow, mos_ss 1.08 V 125 C, load kit inv_4,
 through kit buf_2): with the template's 0.385/0.435 um devices a transmission-gate
 master fed by an inverter output beat the clocked-inverter master of the first version
 (extracted 1.53 vs 1.34 GHz).  A second SB-inverter finger (16 sites) gives 1.58 GHz but
-36 fJ per cycle at 1 GHz, above the energy target of 0.6x the kit flop (34.9 fJ).
+36 fJ per cycle at 1 GHz, above the energy target of then (0.6x the kit flop, 34.9 fJ, supplies
+only: the energy now counted adds the clock pin's charge, spec/obtick.toml).
 Clocked stacks keep the clock device at the supply (the clock device next to the
 output was slower).
 

@@ -209,6 +209,11 @@ kit reference's to `reports/data/ref_<kit cell>.json`; `--reuse-ref` takes them 
 dividers beside the kit toggle flop (function check with the cell's reset/enable/modulus
 waveforms, static test or, for a dynamic TSPC cell, pass at its stated minimum clock, fail far
 below it and the lowest clock that divides; fclk,max also into 4x/8x load for obt_div2_2/_4),
+energy per cycle at 1 GHz as the cell's supply plus the charge its clock pin draws from the kit clock buffer
+x VDD (a 0 V probe in front of the pin; the charge within a quarter period of each rising 50 % crossing), the
+kit flop's counted the same way (reports/data written before 2026-12-19 hold the supply only, no
+`energy_clock`: the report and summary mark it and judge no target on it, and `--resume` / `--reuse-ref`
+measure it again);
 buffers beside sg13g2_buf_4/buf_8 (delay and slew at 10-80 fF; at the stated load also the input capacitance, the charge of each input transition through a 0 V probe, and the [drivers.kit] verdict), the receiver's bias point and
 minimum amplitude vs frequency plus `obtick sens obt_ckrx_1+obt_div2_1`.  ngspice runs with one thread per process (`set num_threads=1`), because
 its spinning worker threads made parallel runs on 2 cores 50x slower.

@@ -6,7 +6,7 @@ numbers.  `$OBTICK_SPEC` names another file: the tests judge changed copies with
 
 | table | what it holds | judged by |
 |---|---|---|
-| `targets` | the target corner; per cell family (longest name prefix) fclk,max, area and energy ratios beside the kit's sg13g2_dfrbp_1 toggle flop, the stated minimum clock, the 2/3 chain ratio; the loads the higher drives keep fclk,max into | `obtick report` (obtick/benches/report.py), tests/test_05_measure.py::test_target |
+| `targets` | the target corner; per cell family (longest name prefix) fclk,max, area and energy ratios beside the kit's sg13g2_dfrbp_1 toggle flop (energy per clock period at 1 GHz: the supply plus the charge the clock pin draws from the driver x VDD, for both), the stated minimum clock, the 2/3 chain ratio; the loads the higher drives keep fclk,max into | `obtick report` (obtick/benches/report.py), tests/test_05_measure.py::test_target |
 | `function` | the output swing every cell-function bench asks for (fractions of VDD) | obtick/benches/criterion.py, stage 06 |
 | `drivers` | the clock drivers' extra output load and their delay and slew balance limits | obtick/benches/function.py, stage 06 |
 | `drivers.kit` | the clock buffers compared with the kit buffer of the same drive: which families, at which corners, the ratios of the area and of the input capacitance to the kit buffer's, and of each delay and slew edge to the kit buffer's slower edge of that figure | obtick/benches/function.py kit_problems, stage 06, tools/size_divbuf.py, the buffer reports and SUMMARY |
