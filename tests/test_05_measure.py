@@ -5,6 +5,11 @@ the static test and the Verilog-model comparison at typ and slow, the keeper-rem
 damage caught by the static test, fclk,max at typ and slow from the cell's bracket,
 energy at 1 GHz, and negative controls proving each check can fail.
 
+Keepers also on the committed draft schematic of the transmission-gate obt_div2_1 redesign
+(tests/cases/keeper, no layout): its clocked-inverter and transmission-gate keepers found, the
+forward transmission gates not, removal of the TG keeper alone, and the static test at slow
+passing intact and failing without the TG keeper.
+
 test_target: every target of the library (obtick/benches/report.py TARGETS and DRIVE_LOADS) of the
 delivered and pending cells, at the slow corner with the benches of `obtick report` beside the kit
 toggle flop (its figures measured once per module), decided by the runs that decide it
@@ -20,6 +25,7 @@ import dataclasses
 import subprocess
 import sys
 import threading
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -211,17 +217,44 @@ def test_wrong_verilog_model_is_caught(st, tmp_path):
     assert 1e-15 < e < 1e-12
 
 
+def keeper_shape(g, x, d, idx) -> str:
+    """What a found keeper (latch net x, data net d, device lines idx) is, judged from its devices
+    on graph g: 'clocked inverter' (4 devices: a PMOS and an NMOS on data gate d, d the inverse
+    of x, the channel of one of each at x), 'transmission gate' (a PMOS and an NMOS, both between
+    x and d, on two gate nets, d the double inverse of x), or a line saying why it is neither."""
+    inv = keeper.inverters(g.devs)
+    devs = [v for v in g.devs if v["line"] in idx]
+    kinds = sorted(v["kind"] for v in devs)
+    if len(devs) != len(idx):
+        return f"{x}: device lines {idx} are not all devices"
+    if len(devs) == 4:
+        on_d = sorted(v["kind"] for v in devs if v["g"] == d)
+        at_x = sorted(v["kind"] for v in devs if x in (v["d"], v["s"]))
+        if kinds == ["n", "n", "p", "p"] and on_d == at_x == ["n", "p"] and d in inv.get(x, set()):
+            return "clocked inverter"
+        return f"{x}: 4 devices but not a clocked inverter fed by its inverse ({d})"
+    if len(devs) == 2:
+        twice = {y for a in inv.get(x, ()) for y in inv.get(a, ())}
+        if kinds == ["n", "p"] and all({v["d"], v["s"]} == {x, d} for v in devs) \
+                and devs[0]["g"] != devs[1]["g"] and d in twice:
+            return "transmission gate"
+        return f"{x}: 2 devices but not a transmission gate from its double inverse ({d})"
+    return f"{x}: {len(devs)} devices"
+
+
 def test_keepers_found_structurally(st):
+    """Either kind of keeper: each is a clocked inverter of 4 devices whose data input is the
+    latch node's inverse, or a transmission gate of 2 devices whose far net is its double inverse."""
     ks = keeper.find_keepers(st.netlist, CELL)
     assert len(ks) == 2                       # master and slave latch
-    assert all(len(idx) == 4 for _, _, idx in ks)
-    latch = {x for x, _, _ in ks}
-    # the slave latch node reaches the output through its inverse (SN -> SB -> Q);
-    # each keeper's input is its latch node's inverse
     g = keeper.parse(st.netlist, CELL)
+    shapes = [keeper_shape(g, x, d, idx) for x, d, idx in ks]
+    assert set(shapes) <= {"clocked inverter", "transmission gate"}, shapes
+    # the slave latch node reaches the output through one or two inverters (SN -> SB -> Q, or SN -> Q)
     inv = keeper.inverters(g.devs)
-    assert any("Q" in inv.get(y, set()) for x in latch for y in inv.get(x, set()))
-    assert all(d in inv[x] for x, d, _ in ks)
+    latch = {x for x, _, _ in ks}
+    assert any("Q" in inv.get(x, set()) or any("Q" in inv.get(y, set()) for y in inv.get(x, set()))
+               for x in latch)
 
 
 @pytest.mark.parametrize("which", [0, 1])
@@ -229,13 +262,164 @@ def test_keeper_removed_fails_static(st, which):
     """Removing either keeper makes the static test fail at slow (125 C, where leakage
     discharges the dynamic node within the 100 us stall; at typ it holds that long)."""
     out = work(f"nokeeper{which}") / f"{CELL}_nokeeper.spice"
+    own = len(keeper.find_keepers(st.netlist, CELL)[which][2])      # 4 (clocked inverter) or 2 (TG)
     removed = keeper.remove_keepers(st.netlist, CELL, out, which)
     assert len(removed) == 1
     text = out.read_text()
-    assert text.count("* keeper removed: X") == 4
+    assert text.count("* keeper removed: X") == own
     s = static.static([dut.with_netlist(st, out)], corners.get("slow"), out.parent / "slow")
     assert not s.ok
     assert s.hold_failures, s.summary()
+
+
+# ---- keepers of the draft transmission-gate obt_div2_1 (its schematic, a committed test case) ----
+# tests/cases/keeper/obt_div2_1_tg_draft.cdl: master TG D <-> MN, inverter MN -> MB, master keeper
+# clocked inverter MB -> MN; slave TG MB <-> SN, inverter SN -> SB, slave keeper TG SN <-> D,
+# inverter SB -> D, output inverter SN -> Q.
+
+DRAFT = Path(__file__).resolve().parent / "cases" / "keeper" / "obt_div2_1_tg_draft.cdl"
+
+
+def draft(tmp_path, edit=lambda lines: lines, name="draft.spice") -> Path:
+    """The draft schematic as a netlist netgraph reads (M devices as X calls, dut.spice_from_cdl),
+    after `edit` on its lines."""
+    lines = dut.spice_from_cdl(DRAFT.read_text()).splitlines()
+    p = tmp_path / name
+    p.write_text("\n".join(edit(lines)) + "\n")
+    return p
+
+
+def named(g, idx):
+    return sorted(g.lines[i].split()[0] for i in idx)
+
+
+def test_draft_keepers_clocked_inverter_and_transmission_gate(tmp_path):
+    """Exactly the 2 keepers: the master's clocked inverter MB -> MN (4 devices) and the slave's
+    transmission gate D <-> SN (2 devices, found once); the master TG D <-> MN and the slave TG
+    MB <-> SN are not keepers: neither side of either is the other side's double inverse."""
+    net = draft(tmp_path)
+    ks = keeper.find_keepers(net, CELL)
+    g = keeper.parse(net, CELL)
+    assert [(x, d, named(g, idx)) for x, d, idx in ks] == [
+        ("MN", "MB", ["XN3", "XN4", "XP3", "XP4"]), ("SN", "D", ["XN7", "XP7"])]
+    assert [keeper_shape(g, x, d, idx) for x, d, idx in ks] == ["clocked inverter", "transmission gate"]
+    inv = keeper.inverters(g.devs)
+    twice = lambda x: {y for a in inv.get(x, ()) for y in inv.get(a, ())}
+    assert twice("SN") == {"D"} and twice("D") == set()          # one orientation only
+    for a, b in (("D", "MN"), ("MB", "SN")):                      # the forward TGs
+        assert b not in twice(a) and a not in twice(b)
+    found = {i for _, _, idx in ks for i in idx}
+    tgs = [v for v in g.devs if {v["d"], v["s"]} in ({"D", "MN"}, {"MB", "SN"})]
+    assert len(tgs) == 4 and not {v["line"] for v in tgs} & found
+
+
+def test_draft_tg_keeper_removed_alone(tmp_path):
+    """remove_keepers(which=1) comments out exactly the TG keeper's 2 lines; every other line stays."""
+    net = draft(tmp_path)
+    out = tmp_path / "no_tg_keeper.spice"
+    assert keeper.remove_keepers(net, CELL, out, 1) == [("SN", "D")]
+    a, b = net.read_text().splitlines(), out.read_text().splitlines()
+    assert len(a) == len(b)
+    changed = [(x, y) for x, y in zip(a, b) if x != y]
+    assert sorted(y.split()[3] for _, y in changed) == ["XN7", "XP7"]
+    assert all(y == "* keeper removed: " + x for x, y in changed)
+    assert [(x, d) for x, d, _ in keeper.find_keepers(out, CELL)] == [("MN", "MB")]
+
+
+def test_draft_tg_keeper_through_rc_subnodes(tmp_path):
+    """Magic's RC netlist splits nets into sub-nodes joined by resistors: the TG keeper's ends on
+    SN.t7 and D.n3 (R to SN and D, a capacitor on each) are still the TG SN <-> D, found once;
+    removing it keeps the R and C elements (SN and D are still driven)."""
+    def split(lines):
+        out = []
+        for l in lines:
+            tok = l.split()
+            if tok and tok[0] in ("XN7", "XP7"):
+                tok[1], tok[3] = "SN.t7", "D.n3"
+                l = " ".join(tok)
+            out.append(l)
+        k = next(i for i, l in enumerate(out) if l.upper().startswith(".ENDS"))
+        return out[:k] + ["R1 SN SN.t7 12.5", "R2 D.n3 D 8.0", "C1 SN.t7 VSS 0.2f", "C2 D.n3 VSS 0.1f"] + out[k:]
+    net = draft(tmp_path, split)
+    ks = keeper.find_keepers(net, CELL)
+    g = keeper.parse(net, CELL)
+    assert [(x, d, named(g, idx)) for x, d, idx in ks][1:] == [("SN", "D", ["XN7", "XP7"])]
+    assert len(ks) == 2
+    out = tmp_path / "no_tg_keeper.spice"
+    keeper.remove_keepers(net, CELL, out, 1)
+    gone = [l for l in out.read_text().splitlines() if l.startswith("* keeper removed: ")]
+    assert sorted(l.split()[3] for l in gone) == ["XN7", "XP7"]
+
+
+def _drop(*names):
+    return lambda lines: [l for l in lines if not (l.split() and l.split()[0] in names)]
+
+
+def _regate(name, gate):
+    def edit(lines):
+        return [" ".join(t[:2] + [gate] + t[3:]) if t and t[0] == name else l
+                for l, t in ((l, l.split()) for l in lines)]
+    return edit
+
+
+def _single_inverse(lines):
+    """D driven by an inverter of SN (SN -> D) instead of SB -> D: D is SN's inverse, not its double inverse."""
+    return _regate("XP8", "SN")(_regate("XN8", "SN")(lines))
+
+
+@pytest.mark.parametrize("case,edit", [
+    ("inverter SB -> D removed", _drop("XN8", "XP8")),
+    ("D driven by an inverter of SN", _single_inverse),
+    ("D driven by a PMOS pull-up only", _drop("XN8")),
+    ("TG keeper PMOS gate at VSS", _regate("XP7", "VSS")),
+    ("TG keeper NMOS and PMOS on one gate net", _regate("XP7", "CKB"))],
+    ids=["no_SB_D_inverter", "D_single_inverse", "D_not_an_inverter", "gate_at_supply", "one_gate_net"])
+def test_draft_tg_is_not_a_keeper_without_its_double_inverse(tmp_path, case, edit):
+    net = draft(tmp_path, edit)
+    ks = keeper.find_keepers(net, CELL)
+    assert [(x, d) for x, d, _ in ks] == [("MN", "MB")], case
+
+
+def test_tg_between_two_mutual_double_inverses_is_one_keeper(tmp_path):
+    """A transmission gate between X and Y where each is the other's double inverse (X -> A -> Y and
+    Y -> B -> X) is one keeper, not one per orientation."""
+    inv = lambda n, a, y: [f"XP{n} {y} {a} VDD VDD sg13_lv_pmos w=1u l=130n",
+                           f"XN{n} {y} {a} VSS VSS sg13_lv_nmos w=1u l=130n"]
+    lines = [".subckt ring Q CLK CKB VDD VSS", *inv(1, "X", "A"), *inv(2, "A", "Y"), *inv(3, "Y", "B"),
+             *inv(4, "B", "X"), *inv(5, "A", "Q"),
+             "XP9 X CLK Y VDD sg13_lv_pmos w=1u l=130n", "XN9 X CKB Y VSS sg13_lv_nmos w=1u l=130n", ".ends"]
+    net = tmp_path / "ring.spice"
+    net.write_text("\n".join(lines) + "\n")
+    ks = keeper.find_keepers(net, "ring")
+    assert [(x, d, len(idx)) for x, d, idx in ks] == [("X", "Y", 2)]
+
+
+def test_no_keeper_is_an_error(tmp_path):
+    net = draft(tmp_path, _drop("XN3", "XN4", "XP3", "XP4", "XN8", "XP8"))
+    with pytest.raises(keeper.KeeperError, match=f"{CELL}: no keeper found"):
+        keeper.remove_keepers(net, CELL, tmp_path / "out.spice")
+
+
+def test_draft_tg_keeper_removed_fails_static_at_slow():
+    """The draft schematic (no parasitics, no layout) passes the static test at slow; without its TG
+    keeper it fails in the clock-low stalls (the slave latch node SN left dynamic while CLK is low)."""
+    from obtick import extract
+    from obtick.benches import celldata
+    from obtick.views import verilog
+    w = work("draft_tg")
+    w.mkdir(parents=True, exist_ok=True)
+    net = draft(w, name="obt_div2_1_tg_draft.spice")
+    v = w / f"{CELL}.v"
+    v.write_text(verilog.render(celldata.celldef(CELL)))
+    sch = dut.Stage(CELL, net, extract.ports(net, CELL), celldata.roles(CELL), [v], {})
+    slow = corners.get("slow")
+    s = static.static([sch], slow, w / "intact")
+    assert s.ok, s.summary()
+    out = w / "no_tg_keeper.spice"
+    assert keeper.remove_keepers(net, CELL, out, 1) == [("SN", "D")]
+    s = static.static([dut.with_netlist(sch, out)], slow, w / "no_tg_keeper")
+    assert not s.ok and s.hold_failures, s.summary()
+    assert all("clock-low stall" in h for h in s.hold_failures), s.hold_failures
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])

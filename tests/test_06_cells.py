@@ -118,8 +118,8 @@ def _stuck(n, pin):
 
 
 def _no_keeper(n):
-    """Every clocked-inverter keeper removed (benches/keeper.py): at slow (125 C) the latch nodes
-    leak away within a 100 us stall, with the stage-06 step sizes too."""
+    """Every keeper (clocked inverter or transmission gate) removed (benches/keeper.py): at slow
+    (125 C) the latch nodes leak away within a 100 us stall, with the stage-06 step sizes too."""
     st = F.stage(n)
     out = W / n / "no_keeper" / f"{n}_no_keeper.spice"
     removed = keeper.remove_keepers(st.netlist, n, out)

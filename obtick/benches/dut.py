@@ -75,14 +75,18 @@ def _schematic(name):
     out = MEASURE / "schematic"
     out.mkdir(parents=True, exist_ok=True)
     net = out / f"{name}_cdl.spice"
-    text = cdef.cdl_path().read_text()
-    net.write_text("\n".join(("X" + l[1:]) if re.match(r"^[Mm]\S*\s", l) else l
-                             for l in text.splitlines()) + "\n")
+    net.write_text(spice_from_cdl(cdef.cdl_path().read_text()))
     v = out / f"{name}.v"
     v.write_text(verilog.render(cdef))
     st = Stage(name, net, extract.ports(net, name), celldata.roles(name), [v], {})
     _cache[key] = st
     return st
+
+
+def spice_from_cdl(text: str) -> str:
+    """A CDL schematic as a simulation netlist: its M devices become X calls of the kit's
+    sg13_lv_* subckts (netgraph reads X devices only); every other line as it is."""
+    return "\n".join(("X" + l[1:]) if re.match(r"^[Mm]\S*\s", l) else l for l in text.splitlines()) + "\n"
 
 
 def chain(spec: str, mode: str = "rc") -> list:
