@@ -228,8 +228,12 @@ def _build_on(cdef, tm, check_access):
                  xs[i] + r("Mn.a") / 2, ly(lvls[k2][0]) + e, lvls[k][1], log)
             k = k2 + 1
     e = r("V1.a") / 2 + r("Vn.c1")
-    for t, a, b, net in _runs(rt.m2h):                # Metal2 along a track or pad row, as tall as
-        rect(cell, "Metal2", xs[a] - e, ly(t) - e, xs[b] + e, ly(t) + e, net, log)   # a via landing
+    runs = _runs(rt.m2h)
+    for t, a, b, net in runs:                         # Metal2 along a track or pad row, as tall as a via
+        def end(i):                                   # landing; where it steps to the net's run on the
+            step = any(n2 == net and abs(t2 - t) == 1 and a2 <= i <= b2 for t2, a2, b2, n2 in runs)
+            return r("Mn.a") / 2 if step else e       # next level, it stops at the column's edge (else
+        rect(cell, "Metal2", xs[a] - end(a), ly(t) - e, xs[b] + end(b), ly(t) + e, net, log)   # a notch)
     for (_, t, i), net in rt.vias.items():
         _via(cell, xs[i], ly(t), log)
         if net in ("VDD", "VSS") and t in (LEVEL_N, tm.level_p):

@@ -1,91 +1,125 @@
-"""obt_div2_<drive>: fully static divide-by-2.
+"""obt_div2_<drive>: fully static divide-by-2 on template v2, Q toggles on every rising CLK edge.
 
-Master latch (transparent while CLK is low): a transmission gate from SB onto MN, the
-inverter MN -> MB, and a clocked-inverter keeper MB -> MN (on while CLK is high).
-Slave latch (transparent while CLK is high): a clocked inverter MB -> SN and a
-clocked-inverter keeper SB -> SN (on while CLK is low).  The inverter SN -> SB closes
-the toggle loop SB -> MN -> MB -> SN -> SB and drives the output inverter SB -> Q of
-`2*drive` fingers, so the load on Q stays out of the loop.  The clock inverter
-CLK -> CKB has 2 fingers.  Every node is driven, or held by a keeper, in both clock
-phases, so the state holds with the clock stopped high or low.  Q toggles on every
-rising CLK edge.
+Schematic (20 devices for drive 1; the stage names are the keys of Sizing):
+  ck  clock inverter CLK -> CKB (the cell's only local clock);
+  mt  master transmission gate D -> MN, on while CLK is low (NMOS gate CKB, PMOS gate CLK);
+  mi  master inverter MN -> MB;
+  mk  master keeper, a clocked inverter MB -> MN on while CLK is high (clock devices at the supplies);
+  st  slave transmission gate MB -> SN, on while CLK is high (NMOS gate CLK, PMOS gate CKB);
+  si  slave inverter SN -> SB;
+  sk  slave keeper, a transmission gate D <-> SN on while CLK is low: D = !SB = SN while the slave holds,
+      so the loop's own inverter pair SN -> SB -> D keeps SN (no clocked inverter needed);
+  di  inverter SB -> D, which feeds the master and the slave keeper;
+  qi  output inverter SN -> Q (drive 1);
+  for drive 2 and 4 the output is buffered off the loop instead: qa an inverter SB -> QB, then qi the
+  output inverter QB -> Q in `drive` fingers (Q = SB = !SN either way), so that the loop carries one
+  small gate whatever the drive.
+Every node is driven, or held by a keeper, in both clock phases, so the state holds with the clock stopped
+high or low (the static test).  Why this schematic: the schematic study of the shared notes (static divide-
+by-2 study: a TG master-slave with one local clock inverter, a clocked-inverter master keeper and a TG slave
+keeper, about 17 sites), beside the clocked-inverter slave of the first version (1.53 GHz at slow extracted).
 
-Why this topology (schematic study at slow, mos_ss 1.08 V 125 C, load kit inv_4, clock
-through kit buf_2): with the template's 0.385/0.435 um devices a transmission-gate
-master fed by an inverter output beat the clocked-inverter master of the first version
-(extracted 1.53 vs 1.34 GHz).  A second SB-inverter finger (16 sites) gives 1.58 GHz but
-36 fJ per cycle at 1 GHz, above the energy target of then (0.6x the kit flop, 34.9 fJ, supplies
-only: the energy now counted adds the clock pin's charge, spec/obtick.toml).
-Clocked stacks keep the clock device at the supply (the clock device next to the
-output was slower).
-
-speed=2 (obt_div2f_<drive>): the slave clocked inverter MB -> SN and the inverter SN -> SB in
-2 fingers each, the output inverter in `drive` fingers (1 for obt_div2f_1).  Schematic study
-at slow (load kit inv_4): 1.93 GHz with a 1-finger output, 1.88 GHz with 2 (SB drives the
-loop and Q, so a smaller Q inverter speeds the loop).  Its rows need one diffusion break:
-each row has four nets of odd diffusion degree (SB, SN, MB, Q), so no unbroken row exists.
+Layout: the stick rows of ROWS name each gate's stage ("[CLK:mt]": the gate is on net CLK, its width is the
+stage mt's, the NMOS width in the N row and the PMOS width in the P row), so the column order and the sizes
+are separate data.  Every column has one gate net (no split gate): each PMOS on CLK / CKB is paired with an
+NMOS on the same clock.  The rows were found by an annealed column search with the channel router
+(tools/place_search.py anneal, split gates weighted out) on the fewest-track template the sizes allow.
+The sizes are the result of tools/size_div2.py (a search on the Magic-extracted cell at the specification's
+target corner); the run that chose them is named beside SIZES.  The hand-written schematics
+(cells/cdl/obt_div2_<drive>.cdl) hold the same devices.
 """
+import re
+from dataclasses import asdict, dataclass, field, fields
+
 from ..celldef import CellDef
 
-
-def _out(drive, supply):
-    """Output inverter SB -> Q: 2*drive fingers between supply contacts."""
-    s = supply
-    for k in range(2 * drive):
-        s += " [SB] " + ("Q" if k % 2 == 0 else supply)
-    return s
+STAGES = ("ck", "mt", "mi", "mk", "st", "si", "sk", "di", "qi", "qa")
 
 
-# per speed: name prefix and the router settings that route its rows
-SPEED = {
-    1: {"prefix": "obt_div2", "route": {}},
-    # rows found with tools/place_div2f.py (negotiated mode, Metal2 also along the pad rows)
-    2: {"prefix": "obt_div2f",
-        "route": {"greedy_tries": 0, "tries": 50, "rounds": 40, "seed": 1, "m2_levels": [-1, 5]}},
+@dataclass(frozen=True)
+class Sizing:
+    """Each stage's (NMOS, PMOS) width in um; a keeper's or a clocked stack's width is each device's."""
+    ck: tuple
+    mt: tuple
+    mi: tuple
+    mk: tuple
+    st: tuple
+    si: tuple
+    sk: tuple
+    di: tuple
+    qi: tuple
+    qa: tuple = None          # drive 2 and 4: the inverter SB -> QB before the output fingers
+    route: dict = field(default_factory=dict, hash=False, compare=False)   # router settings (router.route)
+
+    def widths(self) -> dict:
+        return {f.name: tuple(getattr(self, f.name)) for f in fields(self)
+                if f.name != "route" and getattr(self, f.name) is not None}
+
+
+# Stick rows per drive: "[NET:stage]" is a gate on NET of the stage's width (N row: NMOS, P row: PMOS).
+ROWS = {
+    1: ("MB [MN:mi] VDD [CLK:ck] CKB | D [CLK:mt] MN [MB:mk] pk [CKB:mk] VDD [SB:di] D | MB [CKB:st] SN [CLK:sk] D"
+        " | SB [SN:si] VDD [SN:qi] Q",
+        "MB [MN:mi] VSS [CLK:ck] CKB | VSS [CLK:mk] nk [MB:mk] MN [CKB:mt] D [SB:di] VSS | D [CKB:sk] SN [CLK:st] MB"
+        " | SB [SN:si] VSS [SN:qi] Q"),
 }
+# the channel tracks the rows are routed on (a sizing whose bands leave fewer is refused), and the router
+# settings that route them (obtick/router.py route(): negotiated mode, Metal2 allowed along every level)
+TRACKS = 4
+ROUTE = {"greedy_tries": 0, "tries": 100, "rounds": 40, "seed": 1, "m2_levels": [-1, 0, 1, 2, 3, 4]}
+
+# Chosen by tools/size_div2.py (see SIZES_RUN).
+SIZES = {
+    1: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
+              sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7)),
+}
+SIZES_RUN = {1: "not sized yet: the widths of the routed draft"}
 
 
-def _rows(drive, speed):
-    if speed == 1:
-        return _rows_1(drive)
-    if speed == 2 and drive == 1:
-        # MB inverter | master keeper, master TG, SB inverter | slave CI finger a, slave keeper |
-        # clock inverter | slave CI finger b || output inverter | SB inverter finger b
-        p = ("MB [MN] VDD [CKB] pk [MB] MN [CLK] SB [SN] VDD [CKB] psa [MB] SN [SB] pj [CLK] VDD"
-             " [CLK] CKB [CLK] VDD [CKB] psb [MB] SN | Q [SB] VDD [SN] SB")
-        n = ("MB [MN] VSS [CLK] nk [MB] MN [CKB] SB [SN] VSS [CLK] nsa [MB] SN [SB] nj [CKB] VSS"
-             " [CLK] CKB [CLK] VSS [CLK] nsb [MB] SN | Q [SB] VSS [SN] SB")
-        return p, n
-    raise ValueError(f"div2: no routed rows for drive {drive}, speed {speed}")
+def rows(drive: int, s: Sizing):
+    """(P row, N row) of the drive's stick rows with every stage tag replaced by its width."""
+    w = s.widths()
+
+    def fill(row, k):
+        def sub(m):
+            net, tag = m.group(1), m.group(2)
+            if tag not in w:
+                raise ValueError(f"obt_div2_{drive}: the rows name stage '{tag}', which Sizing does not have")
+            return f"[{net}:{w[tag][k]:g}]"
+        return re.sub(r"\[(\w+):(\w+)\]", sub, row)
+    p, n = ROWS[drive]
+    return fill(p, 1), fill(n, 0)
 
 
-def div2(drive: int, speed: int = 1) -> CellDef:
-    """speed: fingers of the slave clocked inverter and of the SB inverter."""
-    sp = SPEED[speed]
-    p, n = _rows(drive, speed)
-    name = f"{sp['prefix']}_{drive}"
+def div2(drive: int, s: Sizing = None) -> CellDef:
+    s = s or SIZES[drive]
+    p, n = rows(drive, s)
+    route = s.route or ROUTE
     return CellDef(
-        name=name, p_row=p, n_row=n,
+        name=f"obt_div2_{drive}", p_row=p, n_row=n,
         pins={"Q": "output", "CLK": "input"},
-        cdl=f"{name}.cdl", verilog="div2.v.j2",
+        cdl=f"obt_div2_{drive}.cdl", verilog="div2.v.j2",
         doc="static master-slave divide-by-2, Q toggles on rising CLK",
-        params={"drive": drive, "speed": speed, "route": sp["route"]},
+        params={"drive": drive, "tracks": TRACKS, "sizing": {k: list(v) for k, v in s.widths().items()}, "route": dict(route)},
     )
 
 
-def _rows_1(drive):
-    # Column order: one unbroken diffusion per row, found with a random Euler-path search
-    # over both rows (all clocked stacks with the clock device at the supply) that the
-    # channel router accepts.
-    # Q fingers | slave CI / slave keeper | SB inverter | master TG | master keeper |
-    # CK inverter (2 fingers) | MB inverter.  Routes for drive 1, 2 and 4.
-    p = (_out(drive, "VDD") + " [CKB] ps [MB] SN [SB] pj [CLK] VDD [SN] SB [CLK] MN [MB] pk [CKB] VDD"
+def _v1(drive):
+    """obt_div2_2 / _4 as they were before the redesign (template v1, the clocked-inverter slave): the
+    output inverter SB -> Q in 2*drive fingers.  Kept until their rows on the new schematic are found."""
+    def out(supply):
+        s = supply
+        for k in range(2 * drive):
+            s += " [SB] " + ("Q" if k % 2 == 0 else supply)
+        return s
+    p = (out("VDD") + " [CKB] ps [MB] SN [SB] pj [CLK] VDD [SN] SB [CLK] MN [MB] pk [CKB] VDD"
          " [CLK] CKB [CLK] VDD [MN] MB")
-    n = (_out(drive, "VSS") + " [CKB] nj [SB] SN [MB] ns [CLK] VSS [SN] SB [CKB] MN [MB] nk [CLK] VSS"
+    n = (out("VSS") + " [CKB] nj [SB] SN [MB] ns [CLK] VSS [SN] SB [CKB] MN [MB] nk [CLK] VSS"
          " [CLK] CKB [CLK] VSS [MN] MB")
-    return p, n
+    return CellDef(name=f"obt_div2_{drive}", p_row=p, n_row=n, pins={"Q": "output", "CLK": "input"},
+                   cdl=f"obt_div2_{drive}.cdl", verilog="div2.v.j2",
+                   doc="static master-slave divide-by-2, Q toggles on rising CLK",
+                   params={"drive": drive, "route": {}})
 
 
-CELLS = [div2(1), div2(2), div2(4)]
-# addressable by name (build/check/measure) but not yet in the library: see cells/__init__.py
-EXTRA = [div2(1, speed=2)]
+CELLS = [div2(d) for d in sorted(SIZES)] + [_v1(d) for d in (2, 4) if d not in SIZES]
