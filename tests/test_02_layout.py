@@ -217,32 +217,58 @@ def test_div2_1_is_small(built):
     assert info["area"] <= 30.0, "target: at most 30 um2 (kit dfrbp_1 is 52.6 um2)"
 
 
-def test_drive_is_a_parameter():
-    from obtick.cells.div2 import div2
-    a, b = div2(1), div2(2)
-    assert a.params["drive"] == 1 and b.params["drive"] == 2
-    assert b.p_row.count("Q") == 2 * a.p_row.count("Q")
+def test_drive_is_a_parameter(monkeypatch):
+    """div2(drive, sizing): one definition; the stage tags of ROWS become the sizing's widths (NMOS in the N
+    row, PMOS in the P row); a sizing without a stage the rows name is refused with a line naming it."""
+    import dataclasses
+    from obtick.cells import div2 as D
+    for d in sorted(D.SIZES):
+        c = D.div2(d)
+        assert c.name == f"obt_div2_{d}" and c.params["drive"] == d
+        assert not re.search(r"\[\w+:[a-z]{2}\]", c.p_row + c.n_row), "a stage tag left in the rows"
+    s = D.SIZES[1]
+    wider = dataclasses.replace(s, ck=(s.ck[0] - 0.05, s.ck[1] - 0.1))
+    a, b = D.div2(1), D.div2(1, wider)
+    assert a.p_row.count(f"[CLK:{s.ck[1]:g}]") - b.p_row.count(f"[CLK:{s.ck[1]:g}]") == 1
+    assert f"[CLK:{s.ck[1] - 0.1:g}]" in b.p_row and f"[CLK:{s.ck[0] - 0.05:g}]" in b.n_row
+    assert s.qa is None
+    p, n = D.ROWS[1]
+    monkeypatch.setitem(D.ROWS, 1, (p + " [SB:qa] QB", n + " [SB:qa] QB"))
+    with pytest.raises(ValueError, match="the rows name stage 'qa', which Sizing does not have"):
+        D.rows(1, s)
 
 
-def test_speed_is_a_parameter():
-    """div2(drive, speed): the slave clocked inverter (MB gates besides the master keeper) and the
-    SB inverter (SN gates) come in `speed` fingers; the rows hold the devices of the CDL."""
-    from obtick.cells.div2 import div2
-    a, f = div2(1), div2(1, speed=2)
-    assert f.name == "obt_div2f_1" and f.verilog == a.verilog
-    for row in ("p_row", "n_row"):
-        assert getattr(a, row).count("[SN]") == 1 and getattr(f, row).count("[SN]") == 2
-        assert getattr(a, row).count("[MB]") == 2 and getattr(f, row).count("[MB]") == 3
-    gates = sum(1 for c in f.columns() if c["kind"] == "g")
-    devices = [l for l in f.cdl_path().read_text().splitlines() if re.match(r"^M\S+\s", l)]
-    assert len(devices) == 2 * gates
+def test_div2_rows_hold_the_devices_of_the_schematic():
+    """Each obt_div2 cell's stick rows hold exactly the devices of its hand-written schematic: the same
+    multiset of (type, gate net, unordered source/drain nets, width)."""
+    from obtick.cells import div2 as D
+    for c in D.CELLS:
+        if "sizing" not in c.params:
+            continue
+        rows = []
+        for kind, row in (("p", c.p_row), ("n", c.n_row)):
+            tok = row.split()
+            for i, t in enumerate(tok):
+                if t.startswith("["):
+                    net, w = t[1:-1].split(":")
+                    left = tok[i - 1] if tok[i - 1] != "|" else tok[i - 2]
+                    rows.append((kind, net, frozenset((left, tok[i + 1])), round(float(w), 3)))
+        cdl = []
+        for ln in c.cdl_path().read_text().splitlines():
+            f = ln.split()
+            if f and re.match(r"^M", f[0]):
+                w = f[[k for k, x in enumerate(f) if x.startswith("w=")][0]][2:]
+                um = float(w[:-1]) * (1e-3 if w.endswith("n") else 1.0)
+                cdl.append(("p" if "pmos" in ln else "n", f[2], frozenset((f[1], f[3])), round(um, 3)))
+        assert sorted(rows, key=repr) == sorted(cdl, key=repr), c.name
 
 
 def test_extra_cells_are_named_but_not_in_all(monkeypatch):
     """EXTRA cells (not yet in the library) build/check/measure by name; 'all' leaves them out
     unless OBTICK_EXTRA=1."""
+    import dataclasses
     from obtick.cells.div2 import div2
-    x = div2(1, speed=2)
+    x = dataclasses.replace(div2(1), name="obt_div2x_1")           # a made-up extra cell
     monkeypatch.setattr(cells, "EXTRA", {x.name: x})
     monkeypatch.setattr(cells, "CELLS", {k: v for k, v in cells.CELLS.items() if k != x.name})
     assert cells.get(x.name) is x
@@ -444,3 +470,50 @@ def test_the_committed_buffer_sizes_are_what_the_sizing_tool_lays_out():
             if m:
                 got.append((m.group(2), m.group(1), round(float(m.group(3)) * (1 if m.group(4) == "u" else 1e-3), 3)))
         assert sorted(got) == want, (drive, sorted(got), want)
+
+
+def _size_div2_tool():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "tools" / "size_div2.py"
+    spec_ = importlib.util.spec_from_file_location("size_div2", path)
+    tool = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(tool)
+    return tool
+
+
+def test_the_committed_divider_sizes_are_what_the_sizing_tool_lays_out():
+    """tools/size_div2.py lays out each committed sizing (obtick/cells/div2.py SIZES) as the library cell: the
+    same stick rows, route settings and template, at most 17 sites for drive 1 (0.6x the kit flop)."""
+    from obtick.cells import div2 as D
+    tool = _size_div2_tool()
+    for drive, s in D.SIZES.items():
+        cdef, _, info = tool.laid_out(drive, s)
+        lib = cells.get(f"obt_div2_{drive}")
+        assert (cdef.p_row, cdef.n_row, cdef.params) == (lib.p_row, lib.n_row, lib.params), drive
+        assert info["template"].tracks == D.TRACKS
+    assert tool.laid_out(1, D.SIZES[1])[2]["sites"] <= 17
+
+
+def test_divider_sizing_verdict_fails_each_term_just_past_its_limit():
+    """size_div2.judge on made-up figures against the family's targets (spec/obtick.toml [targets.family.
+    obt_div2]): area and energy just inside pass, each just past fails naming that term alone; a run that does
+    not divide or has no fclk,max is no admissible sizing; better() prefers the faster admissible sizing in
+    either order and never an inadmissible one."""
+    from obtick.benches import report
+    tool = _size_div2_tool()
+    tg = report._family("obt_div2_1", report.TARGETS)
+    kit = {"area": 50.0, "fmax": 1.6e9, "energy": 60e-15}
+    ok = {"sizing": {}, "area": 50.0 * tg["area"] * 0.999, "energy": 60e-15 * tg["energy"] * 0.999, "fmax": 2e9,
+          "divides_1ghz": True}
+    assert tool.judge(ok, kit) == ([], 2e9 / 1.6e9)
+    big = ok | {"area": 50.0 * tg["area"] * 1.001}
+    hot = ok | {"energy": 60e-15 * tg["energy"] * 1.001}
+    assert [p.split()[0] for p in tool.judge(big, kit)[0]] == ["area"]
+    assert [p.split()[0] for p in tool.judge(hot, kit)[0]] == ["energy"]
+    assert tool.judge(ok | {"divides_1ghz": False}, kit)[0] == ["does not divide at 1 GHz"]
+    assert tool.judge(ok | {"fmax": float("nan")}, kit)[0] == ["no fclk,max"]
+    assert tool.judge({"sizing": {}, "error": "does not route"}, kit)[0] == ["does not route"]
+    fast = ok | {"fmax": 2.1e9}
+    assert tool.better(fast, ok, kit) and not tool.better(ok, fast, kit)
+    assert not tool.better(ok | {"fmax": 2e9 * (1 + tool.fmax_mod.TOL / 2)}, ok, kit)     # within the bisection
+    assert not tool.better(big | {"fmax": 3e9}, ok, kit) and tool.better(ok, big | {"fmax": 3e9}, kit)

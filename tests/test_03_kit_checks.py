@@ -49,7 +49,7 @@ def test_every_delivered_cell_clean_in_kit_drc_and_lvs(checked):
 def test_pending_cells_are_in_the_kit_check_runs(checked, built, monkeypatch, tmp_path):
     """The pending cells share the two DRC runs of the library and have an LVS run each: in the real
     run every pending cell of the list (none once every cell is delivered), and with a cell made
-    pending here (the extra obt_div2f_1) the same planning puts it into the batch and the abutment array."""
+    pending here (obt_div2_2) the same planning puts it into the batch and the abutment array."""
     from obtick import check
     assert checked["pending"] == list(cells.PENDING)
     lib = gdstk.read_gds(str(B.BUILD / "check" / "batch.gds"))
@@ -57,7 +57,7 @@ def test_pending_cells_are_in_the_kit_check_runs(checked, built, monkeypatch, tm
     assert sorted(r.cell.name for r in top.references) == sorted(ALL)
     for n in cells.PENDING:
         assert n in checked["lvs"] and n in checked["drc_cells"], n
-    extra = "obt_div2f_1"
+    extra = "obt_div2_2"
     monkeypatch.setattr(cells, "PENDING", {extra: cells.get(extra)})
     plan = check.with_pending({n: built[n] for n in ("obt_div2_1",)}, tmp_path)
     assert list(plan) == ["obt_div2_1", extra] and (tmp_path / f"{extra}.gds").exists()

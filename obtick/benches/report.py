@@ -284,6 +284,8 @@ def divider_report(cell: str, data: dict) -> str:
         lambda r: si(r["energy"], "J", 3) + ("" if r["ok"] else " (did not divide)")
         + ("" if "energy_clock" in r else " (supply only: measured before the clock pin was counted)"))
     row("  of which clock pin", "energy", lambda r: si(r["energy_clock"], "J", 3) if "energy_clock" in r else "-")
+    row("CLK pin capacitance, rising / falling clock (charge of a whole transition / VDD, in the 1 GHz run)",
+        "energy", lambda r: f"{r['cin_rise'] * 1e15:.2f} / {r['cin_fall'] * 1e15:.2f} fF" if "cin_rise" in r else "-")
     row("leakage (mean of 4 stalls, clock stopped)" + (" - for this dynamic cell: supply power once its "
                                                       "floating nodes have decayed (short-circuit current)" if dyn else ""),
         "static", lambda r: si(r["leakage"], "W", 3))

@@ -50,7 +50,8 @@ def static(spec, corner, progress=print) -> dict:
 def energy(spec, corner, progress=print) -> dict:
     """Energy per clock period at ENERGY_FREQ over the last ENERGY_WINDOW periods: "energy" = the cell's own
     supply ("energy_supply", run.energy_per_cycle) + the charge its clock pin draws from the kit clock
-    buffer x VDD ("energy_clock", run.clock_energy_per_cycle, through the deck's 0 V probe), in J."""
+    buffer x VDD ("energy_clock", run.clock_energy_per_cycle, through the deck's 0 V probe), in J; and the
+    CLK pin's capacitance from the same probe ("cin_rise", "cin_fall": function.input_caps), in F."""
     c = corners.get(corner)
     st = dut.chain(spec)
     progress(f"{spec} {corner}: energy per cycle at {ENERGY_FREQ / 1e9:g} GHz (1 run)")
@@ -60,9 +61,10 @@ def energy(spec, corner, progress=print) -> dict:
                  probe=True)
     es = run.energy_per_cycle(r, c.vdd, ENERGY_WINDOW)
     ec = run.clock_energy_per_cycle(r, c.vdd, T, ENERGY_WINDOW)
+    cr, cf = F.input_caps(r, c.vdd, r.windows[-ENERGY_WINDOW - 1:][0] - T / 4, T)   # the CLK pin, same periods
     return {"spec": spec, **conditions(corner), "freq": ENERGY_FREQ, "ok": r.verdict.ok,
             "summary": r.verdict.summary(), "energy": es + ec, "energy_supply": es, "energy_clock": ec,
-            "periods": ENERGY_WINDOW}
+            "cin_rise": cr, "cin_fall": cf, "periods": ENERGY_WINDOW}
 
 
 def fmax(spec, corner, progress=print, loads=1) -> dict:

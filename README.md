@@ -54,9 +54,7 @@ pending: all 13 cells of the first delivery and obt_ckinv_1 are in the library.
 The delivered cells (`obtick.cells.CELLS`) pass the kit DRC (alone and in the abutment array), the kit
 LVS, the extracted-netlist function checks at typ and slow, and route in the OpenROAD block, in CI.
 Measured figures are set beside the kit sg13g2_dfrbp_1 toggle flop (slow: mos_ss, 1.08 V, 125 C; Magic
-RC extraction, load = input of sg13g2_inv_4, clock through sg13g2_buf_2).  The fastest static
-master-slave variant tried so far, obt_div2f_1, is built and measured as an extra cell outside the
-library (`OBTICK_EXTRA=1`).
+RC extraction, load = input of sg13g2_inv_4, clock through sg13g2_buf_2).
 
 Every cell's figures: `reports/SUMMARY.md` (`obtick summary`), details in `reports/<cell>.md`.
 
