@@ -252,15 +252,15 @@ def test_div2_rows_hold_the_devices_of_the_schematic():
                 if t.startswith("["):
                     net, w = t[1:-1].split(":")
                     left = tok[i - 1] if tok[i - 1] != "|" else tok[i - 2]
-                    rows.append((kind, net, frozenset((left, tok[i + 1])), round(float(w), 3)))
+                    rows.append((kind, net, tuple(sorted((left, tok[i + 1]))), round(float(w), 3)))
         cdl = []
         for ln in c.cdl_path().read_text().splitlines():
             f = ln.split()
             if f and re.match(r"^M", f[0]):
                 w = f[[k for k, x in enumerate(f) if x.startswith("w=")][0]][2:]
                 um = float(w[:-1]) * (1e-3 if w.endswith("n") else 1.0)
-                cdl.append(("p" if "pmos" in ln else "n", f[2], frozenset((f[1], f[3])), round(um, 3)))
-        assert sorted(rows, key=repr) == sorted(cdl, key=repr), c.name
+                cdl.append(("p" if "pmos" in ln else "n", f[2], tuple(sorted((f[1], f[3]))), round(um, 3)))
+        assert sorted(rows) == sorted(cdl), c.name
 
 
 def test_extra_cells_are_named_but_not_in_all(monkeypatch):

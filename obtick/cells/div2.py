@@ -68,12 +68,14 @@ ROWS = {
 TRACKS = 4
 ROUTE = {"greedy_tries": 0, "tries": 100, "rounds": 40, "seed": 1, "m2_levels": [-1, 0, 1, 2, 3, 4]}
 
-# Chosen by tools/size_div2.py (see SIZES_RUN).
+# Chosen by `python3 tools/size_div2.py 1 --jobs 4` on 2026-12-19 (from the routed draft, every stage at the
+# 4-track band, N 0.5 / P 0.7 um): the keepers down to the search's narrowest finger, the output inverter
+# narrower; no stage could grow past the band.  Figures: that run's log line, reports/obt_div2_1.md.
 SIZES = {
-    1: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
-              sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7)),
+    1: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.3, 0.3), st=(0.5, 0.7), si=(0.5, 0.7),
+              sk=(0.3, 0.3), di=(0.5, 0.7), qi=(0.42, 0.59)),
 }
-SIZES_RUN = {1: "not sized yet: the widths of the routed draft"}
+SIZES_RUN = {1: "tools/size_div2.py 1 --jobs 4, 2026-12-19"}
 
 
 def rows(drive: int, s: Sizing):
