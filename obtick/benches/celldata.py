@@ -23,7 +23,7 @@ PIN_ROLES = {
 # fclk,max bisection bracket per cell, Hz (lo must divide, hi must fail, at that corner);
 # re-checked at every run, and widened by factors of 1.5 if the check fails.
 FMAX_BRACKET = {
-    "obt_div2_1": {"typ": (2.0e9, 2.4e9), "slow": (1.2e9, 1.5e9)},
+    "obt_div2_1": {"typ": (3.0e9, 3.4e9), "slow": (1.9e9, 2.1e9)},
     "obt_tspc2_1": {"typ": (5.0e9, 5.7e9), "slow": (3.1e9, 3.5e9)},
     "obt_tspc2_2": {"typ": (4.8e9, 5.5e9), "slow": (2.9e9, 3.4e9)},
     "obt_tspc2r_1": {"typ": (4.7e9, 5.3e9), "slow": (2.85e9, 3.3e9)},

@@ -25,7 +25,12 @@ are separate data.  Every column has one gate net (no split gate): each PMOS on 
 NMOS on the same clock.  The rows were found by an annealed column search with the channel router
 (tools/place_search.py anneal, split gates weighted out) on the fewest-track template the sizes allow.
 The sizes are the result of tools/size_div2.py (a search on the Magic-extracted cell at the specification's
-target corner); the run that chose them is named beside SIZES.  The hand-written schematics
+target corner); the run that chose them is named beside SIZES.  Every stage of drive 1 sits at the 4-track
+band (N 0.5 / P 0.7 um) or below: the band, not the search, bounds its fclk,max.  Measured beside it
+(2026-12-19, slow, extracted, size_div2's bench): a second finger on mi and on di (rows found the same way,
+18 sites) reached 2.107 GHz = 1.305x the kit toggle flop, at 0.62x its area and 0.775x its energy, past the
+specification's 0.6x and 0.75x; with only one of the two fingered, no rows routed (12 anneals each).
+The hand-written schematics
 (cells/cdl/obt_div2_<drive>.cdl) hold the same devices.
 """
 import re

@@ -19,7 +19,7 @@ none is copied from the kit, and CI proves it with a KLayout XOR against every k
 
 | cell | what it is |
 |---|---|
-| obt_div2_1, obt_div2_2, obt_div2_4 | fully static divide-by-2: master-slave clocked-inverter latches, each with a clocked-inverter keeper (holds with the clock stopped high or low), inverted feedback, output inverter of 2/4/8 fingers; Q toggles on every rising CLK edge |
+| obt_div2_1, obt_div2_2, obt_div2_4 | fully static divide-by-2 on template v2: a transmission-gate master-slave with one local clock inverter, a clocked-inverter master keeper and a transmission-gate slave keeper (holds with the clock stopped high or low; 20 devices in 15 sites for drive 1), Q toggles on every rising CLK edge; drive 2 / 4 buffer Q off the loop (an inverter SB -> QB, then 2 / 4 output fingers).  Definition, stage-tagged rows and sizes: `obtick/cells/div2.py`; rows found by `tools/place_div2.py`, sizes by `tools/size_div2.py` on the extracted cell |
 | obt_div2r_1 | obt_div2 with asynchronous active-low RESET_B (Q forced low) |
 | obt_div2en_1 | static divide-by-2 with clock enable EN (master gated by EN: Q holds at a rail while EN is low, toggles on every rising CLK edge while EN is high; no glitch when EN changes) |
 | obt_tspc2_1, obt_tspc2_2, obt_tspc2r_1 | true-single-phase-clock dividers, every core device in 2 fingers (dynamic: stated minimum clock 1 MHz in its data) |
