@@ -483,7 +483,7 @@ def _size_div2_tool():
 
 def test_the_committed_divider_sizes_are_what_the_sizing_tool_lays_out():
     """tools/size_div2.py lays out each committed sizing (obtick/cells/div2.py SIZES) as the library cell: the
-    same stick rows, route settings and template, at most 17 sites for drive 1 (0.6x the kit flop)."""
+    same stick rows, route settings and template, drive 1 in at most 17 sites (0.6x the kit flop)."""
     from obtick.cells import div2 as D
     tool = _size_div2_tool()
     for drive, s in D.SIZES.items():
@@ -495,25 +495,26 @@ def test_the_committed_divider_sizes_are_what_the_sizing_tool_lays_out():
 
 
 def test_divider_sizing_verdict_fails_each_term_just_past_its_limit():
-    """size_div2.judge on made-up figures against the family's targets (spec/obtick.toml [targets.family.
-    obt_div2]): area and energy just inside pass, each just past fails naming that term alone; a run that does
-    not divide or has no fclk,max is no admissible sizing; better() prefers the faster admissible sizing in
-    either order and never an inadmissible one."""
+    """size_div2.judge on made-up figures: drive 1's energy just inside the family's target (spec/obtick.toml
+    [targets.family.obt_div2]) passes and just past fails naming energy alone; a higher drive is judged on its
+    fclk,max alone (its energy printed, not a term); the area is no term of the sizing (the rows fix it); a
+    run that does not divide or has no fclk,max is no admissible sizing; better() prefers the faster
+    admissible sizing in either order, never an inadmissible one nor a gain within the bisection's tolerance."""
     from obtick.benches import report
     tool = _size_div2_tool()
     tg = report._family("obt_div2_1", report.TARGETS)
     kit = {"area": 50.0, "fmax": 1.6e9, "energy": 60e-15}
-    ok = {"sizing": {}, "area": 50.0 * tg["area"] * 0.999, "energy": 60e-15 * tg["energy"] * 0.999, "fmax": 2e9,
-          "divides_1ghz": True}
+    ok = {"sizing": {}, "area": 50.0, "energy": 60e-15 * tg["energy"] * 0.999, "fmax": 2e9, "divides_1ghz": True}
     assert tool.judge(ok, kit) == ([], 2e9 / 1.6e9)
-    big = ok | {"area": 50.0 * tg["area"] * 1.001}
     hot = ok | {"energy": 60e-15 * tg["energy"] * 1.001}
-    assert [p.split()[0] for p in tool.judge(big, kit)[0]] == ["area"]
     assert [p.split()[0] for p in tool.judge(hot, kit)[0]] == ["energy"]
+    assert tool.judge(hot, kit, drive=4)[0] == []
+    assert tool.judge(ok | {"area": 50.0 * tg["area"] * 2}, kit)[0] == []
     assert tool.judge(ok | {"divides_1ghz": False}, kit)[0] == ["does not divide at 1 GHz"]
     assert tool.judge(ok | {"fmax": float("nan")}, kit)[0] == ["no fclk,max"]
     assert tool.judge({"sizing": {}, "error": "does not route"}, kit)[0] == ["does not route"]
     fast = ok | {"fmax": 2.1e9}
     assert tool.better(fast, ok, kit) and not tool.better(ok, fast, kit)
     assert not tool.better(ok | {"fmax": 2e9 * (1 + tool.fmax_mod.TOL / 2)}, ok, kit)     # within the bisection
-    assert not tool.better(big | {"fmax": 3e9}, ok, kit) and tool.better(ok, big | {"fmax": 3e9}, kit)
+    assert not tool.better(hot | {"fmax": 3e9}, ok, kit) and tool.better(ok, hot | {"fmax": 3e9}, kit)
+    assert tool.better(hot | {"fmax": 3e9}, ok, kit, drive=2)

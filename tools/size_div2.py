@@ -10,9 +10,11 @@ the generator on the drive's rows (div2.ROWS, template v2), extracted by Magic (
 specification's target corner ([targets] corner of spec/obtick.toml) by the report's benches: fclk,max
 (benches/fmax.py bisection, output into the drive's kit load inputs, [targets.drive_loads]) and the
 energy per cycle at 1 GHz (suite.energy's bench: the cell's supply plus its clock pin's charge x VDD).
-A sizing is admissible when it lays out (routes, meets the pin-access rule) and its area and energy
-ratios to the kit sg13g2_dfrbp_1 toggle flop (the same energy bench) meet the family's targets
-([targets.family.obt_div2] area_ratio_max, energy_ratio_max); among those the highest fclk,max wins.
+A sizing is admissible when it lays out (routes, meets the pin-access rule), divides at 1 GHz and, for
+drive 1, its energy ratio to the kit sg13g2_dfrbp_1 toggle flop (the same energy bench) meets the family's
+target ([targets.family.obt_div2] energy_ratio_max); among those the highest fclk,max wins.  The higher
+drives are sized for their fclk,max into their load alone (what is asked of them); their energy, and the
+area of every drive (fixed by its rows, not by the sizing), are printed and judged by the report.
 
 The search: a coordinate descent from the start sizing, each move one stage's NMOS and PMOS width both
 scaled by (1 +- step) on the kit's 5 nm grid (at the finest step also one side alone), steps
@@ -100,15 +102,17 @@ def kit_figures():
             "energy": e["energy"], "energy_clock": e["energy_clock"]}
 
 
-def judge(m, kit):
-    """(problems, fclk,max ratio): the problems against the family's area and energy targets."""
+def judge(m, kit, drive=1):
+    """(problems, fclk,max ratio).  The problems: a sizing that does not lay out, divide at 1 GHz or give an
+    fclk,max; for drive 1, an energy per cycle past the family's target (the higher drives are sized for
+    fclk,max into their 4x / 8x load, the figure asked of them; their energy is reported, and judged by the
+    report).  The area is not the sizing's: the rows fix the cell's width (every sizing of a drive lays
+    out in its template's columns), so it is reported and judged by the report."""
     if "error" in m:
         return [m["error"]], float("nan")
     tg = report._family("obt_div2_1", report.TARGETS)
     probs = []
-    if m["area"] / kit["area"] > tg["area"]:
-        probs.append(f"area {m['area'] / kit['area']:.3f}x > {tg['area']}x")
-    if m["energy"] / kit["energy"] > tg["energy"]:
+    if drive == 1 and m["energy"] / kit["energy"] > tg["energy"]:
         probs.append(f"energy {m['energy'] / kit['energy']:.3f}x > {tg['energy']}x")
     if not m["divides_1ghz"]:
         probs.append("does not divide at 1 GHz")
@@ -117,21 +121,23 @@ def judge(m, kit):
     return probs, m["fmax"] / kit["fmax"]
 
 
-def better(a, b, kit):
+def better(a, b, kit, drive=1):
     """a beats b: admissible and faster by more than the bisection's tolerance."""
-    pa, ra = judge(a, kit)
-    pb, rb = judge(b, kit)
+    pa, ra = judge(a, kit, drive)
+    pb, rb = judge(b, kit, drive)
     if pa:
         return False
     return bool(pb) or ra > rb * (1 + fmax_mod.TOL)
 
 
-def line(m, kit):
+def line(m, kit, drive=1):
     head = " ".join(f"{k} {a:.3f}/{b:.3f}" for k, (a, b) in m["sizing"].items())
     if "error" in m:
         return f"{head}: {m['error']}"
-    probs, ratio = judge(m, kit)
-    return (f"{head}  {m['sites']} sites {m['tracks']} tr {m['metal2']} M2  fmax {m['fmax'] / 1e9:.3f} GHz "
+    probs, ratio = judge(m, kit, drive)
+    tg = report._family("obt_div2_1", report.TARGETS)
+    area = f"area {m['area'] / kit['area']:.3f}x{' (> ' + str(tg['area']) + 'x)' if m['area'] / kit['area'] > tg['area'] else ''}"
+    return (f"{head}  {m['sites']} sites {area} {m['tracks']} tr {m['metal2']} M2  fmax {m['fmax'] / 1e9:.3f} GHz "
             f"{ratio:.3f}x  energy {m['energy'] * 1e15:.1f} fJ ({m['energy_clock'] * 1e15:.1f} clock) "
             f"{m['energy'] / kit['energy']:.3f}x  {'ok' if not probs else '; '.join(probs)}")
 
@@ -172,7 +178,7 @@ def search(drive, run, jobs, start=None, progress=print):
         with cf.ThreadPoolExecutor(jobs) as ex:
             for s, m in zip(new, ex.map(lambda s: measure(drive, s, run), new)):
                 seen[key(s)] = m
-                progress(line(m, kit))
+                progress(line(m, kit, drive))
         return [seen[key(s)] for s in ss]
 
     cur = start or D.SIZES[drive]
@@ -182,14 +188,14 @@ def search(drive, run, jobs, start=None, progress=print):
             cand = batch(neighbours(cur, step, sides=step == SEARCH_STEPS[-1]))
             top = best
             for m in cand:
-                if better(m, top, kit):
+                if better(m, top, kit, drive):
                     top = m
             if top is best:
                 break
             best = top
             cur = D.Sizing(**{k: tuple(v) for k, v in best["sizing"].items()})
-            progress(f"step {step}: now {line(best, kit)}")
-    progress("best: " + line(best, kit))
+            progress(f"step {step}: now {line(best, kit, drive)}")
+    progress("best: " + line(best, kit, drive))
     progress(f"SIZES[{drive}] = Sizing(" + ", ".join(f"{k}=({a:g}, {b:g})" for k, (a, b) in best["sizing"].items()) + ")")
     return best, kit
 
@@ -208,11 +214,11 @@ def main(argv=None):
     if a.eval:
         kit = kit_figures()
         m = measure(a.drive, start or D.SIZES[a.drive], run)
-        print(line(m, kit))
-        ok = not judge(m, kit)[0]
+        print(line(m, kit, a.drive))
+        ok = not judge(m, kit, a.drive)[0]
     else:
         best, kit = search(a.drive, run, a.jobs, start)
-        ok = not judge(best, kit)[0]
+        ok = not judge(best, kit, a.drive)[0]
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system + c1.user + c1.system
            - (c0.children_user + c0.children_system + c0.user + c0.system))
