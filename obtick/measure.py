@@ -155,6 +155,7 @@ def _report(a):
     data = {"cell": a.cell, "kind": kind, "ref": ref, "corners": {c: {} for c in cs}}
     old = json.loads((DATA / f"{a.cell}.json").read_text()) if a.resume and (DATA / f"{a.cell}.json").exists() \
         else {"corners": {}}
+    kept, reused, measured = [], [], []
     for c in cs:
         for spec, whats in pl.items():
             d = data["corners"][c].setdefault(spec, {})
@@ -162,12 +163,15 @@ def _report(a):
                 prev = old["corners"].get(c, {}).get(spec, {}).get(w)
                 if prev and "error" not in prev and not R.stale(w, prev):
                     d[w] = prev
+                    kept.append(f"{c} {spec} {w}")
                     print(f"== {c}: {spec} {w}: kept from reports/data/{a.cell}.json")
                     continue
                 if spec == ref and a.reuse_ref and w in cache.get(c, {}) and not R.stale(w, cache[c][w]):
                     d[w] = cache[c][w]
+                    reused.append(f"{c} {spec} {w}")
                     print(f"== {c}: {spec} {w}: reused from {cache_path.name}")
                     continue
+                measured.append(f"{c} {spec} {w}")
                 print(f"== {c}: {spec} {w}", flush=True)
                 try:
                     d[w] = _measure(spec, c, w, a)
@@ -182,7 +186,12 @@ def _report(a):
     st = suite.dut.stage(a.cell)
     data.update(area=st.info["area"], ref_area=kitref.area(ref) if ref else None,
                 chain=next((s for s in pl if "+" in s), None), seconds=time.time() - t0,
-                date=time.strftime("%Y-%m-%d"), versions=R.versions())
+                date=time.strftime("%Y-%m-%d"), versions=R.versions(),
+                command=" ".join(["obtick report", a.cell] + (["--resume"] if a.resume else [])
+                                 + (["--reuse-ref"] if a.reuse_ref else [])))
+    if kept or reused:        # a partial run: the report says which figures it made and which it kept
+        data["partial"] = {"measured": measured, "kept": kept, "kept_from": old.get("date"),
+                           "reused": reused, "reused_from": cache_path.name if cache_path else None}
     R.save_json(data, DATA / f"{a.cell}.json")
     text = R.cell_report(a.cell, data)
     out = Path(a.out) / f"{a.cell}.md"

@@ -4,6 +4,7 @@
     python tools/size_div2.py 1 [--jobs N] [--run DIR]          # the search from the committed sizing
     python tools/size_div2.py 1 --eval                          # the committed sizing, every figure
     python tools/size_div2.py 1 --start '{"ck": [0.5, 0.7], ...}'  # the descent from another sizing
+    python tools/size_div2.py 2 --steps 0.16                     # a shorter descent (coarse steps only)
 
 A sizing (obtick/cells/div2.py Sizing) is each stage's NMOS and PMOS width.  Each sizing is laid out by
 the generator on the drive's rows (div2.ROWS, template v2), extracted by Magic (R+C) and measured at the
@@ -164,7 +165,7 @@ def neighbours(s, step, sides=False):
     return uniq
 
 
-def search(drive, run, jobs, start=None, progress=print):
+def search(drive, run, jobs, start=None, progress=print, steps=SEARCH_STEPS):
     kit = kit_figures()
     progress(f"kit {targets.REF} at {targets.CORNER}: {kit['area']:.2f} um2, fclk,max {kit['fmax'] / 1e9:.4f} GHz, "
              f"energy {kit['energy'] * 1e15:.1f} fJ ({kit['energy_clock'] * 1e15:.1f} clock pin)")
@@ -183,9 +184,9 @@ def search(drive, run, jobs, start=None, progress=print):
 
     cur = start or D.SIZES[drive]
     best = batch([cur])[0]
-    for step in SEARCH_STEPS:
+    for step in steps:
         while True:
-            cand = batch(neighbours(cur, step, sides=step == SEARCH_STEPS[-1]))
+            cand = batch(neighbours(cur, step, sides=step == steps[-1]))
             top = best
             for m in cand:
                 if better(m, top, kit, drive):
@@ -205,6 +206,8 @@ def main(argv=None):
     ap.add_argument("drive", type=int, choices=sorted(D.SIZES))
     ap.add_argument("--eval", action="store_true", help="measure the committed sizing (or --start) alone")
     ap.add_argument("--start", help="a sizing as JSON {stage: [wn, wp], ...}")
+    ap.add_argument("--steps", default=",".join(f"{x:g}" for x in SEARCH_STEPS),
+                    help="the descent's relative steps, coarse to fine (default %(default)s)")
     ap.add_argument("--jobs", type=int, default=cores.jobs())
     ap.add_argument("--run", default=str(build.BUILD / "size_div2"))
     a = ap.parse_args(argv)
@@ -217,7 +220,7 @@ def main(argv=None):
         print(line(m, kit, a.drive))
         ok = not judge(m, kit, a.drive)[0]
     else:
-        best, kit = search(a.drive, run, a.jobs, start)
+        best, kit = search(a.drive, run, a.jobs, start, steps=[float(x) for x in a.steps.split(",")])
         ok = not judge(best, kit, a.drive)[0]
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system + c1.user + c1.system
