@@ -10,7 +10,10 @@ whose PMOS and NMOS gates are on different nets), `runs` anneals from seeds seed
 results are laid out best-first with the committed sizing's widths (so on its template) and the router
 settings of div2.ROUTE, and the first that routes and meets the pin-access rule is printed as ROWS with
 stage tags.  Deterministic for a given seed.  The committed rows of drive 1: `... 1` with the defaults
-(2026-12-19).
+(2026-12-19); of drive 2: `... 2 --split 2` (18 sites, 3 breaks: the fewest for 12 columns without a split
+gate; `... 2` with the defaults routes a 4-break order, 19 sites; every split-gate order tried, `--split
+0.5` / `--split 1 --free 4`, failed to route on 4 tracks); of drive 4: `... 4` with the defaults (21 sites,
+4 breaks; no 3-break order routed, see SIZES_RUN in obtick/cells/div2.py).
 """
 import argparse
 import dataclasses

@@ -62,6 +62,14 @@ ROWS = {
         " | SB [SN:si] VDD [SN:qi] Q",
         "MB [MN:mi] VSS [CLK:ck] CKB | VSS [CLK:mk] nk [MB:mk] MN [CKB:mt] D [SB:di] VSS | D [CKB:sk] SN [CLK:st] MB"
         " | SB [SN:si] VSS [SN:qi] Q"),
+    2: ("QB [SB:qa] VDD [QB:qi] Q [QB:qi] VDD [SN:si] SB | MB [CKB:st] SN [CLK:sk] D | D [SB:di] VDD [CKB:mk] pk"
+        " [MB:mk] MN [CLK:mt] D | CKB [CLK:ck] VDD [MN:mi] MB",
+        "QB [SB:qa] VSS [QB:qi] Q [QB:qi] VSS [SN:si] SB | D [CKB:sk] SN [CLK:st] MB | VSS [SB:di] D [CKB:mt] MN"
+        " [MB:mk] nk [CLK:mk] VSS | CKB [CLK:ck] VSS [MN:mi] MB"),
+    4: ("CKB [CLK:ck] VDD [MN:mi] MB | VDD [CKB:mk] pk [MB:mk] MN [CLK:mt] D | MB [CKB:st] SN [CLK:sk] D | D [SB:di]"
+        " VDD [SN:si] SB | QB [SB:qa] VDD [QB:qi] Q [QB:qi] VDD [QB:qi] Q [QB:qi] VDD",
+        "CKB [CLK:ck] VSS [MN:mi] MB | D [CKB:mt] MN [MB:mk] nk [CLK:mk] VSS | D [CKB:sk] SN [CLK:st] MB | D [SB:di]"
+        " VSS [SN:si] SB | QB [SB:qa] VSS [QB:qi] Q [QB:qi] VSS [QB:qi] Q [QB:qi] VSS"),
 }
 # the channel tracks the rows are routed on (a sizing whose bands leave fewer is refused), and the router
 # settings that route them (obtick/router.py route(): negotiated mode, Metal2 allowed along every level)
@@ -72,8 +80,16 @@ ROUTE = {"greedy_tries": 0, "tries": 100, "rounds": 40, "seed": 1, "m2_levels": 
 SIZES = {
     1: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
               sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7)),
+    2: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
+              sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7), qa=(0.5, 0.7)),
+    4: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
+              sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7), qa=(0.5, 0.7)),
 }
-SIZES_RUN = {1: "not sized yet: the widths of the routed draft"}
+SIZES_RUN = {1: "not sized yet: the widths of the routed draft",
+             2: "not sized yet: drive 1's widths with qa, qi at (0.5, 0.7), the sizing the rows were routed with"
+                " (tools/place_div2.py 2 --split 2: 16 anneals from seed 6000, free 5)",
+             4: "not sized yet: drive 1's widths with qa, qi at (0.5, 0.7), the sizing the rows were routed with"
+                " (tools/place_div2.py 4: 16 anneals from seed 6000, split 10, free 5)"}
 
 
 def rows(drive: int, s: Sizing):
@@ -104,22 +120,4 @@ def div2(drive: int, s: Sizing = None) -> CellDef:
     )
 
 
-def _v1(drive):
-    """obt_div2_2 / _4 as they were before the redesign (template v1, the clocked-inverter slave): the
-    output inverter SB -> Q in 2*drive fingers.  Kept until their rows on the new schematic are found."""
-    def out(supply):
-        s = supply
-        for k in range(2 * drive):
-            s += " [SB] " + ("Q" if k % 2 == 0 else supply)
-        return s
-    p = (out("VDD") + " [CKB] ps [MB] SN [SB] pj [CLK] VDD [SN] SB [CLK] MN [MB] pk [CKB] VDD"
-         " [CLK] CKB [CLK] VDD [MN] MB")
-    n = (out("VSS") + " [CKB] nj [SB] SN [MB] ns [CLK] VSS [SN] SB [CKB] MN [MB] nk [CLK] VSS"
-         " [CLK] CKB [CLK] VSS [MN] MB")
-    return CellDef(name=f"obt_div2_{drive}", p_row=p, n_row=n, pins={"Q": "output", "CLK": "input"},
-                   cdl=f"obt_div2_{drive}.cdl", verilog="div2.v.j2",
-                   doc="static master-slave divide-by-2, Q toggles on rising CLK",
-                   params={"drive": drive, "route": {}})
-
-
-CELLS = [div2(d) for d in sorted(SIZES)] + [_v1(d) for d in (2, 4) if d not in SIZES]
+CELLS = [div2(d) for d in sorted(SIZES)]

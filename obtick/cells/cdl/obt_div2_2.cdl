@@ -1,47 +1,41 @@
 * obt_div2_2: static master-slave divide-by-2, Q toggles on each rising CLK edge.
-* Hand-written schematic (the LVS reference).  NMOS 0.385 um, PMOS 0.435 um, L 0.13 um.
-* Master: transmission gate SB -> MN (on while CLK is low), inverter MN -> MB, clocked-inverter
-* keeper MB -> MN (on while CLK is high).  Slave: clocked inverter MB -> SN (on while CLK is
-* high), clocked-inverter keeper SB -> SN (on while CLK is low), inverter SN -> SB.
-* Clocked stacks have the clock device at the supply.  Q = !SB.
+* Hand-written schematic (the LVS reference), L 0.13 um; the widths are obtick/cells/div2.py SIZES[2]
+* (not sized yet: drive 1's widths with the output stages at 0.5 / 0.7 um).  The stages (div2.py):
+* ck mt mi mk st si sk di, then qa and the output inverter qi in 2 fingers (buffered off the loop).
 .SUBCKT obt_div2_2 Q CLK VDD VSS
 *.PININFO CLK:I Q:O VDD:B VSS:B
-* clock inverter CLK -> CKB, 2 fingers
-MN0A CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP0A CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN0B CKB CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP0B CKB CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* master transmission gate SB -> MN, on while CLK is low
-MN1 MN CKB SB VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP1 MN CLK SB VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* master inverter MN -> MB
-MN2 MB MN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP2 MB MN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* master keeper, clocked inverter MB -> MN, on while CLK is high
-MP3 pk CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP4 MN MB pk VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN3 nk CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN4 MN MB nk VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave latch, clocked inverter MB -> SN, on while CLK is high
-MP5 ps CKB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP6 SN MB ps VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN5 ns CLK VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN6 SN MB ns VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave keeper, clocked inverter SB -> SN, on while CLK is low
-MP7 pj CLK VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MP8 SN SB pj VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MN7 nj CKB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MN8 SN SB nj VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-* slave inverter SN -> SB (closes the toggle loop, feeds the keeper and the output)
-MN9 SB SN VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MP9 SB SN VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-* output inverter SB -> Q, 4 fingers
-MNQ1 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ1 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ2 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ2 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ3 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ3 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
-MNQ4 Q SB VSS VSS sg13_lv_nmos m=1 w=385n l=130n ng=1
-MPQ4 Q SB VDD VDD sg13_lv_pmos m=1 w=435n l=130n ng=1
+* ck: clock inverter CLK -> CKB
+MNC CKB CLK VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MPC CKB CLK VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* mt: master transmission gate D -> MN, on while CLK is low
+MN1 MN CKB D VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MP1 MN CLK D VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* mi: master inverter MN -> MB
+MN2 MB MN VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MP2 MB MN VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* mk: master keeper, clocked inverter MB -> MN, on while CLK is high (clock devices at the supplies)
+MP3 pk CKB VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MP4 MN MB pk VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MN3 nk CLK VSS VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MN4 MN MB nk VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+* st: slave transmission gate MB -> SN, on while CLK is high
+MN5 SN CLK MB VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MP5 SN CKB MB VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* si: slave inverter SN -> SB
+MN6 SB SN VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MP6 SB SN VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* sk: slave keeper, transmission gate D <-> SN, on while CLK is low (D = !SB = SN while the slave holds)
+MN7 SN CKB D VSS sg13_lv_nmos m=1 w=420n l=130n ng=1
+MP7 SN CLK D VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+* di: inverter SB -> D (the master's input and the slave keeper's far end)
+MN8 D SB VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MP8 D SB VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* qa: inverter SB -> QB (the loop's only output load)
+MNA QB SB VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MPA QB SB VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+* qi: output inverter QB -> Q, 2 fingers (Q = SB)
+MNQ1 Q QB VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MPQ1 Q QB VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
+MNQ2 Q QB VSS VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MPQ2 Q QB VDD VDD sg13_lv_pmos m=1 w=700n l=130n ng=1
 .ENDS
