@@ -17,7 +17,11 @@ ratios to the kit sg13g2_dfrbp_1 toggle flop (the same energy bench) meet the fa
 The search: a coordinate descent from the start sizing, each move one stage's NMOS and PMOS width both
 scaled by (1 +- step) on the kit's 5 nm grid (at the finest step also one side alone), steps
 SEARCH_STEPS coarse to fine, each round keeping the best admissible sizing of the round's moves until
-none improves fclk,max by more than the bisection's tolerance.  Deterministic: no random draw.  Prints
+none improves fclk,max by more than the bisection's tolerance.  A start that misses only the energy target
+(obt_div2_2 / _4 with drive 1's widths) walks toward it first: while no move of a round is admissible, the
+move of lowest energy among those that lower it and keep fclk,max (tolerance) is kept, until one is
+admissible or none lowers the energy so (the run then ends on that sizing, its energy miss printed).  The
+area does not rank (see better()).  Deterministic: no random draw.  Prints
 one line per sizing tried, the winner as a SIZES entry of obtick/cells/div2.py, and the run's wall and
 CPU seconds.
 """
@@ -100,13 +104,14 @@ def kit_figures():
             "energy": e["energy"], "energy_clock": e["energy_clock"]}
 
 
-def judge(m, kit):
-    """(problems, fclk,max ratio): the problems against the family's area and energy targets."""
+def judge(m, kit, area=True):
+    """(problems, fclk,max ratio): the problems against the family's area and energy targets (the area's
+    left out with area=False)."""
     if "error" in m:
         return [m["error"]], float("nan")
     tg = report._family("obt_div2_1", report.TARGETS)
     probs = []
-    if m["area"] / kit["area"] > tg["area"]:
+    if area and m["area"] / kit["area"] > tg["area"]:
         probs.append(f"area {m['area'] / kit['area']:.3f}x > {tg['area']}x")
     if m["energy"] / kit["energy"] > tg["energy"]:
         probs.append(f"energy {m['energy'] / kit['energy']:.3f}x > {tg['energy']}x")
@@ -118,12 +123,29 @@ def judge(m, kit):
 
 
 def better(a, b, kit):
-    """a beats b: admissible and faster by more than the bisection's tolerance."""
-    pa, ra = judge(a, kit)
-    pb, rb = judge(b, kit)
+    """a beats b: admissible and faster by more than the bisection's tolerance.  The area does not rank:
+    every sizing of a drive lays out on the drive's rows (div2.ROWS; the sites are the rows', a width
+    outside the template's band does not lay out), so no move changes it; a drive whose rows miss the area
+    target (obt_div2_2 and _4) is still sized, the miss printed on every line and in the run's verdict."""
+    pa, ra = judge(a, kit, area=False)
+    pb, rb = judge(b, kit, area=False)
     if pa:
         return False
     return bool(pb) or ra > rb * (1 + fmax_mod.TOL)
+
+
+def energy_only(m, kit):
+    """m misses the energy target and nothing else the descent ranks (the area aside)."""
+    probs = judge(m, kit, area=False)[0]
+    return bool(probs) and all(p.startswith("energy ") for p in probs)
+
+
+def closer(a, b, base, kit):
+    """While no sizing of the round meets the energy target: a is nearer it than b (lower energy) and no
+    slower than the round's start `base` (fclk,max within the bisection's tolerance), so that the walk
+    toward the target never trades fclk,max for energy."""
+    return (energy_only(a, kit) and a["energy"] < b["energy"]
+            and a["fmax"] >= base["fmax"] * (1 - fmax_mod.TOL))
 
 
 def line(m, kit):
@@ -184,6 +206,10 @@ def search(drive, run, jobs, start=None, progress=print):
             for m in cand:
                 if better(m, top, kit):
                     top = m
+            if top is best and energy_only(best, kit):
+                for m in cand:
+                    if closer(m, top, best, kit):
+                        top = m
             if top is best:
                 break
             best = top
