@@ -4,23 +4,24 @@
     python tools/size_div2.py 1 [--jobs N] [--run DIR]          # the search from the committed sizing
     python tools/size_div2.py 1 --eval                          # the committed sizing, every figure
     python tools/size_div2.py 1 --start '{"ck": [0.5, 0.7], ...}'  # the descent from another sizing
-    python tools/size_div2.py 2 --steps 0.16                     # a shorter descent (coarse steps only)
 
 A sizing (obtick/cells/div2.py Sizing) is each stage's NMOS and PMOS width.  Each sizing is laid out by
 the generator on the drive's rows (div2.ROWS, template v2), extracted by Magic (R+C) and measured at the
 specification's target corner ([targets] corner of spec/obtick.toml) by the report's benches: fclk,max
 (benches/fmax.py bisection, output into the drive's kit load inputs, [targets.drive_loads]) and the
 energy per cycle at 1 GHz (suite.energy's bench: the cell's supply plus its clock pin's charge x VDD).
-A sizing is admissible when it lays out (routes, meets the pin-access rule), divides at 1 GHz and, for
-drive 1, its energy ratio to the kit sg13g2_dfrbp_1 toggle flop (the same energy bench) meets the family's
-target ([targets.family.obt_div2] energy_ratio_max); among those the highest fclk,max wins.  The higher
-drives are sized for their fclk,max into their load alone (what is asked of them); their energy, and the
-area of every drive (fixed by its rows, not by the sizing), are printed and judged by the report.
+A sizing is admissible when it lays out (routes, meets the pin-access rule) and its area and energy
+ratios to the kit sg13g2_dfrbp_1 toggle flop (the same energy bench) meet the family's targets
+([targets.family.obt_div2] area_ratio_max, energy_ratio_max); among those the highest fclk,max wins.
 
 The search: a coordinate descent from the start sizing, each move one stage's NMOS and PMOS width both
 scaled by (1 +- step) on the kit's 5 nm grid (at the finest step also one side alone), steps
 SEARCH_STEPS coarse to fine, each round keeping the best admissible sizing of the round's moves until
-none improves fclk,max by more than the bisection's tolerance.  Deterministic: no random draw.  Prints
+none improves fclk,max by more than the bisection's tolerance.  A start that misses only the energy target
+(obt_div2_2 / _4 with drive 1's widths) walks toward it first: while no move of a round is admissible, the
+move of lowest energy among those that lower it and keep fclk,max (tolerance) is kept, until one is
+admissible or none lowers the energy so (the run then ends on that sizing, its energy miss printed).  The
+area does not rank (see better()).  Deterministic: no random draw.  Prints
 one line per sizing tried, the winner as a SIZES entry of obtick/cells/div2.py, and the run's wall and
 CPU seconds.
 """
@@ -103,17 +104,16 @@ def kit_figures():
             "energy": e["energy"], "energy_clock": e["energy_clock"]}
 
 
-def judge(m, kit, drive=1):
-    """(problems, fclk,max ratio).  The problems: a sizing that does not lay out, divide at 1 GHz or give an
-    fclk,max; for drive 1, an energy per cycle past the family's target (the higher drives are sized for
-    fclk,max into their 4x / 8x load, the figure asked of them; their energy is reported, and judged by the
-    report).  The area is not the sizing's: the rows fix the cell's width (every sizing of a drive lays
-    out in its template's columns), so it is reported and judged by the report."""
+def judge(m, kit, area=True):
+    """(problems, fclk,max ratio): the problems against the family's area and energy targets (the area's
+    left out with area=False)."""
     if "error" in m:
         return [m["error"]], float("nan")
     tg = report._family("obt_div2_1", report.TARGETS)
     probs = []
-    if drive == 1 and m["energy"] / kit["energy"] > tg["energy"]:
+    if area and m["area"] / kit["area"] > tg["area"]:
+        probs.append(f"area {m['area'] / kit['area']:.3f}x > {tg['area']}x")
+    if m["energy"] / kit["energy"] > tg["energy"]:
         probs.append(f"energy {m['energy'] / kit['energy']:.3f}x > {tg['energy']}x")
     if not m["divides_1ghz"]:
         probs.append("does not divide at 1 GHz")
@@ -122,23 +122,38 @@ def judge(m, kit, drive=1):
     return probs, m["fmax"] / kit["fmax"]
 
 
-def better(a, b, kit, drive=1):
-    """a beats b: admissible and faster by more than the bisection's tolerance."""
-    pa, ra = judge(a, kit, drive)
-    pb, rb = judge(b, kit, drive)
+def better(a, b, kit):
+    """a beats b: admissible and faster by more than the bisection's tolerance.  The area does not rank:
+    every sizing of a drive lays out on the drive's rows (div2.ROWS; the sites are the rows', a width
+    outside the template's band does not lay out), so no move changes it; a drive whose rows miss the area
+    target (obt_div2_2 and _4) is still sized, the miss printed on every line and in the run's verdict."""
+    pa, ra = judge(a, kit, area=False)
+    pb, rb = judge(b, kit, area=False)
     if pa:
         return False
     return bool(pb) or ra > rb * (1 + fmax_mod.TOL)
 
 
-def line(m, kit, drive=1):
+def energy_only(m, kit):
+    """m misses the energy target and nothing else the descent ranks (the area aside)."""
+    probs = judge(m, kit, area=False)[0]
+    return bool(probs) and all(p.startswith("energy ") for p in probs)
+
+
+def closer(a, b, base, kit):
+    """While no sizing of the round meets the energy target: a is nearer it than b (lower energy) and no
+    slower than the round's start `base` (fclk,max within the bisection's tolerance), so that the walk
+    toward the target never trades fclk,max for energy."""
+    return (energy_only(a, kit) and a["energy"] < b["energy"]
+            and a["fmax"] >= base["fmax"] * (1 - fmax_mod.TOL))
+
+
+def line(m, kit):
     head = " ".join(f"{k} {a:.3f}/{b:.3f}" for k, (a, b) in m["sizing"].items())
     if "error" in m:
         return f"{head}: {m['error']}"
-    probs, ratio = judge(m, kit, drive)
-    tg = report._family("obt_div2_1", report.TARGETS)
-    area = f"area {m['area'] / kit['area']:.3f}x{' (> ' + str(tg['area']) + 'x)' if m['area'] / kit['area'] > tg['area'] else ''}"
-    return (f"{head}  {m['sites']} sites {area} {m['tracks']} tr {m['metal2']} M2  fmax {m['fmax'] / 1e9:.3f} GHz "
+    probs, ratio = judge(m, kit)
+    return (f"{head}  {m['sites']} sites {m['tracks']} tr {m['metal2']} M2  fmax {m['fmax'] / 1e9:.3f} GHz "
             f"{ratio:.3f}x  energy {m['energy'] * 1e15:.1f} fJ ({m['energy_clock'] * 1e15:.1f} clock) "
             f"{m['energy'] / kit['energy']:.3f}x  {'ok' if not probs else '; '.join(probs)}")
 
@@ -179,7 +194,7 @@ def search(drive, run, jobs, start=None, progress=print, steps=SEARCH_STEPS):
         with cf.ThreadPoolExecutor(jobs) as ex:
             for s, m in zip(new, ex.map(lambda s: measure(drive, s, run), new)):
                 seen[key(s)] = m
-                progress(line(m, kit, drive))
+                progress(line(m, kit))
         return [seen[key(s)] for s in ss]
 
     cur = start or D.SIZES[drive]
@@ -189,14 +204,18 @@ def search(drive, run, jobs, start=None, progress=print, steps=SEARCH_STEPS):
             cand = batch(neighbours(cur, step, sides=step == steps[-1]))
             top = best
             for m in cand:
-                if better(m, top, kit, drive):
+                if better(m, top, kit):
                     top = m
+            if top is best and energy_only(best, kit):
+                for m in cand:
+                    if closer(m, top, best, kit):
+                        top = m
             if top is best:
                 break
             best = top
             cur = D.Sizing(**{k: tuple(v) for k, v in best["sizing"].items()})
-            progress(f"step {step}: now {line(best, kit, drive)}")
-    progress("best: " + line(best, kit, drive))
+            progress(f"step {step}: now {line(best, kit)}")
+    progress("best: " + line(best, kit))
     progress(f"SIZES[{drive}] = Sizing(" + ", ".join(f"{k}=({a:g}, {b:g})" for k, (a, b) in best["sizing"].items()) + ")")
     return best, kit
 
@@ -217,11 +236,11 @@ def main(argv=None):
     if a.eval:
         kit = kit_figures()
         m = measure(a.drive, start or D.SIZES[a.drive], run)
-        print(line(m, kit, a.drive))
-        ok = not judge(m, kit, a.drive)[0]
+        print(line(m, kit))
+        ok = not judge(m, kit)[0]
     else:
-        best, kit = search(a.drive, run, a.jobs, start, steps=[float(x) for x in a.steps.split(",")])
-        ok = not judge(best, kit, a.drive)[0]
+        best, kit = search(a.drive, run, a.jobs, start, steps=[float(x) for x in a.steps.split(',')])
+        ok = not judge(best, kit)[0]
     c1 = os.times()
     cpu = (c1.children_user + c1.children_system + c1.user + c1.system
            - (c0.children_user + c0.children_system + c0.user + c0.system))
