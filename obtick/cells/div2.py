@@ -81,22 +81,22 @@ ROWS = {
 TRACKS = 4
 ROUTE = {"greedy_tries": 0, "tries": 100, "rounds": 40, "seed": 1, "m2_levels": [-1, 0, 1, 2, 3, 4]}
 
-# Chosen by `python3 tools/size_div2.py 1 --jobs 4` on 2026-12-19 (from the routed draft, every stage at the
-# 4-track band, N 0.5 / P 0.7 um): the keepers down to the search's narrowest finger, the output inverter
-# narrower; no stage could grow past the band.  Figures: that run's log line, reports/obt_div2_1.md.
+# Chosen by tools/size_div2.py (SIZES_RUN names each run).  Drive 1 from the routed draft, every stage at the
+# 4-track band, N 0.5 / P 0.7 um: the keepers down to the search's narrowest finger, the output inverter
+# narrower; no stage could grow past the band.  Drives 2 and 4 from drive 1's core.  Figures: reports/.
 SIZES = {
     1: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.3, 0.3), st=(0.5, 0.7), si=(0.5, 0.7),
               sk=(0.3, 0.3), di=(0.5, 0.7), qi=(0.42, 0.59)),
-    2: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
-              sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7), qa=(0.5, 0.7)),
-    4: Sizing(ck=(0.5, 0.7), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.42, 0.42), st=(0.5, 0.7), si=(0.5, 0.7),
-              sk=(0.42, 0.42), di=(0.5, 0.7), qi=(0.5, 0.7), qa=(0.5, 0.7)),
+    2: Sizing(ck=(0.5, 0.59), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.3, 0.3), st=(0.5, 0.7), si=(0.5, 0.7),
+              sk=(0.3, 0.3), di=(0.5, 0.7), qi=(0.5, 0.7), qa=(0.42, 0.59)),
+    4: Sizing(ck=(0.5, 0.59), mt=(0.5, 0.7), mi=(0.5, 0.7), mk=(0.3, 0.3), st=(0.5, 0.7), si=(0.5, 0.7),
+              sk=(0.3, 0.3), di=(0.5, 0.7), qi=(0.5, 0.7), qa=(0.5, 0.7)),
 }
 SIZES_RUN = {1: "tools/size_div2.py 1 --jobs 4, 2026-12-19",
-             2: "not sized yet: drive 1's widths with qa, qi at (0.5, 0.7), the sizing the rows were routed with"
-                " (tools/place_div2.py 2 --split 2: 16 anneals from seed 6000, free 5)",
-             4: "not sized yet: drive 1's widths with qa, qi at (0.5, 0.7), the sizing the rows were routed with"
-                " (tools/place_div2.py 4: 16 anneals from seed 6000, split 10, free 5)"}
+             2: "tools/size_div2.py 2 --jobs 3 --steps 0.16 --start <drive 1's sizing, qi 0.5/0.7, qa 0.42/0.59>,"
+                " 2026-12-19, stopped after its first round (a walk toward the energy target: no sizing met it)",
+             4: "tools/size_div2.py 4 --jobs 3 --steps 0.16 --start <drive 1's sizing, qi and qa 0.5/0.7>,"
+                " 2026-12-19, stopped after its first round (a walk toward the energy target: no sizing met it)"}
 
 
 def rows(drive: int, s: Sizing):
