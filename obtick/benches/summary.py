@@ -94,7 +94,7 @@ def _area(d, kit=True):
 
 def summary(data_dir) -> str:
     data_dir = Path(data_dir)
-    rows, missing, dates = [], [], {}
+    rows, missing, dates, partial = [], [], {}, {}
     for name in cells.CELLS:
         p = data_dir / f"{name}.json"
         if not p.exists():
@@ -102,6 +102,10 @@ def summary(data_dir) -> str:
             continue
         d = json.loads(p.read_text())
         dates[name] = d.get("date", "not stated")
+        if d.get("partial", {}).get("kept"):  # a --resume run: what it measured, and the run it kept the rest from
+            part = d["partial"]
+            whats = sorted({m.split()[-1] for m in part["measured"]})
+            partial[name] = f"{name} ({', '.join(whats) or 'nothing'} measured; {len(part['kept'])} figures kept from {part['kept_from']})"
         kind = celldata.kind(name)
         rows.append((divider_row if kind == "divider" else buffer_row if kind in celldata.DRIVERS
                      else receiver_row)(name, d))
@@ -134,7 +138,8 @@ def summary(data_dir) -> str:
          "'x kit' = cell / kit "
          "reference on the same bench.", "",
          f"Runs: each row comes from `obtick report CELL` (all corners) on the day its reports/data/<cell>.json "
-         f"states: " + "; ".join(f"{d}: {', '.join(n for n in dates if dates[n] == d)}" for d in sorted(set(dates.values())))
+         f"states: " + "; ".join(f"{d}: {', '.join(partial.get(n, n) for n in dates if dates[n] == d)}"
+                                 for d in sorted(set(dates.values())))
          + f".  The newest is {max(dates.values()) if dates else 'none'}.", "",
          "| " + " | ".join(COLS) + " |", "|---" * len(COLS) + "|"]
     L += ["| " + " | ".join(map(str, r)) + " |" for r in rows + refs]

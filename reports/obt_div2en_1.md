@@ -6,7 +6,7 @@ static divide-by-2 with clock enable, Q toggles on rising CLK while EN is high. 
 
 **Metal2 and pin access:** 35 Metal2 shapes and 29 Via1: pin spines (Via2 landings for the block router) EN 1; pin straps 1; internal nets 33; supply-strap landings 0.  Router access positions per pin at the worst track phase (generator rule, at least 2; the OpenROAD check is stage 03): Q 6, CLK 8, EN 2.  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): Q x 0.815-1.015, y 0.505-1.620 um: crosses SN; CKB x 2.345-2.545, y 0.505-3.275 um: crosses SB, SN; SN x 3.365-3.565, y 0.505-3.275 um: crosses CKB, CLK; SN x 4.385-4.585, y 2.985-3.275 um: crosses no Metal1 of another net; CKB x 4.640-4.840, y 1.330-2.400 um: crosses CLK; SN x 4.640-4.840, y 2.985-3.275 um: crosses no Metal1 of another net; SN x 4.895-5.095, y 2.985-3.275 um: crosses VDD; k2 x 5.405-5.605, y 0.505-0.795 um: crosses no Metal1 of another net; SN x 5.405-5.605, y 2.985-3.275 um: crosses VDD; k2 x 5.660-5.860, y 0.505-0.795 um: crosses no Metal1 of another net; SN x 5.660-5.860, y 2.985-3.275 um: crosses no Metal1 of another net; k2 x 5.915-6.115, y 0.505-0.795 um: crosses VSS; SN x 5.915-6.115, y 2.110-3.275 um: crosses no Metal1 of another net; k2 x 6.170-6.370, y 0.505-0.795 um: crosses no Metal1 of another net; k2 x 6.425-6.625, y 0.505-0.795 um: crosses no Metal1 of another net; ENB x 6.425-6.625, y 2.985-3.275 um: crosses no Metal1 of another net; ENB x 6.680-6.880, y 2.985-3.275 um: crosses no Metal1 of another net; MN x 6.935-7.135, y 0.505-2.400 um: crosses CKB, MB, SN; ENB x 6.935-7.135, y 2.985-3.275 um: crosses MN; ENB x 7.445-7.645, y 0.505-3.275 um: crosses CKB, MB, MN, SN; MN x 7.955-8.155, y 2.500-3.275 um: crosses VDD; MN x 8.465-8.665, y 0.505-3.275 um: crosses CKB, EN, MB, SN; k1 x 8.975-9.175, y 2.985-3.275 um: crosses no Metal1 of another net; k1 x 9.230-9.430, y 2.985-3.275 um: crosses no Metal1 of another net; MN x 9.485-9.685, y 0.505-2.010 um: crosses CKB, MB; k1 x 9.485-9.685, y 2.985-3.275 um: crosses VDD; k1 x 9.740-9.940, y 2.985-3.275 um: crosses no Metal1 of another net; EN x 9.995-10.195, y 1.330-2.400 um: crosses MN; k1 x 9.995-10.195, y 2.985-3.275 um: crosses no Metal1 of another net; MB x 10.505-10.705, y 0.940-2.400 um: crosses MN; ENB x 6.380-7.690, y 2.985-3.275 um: crosses MN; MN x 7.910-8.710, y 2.985-3.275 um: crosses VDD; SN x 4.340-6.160, y 2.985-3.275 um: crosses ENB, VDD; k1 x 8.930-10.240, y 2.985-3.275 um: crosses VDD; k2 x 5.360-6.670, y 0.505-0.795 um: crosses VSS.
 
-**DRC/LVS:** no build/check/results.json (run `obtick check all`).
+**DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_div2en_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_dm23_1 match, obt_dm45_1 match, obt_ckrx_1 match, obt_ckinv_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
 Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy per cycle counts the cell's supply plus the charge its clock pin draws from the kit sg13g2_buf_2 x VDD (through a 0 V probe), for the cell and the reference alike.  Other inputs in the static, fclk,max, energy and self-oscillation benches: EN = VDD.
 

@@ -6,7 +6,7 @@ static divide-by-2 with async active-low reset, Q toggles on rising CLK.  Genera
 
 **Metal2 and pin access:** 9 Metal2 shapes and 17 Via1: pin spines (Via2 landings for the block router) RESET_B 1; pin straps 1; internal nets 7; supply-strap landings 0.  Router access positions per pin at the worst track phase (generator rule, at least 2; the OpenROAD check is stage 03): Q 9, CLK 6, RESET_B 3.  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): CKB x 0.380-0.580, y 0.940-2.010 um: crosses no Metal1 of another net; Q x 1.400-1.600, y 0.505-2.790 um: crosses CKB, CLK, SB; SB x 2.165-2.365, y 0.940-2.790 um: crosses CKB, CLK, MB; SN x 2.930-3.130, y 0.940-3.275 um: crosses CKB, CLK, MB, SB; SN x 4.970-5.170, y 0.940-2.400 um: crosses CLK, MB; MN x 5.480-5.680, y 0.505-3.275 um: crosses MB, SB, SN; SB x 6.500-6.700, y 0.505-2.790 um: crosses MB, MN, SN; RESET_B x 7.010-7.210, y 1.720-3.275 um: crosses SB, SN; MB x 8.030-8.230, y 1.330-2.790 um: crosses RESET_B.
 
-**DRC/LVS:** no build/check/results.json (run `obtick check all`).
+**DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_div2en_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_dm23_1 match, obt_dm45_1 match, obt_ckrx_1 match, obt_ckinv_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
 Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy per cycle counts the cell's supply plus the charge its clock pin draws from the kit sg13g2_buf_2 x VDD (through a 0 V probe), for the cell and the reference alike.  Other inputs in the static, fclk,max, energy and self-oscillation benches: RESET_B = low for the first ns, then high.
 

@@ -6,7 +6,7 @@ chainable divide-by-2/3 cell (Vaucher, TSPC flops); needs CLK above 1 MHz.  Gene
 
 **Metal2 and pin access:** 52 Metal2 shapes and 34 Via1: pin spines (Via2 landings for the block router) MODIN 1, P 1; pin straps 27; internal nets 23; supply-strap landings 0.  Router access positions per pin at the worst track phase (generator rule, at least 2; the OpenROAD check is stage 03): FOUT 11, MODOUT 9, CLK 7, MODIN 2, P 2.  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): A2 x 0.260-0.460, y 0.505-0.795 um: crosses no Metal1 of another net; DM x 0.260-0.460, y 1.720-2.790 um: crosses no Metal1 of another net; A2 x 0.515-0.715, y 0.505-0.795 um: crosses no Metal1 of another net; A2 x 0.770-0.970, y 0.505-3.275 um: crosses DM, DMB, VDD, VSS; A2 x 1.025-1.225, y 2.985-3.275 um: crosses no Metal1 of another net; DM x 1.280-1.480, y 0.505-0.795 um: crosses no Metal1 of another net; A2 x 1.280-1.480, y 2.985-3.275 um: crosses no Metal1 of another net; DM x 1.535-1.735, y 0.505-0.795 um: crosses no Metal1 of another net; DM x 1.790-1.990, y 0.505-0.795 um: crosses B2; CLK x 1.790-1.990, y 1.720-2.790 um: crosses DMB; DM x 2.300-2.500, y 0.505-0.795 um: crosses no Metal1 of another net; DMB x 2.810-3.010, y 1.330-2.400 um: crosses CLK; QB2 x 2.810-3.010, y 2.985-3.275 um: crosses no Metal1 of another net; QB2 x 3.065-3.265, y 2.985-3.275 um: crosses no Metal1 of another net; QB2 x 3.320-3.520, y 1.330-3.275 um: crosses B2, CLK, DMB, VDD; CLK x 3.830-4.030, y 1.720-3.275 um: crosses B2, DMB; DMB x 4.340-4.540, y 0.505-2.400 um: crosses QB2; CLK x 4.340-4.540, y 2.985-3.275 um: crosses VDD; CLK x 4.595-4.795, y 2.985-3.275 um: crosses no Metal1 of another net; CLK x 4.850-5.050, y 2.985-3.275 um: crosses DMB; MODIN x 5.105-5.305, y 0.940-2.400 um: crosses FOUT, QB2; CLK x 5.105-5.305, y 2.985-3.275 um: crosses no Metal1 of another net; CLK x 5.360-5.560, y 2.985-3.275 um: crosses VDD; CLK x 5.615-5.815, y 2.985-3.275 um: crosses no Metal1 of another net; MODOUT x 5.870-6.070, y 0.940-2.400 um: crosses FOUT; CLK x 5.870-6.070, y 2.985-3.275 um: crosses MODOUT; CLK x 6.380-6.580, y 2.110-3.275 um: crosses x1; P x 7.145-7.345, y 0.940-2.400 um: crosses CLK, FOUT; DT x 7.910-8.110, y 1.330-2.790 um: crosses CLK, FOUT; A1 x 8.420-8.620, y 0.940-3.275 um: crosses CLK, DT, FOUT; FOUT x 8.930-9.130, y 1.720-3.275 um: crosses CLK, DT; FOUT x 9.185-9.385, y 2.985-3.275 um: crosses no Metal1 of another net; FOUT x 9.440-9.640, y 2.985-3.275 um: crosses VDD; FOUT x 9.695-9.895, y 2.985-3.275 um: crosses no Metal1 of another net; B1 x 9.950-10.150, y 0.505-2.400 um: crosses CLK; FOUT x 9.950-10.150, y 2.985-3.275 um: crosses B1; FOUT x 10.460-10.660, y 0.505-3.275 um: crosses B1, CLK, QB1; FOUT x 10.715-10.915, y 0.505-0.795 um: crosses QB1; FOUT x 10.970-11.170, y 0.505-0.795 um: crosses QB1; FOUT x 11.225-11.425, y 0.505-0.795 um: crosses no Metal1 of another net; FOUT x 11.480-11.680, y 0.505-0.795 um: crosses VSS; QB1 x 11.480-11.680, y 2.110-3.275 um: crosses B1; FOUT x 11.735-11.935, y 0.505-0.795 um: crosses no Metal1 of another net; FOUT x 11.990-12.190, y 0.505-0.795 um: crosses no Metal1 of another net; FOUT x 12.500-12.700, y 0.940-2.010 um: crosses no Metal1 of another net; A2 x 0.215-1.015, y 0.505-0.795 um: crosses VSS; A2 x 0.725-1.525, y 2.985-3.275 um: crosses VDD; CLK x 3.785-6.625, y 2.985-3.275 um: crosses B2, DMB, MODOUT, VDD, x1; DM x 1.235-2.545, y 0.505-0.795 um: crosses B2; FOUT x 10.415-12.235, y 0.505-0.795 um: crosses QB1, VSS; FOUT x 8.885-10.705, y 2.985-3.275 um: crosses B1, VDD; QB2 x 2.765-3.565, y 2.985-3.275 um: crosses VDD.
 
-**DRC/LVS:** no build/check/results.json (run `obtick check all`).
+**DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_div2en_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_dm23_1 match, obt_dm45_1 match, obt_ckrx_1 match, obt_ckinv_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
 Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy per cycle counts the cell's supply plus the charge its clock pin draws from the kit sg13g2_buf_2 x VDD (through a 0 V probe), for the cell and the reference alike.  Other inputs in the static, fclk,max, energy and self-oscillation benches: MODIN = VDD, P = VDD.
 

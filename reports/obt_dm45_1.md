@@ -6,7 +6,7 @@ divide-by-4/5 dual-modulus prescaler (TSPC flops), MODE high divides by 5; needs
 
 **Metal2 and pin access:** 40 Metal2 shapes and 44 Via1: pin spines (Via2 landings for the block router) MODE 1; pin straps 1; internal nets 38; supply-strap landings 0.  Router access positions per pin at the worst track phase (generator rule, at least 2; the OpenROAD check is stage 03): Q 11, CLK 23, MODE 2.  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): B1 x 0.200-0.400, y 0.940-2.790 um: crosses no Metal1 of another net; QB1 x 1.220-1.420, y 2.110-3.275 um: crosses B1; A1 x 1.730-1.930, y 1.330-3.275 um: crosses CLK, QB1, VDD; A1 x 1.985-2.185, y 2.985-3.275 um: crosses no Metal1 of another net; QB1 x 2.240-2.440, y 0.505-2.400 um: crosses CLK; A1 x 2.240-2.440, y 2.985-3.275 um: crosses Q1; A1 x 2.750-2.950, y 2.985-3.275 um: crosses VDD; Q1 x 3.005-3.205, y 0.940-2.400 um: crosses CLK, QB1; A1 x 3.005-3.205, y 2.985-3.275 um: crosses no Metal1 of another net; A1 x 3.260-3.460, y 2.985-3.275 um: crosses no Metal1 of another net; A2 x 3.770-3.970, y 0.505-3.275 um: crosses A1, CLK; A1 x 4.280-4.480, y 0.505-2.790 um: crosses A2, CLK; D1 x 4.790-4.990, y 0.940-2.790 um: crosses A2, CLK; B2 x 5.810-6.010, y 0.505-0.795 um: crosses no Metal1 of another net; B2 x 6.320-6.520, y 0.505-1.230 um: crosses QB2; QB2 x 6.830-7.030, y 0.505-3.275 um: crosses B2, CLK, D1; Q x 7.850-8.050, y 0.940-3.275 um: crosses CLK, D1, QB2; D1 x 8.870-9.070, y 1.330-3.275 um: crosses CLK; x1 x 9.380-9.580, y 2.985-3.275 um: crosses no Metal1 of another net; MODE x 9.635-9.835, y 0.940-2.400 um: crosses CLK, D1; x1 x 9.635-9.835, y 2.985-3.275 um: crosses no Metal1 of another net; x1 x 9.890-10.090, y 2.985-3.275 um: crosses VDD; x1 x 10.145-10.345, y 2.985-3.275 um: crosses no Metal1 of another net; x1 x 10.400-10.600, y 2.985-3.275 um: crosses no Metal1 of another net; A3 x 10.910-11.110, y 0.940-3.275 um: crosses CLK, Q, Q3, VDD; A3 x 11.165-11.365, y 2.985-3.275 um: crosses no Metal1 of another net; A3 x 11.420-11.620, y 2.985-3.275 um: crosses no Metal1 of another net; Q3 x 11.930-12.130, y 0.505-2.400 um: crosses CLK, QB3; A3 x 11.930-12.130, y 2.985-3.275 um: crosses no Metal1 of another net; QB3 x 12.440-12.640, y 0.940-2.400 um: crosses CLK; A3 x 12.440-12.640, y 2.985-3.275 um: crosses Q3; A3 x 12.695-12.895, y 2.985-3.275 um: crosses no Metal1 of another net; A3 x 12.950-13.150, y 0.940-3.275 um: crosses CLK, QB3, VDD; QB3 x 13.460-13.660, y 2.110-3.275 um: crosses B3; B3 x 14.480-14.680, y 0.940-2.790 um: crosses no Metal1 of another net; A1 x 1.685-3.505, y 2.985-3.275 um: crosses Q1, VDD; A3 x 10.865-11.665, y 2.985-3.275 um: crosses VDD; A3 x 11.885-13.195, y 2.985-3.275 um: crosses Q3, VDD; B2 x 5.765-6.565, y 0.505-0.795 um: crosses QB2; x1 x 9.335-10.645, y 2.985-3.275 um: crosses VDD.
 
-**DRC/LVS:** no build/check/results.json (run `obtick check all`).
+**DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_div2en_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_dm23_1 match, obt_dm45_1 match, obt_ckrx_1 match, obt_ckinv_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
 Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy per cycle counts the cell's supply plus the charge its clock pin draws from the kit sg13g2_buf_2 x VDD (through a 0 V probe), for the cell and the reference alike.  Other inputs in the static, fclk,max, energy and self-oscillation benches: MODE = VDD.
 

@@ -6,7 +6,7 @@ TSPC (dynamic) divide-by-2, Q toggles on rising CLK; needs CLK above 1 MHz.  Gen
 
 **Metal2 and pin access:** 6 Metal2 shapes and 13 Via1: pin spines (Via2 landings for the block router) none; pin straps 1; internal nets 5; supply-strap landings 0.  Router access positions per pin at the worst track phase (generator rule, at least 2; the OpenROAD check is stage 03): Q 8, CLK 9.  Metal2 shapes (net, extent, the Metal1 of other nets it crosses): QB x 0.710-0.910, y 0.505-3.275 um: crosses B; QB x 1.730-1.930, y 1.720-3.275 um: crosses B; B x 2.750-2.950, y 0.505-2.790 um: crosses CLK, QB; A x 3.770-3.970, y 0.940-3.275 um: crosses CLK, QB; A x 4.790-4.990, y 0.505-3.275 um: crosses QB; Q x 5.810-6.010, y 1.330-3.275 um: crosses QB.
 
-**DRC/LVS:** no build/check/results.json (run `obtick check all`).
+**DRC/LVS** (kit decks, build/check/results.json): verdict PASS; DRC batch clean, abutment array clean; LVS obt_div2_1 match, obt_div2_2 match, obt_div2_4 match, obt_div2r_1 match, obt_div2en_1 match, obt_tspc2_1 match, obt_tspc2_2 match, obt_tspc2r_1 match, obt_dm23_1 match, obt_dm45_1 match, obt_ckrx_1 match, obt_ckinv_1 match, obt_divbuf_4 match, obt_divbuf_8 match.
 
 Corners: typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C), fast (mos_ff, 1.32 V, -40 C) (the kit's Liberty corners).  Netlists: Magic extraction with R and C (extresist) from the GDS, the kit flop from the kit GDS the same way.  Load: the input of the kit sg13g2_inv_4 on the output of every cell and of the reference.  Pulse clocks: PWL with 20 ps ramps through the kit sg13g2_buf_2 into CLK.  Reference: sg13g2_dfrbp_1 with D = Q_N, RESET_B low for the first 1 ns and then released; Q measured.  Energy per cycle counts the cell's supply plus the charge its clock pin draws from the kit sg13g2_buf_2 x VDD (through a 0 V probe), for the cell and the reference alike.
 
