@@ -272,13 +272,15 @@ stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not rea
 committed typ file byte for byte apart from the Run line.  Seconds per phase, as it printed them:
 setup/hold searches 408 (obt_dm23_1 154, obt_dm45_1 135), arcs 334 (obt_dm45_1 99, obt_dm23_1 91), pulse-width
 searches 228, leakage 45, the checks' edge test 18.  The same benchmark took 1039 s on core 7 on 2026-12-18
-with the buffers of template v1 (nothing else running).  The committed files of all three corners came from
-`OBTICK_MEMO=off obtick lib --corner all --jobs 7` on cores 0-6 (2026-12-19 00:17-00:33 UTC: typ 269 s,
-slow 310 s, fast 240 s of wall time; `obtick lib` does not record CPU seconds, so none are stated; a kit-check
-test run on core 7 beside it for its first 7 minutes; the load average at the end of each corner 6.8, 3.8,
-3.3); `reports/liberty.md` records
-the char_bench run for typ and that run for slow and fast.  Against the files before the buffers were
-re-sized, only the groups of obt_divbuf_4 and obt_divbuf_8 and the Made and Run lines changed.
+with the buffers of template v1 (nothing else running).  The committed files came from
+`OBTICK_MEMO=off obtick lib --corner all --jobs 4` on cores 0-3 for typ and slow (2026-12-19 21:13-21:52 UTC:
+typ 1002 s, slow 1193 s of characterization; two `obtick report` runs on cores 4-7 beside it; load average
+9.7 and 5.6 at the end; the run was stopped before its fast corner) and `OBTICK_MEMO=off obtick lib --corner
+fast --jobs 3` on cores 4-6 from its own build folder of the same sources (21:39-21:52 UTC, 703 s of
+characterization, 13.2 min wall with the build, 30.7 min of user CPU; load average 9.3 at the end);
+`obtick lib` does not record CPU seconds itself.  `reports/liberty.md` records the char_bench run for typ and
+those runs for slow and fast.  Against the files before obt_div2 was redesigned, only the groups of
+obt_div2_1, _2 and _4 and the Made and Run lines changed.
 
 Header, units, thresholds (20/50/80 %), operating conditions and table
 templates are read from the kit's `sg13g2_stdcell` Liberty of the same corner (`obtick/libkit.py`), so the two
