@@ -19,7 +19,7 @@ scaled by (1 +- step) on the kit's 5 nm grid (at the finest step also one side a
 SEARCH_STEPS coarse to fine, each round keeping the best admissible sizing of the round's moves until
 none improves fclk,max by more than the bisection's tolerance.  A start that misses only the energy target
 (obt_div2_2 / _4 with drive 1's widths) walks toward it first: while no move of a round is admissible, the
-move of lowest energy among those that lower it and keep fclk,max (tolerance) is kept, until one is
+move of lowest energy among those that lower it and keep the start's fclk,max (tolerance) is kept, until one is
 admissible or none lowers the energy so (the run then ends on that sizing, its energy miss printed).  The
 area does not rank (see better()).  Deterministic: no random draw.  Prints
 one line per sizing tried, the winner as a SIZES entry of obtick/cells/div2.py, and the run's wall and
@@ -140,12 +140,13 @@ def energy_only(m, kit):
     return bool(probs) and all(p.startswith("energy ") for p in probs)
 
 
-def closer(a, b, base, kit):
+def closer(a, b, start, kit):
     """While no sizing of the round meets the energy target: a is nearer it than b (lower energy) and no
-    slower than the round's start `base` (fclk,max within the bisection's tolerance), so that the walk
-    toward the target never trades fclk,max for energy."""
+    slower than the run's start sizing `start` (fclk,max within the bisection's tolerance; the start, not
+    the round's, so that the walk does not drift down a tolerance per round), so that the walk toward the
+    target never trades fclk,max for energy."""
     return (energy_only(a, kit) and a["energy"] < b["energy"]
-            and a["fmax"] >= base["fmax"] * (1 - fmax_mod.TOL))
+            and a["fmax"] >= start["fmax"] * (1 - fmax_mod.TOL))
 
 
 def line(m, kit):
@@ -198,7 +199,7 @@ def search(drive, run, jobs, start=None, progress=print):
         return [seen[key(s)] for s in ss]
 
     cur = start or D.SIZES[drive]
-    best = batch([cur])[0]
+    best = first = batch([cur])[0]
     for step in SEARCH_STEPS:
         while True:
             cand = batch(neighbours(cur, step, sides=step == SEARCH_STEPS[-1]))
@@ -208,7 +209,7 @@ def search(drive, run, jobs, start=None, progress=print):
                     top = m
             if top is best and energy_only(best, kit):
                 for m in cand:
-                    if closer(m, top, best, kit):
+                    if closer(m, top, first, kit):
                         top = m
             if top is best:
                 break
