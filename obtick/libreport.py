@@ -99,7 +99,8 @@ def render(results, times):
         lines.append(f"| {cname} | {t['cells']} | {t.get('jobs', '-')} | {t['seconds']:.0f} | "
                      f"{t['seconds'] / 60:.1f} | {t.get('runs', '-')} | {t.get('points', '-')} | "
                      f"{t.get('cpus', '-')} | {t.get('load_1min_at_end', '-')} |")
-    lines += [""]
+    notes = [t["note"] for t in times.values() if t.get("note")]
+    lines += [""] + ([f"Runs: {'; '.join(notes)}.", ""] if notes else [])
     return "\n".join(lines)
 
 

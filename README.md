@@ -272,7 +272,7 @@ stated), within `liberty.ONE_CORE_TARGET_S` (1200 s; the aim of 600 s is not rea
 committed typ file byte for byte apart from the Run line.  Seconds per phase, as it printed them:
 setup/hold searches 408 (obt_dm23_1 154, obt_dm45_1 135), arcs 334 (obt_dm45_1 99, obt_dm23_1 91), pulse-width
 searches 228, leakage 45, the checks' edge test 18.  The same benchmark took 1039 s on core 7 on 2026-12-18
-with the buffers of template v1 (nothing else running).  The committed files came from
+with the buffers of template v1 (nothing else running).  Both ran before obt_div2 was redesigned; a re-run on the redesigned library at 21:56 UTC, beside test runs on six other cores, was stopped at 1091 s (its arcs took 740 s against 334 s): not a benchmark, so `reports/liberty.md` keeps the 00:36 row and says so.  The committed files came from
 `OBTICK_MEMO=off obtick lib --corner all --jobs 4` on cores 0-3 for typ and slow (2026-12-19 21:13-21:52 UTC:
 typ 1002 s, slow 1193 s of characterization; two `obtick report` runs on cores 4-7 beside it; load average
 9.7 and 5.6 at the end; the run was stopped before its fast corner) and `OBTICK_MEMO=off obtick lib --corner
