@@ -86,15 +86,16 @@ def test_pin_access_catches_a_pin_cut_to_a_sliver(div2_lef, tmp_path):
 
 
 def test_pin_access_counts_a_pin_cut_to_one_via(div2_lef, tmp_path):
-    """CLK cut to one Via1 cut (0.19 um square): the router finds one access point for it in N (fails,
-    just past the limit) and exactly MIN_AP in FN and FS (pass, at the limit)."""
+    """CLK cut to one Via1 cut (0.19 um square): the router finds one access point for it in N and FN
+    (fails, just past the limit) and exactly MIN_AP in FS and S (pass, at the limit)."""
     text, sq = pinaccess.sliver_pin(div2_lef.read_text(), "obt_div2_1", "CLK", side=0.19)
     bad = tmp_path / "onevia.lef"
     bad.write_text(text)
     r = pinaccess.check("obt_div2_1", [bad], phases=ONE)
     got = {o: r.counts[(o, 0, "CLK")] for o in pinaccess.ORIENTS}
-    assert got["N"] == pinaccess.MIN_AP - 1 and got["FN"] == got["FS"] == pinaccess.MIN_AP, got
-    assert r.message() == (f"obt_div2_1: fewer than {pinaccess.MIN_AP} access points for CLK in N "
+    assert got == {"N": pinaccess.MIN_AP - 1, "FN": pinaccess.MIN_AP - 1,
+                   "FS": pinaccess.MIN_AP, "S": pinaccess.MIN_AP}, got
+    assert r.message() == (f"obt_div2_1: fewer than {pinaccess.MIN_AP} access points for CLK in N, FN "
                            f"(1 at the fewest, 1 of 1 positions)"), r.message()
 
 

@@ -204,13 +204,14 @@ def receiver(spec, corner, freqs, progress=print, rel=0.05) -> dict:
 
 # CI's decision of an fclk,max target (targets.py): a target `ratio` x the kit toggle flop needs only the
 # runs that decide it, not a bisection of either.  REF_FMAX_BRACKET holds a point where the kit flop (1x
-# load) divides, its fclk,max by `fmax` in `obtick report` (reports/data), and the lowest point above it where
+# load) divides, its fclk,max by `fmax` in `obtick report` (reports/data/obt_div2_1.json: 1.6142 GHz on
+# 2026-12-19; test_05 holds the two equal), and the lowest point above it where
 # it fails, found by `fmax` (ROUND 2) on 2026-12-17: 1.6185 GHz.  Its edge is not monotonic within fmax.TOL
 # (it fails at 1.6185 GHz and divides again at 1.6221 GHz), so the failing end is a measured point, not
 # fmax * (1 + TOL).  CI re-checks both ends every run; the cell is then run at `ratio` times both ends:
 # failing at the low end proves fclk,max below target; dividing at the high end and at the fmax.CONFIRM
 # points below it proves it met; in between the target is not decided.
-REF_FMAX_BRACKET = {"slow": (1.6140625e9, 1.6185185185e9)}
+REF_FMAX_BRACKET = {"slow": (1.6141975308641975e9, 1.6185185185e9)}
 
 
 def ref_fmax_bracket(corner, progress=print) -> dict:

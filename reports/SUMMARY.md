@@ -2,7 +2,7 @@
 
 One row per delivered cell, from `obtick report CELL` (reports/<cell>.md has every figure and its bench), written by `obtick summary`.  All figures: Magic RC extraction of our GDS and of the kit cell, ngspice with the kit models.  typ (mos_tt, 1.20 V, 25 C), slow (mos_ss, 1.08 V, 125 C).  Load: the input of the kit sg13g2_inv_4 (buffers and inverters: plus the stated capacitance); clock: PWL with 20 ps ramps through the kit sg13g2_buf_2.  Dividers are compared with the kit sg13g2_dfrbp_1 wired as a toggle flop, buffers and inverters with the kit cell of the same function (obt_divbuf_4 - sg13g2_buf_4, obt_divbuf_8 - sg13g2_buf_8, obt_ckinv_1 - sg13g2_inv_1).  'x kit' = cell / kit reference on the same bench.
 
-Runs: each row comes from `obtick report CELL` (all corners) on the day its reports/data/<cell>.json states: 2026-12-16: obt_ckrx_1; 2026-12-18: obt_ckinv_1; 2026-12-19: obt_div2_1, obt_div2_2, obt_div2_4, obt_div2r_1 (energy, sens measured; 14 figures kept from 2026-12-17), obt_div2en_1 (energy measured; 18 figures kept from 2026-12-17), obt_tspc2_1 (energy measured; 18 figures kept from 2026-12-16), obt_tspc2_2 (energy measured; 18 figures kept from 2026-12-16), obt_tspc2r_1 (energy measured; 18 figures kept from 2026-12-16), obt_dm23_1 (energy, sens, static measured; 15 figures kept from 2026-12-17), obt_dm45_1 (energy, sens measured; 14 figures kept from 2026-12-17), obt_divbuf_4, obt_divbuf_8.  The newest is 2026-12-19.
+Runs: each row comes from `obtick report CELL` (all corners) on the day its reports/data/<cell>.json states: 2026-12-18: obt_ckinv_1; 2026-12-19: obt_div2_1, obt_div2_2, obt_div2_4, obt_div2r_1 (energy, sens measured; 14 figures kept from 2026-12-17), obt_div2en_1 (energy measured; 18 figures kept from 2026-12-17), obt_tspc2_1 (energy measured; 18 figures kept from 2026-12-16), obt_tspc2_2 (energy measured; 18 figures kept from 2026-12-16), obt_tspc2r_1 (energy measured; 18 figures kept from 2026-12-16), obt_dm23_1 (energy, sens, static measured; 15 figures kept from 2026-12-17), obt_dm45_1 (energy, sens measured; 14 figures kept from 2026-12-17), obt_divbuf_4, obt_divbuf_8; 2026-12-20: obt_ckrx_1.  The newest is 2026-12-20.
 
 | cell | kind | area um2 (x kit) | function typ / slow | static test / minimum clock | fclk,max typ (x kit) | fclk,max slow (x kit) | energy/cycle, 1 GHz, slow (x kit) | leakage, slow (x kit) | buffer / inverter: delay / slew rise, fall at its stated load, slow (kit) | receiver: bias typ; min. amplitude at 1-2 GHz typ / slow | targets at slow |
 |---|---|---|---|---|---|---|---|---|---|---|---|
