@@ -3,8 +3,9 @@
 # OBT_SPEF, OBT_INSTS (obtick instances of the plan), OBT_CLOCK_PINS (their clock inputs),
 # OBT_GEN_CLOCKS, OBT_OUT (result file).
 # Result lines: wns_setup/wns_hold/tns_setup/tns_hold <ns>, CLOCKS <n>, PROBLEM <text>,
-# UNCONSTRAINED <pin>.  Every obtick pin must be either on a clock (clock input, divided clock
-# output that launches timed paths) or on a constrained data path.
+# UNCONSTRAINED <pin>, PIN <pin> (each obtick pin checked), and last OBTICK_PINS <n> (their count:
+# a file without it was cut short).  Every obtick pin must be either on a clock (clock input,
+# divided clock output that launches timed paths) or on a constrained data path.
 foreach lib $::env(OBT_LIBS) { read_liberty $lib }
 read_verilog $::env(OBT_NETLIST)
 link_design $::env(OBT_TOP)
@@ -60,6 +61,7 @@ foreach name $::env(OBT_INSTS) {
     if {$dir ne "input" && $dir ne "output"} { continue }   ;# internal (ff state) pins
     set clks [get_property $pin clocks]
     incr n_pins
+    puts $out "PIN $pname"
     if {[llength $clks] > 0} {
       # on a clock: each of its clocks must launch or capture at least one constrained path
       foreach c $clks {

@@ -444,12 +444,52 @@ def route_seed(run):
     return m.group(1) if m else None
 
 
-def route_violations(rpt):
-    """Number of violations in a TritonRoute DRC report (empty file: 0)."""
-    text = Path(rpt).read_text() if Path(rpt).exists() else None
-    if text is None:
+# The lines of a TritonRoute DRC report (detailed_route -output_drc, OpenDB's marker writer): per violation a
+# "violation type:" line, then "srcs:", an optional "comment:" or "congestion information:" line and, last, its
+# "bbox = ( x, y ) - ( x, y ) on Layer L" line.  A clean route writes an empty report.
+_DRC_LINES = (("type", re.compile(r"^\s*violation type: (.+)$")), ("srcs", re.compile(r"^\s*srcs:(.*)$")),
+              ("comment", re.compile(r"^\s*(?:comment|congestion information): (.*)$")),
+              ("bbox", re.compile(r"^\s*bbox = \(\s*[-\d.]+,\s*[-\d.]+\s*\) - \(\s*[-\d.]+,\s*[-\d.]+\s*\) "
+                                  r"on Layer \S+\s*$")))
+# detailed_route's closing count in its log (ORFS 5_2_route.log): the last one is the routed result's
+_DRT_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
+
+
+def route_violations(rpt, log=None):
+    """Number of violations in a TritonRoute DRC report; FlowError when the report is missing, holds a line
+    that is not part of a violation, or ends inside one (its bbox line cut).  With `log` (detailed_route's log,
+    ORFS 5_2_route.log) the count must be the log's last 'Number of violations = N' (DRT-0199): an empty or cut
+    report is 0 only when the router said 0."""
+    rpt = Path(rpt)
+    if not rpt.is_file():
         raise FlowError(f"no routing DRC report {rpt}")
-    return len(re.findall(r"^\s*violation type", text, re.M))
+    count, open_ = 0, None
+    for k, line in enumerate(rpt.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        kind = next((kd for kd, rx in _DRC_LINES if rx.match(line)), None)
+        if kind is None:
+            raise FlowError(f"routing DRC report {rpt.name} line {k} is not part of a violation: {line.strip()[:100]!r}")
+        if kind == "type":
+            if open_ is not None:
+                raise FlowError(f"routing DRC report {rpt.name}: the violation of line {open_} has no bbox line")
+            count, open_ = count + 1, k
+        elif open_ is None:
+            raise FlowError(f"routing DRC report {rpt.name} line {k} ({kind}) is outside any violation")
+        elif kind == "bbox":
+            open_ = None
+    if open_ is not None:
+        raise FlowError(f"routing DRC report {rpt.name} ends inside the violation of line {open_} (no bbox line)")
+    if log is not None:
+        log = Path(log)
+        said = _DRT_COUNT.findall(log.read_text(errors="replace")) if log.is_file() else None
+        if not said:
+            raise FlowError(f"detailed_route log {log.name} {'is missing' if said is None else 'states no final Number of violations (DRT-0199)'}: "
+                            f"the routing DRC count of {rpt.name} cannot be confirmed")
+        if int(said[-1]) != count:
+            raise FlowError(f"routing DRC report {rpt.name} lists {count} violations, detailed_route's log "
+                            f"{log.name} ends with {said[-1]}")
+    return count
 
 
 def parse_odb_report(path):
@@ -600,23 +640,57 @@ def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
     if r.returncode or not res_file.exists():
         raise FlowError(f"OpenSTA ({corner}) failed rc={r.returncode}; see {log}")
     rundir.written(run_sta, res_file)
-    return parse_sta(res_file.read_text())
+    pins, clocks = expected_sta(p, netlist_masters(run.final["v"]))
+    return parse_sta(res_file.read_text(), str(res_file), pins, clocks)
 
 
-def parse_sta(text):
-    res = {"problems": [], "unconstrained": []}
-    for line in text.splitlines():
+def expected_sta(p=None, masters=None):
+    """(pins, clocks) sign-off STA must time: every signal pin of every planned obtick instance under its routed
+    names (routed_names; masters: {routed instance: master}, default the plan's own names), and the block's
+    clock with one generated clock per divider clock output."""
+    p = p or plan()
+    names = routed_names(p, masters if masters is not None else {i.name: i.cell for i in p.insts})
+    pins = {f"{n}/{pin}" for i in p.insts for n in (names[i.name] or [i.name]) for pin in cells.get(i.cell).pins}
+    return pins, 1 + len(p.gen_clocks)
+
+
+STA_KEYS = ("wns_setup", "wns_hold", "tns_setup", "tns_hold", "CLOCKS", "OBTICK_PINS")
+
+
+def parse_sta(text, where="result.txt", pins=None, clocks=None):
+    """The result lines of flow/sta.tcl.  FlowError (one line) when a line is not one of its kinds or its number
+    does not parse, when a result line is missing (OBTICK_PINS is written last: a cut file has none), when no
+    obtick pin was checked, or when a pin of `pins` (expected_sta) was not checked.  A clock count other than
+    `clocks` is a problem of the result (the SDC lost a clock), not an unreadable file."""
+    res = {"problems": [], "unconstrained": [], "pins": []}
+    for k, line in enumerate(text.splitlines(), 1):
         f = line.split(None, 1)
         if not f:
             continue
-        if f[0] in ("wns_setup", "wns_hold", "tns_setup", "tns_hold"):
-            res[f[0]] = float(f[1])
-        elif f[0] == "PROBLEM":
-            res["problems"].append(f[1])
-        elif f[0] == "UNCONSTRAINED":
-            res["unconstrained"].append(f[1])
-        elif f[0] == "CLOCKS":
-            res["clocks"] = int(f[1])
+        try:
+            if f[0] in ("wns_setup", "wns_hold", "tns_setup", "tns_hold"):
+                res[f[0]] = float(f[1])
+            elif f[0] in ("CLOCKS", "OBTICK_PINS"):
+                res[f[0].lower() if f[0] == "CLOCKS" else "obtick_pins"] = int(f[1])
+            elif f[0] in ("PROBLEM", "UNCONSTRAINED", "PIN") and len(f) == 2:
+                res[{"PROBLEM": "problems", "UNCONSTRAINED": "unconstrained", "PIN": "pins"}[f[0]]].append(f[1])
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise FlowError(f"STA result {where} line {k} not understood: {line.strip()[:100]!r}") from None
+    lost = [k for k in STA_KEYS if {"CLOCKS": "clocks", "OBTICK_PINS": "obtick_pins"}.get(k, k) not in res]
+    if lost:
+        raise FlowError(f"STA result {where} has no {', '.join(lost)} line (cut short, or OpenSTA stopped)")
+    if not res["obtick_pins"] or not res["pins"]:
+        raise FlowError(f"STA result {where}: no obtick pin was checked (OBTICK_PINS {res['obtick_pins']})")
+    if res["obtick_pins"] != len(res["pins"]):
+        raise FlowError(f"STA result {where}: OBTICK_PINS {res['obtick_pins']} but {len(res['pins'])} PIN lines")
+    missing = sorted(set(pins or ()) - set(res["pins"]))
+    if missing:
+        raise FlowError(f"STA result {where}: {len(missing)} obtick pin(s) not checked: {', '.join(missing[:6])}")
+    if clocks is not None and res["clocks"] != clocks:
+        res["problems"].append(f"{res['clocks']} clocks defined, the plan has {clocks} (the clock and one "
+                               f"generated clock per divider clock output)")
     return res
 
 
@@ -635,6 +709,22 @@ for cp in x.each_circuit_pair():
             if q.status() not in ok:
                 print(f"  {kind} {nm(q.first(), q.second())} (layout/schematic): {q.status()}")
 """
+
+
+def block_lvs(gds, cdl, out):
+    """Kit LVS (deep) of the routed block: (True | False | None, problem lines, mismatches or None).  A run
+    that gives no verdict of its own (obtick/lvs.py: no log, no verdict line, one of an earlier run, a
+    summary that disagrees) is None with one problem line: a failure, never a match."""
+    from . import lvs
+    try:
+        lv = lvs.run(gds, cdl, TOP, out, deep=True)
+    except (kit.KitError, rundir.RunDirError) as e:
+        return None, [f"kit LVS gave no verdict: {e}"], None
+    if lv["match"] is True:
+        return True, [], None
+    dbs = sorted(Path(out).glob("*.lvsdb"))
+    mism = lvs_mismatches(dbs[0]) if dbs else ["no lvsdb written"]
+    return False, ["kit LVS: netlists don't match: " + "; ".join(x.strip() for x in mism[:8])], mism
 
 
 def lvs_mismatches(lvsdb, limit=40):
@@ -743,6 +833,8 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     if signoff_only:
         if not run.final["odb"].exists():
             raise FlowError(f"signoff_only: no ORFS results in {run.work}")
+        for f in ("result.json", "block.md"):      # a run that stops midway leaves no result of an earlier one
+            (run.work / f).unlink(missing_ok=True)
         shutil.rmtree(run.signoff, ignore_errors=True)
         res["signoff_only"] = True
     elif run.work.exists():
@@ -752,7 +844,7 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
         shutil.rmtree(run.work)
     run.work.mkdir(parents=True, exist_ok=True)
     (run.work / WORK_MARK).write_text(str(ROOT) + "\n")
-    run.signoff.mkdir()
+    res["signoff_run"] = rundir.fresh(run.signoff).id      # reusable() takes the result only with this mark
     res["input_hash"] = input_hash(lib_dir)
     masters = write_masters_cdl(run.signoff / "masters.cdl")
 
@@ -780,7 +872,11 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
         res["problems"].append(f"detailed_route ran with -or_seed {res['or_seed']}, flow/config.mk sets "
                                f"OR_SEED={config_value('OR_SEED')} (see {run.logs / '5_2_route.log'})")
 
-    res["route_violations"] = route_violations(run.reports / "5_route_drc.rpt")
+    try:
+        res["route_violations"] = route_violations(run.reports / "5_route_drc.rpt", run.logs / "5_2_route.log")
+    except FlowError as e:
+        res["route_violations"] = None
+        res["problems"].append(f"routing DRC: {e}")
     if res["route_violations"]:
         res["problems"].append(f"routing ends with {res['route_violations']} DRC violations")
 
@@ -812,16 +908,17 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
         res["problems"].append(f"kit DRC: {d['errors']} (rc={d['rc']})")
     full_cdl = run.signoff / f"{TOP}_lvs.cdl"
     full_cdl.write_text(masters.read_text() + "\n" + cdl.read_text())
-    lv = step("kit_lvs", lambda: lvs.run(run.final["gds"], full_cdl, TOP, run.signoff / "lvs", deep=True))
-    res["lvs_match"] = lv["match"]
-    if not lv["match"]:
-        dbs = sorted((run.signoff / "lvs").glob("*.lvsdb"))
-        res["lvs_mismatches"] = lvs_mismatches(dbs[0]) if dbs else ["no lvsdb written"]
-        res["problems"].append("kit LVS: netlists don't match: " + "; ".join(
-            x.strip() for x in res["lvs_mismatches"][:8]))
+    res["lvs_match"], lvs_problems, mism = step("kit_lvs", lambda: block_lvs(run.final["gds"], full_cdl,
+                                                                           run.signoff / "lvs"))
+    res["problems"] += lvs_problems
+    if mism is not None:
+        res["lvs_mismatches"] = mism
     res["sta"] = {}
     for corner in STA_CORNERS:
-        s = step(f"sta_{corner}", lambda c=corner: sta_corner(run, c, lib_dir, run.signoff / f"sta_{c}"))
+        try:
+            s = step(f"sta_{corner}", lambda c=corner: sta_corner(run, c, lib_dir, run.signoff / f"sta_{c}"))
+        except (FlowError, rundir.RunDirError) as e:
+            s = {"problems": [f"not signed off: {e}"], "unconstrained": []}
         res["sta"][corner] = s
         res["problems"] += [f"STA {corner}: {x}" for x in s["problems"]]
         res["problems"] += slack_problems(corner, s)
@@ -833,6 +930,26 @@ def run_flow(work=None, cores=None, lib_dir=None, stop_after=None, signoff_only=
     (run.work / "result.json").write_text(json.dumps(res, indent=1))
     (run.work / "block.md").write_text(report_md(res))
     return res
+
+
+def reusable(work, lib_dir=None):
+    """The result of the last run in `work` when a test may take it instead of running the flow again: a full
+    run (not sign-off only) with the real Liberty, of inputs that hash the same as now, finished (its total
+    time stated), and its sign-off folder still that run's (the mark rundir.fresh wrote holds the id the
+    result names, and the result is no older than it).  Else None: the flow runs again."""
+    work = Path(work)
+    prev, mark = work / "result.json", work / "signoff" / rundir.MARK
+    if not prev.is_file() or not mark.is_file():
+        return None
+    try:
+        old = json.loads(prev.read_text())
+    except ValueError:
+        return None
+    if (old.get("input_hash") != input_hash(lib_dir or LIB_DIR) or old.get("signoff_only")
+            or old.get("provisional_lib") or "total_s" not in old or not old.get("signoff_run")
+            or mark.read_text().strip() != old["signoff_run"] or prev.stat().st_mtime < mark.stat().st_mtime):
+        return None
+    return old
 
 
 def _walk_files(root):
@@ -858,7 +975,7 @@ def summary(res):
     if "drc" in res:
         L.append(f"  kit DRC (--no_density): {sum(res['drc']['errors'].values())} items {res['drc']['errors']}")
     if "lvs_match" in res:
-        L.append(f"  kit LVS (deep): {'match' if res['lvs_match'] else 'MISMATCH'}")
+        L.append(f"  kit LVS (deep): {'match' if res['lvs_match'] else 'MISMATCH' if res['lvs_match'] is False else 'NO VERDICT'}")
     for c, s in res.get("sta", {}).items():
         L.append(f"  STA {c}: WNS setup {s.get('wns_setup')} ns, hold {s.get('wns_hold')} ns, "
                  f"{s.get('clocks')} clocks, unconstrained obtick endpoints {len(s['unconstrained'])}")
@@ -887,7 +1004,7 @@ def report_md(res):
         L.append(f"| worst slack {c} setup / hold | {s.get('wns_setup')} / {s.get('wns_hold')} ns |")
     L += [f"| routing DRC violations | {res.get('route_violations')} |",
           f"| kit DRC --no_density | {sum(res['drc']['errors'].values()) if 'drc' in res else '-'} items |",
-          f"| kit LVS --run_mode=deep | {'match' if res.get('lvs_match') else 'MISMATCH'} |",
+          f"| kit LVS --run_mode=deep | {'match' if res.get('lvs_match') else 'MISMATCH' if res.get('lvs_match') is False else 'no verdict'} |",
           f"| problems | {len(res.get('problems', []))} |", "",
           "| step | seconds |", "|---|---|"]
     L += [f"| {k} | {v} |" for k, v in res["steps"].items()]

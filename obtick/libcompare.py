@@ -38,8 +38,14 @@ def _tokens(text):
 
 def parse(text):
     """Nested groups: each group is (name, [args], [children]); an attribute is (name, value) or
-    (name, [args]) for complex attributes."""
-    toks = _tokens(text)
+    (name, [args]) for complex attributes.  ValueError (one line) on a text cut short or a stray '}'."""
+    try:
+        return _parse(_tokens(text))
+    except IndexError:
+        raise ValueError("the text ends inside a group, an attribute or an argument list (cut short)") from None
+
+
+def _parse(toks):
     pos = 0
 
     def group_body():
@@ -80,6 +86,8 @@ def parse(text):
         return items
 
     items = group_body()
+    if pos < len(toks):
+        raise ValueError(f"Liberty syntax: a '}}' with no group open (token {pos})")
     return items
 
 
@@ -94,13 +102,17 @@ def _floats(args):
 
 
 def flatten(text):
+    """{key: float} of every number of every cell; ValueError (one line) when the text does not parse, holds
+    no library group or no cell, or a table's values do not fill it."""
     lib = [g for g in parse(text) if len(g) == 3 and g[0] == "library"]
     if not lib:
         raise ValueError("no library group")
     flat = {}
-    for item in lib[0][2]:
-        if len(item) == 3 and item[0] == "cell":
-            _flat_group(item[2], item[1][0], flat)
+    cells = [item for item in lib[0][2] if len(item) == 3 and item[0] == "cell"]
+    if not cells:
+        raise ValueError(f"library {lib[0][1][0] if lib[0][1] else ''} holds no cell group")
+    for item in cells:
+        _flat_group(item[2], item[1][0], flat)
     return flat
 
 
@@ -130,7 +142,15 @@ def _flat_group(body, prefix, flat):
             if name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
                         "fall_power", "rise_constraint", "fall_constraint"):
                 rows = [c for c in sub if c[0] == "values"]
-                vals = [_floats([a]) for a in rows[0][1]] if rows else []
+                if len(rows) != 1 or isinstance(rows[0][1], str):
+                    raise ValueError(f"table {prefix}/{name} has {len(rows)} values attributes, not one")
+                vals = [_floats([a]) for a in rows[0][1]]
+                idx = {c[0]: len(_floats(c[1])) for c in sub if c[0] in ("index_1", "index_2") and not isinstance(c[1], str)}
+                want = (idx.get("index_2") and idx.get("index_1"), idx.get("index_2") or idx.get("index_1"))
+                if not vals or len({len(r) for r in vals}) != 1 or (want[1] and len(vals[0]) != want[1]) \
+                        or (want[0] and len(vals) != want[0]):
+                    raise ValueError(f"table {prefix}/{name}: {len(vals)} rows of {sorted({len(r) for r in vals})} "
+                                     f"values do not fill its index ({idx or 'the template'})")
                 for i, row in enumerate(vals):
                     for j, v in enumerate(row):
                         flat[f"{prefix}/{name}[{i}][{j}]"] = v

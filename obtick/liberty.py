@@ -54,6 +54,11 @@ def check_kit(corner, head):
         raise kit.KitError(f"kit Liberty {libkit.path(corner).name} is at {nom['voltage']} V {nom['temperature']} C, "
                            f"corner {corner.name} at {corner.vdd} V {corner.temp} C")
     a = {k: v for k, v, _ in head["attrs"]}
+    lost = [f"{k}_{d}" for d in ("rise", "fall") for k in ("slew_lower_threshold_pct", "slew_upper_threshold_pct",
+                                                              "input_threshold_pct", "output_threshold_pct")
+            if f"{k}_{d}" not in a]
+    if lost:
+        raise kit.KitError(f"kit Liberty {libkit.path(corner).name} states no {', '.join(lost)}")
     for d in ("rise", "fall"):
         if (float(a[f"slew_lower_threshold_pct_{d}"]) / 100, float(a[f"slew_upper_threshold_pct_{d}"]) / 100) \
                 != (bench.LO, bench.HI) or float(a[f"input_threshold_pct_{d}"]) != 50 \

@@ -24,9 +24,23 @@ def path(corner: Corner) -> Path:
 
 
 def header(corner: Corner) -> dict:
-    """{'attrs': [(name, value text)], 'opcond': {...}, 'templates': [(kind, name, [lines])], 'axes': {...}}."""
-    text = path(corner).read_text()
+    """{'attrs': [(name, value text)], 'opcond': {...}, 'templates': [(kind, name, [lines])], 'axes': {...}}.
+    KitError (one line, naming the file) when the kit file's header cannot be read as written."""
+    p = path(corner)
+    try:
+        return parse_header(p.read_text())
+    except ValueError as e:
+        raise kit.KitError(f"kit Liberty {p.name}: {e}") from None
+
+
+def parse_header(text) -> dict:
+    """header() of a kit Liberty text; ValueError (one line) on a missing library group, cell, closing brace of a
+    header group, operating conditions, or an index that is not a quoted list of numbers."""
+    if "library (" not in text:
+        raise ValueError("no 'library (' group")
     lib = text[text.index("library ("):]
+    if "\n  cell (" not in lib:
+        raise ValueError("no '  cell (' group after the header (cut short)")
     head = lib[:lib.index("\n  cell (")]
     attrs, templates, opcond = [], [], {}
     lines = head.splitlines()[1:]
@@ -37,9 +51,11 @@ def header(corner: Corner) -> dict:
         if m:                                            # a group at library level
             body = []
             k += 1
-            while lines[k] != "  }":
+            while k < len(lines) and lines[k] != "  }":
                 body.append(lines[k].strip())
                 k += 1
+            if k == len(lines):
+                raise ValueError(f"header group {m.group(1)} ({m.group(2)}) has no closing '  }}' line")
             kind, name = m.group(1), m.group(2).strip('"')
             if kind in ("lu_table_template", "power_lut_template"):
                 templates.append((kind, name, body))
@@ -58,6 +74,9 @@ def header(corner: Corner) -> dict:
     for kind, name, body in templates:
         idx = [_floats(b) for b in body if b.startswith("index_")]
         axes[name] = idx
+    lost = [k for k in ("voltage", "temperature") if k not in opcond]
+    if lost:
+        raise ValueError(f"the operating conditions state no {' and no '.join(lost)}")
     return {"attrs": attrs, "opcond": opcond, "templates": templates, "axes": axes,
             "nom": {"voltage": float(opcond["voltage"]), "temperature": float(opcond["temperature"])}}
 
@@ -68,7 +87,11 @@ def _attr(s):
 
 
 def _floats(s):
-    return [float(x) for x in re.search(r'"(.*)"', s).group(1).split(",")]
+    m = re.search(r'"(.*)"', s)
+    try:
+        return [float(x) for x in m.group(1).split(",")]
+    except (AttributeError, ValueError):
+        raise ValueError(f"not a quoted list of numbers: {s.strip()[:80]!r}") from None
 
 
 DELAY, POWER, CONSTRAINT, MPW, PASSIVE = ("TIMING_DELAY_7x7ds1", "POWER_7x7ds1", "CONSTRAINT_4x4",

@@ -147,7 +147,8 @@ def _simulate(exe, work, guard) -> Result:
     bad = [l.strip() for l in log.splitlines()
            if any(k in l.lower() for k in FATAL)]
     if p.returncode != 0 or bad or not (work / DATA).exists():
-        raise SpiceError(f"ngspice failed in {work}: {bad[0] if bad else 'rc=%d' % p.returncode}")
+        why = bad[0] if bad else f"rc={p.returncode}" if p.returncode else f"it exited 0 but wrote no {DATA}"
+        raise SpiceError(f"ngspice failed in {work}: {why}")
     return Result(work, read_wrdata(work / DATA), time.time() - t0)
 
 
@@ -169,17 +170,38 @@ def run_many(jobs_list, jobs=None, progress=None):
 
 
 def read_wrdata(path) -> dict:
-    """Parse wrdata written with `set wr_singlescale` and `set wr_vecnames`."""
+    """Parse wrdata written with `set wr_singlescale` and `set wr_vecnames`.  SpiceError (one line, naming the
+    file) when it is missing or empty, its first line is no vector names, a row is cut or not numbers, it holds
+    no sample or fewer than two, a value is not finite, or time goes back."""
     path = Path(path)
-    lines = path.read_text().splitlines()
+    if not path.is_file():
+        raise SpiceError(f"{path}: no wrdata file (ngspice wrote none)")
+    lines = path.read_text(errors="replace").splitlines()
     if not lines:
         raise SpiceError(f"{path}: empty wrdata file")
     names = [n.lower() for n in lines[0].split()]
+    if not names or any(_is_number(n) for n in names):
+        raise SpiceError(f"{path}: the first line is not the vector names (deck must set wr_vecnames)")
+    rows = [l for l in lines[1:] if l.strip()]
+    if len(rows) < 2:
+        raise SpiceError(f"{path}: {len(rows)} sample(s) of {', '.join(names)}: no waveform")
     try:
-        arr = np.loadtxt(lines[1:], ndmin=2)
+        arr = np.loadtxt(rows, ndmin=2)
     except ValueError as e:
         raise SpiceError(f"{path}: malformed wrdata ({e})") from None
     if arr.shape[1] != len(names):
         raise SpiceError(f"{path}: {len(names)} names but {arr.shape[1]} columns "
                          "(deck must set wr_singlescale and wr_vecnames)")
+    if not np.all(np.isfinite(arr)):
+        raise SpiceError(f"{path}: {int(np.sum(~np.isfinite(arr)))} values are not finite numbers")
+    if names[0] == "time" and np.any(np.diff(arr[:, 0]) < 0):
+        raise SpiceError(f"{path}: the time column goes back (rows out of order)")
     return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def _is_number(s):
+    try:
+        float(s)
+    except ValueError:
+        return False
+    return True

@@ -13,6 +13,7 @@ Everything is written under build/synth/<top>/.
 """
 import importlib
 import json
+import math
 import random
 import re
 import shutil
@@ -53,8 +54,12 @@ PDR_FRAMES = 1000        # pdr -F, a count (same verdict on any machine): the pr
 PDR_CONFLICTS = 20000    # pdr -C, conflicts per SAT call (a count): the project's miters need at most 200
 
 
-def _run(cmd, log: Path, env=None, guard=HANG_GUARD):
+def _run(cmd, log: Path, env=None, guard=HANG_GUARD, outputs=()):
+    """Run a tool into `log`; returns the log's text.  `outputs`: files this run must write (removed first, so
+    that a file of an earlier run is never read as this run's); a missing one is a SynthError."""
     log.parent.mkdir(parents=True, exist_ok=True)
+    for o in outputs:
+        Path(o).unlink(missing_ok=True)
     with open(log, "w") as f:
         p = kit.run_guarded(cmd, guard, log.parent, stdout=f, stderr=subprocess.STDOUT, env=env or _env(),
                             cwd=log.parent)
@@ -62,6 +67,9 @@ def _run(cmd, log: Path, env=None, guard=HANG_GUARD):
     if p.returncode != 0:
         tail = "\n".join(text.splitlines()[-15:])
         raise SynthError(f"{Path(cmd[0]).name} failed (see {log}):\n{tail}")
+    missing = [Path(o).name for o in outputs if not Path(o).is_file()]
+    if missing:
+        raise SynthError(f"{Path(cmd[0]).name} exited 0 but wrote no {', '.join(missing)} (see {log})")
     return text
 
 
@@ -240,7 +248,7 @@ def yosys_synth(design, top, mode, corner, out: Path, period=DEFAULT_PERIOD, map
         sel.write_text("".join(f"{top}/{c}\n" for c in sorted(exclude)))
         env["OBT_EXCLUDE"] = str(sel)
     _run([kit.tool("yosys"), "-q", "-l", f"{stem}.yosys.log", "-c", str(SYNTH / "synth.tcl")],
-         out / f"{top}_{mode}.yosys.out", env=env)
+         out / f"{top}_{mode}.yosys.out", env=env, outputs=[f"{stem}.v", f"{stem}.json", f"{stem}.stat.txt"])
     n = Netlist(mode, Path(f"{stem}.v"), Path(f"{stem}.json"), pending=pending)
     stat = Path(f"{stem}.stat.txt").read_text()
     m = re.search(r"Chip area for (?:top )?module '\\?\S+':\s*([\d.]+)", stat)
@@ -271,21 +279,52 @@ def sta(net: Netlist, top, clock, period, corner, slack_below=None):
                 "OBT_SLACK_BELOW": "" if slack_below is None else f"{slack_below:.5f}"})
     log = net.path.with_suffix(f".sta_{corner}.log")
     text = _run([kit.tool("sta"), "-no_splash", "-exit", str(SYNTH / "sta.tcl")], log, env=env)
-    res = {"log": log}
-    for key, pat in (("slack", r"obtick: worst slack max (\S+)"), ("hold", r"obtick: worst slack min (\S+)"),
-                     ("generated", r"obtick: generated clocks (\d+)")):
-        m = re.search(pat, text)
-        res[key] = float(m.group(1)) if m and m.group(1) not in ("INF", "-INF") else None
-    # pulse-width / period checks (report_check_types): the worst of them too
-    pw = [float(x) for x in re.findall(r"^(?!.*slack).*\s(-?\d+\.\d+)\s+\((?:MET|VIOLATED)\)\s*$", text, re.M)]
-    res["pulse"] = min(pw) if pw else None
-    if re.search(r"^(Error|\[ERROR)", text, re.M):
-        raise SynthError(f"OpenSTA reported an error (see {log})")
+    res = parse_sta(text, log)
     below = text.split("obtick: paths below", 1)
     res["on_paths_below"] = set(re.findall(r"\b(obt_x\d+)/", below[1])) if len(below) == 2 else set()
     # nets on those paths that a cell drives (not a port: loading a port costs no delay here)
     res["nets_below"] = set(re.findall(r"^.*\)\n\s+(\S+) \(net\)$", below[1].replace("(in)\n", "(in)\n!"),
                                        re.M)) if len(below) == 2 else set()
+    return res
+
+
+def parse_sta(text, log="the OpenSTA log"):
+    """The numbers of one synth/sta.tcl run: {'log', 'slack', 'hold', 'generated', 'endpoints', 'pulse'}.
+    SynthError (one line, naming `log`) on an OpenSTA error, a result line missing or not a number (a log cut
+    short), no endpoint at all, or an endpoint (register data pin, output port) that no timed path ends at:
+    a slack is read only when every endpoint it should cover was timed."""
+    if re.search(r"^(Error|\[ERROR)", text, re.M):
+        raise SynthError(f"OpenSTA reported an error (see {log})")
+    res = {"log": log}
+    for key, head in (("generated", "obtick: generated clocks"), ("slack", "obtick: worst slack max"),
+                      ("hold", "obtick: worst slack min"), ("endpoints", "obtick: endpoints timed")):
+        got = re.findall(rf"^{head} (.+)$", text, re.M)
+        if len(got) != 1:
+            raise SynthError(f"OpenSTA log {Path(log).name}: {len(got)} '{head}' lines, not one "
+                             f"(cut short, or OpenSTA stopped)")
+        res[key] = got[0].strip()
+    m = re.fullmatch(r"(\d+) of (\d+)", res["endpoints"])
+    if not m:
+        raise SynthError(f"OpenSTA log {Path(log).name}: endpoint count not understood: {res['endpoints']!r}")
+    timed, total = int(m.group(1)), int(m.group(2))
+    untimed = re.findall(r"^obtick: untimed endpoint (\S+)$", text, re.M)
+    if total == 0:
+        raise SynthError(f"OpenSTA log {Path(log).name}: no endpoint (register data pin or output) to time")
+    if timed != total or untimed:
+        raise SynthError(f"OpenSTA log {Path(log).name}: {total - timed} of {total} endpoints not timed "
+                         f"({', '.join(untimed[:4]) or 'not named'})")
+    res["endpoints"] = total
+    try:
+        res["generated"] = int(res["generated"])
+        res["slack"], res["hold"] = float(res["slack"]), float(res["hold"])
+    except ValueError:
+        raise SynthError(f"OpenSTA log {Path(log).name}: a result is not a number (slack {res['slack']}, "
+                         f"hold {res['hold']}, generated clocks {res['generated']})") from None
+    if not all(math.isfinite(res[k]) for k in ("slack", "hold")):
+        raise SynthError(f"OpenSTA log {Path(log).name}: worst slack {res['slack']} / {res['hold']}: no path timed")
+    # pulse-width / period checks (report_check_types): the worst of them too
+    pw = [float(x) for x in re.findall(r"^(?!.*slack).*\s(-?\d+\.\d+)\s+\((?:MET|VIOLATED)\)\s*$", text, re.M)]
+    res["pulse"] = min(pw) if pw else None
     return res
 
 
@@ -299,7 +338,8 @@ def sim_model(net: Netlist, top, corner, name: str, tag: str) -> Path:
     env.update({"OBT_KIT_LIB": str(kit_liberty(corner)),
                 "OBT_MODELS": str(cell_models(net.path.parent, net.pending)),
                 "OBT_NETLIST": str(net.path), "OBT_TOP": top, "OBT_NAME": name, "OBT_OUT": str(out)})
-    _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "simmodel.tcl")], out.with_suffix(".log"), env=env)
+    _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "simmodel.tcl")], out.with_suffix(".log"), env=env,
+         outputs=[out])
     return out
 
 
@@ -443,15 +483,22 @@ def icarus_check(top, ports, gold_model, gate_model, gold, gate, out: Path, cloc
     tb.write_text(testbench(top, ports, gold, gate, clock, reset, active_low, data, outs, cycles, seed, hold))
     exe = tb.with_suffix(".vvp")
     _run([kit.tool("iverilog"), "-g2012", "-o", str(exe), str(tb), str(gold_model), str(gate_model), *extra],
-         tb.with_suffix(".iverilog.log"))
+         tb.with_suffix(".iverilog.log"), outputs=[exe])
     text = _run([kit.tool("vvp"), "-n", str(exe)], tb.with_suffix(".vvp.log"))
-    m = re.search(r"RESULT cycles=(\d+) compared=(\d+) mismatches=(\d+) x=(\d+)", text)
-    if not m:
-        return Check("icarus", False, "no result line")
-    cyc, comp, mis, xs = map(int, m.groups())
+    return icarus_verdict(text, cycles)
+
+
+def icarus_verdict(text, cycles=None):
+    """The verdict of one Icarus comparison from its output: only one RESULT line with at least `cycles` cycles
+    run (when given), at least one compare, no mismatch and no X passes; no RESULT line fails."""
+    got = re.findall(r"^RESULT cycles=(\d+) compared=(\d+) mismatches=(\d+) x=(\d+)$", text, re.M)
+    if len(got) != 1:
+        return Check("icarus", False, f"{len(got)} RESULT lines in the simulation output, not one")
+    cyc, comp, mis, xs = map(int, got[0])
     lines = [l for l in text.splitlines() if l.startswith(("MISMATCH", "X at"))][:3]
-    ok = mis == 0 and xs == 0 and comp > 0
-    det = f"{cyc} cycles, {comp} compares, {mis} mismatches, {xs} X"
+    short = cycles is not None and cyc < cycles
+    ok = mis == 0 and xs == 0 and comp > 0 and not short
+    det = f"{cyc} cycles{f' of {cycles}' if short else ''}, {comp} compares, {mis} mismatches, {xs} X"
     return Check("icarus", ok, det + ("; " + "; ".join(lines) if lines else ""))
 
 
@@ -463,12 +510,29 @@ def formal_check(top, gold_model, gate_model, out: Path, frames=PDR_FRAMES, conf
     aig = out / f"{top}_miter.aig"
     env = _env()
     env.update({"OBT_GOLD": str(gold_model), "OBT_GATE": str(gate_model), "OBT_TOP": top, "OBT_OUT": str(aig)})
-    _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "equiv.tcl")], out / f"{top}_miter.log", env=env)
+    _run([kit.tool("yosys"), "-q", "-c", str(SYNTH / "equiv.tcl")], out / f"{top}_miter.log", env=env,
+         outputs=[aig])
     log = out / f"{top}_pdr.log"
     text = _run([kit.tool("yosys-abc"), "-c", f"read_aiger {aig}; strash; pdr -F {frames} -C {conflicts}"], log)
-    if re.search(r"^Property proved", text, re.M):
+    return formal_verdict(text, aig)
+
+
+def formal_verdict(text, aig=None):
+    """The verdict of one pdr run from yosys-abc's output: it passes only when it read the miter (`aig`, when
+    given, named on its command line), read it without an error, and says "Property proved" and nothing
+    that contradicts it; a counter-example, an error or an undecided run (a bound reached, the output cut)
+    fails."""
+    head = re.search(r'^=+ ABC command line "read_aiger (\S+);', text, re.M)
+    if head is None or (aig is not None and head.group(1) != str(aig)):
+        return Check("formal", False, f"pdr: the output does not start with the command that reads "
+                                      f"{Path(aig).name if aig else 'the miter'} (not this run's, or cut)")
+    if re.search(r"^\*\* cmd error|^error|cannot open|error reading", text, re.M | re.I):
+        return Check("formal", False, "pdr: yosys-abc reported an error reading the miter")
+    proved = re.search(r"^Property proved", text, re.M)
+    cex = re.search(r"Output \d+ of miter .* was asserted|asserted in frame|Counter-example", text, re.I)
+    if proved and not cex:
         return Check("formal", True, "pdr: property proved (miter outputs never differ)")
-    if re.search(r"Output \d+ of miter .* was asserted|asserted in frame|Counter-example", text, re.I):
+    if cex:
         return Check("formal", False, "pdr: counter-example found")
     last = text.strip().splitlines()[-1] if text.strip() else "no output"
     limit = re.search(r"^Reached .*$", text, re.M)

@@ -46,6 +46,11 @@ def load(path=PATH) -> list:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as e:
         raise UnmetListError(f"{path.name}: {e}") from None
+    other = sorted(set(data) - {"row"})
+    if other:       # a misspelt [[row]] would otherwise read as an empty list: every figure met
+        raise UnmetListError(f"{path.name}: unknown table(s) or key(s) {', '.join(other)} (rows are [[row]])")
+    if not isinstance(data.get("row", []), list) or not all(isinstance(r, dict) for r in data.get("row", [])):
+        raise UnmetListError(f"{path.name}: row must be an array of tables ([[row]])")
     rows, seen_id, seen_test = [], set(), {}
     for i, r in enumerate(data.get("row", [])):
         where = f"{path.name} row {i + 1} ({r.get('id', 'no id')})"

@@ -13,6 +13,8 @@
 #    (its own clock domain: a divided clock output is timed in its divided
 #    domain, not against the master), to `clk` if only inputs reach it;
 #    5 fF load.
+# Prints `obtick: endpoints timed N of M` (register data pins and outputs that end a timed path)
+# and an `obtick: untimed endpoint` line for each one that does not.
 # With OBT_SLACK_BELOW set, also lists every path whose slack is below it,
 # clock paths expanded (the driver reads which obtick instances are on them).
 foreach lib $env(OBT_LIBS) { read_liberty $lib }
@@ -128,6 +130,50 @@ set_propagated_clock [all_clocks]
 
 puts "obtick: worst slack max [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "obtick: worst slack min [sta::format_time [sta::worst_slack_cmd min] 4]"
+# Every endpoint (register data pin, output port) must end a timed path, or the worst slack above
+# covers less than the design: one line per endpoint without one, then the count (the driver
+# reads a slack only when every endpoint was timed).  No endpoint here: an asynchronous set/reset
+# pin (OpenSTA leaves recovery/removal checks off, for both netlists alike) and a pin that only
+# constants drive (a tie cell: no path to time; listed as `obtick: constant endpoint`).
+set async {}
+foreach p [all_registers -async_pins] { dict set async [get_full_name $p] 1 }
+set inports {}
+foreach p [all_inputs] { dict set inports [get_full_name $p] 1 }
+# 1 when an input port or a register output drives `net` through at most `depth` combinational cells
+proc driven {net depth} {
+    global regouts inports
+    if {[dict exists $inports [get_full_name $net]]} { return 1 }
+    foreach d [get_pins -of_objects $net] {
+        if {[get_property $d direction] ne "output"} { continue }
+        set inst [get_cells -of_objects $d]
+        if {[dict exists $regouts [get_full_name $inst]]} { return 1 }
+        if {$depth > 0} {
+            foreach i [get_pins -of_objects $inst] {
+                if {[get_property $i direction] eq "input" && [driven [get_nets -of_objects $i] [expr {$depth - 1}]]} {
+                    return 1
+                }
+            }
+        }
+    }
+    return 0
+}
+set n_end 0
+set n_timed 0
+foreach p [concat [all_registers -data_pins] [all_outputs]] {
+    if {[dict exists $async [get_full_name $p]]} { continue }
+    set ok 0
+    foreach path [find_timing_paths -to $p -path_delay max] {
+        set s [get_property $path slack]
+        if {[string is double -strict $s] && abs($s) < 1e6} { set ok 1 }
+    }
+    if {!$ok && ![driven [get_nets -of_objects $p] 12]} {
+        puts "obtick: constant endpoint [get_full_name $p]"
+        continue
+    }
+    incr n_end
+    if {$ok} { incr n_timed } else { puts "obtick: untimed endpoint [get_full_name $p]" }
+}
+puts "obtick: endpoints timed $n_timed of $n_end"
 report_checks -path_delay max -digits 3 -fields {slew cap}
 report_check_types -min_pulse_width -min_period -digits 3
 if {[info exists env(OBT_SLACK_BELOW)] && $env(OBT_SLACK_BELOW) ne ""} {

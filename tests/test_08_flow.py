@@ -9,7 +9,6 @@ STA check can fail.
 The router's pin access of each cell (seconds per cell, no block flow) is stage 03
 (tests/test_03_pin_access.py), before the block.
 """
-import json
 import os
 import subprocess
 from dataclasses import dataclass
@@ -143,12 +142,12 @@ def test_plan_refuses_a_clocked_family_without_ratio():
 
 
 def test_route_violation_count(tmp_path):
+    """The count of a report OpenDB's marker writer made (tests/cases/fail_closed/route_drc.rpt); a missing, cut
+    or garbled report is tests/test_04_fail_closed.py's."""
     tmp = tmp_path
     (tmp / "empty.rpt").write_text("")
-    (tmp / "bad.rpt").write_text("violation type: Short\n\tsrcs: net1 net2\n\tbbox = ( 1, 2 ) - ( 3, 4 ) on Layer Metal2\n"
-                                 "violation type: Metal2.b\n\tsrcs: net3\n")
     assert flow.route_violations(tmp / "empty.rpt") == 0
-    assert flow.route_violations(tmp / "bad.rpt") == 2
+    assert flow.route_violations(flow.ROOT / "tests" / "cases" / "fail_closed" / "route_drc.rpt") == 2
     with pytest.raises(flow.FlowError):
         flow.route_violations(tmp / "missing.rpt")
 
@@ -178,12 +177,9 @@ def test_run_refuses_to_delete_a_foreign_work_folder(tmp_path):
 @pytest.fixture(scope="module")
 def result():
     flow.lib_files(flow.LIB_DIR)            # the real Liberty is required (no provisional one)
-    prev = WORK / "result.json"
-    if prev.exists():
-        old = json.loads(prev.read_text())
-        if (old.get("input_hash") == flow.input_hash(flow.LIB_DIR) and not old.get("signoff_only")
-                and not old.get("provisional_lib") and "total_s" in old):
-            return old
+    old = flow.reusable(WORK, flow.LIB_DIR)  # the last full run of the same inputs, its sign-off folder its own
+    if old is not None:
+        return old
     res = flow.run_flow(work=WORK)
     print(flow.summary(res))
     return res

@@ -295,7 +295,11 @@ def _cores():
 
 
 def main():
-    ok, _, _ = run(lanes=LANES)
+    try:
+        ok, _, _ = run(lanes=LANES)
+    except unmet.UnmetListError as e:       # the list cannot be read: no stage's verdict counts
+        print(f"FAIL: the list of unmet figures: {e}")
+        return 1
     return 0 if ok else 1
 
 

@@ -23,5 +23,8 @@ def read(path) -> dict:
             names.append(line.split()[1].lower())
     if nvar is None or npts is None or len(names) != nvar:
         raise ValueError(f"{path}: malformed raw header")
+    if npts < 1 or len(data) - pos - 8 < nvar * npts * 8:
+        raise ValueError(f"{path}: {npts} points of {nvar} vectors stated, {max(len(data) - pos - 8, 0)} bytes of "
+                         f"the {nvar * npts * 8} they need (cut short)")
     arr = np.frombuffer(data, dtype="<f8", count=nvar * npts, offset=pos + 8).reshape(npts, nvar)
     return {n: arr[:, k].copy() for k, n in enumerate(names)}

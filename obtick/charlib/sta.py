@@ -86,11 +86,33 @@ def run(corner, obtick_lib, work, slew, load):
     (work / "sta.log").write_text(out)
     if p.returncode != 0:
         raise RuntimeError(f"sta failed (rc={p.returncode}), see {work / 'sta.log'}")
-    delays = {}
+    return out, parse_paths(out, f"{work / 'sta.log'}")
+
+
+def expected_paths(names=None):
+    """[(cell, edge)] that script() times: each cell's first arc, both output edges (a clear arc: fall only)."""
+    return [(n, d) for n in (names or list(C.CELLS)) for d in ("rise", "fall")
+            if not (first_path(n)[2].type == "clear" and d == "rise")]
+
+
+def parse_paths(out, where="the OpenSTA output", names=None):
+    """{cell: {'rise': ns, 'fall': ns}} from the '@@path cell edge' blocks of script()'s output.  RuntimeError
+    (one line) when a path that script() asks for has no block (OpenSTA stopped or the output was cut) or a
+    block is garbled; a block without a data arrival time (no path found) is left out, and the report names
+    that path missing (libreport.disagreements)."""
+    delays, seen = {}, []
     for block in out.split("@@path ")[1:]:
-        head, rest = block.split("\n", 1)
-        n, d = head.split()
+        head, _, rest = block.partition("\n")
+        f = head.split()
+        if len(f) != 2 or f[1] not in ("rise", "fall"):
+            raise RuntimeError(f"{where}: a path block starts with {head.strip()[:60]!r}, not '@@path CELL EDGE'")
+        n, d = f
+        seen.append((n, d))
         m = re.search(r"([-\d.]+)\s+data arrival time", rest)
         if m:
             delays.setdefault(n, {})[d] = float(m.group(1))
-    return out, delays
+    lost = [f"{n} {d}" for n, d in expected_paths(names) if (n, d) not in seen]
+    if lost:
+        raise RuntimeError(f"{where}: no path block for {len(lost)} of the {len(expected_paths(names))} paths asked "
+                           f"for ({', '.join(lost[:4])}): OpenSTA stopped or its output was cut")
+    return delays
