@@ -451,8 +451,10 @@ _DRC_LINES = (("type", re.compile(r"^\s*violation type: (.+)$")), ("srcs", re.co
               ("comment", re.compile(r"^\s*(?:comment|congestion information): (.*)$")),
               ("bbox", re.compile(r"^\s*bbox = \(\s*[-\d.]+,\s*[-\d.]+\s*\) - \(\s*[-\d.]+,\s*[-\d.]+\s*\) "
                                   r"on Layer \S+\s*$")))
-# detailed_route's closing count in its log (ORFS 5_2_route.log): the last one is the routed result's
+# detailed_route's count after each iteration in its log (ORFS 5_2_route.log), and its closing line: the last
+# count before the closing line is the routed result's
 _DRT_COUNT = re.compile(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$", re.M)
+_DRT_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$", re.M)
 
 
 def route_violations(rpt, log=None):
@@ -482,10 +484,14 @@ def route_violations(rpt, log=None):
         raise FlowError(f"routing DRC report {rpt.name} ends inside the violation of line {open_} (no bbox line)")
     if log is not None:
         log = Path(log)
-        said = _DRT_COUNT.findall(log.read_text(errors="replace")) if log.is_file() else None
+        if not log.is_file():
+            raise FlowError(f"detailed_route log {log.name} is missing: the count of {rpt.name} cannot be confirmed")
+        text = log.read_text(errors="replace")
+        done = list(_DRT_DONE.finditer(text))
+        said = _DRT_COUNT.findall(text[:done[-1].start()]) if done else []
         if not said:
-            raise FlowError(f"detailed_route log {log.name} {'is missing' if said is None else 'states no final Number of violations (DRT-0199)'}: "
-                            f"the routing DRC count of {rpt.name} cannot be confirmed")
+            raise FlowError(f"detailed_route log {log.name} states no final Number of violations (DRT-0199) before "
+                            f"'Complete detail routing' (DRT-0198): cut short, or the router stopped")
         if int(said[-1]) != count:
             raise FlowError(f"routing DRC report {rpt.name} lists {count} violations, detailed_route's log "
                             f"{log.name} ends with {said[-1]}")

@@ -74,7 +74,7 @@ def _parse(toks):
                     pos += 1
                     body = group_body()
                     if pos >= len(toks):
-                        raise ValueError(f"the text ends inside group {name} ({', '.join(args)})")
+                        raise ValueError(f"the text ends inside group {name} ({', '.join(args)}) (cut short)")
                     pos += 1
                     items.append((name, args, body))
                 else:

@@ -42,8 +42,12 @@ def load(path=PATH) -> list:
     path = Path(path)
     if not path.exists():
         raise UnmetListError(f"{path} is missing (the list of unmet figures; a list with no [[row]] is empty)")
+    text = path.read_text()
+    if text and not text.endswith("\n"):   # cut short: a list cut inside its comments would read as empty
+        raise UnmetListError(f"{path.name} does not end with a line end: cut short "
+                             f"(last line {text.splitlines()[-1][:60]!r})")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise UnmetListError(f"{path.name}: {e}") from None
     other = sorted(set(data) - {"row"})

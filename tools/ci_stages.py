@@ -51,6 +51,7 @@ STAGES = [
     ("03 kit DRC/LVS, abutment, XOR, LEF, damages", "tests/test_03_kit_checks.py"),
     ("03 router pin access, every cell, four orientations", "tests/test_03_pin_access.py"),
     ("04 errors on bad input", "tests/test_04_errors.py"),
+    ("04 fail closed: flow, STA, Liberty, benches, synthesis, unmet list", "tests/test_04_fail_closed.py"),
     ("05 extraction, divider measurements, targets", "tests/test_05_measure.py"),
     ("06 cell functions", "tests/test_06_cells.py"),
     ("07 Liberty and OpenSTA", "tests/test_07_liberty.py"),
@@ -62,7 +63,7 @@ STAGES = [
 ORDER = ["tests/test_07_liberty.py", "tests/test_08_flow.py", "tests/test_05_measure.py",
          "tests/test_06_cells.py", "tests/test_07_engine.py", "tests/test_03_pin_access.py", "tests/test_03_kit_checks.py",
          "tests/test_09_synth.py", "tests/test_02_layout.py", "tests/test_00_ci.py", "tests/test_04_errors.py",
-         "tests/test_01_rules.py"]
+         "tests/test_04_fail_closed.py", "tests/test_01_rules.py"]
 CRITICAL = {"tests/test_07_liberty.py"}      # runs at normal priority; the others at `nice NICE`
 NICE = 10
 LANES = 4                                    # test stages at once
