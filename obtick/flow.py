@@ -619,6 +619,9 @@ def netlist_masters(path):
     return dict((n, m) for m, n in re.findall(r"^\s*(obt_\w+)\s+(\S+)\s*\(", Path(path).read_text(), re.M))
 
 
+STA_HANG_GUARD = 2 * 3600      # s, one sign-off OpenSTA run (it takes seconds): hang guard only, never a verdict
+
+
 def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
     """OpenSTA on the routed netlist with SPEF; returns the parsed result dict.  Each planned obtick
     instance is checked under its routed names (routed_names: an inverter's clones)."""
@@ -640,8 +643,8 @@ def sta_corner(run, corner, lib_dir, out_dir, sdc=SDC):
     })
     log = out_dir / "sta.log"
     with open(log, "w") as f:
-        r = subprocess.run([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "sta.tcl")],
-                           env=env, stdout=f, stderr=subprocess.STDOUT)
+        r = kit.run_guarded([kit.tool("sta"), "-no_init", "-no_splash", "-exit", str(FLOW_DIR / "sta.tcl")],
+                            STA_HANG_GUARD, out_dir, env=env, stdout=f, stderr=subprocess.STDOUT)
     res_file = out_dir / "result.txt"
     if r.returncode or not res_file.exists():
         raise FlowError(f"OpenSTA ({corner}) failed rc={r.returncode}; see {log}")
@@ -693,7 +696,8 @@ def parse_sta(text, where="result.txt", pins=None, clocks=None):
         raise FlowError(f"STA result {where}: OBTICK_PINS {res['obtick_pins']} but {len(res['pins'])} PIN lines")
     missing = sorted(set(pins or ()) - set(res["pins"]))
     if missing:
-        raise FlowError(f"STA result {where}: {len(missing)} obtick pin(s) not checked: {', '.join(missing[:6])}")
+        said = f"; OpenSTA said: {res['problems'][0]}" if res["problems"] else ""
+        raise FlowError(f"STA result {where}: {len(missing)} obtick pin(s) not checked: {', '.join(missing[:6])}{said}")
     if clocks is not None and res["clocks"] != clocks:
         res["problems"].append(f"{res['clocks']} clocks defined, the plan has {clocks} (the clock and one "
                                f"generated clock per divider clock output)")
