@@ -446,7 +446,8 @@ def route_seed(run):
 
 # The lines of a TritonRoute DRC report (detailed_route -output_drc, OpenDB's marker writer): per violation a
 # "violation type:" line, then "srcs:", an optional "comment:" or "congestion information:" line and, last, its
-# "bbox = ( x, y ) - ( x, y ) on Layer L" line.  A clean route writes an empty report.
+# "bbox = (x, y) - (x, y) on Layer L" line (tests/cases/fail_closed/route_drc.rpt).  A clean route writes an
+# empty report.
 _DRC_LINES = (("type", re.compile(r"^\s*violation type: (.+)$")), ("srcs", re.compile(r"^\s*srcs:(.*)$")),
               ("comment", re.compile(r"^\s*(?:comment|congestion information): (.*)$")),
               ("bbox", re.compile(r"^\s*bbox = \(\s*[-\d.]+,\s*[-\d.]+\s*\) - \(\s*[-\d.]+,\s*[-\d.]+\s*\) "
@@ -460,8 +461,8 @@ _DRT_DONE = re.compile(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$", re.M
 def route_violations(rpt, log=None):
     """Number of violations in a TritonRoute DRC report; FlowError when the report is missing, holds a line
     that is not part of a violation, or ends inside one (its bbox line cut).  With `log` (detailed_route's log,
-    ORFS 5_2_route.log) the count must be the log's last 'Number of violations = N' (DRT-0199): an empty or cut
-    report is 0 only when the router said 0."""
+    ORFS 5_2_route.log) the count must be the log's last 'Number of violations = N' (DRT-0199) before its closing
+    'Complete detail routing' (DRT-0198): an empty or cut report is 0 only when the router said 0."""
     rpt = Path(rpt)
     if not rpt.is_file():
         raise FlowError(f"no routing DRC report {rpt}")
@@ -680,7 +681,7 @@ def parse_sta(text, where="result.txt", pins=None, clocks=None):
             if f[0] in ("wns_setup", "wns_hold", "tns_setup", "tns_hold"):
                 res[f[0]] = float(f[1])
             elif f[0] in ("CLOCKS", "OBTICK_PINS"):
-                res[f[0].lower() if f[0] == "CLOCKS" else "obtick_pins"] = int(f[1])
+                res[{"CLOCKS": "clocks", "OBTICK_PINS": "obtick_pins"}[f[0]]] = int(f[1])
             elif f[0] in ("PROBLEM", "UNCONSTRAINED", "PIN") and len(f) == 2:
                 res[{"PROBLEM": "problems", "UNCONSTRAINED": "unconstrained", "PIN": "pins"}[f[0]]].append(f[1])
             else:

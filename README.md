@@ -452,6 +452,14 @@ did not run, or if the run, from the first stage's start to the last one's end, 
 Tests marked UNMET in a stage's output are the tests behind the rows: they ran and still fail their
 targets, as listed.
 
+**Gates fail closed.**  A check that cannot run fails: stage 04 fail closed (`tests/test_04_fail_closed.py`)
+gives each flow-level gate -- the routing DRC report (checked against detailed_route's own closing count),
+sign-off and synthesis OpenSTA (each must name every pin or endpoint it timed), the OpenSTA side of the
+Liberty report, the block's kit LVS, the pdr and Icarus equivalence verdicts, Liberty parse and compare,
+ngspice output, the list of unmet figures -- its input intact (it passes), removed and garbled (cut short,
+another format, its verdict line cut): removed or garbled, it fails with one line naming the file and what
+was missing.  The inputs are real tool outputs, cut down, in `tests/cases/fail_closed/`.
+
 **Work done once.**  What several stages need is made by the first that needs it and stored under
 `build/memo/`, keyed by what it is made from (`obtick/memo.py`): a cell's layout (by the CellDef and
 the text of every source file of the package), a Magic extraction (by the GDS bytes, cell, mode, the
