@@ -257,7 +257,7 @@ MIN_TESTS.update({"tests/test_07_engine.py": 22,
                   "tests/test_03_kit_checks.py": 110,     # 2026-12-18: the fault cases of obtick check
                   "tests/test_07_liberty.py": 60,         # 2026-12-18: every corner regenerated in full, damages
                   "tests/test_01_rules.py": 42,           # 2026-12-18: the specification, one change of each kind
-                  "tests/test_04_fail_closed.py": 84})    # 2026-12-20: each flow-level gate intact, removed, garbled
+                  "tests/test_04_fail_closed.py": 85})    # 2026-12-20: each flow-level gate intact, removed, garbled
 
 
 def collected(path):

@@ -18,12 +18,12 @@ tests/cases/fail_closed/ (no block flow runs here):
   rc.cir, rc_out.dat     an ngspice deck with the benches' wrdata settings and its output, cut to 40 rows
 WORK and WORK_HOME stand for the run folders the tools wrote in.
 """
+import datetime
 import importlib.util
 import io
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -220,7 +220,7 @@ def test_liberty_sta_removed_or_garbled_output_fails(lib_sta, how):
 
 
 # --------------------------------------------------------------------------- block LVS (obtick/flow.py, obtick/lvs.py)
-STAMP = int(__import__("datetime").datetime(2026, 12, 20, 0, 3, 27, tzinfo=__import__("datetime").timezone.utc).timestamp())
+STAMP = int(datetime.datetime(2026, 12, 20, 0, 3, 27, tzinfo=datetime.timezone.utc).timestamp())   # the run's start
 
 
 def test_block_lvs_intact_log_is_a_match():
@@ -425,6 +425,27 @@ def test_ngspice_garbled_output_fails(tmp_path, how):
     with pytest.raises(spice.SpiceError) as e:
         spice.read_wrdata(f)
     one_line(e, "out.dat", words)
+
+
+def test_a_characterization_raw_file_intact_removed_and_cut(tmp_path):
+    """The binary raw file a characterization session writes (charlib/raw.py): read whole; removed or cut
+    short it fails in one line naming the file, never a shorter waveform."""
+    from obtick.charlib import raw
+    deck = text("rc.cir").replace("set wr_singlescale\n", "set filetype=binary\n").replace(
+        "wrdata out.dat v(in) v(out)", "write out.raw v(in) v(out)")
+    (tmp_path / "rc.cir").write_text(deck)
+    p = subprocess.run([kit.tool("ngspice"), "-b", "rc.cir"], cwd=tmp_path, capture_output=True, text=True,
+                       env=kit.spice_env(), timeout=600)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    d = raw.read(tmp_path / "out.raw")
+    assert sorted(d) == ["time", "v(in)", "v(out)"] and len(d["time"]) > 40
+    with pytest.raises(OSError):
+        raw.read(tmp_path / "none.raw")
+    data = (tmp_path / "out.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:len(data) - 8 * 5])
+    with pytest.raises(ValueError) as e:
+        raw.read(tmp_path / "cut.raw")
+    one_line(e, "cut.raw", "cut short")
 
 
 def test_a_bench_measurement_without_its_vector_or_clock_fails():
