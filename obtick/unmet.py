@@ -42,10 +42,19 @@ def load(path=PATH) -> list:
     path = Path(path)
     if not path.exists():
         raise UnmetListError(f"{path} is missing (the list of unmet figures; a list with no [[row]] is empty)")
+    text = path.read_text()
+    if text and not text.endswith("\n"):   # cut short: a list cut inside its comments would read as empty
+        raise UnmetListError(f"{path.name} does not end with a line end: cut short "
+                             f"(last line {text.splitlines()[-1][:60]!r})")
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as e:
         raise UnmetListError(f"{path.name}: {e}") from None
+    other = sorted(set(data) - {"row"})
+    if other:       # a misspelt [[row]] would otherwise read as an empty list: every figure met
+        raise UnmetListError(f"{path.name}: unknown table(s) or key(s) {', '.join(other)} (rows are [[row]])")
+    if not isinstance(data.get("row", []), list) or not all(isinstance(r, dict) for r in data.get("row", [])):
+        raise UnmetListError(f"{path.name}: row must be an array of tables ([[row]])")
     rows, seen_id, seen_test = [], set(), {}
     for i, r in enumerate(data.get("row", [])):
         where = f"{path.name} row {i + 1} ({r.get('id', 'no id')})"
