@@ -9,9 +9,12 @@ each cell has its own DRC verdict.
 
 Each run starts afresh: the check folder (build/check) and every DRC and LVS run folder in it are
 emptied first (obtick/rundir.py), and each verdict is read from what this run wrote.  The schematic's
-.SUBCKT line is checked against the cell's definition (ports in its order, *.PININFO directions): the
-kit's LVS pairs the top cell's pins by name, so a schematic with two ports swapped matches in LVS, yet
-places that instantiate the cell by position (a SPICE bench, a netlister) would wire it wrong.
+.SUBCKT line is checked against the cell's views that carry a port order (its definition, its built
+Verilog model and LEF: obtick/lvs.py cell_views) and its *.PININFO against the definition's directions:
+the kit's LVS pairs the top cell's pins by name, so a schematic with two ports swapped matches there, yet
+places that instantiate the cell by position (a SPICE bench, the block flow's CDL) would wire it wrong.
+The port order is part of each cell's LVS verdict (lvs.run with the cell's views): two ports swapped are
+an LVS mismatch, its reason one line naming the two ports.
 """
 import concurrent.futures as cf
 import json
@@ -162,19 +165,18 @@ def subckt_lines(text: str) -> list:
     return [l.split() for l in extract.joined(text) if l.split() and l.split()[0].lower() == ".subckt"]
 
 
-def port_problems(cdef, cdl_path) -> list:
-    """What the schematic's .SUBCKT line says against the cell's definition: its ports must be the
-    definition's signal pins in their order, then VDD, VSS (the order every view is written in), and its
-    *.PININFO must give each the definition's direction (supplies B).  [] when they agree."""
+def port_problems(cdef, cdl_path, views=None) -> list:
+    """What the schematic's .SUBCKT line says against the cell's views: its ports must be in the order of
+    every view that carries one (`views`, {view: order} from lvs.cell_views; by default the definition's
+    signal pins in their order, then VDD, VSS, and the Verilog model rendered from its template), two ports
+    swapped named in one line (lvs.port_order_problems), and its *.PININFO must give each the definition's
+    direction (supplies B).  [] when they agree."""
     text = Path(cdl_path).read_text(errors="replace")
     heads = [t for t in subckt_lines(text) if len(t) > 1 and t[1] == cdef.name]
     if len(heads) != 1:
         return [f"{Path(cdl_path).name}: {len(heads)} .SUBCKT {cdef.name} lines, expected 1"]
-    got = [t for t in heads[0][2:] if "=" not in t]
-    want = [*cdef.pins, *SUPPLIES]
-    probs = []
-    if got != want:
-        probs.append(f".SUBCKT {cdef.name} ports {' '.join(got)}; its definition gives {' '.join(want)}")
+    probs = lvs.port_order_problems(text, cdef.name, lvs.cell_views(cdef) if views is None else views,
+                                    Path(cdl_path).name)
     info = [l.split()[1:] for l in text.splitlines() if l.upper().startswith("*.PININFO")]
     if len(info) != 1:
         probs.append(f"{len(info)} *.PININFO lines, expected 1")
@@ -206,19 +208,20 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
     chk = rundir.fresh(out / "check").folder      # nothing of an earlier check is left to be read
     boxes = batch_gds(built, chk / "batch.gds")
     spans = abut_gds(built, chk / "abut.gds")
+    views = {n: lvs.cell_views(b[0], out) for n, b in built.items()}     # the views `build` just wrote
     results = {"drc_batch": None, "drc_abut": None, "lvs": {},
-               "ports": {n: port_problems(b[0], out / f"{n}.cdl") for n, b in built.items()}}
+               "ports": {n: port_problems(b[0], out / f"{n}.cdl", views[n]) for n, b in built.items()}}
     for n, probs in results["ports"].items():
         for x in probs:
             progress(f"ports {n}: {x}")
     with cf.ThreadPoolExecutor(jobs) as ex:
         f_batch = ex.submit(drc.run, chk / "batch.gds", "obtick_batch", chk / "drc_batch")
         f_abut = ex.submit(drc.run, chk / "abut.gds", "obtick_abut", chk / "drc_abut")
-        f_lvs = {n: ex.submit(lvs.run, out / f"{n}.gds", out / f"{n}.cdl", n, chk / f"lvs_{n}")
+        f_lvs = {n: ex.submit(lvs.run, out / f"{n}.gds", out / f"{n}.cdl", n, chk / f"lvs_{n}", views=views[n])
                  for n in built}
         for n, f in f_lvs.items():
             results["lvs"][n] = f.result()
-            progress(f"LVS {n}: {'match' if results['lvs'][n]['match'] else 'MISMATCH'}")
+            progress(f"LVS {n}: {'match' if results['lvs'][n]['match'] else 'MISMATCH: ' + results['lvs'][n]['reason']}")
         results["drc_batch"] = f_batch.result()
         progress(f"DRC batch ({len(built)} cells): {_fmt(results['drc_batch']['errors'])}")
         results["drc_abut"] = f_abut.result()
@@ -241,7 +244,9 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
         "ok": results["ok"], "seconds": results["seconds"],
         "drc_batch": results["drc_batch"]["errors"], "drc_abut": results["drc_abut"]["errors"],
         "drc_cells": results["drc_cells"], "pending": results["pending"],
-        "lvs": {n: v["match"] for n, v in results["lvs"].items()}, "ports": results["ports"],
+        "lvs": {n: v["match"] for n, v in results["lvs"].items()},
+        "lvs_reason": {n: v["reason"] for n, v in results["lvs"].items() if not v["match"]},
+        "kit_lvs": {n: v["kit_match"] for n, v in results["lvs"].items()}, "ports": results["ports"],
         "cells": {n: {"sites": i["sites"], "area": i["area"], "width": i["width"]}
                   for n, i in results["cells"].items()}}, indent=1))
     return results
@@ -266,6 +271,9 @@ def report(results):
                  f"{_fmt(results['drc_abut']['errors'])}")
     for n, probs in results["ports"].items():
         lines += [f"ports {n}: {x}" for x in probs]
+    for n, v in results["lvs"].items():
+        if not v["match"]:
+            lines.append(f"LVS {n}: {v['reason']}")
     for run, stray in results["drc_stray"].items():
         if stray:
             lines.append(f"DRC {run}: {len(stray)} item(s) outside every cell's region")
