@@ -488,7 +488,8 @@ def test_obtick_check_fails_a_fault_after_a_clean_run(fault_runs, fault):
 @pytest.mark.parametrize("fault", [f for f, (_, by) in FAULT_CASES.items() if by == "ports"])
 def test_kit_lvs_alone_fails_two_ports_swapped(fault_runs, fault):
     """The kit's LVS pairs the top cell's pins by name, so a schematic with two ports swapped in its .SUBCKT
-    line matches; only obtick check's port check catches it (row lvs-alone-port-swap of unmet.toml)."""
+    line matches there; the cell's LVS verdict in obtick check (lvs.run with the cell's views) compares the
+    port order too and fails it."""
     cell = FAULT_CASES[fault][0]
     match = fault_runs[cell][fault]["results"]["lvs"][cell]
     assert match is False, f"kit LVS alone passes {cell} with two ports swapped ({fault})"
@@ -599,3 +600,214 @@ def test_a_file_counts_from_the_run_start_on(tmp_path):
     assert rundir.written(run, at) == at
     with pytest.raises(rundir.RunDirError, match="older than this run"):
         rundir.written(run, before)
+
+
+# --------------------------------------------------------------------------- LVS alone: sizes and port order
+# Faults of tests/faults/lvs.py (deliberate test bugs) on COPIES of a cell's schematic.  A device of the wrong
+# size must fail kit LVS by itself (its layout is the same GDS, clean in kit DRC), named in one line; two
+# ports swapped in the .SUBCKT line must fail the cell's LVS verdict by its port order, for every cell.
+import re                                               # noqa: E402
+
+from faults import lvs as lvs_faults                    # noqa: E402
+
+# obt_div2_1 stands for the library here: its devices are drawn at the widths its schematic gives (template v2,
+# widths per gate), each in one finger with no parallel twin (so the kit's device combining cannot fold a
+# wrong device into a right one; checked below), of both kinds (sg13_lv_nmos and sg13_lv_pmos); MN2, its
+# master inverter's NMOS, has the W and L of six other NMOS, so only the pairing by connections can tell it.
+SIZE_CELL, SIZE_DEVICE = "obt_div2_1", "MN2"
+
+
+def _size_copies(gds):
+    """{(param, "past"|"inside"): (value um, schematic text)} of SIZE_DEVICE against the kit deck's tolerance
+    (lvs.deck_size_tolerance, read now), and what was read: past is one database unit of `gds` beyond the
+    tolerance, inside the last database unit within it (the value unchanged when the deck compares exactly)."""
+    import math
+    text = cells.get(SIZE_CELL).cdl_path().read_text()
+    model = lvs_faults.device_line(text, SIZE_DEVICE)[1][5]
+    tol = lvs.deck_size_tolerance(model)
+    step = round(gdstk.gds_units(str(gds))[1] / 1e-6, 9)           # the layout's database unit in um
+    copies = {}
+    for param in ("W", "L"):
+        v = lvs_faults.device_param(text, SIZE_DEVICE, param)
+        t = max(tol[param][0], tol[param][1] * v)
+        units = lambda x: round(x / step)                            # on the database grid
+        past, inside = (units(v) + math.floor(t / step + 1e-9) + 1) * step, (units(v) + math.floor(t / step + 1e-9)) * step
+        copies[(param, "past")] = (round(past, 6), lvs_faults.device_size(text, SIZE_DEVICE, param, past))
+        copies[(param, "inside")] = (round(inside, 6), lvs_faults.device_size(text, SIZE_DEVICE, param, inside))
+    return copies, {"model": model, "tolerance": tol, "step": step, "text": text}
+
+
+def _size_runs():
+    """The fresh layout of SIZE_CELL written once; kit DRC of it once; kit LVS of it against each size copy
+    (copies with the same text share one run)."""
+    cdef, cell, info = _fresh(SIZE_CELL)
+    gds = _write(cell, "sizes")
+    copies, read = _size_copies(gds)
+    runs, by_text = {}, {}
+    for key, (value, text) in copies.items():
+        if text not in by_text:
+            tag = f"size_{len(by_text)}"
+            path = DMG / f"{tag}.cdl"
+            path.write_text(text)
+            by_text[text] = lvs.run(gds, path, SIZE_CELL, DMG / f"lvs_{tag}")
+        runs[key] = {"value": value, "changed": text != read["text"], **by_text[text]}
+    return {"gds": gds, "read": read, "runs": runs, "lvs_runs": len(by_text),
+            "drc": drc.run(gds, SIZE_CELL, DMG / "drc_sizes")}
+
+
+def _port_swap_run():
+    """obt_div2r_1 with Q and CLK swapped in its .SUBCKT line, through lvs.run with the cell's views (its
+    definition and its Verilog model, rendered from the template): one kit LVS run."""
+    cdef, cell, info = _fresh("obt_div2r_1")
+    gds = _write(cell, "port_swap")
+    bad = DMG / "port_swap.cdl"
+    bad.write_text(lvs_faults.swap_ports(cdef.cdl_path().read_text(), cdef.name, "Q", "CLK"))
+    return lvs.run(gds, bad, cdef.name, DMG / "lvs_port_swap", views=lvs.cell_views(cdef))
+
+
+@pytest.fixture(scope="module", autouse=True)
+def lvs_alone_jobs(pool):
+    """Submitted when the module starts, beside the damage jobs."""
+    return {"sizes": pool.submit(_size_runs), "port_swap": pool.submit(_port_swap_run)}
+
+
+def test_the_size_cell_has_no_device_with_a_parallel_twin():
+    """What makes SIZE_CELL fit the size faults: no two devices of one model share gate and source/drain nets,
+    and SIZE_DEVICE shares its W and L with other devices of its model."""
+    text = cells.get(SIZE_CELL).cdl_path().read_text()
+    devs = [l.split() for l in text.splitlines() if l.split() and l.split()[0][0] in "Mm"]
+    keys = [(d[5], d[2], frozenset((d[1], d[3]))) for d in devs]
+    assert len(devs) >= 2 and len(set(keys)) == len(keys), "two devices in parallel"
+    me = lvs_faults.device_line(text, SIZE_DEVICE)[1]
+    same = [d[0] for d in devs if d[0] != SIZE_DEVICE and d[5] == me[5] and
+            all(lvs_faults.device_param(text, d[0], p) == lvs_faults.device_param(text, SIZE_DEVICE, p) for p in "WL")]
+    assert same, f"{SIZE_DEVICE} is the only device of its size: a wrong size would be told by its value alone"
+
+
+@pytest.mark.parametrize("param", ["W", "L"])
+def test_kit_lvs_alone_catches_one_device_of_the_wrong_size(lvs_alone_jobs, param):
+    """SIZE_DEVICE's W (then, separately, its L) in a copy of the schematic: one database unit past the kit
+    deck's tolerance fails kit LVS with one line naming the device and both values; the last value within the
+    tolerance matches.  The tolerance is read from the deck at test time (lvs.deck_size_tolerance: the deck
+    run_lvs.py runs and its rule decks; a KitError if it cannot be read).  Today the deck sets a tolerance
+    for inductors (5 %) and diodes (1 %) only, none for sg13_lv_nmos / sg13_lv_pmos: KLayout compares their W
+    and L as they are, so "past" is one database unit (1 nm) and "inside" the value unchanged.  The layout
+    is one GDS, clean in kit DRC (run once on that file): the catch is LVS's alone."""
+    r = lvs_alone_jobs["sizes"].result()
+    tol, step = r["read"]["tolerance"][param], r["read"]["step"]
+    said = (f"kit deck tolerance of {r['read']['model']} {param}: absolute {tol[0]} um, relative {tol[1]} "
+            f"({len(r['read']['tolerance']['files'])} deck files); step {step} um")
+    assert r["drc"]["errors"] == {} and r["drc"]["rc"] == 0, (said, r["drc"])
+    past, inside = r["runs"][(param, "past")], r["runs"][(param, "inside")]
+    assert past["changed"] and past["match"] is False and past["kit_match"] is False, (said, past)
+    line = past["reason"]
+    assert "\n" not in line and f"device {SIZE_DEVICE} " in line, (said, line)
+    assert re.search(rf"\b{param} {past['value']:g} um in the schematic, [0-9.]+ um in the layout", line), (said, line)
+    assert inside["match"] is True and inside["kit_match"] is True and inside["reason"] == "", (said, inside)
+    if tol == (0.0, 0.0):
+        assert not inside["changed"], said                  # exact compare: inside is the value unchanged
+        assert abs(past["value"] - lvs_faults.device_param(r["read"]["text"], SIZE_DEVICE, param) - step) < 1e-9
+    assert r["lvs_runs"] <= 4
+
+
+def test_deck_size_tolerance_reads_a_tolerance_and_refuses_what_it_cannot_read(monkeypatch, tmp_path):
+    """lvs.deck_size_tolerance on copies of the kit deck files with one statement added: a DSL tolerance of
+    the device is read (absolute and relative), one of another device is not its, an EqualDeviceParameters
+    in a MOS class is read; a compare it cannot attribute or read, W left out of the compare, a tolerance
+    with a unit, no deck file, and the device not extracted are each a KitError."""
+    real_deck_files = lvs.deck_files
+    files = lvs.deck_files()
+    base = lvs.deck_size_tolerance("sg13_lv_nmos")
+    assert base["W"] == base["L"] == (0.0, 0.0) and base["mos"] == [] and len(base["files"]) == len(files) > 1
+
+    def deck(extra, drop_extractor=False):
+        out = []
+        for f in files:
+            t = f.read_text(errors="replace")
+            if drop_extractor:
+                t = t.replace("mos4('sg13_lv_nmos')", "mos4('sg13_other')")
+            out.append(tmp_path / f"{len(out)}_{f.name}")
+            out[-1].write_text(t + ("\n" + extra + "\n" if len(out) == 1 else ""))
+        monkeypatch.setattr(lvs, "deck_files", lambda: out)
+        return lvs.deck_size_tolerance("sg13_lv_nmos")
+
+    got = deck('tolerance("sg13_lv_nmos", "W", :absolute => 0.01, :relative => 0.02)')
+    assert got["W"] == (0.01, 0.02) and got["L"] == (0.0, 0.0) and len(got["mos"]) == 1
+    assert deck('tolerance("sg13_lv_pmos", "W", :absolute => 0.01)')["W"] == (0.0, 0.0)
+    got = deck("class MyMos < RBA::DeviceClassMOS4Transistor\n  def initialize\n"
+               "    self.equal_parameters = RBA::EqualDeviceParameters::new(RBA::DeviceClassMOS4Transistor::PARAM_L, 0.02, 0.0)\n"
+               "  end\nend")
+    assert got["L"] == (0.02, 0.0) and got["W"] == (0.0, 0.0)
+    for what, extra in {"unattributed": "dc.equal_parameters = RBA::EqualDeviceParameters::new(0, 0.01, 0.0)",
+                        "W left out": 'disable_parameter("sg13_lv_nmos", "W")',
+                        "a unit": 'tolerance("sg13_lv_nmos", "W", :absolute => 1.nm)',
+                        "custom": "class M2 < RBA::DeviceClassMOS4Transistor\n  def initialize\n"
+                                  "    self.equal_parameters = MyCompare::new  # GenericDeviceParameterCompare\n"
+                                  "    x = GenericDeviceParameterCompare::new\n  end\nend"}.items():
+        with pytest.raises(kit.KitError):
+            deck(extra)
+            pytest.fail(f"{what}: read as a tolerance")
+    with pytest.raises(kit.KitError, match="mos4"):
+        deck("", drop_extractor=True)
+    script = tmp_path / "kit" / "run_lvs.py"                   # a run_lvs.py whose deck is not there
+    script.parent.mkdir()
+    script.write_text('deck = "sg13g2.lvs"\n')
+    monkeypatch.setattr(lvs, "deck_files", real_deck_files)
+    monkeypatch.setattr(kit, "lvs_script", lambda: script)
+    with pytest.raises(kit.KitError, match="sg13g2.lvs, which is missing"):
+        lvs.deck_size_tolerance("sg13_lv_nmos")
+    script.write_text("no deck named here\n")
+    with pytest.raises(kit.KitError, match="names 0 LVS decks"):
+        lvs.deck_size_tolerance("sg13_lv_nmos")
+
+
+# the two ports each cell's table swaps: two signal ports (two inputs where it has two, else its first output
+# with its first input), and its supplies
+def _swap_pairs(name):
+    pins = cells.get(name).pins
+    ins, outs = [p for p, d in pins.items() if d == "input"], [p for p, d in pins.items() if d == "output"]
+    return {"signal": tuple(ins[:2]) if len(ins) >= 2 else (outs[0], ins[0]), "supply": ("VDD", "VSS")}
+
+
+@pytest.mark.parametrize("name,kind", [(n, k) for n in ALL for k in ("signal", "supply")])
+def test_two_ports_swapped_in_the_subckt_line_fail_the_cells_lvs_verdict(built, tmp_path, name, kind):
+    """Every cell: its built views that carry a port order (lvs.cell_views: definition, build/<cell>.v,
+    build/<cell>.lef) agree with its schematic's .SUBCKT line; a copy with two ports swapped gives one line
+    naming both, the same from lvs.port_order_problems (the port part of lvs.run's verdict) and from
+    check.port_problems; the unswapped copy gives none.  No kit run."""
+    cdef = cells.get(name)
+    views = lvs.cell_views(cdef, B.BUILD)
+    assert list(views) == ["its definition", f"its Verilog model {name}.v", f"its LEF {name}.lef"]
+    text = cdef.cdl_path().read_text()
+    a, b = _swap_pairs(name)[kind]
+    f = tmp_path / f"{name}.cdl"
+    f.write_text(text)
+    assert lvs.port_order_problems(text, name, views, f.name) == [] and check.port_problems(cdef, f, views) == []
+    bad = lvs_faults.swap_ports(text, name, a, b)
+    f.write_text(bad)
+    probs = lvs.port_order_problems(bad, name, views, f.name)
+    assert len(probs) == 1 and "\n" not in probs[0], probs
+    assert re.search(rf"has ({a} and {b}|{b} and {a}) swapped", probs[0]), probs
+    assert all(v in probs[0] for v in views), probs               # every view gives the other order
+    assert check.port_problems(cdef, f, views) == probs
+
+
+def test_lvs_run_with_the_cells_views_fails_q_and_clk_swapped(lvs_alone_jobs):
+    """obt_div2r_1 with Q and CLK swapped in its .SUBCKT line: the kit's LVS pairs pins by name and matches,
+    the LVS run given the cell's views does not, its reason one line naming Q and CLK."""
+    r = lvs_alone_jobs["port_swap"].result()
+    assert r["kit_match"] is True, r
+    assert r["match"] is False and len(r["ports"]) == 1, r
+    assert "\n" not in r["reason"] and re.search(r"has (CLK and Q|Q and CLK) swapped", r["reason"]), r
+
+
+def test_kit_cdl_takes_its_port_order_from_the_verilog_model():
+    """The order cell_views gives the Verilog model (its ports, then VDD, VSS) is the kit's: in the kit's
+    sg13g2_stdcell CDL and Verilog every cell with ports but one (sg13g2_slgcp_1) has it."""
+    k = kit.stdcell()
+    cdl = (k / "cdl" / "sg13g2_stdcell.cdl").read_text()
+    ver = (k / "verilog" / "sg13g2_stdcell.v").read_text()
+    heads = {h[1]: h[2:] for h in (l.split() for l in lvs.joined(cdl)) if h[:1] and h[0].lower() == ".subckt"}
+    with_ports = {n: p for n, p in heads.items() if p != ["VDD", "VSS"]}
+    other = sorted(n for n, p in with_ports.items() if p != [*(lvs.verilog_ports(ver, n) or ["?"]), "VDD", "VSS"])
+    assert len(with_ports) > 70 and other == ["sg13g2_slgcp_1"], other

@@ -155,12 +155,20 @@ DRC lines list errors by kit rule name (e.g. `M1.b: 2`), counted from the report
 wrote (`build/check/drc_*/<layout>_<top>_full.lyrdb`), not from the exit code.  The LVS verdict is read
 from this run's kit log (`build/check/lvs_<cell>/<cell>.log`: exactly one `Congratulations! Netlists
 match` or `Netlists don't match` line, stamped no earlier than the run, and the kit's `Comparison mode:
-PASS/FAIL` summary must say the same), because `run_lvs.py` exits 0 on a mismatch.  `ports` is
-`WRONG` when the schematic's `.SUBCKT` line or `*.PININFO` differs from the cell's definition: the
-kit's LVS pairs the top cell's pins by name, so it matches a schematic with two ports swapped (row
-`lvs-alone-port-swap` of `unmet.toml`), which a bench or netlister that places the cell by position
-would wire wrong.  The command exits non-zero on any DRC item, LVS mismatch or port problem; results
-are also in `build/check/results.json`.
+PASS/FAIL` summary must say the same), because `run_lvs.py` exits 0 on a mismatch.  A mismatch prints
+one line saying why, read from the run's LVS database (`LVS obt_div2_1: kit LVS: device MN2
+(sg13_lv_nmos, layout $9): W 0.501 um in the schematic, 0.5 um in the layout`): the kit deck sets no
+W/L tolerance for sg13_lv_nmos / sg13_lv_pmos, so a device 1 nm off fails (`obtick/lvs.py`
+`deck_size_tolerance` reads the deck).  The kit's LVS pairs the top cell's pins by name, so by itself it
+matches a schematic with two ports swapped in its `.SUBCKT` line, which every netlist that places the
+cell by position would wire wrong (the block flow's CDL takes each master's port order from its `.SUBCKT`
+line); so a cell's LVS verdict also compares that line with the cell's views that carry a port order
+(its definition, `build/<cell>.v`, `build/<cell>.lef`: signal ports in the Verilog module's order, then
+VDD, VSS, as the kit's own CDL and Verilog do), and two ports swapped are an LVS mismatch (`.SUBCKT
+obt_div2r_1 has CLK and Q swapped: ...`).  `ports` is `WRONG` on the same port-order line or a
+`*.PININFO` that differs from the definition's directions.  The command exits non-zero on any DRC item,
+LVS mismatch or port problem; results are also in `build/check/results.json` (`lvs`: the verdict,
+`kit_lvs`: the kit's alone, `lvs_reason`).
 
 **Every run in a fresh folder.**  `build/check` and each DRC and LVS run folder in it, each Magic
 extraction folder, each OpenSTA folder (characterization report, the block's sign-off) and each pin-access
