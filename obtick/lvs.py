@@ -117,7 +117,8 @@ for cp in x.each_circuit_pair():
             dc = b.device_class()
             mos = isinstance(dc, (db.DeviceClassMOS3Transistor, db.DeviceClassMOS4Transistor))
             um = lambda p: " um" if p.name in ("W", "L") else ""
-            diff = [f"{p.name} {b.parameter(p.name):.6g}{um(p)} in the schematic, {a.parameter(p.name):.6g}{um(p)} in the layout"
+            diff = [f"{p.name} {b.parameter(p.name):.6g}{um(p)} in the schematic, "
+                    f"{a.parameter(p.name):.6g}{um(p)} in the layout"
                     for p in dc.parameter_definitions() if p.is_primary
                     and abs(a.parameter(p.name) - b.parameter(p.name)) > 1e-9 * max(1.0, abs(b.parameter(p.name)))]
             if diff:
@@ -134,7 +135,8 @@ for cp in x.each_circuit_pair():
 if sizes:
     print("; ".join(sizes))
 elif loose:
-    print("not paired (schematic/layout): " + ", ".join(loose[:8]) + (f" and {len(loose) - 8} more" if len(loose) > 8 else ""))
+    more = f" and {len(loose) - 8} more" if len(loose) > 8 else ""
+    print("not paired (schematic/layout): " + ", ".join(loose[:8]) + more)
 else:
     print("ERROR: no mismatch found in the database")
 """

@@ -631,7 +631,8 @@ def _size_copies(gds):
         v = lvs_faults.device_param(text, SIZE_DEVICE, param)
         t = max(tol[param][0], tol[param][1] * v)
         units = lambda x: round(x / step)                            # on the database grid
-        past, inside = (units(v) + math.floor(t / step + 1e-9) + 1) * step, (units(v) + math.floor(t / step + 1e-9)) * step
+        inside = (units(v) + math.floor(t / step + 1e-9)) * step
+        past = inside + step
         copies[(param, "past")] = (round(past, 6), lvs_faults.device_size(text, SIZE_DEVICE, param, past))
         copies[(param, "inside")] = (round(inside, 6), lvs_faults.device_size(text, SIZE_DEVICE, param, inside))
     return copies, {"model": model, "tolerance": tol, "step": step, "text": text}
@@ -735,7 +736,8 @@ def test_deck_size_tolerance_reads_a_tolerance_and_refuses_what_it_cannot_read(m
     assert got["W"] == (0.01, 0.02) and got["L"] == (0.0, 0.0) and len(got["mos"]) == 1
     assert deck('tolerance("sg13_lv_pmos", "W", :absolute => 0.01)')["W"] == (0.0, 0.0)
     got = deck("class MyMos < RBA::DeviceClassMOS4Transistor\n  def initialize\n"
-               "    self.equal_parameters = RBA::EqualDeviceParameters::new(RBA::DeviceClassMOS4Transistor::PARAM_L, 0.02, 0.0)\n"
+               "    self.equal_parameters = RBA::EqualDeviceParameters::new("
+               "RBA::DeviceClassMOS4Transistor::PARAM_L, 0.02, 0.0)\n"
                "  end\nend")
     assert got["L"] == (0.02, 0.0) and got["W"] == (0.0, 0.0)
     for what, extra in {"unattributed": "dc.equal_parameters = RBA::EqualDeviceParameters::new(0, 0.01, 0.0)",

@@ -1,1 +1,1 @@
-"""Deliberate test bugs (faults), each applied by a test to a copy, never to the product: one module per check that must catch them."""
+"""Deliberate test bugs (faults), applied by tests to copies, never to the product; one module per check."""
