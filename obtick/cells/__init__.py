@@ -12,7 +12,7 @@ from .. import MissingModule, unmet
 
 FAMILIES = ["div2", "div2r", "div2en", "tspc2", "dm23", "dm45", "ckrx", "ckinv", "divbuf"]
 # Cells a family module lists in EXTRA (beside CELLS) are built, checked and measured when named
-# (`obtick build|check|fmax obt_div2f_1`) but are not part of the library: "all" leaves them out
+# (`obtick build|check|fmax CELL`) but are not part of the library: "all" leaves them out
 # (so Liberty, the block flow and the CI stages do not see them) unless OBTICK_EXTRA=1.
 EXTRA_ENV = "OBTICK_EXTRA"
 
