@@ -12,6 +12,12 @@ emptied first (obtick/rundir.py), and each verdict is read from what this run wr
 .SUBCKT line is checked against the cell's definition (ports in its order, *.PININFO directions): the
 kit's LVS pairs the top cell's pins by name, so a schematic with two ports swapped matches in LVS, yet
 places that instantiate the cell by position (a SPICE bench, a netlister) would wire it wrong.
+
+Which layout is checked is said first, in the output: `check CELL --gds FILE` checks the cell as drawn in
+FILE (kit DRC and LVS read that file itself, the abutment array places its cell; nothing is built), and a
+missing, truncated or garbled FILE, or one without the cell or its prBoundary, stops the check with one
+line (obtick/gdsfile.py).  Without --gds the cell (or the library) is built from its layout source into
+the build folder first, and the files written there are checked; the output says so and names them.
 """
 import concurrent.futures as cf
 import json
@@ -22,8 +28,9 @@ from pathlib import Path
 import gdstk
 
 from . import build as B
-from . import cells, drc, extract, kit, lvs, rundir
+from . import cells, drc, extract, gdsfile, kit, lvs, rundir
 from .celldef import SUPPLIES
+from .layers import LAYERS
 from . import template as T
 
 KIT_NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_fill_1")
@@ -194,33 +201,78 @@ def passes(drc_batch: dict, drc_abut: dict, lvs_match: dict, ports: dict) -> boo
             and not any(ports.values()))
 
 
-def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
+class CheckError(RuntimeError):
+    """A check that cannot run as asked (message: one line)."""
+
+
+def given_cell(gds, name):
+    """(gdstk cell `name`, info {width, sites, area}) of a GDS the user gives; GdsError or CheckError (one
+    line naming the file) when the file is missing, not whole, lacks the cell or its prBoundary (the cell's
+    outline: one rectangle from the origin, CELL_H high, whole sites wide)."""
+    gdsfile.require(gds, name, "check")
+    lib = gdstk.read_gds(str(gds))
+    gc = next(c for c in lib.cells if c.name == name)
+    if gc.references:
+        gc = gc.copy(name).flatten()
+    boxes = [p.bounding_box() for p in gc.get_polygons(layer=LAYERS["prBoundary"][0],
+                                                        datatype=LAYERS["prBoundary"][1])]
+    if len(boxes) != 1 or abs(boxes[0][0][0]) > 1e-6 or abs(boxes[0][0][1]) > 1e-6 \
+            or abs(boxes[0][1][1] - T.CELL_H) > 1e-6:
+        raise CheckError(f"GDS {gds}: cell {name} has {len(boxes)} prBoundary shape(s), not one from (0, 0) "
+                         f"{T.CELL_H} um high: its outline is unknown")
+    w = round(boxes[0][1][0], 4)
+    sites = round(w / T.SITE_W)
+    if abs(sites * T.SITE_W - w) > 1e-6 or sites < 1:
+        raise CheckError(f"GDS {gds}: cell {name} is {w} um wide, not a whole number of {T.SITE_W} um sites")
+    return gc, {"width": w, "sites": sites, "area": round(w * T.CELL_H, 4)}
+
+
+def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True, gds=None):
     """Kit DRC (batch and abutment array) and LVS of `name`; "all" is the library and, unless
-    pending=False, every pending cell."""
+    pending=False, every pending cell.  `gds`: check cell `name` as drawn in that file (nothing built)."""
+    out = Path(out)
+    chk = rundir.fresh(out / "check").folder      # first: no results.json of an earlier check is left behind
     kit.eda_python(), kit.drc_script(), kit.lvs_script()
     t0 = time.time()
-    built = B.build(name, out, progress=lambda m: None)
-    if name == "all" and pending:
-        built = with_pending(built, out)
-    out = Path(out)
-    chk = rundir.fresh(out / "check").folder      # nothing of an earlier check is left to be read
-    boxes = batch_gds(built, chk / "batch.gds")
+    if gds is None:
+        where = f"{out}/{name}.gds" if name != "all" else f"each cell's {out}/<cell>.gds"
+        progress(f"no GDS given: building {name} from its layout source into {out} first; checking {where}")
+        built = B.build(name, out, progress=lambda m: None)
+        if name == "all" and pending:
+            built = with_pending(built, out)
+        layouts = {n: out / f"{n}.gds" for n in built}
+        schematics = {n: out / f"{n}.cdl" for n in built}
+    else:
+        if name == "all":
+            raise CheckError("--gds checks one cell: name it (obtick check CELL --gds FILE), not all")
+        cdef = cells.get(name)
+        gds = Path(gds).resolve()
+        gc, info = given_cell(gds, name)
+        built = {name: (cdef, gc, info)}
+        layouts, schematics = {name: gds}, {name: cdef.cdl_path()}
+        progress(f"checking {gds} as given (cell {name}, nothing built); schematic {schematics[name]}")
+    if gds is None:
+        boxes = batch_gds(built, chk / "batch.gds")
+        batch = (chk / "batch.gds", "obtick_batch")
+    else:                                 # kit DRC on the given file itself, the cell at its own origin
+        boxes, batch = {name: (0.0, built[name][2]["width"])}, (gds, name)
     spans = abut_gds(built, chk / "abut.gds")
-    results = {"drc_batch": None, "drc_abut": None, "lvs": {},
-               "ports": {n: port_problems(b[0], out / f"{n}.cdl") for n, b in built.items()}}
+    results = {"drc_batch": None, "drc_abut": None, "lvs": {}, "layouts": {n: str(p) for n, p in layouts.items()},
+               "ports": {n: port_problems(b[0], schematics[n]) for n, b in built.items()}}
     for n, probs in results["ports"].items():
         for x in probs:
             progress(f"ports {n}: {x}")
     with cf.ThreadPoolExecutor(jobs) as ex:
-        f_batch = ex.submit(drc.run, chk / "batch.gds", "obtick_batch", chk / "drc_batch")
+        f_batch = ex.submit(drc.run, *batch, chk / "drc_batch")
         f_abut = ex.submit(drc.run, chk / "abut.gds", "obtick_abut", chk / "drc_abut")
-        f_lvs = {n: ex.submit(lvs.run, out / f"{n}.gds", out / f"{n}.cdl", n, chk / f"lvs_{n}")
+        f_lvs = {n: ex.submit(lvs.run, layouts[n], schematics[n], n, chk / f"lvs_{n}")
                  for n in built}
         for n, f in f_lvs.items():
             results["lvs"][n] = f.result()
             progress(f"LVS {n}: {'match' if results['lvs'][n]['match'] else 'MISMATCH'}")
         results["drc_batch"] = f_batch.result()
-        progress(f"DRC batch ({len(built)} cells): {_fmt(results['drc_batch']['errors'])}")
+        label = f"batch ({len(built)} cells)" if gds is None else f"of {gds}"
+        progress(f"DRC {label}: {_fmt(results['drc_batch']['errors'])}")
         results["drc_abut"] = f_abut.result()
         progress(f"DRC abutment array: {_fmt(results['drc_abut']['errors'])}")
     H, g = T.CELL_H, BATCH_GAP / 2          # a cell's box in the batch reaches half way to the next
@@ -238,7 +290,7 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
     results["seconds"] = round(time.time() - t0, 1)
     results["cells"] = {n: b[2] for n, b in built.items()}
     (chk / "results.json").write_text(json.dumps({
-        "ok": results["ok"], "seconds": results["seconds"],
+        "ok": results["ok"], "seconds": results["seconds"], "layouts": results["layouts"],
         "drc_batch": results["drc_batch"]["errors"], "drc_abut": results["drc_abut"]["errors"],
         "drc_cells": results["drc_cells"], "pending": results["pending"],
         "lvs": {n: v["match"] for n, v in results["lvs"].items()}, "ports": results["ports"],
@@ -261,6 +313,7 @@ def report(results):
                      f"{'match' if results['lvs'][n]['match'] else 'MISMATCH'} | "
                      f"{'as defined' if not results['ports'][n] else 'WRONG'} |")
     lines.append("")
+    lines.append(f"checked: {', '.join(results['layouts'].values())}")
     lines.append(f"DRC batch: {_fmt(results['drc_batch']['errors'])}")
     lines.append(f"DRC abutment array (N and FS rows, self-mirrored, beside {', '.join(KIT_NEIGHBOURS)}): "
                  f"{_fmt(results['drc_abut']['errors'])}")

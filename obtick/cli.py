@@ -15,7 +15,7 @@ def _build(a):
 
 def _check(a):
     from . import check
-    res = check.check(a.cell, jobs=a.jobs)
+    res = check.check(a.cell, jobs=a.jobs, gds=a.gds)
     print(check.report(res))
     return 0 if res["ok"] else 1
 
@@ -30,6 +30,8 @@ def main(argv=None):
     p = sub.add_parser("check", help="kit DRC (batched + abutment array) and kit LVS")
     p.add_argument("cell", help="cell name or 'all'")
     p.add_argument("--jobs", type=int, default=4)
+    p.add_argument("--gds", metavar="FILE", help="check CELL as drawn in this GDS (kit DRC and LVS read it; "
+                   "nothing is built); without it CELL is built from its layout source first")
     p.set_defaults(func=_check)
     try:
         from .cells import UnknownCell            # loads every cell family module

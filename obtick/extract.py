@@ -3,14 +3,17 @@
 mode "cc": device + coupling/ground capacitance; mode "rc": also wire resistance
 (``extract do resistance`` + ``extresist``).  Magic's port order differs from the
 CDL, so benches must map pins by name with :func:`ports`.
+
+Fails closed (ExtractError, one line naming the file): a missing or garbled GDS (obtick/gdsfile.py) or one
+without the cell, no netlist from Magic, and a netlist that is not whole (:func:`netlist_problem`: one
+.subckt of the cell, devices, its .ends), whether Magic wrote it in this run or the memo store held it.
 """
 import re
 from pathlib import Path
 
-import gdstk
 import jinja2
 
-from . import kit, memo, rundir
+from . import gdsfile, kit, memo, rundir
 
 MODES = ("rc", "cc")
 CANONICAL = "canonical 2: capacitors sorted, 4 significant digits"   # in the memo key: what canonical() does
@@ -53,9 +56,9 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
     if not gds.is_file():
         raise ExtractError(f"GDS not found: {gds} (run 'obtick build {cell}' first)")
     try:
-        names = set(gdstk.read_rawcells(str(gds)))
-    except (RuntimeError, OSError) as e:
-        raise ExtractError(f"cannot read GDS {gds}: {e}") from None
+        names = set(gdsfile.cells(gds)["cells"])
+    except gdsfile.GdsError as e:
+        raise ExtractError(f"cannot extract {cell}: {e}") from None
     if cell not in names:
         raise ExtractError(f"cell '{cell}' is not in {gds.name}")
     magic = kit.tool("magic")
@@ -71,6 +74,10 @@ def extract(cell: str, gds_path, out_dir, mode: str = "rc") -> Path:
         if memo.load_file("extract", k, ".spice", out):
             (work / "magic.log").write_text(f"netlist from build/memo/extract/{k}.spice (same GDS, cell, mode, "
                                             f"magicrc and magic)\n")
+            bad = netlist_problem(out.read_text(errors="replace"), cell)
+            if bad:
+                raise ExtractError(f"stored netlist {memo.path('extract', k, '.spice')} of {cell} from "
+                                   f"{gds.name}: {bad}; remove it to extract again")
             return out
         _magic(cell, gds, mode, magic, rc, work, out)
         rundir.written(run, out)
@@ -87,14 +94,31 @@ def _magic(cell, gds, mode, magic, rc, work, out):
     if not out.exists():
         raise ExtractError(f"magic wrote no netlist for {cell} from {gds.name} (rc={p.returncode}); "
                            f"see {work / 'magic.log'}")
-    names = subckt_names(out)
-    if names != [cell]:
-        raise ExtractError(f"{out.name}: expected one .subckt {cell}, found {names or 'none'} "
-                           f"(is {cell} in {gds.name}?)")
-    if not any(l.startswith(("X", "x")) for l in out.read_text().splitlines()):
-        raise ExtractError(f"{out.name}: no devices extracted for {cell}")
+    bad = netlist_problem(out.read_text(errors="replace"), cell)
+    if bad:
+        raise ExtractError(f"magic's netlist {out} of {cell} from {gds.name}: {bad}; see {work / 'magic.log'}")
     out.write_text(canonical(out.read_text()))
     return out
+
+
+def netlist_problem(text: str, cell: str):
+    """None when `text` is one whole extracted netlist of `cell`: exactly one .subckt (it), a device line
+    in it, and its .ends as the last statement; else what is wrong (one line)."""
+    names = [m.group(1) for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)]
+    if names != [cell]:
+        return f"expected one .subckt {cell}, found {', '.join(names) or 'none'}"
+    lines = [l.strip() for l in joined(text) if l.strip() and not l.startswith("*")]
+    at = next(k for k, l in enumerate(lines) if l.lower().startswith(".subckt"))
+    ends = [k for k, l in enumerate(lines) if l.lower().split()[0] == ".ends"]
+    if len(ends) != 1 or ends[0] < at:
+        return f"{len(ends)} .ends lines after .subckt {cell}, expected 1 (the netlist is cut or garbled)"
+    body = lines[at + 1:ends[0]]
+    if not any(l[0] in "Xx" for l in body):
+        return f"no devices extracted for {cell}"
+    rest = [l for l in lines[ends[0] + 1:] if l.lower() != ".end"]
+    if rest:
+        return f"{len(rest)} line(s) after .ends {cell}: {rest[0][:60]}"
+    return None
 
 
 def canonical(text: str) -> str:

@@ -1,11 +1,16 @@
 """Proof that no obtick cell is a kit cell: KLayout XOR of Activ, GatPoly and Metal1
 between every obtick cell (in each of its four orientations, aligned at the origin)
-and every sg13g2_stdcell cell.  A pair is 'equal' when all three XORs are empty."""
+and every sg13g2_stdcell cell.  A pair is 'equal' when all three XORs are empty.
+
+Fails closed (kit.KitError, one line naming the file): a missing or garbled GDS (obtick/gdsfile.py), one
+with no obtick cell to compare, a kit GDS without its cells, a KLayout run that fails or prints no whole
+answer, or an answer that leaves out a cell of the file.  An empty answer is never "no cell equals a kit
+cell"."""
 import json
 import subprocess
 from pathlib import Path
 
-from . import kit
+from . import gdsfile, kit
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Metal1": (8, 0)}
 
@@ -25,6 +30,8 @@ def regions(ly, cell, trans):
     return out
 
 kit_regs = {c.name: regions(kl, c, db.ICplxTrans()) for c in kl.each_cell() if c.name.startswith("sg13g2_")}
+if not kit_regs:
+    sys.exit(f"kit GDS {kit_path} holds no sg13g2_ cell")
 res = {}
 for c in ours.each_cell():
     if c.name.startswith("obtick_") or not c.is_top():
@@ -49,8 +56,36 @@ print(json.dumps(res))
 def compare(gds: Path) -> dict:
     """{obtick cell: {min_xor_um2, kit_cell, orientation, equal}} for every top cell in gds."""
     kit_gds = kit.stdcell() / "gds" / "sg13g2_stdcell.gds"
+    try:
+        ours = [c for c in gdsfile.cells(gds)["top"] if not c.startswith("obtick_")]
+        gdsfile.cells(kit_gds)
+    except gdsfile.GdsError as e:
+        raise kit.KitError(f"KLayout XOR not run: {e}") from None
+    if not ours:
+        raise kit.KitError(f"KLayout XOR not run: GDS {gds} holds no top cell to compare with the kit cells")
     p = subprocess.run([kit.eda_python(), "-c", SCRIPT, str(gds), str(kit_gds), json.dumps(LAYERS)],
                        capture_output=True, text=True)
     if p.returncode:
-        raise kit.KitError(f"KLayout XOR failed: {p.stderr.strip().splitlines()[-1] if p.stderr else p.returncode}")
-    return json.loads(p.stdout.strip().splitlines()[-1])
+        why = (p.stderr.strip().splitlines() or [f"rc={p.returncode}"])[-1]
+        raise kit.KitError(f"KLayout XOR of {gds} failed: {why}")
+    return answer(p.stdout, ours, gds)
+
+
+def answer(stdout: str, cells, gds="") -> dict:
+    """The XOR script's answer (its last stdout line, JSON) for `cells`; KitError when it is missing, not
+    JSON, leaves out a cell or gives a cell without its four fields."""
+    lines = stdout.strip().splitlines()
+    try:
+        res = json.loads(lines[-1]) if lines else None
+    except json.JSONDecodeError:
+        res = None
+    if not isinstance(res, dict):
+        raise kit.KitError(f"KLayout XOR of {gds} printed no answer (last line: {lines[-1][:80] if lines else 'none'!r})")
+    left = [c for c in cells if c not in res]
+    if left:
+        raise kit.KitError(f"KLayout XOR of {gds} gave no answer for {', '.join(left)}")
+    keys = {"min_xor_um2", "kit_cell", "orientation", "equal"}
+    short = [c for c, v in res.items() if not isinstance(v, dict) or not keys <= set(v)]
+    if short:
+        raise kit.KitError(f"KLayout XOR of {gds} answered {', '.join(short)} without {', '.join(sorted(keys))}")
+    return res

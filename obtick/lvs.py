@@ -6,13 +6,15 @@ Each run starts in a fresh run folder (obtick/rundir.py): KLayout appends to its
 reused folder the first clean run decided every later one.  Here the log must be this run's file, hold
 exactly one verdict line stamped no earlier than the run's start, and agree with the kit's summary
 ("Comparison mode: PASS/FAIL") of this run's console; anything else is a KitError, never a verdict.
+A missing or garbled GDS (obtick/gdsfile.py), one without the top cell, or a missing or empty schematic
+stops the run before the kit's, in one line naming the file.
 """
 import re
 import subprocess
 from datetime import datetime
 from pathlib import Path
 
-from . import kit, rundir
+from . import gdsfile, kit, rundir
 
 MATCH = "Congratulations! Netlists match"
 MISMATCH = "Netlists don't match"
@@ -54,6 +56,12 @@ def verdict(log_text: str, console: str, start_s: int, where="") -> bool:
 def run(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep=False) -> dict:
     run = rundir.fresh(run_dir)
     run_dir = run.folder
+    try:
+        gdsfile.require(gds, topcell, "kit LVS")
+    except gdsfile.GdsError as e:
+        raise kit.KitError(f"kit LVS not run: {e}") from None
+    if not Path(cdl).is_file() or Path(cdl).stat().st_size == 0:
+        raise kit.KitError(f"kit LVS not run: schematic {cdl} is {'empty' if Path(cdl).is_file() else 'missing'}")
     cmd = [kit.eda_python(), str(kit.lvs_script()), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}"]
     if deep:

@@ -17,11 +17,18 @@ pair): the vertical Metal2/Metal4 tracks (0.42 um) and the horizontal Metal1/Met
 phase in one row pair (PHASES, 7 positions per orientation: obt_div2en_1's EN has no access point at
 site index 1 mod 7 in N/FS and 3 mod 7 in FN/S, in every row pair); ALL_PHASES (7 x 4 positions per
 orientation, minutes per cell) is for `python -m obtick.pinaccess --all-phases`.
+
+Fails closed (PinAccessError, one line naming the file): a missing LEF or one without the cell's MACRO
+or SIZE; a run whose report (report.txt, written by this run: obtick/rundir.py) is missing, holds a line
+it does not know, or does not end as its exit code and log say (DONE with rc 0 and the router's "Complete
+pin access" line, or ERROR with rc 3 and the DRT-0073 lines that name each pin); any other [ERROR] line of
+OpenROAD.  `python -m obtick.pinaccess` prints such a failure as one line and exits 2.
 """
 import concurrent.futures as cf
 import os
 import re
 import subprocess
+import sys
 import tempfile
 import time
 from dataclasses import dataclass, field
@@ -144,6 +151,8 @@ def design(cell, lef, drop=(), phases=PHASES) -> Design:
     ours = macros(Path(lef).read_text())
     if cell not in ours:
         raise PinAccessError(f"{lef} has no MACRO {cell}")
+    if ours[cell]["size"] is None:
+        raise PinAccessError(f"{lef}: MACRO {cell} has no SIZE")
     if NEIGHBOUR not in kitm:
         raise kit.KitError(f"{kit_lef()} has no MACRO {NEIGHBOUR}")
     cw = round(ours[cell]["size"][0] / sw)
@@ -231,29 +240,75 @@ def parse_log(text) -> list:
     return out
 
 
-def parse_report(text) -> dict:
+REPORT_FIELDS = {"ROW": 3, "INST": 6, "AP": 4, "APN": 4, "DONE": 1}     # fields of each report line
+DONE_LINE = "DRT-0166"              # OpenROAD's "[INFO DRT-0166] Complete pin access." (the log's last word)
+
+
+def parse_report(text, where="report") -> dict:
+    """The ROW / INST / AP / APN / ERROR / DONE lines of flow/pin_access.tcl's report.  PinAccessError (one
+    line: `where`, the line number and the line) on a line of another kind or with fields missing or
+    unreadable, or a line after DONE or ERROR (the report's last line)."""
     rep = {"rows": [], "insts": {}, "aps": {}, "count": {}, "error": None, "done": False}
-    for line in text.splitlines():
+    for ln, line in enumerate(text.splitlines(), 1):
         f = line.split()
         if not f:
             continue
-        if f[0] == "ROW":
-            rep["rows"].append((float(f[1]), f[2]))
-        elif f[0] == "INST":
-            rep["insts"][f[1]] = (f[2], f[3], float(f[4]), float(f[5]))
-        elif f[0] == "AP":
-            rep["aps"][(f[1], f[2])] = int(f[3])
-        elif f[0] == "APN":                 # every access point the router stored, per master pin
-            rep["count"][(f[1], f[2])] = int(f[3])
-        elif f[0] == "ERROR":
-            rep["error"] = line[6:]
-        elif f[0] == "DONE":
-            rep["done"] = True
+        if rep["done"] or rep["error"] is not None:
+            raise PinAccessError(f"{where} line {ln}: a line after {'DONE' if rep['done'] else 'ERROR'}: {line[:80]}")
+        try:
+            if f[0] == "ERROR":
+                rep["error"] = line[6:].strip() or "(no message)"
+                continue
+            if REPORT_FIELDS.get(f[0]) != len(f):
+                raise ValueError
+            if f[0] == "ROW":
+                rep["rows"].append((float(f[1]), f[2]))
+            elif f[0] == "INST":
+                rep["insts"][f[1]] = (f[2], f[3], float(f[4]), float(f[5]))
+            elif f[0] == "AP":
+                rep["aps"][(f[1], f[2])] = int(f[3])
+            elif f[0] == "APN":                 # every access point the router stored, per master pin
+                rep["count"][(f[1], f[2])] = int(f[3])
+            else:
+                rep["done"] = True
+        except ValueError:
+            raise PinAccessError(f"{where} line {ln}: unparsed line: {line.strip()[:80]}") from None
     return rep
 
 
+def outcome(rc, log_text, report_text, where="") -> tuple:
+    """(DRT-0073 pins, report) of one OpenROAD run when its exit code, log and report agree; else
+    PinAccessError (one line).  A run either ends with DONE (rc 0, DRT-0166 "Complete pin access" in the
+    log, no DRT-0073) or with the router's error (rc 3, ERROR in the report, a DRT-0073 line naming each
+    pin in the log); the report must place every row and instance (checked by the caller)."""
+    if report_text is None:
+        raise PinAccessError(f"openroad wrote no report (rc={rc}){where}: {_last(log_text)}")
+    rep = parse_report(report_text, f"report{where}")
+    missing = parse_log(log_text)
+    other = [l for l in log_text.splitlines() if l.startswith("[ERROR") and NO_AP not in l]
+    if other:
+        raise PinAccessError(f"openroad error (rc={rc}){where}: {other[0].strip()[:160]}")
+    if rep["done"]:
+        if rc != 0 or missing or DONE_LINE not in log_text:
+            raise PinAccessError(f"report DONE but rc={rc}, {len(missing)} {NO_AP} line(s) and "
+                                 f"{'a' if DONE_LINE in log_text else 'no'} {DONE_LINE} line in the log{where}")
+    elif rep["error"] is not None:
+        if rc != 3 or not missing or NO_AP not in rep["error"]:
+            raise PinAccessError(f"openroad stopped (rc={rc}, report ERROR {rep['error'][:80]!r}) with "
+                                 f"{len(missing)} {NO_AP} line(s) naming a pin{where}")
+    else:
+        raise PinAccessError(f"report ends without DONE or ERROR (rc={rc}, cut?){where}: {_last(log_text)}")
+    return missing, rep
+
+
+def _last(text) -> str:
+    """The log's last non-empty line (the reason of a failed run, in one line)."""
+    lines = [l.strip() for l in (text or "").splitlines() if l.strip()]
+    return f"log ends {lines[-1][:160]!r}" if lines else "empty log"
+
+
 def run_once(d: Design, lefs, work: Path) -> dict:
-    rundir.fresh(work)                     # a run folder of its own: report.txt is this run's or missing
+    run = rundir.fresh(work)               # a run folder of its own: report.txt is this run's or missing
     (work / "top.v").write_text(d.verilog)
     (work / "place.txt").write_text("".join(f"{i} {x} {y} {o}\n" for i, x, y, o in d.places))
     run_lefs = []
@@ -273,12 +328,13 @@ def run_once(d: Design, lefs, work: Path) -> dict:
     with open(log, "w") as f:
         r = subprocess.run([kit.tool("openroad"), "-threads", "1", "-no_init", "-no_splash", "-exit", str(TCL)],
                            env=env, stdout=f, stderr=subprocess.STDOUT, cwd=work)
-    text = log.read_text()
-    rep = parse_report((work / "report.txt").read_text()) if (work / "report.txt").exists() else None
-    missing = parse_log(text)
-    if rep is None or (not missing and not rep["done"]):
-        tail = "".join(text.splitlines(True)[-15:])
-        raise PinAccessError(f"openroad pin access of {d.cell} failed (rc={r.returncode}), log {log}:\n{tail}")
+    text = rundir.written(run, log).read_text(errors="replace")
+    report = work / "report.txt"
+    try:
+        report_text = rundir.written(run, report).read_text(errors="replace")
+    except rundir.RunDirError:
+        report_text = None
+    missing, rep = outcome(r.returncode, text, report_text, f" of {d.cell} in {work}")
     _check_placement(d, rep)
     return {"missing": missing, "aps": rep["aps"], "count": rep["count"], "rc": r.returncode, "log": text}
 
@@ -349,6 +405,9 @@ def check(cell, lefs=None, work=None, phases=PHASES) -> Result:
     MIN_AP or more access points on every signal pin of the cell at every position."""
     t0 = time.time()
     lefs = [Path(p) for p in (lefs or [lef_of(cell)])]
+    for p in [*lefs, TCL]:
+        if not p.is_file():
+            raise PinAccessError(f"pin access of {cell}: {p} not found")
     cell_lef = next((p for p in lefs if cell in macros(p.read_text())), None)
     if cell_lef is None:
         raise PinAccessError(f"no MACRO {cell} in {[str(p) for p in lefs]}")
@@ -499,7 +558,12 @@ def main(argv=None):
     a = ap.parse_args(argv)
     names = a.cells or [*cells.CELLS, *cells.PENDING]
     bad = 0
-    for n, r in check_all(names, work=a.work, phases=ALL_PHASES if a.all_phases else PHASES).items():
+    try:
+        results = check_all(names, work=a.work, phases=ALL_PHASES if a.all_phases else PHASES)
+    except (PinAccessError, kit.KitError, rundir.RunDirError, flow.FlowError) as e:
+        print(f"pinaccess: error: {e}", file=sys.stderr)
+        return 2
+    for n, r in results.items():
         print(f"{r.message()}  [{r.runs} run(s), {r.seconds} s]")
         bad += not r.ok
     return 1 if bad else 0
