@@ -20,7 +20,7 @@ import sys, collections, klayout.rdb as rdb
 db = rdb.ReportDatabase(""); db.load(sys.argv[1])
 cnt = collections.Counter(db.category_by_id(it.category_id()).name().strip("'") for it in db.each_item())
 for k, v in sorted(cnt.items()): print(f"{k}\t{v}")
-print("END-OF-COUNT")
+print(f"END-OF-COUNT {sum(1 for _ in db.each_category())}")
 """
 PASSED = "KLayout DRC Check Passed"
 FAILED = "KLayout DRC Check Failed"
@@ -54,14 +54,18 @@ def run(gds: Path, topcell: str, run_dir: Path) -> dict:
 
 
 def count(rdb) -> dict:
-    """{rule: items} of a kit DRC report database; KitError when it cannot be read whole."""
+    """{rule: items} of a kit DRC report database; KitError when it cannot be read whole or lists no rule
+    of the deck (a report without its categories is no clean run)."""
     q = subprocess.run([kit.eda_python(), "-c", COUNT_RDB, str(rdb)], capture_output=True, text=True)
     if q.returncode:
         why = (q.stderr.strip().splitlines() or ["no message"])[-1][-300:]
         raise kit.KitError(f"could not read kit DRC report {rdb}: {why}")
     lines = q.stdout.splitlines()
-    if not lines or lines[-1] != "END-OF-COUNT":
+    end = re.fullmatch(r"END-OF-COUNT (\d+)", lines[-1]) if lines else None
+    if not end:
         raise kit.KitError(f"reading kit DRC report {rdb} ended early (no END-OF-COUNT line)")
+    if int(end.group(1)) == 0:
+        raise kit.KitError(f"kit DRC report {rdb} lists no rule (no <categories>): not a report of the deck")
     errors = {}
     for line in lines[:-1]:
         m = re.fullmatch(r"(.+)\t(\d+)", line)

@@ -226,7 +226,7 @@ def copy_macros(text, cell, names) -> str:
 
 # --------------------------------------------------------------------------- running OpenROAD
 
-def parse_log(text) -> list:
+def parse_log(text, where="") -> list:
     """(inst, pin) of every DRT-0073 (no access point) line.  A DRT-0073 line that does not name
     an inst/pin is an error, never a pass."""
     out = []
@@ -235,7 +235,7 @@ def parse_log(text) -> list:
             continue
         m = _DRT73.search(line)
         if not m:
-            raise PinAccessError(f"unreadable {NO_AP} line: {line.strip()}")
+            raise PinAccessError(f"unreadable {NO_AP} line{where}: {line.strip()[:120]}")
         out.append((m.group("inst"), m.group("pin")))
     return out
 
@@ -284,7 +284,7 @@ def outcome(rc, log_text, report_text, where="") -> tuple:
     if report_text is None:
         raise PinAccessError(f"openroad wrote no report (rc={rc}){where}: {_last(log_text)}")
     rep = parse_report(report_text, f"report{where}")
-    missing = parse_log(log_text)
+    missing = parse_log(log_text, where)
     other = [l for l in log_text.splitlines() if l.startswith("[ERROR") and NO_AP not in l]
     if other:
         raise PinAccessError(f"openroad error (rc={rc}){where}: {other[0].strip()[:160]}")

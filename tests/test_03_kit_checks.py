@@ -458,6 +458,7 @@ def test_the_fault_cases_are_the_fixed_list_and_each_says_it_is_a_test_bug():
 def test_obtick_check_passes_the_clean_copy_first(fault_runs, cell):
     r = fault_runs[cell]["clean"]
     assert r["rc"] == 0 and "verdict: PASS" in r["out"], r["out"][-800:]
+    assert f"no GDS given: building {cell} from its layout source into " in r["out"].splitlines()[0], r["out"][:300]
     assert r["results"]["ok"] is True and r["results"]["lvs"] == {cell: True}
 
 
@@ -576,13 +577,13 @@ def test_the_check_verdict_fails_on_any_one_term_of_any_one_cell():
 
 
 def test_a_garbled_gds_gives_no_drc_and_no_lvs_verdict(built, tmp_path):
-    """The first 300 bytes of obt_div2_1's GDS: kit DRC writes no report and kit LVS no verdict line, and
-    each wrapper raises (never a clean count or a match)."""
+    """The first 300 bytes of obt_div2_1's GDS: each wrapper raises before the kit runs (never a clean count
+    or a match); the one line names the file (obtick/gdsfile.py)."""
     bad = tmp_path / "garbled.gds"
     bad.write_bytes((B.BUILD / "obt_div2_1.gds").read_bytes()[:300])
-    with pytest.raises(kit.KitError, match="wrote no"):
+    with pytest.raises(kit.KitError, match=r"kit DRC not run: GDS .*garbled\.gds is truncated or garbled"):
         drc.run(bad, "obt_div2_1", tmp_path / "drc")
-    with pytest.raises(kit.KitError, match="no verdict|wrote no layout log"):
+    with pytest.raises(kit.KitError, match=r"kit LVS not run: GDS .*garbled\.gds is truncated or garbled"):
         lvs.run(bad, cells.get("obt_div2_1").cdl_path(), "obt_div2_1", tmp_path / "lvs")
 
 

@@ -361,3 +361,372 @@ def test_ci_installs_the_tables_debian_packages_and_checks_the_tools_before_the_
                            ("check", r'^python3 "?tools/check_tools\.py"?$'), ("test", r"^make test$"))}
     assert None not in at.values(), at
     assert at["packages"] < at["update"] < at["install"] < at["deps"] < at["check"] < at["test"], at
+
+
+# --------------------------------------------------------------------------- the cell gates fail closed
+# Kit DRC (obtick/drc.py), kit LVS (obtick/lvs.py), the LEF/GDS compare (obtick/lefcheck.py), the XOR
+# against the kit cells (obtick/kitxor.py), Magic extraction (obtick/extract.py), `obtick check`
+# (obtick/check.py) and the router's pin access (obtick/pinaccess.py): each gate given a missing input, a
+# garbled one (truncated, another format) or a report or log with its verdict line cut fails with one line
+# that names the file and what is wrong, never a pass, a zero or a skip; the intact input passes beside it.
+# The views of obt_div2_1 are built once (fixture `views`).  One `obtick check obt_div2_1 --gds FILE` of an
+# intact copy (fixture `given`, about 40 s) is the intact run of the check, of kit DRC and of kit LVS; its
+# run folders hold the console, report and log that the cut-verdict cases cut.  The router takes about
+# 25 s a cell, so its verdict step is tested on committed outputs of real runs (tests/cases/pinaccess/);
+# its full runs are tests/test_03_pin_access.py.
+
+GATE_CELL = "obt_div2_1"
+PA_CASES = ROOT / "tests" / "cases" / "pinaccess"
+
+
+def one_line(exc_info, *words):
+    """The exception's message: one non-empty line holding every word."""
+    msg = str(exc_info.value)
+    assert msg.strip() and "\n" not in msg, msg
+    for w in words:
+        assert str(w) in msg, (w, msg)
+    return msg
+
+
+@pytest.fixture(scope="module")
+def views(tmp_path_factory):
+    """obt_div2_1's GDS, LEF and CDL built once into a folder of this module, with garbled copies: the GDS
+    cut to half its size, a LEF under a GDS name (another format), the LEF cut to half its size."""
+    from obtick import build
+    out = tmp_path_factory.mktemp("gate_views")
+    build.build(GATE_CELL, out=out, progress=lambda m: None)
+    v = {k: out / f"{GATE_CELL}.{k}" for k in ("gds", "lef", "cdl")}
+    data = v["gds"].read_bytes()
+    v["half.gds"] = out / "half.gds"
+    v["half.gds"].write_bytes(data[:len(data) // 2])
+    v["lef_as.gds"] = out / "lef_as.gds"
+    v["lef_as.gds"].write_text(v["lef"].read_text())
+    text = v["lef"].read_text()
+    v["half.lef"] = out / "half.lef"
+    v["half.lef"].write_text(text[:len(text) // 2])
+    return v
+
+
+def bad_gds(views, tmp_path, how):
+    """(a GDS path that is `how`, words its one-line error must hold)."""
+    if how == "missing":
+        return tmp_path / "none.gds", ["none.gds", "not found"]
+    if how == "half":
+        return views["half.gds"], ["half.gds", "truncated or garbled"]
+    return views["lef_as.gds"], ["lef_as.gds", "truncated or garbled"]
+
+
+GDS_FAULTS = ["missing", "half", "other format"]
+
+
+@pytest.fixture(scope="module")
+def given(views, tmp_path_factory):
+    """`obtick check obt_div2_1 --gds <intact copy>` in a build folder of its own: (process, build folder,
+    the copy it was given)."""
+    base = tmp_path_factory.mktemp("gate_check")
+    copy = base / "given.gds"
+    shutil.copyfile(views["gds"], copy)
+    p = run(["check", GATE_CELL, "--gds", str(copy), "--jobs", "3"], env={"OBTICK_BUILD": str(base / "build")})
+    return p, (base / "build").resolve(), copy.resolve()
+
+
+# ---- obtick check
+
+def test_obtick_check_checks_the_given_gds_and_passes_it_intact(given):
+    """The intact copy passes; the output says which file was checked and that nothing was built, kit DRC
+    and LVS ran on that file (their reports are named after it) and the build folder got no view."""
+    p, build, copy = given
+    assert p.returncode == 0 and "verdict: PASS" in p.stdout, p.stdout[-800:] + p.stderr[-800:]
+    assert p.stdout.splitlines()[0].startswith(f"checking {copy} as given (cell {GATE_CELL}, nothing built)")
+    assert f"checked: {copy}" in p.stdout.splitlines()
+    res = json.loads((build / "check" / "results.json").read_text())
+    assert res["ok"] is True and res["layouts"] == {GATE_CELL: str(copy)} and res["lvs"] == {GATE_CELL: True}
+    assert (build / "check" / "drc_batch" / f"given_{GATE_CELL}_full.lyrdb").is_file()
+    assert (build / "check" / f"lvs_{GATE_CELL}" / "given.log").is_file()
+    assert not (build / f"{GATE_CELL}.gds").exists()
+
+
+@pytest.mark.parametrize("how", GDS_FAULTS + ["without the cell"])
+def test_obtick_check_fails_a_missing_or_garbled_gds_in_one_line(views, tmp_path, how):
+    """`obtick check obt_div2_1 --gds FILE` with FILE missing, cut to half its size, a LEF, or a GDS of other
+    cells (the kit's): exit 2, one line naming the file; the results.json an earlier check left in the same
+    build folder is gone (no reader can take it for this run's)."""
+    from obtick import kit, rundir
+    gds, words = bad_gds(views, tmp_path, how) if how != "without the cell" else \
+        (kit.stdcell() / "gds" / "sg13g2_stdcell.gds", ["sg13g2_stdcell.gds", f"holds no cell {GATE_CELL}"])
+    build = tmp_path / "build"
+    (build / "check").mkdir(parents=True)
+    (build / "check" / rundir.MARK).write_text("an earlier run\n")
+    (build / "check" / "results.json").write_text('{"ok": true}\n')
+    p = run(["check", GATE_CELL, "--gds", str(gds)], env={"OBTICK_BUILD": str(build)})
+    one_line_error(p, *words)
+    assert p.returncode == 2 and "Traceback" not in p.stderr and "verdict" not in p.stdout, p.stdout
+    assert not (build / "check" / "results.json").exists()
+
+
+def test_obtick_check_without_gds_says_it_builds_first_and_which_file_it_checks(tmp_path):
+    """No --gds: the first line of the output says the cell is built from its layout source first and names
+    the file the check reads.  (The build is made to fail here, so the test takes a second: its GDS cannot be
+    written; the clean runs of tests/test_03_kit_checks.py show the same line before a PASS.)"""
+    build = tmp_path / "build"
+    (build / f"{GATE_CELL}.gds.tmp").mkdir(parents=True)
+    p = run(["check", GATE_CELL], env={"OBTICK_BUILD": str(build)})
+    b = build.resolve()
+    assert p.stdout.splitlines()[0] == (f"no GDS given: building {GATE_CELL} from its layout source into {b} "
+                                        f"first; checking {b}/{GATE_CELL}.gds"), p.stdout
+    one_line_error(p, "cannot write", f"{GATE_CELL}.gds")
+
+
+def test_obtick_check_refuses_a_gds_for_all_cells(views):
+    p = run(["check", "all", "--gds", str(views["gds"])])
+    one_line_error(p, "--gds checks one cell")
+
+
+# ---- kit DRC
+
+@pytest.mark.parametrize("how", GDS_FAULTS + ["without the cell"])
+def test_kit_drc_fails_a_missing_or_garbled_gds_in_one_line(views, tmp_path, how):
+    from obtick import drc, kit
+    gds, words = bad_gds(views, tmp_path, how) if how != "without the cell" else \
+        (kit.stdcell() / "gds" / "sg13g2_stdcell.gds", [f"holds no cell {GATE_CELL}"])
+    with pytest.raises(kit.KitError) as e:
+        drc.run(gds, GATE_CELL, tmp_path / "drc")
+    one_line(e, "kit DRC not run", *words)
+
+
+def test_kit_drc_verdict_needs_summary_report_and_exit_code_to_agree(given, tmp_path):
+    """The intact run's console (run_drc.out) and report give "clean"; the same console with its summary line
+    cut, two summaries, an exit code or report items that disagree with it, an ERROR line of run_drc.py (a
+    rule table that raised, a report it could not merge) or a Python traceback give no verdict; the report
+    cut to half its size, missing, or without the deck's rules cannot be read.  A "Failed" summary with items
+    and rc 1 is a verdict (False)."""
+    from obtick import drc, kit
+    _, build, copy = given
+    folder = build / "check" / "drc_batch"
+    console = (folder / "run_drc.out").read_text()
+    rdb = folder / f"given_{GATE_CELL}_full.lyrdb"
+    assert drc.count(rdb) == {} and drc.verdict(console, 0, {}) is True
+    passed = next(l for l in console.splitlines() if drc.PASSED in l)
+    failed = (passed.replace("INFO   ", "ERROR  ").replace(drc.PASSED, drc.FAILED)
+              + "\n20-Dec-2026 00:20:39 | ERROR   | Violated rules are : {'M1.b'}")
+    assert drc.verdict(console.replace(passed, failed), 1, {"M1.b": 2}) is False
+    cut = {"summary cut": (console.replace(passed, ""), 0, {}),
+           "two summaries": (console + passed + "\n", 0, {}),
+           "rc 1 with Passed": (console, 1, {}),
+           "items with Passed": (console, 0, {"M1.b": 1}),
+           "Failed with no item": (console.replace(passed, failed), 1, {}),
+           "a table raised": (console + "20-Dec-2026 00:20:39 | ERROR   | main generated an exception: boom\n", 0, {}),
+           "a report not merged": (console + "20-Dec-2026 00:20:39 | ERROR   | Error parsing 'x.lyrdb': y. Skipping.\n", 0, {}),
+           "traceback": (console + "Traceback (most recent call last):\n  File x\n", 0, {})}
+    for what, args in cut.items():
+        with pytest.raises(kit.KitError) as e:
+            drc.verdict(*args, where=f" ({what})")
+            pytest.fail(f"{what}: read as a verdict")
+        one_line(e, "kit DRC", what)
+    data = rdb.read_bytes()
+    half = tmp_path / "half.lyrdb"
+    half.write_bytes(data[:len(data) // 2])
+    empty = tmp_path / "empty.lyrdb"
+    empty.write_text('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n</report-database>\n')
+    for path in (half, tmp_path / "none.lyrdb", empty):
+        with pytest.raises(kit.KitError) as e:
+            drc.count(path)
+        one_line(e, path)
+
+
+# ---- kit LVS
+
+@pytest.mark.parametrize("how", GDS_FAULTS + ["no schematic", "empty schematic"])
+def test_kit_lvs_fails_a_missing_or_garbled_input_in_one_line(views, tmp_path, how):
+    from obtick import kit, lvs
+    gds, cdl = views["gds"], views["cdl"]
+    if how in GDS_FAULTS:
+        gds, words = bad_gds(views, tmp_path, how)
+    else:
+        cdl = tmp_path / "obt.cdl"
+        if how == "empty schematic":
+            cdl.write_text("")
+        words = [cdl, "empty" if how == "empty schematic" else "missing"]
+    with pytest.raises(kit.KitError) as e:
+        lvs.run(gds, cdl, GATE_CELL, tmp_path / "lvs")
+    one_line(e, "kit LVS not run", *words)
+
+
+def test_kit_lvs_verdict_cut_from_the_log_or_console_is_no_verdict(given):
+    """The intact run's layout log and console match; the log with its verdict line cut, or the console
+    with its 'Comparison mode' summary cut, give no verdict (one line)."""
+    from obtick import kit, lvs, rundir
+    _, build, _ = given
+    folder = build / "check" / f"lvs_{GATE_CELL}"
+    log, console = (folder / "given.log").read_text(), (folder / "run_lvs.out").read_text()
+    start = int((folder / rundir.MARK).stat().st_mtime)
+    assert lvs.verdict(log, console, start) is True
+    no_verdict = "\n".join(l for l in log.splitlines() if lvs.MATCH not in l)
+    no_summary = "\n".join(l for l in console.splitlines() if "Comparison mode" not in l)
+    for what, (lg, cs) in {"verdict line cut": (no_verdict, console), "summary cut": (log, no_summary),
+                           "empty log": ("", console)}.items():
+        with pytest.raises(kit.KitError) as e:
+            lvs.verdict(lg, cs, start, f" ({what})")
+            pytest.fail(f"{what}: read as a verdict")
+        one_line(e, "kit LVS", what)
+
+
+# ---- LEF/GDS compare
+
+@pytest.mark.parametrize("how", ["no LEF", "empty LEF", "LEF cut in half", "unknown statement", "no END of the macro",
+                                 "no GDS", "GDS cut in half", "GDS of another format"])
+def test_lef_compare_fails_a_missing_or_garbled_input_in_one_line(views, tmp_path, how):
+    """An empty LEF once compared clean against its GDS; now every such input is a LefError of one line naming
+    the file (the intact pair is consistent: test_lef_compare_passes_the_intact_views)."""
+    from obtick import lefcheck
+    lef, gds, text = views["lef"], views["gds"], views["lef"].read_text()
+    bad = tmp_path / "bad.lef"
+    edits = {"empty LEF": "", "unknown statement": text.replace("SYMMETRY X Y", "SYMMETRI X Y"),
+             "no END of the macro": text.replace(f"END {GATE_CELL}", "")}
+    if how in edits:
+        bad.write_text(edits[how])
+        lef, words = bad, ["bad.lef"]
+    elif how == "no LEF":
+        lef, words = tmp_path / "none.lef", ["none.lef", "not found"]
+    elif how == "LEF cut in half":
+        lef, words = views["half.lef"], ["half.lef"]
+    else:
+        gds, words = bad_gds(views, tmp_path, {"no GDS": "missing", "GDS cut in half": "half"}.get(how, "other"))
+    with pytest.raises(lefcheck.LefError) as e:
+        lefcheck.compare(lef, gds)
+    one_line(e, *words)
+
+
+def test_lef_compare_passes_the_intact_views_and_names_what_the_lef_lacks(views, tmp_path):
+    from obtick import lefcheck
+    assert lefcheck.compare(views["lef"], views["gds"]) == []
+    text = views["lef"].read_text()
+    bad = tmp_path / "renamed.lef"
+    bad.write_text(text.replace("PIN Q\n", "PIN R\n").replace("END Q\n", "END R\n"))
+    assert f"{GATE_CELL}: label Q in GDS, no PIN Q in LEF" in lefcheck.compare(bad, views["gds"])
+
+
+# ---- XOR against the kit cells
+
+@pytest.mark.parametrize("how", GDS_FAULTS)
+def test_kit_xor_fails_a_missing_or_garbled_gds_in_one_line(views, tmp_path, how):
+    from obtick import kit, kitxor
+    gds, words = bad_gds(views, tmp_path, how)
+    with pytest.raises(kit.KitError) as e:
+        kitxor.compare(gds)
+    one_line(e, "KLayout XOR not run", *words)
+
+
+def test_kit_xor_answer_must_cover_every_cell(views):
+    """The intact GDS: an answer for obt_div2_1 (no kit cell equal).  An answer cut (no line, not JSON), one
+    that leaves the cell out or gives it without its fields is a KitError, never "no cell equals a kit cell"."""
+    from obtick import kit, kitxor
+    res = kitxor.compare(views["gds"])
+    assert set(res) == {GATE_CELL} and res[GATE_CELL]["equal"] is False and res[GATE_CELL]["min_xor_um2"] > 0
+    whole = json.dumps(res)
+    for what, out in {"no output": "", "cut": whole[:len(whole) // 2], "cell left out": "{}",
+                      "fields left out": json.dumps({GATE_CELL: {"equal": False}})}.items():
+        with pytest.raises(kit.KitError) as e:
+            kitxor.answer(out, [GATE_CELL], views["gds"])
+            pytest.fail(f"{what}: read as an answer")
+        one_line(e, "KLayout XOR", views["gds"])
+
+
+# ---- Magic extraction
+
+@pytest.mark.parametrize("how", GDS_FAULTS)
+def test_extraction_fails_a_missing_or_garbled_gds_in_one_line(views, tmp_path, how):
+    from obtick import extract
+    gds, words = bad_gds(views, tmp_path, how)
+    with pytest.raises(extract.ExtractError) as e:
+        extract.extract(GATE_CELL, gds, tmp_path / "x")
+    one_line(e, *words)
+
+
+def test_extraction_netlist_must_be_whole_from_magic_or_the_memo(views, tmp_path, monkeypatch):
+    """A memo store of this test's own: Magic extracts the intact GDS (a whole netlist); the stored netlist
+    cut to half its size is refused on the next extraction (one line naming the stored file), and a netlist
+    without its .ends, without its .subckt or without devices is not whole."""
+    from obtick import extract, memo
+    monkeypatch.setenv("OBTICK_MEMO", str(tmp_path / "memo"))
+    net = extract.extract(GATE_CELL, views["gds"], tmp_path / "a", "cc")
+    text = net.read_text()
+    assert extract.netlist_problem(text, GATE_CELL) is None
+    stored = sorted((tmp_path / "memo" / "extract").glob("*.spice"))
+    assert len(stored) == 1
+    stored[0].write_text(text[:len(text) // 2])
+    with pytest.raises(extract.ExtractError) as e:
+        extract.extract(GATE_CELL, views["gds"], tmp_path / "b", "cc")
+    one_line(e, stored[0], ".ends")
+    lines = text.splitlines()
+    assert "expected one .subckt" in extract.netlist_problem(
+        "\n".join(l for l in lines if not l.startswith(".subckt")), GATE_CELL)
+    assert ".ends" in extract.netlist_problem("\n".join(l for l in lines if l != ".ends"), GATE_CELL)
+    assert "no devices" in extract.netlist_problem(
+        "\n".join(l for l in lines if not l.startswith("X")), GATE_CELL)
+
+
+# ---- router pin access
+
+@pytest.mark.parametrize("how", ["no LEF", "LEF cut in half", "no SIZE"])
+def test_pin_access_fails_a_missing_or_garbled_lef_in_one_line(views, tmp_path, how):
+    """Caught before OpenROAD runs: a missing LEF, one cut in half (its macro is not whole) and a macro
+    without its SIZE."""
+    from obtick import pinaccess
+    if how == "no LEF":
+        lef, words = tmp_path / "none.lef", ["none.lef", "not found"]
+    elif how == "LEF cut in half":
+        lef, words = views["half.lef"], ["half.lef", f"no MACRO {GATE_CELL}"]
+    else:
+        lef = tmp_path / "nosize.lef"
+        lef.write_text("\n".join(l for l in views["lef"].read_text().splitlines() if "SIZE" not in l) + "\n")
+        words = ["nosize.lef", "has no SIZE"]
+    with pytest.raises(pinaccess.PinAccessError) as e:
+        pinaccess.check(GATE_CELL, [lef], work=tmp_path / "pa", phases=((0, 0),))
+    one_line(e, *words)
+
+
+def _pa(case):
+    return ((PA_CASES / case / "openroad.log").read_text(), (PA_CASES / case / "report.txt").read_text())
+
+
+def test_pin_access_verdict_needs_log_report_and_exit_code_to_agree():
+    """The committed outputs of two real runs (tests/cases/pinaccess/): the clean run gives no missing pin;
+    the run that stopped at DRT-0073 names CLK in each orientation.  Its report missing, cut before DONE or
+    with a line cut short, the log's DRT-0166 line or a DRT-0073 line cut, another [ERROR], or an exit code
+    that disagrees: a PinAccessError of one line, never "every pin has access"."""
+    from obtick import pinaccess
+    log, rep = _pa("clean")
+    missing, r = pinaccess.outcome(0, log, rep)
+    assert missing == [] and r["done"] and len(r["aps"]) == 24 and min(r["count"].values()) == 0
+    nlog, nrep = _pa("no_access")
+    missing, r = pinaccess.outcome(3, nlog, nrep)
+    assert sorted(missing) == sorted((f"u_{o}_0", "CLK") for o in pinaccess.ORIENTS)
+    ap = next(l for l in rep.splitlines() if l.startswith("AP "))
+    drt73 = next(l for l in nlog.splitlines() if "DRT-0073" in l)
+    cases = {"no report": (0, log, None),
+             "report cut before DONE": (0, log, rep.replace("DONE\n", "")),
+             "report line cut short": (0, log, rep.replace(ap, ap.rsplit(" ", 1)[0])),
+             "report line of no kind": (0, log, rep.replace(ap, "APX" + ap[2:])),
+             "empty report": (0, log, ""),
+             "DRT-0166 cut from the log": (0, log.replace("[INFO DRT-0166] Complete pin access.", ""), rep),
+             "rc 1 with DONE": (1, log, rep),
+             "another ERROR": (0, log + "[ERROR GRT-0001] boom\n", rep),
+             "DRT-0073 line cut": (3, nlog.replace(drt73, "[ERROR DRT-0073] No access point"), nrep),
+             "DRT-0073 with rc 0": (0, nlog, nrep),
+             "ERROR without a DRT-0073 line": (3, "\n".join(l for l in nlog.splitlines() if "DRT-0073" not in l), nrep)}
+    for what, (rc, lg, rp) in cases.items():
+        with pytest.raises(pinaccess.PinAccessError) as e:
+            pinaccess.outcome(rc, lg, rp, f" ({what})")
+            pytest.fail(f"{what}: read as a verdict")
+        one_line(e, what)
+
+
+def test_pin_access_command_line_names_a_missing_lef_in_one_line(tmp_path):
+    """`python -m obtick.pinaccess` on a cell whose LEF is not there: exit 2, one line, no traceback."""
+    e = dict(os.environ, OBTICK_BUILD=str(tmp_path / "build"))
+    p = subprocess.run([sys.executable, "-m", "obtick.pinaccess", "obt_nosuch_1"], cwd=ROOT, env=e,
+                       capture_output=True, text=True)
+    assert p.returncode == 2 and "Traceback" not in p.stderr, (p.returncode, p.stderr)
+    lines = p.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("pinaccess: error:") and "obt_nosuch_1.lef" in lines[0], p.stderr
