@@ -76,6 +76,7 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 | `obtick/layout.py` | devices, contacts, router result and pins into a gdstk cell; the Metal2 count by use and the pin-access count go to the cell's report |
 | `obtick/views/` | LEF and Verilog writers (jinja2 templates) |
 | `obtick/drc.py`, `obtick/lvs.py`, `obtick/kitxor.py`, `obtick/lefcheck.py` | wrappers for the kit's `run_drc.py` / `run_lvs.py`, the XOR against kit cells, the LEF/GDS compare |
+| `obtick/gdsfile.py` | a GDS read record by record before any check runs on it: a missing, truncated or garbled file (or one without the cell) is one line naming it |
 | `obtick/damage.py` | damaged copies made by code, to prove each check catches what it exists for |
 | `obtick/rundir.py` | run folders of the checks: each run starts in an empty folder, its verdict read only from files it wrote |
 | `tests/planted.py`, `tests/cases/faults/` | fixed fault cases: patches (deliberate test bugs) applied to a copy of the checkout, then `obtick check` |
@@ -126,7 +127,11 @@ The clock buffers on template v2, obt_divbuf_4 (8 sites) and obt_divbuf_8 (13 si
   kit's `run_lvs.py` of each cell against its hand-written CDL, and checks each schematic's
   `.SUBCKT` line against the cell's definition (its ports in the definition's order, then VDD, VSS;
   `*.PININFO` directions).  `all` takes the delivered and the pending cells (each DRC item is
-  attributed to the cell it lies in); the library views stay the delivered cells.
+  attributed to the cell it lies in); the library views stay the delivered cells.  Without `--gds` the
+  cell is built from its layout source first, and the first line of the output says so and names the
+  file checked (`build/CELL.gds`).  `obtick check CELL --gds FILE` checks the cell as drawn in FILE
+  instead (kit DRC and LVS read FILE itself, the abutment array places its cell; nothing is built); a
+  missing, truncated or garbled FILE, or one without the cell or its prBoundary, fails in one line.
 - `python -m obtick.pinaccess [CELL ...] [--all-phases]`: the detailed router's pin access of each
   cell between kit sg13g2_inv_1 cells in N, FN, FS and S rows (OpenROAD `pin_access -min_access_points 2`,
   seconds per cell): every signal pin needs 2 or more access points at every position (each placed
@@ -144,8 +149,9 @@ The clock buffers on template v2, obt_divbuf_4 (8 sites) and obt_divbuf_8 (13 si
 ### Reading `obtick check` output
 
 ```
+no GDS given: building obt_div2_1 from its layout source into .../build first; checking .../build/obt_div2_1.gds
 LVS obt_div2_1: match
-DRC batch (3 cells): clean
+DRC batch (1 cells): clean
 DRC abutment array: clean
 | cell | sites | area um2 | DRC (batch) | DRC (abutment) | LVS | ports |
 ...
@@ -161,6 +167,17 @@ kit's LVS pairs the top cell's pins by name, so it matches a schematic with two 
 `lvs-alone-port-swap` of `unmet.toml`), which a bench or netlister that places the cell by position
 would wire wrong.  The command exits non-zero on any DRC item, LVS mismatch or port problem; results
 are also in `build/check/results.json`.
+
+**Every gate fails closed.**  Kit DRC, kit LVS, the LEF/GDS compare, the XOR, Magic extraction, `obtick
+check` and the router's pin access stop with one line naming the file and what is wrong when an input is
+missing or garbled (`obtick/gdsfile.py` reads a GDS whole before any tool does; the LEF parser refuses a
+line it does not know, a block left open and a LEF without a MACRO), when a report or log lacks its
+verdict (kit DRC: exactly one `KLayout DRC Check Passed/Failed` summary agreeing with the exit code and
+the report's items, no ERROR line of `run_drc.py` itself, a report that lists the deck's rules; kit LVS:
+as above; pin access: a report ending `DONE` with exit code 0 and the router's `DRT-0166` line, or
+`ERROR` with exit code 3 and a DRT-0073 line naming each pin), or when a tool's answer leaves a cell
+out (XOR) or a netlist is not whole (extraction: one `.subckt`, devices, its `.ends`).  None of these is
+ever a pass, a zero or a skip (tests: the last section of `tests/test_04_errors.py`).
 
 **Every run in a fresh folder.**  `build/check` and each DRC and LVS run folder in it, each Magic
 extraction folder, each OpenSTA folder (characterization report, the block's sign-off) and each pin-access
