@@ -241,7 +241,7 @@ def parse_log(text, where="") -> list:
 
 
 REPORT_FIELDS = {"ROW": 3, "INST": 6, "AP": 4, "APN": 4, "DONE": 1}     # fields of each report line
-DONE_LINE = "DRT-0166"              # OpenROAD's "[INFO DRT-0166] Complete pin access." (the log's last word)
+DONE_LINE = "DRT-0166"              # OpenROAD's "[INFO DRT-0166] Complete pin access." when pin access ends
 
 
 def parse_report(text, where="report") -> dict:
