@@ -687,7 +687,7 @@ def test_pin_access_fails_a_missing_or_garbled_lef_in_one_line(views, tmp_path, 
 
 
 def _pa(case):
-    return ((PA_CASES / case / "openroad.log").read_text(), (PA_CASES / case / "report.txt").read_text())
+    return ((PA_CASES / case / "openroad_log.txt").read_text(), (PA_CASES / case / "report.txt").read_text())
 
 
 def test_pin_access_verdict_needs_log_report_and_exit_code_to_agree():

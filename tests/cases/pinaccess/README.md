@@ -1,6 +1,7 @@
 # Pin-access run outputs (fixtures of tests/test_04_errors.py)
 
-The OpenROAD log and report of one `pinaccess.run_once` each, from real runs of `pinaccess.check` on
+The OpenROAD log (`openroad_log.txt`: the run's `openroad.log`, renamed since `*.log` is not tracked) and
+report of one `pinaccess.run_once` each, from real runs of `pinaccess.check` on
 `obt_div2_1` at one position per orientation (`phases=((0, 0),)`), 2026-12-20:
 
 - `clean/`: the cell's LEF as built; the run ends `DONE` (exit code 0, `[INFO DRT-0166] Complete pin access.`).
