@@ -21,13 +21,16 @@ devices paired with other parameters (W, L), else the nets, devices and instance
 
 deck_size_tolerance reads what the kit's deck allows between a MOS device's W and L in the layout and in
 the schematic (tolerance statements of the deck run_lvs.py runs, and of every rule deck it includes).
+
+A missing or garbled GDS (obtick/gdsfile.py), one without the top cell, or a missing or empty schematic
+stops the run before the kit's, in one line naming the file.
 """
 import re
 import subprocess
 from datetime import datetime
 from pathlib import Path
 
-from . import kit, rundir
+from . import gdsfile, kit, rundir
 from .celldef import SUPPLIES
 
 MATCH = "Congratulations! Netlists match"
@@ -73,10 +76,16 @@ def run(gds: Path, cdl: Path, topcell: str, run_dir: Path, deep=False, views=Non
     Returns match (the kit's match and, with views, no port-order problem), kit_match, ports (the
     port-order problems, one line each), reason (one line: why it does not match; "" when it does), the
     log and the run id."""
-    ports = port_order_problems(Path(cdl).read_text(errors="replace"), topcell, views, Path(cdl).name) \
-        if views is not None else []
     run = rundir.fresh(run_dir)
     run_dir = run.folder
+    try:
+        gdsfile.require(gds, topcell, "kit LVS")
+    except gdsfile.GdsError as e:
+        raise kit.KitError(f"kit LVS not run: {e}") from None
+    if not Path(cdl).is_file() or Path(cdl).stat().st_size == 0:
+        raise kit.KitError(f"kit LVS not run: schematic {cdl} is {'empty' if Path(cdl).is_file() else 'missing'}")
+    ports = port_order_problems(Path(cdl).read_text(errors="replace"), topcell, views, Path(cdl).name) \
+        if views is not None else []
     cmd = [kit.eda_python(), str(kit.lvs_script()), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--topcell={topcell}", f"--run_dir={run_dir.resolve()}"]
     if deep:
