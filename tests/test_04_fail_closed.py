@@ -7,16 +7,17 @@ verdict line cut): removed or garbled, the gate fails with ONE line that names t
 never a pass, a zero or a skip.  The inputs are real outputs of the tools, cut down and committed in
 tests/cases/fail_closed/ (no block flow runs here):
   route_drc.rpt          OpenDB's marker writer (the writer of detailed_route -output_drc), two violations
-  route.log              ORFS 5_2_route.log of the block, cut to detailed_route's counts and closing line
+  route_log.txt          ORFS 5_2_route.log of the block, cut to detailed_route's counts and closing line
                          (it ended with 0)
   sta_result_typ.txt     flow/sta.tcl's result.txt of the routed block at typ (a block run of 2026-12-20;
                          written again from a block run's signoff/sta_typ/result.txt when the plan changes)
-  block_lvs.log, block_lvs_console.txt   kit LVS of the routed block: KLayout's log and run_lvs.py's console
-  toggles_kit.sta_typ.log               synth/sta.tcl on tests/test_09's toggle-flop case, kit cells
-  toggles_pdr.log, toggles_vvp.log      yosys-abc pdr and Icarus on the same case
+  block_lvs_log.txt, block_lvs_console.txt   kit LVS of the routed block: KLayout's log and run_lvs.py's console
+  toggles_kit.sta_typ_log.txt           synth/sta.tcl on tests/test_09's toggle-flop case, kit cells
+  toggles_pdr_log.txt, toggles_vvp_log.txt   yosys-abc pdr and Icarus on the same case
   obtick_typ_ckinv.lib   lib/obtick_typ_1p20V_25C.lib cut to its header and obt_ckinv_1
   rc.cir, rc_out.dat     an ngspice deck with the benches' wrdata settings and its output, cut to 40 rows
-WORK and WORK_HOME stand for the run folders the tools wrote in.
+WORK and WORK_HOME stand for the run folders the tools wrote in.  The logs are committed as *_log.txt (.gitignore
+hides *.log).
 """
 import datetime
 import importlib.util
@@ -55,11 +56,11 @@ def text(name):
 # --------------------------------------------------------------------------- routing DRC (obtick/flow.py)
 def test_routing_drc_intact_report_counts_its_violations(tmp_path):
     log = tmp_path / "5_2_route.log"
-    log.write_text(text("route.log").replace("Number of violations = 0.", "Number of violations = 2."))
+    log.write_text(text("route_log.txt").replace("Number of violations = 0.", "Number of violations = 2."))
     assert flow.route_violations(CASES / "route_drc.rpt", log) == 2
     clean = tmp_path / "5_route_drc.rpt"
     clean.write_text("")                       # a clean route writes an empty report; its log ends with 0
-    assert flow.route_violations(clean, CASES / "route.log") == 0
+    assert flow.route_violations(clean, CASES / "route_log.txt") == 0
 
 
 @pytest.mark.parametrize("gone, words", [("report", ["no routing DRC report", "5_route_drc.rpt"]),
@@ -67,7 +68,7 @@ def test_routing_drc_intact_report_counts_its_violations(tmp_path):
 def test_routing_drc_removed_input_fails(tmp_path, gone, words):
     rpt, log = tmp_path / "5_route_drc.rpt", tmp_path / "5_2_route.log"
     rpt.write_text("")
-    log.write_text(text("route.log"))
+    log.write_text(text("route_log.txt"))
     (rpt if gone == "report" else log).unlink()
     with pytest.raises(flow.FlowError) as e:
         flow.route_violations(rpt, log)
@@ -93,7 +94,7 @@ ROUTE_GARBLED = {
 @pytest.mark.parametrize("how", list(ROUTE_GARBLED))
 def test_routing_drc_garbled_input_fails(tmp_path, how):
     fn, words = ROUTE_GARBLED[how]
-    r, l = fn(text("route_drc.rpt"), text("route.log").replace("violations = 0.", "violations = 2."))
+    r, l = fn(text("route_drc.rpt"), text("route_log.txt").replace("violations = 0.", "violations = 2."))
     rpt, log = tmp_path / "5_route_drc.rpt", tmp_path / "5_2_route.log"
     rpt.write_text(r)
     log.write_text(l)
@@ -144,7 +145,7 @@ STA_GARBLED = {
     "no pin checked": (lambda t: "".join(l for l in t.splitlines(True) if not l.startswith(("PIN", "OBTICK")))
                        + "OBTICK_PINS 0\n", "no obtick pin was checked"),
     "a number garbled": (lambda t: re.sub(r"^wns_setup (\S+)", r"wns_setup \1.7", t, flags=re.M), "not understood"),
-    "the synthesis log instead": (lambda t: text("toggles_kit.sta_typ.log"), "not understood"),
+    "the synthesis log instead": (lambda t: text("toggles_kit.sta_typ_log.txt"), "not understood"),
 }
 
 
@@ -169,7 +170,7 @@ def test_signoff_sta_a_lost_clock_is_a_problem():
 
 # --------------------------------------------------------------------------- synthesis STA (obtick/synth.py, synth/sta.tcl)
 def test_synth_sta_intact_log_passes():
-    r = synth.parse_sta(text("toggles_kit.sta_typ.log"), "toggles_kit.sta_typ.log")
+    r = synth.parse_sta(text("toggles_kit.sta_typ_log.txt"), "toggles_kit.sta_typ.log")
     assert (r["slack"], r["hold"], r["generated"], r["endpoints"]) == (0.6028, 0.1107, 1, 21)
     assert r["pulse"] is not None
 
@@ -193,7 +194,7 @@ SYNTH_STA_GARBLED = {
 def test_synth_sta_removed_or_garbled_log_fails(how):
     fn, words = SYNTH_STA_GARBLED[how]
     with pytest.raises(synth.SynthError) as e:
-        synth.parse_sta(fn(text("toggles_kit.sta_typ.log")), "toggles_kit.sta_typ.log")
+        synth.parse_sta(fn(text("toggles_kit.sta_typ_log.txt")), "toggles_kit.sta_typ.log")
     one_line(e, "toggles_kit.sta_typ.log", words)
 
 
@@ -224,7 +225,7 @@ STAMP = int(datetime.datetime(2026, 12, 20, 0, 3, 27, tzinfo=datetime.timezone.u
 
 
 def test_block_lvs_intact_log_is_a_match():
-    assert lvs.verdict(text("block_lvs.log"), text("block_lvs_console.txt"), STAMP) is True
+    assert lvs.verdict(text("block_lvs_log.txt"), text("block_lvs_console.txt"), STAMP) is True
 
 
 LVS_GARBLED = {
@@ -233,13 +234,13 @@ LVS_GARBLED = {
     "the verdict line cut": lambda g, c: ("".join(l for l in g.splitlines(True) if "Netlists match" not in l), c),
     "cut before the verdict": lambda g, c: (g[:g.index("INFO : Congratulations")], c),
     "the summary cut": lambda g, c: (g, c[:c.index("| Outcome")]),
-    "another format": lambda g, c: (text("route.log"), c),
+    "another format": lambda g, c: (text("route_log.txt"), c),
 }
 
 
 @pytest.mark.parametrize("how", list(LVS_GARBLED))
 def test_block_lvs_removed_or_garbled_log_fails(how):
-    g, c = LVS_GARBLED[how](text("block_lvs.log"), text("block_lvs_console.txt"))
+    g, c = LVS_GARBLED[how](text("block_lvs_log.txt"), text("block_lvs_console.txt"))
     with pytest.raises(kit.KitError) as e:
         lvs.verdict(g, c, STAMP, " for obtick_block")
     one_line(e, "obtick_block")
@@ -264,9 +265,9 @@ AIG = "WORK/toggles_miter.aig"
 
 
 def test_equivalence_intact_outputs_pass():
-    f = synth.formal_verdict(text("toggles_pdr.log"), AIG)
+    f = synth.formal_verdict(text("toggles_pdr_log.txt"), AIG)
     assert f.ok and "proved" in f.detail, f.detail
-    i = synth.icarus_verdict(text("toggles_vvp.log"), 3000)
+    i = synth.icarus_verdict(text("toggles_vvp_log.txt"), 3000)
     assert i.ok and i.detail.startswith("3000 cycles, 6000 compares, 0 mismatches, 0 X"), i.detail
 
 
@@ -285,7 +286,7 @@ FORMAL_GARBLED = {
 @pytest.mark.parametrize("how", list(FORMAL_GARBLED))
 def test_formal_equivalence_removed_or_garbled_output_fails(how):
     fn, words = FORMAL_GARBLED[how]
-    f = synth.formal_verdict(fn(text("toggles_pdr.log")), AIG)
+    f = synth.formal_verdict(fn(text("toggles_pdr_log.txt")), AIG)
     assert not f.ok and words in f.detail and "\n" not in f.detail, f.detail
 
 
@@ -301,7 +302,7 @@ ICARUS_GARBLED = {
 @pytest.mark.parametrize("how", list(ICARUS_GARBLED))
 def test_simulation_equivalence_removed_or_garbled_output_fails(how):
     fn, words = ICARUS_GARBLED[how]
-    c = synth.icarus_verdict(fn(text("toggles_vvp.log")), 3000)
+    c = synth.icarus_verdict(fn(text("toggles_vvp_log.txt")), 3000)
     assert not c.ok and words in c.detail and "\n" not in c.detail, c.detail
 
 
