@@ -72,6 +72,13 @@ def batch_gds(built, path, gap=BATCH_GAP):
     return boxes
 
 
+def batch_regions(boxes, gap=BATCH_GAP):
+    """{cell: [(x0, y0, x1, y1)]}: each cell's region of the batch (boxes from batch_gds), reaching half way
+    to the next cell, for attribute()."""
+    H, g = T.CELL_H, gap / 2
+    return {n: [(x0 - g, -g, x1 + g, H + g)] for n, (x0, x1) in boxes.items()}
+
+
 def abut_gds(built, path):
     """Two rows (N and FS); each cell beside itself mirrored and beside shipped cells.
     Returns {cell: [(x0, y0, x1, y1)]}: the stretch of each row that holds its sequence."""
@@ -223,8 +230,7 @@ def check(name="all", out=B.BUILD, progress=print, jobs=4, pending=True):
         progress(f"DRC batch ({len(built)} cells): {_fmt(results['drc_batch']['errors'])}")
         results["drc_abut"] = f_abut.result()
         progress(f"DRC abutment array: {_fmt(results['drc_abut']['errors'])}")
-    H, g = T.CELL_H, BATCH_GAP / 2          # a cell's box in the batch reaches half way to the next
-    regions = {"batch": {n: [(x0 - g, -g, x1 + g, H + g)] for n, (x0, x1) in boxes.items()}, "abut": spans}
+    regions = {"batch": batch_regions(boxes), "abut": spans}
     results["drc_cells"], results["drc_stray"] = {}, {}
     for run in ("batch", "abut"):
         per, stray = attribute(drc_items(results[f"drc_{run}"]["report"]), regions[run], built)

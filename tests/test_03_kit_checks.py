@@ -1,5 +1,5 @@
 """Level 3: kit DRC and LVS on every cell, the abutment array, and proof that each check
-catches the damage it exists for (damages applied by code to fresh copies).
+catches the damage it exists for (deliberate test bugs of tests/faults/, applied to fresh copies).
 
 Every check runs on the delivered cells (cells.CELLS) and on the pending ones (cells.PENDING,
 built from their layouts into build/<cell>.*): kit DRC alone (the same batch GDS) and in the
@@ -7,9 +7,12 @@ abutment array, kit LVS, the XOR against every kit cell and the LEF/GDS compare;
 are parametrized by cell name.  The library views (build/obtick.*, lef/obtick.lef) hold the
 delivered cells only.
 
-Fixed fault cases (tests/cases/faults/*.patch, each a deliberate test bug applied to a copy of the
-checkout, tests/planted.py) go through `obtick check` after a clean run of the same cell in the same build
-folder: every one must fail it.  The schematic's ports are checked against the cell's definition."""
+The fixed table of layout faults (tests/faults/layout.py; FAULT_TABLE: fault x cell) runs every fault on
+every cell where it has a place: the DRC faults in one kit DRC run of one GDS beside the clean copies, the
+LVS faults one kit LVS run per cell.  Fixed fault cases (tests/cases/faults/*.patch, each a deliberate test
+bug applied to a copy of the checkout, tests/faults/planted.py) go through `obtick check` after a clean run
+of the same cell in the same build folder: every one must fail it.  The schematic's ports are checked
+against the cell's definition."""
 import json
 import importlib.util
 import subprocess
@@ -18,9 +21,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-import planted
 from obtick import build as B
-from obtick import cells, check, damage, drc, kit, kitxor, layout, lefcheck, lvs, rundir
+from obtick import cells, check, drc, kit, kitxor, layout, lefcheck, lvs, rundir
+from tests.faults import layout as FL, planted
 
 ROOT = Path(__file__).resolve().parent.parent
 DMG = B.BUILD / "damage"
@@ -116,28 +119,6 @@ def test_kit_lvs_matches(checked, name):
     assert checked["lvs"][name]["match"], f"{name}: kit LVS: netlists don't match ({checked['lvs'][name]['log']})"
 
 
-def test_drc_items_are_attributed_to_the_cell_they_lie_in(damaged):
-    """The M1.b items of the damaged obt_div2_1 are read with their positions: reported in the cell
-    they belong to it; reported in a top cell they belong to the cell whose region holds them, and
-    to none when no region does."""
-    what, errors, report = damaged["m1"]
-    items = check.drc_items(report)
-    n = errors["M1.b"]
-    assert n >= 1 and sum(1 for it in items if it[0] == "M1.b") == n
-    assert all(len(it) == 6 for it in items), items
-    names = ["obt_div2_1", "obt_dm23_1"]
-    per, stray = check.attribute(items, {}, names)
-    assert per["obt_div2_1"].get("M1.b") == n and per["obt_dm23_1"] == {} and stray == []
-    w = _fresh("obt_div2_1")[2]["width"]
-    in_top = [["M1.b", "obtick_batch", *it[2:]] for it in items if it[0] == "M1.b"]
-    here = {"obt_div2_1": [(0.0, 0.0, w, 3.78)], "obt_dm23_1": [(w + 4.8, 0.0, w + 30, 3.78)]}
-    per, stray = check.attribute(in_top, here, names)
-    assert per == {"obt_div2_1": {"M1.b": n}, "obt_dm23_1": {}} and stray == []
-    away = {"obt_div2_1": [(w + 4.8, 0.0, w + 9, 3.78)], "obt_dm23_1": [(-9.0, 0.0, -4.8, 3.78)]}
-    per, stray = check.attribute(in_top, away, names)
-    assert per == {"obt_div2_1": {}, "obt_dm23_1": {}} and len(stray) == n
-
-
 @pytest.mark.parametrize("name", ALL)
 def test_abutment_array_holds_the_cell_both_rows_and_kit_neighbours(checked, name):
     lib = gdstk.read_gds(str(B.BUILD / "check" / "abut.gds"))
@@ -150,12 +131,6 @@ def test_abutment_array_holds_the_cell_both_rows_and_kit_neighbours(checked, nam
     assert len(orients) == 4, f"{name} must appear as N, FN (row 0) and FS, S (row 1): {orients}"
     for kc in ("sg13g2_inv_1", "sg13g2_dfrbp_1", "sg13g2_fill_1"):
         assert any(k[0] == kc for k in seen)
-
-
-def _fresh(name):
-    cdef = cells.get(name)
-    cell, info = layout.build(cdef)
-    return cdef, cell, info
 
 
 def _write(cell, tag):
@@ -180,47 +155,160 @@ def _plant_clean_report(folder):
     assert p.returncode == 0 and (folder / "0_earlier_full.lyrdb").exists(), p.stderr[-300:]
 
 
-def _drc(name, fn, tag, plant=False):
-    cdef, cell, info = _fresh(name)
-    what = fn(cell, info)
-    path = _write(cell, tag)
-    if plant:
-        _plant_clean_report(DMG / f"drc_{tag}")
-    r = drc.run(path, name, DMG / f"drc_{tag}")
-    assert not (DMG / f"drc_{tag}" / "0_earlier_full.lyrdb").exists(), "the earlier run's report was left"
-    return what, r["errors"], r["report"]
+# --------------------------------------------------------------------------- the table of layout faults
+# Every layout fault of tests/faults/layout.py (each a deliberate test bug, applied to a fresh build of the
+# cell: a copy, never the library's views) runs on every cell where it has a place.  FAULT_TABLE is fault x
+# cell: every cell of ALL, but for the cells NOT_APPLICABLE names with the reason (and
+# test_the_fault_table_leaves_out_only_cells_without_a_place proves that the fault has no place in each).
+# DRC faults are batched: ONE kit DRC run of one GDS holding the clean copy of every cell and every cell
+# damaged by each DRC fault (check.batch_gds, each item attributed to the copy it lies in by
+# check.attribute): each damaged copy must get its rule and each clean copy no item.  Kit LVS is per cell:
+# one run per (LVS fault, cell), which must not match (the clean cell matches in `checked`).
+# fault -> (what must catch it: "drc RULE" or "lvs", the fault applied to (gdstk cell, info, CellDef))
+LAYOUT_FAULTS = {
+    "m1_spacing": ("drc M1.b", lambda c, i, d: FL.m1_spacing(c, i)),
+    "poly_spacing": ("drc Gat.b", lambda c, i, d: FL.poly_spacing(c, i)),
+    "contact_removed": ("lvs", lambda c, i, d: FL.remove_contact(c, i, *FL.contact_target(d, i)[:2])),
+    "output_input_labels_swapped": ("lvs", lambda c, i, d: FL.swap_labels(c, i, *FL.output_input(d))),
+    "two_inputs_labels_swapped": ("lvs", lambda c, i, d: FL.swap_labels(c, i, *FL.two_inputs(d))),
+    "inner_via_cut": ("lvs", lambda c, i, d: FL.cut_via(c, i, FL.via_target(d, i))),
+}
+ONE_INPUT = ("obt_div2_1", "obt_div2_2", "obt_div2_4", "obt_tspc2_1", "obt_tspc2_2", "obt_ckrx_1", "obt_ckinv_1",
+             "obt_divbuf_4", "obt_divbuf_8")
+# fault -> {cell: why the fault has no place in it}
+NOT_APPLICABLE = {
+    "poly_spacing": {"obt_ckinv_1": "one gate column: no neighbouring gate"},
+    "two_inputs_labels_swapped": {n: "one input pin" for n in ONE_INPUT},
+    "inner_via_cut": {"obt_ckinv_1": "one inverter on one track: no inner net, no Via1"},
+}
+FAULT_TABLE = [(f, n) for f in LAYOUT_FAULTS for n in ALL if n not in NOT_APPLICABLE.get(f, {})]
+DRC_TABLE = [(f, n) for f, n in FAULT_TABLE if LAYOUT_FAULTS[f][0].startswith("drc ")]
+LVS_TABLE = [(f, n) for f, n in FAULT_TABLE if LAYOUT_FAULTS[f][0] == "lvs"]
+SEP = "__"                   # a copy in the DRC batch is named <cell>__<fault> (or <cell>__clean)
 
 
-def _lvs(name, fn, tag):
-    cdef, cell, info = _fresh(name)
-    what = fn(cell, info)
-    path = _write(cell, tag)
-    return what, lvs.run(path, cdef.cdl_path(), name, DMG / f"lvs_{tag}")["match"]
+def _copy(name, fault=None):
+    """(CellDef, gdstk cell, info, description): a fresh build of `name`, damaged by `fault` (None: clean)."""
+    cdef = cells.get(name)
+    cell, info = layout.build(cdef)
+    what = LAYOUT_FAULTS[fault][1](cell, info, cdef) if fault else "clean"
+    return cdef, cell, info, what
+
+
+def _drc_table(folder):
+    """The one kit DRC run of the table, in a folder that held a clean report of an earlier run (named to
+    be read first: the faults must still be found, from the report this run wrote).  Returns the copies'
+    descriptions, each copy's {rule: count}, the items no copy holds, the run's counts and its items."""
+    plan, what = {}, {}
+    for fault, n in [("clean", n) for n in ALL] + DRC_TABLE:
+        cdef, cell, info, what[f"{n}{SEP}{fault}"] = _copy(n, None if fault == "clean" else fault)
+        cell.name = f"{n}{SEP}{fault}"
+        plan[cell.name] = (cdef, cell, info)
+    folder = Path(folder)
+    _plant_clean_report(folder)
+    gds = DMG / "drc_table.gds"
+    boxes = check.batch_gds(plan, gds)
+    r = drc.run(gds, "obtick_batch", folder)
+    assert not (folder / "0_earlier_full.lyrdb").exists(), "the earlier run's report was left"
+    items = check.drc_items(r["report"])
+    per, stray = check.attribute(items, check.batch_regions(boxes), list(plan))
+    return {"what": what, "per": per, "stray": stray, "errors": r["errors"], "items": items, "boxes": boxes}
+
+
+def _lvs_fault(fault, name):
+    """(description, match) of kit LVS on `name` damaged by `fault` (None: an undamaged fresh copy)."""
+    cdef, cell, info, what = _copy(name, fault)
+    path = _write(cell, fault or "undamaged")
+    return what, lvs.run(path, cdef.cdl_path(), name, DMG / f"lvs_{name}_{fault or 'undamaged'}")["match"]
 
 
 @pytest.fixture(scope="module", autouse=True)
-def damage_jobs(pool):
-    """Every damaged copy submitted to the pool when the module starts, so that the damage runs
-    share the cores with the `checked` runs (its abutment DRC runs alone at the end)."""
-    return {
-        "m1": pool.submit(_drc, "obt_div2_1", damage.m1_spacing, "m1", plant=True),
-        "poly": pool.submit(_drc, "obt_div2_1", damage.poly_spacing, "poly"),
-        "contact": pool.submit(_lvs, "obt_div2_1",
-                               lambda c, i: damage.remove_contact(c, i, "SB", "n"), "contact"),
-        "labels": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.swap_labels(c, i, "CLK", "Q"), "labels"),
-        "inputs": pool.submit(_lvs, "obt_div2r_1",
-                              lambda c, i: damage.swap_labels(c, i, "CLK", "RESET_B"), "inputs"),
-        "cut": pool.submit(_lvs, "obt_div2_1", lambda c, i: damage.cut_via(c, i, "MN"), "cut"),
-        "undamaged": pool.submit(_lvs, "obt_div2_1", lambda c, i: "none", "undamaged"),
-        "modin_clk": pool.submit(_lvs, "obt_dm23_1",
-                                 lambda c, i: damage.swap_labels(c, i, "MODIN", "CLK"), "modin_clk"),
-    }
+def fault_table_jobs(pool):
+    """The table's runs submitted to the pool when the module starts (the DRC run, the longest, first), so
+    that they share the cores with the `checked` runs (its abutment DRC runs alone at the end)."""
+    jobs = {"drc": pool.submit(_drc_table, DMG / "drc_table")}
+    jobs.update({(f, n): pool.submit(_lvs_fault, f, n) for f, n in LVS_TABLE})
+    jobs["undamaged"] = pool.submit(_lvs_fault, None, "obt_div2_1")
+    return jobs
 
 
 @pytest.fixture(scope="module")
-def damaged(damage_jobs):
-    """The results of every damaged copy through its check."""
-    return {k: f.result() for k, f in damage_jobs.items()}
+def drc_table(fault_table_jobs):
+    return fault_table_jobs["drc"].result()
+
+
+def test_the_fault_table_leaves_out_only_cells_without_a_place():
+    """Every fault of the table runs on every cell but those NOT_APPLICABLE names, and in each of those the
+    fault has no place (it raises NotApplicable on a fresh build); every cell of ALL is in the table."""
+    assert set(NOT_APPLICABLE) <= set(LAYOUT_FAULTS)
+    assert {n for _, n in FAULT_TABLE} == set(ALL)
+    for fault, left in NOT_APPLICABLE.items():
+        assert set(left) <= set(ALL), (fault, set(left) - set(ALL))
+        for n in left:
+            with pytest.raises(FL.NotApplicable):
+                _copy(n, fault)
+                pytest.fail(f"{fault} has a place in {n}, which the table leaves out")
+    assert len(FAULT_TABLE) == len(LAYOUT_FAULTS) * len(ALL) - sum(len(v) for v in NOT_APPLICABLE.values())
+
+
+@pytest.mark.parametrize("fault,name", DRC_TABLE)
+def test_kit_drc_catches_the_fault_in_every_cell(drc_table, fault, name):
+    rule = LAYOUT_FAULTS[fault][0].split()[1]
+    copy = f"{name}{SEP}{fault}"
+    got = drc_table["per"][copy]
+    assert got.get(rule, 0) >= 1, f"{copy} ({drc_table['what'][copy]}): kit DRC gave {got or 'no item'}, not {rule}"
+
+
+@pytest.mark.parametrize("name", ALL)
+def test_the_clean_copy_in_the_drc_fault_run_has_no_item(drc_table, name):
+    copy = f"{name}{SEP}clean"
+    assert copy in drc_table["per"], f"{copy} is not in the DRC run of the fault table"
+    assert drc_table["per"][copy] == {}, f"{copy}: {drc_table['per'][copy]}"
+
+
+def test_every_item_of_the_drc_fault_run_is_attributed(drc_table):
+    """No item outside every copy's region, and the copies' counts add up to the run's counts."""
+    assert drc_table["stray"] == [], drc_table["stray"]
+    total = {}
+    for errs in drc_table["per"].values():
+        for rule, k in errs.items():
+            total[rule] = total.get(rule, 0) + k
+    assert total == drc_table["errors"], (total, drc_table["errors"])
+
+
+def test_drc_items_are_attributed_to_the_cell_they_lie_in(drc_table):
+    """The M1.b items of obt_div2_1 damaged by m1_spacing are read with their positions: reported in the
+    cell they belong to it; reported in a top cell they belong to the cell whose region holds them, and
+    to none when no region does."""
+    victim = f"obt_div2_1{SEP}m1_spacing"
+    items = [it for it in drc_table["items"] if it[1] == victim]
+    n = drc_table["per"][victim].get("M1.b", 0)
+    assert n >= 1 and sum(1 for it in items if it[0] == "M1.b") == n
+    assert all(len(it) == 6 for it in items), items
+    names = [victim, "obt_dm23_1"]
+    per, stray = check.attribute(items, {}, names)
+    assert per[victim].get("M1.b") == n and per["obt_dm23_1"] == {} and stray == []
+    w = _copy("obt_div2_1")[2]["width"]
+    in_top = [["M1.b", "obtick_batch", *it[2:]] for it in items if it[0] == "M1.b"]
+    here = {victim: [(0.0, 0.0, w, 3.78)], "obt_dm23_1": [(w + 4.8, 0.0, w + 30, 3.78)]}
+    per, stray = check.attribute(in_top, here, names)
+    assert per == {victim: {"M1.b": n}, "obt_dm23_1": {}} and stray == []
+    away = {victim: [(w + 4.8, 0.0, w + 9, 3.78)], "obt_dm23_1": [(-9.0, 0.0, -4.8, 3.78)]}
+    per, stray = check.attribute(in_top, away, names)
+    assert per == {victim: {}, "obt_dm23_1": {}} and len(stray) == n
+
+
+@pytest.mark.parametrize("fault,name", LVS_TABLE)
+def test_kit_lvs_catches_the_fault_in_every_cell(checked, fault_table_jobs, fault, name):
+    """The damaged copy must not match; the clean cell, through the same kit LVS in `checked`, matches."""
+    what, match = fault_table_jobs[(fault, name)].result()
+    assert match is False, f"{name} with {what}: kit LVS matches"
+    assert checked["lvs"][name]["match"] is True, f"{name}: the clean cell does not match either"
+
+
+def test_lvs_passes_an_undamaged_fresh_copy(fault_table_jobs):
+    """The damaged copies go through the same path as this one, which matches."""
+    assert fault_table_jobs["undamaged"].result()[1] is True
 
 
 def _v2_mixed(reverse):
@@ -248,52 +336,6 @@ def test_template_v2_mixed_widths_clean_in_kit_drc_and_lvs(v2_mixed_jobs, revers
     errors, match = v2_mixed_jobs[reverse].result()
     assert errors == {}, errors
     assert match is True
-
-
-def test_drc_catches_metal1_spacing_cut(damaged):
-    """Run in a folder that held a clean report of an earlier run (named to be read first): the damage is
-    still found, from the report this run wrote."""
-    what, errors, _ = damaged["m1"]
-    assert "M1.b" in errors, (what, errors)
-
-
-def test_drc_catches_poly_spacing_cut(damaged):
-    what, errors, _ = damaged["poly"]
-    assert "Gat.b" in errors, (what, errors)
-
-
-def test_lvs_catches_removed_only_contact_of_feedback_inverter_output(damaged):
-    what, match = damaged["contact"]
-    assert match is False, what
-
-
-def test_lvs_catches_swapped_pin_labels(damaged):
-    what, match = damaged["labels"]
-    assert match is False, what
-
-
-def test_lvs_catches_two_inputs_of_an_asymmetric_cell_swapped(damaged):
-    """CLK and RESET_B of obt_div2r_1 swapped: both are inputs, the cell is not symmetric in them."""
-    what, match = damaged["inputs"]
-    assert match is False, what
-
-
-def test_lvs_catches_cut_inner_node(damaged):
-    what, match = damaged["cut"]
-    assert match is False, what
-
-
-def test_dm23_lvs_catches_modin_and_clk_swapped(checked, damaged):
-    """Mod-in and clock swapped on obt_dm23_1 must make LVS fail (the undamaged cell, built
-    the same way, matches in `checked`, pending or not)."""
-    assert checked["lvs"]["obt_dm23_1"]["match"] is True
-    what, match = damaged["modin_clk"]
-    assert match is False, what
-
-
-def test_lvs_passes_an_undamaged_fresh_copy(damaged):
-    """The damaged copies go through the same path as this one, which matches."""
-    assert damaged["undamaged"][1] is True
 
 
 @pytest.fixture(scope="module")

@@ -5,13 +5,15 @@ OpenROAD design (the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and signal 
 block), at the 7 Metal2 track phases of one row pair (obtick/pinaccess.py), through the detailed router's
 own `pin_access -min_access_points 2`: no DRT-0073, a preferred access point on every connected pin, and
 at least pinaccess.MIN_AP access points stored for every signal pin of the cell at every position.
-Damaged LEF copies show the check fails: a pin cut to a sliver, a pin cut to one Via1 cut (one access
-point in N, exactly two in FN and FS: the limit on both sides), a pin covered by a Metal2 obstruction.
+Damaged LEF copies (tests/faults/lef.py, deliberate test bugs) show the check fails: a pin cut to a sliver,
+a pin cut to one Via1 cut (one access point in N, exactly two in FN and FS: the limit on both sides), a pin
+covered by a Metal2 obstruction.
 """
 import pytest
 
 from obtick import build as B
 from obtick import cells, flow, pinaccess
+from tests.faults import lef as leffault
 
 PA_CELLS = [*cells.CELLS, *cells.PENDING]
 ONE = ((0, 0),)                   # one placement per orientation is enough for the damage controls
@@ -68,7 +70,7 @@ def test_the_access_point_limit_on_both_sides():
 def test_pin_access_catches_a_pin_cut_to_a_sliver(div2_lef, tmp_path):
     """obt_div2_1's CLK port replaced by a 0.02 um square between Metal2 tracks (no via fits): DRT-0073
     for CLK in every orientation, Q still reached; the same build's undamaged LEF passes."""
-    text, sq = pinaccess.sliver_pin(div2_lef.read_text(), "obt_div2_1", "CLK")
+    text, sq = leffault.sliver_pin(div2_lef.read_text(), "obt_div2_1", "CLK")
     assert round(sq[2] - sq[0], 3) == 0.02 and text != div2_lef.read_text()
     bad = tmp_path / "sliver.lef"
     bad.write_text(text)
@@ -88,7 +90,7 @@ def test_pin_access_catches_a_pin_cut_to_a_sliver(div2_lef, tmp_path):
 def test_pin_access_counts_a_pin_cut_to_one_via(div2_lef, tmp_path):
     """CLK cut to one Via1 cut (0.19 um square): the router finds one access point for it in N and FN
     (fails, just past the limit) and exactly MIN_AP in FS and S (pass, at the limit)."""
-    text, sq = pinaccess.sliver_pin(div2_lef.read_text(), "obt_div2_1", "CLK", side=0.19)
+    text, sq = leffault.sliver_pin(div2_lef.read_text(), "obt_div2_1", "CLK", side=0.19)
     bad = tmp_path / "onevia.lef"
     bad.write_text(text)
     r = pinaccess.check("obt_div2_1", [bad], phases=ONE)
@@ -102,7 +104,7 @@ def test_pin_access_counts_a_pin_cut_to_one_via(div2_lef, tmp_path):
 def test_pin_access_catches_a_pin_covered_by_an_obstruction(div2_lef, tmp_path):
     """A Metal2 obstruction over every Metal1 rectangle of CLK: no access point in any orientation."""
     bad = tmp_path / "covered.lef"
-    bad.write_text(pinaccess.cover_pin(div2_lef.read_text(), "obt_div2_1", "CLK"))
+    bad.write_text(leffault.cover_pin(div2_lef.read_text(), "obt_div2_1", "CLK"))
     r = pinaccess.check("obt_div2_1", [bad], phases=ONE)
     assert r.message() == "obt_div2_1: no access point for CLK in N, FN, FS, S (DRT-0073)", r.message()
 

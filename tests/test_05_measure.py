@@ -31,7 +31,8 @@ import numpy as np
 import pytest
 
 from obtick import corners, extract, kitref, spice
-from obtick.benches import criterion, dut, fmax, keeper, run, static, stimulus, targets
+from obtick.benches import criterion, dut, fmax, run, static, stimulus, targets
+from tests.faults import keeper
 
 CELL = "obt_div2_1"
 

@@ -19,6 +19,7 @@ All ngspice runs (one thread each) go through one pool of OBTICK_JOBS workers (d
 this process may run on, obtick/cores.py).
 """
 import concurrent.futures as cf
+import dataclasses
 import subprocess
 from types import SimpleNamespace
 
@@ -26,8 +27,9 @@ import numpy as np
 import pytest
 
 from obtick import cells, kit, kitref, spice
-from obtick.benches import celldata, criterion, dut, function as F, keeper, netdamage, netgraph
+from obtick.benches import celldata, criterion, dut, function as F, netgraph
 from obtick.views import verilog
+from tests.faults import keeper, netlist as netfault
 
 CORNERS = ("typ", "slow")
 NEG = "typ"                                   # corner of the negative controls
@@ -88,9 +90,8 @@ def _tasks():
             ok = F.chain(g, c, w)
             if (c, g) != CHAIN_RUNS[0]:
                 return ok
-            # negative control on the same run: the model set to other words (bit 0 flipped)
-            wrong = tuple(x ^ 1 for x in g)
-            return ok, F.chain(g, c, w, model_words=wrong, result=ok.result)
+            # negative control on the same run: the Verilog chain stepped through other words (bit 0 flipped)
+            return ok, _against_wrong_words(ok)
         t[("chain", c, g)] = chain
     # negative controls
     for n, pin in CONTROLLED:
@@ -108,17 +109,27 @@ def _tasks():
     return t
 
 
+def _against_wrong_words(ok):
+    """A wrong model, built here (never a switch of the product): the spice run `ok` was judged on, judged
+    again by the product's chain_verdict against the Verilog chain stepped through the same schedule with
+    bit 0 of every word flipped.  The chain check must fail it."""
+    cr = ok.run
+    wrong = dataclasses.replace(cr, sched=[(k, w ^ 1) for k, w in cr.sched])
+    assert [w for _, w in wrong.sched] != [w for _, w in cr.sched]
+    return F.chain_verdict(wrong)
+
+
 def _stuck(n, pin):
     """The control pin tied to its start level inside the cell; the model still sees it move."""
     st = F.stage(n)
     start = celldata.function_plan(n)["controls"][pin][0]
     out = W / n / "stuck" / f"{n}_{pin}_stuck.spice"
-    netdamage.tie_pin(st.netlist, n, pin, "VDD" if start else "VSS", out)
+    netfault.tie_pin(st.netlist, n, pin, "VDD" if start else "VSS", out)
     return F.divider(n, NEG, out.parent / pin, st=dut.with_netlist(st, out))
 
 
 def _no_keeper(n):
-    """Every keeper (clocked inverter or transmission gate) removed (benches/keeper.py): at slow
+    """Every keeper (clocked inverter or transmission gate) removed (tests/faults/keeper.py): at slow
     (125 C) the latch nodes leak away within a 100 us stall, with the stage-06 step sizes too."""
     st = F.stage(n)
     out = W / n / "no_keeper" / f"{n}_no_keeper.spice"
@@ -135,7 +146,7 @@ def _fewer_pmos(n):
     fingers = [d for d in netgraph.parse(st.netlist, n).devs if d["kind"] == "p" and outp in (d["d"], d["s"])]
     drop = {d["line"] for d in fingers[::2]}
     out = W / n / "fewer_pmos" / f"{n}_fewer_pmos.spice"
-    removed = netdamage.remove_devices(st.netlist, n, out, lambda d: d["line"] in drop)
+    removed = netfault.remove_devices(st.netlist, n, out, lambda d: d["line"] in drop)
     o = F.buffer(n, NEG, out.parent, st=dut.with_netlist(st, out))
     o.figures["removed"] = len(removed)
     return o
@@ -146,7 +157,7 @@ def _no_feedback(n):
     st = F.stage(n)
     inp = next(p for p, r in st.roles.items() if r == "clk")
     out = W / n / "no_feedback" / f"{n}_no_feedback.spice"
-    netdamage.remove_devices(st.netlist, n, out,
+    netfault.remove_devices(st.netlist, n, out,
                              lambda d: d["g"] in netgraph.SUPPLIES and inp in (d["d"], d["s"]))
     return F.receiver_bias(n, NEG, out.parent, st=dut.with_netlist(st, out))
 

@@ -18,6 +18,7 @@ from pathlib import Path
 import pytest
 
 from obtick import cells, flow, lvs
+from tests.faults import flow as flowfault
 
 WORK = flow.default_work()
 
@@ -263,7 +264,7 @@ def test_lvs_check_catches_a_swapped_connection(result, tmp_path):
     sign = WORK / "signoff"
     neg = tmp_path
     victim = flow.plan().insts[0].name
-    what = flow.lvs_damage(sign / f"{flow.TOP}.cdl", neg / "damaged.cdl", victim)
+    what = flowfault.lvs_damage(sign / f"{flow.TOP}.cdl", neg / "damaged.cdl", victim)
     full = neg / "full.cdl"
     full.write_text((sign / "masters.cdl").read_text() + "\n" + (neg / "damaged.cdl").read_text())
     gds = flow.Run(WORK).final["gds"]
@@ -286,7 +287,7 @@ def test_sta_check_catches_missing_generated_clocks(result, tmp_path):
 def test_drc_check_catches_damage_in_the_top_cell_and_in_an_obtick_cell(result, tmp_path):
     from obtick import drc
     gds = tmp_path / "damaged.gds"
-    cell, what = flow.drc_damage(flow.Run(WORK).final["gds"], gds)
+    cell, what = flowfault.drc_damage(flow.Run(WORK).final["gds"], gds)
     assert cell.startswith("obt_")
     d = drc.run(gds, flow.TOP, tmp_path / "drc")
     assert d["rc"] == 1, what

@@ -208,11 +208,30 @@ def chain_schedule(words, tb, work, n, T, e):
     return sched, checks, checks[-1][2] + 2
 
 
-def chain(words, corner, work, st=None, model_words=None, result=None) -> Outcome:
+@dataclass
+class ChainRun:
+    """What a chain run's verdict is read from: the spice `result` of the chain stepping through `words`,
+    its stages, corner, clock, evaluation start and Verilog testbench, the schedule [(k, word)] on which
+    P switched (the Verilog chain is stepped through the same one), the checked cycles [(word, k_rise_a,
+    k_rise_b)] and the chain's length n and clock period T."""
+    result: object
+    stages: list
+    corner: object
+    clock: object
+    t_eval: float
+    tb: object
+    sched: list
+    checks: list
+    words: tuple
+    n: int
+    T: float
+
+
+def chain(words, corner, work, st=None) -> Outcome:
     """The chain stepping through programming words `words` in one run, P switched mid-cycle
-    (chain_schedule), compared with the Verilog chain stepping through `model_words` at the same
-    times (default the same words; others are the negative control, which may reuse the spice
-    `result` of the run).  Each word's cycle must last exactly `word` input clocks."""
+    (chain_schedule), compared with the Verilog chain stepping through the same words at the same
+    times (chain_verdict).  Each word's cycle must last exactly `word` input clocks.  The Outcome
+    carries the ChainRun it was judged from (`.run`)."""
     t0 = time.time()
     c = corners.get(corner)
     cell, n, f = celldata.CHAIN["cell"], celldata.CHAIN["cells"], celldata.CHAIN["freq"]
@@ -220,40 +239,47 @@ def chain(words, corner, work, st=None, model_words=None, result=None) -> Outcom
     T = 1 / f
     tb = icarus.compile_tb(stages, work / "icarus_tb")
     t_eval = stimulus.FIRST_EDGE + (celldata.FUNCTION_SETTLE - 0.25) * T
-    if result is None:
-        # the schedule depends on the state the cells power up in: a short run of the first
-        # word alone (the same circuit up to the first change: ngspice is deterministic) finds
-        # how many periods ahead of the model they start
-        w0 = words[0]
-        pre = stimulus.pulses(f, celldata.FUNCTION_SETTLE + 2 * w0 + 4)
-        res0 = spice.run(run.deck_for(stages, c, pre, work / "powerup", f"{n}-cell chain, word {w0}",
-                                      T / 200, T / 10, controls=chain_waves([(0, w0)], n, T),
-                                      options=LOGIC), work / "powerup")
-        r0 = run.finish(res0, stages, c, pre, t_eval, tb, controls=chain_waves([(0, w0)], n, T),
-                        max_align=w0 + 1)
-        if not r0.verdict.ok:
-            return _outcome(r0.verdict, [f"word {w0} alone does not match the model"], {}, t0)
-        e = r0.verdict.shift
-    else:
-        e = result.align
+    # the schedule depends on the state the cells power up in: a short run of the first
+    # word alone (the same circuit up to the first change: ngspice is deterministic) finds
+    # how many periods ahead of the model they start
+    w0 = words[0]
+    pre = stimulus.pulses(f, celldata.FUNCTION_SETTLE + 2 * w0 + 4)
+    res0 = spice.run(run.deck_for(stages, c, pre, work / "powerup", f"{n}-cell chain, word {w0}",
+                                  T / 200, T / 10, controls=chain_waves([(0, w0)], n, T),
+                                  options=LOGIC), work / "powerup")
+    r0 = run.finish(res0, stages, c, pre, t_eval, tb, controls=chain_waves([(0, w0)], n, T),
+                    max_align=w0 + 1)
+    if not r0.verdict.ok:
+        return _outcome(r0.verdict, [f"word {w0} alone does not match the model"], {}, t0)
+    e = r0.verdict.shift
     sched, checks, periods = chain_schedule(words, tb, work / "schedule", n, T, e)
     clock = stimulus.pulses(f, periods)
-    if result is None:
-        result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
-                                        T / 200, T / 10, controls=chain_waves(sched, n, T), options=LOGIC), work)
-        result.align = e
-    mw = chain_waves([(k, w) for (k, _), w in zip(sched, model_words or words)], n, T)
-    r = run.finish(result, stages, c, clock, t_eval, tb, controls=mw, max_align=max(words) + 1)
-    rises = criterion.crossings(r.t, r.q, c.vdd / 2, +1)
+    result = spice.run(run.deck_for(stages, c, clock, work, f"{n}-cell chain, words {list(words)}",
+                                    T / 200, T / 10, controls=chain_waves(sched, n, T), options=LOGIC), work)
+    out = chain_verdict(ChainRun(result, stages, c, clock, t_eval, tb, sched, checks, tuple(words), n, T))
+    out.seconds = time.time() - t0
+    return out
+
+
+def chain_verdict(cr: ChainRun) -> Outcome:
+    """The verdict on a chain run: its output against the Verilog chain stepped through the run's
+    schedule (cr.sched: the words P took, at the times it took them), and each checked word's cycle
+    exactly `word` input clocks long."""
+    t0 = time.time()
+    mw = chain_waves(cr.sched, cr.n, cr.T)
+    r = run.finish(cr.result, cr.stages, cr.corner, cr.clock, cr.t_eval, cr.tb, controls=mw,
+                   max_align=max(cr.words) + 1)
+    rises = criterion.crossings(r.t, r.q, cr.corner.vdd / 2, +1)
     extra, per = [], {}
-    for w, ra, rb in checks:
-        at = lambda k: next((x for x in rises if x >= stimulus.FIRST_EDGE + k * T), None)
+    for w, ra, rb in cr.checks:
+        at = lambda k: next((x for x in rises if x >= stimulus.FIRST_EDGE + k * cr.T), None)
         xa, xb = at(ra), at(rb)
-        per[w] = round(float((xb - xa) / T), 2) if xa is not None and xb is not None else None
+        per[w] = round(float((xb - xa) / cr.T), 2) if xa is not None and xb is not None else None
         if per[w] is None or abs(per[w] - w) > 0.1:
             extra.append(f"word {w}: output cycle {per[w]} input clocks")
+    periods = cr.checks[-1][2] + 2
     out = _outcome(r.verdict, extra, {"periods": per, "clocks": periods, "align": r.verdict.shift}, t0)
-    out.result = result
+    out.run = cr
     return out
 
 

@@ -1,4 +1,9 @@
-"""Keeper removal in a copy of an extracted netlist (the static test's damage).
+"""DELIBERATE TEST BUGS: keepers removed in a copy of an extracted netlist; the static test must catch it.
+
+remove_keepers writes a copy of a static divider's extracted netlist without its keepers (every one, or
+one of them); the static test (obtick/benches/function.py, static: the clock stalled in each phase at slow)
+must fail on it (tests/test_05_measure.py, tests/test_06_cells.py).  find_keepers, which finds them, is
+used by these tests only.
 
 How the keepers are found, structurally, on the extracted devices only (no names):
 1. nets: node names joined through the netlist's R elements (union-find), so that
@@ -31,7 +36,7 @@ dynamic while the keeper's clock phase is active.
 """
 from pathlib import Path
 
-from .netgraph import SUPPLIES, channel, inverters, other, parse
+from obtick.benches.netgraph import SUPPLIES, channel, inverters, other, parse
 
 
 class KeeperError(RuntimeError):
@@ -109,8 +114,9 @@ def _tg_keepers(devs, inv):
 
 
 def remove_keepers(netlist, cell, out_path, which=None) -> list:
-    """Write a copy of `netlist` without the keeper transistors (all keepers, or only the
-    one at index `which` of find_keepers); return [(X, data net), ...] of the removed keepers."""
+    """Static-test fault: write a copy of `netlist` without the keeper transistors (all keepers, or only
+    the one at index `which` of find_keepers); return [(X, data net), ...] of the removed keepers.  The
+    static test (function.static at slow) must fail on the copy: a latch node leaks away in a stall."""
     keep = find_keepers(netlist, cell)
     if not keep:
         raise KeeperError(f"{cell}: no keeper found (neither a clocked inverter fed by a latch "

@@ -1,8 +1,10 @@
-"""Planted faults for the tests: damage lives here and in tests/cases/faults, never in the product.
+"""DELIBERATE TEST BUGS: the fixed fault patches (tests/cases/faults/*.patch) applied to a copy of the checkout.
 
-Each tests/cases/faults/<name>.patch is a deliberate test bug (its first line says so).  A test copies the
-checkout's package (`checkout_copy`), applies one patch to the copy (`apply`) and runs `obtick` in the copy
-as a user would (`obtick`: python -m obtick.cli with the copy on PYTHONPATH and a build folder of its own).
+Each tests/cases/faults/<name>.patch is a deliberate test bug (its first line says so); `obtick check` run in
+the patched copy must fail, by the check each patch names (tests/test_03_kit_checks.py, FAULT_CASES).  A test
+copies the checkout's package (`checkout_copy`), applies one patch to the copy (`apply`) and runs `obtick` in
+the copy as a user would (`obtick`: python -m obtick.cli with the copy on PYTHONPATH and a build folder of its
+own).
 """
 import os
 import shutil
@@ -12,9 +14,10 @@ from pathlib import Path
 
 from obtick import kit, memo
 
-ROOT = Path(__file__).resolve().parent.parent
+from . import HEADER
+
+ROOT = Path(__file__).resolve().parents[2]
 FAULTS = ROOT / "tests" / "cases" / "faults"
-HEADER = "DELIBERATE TEST BUG"
 # what `obtick check` reads of a checkout besides the package: the list of unmet figures (the CLI loads
 # every command module), the project file, and lef/ (where `build all` writes the library LEF)
 COPIED = ("obtick", "unmet.toml", "pyproject.toml", "lef", "spec")
