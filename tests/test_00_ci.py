@@ -316,7 +316,8 @@ def banned_in(path):
 
 
 def test_no_test_skips_xfails_or_returns_early():
-    found = {p.name: banned_in(p) for p in (ROOT / "tests").glob("*.py")}
+    found = {str(p.relative_to(ROOT)): banned_in(p) for p in [*(ROOT / "tests").glob("*.py"),
+                                                              *(ROOT / "tests" / "faults").glob("*.py")]}
     assert {k: v for k, v in found.items() if v} == {}
 
 
@@ -329,6 +330,108 @@ def test_the_scan_finds_skips_xfails_and_early_returns(tmp_path):
     early.write_text("def test_a():\n    if True:\n        return\n    assert False\n\n"
                      "def test_b():\n    def helper():\n        return 1\n    assert helper() == 1\n")
     assert [w for _, w in banned_in(early)] == ["return in test_a"]
+
+
+# -- fault code lives with the tests ---------------------------------------------------------------
+# A planted fault (a deliberate test bug) is a function of tests/faults/ or a patch of tests/cases/faults/,
+# applied by a test to a copy; the product (obtick/) holds none, and no switch of a product function makes its
+# own check wrong.  Each fault module and patch says so in its first line.
+FAULTS = ROOT / "tests" / "faults"
+FAULT_PATCHES = ROOT / "tests" / "cases" / "faults"
+FAULT_HEADER = "DELIBERATE TEST BUG"
+# a module of fault code by its name; a function or class by a word of its name
+FAULT_MODULE = re.compile(r"damage|planted|fault|keeper|sliver", re.I)
+FAULT_WORD = re.compile(r"(^|_)(damage|damaged|damages|planted|plant|sliver|faulty)(_|$)", re.I)
+# switches that once made a product check compare against a wrong model (now built by the test itself)
+WRONG_MODEL_SWITCHES = {"model_words"}
+
+
+def fault_names(folder=FAULTS):
+    """The names every module of tests/faults defines at its top level (functions and classes)."""
+    return {n.name for p in sorted(Path(folder).glob("*.py")) for n in ast.parse(p.read_text()).body
+            if isinstance(n, (ast.FunctionDef, ast.ClassDef))}
+
+
+def fault_code_in(pkg, names):
+    """'path:line: what' for every sign of fault code in the package folder `pkg`: a module named like fault
+    code, the deliberate-test-bug header anywhere in a file, a function or class named like fault code or
+    named as one of tests/faults (`names`), and a parameter that switches a check to a wrong model."""
+    pkg, out = Path(pkg), []
+    for p in sorted(q for q in pkg.rglob("*") if q.is_file() and "__pycache__" not in q.parts):
+        rel = p.relative_to(pkg.parent)
+        if p.suffix == ".py" and FAULT_MODULE.search(p.stem):
+            out.append(f"{rel}: a module named like fault code")
+        text = p.read_text(errors="replace")
+        for k, line in enumerate(text.splitlines(), 1):
+            if FAULT_HEADER.lower() in line.lower():
+                out.append(f"{rel}:{k}: says '{FAULT_HEADER}'")
+        if p.suffix != ".py":
+            continue
+        for n in ast.walk(ast.parse(text)):
+            if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+                if n.name in names or FAULT_WORD.search(n.name):
+                    out.append(f"{rel}:{n.lineno}: {n.name} is fault code")
+            if isinstance(n, (ast.FunctionDef, ast.AsyncFunctionDef)):
+                a = n.args
+                for arg in [*a.posonlyargs, *a.args, *a.kwonlyargs]:
+                    if arg.arg in WRONG_MODEL_SWITCHES:
+                        out.append(f"{rel}:{n.lineno}: {n.name}({arg.arg}=...) switches its check to a wrong model")
+    return out
+
+
+def headerless(folder=FAULTS, patches=FAULT_PATCHES):
+    """Fault modules and patches whose first line does not say they are a deliberate test bug (a module: its
+    docstring's first line)."""
+    files = sorted(Path(folder).glob("*.py")) + sorted(Path(patches).glob("*.patch"))
+    heads = {p: (p.read_text().splitlines() or [""])[0] for p in files}
+    return [p.name for p, h in heads.items() if not h.lstrip('"').startswith(FAULT_HEADER)]
+
+
+def test_no_product_module_holds_fault_code():
+    """obtick/ holds no fault code; tests/faults holds the fault functions (the ones that moved out of the
+    product among them), and each of its modules and each fault patch starts with the header."""
+    names = fault_names()
+    assert {"m1_spacing", "poly_spacing", "remove_contact", "swap_labels", "cut_via", "tie_pin",
+            "remove_devices", "remove_keepers", "find_keepers", "sliver_pin", "cover_pin", "lvs_damage",
+            "drc_damage"} <= names, names
+    assert fault_code_in(ROOT / "obtick", names) == []
+    assert len(list(FAULTS.glob("*.py"))) >= 6 and list(FAULT_PATCHES.glob("*.patch"))
+    assert headerless() == []
+
+
+def test_the_fault_code_scan_finds_a_planted_case(tmp_path):
+    """A copy of a product module with a fault function added, a module named like fault code, a product
+    function with a wrong-model switch, the header in a product file, and a fault module or patch without
+    the header: each is found; the unchanged copy is not."""
+    names = fault_names()
+    pkg = tmp_path / "obtick"
+    pkg.mkdir()
+    src = (ROOT / "obtick" / "pinaccess.py").read_text()
+    add = lambda code: (pkg / "pinaccess.py").write_text(src + "\n\n" + code)
+    found = lambda what: [x for x in fault_code_in(pkg, names) if what in x]
+    (pkg / "pinaccess.py").write_text(src)
+    assert fault_code_in(pkg, names) == []
+    add("def sliver_pin(text, cell, pin):\n    return text\n")
+    assert found("sliver_pin is fault code"), fault_code_in(pkg, names)
+    add("def grow_metal(cell):\n    return cell\n")
+    assert fault_code_in(pkg, names) == [], "a new name alone is no fault code"
+    add('def shrink_pin(text):\n    """DELIBERATE TEST BUG: the pin cut."""\n    return text\n')
+    assert found("says"), fault_code_in(pkg, names)
+    add("def chain(words, model_words=None):\n    return words\n")
+    assert found("wrong model"), fault_code_in(pkg, names)
+    add("def lef_damage(text):\n    return text\n")
+    assert found("lef_damage is fault code"), fault_code_in(pkg, names)
+    (pkg / "pinaccess.py").write_text(src)
+    (pkg / "damage.py").write_text('"""Damaged copies."""\n')
+    assert fault_code_in(pkg, names) == ["obtick/damage.py: a module named like fault code"]
+    (pkg / "damage.py").unlink()
+    faults, patches = tmp_path / "faults", tmp_path / "patches"
+    shutil.copytree(FAULTS, faults, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(FAULT_PATCHES, patches)
+    assert headerless(faults, patches) == []
+    (faults / "extra.py").write_text('"""Damaged copies of a cell."""\n')
+    (patches / "extra.patch").write_text("A fault.\n--- a/x\n+++ b/x\n")
+    assert headerless(faults, patches) == ["extra.py", "extra.patch"]
 
 
 # -- release ---------------------------------------------------------------------------------------

@@ -223,9 +223,10 @@ def _lvs_fault(fault, name):
 
 
 @pytest.fixture(scope="module", autouse=True)
-def fault_table_jobs(pool):
-    """The table's runs submitted to the pool when the module starts (the DRC run, the longest, first), so
-    that they share the cores with the `checked` runs (its abutment DRC runs alone at the end)."""
+def fault_table_jobs(pool, fault_jobs, v2_mixed_jobs):
+    """The table's runs submitted to the pool when the module starts, after the long serial chains of the
+    fault cases and the template-v2 runs (so that those start first) and the DRC run, the longest of the
+    table, first; they share the cores with the `checked` runs (its abutment DRC runs alone at the end)."""
     jobs = {"drc": pool.submit(_drc_table, DMG / "drc_table")}
     jobs.update({(f, n): pool.submit(_lvs_fault, f, n) for f, n in LVS_TABLE})
     jobs["undamaged"] = pool.submit(_lvs_fault, None, "obt_div2_1")
@@ -478,7 +479,7 @@ def _cell_chain(tmp, cell):
 
 @pytest.fixture(scope="module", autouse=True)
 def fault_jobs(pool, tmp_path_factory):
-    """One chain per cell of the fault cases, submitted when the module starts (beside the damage jobs)."""
+    """One chain per cell of the fault cases, submitted when the module starts (before the fault table's jobs)."""
     tmp = tmp_path_factory.mktemp("faults")
     return {cell: pool.submit(_cell_chain, tmp, cell) for cell in dict.fromkeys(c for c, _ in FAULT_CASES.values())}
 

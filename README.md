@@ -76,9 +76,8 @@ its behavioural model template in `obtick/views/templates/<family>.v.j2`, its re
 | `obtick/layout.py` | devices, contacts, router result and pins into a gdstk cell; the Metal2 count by use and the pin-access count go to the cell's report |
 | `obtick/views/` | LEF and Verilog writers (jinja2 templates) |
 | `obtick/drc.py`, `obtick/lvs.py`, `obtick/kitxor.py`, `obtick/lefcheck.py` | wrappers for the kit's `run_drc.py` / `run_lvs.py`, the XOR against kit cells, the LEF/GDS compare |
-| `obtick/damage.py` | damaged copies made by code, to prove each check catches what it exists for |
 | `obtick/rundir.py` | run folders of the checks: each run starts in an empty folder, its verdict read only from files it wrote |
-| `tests/planted.py`, `tests/cases/faults/` | fixed fault cases: patches (deliberate test bugs) applied to a copy of the checkout, then `obtick check` |
+| `tests/faults/` | planted faults (deliberate test bugs), never in the product: damaged copies of a built cell's layout (`layout.py`, the fixed table of stage 03: every fault on every cell where it has a place), of an extracted netlist (`netlist.py`, `keeper.py`), of a LEF text (`lef.py`) and of the block's views (`flow.py`); `planted.py` applies the fixed fault cases `tests/cases/faults/*.patch` to a copy of the checkout, then `obtick check`.  Stage 00 proves no module of `obtick/` holds fault code |
 | `tools/picture.py` | a PNG of cells as KLayout draws them in the kit's colours (`--v1 CELL`: the same rows on template v1 beside them) |
 
 ### Template v2: how a cell chooses its channel and widths
@@ -169,7 +168,7 @@ made it, it is empty, or it lies in the build tree; any other is refused with on
 read only from a file that run wrote.  (Until 2026-12-18 KLayout appended each LVS run to the log of the
 one before, and the first clean run's "Netlists match" passed every later run of that cell, a deleted
 PMOS finger included.)  Stage 03 proves it with fixed fault cases, `tests/cases/faults/*.patch`, each a
-deliberate test bug applied to a copy of the checkout (`tests/planted.py`) and checked by `obtick check`
+deliberate test bug applied to a copy of the checkout (`tests/faults/planted.py`) and checked by `obtick check`
 in a copy of a clean run's build folder: a deleted PMOS finger of obt_tspc2r_1 (LVS), VDD and VSS
 swapped in obt_tspc2r_1's `.SUBCKT` line and VDD and X in obt_divbuf_4's (ports), tie contacts drawn
 under Cnt.b (DRC); each must fail.
