@@ -254,7 +254,9 @@ BEFORE = 431                 # tests of the stages above when CI first ran its s
 MIN_TESTS = dict(FLOOR_2026_12_17)
 # stages added since, with their own minimum, and stages that grew since (a floor only rises)
 MIN_TESTS.update({"tests/test_07_engine.py": 22,
-                  "tests/test_03_kit_checks.py": 110,     # 2026-12-18: the fault cases of obtick check
+                  "tests/test_03_kit_checks.py": 201,     # 2026-12-18: the fault cases of obtick check;
+                                                          # 2026-12-20: the layout fault table, every cell
+                  "tests/test_00_ci.py": 27,              # 2026-12-20: no fault code in the product
                   "tests/test_07_liberty.py": 60,         # 2026-12-18: every corner regenerated in full, damages
                   "tests/test_01_rules.py": 42})          # 2026-12-18: the specification, one change of each kind
 
