@@ -1,4 +1,4 @@
-"""Deliberate test bugs for the cell LVS: each returns a wrong COPY of a cell's hand-written schematic text
+"""DELIBERATE TEST BUGS for the cell LVS: each returns a wrong COPY of a cell's hand-written schematic text
 (obtick/cells/cdl/<cell>.cdl) and is used by tests only; none is a switch in product code.
   device_size  one device's W or L changed: must be caught by kit LVS (obtick/lvs.py run: kit_match False,
                its reason one line naming the device);
