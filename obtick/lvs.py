@@ -32,6 +32,7 @@ from pathlib import Path
 
 from . import gdsfile, kit, rundir
 from .celldef import SUPPLIES
+from .extract import joined             # netlist lines with '+' continuations joined
 
 MATCH = "Congratulations! Netlists match"
 MISMATCH = "Netlists don't match"
@@ -165,17 +166,6 @@ def mismatch_reason(lvsdb) -> str:
 
 
 # ------------------------------------------------------------------------------------------- port order
-def joined(text: str) -> list:
-    """Netlist lines with '+' continuations joined."""
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
-
-
 def subckt_heads(text: str, name: str) -> list:
     """The port lists of every .SUBCKT line of `name` in a CDL text (parameters 'k=v' left out)."""
     heads = [l.split() for l in joined(text)]
