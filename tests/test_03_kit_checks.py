@@ -133,6 +133,13 @@ def test_abutment_array_holds_the_cell_both_rows_and_kit_neighbours(checked, nam
         assert any(k[0] == kc for k in seen)
 
 
+def _fresh(name):
+    """(CellDef, a freshly built gdstk cell, its info) of cell `name`: a copy to damage."""
+    cdef = cells.get(name)
+    cell, info = layout.build(cdef)
+    return cdef, cell, info
+
+
 def _write(cell, tag):
     path = DMG / f"{cell.name}_{tag}.gds"
     B.write_gds(path, [cell])
@@ -652,7 +659,7 @@ def test_a_file_counts_from_the_run_start_on(tmp_path):
 # ports swapped in the .SUBCKT line must fail the cell's LVS verdict by its port order, for every cell.
 import re                                               # noqa: E402
 
-from faults import lvs as lvs_faults                    # noqa: E402
+from tests.faults import lvs as lvs_faults              # noqa: E402
 
 # obt_div2_1 stands for the library here: its devices are drawn at the widths its schematic gives (template v2,
 # widths per gate), each in one finger with no parallel twin (so the kit's device combining cannot fold a
