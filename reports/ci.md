@@ -2,7 +2,7 @@
 
 Run: `taskset -c 0,1 bash .ci/run` on 2026-12-20, 2 cores (0, 1), test stages 4 at a time (tools/ci_stages.py).  918 passed, 30 listed as unmet, 0 failed; total 5666 s (94.4 min) of the 3600 s budget, 11242 s of CPU in all.
 
-clean clone of main 1d89396 in a fresh folder, empty HOME, env -i, 2026-12-20 01:48-03:23 UTC; 918 passed, 0 tests failed, but the run FAILED its time budget (5666 s against 3600 s). Beside it, on cores 2-7: other agents' edits, test runs and one-job characterization samples (nice 5-19), and from about 02:00 to 02:10 one test run that put about ten ngspice processes on every core, cores 0-1 included. The machine ran slow: tests/test_01_rules.py alone on an idle core afterwards took 46 s of CPU (40.6 user + 5.0 sys), against 24 CPU s for the same 52 tests in the run of 2026-12-19 recorded before; the CPU seconds of every stage are 1.9-2.5x that run's
+clean clone of main 1d89396 in a fresh folder, empty HOME, env -i, 2026-12-20 01:48-03:23 UTC; 918 passed, 0 tests failed, but the run FAILED its time budget (5666 s against 3600 s). Beside it, on cores 2-7: other agents' edits, test runs and one-job characterization samples (nice 5-19), and from about 02:00 to 02:10 one test run that put about ten ngspice processes on every core, cores 0-1 included. The machine ran slow: tests/test_01_rules.py alone on an idle core afterwards took 46 s of CPU (40.6 user + 5.0 sys), against 24 CPU s for the same 52 tests in the run of 2026-12-19 recorded before; nine stages took 1.9-2.5x that run's CPU seconds; the two stages 03 (a fault table over every cell, pin access on the redesigned obt_div2_1) 3.6x and 4.9x, stage 04 (the fail-closed tests) 9.3x
 
 | stage | start s | end s | wall s | CPU s | nice | tests (passed + unmet) | result |
 |---|---|---|---|---|---|---|---|
