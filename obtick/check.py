@@ -31,7 +31,7 @@ from pathlib import Path
 import gdstk
 
 from . import build as B
-from . import cells, drc, extract, gdsfile, kit, lvs, rundir
+from . import cells, drc, gdsfile, kit, lvs, rundir
 from .celldef import SUPPLIES
 from .layers import LAYERS
 from . import template as T
@@ -174,11 +174,6 @@ def with_pending(built, out):
 PININFO_DIR = {"input": "I", "output": "O"}
 
 
-def subckt_lines(text: str) -> list:
-    """The .SUBCKT lines of a CDL text, '+' continuations joined, as token lists."""
-    return [l.split() for l in extract.joined(text) if l.split() and l.split()[0].lower() == ".subckt"]
-
-
 def port_problems(cdef, cdl_path, views=None) -> list:
     """What the schematic's .SUBCKT line says against the cell's views: its ports must be in the order of
     every view that carries one (`views`, {view: order} from lvs.cell_views; by default the definition's
@@ -186,7 +181,7 @@ def port_problems(cdef, cdl_path, views=None) -> list:
     swapped named in one line (lvs.port_order_problems), and its *.PININFO must give each the definition's
     direction (supplies B).  [] when they agree."""
     text = Path(cdl_path).read_text(errors="replace")
-    heads = [t for t in subckt_lines(text) if len(t) > 1 and t[1] == cdef.name]
+    heads = lvs.subckt_heads(text, cdef.name)
     if len(heads) != 1:
         return [f"{Path(cdl_path).name}: {len(heads)} .SUBCKT {cdef.name} lines, expected 1"]
     probs = lvs.port_order_problems(text, cdef.name, lvs.cell_views(cdef) if views is None else views,

@@ -104,7 +104,7 @@ def _magic(cell, gds, mode, magic, rc, work, out):
 def netlist_problem(text: str, cell: str):
     """None when `text` is one whole extracted netlist of `cell`: exactly one .subckt (it), a device line
     in it, and its .ends as the last statement; else what is wrong (one line)."""
-    names = [m.group(1) for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)]
+    names = subckt_names(text)
     if names != [cell]:
         return f"expected one .subckt {cell}, found {', '.join(names) or 'none'}"
     lines = [l.strip() for l in joined(text) if l.strip() and not l.startswith("*")]
@@ -140,9 +140,9 @@ def canonical(text: str) -> str:
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
-def subckt_names(netlist) -> list:
-    return [m.group(1) for m in re.finditer(r"^\.subckt\s+(\S+)", Path(netlist).read_text(),
-                                            re.M | re.I)]
+def subckt_names(text: str) -> list:
+    """The names of the .subckt lines of a netlist text, in order."""
+    return [m.group(1) for m in re.finditer(r"^\.subckt\s+(\S+)", text, re.M | re.I)]
 
 
 def ports(netlist_path, cell: str) -> list:
